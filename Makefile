@@ -6,7 +6,7 @@ JOBS  ?= $(shell n=$$(nproc 2>/dev/null || echo 2); echo $$(( n > 2 ? n - 1 : n 
 export FLOW_JOBS := $(JOBS)
 
 .DEFAULT_GOAL := all
-.PHONY: help all test signoff setup devices bench-short spec-short doc faults cpar-loop clean
+.PHONY: help all test signoff setup devices bench-short spec-short doc faults cpar-loop open release clean
 
 help:                ## list the targets
 	@grep -E '^[a-z-]+:.*## ' $(MAKEFILE_LIST) | sed 's/:.*## /\t/' | expand -t 16
@@ -19,9 +19,10 @@ setup:               ## check the tools and the kit, write build/.spiceinit
 test: setup          ## the CI checks: flow self-tests, frozen spec, short benches, spec, planted faults
 	@$(TCLSH) tests/run.tcl
 
+# the spec check runs after a failed run too (it names what failed), and the target fails with either
 signoff: setup       ## full corners and Monte Carlo (not in CI), then the spec check
-	-@$(TCLSH) flow/run_all.tcl -form full -jobs $(JOBS)
-	@$(TCLSH) flow/check_spec.tcl -form full -report build/report_full.md
+	@rc=0; $(TCLSH) flow/run_all.tcl -form full -jobs $(JOBS) || rc=$$?; \
+	$(TCLSH) flow/check_spec.tcl -form full -report build/report_full.md || rc=1; exit $$rc
 
 devices: setup       ## device characterisation bench at the CI corners
 	@$(TCLSH) flow/run_all.tcl -form short -block devices -jobs $(JOBS)
@@ -34,13 +35,19 @@ spec-short:          ## hold short-form results against spec/
 
 doc: devices         ## regenerate the hand analysis and the datasheets from the results in build/
 	@$(TCLSH) flow/hand_analysis.tcl
-	@for g in flow/datasheet_*.tcl; do [ -f "$$g" ] && $(TCLSH) $$g || true; done
+	@for g in flow/datasheet_*.tcl; do $(TCLSH) $$g || { echo "ERROR: $$g failed" >&2; exit 1; }; done
 
 faults: setup        ## plant the faults and show that the checks catch them
 	@$(TCLSH) flow/plant_faults.tcl
 
 cpar-loop: setup     ## pump closing loop: layout, extract Cpar, resize (cells/cp4/cp4_sizes.spice), layout and extract again
 	@$(TCLSH) flow/cpar_feedback.tcl
+
+open:                ## print the figures not yet met (spec/open.tsv)
+	@$(TCLSH) flow/open_list.tcl
+
+release:             ## tag a release (refused while spec/open.tsv holds a row; needs `make` results)
+	@$(TCLSH) flow/release.tcl
 
 clean:               ## remove build/
 	rm -rf build

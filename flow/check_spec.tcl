@@ -1,10 +1,17 @@
 #!/usr/bin/env tclsh
 # Hold measured results against the specification table (spec/*.tsv).
 #   tclsh flow/check_spec.tcl -form short|full ?-block name? ?-report file.md?
-# Per row: worst measured value over the row's corners, our limit, the brief's figure, PASS/FAIL.
+# Per row: the value at every corner of the row's set (ci_corners in the short form, signoff_corners
+# in the full one), judged by flow/verdict.tcl against our limit (ci_limit in the short form when the
+# row gives one); the worst corner is shown with the brief's figure.
 # check kinds: min (value >= limit), max (value <= limit), eq (value == limit),
-#              report (must be measured, any finite value), abs (|value| <= limit)
-# Missing results, NaN, a run error, a malformed row, an unknown corner: FAIL with the cause.
+#              report (must be measured, a finite number), abs (|value| <= limit)
+# Missing results, NaN, Inf, a run error, a malformed row, an unknown corner, a row or bench set to
+# skip: FAIL with the cause.
+# The open list (spec/open.tsv, verdict::open_read): a corner that fails and is listed there is OPEN
+# and does not fail the run; one that fails and is not listed fails it; a listed corner that this
+# run checked and that now meets its limit fails the run until its line is removed.  The list is
+# printed at the end.  Without -block, fewer rows checked than spec/frozen.txt holds fails the run.
 # Closes with "N passed, N failed"; exit 1 on any failure.
 source [file join [file dirname [info script]] common.tcl]
 
@@ -17,50 +24,70 @@ foreach {k v} $argv {
         default { die "unknown option $k" }
     }
 }
-set npass 0; set nfail 0; set lines {}
-proc verdict {ok id text} {
-    global npass nfail lines
-    if {$ok} { incr npass; set v PASS } else { incr nfail; set v FAIL }
+if {$form ni {short full}} { die "form must be short or full, not '$form'" }
+set npass 0; set nfail 0; set nopen 0; set lines {}
+proc verdict {v id text} {
+    global npass nfail nopen lines
+    switch -- $v { PASS { incr npass } OPEN { incr nopen } default { set v FAIL; incr nfail } }
     puts [format "%-4s %-22s %s" $v $id $text]
     lappend lines [list $v $id $text]
 }
 set rows {}
 foreach t [spec_tables] {
-    if {[catch {lappend rows {*}[read_table $t]} err]} { verdict 0 [file tail $t] "malformed table: $err" }
+    if {[catch {lappend rows {*}[read_table $t]} err]} { verdict FAIL [file tail $t] "malformed table: $err" }
 }
-set need {id block figure condition bench measure check limit brief unit reason ci_corners signoff_corners}
-set seen {}
+set need {id block figure condition bench measure check limit ci_limit brief unit reason ci_corners signoff_corners}
+set spec [dict create]
 foreach r $rows {
     set id [expr {[dict exists $r id] ? [dict get $r id] : "?"}]
     set miss [lmap k $need {expr {[dict exists $r $k] ? [continue] : $k}}]
-    if {$miss ne {}} { verdict 0 $id "[dict get $r _file]:[dict get $r _line]: missing columns $miss"; continue }
-    if {$id in $seen} { verdict 0 $id "duplicate id"; continue }
-    lappend seen $id
+    if {$miss ne {}} { verdict FAIL $id "[dict get $r _file]:[dict get $r _line]: missing columns $miss"; continue }
+    if {[dict exists $spec $id]} { verdict FAIL $id "duplicate id"; continue }
+    dict set spec $id $r
+}
+# the open list: malformed or inconsistent with spec/ fails the run
+set orows {}
+if {[catch {set orows [verdict::open_read]} err]} {
+    verdict FAIL open.tsv "open list unreadable: $err"
+} else {
+    foreach p [verdict::open_check $orows $spec] { verdict FAIL open.tsv $p }
+}
+set openat [dict create]
+foreach o $orows { dict set openat [list [dict get $o id] [dict get $o corner]] $o }
+set seen [dict create]
+
+set nchecked 0
+dict for {id r} $spec {
     if {$block ne {} && [dict get $r block] ne $block} continue
+    incr nchecked
     set check [dict get $r check]; set lim [dict get $r limit]
-    if {$check ni {min max eq report abs}} { verdict 0 $id "unknown check '$check'"; continue }
-    if {$check ne "report" && ![is_number $lim]} { verdict 0 $id "limit '$lim' is not a number"; continue }
+    if {$form eq "short" && [dict get $r ci_limit] ne "-"} { set lim [dict get $r ci_limit] }
+    if {$check ni $verdict::checks} { verdict FAIL $id "unknown check '$check'"; continue }
+    if {$check ne "report" && ![is_number $lim]} { verdict FAIL $id "limit '$lim' is not a number"; continue }
     set set [dict get $r [expr {$form eq "full" ? "signoff_corners" : "ci_corners"}]]
-    if {$set eq "skip"} continue
-    if {[catch {set cl [corners::set_of $set]} err]} { verdict 0 $id $err; continue }
+    if {$set eq "skip"} { verdict FAIL $id "corner set 'skip' in the $form form: every row is checked in both forms"; continue }
+    if {[catch {set cl [corners::set_of $set]} err]} { verdict FAIL $id $err; continue }
     set meas [dict get $r measure]; set bench [dict get $r bench]
-    set worst {}; set wc {}; set errs {}; set ok 1; set vals {}
+    set worst {}; set wc {}; set errs {}; set ok 1; set vals {}; set opened {}
     foreach c $cl {
         set d [read_result $bench $c]
+        set k [list $id $c]
+        if {[dict exists $openat $k]} { dict set seen $k "no valid figure here (see the row)" }
         if {[dict exists $d ERROR]} { lappend errs "$c: [join [dict get $d ERROR] {; }]"; set ok 0; continue }
         if {![dict exists $d $meas]} { lappend errs "$c: figure '$meas' missing from $bench"; set ok 0; continue }
         set v [dict get $d $meas]
-        if {![is_number $v]} { lappend errs "$c: '$v' not a number"; set ok 0; continue }
-        switch -- $check {
-            min { set good [expr {$v >= $lim}]; set bad [expr {$worst eq {} || $v < $worst}] }
-            max { set good [expr {$v <= $lim}]; set bad [expr {$worst eq {} || $v > $worst}] }
-            abs { set good [expr {abs($v) <= $lim}]; set bad [expr {$worst eq {} || abs($v) > abs($worst)}] }
-            eq  { set good [expr {$v == $lim}]; set bad [expr {$worst eq {} || !$good}] }
-            report { set good 1; set bad [expr {$worst eq {}}] }
-        }
-        if {!$good} { set ok 0 }
+        lassign [verdict::judge $check $lim $v] good why
+        if {![is_number $v]} { lappend errs "$c: $why"; set ok 0; continue }
+        if {[dict exists $openat $k]} {
+            if {$good} {
+                dict set seen $k "PASSES now ($v): remove this line"
+                lappend errs "$c: $v meets $check $lim but spec/open.tsv lists it: remove the line"; set ok 0
+            } else {
+                dict set seen $k "OPEN ($v here)"; lappend opened "$c $v"
+            }
+        } elseif {!$good} { set ok 0 }
         lappend vals $v
-        if {$bad} { set worst $v; set wc $c }
+        if {[verdict::worse $check $lim $v $worst]} { set worst $v; set wc $c }
     }
     set lims [expr {$check eq "report" ? "report only" : "$check $lim"}]
     if {$check eq "report" && [llength $vals] > 1} {
@@ -69,14 +96,28 @@ foreach r $rows {
         set shown "[expr {$worst eq {} ? {--} : [format %.4g $worst]}] @$wc"
     }
     set txt "[dict get $r figure] = $shown [dict get $r unit] | ours: $lims | brief: [dict get $r brief]"
+    if {$opened ne {}} { append txt " | open (spec/open.tsv): [join $opened {, }]" }
     if {$errs ne {}} { append txt " | [join $errs { | }]" }
-    verdict $ok $id $txt
+    verdict [expr {!$ok ? "FAIL" : ($opened ne {} ? "OPEN" : "PASS")}] $id $txt
 }
+if {$block eq {}} {
+    # a row that stops being checked must be seen: count against the frozen table
+    if {[catch {set nfrozen [llength [read_table [frozen_file]]]} err]} {
+        verdict FAIL frozen.txt "cannot count the frozen rows: $err"
+    } elseif {$nchecked < $nfrozen} {
+        verdict FAIL rows "$nchecked rows checked in the $form form, fewer than the $nfrozen rows of [file tail [frozen_file]]"
+    }
+}
+set otext [verdict::open_text $orows $seen $form]
 if {$report ne {}} {
     set fh [open $report w]
     puts $fh "| verdict | id | figure (worst @corner) / limit / brief |\n|---|---|---|"
     foreach l $lines { puts $fh "| [lindex $l 0] | [lindex $l 1] | [string map {| /} [lindex $l 2]] |" }
+    puts $fh "\n```\n$otext```"
     close $fh
 }
+puts ""
+puts -nonewline $otext
+puts "$nopen open (listed in spec/open.tsv)"
 puts "$npass passed, $nfail failed"
 exit [expr {$nfail > 0}]

@@ -2,6 +2,7 @@
 set ::ROOT [file normalize [file join [file dirname [info script]] ..]]
 set ::BUILD [file join $::ROOT build]
 source [file join $::ROOT flow corners.tcl]
+source [file join $::ROOT flow verdict.tcl]
 # The flow starts one simulation per core (-jobs N).  ngspice runs its device models on OpenMP
 # threads (2 here by default; OMP_NUM_THREADS=1 in its environment did not change that): with two
 # jobs on two cores that is four spinning threads on two cores.  Measured 2026-12-16: cp4_load tt
@@ -54,9 +55,16 @@ proc bench_tables {} {
     if {[info exists ::env(FLOW_BENCH_TABLES)]} { return $::env(FLOW_BENCH_TABLES) }
     return [lsort [glob -nocomplain [file join $::ROOT benches * benches.tsv]]]
 }
-proc spec_tables {} {
-    if {[info exists ::env(FLOW_SPEC_TABLES)]} { return $::env(FLOW_SPEC_TABLES) }
-    return [lsort [glob -nocomplain [file join $::ROOT spec *.tsv]]]
+# spec/<block>.tsv; spec/open.tsv is the list of figures not yet met, not a spec table
+proc spec_tables {{root {}}} {
+    if {$root eq {} && [info exists ::env(FLOW_SPEC_TABLES)]} { return $::env(FLOW_SPEC_TABLES) }
+    if {$root eq {}} { set root $::ROOT }
+    return [lsort [lsearch -all -inline -not [glob -nocomplain [file join $root spec *.tsv]] */open.tsv]]
+}
+# spec/frozen.txt (env FLOW_FROZEN_TABLE for the flow's own tests)
+proc frozen_file {} {
+    if {[info exists ::env(FLOW_FROZEN_TABLE)]} { return $::env(FLOW_FROZEN_TABLE) }
+    file join $::ROOT spec frozen.txt
 }
 proc load_benches {} {
     set all [dict create]
@@ -77,7 +85,7 @@ proc result_file {bench corner} {
 # Read a result file: dict figure -> value; key ERROR holds a failure cause.
 proc read_result {bench corner} {
     set f [result_file $bench $corner]
-    if {![file exists $f]} { return [dict create ERROR "no result file $f (bench not run)"] }
+    if {![file exists $f]} { return [dict create ERROR [list "no result file $f (bench not run)"]] }
     set fh [open $f]; set txt [read $fh]; close $fh
     set d [dict create]
     foreach line [split $txt \n] {
@@ -87,7 +95,8 @@ proc read_result {bench corner} {
     return $d
 }
 
-proc is_number {v} { expr {[string is double -strict $v] && $v == $v && ![string match -nocase *inf* $v]} }
+# a finite decimal number (flow/verdict.tcl): NaN, Inf and 1e999 are not figures
+proc is_number {v} { verdict::is_number $v }
 
 # Corners at which a bench has a result file (for datasheets).
 proc result_corners {bench} {
@@ -107,6 +116,11 @@ proc result_table {bench figs} {
     return $s
 }
 
+# Fixed-seed Monte Carlo: the number of seeds a form runs (the brief's 40 at sign-off; CI runs the
+# first 4 of the same seeds).  A spec row that counts the runs made checks this number in each form
+# (its ci_limit column holds the short form's count).
+proc nseed {form} { expr {$form eq "full" ? 40 : 4} }
+
 # The placeholder map of a deck template (flow/run_bench.tcl, flow/stress.tcl -deck): corner name,
 # its parsed dict, form, supply (V) and run directory.  {{NSEED}} is 4 (short) or 40 (full).
 proc deck_subst {corner c form vdd run} {
@@ -115,7 +129,7 @@ proc deck_subst {corner c form vdd run} {
     set lib [dict get $c lib]
     dict create \
         "{{VDD}}" $vdd "{{TEMP}}" [dict get $c temp] "{{CORNER}}" $corner "{{FORM}}" $form \
-        "{{ROOT}}" $::ROOT "{{RUN}}" $run "{{BUILD}}" $::BUILD "{{NSEED}}" [expr {$form eq "full" ? 40 : 4}] \
+        "{{ROOT}}" $::ROOT "{{RUN}}" $run "{{BUILD}}" $::BUILD "{{NSEED}}" [nseed $form] \
         "{{LIBFILE}}" $libfile "{{LIBSEC}}" $lib \
         "{{LIB}}" ".lib \"$libfile\" $lib"
 }

@@ -47,13 +47,8 @@ proc spec_summary {block} {
             continue
         }
         lassign [dict get $sp lo] clo vlo; lassign [dict get $sp hi] chi vhi
-        switch -- $chk {
-            max { set ok [expr {$vhi <= $lim}] }
-            min { set ok [expr {$vlo >= $lim}] }
-            abs { set ok [expr {max(abs($vlo), abs($vhi)) <= $lim}] }
-            eq  { set ok [expr {$vlo == $lim && $vhi == $lim}] }
-            default { set ok "" }
-        }
+        # the lowest and the highest value hold the row for every kind (flow/verdict.tcl)
+        set ok [expr {$chk eq "report" ? "" : [lindex [verdict::judge $chk $lim $vlo] 0] && [lindex [verdict::judge $chk $lim $vhi] 0]}]
         set v [expr {$ok eq "" ? "report" : ($ok ? "pass" : "**FAIL**")}]
         if {[dict get $sp errs]} { set v "**FAIL** ([dict get $sp errs] corner(s) errored)" }
         set t [expr {[dict get $sp nom] eq "" ? "--" : [g [dict get $sp nom]]}]

@@ -16,7 +16,7 @@ foreach t [spec_tables] {
     }
 }
 set fh [open $out w]
-puts $fh "# Frozen specification limits (first milestone, [clock format [clock seconds] -format %Y-%m-%d -gmt 1])."
+puts $fh "# Frozen specification limits (first milestone; rows added later are appended by -add)."
 puts $fh "# Written by flow/freeze_spec.tcl; checked by tests/test_spec.tcl. Do not edit by hand."
 puts $fh "id | check | limit | brief | reason"
 puts $fh [join $lines \n]

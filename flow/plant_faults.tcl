@@ -410,7 +410,7 @@ proc eval_term {term d tree corner bench lf} {
     set term [string trim $term]
     if {[regexp {^spec:(\S+)$} $term -> sid]} {
         set row {}
-        foreach t [lsort [glob -nocomplain [file join $tree spec *.tsv]]] {
+        foreach t [spec_tables $tree] {
             foreach r [read_table $t] { if {[dict get $r id] eq $sid} { set row $r } }
         }
         if {$row eq {}} { error "spec row '$sid' not found" }
@@ -419,16 +419,15 @@ proc eval_term {term d tree corner bench lf} {
             error "spec row $sid is measured by $rb, not $bench"
         }
         set fig [dict get $row measure]; set chk [dict get $row check]; set lim [dict get $row limit]
+        # faults run the short (or fault) form: its own limit where the row gives one
+        if {[dict get $row ci_limit] ne "-"} { set lim [dict get $row ci_limit] }
+        if {$chk eq "report"} { error "spec row $sid has check '$chk': cannot fail" }
         if {![dict exists $d $fig]} { error "figure $fig missing from $bench" }
         set v [dict get $d $fig]
-        switch -- $chk {
-            min { set ok [expr {$v >= $lim}]; set op ">=" }
-            max { set ok [expr {$v <= $lim}]; set op "<=" }
-            eq  { set ok [expr {$v == $lim}]; set op "==" }
-            abs { set ok [expr {abs($v) <= $lim}]; set op "|.|<=" }
-            default { error "spec row $sid has check '$chk': cannot fail" }
-        }
-        return [list [expr {!$ok}] "$fig=[format %.4g $v] (spec $sid needs $op $lim)"]
+        # a figure that is not a finite number is a broken run, not a catch
+        if {![is_number $v]} { error "figure $fig is '$v'" }
+        lassign [verdict::judge $chk $lim $v] ok why
+        return [list [expr {!$ok}] "$fig=[format %.4g $v] (spec $sid: $chk $lim)"]
     }
     if {[regexp {^msg~(.+)$} $term -> re]} {
         # the check's log must say it (e.g. the DRC rule name)
@@ -439,8 +438,8 @@ proc eval_term {term d tree corner bench lf} {
     if {[regexp {^(\S+)\s*(<=|>=|==|!=|<|>)\s*(\S+)$} $term -> fig op lim]} {
         if {![dict exists $d $fig]} { error "figure $fig missing from $bench" }
         set v [dict get $d $fig]
-        if {![string is double -strict $v] || $v != $v} { error "figure $fig is '$v'" }
-        return [list [expr "\$v $op \$lim"] "$fig=[format %.4g $v] (caught if $op $lim)"]
+        if {![is_number $v]} { error "figure $fig is '$v'" }
+        return [list [verdict::compare $v $op $lim] "$fig=[format %.4g $v] (caught if $op $lim)"]
     }
     error "catch term '$term' not understood"
 }

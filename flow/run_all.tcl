@@ -16,6 +16,8 @@ foreach {k v} $argv {
     }
 }
 if {[info exists ::env(FLOW_JOBS)]} { set jobs $::env(FLOW_JOBS) }
+if {$form ni {short full}} { die "form must be short or full, not '$form'" }
+if {![string is integer -strict $jobs] || $jobs < 1} { die "jobs must be a positive integer, not '$jobs'" }
 if {[catch {set benches [load_benches]} err]} { die $err }
 
 # Build the job list: {stage bench corner}
@@ -24,7 +26,7 @@ dict for {b row} $benches {
     if {$only ne {} && $b ni $only} continue
     if {$block ne {} && [file tail [file dirname [dict get $row _file]]] ne $block} continue
     set set [dict get $row [expr {$form eq "full" ? "signoff_corners" : "ci_corners"}]]
-    if {$set eq "skip"} continue
+    if {$set eq "skip"} { die "bench $b: corner set 'skip' in the $form form: every bench runs in both forms" }
     if {[catch {set cl [corners::set_of $set]} err]} { die "bench $b: $err" }
     set blk [file tail [file dirname [dict get $row _file]]]
     foreach c $cl { lappend todo [list [dict get $row stage] $b $c [dict get $row timeout_s] $blk] }

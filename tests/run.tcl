@@ -2,17 +2,19 @@
 # `make test`: every check CI runs, stage by stage, with the time of each stage.
 #   1 flow self-tests (bad inputs)     tests/test_flow.tcl
 #   2 frozen specification             tests/test_spec.tcl
+#     gates (every limit can fail)     tests/test_gates.tcl
 #   3 generated files are current      tests/test_generated.tcl
 #   4 all benches, short form          flow/run_all.tcl -form short
 #   5 results against the spec         flow/check_spec.tcl -form short
 #   6 fault planter self-test          tests/cases/faults/selftest.tcl (known-bad rows must not count as caught)
 #   7 planted faults                   flow/plant_faults.tcl
-# Closes with "N passed, N failed" over all stages; exits 1 on any failure.
+# Prints the open list (spec/open.tsv), then closes with "N passed, N failed" over all stages; exits 1 on any failure.
 set root [file normalize [file join [file dirname [info script]] ..]]
 set jobs [expr {[info exists env(FLOW_JOBS)] ? $env(FLOW_JOBS) : 2}]
 set stages [list \
     "flow self-tests"     [list tclsh [file join $root tests test_flow.tcl]] \
     "frozen spec"         [list tclsh [file join $root tests test_spec.tcl]] \
+    "gates"               [list tclsh [file join $root tests test_gates.tcl]] \
     "generated files"     [list tclsh [file join $root tests test_generated.tcl]] \
     "benches (short)"     [list tclsh [file join $root flow run_all.tcl] -form short -jobs $jobs] \
     "spec check (short)"  [list tclsh [file join $root flow check_spec.tcl] -form short -report [file join $root build report_short.md]] \
@@ -50,5 +52,9 @@ foreach {name cmd} $stages {
 puts "\n=== stage times"
 foreach t $times { puts [format "  %-20s %6s s  %s" {*}$t] }
 puts [format "  %-20s %6.0f s" total [expr {([clock milliseconds]-$t00)/1000.0}]]
+# the figures not yet met, last before the closing line (a malformed list fails)
+puts ""
+if {[catch {exec tclsh [file join $root flow open_list.tcl] 2>@1} out]} { incr fail }
+puts $out
 puts "$pass passed, $fail failed"
 exit [expr {$fail > 0}]

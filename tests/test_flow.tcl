@@ -4,6 +4,9 @@
 set root [file normalize [file join [file dirname [info script]] ..]]
 set cases [file join $root tests cases flow]
 set env(FLOW_BENCH_TABLES) [file join $cases benches.tsv]
+# the case tables are held against a one-row frozen table and an empty open list
+set env(FLOW_FROZEN_TABLE) [file join $cases frozen_one.txt]
+set env(FLOW_OPEN_TABLE) [file join $cases open_empty.tsv]
 set pass 0; set fail 0
 proc check {name ok detail} {
     global pass fail
@@ -39,6 +42,7 @@ foreach {bench corner cause} {
     t_syntax      tt_nom_27 {unknown subckt}
     t_noresult    tt_nom_27 {no RESULT line}
     t_nan         tt_nom_27 {not a number}
+    t_inf         tt_nom_27 {not a number}
     t_missmeas    tt_nom_27 {tool error}
     t_placeholder tt_nom_27 {unresolved placeholder}
     t_slow        tt_nom_27 {timeout}
@@ -53,12 +57,14 @@ foreach {bench corner cause} {
     check "$bench @ $corner fails with '$cause'" [expr {$c != 0 && [string match "ERROR*" $r] && [string match -nocase "*$cause*" $r]}] "exit $c, result '$r'"
 }
 
-# an unknown form is an error with its cause, not a silent short run
+# an unknown form is an error with its cause, not a silent short run (runner and spec check)
+lassign [run $cs -form bogus] c o
+check "check_spec -form bogus fails" [expr {$c != 0 && [string match "*form must be short or full*" $o]}] "exit $c: $o"
 lassign [run $rb t_ok tt_nom_27 -form bogus] c o
 check "unknown form 'bogus' fails" [expr {$c != 0 && [string match "*form must be short, full or fault*" $o]}] "exit $c: $o"
 
 # 3. the spec checker: one good table passes, each bad one fails with its cause
-run $rb t_ok tt_nom_27; run $rb t_ok tt_max_27; run $rb t_nan tt_nom_27
+run $rb t_ok tt_nom_27; run $rb t_ok tt_max_27; run $rb t_nan tt_nom_27; run $rb t_inf tt_nom_27
 foreach {tbl want cause} {
     spec_ok.tsv             0 {1 passed, 0 failed}
     spec_violated.tsv       1 {FAIL s_fail}
@@ -69,6 +75,7 @@ foreach {tbl want cause} {
     spec_bad_limit.tsv      1 {not a number}
     spec_run_error.tsv      1 {not a number}
     spec_dup_id.tsv         1 {duplicate id}
+    spec_inf.tsv            1 {FAIL s_inf}
 } {
     set env(FLOW_SPEC_TABLES) [file join $cases $tbl]
     lassign [run $cs -form short] c o

@@ -15,6 +15,9 @@ proc norm {s} { regsub -all {\s+} [string trim $s] " " }
 set fh [open [file join $::ROOT tests fixtures brief.txt]]; set brief [norm [read $fh]]; close $fh
 set fh [open [file join $::ROOT doc hand_analysis.md]]; set ha [read $fh]; close $fh
 set anchors [regexp -all -inline {<a id="([^"]+)"></a>} $ha]
+# unit -> {kind factor-to-base}: the brief's number is compared in the row's own unit
+set UNITS {V {volt 1} mV {volt 1e-3} uA {amp 1e-6} nA {amp 1e-9} MHz {freq 1e6} us {time 1e-6} ns {time 1e-9}}
+set briefnum [dict create]
 set rows [dict create]
 foreach t [spec_tables] { foreach r [read_table $t] { dict set rows [dict get $r id] $r } }
 set frozen [dict create]
@@ -39,14 +42,56 @@ dict for {id r} $rows {
         check "$id reason" [expr {[regexp {^hand_analysis\.md#(\S+)$} $reason -> a] && [lsearch -exact $anchors $a] >= 0}] \
             "reason '$reason' must be hand_analysis.md#<anchor> of an existing <a id> in doc/hand_analysis.md"
     }
-    # a brief row whose number differs from the brief's number must give its reason
-    if {$b ne "ours" && [dict get $r check] ne "report" && [regexp {(\d+(?:\.\d+)?)\s*(V|mV|uA)\b} $b -> num unit]} {
+    # a brief row whose number differs from the brief's number must give its reason.  The brief's
+    # number is the first one written with a unit of the row's own kind (a V row reads "60 mV",
+    # not the "20 uA" of its condition); \y is Tcl's word boundary.
+    set ru [dict get $r unit]
+    if {$b ne "ours" && [dict get $r check] ne "report" && [dict exists $::UNITS $ru]} {
         set lim [dict get $r limit]
-        set limu [expr {$unit eq "mV" && [dict get $r unit] eq "V" ? $lim*1000.0 : $lim}]
-        if {$limu != $num} {
-            check "$id revision reasoned" [expr {$reason ne "-"}] "limit $lim [dict get $r unit] differs from the brief's $num $unit without a reason"
+        foreach {- num unit} [regexp -all -inline {(\d+(?:\.\d+)?)\s*(mV|V|uA|nA|MHz|us|ns)\y} $b] {
+            if {![dict exists $::UNITS $unit] || [lindex [dict get $::UNITS $unit] 0] ne [lindex [dict get $::UNITS $ru] 0]} continue
+            # both in the base unit of their kind
+            set limb [expr {$lim * [lindex [dict get $::UNITS $ru] 1]}]
+            set numb [expr {$num * [lindex [dict get $::UNITS $unit] 1]}]
+            dict set ::briefnum $id [list $num $unit]
+            if {abs($limb - $numb) > 1e-9 * abs($numb)} {
+                check "$id revision reasoned" [expr {$reason ne "-"}] "limit $lim $ru differs from the brief's $num $unit without a reason"
+            }
+            break
         }
     }
+}
+# the parse above must find each brief number with its unit, or the revision check never fires
+foreach {id want} {cp4_ripple20 {60 mV} cp4_vout5_tt {7.5 V} cp4_vout5_ss {6.5 V} cp4_vgs {1.98 V} wlb_err {40 mV} isink_imax {30 uA}} {
+    set got [expr {[dict exists $briefnum $id] ? [dict get $briefnum $id] : "nothing"}]
+    check "$id brief number" [expr {$got eq $want}] "brief figure read as '$got', not '$want'"
+}
+# nothing is skipped: every row is checked, every bench runs, in both forms
+dict for {id r} $rows {
+    foreach k {ci_corners signoff_corners} {
+        check "$id $k" [expr {[dict get $r $k] ne "skip"}] "corner set 'skip': a row not checked passes in silence"
+    }
+    # a limit of its own in the short form only for a count of seeds: the short form's seed count
+    set cl [dict get $r ci_limit]
+    if {$cl ne "-"} {
+        check "$id ci_limit" [expr {[dict get $r check] eq "eq" && [dict get $r limit] == [nseed full] && $cl == [nseed short]}] \
+            "ci_limit '$cl' is only for a count of Monte Carlo runs: limit [nseed full] (full form), ci_limit [nseed short] (short form)"
+    }
+}
+set benches [load_benches]
+set checked [lsort -unique [lmap r [dict values $rows] {dict get $r bench}]]
+dict for {b br} $benches {
+    foreach k {ci_corners signoff_corners} {
+        check "bench:$b $k" [expr {[dict get $br $k] ne "skip"}] "bench $b has corner set 'skip'"
+    }
+    # every DRC, LVS, density and fill check that runs holds a spec row, or its verdict goes unread
+    if {[regexp {flow/(drc|lvs|fill_drc|density)\.tcl|sram_phys\.tcl} [dict get $br source]]} {
+        check "bench:$b spec row" [expr {$b in $checked}] "DRC/LVS bench $b has no spec row: its mismatch would pass CI"
+    }
+}
+foreach id [dict keys $rows] {
+    set b [dict get $rows $id bench]
+    check "$id bench" [dict exists $benches $b] "bench '$b' of row $id is in no benches/*/benches.tsv"
 }
 # the brief's acceptance rows that must always be present
 foreach id {cp4_vout5_tt cp4_vout5_ss cp4_ripple20 cp4_vgs cp4_vgd dickson_vout5 wlb_err wlb_mono

@@ -1,0 +1,47 @@
+#!/usr/bin/env tclsh
+# `make release`: tag a release, the datasheets and the sign-off report at one commit.
+#   tclsh flow/release.tcl ?-tag NAME?
+# Refuses (exit 1, naming the cause) unless, in this order:
+#   1. spec/open.tsv holds no row (each open row is named);
+#   2. the working tree is clean (the tag names a commit, not what is on disk);
+#   3. the full-form spec check passes on the results in build/ (run `make` first);
+#   4. the datasheets regenerated from those results equal the committed ones.
+# Then tags HEAD (annotated, the spec report as its message) and copies the report and the
+# datasheets to build/release/<tag>/.
+source [file join [file dirname [info script]] common.tcl]
+set tag {}
+foreach {k v} $argv {
+    switch -- $k { -tag { set tag $v } default { die "unknown option $k" } }
+}
+proc refuse {why} { puts "release refused: $why"; exit 1 }
+
+if {[catch {set orows [verdict::open_read]} err]} { refuse "the open list cannot be read: $err" }
+if {[llength $orows]} {
+    puts -nonewline [verdict::open_text $orows]
+    refuse "spec/open.tsv holds [llength $orows] row(s): [join [lmap o $orows {list [dict get $o id] [dict get $o corner]}] {, }]"
+}
+cd $::ROOT
+if {[catch {exec git status --porcelain} st]} { refuse "not a git checkout: $st" }
+if {$st ne ""} { refuse "the working tree has changes:\n$st" }
+set report [file join $::BUILD report_full.md]
+if {[catch {exec tclsh [file join $::ROOT flow check_spec.tcl] -form full -report $report 2>@1} out]} {
+    puts $out
+    refuse "the full-form spec check does not pass on build/results (run `make` first)"
+}
+foreach g [lsort [glob [file join $::ROOT flow datasheet_*.tcl]]] {
+    if {[catch {exec tclsh $g 2>@1} out]} { puts $out; refuse "datasheet generator [file tail $g] failed" }
+}
+if {[catch {exec git status --porcelain -- doc} st] || $st ne ""} {
+    refuse "the regenerated datasheets differ from the committed ones (commit them, then release):\n$st"
+}
+if {$tag eq {}} {
+    set n [llength [exec git tag --list release-*]]
+    set tag release-[expr {$n + 1}]
+}
+set fh [open $report]; set msg [read $fh]; close $fh
+exec git tag -a $tag -m "$tag: full-form spec check\n\n$msg"
+set out [file join $::BUILD release $tag]
+file mkdir $out
+file copy -force $report $out
+foreach f [glob [file join $::ROOT doc *.md]] { file copy -force $f $out }
+puts "tagged $tag at [exec git rev-parse --short HEAD]; report and datasheets in $out"

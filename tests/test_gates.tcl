@@ -1,0 +1,193 @@
+#!/usr/bin/env tclsh
+# Every gate can fail.  For each check kind and side (min, max, abs of either sign, eq, report) a
+# value just past the limit must fail, one at the limit and one just inside must pass; NaN, +-Inf
+# (also written 1e999), text, a missing figure, an ERROR line beside a good value and a missing or
+# empty result file must fail every kind.  Held twice: by flow/verdict.tcl's judge (the one
+# comparison check_spec, plant_faults and the datasheets use) and end to end through
+# flow/check_spec.tcl on result files.  Then the open list (spec/open.tsv semantics), the row count
+# against the frozen table, the short form's own limit (ci_limit), and `make release`'s refusal.
+# Tables and results are written under build/gates and build/results/tg_* (never the real ones).
+source [file join [file dirname [info script]] .. flow common.tcl]
+set pass 0; set fail 0
+proc check {name ok detail} {
+    global pass fail
+    if {$ok} { incr pass; puts "PASS $name" } else { incr fail; puts "FAIL $name: $detail" }
+}
+proc run {args} {
+    set rc [catch {exec -ignorestderr {*}$args 2>@1} out opts]
+    set code 0
+    if {$rc} {
+        set ec [dict get $opts -errorcode]
+        set code [expr {[lindex $ec 0] eq "CHILDSTATUS" ? [lindex $ec 2] : -1}]
+    }
+    return [list $code $out]
+}
+proc spit {f t} { file mkdir [file dirname $f]; set fh [open $f w]; puts -nonewline $fh $t; close $fh }
+set dir [file join $::BUILD gates]
+file delete -force $dir
+file mkdir $dir
+set cs [file join $::ROOT flow check_spec.tcl]
+
+# ------------------------------------------------------------ 1. values at and past every limit
+# check limit value expected(1 = meets)
+set near {
+    min 1.0 0.999999 0   min 1.0 1.0 1   min 1.0 1.000001 1
+    min 7.5 7.4999 0     min 7.5 7.5 1   min 7.5 7.5001 1
+    min -2 -2.000001 0   min -2 -2 1     min -2 -1.999999 1
+    max 1.0 1.000001 0   max 1.0 1.0 1   max 1.0 0.999999 1
+    max 0.060 0.060001 0 max 0.060 0.060 1 max 0.060 0.059999 1
+    max 0 1e-9 0         max 0 0 1       max 0 -1e-9 1
+    abs 40 40.001 0      abs 40 40 1     abs 40 39.999 1
+    abs 40 -40.001 0     abs 40 -40 1    abs 40 -39.999 1
+    eq 0 1 0             eq 0 -1 0       eq 0 0 1
+    eq 1 1.000001 0      eq 1 0.999999 0 eq 1 1 1
+    eq 40 39 0           eq 40 41 0      eq 40 40 1
+    report - 0.5 1       report - -3e-12 1 report - 0 1
+}
+# values that are not figures: each must fail every kind
+set notfig {NaN nan Inf -Inf inf 1e999 -1e999 abc 1.5V 0x10}
+set kinds {min 1.0 max 1.0 abs 1.0 eq 1 report -}
+set cases {}
+foreach {k l v e} $near { lappend cases [list $k $l $v $e] }
+foreach {k l} $kinds { foreach v $notfig { lappend cases [list $k $l $v 0] } }
+foreach c $cases {
+    lassign $c k l v e
+    lassign [verdict::judge $k $l $v] ok why
+    check "judge $k $l: $v [expr {$e ? {meets} : {fails}}]" [expr {$ok == $e}] "judge gave $ok ($why)"
+}
+# the free-form comparisons of a fault's catch use the same procedure and refuse non-figures
+foreach {v op l e} {1.2 > 1.2 0  1.2 >= 1.2 1  0.2 < 0.2 0  0.2 <= 0.2 1  1 == 1 1  1 != 1 0} {
+    check "compare $v $op $l" [expr {[verdict::compare $v $op $l] == $e}] "gave [verdict::compare $v $op $l]"
+}
+foreach v {NaN 1e999 abc} {
+    check "compare refuses '$v'" [catch {verdict::compare $v > 0}] "no error"
+}
+check "judge refuses an unknown check" [catch {verdict::judge between 1 1}] "no error"
+
+# ------------------------------------------------------------ 2. the same through check_spec
+set hdr "id | block | figure | condition | bench | measure | check | limit | ci_limit | brief | unit | reason | ci_corners | signoff_corners\n"
+proc row {id k l {cil -}  {ci nom} {so nom}} {
+    return "$id | t | gate case | - | $id | x | $k | $l | $cil | ours | V | - | $ci | $so\n"
+}
+proc result {id text {corner tt_nom_27}} { spit [result_file $id $corner] $text }
+proc frozen_of {n} {
+    set t "id | check | limit | brief | reason\n"
+    for {set i 0} {$i < $n} {incr i} { append t "f$i | min | 0 | ours | -\n" }
+    return $t
+}
+set tbl $hdr; set want [dict create]; set i 0
+foreach c $cases {
+    lassign $c k l v e
+    set id tg_[incr i]
+    append tbl [row $id $k $l]
+    result $id "x $v\n"
+    dict set want $id [list [expr {$e ? "PASS" : "FAIL"}] "$k $l value '$v'"]
+}
+# result files that hold no valid figure, for every kind
+foreach {k l} $kinds {
+    foreach {what text} {
+        "missing figure"             "y 1\n"
+        "ERROR beside a good value"  "x 1\nERROR ngspice: timestep too small\n"
+        "empty result file"          ""
+        "missing result file"        -
+    } {
+        set id tg_[incr i]
+        append tbl [row $id $k $l]
+        file delete -force [file dirname [result_file $id tt_nom_27]]
+        if {$text ne "-"} { result $id $text }
+        dict set want $id [list FAIL "$k $l: $what"]
+    }
+}
+spit [file join $dir spec.tsv] $tbl
+spit [file join $dir open_empty.tsv] "id | corner | measured | limit | cause | tracked\n"
+spit [file join $dir frozen.txt] [frozen_of $i]
+set env(FLOW_SPEC_TABLES) [file join $dir spec.tsv]
+set env(FLOW_OPEN_TABLE) [file join $dir open_empty.tsv]
+set env(FLOW_FROZEN_TABLE) [file join $dir frozen.txt]
+lassign [run tclsh $cs -form short] code out
+set got [dict create]
+foreach {- v id} [regexp -all -line -inline {^(PASS|FAIL|OPEN)\s+(tg_\d+)\s} $out] { dict set got $id $v }
+dict for {id w} $want {
+    lassign $w v what
+    set g [expr {[dict exists $got $id] ? [dict get $got $id] : "no line"}]
+    check "check_spec $what -> $v" [expr {$g eq $v}] "$id gave $g"
+}
+check "check_spec exits 1 when a row fails" [expr {$code == 1}] "exit $code"
+
+# ------------------------------------------------------------ 3. the open list
+# one run per case: spec rows, results, open list; expected exit code and words in the output
+result g_low "x 0.5\n"; result g_high "x 1.5\n"; result g_low "x 0.5\n" ss_nom_27
+set two [row g_low min 1.0 - nom tt_nom_27,ss_nom_27][row g_high min 1.0]
+set ohdr "id | corner | measured | limit | cause | tracked\n"
+foreach {name spec open form code words} [list \
+    "failing corner listed: OPEN, run passes" $two "g_low | tt_nom_27 | 0.5 | min 1.0 | gate case | tests/test_gates.tcl\n" short 0 \
+        {{OPEN g_low} {1 open} {1 passed, 0 failed} {=== open figures (spec/open.tsv): 1 row} {OPEN (0.5 here)}} \
+    "failing corner not listed fails" $two "" short 1 {{FAIL g_low}} \
+    "listed corner that now passes fails (stale)" $two "g_high | tt_nom_27 | 0.5 | min 1.0 | gate | here\n" short 1 {{FAIL g_high} {remove the line}} \
+    "listed sign-off corner not checked in CI" $two \
+        "g_low | tt_nom_27 | 0.5 | min 1.0 | gate | here\ng_low | ss_nom_27 | 0.5 | min 1.0 | gate | here\n" short 0 \
+        {{OPEN g_low} {not checked in the short form}} \
+    "the same corner checked in the full form: OPEN" $two \
+        "g_low | tt_nom_27 | 0.5 | min 1.0 | gate | here\ng_low | ss_nom_27 | 0.5 | min 1.0 | gate | here\n" full 0 \
+        {{OPEN g_low} {1 open} {OPEN (0.5 here)}} \
+    "unknown id in the list fails" $two "g_none | tt_nom_27 | 0.5 | min 1.0 | gate | here\n" short 1 {{no spec row 'g_none'}} \
+    "a listed value that meets its limit fails" $two "g_low | tt_nom_27 | 1.5 | min 1.0 | gate | here\n" short 1 {{a figure that is met is not open}} \
+    "a listed limit unlike spec/ fails" $two "g_low | tt_nom_27 | 0.5 | min 2 | gate | here\n" short 1 {{spec/ has 'min 1.0'}} \
+    "a listed corner outside the row's sets fails" $two "g_low | ff_nom_27 | 0.5 | min 1.0 | gate | here\n" short 1 {{not checked at corner 'ff_nom_27'}} \
+    "an entry listed twice fails" $two "g_low | tt_nom_27 | 0.5 | min 1.0 | a | b\ng_low | tt_nom_27 | 0.5 | min 1.0 | a | b\n" short 1 {{listed twice}} \
+    "a row set to skip fails" "[row g_high min 1.0 - skip nom]" "" short 1 {{FAIL g_high} {every row is checked}} \
+] {
+    spit [file join $dir open.tsv] "$ohdr$open"
+    spit [file join $dir spec2.tsv] "$hdr$spec"
+    spit [file join $dir frozen2.txt] [frozen_of [llength [regexp -all -inline -line {^g_} $spec]]]
+    set env(FLOW_SPEC_TABLES) [file join $dir spec2.tsv]
+    set env(FLOW_OPEN_TABLE) [file join $dir open.tsv]
+    set env(FLOW_FROZEN_TABLE) [file join $dir frozen2.txt]
+    lassign [run tclsh $cs -form $form] c o
+    set miss [lmap w $words {expr {[string first $w $o] >= 0 ? [continue] : $w}}]
+    check "open list: $name" [expr {$c == $code && $miss eq {}}] "exit $c (want $code), missing [list $miss]: $o"
+}
+# the list is printed last, right above the closing line
+spit [file join $dir open.tsv] "${ohdr}g_low | tt_nom_27 | 0.5 | min 1.0 | gate case | here\n"
+spit [file join $dir spec2.tsv] "$hdr$two"
+spit [file join $dir frozen2.txt] [frozen_of 2]
+lassign [run tclsh $cs -form short] c o
+check "open list printed before the closing line" [regexp {=== open figures[^\n]*\n  g_low[^\n]*\n1 open[^\n]*\n1 passed, 0 failed$} $o] $o
+
+# ------------------------------------------------------------ 4. row count against the frozen table
+spit [file join $dir frozen2.txt] [frozen_of 3]
+spit [file join $dir open.tsv] $ohdr
+lassign [run tclsh $cs -form short] c o
+check "fewer rows checked than frozen fails" [expr {$c == 1 && [string match "*2 rows checked in the short form, fewer than the 3 rows*" $o]}] $o
+lassign [run tclsh $cs -form short -block t] c o
+check "-block checks a part of the table (no count)" [expr {![string match "*fewer than*" $o]}] $o
+
+# ------------------------------------------------------------ 5. a seed count: its own limit in each form
+result g_runs "x 4\n" tt_nom_27
+spit [file join $dir spec2.tsv] "$hdr[row g_runs eq 40 4]"
+spit [file join $dir frozen2.txt] [frozen_of 1]
+lassign [run tclsh $cs -form short] c o
+check "4 runs meet the short form's ci_limit 4" [expr {$c == 0 && [string match "*PASS g_runs*" $o]}] $o
+lassign [run tclsh $cs -form full] c o
+check "4 runs fail the full form's 40" [expr {$c == 1 && [string match "*FAIL g_runs*" $o]}] $o
+
+# ------------------------------------------------------------ 6. make release refuses while the list holds a row
+spit [file join $dir open.tsv] "${ohdr}g_low | tt_nom_27 | 0.5 | min 1.0 | gate case | here\n"
+lassign [run tclsh [file join $::ROOT flow release.tcl]] c o
+check "release refuses, naming the open row" [expr {$c != 0 && [string match "*g_low*tt_nom_27*" $o] && [string match "*refused*" $o]}] "exit $c: $o"
+
+# ------------------------------------------------------------ 7. no second copy of the comparison
+set copies {}
+foreach f [concat [glob [file join $::ROOT flow *.tcl]] [glob -nocomplain [file join $::ROOT benches * *.tcl]]] {
+    if {[file tail $f] eq "verdict.tcl"} continue
+    set fh [open $f]; set t [read $fh]; close $fh
+    if {[regexp -line {(>=|<=|==)\s*\$lim\y} $t m]} { lappend copies "[file tail $f]: $m" }
+}
+check "limits are judged only in flow/verdict.tcl" [expr {$copies eq {}}] [join $copies {; }]
+foreach f {check_spec.tcl plant_faults.tcl datasheet_amux.tcl} {
+    set fh [open [file join $::ROOT flow $f]]; set t [read $fh]; close $fh
+    check "$f judges with verdict::judge" [string match *verdict::judge* $t] "no call of verdict::judge"
+}
+
+puts "$pass passed, $fail failed"
+exit [expr {$fail > 0}]

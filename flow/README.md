@@ -22,18 +22,37 @@ for checks without a corner: DRC, LVS). A comma list of corner names is also acc
 - `stage`: runs are ordered by stage (1 = layout/extraction before 2 = benches that use it).
   A stage is not a flow-wide barrier: a run waits for all unfinished stage-1 runs and for the
   lower-stage runs of its own block and of the tile block (plus any block it READS, flow/run_all.tcl).
-- A bench or spec row with corner set `skip` is not run/checked in that form.
+- Every bench runs in both forms: a corner set `skip` is refused (`run_all.tcl` stops, the spec
+  check fails the row, `tests/test_spec.tcl` fails the table).
 Results: `build/results/<bench>/<corner>.res` (`figure value` lines, or `ERROR cause`).
 Any tool error, timeout, missing RESULT, or NaN is an ERROR, never a pass.
 
 ## Spec (`spec/<block>.tsv`)
-`id | block | figure | condition | bench | measure | check | limit | brief | unit | reason | ci_corners | signoff_corners`
-`check`: `min`, `max`, `abs` (|v| <= limit), `eq`, `report` (must be measured). `brief` is the
-brief's figure verbatim (as in `tests/fixtures/brief.txt`) or `ours`. `reason` is `-` or
-`hand_analysis.md#<anchor>` when our limit differs from the brief. The limits are frozen in
-`spec/frozen.txt`; `tests/test_spec_frozen.tcl` fails on a change.
+`id | block | figure | condition | bench | measure | check | limit | ci_limit | brief | unit | reason | ci_corners | signoff_corners`
+`check`: `min`, `max`, `abs` (|v| <= limit), `eq`, `report` (must be measured). `ci_limit` is `-`
+(the short form holds `limit` too) or, for a count of Monte Carlo runs only, the short form's seed
+count (`nseed short`, flow/common.tcl). `brief` is the brief's figure verbatim (as in
+`tests/fixtures/brief.txt`) or `ours`. `reason` is `-` or `hand_analysis.md#<anchor>` when our
+limit differs from the brief. The limits are frozen in `spec/frozen.txt`; `tests/test_spec.tcl`
+fails on a change, and the spec check fails when it checks fewer rows than the frozen table holds.
+Every DRC, LVS, density and fill bench has a row.
+
+## Verdicts (`flow/verdict.tcl`)
+The one comparison of a figure with a limit (`verdict::judge`, `verdict::compare`), used by the
+spec check, the fault planter and the datasheets. A figure is a finite decimal number: NaN, Inf,
+`1e999`, text, a missing figure, an ERROR line in the result, a missing or empty result file fail
+every check kind. `tests/test_gates.tcl` holds each kind at, just inside and just past its limit.
+
+## The open list (`spec/open.tsv`)
+`id | corner | measured | limit | cause | tracked`: the figures not yet met, one line per spec row
+and corner. A failing corner listed there is OPEN and does not fail the spec check; a failing
+corner not listed fails it; a listed corner that the run checks and finds met fails the run until
+its line is removed (so sign-off-only corners are held by the full form). Every spec check, and
+`make test` before its closing line, prints the list; `make open` prints it alone; `make release`
+(flow/release.tcl) refuses while it holds a line.
 
 ## Commands
 - `tclsh flow/run_bench.tcl <bench> <corner> ?-form short|full?`
 - `tclsh flow/run_all.tcl -form short|full ?-jobs N? ?-only b1,b2? ?-block name?`
 - `tclsh flow/check_spec.tcl -form short|full ?-block name? ?-report file.md?`
+- `tclsh flow/open_list.tcl` (`make open`), `tclsh flow/release.tcl ?-tag NAME?` (`make release`)

@@ -27,6 +27,7 @@ namespace eval corners {
         nom   {tt_nom_27}
         ci3   {tt_nom_27 ss_min_125 ff_max_m40}
         ci5   {tt_nom_27 ss_min_125 ff_max_m40 fnsp_nom_27 snfp_nom_27}
+        ci3ss {tt_nom_27 ss_min_125 ff_max_m40 ss_nom_27}
         mcss  {ss_mm_nom_27}
         none  {-}
     }

@@ -13,7 +13,10 @@ make          # the main job: full sign-off runs (all corners, 40-seed Monte Car
 make test     # the CI checks: flow self-tests, frozen spec, short benches, spec check, planted faults
 ```
 Both check first that the tools and the kit are present (`make setup`) and stop naming what is
-missing. `make help` lists every target. All output goes to `build/` (git-ignored): decks, logs,
+missing. The figures not yet met are the lines of `spec/open.tsv`, one per spec row and corner,
+with the value seen and where the work on it is tracked: every spec check prints them, `make open`
+prints them alone, and `make release` (tag a commit with its datasheets and sign-off report)
+refuses while the list holds a line. `make help` lists every target. All output goes to `build/` (git-ignored): decks, logs,
 raw files, layouts, GDS, extraction. CI calls `.ci/run` (= `make test`, two jobs). Every simulation
 runs one ngspice OpenMP thread (`set num_threads=1` in its `.spiceinit`, flow/common.tcl): the flow
 already runs one job per core, and two threads per job on a 2-core runner made the pump bench ~8x slower.
@@ -36,7 +39,8 @@ the brief names is served here.
 | tile | tile top, bench procedure | `cells/tile`, `doc/bench_procedure.md` | cp4 + amux + isink + wlboost + sram8x8 with periphery; DRC 0, LVS unique match; density: the tile is filled with the kit's fill rules in build/ and checked in 700 um windows against the kit's limits (0 errors, 58 windows; flow/density.tcl), fill DRC per step (flow/fill_drc.tcl); tile_pump_read has a short form (Vout held at the pump's measured level) |
 | faults | planted faults that the checks must catch | `faults/faults.tsv`, `flow/plant_faults.tcl` | Session 5: brief fault 1 (a switch gate on its own branch) no longer fails Vout5 on the stronger pump (7.768 V) but breaks the overstress rows (max \|Vgd\| 2.517 V): its catch includes cp4_vgs/cp4_vgd of the same transient. Brief fault 2 (minimum-width output switch) is caught by the new output-switch row cp4_outsw20 (Vout20 still cannot see it against the frozen 5.5 V). The SRAM fault moved to the layout (sram_rd_lay: read driver at 0.42 um in the bitcell layout, tile re-extracted, extracted pattern fails 64 reads), because the schematic pattern test no longer sees read-port or write-ratio mis-sizes with the 5.7 ns window (doc/faults.md) |
 
-The spec check (`build/report_short.md` after `make test`) is the authority on what holds.
+The spec check (`build/report_short.md` after `make test`, `build/report_full.md` after `make`) is
+the authority on what holds; `spec/open.tsv` lists what does not.
 
 ## CI time (measured 2026-12-16, session 5)
 A clean clone of 0909e8b (the tree of this README, without the later doc-only commits) run as

@@ -6,7 +6,7 @@ All scripts are tclsh 8.6. Outputs go to `build/` (git-ignored).
 Name `<process>_<supply>_<temp>`: process `tt ss ff fnsp snfp` (+`_mm` for local mismatch),
 supply `min|nom|max` = 0.9/1.0/1.1 x the bench's nominal supply, temp `m40|27|125`.
 `fnsp` = fast nfet / slow pfet = the combined library's section `sf` (its header comment is wrong);
-`snfp` = library `fs`. Named sets: `nom`, `ci3` (tt_nom_27 ss_min_125 ff_max_m40), `ci5` (ci3 +
+`snfp` = library `fs`. Named sets: `nom`, `ci3` (tt_nom_27 ss_min_125 ff_max_m40), `ci3ss` (ci3 + ss_nom_27), `ci5` (ci3 +
 fnsp_nom_27 snfp_nom_27), `proc27`, `mcss` (ss_mm_nom_27), `full` (5 x 3 x 3 = 45), `none` (`-`,
 for checks without a corner: DRC, LVS). A comma list of corner names is also accepted.
 

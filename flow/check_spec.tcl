@@ -10,7 +10,9 @@
 # skip: FAIL with the cause.
 # The open list (spec/open.tsv, verdict::open_read): a corner that fails and is listed there is OPEN
 # and does not fail the run; one that fails and is not listed fails it; a listed corner that this
-# run checked and that now meets its limit fails the run until its line is removed.  The list is
+# run checked and that now meets its limit fails the run until its line is removed.  A line whose
+# measured value is `error` holds a run that gives no figure there (its cause in the line); once
+# the run gives a figure, the line must be updated or removed.  The list is
 # printed at the end.  Without -block, fewer rows checked than spec/frozen.txt holds fails the run.
 # Closes with "N passed, N failed"; exit 1 on any failure.
 source [file join [file dirname [info script]] common.tcl]
@@ -72,13 +74,33 @@ dict for {id r} $spec {
     foreach c $cl {
         set d [read_result $bench $c]
         set k [list $id $c]
-        if {[dict exists $openat $k]} { dict set seen $k "no valid figure here (see the row)" }
-        if {[dict exists $d ERROR]} { lappend errs "$c: [join [dict get $d ERROR] {; }]"; set ok 0; continue }
-        if {![dict exists $d $meas]} { lappend errs "$c: figure '$meas' missing from $bench"; set ok 0; continue }
+        set listed [dict exists $openat $k]
+        set lerr [expr {$listed && [dict get $openat $k measured] eq "error"}]
+        # no valid figure: a failure, OPEN only where the list says this run errors
+        set nofig {}
+        if {[dict exists $d ERROR]} {
+            set nofig [join [dict get $d ERROR] {; }]
+        } elseif {![dict exists $d $meas]} {
+            set nofig "figure '$meas' missing from $bench"
+        } elseif {![is_number [dict get $d $meas]]} {
+            set nofig "'[dict get $d $meas]' is not a finite number"
+        }
+        if {$nofig ne {}} {
+            if {$lerr} {
+                dict set seen $k "OPEN (no figure here)"; lappend opened "$c error"; append nofig " (listed)"
+                lappend errs "$c: $nofig"
+            } else {
+                if {$listed} { dict set seen $k "no valid figure here (see the row)" }
+                lappend errs "$c: $nofig"; set ok 0
+            }
+            continue
+        }
         set v [dict get $d $meas]
         lassign [verdict::judge $check $lim $v] good why
-        if {![is_number $v]} { lappend errs "$c: $why"; set ok 0; continue }
-        if {[dict exists $openat $k]} {
+        if {$lerr} {
+            dict set seen $k "gives a figure now ($v): write it in the line, or remove the line if met"
+            lappend errs "$c: $v measured but spec/open.tsv lists an error here: update the line"; set ok 0
+        } elseif {$listed} {
             if {$good} {
                 dict set seen $k "PASSES now ($v): remove this line"
                 lappend errs "$c: $v meets $check $lim but spec/open.tsv lists it: remove the line"; set ok 0

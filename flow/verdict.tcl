@@ -72,7 +72,8 @@ proc verdict::worse {check lim v w} {
 # ---------------------------------------------------------------- the open list (spec/open.tsv)
 # id | corner | measured | limit | cause | tracked
 #   id: a spec row; corner: one corner of that row's CI or sign-off set (or - for a row without
-#   corners); measured: the value seen there; limit: the row's check and limit as in spec/ ("min 7.5");
+#   corners); measured: the value seen there, or `error` where the run gives no figure (a run that
+#   does not finish, its cause in `cause`); limit: the row's check and limit as in spec/ ("min 7.5");
 #   cause: what is known of it; tracked: where the work on it is tracked (issue, notes file).
 proc verdict::open_file {} {
     if {[info exists ::env(FLOW_OPEN_TABLE)]} { return $::env(FLOW_OPEN_TABLE) }
@@ -106,9 +107,10 @@ proc verdict::open_check {orows spec} {
         if {$c ni $sets} { lappend bad "$at: $id is not checked at corner '$c' (its sets: [dict get $r ci_corners], [dict get $r signoff_corners])"; continue }
         set lim "[dict get $r check] [dict get $r limit]"
         if {[dict get $o limit] ne $lim} { lappend bad "$at: $id limit written '[dict get $o limit]', spec/ has '$lim'"; continue }
-        if {[dict get $r check] eq "report"} { lappend bad "$at: $id is a report row: it cannot fail"; continue }
         set m [dict get $o measured]
-        if {![is_number $m]} { lappend bad "$at: $id measured '$m' is not a number"; continue }
+        if {$m eq "error"} continue
+        if {[dict get $r check] eq "report"} { lappend bad "$at: $id is a report row: only a run that gives no figure (measured 'error') can be open"; continue }
+        if {![is_number $m]} { lappend bad "$at: $id measured '$m' is neither a number nor 'error'"; continue }
         if {[lindex [judge [dict get $r check] [dict get $r limit] $m] 0]} {
             lappend bad "$at: $id measured $m meets '$lim': a figure that is met is not open"
         }

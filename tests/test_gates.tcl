@@ -117,6 +117,7 @@ check "check_spec exits 1 when a row fails" [expr {$code == 1}] "exit $code"
 # ------------------------------------------------------------ 3. the open list
 # one run per case: spec rows, results, open list; expected exit code and words in the output
 result g_low "x 0.5\n"; result g_high "x 1.5\n"; result g_low "x 0.5\n" ss_nom_27
+result g_err "ERROR ngspice: timestep too small\n"
 set two [row g_low min 1.0 - nom tt_nom_27,ss_nom_27][row g_high min 1.0]
 set ohdr "id | corner | measured | limit | cause | tracked\n"
 foreach {name spec open form code words} [list \
@@ -136,6 +137,13 @@ foreach {name spec open form code words} [list \
     "a listed corner outside the row's sets fails" $two "g_low | ff_nom_27 | 0.5 | min 1.0 | gate | here\n" short 1 {{not checked at corner 'ff_nom_27'}} \
     "an entry listed twice fails" $two "g_low | tt_nom_27 | 0.5 | min 1.0 | a | b\ng_low | tt_nom_27 | 0.5 | min 1.0 | a | b\n" short 1 {{listed twice}} \
     "a row set to skip fails" "[row g_high min 1.0 - skip nom]" "" short 1 {{FAIL g_high} {every row is checked}} \
+    "a run listed as giving no figure: OPEN" "[row g_err report -][row g_high min 1.0]" \
+        "g_err | tt_nom_27 | error | report - | the run does not finish | here\n" short 0 {{OPEN g_err} {OPEN (no figure here)}} \
+    "the same run not listed fails" "[row g_err report -][row g_high min 1.0]" "" short 1 {{FAIL g_err} {timestep too small}} \
+    "a listed error where the run now gives a figure fails" $two \
+        "g_low | tt_nom_27 | error | min 1.0 | gate | here\n" short 1 {{FAIL g_low} {update the line}} \
+    "a report row listed with a number fails" "[row g_err report -][row g_high min 1.0]" \
+        "g_err | tt_nom_27 | 3 | report - | gate | here\n" short 1 {{only a run that gives no figure}} \
 ] {
     spit [file join $dir open.tsv] "$ohdr$open"
     spit [file join $dir spec2.tsv] "$hdr$spec"

@@ -47,7 +47,9 @@ every check kind. `tests/test_gates.tcl` holds each kind at, just inside and jus
 `id | corner | measured | limit | cause | tracked`: the figures not yet met, one line per spec row
 and corner. A failing corner listed there is OPEN and does not fail the spec check; a failing
 corner not listed fails it; a listed corner that the run checks and finds met fails the run until
-its line is removed (so sign-off-only corners are held by the full form). Every spec check, and
+its line is removed (so sign-off-only corners are held by the full form). `measured` is the value
+seen, or `error` for a run that gives no figure there (its cause in `cause`): such a corner is OPEN
+while the run still errors, and the line must be updated once the run gives a figure. Every spec check, and
 `make test` before its closing line, prints the list; `make open` prints it alone; `make release`
 (flow/release.tcl) refuses while it holds a line.
 

@@ -70,7 +70,7 @@ dict for {id r} $spec {
     if {$set eq "skip"} { verdict FAIL $id "corner set 'skip' in the $form form: every row is checked in both forms"; continue }
     if {[catch {set cl [corners::set_of $set]} err]} { verdict FAIL $id $err; continue }
     set meas [dict get $r measure]; set bench [dict get $r bench]
-    set worst {}; set wc {}; set errs {}; set ok 1; set vals {}; set opened {}
+    set worst {}; set wc {}; set errs {}; set ok 1; set vals {}; set opened {}; set failed {}
     foreach c $cl {
         set d [read_result $bench $c]
         set k [list $id $c]
@@ -107,7 +107,7 @@ dict for {id r} $spec {
             } else {
                 dict set seen $k "OPEN ($v here)"; lappend opened "$c $v"
             }
-        } elseif {!$good} { set ok 0 }
+        } elseif {!$good} { set ok 0; lappend failed "$c $v" }
         lappend vals $v
         if {[verdict::worse $check $lim $v $worst]} { set worst $v; set wc $c }
     }
@@ -118,6 +118,7 @@ dict for {id r} $spec {
         set shown "[expr {$worst eq {} ? {--} : [format %.4g $worst]}] @$wc"
     }
     set txt "[dict get $r figure] = $shown [dict get $r unit] | ours: $lims | brief: [dict get $r brief]"
+    if {$failed ne {}} { append txt " | fails at (not in spec/open.tsv): [join $failed {, }]" }
     if {$opened ne {}} { append txt " | open (spec/open.tsv): [join $opened {, }]" }
     if {$errs ne {}} { append txt " | [join $errs { | }]" }
     verdict [expr {!$ok ? "FAIL" : ($opened ne {} ? "OPEN" : "PASS")}] $id $txt

@@ -125,7 +125,7 @@ proc verdict::open_text {orows {seen {}} {form {}}} {
     if {$n == 0} { return "${s}  (none)\n" }
     foreach o $orows {
         set k [list [dict get $o id] [dict get $o corner]]
-        set st [expr {[dict exists $seen $k] ? [dict get $seen $k] : ($form eq {} ? {} : "not checked in the $form form")}]
+        set st [expr {[dict exists $seen $k] ? [dict get $seen $k] : ($form eq {} ? {} : "not checked by this run ($form form)")}]
         append s [format "  %-18s %-14s %-10s %-12s %s | %s%s\n" [dict get $o id] [dict get $o corner] \
             [dict get $o measured] [dict get $o limit] [dict get $o cause] [dict get $o tracked] \
             [expr {$st eq {} ? {} : " | $st"}]]

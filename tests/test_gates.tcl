@@ -127,7 +127,7 @@ foreach {name spec open form code words} [list \
     "listed corner that now passes fails (stale)" $two "g_high | tt_nom_27 | 0.5 | min 1.0 | gate | here\n" short 1 {{FAIL g_high} {remove the line}} \
     "listed sign-off corner not checked in CI" $two \
         "g_low | tt_nom_27 | 0.5 | min 1.0 | gate | here\ng_low | ss_nom_27 | 0.5 | min 1.0 | gate | here\n" short 0 \
-        {{OPEN g_low} {not checked in the short form}} \
+        {{OPEN g_low} {not checked by this run (short form)}} \
     "the same corner checked in the full form: OPEN" $two \
         "g_low | tt_nom_27 | 0.5 | min 1.0 | gate | here\ng_low | ss_nom_27 | 0.5 | min 1.0 | gate | here\n" full 0 \
         {{OPEN g_low} {1 open} {OPEN (0.5 here)}} \

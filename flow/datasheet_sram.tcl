@@ -146,14 +146,14 @@ lappend L "## Design notes" ""
 lappend L "- Cell sizing at 0.9 V: the narrow thin-oxide devices are close to threshold and L matters (in these models" \
           "  an nfet at L=0.30 has a lower Vth than at 0.15, a pfet a much higher one).  Pass gates (2.1/0.30) and" \
           "  pull-downs (0.42/0.30) at L=0.30, pull-ups 0.42/0.15.  Read port: driver XRD 1.68/0.15, access XRA 0.84/0.15." \
-          "- Write margin (session 2): with 0.84/0.30 pass gates the slow-nfet/fast-pfet corners at 0.81 V had 67 mV" \
+          "- Write margin: with 0.84/0.30 pass gates the slow-nfet/fast-pfet corners at 0.81 V had 67 mV" \
           "  (limit 100).  Pass gates 2.1 wide give 110 mV at the worst corner of the full set (snfp_min_m40); hold SNM" \
           "  does not depend on them.  Pull-ups 0.42/0.20 with 1.26 pass gates gave 124 mV statically, but 2 of the 40" \
           "  Monte Carlo runs then failed with the boost on (the first read right after the block write of 1s: the" \
           "  written high node had not risen), so the pull-ups stay at L 0.15 and the pass gates carry the margin." \
           "- A first sizing with long (L=0.30) pull-ups had more static write margin, but the written high node then" \
           "  took tens of ns to rise and a read right after a write failed; the static margin alone does not show it." \
-          "- Read port (session 2): the extracted array failed reads of a 1 at ss_min_125 with the boost on (8 of 128," \
+          "- Read port: the extracted array failed reads of a 1 at ss_min_125 with the boost on (8 of 128," \
           "  XRD 1.26 / XRA 0.64): with rwl boosted, XRD (gate at q = VDD) and not XRA limits the stack, the read" \
           "  bitline fell too slowly, and the sense inverter, near threshold at 0.81 V, only moves dout once rbl is" \
           "  down to about 0.3 V, so dout was still at 0.39 V at the sample.  A wider XRA alone (1.26) made it" \

@@ -32,7 +32,7 @@
 #   Sense inverter near threshold: ~5 uA into ~5 fF for 0.45 V: 0.45 ns.
 #   Window = 1.5 x (0.6 + 0.33 + 0.45) = 2.1 ns.  Boost off: its rwl rises near threshold (about 1.5 ns
 #   to 0.6 V), 1.5 + 0.89 + 0.45 = 2.8 ns > 2.1 ns, so boost off may fail at ss while boost on passes.
-# Re-derived a SECOND time (session 5) from the tile's EXTRACTED sram8x8 (build/pex/tile, bench
+# Windows in use, derived from the tile's EXTRACTED sram8x8 (build/pex/tile, bench
 # tile_pex_sram, local bus interleaved; total C per net): wwl 103-149 fF, rwl 80-99 fF, wbl/wblb
 # 56-90 fF, rbl 52-65 fF.  Drive currents, DC at VDD 0.9 V, Vgs 0.9, |Vds| 0.45 V, 27 C:
 #   pfet 6.72/0.15 (sram_inv16 pull-up, precharge): 37 uA tt, 18.8 uA ss; nfet 3.36/0.15: 119 uA tt, 88 uA ss.
@@ -44,8 +44,8 @@
 # Data set-up: wbl/wblb by sram_inv16, 90f*0.45/18.8u = 2.2 ns at ss (+0.5 ns pre-driver), shorter than
 #   the wordline delay (6 ns at ss), so TSU stays 0.6 ns (the wordline rises after the data).
 # Precharge: pfet 6.72 recharges a fully discharged rbl: 65f*0.9/18.8u = 3.1 ns at ss -> TPRE = 1.5 x 3.1 = 4.7 ns.
-# Read: rwl rise to 0.6 V with the extracted load, boost on, tt: 1.0 ns (seen with the session-start
-#   extraction, rwl 72-135 fF, so conservative) -> ss 2.0 ns;
+# Read: rwl rise to 0.6 V with the extracted load, boost on, tt: 1.0 ns (seen on an extraction with
+#   rwl 72-135 fF, more than the 80-99 fF above, so conservative) -> ss 2.0 ns;
 #   t_dis,on = 65f*0.45/21.8u = 1.34 ns (iread_on ss_nom_27 as before); sense 0.45 ns;
 #   TREAD = 1.5 x (2.0 + 1.34 + 0.45) = 5.7 ns.  Boost off: t_dis,off = 65f*0.45/8.1u = 3.6 ns,
 #   2.0 x 1.5 + 3.6 + 0.45 = 7.1 ns > 5.7 ns, so boost off may fail at ss (reported only).

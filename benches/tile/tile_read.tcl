@@ -16,7 +16,7 @@
 #        does).  RESULT vout_5u (the held level), vpad_5u, vout_est_5u = vpad/0.125,
 #        vout_est_err_pct, ihold_5u_uA = what the hold source delivers: the sink (code 5), the
 #        divider, and what flows back into the stopped pump (24.96 uA at tt_nom_27 with the sink at
-#        code 0, session 4: the pump is stopped in this form, so that current is the bench's, not
+#        code 0: the pump is stopped in this form, so that current is the bench's, not
 #        the tile's; the pad reading does not depend on it, Vout being forced).
 source [file join [file dirname [info script]] .. .. flow common.tcl]
 source [file join $::ROOT flow corners.tcl]

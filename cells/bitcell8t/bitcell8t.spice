@@ -8,12 +8,12 @@
 * and L matters: in these models an nfet at L=0.30 has a lower Vth than at 0.15 (about 0.63-0.68 V
 * against 0.76-0.77 V at W 0.42-1.68, tt) and a pfet at L=0.30 a much higher one (0.83-0.91 V against
 * 0.70 V).  Hence pass gates and pull-downs at L=0.30.  A first version with 0.42/0.30 pull-ups had
-* good static write margin but its written high node took tens of ns to rise.  Write margin (session 2):
+* good static write margin but its written high node took tens of ns to rise.  Write margin:
 * with 0.84/0.30 pass gates the write margin at snfp 0.81 V was 67 mV (limit 100).  Pull-ups 0.42/0.20
 * with 1.26 pass gates gave 124 mV statically but failed the 40-seed Monte Carlo (2 runs, boost on: the
 * first read right after the block write of 1s, the written high node still low).  So the pull-ups stay
 * 0.15 long and the pass gates are 2.1 wide: 110 mV at the worst corner (snfp_min_m40) of all 45.
-* Read port (session 2): the extracted array failed the read of a 1 at ss 0.81 V 125 C with the boost on
+* Read port: the extracted array failed the read of a 1 at ss 0.81 V 125 C with the boost on
 * (XRD 1.26 / XRA 0.64): with the boost on XRD, not XRA, limits the stack, rbl fell too slowly and
 * the sense inverter (near threshold there) had not switched at the sample.  XRD 1.68 / XRA 0.84 gives
 * 1.5x the boosted read current (19.5 against 13.2 uA at ss_min_125) at a boost gain of 2.9.

@@ -31,26 +31,23 @@ the brief names is served here.
 | block | what | folder | status (figures not yet met: `spec/open.tsv`) |
 |---|---|---|---|
 | devices | device characterisation that feeds the hand analysis | `benches/devices` | done, runs in CI |
-| cp4 | four-stage two-branch pump, clock-rail regulator (~1.67 V target), ring oscillator, non-overlap clocks, 10 pF output cap; Dickson comparison | `cells/cp4`, `cells/dickson4`, `benches/cp4` | Session 5: every cp4 schematic row passes at ci5 (short form). Sizes changed in flow/size_pump.tcl after a measured power split (drivers were the largest consumer): pump pfets 5.0 -> 2.5 um, clock driver last stages 35/87.5 -> 12/18 um, stage 3 1.5/10 um, NOR pfets 1.0 um, ring L 0.85 um. eff20 26.5 (ff) - 36.3 % (ss), non-overlap 0.236-0.338 ns, Vout5 tt 8.183 V / ss 7.527 V, ripple20 14-18 mV, fosc 71-105 MHz. New row cp4_outsw20 (output-switch drop at 20 uA, ours, 95 mV, hand_analysis#outsw): 74-79 mV. Full form (cp4_load at 18 of the 45 corners: tt, ss and snfp at the 1.98 V supply, ss and snfp at -40 C nominal supply, ss_nom_27, ff_min_125 and ci5; cp4_stress at 13 of them): over the 1.98 V overstress limit at the 1.98 V supply (\|Vgs\| up to 2.043 V at ss_max_125, the ring inverter xosc.xi1) and in \|Vgb\| of the divide-by-2 latch at -40 C (up to 2.047 V at ss_max_m40); eff20 24.1-24.4 % at snfp_max_*: the clock rail follows VDD (issue 13). The other corners are not yet run in the full form; at ci5 the full form passes every row (Vout5 tt 8.184 V, ss_min_125 7.527 V; max \|Vgs\| 1.957 V at snfp_nom_27). |
-| cp4 layout | Magic Tcl layout, DRC, LVS, extraction, post-layout benches | `cells/cp4/*.tcl`, `benches/cp4_layout` | Regenerated from the session-5 sizes: DRC 0, LVS unique match with 0 property errors on all seven cp4 LVS cells; 538.4 x 585.7 um; extracted Cpar 10.38 fF (hand estimate ~50 fF). Post-layout short form (ci3): Vout5 tt 7.726 V, ss 7.122 V, ff 8.022 V; Vout20 6.51-7.55 V; ripple20 32-43 mV; max \|Vgs\|=\|Vgd\| 1.66-1.75 V. The extracted phi1/phi2 gap is 0.72-1.07 ns (above the ~0.8 ns drift threshold of the old 5 um pfets; the branches stay together over the 8 us run, longer runs not made) (LAYOUT_NOTES 28) |
-| wlboost | regulated read-wordline boost, 3-bit trim | `cells/wlboost`, `benches/wlboost` | CI rows pass (err tt -0.6, ss -3.9, ff +5.6 mV; post-layout -2.6/-15.8/-2.0 mV). Session 4: clock keeps full swing ss -40 C .. ff 125 C, start-up stage, comparator bias cut: the four session-3 sign-off failures pass on the schematic. Full form (all 45 corners, schematic): error within 40 mV at every corner (worst +32.4 mV at snfp_min_125), trim monotonic, ripple over 30 mV at 6 hot or high-supply corners (up to 48.1 mV at fnsp_max_125); offset sigma over 40 seeds 6.38 mV. Post-layout (ci5): -42.1 mV at snfp_nom_27, the extracted loop not settled (ripple 129 mV) |
+| cp4 | four-stage two-branch pump, clock-rail regulator (~1.67 V target), ring oscillator, non-overlap clocks, 10 pF output cap; Dickson comparison | `cells/cp4`, `cells/dickson4`, `benches/cp4` | Sizes from flow/size_pump.tcl (cells/cp4/cp4_sizes.spice): pump pfets 2.5 um, clock-driver last stage 12/18 um, stage 3 1.5/10 um, NOR pfets 1.0 um, ring L 0.85 um. Short form, ci5: every row passes; eff20 26.5 (ff) - 36.3 % (ss), non-overlap 0.236-0.338 ns, Vout5 tt 8.183 V / ss 7.527 V, ripple20 14-18 mV, fosc 71-105 MHz, output-switch drop at 20 uA (cp4_outsw20, 95 mV, hand_analysis#outsw) 74-79 mV. Full form (cp4_load at 18 of the 45 corners: tt, ss and snfp at the 1.98 V supply, ss and snfp at -40 C nominal supply, ss_nom_27, ff_min_125 and ci5; cp4_stress at 13 of them): over the 1.98 V overstress limit at the 1.98 V supply (\|Vgs\| up to 2.043 V at ss_max_125, the ring inverter xosc.xi1) and in \|Vgb\| of the divide-by-2 latch at -40 C (up to 2.047 V at ss_max_m40); eff20 24.1-24.4 % at snfp_max_*: the clock rail follows VDD (issue 13). At ci5 the full form passes every row (Vout5 tt 8.184 V, ss_min_125 7.527 V; max \|Vgs\| 1.957 V at snfp_nom_27); the other corners are not yet run in the full form. |
+| cp4 layout | Magic Tcl layout, DRC, LVS, extraction, post-layout benches | `cells/cp4/*.tcl`, `benches/cp4_layout` | Drawn from the sizes of cells/cp4/cp4_sizes.spice: DRC 0, LVS unique match with 0 property errors on all seven cp4 LVS cells; 538.4 x 585.7 um; extracted Cpar 10.38 fF (hand estimate ~50 fF). Post-layout short form (ci3): Vout5 tt 7.726 V, ss 7.122 V, ff 8.022 V; Vout20 6.51-7.55 V; ripple20 32-43 mV; max \|Vgs\|=\|Vgd\| 1.66-1.75 V; full form at ci5: every row passes (max \|Vgs\| 1.772 V at snfp_nom_27). The extracted phi1/phi2 gap is 0.66-1.07 ns (full form, ci5), around and above the ~0.8 ns at which 5 um pump pfets let the branches drift apart; with the 2.5 um pfets the stage-3 branch imbalance stays at 16-62 mV over the 10 us runs (longer runs not made) |
+| wlboost | regulated read-wordline boost, 3-bit trim | `cells/wlboost`, `benches/wlboost` | Short form (ci3): err tt -0.6, ss -3.9, ff +5.6 mV; post-layout -2.6/-15.8/-2.0 mV. The clock keeps full swing from ss -40 C to ff 125 C (start-up stage, cut comparator bias). Full form (all 45 corners, schematic): error within 40 mV at every corner (worst +32.4 mV at snfp_min_125), trim monotonic, ripple over 30 mV at 6 hot or high-supply corners (up to 48.1 mV at fnsp_max_125); offset sigma over 40 seeds 6.38 mV. Post-layout (ci5): -42.1 mV at snfp_nom_27, the extracted loop not settled (ripple 129 mV) |
 | sram | 8T bitcell, 8x8 array, periphery | `cells/bitcell8t`, `cells/sram8x8`, `benches/sram` | the post-layout pattern test runs on the tile's sram8x8 extracted whole (periphery + bus + array): 0 fails with boost on at tt, 64 with boost off (report only); schematic pattern 0 fails at ci3. Full form of the extracted pattern test (solid, checkerboard, March C-): 0 fails with the boost on at tt_nom_27 and ff_max_m40, 9 at ss_nom_27 and 127 at ss_min_125 (reads of a 1 too slow for the 5.7 ns window); the schematic full form gives 0 at tt_nom_27, ss_nom_27 and ss_min_125 (the other 42 corners not yet run); 40-seed Monte Carlo (ss_mm, 0.9 V, 27 C): 0 runs fail with the boost on, 0 with it off |
 | amux, isink | analog mux (buffered) to the kit's analog pad, 1-31 uA sink | `cells/amux`, `cells/isink` | all rows pass at 45 sign-off corners; DRC 0, LVS match |
 | tile | tile top, bench procedure | `cells/tile`, `doc/bench_procedure.md` | cp4 + amux + isink + wlboost + sram8x8 with periphery; DRC 0, LVS unique match; density: the tile is filled with the kit's fill rules in build/ and checked in 700 um windows against the kit's limits (0 errors, 58 windows; flow/density.tcl), fill DRC per step (flow/fill_drc.tcl); tile_pump_read has a short form (Vout held at the pump's measured level) |
-| faults | planted faults that the checks must catch | `faults/faults.tsv`, `flow/plant_faults.tcl` | Session 5: brief fault 1 (a switch gate on its own branch) no longer fails Vout5 on the stronger pump (7.768 V) but breaks the overstress rows (max \|Vgd\| 2.517 V): its catch includes cp4_vgs/cp4_vgd of the same transient. Brief fault 2 (minimum-width output switch) is caught by the new output-switch row cp4_outsw20 (Vout20 still cannot see it against the frozen 5.5 V). The SRAM fault moved to the layout (sram_rd_lay: read driver at 0.42 um in the bitcell layout, tile re-extracted, extracted pattern fails 64 reads), because the schematic pattern test no longer sees read-port or write-ratio mis-sizes with the 5.7 ns window (doc/faults.md) |
+| faults | planted faults that the checks must catch | `faults/faults.tsv`, `flow/plant_faults.tcl` | 27 faults, all caught. Brief fault 1 (a switch gate on its own branch) does not fail Vout5 on this pump (7.768 V) but breaks the overstress rows (max \|Vgd\| 2.517 V): its catch includes cp4_vgs/cp4_vgd of the same transient. Brief fault 2 (minimum-width output switch) is caught by the output-switch row cp4_outsw20 (Vout20 cannot see it against the frozen 5.5 V). The SRAM fault is in the layout (sram_rd_lay: read driver at 0.42 um in the bitcell layout, tile re-extracted, extracted pattern fails 64 reads), because the schematic pattern test does not see read-port or write-ratio mis-sizes with the 5.7 ns window (doc/faults.md) |
 
 The spec check (`build/report_short.md` after `make test`, `build/report_full.md` after `make`) is
 the authority on what holds; `spec/open.tsv` lists what does not.
 
-## CI time (measured 2026-12-16, session 5)
-A clean clone of 0909e8b (the tree of this README, without the later doc-only commits) run as
-`taskset -c 0,1 bash .ci/run` (two cores, two jobs, `CI=true`) on an otherwise idle machine:
-**227 passed, 0 failed in 3209 s (53.5 min)**. The stages: benches (short) 2676 s, spec check 0 s, fault planter
-self-test 19 s, planted faults 512 s (27 caught, 0 escaped). The same tree with 7 jobs: 1825 s.
-The long pole is the tile's density (383 s) and fill DRC (649 s): flow/run_all.tcl starts them
-once every stage-2 run has started (runs are taken in stage order), so they end the bench stage.
-Starting them earlier would save a few minutes on two cores. The margin to the 60-minute bound is
-6.5 min.
+## CI time
+`.ci/run` on a clean clone, pinned to two cores (`taskset -c 0,1`, two jobs, `CI=true`, empty
+`HOME`) with one other simulation on the machine's other cores: **539 passed, 0 failed in 3994 s**
+(benches 3307 s, planted faults 659 s), above the 60-minute bound on two cores (issue 16). The
+long poles of the bench stage are the tile's fill DRC (684 s) and density (466 s), then the pump
+transients (cp4_load 340-474 s, cp4_pex_load 408-456 s each).
 
 ## Layout of the repository
 ```

@@ -61,6 +61,12 @@ proc spec_tables {{root {}}} {
     if {$root eq {}} { set root $::ROOT }
     return [lsort [lsearch -all -inline -not [glob -nocomplain [file join $root spec *.tsv]] */open.tsv]]
 }
+# The spec rows as a dict id -> row (the last of a repeated id; flow/check_spec.tcl reports repeats).
+proc spec_rows {{root {}}} {
+    set rows [dict create]
+    foreach t [spec_tables $root] { foreach r [read_table $t] { dict set rows [dict get $r id] $r } }
+    return $rows
+}
 # spec/frozen.txt (env FLOW_FROZEN_TABLE for the flow's own tests)
 proc frozen_file {} {
     if {[info exists ::env(FLOW_FROZEN_TABLE)]} { return $::env(FLOW_FROZEN_TABLE) }

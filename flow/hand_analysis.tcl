@@ -20,8 +20,7 @@ proc res {bench corner fig} {
 }
 proc dev {corner fig} { res devchar $corner $fig }
 proc f {v {d 3}} { format "%.${d}g" $v }
-set spec [dict create]
-foreach t [spec_tables] { foreach r [read_table $t] { dict set spec [dict get $r id] $r } }
+set spec [spec_rows]
 proc speclimit {id} { dict get $::spec $id limit }
 proc specbrief {id} { dict get $::spec $id brief }
 proc spectable {} {

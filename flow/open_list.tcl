@@ -4,8 +4,7 @@
 # corner or limit that spec/ does not have.
 source [file join [file dirname [info script]] common.tcl]
 if {[catch {set orows [verdict::open_read]} err]} { die "open list: $err" }
-set spec [dict create]
-foreach t [spec_tables] { foreach r [read_table $t] { dict set spec [dict get $r id] $r } }
+set spec [spec_rows]
 puts -nonewline [verdict::open_text $orows]
 set bad [verdict::open_check $orows $spec]
 foreach b $bad { puts "ERROR: $b" }

@@ -409,11 +409,9 @@ array set ::SAMERUN {cp4_load cp4_stress cp4_stress cp4_load}
 proc eval_term {term d tree corner bench lf} {
     set term [string trim $term]
     if {[regexp {^spec:(\S+)$} $term -> sid]} {
-        set row {}
-        foreach t [spec_tables $tree] {
-            foreach r [read_table $t] { if {[dict get $r id] eq $sid} { set row $r } }
-        }
-        if {$row eq {}} { error "spec row '$sid' not found" }
+        set rows [spec_rows $tree]
+        if {![dict exists $rows $sid]} { error "spec row '$sid' not found" }
+        set row [dict get $rows $sid]
         set rb [dict get $row bench]
         if {$rb ne $bench && !([info exists ::SAMERUN($bench)] && $rb in $::SAMERUN($bench))} {
             error "spec row $sid is measured by $rb, not $bench"

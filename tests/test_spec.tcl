@@ -18,8 +18,7 @@ set anchors [regexp -all -inline {<a id="([^"]+)"></a>} $ha]
 # unit -> {kind factor-to-base}: the brief's number is compared in the row's own unit
 set UNITS {V {volt 1} mV {volt 1e-3} uA {amp 1e-6} nA {amp 1e-9} MHz {freq 1e6} us {time 1e-6} ns {time 1e-9}}
 set briefnum [dict create]
-set rows [dict create]
-foreach t [spec_tables] { foreach r [read_table $t] { dict set rows [dict get $r id] $r } }
+set rows [spec_rows]
 set frozen [dict create]
 foreach r [read_table [file join $::ROOT spec frozen.txt]] { dict set frozen [dict get $r id] $r }
 

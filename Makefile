@@ -19,10 +19,27 @@ setup:               ## check the tools and the kit, write build/.spiceinit
 test: setup          ## the CI checks: flow self-tests, frozen spec, short benches, spec, planted faults
 	@$(TCLSH) tests/run.tcl
 
-# the spec check runs after a failed run too (it names what failed), and the target fails with either
-signoff: setup       ## full corners and Monte Carlo (not in CI), then the spec check
+# The spec check runs after a failed run too (it names what failed), and the target fails with either.
+# BLOCK=<block> (a value of the spec rows' block column): only the benches those rows name, with
+# what they need from earlier stages (flow/run_all.tcl -rows_of, listed first), then the spec
+# check of that block's rows and its report doc/signoff_<block>.md (flow/signoff_report.tcl);
+# prints the wall time of the run phase and of the whole target.  An unknown block stops at once.
+# SIGNOFF_OUT: where the report goes (the flow's self-tests write theirs under build/).
+SIGNOFF_OUT ?= doc/signoff_$(BLOCK).md
+signoff: setup       ## full corners and Monte Carlo (not in CI), then the spec check; BLOCK=cp4: that block only, report doc/signoff_cp4.md
+ifeq ($(strip $(BLOCK)),)
 	@rc=0; $(TCLSH) flow/run_all.tcl -form full -jobs $(JOBS) || rc=$$?; \
 	$(TCLSH) flow/check_spec.tcl -form full -report build/report_full.md || rc=1; exit $$rc
+else
+	@SECONDS=0; t0=$$(date +%s); \
+	$(TCLSH) flow/run_all.tcl -form full -rows_of $(BLOCK) -list || exit 2; \
+	stamp=$$($(TCLSH) flow/signoff_report.tcl $(BLOCK) -out $(SIGNOFF_OUT) -stamp) || exit 2; \
+	rc=0; s0=$$SECONDS; $(TCLSH) flow/run_all.tcl -form full -rows_of $(BLOCK) -jobs $(JOBS) || rc=$$?; run_s=$$((SECONDS - s0)); \
+	echo "signoff $(BLOCK): run phase $$run_s s wall"; \
+	$(TCLSH) flow/check_spec.tcl -form full -block $(BLOCK) -report build/report_full_$(BLOCK).md || rc=1; \
+	$(TCLSH) flow/signoff_report.tcl $(BLOCK) -out $(SIGNOFF_OUT) -commit "$$stamp" -run_s $$run_s -jobs $(JOBS) -since $$t0 || rc=1; \
+	echo "signoff $(BLOCK): run phase $$run_s s, whole target $$SECONDS s wall ($(JOBS) jobs, $$(nproc) cores)"; exit $$rc
+endif
 
 devices: setup       ## device characterisation bench at the CI corners
 	@$(TCLSH) flow/run_all.tcl -form short -block devices -jobs $(JOBS)

@@ -13,7 +13,8 @@
 # run checked and that now meets its limit fails the run until its line is removed.  A line whose
 # measured value is `error` holds a run that gives no figure there (its cause in the line); once
 # the run gives a figure, the line must be updated or removed.  The list is
-# printed at the end.  Without -block, fewer rows checked than spec/frozen.txt holds fails the run.
+# printed at the end.  -block NAME checks only the rows whose block column is NAME (a block that no
+# row names is an error); without -block, fewer rows checked than spec/frozen.txt holds fails the run.
 # Closes with "N passed, N failed"; exit 1 on any failure.
 source [file join [file dirname [info script]] common.tcl]
 
@@ -47,6 +48,8 @@ foreach r $rows {
     if {[dict exists $spec $id]} { verdict FAIL $id "duplicate id"; continue }
     dict set spec $id $r
 }
+# -block selects the rows by their block column; a block no row names is an error, not "0 passed"
+if {$block ne {} && [catch {spec_block_known $spec $block} err]} { die $err }
 # the open list: malformed or inconsistent with spec/ fails the run
 set orows {}
 if {[catch {set orows [verdict::open_read]} err]} {

@@ -67,6 +67,11 @@ proc spec_rows {{root {}}} {
     foreach t [spec_tables $root] { foreach r [read_table $t] { dict set rows [dict get $r id] $r } }
     return $rows
 }
+# A block of the spec rows (dict id -> row, their block column); an unknown one is an error naming them.
+proc spec_block_known {spec block} {
+    set blocks [lsort -unique [lmap r [dict values $spec] {dict get $r block}]]
+    if {$block ni $blocks} { error "unknown block '$block' (blocks of the spec rows: [join $blocks {, }])" }
+}
 # spec/frozen.txt (env FLOW_FROZEN_TABLE for the flow's own tests)
 proc frozen_file {} {
     if {[info exists ::env(FLOW_FROZEN_TABLE)]} { return $::env(FLOW_FROZEN_TABLE) }

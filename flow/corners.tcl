@@ -38,6 +38,9 @@ namespace eval corners {
         }
     }
     set sets(full) $full
+    # every process at the highest supply (1.1 x nominal) and -40 C, where the clock rail's
+    # reference (and the rail) is highest: 5 corners (cp4's power-up)
+    set sets(maxcold) [lsearch -all -inline -glob $full *_max_m40]
     # process corners at nominal supply and 27 C (a tester trims here)
     set sets(proc27) {tt_nom_27 ss_nom_27 ff_nom_27 fnsp_nom_27 snfp_nom_27}
     unset full p s t

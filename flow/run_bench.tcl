@@ -11,8 +11,11 @@
 #           "RESULT <figure> <value>" per figure.
 #   tcl   : the source is a tclsh script called as: tclsh <script> <args...> -corner C -form F -run DIR
 #           that prints RESULT lines the same way.
-# Results go to build/results/<bench>/<corner>.res.  Any failure (tool error, non-zero exit,
-# no RESULT line, a NaN, a timeout, an unresolved placeholder) writes "ERROR <cause>" and exits 1.
+# Results go to build/results/<bench>/<corner>.res: one "figure value" line per RESULT, then
+# _runtime_s (the run's wall time) and _form (the form it ran in: a bench that reports another's
+# figures, cp4_stress, takes them only from a run of its own form).  Any failure (tool error,
+# non-zero exit, no RESULT line, a NaN, a timeout, an unresolved placeholder) writes
+# "ERROR <cause>" (and _form) and exits 1.
 source [file join [file dirname [info script]] common.tcl]
 
 set form short
@@ -32,8 +35,8 @@ file mkdir [file dirname $resf]
 file delete -force $resf
 
 proc fail {cause} {
-    global resf bench corner
-    set fh [open $resf w]; puts $fh "ERROR $cause"; close $fh
+    global resf bench corner form
+    set fh [open $resf w]; puts $fh "ERROR $cause\n_form $form"; close $fh
     puts stderr "FAIL $bench @ $corner: $cause"
     exit 1
 }
@@ -106,6 +109,6 @@ foreach {m k v} [regexp -all -inline -line {^RESULT\s+(\S+)\s+(\S+)} $out] {
     lappend res "$k $v"
 }
 if {$res eq {}} { fail "no RESULT line in output (log $log)" }
-lappend res "_runtime_s [format %.1f [expr {$ms/1000.0}]]"
+lappend res "_runtime_s [format %.1f [expr {$ms/1000.0}]]" "_form $form"
 set fh [open $resf w]; puts $fh [join $res \n]; close $fh
 puts "ok   $bench @ $corner ([format %.1f [expr {$ms/1000.0}]] s)"

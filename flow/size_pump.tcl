@@ -14,7 +14,7 @@ set ROOT [file normalize [file join [file dirname [info script]] ..]]
 
 # ---- inputs (design point) -------------------------------------------------------------
 array set P {
-    -vdd 1.8 -vclk 1.67 -vmin 1.62 -f 100e6 -fmin 50e6 -io 5e-6 -n 4 -c 1e-12 -cpar 50e-15
+    -vdd 1.8 -vclk 1.65 -vmin 1.62 -f 100e6 -fmin 50e6 -io 5e-6 -n 4 -c 1e-12 -cpar 50e-15
     -out cells/cp4/cp4_sizes.spice
 }
 foreach {k v} $argv {
@@ -131,42 +131,41 @@ set novwn 1.0; set novwp 1.0
 proc wdrv {w} { expr {max(0.42, round($w*10)/10.0)} }
 set drv [list {1.3 3.3} {3.9 9.8} [list [wdrv [expr {$wdn/8.0}]] [wdrv [expr {$wdn/3.0*2.5}]]] [list [wdrv $wdn] [wdrv [expr {$wdn*1.5}]]]]
 
-# Ring oscillator: 5 inverting stages (NAND + 4 inverters) of Wn=oscwn/Wp=oscwp at length oscl, on
-# the vclk rail; the ring runs at 2f (divide-by-2).  Issue 4 (post-layout): each extracted ring node
-# carries ~12-20 fF of wiring + neighbour coupling, which slowed the drawn ring to ~1/3 of the
-# schematic (Wn/Wp 0.42/1.0, L 0.85: schematic 84.8 MHz, extracted 28.5 MHz; tt, ring on an ideal
-# 1.6 V rail, clk into 20 fF, benches/cp4_layout/ring_cal.tcl).  5x wider devices make the gate load dominate:
-# Wn/Wp 2.1/5.0 measured (same bench, 2026-12-16): L 0.75 -> schematic 103.5 (tt) / 110.6 (ff -40 C),
-# extracted 64.6 MHz; L 0.70 -> schematic 117.6 / 125.5, extracted 72.0 MHz (ring+divider 157 uA).
-# The SCHEMATIC fosc bound (spec cp4_fosc_hi 150 MHz, fastest at ff -40 C) limits how short L can
-# be: L is set for the schematic ring at ff -40 C to run at fsch_max = 130 MHz (f ~ L^-1.93),
-# so the extracted pump clock is ~72 MHz at tt, below the f of the switch sizing above.
-set oscwn 2.1; set oscwp 5.0
-# Session 5 (issue 3, eff20): 88 MHz (was 130 MHz, L 0.70 -> 0.85).  Every clock-path loss (ring,
-# drivers, gap back-conduction) scales with f; measured (build/exp, ff 1.98 V -40 C, 20 uA, new driver
-# sizes): L 0.70 -> 0.80: pump clock 140.3 -> 112.5 MHz, ring 114 -> 102 uA, total 344 -> 312 uA,
-# Vout 8.123 -> 8.124 V (the droop I/(fC) grows, the gap back-conduction per us falls), eff20 23.1 -> 25.4 %.
-# L 0.80 -> 0.85 (final sizes otherwise): ff 112.7 -> 101.7 MHz, total 309 -> 297 uA, eff20 25.5 -> 26.5 %
-# (flow bench cp4_load ff_max_m40 at L 0.80: 25.6 %, 0.6 % above the limit).  Price: the ring's first
-# node overshoots vclk a little more (snfp 1.8 V 27 C, 0 uA: max v(r0) 1.947 -> 1.956 V, the worst
-# |Vgs| of cp4_stress, limit 1.98).  The extracted clock slows with L (tt 67.6 MHz at L 0.70, 60.1 MHz
-# at L 0.80 in cp4_pex_load).
-set fsch_max 88e6
-set oscl [expr {round(0.70*pow(125.5e6/$fsch_max, 1.0/1.93)*20)/20.0}]
+# ---- ring oscillator (cells/cp4/ringosc.spice): five current-starved stages at the pump clock ----
+# Each stage is a short core pair (Wn/Wp oscwn/oscwp, L 0.15) between a starving pfet and nfet (L
+# oscls) biased from the regulator's reference diode XMR (W/L 1/1 at ~10 uA): starving nfet W oscwsn
+# (mirror 1:oscwsn), starving pfet W oscwsp through the bias branch XMB0 (oscwb) -> pfet diode XMB1
+# (oscwbp): Istarve = oscwsn x 10 uA both ways, so the rising and falling edges match (duty ~50 %,
+# no divider).  Each node carries an nfet gate capacitor W = L = oscwc:
+#   stage delay td = Cnode (Vclk/2) / Istarve,  f = 1/(2 x 5 x td) = Istarve / (5 Cnode Vclk)
+# The frequency follows the bias current and Cnode, not the rail or the core devices' drive.  The
+# short core devices carry little channel charge: an input edge kicks the next node a few per cent
+# of the swing past the rails (a long-channel core couples ~13 % of its swing, ~0.2 V past vclk).
+set cox 8.4e-15          ;# nfet gate capacitance per um^2 (inversion)
+set oscwn 0.42; set oscwp 0.84; set oscls 1
+set oscwsn 3; set oscwsp 6; set oscwb 1; set oscwbp 2
+set istarve [expr {$oscwsn*10e-6}]
+# core gates and drain junctions on each node, besides the capacitor (~2.5 fF)
+set ccore 2.5e-15
+set cnode [expr {$istarve/(5.0*$f*$vclk)}]
+set oscwc [expr {round(sqrt(($cnode - $ccore)/$cox)*20)/20.0}]
 
 # ---- clock-rail regulator (cells/cp4/clkreg.spice) --------------------------------------
 # Reference: one diode nfet W/L 1/1 at ~10 uA (near its zero-TC current, vr ~0.88 V) fed from en
 # by res_xhigh_po (~7.2 kOhm per um of length, w 0.35): L = (VDD - vr)/10 uA.
-# vclk = vr*(1 + RD1/RD2) (+ amplifier offset, measured +0.05..0.1 V): RD1/RD2 from vclk.
+# Balanced transconductor: pair XMA/XMB on a tail of rg_wt x 10 uA; the pass-mirror diode XMD takes
+# I_A + I_0 - I_B (XMBM mirrors I_B into it, XMC sinks I_0 = rg_wc x 10 uA), so the pair sits near
+# balance over the whole load range (pass current = np x (I_A - I_B + I_0)) and the DC offset is
+# small: vclk = vr (1 + RD1/RD2).
 set rg_vr 0.88
 set rg_lref [expr {round(($vdd - $rg_vr)/10e-6/7.2e3*2)/2.0}]
 set rg_ld2 25
-set rg_ld1 [expr {round($rg_ld2*(($vclk - 0.09)/$rg_vr - 1.0))}]
-# soft start: RSS (L=340, 2.45 Mohm) x CSS (nfet gate 5x5 um): measured tau ~0.7 us (8x8 um: ~1.8 us,
-# too slow: vout still creeping > 1 mV/period at 6-8 us)
-# pass mirror 1:np of the 20 uA tail (current limit np*20 uA ~ 1 mA, 2-4 x the drivers' draw)
-set rg_np 50
-# decoupling: nfet gate caps 10x10 um x mdec (~85 fF each): mdec=100 ~ 8.5 pF on vclk
+set rg_ld1 [expr {round($rg_ld2*($vclk/$rg_vr - 1.0)*2)/2.0}]
+# soft start: RSS (L=340, 2.45 Mohm) x CSS (nfet gate 5x5 um): tau ~0.7 us
+# pass mirror 1:np of I_0 at balance (np x I_0 = 200 uA, the drivers' and ring's typical draw);
+# current limit np x (tail + I_0) = 1 mA
+set rg_wt 2; set rg_wc 0.5; set rg_np 40
+# decoupling: nfet gate caps 10x10 um x mdec (~0.8 pF each): mdec=100 ~ 80 pF on vclk
 
 # ---- well diodes (intended layout footprint per stage) --------------------------------
 # isolated p-well holding the two nfets, DNW holding p-well and the pfet n-well.
@@ -212,9 +211,9 @@ foreach np $drv {
     lappend lines ".param cp_drv${i}n=$w cp_drv${i}p=$wpd"
 }
 lappend lines ".param cp_lg_wn=0.42 cp_lg_wp=1.0 cp_lg_l=0.15 cp_nov_wn=$novwn cp_nov_wp=$novwp"
-lappend lines ".param cp_osc_wn=$oscwn cp_osc_wp=$oscwp cp_osc_l=$oscl"
+lappend lines ".param cp_osc_wn=$oscwn cp_osc_wp=$oscwp cp_osc_l=0.15 cp_osc_wsn=$oscwsn cp_osc_wsp=$oscwsp cp_osc_ls=$oscls cp_osc_wb=$oscwb cp_osc_wbp=$oscwbp cp_osc_wc=$oscwc"
 lappend lines ".param cp_rg_lref=$rg_lref cp_rg_wr=1 cp_rg_lr=1 cp_rg_lss=340 cp_rg_wss=5 cp_rg_mss=1"
-lappend lines ".param cp_rg_wt=2 cp_rg_wi=20 cp_rg_li=0.5 cp_rg_wd=4 cp_rg_lp=0.5 cp_rg_np=$rg_np"
+lappend lines ".param cp_rg_wt=$rg_wt cp_rg_wi=20 cp_rg_li=0.5 cp_rg_wd=4 cp_rg_lp=0.5 cp_rg_np=$rg_np cp_rg_wc=$rg_wc"
 lappend lines ".param cp_rg_ld1=$rg_ld1 cp_rg_ld2=$rg_ld2 cp_rg_wdec=10 cp_rg_mdec=100"
 set fh [open [file join $ROOT $P(-out)] w]
 puts $fh [join $lines \n]

@@ -1,6 +1,7 @@
 #!/usr/bin/env tclsh
 # `make test`: every check CI runs, stage by stage, with the time of each stage.
 #   1 flow self-tests (bad inputs)     tests/test_flow.tcl
+#     sign-off self-tests              tests/test_signoff.tcl (make signoff BLOCK=, the report)
 #   2 frozen specification             tests/test_spec.tcl
 #     gates (every limit can fail)     tests/test_gates.tcl
 #   3 generated files are current      tests/test_generated.tcl
@@ -13,6 +14,7 @@ set root [file normalize [file join [file dirname [info script]] ..]]
 set jobs [expr {[info exists env(FLOW_JOBS)] ? $env(FLOW_JOBS) : 2}]
 set stages [list \
     "flow self-tests"     [list tclsh [file join $root tests test_flow.tcl]] \
+    "sign-off self-tests" [list tclsh [file join $root tests test_signoff.tcl]] \
     "frozen spec"         [list tclsh [file join $root tests test_spec.tcl]] \
     "gates"               [list tclsh [file join $root tests test_gates.tcl]] \
     "generated files"     [list tclsh [file join $root tests test_generated.tcl]] \

@@ -7,21 +7,9 @@ set env(FLOW_BENCH_TABLES) [file join $cases benches.tsv]
 # the case tables are held against a one-row frozen table and an empty open list
 set env(FLOW_FROZEN_TABLE) [file join $cases frozen_one.txt]
 set env(FLOW_OPEN_TABLE) [file join $cases open_empty.tsv]
-set pass 0; set fail 0
-proc check {name ok detail} {
-    global pass fail
-    if {$ok} { incr pass; puts "PASS $name" } else { incr fail; puts "FAIL $name: $detail" }
-}
+source [file join [file dirname [info script]] lib.tcl]
 # run a flow script; returns {exitcode output}
-proc run {args} {
-    set rc [catch {exec -ignorestderr tclsh {*}$args 2>@1} out opts]
-    set code 0
-    if {$rc} {
-        set ec [dict get $opts -errorcode]
-        set code [expr {[lindex $ec 0] eq "CHILDSTATUS" ? [lindex $ec 2] : -1}]
-    }
-    return [list $code $out]
-}
+proc run {args} { exec_rc tclsh {*}$args }
 proc resfile {bench corner} {
     global root
     set f [file join $root build results $bench $corner.res]

@@ -8,20 +8,8 @@
 # against the frozen table, the short form's own limit (ci_limit), and `make release`'s refusal.
 # Tables and results are written under build/gates and build/results/tg_* (never the real ones).
 source [file join [file dirname [info script]] .. flow common.tcl]
-set pass 0; set fail 0
-proc check {name ok detail} {
-    global pass fail
-    if {$ok} { incr pass; puts "PASS $name" } else { incr fail; puts "FAIL $name: $detail" }
-}
-proc run {args} {
-    set rc [catch {exec -ignorestderr {*}$args 2>@1} out opts]
-    set code 0
-    if {$rc} {
-        set ec [dict get $opts -errorcode]
-        set code [expr {[lindex $ec 0] eq "CHILDSTATUS" ? [lindex $ec 2] : -1}]
-    }
-    return [list $code $out]
-}
+source [file join [file dirname [info script]] lib.tcl]
+proc run {args} { exec_rc {*}$args }
 proc spit {f t} { file mkdir [file dirname $f]; set fh [open $f w]; puts -nonewline $fh $t; close $fh }
 set dir [file join $::BUILD gates]
 file delete -force $dir

@@ -4,13 +4,16 @@
 * Each segment must reach steady state: the whole-period average of vout over the last period
 * and five periods earlier differ by < 1 mV per period, else the run prints an ERROR (no pass).
 * Efficiency: Pin = VDD x (I(vdd) + I(en)); en feeds the clock-rail regulator's reference.
+* Integration: method=gear, maximum step 0.05 ns (the first tran argument).  At the worst overstress
+* corner the worst stress figure moves by less than the cp4_integ rows' limits when the step is halved
+* or the method switched to trap (flow/integ_check.tcl, bench cp4_integ).
 * Corner substituted by flow/run_bench.tcl ({{CORNER}}, form {{FORM}}).
 {{LIB}}
 .temp {{TEMP}}
 .include {{ROOT}}/cells/cp4/cp4_all.spice
 * series MIM middle nodes (output cap co1/co2, stage 3-4 caps) have no DC path: give every node
 * a 1 TOhm shunt (tau of 20 pF x 1 TOhm = 20 s, no effect within the run)
-.option rshunt=1e12
+.option rshunt=1e12 method=gear
 .param vdd={{VDD}}
 Vdd vdd 0 pwl 0 0 10n {vdd}
 Ven en 0 pwl 0 0 50n 0 50.1n {vdd}

@@ -1,7 +1,7 @@
 * cp4_load_short.inc: load segments, short form (included by the load deck; name:end_us)
-* 5 uA from enable to 5.5 us, 0 uA to 7.25 us, 20 uA to 9.5 us, 30 uA to 11.75 us.  Lengths from
-* the tt settling seen 2026-12-16 (0.25 us window averages of the old 14.5 us run: 5 uA settled
-* by 4.0 us, each load step within 1.25-1.5 us; 0.5 us more start-up for the slower corners); the deck's steady-state test still holds every
+* 5 uA from enable to 5.5 us, 0 uA to 7.25 us, 20 uA to 9.5 us, 30 uA to 11.75 us: the same
+* segments as the full form (cp4_load_full.inc), which runs them at all 45 corners.  The start-up
+* takes ~2 us (tstart), a load step settles within ~1.5 us; the deck's steady-state test holds every
 * segment (< 1 mV per period at its end, else ERROR), so a corner that settles slower fails loudly.
 Iload vout 0 pwl 0 5u 5.5u 5u 5.501u 0u 7.25u 0u 7.251u 20u 9.5u 20u 9.501u 30u 11.75u 30u
 .control

@@ -15,8 +15,8 @@
 Vdd vdd 0 pwl 0 0 10n {vdd}
 Ven en 0 pwl 0 0 50n 0 50.1n {vdd}
 * same clock chain as cp4: regulated clock rail (soft start from en), ring and drivers on vclk
-XREG vdd 0 en vclk cp4_clkreg
-XOSC vclk 0 vclk clk ringosc
+XREG vdd 0 en vclk vr cp4_clkreg
+XOSC vclk 0 vclk vr clk ringosc
 XNOV vclk 0 clk phi1 phi2 nonoverlap
 XDUT vdd 0 phi1 phi2 vout dickson4
 Cout vout 0 10p
@@ -26,8 +26,8 @@ Cout vout 0 10p
 .control
 set vh = {{VDD}}
 let vh = {{VDD}}/2
-* max step 0.1 ns: this deck has no overstress walker (cp4_load keeps 0.05 ns for its peaks).  Checked
-* 2026-12-16 at tt_nom_27 against 0.05 ns: vout_5u 3.970 / 3.971 V, vout_20u 3.405 / 3.404 V, fosc
+* max step 0.1 ns: this deck has no overstress walker.  Checked at tt_nom_27 against 0.05 ns:
+* vout_5u 3.970 / 3.971 V, vout_20u 3.405 / 3.404 V, fosc
 * 125.16 / 125.53 MHz, 203 / 316 s.
 tran 0.1n $&tstop uic
 * oscillator frequency over 50 periods from 4 us (after the clock-rail soft start and the ring start-up)

@@ -1,4 +1,4 @@
-* cp4_clkreg: clock-rail regulator of cp4 (issue 3).  Ports: vdd vss en vclk
+* cp4_clkreg: clock-rail regulator of cp4.  Ports: vdd vss en vclk vr
 * vclk (~1.55-1.6 V, independent of VDD above ~1.65 V) supplies the ring oscillator, the
 * non-overlap logic and the pump clock drivers, so the pump clock amplitude, and with it every
 * pump switch |Vgs|/|Vgd| (~ Vclk + per-stage droop), no longer follows VDD up to 1.98 V.
@@ -14,7 +14,7 @@
 *   node is vclk (decap CDEC), one dominant pole.  Pass current limit = NP x tail.
 * Divider res_xhigh_po RD1 (vclk-fb) / RD2 (fb-vss): vclk = vref (1 + RD1/RD2) + amp offset.
 * Every device sees <= ~1.6 V gate stress.  Sizes: cp_rg_* parameters in cp4_sizes.spice.
-.subckt cp4_clkreg vdd vss en vclk
+.subckt cp4_clkreg vdd vss en vclk vr
 * reference + soft start
 XRREF en vr vss sky130_fd_pr__res_xhigh_po_0p35 L={cp_rg_lref}
 XMR vr vr vss vss sky130_fd_pr__nfet_01v8 W={cp_rg_wr} L={cp_rg_lr} nf=1
@@ -26,6 +26,8 @@ XMA pg vref tl vss sky130_fd_pr__nfet_01v8 W={cp_rg_wi} L={cp_rg_li} nf=1
 XMB fd fb tl vss sky130_fd_pr__nfet_01v8 W={cp_rg_wi} L={cp_rg_li} nf=1
 XMD pg pg vdd vdd sky130_fd_pr__pfet_01v8 W={cp_rg_wd} L={cp_rg_lp} nf=1
 XMDB fd fd vdd vdd sky130_fd_pr__pfet_01v8 W={cp_rg_wd} L={cp_rg_lp} nf=1
+XMBM pg fd vdd vdd sky130_fd_pr__pfet_01v8 W={cp_rg_wd} L={cp_rg_lp} nf=1
+XMC pg vr vss vss sky130_fd_pr__nfet_01v8 W={cp_rg_wc} L={cp_rg_lr} nf=1
 * pass device (mirror output)
 XMP vclk pg vdd vdd sky130_fd_pr__pfet_01v8 W={cp_rg_wd} L={cp_rg_lp} nf=1 m={cp_rg_np}
 * feedback divider

@@ -13,8 +13,8 @@
 * Needs: cp4_sizes.spice, cp_logic.spice, cp_stage.spice, ringosc.spice, nonoverlap.spice,
 *        cp4_core.spice, clkreg.spice (see cp4_all.spice).
 .subckt cp4 vdd vss en vout
-XREG vdd vss en vclk cp4_clkreg
-XOSC vclk vss vclk clk ringosc
+XREG vdd vss en vclk vr cp4_clkreg
+XOSC vclk vss vclk vr clk ringosc
 XNOV vclk vss clk phi1 phi2 nonoverlap
 XCORE vdd vss phi1 phi2 vout cp4_core
 XCO1 vout co1 sky130_fd_pr__cap_mim_m3_1 W={cp_cow} L={cp_col} m={cp_com}

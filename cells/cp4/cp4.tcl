@@ -25,11 +25,8 @@ set ::TOPS {cp_stage cp_stage_s2}
 source [file join $::cp::dir cp4_logic.tcl]
 source [file join $::cp::dir cp4_top.tcl]
 set ::cp::logic {}
-# ringosc: the ring (nand + 4 inverters + first buffer) is its own small cell, the divider another
-set ::cp::osc_ring {xg0.* xi[1-4].* xb1.*}
-cp::logic_cell osc_ring ringosc -keep $::cp::osc_ring -ports {vdd vss en b1}
-cp::logic_cell osc_div ringosc -drop $::cp::osc_ring -ports {vdd vss b1 clk}
-cp::compose ringosc osc_ring osc_div {b1}
+# ringosc: the starved ring, its node capacitors, bias branch and output buffers in one cell
+cp::logic_cell ringosc ringosc
 # nonoverlap: the input inverter, the two NOR gates and the first two stages of each driver are one
 # small cell (short tracks on the small gates' nets: with everything in one cell the extracted
 # non-overlap gap was 1.0-1.5 ns, LAYOUT_NOTES 22), the last two driver stages another

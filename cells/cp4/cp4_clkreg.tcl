@@ -183,7 +183,7 @@ proc cp::capgrid {cell subckt inst} {
 }
 
 # cp::make_clkreg: the three parts in a row and their nets on m4 lanes; ports vdd vss (m1 rails of
-# rg_mos, as the logic cells) en vclk (m3 risers up to the cell top).  ::cp::logic gets an entry
+# rg_mos, as the logic cells) en vclk vr (m3 risers up to the cell top; vr biases the ring).  ::cp::logic gets an entry
 # for cp::make_top (same keys as the logic cells).
 proc cp::make_clkreg {} {
     set sub cp4_clkreg
@@ -226,11 +226,11 @@ proc cp::make_clkreg {} {
         ml::wire metal4 0.5 [tcl::mathfunc::min {*}$xs_] $yl [tcl::mathfunc::max {*}$xs_] $yl
         set yl [expr {$yl + 1.5}]
     }
-    # ports: en (rg_res column), vclk (rg_mos riser) up to the top; vdd, vss on the rg_mos rails
+    # ports: en (rg_res column), vclk and vr (rg_mos risers) up to the top; vdd, vss on the rg_mos rails
     set ycell [expr {$yl + 0.5}]
     set risers [dict create]
     set pn 2
-    foreach n {en vclk} p {rg_res rg_mos} x0 [list $xr 0.0] {
+    foreach n {en vclk vr} p {rg_res rg_mos rg_mos} x0 [list $xr 0.0 0.0] {
         set ip [expr {$p eq "rg_mos" ? $im : [dict get $::cp::parts $p]}]
         set rx [expr {$x0 + [dict get [dict get $ip risers] $n]}]
         ml::wire metal3 0.3 $rx [dict get $ip ytop] $rx $ycell
@@ -242,6 +242,6 @@ proc cp::make_clkreg {} {
     set xl [dict get $im xl]
     ml::label vss metal1 $xl [expr {$yvs-0.165}] [expr {$xl+0.3}] [expr {$yvs+0.165}] 2
     dict set ::cp::logic $sub [dict create xp0 [dict get $im xp0] risers $risers ytop $ycell \
-        yvdd $yv yvss $yvs xl $xl xr [expr {$xc + [lindex $bc 2]}] ports {vdd vss en vclk}]
+        yvdd $yv yvss $yvs xl $xl xr [expr {$xc + [lindex $bc 2]}] ports {vdd vss en vclk vr}]
     lappend ::CELLS $sub
 }

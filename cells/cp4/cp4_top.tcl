@@ -49,12 +49,14 @@ proc cp::make_core {} {
     ml::wire metal4 1.2 $xb1 $yb1 $xb2 $yb1
     ml::wire metal4 1.2 $xb1 $yb2 $xb2 $yb2
     set ybus [dict create phi1 $yb1 phi2 $yb2]
+    set taps {}
     foreach {inst cell ca cb} $stages {inst2 cell2 x0} $pos {
         set tabs [dict get [dict get $::cp::stage $cell] tabs]
         foreach {clk net} [list clka $ca clkb $cb] {
             lassign [dict get $tabs $clk] tx ty
             set tx [expr {$tx + $x0}]
             set yb [dict get $ybus $net]
+            lappend taps $tx
             ml::wire metal3 1.0 $tx $ty $tx $yb
             ml::via3 [expr {$tx - 0.25}] $yb
             ml::via3 [expr {$tx + 0.25}] $yb
@@ -68,7 +70,7 @@ proc cp::make_core {} {
     ml::label phi2 metal4 $xb1 [expr {$yb2-0.6}] [expr {$xb1+1.0}] [expr {$yb2+0.6}] 4
     ml::label vout metal2 [expr {$lx-0.3}] [expr {$ly-0.15}] $lx [expr {$ly+0.15}] 5
     set ::cp::core [dict create vdd [list $fx $fy] vss [list $fvx $fvy] vssend [list $lvx $lvy] \
-        vout [list $lx $ly] phi1 [list $xb2 $yb1] phi2 [list $xb2 $yb2] xend $xb2 ytop [expr {$yb2 + 0.6}]]
+        vout [list $lx $ly] phi1 [list $xb2 $yb1] phi2 [list $xb2 $yb2] xend $xb2 ytop [expr {$yb2 + 0.6}] taps $taps]
     lappend ::CELLS cp4_core
 }
 
@@ -165,6 +167,16 @@ proc cp::make_top {} {
     set ln [dict get $::cp::logic nonoverlap]
     # clock-rail regulator right of the phi lanes (see below)
     set xlane [expr {$xnov + [lindex $bnov 2] + 2.0}]
+    # the phi lanes come down on m3 through the bus rows: clear of every stage's m3 clock tap (1 um
+    # wide, up to its bus), or the phi1 lane would touch a phi2 tap
+    set clear 0
+    while {!$clear} {
+        set clear 1
+        foreach t [dict get $core taps] {
+            foreach xl [list $xlane [expr {$xlane + 2.0}]] { if {abs($xl - $t) < 1.5} { set clear 0 } }
+        }
+        if {!$clear} { set xlane [ml::g [expr {$xlane + 0.5}]] }
+    }
     set xreg [expr {$xlane + 8.0 - [lindex $breg 0]}]
     set ylogr [expr {[dict get $core ytop] + 8.0 - [lindex $breg 1]}]
     ml::place cp4_clkreg XREG $xreg $ylogr
@@ -203,7 +215,7 @@ proc cp::make_top {} {
     set xvdd -8.0
     set xvss [expr {max([dict get $oc xend], $xreg + [lindex $breg 2], [dict get $core xend]) + 6.0}]
     set ybot [expr {[lindex $bcore 1] - 2.0}]
-    set ytop [expr {$ytopmax + 11.0}]
+    set ytop [expr {$ytopmax + 12.0}]
     ml::wire metal5 1.6 $xvdd $ybot $xvdd $ytop
     ml::wire metal5 1.6 $xvss $ybot $xvss $ytop
     proc ::cp::tie {x y from xt} {
@@ -223,6 +235,19 @@ proc cp::make_top {} {
     # vclk: the logic cells' vdd rails (m1) -> m4 left to an m3 trunk at xvclk -> up to an m4 lane
     # over the logic cells -> the regulator's vclk riser; the ring's enable riser (tied to vclk)
     # joins the lane too
+    # a cell's vss rail (m1 at xs, ys) to the vss trunk; a tie level with an earlier one (ytie: its m4
+    # runs over this cell to the trunk) joins it by a short m4 jog instead (two parallel m4 ties this
+    # close would break met4.2)
+    proc ::cp::vss_tie {xs ys ytie xvss} {
+        set yj {}
+        foreach y $ytie { if {abs($ys - $y) < 2.0} { set yj $y } }
+        if {$yj ne {}} {
+            ml::stack $xs $ys 1 4
+            ml::wire metal4 0.6 $xs $ys $xs $yj
+        } else {
+            cp::tie $xs $ys 1 $xvss
+        }
+    }
     set xvclk -4.0
     set yvl [expr {$ytopmax + 6.0}]
     set yvmin 1e9
@@ -236,7 +261,7 @@ proc cp::make_top {} {
         set yvmin [expr {min($yvmin, $yv)}]
         set ys [expr {$oy + [dict get $info yvss]}]
         set xs [expr {$ox + [dict get $info xl] + 0.5}]
-        cp::tie $xs $ys 1 $xvss
+        cp::vss_tie $xs $ys $ytie $xvss
         lappend ytie $ys
     }
     ml::wire metal3 0.5 $xvclk $yvmin $xvclk $yvl
@@ -248,16 +273,14 @@ proc cp::make_top {} {
     # regulator vss
     set ys [expr {$ylogr + [dict get $lr yvss]}]
     set xs [expr {$xreg + [dict get $lr xl] + 0.5}]
-    set yj {}
-    foreach y $ytie { if {abs($ys - $y) < 2.0} { set yj $y } }
-    if {$yj ne {}} {
-        # level with a logic cell's tie, whose m4 runs over the regulator to the trunk: a short m4
-        # jog onto it (two parallel m4 ties this close would break met4.2)
-        ml::stack $xs $ys 1 4
-        ml::wire metal4 0.6 $xs $ys $xs $yj
-    } else {
-        cp::tie $xs $ys 1 $xvss
-    }
+    cp::vss_tie $xs $ys $ytie $xvss
+    # vr (the regulator's reference diode, the ring's bias): regulator vr riser -> m4 lane over the
+    # cells (above the en pin's top) -> ringosc bn riser
+    set yvr [expr {$ytopmax + 10.5}]
+    set p1 [cp::rtop $lr $xreg $ylogr vr]
+    set p2 [cp::rtop $lo $xosc $ylog bn]
+    cp::up $p1 $yvr; cp::up $p2 $yvr
+    ml::wire metal4 0.5 [lindex $p2 0] $yvr [lindex $p1 0] $yvr
     # en pin: regulator en riser -> m4 pin at the top
     set pe [cp::rtop $lr $xreg $ylogr en]
     set yen [expr {$ytopmax + 7.5}]

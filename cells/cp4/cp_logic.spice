@@ -24,20 +24,24 @@ XMNA y a vss vss sky130_fd_pr__nfet_01v8 W={wn} L={lg} nf=1
 XMNB y b vss vss sky130_fd_pr__nfet_01v8 W={wn} L={lg} nf=1
 .ends cpl_nor2
 
-* cpl_dlat: static NAND D latch, transparent while en=1 (every node always driven)
-.subckt cpl_dlat d en q qb vdd vss
-XI d db vdd vss cpl_inv
-XS d en s vdd vss cpl_nand2
-XR db en r vdd vss cpl_nand2
-XQ s qb q vdd vss cpl_nand2
-XQB r q qb vdd vss cpl_nand2
-.ends cpl_dlat
+* cpl_sinv: current-starved inverter of the ring oscillator.  The core pair (a -> y) is short and
+* narrow; its supply and ground currents pass through the starving pfet (gate bp) and nfet
+* (gate bn), long devices at a constant bias, so the stage delay is C(y) x swing / I(bias).
+* The core devices carry little channel charge, so an input edge kicks y past the rails by a few
+* per cent of the swing only (a long-channel core couples ~13 % of its gate swing into y).
+.subckt cpl_sinv a y vdd vss bn bp wn={cp_osc_wn} wp={cp_osc_wp} lg={cp_osc_l} wsn={cp_osc_wsn} wsp={cp_osc_wsp} ls={cp_osc_ls}
+XMPS sp bp vdd vdd sky130_fd_pr__pfet_01v8 W={wsp} L={ls} nf=1
+XMP y a sp vdd sky130_fd_pr__pfet_01v8 W={wp} L={lg} nf=1
+XMN y a sn vss sky130_fd_pr__nfet_01v8 W={wn} L={lg} nf=1
+XMNS sn bn vss vss sky130_fd_pr__nfet_01v8 W={wsn} L={ls} nf=1
+.ends cpl_sinv
 
-* cpl_tff: divide-by-two, master-slave of two static NAND latches with D = /Q; q toggles on each
-* rising ck.  Gives an exact 50 % duty cycle whatever the ring oscillator's duty.  (A transmission
-* gate version left its latch node floating during clock edges: kicked 0.6 V past the rails.)
-.subckt cpl_tff ck q vdd vss
-XIK ck ckb vdd vss cpl_inv
-XM qb ckb m mb vdd vss cpl_dlat
-XS m ck q qb vdd vss cpl_dlat
-.ends cpl_tff
+* cpl_snand2: current-starved 2-input NAND (the ring's enable stage), same starving as cpl_sinv.
+.subckt cpl_snand2 a b y vdd vss bn bp wn={cp_osc_wn} wp={cp_osc_wp} lg={cp_osc_l} wsn={cp_osc_wsn} wsp={cp_osc_wsp} ls={cp_osc_ls}
+XMPS sp bp vdd vdd sky130_fd_pr__pfet_01v8 W={wsp} L={ls} nf=1
+XMPA y a sp vdd sky130_fd_pr__pfet_01v8 W={wp} L={lg} nf=1
+XMPB y b sp vdd sky130_fd_pr__pfet_01v8 W={wp} L={lg} nf=1
+XMNA y a nm vss sky130_fd_pr__nfet_01v8 W={2*wn} L={lg} nf=1
+XMNB nm b sn vss sky130_fd_pr__nfet_01v8 W={2*wn} L={lg} nf=1
+XMNS sn bn vss vss sky130_fd_pr__nfet_01v8 W={wsn} L={ls} nf=1
+.ends cpl_snand2

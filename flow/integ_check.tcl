@@ -1,0 +1,56 @@
+#!/usr/bin/env tclsh
+# Integration check of the overstress runs (bench cp4_integ):
+#   tclsh flow/integ_check.tcl -deck TEMPLATE ?-vdd V? -corner C -form F -run DIR
+# Runs the deck three times through flow/stress.tcl at the corner: with its own integration setting
+# (method M, maximum step h: its `.option method=` and `tran` step), with the step halved (M, h/2),
+# and with the other method (trap <-> gear, h).  The worst stress figure of a run is the largest of
+# its max |Vgs|, |Vgd|, |Vgb|.  Prints
+#   RESULT integ_worst      the worst figure with the deck's own setting
+#   RESULT integ_worst_half the same with h/2;  RESULT integ_worst_alt the same with the other method
+#   RESULT integ_dstep      |worst(M,h) - worst(M,h/2)|
+#   RESULT integ_dmethod    |worst(M,h) - worst(other,h)|
+# The spec rows cp4_integ_step / cp4_integ_method hold the two differences: the setting of every
+# stress run is used only where halving its step and switching its method move the worst figure by
+# less than their limits.  Full form: the deck's full load segments; short form: the start-up
+# segment only (-segs startup), the same three settings.
+set ROOT [file normalize [file join [file dirname [info script]] ..]]
+source [file join $ROOT flow common.tcl]
+array set O {-deck {} -vdd {} -corner {} -form short -run {}}
+foreach {k v} $argv { if {![info exists O($k)]} { puts "ERROR: unknown option $k"; exit 2 }; set O($k) $v }
+if {$O(-form) ni {short full}} { puts "ERROR: form must be short or full, not '$O(-form)'"; exit 2 }
+if {$O(-deck) eq {} || $O(-corner) eq {} || $O(-run) eq {}} { puts "ERROR: -deck, -corner and -run are required"; exit 2 }
+set tpl [file join $ROOT $O(-deck)]
+if {![file readable $tpl]} { puts "ERROR: deck template $tpl missing"; exit 1 }
+set fh [open $tpl]; set txt [read $fh]; close $fh
+if {![regexp -line {^\.option\s.*\mmethod=(\w+)} $txt -> meth]} { puts "ERROR: $O(-deck) states no integration method (.option method=)"; exit 1 }
+if {![regexp -line {^tran\s+([0-9.]+)(n|p)\M} $txt -> hval hunit]} { puts "ERROR: $O(-deck): tran step not of the form <number>n or <number>p"; exit 1 }
+if {$meth ni {gear trap}} { puts "ERROR: $O(-deck): method $meth, expected gear or trap"; exit 1 }
+set alt [expr {$meth eq "gear" ? "trap" : "gear"}]
+set half "[expr {$hval/2.0}]$hunit"
+set segs [expr {$O(-form) eq "full" ? "full" : "startup"}]
+set runs [list base {} half [list -tmax $half] alt [list -method $alt]]
+array set W {}
+foreach {tag extra} $runs {
+    set dir [file join $O(-run) $tag]
+    file mkdir $dir
+    set cmd [list tclsh [file join $ROOT flow stress.tcl] -deck $O(-deck) -corner $O(-corner) -form $O(-form) -segs $segs -run $dir {*}$extra]
+    if {$O(-vdd) ne {}} { lappend cmd -vdd $O(-vdd) }
+    if {[catch {exec {*}$cmd 2>&1} out]} {
+        set first [lindex [regexp -all -inline -line {^ERROR.*$} $out] 0]
+        puts "ERROR: the $tag run ($extra) failed: $first (log $dir)"; exit 1
+    }
+    set fh [open [file join $dir stress.out] w]; puts $fh $out; close $fh
+    regexp -line {^INTEG (.*)$} $out -> setting
+    set worst {}
+    foreach k {max_vgs max_vgd max_vgb} {
+        if {![regexp -line "^RESULT $k (\\S+)\$" $out -> v] || ![is_number $v]} { puts "ERROR: the $tag run gave no $k (log $dir)"; exit 1 }
+        if {$worst eq {} || $v > $worst} { set worst $v }
+    }
+    set W($tag) $worst
+    puts "run $tag: $setting worst [format %.5f $worst] V"
+}
+puts "RESULT integ_worst $W(base)"
+puts "RESULT integ_worst_half $W(half)"
+puts "RESULT integ_worst_alt $W(alt)"
+puts "RESULT integ_dstep [format %.5f [expr {abs($W(base) - $W(half))}]]"
+puts "RESULT integ_dmethod [format %.5f [expr {abs($W(base) - $W(alt))}]]"

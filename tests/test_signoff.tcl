@@ -1,0 +1,206 @@
+#!/usr/bin/env tclsh
+# Self-tests of a block's sign-off (`make signoff BLOCK=<block>`), without simulating a circuit:
+#   - an unknown block stops the target, naming the known blocks (make, run_all, check_spec, report);
+#   - the benches the target runs for BLOCK=cp4 are the benches of spec/cp4.tsv's rows, plus only
+#     lower-stage benches that a named bench needs (run_all.tcl -list), in the full form;
+#   - the corner set maxcold: every process at the highest supply and -40 C;
+#   - cp4_stress's full form runs no transient of its own: it reports cp4_load's figures of the
+#     same form, and fails on a failed or incomplete cp4_load result;
+#   - flow/signoff_report.tcl: values, margins, worst devices and the worst corner from result
+#     files; a missing, failed or stale result is named in its cell and fails the script;
+#   - the target end to end on the flow's one-line case decks (a passing and a failing block).
+# Inputs: tests/cases/signoff/ (written into build/results/ts_*, build/run/ts_*, build/results/tsf_*).
+source [file join [file dirname [info script]] .. flow common.tcl]
+source [file join [file dirname [info script]] lib.tcl]
+proc run {args} { exec_rc {*}$args }
+proc slurp {f} { set fh [open $f]; set t [read $fh]; close $fh; return $t }
+# copy by content: the copy is written now (a result's age is part of what is tested)
+proc put {from to} { file mkdir [file dirname $to]; set fh [open $to w]; puts -nonewline $fh [slurp $from]; close $fh }
+set cases [file join $::ROOT tests cases signoff]
+set ra [file join $::ROOT flow run_all.tcl]
+set cs [file join $::ROOT flow check_spec.tcl]
+set sr [file join $::ROOT flow signoff_report.tcl]
+set stress [file join $::ROOT flow stress.tcl]
+
+# ------------------------------------------------------------ 1. an unknown block
+lassign [run make -s -C $::ROOT signoff BLOCK=nokit] c o
+check "make signoff BLOCK=nokit stops" [expr {$c != 0 && [string match "*unknown block 'nokit'*cp4*" $o]
+    && ![string match "*ran * bench runs*" $o]}] "exit $c: $o"
+foreach {what cmd} [list run_all [list tclsh $ra -form full -rows_of nokit -list] \
+                         check_spec [list tclsh $cs -form full -block nokit] \
+                         signoff_report [list tclsh $sr nokit -out [file join $::BUILD signoff_test nokit.md]]] {
+    lassign [run {*}$cmd] c o
+    check "$what: unknown block nokit is an error naming the blocks" \
+        [expr {$c != 0 && [string match "*unknown block 'nokit'*cp4*wlboost*" $o]}] "exit $c: $o"
+}
+
+# ------------------------------------------------------------ 2. the benches of BLOCK=cp4
+set benches [load_benches]
+set named {}
+foreach r [read_table [file join $::ROOT spec cp4.tsv]] {
+    if {[dict get $r block] eq "cp4" && [dict get $r bench] ni $named} { lappend named [dict get $r bench] }
+}
+lassign [run tclsh $ra -form full -rows_of cp4 -list] c o
+set listed [dict create]; set nruns 0
+foreach {- b st set n why} [regexp -all -inline -line {^(\S+) stage=(\d+) corners=(\S+) runs=(\d+) why=(\S+)$} $o] {
+    dict set listed $b [list $st $set $n $why]; incr nruns $n
+}
+check "run_all -list for cp4 exits 0" [expr {$c == 0 && [dict size $listed]}] "exit $c: $o"
+set spec_listed [lsort [lmap b [dict keys $listed] {expr {[lindex [dict get $listed $b] 3] eq "spec" ? $b : [continue]}}]]
+check "the benches named by spec/cp4.tsv are exactly the ones chosen for their rows" \
+    [expr {$spec_listed eq [lsort $named]}] "named [lsort $named], listed as spec: $spec_listed"
+# every other bench listed is needed: a lower stage of the same benches/<dir>/ as a listed bench
+set bad {}
+dict for {b v} $listed {
+    lassign $v s set n why
+    if {$why eq "spec"} continue
+    if {![regexp {^needed-by:(\S+)$} $why -> by] || ![dict exists $listed $by]} { lappend bad "$b ($why)"; continue }
+    set d1 [file dirname [dict get $benches $b _file]]; set d2 [file dirname [dict get $benches $by _file]]
+    if {$d1 ne $d2 || [dict get $benches $b stage] >= [dict get $benches $by stage]} { lappend bad "$b (not a lower stage of $by's folder)" }
+}
+check "the other benches of BLOCK=cp4 are lower stages that a listed bench needs" [expr {$bad eq {}}] [join $bad {; }]
+foreach b {cp4_layout cp4_pex} {
+    check "BLOCK=cp4 runs $b (the post-layout benches read it)" [dict exists $listed $b] "not listed: $o"
+}
+# the full form: every bench at its signoff_corners
+set wrong {}
+dict for {b v} $listed {
+    lassign $v s set n
+    if {$set ne [dict get $benches $b signoff_corners] || $n != [llength [corners::set_of $set]]} { lappend wrong "$b $set $n" }
+}
+check "each bench runs at all its signoff_corners" [expr {$wrong eq {}}] [join $wrong {; }]
+check "the run count line adds up" [regexp "(?n)^$nruns runs of [dict size $listed] benches \\(full form\\)$" $o] $o
+foreach {b set} {cp4_load full cp4_stress full dickson4_load full cp4_powerup maxcold} {
+    check "$b signs off at '$set'" [expr {[dict exists $listed $b] && [lindex [dict get $listed $b] 1] eq $set}] \
+        "[expr {[dict exists $listed $b] ? [dict get $listed $b] : {not listed}}]"
+}
+# the target runs that same selection
+lassign [run make -n -s -C $::ROOT signoff BLOCK=cp4] c o
+check "make signoff BLOCK=cp4 runs run_all -form full -rows_of cp4, check_spec -block cp4, then the report" \
+    [regexp {run_all\.tcl -form full -rows_of cp4 -jobs.*check_spec\.tcl -form full -block cp4.*signoff_report\.tcl cp4 } $o] $o
+lassign [run make -n -s -C $::ROOT signoff] c o
+check "make signoff without BLOCK runs the whole flow" \
+    [expr {[regexp {run_all\.tcl -form full -jobs} $o] && ![string match *rows_of* $o]}] $o
+
+# ------------------------------------------------------------ 3. maxcold
+set want {}
+foreach p {tt ss ff fnsp snfp} { lappend want ${p}_max_m40 }
+set got [corners::set_of maxcold]
+check "maxcold has 5 distinct corners" [expr {[llength $got] == 5 && [llength [lsort -unique $got]] == 5}] $got
+check "maxcold is every process" [expr {[lsort $got] eq [lsort $want]}] $got
+set vf [lsort -unique [lmap c $got {dict get [corners::parse $c] vfac}]]
+set top [lindex [lsort -real [dict values $corners::supply]] end]
+check "maxcold is all at the highest supply ($top x nominal)" [expr {$vf eq $top}] "supply factors $vf"
+set tl [lsort -unique [lmap c $got {dict get [corners::parse $c] temp}]]
+check "maxcold is all at the lowest temperature" [expr {$tl eq [lindex [lsort -real [dict values $corners::temps]] 0]}] "temperatures $tl"
+
+# ------------------------------------------------------------ 4. cp4_stress's full form runs no transient
+set row [dict get $benches cp4_stress]
+check "cp4_stress reads cp4_load's run (-short_from cp4_load)" [string match "*-short_from cp4_load*" [dict get $row source]] [dict get $row source]
+set res [result_file tsf_load tt_nom_27]
+set log [file join $::BUILD run tsf_load tt_nom_27 log.txt]
+set srun [file join $::BUILD signoff_test tsf_stress]
+# -deck names no file: a run that tried to simulate stops with "deck template ... missing"
+set nodeck [list tclsh $stress -short_from tsf_load -deck tests/cases/signoff/no_such_deck.spice -corner tt_nom_27 -run $srun]
+put [file join $cases stress load_log.txt] $log
+foreach {name file form code words} {
+    "full form reports the full-form run's figures"  load_full.res  full  0 {{RESULT max_vgs 1.95} {RESULT max_ps2dn_v 8.5} {WORST max_vgs 1.95 xdut.xosc.xi1.xmp} {no run here}}
+    "short form the same"                              load_short.res short 0 {{RESULT max_vgd 1.94} {no run here}}
+    "full form refuses a short-form run (simulates)"   load_short.res full  1 {{simulating} {deck template}}
+    "a failed cp4_load run fails"                      load_error.res full  1 {{failed} {timestep too small}}
+    "a figure missing from cp4_load fails"             load_nofig.res full  1 {{max_vgd missing}}
+} {
+    put [file join $cases stress $file] $res
+    lassign [run {*}$nodeck -form $form] c o
+    set miss [lmap w $words {expr {[string first $w $o] >= 0 ? [continue] : $w}}]
+    check "cp4_stress: $name" [expr {$c == $code && $miss eq {}}] "exit $c (want $code), missing [list $miss]: $o"
+}
+file delete -force [file dirname [file dirname $log]] [file dirname $res]
+
+# ------------------------------------------------------------ 5. the sign-off report
+set env(FLOW_SPEC_TABLES) [file join $cases spec.tsv]
+set env(FLOW_OPEN_TABLE) [file join $cases open_empty.tsv]
+proc lay {} {
+    foreach b {ts_load ts_stress ts_drc} {
+        file delete -force [file join $::BUILD results $b] [file join $::BUILD run $b]
+        foreach f [glob -nocomplain -directory [file join $::cases results $b] *.res] { put $f [file join $::BUILD results $b [file tail $f]] }
+        foreach d [glob -nocomplain -type d -directory [file join $::cases run $b] *] {
+            put [file join $d log.txt] [file join $::BUILD run $b [file tail $d] log.txt]
+        }
+    }
+}
+set out [file join $::BUILD signoff_test tsig.md]
+set rep [list tclsh $sr tsig -out $out -commit abc1234 -run_s 42 -jobs 3]
+lay
+lassign [run {*}$rep] c o
+set md [expr {[file exists $out] ? [slurp $out] : ""}]
+check "report of complete results exits 0" [expr {$c == 0}] "exit $c: $o"
+foreach {what pat} {
+    "commit stamp"                      {| commit | `abc1234` |}
+    "run time and jobs"                 {| run phase, wall | 42 s |}
+    "value / margin of a min row"       {8.1 / +0.6 |}
+    "value / margin of a max row"       {0.015 / +0.045 |}
+    "a failing corner marked FAIL"      {**7.4 / -0.1 FAIL**}
+    "worst device of a stress figure"   {1.95 / +0.03 `xosc.xi1.xmp`}
+    "worst device at the failing corner" {**1.99 / -0.01 `xosc.xi4.xmn` FAIL**}
+    "report row: value only"            {| 9 |}
+    "corner-less check"                 {| ts_drc | ts_drc | drc_errors | eq 0 count | 0 / +0 |}
+    "summary: worst corner of ts_vout"  {| ts_vout | Vout at 5 uA | ss_nom_27 | 7.4 | min 7.5 V | -0.1 | FAIL |}
+    "summary: worst corner of ts_vgs"   {| ts_vgs | worst \|Vgs\| | ss_nom_27 | 1.99 | max 1.98 V | -0.01 | FAIL |}
+} {
+    check "report: $what" [expr {[string first $pat $md] >= 0}] "'$pat' not in:\n$md"
+}
+check "report: no row of another block" [expr {[string first ts_other $md] < 0}] $md
+# an open corner (spec/open.tsv) is OPEN, not FAIL
+set env(FLOW_OPEN_TABLE) [file join $cases open_vgs.tsv]
+lassign [run {*}$rep] c o
+check "report: a listed corner is OPEN" [expr {$c == 0 && [string first {**1.99 / -0.01 `xosc.xi4.xmn` OPEN**} [slurp $out]] >= 0}] "exit $c: $o"
+set env(FLOW_OPEN_TABLE) [file join $cases open_empty.tsv]
+# results without a figure: each named in its cell, and the script fails
+foreach {what setup cellpat} {
+    "a missing result file"   {file delete [result_file ts_stress ss_nom_27]}                          {**MISSING (no result file)**}
+    "a failed run"            {spit [result_file ts_load ss_nom_27] "ERROR tool error: timestep too small\n"} {**ERROR: tool error: timestep too small**}
+    "a figure not in the result" {spit [result_file ts_load tt_nom_27] "vout_5u 8.1\nvout_0u 9\n_form full\n"} {**MISSING (ripple_20u not in the result)**}
+    "a corner-less check missing" {file delete [result_file ts_drc -]}                                 {**MISSING (no result file)**}
+    "a short-form result"     {spit [result_file ts_load tt_nom_27] "vout_5u 8.1\nripple_20u 0.015\nvout_0u 9\n_form short\n"} {**NOT THE FULL FORM (run in the short form)**}
+} {
+    lay
+    proc spit {f t} { set fh [open $f w]; puts -nonewline $fh $t; close $fh }
+    eval $setup
+    lassign [run {*}$rep] c o
+    set md [expr {[file exists $out] ? [slurp $out] : ""}]
+    check "report: $what fails the script and is named in its cell" \
+        [expr {$c != 0 && [string first $cellpat $md] >= 0 && [string match "*MISSING*" $md]}] "exit $c: $o\n$md"
+}
+# a result older than the run (-since) is not this run's
+lay
+lassign [run {*}$rep -since [expr {[clock seconds] + 5}]] c o
+check "report: results older than -since are STALE and fail the script" \
+    [expr {$c != 0 && [string first {**STALE (result older than this run)**} [slurp $out]] >= 0}] "exit $c: $o"
+lassign [run tclsh $sr tsig -stamp] c o
+check "report: -stamp prints the commit (+dirty when the tree has changes)" [expr {$c == 0 && [regexp {^[0-9a-f]{4,}(\+dirty)?$} $o]}] "exit $c: $o"
+foreach b {ts_load ts_stress ts_drc} { file delete -force [file join $::BUILD results $b] [file join $::BUILD run $b] }
+unset env(FLOW_SPEC_TABLES) env(FLOW_OPEN_TABLE)
+
+# ------------------------------------------------------------ 6. the target end to end (the flow's case decks)
+# block tflow: one good run; block tflowbad: a run that fails (its NaN figure)
+foreach {blk code words} {
+    tflow    0 {{t_ok stage=1 corners=nom runs=1 why=spec} {ran 1 bench runs, 0 failed} {PASS te_mid}
+                {signoff tflow: run phase} {whole target} {jobs}}
+    tflowbad 1 {{ran 1 bench runs, 1 failed} {FAIL te_nan} {signoff tflowbad: run phase}}
+} {
+    set out [file join $::BUILD signoff_test e2e_$blk.md]
+    file delete -force $out
+    lassign [run env SIGNOFF_OUT=$out FLOW_BENCH_TABLES=[file join $::ROOT tests cases flow benches.tsv] \
+        FLOW_SPEC_TABLES=[file join $cases spec_e2e.tsv] FLOW_OPEN_TABLE=[file join $cases open_empty.tsv] \
+        make -s -C $::ROOT signoff BLOCK=$blk JOBS=2] c o
+    set miss [lmap w $words {expr {[string first $w $o] >= 0 ? [continue] : $w}}]
+    check "make signoff BLOCK=$blk: exit [expr {$code ? {non-zero} : 0}], run, spec check, times" \
+        [expr {($c != 0) == $code && $miss eq {}}] "exit $c, missing [list $miss]: $o"
+    set md [expr {[file exists $out] ? [slurp $out] : ""}]
+    set want [expr {$code ? {**ERROR: figure x is not a number} : {| tt_nom_27 | 1 / +0.1 |}}]
+    check "make signoff BLOCK=$blk writes its report" [expr {[string first $want $md] >= 0 && [regexp {\| run phase, wall \| \d+ s \|} $md]}] "exit $c: $o\n$md"
+}
+
+puts "$pass passed, $fail failed"
+exit [expr {$fail > 0}]

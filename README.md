@@ -16,7 +16,10 @@ Both check first that the tools and the kit are present (`make setup`) and stop 
 missing. The figures not yet met are the lines of `spec/open.tsv`, one per spec row and corner,
 with the value seen and where the work on it is tracked: every spec check prints them, `make open`
 prints them alone, and `make release` (tag a commit with its datasheets and sign-off report)
-refuses while the list holds a line. `make help` lists every target. All output goes to `build/` (git-ignored): decks, logs,
+refuses while the list holds a line. `make signoff BLOCK=cp4` signs off one block alone: the
+benches its spec rows name (and what they need), full form, on `JOBS` jobs, its spec check and
+its report `doc/signoff_cp4.md`, with the wall time printed. `make help` lists every target.
+All output goes to `build/` (git-ignored): decks, logs,
 raw files, layouts, GDS, extraction. CI calls `.ci/run` (= `make test`, two jobs). Every simulation
 runs one ngspice OpenMP thread (`set num_threads=1` in its `.spiceinit`, flow/common.tcl): the flow
 already runs one job per core, and two threads per job on a 2-core runner made the pump bench ~8x slower.

@@ -7,8 +7,9 @@ Name `<process>_<supply>_<temp>`: process `tt ss ff fnsp snfp` (+`_mm` for local
 supply `min|nom|max` = 0.9/1.0/1.1 x the bench's nominal supply, temp `m40|27|125`.
 `fnsp` = fast nfet / slow pfet = the combined library's section `sf` (its header comment is wrong);
 `snfp` = library `fs`. Named sets: `nom`, `ci3` (tt_nom_27 ss_min_125 ff_max_m40), `ci3ss` (ci3 + ss_nom_27), `ci5` (ci3 +
-fnsp_nom_27 snfp_nom_27), `proc27`, `mcss` (ss_mm_nom_27), `full` (5 x 3 x 3 = 45), `none` (`-`,
-for checks without a corner: DRC, LVS). A comma list of corner names is also accepted.
+fnsp_nom_27 snfp_nom_27), `proc27`, `mcss` (ss_mm_nom_27), `full` (5 x 3 x 3 = 45), `maxcold` (every
+process at supply max and -40 C, 5), `none` (`-`, for checks without a corner: DRC, LVS).
+A comma list of corner names is also accepted.
 
 ## Benches (`benches/<block>/benches.tsv`)
 `bench | kind | source | vnom | stage | timeout_s | ci_corners | signoff_corners`
@@ -24,7 +25,9 @@ for checks without a corner: DRC, LVS). A comma list of corner names is also acc
   lower-stage runs of its own block and of the tile block (plus any block it READS, flow/run_all.tcl).
 - Every bench runs in both forms: a corner set `skip` is refused (`run_all.tcl` stops, the spec
   check fails the row, `tests/test_spec.tcl` fails the table).
-Results: `build/results/<bench>/<corner>.res` (`figure value` lines, or `ERROR cause`).
+Results: `build/results/<bench>/<corner>.res` (`figure value` lines, or `ERROR cause`; then
+`_runtime_s` and `_form`, the form of the run: cp4_stress takes cp4_load's figures only from a run
+of its own form).
 Any tool error, timeout, missing RESULT, or NaN is an ERROR, never a pass.
 
 ## Spec (`spec/<block>.tsv`)
@@ -55,6 +58,15 @@ while the run still errors, and the line must be updated once the run gives a fi
 
 ## Commands
 - `tclsh flow/run_bench.tcl <bench> <corner> ?-form short|full?`
-- `tclsh flow/run_all.tcl -form short|full ?-jobs N? ?-only b1,b2? ?-block name?`
-- `tclsh flow/check_spec.tcl -form short|full ?-block name? ?-report file.md?`
+- `tclsh flow/run_all.tcl -form short|full ?-jobs N? ?-only b1,b2? ?-block dir? ?-rows_of block? ?-list?`
+  (`-block`: the benches of `benches/<dir>/`; `-rows_of`: the benches the spec rows of that block
+  name, plus the lower-stage benches of their folders (and of the folders they read) that they
+  need; `-list`: print the runs without running them)
+- `tclsh flow/check_spec.tcl -form short|full ?-block name? ?-report file.md?` (`-block`: the rows
+  whose block column is `name`; a block no row names is an error)
+- `make signoff BLOCK=cp4`: `run_all.tcl -form full -rows_of cp4` on `JOBS` jobs, then
+  `check_spec.tcl -form full -block cp4` and `tclsh flow/signoff_report.tcl cp4`, which writes the
+  committed report `doc/signoff_cp4.md` (per row and corner: value, margin, worst device; the worst
+  corner per row; the commit, run time, jobs and cores) from the result files; a missing, failed or
+  stale result fails it. Prints the wall time of the run phase and of the whole target.
 - `tclsh flow/open_list.tcl` (`make open`), `tclsh flow/release.tcl ?-tag NAME?` (`make release`)

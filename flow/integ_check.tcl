@@ -35,9 +35,10 @@ foreach {tag extra} $runs {
     file mkdir $dir
     set cmd [list tclsh [file join $ROOT flow stress.tcl] -deck $O(-deck) -corner $O(-corner) -form $O(-form) -segs $segs -run $dir {*}$extra]
     if {$O(-vdd) ne {}} { lappend cmd -vdd $O(-vdd) }
-    if {[catch {exec {*}$cmd 2>&1} out]} {
-        set first [lindex [regexp -all -inline -line {^ERROR.*$} $out] 0]
-        puts "ERROR: the $tag run ($extra) failed: $first (log $dir)"; exit 1
+    if {[catch {exec {*}$cmd 2>@1} out]} {
+        set why [lindex [regexp -all -inline -line {^ERROR.*$} $out] 0]
+        if {$why eq {}} { set why [lindex [split [string trim $out] \n] end] }
+        puts "ERROR: the $tag run ($extra) failed: $why (log $dir)"; exit 1
     }
     set fh [open [file join $dir stress.out] w]; puts $fh $out; close $fh
     regexp -line {^INTEG (.*)$} $out -> setting

@@ -41,6 +41,14 @@ namespace eval corners {
     # every process at the highest supply (1.1 x nominal) and -40 C, where the clock rail's
     # reference (and the rail) is highest: 5 corners (cp4's power-up)
     set sets(maxcold) [lsearch -all -inline -glob $full *_max_m40]
+    # every process and temperature at nominal supply: for a bench that steps the supply itself
+    # (cp4_vclk), whose corners differ only in process and temperature
+    set sets(pt15) [lsearch -all -inline -glob $full *_nom_*]
+    # cp4's CI corners: the worst corners of its 45-corner sign-off (doc/signoff_cp4.md), per row
+    # (spec/cp4.tsv names each one's reason), and the brief's Vout5 conditions
+    set sets(cp4ci) {tt_nom_27 ss_min_125 ss_max_m40 ff_max_125 fnsp_max_125 ff_max_m40}
+    # the clock rail's extremes (cp4_vclk, spec/cp4.tsv): highest at snfp -40 C, lowest at fnsp 125 C
+    set sets(vclkci) {tt_nom_27 snfp_nom_m40 fnsp_nom_125}
     # process corners at nominal supply and 27 C (a tester trims here)
     set sets(proc27) {tt_nom_27 ss_nom_27 ff_nom_27 fnsp_nom_27 snfp_nom_27}
     unset full p s t

@@ -75,8 +75,22 @@ dict for {b row} $benches {
     set blk [bench_dir $row]
     foreach c $cl { lappend todo [list [dict get $row stage] $b $c [dict get $row timeout_s] $blk] }
 }
-# within a stage, start the longest runs first (the bench's timeout stands for its expected length)
-set todo [lsort -integer -index 0 [lsort -integer -decreasing -index 3 $todo]]
+# Start order (a run still waits for what it needs, `blocked` below): first the quick steps (timeout
+# <= 300 s: layout checks, extraction) of a block that has runs in a later stage, which unblock that
+# stage; then the longest runs first, whatever their stage (the bench's timeout stands for its
+# expected length), so that a long later-stage run (a post-layout transient) starts as soon as its
+# inputs exist instead of after every earlier-stage run.
+set laststage [dict create]
+foreach j $todo {
+    lassign $j st - - - blk
+    if {![dict exists $laststage $blk] || $st > [dict get $laststage $blk]} { dict set laststage $blk $st }
+}
+set todo [lmap j $todo {
+    lassign $j st - - to blk
+    linsert $j end [expr {$to <= 300 && $st < [dict get $laststage $blk]}]
+}]
+set todo [lsort -integer -decreasing -index 5 [lsort -integer -decreasing -index 3 [lsort -integer -index 0 $todo]]]
+set todo [lmap j $todo { lrange $j 0 4 }]
 if {$list} {
     set seen {}
     foreach j $todo {

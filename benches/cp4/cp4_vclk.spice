@@ -1,15 +1,15 @@
 * cp4_vclk: the clock rail of cp4 (cells/cp4/clkreg.spice) alone, versus supply and load.
 * Three regulators, each with en tied to its VDD and a resistive load drawing 60, 150 and 350 uA at
 * 1.7 V (the pump's rail draws ~100-300 uA from no load to 30 uA: ring, clock drivers and the n x Io
-* the clocks pump).  VDD steps 1.62 -> 1.71 -> 1.80 -> 1.98 V (5 us ramps, 25 us holds, so the
-* soft start and the decap settle); vclk is read at the end of each hold.
+* the clocks pump).  VDD ramps to 1.62 V in 5 us, then steps 1.71 -> 1.80 -> 1.98 V (2 us ramps, 13 us holds: the
+* soft start and the decap settle within them); vclk is read at the end of each hold.
 * RESULT vclk_<load>_<vdd>: each point; vclk_max / vclk_min: over VDD 1.71-1.98 V and the three
 * loads (the regulated range); vclk_min_162: at 1.62 V (drop-out: the pass device is fully on).
 * Corner substituted by flow/run_bench.tcl ({{CORNER}}); the bench's own VDD steps replace {{VDD}}.
 {{LIB}}
 .temp {{TEMP}}
 .include {{ROOT}}/cells/cp4/cp4_all.spice
-Vdd vdd 0 pwl 0 0 5u 1.62 30u 1.62 35u 1.71 60u 1.71 65u 1.8 90u 1.8 95u 1.98 120u 1.98
+Vdd vdd 0 pwl 0 0 5u 1.62 20u 1.62 22u 1.71 35u 1.71 37u 1.8 50u 1.8 52u 1.98 65u 1.98
 XR1 vdd 0 vdd vc60 vr1 cp4_clkreg
 XR2 vdd 0 vdd vc150 vr2 cp4_clkreg
 XR3 vdd 0 vdd vc350 vr3 cp4_clkreg
@@ -18,30 +18,30 @@ RL2 vc150 0 11.33k
 RL3 vc350 0 4.857k
 .save v(vc60) v(vc150) v(vc350) v(vr1)
 .control
-tran 20n 120u
-meas tran v60_1v62 find v(vc60) at=30u
+tran 20n 65u
+meas tran v60_1v62 find v(vc60) at=20u
 echo RESULT vclk_60u_1v62 $&v60_1v62
-meas tran v60_1v71 find v(vc60) at=60u
+meas tran v60_1v71 find v(vc60) at=35u
 echo RESULT vclk_60u_1v71 $&v60_1v71
-meas tran v60_1v80 find v(vc60) at=90u
+meas tran v60_1v80 find v(vc60) at=50u
 echo RESULT vclk_60u_1v80 $&v60_1v80
-meas tran v60_1v98 find v(vc60) at=120u
+meas tran v60_1v98 find v(vc60) at=65u
 echo RESULT vclk_60u_1v98 $&v60_1v98
-meas tran v150_1v62 find v(vc150) at=30u
+meas tran v150_1v62 find v(vc150) at=20u
 echo RESULT vclk_150u_1v62 $&v150_1v62
-meas tran v150_1v71 find v(vc150) at=60u
+meas tran v150_1v71 find v(vc150) at=35u
 echo RESULT vclk_150u_1v71 $&v150_1v71
-meas tran v150_1v80 find v(vc150) at=90u
+meas tran v150_1v80 find v(vc150) at=50u
 echo RESULT vclk_150u_1v80 $&v150_1v80
-meas tran v150_1v98 find v(vc150) at=120u
+meas tran v150_1v98 find v(vc150) at=65u
 echo RESULT vclk_150u_1v98 $&v150_1v98
-meas tran v350_1v62 find v(vc350) at=30u
+meas tran v350_1v62 find v(vc350) at=20u
 echo RESULT vclk_350u_1v62 $&v350_1v62
-meas tran v350_1v71 find v(vc350) at=60u
+meas tran v350_1v71 find v(vc350) at=35u
 echo RESULT vclk_350u_1v71 $&v350_1v71
-meas tran v350_1v80 find v(vc350) at=90u
+meas tran v350_1v80 find v(vc350) at=50u
 echo RESULT vclk_350u_1v80 $&v350_1v80
-meas tran v350_1v98 find v(vc350) at=120u
+meas tran v350_1v98 find v(vc350) at=65u
 echo RESULT vclk_350u_1v98 $&v350_1v98
 let vreg = vector(9)
 let vreg[0] = v60_1v71
@@ -63,7 +63,7 @@ let vmin162 = vecmin(vlow)
 echo RESULT vclk_max $&vmax
 echo RESULT vclk_min $&vmin
 echo RESULT vclk_min_162 $&vmin162
-meas tran vr80 find v(vr1) at=90u
+meas tran vr80 find v(vr1) at=50u
 echo RESULT vr_1v80 $&vr80
 .endc
 .end

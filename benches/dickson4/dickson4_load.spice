@@ -26,10 +26,11 @@ Cout vout 0 10p
 .control
 set vh = {{VDD}}
 let vh = {{VDD}}/2
-* max step 0.1 ns: this deck has no overstress walker.  Checked at tt_nom_27 against 0.05 ns:
-* vout_5u 3.970 / 3.971 V, vout_20u 3.405 / 3.404 V, fosc
-* 125.16 / 125.53 MHz, 203 / 316 s.
-tran 0.1n $&tstop uic
+* Integration: trap (the default), max step 0.2 ns: this deck has no overstress walker and its
+* figures are whole-period averages.  Against 0.1 ns (full form): tt_nom_27 vout_5u 4.084 / 4.081 V,
+* vout_20u 3.455 / 3.457 V, fosc 100.2 / 100.4 MHz, 57 / 114 s; ss_max_m40 4.208 / 4.207 V,
+* 3.639 / 3.643 V, 106.1 / 106.3 MHz, 68 / 90 s.
+tran 0.2n $&tstop uic
 * oscillator frequency over 50 periods from 4 us (after the clock-rail soft start and the ring start-up)
 meas tran tr1 when v(phi1)=vh rise=1 td=4u
 meas tran tr2 when v(phi1)=vh rise=51 td=4u

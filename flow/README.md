@@ -69,4 +69,11 @@ while the run still errors, and the line must be updated once the run gives a fi
   committed report `doc/signoff_cp4.md` (per row and corner: value, margin, worst device; the worst
   corner per row; the commit, run time, jobs and cores) from the result files; a missing, failed or
   stale result fails it. Prints the wall time of the run phase and of the whole target.
+- `tclsh flow/stress.tcl -deck TEMPLATE ... ?-method gear|trap? ?-tmax T? ?-segs NAME? ?-win_from T?`:
+  the overstress walker on a deck's one transient (every MOSFET's |Vgs| |Vgd| |Vgb|, MIM sections,
+  DNW junctions, from the simulator's flattened netlist); each deck states its integration method
+  and maximum step (`.option method=`, the `tran` step), printed as `INTEG method=.. tmax=..`.
+- `tclsh flow/integ_check.tcl -deck TEMPLATE` (bench cp4_integ): the deck at its corner with its
+  own setting, with the step halved and with the other method; reports the worst figure's change.
+- `tclsh flow/size_pump.tcl`: the pump's sizes (cells/cp4/cp4_sizes.spice).
 - `tclsh flow/open_list.tcl` (`make open`), `tclsh flow/release.tcl ?-tag NAME?` (`make release`)

@@ -34,8 +34,8 @@ the brief names is served here.
 | block | what | folder | status (figures not yet met: `spec/open.tsv`) |
 |---|---|---|---|
 | devices | device characterisation that feeds the hand analysis | `benches/devices` | done, runs in CI |
-| cp4 | four-stage two-branch pump, clock-rail regulator (~1.67 V target), ring oscillator, non-overlap clocks, 10 pF output cap; Dickson comparison | `cells/cp4`, `cells/dickson4`, `benches/cp4` | Sizes from flow/size_pump.tcl (cells/cp4/cp4_sizes.spice): pump pfets 2.5 um, clock-driver last stage 12/18 um, stage 3 1.5/10 um, NOR pfets 1.0 um, ring L 0.85 um. Short form, ci5: every row passes; eff20 26.5 (ff) - 36.3 % (ss), non-overlap 0.236-0.338 ns, Vout5 tt 8.183 V / ss 7.527 V, ripple20 14-18 mV, fosc 71-105 MHz, output-switch drop at 20 uA (cp4_outsw20, 95 mV, hand_analysis#outsw) 74-79 mV. Full form (cp4_load at 18 of the 45 corners: tt, ss and snfp at the 1.98 V supply, ss and snfp at -40 C nominal supply, ss_nom_27, ff_min_125 and ci5; cp4_stress at 13 of them): over the 1.98 V overstress limit at the 1.98 V supply (\|Vgs\| up to 2.043 V at ss_max_125, the ring inverter xosc.xi1) and in \|Vgb\| of the divide-by-2 latch at -40 C (up to 2.047 V at ss_max_m40); eff20 24.1-24.4 % at snfp_max_*: the clock rail follows VDD (issue 13). At ci5 the full form passes every row (Vout5 tt 8.184 V, ss_min_125 7.527 V; max \|Vgs\| 1.957 V at snfp_nom_27); the other corners are not yet run in the full form. |
-| cp4 layout | Magic Tcl layout, DRC, LVS, extraction, post-layout benches | `cells/cp4/*.tcl`, `benches/cp4_layout` | Drawn from the sizes of cells/cp4/cp4_sizes.spice: DRC 0, LVS unique match with 0 property errors on all seven cp4 LVS cells; 538.4 x 585.7 um; extracted Cpar 10.38 fF (hand estimate ~50 fF). Post-layout short form (ci3): Vout5 tt 7.726 V, ss 7.122 V, ff 8.022 V; Vout20 6.51-7.55 V; ripple20 32-43 mV; max \|Vgs\|=\|Vgd\| 1.66-1.75 V; full form at ci5: every row passes (max \|Vgs\| 1.772 V at snfp_nom_27). The extracted phi1/phi2 gap is 0.66-1.07 ns (full form, ci5), around and above the ~0.8 ns at which 5 um pump pfets let the branches drift apart; with the 2.5 um pfets the stage-3 branch imbalance stays at 16-62 mV over the 10 us runs (longer runs not made) |
+| cp4 | four-stage two-branch pump, regulated clock rail (vclk ~1.65 V at tt 1.8 V), current-starved ring oscillator at the pump clock, non-overlap clocks, 10 pF output cap; Dickson comparison | `cells/cp4`, `cells/dickson4`, `benches/cp4` | Signed off at all 45 corners (`make signoff BLOCK=cp4`, report `doc/signoff_cp4.md`): every cp4 row holds, none is open. Worst \|Vgs\|/\|Vgd\|/\|Vgb\| 1.904/1.902/1.904 V at ss_max_m40 (the clock drivers and non-overlap NORs; design goal 1.95 V, limit 1.98 V), the same in the power-up (VDD and en 0 -> 1.98 V over 20 us, five corners at -40 C); Vout5 tt 8.135 V, ss_min_125 7.547 V; eff20 >= 26.6 % (ff_max_125); output-switch drop up to 92.3 mV (fnsp_max_125, limit 95 mV, the smallest margin); vclk 1.485-1.796 V over VDD 1.71-1.98 V, 60-350 uA, every process and temperature (cp4_vclk); integration (gear, 0.05 ns): halving the step moves the worst figure 7.0 mV, trap instead of gear 22.6 mV (cp4_integ). CI checks the worst corners of the sign-off (set cp4ci, reasons in spec/cp4.tsv). Design notes: cells/cp4/NOTES.md |
+| cp4 layout | Magic Tcl layout, DRC, LVS, extraction, post-layout benches | `cells/cp4/*.tcl`, `benches/cp4_layout` | Drawn from the sizes of cells/cp4/cp4_sizes.spice: DRC 0, LVS unique match with 0 property errors on all seven cp4 LVS cells; 484.5 x 586.7 um; extracted Cpar 10.38 fF (hand estimate ~50 fF). Post-layout full form (ci5, in the sign-off): Vout5 tt 7.789 V, ss_min_125 7.182 V; Vout20 6.38-7.56 V; ripple20 29-39 mV; max \|Vgs\|=\|Vgd\| 1.69-1.84 V (the walk covers the pump core, issue 19). The extracted pump clock is 34-52 MHz against 77-123 MHz in the schematic: each ring node carries 22-35 fF of wiring, as much as its designed capacitor; the extracted phi1/phi2 gap is 0.63-1.04 ns |
 | wlboost | regulated read-wordline boost, 3-bit trim | `cells/wlboost`, `benches/wlboost` | Short form (ci3): err tt -0.6, ss -3.9, ff +5.6 mV; post-layout -2.6/-15.8/-2.0 mV. The clock keeps full swing from ss -40 C to ff 125 C (start-up stage, cut comparator bias). Full form (all 45 corners, schematic): error within 40 mV at every corner (worst +32.4 mV at snfp_min_125), trim monotonic, ripple over 30 mV at 6 hot or high-supply corners (up to 48.1 mV at fnsp_max_125); offset sigma over 40 seeds 6.38 mV. Post-layout (ci5): -42.1 mV at snfp_nom_27, the extracted loop not settled (ripple 129 mV) |
 | sram | 8T bitcell, 8x8 array, periphery | `cells/bitcell8t`, `cells/sram8x8`, `benches/sram` | the post-layout pattern test runs on the tile's sram8x8 extracted whole (periphery + bus + array): 0 fails with boost on at tt, 64 with boost off (report only); schematic pattern 0 fails at ci3. Full form of the extracted pattern test (solid, checkerboard, March C-): 0 fails with the boost on at tt_nom_27 and ff_max_m40, 9 at ss_nom_27 and 127 at ss_min_125 (reads of a 1 too slow for the 5.7 ns window); the schematic full form gives 0 at tt_nom_27, ss_nom_27 and ss_min_125 (the other 42 corners not yet run); 40-seed Monte Carlo (ss_mm, 0.9 V, 27 C): 0 runs fail with the boost on, 0 with it off |
 | amux, isink | analog mux (buffered) to the kit's analog pad, 1-31 uA sink | `cells/amux`, `cells/isink` | all rows pass at 45 sign-off corners; DRC 0, LVS match |

@@ -5,7 +5,7 @@
 #   dV = Vclk*C/(C+Cpar) - (Io/2)/(f*(C+Cpar))        Vout ~ VDD + n*dV  (switches, no Vt loss)
 # Vclk is the regulated clock rail (cells/cp4/clkreg.spice, ~1.6 V; VDD at the 1.62 V corner,
 # where the regulator is in drop-out), not VDD: the pump switch |Vgs|/|Vgd| ~ Vclk + droop.
-# f = 100 MHz (was 50 MHz): halves the per-stage droop I/(f C), which adds to the overstress.
+# f = 100 MHz: the per-stage droop I/(f C) adds to the overstress; half of it at 50 MHz.
 # Cpar (pump-node parasitic) defaults to the hand estimate below; when layout extraction exists,
 # build/pex/cp4/cpar.txt (lines "<node> <farad>") is read and the largest value is used.
 # Writes cells/cp4/cp4_sizes.spice (.param lines included by every cp4/dickson4 netlist).
@@ -71,20 +71,20 @@ if {$nout != 3} { puts stderr "output cap needs $nout sections; cp4.spice has 3 
 # capacitance C/2; require 3 time constants (worst-corner R) within half a period at the design
 # clock minus
 # the non-overlap gap.
-# 2026-12-16 (100 MHz): measured gap 0.25-0.46 ns -> tgap 0.5 ns; 3 time constants, not 5:
-# the switches also conduct BACK during the gap (both pfets while both clocks are low), and
-# that grows with W.  With 5 tau (wn 5.5 / wp 11 um at 100 MHz) the two branches drifted apart
-# at tt 5 uA after ~5 us (stage-3 |xa-xb| 2.97 V); wn 2.5 / wp 5 um stayed at 1.85 V.
+# The schematic gap is 0.25-0.46 ns at 100 MHz -> tgap 0.5 ns; 3 time constants, not 5: the
+# switches also conduct BACK during the gap (both pfets while both clocks are low), and that grows
+# with W.  With 5 tau (wn 5.5 / wp 11 um at 100 MHz) the two branches drift apart at tt 5 uA after
+# ~5 us (stage-3 |xa-xb| 2.97 V); wn 2.5 / wp 5 um stays at 1.85 V.
 set tgap 0.5e-9
 set thalf [expr {0.5/$f - $tgap}]
 set rmax [expr {$thalf/3.0/($C/2.0)}]
 # Rn/W + Rp/(2W) = rmax  (pfet twice the nfet width)
 set wn [expr {($rn_w*1e3 + $rp_w*1e3/2.0)/$rmax}]
 set wn [expr {max(1.0, ceil($wn*2)/2.0)}]
-# pfet = nfet width (was 2*wn), session 5 (issue 3, eff20): the non-overlap gap is the time both
+# pfet = nfet width (not 2 x wn, for eff20): the non-overlap gap is the time both
 # clocks are low, both pump nodes of a stage are low and BOTH pfets conduct back from the stage output
 # (nfets are off then).  That charge is pumped again every period: a loss in Vout and in the clock
-# drivers' current.  Measured (build/exp power-breakdown deck, cp4 + 20 uA, 4 us, tt 1.8 V 27 C):
+# drivers' current.  Measured (a power-breakdown deck, cp4 + 20 uA, 4 us, tt 1.8 V 27 C, long-channel ring):
 # wp 5.0 -> 2.5 um: Vout 7.650 -> 7.709 V, supply current 397 -> 377 uA, eff20 20.9 -> 22.1 %;
 # wp 1.5: 7.677 V / 22.6 %; wp 1.0: 7.568 V (slower to settle) / 22.5 %.  wn keeps the criterion above.
 set wp $wn
@@ -97,32 +97,32 @@ proc dv {v io fr} { global C cpar; expr {$v*$C/($C+$cpar) - ($io/2.0)/($fr*($C+$
 # ---- clock driver: final inverter drives n pump caps + bottom-plate parasitic ---------
 set cbot 0.05           ;# bottom-plate (m3) to substrate, fraction of C
 set cload [expr {$n*$C*(1+$cbot)}]
-# 10-90 % edge at ss 1.62 V: 3 ns (was 1 ns), session 5 (issue 3, eff20): the drivers' own switched C
-# was the largest loss.  Measured power breakdown (tt 1.8 V 27 C, 20 uA, build/exp): total 397 uA +
-# 10 uA en: ring 93, non-overlap + driver stages 1-2 35, driver stages 3-4 225 (of which ~80 uA is
-# the pump's own charge n*Io), regulator quiescent 25, stage-1 input 20 uA.  A 3 ns edge is still
-# short against the half period at ss (~9 ns post-layout at ~55 MHz).
+# 10-90 % edge at ss 1.62 V: 3 ns (not 1 ns, for eff20): with 1 ns edges the drivers' own switched C
+# is the largest loss.  Measured power breakdown with 1 ns drivers (tt 1.8 V 27 C, 20 uA, long-channel
+# ring): total 397 uA + 10 uA en: ring 93, non-overlap + driver stages 1-2 35, driver stages 3-4 225
+# (of which ~80 uA is the pump's own charge n*Io), regulator quiescent 25, stage-1 input 20 uA.  A
+# 3 ns edge is still short against the half period at ss.
 set tedge 3.0e-9
 set req [expr {$tedge/(2.2*$cload)}]
 set wdn [expr {ceil(0.75*$P(-vmin)/($idn_ss*1e-6)/$req)}]
 set wdp [expr {ceil(2.5*$wdn)}]
-# taper 3 (was 4) and NOR gates of 1.0/2.5 um (were the 0.42/1.0 um logic default), issue 4: in the
+# taper 3 (not 4) and NOR gates of 1.0 um (not the 0.42/1.0 um logic default): in the
 # layout each small node of the non-overlap path carries ~15-45 fF of wiring, which made the
 # extracted non-overlap gap 1.0-1.5 ns (schematic 0.34 ns) and let the pump's branches drift apart
 # (cells/cp4/LAYOUT_NOTES.md 22); stronger first stages make their own gate load dominate again.
 # Widths on a 0.1 um grid: the layout splits W into equal fingers of <= 6 um on the 0.005 um grid.
 set taper 3.0
-# NOR pfets 1.0 um (were 2.5, the nfets stay 1.0), session 5 (issue 3, cp4_nonoverlap >= 0.2 ns at
-# ff_max_m40): only the gap path is slowed.  The gap is: the falling phase crosses the NOR threshold ->
+# NOR pfets 1.0 um (not 2.5; nfets 1.0), for cp4_nonoverlap >= 0.2 ns at ff_max_m40: only the gap
+# path is slowed.  The gap is: the falling phase crosses the NOR threshold ->
 # NOR output rises (NOR pfets) -> drv1 nfet -> drv2 pfet -> drv3 nfet -> drv4 pfet -> the other phase
 # rises; the falling phase goes through the NOR nfets, drv1 pfet, drv2 nfet, drv3 pfet, drv4 nfet.
 set novwn 1.0; set novwp 1.0
-# Driver stages 1-2 keep their session-4 widths (1.3 and 3.9 um nfets; pfets 2.5x): their nets are
+# Driver stages 1-2 are 1.3 and 3.9 um nfets (pfets 2.5x), not scaled with the last stage: their nets are
 # wiring-dominated after layout and set most of the extracted gap (LAYOUT_NOTES 22-23), so they do not
 # follow the smaller last stage.  Stage 4: nfet wdn (falling phase edge), pfet 1.5 x wdn (not 2.5x:
 # the slower rising edge lengthens the gap on the 4 pF phase net, i.e. on device C, which the
 # extraction changes little); stage 3: pfet 2.5 x wdn/3, nfet wdn/8 (slower d3 fall = later rise).
-# Measured (build/exp, cp4 + 20 uA, 4 us, ff 1.98 V -40 C, wp = wn, ring L 0.8): symmetric stages
+# Measured (cp4 + 20 uA, 4 us, ff 1.98 V -40 C, wp = wn, long-channel ring L 0.8): symmetric stages
 # 3-4 (4/10, 12/30 um) with NOR 1.0/2.5: gap 0.160/0.164 ns; NOR pfet 1.25, drv3 nfet wdn/6, drv4
 # pfet 1.5 wdn: 0.220/0.214 ns (flow bench cp4_load ff_max_m40: 0.201 ns, too close to 0.2); NOR pfet
 # 1.0 and drv3 nfet wdn/8: 0.244/0.241 ns.  The extracted gap grows with it (cp4_pex_load with the

@@ -1,7 +1,7 @@
 #!/usr/bin/env tclsh
 # Post-layout load + overstress bench on the extracted cp4 (build/pex/cp4/cp4_pex.spice).
-# Max step 0.05 ns (the house rule for the pump with its clock logic; before, ngspice took the 2 ns
-# print step as its max step).
+# Integration: method=gear, max step 0.05 ns (the 4th tran argument), the setting of the schematic
+# stress runs (benches/cp4/cp4_load.spice; bench cp4_integ checks it at the worst corner).
 # Full form: two pumps from enable (uic, vout = 0), one at 5 uA and one at 20 uA, 10 us.
 # Short form (CI time): one pump from enable, 5 uA to 6 us, then 20 uA to 8 us.  Load figures as the schematic
 # bench (vout_5u, vout_20u, ripple_20u, vout_drift_5u, fclk_mhz) and, over the whole transient of

@@ -46,11 +46,13 @@ The spec check (`build/report_short.md` after `make test`, `build/report_full.md
 the authority on what holds; `spec/open.tsv` lists what does not.
 
 ## CI time
-`.ci/run` on a clean clone, pinned to two cores (`taskset -c 0,1`, two jobs, `CI=true`, empty
-`HOME`) with one other simulation on the machine's other cores: **539 passed, 0 failed in 3994 s**
-(benches 3307 s, planted faults 659 s), above the 60-minute bound on two cores (issue 16). The
-long poles of the bench stage are the tile's fill DRC (684 s) and density (466 s), then the pump
-transients (cp4_load 340-474 s, cp4_pex_load 408-456 s each).
+`.ci/run` on a clean clone of 14a086e, pinned to two cores (`taskset -c 0,1`, two jobs, `CI=true`,
+empty `HOME`) with a second CI run on two other cores of the machine: **610 passed, 0 failed in
+5393 s** (benches 4510 s, planted faults 846 s), far above the 60-minute bound on two cores (issue 16).
+The pump's sign-off brought into CI the power-up (511 s at ss_max_m40), the integration check
+(588 s: three start-up runs at ss_max_m40) and a sixth cp4 corner (cp4_load 345-437 s each); the
+other long poles are the tile's fill DRC and density, the post-layout pump (cp4_pex_load 357-449 s)
+and the SRAM pattern tests.
 
 ## Layout of the repository
 ```

@@ -109,7 +109,7 @@ set wdp [expr {ceil(2.5*$wdn)}]
 # taper 3 (not 4) and NOR gates of 1.0 um (not the 0.42/1.0 um logic default): in the
 # layout each small node of the non-overlap path carries ~15-45 fF of wiring, which made the
 # extracted non-overlap gap 1.0-1.5 ns (schematic 0.34 ns) and let the pump's branches drift apart
-# (cells/cp4/LAYOUT_NOTES.md 22); stronger first stages make their own gate load dominate again.
+# (cells/cp4/LAYOUT_NOTES.md#gap); stronger first stages make their own gate load dominate again.
 # Widths on a 0.1 um grid: the layout splits W into equal fingers of <= 6 um on the 0.005 um grid.
 set taper 3.0
 # NOR pfets 1.0 um (not 2.5; nfets 1.0), for cp4_nonoverlap >= 0.2 ns at ff_max_m40: only the gap
@@ -118,7 +118,7 @@ set taper 3.0
 # rises; the falling phase goes through the NOR nfets, drv1 pfet, drv2 nfet, drv3 pfet, drv4 nfet.
 set novwn 1.0; set novwp 1.0
 # Driver stages 1-2 are 1.3 and 3.9 um nfets (pfets 2.5x), not scaled with the last stage: their nets are
-# wiring-dominated after layout and set most of the extracted gap (LAYOUT_NOTES 22-23), so they do not
+# wiring-dominated after layout and set most of the extracted gap (LAYOUT_NOTES.md#gap), so they do not
 # follow the smaller last stage.  Stage 4: nfet wdn (falling phase edge), pfet 1.5 x wdn (not 2.5x:
 # the slower rising edge lengthens the gap on the 4 pF phase net, i.e. on device C, which the
 # extraction changes little); stage 3: pfet 2.5 x wdn/3, nfet wdn/8 (slower d3 fall = later rise).

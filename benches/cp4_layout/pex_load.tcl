@@ -75,7 +75,7 @@ if {$form eq "full"} {
     lappend d "meas tran v5 avg v(vout5) from=5.5u to=6u" "meas tran v5e avg v(vout5) from=5u to=5.5u"  "meas tran v20 avg v(vout5) from=7.5u to=8u" "meas tran v20e avg v(vout5) from=7u to=7.5u"  "meas tran r20 pp v(vout5) from=7.8u to=8u" [string map {TD 4.5u} $t10]  "meas tran vclk5 avg v(x5.$vclknet) from=5.5u to=6u" "meas tran vclk20 avg v(x5.$vclknet) from=7.5u to=8u"
 }
 lappend d "let fclk = 10/t10/1e6" "let drift = v5 - v5e" "let drift20 = v20 - v20e"
-# diagnostics (issue 4, LAYOUT_NOTES 22): the non-overlap gap of the extracted clocks at half the clock
+# diagnostics (cells/cp4/LAYOUT_NOTES.md#gap): the non-overlap gap of the extracted clocks at half the clock
 # rail (both gaps of one period after 5 us; a gap of ~1 ns lets the two branches of a stage drift
 # apart) and the stage-3 branch imbalance mean(xa - xb) over the last 0.5 us of the 5 uA segment
 set p0 [lindex $pumps 0]

@@ -29,7 +29,7 @@ set ::cp::logic {}
 cp::logic_cell ringosc ringosc
 # nonoverlap: the input inverter, the two NOR gates and the first two stages of each driver are one
 # small cell (short tracks on the small gates' nets: with everything in one cell the extracted
-# non-overlap gap was 1.0-1.5 ns, LAYOUT_NOTES 22), the last two driver stages another
+# non-overlap gap was 1.0-1.5 ns, LAYOUT_NOTES.md#gap), the last two driver stages another
 set ::cp::nov_front {xic.* xg[12].* xda[12].* xdb[12].*}
 cp::logic_cell nov_front nonoverlap -keep $::cp::nov_front -ports {vdd vss clk phi1 phi2 d2a d2b}
 cp::logic_cell nov_drv nonoverlap -drop $::cp::nov_front -ports {vdd vss d2a d2b phi1 phi2}

@@ -13,7 +13,7 @@
 * cp_clkdrv below) so that the layout can draw the NOR gates and the first two driver stages as
 * a small cell of their own, apart from the wide last two stages (cells/cp4/cp4.tcl): in one
 * cell the small gates' nets ran along the 100 um channels of the big drivers, and the extracted
-* gap grew from 0.34 ns to 1.0-1.5 ns (LAYOUT_NOTES 22).
+* gap grew from 0.34 ns to 1.0-1.5 ns (LAYOUT_NOTES.md#gap).
 .subckt nonoverlap vdd vss clk phi1 phi2
 XIC clk clkb vdd vss cpl_inv
 XG1 clk phi2 g1 vdd vss cpl_nor2 wn={cp_nov_wn} wp={cp_nov_wp}

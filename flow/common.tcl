@@ -106,6 +106,15 @@ proc read_result {bench corner} {
     return $d
 }
 
+# The integration setting a deck states: {method step} from its `.option ... method=` and the first
+# argument of its `tran` line (ngspice's maximum step when no other is given); an error if it
+# states neither (flow/stress.tcl, flow/integ_check.tcl).
+proc deck_integ {deck} {
+    if {![regexp -line {^\.option\s.*\mmethod=(\w+)} $deck -> meth]} { error "states no integration method (.option method=)" }
+    if {![regexp -line {^tran\s+(\S+)} $deck -> step]} { error "has no tran line in its .control block" }
+    list $meth $step
+}
+
 # a finite decimal number (flow/verdict.tcl): NaN, Inf and 1e999 are not figures
 proc is_number {v} { verdict::is_number $v }
 

@@ -22,8 +22,8 @@ if {$O(-deck) eq {} || $O(-corner) eq {} || $O(-run) eq {}} { puts "ERROR: -deck
 set tpl [file join $ROOT $O(-deck)]
 if {![file readable $tpl]} { puts "ERROR: deck template $tpl missing"; exit 1 }
 set fh [open $tpl]; set txt [read $fh]; close $fh
-if {![regexp -line {^\.option\s.*\mmethod=(\w+)} $txt -> meth]} { puts "ERROR: $O(-deck) states no integration method (.option method=)"; exit 1 }
-if {![regexp -line {^tran\s+([0-9.]+)(n|p)\M} $txt -> hval hunit]} { puts "ERROR: $O(-deck): tran step not of the form <number>n or <number>p"; exit 1 }
+if {[catch {lassign [deck_integ $txt] meth step} err]} { puts "ERROR: $O(-deck) $err"; exit 1 }
+if {![regexp {^([0-9.]+)(n|p)$} $step -> hval hunit]} { puts "ERROR: $O(-deck): tran step '$step' not of the form <number>n or <number>p"; exit 1 }
 if {$meth ni {gear trap}} { puts "ERROR: $O(-deck): method $meth, expected gear or trap"; exit 1 }
 set alt [expr {$meth eq "gear" ? "trap" : "gear"}]
 set half "[expr {$hval/2.0}]$hunit"

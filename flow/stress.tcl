@@ -55,22 +55,18 @@ if {$fresh} {
     foreach n [glob -nocomplain [file join $ROOT cells cp4 *.spice]] {
         if {[file mtime $n] >= [file mtime $res]} { set fresh 0 }
     }
-    set fh [open $res]; set txt [read $fh]; close $fh
-    if {![regexp -line "^_form $O(-form)\$" $txt]} { set fresh 0 }
+    set R [read_result $O(-short_from) $O(-corner)]
+    if {![dict exists $R _form] || [dict get $R _form] ne $O(-form)} { set fresh 0 }
 }
 if {!$fresh && $O(-short_from) ne {}} {
     if {$O(-deck) eq {}} { puts "ERROR: no current $O(-form)-form result $res (bench $O(-short_from) not run at $O(-corner)) and no -deck"; exit 1 }
     puts "no current $O(-form)-form result of $O(-short_from) at $O(-corner): simulating $O(-deck) here"
 }
 if {$fresh} {
-    set fh [open $res]; set txt [read $fh]; close $fh
-    foreach l [split $txt \n] {
-        if {[string match ERROR* $l]} { puts "ERROR: $O(-short_from) at $O(-corner) failed: $l"; exit 1 }
-        if {[regexp {^(\S+) (\S+)$} $l -> k v]} { set R($k) $v }
-    }
+    if {[dict exists $R ERROR]} { puts "ERROR: $O(-short_from) at $O(-corner) failed: ERROR [lindex [dict get $R ERROR] 0]"; exit 1 }
     foreach k $FIGS {
-        if {![info exists R($k)]} { puts "ERROR: $k missing in $res"; exit 1 }
-        puts "RESULT $k $R($k)"
+        if {![dict exists $R $k]} { puts "ERROR: $k missing in $res"; exit 1 }
+        puts "RESULT $k [dict get $R $k]"
     }
     set wl [file join $ROOT build run $O(-short_from) $O(-corner) log.txt]
     if {[file exists $wl]} {
@@ -205,8 +201,7 @@ if {$O(-deck) ne {}} {
     set deck [string map $sub $deck]
     if {[regexp {\{\{[A-Z_]+\}\}} $deck ph]} { puts "ERROR: unresolved placeholder $ph in $O(-deck)"; exit 1 }
     # integration setting: the deck's own, or -method / -tmax in its place
-    if {![regexp -line {^\.option\s.*\mmethod=(\w+)} $deck -> meth]} { puts "ERROR: $O(-deck) states no integration method (.option method=)"; exit 1 }
-    if {![regexp -line {^tran\s+(\S+)} $deck -> tmax]} { puts "ERROR: $O(-deck) has no tran line in its .control block"; exit 1 }
+    if {[catch {lassign [deck_integ $deck] meth tmax} err]} { puts "ERROR: $O(-deck) $err"; exit 1 }
     if {$O(-method) ne {}} {
         set deck [regsub -line {^(\.option\s.*\mmethod=)\w+} $deck "\\1$O(-method)"]
         set meth $O(-method)

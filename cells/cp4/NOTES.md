@@ -42,7 +42,7 @@ design goal is 1.95 V at every corner:
   alone at every corner (rows cp4_vclk_max <= 1.85 V and cp4_vclk_min >= 1.45 V over VDD
   1.71-1.98 V and 60-350 uA); the rail is highest at ss/snfp, -40 C, 1.98 V, light load.
 * What remains on top of vclk: the clock drivers' outputs and the non-overlap NOR inputs (the
-  driven 4 pF phase nets ringing on their edges) are now the worst devices, then the pump switches.
+  driven 4 pF phase nets ringing on their edges) are the worst devices, then the pump switches.
 * Integration: every stress run uses method=gear, maximum step 0.05 ns.  At the worst overstress
   corner (ss_max_m40) the worst figure was, for this design: gear 0.1 / 0.05 / 0.025 ns
   1.915 / 1.920 / 1.927 V, trap 0.05 / 0.025 ns 1.943 / 1.937 V, trap 0.1 ns 3.02 V (trap rings on

@@ -57,8 +57,9 @@ doc: devices         ## regenerate the hand analysis and the datasheets from the
 faults: setup        ## plant the faults and show that the checks catch them
 	@$(TCLSH) flow/plant_faults.tcl
 
-cpar-loop: setup     ## pump closing loop: layout, extract Cpar, resize (cells/cp4/cp4_sizes.spice), layout and extract again
-	@$(TCLSH) flow/cpar_feedback.tcl
+CPAR_ITER ?= 4
+cpar-loop: setup     ## pump sizing loop: size -> layout -> extract -> size until the sizes stop changing (at most CPAR_ITER passes)
+	@$(TCLSH) flow/cpar_feedback.tcl -iter $(CPAR_ITER)
 
 open:                ## print the figures not yet met (spec/open.tsv)
 	@$(TCLSH) flow/open_list.tcl

@@ -5,6 +5,8 @@
 #   2 frozen specification             tests/test_spec.tcl
 #     gates (every limit can fail)     tests/test_gates.tcl
 #   3 generated files are current      tests/test_generated.tcl
+#     pump sizing from eq. (1)         tests/test_sizing.tcl (the equation by hand, Cpar changes the sizes,
+#                                      make cpar-loop's fixed point on a copy)
 #   4 all benches, short form          flow/run_all.tcl -form short
 #   5 results against the spec         flow/check_spec.tcl -form short
 #   6 fault planter self-test          tests/cases/faults/selftest.tcl (known-bad rows must not count as caught)
@@ -18,6 +20,7 @@ set stages [list \
     "frozen spec"         [list tclsh [file join $root tests test_spec.tcl]] \
     "gates"               [list tclsh [file join $root tests test_gates.tcl]] \
     "generated files"     [list tclsh [file join $root tests test_generated.tcl]] \
+    "pump sizing"         [list tclsh [file join $root tests test_sizing.tcl]] \
     "benches (short)"     [list tclsh [file join $root flow run_all.tcl] -form short -jobs $jobs] \
     "spec check (short)"  [list tclsh [file join $root flow check_spec.tcl] -form short -report [file join $root build report_short.md]] \
     "fault planter self-test" [list tclsh [file join $root tests cases faults selftest.tcl]] \

@@ -4,8 +4,10 @@
 set root [file normalize [file join [file dirname [info script]] ..]]
 set pass 0; set fail 0
 # generator | committed output | inputs recorded in the output's header that the generator is re-run with
+# (size_pump reads its parasitic table cells/cp4/cp4_cpar.tsv, committed beside the sizes; the table
+# against the extraction: bench cp4_cpar_check; the loop's fixed point: tests/test_sizing.tcl)
 set gens {
-    flow/size_pump.tcl  cells/cp4/cp4_sizes.spice  {{cpar=(\S+)} -cpar}
+    flow/size_pump.tcl  cells/cp4/cp4_sizes.spice  {}
 }
 # the recorded input's provenance (hand estimate / extraction / command line) is not compared
 proc norm {t} { regsub -all -line {^(\* inputs: [^(]*) \(.*\)$} $t {\1} }

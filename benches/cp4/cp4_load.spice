@@ -21,6 +21,7 @@ XDUT vdd 0 en vout cp4
 * load segments (names, currents, ends) per form: cp4_load_short.inc (CI), cp4_load_full.inc (sign-off)
 .include {{ROOT}}/benches/cp4/cp4_load_{{FORM}}.inc
 .save v(vout) i(vdd) i(ven) v(xdut.phi1) v(xdut.phi2) v(xdut.xcore.xs4.xa) v(xdut.xcore.xs4.xb)
+.save v(xdut.xcore.n1) v(xdut.xcore.n2) v(xdut.xcore.n3) v(xdut.vclk)
 .control
 set vh = {{VDD}}
 let vh = {{VDD}}/2
@@ -61,6 +62,16 @@ foreach nm $segs
   end
   echo RESULT vout_$nm $&va
   echo CONV vout_$nm rate_V_per_period $&rate
+* stage outputs n1..n3 and the clock rail over the last four periods: the per-stage dV that
+* flow/eq1_check.tcl compares with eq. (1) (doc/hand_analysis.md#eq1)
+  meas tran vs1 avg v(xdut.xcore.n1) from=$&t4 to=$&te
+  meas tran vs2 avg v(xdut.xcore.n2) from=$&t4 to=$&te
+  meas tran vs3 avg v(xdut.xcore.n3) from=$&t4 to=$&te
+  meas tran vck avg v(xdut.vclk) from=$&t4 to=$&te
+  echo RESULT vn1_$nm $&vs1
+  echo RESULT vn2_$nm $&vs2
+  echo RESULT vn3_$nm $&vs3
+  echo RESULT vclk_$nm $&vck
   if il = 20
     meas tran rip pp v(vout) from=$&t4 to=$&te
     echo RESULT ripple_20u $&rip

@@ -27,7 +27,8 @@ foreach {b c} {cp4_lvs cp4 cp4_lvs_core cp4_core cp4_lvs_stage cp_stage cp4_lvs_
     lappend o "| LVS $c: unique match / property errors / pins | [r $b - lvs_match] / [r $b - lvs_property_errors] / [r $b - lvs_pin_match] |"
 }
 lappend o "" "## Extraction" ""
-lappend o "Largest extracted Cpar of a pump node: [r cp4_pex - cpar_max_ff] fF (mean [r cp4_pex - cpar_mean_ff] fF); hand estimate 50 fF (doc/hand_analysis.md, includes device C)."
+lappend o "Largest extracted wiring C of a pump node: [r cp4_pex - cpar_max_ff] fF (mean [r cp4_pex - cpar_mean_ff] fF); the switches' own C on the node, with the layout's junctions, is [r cp4_nodecap tt_nom_27 lay_cnode_ff] fF (bench cp4_nodecap; per node and stage: doc/hand_analysis.md#eq1)."
+lappend o "The ring oscillator alone, tt, 1.65 V (bench cp4_ring_lay): schematic [r cp4_ring_lay tt_nom_27 f_sch_MHz] MHz, extracted [r cp4_ring_lay tt_nom_27 f_lay_MHz] MHz."
 lappend o "Deep-n-well net (stage output) to substrate C from Magic's .ext: [r cp4_pex - subcap_ff_cp_sw_out] fF per stage (written into the netlist as C to vss because the substrate net is labelled vss)." ""
 lappend o "## Schematic versus post-layout" ""
 lappend o "| figure | corner | schematic (cp4_load) | post-layout (cp4_pex_load) |" "|---|---|---|---|"
@@ -41,7 +42,7 @@ foreach c {tt_nom_27 ss_min_125 ff_max_m40} {
         lappend o "| $f | $c | [r cp4_stress $c $f] | [r cp4_pex_stress $c $f] |"
     }
 }
-lappend o "" "Spec limits (spec/cp4.tsv): Vout 5 uA >= 7.5 V (tt), >= 6.5 V (ss); Vout 20 uA >= 5.5 V; ripple 20 uA <= 0.060 V; \|Vgs\| \|Vgd\| \|Vgb\| <= 1.98 V; MIM <= 5.0 V. fclk_mhz is the pump clock (after the divide-by-2). The stress figures: schematic from cp4_stress, post-layout from cp4_pex_load (both pumps, 5 and 20 uA, whole 10 us transient from enable; reported by cp4_pex_stress)."
+lappend o "" "Spec limits (spec/cp4.tsv): Vout 5 uA >= 7.5 V (tt), >= 6.5 V (ss); Vout 20 uA >= 5.5 V; ripple 20 uA <= 0.060 V; \|Vgs\| \|Vgd\| \|Vgb\| <= 1.98 V; MIM <= 5.0 V. fclk_mhz is the pump clock (the ring's, no divider). The stress figures: schematic from cp4_stress, post-layout from cp4_pex_load (both pumps, 5 and 20 uA, whole 10 us transient from enable; reported by cp4_pex_stress)."
 set rt 0.0
 foreach b {cp4_pex_load cp4_pex_stress} { foreach c {tt_nom_27 ss_min_125 ff_max_m40} { set v [r $b $c _runtime_s]; if {[string is double -strict $v]} { set rt [expr {$rt + $v}] } } }
 lappend o "" "Post-layout simulation time at ci3 (sum over the corners, as measured on the shared machine): [format %.0f $rt] s."

@@ -75,5 +75,12 @@ while the run still errors, and the line must be updated once the run gives a fi
   and maximum step (`.option method=`, the `tran` step), printed as `INTEG method=.. tmax=..`.
 - `tclsh flow/integ_check.tcl -deck TEMPLATE` (bench cp4_integ): the deck at its corner with its
   own setting, with the step halved and with the other method; reports the worst figure's change.
-- `tclsh flow/size_pump.tcl`: the pump's sizes (cells/cp4/cp4_sizes.spice).
+- `tclsh flow/size_pump.tcl`: the pump's sizes (cells/cp4/cp4_sizes.spice) from eq. (1)
+  (`flow/pump_eq.tcl`) with the parasitic table cells/cp4/cp4_cpar.tsv; stops naming the limiting
+  term when no clock meets its targets.
+- `tclsh flow/cpar_feedback.tcl` (`make cpar-loop`): size -> layout -> extract -> device C and ring
+  benches -> parasitic table -> size, until the sizes stop changing (at most CPAR_ITER passes);
+  `-check 1` (bench cp4_cpar_check) holds the committed table against the run's extraction.
+- `tclsh flow/eq1_check.tcl -view sch|lay` (benches cp4_eq1, cp4_pex_eq1): eq. (1) against the
+  schematic or extracted pump's run at a corner.
 - `tclsh flow/open_list.tcl` (`make open`), `tclsh flow/release.tcl ?-tag NAME?` (`make release`)

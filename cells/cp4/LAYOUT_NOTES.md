@@ -22,9 +22,9 @@ extract it (`flow/pex.tcl`, C only).  Current figures: `doc/signoff_cp4.md`, `do
   one n-well, source/drain and gate nets on m2 tracks in three channels, m3 risers for nets used in
   more than one channel and for ports.  m = N is drawn as N devices.
 * **ringosc** is one such cell (starved ring, node capacitors, bias branch, buffers).  Each ring node
-  carries 22-35 fF of extracted wiring and coupling, about as much as its designed capacitor: the
-  extracted ring alone runs at ~0.4 x its schematic frequency (benches/cp4_layout/ring_cal.tcl
-  sch|pex).  A compact ring layout (short node tracks) is the lever to close that gap.
+  carries 23-36 fF of extracted wiring and coupling, about as much as its designed capacitor: the
+  extracted ring alone runs at ~0.45 x its schematic frequency (bench cp4_ring_lay).  A compact
+  ring layout (short node tracks) is the lever to close that gap.
 * **nonoverlap** is drawn as two cells composed side by side: `nov_front` (input inverter, both NOR
   gates, the first two stages of each driver) and `nov_drv` (the wide last two stages).  <a id="gap"></a>
   **The non-overlap gap after extraction**: in one cell the small nodes of the gap path ran along the
@@ -60,6 +60,8 @@ rise on m3 to the cell top.  Long gates land their stub on the middle 1 um of a 
 
 ## Extraction
 * `flow/pex.tcl cp4 cp4`: C only, with coupling.  `cpar.txt` holds the extracted C per pump node
-  without the caps to the node's own pump-cap bottom plate (they add to C, not to Cpar): 9.1-10.4 fF,
-  which is wiring only (issue 14: device C per node).
-* `flow/pex.tcl cp4 ringosc`: the ring alone, for `benches/cp4_layout/ring_cal.tcl pex`.
+  without the caps to the node's own pump-cap bottom plate (they add to C, not to Cpar): 9.1-11.1 fF
+  of wiring.  `flow/cpar_feedback.tcl` splits the extracted netlist further for the sizing
+  (cells/cp4/cp4_cpar.tsv): wiring, the fringe to the node's own cap plate, the series middle
+  nodes, the ring nodes and the phase nets; the device C per node comes from the bench cp4_nodecap.
+* `flow/pex.tcl cp4 ringosc` (bench cp4_pex_ring): the ring alone, for the bench cp4_ring_lay.

@@ -4,8 +4,9 @@ Cells: `cp_stage.spice` (cp_sw / cp_stage / cp_stage_s2), `cp4_core.spice`, `clk
 (cp4_clkreg: the regulated clock rail vclk with soft start), `ringosc.spice` (current-starved ring
 at the pump clock), `nonoverlap.spice` (NOR pair fed by the other phase's driven clock + four-stage
 tapered drivers), `cp_logic.spice`, `cp4.spice` (+ 3 x 30 pF series output cap), `cp4_all.spice`
-(include list).  Sizes: `cp4_sizes.spice`, written by `flow/size_pump.tcl` (never edited by hand;
-`tests/test_generated.tcl` re-runs it with the recorded -cpar).  Figures per corner:
+(include list).  Sizes: `cp4_sizes.spice`, written by `flow/size_pump.tcl` from eq. (1) with the
+parasitic C of each pump node, the ring and the phase nets in `cp4_cpar.tsv` (never edited by hand;
+`make cpar-loop` closes size -> layout -> extract -> size; doc/hand_analysis.md#eq1).  Figures per corner:
 `doc/signoff_cp4.md` (`make signoff BLOCK=cp4`, all 45 corners) and `doc/cp4.md` (datasheet).
 
 ## Architecture
@@ -54,16 +55,17 @@ design goal is 1.95 V at every corner:
 * Five stages (starved NAND with the enable + four starved inverters), core devices 0.42/0.84 um
   at L 0.15, starving devices at L 1 um: nfets W 3 on vr (mirror 1:3 of XMR, ~30 uA), pfets W 6
   from the pfet diode XMB1 (W 2) fed by XMB0 (W 1 on vr).  Each node carries an nfet gate
-  capacitor W = L = cp_osc_wc (2.0 um, ~34 fF).  f ~ Istarve / (5 Cnode Vclk): it follows the
+  capacitor W = L = cp_osc_wc (from size_pump: the slowest clock that meets the sizing's targets;
+  the switch gate stress at the highest supply binds).  f ~ Istarve / (5 Cnode Vclk): it follows the
   bias current and the node capacitance, not the rail; the equal starving currents make the rising
   and falling edges equal (duty ~50 %, no divider).
-* Ring alone on an ideal rail with bn at 0.88 V (`benches/cp4_layout/ring_cal.tcl`): schematic
-  100 MHz at tt 1.65 V, 85 MHz at ss 125 C 1.6 V, 119 MHz at ff -40 C 1.7 V, ~37 uA from the rail.
-  Extracted ringosc (flow/pex.tcl cp4 ringosc): 44 / 38 / 52 MHz: each ring node carries 22-35 fF
-  of wiring and coupling from the netlist-driven cell (cp4_logic.tcl), about as much as the
-  designed node capacitance.  The post-layout pump clock is therefore ~40-45 MHz; the post-layout
-  rows (cp4_pex_*) still hold at their corners.  A compact ring layout would bring it back toward
-  the schematic.
+* The ring alone on an ideal 1.65 V rail, biased as in cp4 (bench `cp4_ring_lay`, tt), schematic
+  against extracted (flow/pex.tcl cp4 ringosc): the extracted ring runs at ~0.45 x the schematic's
+  clock (cells/cp4/cp4_cpar.tsv, rows ring_f): each ring node carries 23-36 fF of wiring and
+  coupling from the netlist-driven cell (cp4_logic.tcl), about as much as the designed node
+  capacitance, and the starved internal nodes and the layout's junctions add more.  The sizing takes
+  that clock for its post-layout targets; a compact ring layout would bring it back toward the
+  schematic.
 * Power: the ring with its bias ~60 uW at tt 1.65 V; the long-channel ring with its divider took
   ~220 uW at tt 1.8 V.
 

@@ -54,6 +54,8 @@ proc params {f} {
 #   ring_f: the ring alone, schematic and extracted, tt (bench cp4_ring_lay, MHz) and the node-cap
 #           width both were drawn with (um)
 #   dev   : the device bench's fit (cp4_nodecap at tt_nom_27)
+#   device, cpar: each pump node's device C at the drawn sizes and its total Cpar after layout
+#           (wiring + device): the split the sizing's header and doc/hand_analysis.md#eq1 print
 proc cpar_table {pexf} {
     if {![file readable $pexf]} { error "no extracted netlist $pexf (run flow/pex.tcl cp4 cp4)" }
     set fh [open $pexf]; set txt [read $fh]; close $fh
@@ -118,6 +120,15 @@ proc cpar_table {pexf} {
     foreach k {sch_cn_ff_um sch_cp_ff_um sch_c0_ff lay_cn_ff_um lay_cp_ff_um lay_c0_ff lay_cnode_ff sch_cnode_ff} {
         if {![dict exists $d $k]} { error "cp4_nodecap @ tt_nom_27 has no $k" }
         lappend rows [list dev $k [dict get $d $k] "device C bench cp4_nodecap, tt_nom_27"]
+    }
+    # each pump node's Cpar as the layout has it: wiring + the switches' device C at the sizes drawn
+    # (the same switches on every node: lay_cnode_ff); size_pump uses the fit above, not these rows
+    set cdev [expr {[dict get $d lay_cnode_ff]*1e-15}]
+    foreach r $rows {
+        lassign $r k n v
+        if {$k ne "pump"} continue
+        lappend rows [list device $n $cdev "switch device C on $n (cp4_nodecap at the drawn sizes, with junctions)"]
+        lappend rows [list cpar $n [expr {$v + $cdev}] "Cpar of $n after layout: wiring + device"]
     }
     return $rows
 }

@@ -4,7 +4,8 @@
 #                   <% tcl-script %> runs silently (to set variables for later).
 # Commands available: dev <corner> <figure>  (device bench result; error if missing),
 #                     cpt, sz, sizeclock, cparf, tkv, eqvout (the pump as built, below),
-#                     res <bench> <corner> <figure>, f <value> ?digits? (format),
+#                     res <bench> <corner> <figure>, f <value> ?digits? (format, significant digits),
+#                     fx <value> ?decimals? (fixed decimals),
 #                     speclimit <id>, specbrief <id>, spectable (the frozen table as markdown).
 source [file join [file dirname [info script]] common.tcl]
 set tpl [file join $::ROOT doc hand_analysis.md.in]
@@ -21,6 +22,7 @@ proc res {bench corner fig} {
 }
 proc dev {corner fig} { res devchar $corner $fig }
 proc f {v {d 3}} { format "%.${d}g" $v }
+proc fx {v {d 3}} { format "%.${d}f" $v }
 set spec [spec_rows]
 proc speclimit {id} { dict get $::spec $id limit }
 proc specbrief {id} { dict get $::spec $id brief }
@@ -84,7 +86,7 @@ proc pump_eq1_table {corners} {
     foreach c $corners { foreach i {5 20} { append rows [row cp4_pex_eq1 $c "$i uA, extracted" **Vout** eq1_vout_${i}u] } }
     return $rows
 }
-foreach p {res dev f speclimit specbrief spectable cpt sz sizeclock cparf tkv eqvout pump_cpar_table pump_eq1_table} { calc alias $p $p }
+foreach p {res dev f fx speclimit specbrief spectable cpt sz sizeclock cparf tkv eqvout pump_cpar_table pump_eq1_table} { calc alias $p $p }
 
 set result ""
 set pos 0

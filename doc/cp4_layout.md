@@ -10,11 +10,11 @@ Generator: cells/cp4/cp4.tcl (Magic Tcl, kit device generators), flow: flow/layo
 |---|---|---|---|
 | cp_stage | 51.95 | 48.59 | 2524.5 |
 | cp_stage_s2 | 70.47 | 92.72 | 6534.3 |
-| ringosc | 120.37 | 92.58 | 11143.3 |
+| ringosc | 80.69 | 75.23 | 6070.3 |
 | nonoverlap | 78.85 | 67.23 | 5301.5 |
-| cp4_clkreg | 309.56 | 143.49 | 44417.9 |
+| cp4_clkreg | 295.38 | 143.49 | 42383.3 |
 | cp4_core | 259.04 | 99.33 | 25729.1 |
-| cp4 | 538.38 | 585.66 | 315310.6 |
+| cp4 | 484.52 | 586.66 | 284248.5 |
 
 ## DRC and LVS (as measured)
 
@@ -31,41 +31,42 @@ Generator: cells/cp4/cp4.tcl (Magic Tcl, kit device generators), flow: flow/layo
 
 ## Extraction
 
-Largest extracted Cpar of a pump node: 10.38 fF (mean 9.74 fF); hand estimate 50 fF (doc/hand_analysis.md, includes device C).
+Largest extracted wiring C of a pump node: 10.38 fF (mean 9.74 fF); the switches' own C on the node, with the layout's junctions, is 14.1824 fF (bench cp4_nodecap; per node and stage: doc/hand_analysis.md#eq1).
+The ring oscillator alone, tt, 1.65 V (bench cp4_ring_lay): schematic 93.2423 MHz, extracted 42.7796 MHz.
 Deep-n-well net (stage output) to substrate C from Magic's .ext: 34.43 fF per stage (written into the netlist as C to vss because the substrate net is labelled vss).
 
 ## Schematic versus post-layout
 
 | figure | corner | schematic (cp4_load) | post-layout (cp4_pex_load) |
 |---|---|---|---|
-| vout_5u | tt_nom_27 | 8.18287 | 7.72566 |
-| vout_20u | tt_nom_27 | 7.75918 | 7.20079 |
-| ripple_20u | tt_nom_27 | 0.0153887 | 0.0356698 |
-| fclk_mhz | tt_nom_27 | 92.6611 | 55.3219 |
-| vclk_5u (clock rail) | tt_nom_27 | - | 1.62698 |
-| max_vgs | tt_nom_27 | 1.91435 | 1.73844 |
-| max_vgd | tt_nom_27 | 1.90754 | 1.73844 |
-| max_vgb | tt_nom_27 | 1.91435 | 1.71853 |
-| max_mim_v | tt_nom_27 | 3.45846 | 3.33004 |
-| vout_5u | ss_min_125 | 7.52652 | 7.12208 |
-| vout_20u | ss_min_125 | 7.02609 | 6.50624 |
-| ripple_20u | ss_min_125 | 0.0160777 | 0.042526 |
-| fclk_mhz | ss_min_125 | 71.411 | 43.9435 |
-| vclk_5u (clock rail) | ss_min_125 | - | 1.5323 |
-| max_vgs | ss_min_125 | 1.80431 | 1.65673 |
-| max_vgd | ss_min_125 | 1.79484 | 1.65673 |
-| max_vgb | ss_min_125 | 1.80431 | 1.62855 |
-| max_mim_v | ss_min_125 | 3.16276 | 3.04243 |
-| vout_5u | ff_max_m40 | 8.45146 | 8.02212 |
-| vout_20u | ff_max_m40 | 8.08398 | 7.54844 |
-| ripple_20u | ff_max_m40 | 0.0148937 | 0.0326109 |
-| fclk_mhz | ff_max_m40 | 105.357 | 62.1385 |
-| vclk_5u (clock rail) | ff_max_m40 | - | 1.64541 |
-| max_vgs | ff_max_m40 | 1.91374 | 1.75038 |
-| max_vgd | ff_max_m40 | 1.90581 | 1.75038 |
-| max_vgb | ff_max_m40 | 1.91374 | 1.73571 |
-| max_mim_v | ff_max_m40 | 3.65466 | 3.53658 |
+| vout_5u | tt_nom_27 | 8.14198 | 7.78869 |
+| vout_20u | tt_nom_27 | 7.74782 | 7.12926 |
+| ripple_20u | tt_nom_27 | 0.0147441 | 0.0344447 |
+| fclk_mhz | tt_nom_27 | 91.3347 | 41.3785 |
+| vclk_5u (clock rail) | tt_nom_27 | - | 1.65202 |
+| max_vgs | tt_nom_27 | 1.76277 | 1.78054 |
+| max_vgd | tt_nom_27 | 1.76086 | 1.78054 |
+| max_vgb | tt_nom_27 | 1.76517 | 1.75412 |
+| max_mim_v | tt_nom_27 | 3.44423 | 3.3459 |
+| vout_5u | ss_min_125 | 7.55307 | 7.17907 |
+| vout_20u | ss_min_125 | 7.05215 | 6.34306 |
+| ripple_20u | ss_min_125 | 0.0157965 | 0.0366633 |
+| fclk_mhz | ss_min_125 | 71.9236 | 32.9129 |
+| vclk_5u (clock rail) | ss_min_125 | - | 1.55883 |
+| max_vgs | ss_min_125 | 1.66798 | 1.69719 |
+| max_vgd | ss_min_125 | 1.6747 | 1.69719 |
+| max_vgb | ss_min_125 | 1.68405 | 1.66094 |
+| max_mim_v | ss_min_125 | 3.16984 | 3.05685 |
+| vout_5u | ff_max_m40 | 8.41875 | 8.08364 |
+| vout_20u | ff_max_m40 | 8.09895 | 7.53978 |
+| ripple_20u | ff_max_m40 | 0.0138186 | 0.0318709 |
+| fclk_mhz | ff_max_m40 | 112.308 | 50.0612 |
+| vclk_5u (clock rail) | ff_max_m40 | - | 1.66792 |
+| max_vgs | ff_max_m40 | 1.78836 | 1.79239 |
+| max_vgd | ff_max_m40 | 1.84574 | 1.79239 |
+| max_vgb | ff_max_m40 | 1.78836 | 1.767 |
+| max_mim_v | ff_max_m40 | 3.64162 | 3.55357 |
 
-Spec limits (spec/cp4.tsv): Vout 5 uA >= 7.5 V (tt), >= 6.5 V (ss); Vout 20 uA >= 5.5 V; ripple 20 uA <= 0.060 V; |Vgs| |Vgd| |Vgb| <= 1.98 V; MIM <= 5.0 V. fclk_mhz is the pump clock (after the divide-by-2). The stress figures: schematic from cp4_stress, post-layout from cp4_pex_load (both pumps, 5 and 20 uA, whole 10 us transient from enable; reported by cp4_pex_stress).
+Spec limits (spec/cp4.tsv): Vout 5 uA >= 7.5 V (tt), >= 6.5 V (ss); Vout 20 uA >= 5.5 V; ripple 20 uA <= 0.060 V; |Vgs| |Vgd| |Vgb| <= 1.98 V; MIM <= 5.0 V. fclk_mhz is the pump clock (the ring's, no divider). The stress figures: schematic from cp4_stress, post-layout from cp4_pex_load (both pumps, 5 and 20 uA, whole 10 us transient from enable; reported by cp4_pex_stress).
 
-Post-layout simulation time at ci3 (sum over the corners, as measured on the shared machine): 994 s.
+Post-layout simulation time at ci3 (sum over the corners, as measured on the shared machine): 3864 s.

@@ -59,14 +59,15 @@ see their gate one VDD below their source) can push an instantaneous value past 
 **confirmed** (it is the brief's, and gate-oxide reliability is the point of the tile); the whole-transient
 measure decides.
 
-### 2.2 Fluctuation per stage (Ker eq. 1)
+### 2.2 Fluctuation per stage (Ker eq. 1): the milestone's estimate, basis of the frozen limits
 
 Cpar at a pump node (hand estimate for the intended sizes nfet W=4 um, pfet W=8 um, L 0.15):
 gates of the two opposite-branch switches 11.5 fF (from the bench's Cgg), drain junctions about
 8.0 fF, MIM top-plate fringe about 20.0 fF (Magic extracted 9.5 fF extra on a 10x10 um MIM;
 a 22x22 um plate has about twice the perimeter), wiring 10.0 fF: **Cpar ≈ 49.5 fF**,
-C/(C+Cpar) = 0.9528. This is the default the sizing script uses until the extracted
-value replaces it (`build/pex/cp4/cpar.txt`).
+C/(C+Cpar) = 0.9528. The limits below were confirmed with this estimate and a 50 MHz clock
+at VDD; the pump as built (regulated clock rail, its own ring, Cpar per node from the extraction) is in
+[2.3](#eq1).
 
 Each branch delivers the load on alternate half periods, so each pump capacitor gives Io/(2f) per
 cycle; Ker's eq. (1) with Io/2 per branch:
@@ -85,22 +86,20 @@ the drop is a few tens of mV. A four-stage prototype (ideal clocks, W 4/8 um, 50
 5 uA, tt, which agrees with the table within the drop.
 
 <a id="outsw"></a>
-**Output switch (row `cp4_outsw20`, ours; added in session 5 after the milestone, no existing limit
-moved).** The output switch is the stage-4 pfet pair (XPA/XPB of `cp4_core/XS4`): at any moment one of
+**Output switch (row `cp4_outsw20`, ours, added after the milestone; no existing limit moved).** The output
+switch is the stage-4 pfet pair (XPA/XPB of `cp4_core/XS4`): at any moment one of
 them conducts (its gate is the opposite, low node) and carries the load current on average, so the
 figure is the time average, over whole periods at 20 uA, of the positive part of max(xa4, xb4) − Vout:
 the drop across whichever output pfet conducts. Budget: the output switch may cost no more than one
-pump stage's own load droop at the design clock (f = 100 MHz in `flow/size_pump.tcl`), i.e.
+pump stage's own load droop at the design clock of the time (100 MHz) with the estimate above, i.e.
 Io/(2f(C+Cpar)) = 95.3 mV at 20 uA, so that the output stage is never the weakest
 stage: **limit 0.095 V**. Why this row exists: the brief's planted fault 2 (output switch at
-minimum width) is meant to fail Vout at 20 uA, but in this design the narrow switch costs only
-of Vout20 (62 mV in session 3, 86 mV in session 5, tt) against our frozen 5.5 V limit (doc/faults.md), so the Vout row cannot see it. A 0.42 um
-switch has ~12x the on-resistance of the 5 um one and an R·C above the half period, so its charge
-packet does not finish moving within the phase: its drop is several times the budget.
-Measured 2026-12-16 (cp4_load fault form, 5 then 20 uA), pfets 5 um: clean 60 mV at tt 27 C and 61 mV at ss
-1.62 V 125 C; output switch at 0.42 um, tt: 274 mV. With the session-5 sizes (pfets 2.5 um, slower ring) the clean
-drop is 74-79 mV at the ci5 corners (cp4_load short form). The drop is larger than Io·Ron (~15 mV for 5 um)
-because the switch also re-delivers what flowed back during the non-overlap gap and conducts in
+minimum width) is meant to fail Vout at 20 uA, but in this design the narrow switch costs only tens of mV
+of Vout20 against our frozen 5.5 V limit (doc/faults.md), so the Vout row cannot see it. A 0.42 um
+switch has several times the on-resistance of the design's and an R·C above the half period, so its charge
+packet does not finish moving within the phase: its drop is several times the budget (doc/faults.md).
+The drop of the design's 2.5 um switch at tt is 76.3 mV (cp4_load); it is larger than
+Io·Ron because the switch also re-delivers what flowed back during the non-overlap gap and conducts in
 saturation during the clock edge.
 
 <a id="pump-limits"></a>
@@ -127,8 +126,99 @@ Verdicts:
 - Non-overlap ≥ 0.2 ns (ours): long enough to stop shoot-through in the clock drivers; short, because
   during the both-low gap the pfets of a stage conduct backwards (see 2.1).
 
+<a id="eq1"></a>
+### 2.3 The pump as built: eq. (1) with the extracted Cpar, against simulation
+
+**Clock.** The clock drivers run from the regulated rail vclk (`cp4_clkreg`): a balanced transconductor
+holds vclk = vr·(1 + RD1/RD2), vr being a diode-connected nfet at ~10 uA fed from `en` through a
+res_xhigh_po string; the design value is 1.65 V (1.66 V at tt, 1.8 V, 150 uA; rows `cp4_vclk_min/max` hold it
+within 1.45-1.85 V over process, temperature, 1.71-1.98 V and 60-350 uA). The clock is a ring of five
+current-starved stages biased from the same reference: f = Istarve/(5·Cnode·Vclk), with a node capacitor
+W = L = 2.1 um. The sizing's clock is 92.0 MHz; the schematic runs at 91.3 MHz at tt
+(71.9 MHz at ss 1.62 V 125 C). After layout each ring node carries its wiring: the extracted
+ring alone runs at 42.8 MHz against 93.2 MHz for the schematic ring (bench `cp4_ring_lay`),
+and the extracted pump's clock is 41.4 MHz at tt.
+
+**Capacitors.** Stages 1-2 have one 1 pF MIM per branch; stages 3-4 two 2 pF sections in series (each
+holds half the DC voltage, [2.4](#reliability)). The 10 pF output capacitor is three 30 pF sections in series
+(`XCO1..3`, each 6 squares of 49.85 um).
+
+**Cpar per pump node** (fF; `cells/cp4/cp4_cpar.tsv`, written by `make cpar-loop` from the extraction of the
+layout drawn with these sizes and from the device bench `cp4_nodecap`). Device: the switches' C on the node
+(the gates of the opposite switches and the overlaps, counted twice for the anti-phase swing), per um
+of width from the bench, at wn = wp = 2.5 um; the schematic has no junction areas, the layout's
+switches carry them. Fringe: the extracted C from the pump node to its own cap's other plate, in
+parallel with C. Middle node: the series sections' middle node to ground. T = the coupling C/(C+Cpar)
+(series sections: flow/pump_eq.tcl).
+
+| stage | wiring | device (sch) | device (lay) | fringe | middle node | Cpar sch | Cpar lay | T sch | T lay |
+|---|---|---|---|---|---|---|---|---|---|
+| 1 | 9.5 | 12.5 | 13.8 | 44.1 | - | 12.5 | 23.4 | 0.9877 | 0.9781 |
+| 2 | 9.5 | 12.5 | 13.8 | 44.6 | - | 12.5 | 23.4 | 0.9877 | 0.9781 |
+| 3 | 10.9 | 12.5 | 13.8 | 87.7 | 23.2 | 12.5 | 24.8 | 0.9877 | 0.9663 |
+| 4 | 11.1 | 12.5 | 13.8 | 87.7 | 22.0 | 12.5 | 25.0 | 0.9877 | 0.9666 |
+
+**Eq. (1) against simulation** (bench `cp4_eq1`, generated from its results; tt and ss 1.62 V 125 C, the
+brief's condition with the lowest Vout at 5 uA): at each corner eq. (1) takes
+the clock and rail that the run measured, the corner's supply and the Cpar above; the simulated dV_k is
+the rise of the whole-period mean from stage k's input to its output. Eq. (1) has ideal switches, so the
+simulated stages also lose the drop across their switches.
+
+| corner | load | figure | predicted | simulated | sim − pred |
+|---|---|---|---|---|---|
+| tt_nom_27 | 5 uA | dV1 | 1.615 | 1.567 | -0.048 |
+| tt_nom_27 | 5 uA | dV2 | 1.615 | 1.602 | -0.013 |
+| tt_nom_27 | 5 uA | dV3 | 1.615 | 1.602 | -0.013 |
+| tt_nom_27 | 5 uA | dV4 | 1.615 | 1.571 | -0.044 |
+| tt_nom_27 | 5 uA | **Vout** | 8.260 | 8.142 | -0.118 |
+| tt_nom_27 | 20 uA | dV1 | 1.518 | 1.454 | -0.064 |
+| tt_nom_27 | 20 uA | dV2 | 1.518 | 1.504 | -0.014 |
+| tt_nom_27 | 20 uA | dV3 | 1.518 | 1.504 | -0.014 |
+| tt_nom_27 | 20 uA | dV4 | 1.518 | 1.486 | -0.032 |
+| tt_nom_27 | 20 uA | **Vout** | 7.871 | 7.748 | -0.124 |
+| tt_nom_27 | 0 uA | **Vout** | 8.390 | 8.268 | -0.123 |
+| ss_min_125 | 5 uA | dV1 | 1.515 | 1.464 | -0.051 |
+| ss_min_125 | 5 uA | dV2 | 1.515 | 1.499 | -0.016 |
+| ss_min_125 | 5 uA | dV3 | 1.515 | 1.500 | -0.016 |
+| ss_min_125 | 5 uA | dV4 | 1.515 | 1.470 | -0.046 |
+| ss_min_125 | 5 uA | **Vout** | 7.681 | 7.553 | -0.128 |
+| ss_min_125 | 20 uA | dV1 | 1.392 | 1.322 | -0.069 |
+| ss_min_125 | 20 uA | dV2 | 1.392 | 1.375 | -0.017 |
+| ss_min_125 | 20 uA | dV3 | 1.392 | 1.375 | -0.017 |
+| ss_min_125 | 20 uA | dV4 | 1.392 | 1.360 | -0.031 |
+| ss_min_125 | 20 uA | **Vout** | 7.187 | 7.052 | -0.135 |
+| ss_min_125 | 0 uA | **Vout** | 7.847 | 7.710 | -0.136 |
+| tt_nom_27 | 5 uA, extracted | **Vout** | 7.999 | 7.789 | -0.210 |
+| tt_nom_27 | 20 uA, extracted | **Vout** | 7.263 | 7.129 | -0.134 |
+| ss_min_125 | 5 uA, extracted | **Vout** | 7.399 | 7.179 | -0.220 |
+| ss_min_125 | 20 uA, extracted | **Vout** | 6.471 | 6.343 | -0.128 |
+
+The per-stage load droop, simulated over predicted, lies between 0.838 and 1.18 at tt
+(rows `cp4_eq1_*` hold eq. (1) to the simulation at the CI corners and all 45 at sign-off: the coupled
+swing per stage within 0.1 V, the droop ratio within 0.6-1.8, Vout within
+0.4 V; `cp4_pex_eq1_vout` the extracted pump within 0.4 V: each catches a factor of 2 in either
+term of the equation, its sign, or Io taken for Io/2).  At 0 uA the stages lose 2-4 % of the coupled
+swing against eq. (1): the back-conduction during the non-overlap gap is a load even with no output
+current.  The gate-stress model of the sizing (below) against the largest |Vgd| the walker finds on a
+pump switch in the same run: 1.78 V against 1.73 V at tt: the model is the
+conservative side.
+
+**How the sizes follow from it** (`flow/size_pump.tcl`). The variables the design owns are the clock (the
+ring's node capacitor), the switch width and the last clock driver. Stepping the ring's capacitor down
+its grid, the first clock at which every target holds is taken (the least ring and driver power):
+Vout at 5 uA (tt and the worst corner: 0.9·VDD, vclk at its 1.45 V low bound, the ring at 0.77× its tt
+clock) and at 20 uA (worst corner) at the spec's limits plus 0.5 V on the schematic's Cpar and clock, and
+at the post-layout rows' limits plus 0.3 V on the layout's Cpar and the extracted ring's clock; the switch
+gate stress vclk_hi·T + (30 uA/2)/(0.97·f·Ce) at most the 1.98 V limit less the 30 mV integration
+allowance. With the Cpar above the gate stress is the binding target: 92.0 MHz
+(42.2 MHz after layout), switches 2.5 um, last driver 12.0 um. The sizing's
+own Vout5 at tt is 8.211 V (ideal switches, design clock and rail) against 8.142 V
+simulated; after layout 7.996 V against 7.789 V.
+With every node's Cpar ×5 no clock meets the targets: the script stops naming the limiting term
+(`tests/test_sizing.tcl`).
+
 <a id="reliability"></a>
-### 2.3 Reliability limits besides the gate oxide
+### 2.4 Reliability limits besides the gate oxide
 - **MIM plate voltage.** The kit's cap_mim_m3_1 model is valid to 5.0 V across the plates. The stage-k
   pump capacitor holds about k·VDD DC (clock plate 0..VDD, pump plate k·VDD..(k+1)·VDD): at the 1.98 V
   corner 1.98, 3.96, 5.94, 7.92 V for k = 1..4, and the output capacitor
@@ -145,7 +235,7 @@ Verdicts:
 - **p-well strap.** A p-well strapped to vss instead of `in_k` puts k·VDD between gate and bulk of the
   stage-k nfets: the `cp4_vgb` row (and Vgs through the body) breaks; LVS sees the bulk net change.
 
-### 2.4 Dickson comparison
+### 2.5 Dickson comparison
 Four diode-connected nfet stages with 2 pF per stage (equal total pump capacitance, Ker 3.1):
 Vout ≈ VDD + Σ(VDD·C/(C+Cpar) − Io/(f(C+Cpar)) − Vt,k), Vt,k rising with body effect
 (0.776 V at Vsb = 0, 0.884 V at 0.9 V): roughly
@@ -209,34 +299,55 @@ limit, check or brief figure fails `make test`.
 |---|---|---|---|---|---|---|---|---|
 | cp4_vout5_tt | Vout at 5 uA, tt | 5 uA load, tt 1.8 V 27 C | min | 7.5 | Vout at 5 uA load is at least 7.5 V at tt | V | - | nom / nom |
 | cp4_vout5_ss | Vout at 5 uA, ss hot low supply | 5 uA load, ss 1.62 V 125 C | min | 6.5 | at least 6.5 V at ss, 1.62 V, 125 C | V | - | ss_min_125 / ss_min_125 |
-| cp4_ripple20 | Output ripple at 20 uA | 20 uA, pk-pk over whole periods | max | 0.060 | Ripple at 20 uA is at most 60 mV | V | - | ci5 / full |
-| cp4_vgs | Worst |Vgs| of any MOSFET | whole transient from enable, all loads | max | 1.98 | no device's \|Vgs\| or \|Vgd\| exceeds 1.98 V | V | - | ci5 / full |
-| cp4_vgd | Worst |Vgd| of any MOSFET | whole transient from enable, all loads | max | 1.98 | no device's \|Vgs\| or \|Vgd\| exceeds 1.98 V | V | - | ci5 / full |
-| cp4_vgb | Worst |Vgb| of any MOSFET | whole transient from enable, all loads | max | 1.98 | ours | V | - | ci5 / full |
-| cp4_mim | Worst MIM plate voltage | each series section, whole transient | max | 5.0 | ours | V | - | ci5 / full |
-| cp4_pw2dn | Worst p-well/DNW reverse bias | whole transient | max | 5.0 | ours | V | - | ci5 / full |
-| cp4_ps2dn | Worst DNW/substrate reverse bias | whole transient | max | 10.5 | ours | V | - | ci5 / full |
-| cp4_vout20 | Vout at 20 uA | 20 uA load | min | 5.5 | ours | V | - | ci5 / full |
-| cp4_outsw20 | Output-switch drop at 20 uA | mean over whole periods of max(xa4,xb4)-vout, positive part (the conducting stage-4 pfet) | max | 0.095 | ours | V | hand_analysis.md#outsw | ci5 / full |
-| cp4_vout0 | Vout at no load | 0 uA | report | - | ours | V | - | ci5 / full |
-| cp4_vout30 | Vout at 30 uA | 30 uA | report | - | ours | V | - | ci5 / full |
-| cp4_eff20 | Power efficiency at 20 uA | Pout/Pin, Pin incl. oscillator | min | 25 | ours | % | - | ci5 / full |
-| cp4_eff5 | Power efficiency at 5 uA | Pout/Pin, Pin incl. oscillator | report | - | ours | % | - | ci5 / full |
-| cp4_tstart | Startup to 90 % of final Vout | 5 uA, from vout = 0 | max | 20 | ours | us | - | ci5 / full |
-| cp4_fosc_lo | Oscillator frequency, low bound | ring oscillator | min | 25 | ours | MHz | - | ci5 / full |
-| cp4_fosc_hi | Oscillator frequency, high bound | ring oscillator | max | 150 | ours | MHz | - | ci5 / full |
-| cp4_nonoverlap | phi1/phi2 non-overlap gap | at 50 % of VDD | min | 0.2 | ours | ns | - | ci5 / full |
-| dickson_vout5 | Dickson Vout at 5 uA (comparison) | 2 pF per stage, same clocks | report | - | A Dickson pump with the same total capacitance is simulated beside it for comparison only. | V | - | nom / ci5 |
-| dickson_vout20 | Dickson Vout at 20 uA (comparison) | 2 pF per stage, same clocks | report | - | A Dickson pump with the same total capacitance is simulated beside it for comparison only. | V | - | nom / ci5 |
+| cp4_ripple20 | Output ripple at 20 uA | 20 uA, pk-pk over whole periods | max | 0.060 | Ripple at 20 uA is at most 60 mV | V | - | cp4ci / full |
+| cp4_vgs | Worst |Vgs| of any MOSFET | whole transient from enable, all loads | max | 1.98 | no device's \|Vgs\| or \|Vgd\| exceeds 1.98 V | V | - | cp4ci / full |
+| cp4_vgd | Worst |Vgd| of any MOSFET | whole transient from enable, all loads | max | 1.98 | no device's \|Vgs\| or \|Vgd\| exceeds 1.98 V | V | - | cp4ci / full |
+| cp4_vgb | Worst |Vgb| of any MOSFET | whole transient from enable, all loads | max | 1.98 | ours | V | - | cp4ci / full |
+| cp4_mim | Worst MIM plate voltage | each series section, whole transient | max | 5.0 | ours | V | - | cp4ci / full |
+| cp4_pw2dn | Worst p-well/DNW reverse bias | whole transient | max | 5.0 | ours | V | - | cp4ci / full |
+| cp4_ps2dn | Worst DNW/substrate reverse bias | whole transient | max | 10.5 | ours | V | - | cp4ci / full |
+| cp4_pu_vgs | Power-up worst |Vgs| of any MOSFET | VDD 0 -> supply over 20 us, en = VDD, 0 uA, whole transient from t = 0 | max | 1.98 | no device's \|Vgs\| or \|Vgd\| exceeds 1.98 V | V | - | ss_max_m40 / maxcold |
+| cp4_pu_vgd | Power-up worst |Vgd| of any MOSFET | VDD 0 -> supply over 20 us, en = VDD, 0 uA, whole transient from t = 0 | max | 1.98 | no device's \|Vgs\| or \|Vgd\| exceeds 1.98 V | V | - | ss_max_m40 / maxcold |
+| cp4_pu_vgb | Power-up worst |Vgb| of any MOSFET | VDD 0 -> supply over 20 us, en = VDD, 0 uA, whole transient from t = 0 | max | 1.98 | ours | V | - | ss_max_m40 / maxcold |
+| cp4_vclk_max | Clock rail vclk, highest | regulator alone, DC, VDD 1.71-1.98 V, load 60-350 uA | max | 1.85 | ours | V | - | vclkci / pt15 |
+| cp4_vclk_min | Clock rail vclk, lowest while regulating | regulator alone, DC, VDD 1.71-1.98 V, load 60-350 uA | min | 1.45 | ours | V | - | vclkci / pt15 |
+| cp4_vclk_162 | Clock rail vclk at 1.62 V (drop-out) | regulator alone, DC, VDD 1.62 V, load 60-350 uA, lowest | report | - | ours | V | - | vclkci / pt15 |
+| cp4_integ_step | Overstress integration: step halved | worst of max |Vgs|, |Vgd|, |Vgb| at the worst overstress corner, gear 0.05 ns against gear 0.025 ns | max | 0.015 | ours | V | - | ss_max_m40 / ss_max_m40 |
+| cp4_integ_method | Overstress integration: method switched | worst of max |Vgs|, |Vgd|, |Vgb| at the worst overstress corner, gear against trap at 0.05 ns | max | 0.030 | ours | V | - | ss_max_m40 / ss_max_m40 |
+| cp4_vout20 | Vout at 20 uA | 20 uA load | min | 5.5 | ours | V | - | cp4ci / full |
+| cp4_outsw20 | Output-switch drop at 20 uA | mean over whole periods of max(xa4,xb4)-vout, positive part (the conducting stage-4 pfet) | max | 0.095 | ours | V | hand_analysis.md#outsw | cp4ci / full |
+| cp4_vout0 | Vout at no load | 0 uA | report | - | ours | V | - | cp4ci / full |
+| cp4_vout30 | Vout at 30 uA | 30 uA | report | - | ours | V | - | cp4ci / full |
+| cp4_eff20 | Power efficiency at 20 uA | Pout/Pin, Pin incl. oscillator | min | 25 | ours | % | - | cp4ci / full |
+| cp4_eff5 | Power efficiency at 5 uA | Pout/Pin, Pin incl. oscillator | report | - | ours | % | - | cp4ci / full |
+| cp4_tstart | Startup to 90 % of final Vout | 5 uA, from vout = 0 | max | 20 | ours | us | - | cp4ci / full |
+| cp4_fosc_lo | Oscillator frequency, low bound | ring oscillator | min | 25 | ours | MHz | - | cp4ci / full |
+| cp4_fosc_hi | Oscillator frequency, high bound | ring oscillator | max | 150 | ours | MHz | - | cp4ci / full |
+| cp4_nonoverlap | phi1/phi2 non-overlap gap | at 50 % of VDD | min | 0.2 | ours | ns | - | cp4ci / full |
+| dickson_vout5 | Dickson Vout at 5 uA (comparison) | 2 pF per stage, same clocks | report | - | A Dickson pump with the same total capacitance is simulated beside it for comparison only. | V | - | nom / full |
+| dickson_vout20 | Dickson Vout at 20 uA (comparison) | 2 pF per stage, same clocks | report | - | A Dickson pump with the same total capacitance is simulated beside it for comparison only. | V | - | nom / full |
 | cp4_drc | DRC errors, whole pump | Magic drc(full) | eq | 0 | each layout has zero errors on the kit's full DRC deck | count | - | none / none |
 | cp4_lvs | LVS unique match, pins and sizes | netgen sky130A_setup | eq | 1 | matches its schematic in LVS with pins and device sizes | bool | - | none / none |
 | cp4_lvs_prop | LVS property errors | netgen sky130A_setup | eq | 0 | matches its schematic in LVS with pins and device sizes | count | - | none / none |
+| cp4_lvs_stage | LVS cp_stage: pump stage, one MIM per branch (switch cell and caps) | netgen sky130A_setup, cell alone | eq | 1 | matches its schematic in LVS with pins and device sizes | bool | - | none / none |
+| cp4_lvs_stage_s2 | LVS cp_stage_s2: pump stage, two MIM sections in series per branch | netgen sky130A_setup, cell alone | eq | 1 | matches its schematic in LVS with pins and device sizes | bool | - | none / none |
+| cp4_lvs_osc | LVS ringosc: ring oscillator | netgen sky130A_setup, cell alone | eq | 1 | matches its schematic in LVS with pins and device sizes | bool | - | none / none |
+| cp4_lvs_nov | LVS nonoverlap: non-overlap clock generator | netgen sky130A_setup, cell alone | eq | 1 | matches its schematic in LVS with pins and device sizes | bool | - | none / none |
+| cp4_lvs_core | LVS cp4_core: pump core (four stages, both branches) | netgen sky130A_setup, cell alone | eq | 1 | matches its schematic in LVS with pins and device sizes | bool | - | none / none |
+| cp4_lvs_reg | LVS cp4_clkreg: clock-rail regulator | netgen sky130A_setup, cell alone | eq | 1 | matches its schematic in LVS with pins and device sizes | bool | - | none / none |
 | cp4_pex_vout5_tt | Post-layout Vout at 5 uA, tt | extracted netlist | min | 7.5 | meets its figures after parasitic extraction | V | - | nom / nom |
 | cp4_pex_vout5_ss | Post-layout Vout at 5 uA, ss | extracted, ss 1.62 V 125 C | min | 6.5 | meets its figures after parasitic extraction | V | - | ss_min_125 / ss_min_125 |
 | cp4_pex_vout20 | Post-layout Vout at 20 uA | extracted | min | 5.5 | meets its figures after parasitic extraction | V | - | ci3 / ci5 |
 | cp4_pex_ripple20 | Post-layout ripple at 20 uA | extracted | max | 0.060 | meets its figures after parasitic extraction | V | - | ci3 / ci5 |
 | cp4_pex_vgs | Post-layout worst |Vgs| | extracted | max | 1.98 | meets its figures after parasitic extraction | V | - | ci3 / ci5 |
 | cp4_pex_vgd | Post-layout worst |Vgd| | extracted | max | 1.98 | meets its figures after parasitic extraction | V | - | ci3 / ci5 |
+| cp4_eq1_dv0 | Eq. (1) against simulation: coupled swing per stage | 0 uA, worst |dV_sim - dV_pred| over the stages, the run's clock and rail | max | 0.1 | ours | V | hand_analysis.md#eq1 | cp4ci / full |
+| cp4_eq1_droop_lo | Eq. (1) against simulation: load droop, lowest ratio | 5/20/30 uA, per stage, simulated over predicted droop | min | 0.6 | ours | ratio | hand_analysis.md#eq1 | cp4ci / full |
+| cp4_eq1_droop_hi | Eq. (1) against simulation: load droop, highest ratio | 5/20/30 uA, per stage, simulated over predicted droop | max | 1.8 | ours | ratio | hand_analysis.md#eq1 | cp4ci / full |
+| cp4_eq1_vout | Eq. (1) against simulation: Vout | 0/5/20/30 uA, worst |Vout_sim - Vout_pred| | max | 0.4 | ours | V | hand_analysis.md#eq1 | cp4ci / full |
+| cp4_pex_eq1_vout | Eq. (1) against the extracted pump: Vout | 5/20 uA, layout's Cpar and the run's clock and rail | max | 0.4 | ours | V | hand_analysis.md#eq1 | ci3 / ci5 |
+| cp4_cpar_table | Parasitic table against this extraction | cells/cp4/cp4_cpar.tsv row by row, largest relative change | max | 0.005 | ours | ratio | hand_analysis.md#eq1 | none / none |
+| cp4_cpar_rows | Parasitic table rows in one table only | cells/cp4/cp4_cpar.tsv against this extraction | eq | 0 | ours | count | hand_analysis.md#eq1 | none / none |
 | dev_vthn | nfet_01v8 Vth, Vsb=0 | W1/L0.15, Vds=VDD | report | - | ours | V | - | ci5 / full |
 | dev_vthn_b | nfet_01v8 Vth, Vsb=0.9 V | W1/L0.15 | report | - | ours | V | - | ci5 / full |
 | dev_vthp | pfet_01v8 |Vth|, Vsb=0 | W1/L0.15 | report | - | ours | V | - | ci5 / full |
@@ -256,12 +367,12 @@ limit, check or brief figure fails `make test`.
 | sram_pat_off | Pattern test fails, boost off | 8x8 transistor level | report | - | ours | count | - | ci3 / full |
 | sram_mc_on | MC runs failing, boost on | 0.9 V ss, local mismatch, fixed seeds | eq | 0 | 40 fixed-seed Monte Carlo runs at 0.9 V, ss, in which every cell writes and reads with the boost on | runs | - | mcss / mcss |
 | sram_mc_off | MC runs failing, boost off | 0.9 V ss, local mismatch, fixed seeds | report | - | The fail count with the boost off is reported only. | runs | - | mcss / mcss |
-| sram_mc_runs | MC runs made (sign-off) | 40 fixed seeds | eq | 40 | 40 fixed-seed Monte Carlo runs at 0.9 V, ss | runs | - | skip / mcss |
+| sram_mc_runs | MC runs made | 40 fixed seeds (CI: the first 4) | eq | 40 | 40 fixed-seed Monte Carlo runs at 0.9 V, ss | runs | - | mcss / mcss |
 | sram_drc_cell | DRC errors, bitcell tiled 2x2 | Magic drc(full) | eq | 0 | each layout has zero errors on the kit's full DRC deck | count | - | none / none |
 | sram_drc_array | DRC errors, 8x8 array | Magic drc(full) | eq | 0 | each layout has zero errors on the kit's full DRC deck | count | - | none / none |
 | sram_lvs_cell | LVS bitcell | netgen | eq | 1 | matches its schematic in LVS with pins and device sizes | bool | - | none / none |
 | sram_lvs_array | LVS 8x8 array | netgen | eq | 1 | matches its schematic in LVS with pins and device sizes | bool | - | none / none |
-| sram_pex_pat | Pattern test on extracted array, boost on | sram8x8 cell of the tile extracted (periphery, wiring, array) | eq | 0 | meets its figures after parasitic extraction | count | - | nom / ci3 |
+| sram_pex_pat | Pattern test on extracted array, boost on | sram8x8 cell of the tile extracted (periphery, wiring, array) | eq | 0 | meets its figures after parasitic extraction | count | - | nom / ci3ss |
 | amux_ron | Mux on-resistance, worst path | highest tap voltage | max | 20 | ours | kohm | - | ci3 / full |
 | amux_leak | Mux off leakage at the pad | highest tap voltage | max | 1 | ours | nA | - | ci3 / full |
 | amux_div | Vout tap transfer to the pad | divider + mux + kit analog pad | report | - | A g5v0d10v5 analog mux routes the divided pump taps to pads | V/V | - | ci3 / full |
@@ -271,13 +382,14 @@ limit, check or brief figure fails `make test`.
 | isink_err30 | Sink error at 30 uA | code 30 | abs | 5 | ours | % | - | ci3 / full |
 | isink_mono | Sink monotonic over all codes | all codes | eq | 1 | ours | bool | - | ci3 / full |
 | isink_compl | Compliance voltage at 30 uA | within 5 % of the 5 V value | max | 2.0 | ours | V | - | ci3 / full |
-| tile_read5 | Pump at 5 uA read at the pad | sink code 5, mux on Vout tap | report | - | ours | V | - | skip / ci3 |
+| tile_read5 | Pump at 5 uA read at the pad | sink code 5, mux on Vout tap | report | - | ours | V | - | nom / ci3 |
 | amux_drc | DRC errors | Magic drc(full) | eq | 0 | each layout has zero errors on the kit's full DRC deck | count | - | none / none |
 | amux_lvs | LVS | netgen | eq | 1 | matches its schematic in LVS with pins and device sizes | bool | - | none / none |
 | isink_drc | DRC errors | Magic drc(full) | eq | 0 | each layout has zero errors on the kit's full DRC deck | count | - | none / none |
 | isink_lvs | LVS | netgen | eq | 1 | matches its schematic in LVS with pins and device sizes | bool | - | none / none |
-| isink_mc_err1 | Sink error at 1 uA, worst of 40 mismatch seeds | local mismatch, code 1 | report | - | ours | % | - | skip / mcss |
-| isink_mc_mono | Sink monotonic in every mismatch seed | local mismatch, all codes | eq | 1 | ours | bool | - | skip / mcss |
+| isink_mc_err1 | Sink error at 1 uA, worst of 40 mismatch seeds | local mismatch, code 1 | report | - | ours | % | - | mcss / mcss |
+| isink_mc_mono | Sink monotonic in every mismatch seed | local mismatch, all codes | eq | 1 | ours | bool | - | mcss / mcss |
+| isink_mc_runs | Mismatch seeds run | local mismatch, fixed seeds (CI: the first 4) | eq | 40 | ours | runs | - | mcss / mcss |
 | tile_drc | DRC errors, tile top (drawn layout, without fill; density: tile_density) | Magic drc(full) | eq | 0 | each layout has zero errors on the kit's full DRC deck | count | - | none / none |
 | tile_lvs | LVS, tile top | netgen | eq | 1 | matches its schematic in LVS with pins and device sizes | bool | - | none / none |
 | tile_lvs_prop | LVS property errors, tile top | netgen | eq | 0 | matches its schematic in LVS with pins and device sizes | count | - | none / none |
@@ -295,5 +407,9 @@ limit, check or brief figure fails `make test`.
 | wlb_offset | Comparator offset sigma | local mismatch MC, fixed seeds | report | - | ours | mV | - | tt_mm_nom_27 / tt_mm_nom_27 |
 | wlb_drc | DRC errors | Magic drc(full) | eq | 0 | each layout has zero errors on the kit's full DRC deck | count | - | none / none |
 | wlb_lvs | LVS unique match, pins and sizes | netgen | eq | 1 | matches its schematic in LVS with pins and device sizes | bool | - | none / none |
+| wlb_lvs_pump | LVS wlb_pump: one-stage pump cell | netgen, cell alone | eq | 1 | matches its schematic in LVS with pins and device sizes | bool | - | none / none |
+| wlb_lvs_hv | LVS wlb_hv: vboost domain (comparator, level shifter, hold pfet) | netgen, cell alone | eq | 1 | matches its schematic in LVS with pins and device sizes | bool | - | none / none |
+| wlb_lvs_lv | LVS wlb_lv: vdd domain (enable, clock gate, ring, drivers, trim switches) | netgen, cell alone | eq | 1 | matches its schematic in LVS with pins and device sizes | bool | - | none / none |
+| wlb_lvs_res | LVS wlb_res: every resistor of the trimmed divider | netgen, cell alone | eq | 1 | matches its schematic in LVS with pins and device sizes | bool | - | none / none |
 | wlb_pex_err | Post-layout level error | extracted netlist | abs | 40 | meets its figures after parasitic extraction | mV | - | ci3 / ci5 |
 

@@ -46,9 +46,10 @@ The spec check (`build/report_short.md` after `make test`, `build/report_full.md
 the authority on what holds; `spec/open.tsv` lists what does not.
 
 ## CI time
-`.ci/run` on a clean clone of 14a086e, pinned to two cores (`taskset -c 0,1`, two jobs, `CI=true`,
-empty `HOME`) with a second CI run on two other cores of the machine: **610 passed, 0 failed in
-5393 s** (benches 4510 s, planted faults 846 s), far above the 60-minute bound on two cores (issue 16).
+`.ci/run` on a clean clone of 8090847 (two jobs, `CI=true`, empty `HOME`, on an 8-core machine with
+nothing else running): **650 passed, 0 failed in 3807 s** (benches 3081 s, planted faults 672 s, the
+pump sizing's loop on a copy 30 s), above the 60-minute bound that a 2-core machine must meet (issue 16;
+pinned to two cores of a busy host an earlier clean-clone run took 5393 s).
 The pump's sign-off brought into CI the power-up (511 s at ss_max_m40), the integration check
 (588 s: three start-up runs at ss_max_m40) and a sixth cp4 corner (cp4_load 345-437 s each); the
 other long poles are the tile's fill DRC and density, the post-layout pump (cp4_pex_load 357-449 s)

@@ -20,7 +20,7 @@ XN out in vss vss sky130_fd_pr__nfet_01v8 W=3.36 L=0.15 nf=1
 .ends sram_inv16
 
 * write wordline driver: buffer wwl_in -> wwl (vdd domain), four stages tapering up to 4 x sram_inv16
-* (stage 2 sram_inv16 since session 5: its rising output, pfet-limited, was the slowest stage on the tile
+* (stage 2 is sram_inv16: its rising output, pfet-limited, is the slowest stage on the tile
 * (extracted: wwl_in 50% -> wwl 50% 3.9 ns with sram_inv4, 3.0 ns with sram_inv16, tt; wwl 103-149 fF))
 * (the extracted wwl with 16 pass-gate gates is about 80 fF, and at 0.9 V the devices are near threshold)
 .subckt sram_wwldrv in wwl vdd vss

@@ -41,49 +41,52 @@ proc spectable {} {
 #   tkv <view> <k>          : C/(C+Cpar) of stage k (series sections: flow/pump_eq.tcl)
 #   eqvout <view> <VDD> <Vclk> <f MHz> <Io uA> : Vout by eq. (1), ideal switches
 source [file join $::ROOT flow pump_eq.tcl]
-set cpfile [file join $::ROOT cells cp4 cp4_cpar.tsv]
 set szfile [file join $::ROOT cells cp4 cp4_sizes.spice]
+if {[catch {
+    peq::load [file join $::ROOT cells cp4 cp4_cpar.tsv]
+    set sizes [peq::sizes $szfile]
+} err]} { die $err }
 proc cpt {kind name} {
-    peq::load $::cpfile
     set v [peq::tab $kind $name]
     expr {$kind in {dev ring_f} ? $v : $v*1e15}
 }
-proc sz {name} { dict get [peq::sizes $::szfile] $name }
+proc sz {name} { dict get $::sizes $name }
 proc sizeclock {view} {
     set fh [open $::szfile]; set t [read $fh]; close $fh
     if {![regexp {clock ([0-9.]+) MHz \(after layout ([0-9.]+) MHz\)} $t -> s l]} { error "$::szfile: no clock in its header" }
     expr {$view eq "sch" ? $s : $l}
 }
-proc cparf {view k} { peq::load $::cpfile; expr {[peq::cpar $view $k [sz cp_wn] [sz cp_wp]]*1e15} }
-proc tkv {view k} { peq::load $::cpfile; lassign [peq::caps $view $k] a b c; peq::tk $a $b $c [peq::cpar $view $k [sz cp_wn] [sz cp_wp]] }
-proc eqvout {view vsup vc fmhz io} { peq::load $::cpfile; lindex [peq::pump $view [sz cp_wn] [sz cp_wp] $vsup $vc [expr {$fmhz*1e6}] [expr {$io*1e-6}] 0.0] 1 }
+proc cparf {view k} { expr {[peq::cpar $view $k [sz cp_wn] [sz cp_wp]]*1e15} }
+proc tkv {view k} { peq::tk {*}[peq::caps $view $k] [peq::cpar $view $k [sz cp_wn] [sz cp_wp]] }
+proc eqvout {view vsup vc fmhz io} { lindex [peq::pump $view [sz cp_wn] [sz cp_wp] $vsup $vc [expr {$fmhz*1e6}] [expr {$io*1e-6}] 0.0] 1 }
 # the per-stage Cpar table and the eq. (1) table (predicted against simulated, cp4_eq1 and cp4_pex_eq1)
 proc pump_cpar_table {} {
     set rows ""
     foreach k {1 2 3 4} {
         set wire [expr {max([cpt pump S$k/xa], [cpt pump S$k/xb])}]
-        set ds [expr {[cpt dev sch_c0_ff] + ([cpt dev sch_cn_ff_um] + [cpt dev sch_cp_ff_um])*[sz cp_wn]}]
-        set dl [expr {[cpt dev lay_c0_ff] + ([cpt dev lay_cn_ff_um] + [cpt dev lay_cp_ff_um])*[sz cp_wn]}]
+        set ds [expr {[peq::cdev sch [sz cp_wn] [sz cp_wp]]*1e15}]
+        set dl [expr {[peq::cdev lay [sz cp_wn] [sz cp_wp]]*1e15}]
         set fr [expr {max([cpt fringe S$k/xa], [cpt fringe S$k/xb])}]
         set mid [expr {$k > 2 ? [format %.1f [expr {max([cpt mid S$k/ma], [cpt mid S$k/mb])}]] : "-"}]
         append rows "| $k | [format %.1f $wire] | [format %.1f $ds] | [format %.1f $dl] | [format %.1f $fr] | $mid | [format %.1f [cparf sch $k]] | [format %.1f [cparf lay $k]] | [format %.4f [tkv sch $k]] | [format %.4f [tkv lay $k]] |\n"
     }
     return $rows
 }
+# one row of the eq. (1) table: a figure's predicted and simulated value from a bench's result
+proc eq1_row {b c what lbl fig} {
+    set p [res $b $c ${fig}_pred]; set s [res $b $c ${fig}_sim]
+    return "| $c | $what | $lbl | [format %.3f $p] | [format %.3f $s] | [format %+.3f [expr {$s-$p}]] |\n"
+}
 proc pump_eq1_table {corners} {
     set rows ""
-    proc row {b c what lbl fig} {
-        set p [res $b $c ${fig}_pred]; set s [res $b $c ${fig}_sim]
-        return "| $c | $what | $lbl | [format %.3f $p] | [format %.3f $s] | [format %+.3f [expr {$s-$p}]] |\n"
-    }
     foreach c $corners {
         foreach i {5 20} {
-            foreach k {1 2 3 4} { append rows [row cp4_eq1 $c "$i uA" dV$k eq1_dv${k}_${i}u] }
-            append rows [row cp4_eq1 $c "$i uA" **Vout** eq1_vout_${i}u]
+            foreach k {1 2 3 4} { append rows [eq1_row cp4_eq1 $c "$i uA" dV$k eq1_dv${k}_${i}u] }
+            append rows [eq1_row cp4_eq1 $c "$i uA" **Vout** eq1_vout_${i}u]
         }
-        append rows [row cp4_eq1 $c "0 uA" **Vout** eq1_vout_0u]
+        append rows [eq1_row cp4_eq1 $c "0 uA" **Vout** eq1_vout_0u]
     }
-    foreach c $corners { foreach i {5 20} { append rows [row cp4_pex_eq1 $c "$i uA, extracted" **Vout** eq1_vout_${i}u] } }
+    foreach c $corners { foreach i {5 20} { append rows [eq1_row cp4_pex_eq1 $c "$i uA, extracted" **Vout** eq1_vout_${i}u] } }
     return $rows
 }
 foreach p {res dev f fx speclimit specbrief spectable cpt sz sizeclock cparf tkv eqvout pump_cpar_table pump_eq1_table} { calc alias $p $p }

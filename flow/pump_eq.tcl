@@ -48,13 +48,6 @@ proc peq::tabmax {kind pattern} {
     if {$m eq {}} { error "$file has no '$kind' row matching $pattern" }
     return $m
 }
-# mean wiring C of the ring's nodes (F)
-proc peq::cwring {} {
-    variable T
-    set s 0.0
-    dict for {nm v} [dict get $T ring] { set s [expr {$s + $v}] }
-    expr {$s/[dict size [dict get $T ring]]}
-}
 # the device part of a pump node's C in a view at widths wn, wp (F)
 proc peq::cdev {view wn wp} {
     expr {([tab dev ${view}_c0_ff] + [tab dev ${view}_cn_ff_um]*$wn + [tab dev ${view}_cp_ff_um]*$wp)*1e-15}
@@ -90,16 +83,6 @@ proc peq::pump {view wn wp vsup vc f io vsw} {
     }
     list $dvs [expr {$v - $vsw}]
 }
-# the charge-sharing bound: Vout at an infinitely fast clock
-proc peq::vshare {view wn wp vsup vc vsw} {
-    variable stagecap
-    set v $vsup
-    for {set k 1} {$k <= [llength $stagecap]} {incr k} {
-        lassign [caps $view $k] c1 c2 cm
-        set v [expr {$v + $vc*[tk $c1 $c2 $cm [cpar $view $k $wn $wp]]}]
-    }
-    expr {$v - $vsw}
-}
 # Switch gate stress, worst stage: right after a clock edge the opposite pump nodes of a stage
 # differ by the coupled swing plus the droop of the packet just delivered (|Vgd| of the switch
 # whose gate and drain are the two nodes).
@@ -113,11 +96,31 @@ proc peq::gstress {view wn wp vc f io} {
     }
     return $g
 }
-# The sizes' .param values as a dict (cells/cp4/cp4_sizes.spice or another file)
-proc peq::sizes {f} {
+# The sizes' .param values as a dict, and their .param lines as text (cells/cp4/cp4_sizes.spice or
+# another file; the text compares two passes of the sizing loop and heads the parasitic table)
+proc peq::param_lines {f} {
     if {![file readable $f]} { error "no sizes file $f" }
     set fh [open $f]; set t [read $fh]; close $fh
+    join [regexp -all -inline -line {^\.param .*$} $t] \n
+}
+proc peq::sizes {f} {
     set d [dict create]
-    foreach {- k v} [regexp -all -inline {(\w+)=(\S+)} [join [regexp -all -inline -line {^\.param .*$} $t] " "]] { dict set d $k $v }
+    foreach {- k v} [regexp -all -inline {(\w+)=(\S+)} [string map {\n " "} [param_lines $f]]] { dict set d $k $v }
     return $d
+}
+# Two parasitic tables row by row (kind and name): {rows maxdev worst missing}: the rows of the
+# first, the largest |b - a|/max(|a|, 1) (fF, MHz or um), that row as text, the rows in one table only.
+proc peq::table_diff {fa fb} {
+    foreach v {a b} {
+        set $v [dict create]
+        foreach r [read_table [set f$v]] { dict set $v "[dict get $r kind] | [dict get $r name]" [dict get $r value_ff] }
+    }
+    set mx 0; set worst {}; set missing {}
+    foreach k [lsort -unique [concat [dict keys $a] [dict keys $b]]] {
+        if {![dict exists $a $k] || ![dict exists $b $k]} { lappend missing $k; continue }
+        set x [dict get $a $k]; set y [dict get $b $k]
+        set dev [expr {abs($y - $x)/max(abs($x), 1.0)}]
+        if {$dev > $mx} { set mx $dev; set worst "$k: $x -> $y" }
+    }
+    list [dict size $a] $mx $worst $missing
 }

@@ -13,8 +13,7 @@ source [file join [file dirname [info script]] .. flow pump_eq.tcl]
 source [file join [file dirname [info script]] lib.tcl]
 set cases [file join $::ROOT tests cases sizing]
 set sp [file join $::ROOT flow size_pump.tcl]
-proc slurp {f} { set fh [open $f]; set t [read $fh]; close $fh; return $t }
-proc params {f} { join [regexp -all -inline -line {^\.param .*$} [slurp $f]] \n }
+proc params {f} { peq::param_lines $f }
 set tmp [file join $::BUILD test_sizing]
 file delete -force $tmp; file mkdir $tmp
 
@@ -90,18 +89,8 @@ check "make cpar-loop on a copy converges in one pass" [expr {$c == 0 && [string
 check "the loop leaves cp4_sizes.spice as committed" \
     [expr {[params [file join $copy cells cp4 cp4_sizes.spice]] eq $committed}] "differs"
 # row by row within 0.1 % (the ring's clock moves in its fifth digit with the extracted netlist's order)
-proc rows_of {f} {
-    set d [dict create]
-    foreach r [read_table $f] { dict set d "[dict get $r kind] | [dict get $r name]" [dict get $r value_ff] }
-    return $d
-}
-set a [rows_of [file join $::ROOT cells cp4 cp4_cpar.tsv]]; set b [rows_of [file join $copy cells cp4 cp4_cpar.tsv]]
-set bad {}
-foreach k [lsort -unique [concat [dict keys $a] [dict keys $b]]] {
-    if {![dict exists $a $k] || ![dict exists $b $k]} { lappend bad "$k: in one table only"; continue }
-    set x [dict get $a $k]; set y [dict get $b $k]
-    if {abs($y - $x) > 1e-3*max(abs($x), 1.0)} { lappend bad "$k: $x -> $y" }
-}
-check "the loop leaves cp4_cpar.tsv as committed (each row within 0.1 %)" [expr {$bad eq {}}] [join $bad "; "]
+lassign [peq::table_diff [file join $::ROOT cells cp4 cp4_cpar.tsv] [file join $copy cells cp4 cp4_cpar.tsv]] n mx worst missing
+check "the loop leaves cp4_cpar.tsv as committed (each row within 0.1 %)" [expr {$n > 0 && $mx <= 1e-3 && $missing eq {}}] \
+    "largest change $worst ([format %.3g $mx]); in one table only: $missing"
 puts "$pass passed, $fail failed"
 exit [expr {$fail > 0}]

@@ -27,7 +27,7 @@ foreach {b c} {cp4_lvs cp4 cp4_lvs_core cp4_core cp4_lvs_stage cp_stage cp4_lvs_
     lappend o "| LVS $c: unique match / property errors / pins | [r $b - lvs_match] / [r $b - lvs_property_errors] / [r $b - lvs_pin_match] |"
 }
 lappend o "" "## Extraction" ""
-lappend o "Largest extracted wiring C of a pump node: [r cp4_pex - cpar_max_ff] fF (mean [r cp4_pex - cpar_mean_ff] fF); the switches' own C on the node, with the layout's junctions, is [r cp4_nodecap tt_nom_27 lay_cnode_ff] fF (bench cp4_nodecap; per node and stage: doc/hand_analysis.md#eq1)."
+lappend o "Largest extracted wiring C of a pump node: [r cp4_cpar_check - cpar_wire_max_ff] fF (mean [r cp4_cpar_check - cpar_wire_mean_ff] fF; C to every net but the node's own pump-cap plate, flow/cpar_feedback.tcl); the switches' own C on the node, with the layout's junctions, is [r cp4_nodecap tt_nom_27 lay_cnode_ff] fF (bench cp4_nodecap; per node and stage: doc/hand_analysis.md#eq1)."
 lappend o "The ring oscillator alone, tt, 1.65 V (bench cp4_ring_lay): schematic [r cp4_ring_lay tt_nom_27 f_sch_MHz] MHz, extracted [r cp4_ring_lay tt_nom_27 f_lay_MHz] MHz."
 lappend o "Deep-n-well net (stage output) to substrate C from Magic's .ext: [r cp4_pex - subcap_ff_cp_sw_out] fF per stage (written into the netlist as C to vss because the substrate net is labelled vss)." ""
 lappend o "## Schematic versus post-layout" ""

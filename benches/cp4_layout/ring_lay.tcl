@@ -13,8 +13,9 @@ lassign $a libfile libsec vdd temp
 set run [pwd]
 foreach {k v} [lrange $a 4 end] { if {$k eq "-run"} { set run $v } }
 set root [file normalize [file join [file dirname [info script]] .. ..]]
+source [file join $root flow common.tcl]
 set pex [file join $root build pex cp4 ringosc_pex.spice]
-if {![file readable $pex]} { puts "ERROR: no extracted ring $pex (run flow/pex.tcl cp4 ringosc -cparnodes none)"; exit 1 }
+if {![file readable $pex]} { puts "ERROR: no extracted ring $pex (run flow/pex.tcl cp4 ringosc, bench cp4_pex_ring)"; exit 1 }
 set fh [open $pex]; set txt [read $fh]; close $fh
 if {![regsub {(?n)^\.subckt ringosc } $txt {.subckt ringosc_lay } txt]} { puts "ERROR: $pex has no .subckt ringosc"; exit 1 }
 set txt [string map {# _} $txt]
@@ -31,8 +32,7 @@ set d [list "* ring oscillator, schematic and extracted" ".lib \"$libfile\" $lib
     "let fs = 20/(a2-a1)/1e6" "let fl = 20/(b2-b1)/1e6" \
     {echo RESULT f_sch_MHz $&fs} {echo RESULT f_lay_MHz $&fl} ".endc" ".end"]
 set fh [open [file join $run ring.spice] w]; puts $fh [join $d \n]; close $fh
-file copy -force [file join [file dirname $libfile] spinit] [file join $run .spiceinit]
-set fh [open [file join $run .spiceinit] a]; puts $fh "set num_threads=1"; close $fh
+write_spiceinit $run
 cd $run
 if {[catch {exec -ignorestderr ngspice -b ring.spice 2>@1} out]} { puts $out; exit 1 }
 puts $out

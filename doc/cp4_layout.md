@@ -31,7 +31,7 @@ Generator: cells/cp4/cp4.tcl (Magic Tcl, kit device generators), flow: flow/layo
 
 ## Extraction
 
-Largest extracted wiring C of a pump node: 10.38 fF (mean 9.74 fF); the switches' own C on the node, with the layout's junctions, is 14.1824 fF (bench cp4_nodecap; per node and stage: doc/hand_analysis.md#eq1).
+Largest extracted wiring C of a pump node: 11.13 fF (mean 10.17 fF; C to every net but the node's own pump-cap plate, flow/cpar_feedback.tcl); the switches' own C on the node, with the layout's junctions, is 14.1824 fF (bench cp4_nodecap; per node and stage: doc/hand_analysis.md#eq1).
 The ring oscillator alone, tt, 1.65 V (bench cp4_ring_lay): schematic 93.2423 MHz, extracted 42.7796 MHz.
 Deep-n-well net (stage output) to substrate C from Magic's .ext: 34.43 fF per stage (written into the netlist as C to vss because the substrate net is labelled vss).
 

@@ -59,9 +59,9 @@ rise on m3 to the cell top.  Long gates land their stub on the middle 1 um of a 
   one joins it by a short m4 jog (two parallel m4 ties that close break met4.2).
 
 ## Extraction
-* `flow/pex.tcl cp4 cp4`: C only, with coupling.  `cpar.txt` holds the extracted C per pump node
-  without the caps to the node's own pump-cap bottom plate (they add to C, not to Cpar): 9.1-11.1 fF
-  of wiring.  `flow/cpar_feedback.tcl` splits the extracted netlist further for the sizing
-  (cells/cp4/cp4_cpar.tsv): wiring, the fringe to the node's own cap plate, the series middle
-  nodes, the ring nodes and the phase nets; the device C per node comes from the bench cp4_nodecap.
+* `flow/pex.tcl cp4 cp4`: C only, with coupling.  `flow/cpar_feedback.tcl` splits the extracted
+  netlist for the sizing (cells/cp4/cp4_cpar.tsv): each pump node's wiring (C to every net but its
+  own pump-cap plate, which adds to C, not to Cpar: 9.4-11.1 fF), the fringe to that plate, the
+  series middle nodes, the ring nodes and the phase nets; the device C per node comes from the
+  bench cp4_nodecap.
 * `flow/pex.tcl cp4 ringosc` (bench cp4_pex_ring): the ring alone, for the bench cp4_ring_lay.

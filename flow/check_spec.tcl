@@ -13,9 +13,13 @@
 # run checked and that now meets its limit fails the run until its line is removed.  A line whose
 # measured value is `error` holds a run that gives no figure there (its cause in the line); once
 # the run gives a figure, the line must be updated or removed.  The list is
-# printed at the end.  -block NAME checks only the rows whose block column is NAME (a block that no
+# printed at the end.
+# A corner whose run did not end within its hang guard (result HANG, flow/run_bench.tcl) cannot be
+# judged: the row's verdict is HANG, naming bench, corner and run folder, counted as failed, and
+# spec/open.tsv cannot make it OPEN (a hang is a machine error, not a figure not yet met).
+# -block NAME checks only the rows whose block column is NAME (a block that no
 # row names is an error); without -block, fewer rows checked than spec/frozen.txt holds fails the run.
-# Closes with "N passed, N failed"; exit 1 on any failure.
+# Closes with "N passed, N failed" (a HANG row counts as failed); exit 1 on any failure.
 source [file join [file dirname [info script]] common.tcl]
 
 set form short; set block {}; set report {}
@@ -28,10 +32,10 @@ foreach {k v} $argv {
     }
 }
 if {$form ni {short full}} { die "form must be short or full, not '$form'" }
-set npass 0; set nfail 0; set nopen 0; set lines {}
+set npass 0; set nfail 0; set nopen 0; set nhang 0; set lines {}
 proc verdict {v id text} {
-    global npass nfail nopen lines
-    switch -- $v { PASS { incr npass } OPEN { incr nopen } default { set v FAIL; incr nfail } }
+    global npass nfail nopen nhang lines
+    switch -- $v { PASS { incr npass } OPEN { incr nopen } HANG { incr nhang; incr nfail } default { set v FAIL; incr nfail } }
     puts [format "%-4s %-22s %s" $v $id $text]
     lappend lines [list $v $id $text]
 }
@@ -73,12 +77,18 @@ dict for {id r} $spec {
     if {$set eq "skip"} { verdict FAIL $id "corner set 'skip' in the $form form: every row is checked in both forms"; continue }
     if {[catch {set cl [corners::set_of $set]} err]} { verdict FAIL $id $err; continue }
     set meas [dict get $r measure]; set bench [dict get $r bench]
-    set worst {}; set wc {}; set errs {}; set ok 1; set vals {}; set opened {}; set failed {}
+    set worst {}; set wc {}; set errs {}; set ok 1; set vals {}; set opened {}; set failed {}; set hung {}
     foreach c $cl {
         set d [read_result $bench $c]
         set k [list $id $c]
         set listed [dict exists $openat $k]
         set lerr [expr {$listed && [dict get $openat $k measured] eq "error"}]
+        # no end within the hang guard: not judged, and no line of the open list holds it
+        if {[dict exists $d HANG]} {
+            if {$listed} { dict set seen $k "HANG here: a machine error, the list cannot hold it (see the row)" }
+            lappend hung "HANG [join [dict get $d HANG] {; }]"; set ok 0
+            continue
+        }
         # no valid figure: a failure, OPEN only where the list says this run errors
         set nofig {}
         if {[dict exists $d ERROR]} {
@@ -124,6 +134,10 @@ dict for {id r} $spec {
     if {$failed ne {}} { append txt " | fails at (not in spec/open.tsv): [join $failed {, }]" }
     if {$opened ne {}} { append txt " | open (spec/open.tsv): [join $opened {, }]" }
     if {$errs ne {}} { append txt " | [join $errs { | }]" }
+    if {$hung ne {}} {
+        verdict HANG $id "$bench did not end at [llength $hung] corner[expr {[llength $hung] == 1 ? {} : {s}}] (cannot be judged) | [join $hung { | }] | $txt"
+        continue
+    }
     verdict [expr {!$ok ? "FAIL" : ($opened ne {} ? "OPEN" : "PASS")}] $id $txt
 }
 if {$block eq {}} {
@@ -145,5 +159,6 @@ if {$report ne {}} {
 puts ""
 puts -nonewline $otext
 puts "$nopen open (listed in spec/open.tsv)"
+if {$nhang} { puts "HANG: $nhang row[expr {$nhang == 1 ? {} : {s}}] with a run that did not end within its hang guard (a machine error, counted as failed)" }
 puts "$npass passed, $nfail failed"
 exit [expr {$nfail > 0}]

@@ -77,10 +77,82 @@ proc frozen_file {} {
     if {[info exists ::env(FLOW_FROZEN_TABLE)]} { return $::env(FLOW_FROZEN_TABLE) }
     file join $::ROOT spec frozen.txt
 }
+# The extraction (RC) corners of spec/extraction.txt: dict rc -> row, each value checked (flow/pex.tcl
+# runs Magic with a row's settings; tests/test_conditions.tcl holds them to the hand analysis).
+proc extraction_table {{root {}}} {
+    if {$root eq {}} { set root $::ROOT }
+    set f [file join $root spec extraction.txt]
+    set t [dict create]
+    foreach r [read_table $f] {
+        set where "[dict get $r _file]:[dict get $r _line]"
+        if {![string is double -strict [dict get $r cthresh_ff]] || [dict get $r cthresh_ff] < 0} {
+            error "$where: cthresh_ff '[dict get $r cthresh_ff]' is not a number >= 0"
+        }
+        foreach k {coupling_c dnw_substrate_c resistance} {
+            if {[dict get $r $k] ni {on off}} { error "$where: $k '[dict get $r $k]' must be on or off" }
+        }
+        foreach p [dict get $r processes] {
+            if {![dict exists $corners::process $p]} { error "$where: unknown process '$p' in processes" }
+        }
+        dict set t [dict get $r rc] $r
+    }
+    return $t
+}
+
+# The hang guard.  A bench's timeout_s (benches/*/benches.tsv) is not a verdict: a figure is judged
+# by its count against the spec, never by how long the run took.  The limit only stops a run that
+# does not end (a hung tool, a runaway transient); the run then reports HANG (flow/run_bench.tcl),
+# a machine error with the run folder named, not a failed figure.  FLOW_HANG_SCALE (default 1)
+# scales every guard, the bench limit and the inner tool limits of flow/layout_lib.tcl and
+# flow/density.tcl alike (a slower or busier machine sets 2, 3, ...).
+proc hang_scale {} {
+    if {![info exists ::env(FLOW_HANG_SCALE)]} { return 1 }
+    set s [string trim $::env(FLOW_HANG_SCALE)]
+    if {![verdict::is_number $s] || $s <= 0} {
+        error "FLOW_HANG_SCALE must be a positive number (the factor on every hang guard), not '$::env(FLOW_HANG_SCALE)'"
+    }
+    return $s
+}
+# The guard of a limit of SECONDS: ceil(seconds x FLOW_HANG_SCALE), a whole number of seconds >= 1
+# (`timeout 0` would mean no guard at all).
+proc hang_guard {seconds} {
+    if {![verdict::is_number $seconds] || $seconds <= 0} { error "hang guard: '$seconds' is not a positive number of seconds" }
+    set g [expr {double($seconds) * [hang_scale]}]
+    # 3 x 1.1 is 3.3000000000000003 in binary: a part below 1e-9 s is rounding, not a second more
+    expr {max(1, int(ceil($g - 1e-9)))}
+}
+# The text of a guard for a message: "the hang guard of 6 s (timeout_s 3 x FLOW_HANG_SCALE 2)".
+proc hang_text {seconds {what timeout_s}} {
+    return "the hang guard of [hang_guard $seconds] s ($what $seconds x FLOW_HANG_SCALE [hang_scale])"
+}
+
+# The columns of a bench row and what each must hold; a bad value is an error naming file:line,
+# the column and the value (a non-integer timeout_s once stopped run_all.tcl inside lsort).
+proc bench_row_check {r} {
+    set at "[dict get $r _file]:[dict get $r _line]"
+    foreach k {bench kind source vnom stage timeout_s ci_corners signoff_corners} {
+        if {![dict exists $r $k]} { error "$at: column '$k' missing (bench tables: bench | kind | source | vnom | stage | timeout_s | ci_corners | signoff_corners)" }
+    }
+    set b [dict get $r bench]
+    foreach k {stage timeout_s} {
+        set v [dict get $r $k]
+        # decimal digits only: Tcl reads 010 as octal and 0x10 as hex
+        if {![regexp {^[1-9][0-9]*$} $v]} {
+            error "$at: bench $b: column $k: '$v' is not a positive integer[expr {$k eq {timeout_s} ? { (whole seconds)} : {}}]"
+        }
+    }
+    set v [dict get $r vnom]
+    if {$v ne "-" && (![verdict::is_number $v] || $v <= 0)} {
+        error "$at: bench $b: column vnom: '$v' is neither a positive number (V) nor '-'"
+    }
+    set v [dict get $r kind]
+    if {$v ni {spice tcl}} { error "$at: bench $b: column kind: '$v' is not spice or tcl (unknown bench kind)" }
+}
 proc load_benches {} {
     set all [dict create]
     foreach t [bench_tables] {
         foreach r [read_table $t] {
+            bench_row_check $r
             set b [dict get $r bench]
             if {[dict exists $all $b]} { error "bench '$b' defined twice ([dict get $all $b _file], $t)" }
             dict set all $b $r
@@ -93,14 +165,21 @@ proc result_file {bench corner} {
     return [file join $::BUILD results $bench [expr {$corner eq "-" ? "na" : $corner}].res]
 }
 
-# Read a result file: dict figure -> value; key ERROR holds a failure cause.
+# Read a result file: dict figure -> value; key ERROR holds a failure cause.  A HANG line (the run
+# did not end within its hang guard, flow/run_bench.tcl) is kept under key HANG (its text after
+# "HANG ") and under ERROR as "HANG ..." too, so every reader that knows only ERROR still sees
+# no figure there.
 proc read_result {bench corner} {
     set f [result_file $bench $corner]
     if {![file exists $f]} { return [dict create ERROR [list "no result file $f (bench not run)"]] }
+    read_result_file $f
+}
+proc read_result_file {f} {
     set fh [open $f]; set txt [read $fh]; close $fh
     set d [dict create]
     foreach line [split $txt \n] {
         if {[regexp {^ERROR\s+(.*)$} $line -> m]} { dict lappend d ERROR $m; continue }
+        if {[regexp {^HANG\s+(.*)$} $line -> m]} { dict lappend d HANG $m; dict lappend d ERROR "HANG $m"; continue }
         if {[regexp {^(\S+)\s+(\S+)} $line -> k v]} { dict set d $k $v }
     }
     return $d

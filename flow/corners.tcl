@@ -65,6 +65,14 @@ proc corners::parse {name} {
     return [dict create name $name lib [dict get $process $p] vfac [dict get $supply $s] temp [dict get $temps $t]]
 }
 
+# The supply (V) a bench of nominal supply vnom runs at this corner: vnom x the corner's supply
+# factor, as the decks receive it ({{VDD}}); vnom "-" (a bench without a supply) gives 0.
+proc corners::supply {name vnom} {
+    if {$vnom eq "-"} { return 0 }
+    if {![string is double -strict $vnom] || $vnom <= 0} { error "nominal supply '$vnom' is not a positive number" }
+    format %.4g [expr {$vnom * [dict get [parse $name] vfac]}]
+}
+
 proc corners::set_of {setname} {
     variable sets
     if {[info exists sets($setname)]} { return $sets($setname) }

@@ -96,9 +96,12 @@ set box [lmap v [list $bx1 $by1 $bx2 $by2] { expr {$v * 0.005} }]
 # ---- 2. coverage per 70 um step cell
 set t0 [::tcl::clock::milliseconds]
 set cov [file join $dir cov.txt]
-if {[catch {exec -ignorestderr timeout 3000 klayout -b -r [file join $::ROOT flow density_cov.rb] \
+# limit 3000 s before FLOW_HANG_SCALE (flow/layout_lib.tcl lf_guard); when it fires: HANG, exit 3
+if {[catch {exec -ignorestderr timeout [lf_guard 3000] klayout -b -r [file join $::ROOT flow density_cov.rb] \
         -rd gds=[join [concat [list [file join $ldir $cell.gds]] $fills] " "] -rd top=$cell -rd step=70 \
-        -rd box=$box -rd out=$cov </dev/null >& [file join $dir klayout.log]} err]} {
+        -rd box=$box -rd out=$cov </dev/null >& [file join $dir klayout.log]} err opts]} {
+    set ec [dict get $opts -errorcode]
+    if {[lindex $ec 0] eq "CHILDSTATUS" && [lindex $ec 2] == 124} { lf_hang "klayout (density coverage of $cell)" 3000 $dir/klayout.log }
     die "klayout: $err (log $dir/klayout.log)"
 }
 if {![file exists $cov]} { die "no $cov (log $dir/klayout.log)" }

@@ -1,6 +1,7 @@
 #!/usr/bin/env tclsh
 # Eq. (1), the equation the pump is sized by (flow/size_pump.tcl), against simulation at one corner.
-#   tclsh flow/eq1_check.tcl -view sch|lay -corner C ?-form F? ?-run DIR?
+#   tclsh flow/eq1_check.tcl -view sch|lay -vdd V -corner C ?-form F? ?-run DIR?
+# -vdd: the corner's supply as the runner gives it ({{VDD}}: the bench's nominal x the corner's factor).
 # sch: cp4_load's run at the corner (schematic): per stage k the simulated dV_k is the rise of the
 #      whole-period mean from the stage's input to its output (n1 - VDD, n2 - n1, n3 - n2, vout - n3)
 #      at 0, 5, 20 and 30 uA; eq. (1) predicts it from the same run's clock (fosc_MHz) and rail
@@ -21,11 +22,12 @@
 # A missing or failed run, or a figure missing from it, is an ERROR line naming it (exit 1).
 source [file join [file dirname [info script]] common.tcl]
 source [file join [file dirname [info script]] pump_eq.tcl]
-set view {}; set corner {}
+set view {}; set corner {}; set vdd {}
 foreach {k v} $argv {
     switch -- $k {
         -view { set view $v }
         -corner { set corner $v }
+        -vdd { set vdd $v }
         -form - -run {}
         default { puts "ERROR: unknown option $k"; exit 2 }
     }
@@ -36,7 +38,7 @@ proc fail {m} { puts "ERROR: $m"; exit 1 }
 if {[catch {peq::load [file join $::ROOT cells cp4 cp4_cpar.tsv]} err]} { fail $err }
 if {[catch {peq::sizes [file join $::ROOT cells cp4 cp4_sizes.spice]} sz]} { fail $sz }
 set wn [dict get $sz cp_wn]; set wp [dict get $sz cp_wp]
-set vdd [expr {1.8*[dict get $c vfac]}]
+if {![string is double -strict $vdd] || $vdd <= 0} { puts "ERROR: -vdd must be the corner's supply in V, not '$vdd'"; exit 2 }
 set bench [expr {$view eq "sch" ? "cp4_load" : "cp4_pex_load"}]
 set R [read_result $bench $corner]
 if {[dict exists $R ERROR]} { fail "$bench @ $corner: [lindex [dict get $R ERROR] 0]" }

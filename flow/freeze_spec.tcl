@@ -1,24 +1,59 @@
 #!/usr/bin/env tclsh
-# Write spec/frozen.txt: id | check | limit | brief | reason of every spec row.
-# Run once at the first milestone (and to record a row added later, never to move a limit:
-# tests/test_spec.tcl fails when a frozen row's limit, check or brief changes).
+# Write spec/frozen.txt: id | check | limit | brief | reason | bench | measure | ci_corners |
+# signoff_corners of every spec row.
+#   tclsh flow/freeze_spec.tcl -add          record rows added to spec/ since (and columns the frozen
+#                                            table did not hold yet); every recorded field is kept
+#   tclsh flow/freeze_spec.tcl -revise ID    take row ID's fields from spec/ as they are now: only with a
+#                                            reason in spec/ (hand_analysis.md#<anchor>) that differs
+#                                            from the frozen one (a change needs its own written reason)
+# tests/test_spec.tcl fails when a row of spec/ differs from its frozen record in any of these fields;
+# tests/test_conditions.tcl holds the frozen table to its committed history (git): every change of a
+# recorded field comes with a new reason, and a limit moves at most once and by at most a factor of 2.
 source [file join [file dirname [info script]] common.tcl]
-set out [file join $::ROOT spec frozen.txt]
-if {[file exists $out] && "-add" ni $argv} { die "$out exists; limits are frozen (use -add to record NEW rows only)" }
+set out [frozen_file]
+set cols {id check limit brief reason bench measure ci_corners signoff_corners}
+set mode {}; set revise {}
+foreach {k v} [concat $argv [list {}]] {
+    switch -- $k {
+        -add    { set mode add }
+        -revise { set mode revise; set revise $v }
+        {}      {}
+        default { die "unknown option $k (use -add or -revise ID)" }
+    }
+}
+if {[file exists $out] && $mode eq {}} { die "$out exists; limits are frozen (-add records new rows, -revise ID a reasoned change)" }
 set old [dict create]
-if {[file exists $out]} { foreach r [read_table $out] { dict set old [dict get $r id] $r } }
+if {[file exists $out]} {
+    if {[catch {read_table $out} rows]} { die $rows }
+    foreach r $rows { dict set old [dict get $r id] $r }
+}
+if {[catch {spec_rows} spec]} { die $spec }
+if {$mode eq "revise"} {
+    if {![dict exists $spec $revise]} { die "no spec row '$revise'" }
+    if {![dict exists $old $revise]} { die "row '$revise' is not frozen yet (use -add)" }
+    set r [dict get $spec $revise]; set o [dict get $old $revise]
+    if {![regexp {^hand_analysis\.md#\S+$} [dict get $r reason]]} {
+        die "row $revise: a revision needs its reason in spec/ (hand_analysis.md#<anchor>), not '[dict get $r reason]'"
+    }
+    if {[dict exists $o reason] && [dict get $o reason] eq [dict get $r reason]} {
+        die "row $revise: the reason '[dict get $r reason]' is the frozen one; a change needs a new written reason"
+    }
+    dict unset old $revise
+}
 set lines {}
 foreach t [spec_tables] {
     foreach r [read_table $t] {
         set id [dict get $r id]
-        if {[dict exists $old $id]} { set r [dict get $old $id] }
-        lappend lines [join [lmap k {id check limit brief reason} {string map {| \\|} [dict get $r $k]}] " | "]
+        if {[dict exists $old $id]} { set r [dict merge $r [dict get $old $id]] }
+        lappend lines [join [lmap k $cols {string map {| \\|} [dict get $r $k]}] " | "]
     }
 }
 set fh [open $out w]
-puts $fh "# Frozen specification limits (first milestone; rows added later are appended by -add)."
-puts $fh "# Written by flow/freeze_spec.tcl; checked by tests/test_spec.tcl. Do not edit by hand."
-puts $fh "id | check | limit | brief | reason"
+puts $fh "# Frozen specification (first milestone; rows added later are appended by -add, a reasoned change"
+puts $fh "# is recorded by -revise ID).  Written by flow/freeze_spec.tcl; checked by tests/test_spec.tcl"
+puts $fh "# (spec/ against this table) and tests/test_conditions.tcl (this table against its history)."
+puts $fh "# Do not edit by hand."
+puts $fh [join $cols " | "]
 puts $fh [join $lines \n]
 close $fh
 puts "wrote $out ([llength $lines] rows)"

@@ -19,8 +19,22 @@ proc lf_pdk {} {
     return $::env(PDK_ROOT)
 }
 
+# An inner hang guard of SECONDS: ceil(seconds x FLOW_HANG_SCALE) (hang_guard, flow/common.tcl); a
+# bad FLOW_HANG_SCALE stops the script naming it.
+proc lf_guard {seconds} {
+    if {[catch {hang_guard $seconds} g]} { die $g }
+    return $g
+}
+# A tool that did not end within its inner guard: "HANG ..." on stdout (flow/run_bench.tcl turns
+# it into the run's HANG result) and exit 3, a machine error, not a failed figure.
+proc lf_hang {what seconds log} {
+    puts "HANG $what: no end within [hang_text $seconds {limit}] (log $log)"
+    exit 3
+}
+
 # Run a Magic script in batch in directory dir; returns the log text.  Any "Error" printed by
-# Magic or a missing end marker is a failure (Magic does not abort on script errors).
+# Magic or a missing end marker is a failure (Magic does not abort on script errors).  tmo is the
+# limit in seconds before FLOW_HANG_SCALE (lf_guard): when it fires, HANG (lf_hang).
 proc lf_magic {dir script {tmo 600}} {
     set rc [file join [lf_pdk] sky130A libs.tech magic sky130A.magicrc]
     set f [file join $dir run_[pid].tcl]
@@ -29,10 +43,16 @@ proc lf_magic {dir script {tmo 600}} {
     puts $fh "puts MAGIC_SCRIPT_DONE"
     puts $fh "quit -noprompt"
     close $fh
+    set guard [lf_guard $tmo]
     set old [pwd]; cd $dir
-    catch {exec -ignorestderr timeout $tmo magic -dnull -noconsole -rcfile $rc $f </dev/null 2>@1} log
+    set code 0
+    if {[catch {exec -ignorestderr timeout $guard magic -dnull -noconsole -rcfile $rc $f </dev/null 2>@1} log opts]} {
+        set ec [dict get $opts -errorcode]
+        if {[lindex $ec 0] eq "CHILDSTATUS"} { set code [lindex $ec 2] }
+    }
     cd $old
     set fh [open [file join $dir magic.log] a]; puts $fh $log; close $fh
+    if {$code == 124} { lf_hang "magic in $dir" $tmo [file join $dir magic.log] }
     if {[regexp {MAGIC_SCRIPT_ERROR: ([^\n]*)} $log -> m]} { die "magic script error: $m (log [file join $dir magic.log])" }
     if {![string match *MAGIC_SCRIPT_DONE* $log]} { die "magic did not finish (log [file join $dir magic.log])" }
     return $log

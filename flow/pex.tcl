@@ -2,34 +2,44 @@
 # Parasitic extraction of one layout cell with Magic.
 #   tclsh flow/pex.tcl <block> <cell>
 # Writes build/pex/<block>/<cell>_pex.spice: a flat .subckt <cell> with the extracted devices and
-# every C >= 0.01 fF (node-to-substrate caps go to the substrate net, named vss by its label;
-# the deep-n-well-to-substrate cap is in that node cap: Magic writes it when the substrate node
-# is named, see doc/cp4_layout.md).  R is not extracted (C only; the pump nodes are short).
+# the C of the extraction corner's settings (spec/extraction.txt, -rc, default typ: every C >= 0.01 fF,
+# coupling C, node-to-substrate C going to the substrate net, named vss by its label; the
+# deep-n-well-to-substrate cap is in that node cap: Magic writes it when the substrate node is named,
+# see doc/cp4_layout.md).  R is not extracted (the table's resistance off; the pump nodes are short).
+# -script 1: print the Magic script these settings give and exit (tests/test_conditions.tcl).
 # The split of that C into what cp4's sizing needs (pump nodes, ring, phase nets) is
 # flow/cpar_feedback.tcl's, from this netlist.
 # RESULT pex_caps N, RESULT subcap_ff_<cell>_<net> X
 # (node-to-substrate C of each deep-n-well net in the .ext files of the block's cells).
 source [file join [file dirname [info script]] layout_lib.tcl]
-lassign [lf_args $argv 2 "pex.tcl <block> <cell>"] pos opts
+lassign [lf_args $argv 2 "pex.tcl <block> <cell> ?-rc typ? ?-script 1?"] pos opts
 lassign $pos block cell
+set rc [expr {[dict exists $opts -rc] ? [dict get $opts -rc] : "typ"}]
+if {[catch {extraction_table} xt]} { die $xt }
+if {![dict exists $xt $rc]} { die "unknown extraction corner '$rc' (spec/extraction.txt: [dict keys $xt])" }
+set X [dict get $xt $rc]
+if {[dict get $X resistance] ne "off"} { die "extraction $rc: resistance on is not supported by flow/pex.tcl (C only)" }
 set dir [file join $::BUILD pex $block]
-file mkdir [file join $dir ext]
 set out [file join $dir ${cell}_pex.spice]
-file delete -force $out
-set script [string map [list @LDIR@ [lf_layoutdir $block] @CELL@ $cell @DIR@ $dir @OUT@ $out] {
+set script [string map [list @LDIR@ [lf_layoutdir $block] @CELL@ $cell @DIR@ $dir @OUT@ $out \
+        @CAP@ [expr {[dict get $X dnw_substrate_c] eq "on" ? "do" : "no"}] \
+        @COUP@ [expr {[dict get $X coupling_c] eq "on" ? "do" : "no"}] @CTH@ [dict get $X cthresh_ff]] {
     addpath @LDIR@
     load @CELL@
     select top cell
     extract path @DIR@/ext
-    extract do capacitance
-    extract do coupling
+    extract @CAP@ capacitance
+    extract @COUP@ coupling
     extract all
     ext2spice default
     ext2spice hierarchy off
     ext2spice subcircuit top on
-    ext2spice cthresh 0.01
+    ext2spice cthresh @CTH@
     ext2spice -p @DIR@/ext -o @OUT@
 }]
+if {[dict exists $opts -script]} { puts $script; exit 0 }
+file mkdir [file join $dir ext]
+file delete -force $out
 lf_magic $dir $script
 if {![file exists $out]} { die "no extracted netlist $out" }
 set fh [open $out]; set txt [read $fh]; close $fh
@@ -37,6 +47,7 @@ set fh [open $out]; set txt [read $fh]; close $fh
 set txt [regsub -all -line {\s+\*\*FLOATING\s*$} $txt ""]
 # "#" in generated net names (a_12_34#) is awkward in ngspice vector expressions: make it "_"
 set txt [string map {# _} $txt]
+set txt "* extraction $rc: [join [lmap k {cthresh_ff coupling_c dnw_substrate_c resistance} {list $k [dict get $X $k]}] {, }] (spec/extraction.txt)\n$txt"
 set fh [open $out w]; puts -nonewline $fh $txt; close $fh
 set ncap [llength [regexp -all -inline -line {^C\S*\s+\S+\s+\S+\s+\S+} $txt]]
 # deep n-well to substrate: node-to-substrate C (field 3 of "node" lines, aF) of the nets of

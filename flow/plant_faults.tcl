@@ -27,10 +27,13 @@
 # prep benches run there (tree/flow/run_bench.tcl, so ROOT and BUILD are the copy's own), the
 # edits are applied there, then the check bench runs there.  Nothing outside build/faults is
 # touched.  An edit that matches nothing, or leaves the file unchanged, is an ERROR (not a
-# catch); so is a failed prep or a check bench that errors.
+# catch); so is a failed prep or a check bench that errors.  A prep, control or check run that
+# does not end within its hang guard (HANG, flow/run_bench.tcl) makes the fault HANG: a machine
+# error, neither caught nor escaped, and a failure.
+# Jobs: FLOW_JOBS (default 2) or -jobs N, a positive integer.
 # Prints: fault | where | check | verdict | figure or message | seconds, then
-#   "faults: N caught, N escaped" (escaped includes errors) and exits 1 unless all
-# non-pending rows are caught.
+#   "hang: N ..." when a fault hung, and "faults: N caught, N escaped" (escaped includes errors
+# and hangs) and exits 1 unless all non-pending rows are caught.
 source [file join [file dirname [info script]] common.tcl]   ;# ROOT BUILD read_table die
 set ::SELF [file normalize [info script]]
 
@@ -329,10 +332,8 @@ proc run_bench_in {tree bench corner {form short}} {
     set rf [file join $tree build results $bench [expr {$corner eq "-" ? "na" : $corner}].res]
     set d [dict create]
     if {[file exists $rf]} {
-        foreach line [split [slurp $rf] \n] {
-            if {[regexp {^ERROR\s+(.*)$} $line -> m]} { dict lappend d ERROR $m; continue }
-            if {[regexp {^(\S+)\s+(\S+)} $line -> k v]} { dict set d $k $v }
-        }
+        # HANG lines under HANG and ERROR (flow/common.tcl)
+        set d [read_result_file $rf]
     } else {
         dict set d ERROR "no result file ([string range $out 0 300])"
     }
@@ -458,16 +459,19 @@ proc eval_catch {expr d tree corner bench lf} {
     return [list $res [join $txt "; "]]
 }
 
-# Run prep benches (a flat list bench corner ...) in the copy; returns "" or the first failure.
+# Run prep benches (a flat list bench corner ...) in the copy; returns "" or the first failure as
+# {error message} or {hang message}.
 proc run_preps {tree list what} {
     foreach {pb pc} $list {
         set d [run_bench_in $tree $pb $pc]
-        if {[dict exists $d ERROR]} { return "$what $pb failed: [join [dict get $d ERROR] {; }]" }
+        if {[dict exists $d HANG]} { return [list hang "$what $pb: HANG [join [dict get $d HANG] {; }]"] }
+        if {[dict exists $d ERROR]} { return [list error "$what $pb failed: [join [dict get $d ERROR] {; }]"] }
     }
     return ""
 }
 
-# Run one fault row; returns {verdict message} with verdict caught|escaped|error.
+# Run one fault row; returns {verdict message} with verdict caught|escaped|error|hang (a run that
+# did not end within its hang guard: no verdict on the fault).
 proc run_fault {row} {
     set id [dict get $row id]
     set dir [file join $::BUILD faults $id]
@@ -488,7 +492,7 @@ proc run_fault {row} {
             if {$after} { lappend post $pb $pc } else { lappend pre $pb $pc }
         }
     }
-    if {[set e [run_preps $tree $pre "prep"]] ne ""} { return [list error $e] }
+    if {[set e [run_preps $tree $pre "prep"]] ne ""} { return $e }
     set bench [dict get $row check]; set corner [dict get $row corner]; set form short
     # check BENCH/FORM: the faulty copy runs BENCH in that form (cp4_load/fault: enable at 5 uA,
     # then 20 uA, each segment held to the same steady-state test as the short form); the
@@ -511,6 +515,9 @@ proc run_fault {row} {
         } else {
             set cd [read_res $mf]; set cl $ml; set csrc "build/results"
         }
+        if {[dict exists $cd HANG]} {
+            return [list hang "clean check ($csrc): HANG [join [dict get $cd HANG] {; }]"]
+        }
         if {[dict exists $cd ERROR]} {
             return [list error "clean check ($csrc) has no valid result: [join [dict get $cd ERROR] {; }]"]
         }
@@ -522,8 +529,9 @@ proc run_fault {row} {
         return [list error "edit did not apply: $e"]
     }
     if {$::dry} { return [list edited "edits applied in $tree"] }
-    if {[set e [run_preps $tree $post "post-edit prep"]] ne ""} { return [list error $e] }
+    if {[set e [run_preps $tree $post "post-edit prep"]] ne ""} { return $e }
     set d [run_bench_in $tree $bench $corner $form]
+    if {[dict exists $d HANG]} { return [list hang "check $bench: HANG [join [dict get $d HANG] {; }]"] }
     if {[dict exists $d ERROR]} { return [list error "check $bench failed to run: [join [dict get $d ERROR] {; }]"] }
     set lf [file join $tree build run $bench $cdir log.txt]
     if {[catch {eval_catch [dict get $row catch] $d $tree $corner $bench $lf} r]} { return [list error $r] }
@@ -543,18 +551,16 @@ proc run_fault {row} {
     return [list [expr {$c ? "caught" : "escaped"}] $m]
 }
 
-proc read_res {rf} {
-    set d [dict create]
-    foreach line [split [slurp $rf] \n] {
-        if {[regexp {^ERROR\s+(.*)$} $line -> m]} { dict lappend d ERROR $m; continue }
-        if {[regexp {^(\S+)\s+(\S+)} $line -> k v]} { dict set d $k $v }
-    }
-    return $d
-}
+proc read_res {rf} { read_result_file $rf }
 
 # ---------------------------------------------------------------- main
 set table [file join $::ROOT faults faults.tsv]
-set jobs [expr {[info exists ::env(FLOW_JOBS)] && [string is integer -strict $::env(FLOW_JOBS)] ? min(3, max(1, $::env(FLOW_JOBS))) : 2}]
+# jobs: FLOW_JOBS as given (default 2), or -jobs N; either must be a positive integer
+proc jobs_ok {v what} {
+    if {![regexp {^[1-9][0-9]*$} $v]} { die "$what must be a positive integer (fault runs at a time), not '$v'" }
+    return $v
+}
+set jobs [expr {[info exists ::env(FLOW_JOBS)] ? [jobs_ok $::env(FLOW_JOBS) FLOW_JOBS] : 2}]
 set only {}; set one {}; set listonly 0; set ::dry 0; set editfile {}; set ::control auto
 set a $argv
 while {[llength $a]} {
@@ -562,7 +568,7 @@ while {[llength $a]} {
     switch -- $k {
         -table { set a [lassign $a table] }
         -only  { set a [lassign $a only]; set only [split $only ,] }
-        -jobs  { set a [lassign $a jobs] }
+        -jobs  { set a [lassign $a jobs]; jobs_ok $jobs -jobs }
         -one   { set a [lassign $a one] }
         -list  { set listonly 1 }
         -dry   { set ::dry 1 }
@@ -647,14 +653,14 @@ if {[llength $active]} {
     vwait ::alldone
 }
 
-set ncaught 0; set nesc 0; set nerr 0; set nedit 0
+set ncaught 0; set nesc 0; set nerr 0; set nedit 0; set nhang 0
 puts ""
 puts [format "%-16s | %-54s | %-20s | %-7s | %6s | %s" fault "where planted (edit procedures; full edits in the table)" check verdict "time_s" "figure or message"]
 puts [string repeat - 150]
 foreach r $active {
     set id [dict get $r id]
     lassign $result($id) v m s
-    switch -- $v { caught { incr ncaught } escaped { incr nesc } edited { incr nedit } default { incr nerr } }
+    switch -- $v { caught { incr ncaught } escaped { incr nesc } edited { incr nedit } hang { incr nhang } default { incr nerr } }
     set procs {}; foreach c [split_cmds [dict get $r how]] { set p [lindex $c 0]; if {$p eq "in"} { set p "in [lindex $c 1]" }; if {[lindex $procs end] ne $p} { lappend procs $p } }
     set where "[dict get $r where]: [join $procs {, }]"
     set chk "[dict get $r check]@[dict get $r corner]"
@@ -674,7 +680,10 @@ if {[llength $pending]} {
 }
 set tot [format %.1f [expr {([::tcl::clock::milliseconds]-$T0)/1000.0}]]
 puts ""
-puts "fault run: ${tot} s wall, [llength $active] run, [llength $pending] pending, $nerr errors"
-if {$::dry} { puts "dry run (edits only, no checks): $nedit edited, $nerr errors"; exit [expr {$nerr > 0}] }
-puts "faults: $ncaught caught, [expr {$nesc + $nerr}] escaped"
-exit [expr {($nesc + $nerr) > 0}]
+puts "fault run: ${tot} s wall, [llength $active] run, [llength $pending] pending, $nerr errors, $nhang hang"
+if {$::dry} { puts "dry run (edits only, no checks): $nedit edited, $nerr errors, $nhang hang"; exit [expr {$nerr + $nhang > 0}] }
+# a fault whose run hung is neither caught nor escaped: a machine error, counted on the escaped
+# side of the closing line (tests/run.tcl reads that line as "N passed, N failed")
+if {$nhang} { puts "hang: $nhang fault[expr {$nhang == 1 ? {} : {s}}] with a run that did not end within its hang guard (not caught, not escaped: a machine error; counted as escaped below)" }
+puts "faults: $ncaught caught, [expr {$nesc + $nerr + $nhang}] escaped"
+exit [expr {($nesc + $nerr + $nhang) > 0}]

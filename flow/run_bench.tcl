@@ -14,8 +14,13 @@
 # Results go to build/results/<bench>/<corner>.res: one "figure value" line per RESULT, then
 # _runtime_s (the run's wall time) and _form (the form it ran in: a bench that reports another's
 # figures, cp4_stress, takes them only from a run of its own form).  Any failure (tool error,
-# non-zero exit, no RESULT line, a NaN, a timeout, an unresolved placeholder) writes
-# "ERROR <cause>" (and _form) and exits 1.
+# non-zero exit, no RESULT line, a NaN, an unresolved placeholder) writes "ERROR <cause>" (and
+# _form) and exits 1.
+# The row's timeout_s is a hang guard, not a verdict: the tool runs under
+# `timeout [hang_guard timeout_s]` (timeout_s x FLOW_HANG_SCALE, flow/common.tcl).  A run that does
+# not end within it, or whose tool reports a HANG line of its own (an inner guard: Magic, KLayout),
+# writes "HANG <bench> @ <corner>: ...; run folder <dir>" (and _form) and exits 3: a machine error,
+# never a failed figure.
 source [file join [file dirname [info script]] common.tcl]
 
 set form short
@@ -40,6 +45,14 @@ proc fail {cause} {
     puts stderr "FAIL $bench @ $corner: $cause"
     exit 1
 }
+# the run did not end: a HANG result naming the run folder (read_result keeps it under HANG and ERROR)
+proc hang {what} {
+    global resf bench corner form run
+    set line "HANG $bench @ $corner: $what; a machine error, not a figure; run folder $run"
+    set fh [open $resf w]; puts $fh "$line\n_form $form"; close $fh
+    puts $line
+    exit 3
+}
 
 if {[catch {set c [corners::parse $corner]} err]} { fail $err }
 if {[catch {set benches [load_benches]} err]} { fail $err }
@@ -49,11 +62,12 @@ set kind [dict get $row kind]
 set src  [dict get $row source]
 set vnom [dict get $row vnom]
 set tmo  [dict get $row timeout_s]
+if {[catch {set guard [hang_guard $tmo]; set guardtext [hang_text $tmo]} err]} { fail $err }
 
 set run [file join $::BUILD run $bench [expr {$corner eq "-" ? "na" : $corner}]]
 file delete -force $run
 file mkdir $run
-set vdd [format %.4g [expr {$vnom eq "-" ? 0 : $vnom * [dict get $c vfac]}]]
+if {[catch {corners::supply $corner $vnom} vdd]} { fail $vdd }
 set lib [dict get $c lib]
 set pdkroot [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : ""}]
 set libfile [file join $pdkroot sky130A libs.tech combined sky130.lib.spice]
@@ -72,12 +86,12 @@ switch -- $kind {
         if {[regexp {\{\{[A-Z_]+\}\}} $deck ph]} { fail "unresolved placeholder $ph in $src" }
         set fh [open [file join $run deck.spice] w]; puts -nonewline $fh $deck; close $fh
         write_spiceinit $run
-        set cmd [list timeout $tmo ngspice -b [file join $run deck.spice]]
+        set cmd [list timeout $guard ngspice -b [file join $run deck.spice]]
     }
     tcl {
         set script [file join $::ROOT [lindex $src 0]]
         if {![file readable $script]} { fail "script $script missing" }
-        set cmd [list timeout $tmo tclsh $script {*}[string map $subst [lrange $src 1 end]] -corner $corner -form $form -run $run]
+        set cmd [list timeout $guard tclsh $script {*}[string map $subst [lrange $src 1 end]] -corner $corner -form $form -run $run]
     }
     default { fail "unknown bench kind '$kind'" }
 }
@@ -92,7 +106,9 @@ if {$rc} {
     set ec [dict get $opts -errorcode]
     if {[lindex $ec 0] eq "CHILDSTATUS"} { set code [lindex $ec 2] } else { set code -1 }
 }
-if {$code == 124} { fail "timeout after ${tmo}s (log $log)" }
+if {$code == 124} { hang "no end within $guardtext" }
+# an inner guard of the tool (flow/layout_lib.tcl lf_magic, flow/density.tcl) printed its own HANG
+if {[regexp -line {^HANG (.*)$} $out -> m]} { hang "inner guard: [string trim $m]" }
 # Tool errors: ngspice prints these on a broken deck or a failed analysis.
 foreach pat {
     {(?m)^Error[: ].*$} {(?m)^.*[Tt]imestep too small.*$} {(?m)^.*simulation\(s\) aborted.*$}

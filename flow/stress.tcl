@@ -1,6 +1,6 @@
 #!/usr/bin/env tclsh
 # Overstress walker for cp4 (issue 3).  Bench kind tcl:
-#   tclsh flow/stress.tcl ?-deck TEMPLATE? ?-short_from BENCH? ?-win_from 45e-9? ?-vdd V?
+#   tclsh flow/stress.tcl ?-deck TEMPLATE? ?-short_from BENCH? ?-win_from 45e-9? -vdd V
 #                         ?-method gear|trap? ?-tmax T? ?-segs NAME?
 #                         ?-loads "0 5 20"? ?-tstop 6e-6? -corner C -form F -run DIR
 # 1. Asks ngspice for the flattened netlist of cp4 (`listing e`) and walks it: every MOSFET
@@ -77,7 +77,7 @@ if {$fresh} {
     exit 0
 }
 set vdd $O(-vdd)
-if {$vdd eq {}} { set vdd [format %.4g [expr {1.8*[dict get $c vfac]}]] }
+if {![string is double -strict $vdd] || $vdd <= 0} { puts "ERROR: -vdd must be the corner's supply in V (the runner's {{VDD}}), not '$vdd'"; exit 2 }
 set temp [dict get $c temp]
 set libfile [file join $::env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]
 set lib ".lib \"$libfile\" [dict get $c lib]"

@@ -2,7 +2,10 @@
 # `make test`: every check CI runs, stage by stage, with the time of each stage.
 #   1 flow self-tests (bad inputs)     tests/test_flow.tcl
 #     sign-off self-tests              tests/test_signoff.tcl (make signoff BLOCK=, the report)
+#     machine set-up (bad kit, PATH)   tests/test_setup.tcl
 #   2 frozen specification             tests/test_spec.tcl
+#     conditions (spec, brief, flow)   tests/test_conditions.tcl (corners, supplies, brief conditions,
+#                                      frozen history, extraction, Cpar; each mutation must fail)
 #     gates (every limit can fail)     tests/test_gates.tcl
 #   3 generated files are current      tests/test_generated.tcl
 #     pump sizing from eq. (1)         tests/test_sizing.tcl (the equation by hand, Cpar changes the sizes,
@@ -17,7 +20,9 @@ set jobs [expr {[info exists env(FLOW_JOBS)] ? $env(FLOW_JOBS) : 2}]
 set stages [list \
     "flow self-tests"     [list tclsh [file join $root tests test_flow.tcl]] \
     "sign-off self-tests" [list tclsh [file join $root tests test_signoff.tcl]] \
+    "machine set-up"      [list tclsh [file join $root tests test_setup.tcl]] \
     "frozen spec"         [list tclsh [file join $root tests test_spec.tcl]] \
+    "conditions"          [list tclsh [file join $root tests test_conditions.tcl]] \
     "gates"               [list tclsh [file join $root tests test_gates.tcl]] \
     "generated files"     [list tclsh [file join $root tests test_generated.tcl]] \
     "pump sizing"         [list tclsh [file join $root tests test_sizing.tcl]] \

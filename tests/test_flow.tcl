@@ -8,6 +8,8 @@ set env(FLOW_BENCH_TABLES) [file join $cases benches.tsv]
 set env(FLOW_FROZEN_TABLE) [file join $cases frozen_one.txt]
 set env(FLOW_OPEN_TABLE) [file join $cases open_empty.tsv]
 source [file join [file dirname [info script]] lib.tcl]
+# the hang guard's factor is set per check below (the case benches are tiny: no machine needs one)
+unset -nocomplain env(FLOW_HANG_SCALE)
 # run a flow script; returns {exitcode output}
 proc run {args} { exec_rc tclsh {*}$args }
 proc resfile {bench corner} {
@@ -33,9 +35,7 @@ foreach {bench corner cause} {
     t_inf         tt_nom_27 {not a number}
     t_missmeas    tt_nom_27 {tool error}
     t_placeholder tt_nom_27 {unresolved placeholder}
-    t_slow        tt_nom_27 {timeout}
     t_nosuchdeck  tt_nom_27 {missing}
-    t_badkind     tt_nom_27 {unknown bench kind}
     t_ok          xx_nom_27 {unknown process}
     t_ok          tt_high_27 {unknown corner}
     t_nobench     tt_nom_27 {unknown bench}
@@ -44,6 +44,69 @@ foreach {bench corner cause} {
     set r [resfile $bench $corner]
     check "$bench @ $corner fails with '$cause'" [expr {$c != 0 && [string match "ERROR*" $r] && [string match -nocase "*$cause*" $r]}] "exit $c, result '$r'"
 }
+
+# a bench kind other than spice or tcl: an error naming file:line, the column and the value
+set env(FLOW_BENCH_TABLES) [file join $cases benches_badkind.tsv]
+lassign [run $rb t_badkind tt_nom_27] c o
+set r [resfile t_badkind tt_nom_27]
+check "t_badkind fails with 'unknown bench kind'" [expr {$c != 0 && [string match "ERROR*benches_badkind.tsv:3:*column kind: 'perl'*unknown bench kind*" $r]}] "exit $c, result '$r'"
+set env(FLOW_BENCH_TABLES) [file join $cases benches.tsv]
+
+# 2b. the hang guard: timeout_s x FLOW_HANG_SCALE stops a run that does not end; the run is HANG
+# (a machine error naming its run folder, exit 3), never a figure and never a plain ERROR
+set slowrun [file join $root build run t_slow tt_nom_27]
+foreach {scale guard} {{} 3 2 6} {
+    set envs [expr {$scale eq {} ? {} : [list FLOW_HANG_SCALE=$scale]}]
+    set t0 [clock milliseconds]
+    lassign [exec_rc env {*}$envs tclsh $rb t_slow tt_nom_27] c o
+    set dt [expr {([clock milliseconds] - $t0) / 1000.0}]
+    set r [resfile t_slow tt_nom_27]
+    set want "HANG t_slow @ tt_nom_27: no end within the hang guard of $guard s (timeout_s 3 x FLOW_HANG_SCALE [expr {$scale eq {} ? 1 : $scale}]); a machine error, not a figure; run folder $slowrun"
+    check "t_slow (FLOW_HANG_SCALE [expr {$scale eq {} ? {unset} : $scale}]): HANG after $guard s, run folder named, exit 3" \
+        [expr {$c == 3 && [string first $want $r] == 0 && [regexp -line {^_form short$} $r] && [string first $want $o] >= 0
+               && $dt >= $guard - 0.5}] "exit $c after $dt s, result '$r', output: $o"
+}
+check "a HANG result is no figure (read_result: HANG and ERROR)" [expr {[string match "HANG *" $r] && ![regexp -line {^x } $r]}] $r
+# an inner guard (flow/layout_lib.tcl lf_magic: Magic looping, limit 2 s) prints HANG: the run is HANG too
+lassign [exec_rc env FLOW_HANG_SCALE=1.5 tclsh $rb t_innerhang -] c o
+set r [resfile t_innerhang na]
+check "inner guard (lf_magic): HANG with the scaled guard, run folder named, exit 3" \
+    [expr {$c == 3 && [string match "HANG t_innerhang @ -: inner guard: magic in *: no end within the hang guard of 3 s (limit 2 x FLOW_HANG_SCALE 1.5)*run folder [file join $root build run t_innerhang na]" [lindex [split $r \n] 0]]}] "exit $c, result '$r', output: $o"
+# FLOW_HANG_SCALE must be a positive number
+foreach bad {abc 0 -2 {}} {
+    lassign [exec_rc env FLOW_HANG_SCALE=$bad tclsh $rb t_ok tt_nom_27] c o
+    set r [resfile t_ok tt_nom_27]
+    check "FLOW_HANG_SCALE='$bad' is an error naming the variable" \
+        [expr {$c != 0 && [string match "ERROR*FLOW_HANG_SCALE*'$bad'*" $r] && [string match "*FLOW_HANG_SCALE*" $o] && ![string match "*while executing*" $o]}] "exit $c, result '$r', output: $o"
+}
+# the guard itself: ceil(seconds x scale), at least 1 s
+set probe "source [list [file join $root flow common.tcl]]; puts \[hang_guard 3\],\[hang_guard 3000\],\[hang_guard 1\]"
+foreach {scale want} {1 3,3000,1 1.1 4,3300,2 0.001 1,3,1 2 6,6000,2} {
+    lassign [exec_rc env FLOW_HANG_SCALE=$scale tclsh << $probe] c o
+    check "hang_guard with FLOW_HANG_SCALE $scale: $want" [expr {$c == 0 && $o eq $want}] "exit $c: $o"
+}
+
+# 2c. a bad value in a bench table: an error naming file:line, column and value (run_bench and
+# run_all -list), never a Tcl traceback
+set ra [file join $root flow run_all.tcl]
+foreach {tbl col val} {
+    benches_bad_timeout_frac.tsv timeout_s 60.5
+    benches_bad_timeout_text.tsv timeout_s abc
+    benches_bad_stage.tsv        stage     x
+    benches_bad_vnom.tsv         vnom      0
+} {
+    set env(FLOW_BENCH_TABLES) [file join $cases $tbl]
+    set pat "*$tbl:3: bench t_badtable: column $col: '$val' is *"
+    lassign [run $rb t_badtable tt_nom_27] c o
+    set r [resfile t_badtable tt_nom_27]
+    check "run_bench: $tbl fails naming column $col and '$val'" \
+        [expr {$c != 0 && [string match "ERROR $pat" $r] && ![string match "*while executing*" $o]}] "exit $c, result '$r', output: $o"
+    lassign [run $ra -form short -list] c o
+    check "run_all -list: $tbl fails naming column $col and '$val'" \
+        [expr {$c != 0 && [string match $pat $o] && ![string match "*while executing*" $o]}] "exit $c: $o"
+}
+set env(FLOW_BENCH_TABLES) [file join $cases benches.tsv]
+file delete -force [file join $root build results t_badtable] [file join $root build run t_badtable]
 
 # an unknown form is an error with its cause, not a silent short run (runner and spec check)
 lassign [run $cs -form bogus] c o
@@ -64,11 +127,32 @@ foreach {tbl want cause} {
     spec_run_error.tsv      1 {not a number}
     spec_dup_id.tsv         1 {duplicate id}
     spec_inf.tsv            1 {FAIL s_inf}
+    spec_hang.tsv           1 {HANG s_hang}
 } {
     set env(FLOW_SPEC_TABLES) [file join $cases $tbl]
     lassign [run $cs -form short] c o
     check "check_spec $tbl exits $want with '$cause'" [expr {($c != 0) == $want && [string match "*$cause*" $o]}] "exit $c: $o"
 }
+# a row whose result is HANG: verdict HANG naming bench, corner and run folder, counted as failed;
+# the open list cannot make it OPEN (t_slow's result is still the HANG of 2b)
+foreach {open what} {open_empty.tsv {not listed} open_hang.tsv {listed as error in the open list}} {
+    set env(FLOW_SPEC_TABLES) [file join $cases spec_hang.tsv]
+    set env(FLOW_OPEN_TABLE) [file join $cases $open]
+    lassign [run $cs -form short] c o
+    check "check_spec: a HANG run ($what) is HANG, failed, not OPEN" \
+        [expr {$c == 1 && [regexp -line {^HANG s_hang .*HANG t_slow @ tt_nom_27: .*run folder \S+t_slow/tt_nom_27} $o]
+               && ![regexp -line {^(OPEN|PASS|FAIL) +s_hang} $o] && [string match "*0 open (listed*" $o]
+               && [regexp -line {^0 passed, 1 failed$} $o]}] "exit $c: $o"
+}
+set env(FLOW_OPEN_TABLE) [file join $cases open_empty.tsv]
 unset env(FLOW_SPEC_TABLES)
+
+# the fault planter: a fault whose run does not end (guard 60 s x 0.1) is HANG, neither caught nor
+# escaped, a failure counted on the escaped side of the closing line (tests/run.tcl parses it)
+lassign [exec_rc env FLOW_HANG_SCALE=0.1 tclsh [file join $root flow plant_faults.tcl] -table [file join $cases faults_hang.tsv] -jobs 1] c o
+check "plant_faults: a fault whose run hangs is HANG and fails" \
+    [expr {$c == 1 && [regexp -line {^tf_hang +\|.*\| HANG +\|.*HANG ft_inv_dc @ tt_nom_27: no end within the hang guard of 6 s .*run folder } $o]
+           && [regexp -line {^hang: 1 fault } $o] && [regexp {faults: 0 caught, 1 escaped\s*$} [regsub {child process exited abnormally\s*$} $o {}]]}] "exit $c: $o"
+file delete -force [file join $root build faults tf_hang]
 puts "$pass passed, $fail failed"
 exit [expr {$fail > 0}]

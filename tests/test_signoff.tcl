@@ -101,7 +101,7 @@ set res [result_file tsf_load tt_nom_27]
 set log [file join $::BUILD run tsf_load tt_nom_27 log.txt]
 set srun [file join $::BUILD signoff_test tsf_stress]
 # -deck names no file: a run that tried to simulate stops with "deck template ... missing"
-set nodeck [list tclsh $stress -short_from tsf_load -deck tests/cases/signoff/no_such_deck.spice -corner tt_nom_27 -run $srun]
+set nodeck [list tclsh $stress -short_from tsf_load -deck tests/cases/signoff/no_such_deck.spice -corner tt_nom_27 -vdd 1.8 -run $srun]
 put [file join $cases stress load_log.txt] $log
 foreach {name file form code words} {
     "full form reports the full-form run's figures"  load_full.res  full  0 {{RESULT max_vgs 1.95} {RESULT max_ps2dn_v 8.5} {WORST max_vgs 1.95 xdut.xosc.xi1.xmp} {no run here}}

@@ -1,5 +1,6 @@
 #!/usr/bin/env tclsh
-# The specification table is frozen: every brief row stays, each limit matches spec/frozen.txt,
+# The specification table is frozen: every brief row stays, each row's check, limit, brief figure,
+# reason, bench, measure and both corner sets match spec/frozen.txt (its history: tests/test_conditions.tcl),
 # each brief figure reads as in the brief (tests/fixtures/brief.txt), and a limit that differs
 # from the brief's own number carries a reason that points at a section of doc/hand_analysis.md.
 source [file join [file dirname [info script]] .. flow common.tcl]
@@ -18,16 +19,30 @@ set anchors [regexp -all -inline {<a id="([^"]+)"></a>} $ha]
 # unit -> {kind factor-to-base}: the brief's number is compared in the row's own unit
 set UNITS {V {volt 1} mV {volt 1e-3} uA {amp 1e-6} nA {amp 1e-9} MHz {freq 1e6} us {time 1e-6} ns {time 1e-9}}
 set briefnum [dict create]
-set rows [spec_rows]
+# a malformed table is a FAIL line naming file and line, not a traceback
+set rows [dict create]
+foreach t [spec_tables] {
+    if {[catch {read_table $t} trows]} { check "[file tail $t] readable" 0 "malformed table: $trows"; continue }
+    foreach r $trows {
+        set miss [lmap k {id check limit ci_limit brief unit reason bench measure ci_corners signoff_corners} {expr {[dict exists $r $k] ? [continue] : $k}}]
+        if {$miss ne {}} { check "[file tail $t]:[dict get $r _line]" 0 "malformed row: missing columns $miss"; continue }
+        dict set rows [dict get $r id] $r
+    }
+}
 set frozen [dict create]
-foreach r [read_table [file join $::ROOT spec frozen.txt]] { dict set frozen [dict get $r id] $r }
+if {[catch {read_table [frozen_file]} frows]} {
+    check "frozen.txt readable" 0 "malformed table: $frows"; set frows {}
+}
+foreach r $frows { dict set frozen [dict get $r id] $r }
+set FROZEN_COLS {check limit brief reason bench measure ci_corners signoff_corners}
 
 # every frozen row still exists with the same check, limit and brief figure
 dict for {id f} $frozen {
     if {![dict exists $rows $id]} { check "$id kept" 0 "frozen row $id was removed from spec/"; continue }
     set r [dict get $rows $id]
-    foreach k {check limit brief reason} {
-        check "$id $k" [expr {[dict get $r $k] eq [dict get $f $k]}] "$k changed: frozen '[dict get $f $k]', now '[dict get $r $k]'"
+    foreach k $FROZEN_COLS {
+        if {![dict exists $f $k] || ![dict exists $r $k]} { check "$id $k" 0 "column $k missing (spec/ or frozen.txt)"; continue }
+        check "$id $k" [expr {[dict get $r $k] eq [dict get $f $k]}] "$k changed: frozen '[dict get $f $k]', now '[dict get $r $k]' (a reasoned change: flow/freeze_spec.tcl -revise $id)"
     }
 }
 dict for {id r} $rows {

@@ -12,7 +12,7 @@ if {![dict exists $opts -corner]} { fail "missing -corner" }
 set corner [dict get $opts -corner]
 if {![regexp {^([a-z]+)_nom_27$} $corner -> proc]} { fail "trim is chosen at <process>_nom_27 only, not '$corner'" }
 set benches [load_benches]
-set vdd [expr {[dict get $benches wlb_trim vnom] * [dict get [corners::parse $corner] vfac]}]
+set vdd [corners::supply $corner [dict get $benches wlb_trim vnom]]
 set target [expr {$vdd + 0.4}]
 set r [read_result wlb_trim $corner]
 if {[dict exists $r ERROR]} { fail "wlb_trim at $corner: [dict get $r ERROR]" }

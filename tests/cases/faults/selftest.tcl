@@ -5,7 +5,9 @@
 # must exit non-zero.  Prints "selftest: PASS" / "selftest: FAIL ..." and exits accordingly.
 set root [file normalize [file join [file dirname [info script]] .. .. ..]]
 set tab [file join $root tests cases faults selftest.tsv]
-set rc [catch {exec tclsh [file join $root flow plant_faults.tcl] -table $tab -jobs 3 2>@1} out]
+# as many fault runs at a time as the flow runs jobs (FLOW_JOBS, default 2)
+set jobs [expr {[info exists env(FLOW_JOBS)] ? $env(FLOW_JOBS) : 2}]
+set rc [catch {exec tclsh [file join $root flow plant_faults.tcl] -table $tab -jobs $jobs 2>@1} out]
 puts $out
 set bad {}
 if {!$rc} { lappend bad "plant_faults exited 0 on a table with no catches" }

@@ -1,4 +1,5 @@
-* flow self-test: a run past its timeout must be an error
+* flow self-test: a run that does not end within its hang guard (timeout_s 3 x FLOW_HANG_SCALE)
+* must give a HANG result naming its run folder, never a figure
 V1 a 0 sin(0 1 1meg)
 R1 a 0 1k
 .control

@@ -1,0 +1,480 @@
+#!/usr/bin/env tclsh
+# The flow's conditions are the spec's and the brief's (no simulation):
+#   1 corners   every named corner resolves to the library section, supply and temperature it claims
+#               (on a 1.8 V and a 0.9 V bench, the _mm sections too), each section exists in the kit's
+#               library, and the process names say what the devices measure (tests/cases/conditions/
+#               idsat_27.tsv, from the device bench) in both directions
+#   2 supplies  each bench's nominal supply is its folder's (spec/supplies.txt), which is the brief's
+#   3 brief     each brief figure's load, process, supply and temperature (spec/conditions.txt, the
+#               brief's words) is what its row's corner sets and its bench's load segments apply
+#   4 frozen    the frozen table (spec/frozen.txt) against its committed history (git): no row
+#               removed, every change of a recorded field (check, limit, brief, bench, measure, corner
+#               sets) with a new written reason, a limit moved at most once and by at most a factor of 2
+#   5 extraction the settings flow/pex.tcl runs Magic with are spec/extraction.txt's, which are the
+#               hand analysis's (doc/hand_analysis.md#extraction); every post-layout row names its
+#               extraction and runs only at the pairs of process corner and RC corner the table lists
+#   6 Cpar      the Cpar written beside the pump sizes (cells/cp4/cp4_sizes.spice) is what the
+#               committed parasitic table gives (which bench cp4_cpar_check holds, in CI, to what CI
+#               extracts), and that check is a row of the spec
+#   7 mutations each mutation of a condition, applied to a scratch copy, turns this test red there
+#               (skipped with -nomut, as the scratch runs themselves are)
+#   tclsh tests/test_conditions.tcl ?-root DIR? ?-history REPO? ?-nomut?
+#   -root: the tree whose files are held (default this checkout); -history: the git repository whose
+#   commits of spec/frozen.txt are the history (default: the root's, else this checkout's).
+# Closes with "N passed, N failed"; exit 1 on any failure.
+set here [file normalize [file join [file dirname [info script]] ..]]
+set root $here; set history {}; set mut 1
+for {set i 0} {$i < [llength $argv]} {incr i} {
+    set k [lindex $argv $i]
+    switch -- $k {
+        -root    { set root [file normalize [lindex $argv [incr i]]] }
+        -history { set history [file normalize [lindex $argv [incr i]]] }
+        -nomut   { set mut 0 }
+        default  { puts "ERROR: unknown option $k (use -root DIR -history REPO -nomut)"; exit 2 }
+    }
+}
+source [file join $here tests lib.tcl]
+if {[catch {source [file join $root flow common.tcl]} err]} { puts "FAIL flow/common.tcl: $err"; puts "0 passed, 1 failed"; exit 1 }
+# a table that cannot be read is a FAIL line, not a traceback
+proc table {f} {
+    if {[catch {read_table $f} rows]} { check "[file tail $f] readable" 0 $rows; return {} }
+    return $rows
+}
+proc norm {s} { regsub -all {\s+} [string trim $s] " " }
+set fh [open [file join $root tests fixtures brief.txt]]; set brief [norm [read $fh]]; close $fh
+proc inbrief {q} { expr {[string first [norm $q] $::brief] >= 0} }
+proc near {a b {tol 1e-9}} { expr {abs($a - $b) <= $tol * max(1.0, abs($b))} }
+
+# ---- 1. corners ---------------------------------------------------------------------------------
+# what the decks receive ({{LIB}} {{VDD}} {{TEMP}}): corner, bench supply -> section, supply, temp
+foreach {corner vnom sec vdd temp} {
+    tt_nom_27     1.8 tt    1.8  27
+    ss_min_125    1.8 ss    1.62 125
+    ff_max_m40    1.8 ff    1.98 -40
+    fnsp_nom_27   1.8 sf    1.8  27
+    snfp_max_125  1.8 fs    1.98 125
+    tt_nom_27     0.9 tt    0.9  27
+    ss_min_125    0.9 ss    0.81 125
+    ff_max_m40    0.9 ff    0.99 -40
+    tt_mm_nom_27  0.9 tt_mm 0.9  27
+    ss_mm_nom_27  0.9 ss_mm 0.9  27
+    ff_mm_min_m40 0.9 ff_mm 0.81 -40
+    fnsp_mm_nom_27 1.8 sf_mm 1.8 27
+    snfp_mm_nom_27 1.8 fs_mm 1.8 27
+} {
+    set what "$corner on a $vnom V bench"
+    if {[catch {
+        set c [corners::parse $corner]
+        set v [corners::supply $corner $vnom]
+        set m [deck_subst $corner $c short $v /tmp]
+    } err]} { check "corner $what" 0 $err; continue }
+    set lib [dict get $m "{{LIB}}"]
+    set ok [expr {[regexp {^\.lib "[^"]+" (\S+)$} $lib -> got] && $got eq $sec}]
+    check "corner $what: section $sec" $ok "the deck gets '$lib', not section $sec"
+    set gv [dict get $m "{{VDD}}"]; set gt [dict get $m "{{TEMP}}"]
+    check "corner $what: supply $vdd V" [near $gv $vdd] "the deck gets VDD $gv V, not $vdd V"
+    check "corner $what: $temp C" [expr {$gt == $temp}] "the deck gets .temp $gt, not $temp"
+}
+# the sign-off set is every process x supply x temperature, and every named set parses
+set full [corners::set_of full]
+set want {}
+foreach p {tt ss ff fnsp snfp} { foreach s {min nom max} { foreach t {m40 27 125} { lappend want ${p}_${s}_${t} } } }
+check "full set: 45 corners" [expr {[lsort $full] eq [lsort $want]}] "full = [llength $full] corners: $full"
+foreach s [array names corners::sets] {
+    set bad [lmap c $corners::sets($s) { if {$c eq "-" || ![catch {corners::parse $c}]} continue; set c }]
+    check "corner set $s parses" [expr {$bad eq {}}] "unknown corners $bad"
+}
+# each section exists in the kit's combined library
+set libfile [file join [expr {[info exists env(PDK_ROOT)] ? $env(PDK_ROOT) : ""}] sky130A libs.tech combined sky130.lib.spice]
+if {[catch {open $libfile} fh]} {
+    check "kit library" 0 "cannot read $libfile: $fh"
+} else {
+    set ltxt [read $fh]; close $fh
+    dict for {p sec} $corners::process {
+        check "section $sec of $p in the kit" [regexp -line "^\\.lib\\s+$sec\\s*\$" $ltxt] "no .lib $sec in $libfile"
+    }
+}
+# the names say what the devices measure: <n><p> letters f/s/t against tt's Idsat, both devices
+set ids [dict create]
+foreach r [table [file join $root tests cases conditions idsat_27.tsv]] { dict set ids [dict get $r section] $r }
+set letters {tt {t t} ss {s s} ff {f f} fnsp {f s} snfp {s f}}
+dict for {p nl} $letters {
+    if {![dict exists $corners::process $p]} { check "process $p" 0 "no process $p in flow/corners.tcl"; continue }
+    set sec [dict get $corners::process $p]
+    if {![dict exists $ids $sec] || ![dict exists $ids tt]} { check "process $p measured" 0 "no Idsat of section '$sec' or tt in idsat_27.tsv"; continue }
+    foreach dev {n p} l $nl {
+        set x [dict get $ids $sec idsat_${dev}_uA]; set t [dict get $ids tt idsat_${dev}_uA]
+        set ok [switch -- $l { f { expr {$x > 1.02*$t} } s { expr {$x < 0.98*$t} } t { expr {$sec eq "tt"} } }]
+        set word [dict get {f fast s slow t typical} $l]
+        check "process $p: ${dev}fet $word" $ok "$p loads section $sec: ${dev}fet Idsat $x uA against tt $t uA is not $word"
+    }
+    # the mismatch variant is the same section with local mismatch
+    if {[dict exists $corners::process ${p}_mm]} {
+        check "process ${p}_mm" [expr {[dict get $corners::process ${p}_mm] eq "${sec}_mm"}] \
+            "${p}_mm loads [dict get $corners::process ${p}_mm], not ${sec}_mm"
+    } else { check "process ${p}_mm" 0 "no process ${p}_mm" }
+}
+
+# ---- 2. supplies --------------------------------------------------------------------------------
+set sup [dict create]
+foreach r [table [file join $root spec supplies.txt]] {
+    set f [dict get $r folder]; set v [dict get $r vnom]; set q [dict get $r brief]
+    dict set sup $f $v
+    check "supply of $f: brief" [expr {[inbrief $q] && [regexp "(^|\\s)[string map {. \\.} $v] V\\y" $q]}] \
+        "'$q' is not the brief's words naming $v V"
+}
+if {[catch {load_benches} benches]} { check "bench tables" 0 $benches; set benches {} }
+dict for {b r} $benches {
+    set f [file tail [file dirname [dict get $r _file]]]
+    set v [dict get $r vnom]
+    if {![dict exists $sup $f]} { check "bench $b supply" 0 "folder $f has no line in spec/supplies.txt"; continue }
+    if {$v eq "-"} continue
+    check "bench $b supply" [expr {[string is double -strict $v] && [near $v [dict get $sup $f]]}] \
+        "vnom $v V, not its folder's [dict get $sup $f] V (spec/supplies.txt)"
+}
+
+# ---- 3. brief figures' conditions ---------------------------------------------------------------
+if {[catch {spec_rows $root} spec]} { check "spec tables" 0 $spec; set spec {} }
+# the load segments a deck defines: {name load_uA} from its .control (set segs, let loads[i]) and the
+# current its Iload pwl holds at each segment's end (let tends[i]); one list per include file
+proc segments {file} {
+    set fh [open $file]; set t [read $fh]; close $fh
+    if {![regexp {set segs = \(([^)]*)\)} $t -> names]} { return {} }
+    set names [lmap n $names { string trim $n \" }]
+    set out {}
+    for {set i 0} {$i < [llength $names]} {incr i} {
+        set l [expr {[regexp "let loads\\\[$i\\\]=(\\S+)" $t -> x] ? $x : "?"}]
+        set e [expr {[regexp "let tends\\\[$i\\\]=(\\S+)" $t -> x] ? $x : "?"}]
+        set pw [expr {[regexp -line {^Iload\s+\S+\s+\S+\s+pwl\s+(.*)$} $t -> x] ? [pwl_at $x $e] : "?"}]
+        lappend out [list [lindex $names $i] $l $pw]
+    }
+    return $out
+}
+# value (uA) of an ngspice pwl list "t0 v0 t1 v1 ..." (suffixes u) just before time t (s)
+proc pwl_at {pl t} {
+    if {![string is double -strict $t]} { return "?" }
+    set pts [lmap x $pl { expr {[string match *u $x] ? [string range $x 0 end-1]*1e-6 : $x} }]
+    set t [expr {$t - 1e-12}]; set v "?"
+    foreach {t0 v0} $pts {
+        if {$t0 <= $t} { set v [expr {$v0*1e6}] }
+    }
+    return $v
+}
+set extreme [lmap c $full { if {[regexp {_(min|max)_|_(m40|125)$} $c]} { set c } else continue }]
+foreach r [table [file join $root spec conditions.txt]] {
+    set id [dict get $r id]
+    set q [dict get $r brief]
+    check "$id: brief's words" [inbrief $q] "'$q' is not in the brief"
+    if {![dict exists $spec $id]} { check "$id: spec row" 0 "no spec row $id"; continue }
+    set s [dict get $spec $id]
+    set b [dict get $s bench]
+    if {![dict exists $benches $b]} { check "$id: bench" 0 "bench $b unknown"; continue }
+    set vnom [dict get $benches $b vnom]
+    set load [dict get $r load_uA]; set proc_ [dict get $r process]
+    set sv [dict get $r supply_V]; set tc [dict get $r temp_C]
+    # the table's condition is the brief's
+    if {$load ne "-"} { check "$id: load in the brief" [regexp "\\y$load uA\\y" $q] "'$q' does not say $load uA" }
+    if {$proc_ ne "every"} { check "$id: process in the brief" [regexp "\\y[regsub {_mm$} $proc_ {}]\\y" $q] "'$q' does not say [regsub {_mm$} $proc_ {}]" }
+    if {[string is double -strict $sv]} { check "$id: supply in the brief" [regexp "(^|\\s)[string map {. \\.} $sv] V\\y" $q] "'$q' does not say $sv V" }
+    if {[string is double -strict $tc] && $tc != 27} { check "$id: temperature in the brief" [regexp "\\y$tc C\\y" $q] "'$q' does not say $tc C" }
+    # the row's corner sets apply it
+    foreach k {ci_corners signoff_corners} {
+        if {[catch {corners::set_of [dict get $s $k]} cl]} { check "$id: $k" 0 $cl; continue }
+        if {$proc_ eq "every"} {
+            if {$k eq "signoff_corners"} {
+                check "$id: sign-off at every corner" [expr {[lsort $cl] eq [lsort $full]}] "$k [dict get $s $k] is not the 45 corners"
+            } else {
+                set ext [lmap c $cl { if {$c in $extreme} { set c } else continue }]
+                check "$id: CI at tt and two extremes" [expr {"tt_nom_27" in $cl && [llength $ext] >= 2}] "$k [dict get $s $k] = $cl"
+            }
+            continue
+        }
+        set want [expr {$sv eq "nom" ? $vnom : $sv}]
+        set bad {}
+        foreach c $cl {
+            set d [corners::parse $c]
+            set p [lindex [regexp -inline {^(.*)_(min|nom|max)_} $c] 1]
+            set v [corners::supply $c $vnom]
+            if {$p ne $proc_ || ![near $v $want 1e-3] || [dict get $d temp] != $tc} { lappend bad "$c ($p, $v V, [dict get $d temp] C)" }
+        }
+        check "$id: $k apply $proc_ $want V $tc C" [expr {$cl ne {} && $bad eq {}}] "$k [dict get $s $k] gives [join $bad {, }]"
+    }
+    # the measure names the load, and the bench applies that load under that name
+    if {$load ne "-"} {
+        set m [dict get $s measure]
+        check "$id: measure at $load uA" [regexp "_${load}u\$" $m] "measure $m does not name the ${load} uA load"
+        set src [dict get $benches $b source]
+        set deck [expr {[regexp {\-deck\s+(\S+)} $src -> x] ? $x : ([dict get $benches $b kind] eq "spice" ? [lindex $src 0] : "")}]
+        set seen 0
+        if {$deck ne ""} {
+            foreach form {short full} {
+                set inc [file join $root [file rootname $deck]_$form.inc]
+                if {![file exists $inc]} continue
+                foreach sg [segments $inc] {
+                    lassign $sg n l pw
+                    if {$n ne "${load}u"} continue
+                    incr seen
+                    check "$id: $b ($form) segment $n applies $load uA" [expr {[string is double -strict $l] && $l == $load && [string is double -strict $pw] && abs($pw - $load) < 1e-6}] \
+                        "[file tail $inc]: segment $n has loads $l uA, Iload $pw uA at its end"
+                }
+            }
+        } elseif {[dict get $benches $b kind] eq "tcl"} {
+            set sf [file join $root [lindex $src 0]]
+            set fh [open $sf]; set t [read $fh]; close $fh
+            foreach {- v} [regexp -all -inline "IL$load vout$load 0 (?:PWL\\(0 )?(\\S+?)u\\M" $t] {
+                incr seen
+                check "$id: $b load IL$load applies $load uA" [expr {[string is double -strict $v] && $v == $load}] "IL$load starts at $v uA"
+            }
+        }
+        check "$id: $b defines the $load uA load" [expr {$seen > 0}] "no load segment or instance for $load uA in bench $b"
+    }
+}
+
+# ---- 4. the frozen table against its history ----------------------------------------------------
+set FCOLS {check limit brief bench measure ci_corners signoff_corners}
+if {$history eq {}} {
+    set history [expr {![catch {exec git -C $root rev-parse --show-toplevel} top] && [file normalize $top] eq $root ? $root : $here}]
+}
+set ffile [file join $root spec frozen.txt]
+if {[catch {exec git -C $history log --format=%H --reverse -- spec/frozen.txt} hs] || $hs eq {}} {
+    check "frozen history" 0 "no committed history of spec/frozen.txt in $history (git): [string range $hs 0 200]"
+    set hs {}
+}
+set vers {}
+set tmpd [file join $::BUILD conditions_hist]; file mkdir $tmpd
+foreach h $hs {
+    set tf [file join $tmpd $h.txt]
+    if {![file exists $tf]} {
+        if {[catch {exec git -C $history show $h:spec/frozen.txt > $tf} err]} { check "frozen at $h" 0 $err; continue }
+    }
+    if {[catch {read_table $tf} rows]} { check "frozen at [string range $h 0 9]" 0 $rows; continue }
+    set d [dict create]; foreach r $rows { dict set d [dict get $r id] $r }
+    lappend vers [list [string range $h 0 9] $d]
+}
+set cur [dict create]
+foreach r [table $ffile] { dict set cur [dict get $r id] $r }
+lappend vers [list "working tree" $cur]
+set ever {}
+foreach v $vers { lappend ever {*}[dict keys [lindex $v 1]] }
+foreach id [lsort -unique $ever] {
+    if {![dict exists $cur $id]} { check "frozen $id kept" 0 "row $id of the committed frozen table is gone"; continue }
+    set rcur [dict get $cur $id]
+    set seq [lmap v $vers { if {[dict exists [lindex $v 1] $id]} { list [lindex $v 0] [dict get [lindex $v 1] $id] } else continue }]
+    set errs {}; set limits {}
+    for {set j 1} {$j < [llength $seq]} {incr j} {
+        lassign [lindex $seq $j-1] h0 r0; lassign [lindex $seq $j] h1 r1
+        foreach k $FCOLS {
+            if {![dict exists $r0 $k] || ![dict exists $r1 $k]} continue
+            set a [dict get $r0 $k]; set b [dict get $r1 $k]
+            set same [expr {[string is double -strict $a] && [string is double -strict $b] ? $a == $b : $a eq $b}]
+            if {$same} continue
+            if {$k eq "limit"} { lappend limits [list $h1 $a $b] }
+            # a change needs a written reason now, other than the one the row had before it
+            set rn [dict get $rcur reason]; set rb [dict get $r0 reason]
+            if {$rn eq "-" || $rn eq $rb} { lappend errs "$k '$a' -> '$b' at $h1 without a new reason (before: '$rb', now: '$rn')" }
+        }
+    }
+    if {[llength $limits] > 1} { lappend errs "limit moved [llength $limits] times: [join [lmap l $limits {join $l { }}] {; }]" }
+    set first [dict get [lindex $seq 0 1] limit]; set now [dict get $rcur limit]
+    if {[string is double -strict $first] && [string is double -strict $now] && $first != 0} {
+        set ratio [expr {$now / double($first)}]
+        if {$ratio > 2.0 + 1e-9 || $ratio < 0.5 - 1e-9} { lappend errs "limit $first -> $now, a factor [format %.3g $ratio] (at most 2)" }
+    } elseif {$first ne $now} { lappend errs "limit '$first' -> '$now' is not a number change" }
+    check "frozen $id history" [expr {$errs eq {}}] [join $errs {; }]
+}
+# the spec's brief rows keep the brief's number, or differ with a reason by at most a factor of 2
+set UNITS {V 1 mV 1e-3 uA 1e-6 nA 1e-9}
+dict for {id r} $spec {
+    set b [dict get $r brief]; set u [dict get $r unit]
+    if {$b eq "ours" || [dict get $r check] eq "report" || ![dict exists $UNITS $u] || ![string is double -strict [dict get $r limit]]} continue
+    foreach {- num bu} [regexp -all -inline {(\d+(?:\.\d+)?)\s*(mV|V|uA|nA)\y} $b] {
+        if {([string match *V $bu]) != ([string match *V $u])} continue
+        set lim [expr {[dict get $r limit] * [dict get $UNITS $u]}]; set bn [expr {$num * [dict get $UNITS $bu]}]
+        set ratio [expr {$lim / $bn}]
+        set ok [expr {abs($ratio - 1) < 1e-9 || ([dict get $r reason] ne "-" && $ratio <= 2 && $ratio >= 0.5)}]
+        check "$id against the brief's $num $bu" $ok "limit [dict get $r limit] $u: a factor [format %.4g $ratio] from the brief's $num $bu (reason '[dict get $r reason]')"
+        break
+    }
+}
+
+# ---- 5. extraction ------------------------------------------------------------------------------
+if {[catch {extraction_table $root} xt]} { check "spec/extraction.txt" 0 $xt; set xt {} }
+set fh [open [file join $root doc hand_analysis.md]]; set ha [read $fh]; close $fh
+set hsec [expr {[regexp {<a id="extraction"></a>(.*?)(<a id=|$)} $ha -> x] ? $x : ""}]
+check "hand analysis states the extraction" [expr {$hsec ne ""}] "doc/hand_analysis.md has no section <a id=\"extraction\">"
+proc hrow {name} {
+    if {[regexp -line "^\\|\\s*$name\\s*\\|\\s*(\[^|\]*?)\\s*\\|" $::hsec -> v]} { return $v }
+    return "(not stated)"
+}
+set hrc [hrow {RC corner}]
+check "hand analysis: RC corners" [expr {[dict keys $xt] eq [list $hrc]}] "spec/extraction.txt has [dict keys $xt], the hand analysis states '$hrc'"
+dict for {rc x} $xt {
+    set onoff {on extracted off {not extracted}}
+    foreach {name col want} [list {C threshold} cthresh_ff "[dict get $x cthresh_ff] fF" \
+            {coupling C} coupling_c [dict get $onoff [dict get $x coupling_c]] \
+            {DNW-to-substrate C} dnw_substrate_c [dict get $onoff [dict get $x dnw_substrate_c]] \
+            resistance resistance [dict get $onoff [dict get $x resistance]]] {
+        set got [hrow $name]
+        check "extraction $rc $col as the hand analysis states" [expr {$got eq $want}] "spec/extraction.txt gives '$want', doc/hand_analysis.md#extraction states '$got'"
+    }
+    # what flow/pex.tcl runs Magic with
+    if {[catch {exec tclsh [file join $root flow pex.tcl] cp4 cp4 -rc $rc -script 1 2>@1} scr]} {
+        check "pex.tcl -rc $rc" 0 $scr; continue
+    }
+    set cth [expr {[regexp -line {^\s*ext2spice cthresh (\S+)\s*$} $scr -> v] ? $v : "none"}]
+    check "pex.tcl cthresh = $rc's" [expr {[string is double -strict $cth] && [near $cth [dict get $x cthresh_ff]]}] "Magic runs with cthresh $cth, the table says [dict get $x cthresh_ff]"
+    foreach {w col} {coupling coupling_c capacitance dnw_substrate_c} {
+        set got [expr {[regexp -line "^\\s*extract (do|no) $w\\s*\$" $scr -> v] ? $v : "none"}]
+        set want [expr {[dict get $x $col] eq "on" ? "do" : "no"}]
+        check "pex.tcl extract $w = $rc's" [expr {$got eq $want}] "Magic runs 'extract $got $w', the table says $col [dict get $x $col]"
+    }
+    check "pex.tcl extracts no R for $rc" [expr {[dict get $x resistance] eq "off" && ![regexp {extresist} $scr]}] "resistance [dict get $x resistance]"
+}
+# every post-layout row (its bench simulates or checks an extraction) names its extraction and runs at
+# the table's pairs only
+dict for {id r} $spec {
+    set b [dict get $r bench]
+    if {![string match *pex* $b]} continue
+    if {![regexp {\yextraction (\w+)} [dict get $r condition] -> rc]} { check "$id names its extraction" 0 "condition '[dict get $r condition]' names no 'extraction <rc>'"; continue }
+    if {![dict exists $xt $rc]} { check "$id extraction $rc" 0 "extraction '$rc' is not in spec/extraction.txt"; continue }
+    set procs [dict get $xt $rc processes]
+    foreach k {ci_corners signoff_corners} {
+        if {[catch {corners::set_of [dict get $r $k]} cl]} { check "$id $k" 0 $cl; continue }
+        set bad [lmap c $cl { if {$c eq "-" || [lindex [split $c _] 0] in $procs} continue; set c }]
+        check "$id $k: pairs of $rc" [expr {$bad eq {}}] "corners $bad are not signed off with extraction $rc (processes: $procs)"
+    }
+}
+# every extraction step runs a known RC corner
+dict for {b br} $benches {
+    set src [dict get $br source]
+    if {![string match "flow/pex.tcl *" $src]} continue
+    set rc [expr {[regexp {\-rc\s+(\S+)} $src -> x] ? $x : "typ"}]
+    check "bench $b extraction $rc" [dict exists $xt $rc] "runs extraction '$rc', not in spec/extraction.txt"
+}
+
+# ---- 6. the Cpar beside the pump sizes ----------------------------------------------------------
+if {[catch {
+    source [file join $root flow pump_eq.tcl]
+    peq::load [file join $root cells cp4 cp4_cpar.tsv]
+    set sz [peq::sizes [file join $root cells cp4 cp4_sizes.spice]]
+    set fh [open [file join $root cells cp4 cp4_sizes.spice]]; set st [read $fh]; close $fh
+} err]} {
+    check "pump sizes and parasitic table" 0 $err
+} else {
+    if {![regexp -line {Cpar stage 1-(\d+) sch (\S+) fF, lay (\S+) fF} $st -> n sch lay]} {
+        check "Cpar beside the sizes" 0 "cells/cp4/cp4_sizes.spice states no 'Cpar stage 1-N sch ... fF, lay ... fF'"
+    } else {
+        foreach view {sch lay} vals [list [split $sch /] [split $lay /]] {
+            for {set k 1} {$k <= $n} {incr k} {
+                set want [expr {[peq::cpar $view $k [dict get $sz cp_wn] [dict get $sz cp_wp]]*1e15}]
+                set got [lindex $vals $k-1]
+                # the header rounds to 0.1 fF
+                check "Cpar $view stage $k beside the sizes" [expr {[string is double -strict $got] && abs($got - $want) <= 0.051}] \
+                    "cp4_sizes.spice says $got fF, cells/cp4/cp4_cpar.tsv gives [format %.2f $want] fF"
+            }
+        }
+    }
+    foreach {id chk lim} {cp4_cpar_table max 0.005 cp4_cpar_rows eq 0} {
+        set ok [expr {[dict exists $spec $id] && [dict get $spec $id check] eq $chk && [dict get $spec $id limit] <= $lim
+                      && [dict get $spec $id bench] eq "cp4_cpar_check" && "-" in [corners::set_of [dict get $spec $id ci_corners]]}]
+        check "CI holds the parasitic table to its extraction ($id)" $ok "row $id must check $chk $lim on bench cp4_cpar_check in CI"
+    }
+}
+
+# ---- 7. mutations -------------------------------------------------------------------------------
+# Each mutation: name, edits, and the failure it must cause in a scratch copy (red), or "green" for an
+# edit the rules allow (a reasoned limit move within a factor of 2).  An edit is
+#   text FILE OLD NEW         : OLD (found exactly once) replaced by NEW
+#   field FILE ID COLUMN VALUE: the row ID of a '|' table gets VALUE in COLUMN
+proc edit_text {p o n} {
+    set fh [open $p]; set t [read $fh]; close $fh
+    set i [string first $o $t]
+    if {$i < 0 || [string first $o $t [expr {$i + 1}]] >= 0} { error "'$o' is not in [file tail $p] exactly once" }
+    set fh [open $p w]; puts -nonewline $fh [string replace $t $i [expr {$i + [string length $o] - 1}] $n]; close $fh
+}
+proc edit_field {p id col val} {
+    set fh [open $p]; set lines [split [read $fh] \n]; close $fh
+    set hdr {}; set done 0
+    for {set i 0} {$i < [llength $lines]} {incr i} {
+        set l [lindex $lines $i]
+        if {[regexp {^\s*(#|$)} $l]} continue
+        set f [lmap x [split [string map [list "\\|" \x01] $l] |] { string map [list \x01 "\\|"] [string trim $x] }]
+        if {$hdr eq {}} { set hdr $f; continue }
+        if {[lindex $f 0] ne $id} continue
+        set k [lsearch -exact $hdr $col]
+        if {$k < 0} { error "no column $col in [file tail $p]" }
+        lset lines $i [join [lreplace $f $k $k $val] " | "]
+        incr done
+    }
+    if {$done != 1} { error "row $id found $done times in [file tail $p]" }
+    set fh [open $p w]; puts -nonewline $fh [join $lines \n]; close $fh
+}
+if {$mut} {
+    set S spec/cp4.tsv; set F spec/frozen.txt
+    set muts [list \
+        ss_loads_tt      [list [list text flow/corners.tcl {ss   ss} {ss   tt}]] {section ss} \
+        min_factor_095   [list [list text flow/corners.tcl {min 0.9 nom} {min 0.95 nom}]] {supply 1.62 V} \
+        hot_is_100       [list [list text flow/corners.tcl {125 125} {125 100}]] {125 C} \
+        labels_swapped   [list [list text flow/corners.tcl {fnsp sf} {fnsp fs}]] {nfet fast} \
+        mm_section       [list [list text flow/corners.tcl {ss_mm ss_mm} {ss_mm ss}]] {process ss_mm} \
+        cp4_supply_2v0   [list [list field benches/cp4/benches.tsv cp4_load vnom 2.0]] {bench cp4_load supply} \
+        sram_supply_1v8  [list [list field spec/supplies.txt sram vnom 1.8]] {supply of sram} \
+        vout5_ss_at_nom  [list [list field $S cp4_vout5_ss ci_corners nom] [list field $S cp4_vout5_ss signoff_corners nom]] {cp4_vout5_ss: ci_corners apply} \
+        vout5_tt_at_0u   [list [list field $S cp4_vout5_tt measure vout_0u]] {measure at 5 uA} \
+        ripple_not_full  [list [list field $S cp4_ripple20 signoff_corners ci5]] {sign-off at every corner} \
+        segment_load     [list [list text benches/cp4/cp4_load_short.inc {let loads[0]=5} {let loads[0]=4}]] {segment 5u applies 5 uA} \
+        cthresh_10ff     [list [list field spec/extraction.txt typ cthresh_ff 10]] {as the hand analysis states} \
+        pex_cthresh_hard [list [list text flow/pex.tcl {ext2spice cthresh @CTH@} {ext2spice cthresh 10}]] {pex.tcl cthresh} \
+        pex_no_coupling  [list [list text flow/pex.tcl {extract @COUP@ coupling} {extract no coupling}]] {extract coupling} \
+        pex_row_no_rc    [list [list field $S cp4_pex_vout20 condition extracted]] {names its extraction} \
+        pex_row_ff_only  [list [list field spec/extraction.txt typ processes {tt ss}]] {not signed off with extraction typ} \
+        cpar_header      [list [list text cells/cp4/cp4_sizes.spice {lay 23.4/} {lay 12.4/}]] {Cpar lay stage 1} \
+        cpar_check_off   [list [list field $S cp4_cpar_table limit 0.05]] {cp4_cpar_table} \
+        vout5_7v0_both   [list [list field $S cp4_vout5_tt limit 7.0] [list field $F cp4_vout5_tt limit 7.0]] {frozen cp4_vout5_tt history} \
+        ripple_600_both  [list [list field $S cp4_ripple20 limit 0.600] [list field $F cp4_ripple20 limit 0.600]] {factor 10} \
+        vgs_4v0_reasoned [list [list field $S cp4_vgs limit 4.0] [list field $S cp4_vgs reason hand_analysis.md#pump] \
+                               [list field $F cp4_vgs limit 4.0] [list field $F cp4_vgs reason hand_analysis.md#pump]] {factor 2.02} \
+        integ_twice      [list [list field $S cp4_integ_step limit 0.012] [list field $S cp4_integ_step reason hand_analysis.md#pump] \
+                               [list field $F cp4_integ_step limit 0.012] [list field $F cp4_integ_step reason hand_analysis.md#pump]] {limit moved 2 times} \
+        corners_both     [list [list field $S cp4_eff20 ci_corners ci3] [list field $F cp4_eff20 ci_corners ci3]] {without a new reason} \
+        measure_both     [list [list field $S cp4_eff20 measure eff_5u] [list field $F cp4_eff20 measure eff_5u]] {without a new reason} \
+        row_removed      [list [list text $S "\ncp4_vout0 " "\n# cp4_vout0 "] [list text $F "\ncp4_vout0 |" "\n# cp4_vout0 |"]] {frozen cp4_vout0 kept} \
+        vout5_7v0_reasoned [list [list field $S cp4_vout5_tt limit 7.0] [list field $S cp4_vout5_tt reason hand_analysis.md#pump] \
+                               [list field $F cp4_vout5_tt limit 7.0] [list field $F cp4_vout5_tt reason hand_analysis.md#pump]] green \
+    ]
+    set copies [file join $::BUILD conditions_mut]
+    file delete -force $copies
+    proc scratch {name} {
+        set d [file join $::copies $name]
+        file mkdir $d
+        foreach sub {flow spec benches cells doc tests} { file copy [file join $::root $sub] $d }
+        return $d
+    }
+    foreach {name edits cause} $muts {
+        set d [scratch $name]
+        if {[catch {
+            foreach e $edits {
+                set args [lassign $e kind f]
+                if {$kind eq "text"} { edit_text [file join $d $f] {*}$args } else { edit_field [file join $d $f] {*}$args }
+            }
+        } err]} { check "mutation $name applies" 0 $err; continue }
+        lassign [exec_rc tclsh [file join $d tests test_conditions.tcl] -root $d -history $history -nomut] c o
+        set fails [regexp -all -inline -line {^FAIL .*$} $o]
+        if {$cause eq "green"} {
+            check "allowed change $name stays green" [expr {$c == 0}] "exit $c, failures: [string range [join $fails { | }] 0 600]"
+        } else {
+            check "mutation $name turns the test red" [expr {$c == 1 && [string match "*$cause*" $fails]}] \
+                "exit $c, failures: [string range [join $fails { | }] 0 600]"
+        }
+    }
+    # a malformed table is a FAIL line naming it, here and in the spec test
+    set d [scratch malformed]
+    set fh [open [file join $d spec conditions.txt] a]; puts $fh "cp4_vout0 | 0 | tt"; close $fh
+    set fh [open [file join $d spec cp4.tsv] a]; puts $fh "cp4_bad | cp4 | x"; close $fh
+    lassign [exec_rc tclsh [file join $d tests test_conditions.tcl] -root $d -history $history -nomut] c o
+    check "malformed conditions table: a FAIL line" [expr {$c == 1 && [regexp {FAIL conditions.txt readable: [^\n]*malformed row} $o] && ![string match "*while executing*" $o]}] "exit $c: [string range $o end-600 end]"
+    lassign [exec_rc tclsh [file join $d tests test_spec.tcl]] c o
+    check "malformed spec table: test_spec FAIL line" [expr {$c == 1 && [regexp {FAIL cp4.tsv readable: [^\n]*malformed row} $o] && ![string match "*while executing*" $o]}] "exit $c: [string range $o end-600 end]"
+}
+puts "$pass passed, $fail failed"
+exit [expr {$fail > 0}]

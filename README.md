@@ -25,10 +25,18 @@ runs one ngspice OpenMP thread (`set num_threads=1` in its `.spiceinit`, flow/co
 already runs one job per core, and two threads per job on a 2-core runner made the pump bench ~8x slower.
 
 ## Needs
-ngspice (45), Magic (8.3), Netgen (1.5), KLayout (0.30), tclsh 8.6, GNU make, coreutils `timeout`, and the
-sky130A kit under `$PDK_ROOT` (combined model library, Magic tech files, Netgen setup).
-KLayout (density coverage of the filled tile, layout pictures). Nothing is fetched from a package registry; every package
-the brief names is served here.
+The machine image supplies ngspice 45, Magic 8.3, Netgen 1.5, KLayout 0.30 (density coverage, layout
+pictures), tclsh 8.6 with tcllib, and the sky130A kit at `$PDK_ROOT/sky130A` (`PDK`, when set, must
+be `sky130A`): sky130_fd_pr (the combined model library and the model files it includes), the Magic
+tech files, the Netgen setup and sky130_fd_io's SPICE (the analog pad of the amux, isink and tile benches).
+`.ci/run` calls `.ci/setup` first. It runs `apt-get update`, then
+`apt-get install -y --no-install-recommends` (as root, or through sudo) of only the Debian packages
+of the commands that are missing: `tcl`, `tcllib`, `make`, `coreutils` (`timeout`), `util-linux`
+(`taskset`), `git`, `klayout`, `ngspice`, `magic`, `netgen-lvs` (linked as `netgen`). It then checks
+ngspice >= 45, Magic >= 8.3, Netgen >= 1.5 and tclsh 8.6, and the kit (`make setup`: flow/setup.tcl
+checks every kit file the flow reads), and stops naming what is missing or too old.
+`.ci/setup --check-only` runs the checks alone; `--dry-run` prints what it would install.
+Debian 13's ngspice (44.2) is too old and its archive has no Magic: those two come with the image.
 
 ## Blocks and status
 | block | what | folder | status (figures not yet met: `spec/open.tsv`) |
@@ -69,5 +77,8 @@ slow pfet, so we call it `fnsp` (and `fs` `snfp`); the device bench checks this 
 
 ## Milestone 1: the specification is frozen
 `doc/hand_analysis.md` confirms every limit of the brief from hand analysis with numbers from the
-device bench and adds our own rows; `spec/frozen.txt` records the limits and `make test` fails if a
-limit, check or brief figure changes.
+device bench and adds our own rows; `spec/frozen.txt` records each row's limit, check, brief figure,
+bench, measure and corner sets, and `make test` fails if one changes without a new written reason,
+if a limit moves twice or by more than a factor of 2 (against the committed history of the table),
+or if a condition the brief sets (supply, load, process corner, temperature, extraction settings)
+is not the one the flow applies (`tests/test_conditions.tcl`, flow/README.md#conditions).

@@ -188,10 +188,10 @@ simulated stages also lose the drop across their switches.
 | ss_min_125 | 20 uA | dV4 | 1.392 | 1.360 | -0.031 |
 | ss_min_125 | 20 uA | **Vout** | 7.187 | 7.052 | -0.135 |
 | ss_min_125 | 0 uA | **Vout** | 7.847 | 7.710 | -0.136 |
-| tt_nom_27 | 5 uA, extracted | **Vout** | 7.999 | 7.789 | -0.210 |
-| tt_nom_27 | 20 uA, extracted | **Vout** | 7.263 | 7.129 | -0.134 |
-| ss_min_125 | 5 uA, extracted | **Vout** | 7.399 | 7.179 | -0.220 |
-| ss_min_125 | 20 uA, extracted | **Vout** | 6.471 | 6.343 | -0.128 |
+| tt_nom_27 | 5 uA, extracted | **Vout** | 7.999 | 7.783 | -0.216 |
+| tt_nom_27 | 20 uA, extracted | **Vout** | 7.265 | 7.166 | -0.098 |
+| ss_min_125 | 5 uA, extracted | **Vout** | 7.397 | 7.158 | -0.239 |
+| ss_min_125 | 20 uA, extracted | **Vout** | 6.479 | 6.433 | -0.045 |
 
 The per-stage load droop, simulated over predicted, lies between 0.838 and 1.18 at tt
 (rows `cp4_eq1_*` hold eq. (1) to the simulation at the CI corners and all 45 at sign-off: the coupled
@@ -213,7 +213,7 @@ gate stress vclk_hi·T + (30 uA/2)/(0.97·f·Ce) at most the 1.98 V limit less t
 allowance. With the Cpar above the gate stress is the binding target: 92.0 MHz
 (42.2 MHz after layout), switches 2.5 um, last driver 12.0 um. The sizing's
 own Vout5 at tt is 8.211 V (ideal switches, design clock and rail) against 8.142 V
-simulated; after layout 7.996 V against 7.789 V.
+simulated; after layout 7.996 V against 7.783 V.
 With every node's Cpar ×5 no clock meets the targets: the script stops naming the limiting term
 (`tests/test_sizing.tcl`).
 
@@ -241,6 +241,33 @@ Vout ≈ VDD + Σ(VDD·C/(C+Cpar) − Io/(f(C+Cpar)) − Vt,k), Vt,k rising with
 (0.776 V at Vsb = 0, 0.884 V at 0.9 V): roughly
 3.89 V at 5 uA, tt, taking
 Vt ≈ Vt(0.9 V) + 0.3 V for the high stages. Report only.
+
+<a id="integ"></a>
+### 2.6 Integration error budget of the overstress figures
+The stress rows (`cp4_vgs`, `cp4_vgd`, `cp4_vgb`) are held to 1.98 V with a design goal of 1.95 V: 30 mV
+of the margin is the budget for the simulator's own error on a switching peak. The integration rows
+split it: switching the method (gear against trap at the same 0.05 ns step) may move the worst figure
+by the whole 30 mV (`cp4_integ_method`), halving the step (0.05 against 0.025 ns, gear) by half of it,
+15 mV (`cp4_integ_step`). Halving the step moves a converged peak by less than the method does (gear's
+error falls with the step squared); the first limit of 10 mV was one third of the budget with no basis
+of its own, and the row was revised once to the half of the budget, a factor of 1.5.
+
+<a id="extraction"></a>
+### 2.7 Extraction settings
+Post-layout rows run on Magic's extraction (`flow/pex.tcl`), with the settings of
+`spec/extraction.txt`, one RC corner:
+
+| setting | value | why |
+|---|---|---|
+| C threshold | 0.01 fF | below 0.01 fF a node's C is under 0.1 % of the smallest pump-node Cpar (about 10 fF of wiring) |
+| coupling C | extracted | the pump nodes' fringe to the clock nets is in parallel with the pump cap (eq. (1) section T) |
+| DNW-to-substrate C | extracted | each stage's DNW sits at out_k: its C to the substrate loads the stage output |
+| resistance | not extracted | the pump nodes are short; rail resistance is a separate check |
+| RC corner | typ | Magic's sky130A tech file holds one (typical) set of capacitances |
+
+The pairs of process corner and RC corner signed off are `typ` with every process corner (tt, ss,
+ff, fnsp, snfp): the table's `processes` column. Every post-layout row names its extraction in its
+condition (`extraction typ`).
 
 <a id="boost"></a>
 ## 3. Wordline boost (use case 2)
@@ -312,7 +339,7 @@ limit, check or brief figure fails `make test`.
 | cp4_vclk_max | Clock rail vclk, highest | regulator alone, DC, VDD 1.71-1.98 V, load 60-350 uA | max | 1.85 | ours | V | - | vclkci / pt15 |
 | cp4_vclk_min | Clock rail vclk, lowest while regulating | regulator alone, DC, VDD 1.71-1.98 V, load 60-350 uA | min | 1.45 | ours | V | - | vclkci / pt15 |
 | cp4_vclk_162 | Clock rail vclk at 1.62 V (drop-out) | regulator alone, DC, VDD 1.62 V, load 60-350 uA, lowest | report | - | ours | V | - | vclkci / pt15 |
-| cp4_integ_step | Overstress integration: step halved | worst of max |Vgs|, |Vgd|, |Vgb| at the worst overstress corner, gear 0.05 ns against gear 0.025 ns | max | 0.015 | ours | V | - | ss_max_m40 / ss_max_m40 |
+| cp4_integ_step | Overstress integration: step halved | worst of max |Vgs|, |Vgd|, |Vgb| at the worst overstress corner, gear 0.05 ns against gear 0.025 ns | max | 0.015 | ours | V | hand_analysis.md#integ | ss_max_m40 / ss_max_m40 |
 | cp4_integ_method | Overstress integration: method switched | worst of max |Vgs|, |Vgd|, |Vgb| at the worst overstress corner, gear against trap at 0.05 ns | max | 0.030 | ours | V | - | ss_max_m40 / ss_max_m40 |
 | cp4_vout20 | Vout at 20 uA | 20 uA load | min | 5.5 | ours | V | - | cp4ci / full |
 | cp4_outsw20 | Output-switch drop at 20 uA | mean over whole periods of max(xa4,xb4)-vout, positive part (the conducting stage-4 pfet) | max | 0.095 | ours | V | hand_analysis.md#outsw | cp4ci / full |
@@ -335,17 +362,17 @@ limit, check or brief figure fails `make test`.
 | cp4_lvs_nov | LVS nonoverlap: non-overlap clock generator | netgen sky130A_setup, cell alone | eq | 1 | matches its schematic in LVS with pins and device sizes | bool | - | none / none |
 | cp4_lvs_core | LVS cp4_core: pump core (four stages, both branches) | netgen sky130A_setup, cell alone | eq | 1 | matches its schematic in LVS with pins and device sizes | bool | - | none / none |
 | cp4_lvs_reg | LVS cp4_clkreg: clock-rail regulator | netgen sky130A_setup, cell alone | eq | 1 | matches its schematic in LVS with pins and device sizes | bool | - | none / none |
-| cp4_pex_vout5_tt | Post-layout Vout at 5 uA, tt | extracted netlist | min | 7.5 | meets its figures after parasitic extraction | V | - | nom / nom |
-| cp4_pex_vout5_ss | Post-layout Vout at 5 uA, ss | extracted, ss 1.62 V 125 C | min | 6.5 | meets its figures after parasitic extraction | V | - | ss_min_125 / ss_min_125 |
-| cp4_pex_vout20 | Post-layout Vout at 20 uA | extracted | min | 5.5 | meets its figures after parasitic extraction | V | - | ci3 / ci5 |
-| cp4_pex_ripple20 | Post-layout ripple at 20 uA | extracted | max | 0.060 | meets its figures after parasitic extraction | V | - | ci3 / ci5 |
-| cp4_pex_vgs | Post-layout worst |Vgs| | extracted | max | 1.98 | meets its figures after parasitic extraction | V | - | ci3 / ci5 |
-| cp4_pex_vgd | Post-layout worst |Vgd| | extracted | max | 1.98 | meets its figures after parasitic extraction | V | - | ci3 / ci5 |
+| cp4_pex_vout5_tt | Post-layout Vout at 5 uA, tt | extracted netlist, extraction typ | min | 7.5 | meets its figures after parasitic extraction | V | - | nom / nom |
+| cp4_pex_vout5_ss | Post-layout Vout at 5 uA, ss | extracted, ss 1.62 V 125 C, extraction typ | min | 6.5 | meets its figures after parasitic extraction | V | - | ss_min_125 / ss_min_125 |
+| cp4_pex_vout20 | Post-layout Vout at 20 uA | extracted, extraction typ | min | 5.5 | meets its figures after parasitic extraction | V | - | ci3 / ci5 |
+| cp4_pex_ripple20 | Post-layout ripple at 20 uA | extracted, extraction typ | max | 0.060 | meets its figures after parasitic extraction | V | - | ci3 / ci5 |
+| cp4_pex_vgs | Post-layout worst |Vgs| | extracted, extraction typ | max | 1.98 | meets its figures after parasitic extraction | V | - | ci3 / ci5 |
+| cp4_pex_vgd | Post-layout worst |Vgd| | extracted, extraction typ | max | 1.98 | meets its figures after parasitic extraction | V | - | ci3 / ci5 |
 | cp4_eq1_dv0 | Eq. (1) against simulation: coupled swing per stage | 0 uA, worst |dV_sim - dV_pred| over the stages, the run's clock and rail | max | 0.1 | ours | V | hand_analysis.md#eq1 | cp4ci / full |
 | cp4_eq1_droop_lo | Eq. (1) against simulation: load droop, lowest ratio | 5/20/30 uA, per stage, simulated over predicted droop | min | 0.6 | ours | ratio | hand_analysis.md#eq1 | cp4ci / full |
 | cp4_eq1_droop_hi | Eq. (1) against simulation: load droop, highest ratio | 5/20/30 uA, per stage, simulated over predicted droop | max | 1.8 | ours | ratio | hand_analysis.md#eq1 | cp4ci / full |
 | cp4_eq1_vout | Eq. (1) against simulation: Vout | 0/5/20/30 uA, worst |Vout_sim - Vout_pred| | max | 0.4 | ours | V | hand_analysis.md#eq1 | cp4ci / full |
-| cp4_pex_eq1_vout | Eq. (1) against the extracted pump: Vout | 5/20 uA, layout's Cpar and the run's clock and rail | max | 0.4 | ours | V | hand_analysis.md#eq1 | ci3 / ci5 |
+| cp4_pex_eq1_vout | Eq. (1) against the extracted pump: Vout | 5/20 uA, layout's Cpar and the run's clock and rail, extraction typ | max | 0.4 | ours | V | hand_analysis.md#eq1 | ci3 / ci5 |
 | cp4_cpar_table | Parasitic table against this extraction | cells/cp4/cp4_cpar.tsv row by row, largest relative change | max | 0.005 | ours | ratio | hand_analysis.md#eq1 | none / none |
 | cp4_cpar_rows | Parasitic table rows in one table only | cells/cp4/cp4_cpar.tsv against this extraction | eq | 0 | ours | count | hand_analysis.md#eq1 | none / none |
 | dev_vthn | nfet_01v8 Vth, Vsb=0 | W1/L0.15, Vds=VDD | report | - | ours | V | - | ci5 / full |
@@ -372,7 +399,7 @@ limit, check or brief figure fails `make test`.
 | sram_drc_array | DRC errors, 8x8 array | Magic drc(full) | eq | 0 | each layout has zero errors on the kit's full DRC deck | count | - | none / none |
 | sram_lvs_cell | LVS bitcell | netgen | eq | 1 | matches its schematic in LVS with pins and device sizes | bool | - | none / none |
 | sram_lvs_array | LVS 8x8 array | netgen | eq | 1 | matches its schematic in LVS with pins and device sizes | bool | - | none / none |
-| sram_pex_pat | Pattern test on extracted array, boost on | sram8x8 cell of the tile extracted (periphery, wiring, array) | eq | 0 | meets its figures after parasitic extraction | count | - | nom / ci3ss |
+| sram_pex_pat | Pattern test on extracted array, boost on | sram8x8 cell of the tile extracted (periphery, wiring, array), extraction typ | eq | 0 | meets its figures after parasitic extraction | count | - | nom / ci3ss |
 | amux_ron | Mux on-resistance, worst path | highest tap voltage | max | 20 | ours | kohm | - | ci3 / full |
 | amux_leak | Mux off leakage at the pad | highest tap voltage | max | 1 | ours | nA | - | ci3 / full |
 | amux_div | Vout tap transfer to the pad | divider + mux + kit analog pad | report | - | A g5v0d10v5 analog mux routes the divided pump taps to pads | V/V | - | ci3 / full |
@@ -411,5 +438,5 @@ limit, check or brief figure fails `make test`.
 | wlb_lvs_hv | LVS wlb_hv: vboost domain (comparator, level shifter, hold pfet) | netgen, cell alone | eq | 1 | matches its schematic in LVS with pins and device sizes | bool | - | none / none |
 | wlb_lvs_lv | LVS wlb_lv: vdd domain (enable, clock gate, ring, drivers, trim switches) | netgen, cell alone | eq | 1 | matches its schematic in LVS with pins and device sizes | bool | - | none / none |
 | wlb_lvs_res | LVS wlb_res: every resistor of the trimmed divider | netgen, cell alone | eq | 1 | matches its schematic in LVS with pins and device sizes | bool | - | none / none |
-| wlb_pex_err | Post-layout level error | extracted netlist | abs | 40 | meets its figures after parasitic extraction | mV | - | ci3 / ci5 |
+| wlb_pex_err | Post-layout level error | extracted netlist, extraction typ | abs | 40 | meets its figures after parasitic extraction | mV | - | ci3 / ci5 |
 

@@ -25,10 +25,29 @@ A comma list of corner names is also accepted.
   lower-stage runs of its own block and of the tile block (plus any block it READS, flow/run_all.tcl).
 - Every bench runs in both forms: a corner set `skip` is refused (`run_all.tcl` stops, the spec
   check fails the row, `tests/test_spec.tcl` fails the table).
-Results: `build/results/<bench>/<corner>.res` (`figure value` lines, or `ERROR cause`; then
-`_runtime_s` and `_form`, the form of the run: cp4_stress takes cp4_load's figures only from a run
-of its own form).
-Any tool error, timeout, missing RESULT, or NaN is an ERROR, never a pass.
+- Each row is checked when a table is read (`load_benches`, flow/common.tcl): `stage` and
+  `timeout_s` positive integers, `vnom` a positive number or `-`, `kind` spice or tcl; a bad value
+  is an error naming file:line, column and value.
+Results: `build/results/<bench>/<corner>.res` (`figure value` lines, or `ERROR cause`, or `HANG ...`;
+then `_runtime_s` and `_form`, the form of the run: cp4_stress takes cp4_load's figures only from a
+run of its own form).
+Any tool error, missing RESULT, or NaN is an ERROR, never a pass.
+
+### The hang guard
+Verdicts come from figures against the spec, never from a run's duration. A bench's `timeout_s` is
+only a hang guard: the tool runs under `timeout` for `ceil(timeout_s x FLOW_HANG_SCALE)` seconds
+(`hang_guard`, flow/common.tcl; `FLOW_HANG_SCALE` defaults to 1, a non-number or a value <= 0 is an
+error naming it). When the guard fires, the result is one line
+`HANG <bench> @ <corner>: no end within the hang guard of N s (timeout_s T x FLOW_HANG_SCALE S); a machine error, not a figure; run folder <dir>`
+(plus `_form`) and `run_bench.tcl` exits 3. The inner limits of the tools scale by the same factor
+and report the same way: `lf_magic` (flow/layout_lib.tcl, 600 s, 3000 s for density and fill DRC)
+and the KLayout coverage of `flow/density.tcl` (3000 s) print `HANG <what>: ...` and exit 3, and
+the run's result is HANG. `read_result` keeps a HANG line under `HANG` and under `ERROR` (no
+figure for any reader); the spec check shows such a row as `HANG` (bench, corner, run folder),
+counts it as failed, and `spec/open.tsv` cannot make it OPEN; the fault planter reports a fault
+whose prep, control or check run hangs as `HANG`, neither caught nor escaped, and counts it on the
+escaped side of `faults: N caught, N escaped`. A slower or busier machine sets `FLOW_HANG_SCALE`
+(2, 3, ...) instead of editing the tables.
 
 ## Spec (`spec/<block>.tsv`)
 `id | block | figure | condition | bench | measure | check | limit | ci_limit | brief | unit | reason | ci_corners | signoff_corners`
@@ -36,9 +55,33 @@ Any tool error, timeout, missing RESULT, or NaN is an ERROR, never a pass.
 (the short form holds `limit` too) or, for a count of Monte Carlo runs only, the short form's seed
 count (`nseed short`, flow/common.tcl). `brief` is the brief's figure verbatim (as in
 `tests/fixtures/brief.txt`) or `ours`. `reason` is `-` or `hand_analysis.md#<anchor>` when our
-limit differs from the brief. The limits are frozen in `spec/frozen.txt`; `tests/test_spec.tcl`
-fails on a change, and the spec check fails when it checks fewer rows than the frozen table holds.
+limit differs from the brief. Each row's check, limit, brief figure, reason, bench, measure and
+both corner sets are frozen in `spec/frozen.txt` (`flow/freeze_spec.tcl -add` records new rows,
+`-revise ID` a change that has a new written reason); `tests/test_spec.tcl` fails when a row differs
+from its record, `tests/test_conditions.tcl` when the record changed in its committed history (git)
+without a new reason, a limit moved twice or by more than a factor of 2, or a row was removed; the
+spec check fails when it checks fewer rows than the frozen table holds.
 Every DRC, LVS, density and fill bench has a row.
+
+## Conditions (`spec/supplies.txt`, `spec/conditions.txt`, `spec/extraction.txt`)
+What the brief fixes besides the limits, held by `tests/test_conditions.tcl` (no simulation):
+- `supplies.txt`: `folder | vnom | brief`, the nominal supply of each bench folder with the brief's
+  words; every bench's `vnom` is its folder's.
+- `conditions.txt`: `id | load_uA | process | supply_V | temp_C | brief`, the condition of each brief
+  figure; the row's corner sets resolve to it (`corners::parse`, `corners::supply`, as the decks
+  receive `{{LIB}} {{VDD}} {{TEMP}}`), its measure names the load and the bench's load segment of
+  that name applies it; `every` is the 45-corner sign-off with CI at tt and two extremes.
+- `extraction.txt`: `rc | cthresh_ff | coupling_c | dnw_substrate_c | resistance | processes`, the
+  RC corners `flow/pex.tcl` runs Magic with (`-rc`, default `typ`) and the process corners signed
+  off with each; the hand analysis (`doc/hand_analysis.md#extraction`) states the same values, and
+  every post-layout row (bench `*pex*`) names `extraction <rc>` in its condition and runs only at
+  those pairs.
+The test also holds the corner names to the devices (`tests/cases/conditions/idsat_27.tsv`, from
+the device bench: `fnsp` loads a section whose nfet is faster and pfet slower than tt, and so on),
+the Cpar written beside the pump sizes to the parasitic table, and applies each of its mutations
+(a corner's section, supply factor or temperature, a bench's supply, a row's corner set or measure,
+the extraction threshold, a limit moved in both `spec/` and `frozen.txt`) to a scratch copy in
+`build/conditions_mut/`, which must fail.
 
 ## Verdicts (`flow/verdict.tcl`)
 The one comparison of a figure with a limit (`verdict::judge`, `verdict::compare`), used by the

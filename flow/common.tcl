@@ -141,6 +141,11 @@ proc bench_row_check {r} {
             error "$at: bench $b: column $k: '$v' is not a positive integer[expr {$k eq {timeout_s} ? { (whole seconds)} : {}}]"
         }
     }
+    # slowest_s (the slowest run measured, tests/test_conditions.tcl holds timeout_s >= 5 x it)
+    if {[dict exists $r slowest_s]} {
+        set v [dict get $r slowest_s]
+        if {![verdict::is_number $v] || $v <= 0} { error "$at: bench $b: column slowest_s: '$v' is not a positive number of seconds" }
+    }
     set v [dict get $r vnom]
     if {$v ne "-" && (![verdict::is_number $v] || $v <= 0)} {
         error "$at: bench $b: column vnom: '$v' is neither a positive number (V) nor '-'"

@@ -49,7 +49,7 @@ set script [string map [list @PATHS@ $paths @CELL@ $cell @FILLS@ $fills] {
         foreach {msg boxes} [drc listall why] { puts "FILLRULE $n with_cell [llength $boxes] $msg" }
     }
 }]
-set log [lf_magic $dir $script 3000]
+set log [lf_magic $dir $script 3300]
 set tot 0; set n 0
 foreach {- f how k} [regexp -all -inline -line {^FILLDRC (\S+) (\S+) (\d+)$} $log] {
     incr tot $k; if {$how eq "alone"} { incr n }

@@ -16,7 +16,9 @@
 #   6 Cpar      the Cpar written beside the pump sizes (cells/cp4/cp4_sizes.spice) is what the
 #               committed parasitic table gives (which bench cp4_cpar_check holds, in CI, to what CI
 #               extracts), and that check is a row of the spec
-#   7 mutations each mutation of a condition, applied to a scratch copy, turns this test red there
+#   7 hang guards every bench's timeout_s, and the inner Magic/KLayout guards, at least 5 x the slowest
+#               run measured with every core busy (slowest_s in benches/*/benches.tsv)
+#   8 mutations each mutation of a condition, applied to a scratch copy, turns this test red there
 #               (skipped with -nomut, as the scratch runs themselves are)
 #   tclsh tests/test_conditions.tcl ?-root DIR? ?-history REPO? ?-nomut?
 #   -root: the tree whose files are held (default this checkout); -history: the git repository whose
@@ -381,7 +383,36 @@ if {[catch {
     }
 }
 
-# ---- 7. mutations -------------------------------------------------------------------------------
+# ---- 7. hang guards ------------------------------------------------------------------------------
+# a wall-clock limit is a hang guard only: at least 5 x the slowest run measured with every core busy
+# (slowest_s), for each bench and for the inner tool guards of the steps that set their own
+set HANGX 5
+dict for {b br} $benches {
+    if {![dict exists $br slowest_s]} { check "bench $b slowest_s" 0 "[dict get $br _file]: no column slowest_s"; continue }
+    set sl [dict get $br slowest_s]; set to [dict get $br timeout_s]
+    check "bench $b hang guard >= $HANGX x slowest run" [expr {$to >= $HANGX * $sl}] "timeout_s $to s < $HANGX x slowest_s $sl s"
+}
+# inner guards: lf_magic's default (layout, DRC, LVS, extraction) and the limits density and fill set
+set fh [open [file join $root flow layout_lib.tcl]]; set ll [read $fh]; close $fh
+set inner [dict create]
+if {[regexp {proc lf_magic \{dir script \{tmo (\d+)\}\}} $ll -> d]} { dict set inner default $d } else { check "lf_magic default guard" 0 "flow/layout_lib.tcl: no 'proc lf_magic {dir script {tmo N}}'" }
+foreach {f b} {density.tcl tile_density fill_drc.tcl tile_fill_drc} {
+    set fh [open [file join $root flow $f]]; set t [read $fh]; close $fh
+    set gs [concat [regexp -all -inline {lf_magic \$dir \$script (\d+)} $t] [regexp -all -inline {lf_guard (\d+)} $t]]
+    set gs [lmap {- g} $gs {set g}]
+    if {$gs eq {} || ![dict exists $benches $b]} { check "inner guard of $f" 0 "no guard found in flow/$f or no bench $b"; continue }
+    set sl [dict get $benches $b slowest_s]
+    foreach g $gs { check "inner guard $g s of $f >= $HANGX x $b's slowest run" [expr {$g >= $HANGX * $sl}] "guard $g s < $HANGX x $sl s" }
+}
+if {[dict exists $inner default]} {
+    set d [dict get $inner default]
+    dict for {b br} $benches {
+        if {![regexp {^flow/(layout|drc|lvs|pex)\.tcl } [dict get $br source]]} continue
+        check "lf_magic guard $d s >= $HANGX x $b's slowest run" [expr {$d >= $HANGX * [dict get $br slowest_s]}] "guard $d s < $HANGX x [dict get $br slowest_s] s"
+    }
+}
+
+# ---- 8. mutations -------------------------------------------------------------------------------
 # Each mutation: name, edits, and the failure it must cause in a scratch copy (red), or "green" for an
 # edit the rules allow (a reasoned limit move within a factor of 2).  An edit is
 #   text FILE OLD NEW         : OLD (found exactly once) replaced by NEW
@@ -430,6 +461,8 @@ if {$mut} {
         pex_row_ff_only  [list [list field spec/extraction.txt typ processes {tt ss}]] {not signed off with extraction typ} \
         cpar_header      [list [list text cells/cp4/cp4_sizes.spice {lay 23.4/} {lay 12.4/}]] {Cpar lay stage 1} \
         cpar_check_off   [list [list field $S cp4_cpar_table limit 0.05]] {cp4_cpar_table} \
+        guard_below_5x   [list [list field benches/cp4/benches.tsv cp4_load timeout_s 6000]] {bench cp4_load hang guard} \
+        fill_guard_low   [list [list text flow/fill_drc.tcl {lf_magic $dir $script 3300} {lf_magic $dir $script 3000}]] {inner guard 3000 s of fill_drc.tcl} \
         vout5_7v0_both   [list [list field $S cp4_vout5_tt limit 7.0] [list field $F cp4_vout5_tt limit 7.0]] {frozen cp4_vout5_tt history} \
         ripple_600_both  [list [list field $S cp4_ripple20 limit 0.600] [list field $F cp4_ripple20 limit 0.600]] {factor 10} \
         vgs_4v0_reasoned [list [list field $S cp4_vgs limit 4.0] [list field $S cp4_vgs reason hand_analysis.md#pump] \

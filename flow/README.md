@@ -40,7 +40,7 @@ only a hang guard: the tool runs under `timeout` for `ceil(timeout_s x FLOW_HANG
 error naming it). When the guard fires, the result is one line
 `HANG <bench> @ <corner>: no end within the hang guard of N s (timeout_s T x FLOW_HANG_SCALE S); a machine error, not a figure; run folder <dir>`
 (plus `_form`) and `run_bench.tcl` exits 3. The inner limits of the tools scale by the same factor
-and report the same way: `lf_magic` (flow/layout_lib.tcl, 600 s, 3000 s for density and fill DRC)
+and report the same way: `lf_magic` (flow/layout_lib.tcl, 600 s; 3000 s for density, 3300 s for fill DRC)
 and the KLayout coverage of `flow/density.tcl` (3000 s) print `HANG <what>: ...` and exit 3, and
 the run's result is HANG. `read_result` keeps a HANG line under `HANG` and under `ERROR` (no
 figure for any reader); the spec check shows such a row as `HANG` (bench, corner, run folder),
@@ -48,6 +48,13 @@ counts it as failed, and `spec/open.tsv` cannot make it OPEN; the fault planter 
 whose prep, control or check run hangs as `HANG`, neither caught nor escaped, and counts it on the
 escaped side of `faults: N caught, N escaped`. A slower or busier machine sets `FLOW_HANG_SCALE`
 (2, 3, ...) instead of editing the tables.
+Each bench row also holds `slowest_s`, the slowest run of the bench measured with every core busy:
+the CI form on a clean clone pinned to two cores with two jobs, or a larger figure recorded on a
+loaded machine (the cp4 sign-off's longest run, 1377 s, for every cp4 transient; the tile read's
+full form, 4610 s; the tile's fill DRC 649 s and density 383 s on a busy 2-core host).
+`tests/test_conditions.tcl` holds every `timeout_s`, and each inner guard against the steps that
+use it, to at least 5 x `slowest_s`. A bench's budget of work is counted, not timed: simulated
+time, maximum step, periods to a steady state, seeds.
 
 ## Spec (`spec/<block>.tsv`)
 `id | block | figure | condition | bench | measure | check | limit | ci_limit | brief | unit | reason | ci_corners | signoff_corners`

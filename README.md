@@ -10,7 +10,7 @@ that a one-stage configuration of the same pump cell gives a regulated read-word
 ## The two commands
 ```
 make          # the main job: full sign-off runs (all corners, 40-seed Monte Carlo), spec check, datasheets
-make test     # the CI checks: flow self-tests, frozen spec, short benches, spec check, planted faults
+make test     # the CI checks: flow self-tests, machine set-up, frozen spec, conditions, short benches, spec check, planted faults
 ```
 Both check first that the tools and the kit are present (`make setup`) and stop naming what is
 missing. The figures not yet met are the lines of `spec/open.tsv`, one per spec row and corner,
@@ -54,14 +54,12 @@ The spec check (`build/report_short.md` after `make test`, `build/report_full.md
 the authority on what holds; `spec/open.tsv` lists what does not.
 
 ## CI time
-`.ci/run` on a clean clone of 8090847 (two jobs, `CI=true`, empty `HOME`, on an 8-core machine with
-nothing else running): **650 passed, 0 failed in 3807 s** (benches 3081 s, planted faults 672 s, the
-pump sizing's loop on a copy 30 s), above the 60-minute bound that a 2-core machine must meet (issue 16;
-pinned to two cores of a busy host an earlier clean-clone run took 5393 s).
-The pump's sign-off brought into CI the power-up (511 s at ss_max_m40), the integration check
-(588 s: three start-up runs at ss_max_m40) and a sixth cp4 corner (cp4_load 345-437 s each); the
-other long poles are the tile's fill DRC and density, the post-layout pump (cp4_pex_load 357-449 s)
-and the SRAM pattern tests.
+`.ci/run` on a clean clone of 8f7d80a, run as a fresh machine would (`env -i PATH PDK_ROOT PDK`,
+`HOME` an empty folder, `CI` unset so `.ci/run` sets it), pinned to two cores (`taskset -c 0,1`,
+two jobs): **1174 passed, 0 failed in 2060 s** (benches 1740 s, planted faults 257 s, the flow's
+self-tests 21 s, conditions 3 s, machine set-up 3 s). The brief's bound is 60 minutes on a 2-core
+machine; issue 16 brings it to 30. The long poles: the tile's fill DRC and density, the cp4
+transients (cp4_load 150-170 s each, the power-up, the integration check) and the post-layout pump.
 
 ## Layout of the repository
 ```

@@ -21,6 +21,15 @@ proc write_spiceinit {dir} {
 
 proc die {msg} { puts stderr "ERROR: $msg"; exit 2 }
 
+# The exit code of a command run by `catch {exec ...} out opts` that returned rc: 0 when it
+# succeeded, the child's exit status (124 from `timeout` when a hang guard fired), -1 when it ended
+# without exiting (a signal) or did not start.
+proc child_exit {rc opts} {
+    if {!$rc} { return 0 }
+    set ec [dict get $opts -errorcode]
+    expr {[lindex $ec 0] eq "CHILDSTATUS" ? [lindex $ec 2] : -1}
+}
+
 # Read a '|'-separated table; '#' lines and blank lines are skipped.
 # Returns a list of dicts keyed by the header (first non-comment line).
 # A row with the wrong number of fields is an error naming file and line.

@@ -10,11 +10,11 @@
 #     m1..m5 fill, kept out of the drawn layout by the style's keep-out rules) to fill_<x>_<y>.gds.
 #     We drive it ourselves rather than with generate_fill.py: that script clips the last step
 #     against the cell's width/height instead of its coordinates, and on the tile (origin at
-#     y = -330 um) it drew fill 330 um above the tile (seen, session 4).
+#     y = -330 um) it draws the fill 330 um above the tile.
 #  2. coverage: KLayout (flow/density_cov.rb) merges drawn + fill per layer (the layer sets of
 #     the kit's Magic "density" style) and sums the covered area in 70 um step cells.
 #     (check_density.py itself flattens every 70 um step in Magic: on the filled tile, a 346 MB
-#     GDS, it took about 2 min per step, session 4, and it laid 39 x 16 steps over the tile and its misplaced fill: not usable here)
+#     GDS, it takes about 2 min per step, and it lays 39 x 16 steps over the tile and its misplaced fill: not usable here)
 #  3. windows of 10 x 10 step cells (700 um x 700 um, moved in 70 um steps, as the kit's
 #     check_density.py does; window area clipped to the layout) and the whole layout, against
 #     the limits read from the kit's check_density.py (it prints "***Error: <layer> Density <
@@ -100,8 +100,7 @@ set cov [file join $dir cov.txt]
 if {[catch {exec -ignorestderr timeout [lf_guard 3000] klayout -b -r [file join $::ROOT flow density_cov.rb] \
         -rd gds=[join [concat [list [file join $ldir $cell.gds]] $fills] " "] -rd top=$cell -rd step=70 \
         -rd box=$box -rd out=$cov </dev/null >& [file join $dir klayout.log]} err opts]} {
-    set ec [dict get $opts -errorcode]
-    if {[lindex $ec 0] eq "CHILDSTATUS" && [lindex $ec 2] == 124} { lf_hang "klayout (density coverage of $cell)" 3000 $dir/klayout.log }
+    if {[child_exit 1 $opts] == 124} { lf_hang "klayout (density coverage of $cell)" 3000 $dir/klayout.log }
     die "klayout: $err (log $dir/klayout.log)"
 }
 if {![file exists $cov]} { die "no $cov (log $dir/klayout.log)" }

@@ -45,11 +45,7 @@ proc lf_magic {dir script {tmo 600}} {
     close $fh
     set guard [lf_guard $tmo]
     set old [pwd]; cd $dir
-    set code 0
-    if {[catch {exec -ignorestderr timeout $guard magic -dnull -noconsole -rcfile $rc $f </dev/null 2>@1} log opts]} {
-        set ec [dict get $opts -errorcode]
-        if {[lindex $ec 0] eq "CHILDSTATUS"} { set code [lindex $ec 2] }
-    }
+    set code [child_exit [catch {exec -ignorestderr timeout $guard magic -dnull -noconsole -rcfile $rc $f </dev/null 2>@1} log opts] $opts]
     cd $old
     set fh [open [file join $dir magic.log] a]; puts $fh $log; close $fh
     if {$code == 124} { lf_hang "magic in $dir" $tmo [file join $dir magic.log] }

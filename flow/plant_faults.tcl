@@ -513,7 +513,7 @@ proc run_fault {row} {
             if {[file exists $tl]} { file copy -force $tl $cl }
             set csrc "control run"
         } else {
-            set cd [read_res $mf]; set cl $ml; set csrc "build/results"
+            set cd [read_result_file $mf]; set cl $ml; set csrc "build/results"
         }
         if {[dict exists $cd HANG]} {
             return [list hang "clean check ($csrc): HANG [join [dict get $cd HANG] {; }]"]
@@ -550,8 +550,6 @@ proc run_fault {row} {
     append m " | clean ($csrc): [regsub -all {; log has no [^;|]*| \((caught if|spec) [^)]*\)} $cm {}]"
     return [list [expr {$c ? "caught" : "escaped"}] $m]
 }
-
-proc read_res {rf} { read_result_file $rf }
 
 # ---------------------------------------------------------------- main
 set table [file join $::ROOT faults faults.tsv]

@@ -101,11 +101,7 @@ cd $run
 set rc [catch {exec -ignorestderr {*}$cmd >& $log} err opts]
 set ms [expr {[::tcl::clock::milliseconds] - $t0}]
 set fh [open $log]; set out [read $fh]; close $fh
-set code 0
-if {$rc} {
-    set ec [dict get $opts -errorcode]
-    if {[lindex $ec 0] eq "CHILDSTATUS"} { set code [lindex $ec 2] } else { set code -1 }
-}
+set code [child_exit $rc $opts]
 if {$code == 124} { hang "no end within $guardtext" }
 # an inner guard of the tool (flow/layout_lib.tcl lf_magic, flow/density.tcl) printed its own HANG
 if {[regexp -line {^HANG (.*)$} $out -> m]} { hang "inner guard: [string trim $m]" }

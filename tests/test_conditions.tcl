@@ -284,20 +284,7 @@ foreach id [lsort -unique $ever] {
     } elseif {$first ne $now} { lappend errs "limit '$first' -> '$now' is not a number change" }
     check "frozen $id history" [expr {$errs eq {}}] [join $errs {; }]
 }
-# the spec's brief rows keep the brief's number, or differ with a reason by at most a factor of 2
-set UNITS {V 1 mV 1e-3 uA 1e-6 nA 1e-9}
-dict for {id r} $spec {
-    set b [dict get $r brief]; set u [dict get $r unit]
-    if {$b eq "ours" || [dict get $r check] eq "report" || ![dict exists $UNITS $u] || ![string is double -strict [dict get $r limit]]} continue
-    foreach {- num bu} [regexp -all -inline {(\d+(?:\.\d+)?)\s*(mV|V|uA|nA)\y} $b] {
-        if {([string match *V $bu]) != ([string match *V $u])} continue
-        set lim [expr {[dict get $r limit] * [dict get $UNITS $u]}]; set bn [expr {$num * [dict get $UNITS $bu]}]
-        set ratio [expr {$lim / $bn}]
-        set ok [expr {abs($ratio - 1) < 1e-9 || ([dict get $r reason] ne "-" && $ratio <= 2 && $ratio >= 0.5)}]
-        check "$id against the brief's $num $bu" $ok "limit [dict get $r limit] $u: a factor [format %.4g $ratio] from the brief's $num $bu (reason '[dict get $r reason]')"
-        break
-    }
-}
+# (a brief row's limit against the brief's own number, within a factor of 2: tests/test_spec.tcl)
 
 # ---- 5. extraction ------------------------------------------------------------------------------
 if {[catch {extraction_table $root} xt]} { check "spec/extraction.txt" 0 $xt; set xt {} }

@@ -70,6 +70,9 @@ dict for {id r} $rows {
             dict set ::briefnum $id [list $num $unit]
             if {abs($limb - $numb) > 1e-9 * abs($numb)} {
                 check "$id revision reasoned" [expr {$reason ne "-"}] "limit $lim $ru differs from the brief's $num $unit without a reason"
+                # a revision moves the brief's number by at most a factor of 2
+                set ratio [expr {$limb / $numb}]
+                check "$id revision within 2x" [expr {$ratio <= 2 && $ratio >= 0.5}] "limit $lim $ru is a factor [format %.4g $ratio] from the brief's $num $unit (at most 2)"
             }
             break
         }

@@ -199,7 +199,7 @@ proc tl::assemble {cellname inst nets ports args} {
         set xs {}
         # -direct 1 (top mode): a port with one pin on an m3 riser label (the periphery cells)
         # rises straight from that pin to the cell's top edge and is labelled there: no track
-        # running to the left edge (that track put 100-150 fF on dout/din, session 4 extraction)
+        # running to the left edge (such a track puts 100-150 fF on dout/din in the extraction)
         if {[dict get $opt -direct] && [dict get $opt -portmode] eq "top" && $net in $ports && [llength $pins] == 1} {
             lassign [lindex $pins 0] i pin
             set cell [dict get $cellof $i]
@@ -299,9 +299,9 @@ lappend inst XARR sram8x8_array v 26
 for {set c 0} {$c < 8} {incr c} { lappend inst XRC$c tile_rcol n [expr {$c ? 3 : 8}] }
 for {set c 0} {$c < 8} {incr c} { lappend inst XWD$c tile_wdrv n 3 }
 # track order = dict order, lowest first.  Interleaved per index k: rwl wbl rbl wblb wwl, so that no
-# two nets that switch in the same phase lie side by side (extracted session 5 with the grouped order
-# rbl0..7, rwl0..7, ...: 7.5 fF read bitline to read bitline of 47 fF, 39 fF rwl to rwl; in a read
-# the discharging neighbours pulled a held read bitline down; see cells/sram8x8/NOTES.md).  In a
+# two nets that switch in the same phase lie side by side (the grouped order rbl0..7, rwl0..7, ...
+# extracts 7.5 fF read bitline to read bitline of 47 fF and 39 fF rwl to rwl; in a read the
+# discharging neighbours pull a held read bitline down; see cells/sram8x8/NOTES.md).  In a
 # read the write bitlines and write wordlines are static, in a write the read nets are.
 set nets [dict create]
 for {set k 0} {$k < 8} {incr k} { foreach n {rwl wbl rbl wblb wwl} { dict set nets $n$k {} } }

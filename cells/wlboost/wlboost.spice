@@ -172,7 +172,7 @@ XGA en cmpo nrun vdd vss wlb_lnand2
 XGI nrun run vdd vss wlb_linv
 XNB vn vn vss vss sky130_fd_pr__nfet_01v8_lvt W=1 L=2 nf=1
 XOSC vdd vss run ck vn wlb_osc
-* pump clock drivers: clka = ck (2 inversions), clkb = not ck (3); last stages 8/16 um
+* pump clock drivers: clka = ck (2 inversions), clkb = not ck (3); last stages 12/24 um
 XD0 ck ckn vdd vss wlb_dinv wn=3 wp=6
 XD1 ckn ckp vdd vss wlb_dinv wn=3 wp=6
 XD2 ckp clkb vdd vss wlb_dinv wn=12 wp=24

@@ -1,4 +1,4 @@
-# Magic Tcl generator of the wordline boost wlboost (issue 5).  Run by flow/layout.tcl:
+# Magic Tcl generator of the wordline boost wlboost.  Run by flow/layout.tcl:
 #   tclsh flow/layout.tcl wlboost
 # Every device comes from the kit generators (magic::gencell sky130::...).  The layout cells are
 # the subcircuits of cells/wlboost/wlboost.spice (LVS compares cell by cell):
@@ -6,7 +6,7 @@
 #   wlb_hv   : vboost-domain devices, netlist-driven (cp::logic_cell of cells/cp4/cp4_logic.tcl)
 #   wlb_lv   : vdd-domain devices, netlist-driven (cp::logic_cell)
 #   wlb_res  : every res_xhigh_po unit, one row, routed from the netlist (wl::res_cell below)
-# Not drawn yet: the top cell wlboost (the four cells + the output MIM + routing).
+#   wlboost  : the top cell: the four cells in one row, the output MIM column, routing (wl::make_top)
 namespace eval cp {
     variable sw {}
     variable stage {}

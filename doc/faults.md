@@ -4,8 +4,9 @@
 plants each fault of `faults/faults.tsv` in a copy of the repository and runs the one check that
 must catch it. It ends with `faults: N caught, N escaped` and exits 0 only if every active row is
 caught. An edit that matches nothing or changes nothing, a failed prep step, a check bench that
-errors, or an unknown spec row counts as an **error**. Errors are counted as escaped, never as
-caught.
+errors, or an unknown spec row counts as an error. A prep, control or check run that outlasts its
+hang guard (flow/run_bench.tcl) is a HANG, reported on its own `hang:` line. Errors and hangs are
+counted as escaped, never as caught.
 
 ## How one fault runs
 1. `build/faults/<id>/tree` gets a copy of the repository (everything but `build/` and `.git`).
@@ -13,8 +14,10 @@ caught.
    sources are never touched. The runner needs no override option for this.
    `FLOW_BENCH_TABLES` is set to the copy's `benches/*/benches.tsv` plus
    `tests/cases/faults/benches.tsv`.
-2. `prep`: benches run first in the copy (e.g. `ft_cp4_layout@-`, which runs
-   `flow/layout.tcl cp4`). This is how the generated layout exists before it is edited.
+2. `prep`: benches run first in the copy (e.g. `cp4_layout@-`, which runs
+   `flow/layout.tcl cp4`). This is how the generated layout exists before it is edited. An entry
+   written `>bench@corner` runs after the edits and before the check: a view derived from the
+   edited file, such as the tile's sram8x8 extraction after a bitcell layout edit.
 3. `how`: the edits, applied to `where` (`in FILE` switches to another file).
    - Netlist edits are done in Tcl: `spice_pin`, `spice_param`, `spice_dparam`, `text_sub`, and
      `spice_clone` + `spice_subckt`. The last pair copies a subcircuit under a new name and
@@ -28,12 +31,16 @@ caught.
      unchanged.
 4. `check` runs at `corner` in the copy. The fault is judged by `catch`:
    - `spec:<id>`: that spec row's own limit, read from `spec/*.tsv`, must fail;
-   - `<figure> <op> <number>`: a direct test on a figure.
-   Terms can be joined with ` or ` or with ` and `.
+   - `<figure> <op> <number>`: a direct test on a figure;
+   - `msg~REGEX`: the check's log has a matching line (e.g. a DRC rule name).
+   Terms can be joined with ` or ` or with ` and `. A spec row of cp4_stress may be the catch of a
+   cp4_load check and the other way round, because both read one transient (cp4_load runs its
+   deck through flow/stress.tcl -deck; the `SAMERUN` table of flow/plant_faults.tcl).
 5. The table shows the figure, the check's own words (the DRC rule, or netgen's property or
    verdict line), the clean design's figure when `build/results` has it, and the time.
 
-`-only id,id`, `-jobs N` (default: FLOW_JOBS capped at 3, else 2 children), `-list`, `-dry` (prep and edits only), and
+`-only id,id`, `-jobs N` (default: FLOW_JOBS, else 2 children), `-list`, `-dry` (prep and edits only),
+`-control always` (run the clean check in every copy), and
 `-edit build/.../file "HOW"` (to try an edit on a generated file while writing a row).
 `tests/cases/faults/selftest.tcl` runs `tests/cases/faults/selftest.tsv`. Every row in that
 table must come out as ERROR or ESCAPED, which shows that the script cannot report a false
@@ -52,121 +59,108 @@ is run in the copy instead. If the clean design is already "caught", the row is 
 ("this fault proves nothing"), so a check that fails anyway cannot count as a catch. The table
 shows the clean figure next to the faulty one.
 
-## Rows that escaped, were pending or were changed (2026-12-16, clone h2)
-CI's fault stage had ended `faults: 24 caught, 2 escaped` with `sram_pg_weak` pending (514 s).
-Re-run on this machine (busy, load ~20 on 8 cores, so every time below is several times CI's):
-- All 22 layout rows (ft_*, cp4_* layout, isink, amux, sram layout) and `ft_inv_gate`:
-  **23 caught**, 0 errors (22 rows 731.9 s wall with `-jobs 1`; ft_inv_gate 51.6 s).
-- So the two escapes are among the three cp4 schematic rows (inferred: CI's own per-row table was not available to me), each one `cp4_load` or
-  `cp4_stress` run of ~39 min here (the clean tt runs took 2358 s and 2328 s):
-  - `cp4_out_min` (brief fault 2): see below, it escapes.
-  - `cp4_pw_vss` (brief fault 3, netlist): its catch is `spec:cp4_vgb`; on the earlier pump
-    the clean design already broke cp4_vgb (2.28 V), so the row was then an error ("proves
-    nothing"), counted as escaped.  Clean `cp4_stress` tt_nom_27 on the current pump (this clone):
-    max_vgs 1.877, max_vgd 1.870, max_vgb 1.877 V (limit 1.98), max_pw2dn 2.289 V, max_ps2dn
-    8.122 V, MIM 3.423 V: the control now passes, so the row can count; its faulty run (two
-    6 us stress transients, ~80 min here) was not re-run before the deadline.  Earlier faulty
-    figures (row note): max_vgb 8.99 V.
-  - `cp4_gate_own` (brief fault 1): clean cp4_load tt_nom_27 on the current pump: vout_5u 8.000,
-    vout_20u 7.611, ripple_20u 29.1 mV (limit 60), vout_0u 8.114, vout_30u 7.338 V, fosc 89.9 MHz.
-    Faulty figures: re-measured 2026-12-16 (1529 s here): **ESCAPES**: vout_5u 7.531 V
-    (limit min 7.5, 31 mV above it), ripple_20u 50.3 mV (limit 60); vout_0u 7.678, vout_20u 7.113,
-    vout_30u 6.820 V, fosc 89.0 MHz, all segments converged.  On the earlier pump the same edit gave
-    vout_5u 7.56 V and ripple_20u 105 mV (caught by ripple; row note).
-- Conclusion: on the current pump the two escapes are `cp4_gate_own` and `cp4_out_min`, and
-  `cp4_pw_vss` is the cp4 row that counts as caught (its control passes; the 22 layout rows,
-  ft_inv_gate and cp4_pw_vss make 24).  This matches CI's "24 caught, 2 escaped" but the
-  cp4_pw_vss faulty run was not repeated here.
-- Trial for brief fault 1 (scratch table, not in faults.tsv unless its result is recorded
-  there): the stage's pfet XPA gate on its own node xa instead of the nfet XNA (a pfet wired as a
-  diode, xa -> out, loses its threshold), at stage 2 and at stage 4.  Result: not known: both runs were at 10 us of the 14.5 us transient at the
-  10:10 deadline and were stopped; no figure was seen.
-- **Stage-4 trial, finished (lead, 2026-12-16, on the session-3 ring, hand-edited copy with the
-  same edit the row now makes):** output-stage switch XPA gate on xa, cp4_load (with the stress
-  walker) at tt_nom_27, 1063 s: vout_5u **7.479 V** (limit 7.5: caught), vout_20u 7.181,
-  ripple_20u 5.9 mV, eff_20u 22.5 %, fosc 118.1 MHz, and max abs(Vgs) **2.553 V** at xs4 NB
-  (limit 1.98: caught).  Row cp4_gate_own briefly planted this stage-4 variant (catch: Vout 5 uA or
-  ripple or Vgs), then reverted to the stage-2 variant (below).  The margin of the
-  Vout row against a wrong gate wiring depends on which switch is wired wrong.
-- **Stage-2 row re-run on the session-3 ring (fault stage of a clean-clone make test, lead):**
-  vout_5u 7.395 V (limit 7.5): caught; max abs(Vgd) 2.471 V, ripple_20u 46.5 mV, fosc 114.4 MHz.
-  The row keeps the stage-2 NA variant (the original choice), now caught.
+## The faults and their checks
+27 active rows, no pending ones; all 27 are caught in CI's fault stage (README, faults status).
 
-### Brief fault 1 in session 5: the overstress rows join the catch (`cp4_gate_own`)
-The session-4 pump (clock rail 1.67 V) has more Vout margin than the session-3 one, and the
-baseline clean-clone `make test` of session 5 (2026-12-16, 4 jobs) saw the fault ESCAPE its Vout and
-ripple catch: faulty vout_5u 7.527 V (limit 7.5; clean 7.948 V), ripple_20u 41.3 mV (limit 60).
-The same transient (cp4_load runs through flow/stress.tcl -deck) measured max |Vgs| 2.365 V and
-max |Vgd| 2.436 V against the 1.98 V limit (clean: 1.833 / 1.827 V): a switch whose gate is on
-its own branch is no longer held to one clock amplitude, which is exactly the gate-oxide
-overstress the brief's pump exists to avoid.  The catch is now
-`spec:cp4_vout5_tt or spec:cp4_ripple20 or spec:cp4_vgs or spec:cp4_vgd`; flow/plant_faults.tcl
-accepts a row of cp4_stress as the catch of a cp4_load check because both come from one transient
-(its `SAMERUN` table).  No limit moved.  Whether Vout alone fails depends on the pump's margin: it
-did on the session-3 ring (7.395 V), it does not on the session-4 one.
+| block | rows | check |
+|---|---|---|
+| ftest | ft_inv_gate, ft_lvs_size, ft_lvs_short, ft_lvs_open, ft_drc_space | ft_inv_dc, ft_lvs, ft_drc on the script's own test cells (tests/cases/faults/): a gate pin, a resistor length, a short, an open, a spacing |
+| cp4 | cp4_gate_own, cp4_out_min, cp4_pw_vss | schematic, cp4_load or cp4_stress in the fault form at tt_nom_27 (brief faults 1-3, below) |
+| cp4 layout | cp4_pw_vss_lay, cp4_dnw_space, cp4_lvs_size, cp4_lvs_short, cp4_lvs_open, cp4_drc_m2 | cp4_lvs_stage (netgen) or cp4_drc (Magic drc(full), by rule name) on the generated layout |
+| sram | sram_rd_lay | sram_pex_pattern at tt_nom_27 on the re-extracted sram8x8 (below) |
+| sram layout | sram_lvs_size, sram_lvs_short, sram_lvs_open, sram_drc_m2 | sram_lvs (bitcell) or ft_sram_drc_cell |
+| isink, amux | four rows each: a narrowed finger, an m3 short, an m3 open, an m3 spacing | isink_lvs/isink_drc, amux_lvs/amux_drc |
+
+The cp4 schematic rows run the fault form of cp4_load (benches/cp4/cp4_load_fault.inc: enable at
+5 uA to 5.5 us, then 20 uA to 8.5 us, each segment held to the short form's steady-state test); their
+control is the clean short-form result at tt_nom_27 in build/results.  The clean figures quoted
+below are that result: vout_5u 8.142 V, vout_20u 7.748 V, ripple_20u 14.7 mV, outsw_drop_20u
+0.0763 V, max_vgs 1.763 V, max_vgd 1.761 V, max_vgb 1.765 V, fosc 91.3 MHz (cp4_load short form,
+tt_nom_27).  The faulty figures carry the tree they were measured on where it differs from the
+current pump.
+
+### Brief fault 1: a switch gate on its own branch (`cp4_gate_own`)
+Planted in the netlist: stage 2's switch nfet XNA has its gate on its own branch node xa instead of
+the opposite node xb (cp_sw is cloned, so only stage 2 is hit).  Catch:
+`spec:cp4_vout5_tt or spec:cp4_ripple20 or spec:cp4_vgs or spec:cp4_vgd`.
+The brief expects Vout to fail, but how far Vout5 drops depends on the pump's margin, and this pump
+keeps Vout5 above 7.5 V with the fault.  What the fault always does is take the switch's gate off
+the opposite branch, so its gate is not held to one clock amplitude from its channel: that is
+the gate-oxide overstress the pump's two-branch design exists to avoid, and cp4_vgs/cp4_vgd (the
+whole-transient stress figures of the same cp4_load run) see it.
+Faulty, cp4_load fault form, tt_nom_27: vout_5u 7.734 V (limit min 7.5 V: not caught by Vout;
+clean 8.142 V), ripple_20u 32.3 mV (max 60 mV), max_vgs 2.355 V and max_vgd 2.487 V (limit 1.98 V:
+caught by cp4_vgs and cp4_vgd; clean 1.763 / 1.761 V).
+The catch moves no limit.
 
 ### Brief fault 2: output switch at minimum width (`cp4_out_min`)
-The output switch of this pump is the stage-4 pfet pair (`cp_sw` XPA/XPB: `out` reaches only
-these two devices), instance `cp4_core/XS4` (a `cp_stage_s2`), parameter `wp`: the row edits the
-right instance.  0.42 um is the kit minimum width of `pfet_01v8` (its model bins start at
-W 0.42 um), and each switch is a single finger (nf 1, no m), so "the whole switch at minimum
-width" is this edit (W 5.0 -> 0.42 um, 12x narrower).
-Measured on the current pump, tt_nom_27 (cp4_load, 2392 s here), faulty against clean: vout_20u 7.549 against 7.611 V (limit min 5.5 V): **ESCAPES** by 2.05 V.  Other figures: vout_5u 8.103 / 8.000, vout_0u 8.272 / 8.114, vout_30u 7.135 / 7.338 V, ripple_20u 2.9 / 29.1 mV, eff_20u 32.6 / 29.1 %, fosc 92.7 / 89.9 MHz; every segment converged (<= 0.40 mV/period; the old "not converged at 1 uA" is gone).  (Earlier pump, row note: 7.91 against 7.98 V.)
-Why it escapes: each pfet conducts in its half period with its gate driven by the opposite
-pump node (|Vgs| about the clock amplitude, vclk ~1.6 V per cells/cp4/NOTES.md), so even at
-0.42/0.15 um it passes 20 uA with little drop: it costs 62 mV at 20 uA and 203 mV at 30 uA
-(above), while our Vout20 limit (5.5 V, ours, frozen) sits 2.1 V below the clean 7.61 V.  Shrinking the stage-4 nfets as well (the stage's input switches, not the output
-switch) would be a different fault; the limit is not changed to make this one fail.  The row stays
-active and escaping until a check that sees it exists (e.g. a Vout20 limit closer to the design).
+The output switch is the stage-4 pfet pair (`cp_sw` XPA/XPB of `cp4_core/XS4`, a `cp_stage_s2`:
+`out` reaches only these two devices).  The row sets that instance's `wp` from 2.5 um to 0.42 um,
+the kit minimum width of `pfet_01v8` (its model bins start at W 0.42 um); each switch is a single
+finger (nf 1, no m), so this is the whole switch at minimum width.  Catch:
+`spec:cp4_outsw20 or spec:cp4_vout20`.
+Vout20 cannot see this fault: each output pfet conducts in its half period with its gate on the
+opposite, low pump node (|Vgs| about the clock amplitude, vclk about 1.65 V at tt 1.8 V), so even
+at 0.42/0.15 um it passes 20 uA with about 0.27 V of drop (below), while the frozen Vout20 limit
+(5.5 V, ours) sits 2.25 V below the clean 7.748 V.  The limit is not moved to make the fault fail.
+The output switch therefore has a row of its own, `cp4_outsw20` (ours, appended to spec/frozen.txt
+with `flow/freeze_spec.tcl -add`; no existing limit moved): the mean drop across the conducting
+stage-4 pfet at 20 uA, budgeted at one stage's load droop Io/(2f(C+Cpar)) = 95 mV
+(doc/hand_analysis.md#outsw).  It is a design figure measured in every cp4_load run (clean
+0.0763 V at tt_nom_27; up to 88.0 mV at fnsp_max_125 in the sign-off), not a fault-only probe.
+A 0.42 um switch has several times the design's on-resistance and an R·C above the half period, so
+its drop is several times the budget.
+Faulty, cp4_load fault form, tt_nom_27: outsw_drop_20u 0.267 V (limit 0.095 V: caught by
+cp4_outsw20; clean 0.0763 V), vout_20u 7.616 V against 7.748 V clean (limit min 5.5 V: not caught
+by cp4_vout20).  Shrinking the stage-4 nfets as well (the stage's input switches, not
+the output switch) would be a different fault.
 
-**Session 5: the output switch's own row catches it.** Since the Vout rows cannot see this fault
-without moving a frozen limit, the output switch got a row of its own, `cp4_outsw20` (ours, added
-after the milestone with `flow/freeze_spec.tcl -add`; no existing limit moved): the mean drop across
-the conducting stage-4 pfet at 20 uA, budgeted at one stage's load droop Io/(2f(C+Cpar)) = 95 mV
-(doc/hand_analysis.md#outsw).  The row measures it in every cp4_load run (clean design, ci5), so it
-is a design figure, not a fault-only probe.  Measured 2026-12-16, cp4_load fault form (5 uA, then
-20 uA) at tt_nom_27: clean outsw_drop_20u 0.060 V (ss_min_125: 0.061 V), vout_20u 7.654 V; faulty
-(W 0.42 um) 0.274 V, vout_20u 7.568 V, ripple_20u 1.9 mV: caught by cp4_outsw20, still not by cp4_vout20.
-The row's catch is `spec:cp4_outsw20 or spec:cp4_vout20`.
+### Brief fault 3: p-well strapped to vss (`cp4_pw_vss`, `cp4_pw_vss_lay`)
+Netlist row `cp4_pw_vss`: the body pins of stage 4's switch nfets XNA/XNB go to vss instead of their
+source `in` (cp_sw and cp_stage_s2 are cloned, so only stage 4 is hit).  Check cp4_stress in the
+fault form at tt_nom_27, catch `spec:cp4_vgb`.  The nfets' gates swing at the stage-4 pump nodes
+(about 6.6 to 8.3 V at tt, 0-5 uA) while their body sits at 0 V, so |Vgb| is several times the
+1.98 V limit; the clean design keeps it at 1.765 V (tt_nom_27), so the control passes.
+Faulty, cp4_stress fault form, tt_nom_27: max_vgb 8.306 V: caught (the control run: 1.765 V).
+Layout row `cp4_pw_vss_lay`: in the generated cp_sw.mag both m1 drops from the switch's p-tap ring
+to `in` are erased and the ring is strapped by m2 (two via1) to the vss guard ring; cp4_lvs_stage
+reports no unique match (catch `lvs_match == 0`).
 
-### Session 5: sram_rd_min escaped; the bitcell fault moved to the layout (`sram_rd_lay`)
-The session-5 baseline (clean-clone `make test`, 2026-12-16) saw `sram_rd_min` (schematic XRD at
-W 0.42) ESCAPE: sram_pattern at ss_min_125 fails_on 0.  Since session 4 the read window is 5.7 ns,
-re-derived from the tile's extracted read bitline (52-65 fF); the schematic array's rbl carries only
-its devices (~16 fF), so a 4x weaker read driver still discharges it in time.  Further schematic
-mis-sizes tried at sram_pattern (scratch tables, each ~160-210 s, all ESCAPED, fails_on 0, clean 0):
-pull-ups W 4.2 (10x) at tt and ss_min_125; both write pass gates L 3.0 (10x) at tt and ss_min_125,
-one at ss_min_125; XRD L 0.6 at ss_min_125; XRD 0.42/0.3 at tt and ss_min_125; XRA (read access)
-L 1.5 at tt and ss_min_125.  At 0.9 V the pfet pull-up is near threshold, so the two-sided write
-wins against any plausible ratio error, and the read port has the extracted rbl's window.
-The fault therefore went where the window is tight: the layout.  `sram_rd_lay` trims the bitcell's
-read driver XRD to the kit minimum width in build/layout/sram8x8/bitcell8t.mag (the extracted
-sram8x8 then has 64 more W 0.42 nfets and no W 1.68 ones), re-extracts the tile's sram8x8 (prep
-entries after the edit: `>tile_layout@-,>tile_pex_sram@-`, new in flow/plant_faults.tcl) and runs
-sram_pex_pattern at tt_nom_27: **fails_on 64** of 128 (clean 0): caught (307 s).
-A side finding (not a CI row; sram_pex_pattern runs at nom in CI): the clean extracted pattern at
-ss_nom_27 has fails_on 1 with the boost on (the control of a scratch row at that corner); see
-cells/sram8x8/NOTES.md.
+### Brief fault 4: deep n-well spacing (`cp4_dnw_space`)
+A deep n-well is painted in cp4_core.mag 5.0 um from stage S1's deep n-well (rule dnwell.3:
+6.3 um); cp4_drc must report errors and name dnwell.3.
 
-### sram_pg_weak replaced by sram_rd_min
-The 8T write is a pass-gate-versus-pull-up ratio, and at 0.9 V the 0.42/0.15 pull-up is near
-threshold: single-cell write margin (benches/sram/write.spice, tt 27 C) with the pull-up widened
-0.42/0.84/1.26/1.68/2.1 um: 245/219/209/202/195 mV, it always writes.  Pass gates W 0.42 L 1.2
-and pull-ups L 0.30 (instead of 0.15) both gave fails_on 0 in sram_pattern at tt (margin 450 mV;
-pull-ups L 0.30 write 1 with q back at 0.84 V 3 ns after the wordline falls, tt).
-The read port is where a mis-size shows: XRD at the kit minimum W 0.42 (L 0.15) gives a boosted
-read current of 9.78 / 4.18 / 2.80 uA at tt 0.9 V / ss 0.9 V / ss 0.81 V 125 C against
-45.7 / 32.6 / 19.5 uA clean.  At tt that still discharges rbl within the 2.1 ns window; at the
-CI corner ss_min_125 sram_pattern reads every 1 as 0: **fails_on 64 of 128** (dout 0.002 V,
-worst margin -404 mV; clean fails_on 0, margin 405 mV).  The row runs there (its control comes
-from build/results/sram_pattern/ss_min_125.res, which the CI bench stage writes).  Seen first from a
-scratch table with the same edit (541.5 s, control run in the copy), then from faults/faults.tsv:
-`sram_rd_min | sram_pattern@ss_min_125 | CAUGHT | 266.8 s | fails_on=64 | clean fails_on=0`.
-Not tried: whether the short MC (sram_mc, ss_mm_nom_27, 4 seeds) also catches it; at tt the
-pattern test was not run with this edit (tt boosted read current 9.78 uA, 4.7x below clean).
+### SRAM: read driver at minimum width, in the layout (`sram_rd_lay`)
+The row trims the bitcell's read driver XRD to the kit minimum width in
+build/layout/sram8x8/bitcell8t.mag (W 1.68 -> 0.42 um: the top 1.26 um of its channel erased; the
+extracted sram8x8 then has 64 more W 0.42 nfets and no W 1.68 ones), re-extracts the tile's sram8x8
+(prep entries after the edit: `>tile_layout@-,>tile_pex_sram@-`) and runs sram_pex_pattern (short
+form, boost on) at tt_nom_27, catch `spec:sram_pex_pat`.  Faulty: fails_on 64 of 128 (every read of
+a 1); clean: fails_on 0 (build/results).
+Why the fault sits in the layout: the read window of the pattern benches is 5.7 ns, derived from
+the tile's extracted read bitline (52-65 fF; cells/sram8x8/NOTES.md, bench windows).  The schematic
+array's rbl carries only its devices (about 16 fF), so the schematic pattern test (sram_pattern)
+does not see a read-port mis-size with that window: XRD at W 0.42 um gives a boosted read current
+of 9.78 / 4.18 / 2.80 uA at tt 0.9 V / ss 0.9 V / ss 0.81 V 125 C against 45.7 / 32.6 / 19.5 uA
+clean, and that still discharges 16 fF in time (sram_pattern at ss_min_125: fails_on 0).  With a
+2.1 ns window, sized for the schematic rbl alone, the same edit gives fails_on 64 of 128 at
+ss_min_125 (every read of a 1); the window follows the extracted bitline instead.  Other
+schematic mis-sizes give fails_on 0 in sram_pattern with the 5.7 ns window (clean 0): pull-ups
+W 4.2 (10x) at tt and
+ss_min_125; both write pass gates L 3.0 (10x) at tt and ss_min_125, one of them at ss_min_125;
+XRD L 0.6 at ss_min_125; XRD 0.42/0.3 at tt and ss_min_125; XRA (read access) L 1.5 at tt and
+ss_min_125.
+The write side does not show a ratio error either: the 8T write is a pass-gate-versus-pull-up
+ratio, and at 0.9 V the 0.42/0.15 pull-up is near threshold, so the two-sided write wins.
+Single-cell write margin (benches/sram/write.spice, tt, 27 C) with the pull-up widened to
+0.42/0.84/1.26/1.68/2.1 um: 245/219/209/202/195 mV; the cell always writes.
+The row runs at tt_nom_27 because the clean extracted pattern test fails reads of a 1 at ss
+(spec/open.tsv, sram_pex_pat at ss_nom_27 and ss_min_125; issue 21), so a control at ss would
+already be caught; CI runs sram_pex_pattern at tt, where the clean array gives fails_on 0.
 
-### Fault-stage time
-CI: 514 s.  The layout rows take 20-85 s each; the three cp4 schematic rows are one cp4_load /
-cp4_stress run each and dominate, and sram_rd_min adds one sram_pattern run (230 s at tt on this
-loaded machine).  Each row's control reuses build/results from the bench stage, so no check runs
-twice in CI.
+## Fault-stage time
+CI's run on a clean clone of 8f7d80a (two pinned cores, two jobs; README, CI time): planted faults
+257 s.  Each row's control reuses build/results from the bench stage where the file exists, so no
+clean check runs twice.  The layout rows are one layout build and one DRC or LVS run each; the cp4
+schematic rows are one fault-form cp4_load/cp4_stress transient each; sram_rd_lay builds the tile
+layout, extracts the tile's sram8x8 before and after the edit and runs one sram_pex_pattern.

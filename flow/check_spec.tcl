@@ -6,8 +6,9 @@
 # row gives one); the worst corner is shown with the brief's figure.
 # check kinds: min (value >= limit), max (value <= limit), eq (value == limit),
 #              report (must be measured, a finite number), abs (|value| <= limit)
-# Missing results, NaN, Inf, a run error, a malformed row, an unknown corner, a row or bench set to
-# skip: FAIL with the cause.
+# Missing results, NaN, Inf, a run error, a result file that does not parse (flow/common.tcl
+# read_result_file), a result of the other form (its `_form` line, flow/run_bench.tcl), a malformed
+# row, an unknown corner, a row or bench set to skip: FAIL with the cause.
 # The open list (spec/open.tsv, verdict::open_read): a corner that fails and is listed there is OPEN
 # and does not fail the run; one that fails and is not listed fails it; a listed corner that this
 # run checked and that now meets its limit fails the run until its line is removed.  A line whose
@@ -87,6 +88,14 @@ dict for {id r} $spec {
         if {[dict exists $d HANG]} {
             if {$listed} { dict set seen $k "HANG here: a machine error, the list cannot hold it (see the row)" }
             lappend hung "HANG [join [dict get $d HANG] {; }]"; set ok 0
+            continue
+        }
+        # a result of another form (a stale sign-off run in a CI check, a CI run in the sign-off)
+        # or of no stated form is not this check's figure, and no line of the open list holds it
+        if {![dict exists $d ERROR] && (![dict exists $d _form] || [dict get $d _form] ne $form)} {
+            set rf [expr {[dict exists $d _form] ? "the [dict get $d _form] form" : "no stated form"}]
+            if {$listed} { dict set seen $k "result of $rf here, not the $form form (see the row)" }
+            lappend errs "$c: the result of $bench is of $rf, this check is the $form form: run it in the $form form"; set ok 0
             continue
         }
         # no valid figure: a failure, OPEN only where the list says this run errors

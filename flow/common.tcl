@@ -179,24 +179,64 @@ proc result_file {bench corner} {
     return [file join $::BUILD results $bench [expr {$corner eq "-" ? "na" : $corner}].res]
 }
 
-# Read a result file: dict figure -> value; key ERROR holds a failure cause.  A HANG line (the run
-# did not end within its hang guard, flow/run_bench.tcl) is kept under key HANG (its text after
-# "HANG ") and under ERROR as "HANG ..." too, so every reader that knows only ERROR still sees
-# no figure there.
+# Read a result file: dict figure -> value; key ERROR holds a list of failure causes.  A HANG line
+# (the run did not end within its hang guard, flow/run_bench.tcl) is kept under key HANG (its text
+# after "HANG ") and under ERROR as "HANG ..." too, so every reader that knows only ERROR still
+# sees no figure there.
+# The file is strict (flow/run_bench.tcl writes it so): each line is `figure value` with a finite
+# decimal number and nothing after it, `ERROR cause`, `HANG cause`, `_runtime_s seconds`, and last
+# `_form short|full|fault`.  A figure written twice, a token after the value, a value that is not
+# a finite number, a line that does not parse, an unknown `_` key, or no `_form` line (a truncated
+# or empty file) is an ERROR naming file and line, and then the file gives no figure at all (only
+# ERROR, HANG and a valid _form are kept).
 proc read_result {bench corner} {
     set f [result_file $bench $corner]
     if {![file exists $f]} { return [dict create ERROR [list "no result file $f (bench not run)"]] }
     read_result_file $f
 }
-proc read_result_file {f} {
-    set fh [open $f]; set txt [read $fh]; close $fh
-    set d [dict create]
-    foreach line [split $txt \n] {
-        if {[regexp {^ERROR\s+(.*)$} $line -> m]} { dict lappend d ERROR $m; continue }
-        if {[regexp {^HANG\s+(.*)$} $line -> m]} { dict lappend d HANG $m; dict lappend d ERROR "HANG $m"; continue }
-        if {[regexp {^(\S+)\s+(\S+)} $line -> k v]} { dict set d $k $v }
+# The same for a bench that reads another's figures in its own run: a result of another form than
+# FORM is an ERROR too (a sign-off run left in build/ is not a CI run's input, nor the reverse).
+proc read_result_form {bench corner form} {
+    set d [read_result $bench $corner]
+    if {![dict exists $d ERROR] && [dict get $d _form] ne $form} {
+        return [dict create ERROR [list "[result_file $bench $corner] is of the [dict get $d _form] form, not the $form form this run reads: run $bench in the $form form"]]
     }
     return $d
+}
+proc read_result_file {f} {
+    if {[catch {set fh [open $f]; set txt [read $fh]; close $fh} err]} {
+        return [dict create ERROR [list "result file $f unreadable: $err"]]
+    }
+    set d [dict create]; set bad {}; set n 0; set last {}
+    foreach line [split $txt \n] {
+        incr n
+        if {[string trim $line] eq {}} continue
+        set last $n
+        if {[regexp {^ERROR(?:\s+(.*))?$} $line -> m]} { dict lappend d ERROR [expr {$m eq {} ? "(no cause written)" : $m}]; continue }
+        if {[regexp {^HANG(?:\s+(.*))?$} $line -> m]} { dict lappend d HANG $m; dict lappend d ERROR "HANG $m"; continue }
+        if {![regexp {^(\S+)\s+(\S+)\s*$} $line -> k v]} {
+            lappend bad "$f:$n: unparsed line '[string range $line 0 80]' (one figure and one value a line)"; continue
+        }
+        if {[dict exists $d $k]} { lappend bad "$f:$n: '$k' written a second time ('[dict get $d $k]', then '$v')"; continue }
+        if {$k eq "_form"} {
+            if {$v ni {short full fault}} { lappend bad "$f:$n: _form '$v' is not short, full or fault"; continue }
+            dict set d _form $v; dict set d _form_line $n; continue
+        }
+        if {[string index $k 0] eq "_" && $k ne "_runtime_s"} { lappend bad "$f:$n: unknown entry '$k'"; continue }
+        if {![is_number $v]} { lappend bad "$f:$n: $k '$v' is not a finite number"; continue }
+        dict set d $k $v
+    }
+    if {![dict exists $d _form]} {
+        lappend bad "$f: no _form line (the file is empty or truncated: flow/run_bench.tcl ends every result with it)"
+    } elseif {[dict get $d _form_line] != $last} {
+        lappend bad "$f:$last: a line after _form (the last line of a result)"
+    }
+    if {[dict exists $d _form_line]} { dict unset d _form_line }
+    if {$bad eq {}} { return $d }
+    # no figure from a file that does not parse: only its error lines, hang lines and form
+    set e [dict create ERROR [concat [expr {[dict exists $d ERROR] ? [dict get $d ERROR] : {}}] $bad]]
+    foreach k {HANG _form} { if {[dict exists $d $k]} { dict set e $k [dict get $d $k] } }
+    return $e
 }
 
 # The integration setting a deck states: {method step} from its `.option ... method=` and the first

@@ -115,9 +115,15 @@ foreach pat {
 }
 if {$code != 0} { fail "tool exited with code $code (log $log)" }
 
-set res {}
-foreach {m k v} [regexp -all -inline -line {^RESULT\s+(\S+)\s+(\S+)} $out] {
+# RESULT lines: `RESULT <figure> <number>` and nothing after it, each figure once (the result file
+# is read strictly, flow/common.tcl read_result_file)
+set res {}; set got [dict create]
+foreach line [regexp -all -inline -line {^RESULT\M.*$} $out] {
+    if {![regexp {^RESULT\s+(\S+)\s+(\S+)\s*$} $line -> k v]} { fail "RESULT line does not parse (RESULT <figure> <number>): '[string trim $line]' (log $log)" }
+    if {[string index $k 0] eq "_" || $k in {ERROR HANG}} { fail "figure name '$k' is reserved for the result file (log $log)" }
     if {![is_number $v]} { fail "figure $k is not a number: '$v' (log $log)" }
+    if {[dict exists $got $k]} { fail "figure $k reported twice ([dict get $got $k], then $v) (log $log)" }
+    dict set got $k $v
     lappend res "$k $v"
 }
 if {$res eq {}} { fail "no RESULT line in output (log $log)" }

@@ -80,16 +80,18 @@ if {![info exists ::env(PDK_ROOT)]} {
 } else {
     set root [file normalize $::env(PDK_ROOT)]
     foreach {f -} $kit_files {
-        if {![file readable [file join $root $f]]} { lappend problems "missing kit file \$PDK_ROOT/$f" }
+        set kf [file join $root $f]
+        if {![file readable $kf]} { lappend problems "missing kit file \$PDK_ROOT/$f"
+        } elseif {[file size $kf] == 0} { lappend problems "empty kit file \$PDK_ROOT/$f (truncated install)" }
     }
     set lib [file join $root sky130A libs.tech combined sky130.lib.spice]
     if {[file readable $lib]} {
         set sections [lsort -unique [dict values $corners::process]]
         foreach f [lib_includes $lib $sections] {
-            if {[file readable $f]} continue
+            if {[file readable $f] && [file size $f] > 0} continue
             # name it under $PDK_ROOT when it lies there (the library reaches into libs.ref/sky130_fd_pr)
             set rel [expr {[string first $root/ $f] == 0 ? "\$PDK_ROOT/[string range $f [string length $root/] end]" : $f}]
-            lappend problems "missing kit file $rel (included by the model library)"
+            lappend problems "[expr {[file readable $f] ? {empty} : {missing}}] kit file $rel (included by the model library)"
         }
     }
 }

@@ -238,7 +238,12 @@ if {$history eq {}} {
     set history [expr {![catch {exec git -C $root rev-parse --show-toplevel} top] && [file normalize $top] eq $root ? $root : $here}]
 }
 set ffile [file join $root spec frozen.txt]
-if {[catch {exec git -C $history log --format=%H --reverse -- spec/frozen.txt} hs] || $hs eq {}} {
+# a clone without history (git clone --depth N) shows its oldest commit as adding every file: the
+# walk would see one version and pass with nothing to compare, so a shallow clone fails here
+if {![catch {exec git -C $history rev-parse --is-shallow-repository} sh] && [string trim $sh] eq "true"} {
+    check "frozen history" 0 "$history is a shallow clone: the history of spec/frozen.txt cannot be held (clone it whole, or run `git fetch --unshallow` in it)"
+    set hs {}
+} elseif {[catch {exec git -C $history log --format=%H --reverse -- spec/frozen.txt} hs] || $hs eq {}} {
     check "frozen history" 0 "no committed history of spec/frozen.txt in $history (git): [string range $hs 0 200]"
     set hs {}
 }

@@ -57,7 +57,11 @@ set hdr "id | block | figure | condition | bench | measure | check | limit | ci_
 proc row {id k l {cil -}  {ci nom} {so nom}} {
     return "$id | t | gate case | - | $id | x | $k | $l | $cil | ours | V | - | $ci | $so\n"
 }
-proc result {id text {corner tt_nom_27}} { spit [result_file $id $corner] $text }
+# a result file as flow/run_bench.tcl writes it: the text, then the form it ran in (an empty text
+# stays an empty file)
+proc result {id text {corner tt_nom_27} {form short}} {
+    spit [result_file $id $corner] [expr {$text eq "" ? "" : "${text}_form $form\n"}]
+}
 proc frozen_of {n} {
     set t "id | check | limit | brief | reason\n"
     for {set i 0} {$i < $n} {incr i} { append t "f$i | min | 0 | ours | -\n" }
@@ -104,8 +108,12 @@ check "check_spec exits 1 when a row fails" [expr {$code == 1}] "exit $code"
 
 # ------------------------------------------------------------ 3. the open list
 # one run per case: spec rows, results, open list; expected exit code and words in the output
-result g_low "x 0.5\n"; result g_high "x 1.5\n"; result g_low "x 0.5\n" ss_nom_27
-result g_err "ERROR ngspice: timestep too small\n"
+# the results of each case, written in the form its spec check runs
+proc open_results {form} {
+    result g_low "x 0.5\n" tt_nom_27 $form; result g_high "x 1.5\n" tt_nom_27 $form; result g_low "x 0.5\n" ss_nom_27 $form
+    result g_err "ERROR ngspice: timestep too small\n" tt_nom_27 $form
+}
+open_results short
 set two [row g_low min 1.0 - nom tt_nom_27,ss_nom_27][row g_high min 1.0]
 set ohdr "id | corner | measured | limit | cause | tracked\n"
 foreach {name spec open form code words} [list \
@@ -139,6 +147,7 @@ foreach {name spec open form code words} [list \
     set env(FLOW_SPEC_TABLES) [file join $dir spec2.tsv]
     set env(FLOW_OPEN_TABLE) [file join $dir open.tsv]
     set env(FLOW_FROZEN_TABLE) [file join $dir frozen2.txt]
+    open_results $form
     lassign [run tclsh $cs -form $form] c o
     set miss [lmap w $words {expr {[string first $w $o] >= 0 ? [continue] : $w}}]
     check "open list: $name" [expr {$c == $code && $miss eq {}}] "exit $c (want $code), missing [list $miss]: $o"
@@ -164,6 +173,7 @@ spit [file join $dir spec2.tsv] "$hdr[row g_runs eq 40 4]"
 spit [file join $dir frozen2.txt] [frozen_of 1]
 lassign [run tclsh $cs -form short] c o
 check "4 runs meet the short form's ci_limit 4" [expr {$c == 0 && [string match "*PASS g_runs*" $o]}] $o
+result g_runs "x 4\n" tt_nom_27 full
 lassign [run tclsh $cs -form full] c o
 check "4 runs fail the full form's 40" [expr {$c == 1 && [string match "*FAIL g_runs*" $o]}] $o
 

@@ -1,7 +1,8 @@
 #!/usr/bin/env tclsh
 # Self-tests of the machine set-up: flow/setup.tcl (`make setup`, the kit check) and .ci/setup (the
 # install of missing Debian packages, the version checks).  A wrong kit name, a PDK_ROOT that is
-# unset, empty or lacks one kit file, and a PATH without ngspice must each fail naming the cause;
+# unset, empty, lacks one kit file or holds it empty, a PATH without ngspice and an ngspice whose
+# version cannot be read must each fail naming the cause;
 # the real set-up must pass.  Installs nothing: the install path runs against stand-in apt tools.
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join [file dirname [info script]] lib.tcl]
@@ -35,6 +36,10 @@ proc mirror_without {src dst skip} {
 set iofile sky130A/libs.ref/sky130_fd_io/spice/sky130_fd_io.spice
 set nokit [file join $tmp kit_without_io]
 mirror_without $kit $nokit $iofile
+# the same kit with that file present but empty (a truncated install)
+set emptyio [file join $tmp kit_empty_io]
+mirror_without $kit $emptyio $iofile
+set fh [open [file join $emptyio $iofile] w]; close $fh
 set empty [file join $tmp empty_root]
 file mkdir $empty
 
@@ -67,6 +72,9 @@ set withng [tooldir path_with_ngspice $cmds]
 set others [lsearch -all -inline -not -regexp $cmds {^(ngspice|dpkg-query)$}]
 set nong [tooldir path_without_ngspice $others]
 stub $nong dpkg-query $nodeb
+# ngspice that answers -v with no version in its words (a garbled or foreign build)
+set garbled [tooldir path_garbled_ngspice $others]
+stub $garbled ngspice "#!/bin/sh\necho 'ngspice (development build, no release number)'\n"
 set aptlog [file join $tmp apt.log]
 set stubd [tooldir path_stub_apt $others]
 stub $stubd dpkg-query $nodeb
@@ -100,6 +108,7 @@ foreach {what envargs want} [list \
     "PDK_ROOT not a folder"       [list PDK_ROOT=$empty/nokit] "*PDK_ROOT '$empty/nokit' is not a directory*" \
     "PDK_ROOT unset"              {-u PDK_ROOT}           "*PDK_ROOT is not set*" \
     "the kit without its I/O SPICE" [list PDK_ROOT=$nokit] "*missing kit file \$PDK_ROOT/$iofile*" \
+    "the kit with its I/O SPICE empty" [list PDK_ROOT=$emptyio] "*empty kit file \$PDK_ROOT/$iofile*" \
     "PATH without ngspice"        [list PATH=$nong]       "*tool 'ngspice' not on PATH*" \
 ] {
     lassign [run_env $envargs $tclsh $setup] c o
@@ -139,6 +148,12 @@ foreach {what envargs want} [list \
 }
 lassign [run_env [ci_env $withng] $withng/bash $cisetup --check-only] c o
 check ".ci/setup --check-only passes on the PATH of symlinked tools" [expr {$c == 0}] "exit $c: $o"
+lassign [run_env [ci_env $garbled] $garbled/bash $cisetup --check-only] c o
+check ".ci/setup --check-only fails on an ngspice whose version cannot be read, naming it" \
+    [expr {$c != 0 && [string match "*could not read the version of ngspice*" $o]}] "exit $c: $o"
+lassign [run_env [ci_env $env(PATH) [list PDK_ROOT=$emptyio]] $bash $cisetup --check-only] c o
+check ".ci/setup --check-only fails on an empty kit file, naming it" \
+    [expr {$c != 0 && [string match "*empty kit file \$PDK_ROOT/$iofile*" $o]}] "exit $c: $o"
 lassign [run_env [ci_env $nong] $nong/bash $cisetup --check-only] c o
 check ".ci/setup --check-only fails on that PATH without ngspice, naming it" \
     [expr {$c != 0 && [string match "*missing: ngspice (Debian package ngspice)*" $o] && ![string match "*apt-get*" $o]}] "exit $c: $o"

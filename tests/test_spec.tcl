@@ -26,6 +26,7 @@ foreach t [spec_tables] {
     foreach r $trows {
         set miss [lmap k {id check limit ci_limit brief unit reason bench measure ci_corners signoff_corners} {expr {[dict exists $r $k] ? [continue] : $k}}]
         if {$miss ne {}} { check "[file tail $t]:[dict get $r _line]" 0 "malformed row: missing columns $miss"; continue }
+        if {[dict exists $rows [dict get $r id]]} { check "[dict get $r id] once" 0 "[file tail $t]:[dict get $r _line]: id written a second time"; continue }
         dict set rows [dict get $r id] $r
     }
 }
@@ -33,7 +34,13 @@ set frozen [dict create]
 if {[catch {read_table [frozen_file]} frows]} {
     check "frozen.txt readable" 0 "malformed table: $frows"; set frows {}
 }
-foreach r $frows { dict set frozen [dict get $r id] $r }
+# a frozen record written twice would let its second copy stand for the first
+foreach r $frows {
+    if {![dict exists $r id]} { check "frozen.txt:[dict get $r _line]" 0 "no id column"; continue }
+    if {[dict exists $frozen [dict get $r id]]} { check "[dict get $r id] frozen once" 0 "[file tail [frozen_file]]:[dict get $r _line]: recorded a second time"; continue }
+    dict set frozen [dict get $r id] $r
+}
+if {$frows eq {}} { check "frozen.txt rows" 0 "[frozen_file] records no row" }
 set FROZEN_COLS {check limit brief reason bench measure ci_corners signoff_corners}
 
 # every frozen row still exists with the same check, limit and brief figure

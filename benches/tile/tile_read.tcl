@@ -38,8 +38,11 @@ if {$form eq "short"} {
     foreach f [glob [file join $::ROOT cells cp4 *.spice]] {
         if {[file mtime $f] > [file mtime $res]} { die "$res is older than [file tail $f]: run cp4_load again" }
     }
-    set fh [open $res]; set rt [read $fh]; close $fh
-    if {![regexp -line {^vout_5u\s+(\S+)} $rt -> vo5] || ![is_number $vo5]} { die "no vout_5u in $res" }
+    # read strictly (flow/common.tcl): a failed, garbled or other-form cp4_load run gives no level
+    set R [read_result_form cp4_load $corner $form]
+    if {[dict exists $R ERROR]} { die "cp4_load at $corner has no valid result: [join [dict get $R ERROR] {; }]" }
+    if {![dict exists $R vout_5u]} { die "no vout_5u in $res" }
+    set vo5 [dict get $R vout_5u]
     puts "pump level from cp4_load $corner: vout_5u = $vo5 V"
     # keep the template's netlist part (everything before .control) and replace the analysis
     set i [string first "\n.control" $deck]

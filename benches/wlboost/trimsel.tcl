@@ -14,7 +14,8 @@ if {![regexp {^([a-z]+)_nom_27$} $corner -> proc]} { fail "trim is chosen at <pr
 set benches [load_benches]
 set vdd [corners::supply $corner [dict get $benches wlb_trim vnom]]
 set target [expr {$vdd + 0.4}]
-set r [read_result wlb_trim $corner]
+set form [expr {[dict exists $opts -form] ? [dict get $opts -form] : "short"}]
+set r [read_result_form wlb_trim $corner $form]
 if {[dict exists $r ERROR]} { fail "wlb_trim at $corner: [dict get $r ERROR]" }
 if {![dict exists $r dyn_mV]} { fail "wlb_trim at $corner has no dyn_mV" }
 set dyn [expr {[dict get $r dyn_mV]/1000.0}]

@@ -28,9 +28,17 @@ A comma list of corner names is also accepted.
 - Each row is checked when a table is read (`load_benches`, flow/common.tcl): `stage` and
   `timeout_s` positive integers, `vnom` a positive number or `-`, `kind` spice or tcl; a bad value
   is an error naming file:line, column and value.
-Results: `build/results/<bench>/<corner>.res` (`figure value` lines, or `ERROR cause`, or `HANG ...`;
-then `_runtime_s` and `_form`, the form of the run: cp4_stress takes cp4_load's figures only from a
-run of its own form).
+Results: `build/results/<bench>/<corner>.res`: one `figure value` line per figure, or `ERROR cause`,
+or `HANG ...`; then `_runtime_s` and last `_form`, the form of the run. The file is strict
+(`read_result_file`, flow/common.tcl): a figure written twice, a token after the value, a value
+that is not a finite number, a line that does not parse, an unknown `_` entry, a line after `_form`
+or no `_form` at all (an empty or truncated file) is an ERROR naming file and line, and the file
+then gives no figure. `run_bench.tcl` writes it so: a RESULT line that does not parse as
+`RESULT <figure> <number>`, a figure printed twice, a reserved name (`_...`, ERROR, HANG), a tool
+that exits non-zero or on a signal after printing figures: ERROR. The spec check holds `_form` to
+the form it checks (a short-form result in `-form full`, or the reverse, fails the row), and a
+bench that reads another's figures reads them with `read_result_form` (cp4_stress, the tile
+read's short form, the trim selection): a result of another form is an ERROR there too.
 Any tool error, missing RESULT, or NaN is an ERROR, never a pass.
 
 ### The hang guard

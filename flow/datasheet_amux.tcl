@@ -1,73 +1,59 @@
 #!/usr/bin/env tclsh
 # Generate doc/amux.md and doc/isink.md (use case 4: the analog mux and the load sink) from
 # build/results.  Every figure comes from a result file: the spec rows of spec/tile.tsv with
-# their value at tt_nom_27 and the worst corner of every corner run; a missing run is written
-# as MISSING (never typed in).  The design text is here, next to the tables it explains.
+# their value at tt_nom_27 and their lowest and highest value over the corners of the bench's
+# set (flow/datasheet_lib.tcl).  A result that is missing or in error is said so in its cell
+# ("not run: ...", "ERROR: ..."; beside a range, every corner without a figure is named), and a
+# spec row with such a corner has no verdict; both files are written, then the script exits 1
+# naming every such result.  The design text is here, next to the tables it explains.
 #   tclsh flow/datasheet_amux.tcl ?-outdir doc?
 source [file join [file dirname [info script]] common.tcl]
+source [file join [file dirname [info script]] datasheet_lib.tcl]
 set outdir [file join $::ROOT doc]
 foreach {k v} $argv {
     switch -- $k { -outdir { set outdir $v } default { die "unknown option $k" } }
 }
 proc g {x} { format %.4g $x }
-
-# value at tt_nom_27, min and max with their corners, over every corner with a result
-proc span {bench figure} {
-    set vals {}; set nom ""; set errs 0
-    foreach c [result_corners $bench] {
-        set r [read_result $bench $c]
-        if {[dict exists $r ERROR]} { incr errs; continue }
-        if {![dict exists $r $figure] || ![is_number [dict get $r $figure]]} continue
-        lappend vals [list $c [dict get $r $figure]]
-        if {$c eq "tt_nom_27"} { set nom [dict get $r $figure] }
-    }
-    if {$vals eq {}} { return {} }
-    set s [lsort -real -index 1 $vals]
-    dict create nom $nom lo [lindex $s 0] hi [lindex $s end] n [llength $vals] errs $errs
+# the corners of a span (ds::span) without a figure, for a cell: "; no figure at N corner(s): ..."
+proc badtext {s} {
+    set b [dict get $s bad]
+    expr {$b eq {} ? "" : "; no figure at [llength $b] corner(s): [join $b {, }]"}
 }
-proc spanstr {bench figure {unit ""}} {
-    set s [span $bench $figure]
-    if {$s eq {}} { return "**MISSING** ($bench: no result for $figure)" }
+# "tt_nom_27 | min (corner) | max (corner) | corners": the cells of a span
+proc spancells {s} {
+    if {[dict get $s n] == 0} { return "**no figure**[badtext $s] | | | 0" }
     lassign [dict get $s lo] clo vlo; lassign [dict get $s hi] chi vhi
     set t [expr {[dict get $s nom] eq "" ? "--" : [g [dict get $s nom]]}]
-    set e [expr {[dict get $s errs] ? ", [dict get $s errs] corner(s) failed" : ""}]
-    return "$t | [g $vlo] ($clo) | [g $vhi] ($chi) | [dict get $s n]$e"
+    return "$t | [g $vlo] ($clo) | [g $vhi] ($chi) | [dict get $s n][badtext $s]"
 }
-# spec rows of one block whose bench ran: figure, limit, tt, min, max, verdict over the corners run
+# spec rows of one block: figure, limit, tt, min, max, verdict over the corners of the bench's set
+# (no verdict while a corner has no figure)
 proc spec_summary {block} {
     set s "| row | figure | limit | tt_nom_27 | min (corner) | max (corner) | corners | verdict |\n"
     append s "|---|---|---|---|---|---|---|---|\n"
     foreach r [read_table [file join $::ROOT spec tile.tsv]] {
         if {[dict get $r block] ne $block} continue
-        set b [dict get $r bench]; set m [dict get $r measure]
         set chk [dict get $r check]; set lim [dict get $r limit]
-        set sp [span $b $m]
-        if {$sp eq {}} {
-            append s "| [dict get $r id] | [dict get $r figure] | $chk $lim | **MISSING** (no result of $b) | | | | |\n"
-            continue
+        set sp [ds::span [dict get $r bench] [dict get $r measure]]
+        set v "**no figure at [llength [dict get $sp bad]] corner(s)**"
+        if {[dict get $sp bad] eq {}} {
+            lassign [dict get $sp lo] clo vlo; lassign [dict get $sp hi] chi vhi
+            # the lowest and the highest value hold the row for every kind (flow/verdict.tcl)
+            set ok [expr {$chk eq "report" ? "" : [lindex [verdict::judge $chk $lim $vlo] 0] && [lindex [verdict::judge $chk $lim $vhi] 0]}]
+            set v [expr {$ok eq "" ? "report" : ($ok ? "pass" : "**FAIL**")}]
         }
-        lassign [dict get $sp lo] clo vlo; lassign [dict get $sp hi] chi vhi
-        # the lowest and the highest value hold the row for every kind (flow/verdict.tcl)
-        set ok [expr {$chk eq "report" ? "" : [lindex [verdict::judge $chk $lim $vlo] 0] && [lindex [verdict::judge $chk $lim $vhi] 0]}]
-        set v [expr {$ok eq "" ? "report" : ($ok ? "pass" : "**FAIL**")}]
-        if {[dict get $sp errs]} { set v "**FAIL** ([dict get $sp errs] corner(s) errored)" }
-        set t [expr {[dict get $sp nom] eq "" ? "--" : [g [dict get $sp nom]]}]
-        append s "| [dict get $r id] | [dict get $r figure] | $chk $lim [dict get $r unit] | $t | [g $vlo] ($clo) | [g $vhi] ($chi) | [dict get $sp n] | $v |\n"
+        append s "| [dict get $r id] | [dict get $r figure] | $chk $lim [dict get $r unit] | [spancells $sp] | $v |\n"
     }
     return $s
 }
 proc figtable {bench figs} {
     set s "| figure | tt_nom_27 | min (corner) | max (corner) | corners |\n|---|---|---|---|---|\n"
-    foreach {f what} $figs { append s "| $f: $what | [spanstr $bench $f] |\n" }
+    foreach {f what} $figs { append s "| $f: $what | [spancells [ds::span $bench $f]] |\n" }
     return $s
 }
-proc one {bench figure} {
-    set r [read_result $bench -]
-    if {[dict exists $r ERROR]} { return "**MISSING** ([lindex [dict get $r ERROR] 0])" }
-    expr {[dict exists $r $figure] ? [dict get $r $figure] : "**MISSING**"}
-}
+proc one {bench figure} { ds::fig $bench - $figure "" }
 proc stamp {} { clock format [clock seconds] -format {%Y-%m-%d %H:%M} -gmt 1 }
-proc write {file md} { set fh [open $file w]; puts -nonewline $fh $md; close $fh; puts "wrote $file" }
+proc write {file md} { file mkdir [file dirname $file]; set fh [open $file w]; puts -nonewline $fh $md; close $fh; puts "wrote $file" }
 
 # ================================ amux ================================
 set md "# amux — analog mux of the divided pump taps to the analog pad (generated)\n\n"
@@ -143,7 +129,7 @@ append md [figtable amux_char {
     leak_pad_vdda_nA "the kit pad alone at vdda (not the amux), nA"
 }]
 append md "\n## Every corner\n\n"
-append md [result_table amux_char {div_ratio_vout div_err_pct div_err_cal_pct ratio_boost ron_kohm leak_nA off_iso_mV leak_pad_vdda_nA}]
+append md [ds::table amux_char {div_ratio_vout div_err_pct div_err_cal_pct ratio_boost ron_kohm leak_nA off_iso_mV leak_pad_vdda_nA}]
 append md "\n## Layout\n\n"
 append md "`cells/amux/amux.tcl` (netlist-driven, `cells/isink/rowgen.tcl`): "
 append md "[one amux_layout width_um_amux] x [one amux_layout height_um_amux] um, "
@@ -199,9 +185,9 @@ append md [figtable isink_char {
     dreg_code30_5to10V_pct "code 30 change 5 -> 10 V, %"
 }]
 append md "\nMismatch (`isink_mc`, sign-off only):\n\n"
-append md [result_table isink_mc {mc_seeds mc_err_code1_max_pct mc_err_code30_max_pct mc_err_code1_sigma_pct mc_err_code30_sigma_pct mc_monotonic}]
+append md [ds::table isink_mc {mc_seeds mc_err_code1_max_pct mc_err_code30_max_pct mc_err_code1_sigma_pct mc_err_code30_sigma_pct mc_monotonic}]
 append md "\n## Every corner\n\n"
-append md [result_table isink_char {i_code1_uA err_code1_pct i_code30_uA err_code30_pct imax_uA monotonic compliance_V compliance_top_V i_code30_10V_uA}]
+append md [ds::table isink_char {i_code1_uA err_code1_pct i_code30_uA err_code30_pct imax_uA monotonic compliance_V compliance_top_V i_code30_10V_uA}]
 append md "\n## Layout\n\n"
 append md "`cells/isink/isink.tcl` (netlist-driven, `cells/isink/rowgen.tcl`, rows folded at 110 um): "
 append md "[one isink_layout width_um_isink] x [one isink_layout height_um_isink] um, "
@@ -213,3 +199,4 @@ append md {## Open points
   see i_code30_10V_uA.  A third stacked device would push the top of the range past 10.5 V.
 }
 write [file join $outdir isink.md] $md
+ds::finish "$outdir/amux.md, $outdir/isink.md"

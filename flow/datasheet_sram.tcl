@@ -1,32 +1,28 @@
 #!/usr/bin/env tclsh
 # Datasheet of the 8T bitcell and the 8x8 array (issue 6), generated from build/results.
-#   tclsh flow/datasheet_sram.tcl ?-png 0|1?
-# Writes doc/sram8t.md (cell area and picture, hold SNM, write margin, read current with and
-# without the boost, pattern tests, DRC/LVS, Monte Carlo summary) and doc/sram_mc.md (the per-seed
-# Monte Carlo table of build/run/sram_mc/ss_mm_nom_27/mc_table.tsv).  Every figure is read from
-# a result file; a missing result is printed as "not run", never filled in.
-# The cell picture (doc/img/sram_bitcell8t.png) is rendered by KLayout from build/layout/sram8x8/bitcell8t.gds.
+#   tclsh flow/datasheet_sram.tcl ?-png 0|1? ?-outdir doc?
+# Writes DIR/sram8t.md (cell area and picture, hold SNM, write margin, read current with and
+# without the boost, pattern tests, DRC/LVS, Monte Carlo summary) and DIR/sram_mc.md (the per-seed
+# Monte Carlo table of build/run/sram_mc/ss_mm_nom_27/mc_table.tsv); DIR is doc unless -outdir.
+# Every figure is read from a result file.  A result that is missing or in error is said so in its
+# cell and every corner of a bench's set is a row (flow/datasheet_lib.tcl); so is a missing
+# per-seed table.  The cell picture (DIR/img/sram_bitcell8t.png) is rendered by KLayout from
+# build/layout/sram8x8/bitcell8t.gds; a missing GDS, a KLayout that exits non-zero or writes no
+# PNG is said so where the picture would be (-png 0: not drawn, and said so).  Both files are
+# written, then the script exits 1 naming every such result.
 source [file join [file dirname [info script]] common.tcl]
+source [file join [file dirname [info script]] datasheet_lib.tcl]
 set png 1
-foreach {k v} $argv { if {$k eq "-png"} { set png $v } }
-
-proc res {bench corner} { read_result $bench $corner }
-proc fig {d k {fmt %.3g}} {
-    if {[dict exists $d ERROR]} {
-        if {[string match "*no result file*" [dict get $d ERROR]]} { return "not run" }
-        return "ERROR"
+set outdir [file join $::ROOT doc]
+foreach {k v} $argv {
+    switch -- $k {
+        -png { if {$v ni {0 1}} { die "-png 0|1, not '$v'" }; set png $v }
+        -outdir { set outdir $v }
+        default { die "unknown option $k" }
     }
-    if {![dict exists $d $k]} { return "not run" }
-    return [format $fmt [dict get $d $k]]
 }
-# corners that have a result file for a bench, in corner-table order
-proc have {bench} {
-    set out {}
-    foreach c [concat [corners::set_of full] [corners::set_of mcss] -] {
-        if {[file exists [result_file $bench $c]]} { lappend out $c }
-    }
-    return $out
-}
+# a figure of a run, or the text why not (flow/datasheet_lib.tcl)
+proc fig {bench corner k {fmt %.3g}} { ds::fig $bench $corner $k $fmt }
 set now [clock format [clock seconds] -format "%Y-%m-%d %H:%M UTC" -gmt 1]
 set L {}
 lappend L "# bitcell8t and sram8x8: our 8T cell and 8x8 array at 0.9 V" ""
@@ -45,22 +41,15 @@ foreach {inst role} {XPU "pull-up (in bitcell8t_inv)" XPD "pull-down (in bitcell
     if {[regexp -line -nocase "^$inst\\s.*W=(\\S+)\\s+L=(\\S+)" $deck -> w l]} { lappend L "| $inst | $role | $w | $l |" }
 }
 lappend L ""
-set drc [res sram_drc -]
-lappend L "Cell area: [fig $drc cell_area_um2 %.1f] um^2 ([fig $drc cell_width_um %.2f] x [fig $drc cell_height_um %.2f] um);" \
-          "8x8 array (cells only, with the vdd/vss straps): [fig $drc array_area_um2 %.0f] um^2." \
+lappend L "Cell area: [fig sram_drc - cell_area_um2 %.1f] um^2 ([fig sram_drc - cell_width_um %.2f] x [fig sram_drc - cell_height_um %.2f] um);" \
+          "8x8 array (cells only, with the vdd/vss straps): [fig sram_drc - array_area_um2 %.0f] um^2." \
           "The cell is drawn for a first rule-clean result, not for density: one diffusion per device," \
           "every terminal on a met1 stub, nets on met2 tracks, bitlines on met3." ""
-if {$png} {
-    set gds [file join $::BUILD layout sram8x8 bitcell8t.gds]
-    set img [file join $::ROOT doc img sram_bitcell8t.png]
-    if {[file exists $gds]} {
-        file mkdir [file dirname $img]
-        if {[catch {exec klayout -b -r [file join $::ROOT flow gds_png.rb] -rd gds=$gds -rd out=$img -rd w=640 -rd h=300 2>@1} e]} {
-            puts "klayout: $e"
-        }
-    }
-}
-if {[file exists [file join $::ROOT doc img sram_bitcell8t.png]]} {
+if {!$png} {
+    lappend L "Cell picture: not drawn (-png 0)." ""
+} elseif {[set why [ds::picture [file join $::BUILD layout sram8x8 bitcell8t.gds] [file join $outdir img sram_bitcell8t.png] 640 300]] ne ""} {
+    lappend L "Cell picture (KLayout from build/layout/sram8x8/bitcell8t.gds): $why" ""
+} else {
     lappend L {![bitcell8t layout](img/sram_bitcell8t.png)} ""
 }
 
@@ -76,11 +65,13 @@ lappend L "- Hold SNM (\`sram_hold\`): butterfly of the two storage inverters, l
           "  the boost rail." ""
 lappend L "| corner | hold SNM (mV) | write margin (mV) | Iread off (uA) | Iread on (uA) | on/off | idle rwl driver leak (nA) |" \
           "|---|---|---|---|---|---|---|"
-set cs [lsort -unique [concat [have sram_hold] [have sram_write] [have sram_read]]]
-foreach c [corners::set_of full] {
-    if {$c ni $cs} continue
-    set h [res sram_hold $c]; set w [res sram_write $c]; set r [res sram_read $c]
-    lappend L "| $c | [fig $h hsnm_mV %.0f] | [fig $w wm_mV %.0f] | [fig $r iread_off_uA %.2f] | [fig $r iread_on_uA %.2f] | [fig $r iread_ratio %.2f] | [fig $r rwl_idle_leak_nA %.3g] |"
+# every corner of each bench's set; "-" where a corner is not in that bench's set
+foreach b {sram_hold sram_write sram_read} { set have($b) [ds::corners $b] }
+foreach c [lsort -unique [concat $have(sram_hold) $have(sram_write) $have(sram_read)]] {
+    set h [expr {$c in $have(sram_hold) ? [fig sram_hold $c hsnm_mV %.0f] : "-"}]
+    set w [expr {$c in $have(sram_write) ? [fig sram_write $c wm_mV %.0f] : "-"}]
+    set r [expr {$c in $have(sram_read) ? [lmap {k fm} {iread_off_uA %.2f iread_on_uA %.2f iread_ratio %.2f rwl_idle_leak_nA %.3g} {fig sram_read $c $k $fm}] : {- - - -}}]
+    lappend L "| $c | $h | $w | [join $r { | }] |"
 }
 lappend L ""
 
@@ -101,43 +92,36 @@ lappend L "Periphery (\`cells/sram8x8/sram8x8.spice\`, schematic only, not drawn
           "Every read is done with the boost on and again with it off; fails = cell reads that differ from what was written." ""
 lappend L "| bench | corner | form | fails boost on | fails boost off | cells read per setting |" "|---|---|---|---|---|---|"
 foreach b {sram_pattern sram_pex_pattern} {
-    foreach c [have $b] {
-        set d [res $b $c]
-        set tbl [file join $::BUILD run $b $c pattern_table.tsv]
-        set form "?"
-        if {[file exists $tbl]} {
-            set fh [open $tbl]; set t [read $fh]; close $fh
-            set form [expr {[string match "*March*" $t] ? "full" : "short"}]
-        }
-        lappend L "| $b | $c | $form | [fig $d fails_on %.0f] | [fig $d fails_off %.0f] | [fig $d bits_checked %.0f] |"
+    foreach c [ds::corners $b] {
+        lassign [ds::get $b $c] ok d
+        if {!$ok} { lappend L "| $b | $c | $d | | | |"; continue }
+        set form [expr {[dict exists $d _form] ? [dict get $d _form] : "unrecorded"}]
+        lappend L "| $b | $c | $form | [fig $b $c fails_on %.0f] | [fig $b $c fails_off %.0f] | [fig $b $c bits_checked %.0f] |"
     }
 }
 lappend L "" "\`sram_pex_pattern\` runs the same test on the tile's sram8x8 cell (periphery, local bus and array)" \
           "C-extracted whole (\`flow/pex.tcl tile sram8x8\`, bench tile_pex_sram)." ""
-set lvs0 [res sram_lvs -]
-lappend L "Extracted total C (\`sram_lvs\`, C-only PEX of the array): rbl0 [fig $lvs0 c_rbl0_fF %.1f] fF, rwl0 [fig $lvs0 c_rwl0_fF %.1f] fF," \
-          "wwl0 [fig $lvs0 c_wwl0_fF %.1f] fF, wbl0 [fig $lvs0 c_wbl0_fF %.1f] fF.  The read-window hand estimate assumed C_rbl = 8 fF;" \
+lappend L "Extracted total C (\`sram_lvs\`, C-only PEX of the array): rbl0 [fig sram_lvs - c_rbl0_fF %.1f] fF, rwl0 [fig sram_lvs - c_rwl0_fF %.1f] fF," \
+          "wwl0 [fig sram_lvs - c_wwl0_fF %.1f] fF, wbl0 [fig sram_lvs - c_wbl0_fF %.1f] fF.  The read-window hand estimate assumed C_rbl = 8 fF;" \
           "the wide cell (long wires) makes the extracted read bitline heavier than that." ""
 
 # ---- physical
-set lvs [res sram_lvs -]
 lappend L "## DRC and LVS" ""
 lappend L "| check | result |" "|---|---|"
-lappend L "| Magic drc(full), bitcell8t tiled 2x2 | [fig $drc drc_errors_cell %.0f] errors |" \
-          "| Magic drc(full), sram8x8_array | [fig $drc drc_errors_array %.0f] errors |" \
-          "| netgen LVS bitcell8t (pins, sizes) | match = [fig $lvs lvs_match_cell %.0f], property errors [fig $lvs lvs_property_errors_cell %.0f] |" \
-          "| netgen LVS sram8x8_array (pins, sizes) | match = [fig $lvs lvs_match_array %.0f], property errors [fig $lvs lvs_property_errors_array %.0f] |" ""
+lappend L "| Magic drc(full), bitcell8t tiled 2x2 | [fig sram_drc - drc_errors_cell %.0f] errors |" \
+          "| Magic drc(full), sram8x8_array | [fig sram_drc - drc_errors_array %.0f] errors |" \
+          "| netgen LVS bitcell8t (pins, sizes) | match = [fig sram_lvs - lvs_match_cell %.0f], property errors [fig sram_lvs - lvs_property_errors_cell %.0f] |" \
+          "| netgen LVS sram8x8_array (pins, sizes) | match = [fig sram_lvs - lvs_match_array %.0f], property errors [fig sram_lvs - lvs_property_errors_array %.0f] |" ""
 
 # ---- Monte Carlo
 set mcc ss_mm_nom_27
-set mc [res sram_mc $mcc]
 set tbl [file join $::BUILD run sram_mc $mcc mc_table.tsv]
 lappend L "## Monte Carlo (local mismatch, 0.9 V, ss, 27 C)" ""
 lappend L "Library section ss_mm (every device gets its own mismatch draw); seeds 1..N fixed" \
           "(\`setseed N; mc_source\` in one ngspice run).  Per seed: write all cells 0, read all rows (boost on, then off)," \
           "write all 1, read again.  A run fails if any cell read differs." ""
 lappend L "| runs | runs failing, boost on | runs failing, boost off |" "|---|---|---|"
-lappend L "| [fig $mc mc_runs %.0f] | [fig $mc mc_fails_on %.0f] | [fig $mc mc_fails_off %.0f] |" ""
+lappend L "| [fig sram_mc $mcc mc_runs %.0f] | [fig sram_mc $mcc mc_fails_on %.0f] | [fig sram_mc $mcc mc_fails_off %.0f] |" ""
 lappend L {Per-seed table: [doc/sram_mc.md](sram_mc.md).} ""
 lappend L "## Regenerate" ""
 lappend L "    tclsh flow/run_all.tcl -form short -block sram      ;# or -form full (signoff corners, 40 MC seeds)" \
@@ -168,7 +152,8 @@ lappend L "- Cell sizing at 0.9 V: the narrow thin-oxide devices are close to th
           "  the hardest (see the pattern table when the signoff form has run)." \
           "- The cell layout is large (one diffusion per device, met1 stubs, met2 tracks); its long wires dominate the" \
           "  extracted bitline and wordline C.  A dense, shared-diffusion cell is the obvious next step." ""
-set fh [open [file join $::ROOT doc sram8t.md] w]; puts $fh [join $L \n]; close $fh
+file mkdir $outdir
+set fh [open [file join $outdir sram8t.md] w]; puts $fh [join $L \n]; close $fh
 
 # ---- doc/sram_mc.md
 set M {}
@@ -180,15 +165,21 @@ if {[file exists $tbl]} {
     set info ""; regexp {\((.*)\)} $hdr -> info
     lappend M "Condition: 0.9 V, ss with local mismatch (ss_mm), 27 C; boost on = rwl driver on the ideal" \
               "VDD+0.4 V supply.  Run details: $info."
-    lappend M "" "Summary: runs [fig $mc mc_runs %.0f], failing with boost on [fig $mc mc_fails_on %.0f], failing with boost off [fig $mc mc_fails_off %.0f]." ""
+    lappend M "" "Summary: runs [fig sram_mc $mcc mc_runs %.0f], failing with boost on [fig sram_mc $mcc mc_fails_on %.0f], failing with boost off [fig sram_mc $mcc mc_fails_off %.0f]." ""
     lappend M "| seed | cell reads wrong, boost on | cell reads wrong, boost off | worst dout margin on (V) | worst dout margin off (V) |" "|---|---|---|---|---|"
     foreach r [lrange $rows 1 end] {
         lassign [split $r \t] s a b c d
         lappend M "| $s | $a | $b | $c | $d |"
     }
+    if {[llength $rows] < 2} {
+        ds::problem "[ds::at sram_mc $mcc]: per-seed table build/run/sram_mc/$mcc/mc_table.tsv has no seed row"
+        lappend M "" "ERROR: the per-seed table has no seed row."
+    }
     lappend M "" "Margin = distance of the sampled dout from VDD/2 in the right direction (negative = wrong read)."
 } else {
-    lappend M "No Monte Carlo table: bench sram_mc not run."
+    ds::problem "[ds::at sram_mc $mcc]: no per-seed table build/run/sram_mc/$mcc/mc_table.tsv"
+    lappend M "not run: no per-seed table build/run/sram_mc/$mcc/mc_table.tsv (bench sram_mc)."
 }
-set fh [open [file join $::ROOT doc sram_mc.md] w]; puts $fh [join $M \n]; close $fh
-puts "wrote doc/sram8t.md doc/sram_mc.md"
+set fh [open [file join $outdir sram_mc.md] w]; puts $fh [join $M \n]; close $fh
+puts "wrote [file join $outdir sram8t.md] [file join $outdir sram_mc.md]"
+ds::finish "[file join $outdir sram8t.md], [file join $outdir sram_mc.md]"

@@ -1,13 +1,19 @@
 #!/usr/bin/env tclsh
-# Generate doc/wlboost.md (wordline-boost datasheet) and doc/img/wlb_*.svg from build/results.
-# Every number comes from a result file; a missing run is printed as "--" (never typed in).
+# Generate doc/wlboost.md (wordline-boost datasheet) and doc/img/wlb_*.svg (beside the output) from
+# build/results.
+# Every number comes from a result file.  A result that is missing or in error is said so in its
+# cell and every corner of the bench's set is a row (flow/datasheet_lib.tcl); a corner that a plot
+# cannot show is named under the plot.  The file is written, then the script exits 1 naming every
+# such result.
 #   tclsh flow/datasheet_wlboost.tcl ?-out doc/wlboost.md?
 source [file join [file dirname [info script]] common.tcl]
+source [file join [file dirname [info script]] datasheet_lib.tcl]
 set out [file join $::ROOT doc wlboost.md]
-foreach {k v} $argv { if {$k eq "-out"} { set out $v } }
+foreach {k v} $argv {
+    switch -- $k { -out { set out $v } default { die "unknown option $k" } }
+}
 set imgdir [file join [file dirname $out] img]
 file mkdir $imgdir
-proc fmt {d f} { expr {[dict exists $d $f] ? [format %.4g [dict get $d $f]] : "--"} }
 # small SVG line plot: series = list of {name color {x y x y ...}}
 proc svgplot {file title xl yl series {hl {}}} {
     set W 480; set H 300; set L 60; set R 20; set T 30; set B 45
@@ -67,44 +73,46 @@ append md "trims a die: the code whose level is closest to 1.30 V (`wlb_trimsel`
 append md "`<process>_nom_27`, written to `build/results/wlboost_trim/<process>.code`). The code is then\n"
 append md "held at every supply and temperature of that process (`wlb_reg`).\n\n"
 append md "### Chosen codes\n\n"
-append md [result_table wlb_trimsel {code level_sel_V err_sel_mV edge_code}]
+append md [ds::table wlb_trimsel {code level_sel_V err_sel_mV edge_code}]
 append md "\n### Trim sweep (level_codeN = static regulation threshold of code N; dyn_mV = closed-loop offset, measured at <process>_nom_27 where the code is chosen)\n\n"
-append md [result_table wlb_trim {trim_monotonic step_mV_min step_mV_max dyn_mV level_code0 level_code1 level_code2 level_code3 level_code4 level_code5 level_code6 level_code7}]
+append md [ds::table wlb_trim {trim_monotonic step_mV_min step_mV_max dyn_mV level_code0 level_code1 level_code2 level_code3 level_code4 level_code5 level_code6 level_code7}]
 # plot: level vs code per corner
 set series {}; set cols {#1f77b4 #d62728 #2ca02c #9467bd #ff7f0e #8c564b #e377c2}
-set i 0
-foreach c [result_corners wlb_trim] {
-    set d [read_result wlb_trim $c]
-    if {[dict exists $d ERROR]} continue
-    set pts {}
-    for {set k 0} {$k < 8} {incr k} { if {[dict exists $d level_code$k]} { lappend pts $k [dict get $d level_code$k] } }
-    lappend series [list $c [lindex $cols [expr {$i % [llength $cols]}]] $pts]; incr i
+set i 0; set left {}
+foreach c [ds::corners wlb_trim] {
+    set pts {}; set why {}
+    for {set k 0} {$k < 8} {incr k} {
+        set v [ds::fig wlb_trim $c level_code$k ""]
+        if {[is_number $v]} { lappend pts $k $v } elseif {$v ni $why} { lappend why $v }
+    }
+    if {$why ne {}} { lappend left "$c ([join $why {; }])" }
+    if {$pts ne {}} { lappend series [list $c [lindex $cols [expr {$i % [llength $cols]}]] $pts]; incr i }
 }
 if {[svgplot [file join $imgdir wlb_trim.svg] "wlboost level versus trim code" "code" "level (V)" $series]} {
     append md "\n!\[level versus code\](img/wlb_trim.svg)\n"
 }
+if {$left ne {}} { append md "\nNot in the plot, or not every code: [join $left {, }].\n" }
 append md "\n## Regulation with the process's code (wlb_reg)\n\n"
 append md "level_V: mean of vboost over 2.2..3 us (wordline switched on at 2 us); err_mV = level - (vdd + 0.4);\n"
 append md "ripple_mV: max - min in that window; tsettle_us: from en (0.2 us) until vboost stays within 40 mV of\n"
 append md "its mean; idd_uA: mean vdd current in the window with the wordline load; drift_mV: mean over\n2.6..3 us minus mean over 2.2..2.6 us (non-zero = not yet in regulation).\n\n"
-append md [result_table wlb_reg {code level_V err_mV ripple_mV tsettle_us idd_uA wl_droop_mV drift_mV}]
-set pts {}; set k 0; set names {}
-foreach c [result_corners wlb_reg] {
-    set d [read_result wlb_reg $c]
-    if {[dict exists $d ERROR] || ![dict exists $d err_mV]} continue
-    lappend pts $k [dict get $d err_mV]; lappend names "$k=$c"; incr k
+append md [ds::table wlb_reg {code level_V err_mV ripple_mV tsettle_us idd_uA wl_droop_mV drift_mV}]
+set pts {}; set k 0; set names {}; set left {}; set worst {}; set wv 0
+foreach c [ds::corners wlb_reg] {
+    set v [ds::fig wlb_reg $c err_mV ""]
+    if {![is_number $v]} { lappend left "$c ($v)"; continue }
+    lappend pts $k $v; lappend names "$k=$c"; incr k
+    if {abs($v) >= abs($wv)} { set wv $v; set worst $c }
 }
 if {$pts ne {} && [svgplot [file join $imgdir wlb_err.svg] "level error per corner (limits +-40 mV)" "corner index" "err (mV)" [list [list err #1f77b4 $pts]] {-40 40}]} {
     append md "\n!\[error per corner\](img/wlb_err.svg)\n\nCorner index: [join $names {, }]\n"
 }
-set worst {}; set wv 0
-foreach c [result_corners wlb_reg] {
-    set d [read_result wlb_reg $c]
-    if {[dict exists $d err_mV] && abs([dict get $d err_mV]) >= abs($wv)} { set wv [dict get $d err_mV]; set worst $c }
+if {$left ne {}} { append md "\nNot in the plot: [join $left {, }].\n" }
+if {$worst ne {}} {
+    append md "\nWorst |err| over the corners with a figure: [format %.1f $wv] mV at $worst[expr {$left ne {} ? " ([llength $left] corner(s) without one, above)" : ""}].\n"
 }
-if {$worst ne {}} { append md "\nWorst |err| over the corners run: [format %.1f $wv] mV at $worst.\n" }
 append md "\n## Comparator offset (wlb_offset, fixed-seed local mismatch MC)\n\n"
-append md [result_table wlb_offset {nseed offset_sigma_mV offset_max_mV offset_mean_mV level_sigma_mV}]
+append md [ds::table wlb_offset {nseed offset_sigma_mV offset_max_mV offset_mean_mV level_sigma_mV}]
 append md "\noffset_* are input-referred (at x, x = 0.69 vboost); level_sigma_mV is the static level's\n"
 append md "spread at vboost from all mismatch (comparator, divider, reference). A per-process trim\n"
 append md "does not remove it: it adds to the corner error above.\n"
@@ -113,16 +121,14 @@ append md "Magic Tcl generator cells/wlboost/wlboost.tcl (kit device generators)
 append md "cell; LVS: netgen against the hand-written subcircuit (flow/lvs.tcl), top and each cell.\n\n"
 append md "| check | cell | result |\n|---|---|---|\n"
 foreach {b cell f} {wlb_drc {all cells} drc_errors wlb_lvs wlboost lvs_match wlb_lvs wlboost lvs_property_errors wlb_lvs_pump wlb_pump lvs_match wlb_lvs_hv wlb_hv lvs_match wlb_lvs_lv wlb_lv lvs_match wlb_lvs_res wlb_res lvs_match} {
-    set d [read_result $b -]
-    set v [expr {[dict exists $d $f] ? [dict get $d $f] : ([dict exists $d ERROR] ? "ERROR" : "--")}]
-    append md "| $b $f | $cell | $v |\n"
+    append md "| $b $f | $cell | [ds::fig $b - $f ""] |\n"
 }
-set d [read_result wlb_layout -]
 foreach c {wlboost wlb_res wlb_lv wlb_hv wlb_pump} {
-    if {[dict exists $d width_um_$c]} { append md "\n$c: [dict get $d width_um_$c] x [dict get $d height_um_$c] um" }
+    append md "\n$c: [ds::fig wlb_layout - width_um_$c ""] x [ds::fig wlb_layout - height_um_$c ""] um"
 }
 append md "\n"
 append md "\n### Post-layout regulation (wlb_pex_reg)\n\n"
-append md [result_table wlb_pex_reg {code level_V err_mV ripple_mV tsettle_us idd_uA}]
+append md [ds::table wlb_pex_reg {code level_V err_mV ripple_mV tsettle_us idd_uA}]
 set fh [open $out w]; puts -nonewline $fh $md; close $fh
 puts "wrote $out"
+ds::finish $out

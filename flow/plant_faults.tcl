@@ -2,12 +2,13 @@
 # Plant faults in copies of the design and prove the checks catch them.
 #   tclsh flow/plant_faults.tcl ?-table faults/faults.tsv? ?-only id,id? ?-jobs N? ?-list? ?-dry?
 #   (-dry: prep and edit only, no check; -list: print the table; -control always: run the
-#    clean check in every copy before the edits instead of reusing build/results)
+#    clean check in every copy before the edits instead of reusing a fresh one of build/results)
 #   tclsh flow/plant_faults.tcl -edit build/.../file "HOW"   (try edits on a file under build/)
 #
 # The fault table (faults/faults.tsv, '|'-separated, see its header) has one row per fault:
 #   id | block | status | where | prep | how | check | corner | catch | note
-#   status  active | pending   (pending: the target does not exist yet; listed, not run)
+#   status  active | pending   (pending: the target does not exist yet; listed with its note, not
+#           run, and a failure: counted on the escaped side of the closing line)
 #   where   the file edited, relative to the repo root (a netlist under cells/, or a layout
 #           file the prep benches generate under build/, e.g. build/layout/cp4/cp4.mag)
 #   prep    benches run first in the copy, as bench@corner,bench@corner (- for none); this
@@ -27,13 +28,21 @@
 # prep benches run there (tree/flow/run_bench.tcl, so ROOT and BUILD are the copy's own), the
 # edits are applied there, then the check bench runs there.  Nothing outside build/faults is
 # touched.  An edit that matches nothing, or leaves the file unchanged, is an ERROR (not a
-# catch); so is a failed prep or a check bench that errors.  A prep, control or check run that
+# catch); so is a failed prep or a check bench that errors.
+# The control: before the edits the clean design's figure must NOT be caught.  It is the check
+# bench's result in the main build/results when that is fresh and of the control's form: its _form
+# is short (the control is defined in the short form, whatever BENCH/FORM the check runs), it has
+# no ERROR or HANG line, and it is newer than every file under cells/, benches/, flow/, spec/ and
+# tests/cases/faults/ of the tree (what git tracks there and anything else lying there; the same
+# second is not newer).  Otherwise (and with -control always, or a catch that reads the log) the
+# check runs in the copy before the edits; the table's "clean (...)" says which, and why.  A prep, control or check run that
 # does not end within its hang guard (HANG, flow/run_bench.tcl) makes the fault HANG: a machine
 # error, neither caught nor escaped, and a failure.
 # Jobs: FLOW_JOBS (default 2) or -jobs N, a positive integer.
-# Prints: fault | where | check | verdict | figure or message | seconds, then
-#   "hang: N ..." when a fault hung, and "faults: N caught, N escaped" (escaped includes errors
-# and hangs) and exits 1 unless all non-pending rows are caught.
+# Prints: fault | where | check | verdict | figure or message | seconds, then the pending rows with
+#   their notes, "hang: N ..." when a fault hung, "pending: N ..." when a row is pending, and
+#   "faults: N caught, N escaped" (escaped includes errors, hangs and pending rows) and exits 1
+#   unless every row run is caught and none is pending.
 source [file join [file dirname [info script]] common.tcl]   ;# ROOT BUILD read_table die
 set ::SELF [file normalize [info script]]
 
@@ -459,6 +468,37 @@ proc eval_catch {expr d tree corner bench lf} {
     return [list $res [join $txt "; "]]
 }
 
+# The newest source a result of the main build depends on: {mtime file} over every file under
+# cells/, benches/, flow/, spec/ and tests/cases/faults/ of the tree (the planter's own test benches
+# live there), tracked by git or not.
+proc newest_source {} {
+    set best [list 0 {}]
+    set dirs [lmap d {cells benches flow spec tests/cases/faults} {file join $::ROOT $d}]
+    while {[llength $dirs]} {
+        set dirs [lassign $dirs d]
+        foreach f [glob -nocomplain -directory $d * .*] {
+            if {[file tail $f] in {. ..}} continue
+            if {[file isdirectory $f]} { lappend dirs $f; continue }
+            if {[file mtime $f] > [lindex $best 0]} { set best [list [file mtime $f] $f] }
+        }
+    }
+    return $best
+}
+# The control's result from the main build, or why it cannot serve (the rule in the header):
+# returns {dict ""} or {"" why}.
+proc main_control {bench cdir} {
+    set mf [file join $::BUILD results $bench $cdir.res]
+    set rel "build/results/$bench/$cdir.res"
+    if {![file exists $mf]} { return [list "" "no $rel"] }
+    if {[catch {read_result_file $mf} d]} { return [list "" "$rel unreadable: $d"] }
+    if {[dict exists $d ERROR]} { return [list "" "$rel has no figure: [lindex [dict get $d ERROR] 0]"] }
+    set form [expr {[dict exists $d _form] ? [dict get $d _form] : "unrecorded"}]
+    if {$form ne "short"} { return [list "" "$rel is of the $form form, not short"] }
+    lassign [newest_source] m f
+    if {[file mtime $mf] <= $m} { return [list "" "$rel is not newer than [string range $f [string length $::ROOT/] end]"] }
+    list $d ""
+}
+
 # Run prep benches (a flat list bench corner ...) in the copy; returns "" or the first failure as
 # {error message} or {hang message}.
 proc run_preps {tree list what} {
@@ -500,20 +540,24 @@ proc run_fault {row} {
     regexp {^([^/]+)/(\S+)$} $bench -> bench form
     set cdir [expr {$corner eq "-" ? "na" : $corner}]
     # Control: the clean design must NOT be caught, or the catch proves nothing.  Its result is
-    # taken from the main build (build/results, fresh in `make test` after the bench stage) or,
-    # when that is missing, when the catch reads the log (msg~) or with -control always, from
-    # the check run in the copy before the edits.
+    # the main build's when fresh and of the short form (main_control, the rule in the header),
+    # else the check run in the copy before the edits.
     if {!$::dry} {
-        set mf [file join $::BUILD results $bench $cdir.res]
-        set ml [file join $::BUILD run $bench $cdir log.txt]
-        if {$::control eq "always" || ![file exists $mf] || [string match *msg~* [dict get $row catch]]} {
+        if {$::control eq "always"} {
+            set why "-control always"
+        } elseif {[string match *msg~* [dict get $row catch]]} {
+            set why "the catch reads the check's log"
+        } else {
+            lassign [main_control $bench $cdir] cd why
+        }
+        if {$why ne ""} {
             set cd [run_bench_in $tree $bench $corner]
             set cl [file join $dir clean_log.txt]
             set tl [file join $tree build run $bench $cdir log.txt]
             if {[file exists $tl]} { file copy -force $tl $cl }
-            set csrc "control run"
+            set csrc "control run \[$why\]"
         } else {
-            set cd [read_result_file $mf]; set cl $ml; set csrc "build/results"
+            set cl [file join $::BUILD run $bench $cdir log.txt]; set csrc "build/results"
         }
         if {[dict exists $cd HANG]} {
             return [list hang "clean check ($csrc): HANG [join [dict get $cd HANG] {; }]"]
@@ -676,6 +720,7 @@ if {[llength $pending]} {
         puts [format "  %-20s %-40s %s%s" [dict get $r id] $w [dict get $r note] $hint]
     }
 }
+set npend [llength $pending]
 set tot [format %.1f [expr {([::tcl::clock::milliseconds]-$T0)/1000.0}]]
 puts ""
 puts "fault run: ${tot} s wall, [llength $active] run, [llength $pending] pending, $nerr errors, $nhang hang"
@@ -683,5 +728,7 @@ if {$::dry} { puts "dry run (edits only, no checks): $nedit edited, $nerr errors
 # a fault whose run hung is neither caught nor escaped: a machine error, counted on the escaped
 # side of the closing line (tests/run.tcl reads that line as "N passed, N failed")
 if {$nhang} { puts "hang: $nhang fault[expr {$nhang == 1 ? {} : {s}}] with a run that did not end within its hang guard (not caught, not escaped: a machine error; counted as escaped below)" }
-puts "faults: $ncaught caught, [expr {$nesc + $nerr + $nhang}] escaped"
-exit [expr {($nesc + $nerr + $nhang) > 0}]
+# a pending row is a fault the checks are not shown to catch: a failure, counted the same way
+if {$npend} { puts "pending: $npend fault row[expr {$npend == 1 ? {} : {s}}] not run ([join [lmap r $pending {dict get $r id}] {, }]; causes in the notes above; counted as escaped below)" }
+puts "faults: $ncaught caught, [expr {$nesc + $nerr + $nhang + $npend}] escaped"
+exit [expr {($nesc + $nerr + $nhang + $npend) > 0}]

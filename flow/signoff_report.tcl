@@ -15,8 +15,11 @@
 #           figure of the bench it is compared with at each corner;
 #   a summary: per row with a limit, the worst corner, value, limit, margin and verdict.
 # A cell whose result is missing, failed (ERROR), not a number, not of the full form (its _form
-# line, flow/run_bench.tcl) or older than -since (a result this run did not write) says so, and
-# the script exits 1 after writing the report.  An unknown block is an error naming the known ones.
+# line, flow/run_bench.tcl) or older than -since (a result this run did not write) says so (the
+# same holds for the figure of a comparison bench beside it), and every corner of a row's set is a
+# cell, never left out; the report is written, then the script exits 1 with one line naming every
+# such cell (the rule of every generated document, flow/datasheet_lib.tcl).  An unknown block is an
+# error naming the known ones.
 source [file join [file dirname [info script]] common.tcl]
 
 if {[llength $argv] < 1 || [string match -* [lindex $argv 0]]} {
@@ -51,7 +54,8 @@ if {[catch {set orows [verdict::open_read]} err]} { die "open list: $err" }
 set openat [dict create]
 foreach o $orows { dict set openat [list [dict get $o id] [dict get $o corner]] 1 }
 
-set nbad 0
+# the cells without a figure: "row @ corner (bench): why"
+set bad {}
 set tally [dict create met 0 reported 0 open 0 fail 0 nofig 0]
 # One figure of one run: dict with ok (1 = a number), v, text (the cell's words when not ok)
 proc figure {bench corner meas} {
@@ -101,7 +105,7 @@ proc cell {r c} {
     set bench [dict get $r bench]; set meas [dict get $r measure]
     set fg [figure $bench $c $meas]
     if {![dict get $fg ok]} {
-        incr ::nbad; dict incr ::tally nofig
+        lappend ::bad "[dict get $r id] @ $c ($bench): [dict get $fg text]"; dict incr ::tally nofig
         return [list "**[dict get $fg text]**" NOFIG {}]
     }
     set v [dict get $fg v]
@@ -154,7 +158,8 @@ dict for {bench grs} $groups {
             append line " $txt |"
             if {[info exists BESIDE($bench)]} {
                 set fg [figure $BESIDE($bench) $c [dict get $r measure]]
-                append line [expr {[dict get $fg ok] ? " [g [dict get $fg v]] |" : " [dict get $fg text] |"}]
+                if {![dict get $fg ok]} { lappend bad "$BESIDE($bench) [dict get $r measure] @ $c (beside [dict get $r id]): [dict get $fg text]" }
+                append line [expr {[dict get $fg ok] ? " [g [dict get $fg v]] |" : " **[dict get $fg text]** |"}]
             }
             if {$v ne {} && [verdict::worse [dict get $r check] [dict get $r limit] $v [expr {[info exists W($id)] ? [lindex $W($id) 1] : {}}]]} {
                 set W($id) [list $c $v $vd]
@@ -232,4 +237,7 @@ append md $body
 file mkdir [file dirname $O(-out)]
 set fh [open $O(-out) w]; puts -nonewline $fh $md; close $fh
 puts "wrote $O(-out): [dict get $tally met] met, [dict get $tally open] open, [dict get $tally fail] failed, [dict get $tally nofig] without a figure"
-if {$nbad} { puts stderr "ERROR: $nbad cell(s) without a figure from this run (see $O(-out))"; exit 1 }
+if {$bad ne {}} {
+    puts stderr "ERROR: [llength $bad] cell(s) without a figure from this run (see $O(-out)): [join $bad {; }]"
+    exit 1
+}

@@ -1,0 +1,171 @@
+#!/usr/bin/env tclsh
+# The datasheet generators' one rule for a result they cannot show, sourced (after common.tcl) by
+# flow/datasheet_*.tcl, flow/hand_analysis.tcl and benches/cp4_layout/report.tcl:
+#   - every cell that cannot show a figure says why: "not run: no result file <file>" (the bench
+#     has not run at that corner), "ERROR: <cause>" (an ERROR or HANG line of the result, an empty
+#     result file, a figure not in the result or not a finite number);
+#   - a table of a bench over its corners lists every corner of the bench's corner set for the form
+#     its results are of (signoff_corners when one of them is of the full form, else ci_corners,
+#     benches/*/benches.tsv), then every other corner that has a result file: a corner in error or
+#     not run is a row of its own, never left out of a table or a plot;
+#   - a picture (KLayout, flow/gds_png.rb) that cannot be drawn (no GDS, KLayout exits non-zero,
+#     writes no PNG or a file that is not one) says so where the picture would be, and an older
+#     picture is not shown;
+#   - the generator still writes its file, then exits 1 with one line on stderr naming every
+#     result it shows that is missing or in error (ds::finish).  flow/signoff_report.tcl keeps the
+#     same rule with its own cell words (MISSING, ERROR, NOT THE FULL FORM, STALE).
+#   ds::problem WHAT                  record one missing or failed result (each once)
+#   ds::get BENCH CORNER              {1 dict} or {0 cell-text}: the result file, read_result
+#   ds::fig BENCH CORNER FIG ?FMT?    the figure formatted, or the cell text why not (recorded)
+#   ds::corners BENCH                 the corners a table of BENCH shows (above)
+#   ds::table BENCH FIGS              markdown table of FIGS over ds::corners BENCH
+#   ds::span BENCH FIG                the figure over ds::corners: dict nom lo hi n corners bad
+#   ds::picture GDS PNG W H           render GDS to PNG; returns "" or the cell text why not
+#   ds::finish WHAT                   exit 1 naming every problem, else return
+# Run on its own it writes nothing (make doc runs every flow/datasheet_*.tcl): it says so and exits 0.
+if {[file normalize $::argv0] eq [file normalize [info script]]} {
+    puts "flow/datasheet_lib.tcl: the datasheet generators' shared procedures (sourced by them); no datasheet of its own"
+    exit 0
+}
+namespace eval ds {
+    variable problems {}
+    variable benches {}
+}
+
+proc ds::problem {what} {
+    variable problems
+    if {$what ni $problems} { lappend problems $what }
+}
+proc ds::at {bench corner} { return "$bench @ $corner" }
+# A cause in a markdown table cell: a bar would end the cell, a newline the row.
+proc ds::esc {s} { string map {| / \n { }} $s }
+
+# The result file of a run: {1 dict} when it holds figures, else {0 text} with the text of the cell
+# (the problem is recorded).
+proc ds::get {bench corner} {
+    set f [result_file $bench $corner]
+    if {![file exists $f]} {
+        problem "[at $bench $corner]: no result file"
+        return [list 0 "not run: no result file [file join build results $bench [file tail $f]]"]
+    }
+    if {[catch {read_result $bench $corner} d]} {
+        problem "[at $bench $corner]: unreadable result ($d)"
+        return [list 0 "ERROR: unreadable result: [esc $d]"]
+    }
+    if {[dict exists $d ERROR]} {
+        set e [join [dict get $d ERROR] {; }]
+        problem "[at $bench $corner]: ERROR $e"
+        return [list 0 "ERROR: [esc $e]"]
+    }
+    if {[lsearch -not -glob [dict keys $d] _*] < 0} {
+        problem "[at $bench $corner]: empty result file (no figure)"
+        return [list 0 "ERROR: empty result file (no figure)"]
+    }
+    list 1 $d
+}
+# One figure of a run, formatted (FMT "" = as written), or the cell text why it cannot be shown.
+proc ds::fig {bench corner fig {fmt %.4g}} {
+    lassign [get $bench $corner] ok d
+    if {!$ok} { return $d }
+    if {![dict exists $d $fig]} {
+        set form [expr {[dict exists $d _form] ? " ([dict get $d _form] form)" : ""}]
+        problem "[at $bench $corner]: no $fig in the result$form"
+        return "ERROR: no $fig in the result$form"
+    }
+    set v [dict get $d $fig]
+    if {![is_number $v]} {
+        problem "[at $bench $corner]: $fig '$v' is not a number"
+        return "ERROR: $fig '[esc $v]' is not a number"
+    }
+    expr {$fmt eq "" ? $v : [format $fmt $v]}
+}
+
+# The corners a table of BENCH shows: its corner set for the form of its results (signoff_corners
+# when one of them is of the full form, else ci_corners), then every other corner with a result.
+proc ds::corners {bench} {
+    variable benches
+    if {$benches eq {}} {
+        if {[catch {load_benches} b]} { die "bench tables: $b" }
+        set benches $b
+    }
+    set have [lmap c [result_corners $bench] { expr {$c eq "na" ? "-" : $c} }]
+    if {![dict exists $benches $bench]} {
+        problem "$bench: not a bench of benches/*/benches.tsv"
+        return $have
+    }
+    set col ci_corners
+    foreach c $have {
+        if {![catch {read_result $bench $c} d] && [dict exists $d _form] && [dict get $d _form] eq "full"} { set col signoff_corners }
+    }
+    if {[catch {corners::set_of [dict get $benches $bench $col]} want]} {
+        problem "$bench: its $col: $want"
+        set want {}
+    }
+    lsort -unique [concat $want $have]
+}
+
+# Markdown table of a bench's figures over ds::corners: a run without a figure is a row saying why.
+proc ds::table {bench figs} {
+    set s "| corner | [join $figs { | }] |\n|---|[string repeat ---| [llength $figs]]\n"
+    foreach c [corners $bench] {
+        lassign [get $bench $c] ok d
+        if {!$ok} { append s "| $c | $d |[string repeat { |} [expr {[llength $figs] - 1}]]\n"; continue }
+        append s "| $c | [join [lmap f $figs { fig $bench $c $f }] { | }] |\n"
+    }
+    return $s
+}
+
+# A figure over ds::corners BENCH: dict nom (tt_nom_27's value or ""), lo and hi ({corner value}),
+# n (corners with a figure), corners (those corners), bad (list of "corner: why" for the others).
+proc ds::span {bench fig} {
+    set vals {}; set nom ""; set bad {}
+    foreach c [corners $bench] {
+        set v [fig $bench $c $fig ""]
+        if {![is_number $v]} { lappend bad "$c: $v"; continue }
+        lappend vals [list $c $v]
+        if {$c eq "tt_nom_27"} { set nom $v }
+    }
+    set s [lsort -real -index 1 $vals]
+    dict create nom $nom lo [lindex $s 0] hi [lindex $s end] n [llength $vals] \
+        corners [lmap x $vals {lindex $x 0}] bad $bad
+}
+
+# Render a GDS top cell to PNG with KLayout (flow/gds_png.rb).  The picture is drawn to a new file
+# and replaces PNG only when KLayout exits 0 and the new file is a PNG; returns "" or the text why not.
+proc ds::picture {gds png w h} {
+    set what "picture [file tail $png]"
+    if {![file exists $gds]} {
+        set rel [file join build [string range $gds [string length $::BUILD/] end]]
+        problem "$what: no layout $rel (layout not run)"
+        return "not run: no layout $rel"
+    }
+    file mkdir [file dirname $png]
+    set tmp "[file rootname $png].new.png"
+    file delete -force $tmp
+    set rc [catch {exec klayout -b -r [file join $::ROOT flow gds_png.rb] -rd gds=$gds -rd out=$tmp -rd w=$w -rd h=$h 2>@1} out opts]
+    set code [child_exit $rc $opts]
+    set why ""
+    if {$code != 0} {
+        set why "KLayout exited with code $code: [string range [string trim $out] 0 300]"
+    } elseif {![file exists $tmp] || [file size $tmp] == 0} {
+        set why "KLayout wrote no PNG ([file tail $tmp])"
+    } else {
+        set fh [open $tmp rb]; set sig [read $fh 8]; close $fh
+        if {$sig ne "\x89PNG\r\n\x1a\n"} { set why "KLayout's output [file tail $tmp] is not a PNG" }
+    }
+    if {$why ne ""} {
+        file delete -force $tmp
+        problem "$what: $why"
+        return "ERROR: [esc $why]"
+    }
+    file rename -force $tmp $png
+    return ""
+}
+
+# The closing of a generator: every problem on one line (stderr) and exit 1; nothing when none.
+proc ds::finish {what} {
+    variable problems
+    if {$problems eq {}} return
+    puts stderr "ERROR: $what: [llength $problems] result(s) shown missing or in error: [join $problems {; }]"
+    exit 1
+}

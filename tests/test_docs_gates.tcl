@@ -1,0 +1,250 @@
+#!/usr/bin/env tclsh
+# Gates of the generated documents and of the fault planter's control, without a simulation.
+# Everything runs in a scratch copy of the tree, build/docs_gates/tree (the files git tracks and the
+# new ones it does not ignore; not .git, not build/), on results written into the copy's
+# build/results; the documents go to the copy's build/doc_out.  The real build/results and doc/
+# are not touched.
+# Each generator (flow/datasheet_*.tcl, benches/cp4_layout/report.tcl, flow/hand_analysis.tcl;
+# the rule is flow/datasheet_lib.tcl's):
+#   - a full set of good results (tests/cases/docs_gates/results.tsv at every corner of each
+#     bench's ci set, WORST lines, the Monte Carlo table, layouts, a stand-in KLayout that draws a
+#     PNG) gives exit 0 and documents without "not run:" or "ERROR:";
+#   - no result files, an ERROR line, an empty result file, one corner's file removed, a figure
+#     removed from a result: each must exit non-zero, name that result on the closing line and
+#     say why in the document;
+#   - a picture (flow/datasheet_sram.tcl, benches/cp4_layout/report.tcl) whose KLayout crashes,
+#     writes no PNG or a file that is not a PNG, or whose GDS is missing: each must fail naming it;
+#   - cp4: a stress run without WORST lines; sram: no per-seed Monte Carlo table; a result of the
+#     full form asks for the bench's whole sign-off set; wlboost: a corner left out of a plot is named.
+# flow/signoff_report.tcl on the spec rows of block amux: full-form results give exit 0; no result
+# files, an ERROR line, an empty file or a short-form result must fail naming the cell.
+# flow/plant_faults.tcl's control (bench ft_probe, tests/cases/faults/): a fresh short-form
+# result in build/results serves as the control; one of the full form, of no recorded form, older
+# than a source, with an ERROR line, empty or missing does not: the control then runs in the
+# copy, where the clean design is caught (the probe's number is 1.5 there), so the run must fail
+# and name why build/results did not serve.  A pending row fails a run whose other row is caught.
+# Takes about 10 s (7 s measured on one core); `tclsh tests/test_docs_gates.tcl` from anywhere.  The
+# scratch tree is removed when every check passes and kept for a look when one fails.
+source [file join [file dirname [info script]] .. flow common.tcl]
+source [file join [file dirname [info script]] lib.tcl]
+proc slurp {f} { set fh [open $f]; set t [read $fh]; close $fh; return $t }
+proc spit {f t} { file mkdir [file dirname $f]; set fh [open $f w]; puts -nonewline $fh $t; close $fh }
+set cases [file join $::ROOT tests cases docs_gates]
+set S [file join $::BUILD docs_gates tree]
+set SB [file join $S build]
+set OUT [file join $SB doc_out]
+# the generators read these tables themselves; the environment of the caller must not redirect them
+foreach v {FLOW_BENCH_TABLES FLOW_SPEC_TABLES FLOW_OPEN_TABLE FLOW_FROZEN_TABLE} { unset -nocomplain env($v) }
+
+# ------------------------------------------------------------ the scratch tree
+file delete -force [file dirname $S]
+if {[catch {exec git -C $::ROOT ls-files --cached --others --exclude-standard} files]} {
+    check "scratch tree: the checkout's files (git ls-files)" 0 $files
+    puts "$pass passed, $fail failed"; exit 1
+}
+foreach f [split $files \n] {
+    if {$f eq "" || [string match build/* $f] || ![file isfile [file join $::ROOT $f]]} continue
+    file mkdir [file dirname [file join $S $f]]
+    file copy [file join $::ROOT $f] [file join $S $f]
+}
+# the copy's sources are dated 100 s back, so that a result written now is newer than all of them
+proc files_under {d} {
+    set out [glob -nocomplain -types f -directory $d * .*]
+    foreach s [glob -nocomplain -types d -directory $d *] { lappend out {*}[files_under $s] }
+    return $out
+}
+set old [expr {[clock seconds] - 100}]
+foreach d {cells benches flow spec tests/cases/faults} { foreach f [files_under [file join $S $d]] { file mtime $f $old } }
+set benches [load_benches]
+
+proc resfile {bench corner} { file join $::SB results $bench [expr {$corner eq "-" ? "na" : $corner}].res }
+proc res_write {bench corner text} { spit [resfile $bench $corner] $text }
+# a full set of good results, the WORST lines of the overstress runs, the per-seed Monte Carlo
+# table and the layouts the pictures are drawn from (the stand-in KLayout does not read them)
+proc lay_good {} {
+    file delete -force [file join $::SB results] [file join $::SB run] [file join $::SB layout] $::OUT
+    foreach r [read_table [file join $::cases results.tsv]] {
+        set b [dict get $r bench]
+        set txt "[join [lmap x [dict get $r figures] {list $x 1}] \n]\n_runtime_s 1\n_form short\n"
+        foreach c [corners::set_of [dict get $::benches $b ci_corners]] { res_write $b $c $txt }
+    }
+    foreach b {cp4_stress cp4_powerup} {
+        foreach c [corners::set_of [dict get $::benches $b ci_corners]] {
+            spit [file join $::SB run $b $c log.txt] "WORST max_vgs 1 xdut.xosc.xi1.xmp\n"
+        }
+    }
+    spit [file join $::SB run sram_mc ss_mm_nom_27 mc_table.tsv] "seed\tfails_on\tfails_off\tmargin_on\tmargin_off (4 seeds)\n1\t0\t0\t0.3\t0.2\n"
+    spit [file join $::SB layout sram8x8 bitcell8t.gds] "stand-in layout\n"
+    spit [file join $::SB layout cp4 cp4.gds] "stand-in layout\n"
+}
+# run a script of the scratch tree with a stand-in KLayout first on PATH (none: the machine's PATH)
+proc gen {cmd {kl klayout_png}} {
+    set path [expr {$kl eq "-" ? $::env(PATH) : "[file join $::cases $kl]:$::env(PATH)"}]
+    exec_rc env PATH=$path tclsh [file join $::S [lindex $cmd 0]] {*}[lrange $cmd 1 end]
+}
+proc texts {outs} { join [lmap f $outs {expr {[file exists $f] ? [slurp $f] : ""}}] \n }
+
+# ------------------------------------------------------------ the generators
+# name | command (script of the tree, arguments) | files it writes | a result it shows {bench corner figure}
+set gens [list \
+    cp4           [list flow/datasheet_cp4.tcl -out $OUT/cp4.md]                       [list $OUT/cp4.md]               {cp4_load tt_nom_27 vout_5u} \
+    wlboost       [list flow/datasheet_wlboost.tcl -out $OUT/wlboost.md]               [list $OUT/wlboost.md]           {wlb_reg ss_min_125 err_mV} \
+    amux          [list flow/datasheet_amux.tcl -outdir $OUT]                          [list $OUT/amux.md $OUT/isink.md] {amux_char ff_max_m40 ron_kohm} \
+    tile          [list flow/datasheet_tile.tcl -out $OUT/bench_procedure.md]          [list $OUT/bench_procedure.md]   {tile_pump_read tt_nom_27 vpad_5u} \
+    sram          [list flow/datasheet_sram.tcl -outdir $OUT]                          [list $OUT/sram8t.md $OUT/sram_mc.md] {sram_pattern tt_nom_27 fails_on} \
+    cp4_layout    [list benches/cp4_layout/report.tcl -outdir $OUT]                    [list $OUT/cp4_layout.md]        {cp4_lvs - lvs_match} \
+    hand_analysis [list flow/hand_analysis.tcl -out $OUT/hand_analysis.md]             [list $OUT/hand_analysis.md]     {devchar tt_nom_27 vthn_vsb0} \
+]
+set planted "tool error: timestep too small (planted)"
+foreach {name cmd outs shown} $gens {
+    lassign $shown gb gc gf
+    set at "$gb @ $gc"
+    lay_good
+    lassign [gen $cmd] c o
+    set gap [lmap f $outs {expr {[file exists $f] && ![regexp {not run:|ERROR:} [slurp $f]] ? [continue] : [file tail $f]}}]
+    check "$name: a full set of good results gives exit 0 and documents without a gap" \
+        [expr {$c == 0 && $gap eq {}}] "exit $c, documents missing or with a gap: $gap\n$o"
+    # what is done | a regexp the closing line must match | a regexp the document must match
+    foreach {what setup named infile} [list \
+        "no result files"                   {file delete -force [file join $::SB results]} \
+            "\\m$at: no result file" "not run: no result file build/results/$gb/" \
+        "an ERROR line in a result"          {res_write $gb $gc "ERROR $planted\n_form short\n"} \
+            "\\m$at: ERROR [regsub -all {[()]} $planted {\\&}]" "ERROR: [regsub -all {[()]} $planted {\\&}]" \
+        "an empty result file"               {res_write $gb $gc ""} \
+            "\\m$at: (empty result file|ERROR )" "ERROR: " \
+        "one corner's result file removed"   {file delete [resfile $gb $gc]} \
+            "\\m$at: no result file" "not run: no result file build/results/$gb/[file tail [resfile $gb $gc]]" \
+        "a figure removed from a result"     {spit [resfile $gb $gc] [regsub "(^|\n)$gf \[^\n\]*" [slurp [resfile $gb $gc]] ""]} \
+            "\\m$at: no $gf in the result" "ERROR: no $gf in the result" \
+    ] {
+        lay_good
+        eval $setup
+        lassign [gen $cmd] c o
+        check "$name: $what fails, naming $at" \
+            [expr {$c != 0 && [regexp $named $o] && [regexp $infile [texts $outs]]}] \
+            "exit $c; want /$named/ in the output and /$infile/ in the document:\n$o"
+    }
+}
+
+# ------------------------------------------------------------ pictures
+foreach {name cmd outs pic} [list \
+    sram       [list flow/datasheet_sram.tcl -outdir $OUT]       [list $OUT/sram8t.md]     sram_bitcell8t.png \
+    cp4_layout [list benches/cp4_layout/report.tcl -outdir $OUT] [list $OUT/cp4_layout.md] cp4_layout.png \
+] {
+    lay_good
+    lassign [gen $cmd] c o
+    set png [file join $OUT img $pic]
+    set ok [expr {[file exists $png] && [string first "(img/$pic)" [texts $outs]] >= 0}]
+    check "$name: the picture is drawn and shown" [expr {$c == 0 && $ok}] "exit $c, $png [expr {[file exists $png] ? {written} : {missing}}]:\n$o"
+    foreach {kl what named infile} {
+        klayout_crash "KLayout crashes (exit 139)"              {KLayout exited with code 139} {ERROR: KLayout exited with code 139}
+        klayout_nopng "KLayout writes no PNG"                   {KLayout wrote no PNG}         {ERROR: KLayout wrote no PNG}
+        klayout_text  "KLayout writes a file that is not a PNG" {KLayout's output \S+ is not a PNG} {ERROR: KLayout's output \S+ is not a PNG}
+        no_gds        "the layout has no GDS"                   {no layout build/layout/}      {not run: no layout build/layout/}
+    } {
+        lay_good
+        if {$kl eq "no_gds"} { file delete -force [file join $::SB layout]; set kl klayout_png }
+        lassign [gen $cmd $kl] c o
+        check "$name: $what fails, naming the picture" \
+            [expr {$c != 0 && [regexp "picture $pic: $named" $o] && [regexp $infile [texts $outs]] && ![file exists $png]}] \
+            "exit $c, [expr {[file exists $png] ? "$png written" : "no $pic"}]; want /picture $pic: $named/ in the output, /$infile/ in the document:\n$o"
+    }
+}
+
+# ------------------------------------------------------------ generator-specific inputs
+# what | command | what is done to the good set | the output must hold | the document | it must hold
+foreach {what cmd setup named doc infile} [list \
+    "cp4: a stress run whose log has no WORST line" [list flow/datasheet_cp4.tcl -out $OUT/cp4.md] \
+        {file delete [file join $::SB run cp4_stress tt_nom_27 log.txt]} \
+        "cp4_stress @ tt_nom_27: no WORST line" $OUT/cp4.md "- tt_nom_27: ERROR: no WORST line" \
+    "cp4: a full-form result (the table asks for every sign-off corner: cp4_load's set is full)" [list flow/datasheet_cp4.tcl -out $OUT/cp4.md] \
+        {res_write cp4_load tt_nom_27 [string map {"_form short" "_form full"} [slurp [resfile cp4_load tt_nom_27]]]} \
+        "cp4_load @ tt_min_27: no result file" $OUT/cp4.md "| tt_min_27 | not run: no result file" \
+    "sram: no per-seed Monte Carlo table" [list flow/datasheet_sram.tcl -outdir $OUT] \
+        {file delete [file join $::SB run sram_mc ss_mm_nom_27 mc_table.tsv]} \
+        "sram_mc @ ss_mm_nom_27: no per-seed table" $OUT/sram_mc.md "not run: no per-seed table" \
+    "wlboost: a corner in error (named under the plot it is left out of)" [list flow/datasheet_wlboost.tcl -out $OUT/wlboost.md] \
+        {res_write wlb_reg ss_min_125 "ERROR $::planted\n_form short\n"} \
+        "wlb_reg @ ss_min_125: ERROR" $OUT/wlboost.md "Not in the plot: ss_min_125 (ERROR: $planted)" \
+] {
+    lay_good
+    eval $setup
+    lassign [gen $cmd] c o
+    check "$what fails, naming it" [expr {$c != 0 && [string first $named $o] >= 0 && [string first $infile [texts $doc]] >= 0}] \
+        "exit $c; want '$named' in the output and '$infile' in [file tail $doc]:\n$o"
+}
+
+# ------------------------------------------------------------ the sign-off report (block amux)
+set rows [lmap r [dict values [spec_rows $S]] {expr {[dict get $r block] eq "amux" ? $r : [continue]}}]
+set sres [dict create]
+foreach r $rows {
+    foreach c [corners::set_of [dict get $r signoff_corners]] { dict lappend sres [list [dict get $r bench] $c] [dict get $r measure] }
+}
+proc lay_signoff {} {
+    file delete -force [file join $::SB results] [file join $::SB run] $::OUT
+    dict for {k ms} $::sres {
+        res_write {*}$k "[join [lmap m [lsort -unique $ms] {list $m 1}] \n]\n_runtime_s 1\n_form full\n"
+    }
+}
+set r0 [lindex [lmap r $rows {expr {[dict get $r bench] eq "amux_char" ? $r : [continue]}}] 0]
+set sid [dict get $r0 id]
+set srep [list flow/signoff_report.tcl amux -out $OUT/signoff_amux.md]
+lay_signoff
+lassign [gen $srep] c o
+check "signoff_report: full-form results of every row and corner give exit 0" \
+    [expr {[llength $rows] > 1 && $c == 0 && [string match "*, 0 without a figure*" $o]
+           && ![regexp {\*\*(MISSING|ERROR|NOT THE FULL FORM|STALE)} [texts $OUT/signoff_amux.md]]}] "exit $c ([llength $rows] rows): $o"
+foreach {what setup cellword} [list \
+    "no result files"          {file delete -force [file join $::SB results]}                          {MISSING \(no result file\)} \
+    "an ERROR line"            {res_write amux_char tt_nom_27 "ERROR $planted\n_form full\n"}          {ERROR: tool error: timestep too small} \
+    "an empty result file"     {res_write amux_char tt_nom_27 ""}                                      {(NOT THE FULL FORM|ERROR: )} \
+    "a short-form result"      {res_write amux_char tt_nom_27 [string map {"_form full" "_form short"} [slurp [resfile amux_char tt_nom_27]]]} {NOT THE FULL FORM \(run in the short form\)} \
+] {
+    lay_signoff
+    eval $setup
+    lassign [gen $srep] c o
+    check "signoff_report: $what fails, naming $sid @ tt_nom_27" \
+        [expr {$c != 0 && [regexp "$sid @ tt_nom_27 \\(amux_char\\): \\**$cellword" $o] && [regexp "\\*\\*$cellword" [texts $OUT/signoff_amux.md]]}] "exit $c: $o"
+}
+
+# ------------------------------------------------------------ the fault planter's control
+set probe [file join $S tests cases faults ft_probe.txt]
+set pres [resfile ft_probe -]
+# the probe's number in the copy (written 100 s back) and the main build's control result (its age in s)
+proc control {value text age} {
+    spit $::probe "$value\n"
+    file mtime $::probe [expr {[clock seconds] - 100}]
+    file delete -force [file join $::SB results] [file join $::SB faults]
+    if {$text ne "-"} { res_write ft_probe - $text; file mtime $::pres [expr {[clock seconds] - $age}] }
+}
+set pf [list flow/plant_faults.tcl -table [file join $cases faults_control.tsv] -jobs 1]
+control 0 "x 0\n_runtime_s 0.1\n_form short\n" 0
+lassign [gen $pf -] c o
+check "plant_faults: a fresh short-form control in build/results serves and the fault is caught" \
+    [expr {$c == 0 && [regexp -line {^dg_probe .*\| CAUGHT .*clean \(build/results\): x=0$} $o] && [regexp {faults: 1 caught, 0 escaped\s*$} $o]}] "exit $c: $o"
+set rel build/results/ft_probe/na.res
+foreach {what text age why} [list \
+    "of the full form"                       "x 0\n_runtime_s 0.1\n_form full\n"  0  "$rel is of the full form, not short" \
+    "of no recorded form"                    "x 0\n_runtime_s 0.1\n"              0  "$rel is of the unrecorded form, not short" \
+    "older than a source (ft_probe.txt)"     "x 0\n_runtime_s 0.1\n_form short\n" 150 "$rel is not newer than tests/cases/faults/ft_probe.txt" \
+    "with an ERROR line"                     "ERROR $planted\n_form short\n"      0  "$rel has no figure: $planted" \
+    "empty"                                  ""                                   0  "$rel " \
+    "missing"                                -                                    0  "no $rel" \
+] {
+    # the copy's clean design is caught (1.5 > 1): a control taken from build/results would hide it
+    control 1.5 $text $age
+    lassign [gen $pf -] c o
+    check "plant_faults: a control result $what does not serve: the control runs in the copy and the run fails" \
+        [expr {$c != 0 && [string first "the clean design is caught too (control run \[$why" $o] >= 0
+               && [regexp {faults: 0 caught, 1 escaped\s*$} [regsub {child process exited abnormally\s*$} $o {}]]}] "exit $c; want 'control run \[$why': $o"
+}
+control 0 "x 0\n_runtime_s 0.1\n_form short\n" 0
+lassign [gen [list flow/plant_faults.tcl -table [file join $cases faults_pending.tsv] -jobs 1] -] c o
+check "plant_faults: a pending row fails the run, listed with its note and counted as escaped" \
+    [expr {$c != 0 && [regexp -line {^dg_probe .*\| CAUGHT } $o] && [regexp -line {^  dg_pending .*no target yet: cell nothing not drawn} $o]
+           && [regexp -line {^pending: 1 fault row not run \(dg_pending;} $o]
+           && [regexp {faults: 1 caught, 1 escaped\s*$} [regsub {child process exited abnormally\s*$} $o {}]]}] "exit $c: $o"
+
+if {$fail == 0} { file delete -force [file dirname $S] } else { puts "scratch tree kept: $S" }
+puts "$pass passed, $fail failed"
+exit [expr {$fail > 0}]

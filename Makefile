@@ -52,7 +52,7 @@ spec-short:          ## hold short-form results against spec/
 
 doc: devices         ## regenerate the hand analysis and the datasheets from the results in build/
 	@$(TCLSH) flow/hand_analysis.tcl
-	@for g in flow/datasheet_*.tcl; do $(TCLSH) $$g || { echo "ERROR: $$g failed" >&2; exit 1; }; done
+	@for g in flow/datasheet_*.tcl benches/cp4_layout/report.tcl; do $(TCLSH) $$g || { echo "ERROR: $$g failed" >&2; exit 1; }; done
 
 faults: setup        ## plant the faults and show that the checks catch them
 	@$(TCLSH) flow/plant_faults.tcl

@@ -2,13 +2,13 @@
 # Generate doc/amux.md and doc/isink.md (use case 4: the analog mux and the load sink) from
 # build/results.  Every figure comes from a result file: the spec rows of spec/tile.tsv with
 # their value at tt_nom_27 and their lowest and highest value over the corners of the bench's
-# set (flow/datasheet_lib.tcl).  A result that is missing or in error is said so in its cell
+# set (flow/doc_lib.tcl).  A result that is missing or in error is said so in its cell
 # ("not run: ...", "ERROR: ..."; beside a range, every corner without a figure is named), and a
 # spec row with such a corner has no verdict; both files are written, then the script exits 1
 # naming every such result.  The design text is here, next to the tables it explains.
 #   tclsh flow/datasheet_amux.tcl ?-outdir doc?
 source [file join [file dirname [info script]] common.tcl]
-source [file join [file dirname [info script]] datasheet_lib.tcl]
+source [file join [file dirname [info script]] doc_lib.tcl]
 set outdir [file join $::ROOT doc]
 foreach {k v} $argv {
     switch -- $k { -outdir { set outdir $v } default { die "unknown option $k" } }

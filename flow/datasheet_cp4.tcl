@@ -4,12 +4,12 @@
 # cp4_powerup, worst-case overstress with device names (the walker's WORST lines in
 # build/run/<bench>/<corner>/log.txt).
 # Every number comes from a result file.  A result that is missing or in error is said so in its
-# cell and every corner of the bench's set is a row (flow/datasheet_lib.tcl); a corner with a
+# cell and every corner of the bench's set is a row (flow/doc_lib.tcl); a corner with a
 # figure but no WORST line in its log says so too.  The file is written, then the script exits 1
 # naming every such result.
 #   tclsh flow/datasheet_cp4.tcl ?-out doc/cp4.md?
 source [file join [file dirname [info script]] common.tcl]
-source [file join [file dirname [info script]] datasheet_lib.tcl]
+source [file join [file dirname [info script]] doc_lib.tcl]
 set out [file join $::ROOT doc cp4.md]
 foreach {k v} $argv {
     switch -- $k { -out { set out $v } default { die "unknown option $k" } }

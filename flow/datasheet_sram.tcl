@@ -5,13 +5,13 @@
 # without the boost, pattern tests, DRC/LVS, Monte Carlo summary) and DIR/sram_mc.md (the per-seed
 # Monte Carlo table of build/run/sram_mc/ss_mm_nom_27/mc_table.tsv); DIR is doc unless -outdir.
 # Every figure is read from a result file.  A result that is missing or in error is said so in its
-# cell and every corner of a bench's set is a row (flow/datasheet_lib.tcl); so is a missing
+# cell and every corner of a bench's set is a row (flow/doc_lib.tcl); so is a missing
 # per-seed table.  The cell picture (DIR/img/sram_bitcell8t.png) is rendered by KLayout from
 # build/layout/sram8x8/bitcell8t.gds; a missing GDS, a KLayout that exits non-zero or writes no
 # PNG is said so where the picture would be (-png 0: not drawn, and said so).  Both files are
 # written, then the script exits 1 naming every such result.
 source [file join [file dirname [info script]] common.tcl]
-source [file join [file dirname [info script]] datasheet_lib.tcl]
+source [file join [file dirname [info script]] doc_lib.tcl]
 set png 1
 set outdir [file join $::ROOT doc]
 foreach {k v} $argv {
@@ -21,7 +21,7 @@ foreach {k v} $argv {
         default { die "unknown option $k" }
     }
 }
-# a figure of a run, or the text why not (flow/datasheet_lib.tcl)
+# a figure of a run, or the text why not (flow/doc_lib.tcl)
 proc fig {bench corner k {fmt %.3g}} { ds::fig $bench $corner $k $fmt }
 set now [clock format [clock seconds] -format "%Y-%m-%d %H:%M UTC" -gmt 1]
 set L {}

@@ -2,13 +2,13 @@
 # Write doc/bench_procedure.md: the tile's bench procedure, from the results in build/results.
 #   tclsh flow/datasheet_tile.tcl ?-out file?
 # Every expected reading is a simulated figure: the value at tt_nom_27 and the range over the
-# corners of the bench's set (the tolerance; flow/datasheet_lib.tcl).  A result that is missing or
+# corners of the bench's set (the tolerance; flow/doc_lib.tcl).  A result that is missing or
 # in error is said so where the reading would be ("not run: ...", "ERROR: ..."; beside a range,
 # every corner without a figure is named); nothing is typed in.  The file is written, then the
 # script exits 1 naming every such result.  The pad table (pin functions and allowed ranges) is
 # design data from the cell netlists' port comments and the device ratings, kept here in one table.
 source [file join [file dirname [info script]] common.tcl]
-source [file join [file dirname [info script]] datasheet_lib.tcl]
+source [file join [file dirname [info script]] doc_lib.tcl]
 
 set out [file join $::ROOT doc bench_procedure.md]
 foreach {k v} $argv {

@@ -2,12 +2,12 @@
 # Generate doc/wlboost.md (wordline-boost datasheet) and doc/img/wlb_*.svg (beside the output) from
 # build/results.
 # Every number comes from a result file.  A result that is missing or in error is said so in its
-# cell and every corner of the bench's set is a row (flow/datasheet_lib.tcl); a corner that a plot
+# cell and every corner of the bench's set is a row (flow/doc_lib.tcl); a corner that a plot
 # cannot show is named under the plot.  The file is written, then the script exits 1 naming every
 # such result.
 #   tclsh flow/datasheet_wlboost.tcl ?-out doc/wlboost.md?
 source [file join [file dirname [info script]] common.tcl]
-source [file join [file dirname [info script]] datasheet_lib.tcl]
+source [file join [file dirname [info script]] doc_lib.tcl]
 set out [file join $::ROOT doc wlboost.md]
 foreach {k v} $argv {
     switch -- $k { -out { set out $v } default { die "unknown option $k" } }

@@ -3,7 +3,7 @@
 #   tclsh flow/hand_analysis.tcl ?-out FILE?
 # In the template:  <%= tcl-expression-or-command %> inserts a value,
 #                   <% tcl-script %> runs silently (to set variables for later).
-# A result that is missing or in error (flow/datasheet_lib.tcl) stops the expression that reads it:
+# A result that is missing or in error (flow/doc_lib.tcl) stops the expression that reads it:
 # in its place the file says why ("not run: no result file ...", "ERROR: ..."), and so does an
 # expression that fails for another cause (a variable an earlier failed block did not set, a
 # template error); the file is written, then the script exits 1 naming every such result.
@@ -13,7 +13,7 @@
 #                     fx <value> ?decimals? (fixed decimals),
 #                     speclimit <id>, specbrief <id>, spectable (the frozen table as markdown).
 source [file join [file dirname [info script]] common.tcl]
-source [file join [file dirname [info script]] datasheet_lib.tcl]
+source [file join [file dirname [info script]] doc_lib.tcl]
 set tpl [file join $::ROOT doc hand_analysis.md.in]
 set out [file join $::ROOT doc hand_analysis.md]
 foreach {k v} $argv {
@@ -23,7 +23,7 @@ set fh [open $tpl]; set text [read $fh]; close $fh
 
 interp create calc
 calc eval [list set ROOT $::ROOT]
-# a figure of a run; an error with the text why not (recorded, flow/datasheet_lib.tcl)
+# a figure of a run; an error with the text why not (recorded, flow/doc_lib.tcl)
 proc res {bench corner fig} {
     set v [ds::fig $bench $corner $fig ""]
     if {![is_number $v]} { error "$bench @ $corner: $v" }

@@ -5,7 +5,8 @@
 #   1. spec/open.tsv holds no row (each open row is named);
 #   2. the working tree is clean (the tag names a commit, not what is on disk);
 #   3. the full-form spec check passes on the results in build/ (run `make` first);
-#   4. the datasheets regenerated from those results equal the committed ones.
+#   4. the hand analysis, the datasheets and the layout section regenerated from those results
+#      equal the committed ones (each generator fails on a result it cannot show).
 # Then tags HEAD (annotated, the spec report as its message) and copies the report and the
 # datasheets to build/release/<tag>/.
 source [file join [file dirname [info script]] common.tcl]
@@ -28,7 +29,10 @@ if {[catch {exec tclsh [file join $::ROOT flow check_spec.tcl] -form full -repor
     puts $out
     refuse "the full-form spec check does not pass on build/results (run `make` first)"
 }
-foreach g [lsort [glob [file join $::ROOT flow datasheet_*.tcl]]] {
+# every generated document: the hand analysis, the datasheets, the layout section (a generator
+# that cannot show a result it needs exits 1, flow/doc_lib.tcl)
+foreach g [concat [list [file join $::ROOT flow hand_analysis.tcl]] [lsort [glob [file join $::ROOT flow datasheet_*.tcl]]] \
+               [list [file join $::ROOT benches cp4_layout report.tcl]]] {
     if {[catch {exec tclsh $g 2>@1} out]} { puts $out; refuse "datasheet generator [file tail $g] failed" }
 }
 if {[catch {exec git status --porcelain -- doc} st] || $st ne ""} {

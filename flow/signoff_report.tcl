@@ -18,7 +18,7 @@
 # line, flow/run_bench.tcl) or older than -since (a result this run did not write) says so (the
 # same holds for the figure of a comparison bench beside it), and every corner of a row's set is a
 # cell, never left out; the report is written, then the script exits 1 with one line naming every
-# such cell (the rule of every generated document, flow/datasheet_lib.tcl).  An unknown block is an
+# such cell (the rule of every generated document, flow/doc_lib.tcl).  An unknown block is an
 # error naming the known ones.
 source [file join [file dirname [info script]] common.tcl]
 

@@ -5,7 +5,7 @@
 # build/results; the documents go to the copy's build/doc_out.  The real build/results and doc/
 # are not touched.
 # Each generator (flow/datasheet_*.tcl, benches/cp4_layout/report.tcl, flow/hand_analysis.tcl;
-# the rule is flow/datasheet_lib.tcl's):
+# the rule is flow/doc_lib.tcl's):
 #   - a full set of good results (tests/cases/docs_gates/results.tsv at every corner of each
 #     bench's ci set, WORST lines, the Monte Carlo table, layouts, a stand-in KLayout that draws a
 #     PNG) gives exit 0 and documents without "not run:" or "ERROR:";
@@ -225,7 +225,7 @@ check "plant_faults: a fresh short-form control in build/results serves and the 
 set rel build/results/ft_probe/na.res
 foreach {what text age why} [list \
     "of the full form"                       "x 0\n_runtime_s 0.1\n_form full\n"  0  "$rel is of the full form, not short" \
-    "of no recorded form"                    "x 0\n_runtime_s 0.1\n"              0  "$rel is of the unrecorded form, not short" \
+    "of no recorded form"                    "x 0\n_runtime_s 0.1\n"              0  "$rel has no figure: " \
     "older than a source (ft_probe.txt)"     "x 0\n_runtime_s 0.1\n_form short\n" 150 "$rel is not newer than tests/cases/faults/ft_probe.txt" \
     "with an ERROR line"                     "ERROR $planted\n_form short\n"      0  "$rel has no figure: $planted" \
     "empty"                                  ""                                   0  "$rel " \

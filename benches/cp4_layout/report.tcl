@@ -4,11 +4,11 @@
 # from build/layout/cp4/cp4.gds); DIR is doc unless -outdir.
 #   tclsh benches/cp4_layout/report.tcl ?-outdir doc?
 # Every figure comes from a result file.  A result that is missing or in error is said so in its
-# cell ("not run: ...", "ERROR: ...", flow/datasheet_lib.tcl), and so is a picture that cannot be
+# cell ("not run: ...", "ERROR: ...", flow/doc_lib.tcl), and so is a picture that cannot be
 # drawn (no GDS, KLayout exits non-zero or writes no PNG); the file is written, then the script
 # exits 1 naming every such result.
 source [file join [file dirname [info script]] .. .. flow common.tcl]
-source [file join $::ROOT flow datasheet_lib.tcl]
+source [file join $::ROOT flow doc_lib.tcl]
 set outdir [file join $::ROOT doc]
 foreach {k v} $argv {
     switch -- $k { -outdir { set outdir $v } default { die "unknown option $k" } }

@@ -22,11 +22,6 @@
 #   ds::span BENCH FIG                the figure over ds::corners: dict nom lo hi n corners bad
 #   ds::picture GDS PNG W H           render GDS to PNG; returns "" or the cell text why not
 #   ds::finish WHAT                   exit 1 naming every problem, else return
-# Run on its own it writes nothing (make doc runs every flow/datasheet_*.tcl): it says so and exits 0.
-if {[file normalize $::argv0] eq [file normalize [info script]]} {
-    puts "flow/datasheet_lib.tcl: the datasheet generators' shared procedures (sourced by them); no datasheet of its own"
-    exit 0
-}
 namespace eval ds {
     variable problems {}
     variable benches {}

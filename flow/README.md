@@ -104,6 +104,27 @@ spec check, the fault planter and the datasheets. A figure is a finite decimal n
 `1e999`, text, a missing figure, an ERROR line in the result, a missing or empty result file fail
 every check kind. `tests/test_gates.tcl` holds each kind at, just inside and just past its limit.
 
+## A gate that cannot judge fails
+Every gate gives ERROR (a failed row, never 0, PASS or a skip) when its input is missing, empty,
+truncated, garbled, stale, of the wrong form, or comes from a tool that crashed, timed out or left
+an error in its log; each has a test in `make test` that removes its input and one that garbles it:
+- result files, the bench runner, the spec check, the verdict, the open list, the frozen table and
+  its history (a shallow clone fails, naming it): `tests/test_inputs.tcl`; the machine set-up (a
+  missing or empty kit file, a missing tool, a tool version that cannot be read): `tests/test_setup.tcl`;
+- the generated documents and the fault planter's control: `tests/test_docs_gates.tcl`. Every
+  generator (`flow/datasheet_*.tcl`, `flow/hand_analysis.tcl`, `benches/cp4_layout/report.tcl`,
+  `flow/signoff_report.tcl`) follows one rule (`flow/doc_lib.tcl`): a cell that cannot show a
+  figure says why (`not run: no result file ...`, `ERROR: <cause>`); a table over corners lists
+  every corner of the bench's set (signoff_corners when a result is of the full form, else
+  ci_corners) and every other corner with a result, so a corner in error is never left out of a
+  table or a plot; a picture that cannot be drawn says so in its place; the file is written, then
+  the generator exits 1 naming every missing or failed result. The fault planter
+  (`flow/plant_faults.tcl`) takes a fault's control (the clean design's result, which must not be
+  caught) from `build/results` only when it is of the short form, holds no ERROR or HANG and is
+  newer than every file under `cells/`, `benches/`, `flow/`, `spec/` and `tests/cases/faults/`;
+  otherwise the control runs in the copy, and the table says why. A `pending` fault row fails the
+  stage (listed on a `pending:` line, counted on the escaped side of `faults: N caught, N escaped`).
+
 ## The open list (`spec/open.tsv`)
 `id | corner | measured | limit | cause | tracked`: the figures not yet met, one line per spec row
 and corner. A failing corner listed there is OPEN and does not fail the spec check; a failing

@@ -4,7 +4,9 @@
 # The first GDS holds the top cell; the others (fill) are read into the same layout and their
 # top cells placed in it at the origin.  Per layer (drawn + fill, as the kit's Magic "density"
 # style takes them), the shapes are merged and the covered area in each step cell is written:
+#   SRC LAYER n     (n: how many of the layer's GDS layers the layout holds; 0: the layer is absent)
 #   LAYER ix iy area_um2
+# and END after the last line (flow/density.tcl holds the file to all of these).
 # The drawn layer sets are the GDS layers of the kit's Magic tech (sky130A.tech "density" style
 # templayers: alldiff, allpoly, allli, allm1..allm5) and the fill layers its "wafflefill" writes.
 layers = {
@@ -43,11 +45,14 @@ File.open($out, "w") do |fh|
   fh.puts "GRID #{nx} #{ny} #{step} #{x1} #{y1} #{x2} #{y2}"
   layers.each do |name, lds|
     r = RBA::Region.new
+    nsrc = 0
     lds.each do |ln, dt|
       li = ly.find_layer(ln, dt)
       next unless li
+      nsrc += 1
       r += RBA::Region.new(top.begin_shapes_rec(li))
     end
+    fh.puts "SRC #{name} #{nsrc}"
     r.merge
     r &= RBA::Region.new(ext)
     acc = Array.new(nx * ny, 0.0)
@@ -73,4 +78,5 @@ File.open($out, "w") do |fh|
       end
     end
   end
+  fh.puts "END"
 end

@@ -1,4 +1,6 @@
-# tclsh-side helpers for the layout flow scripts (layout.tcl, drc.tcl, lvs.tcl, pex.tcl).
+# tclsh-side helpers for the layout flow scripts (layout.tcl, drc.tcl, lvs.tcl, pex.tcl,
+# density.tcl, fill_drc.tcl): arguments, the kit, the hang guard, Magic runs and the failures
+# read from Magic's log, the cells of a block's layout.
 source [file join [file dirname [info script]] common.tcl]
 
 # Split argv into positional args and options; the bench runner appends -corner/-form/-run.
@@ -32,9 +34,14 @@ proc lf_hang {what seconds log} {
     exit 3
 }
 
-# Run a Magic script in batch in directory dir; returns the log text.  Any "Error" printed by
-# Magic or a missing end marker is a failure (Magic does not abort on script errors).  tmo is the
-# limit in seconds before FLOW_HANG_SCALE (lf_guard): when it fires, HANG (lf_hang).
+# Run a Magic script in batch in directory dir; returns the log text.  Magic does not stop on a
+# failed command: it prints a message and goes on, so the log is read and the run fails (die) on
+#  - a Tcl error of the script (the wrapper prints MAGIC_SCRIPT_ERROR), or no MAGIC_SCRIPT_DONE
+#    at its end (Magic ended before the script did);
+#  - a non-zero exit or an end by a signal (a crash);
+#  - a line of lf_magic_failures (Magic's messages on a broken input, in any run).
+# tmo is the limit in seconds before FLOW_HANG_SCALE (lf_guard): when it fires, HANG (lf_hang).
+# A run that reads a finished layout (DRC, LVS, density, fill DRC) also calls lf_magic_read.
 proc lf_magic {dir script {tmo 600}} {
     set rc [file join [lf_pdk] sky130A libs.tech magic sky130A.magicrc]
     set f [file join $dir run_[pid].tcl]
@@ -47,17 +54,225 @@ proc lf_magic {dir script {tmo 600}} {
     set old [pwd]; cd $dir
     set code [child_exit [catch {exec -ignorestderr timeout $guard magic -dnull -noconsole -rcfile $rc $f </dev/null 2>@1} log opts] $opts]
     cd $old
-    set fh [open [file join $dir magic.log] a]; puts $fh $log; close $fh
-    if {$code == 124} { lf_hang "magic in $dir" $tmo [file join $dir magic.log] }
-    if {[regexp {MAGIC_SCRIPT_ERROR: ([^\n]*)} $log -> m]} { die "magic script error: $m (log [file join $dir magic.log])" }
-    if {![string match *MAGIC_SCRIPT_DONE* $log]} { die "magic did not finish (log [file join $dir magic.log])" }
+    set mlog [file join $dir magic.log]
+    set fh [open $mlog a]; puts $fh $log; close $fh
+    if {$code == 124} { lf_hang "magic in $dir" $tmo $mlog }
+    if {[regexp {MAGIC_SCRIPT_ERROR: ([^\n]*)} $log -> m]} { die "magic script error: $m (log $mlog)" }
+    if {$code != 0} { die "magic [expr {$code < 0 ? {ended by a signal} : "exited with code $code"}] (log $mlog)" }
+    if {![regexp -line {^MAGIC_SCRIPT_DONE$} $log]} { die "magic did not finish (log $mlog)" }
+    if {[set bad [lf_magic_failures $log]] ne {}} { die "magic: [lindex $bad 0] (log $mlog)" }
     return $log
+}
+# The lines of a Magic log that mean its input is broken, in any run of the flow (generator,
+# check or extraction).  Each was seen in a Magic 8.3 run on a broken input:
+#   Error while reading cell "X" (byte position N): ...   a GDS file truncated or not GDS
+#   Cannot open F.gds, F.strm or F to read GDS-II stream input.   a GDS file missing
+#   File X contained format error                          a .mag file garbled or truncated
+#     (after "Expected \"use\" line but saw: ...")
+#   ...sky130A.tech: line N: ... Unrecognized layer (type) name "X"   a .mag naming no layer of
+#     the tech (Magic drops that paint and goes on)
+#   Failure to read in entire subtree of cell. / Failed on cell X.   a subcell's .mag missing
+# and any other line holding the word "error" (Magic prints its errors so).  The one such line
+# clean runs print is not a failure: "Magic error: writing out-of-date timestamp for X." (the
+# generator's writeall of the cells it has just made; every block's layout run prints it).  "No
+# errors found." (DRC of a clean cell) does not hold the word.  The flow's own marker lines
+# (DRCRULE, FILLRULE, DRCBOX: a rule's text) are not Magic's messages.
+proc lf_magic_failures {log} {
+    set bad {}
+    foreach l [split $log \n] {
+        if {[regexp {^(DRCRULE|FILLRULE|DRCBOX) } $l]} continue
+        if {[regexp {^Magic error: writing out-of-date timestamp for \S+\.$} $l]} continue
+        if {[regexp -nocase {\merror\M|^Cannot open |contained format error|^Expected .* but saw|Unrecognized layer|Failure to read in|^Failed on cell} $l]} {
+            lappend bad [string trim $l]
+        }
+    }
+    return $bad
+}
+# A check of a finished layout reads cells that must exist.  Magic reads a missing .mag file as a
+# new empty cell, printing "Cell X couldn't be read" / "No such file or directory" / "Creating
+# new cell"; a cell name it does not hold gives "Unknown cell X".  In a generator run (layout.tcl)
+# these lines are how each new cell begins; in a check they mean the layout is not there, and the
+# run fails naming the line.
+proc lf_magic_read {log dir} {
+    foreach l [split $log \n] {
+        if {[regexp {couldn't be read|^Creating new cell|^Unknown cell } $l]} {
+            die "magic: [string trim $l]: the layout checked is not there (log [file join $dir magic.log])"
+        }
+    }
 }
 
 proc lf_layoutdir {block} { file join $::BUILD layout $block }
+# The cells the generator made (build/layout/<block>/cells.txt, leaves first).  A missing or empty
+# list, a name that is no cell name, a name listed twice or a listed cell without its .mag file
+# in the layout folder is an error: the checks that read it (DRC "all") would check less than
+# the layout holds.
 proc lf_cells {block} {
     set f [file join [lf_layoutdir $block] cells.txt]
     if {![file readable $f]} { die "no layout for block $block (run flow/layout.tcl $block first)" }
     set fh [open $f]; set l [string trim [read $fh]]; close $fh
+    if {$l eq {}} { die "$f is empty: no cell to check (run flow/layout.tcl $block)" }
+    if {[catch {llength $l}] || ![regexp {^[A-Za-z0-9_\s]+$} $l]} { die "$f: not a list of cell names: '[string range $l 0 80]'" }
+    set seen {}
+    foreach c $l {
+        if {$c in $seen} { die "$f lists cell $c twice" }
+        lappend seen $c
+        if {![file exists [file join [lf_layoutdir $block] $c.mag]]} { die "$f lists cell $c, but [lf_layoutdir $block]/$c.mag does not exist (run flow/layout.tcl $block)" }
+    }
     return $l
+}
+
+# ---- netgen's LVS report
+# The pins of the .subckt CELL in a SPICE text (continuation lines joined); an error when the
+# text does not define CELL.
+proc lf_subckt_pins {text cell} {
+    set text [regsub -all {\n\+} $text { }]
+    foreach l [split $text \n] {
+        if {[regexp -nocase {^\s*\.subckt\s+(\S+)\s*(.*)$} $l -> n rest] && [string equal -nocase $n $cell]} {
+            return [lsearch -all -inline -not -regexp [split [string trim $rest]] {^$|=}]
+        }
+    }
+    error "no .subckt $cell"
+}
+# netgen's whole verdict from its report (the log file of `netgen -batch lvs`) for top cell TOP
+# whose reference pins are PINS.  Returns a dict: final (the final result's text), match (1 only
+# for a unique match of the top cell with its pins and no property error anywhere), pin_match,
+# property_errors, section (the top cell's own result line).  A report it cannot read as netgen's
+# whole verdict is an error (Tcl error with the cause), never a match and never a mismatch.
+# The report's parts, as netgen 1.5 writes them (netgen.tcl `lvs`; samples of each form in
+# tests/cases/layout_gates/):
+#  1. the final result, once: "Final result: " and one of
+#       Circuits match uniquely.                      (a match; netgen's `verify only`)
+#       Circuits match uniquely with port errors.     Circuits match with N symmetries.
+#       Netlists match uniquely[ with property errors| with port errors| with port and property errors].
+#       Netlists match with N symmetries[ with property errors].     Netlists do not match.
+#       Top level cell failed pin matching.           Subcell(s) failed matching.
+#     then only: "Property errors were found.", "Top level cell failed pin matching.", "Port
+#     matching may fail to disambiguate symmetries.", "The following cells had property errors:"
+#     or "The following subcells failed to match:" with their cell lines, blank lines;
+#  2. the top cell's section: the last "Subcircuit summary:" before the final result, whose
+#     header names TOP on both sides, with exactly one result line of the forms above and the top
+#     cell's pin table ("Subcircuit pins:" with header TOP | TOP, rows "pin | pin", closed by
+#     "Cell pin lists are equivalent." or "Cell pin lists for A and B altered to match." / "do not
+#     match.").  A subcell's "Cell pin lists are equivalent." says nothing of the top cell's pins.
+#     The pins match when every row names the same pin on both sides (no "**Mismatch**", "(no
+#     matching pin)", "(no pin, node is ...)"), the rows name every pin of PINS, the table closes
+#     with "Cell pin lists are equivalent." and the final result is no pin failure.  A failed
+#     comparison (Netlists do not match.) may print a short table: pins 0 then, an error when the
+#     final result says the circuits match;
+#  3. property errors, in every cell of the report, in each form netgen writes:
+#       " w circuit1: 2   circuit2: 2.5   (delta=22.2%, cutoff=1%)" (numbers, strings, or
+#       "(property type mismatch)"), "Property P in circuit1 has no matching property in circuit2",
+#       "Circuit 1 parallel/series network does not match Circuit 2", "Circuit 2 D instance I
+#       property "P" has no match in circuit 1." / "... has no property match in circuit 1.",
+#       "unresolved expressions"; their number is property_errors, at least 1 (or the number of
+#       cells listed) when only "Property errors were found.", "... with property errors." or
+#       "The following cells had property errors:" says so.
+proc lf_lvs_verdict {rep top pins} {
+    set lines [split [string map [list \r {}] $rep] \n]
+    set fi [lsearch -all -regexp $lines {^Final result:}]
+    if {[llength $fi] == 0} { error "no 'Final result:' line in netgen's report (truncated, or not a report of netgen's lvs)" }
+    if {[llength $fi] > 1} { error "[llength $fi] 'Final result:' lines in netgen's report" }
+    set i [lindex $fi 0]
+    regexp {^Final result:\s*(.*?)\s*$} [lindex $lines $i] -> final
+    set verdict {
+        {^Circuits match uniquely\.$}                                   match
+        {^Netlists match uniquely\.$}                                   match
+        {^Netlists match uniquely with property errors\.$}              prop
+        {^Circuits match uniquely with port errors\.$}                  port
+        {^Netlists match uniquely with port errors\.$}                  port
+        {^Netlists match uniquely with port and property errors\.$}     port
+        {^(Circuits|Netlists) match with \d+ symmetr(y|ies)( with property errors)?\.$} nomatch
+        {^Netlists do not match\.$}                                     nomatch
+        {^Top level cell failed pin matching\.$}                        port
+        {^Subcell\(s\) failed matching\.$}                              nomatch
+    }
+    set fkind [lf_lvs_kind $verdict $final]
+    if {$fkind eq {}} { error "netgen's final result not recognised: '$final'" }
+    # 1. what follows the final result
+    set marker 0; set plist {}; set subfail 0; set pinfail [expr {$fkind eq "port"}]; set list {}
+    foreach l [lrange $lines [expr {$i + 1}] end] {
+        if {[regexp {^\s*$} $l]} { set list {}; continue }
+        if {$list ne {} && [regexp {^ (\S+)$} $l -> c]} { lappend $list $c; continue }
+        switch -regexp -- $l {
+            {^Property errors were found\.$} { set marker 1 }
+            {^Top level cell failed pin matching\.$} { set pinfail 1 }
+            {^Port matching may fail to disambiguate symmetries\.$} {}
+            {^\.$} {}
+            {^The following cells had property errors:$} { set list plist; set marker 1 }
+            {^The following subcells failed to match:$} { set list sublist; set subfail 1 }
+            default { error "netgen's report: line after the final result not recognised: '$l'" }
+        }
+    }
+    if {$fkind eq "prop"} { set marker 1 }
+    # 2. the top cell's section
+    set si -1
+    for {set k [expr {$i - 1}]} {$k >= 0} {incr k -1} { if {[lindex $lines $k] eq "Subcircuit summary:"} { set si $k; break } }
+    if {$si < 0} { error "netgen's report has no 'Subcircuit summary:' of the top cell $top" }
+    if {![regexp {^Circuit 1: (\S+)\s*\|Circuit 2: (\S+)\s*$} [lindex $lines $si+1] -> c1 c2]} {
+        error "netgen's report: the last 'Subcircuit summary:' has no header 'Circuit 1: $top |Circuit 2: $top'"
+    }
+    if {![string equal -nocase $c1 $top] || ![string equal -nocase $c2 $top]} {
+        error "netgen's report: the last cell compared is '$c1' / '$c2', not the top cell $top"
+    }
+    set sec [lrange $lines $si [expr {$i - 1}]]
+    set results {}
+    foreach l $sec { if {[regexp {^(Circuits|Netlists) (match|do not match)} $l]} { lappend results [string trim $l] } }
+    if {[llength $results] != 1} { error "netgen's report: [llength $results] result lines for the top cell $top (one expected): $results" }
+    set section [lindex $results 0]
+    set skind [lf_lvs_kind $verdict $section]
+    if {$skind eq {}} { error "netgen's result for the top cell $top not recognised: '$section'" }
+    if {$skind eq "prop"} { set marker 1 }
+    # the top cell's pin table
+    set pi [lsearch -exact $sec "Subcircuit pins:"]
+    set pinok 0; set pinwhy "no pin table for the top cell"
+    if {$pi >= 0} {
+        if {[llength [lsearch -all -exact $sec "Subcircuit pins:"]] > 1} { error "netgen's report: two pin tables for the top cell $top" }
+        if {![regexp {^Circuit 1: (\S+)\s*\|Circuit 2: (\S+)\s*$} [lindex $sec $pi+1] -> p1 p2] ||
+            ![string equal -nocase $p1 $top] || ![string equal -nocase $p2 $top]} {
+            error "netgen's report: the top cell's pin table has no header 'Circuit 1: $top |Circuit 2: $top'"
+        }
+        if {![regexp {^-+\|-+$} [lindex $sec $pi+2]]} { error "netgen's report: the top cell's pin table is garbled at '[lindex $sec $pi+2]'" }
+        set rows {}; set bad {}; set close {}; set cut 0
+        for {set k [expr {$pi + 3}]} {$k < [llength $sec]} {incr k} {
+            set l [lindex $sec $k]
+            if {[regexp {^-+$} $l]} { set close [lindex $sec $k+1]; break }
+            # netgen stops the table of a failed comparison early: no closing line
+            if {[regexp {^Cell pin lists } $l]} { set close $l; set cut 1; break }
+            if {![regexp {^(.*?)\s*\|(.*?)\s*$} $l -> a b]} { error "netgen's report: pin table row not understood: '$l'" }
+            if {[regexp {\*\*Mismatch\*\*|\(no matching pin\)|\(no pin, node is} "$a $b"] || ![string equal -nocase $a $b]} {
+                lappend bad "$a | $b"
+            } else { lappend rows [string tolower $a] }
+        }
+        if {$close eq {}} { error "netgen's report: the top cell's pin table does not end" }
+        set missing {}
+        foreach p $pins { if {[string tolower $p] ni $rows} { lappend missing $p } }
+        if {[regexp {^Cell pin lists are equivalent\.$} $close]} {
+            if {$cut} { set pinwhy "the table stops after [llength $rows] row(s), without its closing line"
+            } elseif {$bad ne {}} { set pinwhy "pin rows differ: [join $bad {; }]"
+            } elseif {$missing ne {}} { set pinwhy "the table lists [llength $rows] pins, not [join $missing {, }]"
+            } else { set pinok 1; set pinwhy {} }
+        } elseif {[regexp {^Cell pin lists for \S+ and \S+ (altered to match|do not match)\.$} $close]} {
+            set pinwhy "$close[expr {$bad ne {} ? " ([join $bad {; }])" : {}}]"
+        } else { error "netgen's report: the top cell's pin table closes with '$close'" }
+    }
+    if {$pinfail} { set pinok 0; if {$pinwhy eq {}} { set pinwhy "final result: $final" } }
+    # 3. property errors, every form, every cell
+    set perr 0
+    foreach l $lines {
+        if {[regexp {^\s*\S+ circuit1: } $l] || [regexp {^Property \S+ in circuit[12] has no matching property in circuit[12]} $l]
+            || [regexp {^Circuit [12] parallel/series network does not match Circuit [12]} $l]
+            || [regexp {^Circuit [12] \S+ instance \S+ (property ".*" has no match|has no property match) in circuit [12]\.} $l]
+            || [regexp {unresolved expressions} $l]} { incr perr }
+    }
+    if {$marker && $perr == 0} { set perr [expr {max(1, [llength $plist])}] }
+    set unique [expr {$fkind eq "match"}]
+    if {$unique && $skind ne "match" && $skind ne "prop"} { error "netgen's report contradicts itself: final result '$final', top cell '$section'" }
+    if {$unique && !$pinok && !$pinfail} { error "netgen's report contradicts itself: final result '$final', top cell's pins: $pinwhy" }
+    set match [expr {$unique && $skind in {match prop} && $pinok && $perr == 0 && !$subfail}]
+    return [dict create final $final section $section match $match pin_match $pinok property_errors $perr pin_detail $pinwhy]
+}
+# The kind of a netgen result line by the table of lf_lvs_verdict ({} when no form matches).
+proc lf_lvs_kind {table s} {
+    foreach {re k} $table { if {[regexp $re $s]} { return $k } }
+    return {}
 }

@@ -1,0 +1,445 @@
+#!/usr/bin/env tclsh
+# The layout gates fail when they cannot judge.  Each gate (flow/drc.tcl, flow/lvs.tcl,
+# flow/density.tcl, flow/fill_drc.tcl) is run on an input that is removed, emptied, truncated,
+# garbled (a line repeated, a token added, a count emptied), stale, or that comes from a tool that
+# crashed, exited non-zero or printed an error: each must exit non-zero with "ERROR: <cause>" and
+# print no RESULT.  Beside them, good inputs must pass with the right RESULT values, so that a gate
+# that always fails does not satisfy the test.
+# Layouts: the tiny test cell ft_div (tests/cases/faults/ft_div_layout.tcl, two kit resistors) is
+# drawn by the real Magic into build/layout/lg_div and checked by the real Magic and netgen; the
+# density and fill DRC cases use a stand-in layout build/layout/lg_big (a 1000 um square to the
+# stand-ins) with the stand-in tools of tests/cases/layout_gates/ (magic, klayout, netgen: canned
+# output, put first on PATH for those cases only).  netgen's verdict forms are held on real
+# reports kept there (lvs_*.out, from the cp4 and isink layouts and their planted faults).
+# Everything is written under build/layout_gates, build/layout/lg_*, build/drc/lg_*, build/lvs/lg_*,
+# build/density/lg_big, build/drc/fill_lg_big and build/results/lg_* (never the real ones).
+source [file join [file dirname [info script]] .. flow common.tcl]
+source [file join [file dirname [info script]] lib.tcl]
+set t00 [clock milliseconds]
+set cases [file join $::ROOT tests cases layout_gates]
+set work [file join $::BUILD layout_gates]
+foreach d [list $work [file join $::BUILD layout lg_div] [file join $::BUILD layout lg_big] [file join $::BUILD drc lg_div] \
+               [file join $::BUILD lvs lg_div] [file join $::BUILD density lg_big] [file join $::BUILD drc fill_lg_big]] {
+    file delete -force $d
+}
+file mkdir $work
+proc spit {f t} { file mkdir [file dirname $f]; set fh [open $f w]; puts -nonewline $fh $t; close $fh }
+proc slurp {f} { set fh [open $f]; set t [read $fh]; close $fh; return $t }
+foreach tool {magic netgen klayout} {
+    set real($tool) [auto_execok $tool]
+    if {$real($tool) eq {}} { check "tool $tool on PATH" 0 "$tool not found: the real-tool cases cannot run"; }
+}
+set realpath $env(PATH)
+set standin "$cases:$realpath"
+unset -nocomplain env(FLOW_HANG_SCALE)
+# run a flow script with the real tools (envs: VAR=value ...); returns {exitcode output}
+proc flow {envs script args} { exec_rc env {*}$envs tclsh [file join $::ROOT flow $script] {*}$args }
+# ... with the stand-in tools first on PATH
+proc stand {envs script args} {
+    global real
+    flow [concat [list PATH=$::standin LG_MAGIC_REAL=$real(magic) LG_NETGEN_REAL=$real(netgen) LG_KLAYOUT_REAL=$real(klayout)] $envs] $script {*}$args
+}
+# a failing case: non-zero exit, "ERROR: " with the cause (glob), no RESULT line
+proc fails {name cause res} {
+    lassign $res c o
+    check "$name fails: $cause" [expr {$c != 0 && [string match "*ERROR: *$cause*" $o] && ![regexp -line {^RESULT } $o]}] "exit $c: $o"
+}
+# a passing case: exit 0 and each RESULT figure at its value
+proc passes {name want res} {
+    lassign $res c o
+    set ok [expr {$c == 0 && ![string match "*ERROR*" $o]}]
+    foreach {k v} $want { if {![regexp -line "^RESULT $k (\\S+)$" $o -> got] || $got != $v} { set ok 0 } }
+    check "$name passes with [join $want { }]" $ok "exit $c: $o"
+}
+
+# ------------------------------------------------------------ the real test layout (Magic)
+set ldiv [file join $::BUILD layout lg_div]
+proc build_div {} {
+    global ldiv cases
+    file delete -force $ldiv; file mkdir $ldiv
+    set rc [file join $::env(PDK_ROOT) sky130A libs.tech magic sky130A.magicrc]
+    set old [pwd]; cd $ldiv
+    lassign [exec_rc magic -dnull -noconsole -rcfile $rc [file join $::ROOT tests cases faults ft_div_layout.tcl] </dev/null] c o
+    cd $old
+    spit [file join $ldiv cells.txt] "ft_div\n"
+    return [expr {$c == 0 && [file exists [file join $ldiv ft_div.mag]]}]
+}
+check "test layout ft_div drawn by Magic (build/layout/lg_div)" [build_div] "no ft_div.mag"
+set divmag [slurp [file join $ldiv ft_div.mag]]
+set subs [lmap f [glob -directory $ldiv sky130_fd_pr__res_*.mag] {file tail $f}]
+check "ft_div has resistor subcells" [expr {[llength $subs] > 0}] "no subcell .mag in $ldiv"
+proc restore_div {} {
+    global ldiv divmag
+    spit [file join $ldiv ft_div.mag] $divmag
+    spit [file join $ldiv cells.txt] "ft_div\n"
+}
+
+# ================================================================ DRC (flow/drc.tcl)
+passes "DRC of ft_div (real Magic)" {drc_errors 0} [flow {} drc.tcl lg_div all]
+# a counted error: a met1 sliver 0.05 um wide (met1.1 width 0.14 um) painted into the cell
+spit [file join $ldiv ft_div.mag] [regsub {<< end >>} $divmag "<< metal1 >>\nrect 2000 3000 2010 3100\n<< end >>"]
+lassign [flow {} drc.tcl lg_div all] c o
+check "DRC counts a met1 sliver (real Magic): drc_errors > 0 with its rule listed" \
+    [expr {$c == 0 && [regexp -line {^RESULT drc_errors ([1-9]\d*)$} $o] && [regexp {met1\.} $o]}] "exit $c: $o"
+restore_div
+# the input removed or garbled
+file delete [file join $ldiv ft_div.mag]
+fails "DRC, ft_div.mag deleted (cells.txt lists it)" "ft_div.mag does not exist" [flow {} drc.tcl lg_div all]
+fails "DRC of one cell, its .mag deleted" "no layout" [flow {} drc.tcl lg_div ft_div]
+restore_div
+spit [file join $ldiv cells.txt] ""
+fails "DRC, cells.txt empty" "is empty" [flow {} drc.tcl lg_div all]
+file delete [file join $ldiv cells.txt]
+fails "DRC, cells.txt missing" "no layout for block lg_div" [flow {} drc.tcl lg_div all]
+spit [file join $ldiv cells.txt] "ft_div ft_div\n"
+fails "DRC, cells.txt names a cell twice" "lists cell ft_div twice" [flow {} drc.tcl lg_div all]
+restore_div
+spit [file join $ldiv ft_div.mag] [string range $divmag 0 [expr {[string length $divmag] / 2}]]
+fails "DRC, ft_div.mag truncated (real Magic: format error)" "contained format error" [flow {} drc.tcl lg_div all]
+spit [file join $ldiv ft_div.mag] [regsub {\n<< } $divmag "\nrect 1 2 x\n<< "]
+fails "DRC, ft_div.mag with a garbled line (real Magic)" "Expected \"use\" line but saw: rect 1 2 x" [flow {} drc.tcl lg_div all]
+restore_div
+set sub [lindex $subs 0]
+file rename [file join $ldiv $sub] [file join $work $sub]
+fails "DRC, a subcell's .mag deleted (real Magic: subtree not read)" "Failure to read in entire subtree" [flow {} drc.tcl lg_div all]
+file rename [file join $work $sub] [file join $ldiv $sub]
+# stand-in Magic: canned marker lines and Magic's messages (as Magic 8.3 printed them on broken inputs)
+set good "DRCCELL ft_div -17 0 1200 2058\nDRCCOUNT ft_div 0\nMAGIC_SCRIPT_DONE\n"
+set bad "DRCCELL ft_div -17 0 1200 2058\nDRCCOUNT ft_div 2\nDRCRULE ft_div 4 Metal3 spacing < 60 (met3.2)\nDRCBOX ft_div 19874 69406 19894 69421\nMAGIC_SCRIPT_DONE\n"
+set n 0
+proc canned {text} { global work n; set f [file join $work magic_[incr n].txt]; spit $f $text; return $f }
+passes "DRC, stand-in Magic: a clean count" {drc_errors 0} [stand [list LG_MAGIC_OUT=[canned $good]] drc.tcl lg_div all]
+passes "DRC, stand-in Magic: count 2 with its rule (4 boxes)" {drc_errors 2} [stand [list LG_MAGIC_OUT=[canned $bad]] drc.tcl lg_div all]
+foreach {name cause text} [list \
+    "count 0 with a rule listed"          "count 0 but 1 rule(s) listed" \
+        "DRCCELL ft_div -17 0 1200 2058\nDRCCOUNT ft_div 0\nDRCRULE ft_div 2 Metal3 spacing < 60 (met3.2)\nMAGIC_SCRIPT_DONE\n" \
+    "a count with no rule listed"         "3 DRC errors counted but no rule listed" \
+        "DRCCELL ft_div -17 0 1200 2058\nDRCCOUNT ft_div 3\nMAGIC_SCRIPT_DONE\n" \
+    "an empty count"                      "DRC line not understood: 'DRCCOUNT ft_div'" \
+        "DRCCELL ft_div -17 0 1200 2058\nDRCCOUNT ft_div\nMAGIC_SCRIPT_DONE\n" \
+    "a count with a token added"          "DRC line not understood" \
+        "DRCCELL ft_div -17 0 1200 2058\nDRCCOUNT ft_div 0 1\nMAGIC_SCRIPT_DONE\n" \
+    "the count line repeated"             "counted cell ft_div twice" \
+        "DRCCELL ft_div -17 0 1200 2058\nDRCCOUNT ft_div 0\nDRCCOUNT ft_div 0\nMAGIC_SCRIPT_DONE\n" \
+    "no count"                            "no count for cell ft_div" \
+        "DRCCELL ft_div -17 0 1200 2058\nMAGIC_SCRIPT_DONE\n" \
+    "no box of the cell"                  "no box for cell ft_div" \
+        "DRCCOUNT ft_div 0\nMAGIC_SCRIPT_DONE\n" \
+    "the cell loaded empty (box 0 0 1 1)" "cell ft_div is empty" \
+        "DRCCELL ft_div 0 0 1 1\nDRCCOUNT ft_div 0\nMAGIC_SCRIPT_DONE\n" \
+    "a count of a cell not checked"       "not checked" \
+        "DRCCELL ft_div -17 0 1200 2058\nDRCCOUNT ft_div 0\nDRCCOUNT other 0\nMAGIC_SCRIPT_DONE\n" \
+    "a rule with no box"                  "with no box" \
+        "DRCCELL ft_div -17 0 1200 2058\nDRCCOUNT ft_div 1\nDRCRULE ft_div 0 Metal3 spacing < 60 (met3.2)\nMAGIC_SCRIPT_DONE\n" \
+    "'couldn't be read' / 'Creating new cell'" "Cell ft_div couldn't be read" \
+        "Cell ft_div couldn't be read\nNo such file or directory\nCreating new cell\n$good" \
+    "an Error line"                       "Error while reading cell" \
+        "Error while reading cell \"ft_div\" (byte position 20000): Unexpected EOF.\n$good" \
+    "no end marker (Magic stopped)"       "magic did not finish" \
+        "DRCCELL ft_div -17 0 1200 2058\nDRCCOUNT ft_div 0\n" \
+    "a script error"                      "magic script error" \
+        "MAGIC_SCRIPT_ERROR: invalid command name \"drc\"\n$good" \
+] {
+    fails "DRC, stand-in Magic: $name" $cause [stand [list LG_MAGIC_OUT=[canned $text]] drc.tcl lg_div all]
+}
+fails "DRC, stand-in Magic exits 1 after a clean count" "magic exited with code 1" [stand [list LG_MAGIC_OUT=[canned $good] LG_MAGIC_EXIT=1] drc.tcl lg_div all]
+fails "DRC, stand-in Magic crashes (SIGSEGV) after a clean count" "magic" [stand [list LG_MAGIC_OUT=[canned $good] LG_MAGIC_SIGNAL=SEGV] drc.tcl lg_div all]
+# through the bench runner: the result is ERROR with the cause, never a figure
+set env(FLOW_BENCH_TABLES) [file join $cases benches.tsv]
+file delete [file join $ldiv ft_div.mag]
+lassign [exec_rc tclsh [file join $::ROOT flow run_bench.tcl] lg_drc -] c o
+set rf [file join $::BUILD results lg_drc na.res]
+set r [expr {[file exists $rf] ? [slurp $rf] : {}}]
+check "run_bench lg_drc, ft_div.mag deleted: result ERROR with the cause" \
+    [expr {$c != 0 && [string match "ERROR *ft_div.mag does not exist*" $r] && ![regexp -line {^drc_errors } $r]}] "exit $c, result '$r': $o"
+restore_div
+lassign [exec_rc tclsh [file join $::ROOT flow run_bench.tcl] lg_drc -] c o
+set r [expr {[file exists $rf] ? [slurp $rf] : {}}]
+check "run_bench lg_drc on ft_div: drc_errors 0" [expr {$c == 0 && [regexp -line {^drc_errors 0$} $r]}] "exit $c, result '$r': $o"
+unset env(FLOW_BENCH_TABLES)
+file delete -force [file join $::BUILD results lg_drc] [file join $::BUILD run lg_drc]
+
+# ================================================================ LVS: netgen's verdict
+# lf_lvs_verdict (flow/layout_lib.tcl) on real reports and garbled copies; a child tclsh prints
+# "match M pin P perr N" or exits with the parser's error.
+proc verdict {rep top pins} {
+    global work
+    set f [file join $work report.out]; spit $f $rep
+    exec_rc tclsh << "source [list [file join $::ROOT flow layout_lib.tcl]]
+        set fh \[open [list $f]\]; set t \[read \$fh\]; close \$fh
+        if {\[catch {lf_lvs_verdict \$t [list $top] [list $pins]} v\]} { die \$v }
+        puts \"match \[dict get \$v match\] pin \[dict get \$v pin_match\] perr \[dict get \$v property_errors\]\""
+}
+set cpins {in out clka clkb vss}
+set ipins {vdd vdda vss iref b0 b1 b2 b3 b4 sink}
+set clean [slurp [file join $cases lvs_match_cp_stage.out]]
+foreach {name file top pins want} [list \
+    "clean cp_stage: Circuits match uniquely."                                  lvs_match_cp_stage.out    cp_stage $cpins {match 1 pin 1 perr 0} \
+    "W 2.5 -> 2.0: match uniquely with property errors (cp4_lvs_size)"          lvs_property_cp_stage.out cp_stage $cpins {match 0 pin 1 perr 1} \
+    "m1 bridge xa-xb: failed pin matching, do not match (cp4_lvs_short)"        lvs_short_cp_stage.out    cp_stage $cpins {match 0 pin 0 perr 0} \
+    "out cut: port errors, failed pin matching (cp4_lvs_open)"                  lvs_open_cp_stage.out     cp_stage $cpins {match 0 pin 0 perr 0} \
+    "p-tap strapped to vss: do not match, pin table cut short (cp4_pw_vss_lay)" lvs_nomatch_cp_stage.out  cp_stage $cpins {match 0 pin 0 perr 0} \
+    "b0-b1 bridge: top pin table **Mismatch**, subcell tables equivalent (isink_lvs_short)" lvs_short_isink.out isink $ipins {match 0 pin 0 perr 0} \
+] {
+    lassign [verdict [slurp [file join $cases $file]] $top $pins] c o
+    check "LVS verdict, $name: $want" [expr {$c == 0 && $o eq $want}] "exit $c: $o"
+}
+# forms of the verdict netgen writes, planted into the clean report
+proc plant {re sub} { global clean; regsub -line $re $clean $sub }
+foreach {name rep want} [list \
+    "final 'Netlists match uniquely with property errors.'" [plant {^Final result: .*$} {Final result: Netlists match uniquely with property errors.}] {match 0 pin 1 perr 1} \
+    "'Property errors were found.' after the final result"  [plant {^Final result: .*$} "Final result: Circuits match uniquely.\nProperty errors were found."] {match 0 pin 1 perr 1} \
+    "a cell listed under 'had property errors'"             [plant {^Final result: .*$} "Final result: Circuits match uniquely.\n\nThe following cells had property errors:\n cp_stage"] {match 0 pin 1 perr 1} \
+    "a property line 'l circuit1: 5 circuit2: 4.8'"          [plant {^Netlists match uniquely\.$} "Netlists match uniquely.\n l circuit1: 5   circuit2: 4.8   (delta=4.08%, cutoff=1%)"] {match 0 pin 1 perr 1} \
+    "a property line of strings (exact match req'd)"         [plant {^Netlists match uniquely\.$} "Netlists match uniquely.\n model circuit1: \"a\"   circuit2: \"b\"   (exact match req'd)"] {match 0 pin 1 perr 1} \
+    "'Property w in circuit1 has no matching property'"      [plant {^Netlists match uniquely\.$} "Netlists match uniquely.\nProperty w in circuit1 has no matching property in circuit2"] {match 0 pin 1 perr 1} \
+    "'Circuit 1 parallel/series network does not match'"     [plant {^Netlists match uniquely\.$} "Netlists match uniquely.\nCircuit 1 parallel/series network does not match Circuit 2"] {match 0 pin 1 perr 1} \
+    "'Circuit 2 ... instance ... has no property match'"     [plant {^Netlists match uniquely\.$} "Netlists match uniquely.\nCircuit 2 sky130_fd_pr__nfet_01v8 instance xsw.xna has no property match in circuit 1."] {match 0 pin 1 perr 1} \
+    "final 'Circuits match uniquely with port errors.'"     [plant {^Final result: .*$} {Final result: Circuits match uniquely with port errors.}] {match 0 pin 0 perr 0} \
+    "final 'Circuits match with 2 symmetries.'"             [plant {^Final result: .*$} {Final result: Circuits match with 2 symmetries.}] {match 0 pin 1 perr 0} \
+    "final 'Subcell(s) failed matching.'"                   [plant {^Final result: .*$} "Final result: Subcell(s) failed matching.\n\nThe following subcells failed to match:\n cp_sw(0)"] {match 0 pin 1 perr 0} \
+    "top pin row 'out | (no matching pin)', final failed pin matching" \
+        [regsub -line {^Final result: .*$} [regsub -line {^Cell pin lists are equivalent\.\nDevice classes cp_stage} [regsub -line {^(out +)\|out +$} $clean {\1|(no matching pin)}] "Cell pin lists for cp_stage and cp_stage altered to match.\nDevice classes cp_stage"] {Final result: Top level cell failed pin matching.}] {match 0 pin 0 perr 0} \
+] {
+    lassign [verdict $rep cp_stage $cpins] c o
+    check "LVS verdict, $name: $want" [expr {$c == 0 && $o eq $want}] "exit $c: $o"
+}
+set fi [string first "Final result:" $clean]
+foreach {name rep cause} [list \
+    "report truncated before the final result"   [string range $clean 0 [expr {$fi - 1}]]                 "no 'Final result:' line" \
+    "report empty"                                {}                                                      "no 'Final result:' line" \
+    "final result repeated"                       [plant {^Final result: .*$} "Final result: Circuits match uniquely.\nFinal result: Circuits match uniquely."] "2 'Final result:' lines" \
+    "a token added to the final result"           [plant {^Final result: .*$} {Final result: Circuits match uniquely. maybe}] "final result not recognised" \
+    "an unknown final result"                     [plant {^Final result: .*$} {Final result: Circuits are equivalent.}] "final result not recognised" \
+    "a line after the final result"               [plant {^Final result: .*$} "Final result: Circuits match uniquely.\nsomething else"] "line after the final result not recognised" \
+    "the top cell's result line removed"          [plant {^Netlists match uniquely\.$} {}]                "0 result lines for the top cell" \
+    "the top cell's result line repeated"         [plant {^Netlists match uniquely\.$} "Netlists match uniquely.\nNetlists match uniquely."] "2 result lines for the top cell" \
+    "the top cell's summary removed (subcells only)" [regsub -all -line {^Subcircuit summary:$} $clean {Summary:}] "no 'Subcircuit summary:'" \
+    "the last cell compared is not the top cell"  [string map {"Circuit 1: cp_stage                        |Circuit 2: cp_stage" "Circuit 1: cp_sw                           |Circuit 2: cp_sw"} $clean] "not the top cell cp_stage" \
+    "final 'match uniquely', top cell 'do not match'" [plant {^Netlists match uniquely\.$} {Netlists do not match.}] "contradicts itself" \
+    "final 'match uniquely', top pin row (no matching pin)" [regsub -line {^(out +)\|out +$} $clean {\1|(no matching pin)}] "contradicts itself" \
+    "final 'match uniquely', a top pin missing from the table" [regsub -line {^clka +\|clka +\n} $clean {}] "contradicts itself" \
+    "top pin table without its closing line"      [regsub {(\nvss +\|vss +)\n-+\n} $clean "\\1\n"] "contradicts itself" \
+    "a top pin table row garbled"                 [regsub -line {^(out +)\|out +$} $clean {out out}]      "pin table row not understood" \
+] {
+    lassign [verdict $rep cp_stage $cpins] c o
+    check "LVS verdict, $name: an error" [expr {$c != 0 && [string match "*ERROR: *$cause*" $o]}] "exit $c: $o"
+}
+
+# ================================================================ LVS end to end (flow/lvs.tcl)
+set ref [file join $::ROOT tests cases faults ft_div.spice]
+passes "LVS of ft_div (real Magic and netgen)" {lvs_match 1 lvs_property_errors 0 lvs_pin_match 1} [flow {} lvs.tcl lg_div ft_div $ref]
+# a property error, real netgen: the reference's XR2 5 um long, the layout's too; reference 4.8 um
+set ref48 [file join $work ft_div_l48.spice]
+spit $ref48 [regsub {XR2 m b vss sky130_fd_pr__res_xhigh_po_0p35 L=5} [slurp $ref] {XR2 m b vss sky130_fd_pr__res_xhigh_po_0p35 L=4.8}]
+passes "LVS of ft_div against XR2 L=4.8 (real netgen: property error; the symmetric pins a, b swap)" {lvs_match 0 lvs_pin_match 0} [flow {} lvs.tcl lg_div ft_div $ref48]
+lassign [flow {} lvs.tcl lg_div ft_div $ref48] c o
+check "LVS of ft_div against XR2 L=4.8: lvs_property_errors > 0" [regexp -line {^RESULT lvs_property_errors [1-9]} $o] $o
+# a pin of the reference not in the layout: real netgen
+set refx [file join $work ft_div_pin.spice]
+spit $refx [regsub {\.subckt ft_div a b m vss} [slurp $ref] {.subckt ft_div a b m vss extra}]
+lassign [flow {} lvs.tcl lg_div ft_div $refx] c o
+check "LVS of ft_div against a reference with an extra pin (real netgen): lvs_match 0, lvs_pin_match 0" \
+    [expr {$c == 0 && [regexp -line {^RESULT lvs_match 0$} $o] && [regexp -line {^RESULT lvs_pin_match 0$} $o]}] "exit $c: $o"
+set ng [list LG_NETGEN_REAL=$real(netgen)]
+foreach {post cause} {
+    exit3     "netgen exited with code 3"
+    kill      "netgen "
+    noreport  "netgen wrote no report"
+    nodone    "no 'LVS Done.'"
+    errorline "netgen: Error "
+    truncate  "report "
+    propfinal ""
+} {
+    set res [stand [concat $ng [list LG_NETGEN_POST=$post]] lvs.tcl lg_div ft_div $ref]
+    if {$post eq "propfinal"} {
+        passes "LVS, stand-in netgen: real report with final 'Netlists match uniquely with property errors.'" {lvs_match 0 lvs_property_errors 1} $res
+    } else {
+        fails "LVS, stand-in netgen: real run, then $post" $cause $res
+    }
+}
+fails "LVS, stand-in netgen copies a report of another cell (cp_stage)" "not the top cell ft_div" \
+    [stand [list LG_NETGEN_REPORT=[file join $cases lvs_match_cp_stage.out]] lvs.tcl lg_div ft_div $ref]
+# the extraction's input
+file delete [file join $ldiv ft_div.mag]
+fails "LVS, ft_div.mag deleted" "no layout" [flow {} lvs.tcl lg_div ft_div $ref]
+restore_div
+spit [file join $ldiv ft_div.mag] [string range $divmag 0 [expr {[string length $divmag] / 2}]]
+fails "LVS, ft_div.mag truncated (real Magic)" "contained format error" [flow {} lvs.tcl lg_div ft_div $ref]
+restore_div
+file rename [file join $ldiv $sub] [file join $work $sub]
+fails "LVS, a subcell's .mag deleted (real Magic)" "magic: Fail" [flow {} lvs.tcl lg_div ft_div $ref]
+file rename [file join $work $sub] [file join $ldiv $sub]
+fails "LVS, reference without the cell" "reference netlist" [flow {} lvs.tcl lg_div ft_div [file join $cases lvs_match_cp_stage.out]]
+fails "LVS, stand-in Magic crashes during extraction" "magic" [stand [list LG_MAGIC_OUT=[canned "MAGIC_SCRIPT_DONE\n"] LG_MAGIC_SIGNAL=SEGV] lvs.tcl lg_div ft_div $ref]
+fails "LVS, stand-in Magic writes no netlist" "extraction wrote no netlist" [stand [list LG_MAGIC_OUT=[canned "MAGIC_SCRIPT_DONE\n"]] lvs.tcl lg_div ft_div $ref]
+
+# ================================================================ density (flow/density.tcl)
+# Stand-in layout lg_big: 1000 um x 1000 um to the stand-in Magic (BBOX in 0.005 um units), fill in
+# 2 x 2 steps; the stand-in KLayout returns the coverage file written here: a 15 x 15 grid of 70 um
+# step cells (the last row and column 20 um), every layer at PCT % of each cell.
+set lbig [file join $::BUILD layout lg_big]
+file mkdir $lbig
+spit [file join $lbig lg_big.mag] "magic\ntech sky130A\n<< end >>\n"
+after 1100
+spit [file join $lbig lg_big.gds] "stand-in gds\n"
+set steps {fill_0_0 fill_1_0 fill_0_1 fill_1_1}
+set fillout "BBOX 0 0 200000 200000\nFILLSTEPS 2 2\n"
+foreach s $steps b {{0 0 140000 140000} {140000 0 200000 140000} {0 140000 140000 200000} {140000 140000 200000 200000}} { append fillout "FILLGDS $s.gds $b\n" }
+append fillout "MAGIC_SCRIPT_DONE\n"
+set fillfile [canned $fillout]
+set fillenv [list LG_MAGIC_OUT=$fillfile "LG_MAGIC_TOUCH=[lmap s $steps {set s $s.gds}]"]
+proc covtext {pct {hot {}}} {
+    set t "GRID 15 15 70.0 0.0 0.0 1000.0 1000.0\n"
+    foreach L {FOM POLY LI1 MET1 MET2 MET3 MET4 MET5} {
+        append t "SRC $L 2\n"
+        for {set iy 0} {$iy < 15} {incr iy} { for {set ix 0} {$ix < 15} {incr ix} {
+            set a [expr {min(70.0, 1000.0 - 70*$ix) * min(70.0, 1000.0 - 70*$iy)}]
+            set p [expr {$L eq $hot && $ix < 8 && $iy < 8 ? 90 : $pct}]
+            append t [format "%s %d %d %.4f\n" $L $ix $iy [expr {$a * $p / 100.0}]]
+        } }
+    }
+    return "${t}END\n"
+}
+set covgood [file join $work cov_good.txt]; spit $covgood [covtext 45]
+proc dens {envs {cov {}}} {
+    global fillenv covgood
+    if {$cov eq {}} { set cov $covgood }
+    stand [concat $fillenv [list LG_COV=$cov] $envs] density.tcl lg_big lg_big
+}
+# the kit's limits (check_density.py): FOM, LI1, MET1..MET5 limited; POLY not
+passes "density, stand-in tools: every layer 45 %" {density_errors 0 density_windows 36 density_met5_pct 45.0} [dens {}]
+set covhot [file join $work cov_hot.txt]; spit $covhot [covtext 45 MET2]
+lassign [dens {} $covhot] c o
+check "density, MET2 at 90 % over 560 um x 560 um: density_errors > 0 (windows out)" \
+    [expr {$c == 0 && [regexp -line {^RESULT density_errors ([1-9]\d*)$} $o] && [regexp -line {^RESULT density_met2_max_pct ([0-9.]+)$} $o -> mx] && $mx > 60}] "exit $c: $o"
+# POLY has no kit limit: absent, it is reported, not an error
+set covpoly [file join $work cov_poly0.txt]; spit $covpoly [regsub -all -line {^POLY (\d+) (\d+) \S+$} [string map {"SRC POLY 2" "SRC POLY 0"} [covtext 45]] {POLY \1 \2 0.0000}]
+passes "density, POLY absent (no kit limit)" {density_errors 0 density_poly_pct 0.0} [dens {} $covpoly]
+set n2 0
+proc covmut {text} { global work n2; set f [file join $work cov_[incr n2].txt]; spit $f $text; return $f }
+set cg [covtext 45]
+foreach {name cov cause} [list \
+    "MET5 absent from the layout (SRC MET5 0)"  [covmut [string map {"SRC MET5 2" "SRC MET5 0"} $cg]]               "MET5 is absent" \
+    "no SRC line for MET3"                      [covmut [string map {"SRC MET3 2\n" ""} $cg]]                       "without its SRC line" \
+    "a step cell missing"                       [covmut [regsub -line {^MET1 7 7 .*\n} $cg {}]]                      "no coverage of MET1 in step cell 7 7" \
+    "a step cell repeated"                      [covmut [regsub -line {^(MET1 7 7 .*)$} $cg "\\1\n\\1"]]             "MET1 7 7 given twice" \
+    "a token added"                             [covmut [regsub -line {^(MET1 7 7 .*)$} $cg {\1 x}]]                  "line not understood" \
+    "an area that is no number"                 [covmut [regsub -line {^MET1 7 7 .*$} $cg {MET1 7 7 nan}]]            "is not a number" \
+    "an area larger than its cell"              [covmut [regsub -line {^MET1 7 7 .*$} $cg {MET1 7 7 9000.0}]]         "larger than the cell" \
+    "truncated in a line"                       [covmut [string range $cg 0 [expr {[string length $cg] / 2}]]]      "line not understood" \
+    "truncated after a line (no END)"           [covmut [string range $cg 0 [string last "\n" $cg [expr {[string length $cg] / 2}]]]] "no END line" \
+    "empty"                                     [covmut {}]                                                          "no END line" \
+    "the grid of another layout (stale)"        [covmut [string map {"GRID 15 15 70.0 0.0 0.0 1000.0 1000.0" "GRID 15 15 70.0 0.0 0.0 1000.0 990.0"} $cg]] "not the layout's box" \
+    "two GRID lines"                            [covmut "GRID 15 15 70.0 0.0 0.0 1000.0 1000.0\n$cg"]               "two GRID lines" \
+] {
+    fails "density, coverage $name" $cause [dens {} $cov]
+}
+fails "density, stand-in KLayout writes no coverage" "no " [dens [list LG_COV=]]
+fails "density, stand-in KLayout exits 1" "klayout exited with code 1" [dens [list LG_KLAYOUT_EXIT=1]]
+fails "density, stand-in KLayout crashes (SIGSEGV)" "klayout" [dens [list LG_KLAYOUT_SIGNAL=SEGV]]
+# the fill step (stand-in Magic)
+fails "density, Magic writes 3 of 4 fill steps" "fill written for 3 of 2 x 2 steps" \
+    [dens [list LG_MAGIC_OUT=[canned [regsub -line {^FILLGDS fill_1_1.*\n} $fillout {}]]]]
+fails "density, a fill step named but not written" "missing or empty" [dens [list "LG_MAGIC_TOUCH=fill_0_0.gds fill_1_0.gds fill_0_1.gds"]]
+fails "density, a fill step repeated" "written twice" [dens [list LG_MAGIC_OUT=[canned [regsub -line {^(FILLGDS fill_1_1.*)$} $fillout "\\1\n\\1"]]]]
+fails "density, Magic could not read the cell" "couldn't be read" [dens [list LG_MAGIC_OUT=[canned "Cell lg_big couldn't be read\nNo such file or directory\nCreating new cell\n$fillout"]]]
+fails "density, no bounding box from Magic" "no bounding box" [dens [list LG_MAGIC_OUT=[canned [regsub -line {^BBOX .*\n} $fillout {}]]]]
+fails "density, Magic crashes (SIGSEGV)" "magic" [dens [list LG_MAGIC_SIGNAL=SEGV]]
+fails "density, an Error line of Magic" "Error while reading cell" [dens [list LG_MAGIC_OUT=[canned "Error while reading cell \"lg_big\" (byte position 4): Unexpected EOF.\n$fillout"]]]
+# the layout
+file rename [file join $lbig lg_big.gds] [file join $work lg_big.gds]
+fails "density, the layout's GDS missing" "no " [dens {}]
+file rename [file join $work lg_big.gds] [file join $lbig lg_big.gds]
+file mtime [file join $lbig lg_big.mag] [expr {[file mtime [file join $lbig lg_big.gds]] + 10}]
+fails "density, the GDS older than the .mag (stale)" "older than lg_big.mag" [dens {}]
+file mtime [file join $lbig lg_big.mag] [expr {[file mtime [file join $lbig lg_big.gds]] - 10}]
+# the kit's limits: a copy of the kit with check_density.py edited (PDK_ROOT of the copy)
+set kpy [slurp [file join $env(PDK_ROOT) sky130A libs.tech magic check_density.py]]
+set n3 0
+proc kitmut {text} {
+    global work n3
+    set d [file join $work pdk[incr n3]]
+    file mkdir [file join $d sky130A libs.tech magic]
+    if {$text ne "-"} { spit [file join $d sky130A libs.tech magic check_density.py] $text }
+    return $d
+}
+passes "density, a copy of the kit's check_density.py unchanged" {density_errors 0} [dens [list PDK_ROOT=[kitmut $kpy]]]
+foreach {name text cause} [list \
+    "check_density.py missing"                          "-"                                                        "no " \
+    "check_density.py empty"                            ""                                                         "could not read the density limits" \
+    "a MET2 limit written so it does not parse"         [regsub -all {if met2accum > 0.60:} $kpy {if met2accum >0.60:}] "MET2 (60 %) that was not read" \
+    "one MET3 minimum changed"                          [regsub {if met3accum < 0.35:} $kpy {if met3accum < 0.30:}] "two min limits of MET3" \
+    "a MET4 message with another value"                 [regsub {Error:  MET4 Density > 60%} $kpy {Error:  MET4 Density > 65%}] "its message says 65 %" \
+    "a limit of a layer not measured (met6)"            [regsub {(\n(\s*)if met5accum < 0.45:)} $kpy "\n\\2if met6accum < 0.45:\n\\2    print('***Error:  MET6 Density < 45%')\\1"] "met6" \
+    "the MET5 maximum removed"                          [regsub -all {elif met5accum > 0.76:\n\s*print\('\*\*\*Error:  MET5 Density > 76%'\)\n} $kpy {}] "MET5 has a minimum density limit and no max" \
+] {
+    fails "density, kit limits: $name" $cause [dens [list PDK_ROOT=[kitmut $text]]]
+}
+
+# ================================================================ fill DRC (flow/fill_drc.tcl)
+# the fill of the good density run above (build/density/lg_big: fill.txt and four step GDS)
+lassign [dens {}] c o
+check "fill DRC: the stand-in fill of lg_big is in place" [expr {$c == 0 && [file exists [file join $::BUILD density lg_big fill.txt]]}] "exit $c: $o"
+set ddir [file join $::BUILD density lg_big]
+proc filldrc {pairs} {
+    set t ""
+    foreach s $::steps { foreach how {alone with_cell} {
+        set k [expr {[dict exists $pairs $s,$how] ? [dict get $pairs $s,$how] : 0}]
+        append t "FILLDRC $s $how $k\n"
+        if {$k > 0} { append t "FILLRULE $s $how [expr {2 * $k}] Metal2 spacing < 0.14um (met2.2)\n" }
+    } }
+    return "${t}MAGIC_SCRIPT_DONE\n"
+}
+set fgood [filldrc {}]
+proc fdrc {text {envs {}}} { stand [concat [list LG_MAGIC_OUT=[canned $text]] $envs] fill_drc.tcl lg_big lg_big }
+passes "fill DRC, stand-in Magic: 4 steps clean" {fill_drc_errors 0 fill_steps 4} [fdrc $fgood]
+passes "fill DRC, stand-in Magic: 3 errors in fill_1_0 with the cell" {fill_drc_errors 3 fill_steps 4} [fdrc [filldrc {fill_1_0,with_cell 3}]]
+foreach {name text cause} [list \
+    "a step's with_cell count missing"       [regsub -line {^FILLDRC fill_1_1 with_cell 0\n} $fgood {}]       "no with_cell count for step fill_1_1" \
+    "a step's alone count missing"           [regsub -line {^FILLDRC fill_0_1 alone 0\n} $fgood {}]            "no alone count for step fill_0_1" \
+    "an empty count"                         [regsub -line {^FILLDRC fill_0_1 alone 0$} $fgood {FILLDRC fill_0_1 alone}] "fill DRC line not understood" \
+    "a count repeated"                       [regsub -line {^(FILLDRC fill_0_1 alone 0)$} $fgood "\\1\n\\1"] "counted step fill_0_1 alone twice" \
+    "a token added"                          [regsub -line {^FILLDRC fill_0_1 alone 0$} $fgood {FILLDRC fill_0_1 alone 0 0}] "fill DRC line not understood" \
+    "a count with no rule"                   [regsub -line {^FILLDRC fill_0_1 with_cell 0$} $fgood {FILLDRC fill_0_1 with_cell 2}] "2 errors counted but no rule listed" \
+    "a rule with a count of 0"               [regsub -line {^(FILLDRC fill_0_1 with_cell 0)$} $fgood "\\1\nFILLRULE fill_0_1 with_cell 2 Metal2 spacing < 0.14um (met2.2)"] "count 0 but rules listed" \
+    "a step not in fill.txt"                 "FILLDRC fill_9_9 alone 0\n$fgood"                                    "does not list" \
+    "an Error line (a fill GDS not read)"    "Error while reading cell \"fill_1_1\" (byte position 20000): Unexpected EOF.\n$fgood" "Error while reading cell" \
+    "'Cannot open' a fill GDS"               "Cannot open fill_1_1.gds.gds, fill_1_1.gds.strm or fill_1_1.gds to read GDS-II stream input.\n$fgood" "Cannot open" \
+    "no end marker"                          [string map {MAGIC_SCRIPT_DONE {}} $fgood]                            "magic did not finish" \
+] {
+    fails "fill DRC, stand-in Magic: $name" $cause [fdrc $text]
+}
+fails "fill DRC, stand-in Magic crashes (SIGSEGV)" "magic" [fdrc $fgood [list LG_MAGIC_SIGNAL=SEGV]]
+fails "fill DRC, stand-in Magic exits 1" "magic exited with code 1" [fdrc $fgood [list LG_MAGIC_EXIT=1]]
+# the fill itself
+set man [expr {[file exists [file join $ddir fill.txt]] ? [slurp [file join $ddir fill.txt]] : {}}]
+file rename [file join $ddir fill_1_1.gds] [file join $work fill_1_1.gds]
+fails "fill DRC, a step's GDS deleted" "fill_1_1.gds listed in" [fdrc $fgood]
+spit [file join $ddir fill_1_1.gds] ""
+fails "fill DRC, a step's GDS empty" "missing or empty" [fdrc $fgood]
+file rename -force [file join $work fill_1_1.gds] [file join $ddir fill_1_1.gds]
+spit [file join $ddir fill_2_2.gds] "stale\n"
+fails "fill DRC, a fill GDS fill.txt does not list" "is not a step of" [fdrc $fgood]
+file delete [file join $ddir fill_2_2.gds]
+spit [file join $ddir fill.txt] [regsub -line {^STEP fill_1_1 .*\n} $man {}]
+fails "fill DRC, fill.txt without a step" "lists 3 steps, its STEPS line 4" [fdrc $fgood]
+spit [file join $ddir fill.txt] [regsub -line {^(STEP fill_1_1 .*)$} $man "\\1\n\\1"]
+fails "fill DRC, fill.txt with a step repeated" "lists step fill_1_1 twice" [fdrc $fgood]
+spit [file join $ddir fill.txt] "$man garbage\n"
+fails "fill DRC, fill.txt with a line added" "line not understood" [fdrc $fgood]
+file delete [file join $ddir fill.txt]
+fails "fill DRC, fill.txt missing" "no fill.txt" [fdrc $fgood]
+spit [file join $ddir fill.txt] $man
+file mtime [file join $lbig lg_big.mag] [expr {[clock seconds] + 100}]
+fails "fill DRC, the layout newer than the fill (stale)" "older than the layout" [fdrc $fgood]
+file mtime [file join $lbig lg_big.mag] [expr {[clock seconds] - 100}]
+passes "fill DRC, the fill restored" {fill_drc_errors 0 fill_steps 4} [fdrc $fgood]
+
+foreach d [list [file join $::BUILD layout lg_div] [file join $::BUILD layout lg_big] [file join $::BUILD drc lg_div] \
+               [file join $::BUILD lvs lg_div] [file join $::BUILD density lg_big] [file join $::BUILD drc fill_lg_big]] {
+    file delete -force $d
+}
+puts "layout gates: [format %.1f [expr {([clock milliseconds] - $t00) / 1000.0}]] s"
+puts "$pass passed, $fail failed"
+exit [expr {$fail > 0}]

@@ -40,9 +40,14 @@ set script [string map [list @LDIR@ [lf_layoutdir $block] @CELL@ $cell @DIR@ $di
 if {[dict exists $opts -script]} { puts $script; exit 0 }
 file mkdir [file join $dir ext]
 file delete -force $out
-lf_magic $dir $script
+# a cell that Magic cannot read is made anew, empty, and extracts to an empty netlist: an error
+# (lf_magic_read), as is a netlist that does not define the cell or holds no device and no C
+set log [lf_magic $dir $script]
+lf_magic_read $log $dir
 if {![file exists $out]} { die "no extracted netlist $out" }
 set fh [open $out]; set txt [read $fh]; close $fh
+if {![regexp -line -nocase "^\\.subckt\\s+$cell\\M" $txt]} { die "extracted netlist $out does not define .subckt $cell (log $dir/magic.log)" }
+if {![regexp -line {^[XMCR]\S*\s} $txt]} { die "extracted netlist $out holds no device and no capacitance: the cell is empty (log $dir/magic.log)" }
 # ext2spice marks nets without a DC path with a trailing "**FLOATING" that ngspice reads as a parameter
 set txt [regsub -all -line {\s+\*\*FLOATING\s*$} $txt ""]
 # "#" in generated net names (a_12_34#) is awkward in ngspice vector expressions: make it "_"

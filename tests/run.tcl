@@ -9,6 +9,8 @@
 #     gates (every limit can fail)     tests/test_gates.tcl
 #     inputs (a gate that cannot judge fails) tests/test_inputs.tcl (result files, bench runner, spec check,
 #                                      verdict, open list, frozen table and its history: removed, garbled)
+#     layout gates                     tests/test_layout_gates.tcl (DRC, LVS, extraction, density, fill DRC:
+#                                      removed, garbled, the tool crashed; real Magic/netgen on a tiny cell)
 #     documents                        tests/test_docs_gates.tcl (datasheets, layout section, hand analysis,
 #                                      sign-off report, the fault planter's control: removed, garbled)
 #   3 generated files are current      tests/test_generated.tcl
@@ -29,6 +31,7 @@ set stages [list \
     "conditions"          [list tclsh [file join $root tests test_conditions.tcl]] \
     "gates"               [list tclsh [file join $root tests test_gates.tcl]] \
     "inputs"              [list tclsh [file join $root tests test_inputs.tcl]] \
+    "layout gates"        [list tclsh [file join $root tests test_layout_gates.tcl]] \
     "documents"           [list tclsh [file join $root tests test_docs_gates.tcl]] \
     "generated files"     [list tclsh [file join $root tests test_generated.tcl]] \
     "pump sizing"         [list tclsh [file join $root tests test_sizing.tcl]] \

@@ -1,6 +1,6 @@
 #!/usr/bin/env tclsh
 # The layout gates fail when they cannot judge.  Each gate (flow/drc.tcl, flow/lvs.tcl,
-# flow/density.tcl, flow/fill_drc.tcl) is run on an input that is removed, emptied, truncated,
+# flow/density.tcl, flow/fill_drc.tcl, and the extraction flow/pex.tcl) is run on an input that is removed, emptied, truncated,
 # garbled (a line repeated, a token added, a count emptied), stale, or that comes from a tool that
 # crashed, exited non-zero or printed an error: each must exit non-zero with "ERROR: <cause>" and
 # print no RESULT.  Beside them, good inputs must pass with the right RESULT values, so that a gate
@@ -273,6 +273,15 @@ file rename [file join $work $sub] [file join $ldiv $sub]
 fails "LVS, reference without the cell" "reference netlist" [flow {} lvs.tcl lg_div ft_div [file join $cases lvs_match_cp_stage.out]]
 fails "LVS, stand-in Magic crashes during extraction" "magic" [stand [list LG_MAGIC_OUT=[canned "MAGIC_SCRIPT_DONE\n"] LG_MAGIC_SIGNAL=SEGV] lvs.tcl lg_div ft_div $ref]
 fails "LVS, stand-in Magic writes no netlist" "extraction wrote no netlist" [stand [list LG_MAGIC_OUT=[canned "MAGIC_SCRIPT_DONE\n"]] lvs.tcl lg_div ft_div $ref]
+
+# ================================================================ extraction (flow/pex.tcl)
+lassign [flow {} pex.tcl lg_div ft_div] c o
+check "extraction of ft_div (real Magic) gives its C" [expr {$c == 0 && [regexp -line {^RESULT pex_caps ([1-9][0-9]*)$} $o]}] "exit $c: $o"
+file delete [file join $ldiv ft_div.mag]
+fails "extraction, ft_div.mag deleted (Magic makes an empty cell)" "the layout checked is not there" [flow {} pex.tcl lg_div ft_div]
+restore_div
+fails "extraction, stand-in Magic crashes" "magic" [stand [list LG_MAGIC_OUT=[canned "MAGIC_SCRIPT_DONE\n"] LG_MAGIC_SIGNAL=SEGV] pex.tcl lg_div ft_div]
+fails "extraction, stand-in Magic writes no netlist" "no extracted netlist" [stand [list LG_MAGIC_OUT=[canned "MAGIC_SCRIPT_DONE\n"]] pex.tcl lg_div ft_div]
 
 # ================================================================ density (flow/density.tcl)
 # Stand-in layout lg_big: 1000 um x 1000 um to the stand-in Magic (BBOX in 0.005 um units), fill in

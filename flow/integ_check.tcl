@@ -9,6 +9,10 @@
 #   RESULT integ_worst_half the same with h/2;  RESULT integ_worst_alt the same with the other method
 #   RESULT integ_dstep      |worst(M,h) - worst(M,h/2)|
 #   RESULT integ_dmethod    |worst(M,h) - worst(other,h)|
+# The three runs are held as inputs: a run that fails (flow/stress.tcl exits non-zero: an ngspice
+# crash, a device line missing or not a number, ...), a run whose INTEG line is not exactly the
+# setting asked for, or a run without exactly one finite RESULT line per stress figure is an ERROR
+# naming the run, and no figure is printed.  Each run's output is kept in <run>/<tag>/stress.out.
 # The spec rows cp4_integ_step / cp4_integ_method hold the two differences: the setting of every
 # stress run is used only where halving its step and switching its method move the worst figure by
 # less than their limits.  Full form: the deck's full load segments; short form: the start-up
@@ -29,26 +33,34 @@ set alt [expr {$meth eq "gear" ? "trap" : "gear"}]
 set half "[expr {$hval/2.0}]$hunit"
 set segs [expr {$O(-form) eq "full" ? "full" : "startup"}]
 set runs [list base {} half [list -tmax $half] alt [list -method $alt]]
+set setting_of [dict create base [dict create method $meth tmax $step] half [dict create method $meth tmax $half] alt [dict create method $alt tmax $step]]
 array set W {}
 foreach {tag extra} $runs {
     set dir [file join $O(-run) $tag]
     file mkdir $dir
     set cmd [list tclsh [file join $ROOT flow stress.tcl] -deck $O(-deck) -corner $O(-corner) -form $O(-form) -segs $segs -run $dir {*}$extra]
     if {$O(-vdd) ne {}} { lappend cmd -vdd $O(-vdd) }
-    if {[catch {exec {*}$cmd 2>@1} out]} {
+    set rc [catch {exec {*}$cmd 2>@1} out opts]
+    set fh [open [file join $dir stress.out] w]; puts $fh $out; close $fh
+    if {$rc} {
         set why [lindex [regexp -all -inline -line {^ERROR.*$} $out] 0]
-        if {$why eq {}} { set why [lindex [split [string trim $out] \n] end] }
+        if {$why eq {}} { set why "exit [child_exit $rc $opts]: [lindex [split [string trim $out] \n] end]" }
         puts "ERROR: the $tag run ($extra) failed: $why (log $dir)"; exit 1
     }
-    set fh [open [file join $dir stress.out] w]; puts $fh $out; close $fh
-    regexp -line {^INTEG (.*)$} $out -> setting
+    # the setting the run states must be the one asked for
+    set want "method=[dict get $setting_of $tag method] tmax=[dict get $setting_of $tag tmax]"
+    set il [regexp -all -inline -line {^INTEG .*$} $out]
+    if {$il ne [list "INTEG $want"]} { puts "ERROR: the $tag run states [expr {$il eq {} ? {no INTEG line} : "'[join $il {; }]'"}], not 'INTEG $want' (log $dir)"; exit 1 }
     set worst {}
     foreach k {max_vgs max_vgd max_vgb} {
-        if {![regexp -line "^RESULT $k (\\S+)\$" $out -> v] || ![is_number $v]} { puts "ERROR: the $tag run gave no $k (log $dir)"; exit 1 }
+        set vl [regexp -all -inline -line "^RESULT $k .*\$" $out]
+        if {[llength $vl] != 1 || ![regexp "^RESULT $k (\\S+)\$" [lindex $vl 0] -> v] || ![is_number $v]} {
+            puts "ERROR: the $tag run gave [llength $vl] RESULT $k lines, not one finite figure: [join $vl {; }] (log $dir)"; exit 1
+        }
         if {$worst eq {} || $v > $worst} { set worst $v }
     }
     set W($tag) $worst
-    puts "run $tag: $setting worst [format %.5f $worst] V"
+    puts "run $tag: $want worst [format %.5f $worst] V"
 }
 puts "RESULT integ_worst $W(base)"
 puts "RESULT integ_worst_half $W(half)"

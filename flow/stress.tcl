@@ -7,11 +7,26 @@
 #    (m.*), every MIM capacitor (c.* from sky130_fd_pr__cap_mim_m3_1, each series section is its
 #    own instance), every DNW/substrate diode (ps2dn), and every p-well/DNW junction (the bulk of
 #    each nfet inside a stage whose DNW is the ps2dn cathode of the same stage).  No hand-kept list.
+#    Every MOSFET of the listing must be a thin-oxide sky130_fd_pr__[np]fet_01v8 inside the pump
+#    (the device the 1.98 V limit is for) and appear once; any other MOSFET, a repeated instance, no
+#    MOSFET or MIM at all, or a listing without its end marker is an ERROR naming it.
 # 2. Measures over the window of the transient (from -win_from seconds to the end) max |Vgs|,
 #    |Vgd|, |Vgb| of every MOSFET, max |Vtop-Vbot| of every MIM and the max reverse voltage of
-#    every junction.
-# 3. Prints RESULT max_vgs max_vgd max_vgb max_mim_v max_pw2dn_v max_ps2dn_v (worst over devices)
-#    and WORST lines naming the device and the run (load=<uA> or run=<deck>).
+#    every junction: one line per device (DEV name vgs vgd vgb; MIM, PS2DN, PW2DN name v), then the
+#    end marker line WALKER_END.
+# 3. Holds the run against the listing: every device of the walk reports exactly one line with its
+#    count of finite decimal figures (3 for DEV, 1 for the others).  A missing device, a device
+#    reported twice, a figure that is nan, inf or text, a short line, or a line for a device that is
+#    not in the listing is an ERROR naming the device; so is a log without WALKER_END (the run ended
+#    early), an ngspice exit code other than 0 or an end by a signal (named, with the log).  ngspice
+#    writes its log (stdout, $name.log) and its messages (stderr, $name.err) to separate files, so a
+#    warning never lands inside a device line; both are searched for the tool's error lines.
+# 4. Prints RESULT max_vgs max_vgd max_vgb max_mim_v max_pw2dn_v max_ps2dn_v (worst over devices)
+#    and WORST lines naming the device and the run (load=<uA> or run=<deck>); the per-device lines
+#    of a checked run go to devices_<tag>.txt in the run folder (flow/eq1_check.tcl reads them).
+# ngspice's exit code: a transient whose .control block ends normally exits 0; the listing run
+#    ends with `quit` (without it ngspice 45 in batch mode exits 1, "no simulations run", as the
+#    listing deck has no analysis).
 # -deck TEMPLATE (benches cp4_load, cp4_powerup): run that deck once (placeholders filled here as
 #    flow/run_bench.tcl does), with the walker's saves and measures appended to its last .control
 #    block: one transient gives the deck's own figures (passed through with its CONV and ERROR
@@ -28,11 +43,76 @@
 # -short_from BENCH (bench cp4_stress, short and full form): report the stress figures and WORST
 #    lines of BENCH's run at the same corner (one stage earlier) instead of simulating again, if
 #    BENCH's result was written in the same form (its `_form` line, flow/run_bench.tcl) and is newer
-#    than every cp4 netlist; otherwise it runs -deck itself.  A failed result or a missing figure is
-#    an error.  The fault form always runs -deck (a planted fault's tree).
+#    than every cp4 netlist; otherwise it runs -deck itself.  The result is read with read_result
+#    (flow/common.tcl): a failed or unreadable result, a figure missing or not a finite number, or
+#    a run log (build/run/BENCH/<corner>/log.txt) without exactly one WORST line per figure at the
+#    result's value is an error.  The fault form always runs -deck (a planted fault's tree).
 # Without -deck (by hand): one run per load of -loads from enable (vout = 0, uic) to -tstop,
 #    checked for steady state (whole-period average of vout changes < 1 mV/period at the end, else
-#    ERROR); the worst figures are over devices and loads.
+#    ERROR; a FINAL figure that is not a finite number is an ERROR); each run is held against the
+#    listing as above; the worst figures are over devices and loads.
+# The walker's checks, shared with benches/cp4_layout/pex_load.tcl (which sources this file for
+# them: the script part below runs only when this file is the script tclsh was started with).
+namespace eval walker {}
+# One ngspice run of DECK in folder DIR: stdout to NAME.log, stderr to NAME.err (apart, so a
+# message never lands inside a device line).  An exit code other than 0, an end by a signal, an
+# error line of the tool in either file, or a log without the line END (the deck's last echo: the
+# run went to its end) is an error naming each and the log.  Returns the log.
+proc walker::ngrun {deck dir name end} {
+    set base [file join $dir $name]
+    set fh [open $base.spice w]; puts $fh $deck; close $fh
+    set rc [catch {exec ngspice -b $base.spice > $base.log 2> $base.err} err opts]
+    set why {}
+    if {$rc} {
+        set ec [dict get $opts -errorcode]
+        switch -- [lindex $ec 0] {
+            CHILDSTATUS { lappend why "ngspice exited with code [lindex $ec 2]" }
+            CHILDKILLED { lappend why "ngspice ended by signal [lindex $ec 2]" }
+            default     { lappend why "ngspice did not run: [string trim $err]" }
+        }
+    }
+    set out {}; set msg {}
+    foreach {f var} [list $base.log out $base.err msg] {
+        if {[file readable $f]} { set fh [open $f]; set $var [read $fh]; close $fh }
+    }
+    foreach txt [list $out $msg] {
+        foreach pat {{(?m)^Error[: ].*$} {(?m)^.*[Tt]imestep too small.*$} {(?m)^.*simulation\(s\) aborted.*$}
+                     {(?m)^.*no such vector.*$} {(?m)^.*Unknown subckt.*$} {(?m)^ERROR: .*$} {(?m)^.*measure .* failed.*$} {(?m)^.*Error: measure.*$}} {
+            if {[regexp $pat $txt m]} { lappend why [string trim $m]; break }
+        }
+    }
+    if {![regexp -line "^$end\$" $out]} { lappend why "no end marker '$end' in the log (the run ended early)" }
+    if {$why ne {}} { error "$name: [join $why {; }] (log $base.log, messages $base.err)" }
+    return $out
+}
+# The device lines of one run's log (DEV name f f f; MIM, PS2DN, PW2DN name f) held against the
+# walk: EXPECT maps "KIND name" to the count of figures its line carries.  Every device must have
+# exactly one line with that many finite decimal figures; a line for a device not in EXPECT, a
+# device twice, a short line, or a figure that is nan, inf or text is an error naming the device
+# (run label LD, log LOG).  Returns "KIND name" -> figures, in the order of the log.
+proc walker::lines {out expect ld log} {
+    set seen [dict create]
+    foreach l [regexp -all -inline -line {^(?:DEV|MIM|PS2DN|PW2DN)\M.*$} $out] {
+        set w [regexp -all -inline {\S+} $l]
+        set key [join [lrange $w 0 1] { }]
+        set dev [lindex $w 1]
+        if {![dict exists $expect $key]} { error "$ld: a line for '$dev', a device not in the listing: '$l' (log $log)" }
+        if {[dict exists $seen $key]} { error "$ld: $dev reported twice ($key) (log $log)" }
+        set figs [lrange $w 2 end]
+        if {[llength $figs] != [dict get $expect $key]} {
+            error "$ld: $dev has [llength $figs] figures, [dict get $expect $key] expected: '$l' (log $log)"
+        }
+        foreach v $figs { if {![is_number $v]} { error "$ld: $dev: figure '$v' is not a finite number: '$l' (log $log)" } }
+        dict set seen $key $figs
+    }
+    set miss [lmap k [dict keys $expect] { expr {[dict exists $seen $k] ? [continue] : $k} }]
+    if {$miss ne {}} {
+        error "$ld: no line for [llength $miss] of [dict size $expect] devices of the listing: [join [lrange $miss 0 4] {, }][expr {[llength $miss] > 5 ? ", ..." : ""}] (log $log)"
+    }
+    return $seen
+}
+if {[file normalize [info script]] ne [file normalize $::argv0]} return
+
 set ROOT [file normalize [file join [file dirname [info script]] ..]]
 array set O {-loads {} -tstop {} -corner tt_nom_27 -form short -run {} -vdd {} -deck {} -short_from {} -win_from 45e-9 -method {} -tmax {} -segs {}}
 foreach {k v} $argv { if {![info exists O($k)]} { puts "ERROR: unknown option $k"; exit 2 }; set O($k) $v }
@@ -46,33 +126,48 @@ if {$O(-tmax) ne {} && (![regexp {^([0-9.]+(?:[eE][-+]?[0-9]+)?)(n|p)?$} $O(-tma
 }
 if {$O(-segs) ne {} && ![regexp {^[a-z0-9]+$} $O(-segs)]} { puts "ERROR: -segs must be a segment set name, not '$O(-segs)'"; exit 2 }
 if {![is_number $O(-win_from)] || $O(-win_from) < 0} { puts "ERROR: -win_from must be a time >= 0 in seconds, not '$O(-win_from)'"; exit 2 }
+proc fail {msg} { puts "ERROR: $msg"; exit 1 }
 # -short_from: BENCH's result is used if written in this form and newer than every cp4 netlist;
 # otherwise (a planted fault's tree, a changed netlist, a result of the other form) this bench
-# simulates -deck itself.
-set res [file join $ROOT build results $O(-short_from) $O(-corner).res]
+# simulates -deck itself.  A result that fails or cannot be read is an error, never a reason to
+# simulate, unless it states the other form.
+set res [result_file $O(-short_from) $O(-corner)]
 set fresh [expr {$O(-short_from) ne {} && $O(-form) in {short full} && [file exists $res]}]
 if {$fresh} {
     foreach n [glob -nocomplain [file join $ROOT cells cp4 *.spice]] {
         if {[file mtime $n] >= [file mtime $res]} { set fresh 0 }
     }
     set R [read_result $O(-short_from) $O(-corner)]
-    if {![dict exists $R _form] || [dict get $R _form] ne $O(-form)} { set fresh 0 }
+    if {[dict exists $R _form] && [dict get $R _form] ne $O(-form)} { set fresh 0 }
+    if {$fresh && ![dict exists $R _form] && ![dict exists $R ERROR]} {
+        fail "$res has no _form line (not written by flow/run_bench.tcl, or cut short)"
+    }
 }
 if {!$fresh && $O(-short_from) ne {}} {
-    if {$O(-deck) eq {}} { puts "ERROR: no current $O(-form)-form result $res (bench $O(-short_from) not run at $O(-corner)) and no -deck"; exit 1 }
+    if {$O(-deck) eq {}} { fail "no current $O(-form)-form result $res (bench $O(-short_from) not run at $O(-corner)) and no -deck" }
     puts "no current $O(-form)-form result of $O(-short_from) at $O(-corner): simulating $O(-deck) here"
 }
 if {$fresh} {
-    if {[dict exists $R ERROR]} { puts "ERROR: $O(-short_from) at $O(-corner) failed: ERROR [lindex [dict get $R ERROR] 0]"; exit 1 }
+    if {[dict exists $R ERROR]} { fail "$O(-short_from) at $O(-corner) failed: ERROR [lindex [dict get $R ERROR] 0] ($res)" }
     foreach k $FIGS {
-        if {![dict exists $R $k]} { puts "ERROR: $k missing in $res"; exit 1 }
-        puts "RESULT $k [dict get $R $k]"
+        if {![dict exists $R $k]} { fail "$k missing in $res" }
+        if {![is_number [dict get $R $k]]} { fail "$k in $res is not a finite number: '[dict get $R $k]'" }
     }
-    set wl [file join $ROOT build run $O(-short_from) $O(-corner) log.txt]
-    if {[file exists $wl]} {
-        set fh [open $wl]; set txt [read $fh]; close $fh
-        foreach l [regexp -all -inline -line {^WORST .*$} $txt] { puts $l }
+    # the worst devices: the run's WORST lines, one per figure, at the result's value (the log and
+    # the result of one run)
+    set wl [file join $ROOT build run $O(-short_from) [expr {$O(-corner) eq "-" ? "na" : $O(-corner)}] log.txt]
+    if {![file readable $wl]} { fail "no run log $wl (the WORST lines of $O(-short_from) at $O(-corner))" }
+    set fh [open $wl]; set txt [read $fh]; close $fh
+    set worst {}
+    foreach l [regexp -all -inline -line {^WORST\M.*$} $txt] {
+        if {![regexp {^WORST (\S+) (\S+) (\S+) (\S+)$} $l -> k v dev ld] || $k ni $FIGS} { fail "unparsed WORST line in $wl: '$l'" }
+        if {[dict exists $worst $k]} { fail "$k has two WORST lines in $wl" }
+        if {![is_number $v] || $v != [dict get $R $k]} { fail "WORST $k in $wl is '$v', the result $res holds [dict get $R $k] (not one run)" }
+        dict set worst $k $l
     }
+    foreach k $FIGS { if {![dict exists $worst $k]} { fail "no WORST line for $k in $wl" } }
+    foreach k $FIGS { puts "RESULT $k [dict get $R $k]" }
+    foreach k $FIGS { puts [dict get $worst $k] }
     puts "stress figures of the $O(-form) form from $O(-short_from)'s run at $O(-corner) (its one transient; no run here)"
     exit 0
 }
@@ -91,35 +186,35 @@ if {$O(-deck) ne {}} {
 file mkdir $run
 write_spiceinit $run
 cd $run
-
-proc ngrun {deck name} {
-    set fh [open $name.spice w]; puts $fh $deck; close $fh
-    if {[catch {exec -ignorestderr ngspice -b $name.spice >& $name.log} err]} {
-        # ngspice exits non-zero on some warnings; the log is checked below
-    }
-    set fh [open $name.log]; set out [read $fh]; close $fh
-    foreach pat {{(?m)^Error[: ].*$} {(?m)^.*[Tt]imestep too small.*$} {(?m)^.*simulation\(s\) aborted.*$}
-                 {(?m)^.*no such vector.*$} {(?m)^.*Unknown subckt.*$} {(?m)^ERROR: .*$} {(?m)^.*measure .* failed.*$} {(?m)^.*Error: measure.*$}} {
-        if {[regexp $pat $out m]} { puts "ERROR: $name: [string trim $m] (log $::run/$name.log)"; exit 1 }
-    }
+proc ngrun {deck name end} {
+    if {[catch {walker::ngrun $deck $::run $name $end} out]} { fail $out }
     return $out
 }
 
 set head "* cp4 stress ($O(-corner))\n$lib\n.temp $temp\n.include $ROOT/cells/cp4/cp4_all.spice\n.option rshunt=1e12\n"
 
 # ---- 1. flattened instance list from the simulator ----------------------------------------
-set out [ngrun "$head\nVdd vdd 0 $vdd\nVen en 0 0\nXDUT vdd 0 en vout cp4\n.control\nlisting e\n.endc\n.end" listing]
-set mos {}; set mim {}
+set out [ngrun "$head\nVdd vdd 0 $vdd\nVen en 0 0\nXDUT vdd 0 en vout cp4\n.control\nlisting e\necho WALKER_LISTING_END\nquit\n.endc\n.end" listing WALKER_LISTING_END]
+set mos {}; set mim {}; set names [dict create]
 foreach line [split $out \n] {
-    set line [string trim [regsub {^\s*\d+\s*:\s*} $line {}]]
-    if {[regexp {^m\.(xdut\.\S+)\.msky130_fd_pr__([np])fet_01v8\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)} $line -> nm t d g s b]} {
+    if {![regexp {^\s*\d+\s*:\s*(\S+)\s*(.*)$} $line -> inst rest]} continue
+    set inst [string tolower $inst]
+    if {![string match {[mc].*} $inst]} continue
+    if {[dict exists $names $inst]} { fail "listing: instance $inst appears twice (log $run/listing.log)" }
+    dict set names $inst 1
+    if {[string match m.* $inst]} {
+        if {![regexp {^m\.(xdut\.\S+)\.msky130_fd_pr__([np])fet_01v8$} $inst -> nm t]} {
+            fail "listing: MOSFET $inst is not a thin-oxide sky130_fd_pr__nfet_01v8/pfet_01v8 of the pump, the device the walker judges (log $run/listing.log)"
+        }
+        if {![regexp {^(\S+)\s+(\S+)\s+(\S+)\s+(\S+)(\s|$)} $rest -> d g s b]} { fail "listing: MOSFET $inst has not four nodes: '$line'" }
         lappend mos [list $nm $t $d $g $s $b]
-    } elseif {[regexp {^c\.(xdut\.\S+)\.c1\s+(\S+)\s+(\S+)} $line -> nm a b]} {
+    } elseif {[regexp {^c\.(xdut\.\S+)\.c1$} $inst -> nm]} {
+        if {![regexp {^(\S+)\s+(\S+)(\s|$)} $rest -> a b]} { fail "listing: MIM section $inst has not two nodes: '$line'" }
         lappend mim [list $nm $a $b]
     }
 }
 if {[llength $mos] == 0 || [llength $mim] == 0} {
-    puts "ERROR: walker found [llength $mos] MOSFETs, [llength $mim] MIMs"; exit 1
+    fail "walker found [llength $mos] MOSFETs, [llength $mim] MIMs in the listing (log $run/listing.log)"
 }
 # Deep n-well regions: a pfet whose n-well (bulk) is not the top-level vdd sits in a pumped
 # n region shared with its stage's DNW (cells/cp4/cp_stage.spice).  Group by hierarchical parent:
@@ -142,32 +237,40 @@ dict for {parent v} $dsub {
         }
     }
 }
-if {[dict size $dsub] == 0} { puts "ERROR: walker found no deep n-well region"; exit 1 }
+if {[dict size $dsub] == 0} { fail "walker found no deep n-well region" }
 puts "walker: [llength $mos] MOSFETs, [llength $mim] MIM sections, [dict size $dsub] DNW regions, [dict size $pw] p-well/DNW junctions"
 
 proc vn {n} { expr {$n eq "0" ? "0" : "v($n)"} }
 set nodes {}
 set meas {}
+# EXPECT: "KIND name" -> number of figures its line must carry
+set EXPECT [dict create]
 foreach m $mos {
     lassign $m nm t d g s b
     foreach n [list $d $g $s $b] { if {$n ne "0"} { dict set nodes $n 1 } }
     lappend meas "let a1 = vecmax(win*abs([vn $g]-[vn $s]))" "let a2 = vecmax(win*abs([vn $g]-[vn $d]))" \
         "let a3 = vecmax(win*abs([vn $g]-[vn $b]))" "echo DEV $nm \$&a1 \$&a2 \$&a3"
+    dict set EXPECT "DEV $nm" 3
 }
 foreach m $mim {
     lassign $m nm a b
     foreach n [list $a $b] { if {$n ne "0"} { dict set nodes $n 1 } }
     lappend meas "let a1 = vecmax(win*abs([vn $a]-[vn $b]))" "echo MIM $nm \$&a1"
+    dict set EXPECT "MIM $nm" 1
 }
 dict for {key d} $dsub {
     lassign $d nm a k
     foreach n [list $a $k] { if {$n ne "0"} { dict set nodes $n 1 } }
     lappend meas "let a1 = vecmax(win*([vn $k]-[vn $a]))" "echo PS2DN $nm \$&a1"
+    dict set EXPECT "PS2DN $nm" 1
 }
 dict for {key v} $pw {
     lassign $v nm b k
     lappend meas "let a1 = vecmax(win*([vn $k]-[vn $b]))" "echo PW2DN $nm \$&a1"
+    dict set EXPECT "PW2DN $nm" 1
 }
+# the end marker: the last line of the walker's block
+lappend meas "echo WALKER_END"
 dict set nodes vout 1
 set save ".save [join [lmap n [dict keys $nodes] {string cat v( $n )}] { }] i(vdd)"
 
@@ -177,18 +280,24 @@ proc worst {fig val dev ld} {
     global W
     if {![info exists W($fig)] || $val > [lindex $W($fig) 0]} { set W($fig) [list $val $dev $ld] }
 }
-# Worst figures of one run's DEV/MIM/PS2DN/PW2DN lines (run label ld: load=<uA> or run=<deck>),
-# and the per-device table for the datasheet (devices_<tag>.txt).
-proc collect {out ld tag} {
-    foreach {- dev a b g} [regexp -all -inline -line {^DEV\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)} $out] {
-        worst max_vgs $a $dev $ld; worst max_vgd $b $dev $ld; worst max_vgb $g $dev $ld
-    }
-    foreach {- kind dev v} [regexp -all -inline -line {^(MIM|PS2DN|PW2DN)\s+(\S+)\s+(\S+)} $out] {
-        worst [dict get {MIM max_mim_v PS2DN max_ps2dn_v PW2DN max_pw2dn_v} $kind] $v $dev $ld
-    }
+# One run's device lines (run label ld: load=<uA> or run=<deck>) held against the walk (EXPECT),
+# then its worst figures and the per-device table (devices_<tag>.txt).
+proc collect {out ld tag log} {
+    global EXPECT
+    if {[catch {walker::lines $out $EXPECT $ld $log} seen]} { fail $seen }
     set fh [open [file join $::run devices_$tag.txt] w]
-    foreach l [regexp -all -inline -line {^(DEV|MIM|PS2DN|PW2DN)\s.*$} $out] { puts $fh $l }
+    dict for {key figs} $seen {
+        puts $fh "$key $figs"
+        lassign $key kind dev
+        if {$kind eq "DEV"} {
+            lassign $figs a b g
+            worst max_vgs $a $dev $ld; worst max_vgd $b $dev $ld; worst max_vgb $g $dev $ld
+        } else {
+            worst [dict get {MIM max_mim_v PS2DN max_ps2dn_v PW2DN max_pw2dn_v} $kind] [lindex $figs 0] $dev $ld
+        }
+    }
     close $fh
+    puts "$ld: [dict size $seen] device lines checked against the listing"
 }
 set tstop $O(-tstop)
 set tstart {}
@@ -217,9 +326,10 @@ if {$O(-deck) ne {}} {
     set deck "[string range $deck 0 [expr {$k-1}]]$add[string range $deck $k end]"
     # the walker's saves join the deck's own .save line
     set deck [regsub -line {^\.control} $deck "$save\n.control"]
-    set out [ngrun $deck load_deck]
+    set out [ngrun $deck load_deck WALKER_END]
+    collect $out "run=[file rootname [file tail $O(-deck)]]" deck $run/load_deck.log
+    # the deck's own figures, once its run is held complete
     foreach {l -} [regexp -all -inline -line {^(RESULT|CONV|ERROR:?)\s.*$} $out] { puts $l }
-    collect $out "run=[file rootname [file tail $O(-deck)]]" deck
     set O(-loads) {}
 }
 foreach ld $O(-loads) {
@@ -235,15 +345,16 @@ foreach ld $O(-loads) {
     append deck "let v90 = 0.9*va\nmeas tran t90 when v(vout)=v90 rise=1\nlet t90u = (t90-50e-9)*1e6\necho T90 \$&t90u\n"
     append deck [join $meas \n]
     append deck "\n.endc\n.end\n"
-    set out [ngrun $deck load_$ld]
-    if {![regexp {FINAL\s+(\S+)\s+(\S+)} $out -> vf rate]} { puts "ERROR: load $ld uA: no FINAL line"; exit 1 }
-    if {$rate > 1e-3} { puts "ERROR: load $ld uA: not in steady state at $tstop s ($rate V/period, vout $vf)"; exit 1 }
+    set out [ngrun $deck load_$ld WALKER_END]
+    if {![regexp -line {^FINAL\s+(\S+)\s+(\S+)$} $out -> vf rate]} { fail "load $ld uA: no FINAL line (log $run/load_$ld.log)" }
+    if {![is_number $vf] || ![is_number $rate]} { fail "load $ld uA: FINAL vout '$vf', rate '$rate': not finite numbers (log $run/load_$ld.log)" }
+    if {$rate > 1e-3} { fail "load $ld uA: not in steady state at $tstop s ($rate V/period, vout $vf)" }
     puts "load $ld uA: vout $vf V at end, $rate V/period"
     if {$ld == 5 && [regexp {T90\s+(\S+)} $out -> t90]} { set tstart $t90 }
-    collect $out "load=${ld}uA" $ld
+    collect $out "load=${ld}uA" $ld $run/load_$ld.log
 }
-foreach fig {max_vgs max_vgd max_vgb max_mim_v max_pw2dn_v max_ps2dn_v} {
-    if {![info exists W($fig)]} { puts "ERROR: no value for $fig"; exit 1 }
+foreach fig $FIGS {
+    if {![info exists W($fig)]} { fail "no value for $fig" }
     lassign $W($fig) v dev ld
     puts "RESULT $fig $v"
     puts "WORST $fig $v $dev $ld"

@@ -6,16 +6,26 @@
 # Short form (CI time): one pump from enable, 5 uA to 6 us, then 20 uA to 8 us.  Load figures as the schematic
 # bench (vout_5u, vout_20u, ripple_20u, vout_drift_5u, fclk_mhz) and, over the whole transient of
 # both pumps, the maxima of |Vgs| |Vgd| |Vgb| of every pump transistor (nets of XCORE/...) and |V|
-# of every MIM (max_vgs max_vgd max_vgb max_mim_v).  One simulation gives both sets (CI time);
-# bench cp4_pex_stress reports the stress figures from this run.  The deck is generated from the
-# extracted netlist (device list and net names change with the layout).
-#   tclsh pex_load.tcl <libfile> <libsec> <vdd> <temp> -corner C -form F -run DIR
+# of every MIM (max_vgs max_vgd max_vgb max_mim_v, n_fets the transistors walked).  One simulation
+# gives both sets (CI time); bench cp4_pex_stress reports the stress figures from this run.  The
+# deck is generated from the extracted netlist (device list and net names change with the layout).
+# The walk's per-device lines are checked here before any figure is printed (see below).
+#   tclsh pex_load.tcl <libfile> <libsec> <vdd> <temp> ?-pex NETLIST? -corner C -form F -run DIR
+# -pex: the extracted netlist (default build/pex/cp4/cp4_pex.spice).
 set a $argv
 lassign $a libfile libsec vdd temp
 set run [pwd]; set form short
-foreach {k v} [lrange $a 4 end] { if {$k eq "-run"} { set run $v }; if {$k eq "-form"} { set form $v } }
 set root [file normalize [file join [file dirname [info script]] .. ..]]
 set pex [file join $root build pex cp4 cp4_pex.spice]
+foreach {k v} [lrange $a 4 end] {
+    switch -- $k {
+        -run { set run $v }
+        -form { set form $v }
+        -pex { set pex [file join $root $v] }
+        -corner {}
+        default { puts "ERROR: unknown option $k"; exit 2 }
+    }
+}
 if {![file readable $pex]} { puts stderr "ERROR: no extracted netlist $pex (run flow/pex.tcl cp4 cp4)"; exit 2 }
 set fh [open $pex]; set txt [read $fh]; close $fh
 # "/" in hierarchical net names reads as a division in ngspice expressions: simulate a copy with "_"
@@ -88,26 +98,46 @@ if {$s3a ne ""} {
         {echo RESULT s3_branch_mean_5u $&d3m} "let d3pk = abs(d3x)" "if abs(d3n) > d3pk" "let d3pk = abs(d3n)" "end" {echo RESULT s3_branch_pk_5u $&d3pk}
 }
 lappend d {echo RESULT vout_5u $&v5} {echo RESULT vout_20u $&v20} {echo RESULT ripple_20u $&r20}  {echo RESULT vout_drift_5u $&drift} {echo RESULT vout_drift_20u $&drift20} {echo RESULT fclk_mhz $&fclk} {echo RESULT vclk_5u $&vclk5} {echo RESULT vclk_20u $&vclk20}
-lappend d "let mgs = 0" "let mgd = 0" "let mgb = 0" "let mmim = 0"
+# The walk: one line per pump transistor and pump (DEV x<pump>.f<k> |Vgs| |Vgd| |Vgb| over the whole
+# transient; a terminal pair on one net gives 0) and per MIM and pump (MIM x<pump>.c<k> |V|), then
+# the end marker WALKER_END; devices_map.txt names the nets of each.  The run is held as the
+# schematic walker's (flow/stress.tcl, walker::ngrun and walker::lines): an ngspice exit code other
+# than 0 or a signal, an error line, no end marker, a device without exactly one line of finite
+# figures, or a line for a device not in the walk is an ERROR naming it, and no figure is printed.
+set ufets [lsort -unique $fets]; set umims [lsort -unique $mims]
+set expect [dict create]; set map {}
 foreach i $pumps {
-    foreach f [lsort -unique $fets] {
+    set k 0
+    foreach f $ufets {
         lassign $f dn gn sn bn
-        foreach {var x y} [list mgs $gn $sn mgd $gn $dn mgb $gn $bn] {
-            if {$x eq $y} continue
-            lappend d "let t = vecmax(abs([v $i $x] - ([v $i $y])))" "if t > $var" "let $var = t" "end"
+        foreach {a x y} [list gs $gn $sn gd $gn $dn gb $gn $bn] {
+            lappend d [expr {$x eq $y ? "let $a = 0" : "let $a = vecmax(abs([v $i $x] - ([v $i $y])))"}]
         }
+        set nm x$i.f[incr k]
+        lappend d "echo DEV $nm \$&gs \$&gd \$&gb"; dict set expect "DEV $nm" 3; lappend map "DEV $nm d=$dn g=$gn s=$sn b=$bn"
     }
-    foreach m [lsort -unique $mims] {
+    set k 0
+    foreach m $umims {
         lassign $m p n
-        lappend d "let t = vecmax(abs([v $i $p] - ([v $i $n])))" "if t > mmim" "let mmim = t" "end"
+        set nm x$i.c[incr k]
+        lappend d "let t = vecmax(abs([v $i $p] - ([v $i $n])))" "echo MIM $nm \$&t"; dict set expect "MIM $nm" 1; lappend map "MIM $nm $p $n"
     }
 }
-lappend d {echo RESULT max_vgs $&mgs} {echo RESULT max_vgd $&mgd} {echo RESULT max_vgb $&mgb} {echo RESULT max_mim_v $&mmim}
-lappend d "echo RESULT n_fets [llength [lsort -unique $fets]]"
-lappend d ".endc" ".end"
-set fh [open [file join $run load.spice] w]; puts $fh [join $d \n]; close $fh
+lappend d "echo WALKER_END" ".endc" ".end"
+set fh [open [file join $run devices_map.txt] w]; puts $fh [join $map \n]; close $fh
 file copy -force [file join [file dirname $libfile] spinit] [file join $run .spiceinit]
 set fh [open [file join $run .spiceinit] a]; puts $fh "set num_threads=1"; close $fh   ;# one OpenMP thread per job (flow/common.tcl write_spiceinit)
 cd $run
-if {[catch {exec -ignorestderr ngspice -b load.spice 2>@1} out]} { puts $out; exit 1 }
-puts $out
+source [file join $root flow common.tcl]
+source [file join $root flow stress.tcl]
+if {[catch {walker::ngrun [join $d \n] $run load WALKER_END} out]} { puts "ERROR: $out"; exit 1 }
+if {[catch {walker::lines $out $expect "extracted cp4" [file join $run load.log]} seen]} { puts "ERROR: $seen"; exit 1 }
+set M [dict create]
+dict for {key figs} $seen {
+    set fl [expr {[lindex $key 0] eq "DEV" ? {max_vgs max_vgd max_vgb} : {max_mim_v}}]
+    foreach fig $fl v $figs { if {![dict exists $M $fig] || $v > [dict get $M $fig]} { dict set M $fig $v } }
+}
+# the deck's own lines (RESULT, measures), then the walk's maxima
+puts [regsub -all -line {^(DEV|MIM) .*(\n|$)} $out {}]
+foreach fig {max_vgs max_vgd max_vgb max_mim_v} { puts "RESULT $fig [dict get $M $fig]" }
+puts "RESULT n_fets [llength $ufets]"

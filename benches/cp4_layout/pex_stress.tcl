@@ -3,24 +3,38 @@
 # over every pump transistor and |V| over every MIM, both pumps (5 uA and 20 uA) from enable.
 # They are measured in the same simulation as the load figures (benches/cp4_layout/pex_load.tcl,
 # bench cp4_pex_load, one stage earlier) to keep CI short; this bench reports them from that run's
-# result at the same corner and fails if it is missing, failed, or older than the extracted netlist.
-#   tclsh pex_stress.tcl -corner C -form F -run DIR
-# RESULT max_vgs, max_vgd, max_vgb, max_mim_v (V) - the same names as the schematic stress bench.
-set corner {}
-foreach {k v} $argv { if {$k eq "-corner"} { set corner $v } }
-if {$corner eq ""} { puts stderr "ERROR: no -corner"; exit 2 }
-set root [file normalize [file join [file dirname [info script]] .. ..]]
-set res [file join $root build results cp4_pex_load $corner.res]
-set pex [file join $root build pex cp4 cp4_pex.spice]
-if {![file exists $res]} { puts stderr "ERROR: no result $res (bench cp4_pex_load not run at $corner)"; exit 1 }
-if {![file exists $pex]} { puts stderr "ERROR: no extracted netlist $pex"; exit 1 }
-if {[file mtime $res] < [file mtime $pex]} { puts stderr "ERROR: $res is older than $pex (rerun cp4_pex_load)"; exit 1 }
-set fh [open $res]; set txt [read $fh]; close $fh
-set got {}
-foreach l [split $txt \n] {
-    if {[string match ERROR* $l]} { puts stderr "ERROR: cp4_pex_load at $corner failed: $l"; exit 1 }
-    if {[regexp {^(max_vgs|max_vgd|max_vgb|max_mim_v|n_fets) (\S+)$} $l -> k v]} { puts "RESULT $k $v"; lappend got $k }
+# result at the same corner.
+#   tclsh pex_stress.tcl ?-from BENCH? ?-pex NETLIST? -corner C -form F -run DIR
+# -from: the bench whose result is read (cp4_pex_load); -pex: the extracted netlist that run
+# simulated (build/pex/cp4/cp4_pex.spice).  The result is read with read_result (flow/common.tcl).
+# An error, never a figure: no result, no netlist, a result older than the netlist, a failed or
+# unreadable result (ERROR, HANG), a result without `_form` or of another form than this run's, a
+# figure missing or not a finite decimal number, a walked-transistor count n_fets that is not a
+# positive whole number.
+# RESULT max_vgs, max_vgd, max_vgb, max_mim_v (V) - the same names as the schematic stress bench -
+# and n_fets (pump transistors walked).
+source [file join [file dirname [info script]] .. .. flow common.tcl]
+array set O [list -from cp4_pex_load -pex [file join $::BUILD pex cp4 cp4_pex.spice] -corner {} -form {} -run {}]
+foreach {k v} $argv {
+    if {![info exists O($k)]} { puts "ERROR: unknown option $k"; exit 2 }
+    set O($k) $v
 }
-foreach k {max_vgs max_vgd max_vgb max_mim_v} {
-    if {$k ni $got} { puts stderr "ERROR: $k missing in $res"; exit 1 }
+if {$O(-corner) eq ""} { puts "ERROR: no -corner"; exit 2 }
+if {$O(-form) ni {short full fault}} { puts "ERROR: -form must be short, full or fault, not '$O(-form)'"; exit 2 }
+proc fail {m} { puts "ERROR: $m"; exit 1 }
+set res [result_file $O(-from) $O(-corner)]
+set pex [file join $::ROOT $O(-pex)]
+if {![file exists $res]} { fail "no result $res (bench $O(-from) not run at $O(-corner))" }
+if {![file exists $pex]} { fail "no extracted netlist $pex" }
+if {[file mtime $res] < [file mtime $pex]} { fail "$res is older than $pex (rerun $O(-from))" }
+set R [read_result $O(-from) $O(-corner)]
+if {[dict exists $R ERROR]} { fail "$O(-from) at $O(-corner) failed: [lindex [dict get $R ERROR] 0] ($res)" }
+if {![dict exists $R _form]} { fail "$res has no _form line (not written by flow/run_bench.tcl, or cut short)" }
+if {[dict get $R _form] ne $O(-form)} { fail "$res is of the [dict get $R _form] form, this run is of the $O(-form) form" }
+foreach k {max_vgs max_vgd max_vgb max_mim_v n_fets} {
+    if {![dict exists $R $k]} { fail "$k missing in $res" }
+    set v [dict get $R $k]
+    if {![is_number $v]} { fail "$k in $res is not a finite number: '$v'" }
+    if {$k eq "n_fets" && ![regexp {^[1-9][0-9]*$} $v]} { fail "n_fets in $res is not a positive whole number: '$v'" }
 }
+foreach k {max_vgs max_vgd max_vgb max_mim_v n_fets} { puts "RESULT $k [dict get $R $k]" }

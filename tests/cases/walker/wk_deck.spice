@@ -1,0 +1,12 @@
+* Walker case deck (tests/test_walker.tcl): run through flow/stress.tcl -deck with the stand-in
+* ngspice of this folder, which answers the walker's lines; the deck states its integration
+* setting like the cp4 decks (gear, maximum step 0.05 ns) and one figure of its own.
+{{LIB}}
+.temp {{TEMP}}
+.option rshunt=1e12 method=gear
+.param vdd={{VDD}}
+.control
+tran 0.05n 1u uic
+echo RESULT wk_own $&vdd
+.endc
+.end

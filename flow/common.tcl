@@ -94,7 +94,7 @@ proc extraction_table {{root {}}} {
     set t [dict create]
     foreach r [read_table $f] {
         set where "[dict get $r _file]:[dict get $r _line]"
-        if {![string is double -strict [dict get $r cthresh_ff]] || [dict get $r cthresh_ff] < 0} {
+        if {![verdict::is_number [dict get $r cthresh_ff]] || [dict get $r cthresh_ff] < 0} {
             error "$where: cthresh_ff '[dict get $r cthresh_ff]' is not a number >= 0"
         }
         foreach k {coupling_c dnw_substrate_c resistance} {
@@ -161,6 +161,10 @@ proc bench_row_check {r} {
     }
     set v [dict get $r kind]
     if {$v ni {spice tcl}} { error "$at: bench $b: column kind: '$v' is not spice or tcl (unknown bench kind)" }
+    # a tcl bench's source is a script and its arguments, read as a Tcl list
+    if {[catch {llength [dict get $r source]}]} {
+        error "$at: bench $b: column source: '[dict get $r source]' is not a list of words (a script and its arguments)"
+    }
 }
 proc load_benches {} {
     set all [dict create]

@@ -69,7 +69,7 @@ proc corners::parse {name} {
 # factor, as the decks receive it ({{VDD}}); vnom "-" (a bench without a supply) gives 0.
 proc corners::supply {name vnom} {
     if {$vnom eq "-"} { return 0 }
-    if {![string is double -strict $vnom] || $vnom <= 0} { error "nominal supply '$vnom' is not a positive number" }
+    if {![verdict::is_number $vnom] || $vnom <= 0} { error "nominal supply '$vnom' is not a positive number" }
     format %.4g [expr {$vnom * [dict get [parse $name] vfac]}]
 }
 

@@ -50,7 +50,7 @@ set view $O(-view); set corner $O(-corner); set vdd $O(-vdd)
 if {$view ni {sch lay}} { puts "ERROR: -view must be sch or lay, not '$view'"; exit 2 }
 if {[catch {corners::parse $corner} c]} { puts "ERROR: $c"; exit 2 }
 if {$O(-form) ni {short full fault}} { puts "ERROR: -form must be short, full or fault, not '$O(-form)'"; exit 2 }
-if {![string is double -strict $vdd] || $vdd <= 0} { puts "ERROR: -vdd must be the corner's supply in V, not '$vdd'"; exit 2 }
+if {![verdict::is_number $vdd] || $vdd <= 0} { puts "ERROR: -vdd must be the corner's supply in V, not '$vdd'"; exit 2 }
 proc fail {m} { puts "ERROR: $m"; exit 1 }
 
 # ---- the parasitic table and the sizes ------------------------------------------------------

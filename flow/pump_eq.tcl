@@ -29,7 +29,7 @@ proc peq::load {f} {
     set T [dict create]
     foreach r [read_table $f] {
         set v [dict get $r value_ff]
-        if {![string is double -strict $v]} { error "$f:[dict get $r _line]: value '$v' is not a number" }
+        if {![verdict::is_number $v]} { error "$f:[dict get $r _line]: value '$v' is not a finite number" }
         dict set T [dict get $r kind] [dict get $r name] [expr {[dict get $r kind] in {dev ring_f} ? $v : $v*1e-15}]
     }
     foreach k {pump fringe ring ring_f phase phase_x dev} { if {![dict exists $T $k]} { error "$f has no '$k' rows (rerun make cpar-loop)" } }

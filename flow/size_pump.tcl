@@ -43,9 +43,9 @@ foreach {k v} $argv {
     set P($k) $v
 }
 foreach k {-vdd -vclk -n -c -cparx} {
-    if {![string is double -strict $P($k)] || $P($k) <= 0} { die "$k must be a positive number, not '$P($k)'" }
+    if {![verdict::is_number $P($k)] || $P($k) <= 0} { die "$k must be a positive number, not '$P($k)'" }
 }
-if {$P(-cpar) ne {} && (![string is double -strict $P(-cpar)] || $P(-cpar) < 0)} {
+if {$P(-cpar) ne {} && (![verdict::is_number $P(-cpar)] || $P(-cpar) < 0)} {
     die "-cpar must be a capacitance in farad >= 0, not '$P(-cpar)'"
 }
 set vdd $P(-vdd); set vclk $P(-vclk); set n $P(-n); set C $P(-c)

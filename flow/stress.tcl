@@ -172,7 +172,7 @@ if {$fresh} {
     exit 0
 }
 set vdd $O(-vdd)
-if {![string is double -strict $vdd] || $vdd <= 0} { puts "ERROR: -vdd must be the corner's supply in V (the runner's {{VDD}}), not '$vdd'"; exit 2 }
+if {![verdict::is_number $vdd] || $vdd <= 0} { puts "ERROR: -vdd must be the corner's supply in V (the runner's {{VDD}}), not '$vdd'"; exit 2 }
 set temp [dict get $c temp]
 set libfile [file join $::env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]
 set lib ".lib \"$libfile\" [dict get $c lib]"

@@ -11,6 +11,8 @@
 #                                      verdict, open list, frozen table and its history: removed, garbled)
 #     layout gates                     tests/test_layout_gates.tcl (DRC, LVS, extraction, density, fill DRC:
 #                                      removed, garbled, the tool crashed; real Magic/netgen on a tiny cell)
+#     walker checks                    tests/test_walker.tcl (overstress walker, post-layout walk, eq. (1) check,
+#                                      integration check: removed, garbled, a stand-in ngspice that crashes)
 #     documents                        tests/test_docs_gates.tcl (datasheets, layout section, hand analysis,
 #                                      sign-off report, the fault planter's control: removed, garbled)
 #   3 generated files are current      tests/test_generated.tcl
@@ -32,6 +34,7 @@ set stages [list \
     "gates"               [list tclsh [file join $root tests test_gates.tcl]] \
     "inputs"              [list tclsh [file join $root tests test_inputs.tcl]] \
     "layout gates"        [list tclsh [file join $root tests test_layout_gates.tcl]] \
+    "walker checks"       [list tclsh [file join $root tests test_walker.tcl]] \
     "documents"           [list tclsh [file join $root tests test_docs_gates.tcl]] \
     "generated files"     [list tclsh [file join $root tests test_generated.tcl]] \
     "pump sizing"         [list tclsh [file join $root tests test_sizing.tcl]] \

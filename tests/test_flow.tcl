@@ -94,6 +94,7 @@ foreach {tbl col val} {
     benches_bad_timeout_text.tsv timeout_s abc
     benches_bad_stage.tsv        stage     x
     benches_bad_vnom.tsv         vnom      0
+    benches_bad_source.tsv       source    {flow/stress.tcl {{BUILD}}/x -deck}
 } {
     set env(FLOW_BENCH_TABLES) [file join $cases $tbl]
     set pat "*$tbl:3: bench t_badtable: column $col: '$val' is *"

@@ -155,11 +155,11 @@ foreach k {max_vgs max_vgd max_vgb max_mim_v max_pw2dn_v max_ps2dn_v} {
     lappend shortcases "$k removed" [regsub -line "^$k .*\n" $goodres {}] $goodlog [list "$k missing"]
 }
 foreach {what v} {nan nan inf inf 1e999 1e999 text 1.7V} {
-    lappend shortcases "max_vgd $what" [regsub -line {^max_vgd .*$} $goodres "max_vgd $v"] $goodlog [list "max_vgd in" "not a finite number: '$v'"]
+    lappend shortcases "max_vgd $what" [regsub -line {^max_vgd .*$} $goodres "max_vgd $v"] $goodlog [list "max_vgd '$v' is not a finite number"]
 }
 lappend shortcases \
     "a failed run"         "ERROR tool error: ngspice ended by signal SIGSEGV\n_form short\n" $goodlog {{failed: ERROR tool error: ngspice ended by signal SIGSEGV}} \
-    "no _form line"        [regsub -line {^_form .*\n} $goodres {}] $goodlog {{has no _form line}} \
+    "no _form line"        [regsub -line {^_form .*\n} $goodres {}] $goodlog {{no _form line}} \
     "an empty result"      "" $goodlog {wk_load} \
     "no run log"           $goodres - {{no run log}} \
     "a WORST line missing" $goodres [regsub -line {^WORST max_mim_v .*\n} $goodlog {}] {{no WORST line for max_mim_v}} \
@@ -209,12 +209,12 @@ check "pex_stress: the run's five figures" [expr {$c == 0 && $miss eq {}}] "exit
 set pcases {}
 foreach k {max_vgs max_vgd max_vgb max_mim_v n_fets} { lappend pcases "$k removed" [regsub -line "^$k .*\n" $pexres {}] {} [list "$k missing"] }
 lappend pcases \
-    "max_vgb nan"       [regsub -line {^max_vgb .*$} $pexres {max_vgb nan}] {} {{max_vgb in} {not a finite number: 'nan'}} \
-    "max_mim_v text"    [regsub -line {^max_mim_v .*$} $pexres {max_mim_v high}] {} {{not a finite number: 'high'}} \
+    "max_vgb nan"       [regsub -line {^max_vgb .*$} $pexres {max_vgb nan}] {} {{max_vgb 'nan' is not a finite number}} \
+    "max_mim_v text"    [regsub -line {^max_mim_v .*$} $pexres {max_mim_v high}] {} {{max_mim_v 'high' is not a finite number}} \
     "n_fets 0"          [regsub -line {^n_fets .*$} $pexres {n_fets 0}] {} {{n_fets in} {not a positive whole number: '0'}} \
     "n_fets 2.5"        [regsub -line {^n_fets .*$} $pexres {n_fets 2.5}] {} {{not a positive whole number: '2.5'}} \
     "a failed run"      "ERROR tool error: timestep too small\n_form short\n" {} {{failed: tool error: timestep too small}} \
-    "no _form line"     [regsub -line {^_form .*\n} $pexres {}] {} {{has no _form line}} \
+    "no _form line"     [regsub -line {^_form .*\n} $pexres {}] {} {{no _form line}} \
     "the other form"    [regsub -line {^_form .*$} $pexres {_form full}] {} {{is of the full form, this run is of the short form}} \
     "no result"         - {} {{no result}} \
     "no netlist"        $pexres {file delete [file join $::BUILD wk_pex cp4_pex.spice]} {{no extracted netlist}} \
@@ -265,14 +265,14 @@ set need {fosc_MHz max_vgs max_vgd max_vgb max_mim_v max_pw2dn_v max_ps2dn_v}
 foreach i {0 5 20 30} { lappend need vclk_${i}u vout_${i}u vn1_${i}u vn2_${i}u vn3_${i}u }
 foreach k $need { lappend E "result: $k removed" wk_eq1 [list res [regsub -line "^$k .*\n" $goodres {}]] [list "has no figure $k"] }
 lappend E \
-    "result: vn2_20u nan"     wk_eq1 [list res [regsub -line {^vn2_20u .*$} $goodres {vn2_20u nan}]] {{figure vn2_20u is not a finite number: 'nan'}} \
-    "result: vclk_5u inf"     wk_eq1 [list res [regsub -line {^vclk_5u .*$} $goodres {vclk_5u inf}]] {{figure vclk_5u is not a finite number: 'inf'}} \
-    "result: fosc_MHz text"   wk_eq1 [list res [regsub -line {^fosc_MHz .*$} $goodres {fosc_MHz fast}]] {{figure fosc_MHz is not a finite number: 'fast'}} \
+    "result: vn2_20u nan"     wk_eq1 [list res [regsub -line {^vn2_20u .*$} $goodres {vn2_20u nan}]] {{vn2_20u 'nan' is not a finite number}} \
+    "result: vclk_5u inf"     wk_eq1 [list res [regsub -line {^vclk_5u .*$} $goodres {vclk_5u inf}]] {{vclk_5u 'inf' is not a finite number}} \
+    "result: fosc_MHz text"   wk_eq1 [list res [regsub -line {^fosc_MHz .*$} $goodres {fosc_MHz fast}]] {{fosc_MHz 'fast' is not a finite number}} \
     "result: fosc_MHz 0"      wk_eq1 [list res [regsub -line {^fosc_MHz .*$} $goodres {fosc_MHz 0}]] {{eq. (1) cannot be evaluated with these inputs}} \
     "result: missing"         wk_eq1 {res -} {{no result file}} \
     "result: empty"           wk_eq1 {res { }} {wk_load} \
     "result: a failed run"    wk_eq1 [list res "ERROR tool error: ngspice ended by signal SIGSEGV\n_form short\n"] {{wk_load @ tt_nom_27: tool error: ngspice ended by signal SIGSEGV}} \
-    "result: no _form line"   wk_eq1 [list res [regsub -line {^_form .*\n} $goodres {}]] {{has no _form line}} \
+    "result: no _form line"   wk_eq1 [list res [regsub -line {^_form .*\n} $goodres {}]] {{no _form line}} \
     "result: the other form"  wk_eq1 [list res [regsub -line {^_form .*$} $goodres {_form full}]] {{is of the full form, this run is of the short form}}
 # the walker's device list and log of the run
 set xcore [join [lmap l [split [string trim $gooddev] \n] { expr {[string match {DEV xdut.xcore.*} $l] ? [continue] : $l} }] \n]
@@ -311,7 +311,7 @@ lappend E \
 # the post-layout run read by the lay view
 foreach k {fclk_mhz vclk_5u vclk_20u vout_5u vout_20u} { lappend E "lay result: $k removed" wk_eq1lay [list pres [regsub -line "^$k .*\n" $pexres {}]] [list "has no figure $k"] }
 lappend E \
-    "lay result: vout_5u nan"   wk_eq1lay [list pres [regsub -line {^vout_5u .*$} $pexres {vout_5u nan}]] {{figure vout_5u is not a finite number: 'nan'}} \
+    "lay result: vout_5u nan"   wk_eq1lay [list pres [regsub -line {^vout_5u .*$} $pexres {vout_5u nan}]] {{vout_5u 'nan' is not a finite number}} \
     "lay result: missing"       wk_eq1lay {pres -} {{no result file}} \
     "lay result: the other form" wk_eq1lay [list pres [regsub -line {^_form .*$} $pexres {_form full}]] {{is of the full form}}
 foreach {what b inputs words} $E {

@@ -111,6 +111,25 @@ an error in its log; each has a test in `make test` that removes its input and o
 - result files, the bench runner, the spec check, the verdict, the open list, the frozen table and
   its history (a shallow clone fails, naming it): `tests/test_inputs.tcl`; the machine set-up (a
   missing or empty kit file, a missing tool, a tool version that cannot be read): `tests/test_setup.tcl`;
+- the layout gates: `tests/test_layout_gates.tcl` (real Magic and netgen on a tiny cell, stand-in
+  `magic`, `netgen`, `klayout` in `tests/cases/layout_gates/`). A Magic run fails on a crash, a
+  non-zero exit or a log line that means a broken input (`lf_magic_failures`, flow/layout_lib.tcl);
+  the gates add `lf_magic_read` (a cell that could not be read or was made anew is an error). DRC
+  holds each cell's count against its bounding box (an empty or unread cell is an error) and its
+  listed rules; LVS reads netgen's whole report (`lf_lvs_verdict`: the final result, the top cell's
+  own result and pin table against the reference pins, property errors in every form), its exit
+  code and `LVS Done.`; extraction needs the cell read and defined in the netlist; density holds
+  every limit of the kit's `check_density.py` against its message and needs every layer and step
+  cell in the coverage (a limited layer that is absent is an error); fill DRC needs both passes of
+  every step of `fill.txt`;
+- the overstress walker, the post-layout walk, the eq. (1) check and the integration check:
+  `tests/test_walker.tcl` (a stand-in `ngspice` in `tests/cases/walker/`). The walker checks the
+  run before any figure: ngspice's exit code, no error line in its output or messages, its end
+  markers, and every MOSFET (thin oxide, listed once), MIM section and junction of the flattened
+  netlist reporting exactly one line of finite figures; a missing, repeated or unknown device or a
+  `nan` is an ERROR naming it. `-short_from` needs one WORST line per figure at the result's value.
+  `benches/cp4_layout/pex_load.tcl` walks with the same checks; `eq1_check.tcl` checks the run's
+  result, its device list and walker line, the parasitic table and the sizes;
 - the generated documents and the fault planter's control: `tests/test_docs_gates.tcl`. Every
   generator (`flow/datasheet_*.tcl`, `flow/hand_analysis.tcl`, `benches/cp4_layout/report.tcl`,
   `flow/signoff_report.tcl`) follows one rule (`flow/doc_lib.tcl`): a cell that cannot show a

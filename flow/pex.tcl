@@ -52,6 +52,26 @@ if {![regexp -line {^[XMCR]\S*\s} $txt]} { die "extracted netlist $out holds no 
 set txt [regsub -all -line {\s+\*\*FLOATING\s*$} $txt ""]
 # "#" in generated net names (a_12_34#) is awkward in ngspice vector expressions: make it "_"
 set txt [string map {# _} $txt]
+# Magic writes the coupling capacitors in an order (and with their two nodes in an order) that
+# changes from run to run: ngspice then sums the same matrix in another order, and a post-layout
+# figure moves in its fourth digit between two runs of the same layout.  The capacitors are
+# written in one order here: each with its two nodes sorted, the lines sorted by nodes and value,
+# numbered anew (a capacitor is the same element with its nodes swapped; Tcl's lsort is stable).
+set lines [split $txt \n]
+set caps {}; set rest {}
+foreach l $lines {
+    if {[regexp {^C\S*\s+(\S+)\s+(\S+)\s+(\S+)\s*$} $l -> a b v]} {
+        lappend caps [list {*}[lsort [list $a $b]] $v]
+    } else { lappend rest $l }
+}
+set caps [lsort -dictionary -index 2 $caps]
+set caps [lsort -dictionary -index 1 $caps]
+set caps [lsort -dictionary -index 0 $caps]
+set ends [lsearch -regexp $rest {^\.ends}]
+if {[llength $caps] && $ends < 0} { die "extracted netlist $out has no .ends" }
+set i -1
+set clines [lmap c $caps { string cat C[incr i] " " [join $c " "] }]
+set txt [join [linsert $rest $ends {*}$clines] \n]
 set txt "* extraction $rc: [join [lmap k {cthresh_ff coupling_c dnw_substrate_c resistance} {list $k [dict get $X $k]}] {, }] (spec/extraction.txt)\n$txt"
 set fh [open $out w]; puts -nonewline $fh $txt; close $fh
 set ncap [llength [regexp -all -inline -line {^C\S*\s+\S+\s+\S+\s+\S+} $txt]]

@@ -282,6 +282,17 @@ fails "extraction, ft_div.mag deleted (Magic makes an empty cell)" "the layout c
 restore_div
 fails "extraction, stand-in Magic crashes" "magic" [stand [list LG_MAGIC_OUT=[canned "MAGIC_SCRIPT_DONE\n"] LG_MAGIC_SIGNAL=SEGV] pex.tcl lg_div ft_div]
 fails "extraction, stand-in Magic writes no netlist" "no extracted netlist" [stand [list LG_MAGIC_OUT=[canned "MAGIC_SCRIPT_DONE\n"]] pex.tcl lg_div ft_div]
+# Magic writes the same coupling C in another order from run to run (tests/cases/layout_gates/
+# pex_order_a.spice and pex_order_b.spice: one netlist in two orders, nodes swapped): one netlist out
+set pexout [file join $::BUILD pex lg_div ft_div_pex.spice]
+set got {}
+foreach o {a b} {
+    lassign [stand [list LG_MAGIC_OUT=[canned "MAGIC_SCRIPT_DONE\n"] "LG_MAGIC_COPY=[file join $cases pex_order_$o.spice] $pexout"] pex.tcl lg_div ft_div] c out
+    lappend got [expr {$c == 0 && [file exists $pexout] ? [slurp $pexout] : "exit $c: $out"}]
+}
+set want "C0 a m 0.12519f\nC1 a vss 2.39831f\nC2 a_1 m 0.02732f\nC3 b vss 1.5f\n.ends"
+check "extraction: the same C in two orders gives one netlist, C sorted and numbered anew" \
+    [expr {[lindex $got 0] eq [lindex $got 1] && [string first $want [lindex $got 0]] >= 0}] "netlists:\n[join $got "\n----\n"]"
 
 # ================================================================ density (flow/density.tcl)
 # Stand-in layout lg_big: 1000 um x 1000 um to the stand-in Magic (BBOX in 0.005 um units), fill in

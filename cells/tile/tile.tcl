@@ -128,8 +128,9 @@ cp::logic_cell tile_rwlo sram_rwldrv -keep {x1.*} -ports {in x vdd vss}
 tl::logic_mapped {vdd tl_vddlo vboost vdd} tile_rwhi sram_rwldrv -keep {xp1 xp2 xn} -ports {x rwl vdd vss}
 cp::logic_cell tile_wdrv sram_wdrv
 cp::logic_cell tile_rcol sram_rcol
+# (flow/layout.tcl writes these cells with the others; Magic's `save NAME` would rename the edit
+# cell, which is why no cell is saved here)
 set periph {tile_wwl tile_rwlo tile_rwhi tile_wdrv tile_rcol}
-foreach c $periph { ml::M save $c }
 
 # ---- pins of every cell: dict cell -> pin -> {layer x1 y1 x2 y2} (cell coordinates, um) ----
 set ::lab [dict create]

@@ -10,7 +10,7 @@ that a one-stage configuration of the same pump cell gives a regulated read-word
 ## The two commands
 ```
 make          # the main job: full sign-off runs (all corners, 40-seed Monte Carlo), spec check, datasheets
-make test     # the CI checks: flow self-tests, machine set-up, frozen spec, conditions, short benches, spec check, planted faults
+make test     # the CI checks: flow self-tests, machine set-up, frozen spec, conditions, gates and their inputs, short benches, spec check, planted faults
 ```
 Both check first that the tools and the kit are present (`make setup`) and stop naming what is
 missing. The figures not yet met are the lines of `spec/open.tsv`, one per spec row and corner,
@@ -47,11 +47,26 @@ Debian 13's ngspice (44.2) is too old and its archive has no Magic: those two co
 | wlboost | regulated read-wordline boost, 3-bit trim | `cells/wlboost`, `benches/wlboost` | Short form (ci3): err tt -0.6, ss -3.9, ff +5.6 mV; post-layout -2.6/-15.8/-2.0 mV. The clock keeps full swing from ss -40 C to ff 125 C (start-up stage, cut comparator bias). Full form (all 45 corners, schematic): error within 40 mV at every corner (worst +32.4 mV at snfp_min_125), trim monotonic, ripple over 30 mV at 6 hot or high-supply corners (up to 48.1 mV at fnsp_max_125); offset sigma over 40 seeds 6.38 mV. Post-layout (ci5): -42.1 mV at snfp_nom_27, the extracted loop not settled (ripple 129 mV) |
 | sram | 8T bitcell, 8x8 array, periphery | `cells/bitcell8t`, `cells/sram8x8`, `benches/sram` | the post-layout pattern test runs on the tile's sram8x8 extracted whole (periphery + bus + array): 0 fails with boost on at tt, 64 with boost off (report only); schematic pattern 0 fails at ci3. Full form of the extracted pattern test (solid, checkerboard, March C-): 0 fails with the boost on at tt_nom_27 and ff_max_m40, 9 at ss_nom_27 and 127 at ss_min_125 (reads of a 1 too slow for the 5.7 ns window); the schematic full form gives 0 at tt_nom_27, ss_nom_27 and ss_min_125 (the other 42 corners not yet run); 40-seed Monte Carlo (ss_mm, 0.9 V, 27 C): 0 runs fail with the boost on, 0 with it off |
 | amux, isink | analog mux (buffered) to the kit's analog pad, 1-31 uA sink | `cells/amux`, `cells/isink` | all rows pass at 45 sign-off corners; DRC 0, LVS match |
-| tile | tile top, bench procedure | `cells/tile`, `doc/bench_procedure.md` | cp4 + amux + isink + wlboost + sram8x8 with periphery; DRC 0, LVS unique match; density: the tile is filled with the kit's fill rules in build/ and checked in 700 um windows against the kit's limits (0 errors, 58 windows; flow/density.tcl), fill DRC per step (flow/fill_drc.tcl); tile_pump_read has a short form (Vout held at the pump's measured level) |
+| tile | tile top, bench procedure | `cells/tile`, `doc/bench_procedure.md` | cp4 + amux + isink + wlboost + sram8x8 with periphery; DRC 0, LVS unique match; density: the tile is filled with the kit's fill rules in build/ and checked in 700 um windows against the kit's limits (0 errors, 60 windows: bench tile_density in `make test` on 2436baf; flow/density.tcl), fill DRC per step (flow/fill_drc.tcl); tile_pump_read has a short form (Vout held at the pump's measured level) |
 | faults | planted faults that the checks must catch | `faults/faults.tsv`, `flow/plant_faults.tcl` | 27 faults, all caught. Brief fault 1 (a switch gate on its own branch) does not fail Vout5 on this pump (7.73 V) but breaks the overstress rows (max \|Vgd\| 2.487 V): its catch includes cp4_vgs/cp4_vgd of the same transient. Brief fault 2 (minimum-width output switch) is caught by the output-switch row cp4_outsw20 (Vout20 cannot see it against the frozen 5.5 V). The SRAM fault is in the layout (sram_rd_lay: read driver at 0.42 um in the bitcell layout, tile re-extracted, extracted pattern fails 64 reads), because the schematic pattern test does not see read-port or write-ratio mis-sizes with the 5.7 ns window (doc/faults.md) |
 
 The spec check (`build/report_short.md` after `make test`, `build/report_full.md` after `make`) is
 the authority on what holds; `spec/open.tsv` lists what does not.
+
+## A check that cannot run fails
+Every gate gives ERROR (a failed row, never 0, PASS or a skip) when its input is missing, empty,
+truncated, garbled, stale, of the wrong form, or comes from a tool that crashed, timed out or left
+an error in its log: result files are read strictly (one value per figure, a number and nothing
+after it, `_form` last and held to the form checked), DRC holds its count against the cell and
+its rules, LVS reads netgen's whole report and exit code, the overstress walker holds every device
+of the flattened netlist to one line of finite figures and checks ngspice's exit code, density
+holds every layer of the kit's limit table, fill DRC both passes of every step, every generated
+document names each result it cannot show and exits 1, the fault planter takes a control result
+only when fresh and of the short form, a `pending` fault fails, and the frozen table's history
+check fails on a shallow clone. For each gate `make test` removes its input and garbles it, and
+each case must fail: `tests/test_inputs.tcl`, `tests/test_layout_gates.tcl`,
+`tests/test_walker.tcl`, `tests/test_docs_gates.tcl`, `tests/test_setup.tcl` (flow/README.md,
+"A gate that cannot judge fails").
 
 ## CI time
 `.ci/run` on a clean clone of 8f7d80a, run as a fresh machine would (`env -i PATH PDK_ROOT PDK`,

@@ -7,7 +7,8 @@
 # check kinds: min (value >= limit), max (value <= limit), eq (value == limit),
 #              report (must be measured, a finite number), abs (|value| <= limit)
 # Missing results, NaN, Inf, a run error, a result file that does not parse (flow/common.tcl
-# read_result_file), a result of the other form (its `_form` line, flow/run_bench.tcl), a malformed
+# read_result_file), a result of the other form (its `_form` line, flow/run_bench.tcl), a stale
+# result (older than the newest file under cells/, benches/, flow/ but prose), a malformed
 # row, an unknown corner, a row or bench set to skip: FAIL with the cause.
 # The open list (spec/open.tsv, verdict::open_read): a corner that fails and is listed there is OPEN
 # and does not fail the run; one that fails and is not listed fails it; a listed corner that this
@@ -66,6 +67,10 @@ set openat [dict create]
 foreach o $orows { dict set openat [list [dict get $o id] [dict get $o corner]] $o }
 set seen [dict create]
 
+# a result older than the newest source of the results (a netlist, deck, generator or flow script
+# changed after the run) is stale: not this design's figure
+lassign [newest_source_of_results] newest_t newest_f
+set newest_rel [string range $newest_f [string length $::ROOT/] end]
 set nchecked 0
 dict for {id r} $spec {
     if {$block ne {} && [dict get $r block] ne $block} continue
@@ -88,6 +93,12 @@ dict for {id r} $spec {
         if {[dict exists $d HANG]} {
             if {$listed} { dict set seen $k "HANG here: a machine error, the list cannot hold it (see the row)" }
             lappend hung "HANG [join [dict get $d HANG] {; }]"; set ok 0
+            continue
+        }
+        set rf [result_file $bench $c]
+        if {[file exists $rf] && [file mtime $rf] < $newest_t} {
+            if {$listed} { dict set seen $k "stale result here (see the row)" }
+            lappend errs "$c: the result of $bench is stale: older than $newest_rel (run it again)"; set ok 0
             continue
         }
         # a result of another form (a stale sign-off run in a CI check, a CI run in the sign-off)

@@ -183,6 +183,27 @@ proc result_file {bench corner} {
     return [file join $::BUILD results $bench [expr {$corner eq "-" ? "na" : $corner}].res]
 }
 
+# The newest file under the folders DIRS of the tree (relative to the root): {mtime file}, every
+# file tracked by git or not, except the names matching a pattern of SKIP.  A result older than
+# the newest source it depends on is stale (flow/check_spec.tcl, flow/plant_faults.tcl).
+proc newest_file {dirs {skip {}}} {
+    set best [list 0 {}]
+    set todo [lmap d $dirs {file join $::ROOT $d}]
+    while {[llength $todo]} {
+        set todo [lassign $todo d]
+        foreach f [glob -nocomplain -directory $d * .*] {
+            set t [file tail $f]
+            if {$t in {. ..}} continue
+            if {[file isdirectory $f]} { lappend todo $f; continue }
+            if {[lsearch -glob $skip $t] < 0 && [file mtime $f] > [lindex $best 0]} { set best [list [file mtime $f] $f] }
+        }
+    }
+    return $best
+}
+# The sources every result depends on: the netlists and layout generators (cells/), the decks and
+# bench tables (benches/) and the flow (flow/); prose (*.md) is not a source.
+proc newest_source_of_results {} { newest_file {cells benches flow} {*.md} }
+
 # Read a result file: dict figure -> value; key ERROR holds a list of failure causes.  A HANG line
 # (the run did not end within its hang guard, flow/run_bench.tcl) is kept under key HANG (its text
 # after "HANG ") and under ERROR as "HANG ..." too, so every reader that knows only ERROR still

@@ -471,19 +471,7 @@ proc eval_catch {expr d tree corner bench lf} {
 # The newest source a result of the main build depends on: {mtime file} over every file under
 # cells/, benches/, flow/, spec/ and tests/cases/faults/ of the tree (the planter's own test benches
 # live there), tracked by git or not.
-proc newest_source {} {
-    set best [list 0 {}]
-    set dirs [lmap d {cells benches flow spec tests/cases/faults} {file join $::ROOT $d}]
-    while {[llength $dirs]} {
-        set dirs [lassign $dirs d]
-        foreach f [glob -nocomplain -directory $d * .*] {
-            if {[file tail $f] in {. ..}} continue
-            if {[file isdirectory $f]} { lappend dirs $f; continue }
-            if {[file mtime $f] > [lindex $best 0]} { set best [list [file mtime $f] $f] }
-        }
-    }
-    return $best
-}
+proc newest_source {} { newest_file {cells benches flow spec tests/cases/faults} }
 # The control's result from the main build, or why it cannot serve (the rule in the header):
 # returns {dict ""} or {"" why}.
 proc main_control {bench cdir} {

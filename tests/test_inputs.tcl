@@ -6,8 +6,8 @@
 #                     after it, every line parsed, `_form` last
 #   2 bench runner    flow/run_bench.tcl: a figure printed twice, a token after the value, a
 #                     reserved name, a tool that crashes on a signal or exits non-zero after a figure
-#   3 spec check      flow/check_spec.tcl: results of the other form or of none, garbled results, the
-#                     spec, open and frozen tables removed or garbled
+#   3 spec check      flow/check_spec.tcl: results of the other form or of none, garbled or stale
+#                     results, the spec, open and frozen tables removed or garbled
 #   4 verdict         flow/verdict.tcl: an empty value or limit, a value with a token after it
 #   5 open list       flow/open_list.tcl (make open, the end of make test): the list removed, emptied,
 #                     truncated, a field added
@@ -120,6 +120,11 @@ foreach {what text form want} {
     set v [expr {$want ? "FAIL" : "PASS"}]
     check "check_spec: $what -> $v" [expr {$c == $want && [regexp -line "^$v\\s+ti_a\\s" $o]}] "exit $c: $o"
 }
+# a result older than the sources of the results (a netlist, deck or flow script changed since)
+spit [result_file ti_a tt_nom_27] "x 1.90\n_form short\n"
+file mtime [result_file ti_a tt_nom_27] 0
+lassign [exec_rc tclsh $cs -form short] c o
+check "check_spec: a stale result (older than the newest source) -> FAIL" [expr {$c == 1 && [regexp -line {^FAIL\s+ti_a\s.*is stale: older than (cells|benches|flow)/} $o]}] "exit $c: $o"
 spit [result_file ti_a tt_nom_27] "x 1.90\n_form short\n"
 foreach {what setup} {
     "the spec table removed"            {cs_env nospec.tsv}

@@ -36,7 +36,9 @@ or no `_form` at all (an empty or truncated file) is an ERROR naming file and li
 then gives no figure. `run_bench.tcl` writes it so: a RESULT line that does not parse as
 `RESULT <figure> <number>`, a figure printed twice, a reserved name (`_...`, ERROR, HANG), a tool
 that exits non-zero or on a signal after printing figures: ERROR. The spec check holds `_form` to
-the form it checks (a short-form result in `-form full`, or the reverse, fails the row), and a
+the form it checks (a short-form result in `-form full`, or the reverse, fails the row), fails a
+result older than the newest file under `cells/`, `benches/` or `flow/` (prose `*.md` aside) as
+stale, and a
 bench that reads another's figures reads them with `read_result_form` (cp4_stress, the tile
 read's short form, the trim selection): a result of another form is an ERROR there too.
 Any tool error, missing RESULT, or NaN is an ERROR, never a pass.

@@ -44,7 +44,7 @@ Debian 13's ngspice (44.2) is too old and its archive has no Magic: those two co
 | devices | device characterisation that feeds the hand analysis | `benches/devices` | done, runs in CI |
 | cp4 | four-stage two-branch pump, regulated clock rail (vclk ~1.65 V at tt 1.8 V), current-starved ring oscillator at the pump clock, non-overlap clocks, 10 pF output cap; Dickson comparison | `cells/cp4`, `cells/dickson4`, `benches/cp4` | Signed off at all 45 corners (`make signoff BLOCK=cp4`, report `doc/signoff_cp4.md`): every cp4 row holds, none is open. Sized by `flow/size_pump.tcl` from eq. (1) with each pump node's Cpar (extracted wiring 9.4-11.1 fF + switch device C 14.2 fF after layout, 12.5 fF on the schematic) and the extracted ring's clock fed back (`make cpar-loop`, doc/hand_analysis.md#eq1); eq. (1) stands 0.09-0.22 V above the simulated Vout over the 45 corners (rows cp4_eq1_*). Worst \|Vgs\|/\|Vgd\|/\|Vgb\| 1.906/1.903/1.906 V at ss_max_m40 (the clock drivers and non-overlap NORs; design goal 1.95 V, limit 1.98 V), the same in the power-up (VDD and en 0 -> 1.98 V over 20 us, five corners at -40 C); Vout5 tt 8.142 V, ss_min_125 7.553 V; eff20 >= 27.5 % (ff_max_125); output-switch drop up to 88.0 mV (fnsp_max_125, limit 95 mV); clock 70.7-112.3 MHz; vclk 1.485-1.796 V over VDD 1.71-1.98 V, 60-350 uA, every process and temperature (cp4_vclk); integration (gear, 0.05 ns): halving the step moves the worst figure 2.3 mV, trap instead of gear 22.6 mV (cp4_integ). CI checks the worst corners of the sign-off (set cp4ci, reasons in spec/cp4.tsv). Design notes: cells/cp4/NOTES.md |
 | cp4 layout | Magic Tcl layout, DRC, LVS, extraction, post-layout benches | `cells/cp4/*.tcl`, `benches/cp4_layout` | Drawn from the sizes of cells/cp4/cp4_sizes.spice: DRC 0, LVS unique match with 0 property errors on all seven cp4 LVS cells; 484.5 x 586.7 um; Cpar per pump node 23.6-25.3 fF (cells/cp4/cp4_cpar.tsv). Post-layout full form (ci5, in the sign-off): Vout5 tt 7.789 V, ss_min_125 7.179 V; Vout20 6.34-7.54 V; ripple20 29-40 mV; max \|Vgs\|=\|Vgd\| 1.70-1.85 V (the walk covers the pump core, issue 19). The extracted pump clock is 33-50 MHz against 71-112 MHz in the schematic: each ring node carries 23-36 fF of wiring, as much as its designed capacitor (the ring alone: 42.8 against 93.2 MHz at tt, bench cp4_ring_lay); the extracted phi1/phi2 gap is 0.63-1.04 ns |
-| wlboost | regulated read-wordline boost, 3-bit trim | `cells/wlboost`, `benches/wlboost` | Short form (ci3): err tt -0.6, ss -3.9, ff +5.6 mV; post-layout -2.6/-15.8/-2.0 mV. The clock keeps full swing from ss -40 C to ff 125 C (start-up stage, cut comparator bias). Full form (all 45 corners, schematic): error within 40 mV at every corner (worst +32.4 mV at snfp_min_125), trim monotonic, ripple over 30 mV at 6 hot or high-supply corners (up to 48.1 mV at fnsp_max_125); offset sigma over 40 seeds 6.38 mV. Post-layout (ci5): -42.1 mV at snfp_nom_27, the extracted loop not settled (ripple 129 mV) |
+| wlboost | regulated read-wordline boost, 3-bit trim | `cells/wlboost`, `benches/wlboost` | Short form (ci3): err tt -0.6, ss -3.9, ff +5.6 mV; post-layout -2.6/-15.8/-2.0 mV (wlb_pex_reg in `make test` on fdff9c2). The clock keeps full swing from ss -40 C to ff 125 C (start-up stage, cut comparator bias). Full form (all 45 corners, schematic): error within 40 mV at every corner (worst +32.4 mV at snfp_min_125), trim monotonic, ripple over 30 mV at 6 hot or high-supply corners (up to 48.1 mV at fnsp_max_125); offset sigma over 40 seeds 6.38 mV. Post-layout (ci5): -42.1 mV at snfp_nom_27, the extracted loop not settled (ripple 129 mV) |
 | sram | 8T bitcell, 8x8 array, periphery | `cells/bitcell8t`, `cells/sram8x8`, `benches/sram` | the post-layout pattern test runs on the tile's sram8x8 extracted whole (periphery + bus + array): 0 fails with boost on at tt, 64 with boost off (report only); schematic pattern 0 fails at ci3. Full form of the extracted pattern test (solid, checkerboard, March C-): 0 fails with the boost on at tt_nom_27 and ff_max_m40, 9 at ss_nom_27 and 127 at ss_min_125 (reads of a 1 too slow for the 5.7 ns window); the schematic full form gives 0 at tt_nom_27, ss_nom_27 and ss_min_125 (the other 42 corners not yet run); 40-seed Monte Carlo (ss_mm, 0.9 V, 27 C): 0 runs fail with the boost on, 0 with it off |
 | amux, isink | analog mux (buffered) to the kit's analog pad, 1-31 uA sink | `cells/amux`, `cells/isink` | all rows pass at 45 sign-off corners; DRC 0, LVS match |
 | tile | tile top, bench procedure | `cells/tile`, `doc/bench_procedure.md` | cp4 + amux + isink + wlboost + sram8x8 with periphery; DRC 0, LVS unique match; density: the tile is filled with the kit's fill rules in build/ and checked in 700 um windows against the kit's limits (0 errors, 60 windows: bench tile_density in `make test` on 2436baf; flow/density.tcl), fill DRC per step (flow/fill_drc.tcl); tile_pump_read has a short form (Vout held at the pump's measured level) |

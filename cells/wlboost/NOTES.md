@@ -198,8 +198,11 @@ Short form (ci3), codes from wlb_trimsel tt 2 / ss 1 / ff 4; check_spec passed e
 | corner | err mV | ripple mV | tsettle us | pex err mV | pex ripple mV | pex drift mV |
 |---|---|---|---|---|---|---|
 | tt_nom_27 | -0.6 | 26.3 | 0.47 | -2.6 | 75.1 | +6.0 |
-| ss_min_125 | -3.9 | 22.8 | 0.49 | -15.8 | 107.8 | +47.2 |
-| ff_max_m40 | +5.6 | 25.4 | 0.49 | -2.0 | 71.9 | +25.8 |
+| ss_min_125 | -3.9 | 22.8 | 0.49 | -15.8 | 108.0 | +47.2 |
+| ff_max_m40 | +5.6 | 25.4 | 0.49 | -2.0 | 71.6 | +25.7 |
+
+The pex columns are of `make test` on fdff9c2 (bench wlb_pex_reg, the corners above; the
+extracted netlist written in one order by flow/pex.tcl): err -2.577 / -15.771 / -2.048 mV.
 
 - idd (wlb_reg, same three corners) 4.3 / 4.4 / 4.7 uA, measured with 33 bottom units (codes
   tt 0 / ss 0 / ff 2), otherwise the present netlist.

@@ -5,7 +5,8 @@
 #   1 result files    flow/common.tcl read_result_file: one value per figure, a number and nothing
 #                     after it, every line parsed, `_form` last
 #   2 bench runner    flow/run_bench.tcl: a figure printed twice, a token after the value, a
-#                     reserved name, a tool that crashes on a signal or exits non-zero after a figure
+#                     reserved name, a tool that crashes on a signal or exits non-zero after a figure,
+#                     a control command ngspice refused (setseed 0: a seed drawn from the clock)
 #   3 spec check      flow/check_spec.tcl: results of the other form or of none, garbled or stale
 #                     results, the spec, open and frozen tables removed or garbled
 #   4 verdict         flow/verdict.tcl: an empty value or limit, a value with a token after it
@@ -76,6 +77,7 @@ foreach {b corner want} {
     ti_twice tt_nom_27 {figure x reported twice}
     ti_token tt_nom_27 {RESULT line does not parse}
     ti_form  -         {reserved}
+    ti_seed0 tt_nom_27 {Command 'setseed 0' ignored}
     ti_crash -         {tool exited with code -1}
     ti_exit  -         {tool exited with code 1}
 } {

@@ -1,4 +1,5 @@
-* isink_mc: local mismatch of the sink, {{NSEED}} fixed seeds (0..NSEED-1) at corner {{CORNER}}
+* isink_mc: local mismatch of the sink, {{NSEED}} fixed seeds (1..NSEED; ngspice refuses seed 0 and
+* draws from the clock instead: "Cannot use 0 as seed") at corner {{CORNER}}
 * (a *_mm library section: per-device mismatch).  Per seed: every code at 5 V drain; figures:
 * worst |error| at code 1 and code 30 over the seeds, their spread (sigma), and monotonicity
 * over all codes of every seed.  The reference is an ideal 8 uA source here (the pad of
@@ -29,8 +30,8 @@ set s1 = 0
 set s1q = 0
 set s30 = 0
 set s30q = 0
-let seed = 0
-dowhile seed < $ns
+let seed = 1
+dowhile seed <= $ns
   set sd = "$&seed"
   setseed $sd
   mc_source

@@ -69,12 +69,18 @@ each case must fail: `tests/test_inputs.tcl`, `tests/test_layout_gates.tcl`,
 "A gate that cannot judge fails").
 
 ## CI time
-`.ci/run` on a clean clone of 8f7d80a, run as a fresh machine would (`env -i PATH PDK_ROOT PDK`,
-`HOME` an empty folder, `CI` unset so `.ci/run` sets it), pinned to two cores (`taskset -c 0,1`,
-two jobs): **1174 passed, 0 failed in 2060 s** (benches 1740 s, planted faults 257 s, the flow's
-self-tests 21 s, conditions 3 s, machine set-up 3 s). The brief's bound is 60 minutes on a 2-core
-machine; issue 16 brings it to 30. The long poles: the tile's fill DRC and density, the cp4
-transients (cp4_load 150-170 s each, the power-up, the integration check) and the post-layout pump.
+`.ci/run` on a clean clone, run as a fresh machine would (`env -i PATH PDK_ROOT`, `HOME` an empty
+folder, `CI` unset so `.ci/run` sets it), pinned to two cores (`taskset -c 0,1`, two jobs):
+- fdff9c2 alone on the machine: **1631 passed, 0 failed in 3159 s** (benches 2631 s, planted
+  faults 424 s, the gates' input tests 25 s: inputs 1 s, layout gates 15 s, walker checks 4 s,
+  documents 5 s).
+- 1ebef40 and 2436baf side by side (cores 0,1 and 4,5, each beside the other run): 1632 passed,
+  0 failed in 3737 s, and 1165 passed, 0 failed in 3705 s. The gate checks cost about 30 s; a
+  cp4_load run on one free core took 208 s (1ebef40) and 204 s (2436baf).
+The same flow measured 2060 s on 8f7d80a on a faster day of this machine (cp4_load 150-170 s).
+The bound is 60 minutes on a 2-core machine; issue 16 brings it to 30. The long poles: the tile's
+fill DRC and density, the cp4 transients (cp4_load about 200 s each, the power-up, the
+integration check) and the post-layout pump.
 
 ## Layout of the repository
 ```

@@ -1,24 +1,22 @@
 #!/usr/bin/env tclsh
 # Build the layout of a block from scratch with its Magic Tcl generator.
-#   tclsh flow/layout.tcl <block> ?-fault NAME?
+#   tclsh flow/layout.tcl <block>
 # Runs cells/<block>/<block>.tcl inside Magic (with flow/magic_lib.tcl loaded) in
 # build/layout/<block>/ (wiped first).  The generator sets ::CELLS (every cell it made, leaves
 # first) and ::TOPS (cells to write as GDS).  Writes <cell>.mag for all cells, <top>.gds,
 # cells.txt, and prints RESULT layout_cells N and RESULT area_um2_<top> A.
-# -fault NAME (or env LAYOUT_FAULT) is passed to the generator as ::FAULT (planted faults).
+# The generators hold no fault switch: a planted fault is an edit that flow/plant_faults.tcl applies
+# to a copy of the tree (faults/faults.tsv).
 source [file join [file dirname [info script]] layout_lib.tcl]
-lassign [lf_args $argv 1 "layout.tcl <block> ?-fault NAME?"] pos opts
+lassign [lf_args $argv 1 "layout.tcl <block>"] pos opts
 set block [lindex $pos 0]
-set fault [expr {[dict exists $opts -fault] ? [dict get $opts -fault] : (
-    [info exists ::env(LAYOUT_FAULT)] ? $::env(LAYOUT_FAULT) : "none")}]
 set gen [file join $::ROOT cells $block $block.tcl]
 if {![file readable $gen]} { die "generator $gen missing" }
 set dir [lf_layoutdir $block]
 file delete -force $dir; file mkdir $dir
-set script [string map [list @ROOT@ $::ROOT @DIR@ $dir @GEN@ $gen @FAULT@ $fault @BLOCK@ $block] {
+set script [string map [list @ROOT@ $::ROOT @DIR@ $dir @GEN@ $gen @BLOCK@ $block] {
     set ::ROOT @ROOT@
     set ::BLOCK @BLOCK@
-    set ::FAULT @FAULT@
     set ::CELLS {}
     set ::TOPS {}
     cd @DIR@

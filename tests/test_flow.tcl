@@ -155,5 +155,17 @@ check "plant_faults: a fault whose run hangs is HANG and fails" \
     [expr {$c == 1 && [regexp -line {^tf_hang +\|.*\| HANG +\|.*HANG ft_inv_dc @ tt_nom_27: no end within the hang guard of 6 s .*run folder } $o]
            && [regexp -line {^hang: 1 fault } $o] && [regexp {faults: 0 caught, 1 escaped\s*$} [regsub {child process exited abnormally\s*$} $o {}]]}] "exit $c: $o"
 file delete -force [file join $root build faults tf_hang]
+
+# the product holds no fault switch: a planted fault is an edit applied to a copy (flow/plant_faults.tcl)
+set sw {}
+foreach d {flow cells} {
+    foreach f [glob -nocomplain -directory [file join $root $d] *.tcl */*.tcl] {
+        set fh [open $f]; set t [read $fh]; close $fh
+        foreach m [regexp -all -inline -line {^.*(?:::FAULT\M|LAYOUT_FAULT|-fault\M).*$} $t] {
+            lappend sw "[string range $f [string length $root/] end]: [string trim $m]"
+        }
+    }
+}
+check "no fault switch in flow/ or cells/" [expr {$sw eq {}}] [join $sw {; }]
 puts "$pass passed, $fail failed"
 exit [expr {$fail > 0}]

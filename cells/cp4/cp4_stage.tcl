@@ -98,9 +98,6 @@ proc cp::make_sw {} {
     # n-well: DNW + 0.4 all round, minus the p-well hole around the p-tap ring
     set hx1 [expr {$xPtap - 0.6}]; set hx2 [expr {$xPtapR + 0.6}]
     set hy1 [expr {$yPtapB - 0.6}]; set hy2 [expr {$yPtapT + 0.6}]
-    if {$::FAULT eq "pwell_short"} {
-        # planted fault hook (not used by default)
-    }
     # painted as four rectangles around the hole (painting n-well over flattened nfets turns
     # their ndiff into pdiff in this tech, so the hole is never painted)
     set nx1 [expr {$dnx1-0.4}]; set ny1 [expr {$dny1-0.4}]; set nx2 [expr {$dnx2+0.4}]; set ny2 [expr {$dny2+0.4}]

@@ -224,7 +224,7 @@ proc read_result {bench corner} {
 proc read_result_form {bench corner form} {
     set d [read_result $bench $corner]
     if {![dict exists $d ERROR] && [dict get $d _form] ne $form} {
-        return [dict create ERROR [list "[result_file $bench $corner] is of the [dict get $d _form] form, not the $form form this run reads: run $bench in the $form form"]]
+        return [dict create ERROR [list "[result_file $bench $corner] is of the [dict get $d _form] form, this run is of the $form form: run $bench in the $form form"]]
     }
     return $d
 }
@@ -271,6 +271,22 @@ proc deck_integ {deck} {
     if {![regexp -line {^\.option\s.*\mmethod=(\w+)} $deck -> meth]} { error "states no integration method (.option method=)" }
     if {![regexp -line {^tran\s+(\S+)} $deck -> step]} { error "has no tran line in its .control block" }
     list $meth $step
+}
+
+# The lines by which ngspice says that a run failed or did not do what the deck asked: a broken deck,
+# a failed analysis or measure, a control command it did not carry out ("Command 'setseed 0'
+# ignored": that seed's draws come from the clock, an undecided result).  One list for every
+# reader of an ngspice log (flow/run_bench.tcl, flow/stress.tcl, benches/sram/sramtest.tcl,
+# benches/tile/tile_read.tcl).  ngspice_error TEXT: the first such line, trimmed, or "".
+set ::NGSPICE_ERRORS {
+    {(?m)^Error[: ].*$} {(?m)^.*[Tt]imestep too small.*$} {(?m)^.*simulation\(s\) aborted.*$}
+    {(?m)^.*no such vector.*$} {(?m)^.*Could not find include file.*$} {(?m)^.*could not find a valid modelname.*$}
+    {(?m)^.*Unknown subckt.*$} {(?m)^ERROR: .*$} {(?m)^.*measure .* failed.*$} {(?m)^.*Error: measure.*$}
+    {(?m)^\s*Command '.*' ignored.*$} {(?m)^.*Cannot use .* as seed.*$}
+}
+proc ngspice_error {text} {
+    foreach pat $::NGSPICE_ERRORS { if {[regexp $pat $text m]} { return [string trim $m] } }
+    return ""
 }
 
 # a finite decimal number (flow/verdict.tcl): NaN, Inf and 1e999 are not figures

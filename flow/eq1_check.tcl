@@ -83,15 +83,12 @@ set wn [dict get $sz cp_wn]; set wp [dict get $sz cp_wp]
 # ---- the run's result -------------------------------------------------------------------------
 set bench [expr {$O(-from) ne {} ? $O(-from) : ($view eq "sch" ? "cp4_load" : "cp4_pex_load")}]
 set resf [result_file $bench $corner]
-set R [read_result $bench $corner]
+# read strictly and in this run's form (flow/common.tcl): every figure of it is a finite number
+set R [read_result_form $bench $corner $O(-form)]
 if {[dict exists $R ERROR]} { fail "$bench @ $corner: [lindex [dict get $R ERROR] 0]" }
-if {![dict exists $R _form]} { fail "$resf has no _form line (not written by flow/run_bench.tcl, or cut short)" }
-if {[dict get $R _form] ne $O(-form)} { fail "$resf is of the [dict get $R _form] form, this run is of the $O(-form) form" }
 proc fig {k} {
     if {![dict exists $::R $k]} { fail "$::bench @ $::corner has no figure $k ($::resf)" }
-    set v [dict get $::R $k]
-    if {![is_number $v]} { fail "$::bench @ $::corner: figure $k is not a finite number: '$v' ($::resf)" }
-    return $v
+    return [dict get $::R $k]
 }
 set need [expr {$view eq "sch" ? {fosc_MHz max_vgs max_vgd max_vgb max_mim_v max_pw2dn_v max_ps2dn_v} : {fclk_mhz}}]
 foreach i [expr {$view eq "sch" ? {0 5 20 30} : {5 20}}] {

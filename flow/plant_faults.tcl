@@ -478,10 +478,10 @@ proc main_control {bench cdir} {
     set mf [file join $::BUILD results $bench $cdir.res]
     set rel "build/results/$bench/$cdir.res"
     if {![file exists $mf]} { return [list "" "no $rel"] }
-    if {[catch {read_result_file $mf} d]} { return [list "" "$rel unreadable: $d"] }
+    # read strictly (flow/common.tcl): an unreadable, empty or truncated file is an ERROR there
+    set d [read_result_file $mf]
     if {[dict exists $d ERROR]} { return [list "" "$rel has no figure: [lindex [dict get $d ERROR] 0]"] }
-    set form [expr {[dict exists $d _form] ? [dict get $d _form] : "unrecorded"}]
-    if {$form ne "short"} { return [list "" "$rel is of the $form form, not short"] }
+    if {[dict get $d _form] ne "short"} { return [list "" "$rel is of the [dict get $d _form] form, not short"] }
     lassign [newest_source] m f
     if {[file mtime $mf] <= $m} { return [list "" "$rel is not newer than [string range $f [string length $::ROOT/] end]"] }
     list $d ""

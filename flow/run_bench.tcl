@@ -105,17 +105,8 @@ set code [child_exit $rc $opts]
 if {$code == 124} { hang "no end within $guardtext" }
 # an inner guard of the tool (flow/layout_lib.tcl lf_magic, flow/density.tcl) printed its own HANG
 if {[regexp -line {^HANG (.*)$} $out -> m]} { hang "inner guard: [string trim $m]" }
-# Tool errors: ngspice prints these on a broken deck or a failed analysis, and on a control command
-# it did not carry out ("Command 'setseed 0' ignored": that seed's draws come from the clock, an
-# undecided result).
-foreach pat {
-    {(?m)^Error[: ].*$} {(?m)^.*[Tt]imestep too small.*$} {(?m)^.*simulation\(s\) aborted.*$}
-    {(?m)^.*no such vector.*$} {(?m)^.*Could not find include file.*$} {(?m)^.*could not find a valid modelname.*$}
-    {(?m)^.*Unknown subckt.*$} {(?m)^ERROR: .*$} {(?m)^.*measure .* failed.*$} {(?m)^.*Error: measure.*$}
-    {(?m)^\s*Command '.*' ignored.*$} {(?m)^.*Cannot use .* as seed.*$}
-} {
-    if {[regexp $pat $out m]} { fail "tool error: [string trim $m] (log $log)" }
-}
+# Tool errors: the lines by which ngspice says a run failed (ngspice_error, flow/common.tcl).
+if {[set m [ngspice_error $out]] ne ""} { fail "tool error: $m (log $log)" }
 if {$code != 0} { fail "tool exited with code $code (log $log)" }
 
 # RESULT lines: `RESULT <figure> <number>` and nothing after it, each figure once (the result file

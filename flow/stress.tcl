@@ -76,10 +76,7 @@ proc walker::ngrun {deck dir name end} {
         if {[file readable $f]} { set fh [open $f]; set $var [read $fh]; close $fh }
     }
     foreach txt [list $out $msg] {
-        foreach pat {{(?m)^Error[: ].*$} {(?m)^.*[Tt]imestep too small.*$} {(?m)^.*simulation\(s\) aborted.*$}
-                     {(?m)^.*no such vector.*$} {(?m)^.*Unknown subckt.*$} {(?m)^ERROR: .*$} {(?m)^.*measure .* failed.*$} {(?m)^.*Error: measure.*$}} {
-            if {[regexp $pat $txt m]} { lappend why [string trim $m]; break }
-        }
+        if {[set m [ngspice_error $txt]] ne ""} { lappend why $m }
     }
     if {![regexp -line "^$end\$" $out]} { lappend why "no end marker '$end' in the log (the run ended early)" }
     if {$why ne {}} { error "$name: [join $why {; }] (log $base.log, messages $base.err)" }
@@ -138,10 +135,8 @@ if {$fresh} {
         if {[file mtime $n] >= [file mtime $res]} { set fresh 0 }
     }
     set R [read_result $O(-short_from) $O(-corner)]
+    # (a result that does not parse, an empty or truncated one among them, reads as ERROR: below)
     if {[dict exists $R _form] && [dict get $R _form] ne $O(-form)} { set fresh 0 }
-    if {$fresh && ![dict exists $R _form] && ![dict exists $R ERROR]} {
-        fail "$res has no _form line (not written by flow/run_bench.tcl, or cut short)"
-    }
 }
 if {!$fresh && $O(-short_from) ne {}} {
     if {$O(-deck) eq {}} { fail "no current $O(-form)-form result $res (bench $O(-short_from) not run at $O(-corner)) and no -deck" }
@@ -151,7 +146,6 @@ if {$fresh} {
     if {[dict exists $R ERROR]} { fail "$O(-short_from) at $O(-corner) failed: ERROR [lindex [dict get $R ERROR] 0] ($res)" }
     foreach k $FIGS {
         if {![dict exists $R $k]} { fail "$k missing in $res" }
-        if {![is_number [dict get $R $k]]} { fail "$k in $res is not a finite number: '[dict get $R $k]'" }
     }
     # the worst devices: the run's WORST lines, one per figure, at the result's value (the log and
     # the result of one run)

@@ -27,14 +27,11 @@ set pex [file join $::ROOT $O(-pex)]
 if {![file exists $res]} { fail "no result $res (bench $O(-from) not run at $O(-corner))" }
 if {![file exists $pex]} { fail "no extracted netlist $pex" }
 if {[file mtime $res] < [file mtime $pex]} { fail "$res is older than $pex (rerun $O(-from))" }
-set R [read_result $O(-from) $O(-corner)]
+# read strictly and in this run's form (flow/common.tcl): every figure of it is a finite number
+set R [read_result_form $O(-from) $O(-corner) $O(-form)]
 if {[dict exists $R ERROR]} { fail "$O(-from) at $O(-corner) failed: [lindex [dict get $R ERROR] 0] ($res)" }
-if {![dict exists $R _form]} { fail "$res has no _form line (not written by flow/run_bench.tcl, or cut short)" }
-if {[dict get $R _form] ne $O(-form)} { fail "$res is of the [dict get $R _form] form, this run is of the $O(-form) form" }
 foreach k {max_vgs max_vgd max_vgb max_mim_v n_fets} {
     if {![dict exists $R $k]} { fail "$k missing in $res" }
-    set v [dict get $R $k]
-    if {![is_number $v]} { fail "$k in $res is not a finite number: '$v'" }
-    if {$k eq "n_fets" && ![regexp {^[1-9][0-9]*$} $v]} { fail "n_fets in $res is not a positive whole number: '$v'" }
 }
+if {![regexp {^[1-9][0-9]*$} [dict get $R n_fets]]} { fail "n_fets in $res is not a positive whole number: '[dict get $R n_fets]'" }
 foreach k {max_vgs max_vgd max_vgb max_mim_v n_fets} { puts "RESULT $k [dict get $R $k]" }

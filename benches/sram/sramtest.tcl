@@ -58,6 +58,7 @@ set TWR   12.6e-9
 set TSU   0.6e-9   ;# data set-up: din (and so wbl/wblb) settle before the write wordline rises
 set TREC  3.0e-9   ;# write recovery: wordline down, the written high node (pull-up near threshold) settles
 
+source [file join [file dirname [info script]] .. .. flow common.tcl]
 proc die {msg} { puts "ERROR: $msg"; exit 1 }
 set pos {}; set opt [dict create -mode pattern -net sch -corner - -form short -run .]
 for {set i 0} {$i < [llength $argv]} {incr i} {
@@ -257,9 +258,7 @@ for {set i 0} {$i < $gi} {incr i} {
     while {![file exists [file join $run rc$i]]} { after 2000 }
     after 200
     set fh [open [file join $run ngspice$i.log]]; set o [read $fh]; close $fh
-    foreach pat {{(?m)^Error[: ].*$} {(?m)^.*[Tt]imestep too small.*$} {(?m)^.*measure .* failed.*$}} {
-        if {[regexp $pat $o m]} { die "ngspice: $m (see [file join $run ngspice$i.log])" }
-    }
+    if {[set m [ngspice_error $o]] ne ""} { die "ngspice: $m (see [file join $run ngspice$i.log])" }
     if {![string match *DONE* $o]} { die "ngspice did not finish (see ngspice$i.log)" }
     append out $o
 }

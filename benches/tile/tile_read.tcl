@@ -84,7 +84,5 @@ write_spiceinit $run
 cd $run
 catch {exec -ignorestderr ngspice -b deck.spice 2>@1} out
 set fh [open ngspice.log w]; puts $fh $out; close $fh
-foreach pat {{(?m)^Error[: ].*$} {(?m)^.*[Tt]imestep too small.*$} {(?m)^.*measure .* failed.*$}} {
-    if {[regexp $pat $out m]} { die "ngspice: $m (see $run/ngspice.log)" }
-}
+if {[set m [ngspice_error $out]] ne ""} { die "ngspice: $m (see $run/ngspice.log)" }
 foreach l [regexp -all -inline -line {^RESULT .*$} $out] { puts $l }

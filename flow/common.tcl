@@ -179,9 +179,13 @@ proc load_benches {} {
     return $all
 }
 
+# The name a corner takes in build/: the corner, or na for a check without one ("-": DRC, LVS).
+proc corner_dir {corner} { expr {$corner eq "-" ? "na" : $corner} }
 proc result_file {bench corner} {
-    return [file join $::BUILD results $bench [expr {$corner eq "-" ? "na" : $corner}].res]
+    return [file join $::BUILD results $bench [corner_dir $corner].res]
 }
+# The run folder of a bench at a corner (flow/run_bench.tcl): its deck, log.txt and tool files.
+proc run_dir {bench corner} { file join $::BUILD run $bench [corner_dir $corner] }
 
 # The newest file under the folders DIRS of the tree (relative to the root): {mtime file}, every
 # file tracked by git or not, except the names matching a pattern of SKIP.  A result older than

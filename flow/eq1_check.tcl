@@ -99,7 +99,7 @@ foreach k $need { fig $k }
 
 # ---- (sch) the walker's device list and log of the same run ----------------------------------
 if {$view eq "sch"} {
-    set rdir [file join $::BUILD run $bench [expr {$corner eq "-" ? "na" : $corner}]]
+    set rdir [run_dir $bench $corner]
     set dfile [file join $rdir devices_deck.txt]
     if {![file readable $dfile]} { fail "no per-device stress list $dfile ($bench's walker)" }
     set fh [open $dfile]; set dt [string trimright [read $fh]]; close $fh

@@ -338,7 +338,7 @@ proc split_cmds {how} {
 proc run_bench_in {tree bench corner {form short}} {
     set rb [file join $tree flow run_bench.tcl]
     set rc [catch {exec tclsh $rb $bench $corner -form $form 2>@1} out]
-    set rf [file join $tree build results $bench [expr {$corner eq "-" ? "na" : $corner}].res]
+    set rf [file join $tree build results $bench [corner_dir $corner].res]
     set d [dict create]
     if {[file exists $rf]} {
         # HANG lines under HANG and ERROR (flow/common.tcl)
@@ -526,7 +526,7 @@ proc run_fault {row} {
     # then 20 uA, each segment held to the same steady-state test as the short form); the
     # control stays the clean design's short-form result (same bench, same settled figures).
     regexp {^([^/]+)/(\S+)$} $bench -> bench form
-    set cdir [expr {$corner eq "-" ? "na" : $corner}]
+    set cdir [corner_dir $corner]
     # Control: the clean design must NOT be caught, or the catch proves nothing.  Its result is
     # the main build's when fresh and of the short form (main_control, the rule in the header),
     # else the check run in the copy before the edits.

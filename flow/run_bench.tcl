@@ -64,7 +64,7 @@ set vnom [dict get $row vnom]
 set tmo  [dict get $row timeout_s]
 if {[catch {set guard [hang_guard $tmo]; set guardtext [hang_text $tmo]} err]} { fail $err }
 
-set run [file join $::BUILD run $bench [expr {$corner eq "-" ? "na" : $corner}]]
+set run [run_dir $bench $corner]
 file delete -force $run
 file mkdir $run
 if {[catch {corners::supply $corner $vnom} vdd]} { fail $vdd }

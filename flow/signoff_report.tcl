@@ -80,7 +80,7 @@ proc figure {bench corner meas} {
 }
 # worst device of a figure from the run's WORST lines ("" if the log names none)
 proc worst_dev {bench corner meas v} {
-    set log [file join $::BUILD run $bench [expr {$corner eq "-" ? "na" : $corner}] log.txt]
+    set log [file join [run_dir $bench $corner] log.txt]
     if {![file readable $log]} { return "" }
     set fh [open $log]; set t [read $fh]; close $fh
     foreach {- f wv dev} [regexp -all -inline -line {^WORST\s+(\S+)\s+(\S+)\s+(\S+)} $t] {

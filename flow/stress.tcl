@@ -149,7 +149,7 @@ if {$fresh} {
     }
     # the worst devices: the run's WORST lines, one per figure, at the result's value (the log and
     # the result of one run)
-    set wl [file join $ROOT build run $O(-short_from) [expr {$O(-corner) eq "-" ? "na" : $O(-corner)}] log.txt]
+    set wl [file join [run_dir $O(-short_from) $O(-corner)] log.txt]
     if {![file readable $wl]} { fail "no run log $wl (the WORST lines of $O(-short_from) at $O(-corner))" }
     set fh [open $wl]; set txt [read $fh]; close $fh
     set worst {}

@@ -121,18 +121,10 @@ proc lf_cells {block} {
     return $l
 }
 
+# Does a netlist Magic wrote (SPICE text) define .subckt CELL (flow/lvs.tcl, flow/pex.tcl)?
+proc lf_defines_subckt {text cell} { regexp -line -nocase "^\\s*\\.subckt\\s+[regsub -all {\W} $cell {\\&}]\\M" $text }
+
 # ---- netgen's LVS report
-# The pins of the .subckt CELL in a SPICE text (continuation lines joined); an error when the
-# text does not define CELL.
-proc lf_subckt_pins {text cell} {
-    set text [regsub -all {\n\+} $text { }]
-    foreach l [split $text \n] {
-        if {[regexp -nocase {^\s*\.subckt\s+(\S+)\s*(.*)$} $l -> n rest] && [string equal -nocase $n $cell]} {
-            return [lsearch -all -inline -not -regexp [split [string trim $rest]] {^$|=}]
-        }
-    }
-    error "no .subckt $cell"
-}
 # netgen's whole verdict from its report (the log file of `netgen -batch lvs`) for top cell TOP
 # whose reference pins are PINS.  Returns a dict: final (the final result's text), match (1 only
 # for a unique match of the top cell with its pins and no property error anywhere), pin_match,

@@ -41,16 +41,16 @@ lf_magic_read $log $dir
 set lay [file join $dir lay.spice]
 if {![file exists $lay]} { die "extraction wrote no netlist" }
 set fh [open $lay]; set laytext [read $fh]; close $fh
-if {[catch {lf_subckt_pins $laytext $cell}]} { die "the extracted netlist $lay defines no .subckt $cell" }
+if {![lf_defines_subckt $laytext $cell]} { die "the extracted netlist $lay defines no .subckt $cell" }
 
 if {[catch {
     spice::read_deck $ref
     set flat [spice::flatten $cell {*__parasitic__diode_*}]
+    set pins [spice::ports $cell]
 } err]} { die "reference netlist: $err" }
 set fh [open [file join $dir ref.spice] w]
 puts $fh "* $cell flattened from $ref by flow/lvs.tcl (parameters evaluated)"
 puts -nonewline $fh $flat; close $fh
-if {[catch {lf_subckt_pins $flat $cell} pins]} { die "reference netlist: the flattened deck defines no .subckt $cell" }
 
 set setup [file join [lf_pdk] sky130A libs.tech netgen sky130A_setup.tcl]
 set out [file join $dir lvs.out]

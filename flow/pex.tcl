@@ -46,7 +46,7 @@ set log [lf_magic $dir $script]
 lf_magic_read $log $dir
 if {![file exists $out]} { die "no extracted netlist $out" }
 set fh [open $out]; set txt [read $fh]; close $fh
-if {![regexp -line -nocase "^\\.subckt\\s+$cell\\M" $txt]} { die "extracted netlist $out does not define .subckt $cell (log $dir/magic.log)" }
+if {![lf_defines_subckt $txt $cell]} { die "extracted netlist $out does not define .subckt $cell (log $dir/magic.log)" }
 if {![regexp -line {^[XMCR]\S*\s} $txt]} { die "extracted netlist $out holds no device and no capacitance: the cell is empty (log $dir/magic.log)" }
 # ext2spice marks nets without a DC path with a trailing "**FLOATING" that ngspice reads as a parameter
 set txt [regsub -all -line {\s+\*\*FLOATING\s*$} $txt ""]

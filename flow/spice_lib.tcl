@@ -123,6 +123,8 @@ proc spice::params {} {
 }
 
 proc spice::has_subckt {name} { variable subckts; info exists subckts([string tolower $name]) }
+# The ports of a subcircuit read by read_deck (lower case, in order), as flatten writes them.
+proc spice::ports {name} { variable subckts; dict get $subckts([string tolower $name]) ports }
 
 # Expand subckt 'name' with node map 'nmap' (port -> net), instance params 'ip' (k -> text
 # evaluated in 'pscope'), path prefix.  Appends leaf lines to the upvar'd 'out'.

@@ -300,20 +300,6 @@ proc is_number {v} { verdict::is_number $v }
 proc result_corners {bench} {
     lsort [lmap f [glob -nocomplain -directory [file join $::BUILD results $bench] *.res] { file rootname [file tail $f] }]
 }
-# Markdown table of a bench's figures at every corner it has results for; errors shown with their cause.
-proc result_table {bench figs} {
-    set cl [result_corners $bench]
-    if {$cl eq {}} { return "_no results for $bench (not run)_\n" }
-    set s "| corner | [join $figs { | }] |\n|---|[string repeat ---| [llength $figs]]\n"
-    foreach c $cl {
-        set d [read_result $bench $c]
-        if {[dict exists $d ERROR]} { append s "| $c | ERROR: [string map {| /} [join [dict get $d ERROR] {; }]] |\n"; continue }
-        set row [lmap f $figs { expr {[dict exists $d $f] ? [format %.4g [dict get $d $f]] : "--"} }]
-        append s "| $c | [join $row { | }] |\n"
-    }
-    return $s
-}
-
 # Fixed-seed Monte Carlo: the number of seeds a form runs (the brief's 40 at sign-off; CI runs the
 # first 4 of the same seeds).  A spec row that counts the runs made checks this number in each form
 # (its ci_limit column holds the short form's count).

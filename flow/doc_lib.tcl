@@ -43,10 +43,8 @@ proc ds::get {bench corner} {
         problem "[at $bench $corner]: no result file"
         return [list 0 "not run: no result file [file join build results $bench [file tail $f]]"]
     }
-    if {[catch {read_result $bench $corner} d]} {
-        problem "[at $bench $corner]: unreadable result ($d)"
-        return [list 0 "ERROR: unreadable result: [esc $d]"]
-    }
+    # read strictly (flow/common.tcl): an unreadable, garbled or truncated file is an ERROR there
+    set d [read_result $bench $corner]
     if {[dict exists $d ERROR]} {
         set e [join [dict get $d ERROR] {; }]
         problem "[at $bench $corner]: ERROR $e"
@@ -68,10 +66,6 @@ proc ds::fig {bench corner fig {fmt %.4g}} {
         return "ERROR: no $fig in the result$form"
     }
     set v [dict get $d $fig]
-    if {![is_number $v]} {
-        problem "[at $bench $corner]: $fig '$v' is not a number"
-        return "ERROR: $fig '[esc $v]' is not a number"
-    }
     expr {$fmt eq "" ? $v : [format $fmt $v]}
 }
 
@@ -90,7 +84,8 @@ proc ds::corners {bench} {
     }
     set col ci_corners
     foreach c $have {
-        if {![catch {read_result $bench $c} d] && [dict exists $d _form] && [dict get $d _form] eq "full"} { set col signoff_corners }
+        set d [read_result $bench $c]
+        if {[dict exists $d _form] && [dict get $d _form] eq "full"} { set col signoff_corners }
     }
     if {[catch {corners::set_of [dict get $benches $bench $col]} want]} {
         problem "$bench: its $col: $want"

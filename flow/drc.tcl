@@ -76,8 +76,7 @@ foreach c $cells {
     if {($x2 - $x1) * ($y2 - $y1) <= 1} { die "cell $c is empty (box $bbox($c)): nothing to check (log $mlog)" }
     set nb 0
     foreach {n m} $rules($c) { incr nb $n }
-    if {$cnt($c) > 0 && $nb == 0} { die "cell $c: $cnt($c) DRC errors counted but no rule listed (log $mlog)" }
-    if {$cnt($c) == 0 && $nb > 0} { die "cell $c: DRC count 0 but [expr {[llength $rules($c)] / 2}] rule(s) listed with $nb box(es) (log $mlog)" }
+    lf_count_vs_rules "cell $c" $cnt($c) [expr {[llength $rules($c)] / 2}] $nb $mlog
     incr total $cnt($c)
     puts "cell $c: $cnt($c) errors"
     foreach {n m} $rules($c) { puts "  $c: $n x $m" }

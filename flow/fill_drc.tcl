@@ -85,7 +85,7 @@ set log [lf_magic $dir $script 3300]
 lf_magic_read $log $dir
 set mlog [file join $dir magic.log]
 set tot 0
-foreach n $steps { foreach how {alone with_cell} { set K($n,$how) {}; set R($n,$how) 0 } }
+foreach n $steps { foreach how {alone with_cell} { set K($n,$how) {}; set R($n,$how) 0; set NR($n,$how) 0 } }
 foreach l [split $log \n] {
     if {![regexp {^FILL[A-Z]+( |$)} $l]} continue
     if {[regexp {^FILLDRC (\S+) (alone|with_cell) (\d+)$} $l -> n how k]} {
@@ -95,7 +95,7 @@ foreach l [split $log \n] {
     } elseif {[regexp {^FILLRULE (\S+) (alone|with_cell) (\d+) (\S.*)$} $l -> n how b m]} {
         if {![info exists R($n,$how)]} { die "fill DRC listed a rule of step $n, which $man does not list (log $mlog)" }
         if {$b == 0} { die "fill DRC listed rule '$m' of step $n $how with no box (log $mlog)" }
-        incr R($n,$how) $b
+        incr R($n,$how) $b; incr NR($n,$how)
         puts "  $n $how: $b x $m"
     } else {
         die "fill DRC line not understood: '$l' (log $mlog)"
@@ -105,8 +105,7 @@ foreach n $steps {
     foreach how {alone with_cell} {
         set k $K($n,$how)
         if {$k eq {}} { die "fill DRC gave no $how count for step $n (log $mlog)" }
-        if {$k > 0 && $R($n,$how) == 0} { die "fill DRC: step $n $how: $k errors counted but no rule listed (log $mlog)" }
-        if {$k == 0 && $R($n,$how) > 0} { die "fill DRC: step $n $how: count 0 but rules listed with $R($n,$how) box(es) (log $mlog)" }
+        lf_count_vs_rules "fill DRC: step $n $how" $k $NR($n,$how) $R($n,$how) $mlog
         incr tot $k
         puts "$n $how: $k errors"
     }

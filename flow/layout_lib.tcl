@@ -121,6 +121,14 @@ proc lf_cells {block} {
     return $l
 }
 
+# A DRC count held against the rules Magic listed for it (flow/drc.tcl per cell, flow/fill_drc.tcl
+# per step and pass): a count with no rule listed, or rules (NRULES, with NBOXES boxes) listed for a
+# count of 0, is an error.  The two are not equal: the count is Magic's error tiles, the boxes
+# the rules' error areas, which overlap.
+proc lf_count_vs_rules {what count nrules nboxes log} {
+    if {$count > 0 && $nboxes == 0} { die "$what: $count DRC errors counted but no rule listed (log $log)" }
+    if {$count == 0 && $nboxes > 0} { die "$what: DRC count 0 but $nrules rule(s) listed with $nboxes box(es) (log $log)" }
+}
 # Does a netlist Magic wrote (SPICE text) define .subckt CELL (flow/lvs.tcl, flow/pex.tcl)?
 proc lf_defines_subckt {text cell} { regexp -line -nocase "^\\s*\\.subckt\\s+[regsub -all {\W} $cell {\\&}]\\M" $text }
 

@@ -421,8 +421,8 @@ foreach {name text cause} [list \
     "an empty count"                         [regsub -line {^FILLDRC fill_0_1 alone 0$} $fgood {FILLDRC fill_0_1 alone}] "fill DRC line not understood" \
     "a count repeated"                       [regsub -line {^(FILLDRC fill_0_1 alone 0)$} $fgood "\\1\n\\1"] "counted step fill_0_1 alone twice" \
     "a token added"                          [regsub -line {^FILLDRC fill_0_1 alone 0$} $fgood {FILLDRC fill_0_1 alone 0 0}] "fill DRC line not understood" \
-    "a count with no rule"                   [regsub -line {^FILLDRC fill_0_1 with_cell 0$} $fgood {FILLDRC fill_0_1 with_cell 2}] "2 errors counted but no rule listed" \
-    "a rule with a count of 0"               [regsub -line {^(FILLDRC fill_0_1 with_cell 0)$} $fgood "\\1\nFILLRULE fill_0_1 with_cell 2 Metal2 spacing < 0.14um (met2.2)"] "count 0 but rules listed" \
+    "a count with no rule"                   [regsub -line {^FILLDRC fill_0_1 with_cell 0$} $fgood {FILLDRC fill_0_1 with_cell 2}] "2 DRC errors counted but no rule listed" \
+    "a rule with a count of 0"               [regsub -line {^(FILLDRC fill_0_1 with_cell 0)$} $fgood "\\1\nFILLRULE fill_0_1 with_cell 2 Metal2 spacing < 0.14um (met2.2)"] "DRC count 0 but 1 rule(s) listed with 2 box(es)" \
     "a step not in fill.txt"                 "FILLDRC fill_9_9 alone 0\n$fgood"                                    "does not list" \
     "an Error line (a fill GDS not read)"    "Error while reading cell \"fill_1_1\" (byte position 20000): Unexpected EOF.\n$fgood" "Error while reading cell" \
     "'Cannot open' a fill GDS"               "Cannot open fill_1_1.gds.gds, fill_1_1.gds.strm or fill_1_1.gds to read GDS-II stream input.\n$fgood" "Cannot open" \

@@ -6,7 +6,7 @@ JOBS  ?= $(shell n=$$(nproc 2>/dev/null || echo 2); echo $$(( n > 2 ? n - 1 : n 
 export FLOW_JOBS := $(JOBS)
 
 .DEFAULT_GOAL := all
-.PHONY: help all test signoff setup devices bench-short spec-short doc faults cpar-loop open release clean
+.PHONY: help all test signoff setup devices bench-short spec-short doc faults mutants cpar-loop open release clean
 
 help:                ## list the targets
 	@grep -E '^[a-z-]+:.*## ' $(MAKEFILE_LIST) | sed 's/:.*## /\t/' | expand -t 16
@@ -56,6 +56,9 @@ doc: devices         ## regenerate the hand analysis and the datasheets from the
 
 faults: setup        ## plant the faults and show that the checks catch them
 	@$(TCLSH) flow/plant_faults.tcl
+
+mutants:             ## turn each reduction of tests/cases/mutants/*.tsv round in a copy; the named test must fail (not in CI: minutes a row)
+	@$(TCLSH) tests/mutants.tcl
 
 CPAR_ITER ?= 4
 cpar-loop: setup     ## pump sizing loop: size -> layout -> extract -> size until the sizes stop changing (at most CPAR_ITER passes)

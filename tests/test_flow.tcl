@@ -167,5 +167,34 @@ foreach d {flow cells} {
     }
 }
 check "no fault switch in flow/ or cells/" [expr {$sw eq {}}] [join $sw {; }]
+# the mutant runner (tests/mutants.tcl, make mutants) on a tiny repository of its own: a reduction
+# the test sees is caught, one it does not see is UNSEEN, a find text absent or repeated, a test that
+# fails unmutated and a malformed row are ERRORs; the closing count and exit code follow
+set mr [file join $root build mutant_case]
+file delete -force $mr; file mkdir [file join $mr tests cases mutants]
+proc mspit {f t} { set h [open $f w]; puts -nonewline $h $t; close $h }
+mspit [file join $mr red.tcl] "proc big {a b} { expr {max(\$a, \$b)} }\nproc small {a b} { expr {min(\$a, \$b)} }\nset twice 1; set twice 1\n"
+mspit [file join $mr t_big.tcl] "source red.tcl\nexit \[expr {\[big 1 2\] == 2 && \[big 2 1\] == 2 ? 0 : 1}\]\n"
+mspit [file join $mr t_fails.tcl] "exit 1\n"
+exec git -C $mr init -q
+set T "id\tfile\tfind\treplace\ttest\twhat\n"
+proc mrow {args} { return "[join $args \t]\n" }
+append T [mrow m_seen red.tcl {max(} {min(} {tclsh t_big.tcl} {big: max swapped, seen}]
+append T [mrow m_unseen red.tcl {min(} {max(} {tclsh t_big.tcl} {small: no test holds it}]
+append T [mrow m_absent red.tcl {nosuch} {x} {tclsh t_big.tcl} {find text absent}]
+append T [mrow m_twice red.tcl {set twice 1} {set twice 0} {tclsh t_big.tcl} {find text twice}]
+append T [mrow m_ctlfail red.tcl {max(} {min(} {tclsh t_fails.tcl} {a test that fails unmutated}]
+mspit [file join $mr tests cases mutants t.tsv] $T
+lassign [exec_rc tclsh [file join $root tests mutants.tcl] -repo $mr] c o
+foreach {id v} {m_seen caught m_unseen UNSEEN m_absent ERROR m_twice ERROR m_ctlfail ERROR} {
+    check "mutant runner: $id -> $v" [regexp -line "^$id +\\| $v " $o] $o
+}
+check "mutant runner: closing count, exit 1" [expr {$c == 1 && [regexp {mutants: 1 caught, 1 unseen, 3 error} $o]}] "exit $c: $o"
+mspit [file join $mr tests cases mutants t.tsv] "${T}bad\trow\n"
+lassign [exec_rc tclsh [file join $root tests mutants.tcl] -repo $mr -only m_seen] c o
+check "mutant runner: a malformed row is an ERROR" [expr {$c == 1 && [regexp {6 expected} $o]}] "exit $c: $o"
+lassign [exec_rc tclsh [file join $root tests mutants.tcl] -repo $mr -only m_seen,nosuch] c o
+check "mutant runner: -only naming no row is an ERROR" [expr {$c == 1 && [regexp {no row nosuch} $o]}] "exit $c: $o"
+file delete -force $mr
 puts "$pass passed, $fail failed"
 exit [expr {$fail > 0}]

@@ -11,6 +11,12 @@
 #           "RESULT <figure> <value>" per figure.
 #   tcl   : the source is a tclsh script called as: tclsh <script> <args...> -corner C -form F -run DIR
 #           that prints RESULT lines the same way.
+# A figure that cannot be negative (a peak-to-peak, a count, a magnitude |x| or a sigma) is declared
+# in nonneg.tsv beside the bench's table (bench | figure | kind | what; kind peak-to-peak, count or
+# magnitude): such a figure that comes out negative is an ERROR naming it (a max and a min that
+# changed places, a comparison turned round, a lost |x|), never a figure.  A table without
+# nonneg.tsv declares none; a malformed one (an unknown kind or bench, a figure declared twice) is
+# an ERROR of every run of that table's benches.
 # Results go to build/results/<bench>/<corner>.res: one "figure value" line per RESULT, then
 # _runtime_s (the run's wall time) and _form (the form it ran in: a bench that reports another's
 # figures, cp4_stress, takes them only from a run of its own form).  Any failure (tool error,
@@ -63,6 +69,29 @@ set src  [dict get $row source]
 set vnom [dict get $row vnom]
 set tmo  [dict get $row timeout_s]
 if {[catch {set guard [hang_guard $tmo]; set guardtext [hang_text $tmo]} err]} { fail $err }
+
+# The figures of BENCH that cannot be negative: dict figure -> "kind (file:line)", from nonneg.tsv
+# beside the bench's table TABLE (none when there is no such file).  BENCHES: every bench row.
+proc nonneg_figures {bench table benches} {
+    set f [file join [file dirname $table] nonneg.tsv]
+    if {![file exists $f]} { return {} }
+    set kinds {peak-to-peak count magnitude}
+    set out [dict create]; set seen {}
+    foreach r [read_table $f] {
+        set at "$f:[dict get $r _line]"
+        foreach k {bench figure kind what} {
+            if {![dict exists $r $k]} { error "$at: column '$k' missing (nonneg.tsv: bench | figure | kind | what)" }
+        }
+        lassign [list [dict get $r bench] [dict get $r figure] [dict get $r kind]] b g k
+        if {$k ni $kinds} { error "$at: kind '$k' is not one of: [join $kinds {, }]" }
+        if {![dict exists $benches $b] || [dict get $benches $b _file] ne $table} { error "$at: '$b' is not a bench of [file tail [file dirname $table]]/[file tail $table]" }
+        if {[list $b $g] in $seen} { error "$at: $b $g declared twice" }
+        lappend seen [list $b $g]
+        if {$b eq $bench} { dict set out $g "$k ([file tail [file dirname $f]]/nonneg.tsv:[dict get $r _line])" }
+    }
+    return $out
+}
+if {[catch {set nonneg [nonneg_figures $bench [dict get $row _file] $benches]} err]} { fail $err }
 
 set run [run_dir $bench $corner]
 file delete -force $run
@@ -119,6 +148,12 @@ foreach line [regexp -all -inline -line {^RESULT\M.*$} $out] {
     if {[dict exists $got $k]} { fail "figure $k reported twice ([dict get $got $k], then $v) (log $log)" }
     dict set got $k $v
     lappend res "$k $v"
+}
+# a peak-to-peak, a count or a magnitude below zero is a reduction turned round, not a figure
+dict for {k v} $got {
+    if {[dict exists $nonneg $k] && $v < 0} {
+        fail "figure $k = $v is negative, but it is a [dict get $nonneg $k]: an error, not a figure (log $log)"
+    }
 }
 if {$res eq {}} { fail "no RESULT line in output (log $log)" }
 lappend res "_runtime_s [format %.1f [expr {$ms/1000.0}]]" "_form $form"

@@ -11,6 +11,8 @@
 #   mc     : seeds 1..nseed (setseed N; mc_source; tran), the lib section must be a *_mm one.
 #            Per seed: write all 0, read, write all 1, read.  RESULT mc_fails_on mc_fails_off
 #            mc_runs; per-seed table DIR/mc_table.tsv.
+# DIR/samples.tsv lists every sample k the deck echoes (boost, row, column, the bit it must read,
+# the time): a fail is a dout on the wrong side of VDD/2, the worst margin the least over the cells.
 # Every read is done twice: boost on (vboost = VDD+0.4 V, the wlboost regulated level applied
 # as an IDEAL bench source) and boost off (vboost = VDD).  A dout above VDD/2 reads as 1.
 #
@@ -213,6 +215,15 @@ foreach s $samples {
         incr k
     }
 }
+# the sample table (DIR/samples.tsv): what each sample k reads, as the comparison below takes it
+set fh [open [file join $run samples.tsv] w]
+puts $fh "# k\tboost\trow\tcol\twant\tt_ns"
+set k 0
+foreach s $samples {
+    lassign $s ts boost r bits
+    for {set c 0} {$c < 8} {incr c} { puts $fh [format "%d\t%s\t%d\t%d\t%d\t%.4f" $k $boost $r $c [lindex $bits $c] [expr {$ts*1e9}]]; incr k }
+}
+close $fh
 # seed groups: the full Monte Carlo form runs its seeds in 2 ngspice processes side by side (the
 # house limit); the short form and the pattern test in one.
 set groups {}

@@ -15,6 +15,9 @@
 #                                      integration check: removed, garbled, a stand-in ngspice that crashes)
 #     documents                        tests/test_docs_gates.tcl (datasheets, layout section, hand analysis,
 #                                      sign-off report, the fault planter's control: removed, garbled)
+#     bench reductions                 tests/test_bench_reductions.tcl (the benches' max, min, peak-to-peak
+#                                      and worst picks on unequal inputs in both orders, one item just past
+#                                      each limit; a negative peak-to-peak, count or magnitude is an ERROR)
 #   3 generated files are current      tests/test_generated.tcl
 #     pump sizing from eq. (1)         tests/test_sizing.tcl (the equation by hand, Cpar changes the sizes,
 #                                      make cpar-loop's fixed point on a copy)
@@ -36,6 +39,7 @@ set stages [list \
     "layout gates"        [list tclsh [file join $root tests test_layout_gates.tcl]] \
     "walker checks"       [list tclsh [file join $root tests test_walker.tcl]] \
     "documents"           [list tclsh [file join $root tests test_docs_gates.tcl]] \
+    "bench reductions"    [list tclsh [file join $root tests test_bench_reductions.tcl]] \
     "generated files"     [list tclsh [file join $root tests test_generated.tcl]] \
     "pump sizing"         [list tclsh [file join $root tests test_sizing.tcl]] \
     "benches (short)"     [list tclsh [file join $root flow run_all.tcl] -form short -jobs $jobs] \

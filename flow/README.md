@@ -42,6 +42,11 @@ stale, and a
 bench that reads another's figures reads them with `read_result_form` (cp4_stress, the tile
 read's short form, the trim selection): a result of another form is an ERROR there too.
 Any tool error, missing RESULT, or NaN is an ERROR, never a pass.
+A figure that cannot be negative (a peak-to-peak, a count, a magnitude |x| or a sigma) is declared
+in `nonneg.tsv` beside its bench table (`bench | figure | kind | what`, kind `peak-to-peak`, `count`
+or `magnitude`); `run_bench.tcl` turns a negative value of it into an ERROR naming the figure (a max
+and a min that changed places, a comparison turned round), and a malformed `nonneg.tsv` into an
+ERROR of every run of that table (`tests/test_bench_reductions.tcl`).
 
 ### The hang guard
 Verdicts come from figures against the spec, never from a run's duration. A bench's `timeout_s` is

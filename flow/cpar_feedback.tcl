@@ -161,13 +161,13 @@ if {$check} {
     foreach k $missing { puts "only in one table: $k" }
     if {$worst ne {}} { puts "largest change (committed -> now): $worst" }
     puts "RESULT cpar_rows $nrows"
-    puts "RESULT cpar_maxdev [format %.4g $mx]"
+    # at 9 significant digits: a change just past its limit is never printed onto it
+    puts "RESULT cpar_maxdev [format %.9g $mx]"
     puts "RESULT cpar_missing [llength $missing]"
     # the pump nodes' extracted wiring as this run's table gives it (doc/cp4_layout.md)
-    set w {}
-    foreach r [read_table $new] { if {[dict get $r kind] eq "pump"} { lappend w [dict get $r value_ff] } }
-    puts "RESULT cpar_wire_max_ff [format %.2f [tcl::mathfunc::max {*}$w]]"
-    puts "RESULT cpar_wire_mean_ff [format %.2f [expr {[tcl::mathop::+ {*}$w]/[llength $w]}]]"
+    if {[catch {peq::kind_max_mean $new pump} w]} { puts "ERROR: $w"; exit 1 }
+    puts "RESULT cpar_wire_max_ff [format %.2f [lindex $w 0]]"
+    puts "RESULT cpar_wire_mean_ff [format %.2f [lindex $w 1]]"
     exit 0
 }
 set fl [file join $::ROOT flow]

@@ -32,8 +32,8 @@
 #      cp_wp missing or not positive;
 #   (sch) the walker's per-device list of the run (build/run/<run>/<corner>/devices_deck.txt,
 #      flow/stress.tcl): missing, empty, a line not `DEV name f f f` / `MIM|PS2DN|PW2DN name f` with
-#      finite figures, a device twice, no pump switch (xdut.xcore.*), or maxima other than the
-#      result's stress figures (not the same run);
+#      finite figures, a negative DEV or MIM figure (a largest |V|), a device twice, no pump switch
+#      (xdut.xcore.*), or maxima other than the result's stress figures (not the same run);
 #   (sch) the run's log (log.txt there): no single walker line `walker: N MOSFETs, N MIM sections,
 #      N DNW regions, N p-well/DNW junctions`, or counts other than the device list's;
 #   an equation that cannot be evaluated with these inputs (a division by zero, a table row the
@@ -110,6 +110,9 @@ if {$view eq "sch"} {
         if {![regexp {^(DEV|MIM|PS2DN|PW2DN) (\S+) (\S+(?: \S+)*)$} $l -> kind dev figs]
             || [llength $figs] != ($kind eq "DEV" ? 3 : 1)} { fail "$dfile: unparsed line '$l'" }
         foreach v $figs { if {![is_number $v]} { fail "$dfile: $dev: figure '$v' is not a finite number" } }
+        if {$kind in {DEV MIM}} {
+            foreach v $figs { if {$v < 0} { fail "$dfile: $dev: figure '$v' is negative, not a largest |V|" } }
+        }
         if {[dict exists $seen "$kind $dev"]} { fail "$dfile: $kind $dev listed twice" }
         dict set seen "$kind $dev" 1; dict incr cnt $kind
         set fl [dict get {DEV {max_vgs max_vgd max_vgb} MIM max_mim_v PS2DN max_ps2dn_v PW2DN max_pw2dn_v} $kind]
@@ -138,7 +141,9 @@ if {$view eq "sch"} {
 
 # ---- eq. (1) ---------------------------------------------------------------------------------
 set OUT {}
-proc out {k v} { lappend ::OUT "RESULT $k [format %.5g $v]" }
+# the figures shown at 5 significant digits; the judged ones (the worst |err|, the droop ratio's
+# least and largest) at 9, so that a figure just past its limit is never printed onto it
+proc out {k v {fmt %.5g}} { lappend ::OUT "RESULT $k [format $fmt $v]" }
 set rc [catch {
 if {$view eq "sch"} {
     set f [expr {[fig fosc_MHz]*1e6}]
@@ -164,7 +169,7 @@ if {$view eq "sch"} {
         }
     }
     foreach i $loads { set ev [expr {max($ev, abs($VS($i) - $VP($i)))}] }
-    out eq1_dv0_err $e0; out eq1_droop_min $rmin; out eq1_droop_max $rmax; out eq1_vout_err $ev
+    out eq1_dv0_err $e0 %.9g; out eq1_droop_min $rmin %.9g; out eq1_droop_max $rmax %.9g; out eq1_vout_err $ev %.9g
     out eq1_f_MHz [expr {$f/1e6}]
     # the switch gate stress as the sizing models it (flow/size_pump.tcl: the coupled swing plus the
     # droop of the packet just delivered, at 30 uA with this run's clock and rail) against the largest
@@ -181,7 +186,7 @@ if {$view eq "sch"} {
         out eq1_vout_${i}u_pred $vp; out eq1_vout_${i}u_sim $vs
         set ev [expr {max($ev, abs($vs - $vp))}]
     }
-    out eq1_vout_err $ev
+    out eq1_vout_err $ev %.9g
     out eq1_f_MHz [expr {$f/1e6}]
 }
 } err]

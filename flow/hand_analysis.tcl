@@ -72,11 +72,12 @@ proc eqvout {view vsup vc fmhz io} { lindex [peq::pump $view [sz cp_wn] [sz cp_w
 proc pump_cpar_table {} {
     set rows ""
     foreach k {1 2 3 4} {
-        set wire [expr {max([cpt pump S$k/xa], [cpt pump S$k/xb])}]
+        # the larger of the two branches (flow/pump_eq.tcl, as the sizing takes it)
+        set wire [expr {[peq::tabmax pump S$k/x?]*1e15}]
         set ds [expr {[peq::cdev sch [sz cp_wn] [sz cp_wp]]*1e15}]
         set dl [expr {[peq::cdev lay [sz cp_wn] [sz cp_wp]]*1e15}]
-        set fr [expr {max([cpt fringe S$k/xa], [cpt fringe S$k/xb])}]
-        set mid [expr {$k > 2 ? [format %.1f [expr {max([cpt mid S$k/ma], [cpt mid S$k/mb])}]] : "-"}]
+        set fr [expr {[peq::tabmax fringe S$k/x?]*1e15}]
+        set mid [expr {$k > 2 ? [format %.1f [expr {[peq::tabmax mid S$k/m?]*1e15}]] : "-"}]
         append rows "| $k | [format %.1f $wire] | [format %.1f $ds] | [format %.1f $dl] | [format %.1f $fr] | $mid | [format %.1f [cparf sch $k]] | [format %.1f [cparf lay $k]] | [format %.4f [tkv sch $k]] | [format %.4f [tkv lay $k]] |\n"
     }
     return $rows

@@ -65,5 +65,6 @@ foreach {tag extra} $runs {
 puts "RESULT integ_worst $W(base)"
 puts "RESULT integ_worst_half $W(half)"
 puts "RESULT integ_worst_alt $W(alt)"
-puts "RESULT integ_dstep [format %.5f [expr {abs($W(base) - $W(half))}]]"
-puts "RESULT integ_dmethod [format %.5f [expr {abs($W(base) - $W(alt))}]]"
+# the differences at 9 significant digits: a difference just past its limit is never printed onto it
+puts "RESULT integ_dstep [format %.9g [expr {abs($W(base) - $W(half))}]]"
+puts "RESULT integ_dmethod [format %.9g [expr {abs($W(base) - $W(alt))}]]"

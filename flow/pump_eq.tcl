@@ -108,6 +108,14 @@ proc peq::sizes {f} {
     foreach {- k v} [regexp -all -inline {(\w+)=(\S+)} [string map {\n " "} [param_lines $f]]] { dict set d $k $v }
     return $d
 }
+# The largest and the mean value of one kind of rows of a parasitic table file (the pump nodes'
+# extracted wiring: doc/cp4_layout.md), {max mean} as written (fF); no such row is an error.
+proc peq::kind_max_mean {f kind} {
+    set w {}
+    foreach r [read_table $f] { if {[dict get $r kind] eq $kind} { lappend w [dict get $r value_ff] } }
+    if {$w eq {}} { error "$f has no '$kind' rows" }
+    list [tcl::mathfunc::max {*}$w] [expr {[tcl::mathop::+ {*}$w]/double([llength $w])}]
+}
 # Two parasitic tables row by row (kind and name): {rows maxdev worst missing}: the rows of the
 # first, the largest |b - a|/max(|a|, 1) (fF, MHz or um), that row as text, the rows in one table only.
 proc peq::table_diff {fa fb} {

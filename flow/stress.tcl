@@ -46,11 +46,13 @@
 #    than every cp4 netlist; otherwise it runs -deck itself.  The result is read with read_result
 #    (flow/common.tcl): a failed or unreadable result, a figure missing or not a finite number, or
 #    a run log (build/run/BENCH/<corner>/log.txt) without exactly one WORST line per figure at the
-#    result's value is an error.  The fault form always runs -deck (a planted fault's tree).
+#    result's value is an error; so is a negative max_vgs, max_vgd, max_vgb or max_mim_v (a largest
+#    |V| below 0).  The fault form always runs -deck (a planted fault's tree).
 # Without -deck (by hand): one run per load of -loads from enable (vout = 0, uic) to -tstop,
 #    checked for steady state (whole-period average of vout changes < 1 mV/period at the end, else
-#    ERROR; a FINAL figure that is not a finite number is an ERROR); each run is held against the
-#    listing as above; the worst figures are over devices and loads.
+#    ERROR; a FINAL figure that is not a finite number, or a negative rate, is an ERROR); each run
+#    is held against the listing as above; the worst figures are over devices and loads (the WORST
+#    line names the first device and load with the largest value).
 # The walker's checks, shared with benches/cp4_layout/pex_load.tcl (which sources this file for
 # them: the script part below runs only when this file is the script tclsh was started with).
 namespace eval walker {}
@@ -86,7 +88,9 @@ proc walker::ngrun {deck dir name end} {
 # walk: EXPECT maps "KIND name" to the count of figures its line carries.  Every device must have
 # exactly one line with that many finite decimal figures; a line for a device not in EXPECT, a
 # device twice, a short line, or a figure that is nan, inf or text is an error naming the device
-# (run label LD, log LOG).  Returns "KIND name" -> figures, in the order of the log.
+# (run label LD, log LOG); so is a negative figure of a DEV or MIM line (a largest |V|: a magnitude
+# below 0 is a broken measure, not a figure; PS2DN and PW2DN carry a signed reverse voltage).
+# Returns "KIND name" -> figures, in the order of the log.
 proc walker::lines {out expect ld log} {
     set seen [dict create]
     foreach l [regexp -all -inline -line {^(?:DEV|MIM|PS2DN|PW2DN)\M.*$} $out] {
@@ -100,6 +104,9 @@ proc walker::lines {out expect ld log} {
             error "$ld: $dev has [llength $figs] figures, [dict get $expect $key] expected: '$l' (log $log)"
         }
         foreach v $figs { if {![is_number $v]} { error "$ld: $dev: figure '$v' is not a finite number: '$l' (log $log)" } }
+        if {[lindex $w 0] in {DEV MIM}} {
+            foreach v $figs { if {$v < 0} { error "$ld: $dev: figure '$v' is negative, not a largest |V|: '$l' (log $log)" } }
+        }
         dict set seen $key $figs
     }
     set miss [lmap k [dict keys $expect] { expr {[dict exists $seen $k] ? [continue] : $k} }]
@@ -147,6 +154,10 @@ if {$fresh} {
     foreach k $FIGS {
         if {![dict exists $R $k]} { fail "$k missing in $res" }
     }
+    # the largest |Vgs| |Vgd| |Vgb| and MIM |V| are magnitudes: below 0 they are a broken run, not figures
+    foreach k {max_vgs max_vgd max_vgb max_mim_v} {
+        if {[dict get $R $k] < 0} { fail "$k [dict get $R $k] in $res is negative, not a largest |V|" }
+    }
     # the worst devices: the run's WORST lines, one per figure, at the result's value (the log and
     # the result of one run)
     set wl [file join [run_dir $O(-short_from) $O(-corner)] log.txt]
@@ -172,7 +183,7 @@ set libfile [file join $::env(PDK_ROOT) sky130A libs.tech combined sky130.lib.sp
 set lib ".lib \"$libfile\" [dict get $c lib]"
 if {$O(-loads) eq {}} { set O(-loads) [expr {$O(-form) eq "full" ? {0 5 20 30} : {0 20}}] }
 if {$O(-tstop) eq {}} { set O(-tstop) [expr {$O(-form) eq "full" ? 8e-6 : 6e-6}] }
-set run [expr {$O(-run) eq {} ? [file join $ROOT build run stress_manual] : $O(-run)}]
+set run [file normalize [expr {$O(-run) eq {} ? [file join $ROOT build run stress_manual] : $O(-run)}]]
 if {$O(-deck) ne {}} {
     set tpl [file join $ROOT $O(-deck)]
     if {![file readable $tpl]} { puts "ERROR: deck template $tpl missing"; exit 1 }
@@ -342,6 +353,7 @@ foreach ld $O(-loads) {
     set out [ngrun $deck load_$ld WALKER_END]
     if {![regexp -line {^FINAL\s+(\S+)\s+(\S+)$} $out -> vf rate]} { fail "load $ld uA: no FINAL line (log $run/load_$ld.log)" }
     if {![is_number $vf] || ![is_number $rate]} { fail "load $ld uA: FINAL vout '$vf', rate '$rate': not finite numbers (log $run/load_$ld.log)" }
+    if {$rate < 0} { fail "load $ld uA: FINAL rate $rate is negative, not a |change| per period (log $run/load_$ld.log)" }
     if {$rate > 1e-3} { fail "load $ld uA: not in steady state at $tstop s ($rate V/period, vout $vf)" }
     puts "load $ld uA: vout $vf V at end, $rate V/period"
     if {$ld == 5 && [regexp {T90\s+(\S+)} $out -> t90]} { set tstart $t90 }

@@ -14,16 +14,27 @@
 #   - flow/eq1_check.tcl: the run's result, its per-device list and log, the parasitic table and
 #     the sizes, each removed or garbled, fail; the good inputs pass with the run's own figures;
 #   - flow/integ_check.tcl: three canned runs give the known step and method differences; a run
-#     that fails fails the check.
+#     that fails fails the check;
+#   - worst means worst (section 7): every largest or least value the walker, the post-layout walk,
+#     eq. (1) and the integration check judge, on unequal items in both orders: ONE device, stage,
+#     load or figure just past its spec row's limit (1e-6 past) among items that pass, first, in
+#     the middle and last, must give that value and fail flow/verdict.tcl's judgement of the row;
+#     the same set just inside must pass; a largest |V| (a magnitude) or a peak-to-peak below 0 is
+#     an ERROR; the walkers' reductions over time (vecmax in the measure lines they generate) run
+#     on the real ngspice (stand-in case real: the walker's lines on PWL sources, a short spike on
+#     one node, early, late, negative or before the window).
 # The stand-in ngspice (tests/cases/walker/ngspice, case in env WK_CASE) is first on PATH; the case
 # benches are tests/cases/walker/benches.tsv (env FLOW_BENCH_TABLES).  Everything is written under
 # build/results/wk_*, build/run/wk_* and build/wk_* and removed at the end.
 source [file join [file dirname [info script]] .. flow common.tcl]
 source [file join [file dirname [info script]] lib.tcl]
 set cases [file join $::ROOT tests cases walker]
+# the real simulator, for the stand-in's case real (the time reductions)
+set realng [lindex [auto_execok ngspice] 0]
 set env(PATH) "$cases:$env(PATH)"
+unset -nocomplain ::auto_execs(ngspice) ;# (auto_execok keeps what it found)
 set env(FLOW_BENCH_TABLES) [file join $cases benches.tsv]
-unset -nocomplain env(FLOW_HANG_SCALE) env(WK_CASE)
+unset -nocomplain env(FLOW_HANG_SCALE) env(WK_CASE) env(WK_FIGS) env(WK_HOTLOAD) env(WK_PWL) env(WK_DSTEP) env(WK_DTRAP) env(WK_NGSPICE)
 set C tt_nom_27
 set stress [file join $::ROOT flow stress.tcl]
 set rb [file join $::ROOT flow run_bench.tcl]
@@ -33,9 +44,9 @@ proc clean {} {
     foreach d [concat [glob -nocomplain -type d [file join $::BUILD results wk_*]] [glob -nocomplain -type d [file join $::BUILD run wk_*]] \
                       [glob -nocomplain -type d [file join $::BUILD wk_*]]] { file delete -force $d }
 }
-# a bench of the case table through the runner: {exit output result-text}
-proc bench {case b} {
-    lassign [exec_rc env WK_CASE=$case tclsh $::rb $b $::C] c o
+# a bench of the case table through the runner: {exit output result-text}; ENVS: more NAME=value
+proc bench {case b {envs {}}} {
+    lassign [exec_rc env WK_CASE=$case {*}$envs tclsh $::rb $b $::C] c o
     set f [result_file $b $::C]
     list $c $o [expr {[file exists $f] ? [slurp $f] : ""}]
 }
@@ -57,8 +68,8 @@ check "the stand-in ngspice is first on PATH" [expr {[auto_execok ngspice] eq [f
 if {[auto_execok ngspice] ne [file join $cases ngspice]} { puts "$pass passed, $fail failed"; exit 1 }
 
 # ------------------------------------------------------------ 1. the walker on one deck (-deck)
-proc direct {case} {
-    exec_rc env WK_CASE=$case tclsh $::stress -deck tests/cases/walker/wk_deck.spice -vdd 1.8 -corner $::C -form short \
+proc direct {case {envs {}}} {
+    exec_rc env WK_CASE=$case {*}$envs tclsh $::stress -deck tests/cases/walker/wk_deck.spice -vdd 1.8 -corner $::C -form short \
         -run [file join $::BUILD run wk_direct $case]
 }
 # the canned listing (cells of cp4 as ngspice lists them): 86 MOSFETs, 15 MIM sections, 4 DNW
@@ -325,13 +336,341 @@ foreach {what b inputs words} $E {
 lassign [bench good_mid wk_integ] c o r
 check "integ_check: the three runs' worst figures and differences" [expr {$c == 0 && [regexp -line {^integ_worst 2.13$} $r]
     && [regexp -line {^integ_worst_half 2.132$} $r] && [regexp -line {^integ_worst_alt 2.14$} $r]
-    && [regexp -line {^integ_dstep 0.00200$} $r] && [regexp -line {^integ_dmethod 0.01000$} $r]}] "exit $c: $o\n$r"
+    && [regexp -line {^integ_dstep 0.002$} $r] && [regexp -line {^integ_dmethod 0.01$} $r]}] "exit $c: $o\n$r"
 foreach {case words} {
     nan_mid {{the base run () failed} {figure 'nan'}}
     segv    {{the base run () failed} {ngspice ended by signal SIGSEGV}}
 } {
     lassign [bench $case wk_integ] c o r
     check "integ_check $case: result ERROR" [failed_res $c $r $words] "exit $c: $o\nresult: $r"
+}
+
+# ------------------------------------------------------------ 7. worst means worst
+# The limits come from the spec rows (spec/*.tsv); the judgement is flow/verdict.tcl's.
+set SPEC [spec_rows]
+proc row {id} {
+    if {![dict exists $::SPEC $id]} { return {} }
+    dict get $::SPEC $id
+}
+# the one RESULT line of figure K in output O (text), or {} when there is not exactly one
+proc rval {o k} {
+    set l [regexp -all -inline -line "^(?:RESULT )?$k (\\S+)\$" $o]
+    expr {[llength $l] == 2 ? [lindex $l 1] : {}}
+}
+# does V fail (want 0) or pass (want 1) the spec row ID?  {ok detail}
+proc judged {id v want} {
+    set r [row $id]
+    if {$r eq {} || ![is_number $v]} { return [list 0 "row $id [expr {$r eq {} ? {missing} : {}}], figure '$v'"] }
+    lassign [verdict::judge [dict get $r check] [dict get $r limit] $v] ok why
+    list [expr {$ok == $want}] "$id: $why"
+}
+# just past (+1) or just inside (-1) a max limit by 1e-6, and well inside (0.05 below)
+proc near {lim side} { format %.6f [expr {$lim + $side*1e-6}] }
+proc inside {lim} { format %.6f [expr {$lim - 0.05}] }
+
+# ---- 7a. the walker: one device just past its figure's limit, first / middle / last
+# figure -> spec row, stand-in kind, index of the figure in the kind's line
+set WFIG {max_vgs {cp4_vgs DEV 0} max_vgd {cp4_vgd DEV 1} max_vgb {cp4_vgb DEV 2} max_mim_v {cp4_mim MIM 0}
+          max_pw2dn_v {cp4_pw2dn PW2DN 0} max_ps2dn_v {cp4_ps2dn PS2DN 0}}
+foreach {fig d} $WFIG {
+    set r [row [lindex $d 0]]
+    check "spec row [lindex $d 0] judges $fig of cp4_stress with a max limit" [expr {$r ne {} && [dict get $r measure] eq $fig
+        && [dict get $r bench] eq "cp4_stress" && [dict get $r check] eq "max" && [is_number [dict get $r limit]]}] "row: $r"
+}
+proc wlim {fig} { dict get [row [lindex [dict get $::WFIG $fig] 0]] limit }
+# the stand-in's figures (env WK_FIGS): every figure of every device well inside its limit, but
+# figure FIG of the overstressed device at V
+proc wk_figs {fig v} {
+    set in [dict create]
+    foreach f [dict keys $::WFIG] { dict set in $f [inside [wlim $f]] }
+    set hot $in; dict set hot $fig $v
+    set out {}
+    foreach {k fl} {DEV {max_vgs max_vgd max_vgb} MIM max_mim_v PS2DN max_ps2dn_v PW2DN max_pw2dn_v} {
+        set h [lmap f $fl {dict get $hot $f}]; set o [lmap f $fl {dict get $in $f}]
+        lappend out $k [list $h $o]
+    }
+    return $out
+}
+# the overstressed device of each kind at each place (the stand-in's index HOT)
+set PLACE {
+    good_first {dev xdut.xreg.xmr mim xdut.xcore.xs1.xca pw xdut.xcore.xs1.xsw.pwell_dnw(vdd) ps xdut.xcore.xs1.xsw.dnw_psub}
+    good_mid   {dev xdut.xosc.xb2.xmn mim xdut.xcore.xs3.xcb2 pw xdut.xcore.xs3.xsw.pwell_dnw(xdut.xcore.n2) ps xdut.xcore.xs3.xsw.dnw_psub}
+    good_last  {dev xdut.xcore.xs4.xsw.xpb mim xdut.xco3 pw xdut.xcore.xs4.xsw.pwell_dnw(xdut.xcore.n3) ps xdut.xcore.xs4.xsw.dnw_psub}
+}
+proc hotdev {case fig} {
+    dict get [dict get $::PLACE $case] [dict get {max_vgs dev max_vgd dev max_vgb dev max_mim_v mim max_pw2dn_v pw max_ps2dn_v ps} $fig]
+}
+foreach {fig d} $WFIG {
+    set lim [wlim $fig]
+    foreach {side want what} {1 0 "just past" -1 1 "just inside"} {
+        set v [near $lim $side]
+        foreach case {good_first good_mid good_last} {
+            lassign [direct $case [list WK_FIGS=[wk_figs $fig $v]]] c o
+            set got [rval $o $fig]
+            lassign [judged [lindex $d 0] $got $want] ok why
+            # the other five figures pass
+            set others [lmap {f dd} $WFIG { if {$f eq $fig} continue; lassign [judged [lindex $dd 0] [rval $o $f] 1] k w; expr {$k ? [continue] : $w} }]
+            set wl "WORST $fig $got [hotdev $case $fig] run=wk_deck"
+            check "walker, $fig $what its limit ($v) on the $case device among devices inside: the figure, WORST, verdict" \
+                [expr {$c == 0 && [is_number $got] && $got == $v && [string first $wl $o] >= 0 && $ok && $others eq {}}] \
+                "exit $c, $fig '$got' (want $v, '$wl'), $why, others: $others: [string range $o 0 600]"
+        }
+    }
+}
+# over loads (the by-hand path): the device just past its limit in the first or in the last load only
+proc byhand_env {case envs} {
+    exec_rc env WK_CASE=$case {*}$envs tclsh $::stress -loads {0 20} -tstop 1e-6 -vdd 1.8 -corner $::C -form short -run [file join $::BUILD run wk_loads $case]
+}
+foreach {fig d} $WFIG {
+    set v [near [wlim $fig] 1]
+    foreach ld {0 20} {
+        lassign [byhand_env good_mid [list WK_FIGS=[wk_figs $fig $v] WK_HOTLOAD=$ld]] c o
+        set got [rval $o $fig]
+        lassign [judged [lindex $d 0] $got 0] ok why
+        set wl "WORST $fig $got [hotdev good_mid $fig] load=${ld}uA"
+        check "-loads, $fig just past its limit ($v) at load $ld uA only: the worst over both loads, WORST, verdict" \
+            [expr {$c == 0 && [is_number $got] && $got == $v && [string first $wl $o] >= 0 && $ok}] "exit $c, '$got', $why, want '$wl': [string range $o 0 600]"
+    }
+}
+
+# ---- 7b. a largest |V| or a rate below 0 is an ERROR, not a figure
+foreach {case words} {
+    neg_mid    {{xdut.xosc.xb2.xmn: figure '-0.5' is negative, not a largest |V|}}
+    negmim_mid {{xdut.xcore.xs3.xcb2: figure '-3' is negative, not a largest |V|}}
+} {
+    lassign [direct $case] c o
+    check "walker $case: ERROR, no RESULT" [failed $c $o $words] "exit $c: $o"
+    lassign [bench $case wk_stress] c o r
+    check "run_bench wk_stress $case: result ERROR" [failed_res $c $r $words] "exit $c: $o\nresult: $r"
+}
+lassign [byhand final_neg] c o
+check "-loads final_neg: a negative FINAL rate is an ERROR" [failed $c $o {{load 0 uA: FINAL rate -1e-05 is negative}}] "exit $c: $o"
+foreach k {max_vgs max_vgd max_vgb max_mim_v} {
+    set res [regsub -line "^$k .*\$" $goodres "$k -0.1"]
+    set log [regsub -line "^WORST $k \\S+" $goodlog "WORST $k -0.1"]
+    lassign [short_case $res $log] c o r
+    check "-short_from, $k -0.1: result ERROR" [failed_res $c $r [list "$k -0.1 in" "is negative, not a largest |V|"]] "exit $c: $o\nresult: $r"
+}
+foreach k {max_vgs max_vgd max_vgb max_mim_v} {
+    lassign [pstress_case [regsub -line "^$k .*\$" $pexres "$k -0.2"]] c o r
+    check "pex_stress, $k -0.2: result ERROR" [failed_res $c $r [list "$k -0.2 in" "is negative, not a largest |V|"]] "exit $c: $o\nresult: $r"
+}
+pex_stub
+foreach {case words} {
+    neg_mid    {{extracted cp4: x5.f3: figure '-0.5' is negative}}
+    negmim_mid {{extracted cp4: x5.c2: figure '-3' is negative}}
+    neg_ripple {{extracted cp4: ripple_20u -0.0426643 is negative, not a peak-to-peak}}
+    neg_s3pk   {{extracted cp4: s3_branch_pk_5u -1.64184 is negative, not a peak-to-peak or |peak|}}
+} {
+    lassign [bench $case wk_pload] c o r
+    check "pex_load $case: result ERROR" [failed_res $c $r $words] "exit $c: $o\nresult: $r"
+}
+lassign [eq1_case wk_eq1 {} [regsub -line {^(DEV xdut\.xcore\.xs2\.xsw\.xna \S+) \S+} $gooddev {\1 -1.2}]] c o r
+check "eq1: a negative |Vgd| in the device list: result ERROR" [failed_res $c $r {{xdut.xcore.xs2.xsw.xna: figure '-1.2' is negative}}] "exit $c: $o\nresult: $r"
+
+# ---- 7c. the post-layout walk: one device just past, first / middle / last of each kind
+set PFIG {max_vgs {cp4_pex_vgs DEV 0} max_vgd {cp4_pex_vgd DEV 1} max_vgb {- DEV 2} max_mim_v {- MIM 0}}
+foreach {fig d} $PFIG {
+    lassign $d id
+    if {$id ne "-"} {
+        set r [row $id]
+        check "spec row $id judges $fig of cp4_pex_stress with a max limit" [expr {$r ne {} && [dict get $r measure] eq $fig
+            && [dict get $r bench] eq "cp4_pex_stress" && [dict get $r check] eq "max"}] "row: $r"
+    }
+}
+# (max_vgb and max_mim_v of the post-layout walk have no spec row: held at the schematic rows' limits)
+set PLIM {max_vgs cp4_pex_vgs max_vgd cp4_pex_vgd max_vgb cp4_vgb max_mim_v cp4_mim}
+foreach {fig d} $PFIG {
+    set id [dict get $PLIM $fig]
+    set lim [dict get [row $id] limit]
+    foreach {side want what} {1 0 "just past" -1 1 "just inside"} {
+        set v [near $lim $side]
+        foreach case {good_first good_mid good_last} {
+            pex_stub
+            lassign [bench $case wk_pload [list WK_FIGS=[wk_figs $fig $v]]] c o r
+            set got [rval $r $fig]
+            lassign [judged $id $got $want] ok why
+            check "pex_load, $fig $what the limit of $id ($v) on the $case device of its kind, the others inside: figure, verdict" \
+                [expr {$c == 0 && [is_number $got] && $got == $v && $ok}] "exit $c, '$got', $why: $o\n$r"
+        }
+    }
+}
+
+# ---- 7d. the walkers' reductions over time on the real ngspice: a spike on one node
+check "the real ngspice is on the PATH (the time reductions run on it)" [expr {$realng ne {} && $realng ne [file join $cases ngspice]}] "'$realng'"
+set RE [list WK_NGSPICE=$realng]
+# the schematic walker (window from 45 ns): the spiked node is the drain of xs2.xna, the gate of
+# xs2.xnb and the top of MIM xs2.xca (DEV and MIM figures) or the DNW of stage 2 (xdut.xcore.n2:
+# the junctions); every other node 0 V
+set T {
+    "late spike on a pump node"        xdut.xcore.xs2.xa {pwl(0 0.5 149n 0.5 150n 1.99 151n 0.5 200n 0.5)} {max_vgs 1.99 max_vgd 1.99 max_vgb 1.99 max_mim_v 1.99 max_pw2dn_v 0 max_ps2dn_v 0}
+    "early spike on a pump node"       xdut.xcore.xs2.xa {pwl(0 0.5 59n 0.5 60n 1.99 61n 0.5 200n 0.5)} {max_vgs 1.99 max_vgd 1.99 max_vgb 1.99 max_mim_v 1.99}
+    "negative spike on a pump node"    xdut.xcore.xs2.xa {pwl(0 -0.5 99n -0.5 100n -1.99 101n -0.5 200n -0.5)} {max_vgs 1.99 max_vgd 1.99 max_vgb 1.99 max_mim_v 1.99}
+    "spike before the window (45 ns)"  xdut.xcore.xs2.xa {pwl(0 0 19n 0 20n 3 21n 0.7 200n 0.7)} {max_vgs 0.7 max_vgd 0.7 max_vgb 0.7 max_mim_v 0.7}
+    "late spike on a DNW"              xdut.xcore.n2     {pwl(0 1 149n 1 150n 8.2 151n 1 200n 1)} {max_ps2dn_v 8.2 max_pw2dn_v 8.2}
+    "early spike on a DNW"             xdut.xcore.n2     {pwl(0 1 59n 1 60n 8.2 61n 1 200n 1)} {max_ps2dn_v 8.2 max_pw2dn_v 8.2}
+}
+foreach {what node wave want} $T {
+    lassign [direct real [concat $RE [list "WK_PWL=$node {$wave}"]]] c o
+    set bad [lmap {k v} $want { set g [rval $o $k]; expr {[is_number $g] && abs($g - $v) < 1e-9 ? [continue] : "$k '$g' (want $v)"} }]
+    check "walker on the real ngspice, $what: the largest over the window" [expr {$c == 0 && $bad eq {}}] "exit $c, $bad: [string range $o 0 1500]"
+}
+# the post-layout walk (whole transient): the node is drain, gate and MIM plate of the stub's pump
+foreach {what wave} {
+    "late spike"     {pwl(0 0.5 149n 0.5 150n 1.99 151n 0.5 200n 0.5)}
+    "early spike"    {pwl(0 0.5 9n 0.5 10n 1.99 11n 0.5 200n 0.5)}
+    "negative spike" {pwl(0 -0.5 99n -0.5 100n -1.99 101n -0.5 200n -0.5)}
+} {
+    pex_stub
+    lassign [bench real wk_pload [concat $RE [list "WK_PWL=x5.xcore_s1_xsw_xa {$wave}"]]] c o r
+    set bad [lmap k {max_vgs max_vgd max_vgb max_mim_v} { set g [rval $r $k]; expr {[is_number $g] && abs($g - 1.99) < 1e-9 ? [continue] : "$k '$g'"} }]
+    check "pex_load on the real ngspice, $what: the largest over the transient" [expr {$c == 0 && $bad eq {}}] "exit $c, $bad (want 1.99): $o\n$r"
+}
+# its stage-3 branch imbalance |peak| over 5.5-6 us: the larger of the positive and the negative
+# peak of xa - xb, either of them the larger; a larger spike before the window does not count
+foreach {what xa xb want} {
+    "the positive peak the larger"     {pwl(0 0 5.69u 0 5.7u 1.6 5.71u 0 8u 0)} {pwl(0 0 5.79u 0 5.8u 1.3 5.81u 0 8u 0)} 1.6
+    "the negative peak the larger"     {pwl(0 0 5.69u 0 5.7u 1.3 5.71u 0 8u 0)} {pwl(0 0 5.79u 0 5.8u 1.6 5.81u 0 8u 0)} 1.6
+    "a larger spike before the window" {pwl(0 0 4.99u 0 5u 3 5.01u 0 5.69u 0 5.7u 1.3 5.71u 0 8u 0)} {pwl(0 0 8u 0)} 1.3
+} {
+    pex_stub
+    lassign [bench real wk_pload [concat $RE [list "WK_PWL=x5.xcore_s3_xsw_xa {$xa} x5.xcore_s3_xsw_xb {$xb}"]]] c o r
+    set g [rval $r s3_branch_pk_5u]
+    check "pex_load on the real ngspice, branch imbalance, $what: s3_branch_pk_5u $want" [expr {$c == 0 && [is_number $g] && abs($g - $want) < 1e-9}] "exit $c, '$g': $o\n$r"
+}
+
+# ---- 7e. eq. (1): the largest |Vgd| of a pump switch, the device list's maxima, and one stage or
+# load just past the limit of each judged term (the predictions by flow/pump_eq.tcl as the check
+# makes them: the case's parasitic table and sizes, the run's clock and rail, VDD 1.8 V)
+set core [lmap l [split [string trim $gooddev] \n] { expr {[string match {DEV xdut.xcore.*} $l] ? [lindex $l 1] : [continue]} }]
+check "eq1 cases: the device list has pump switches to place first, in the middle and last" [expr {[llength $core] >= 3}] "[llength $core]"
+foreach {pl i} [list first 0 middle [expr {[llength $core]/2}] last [expr {[llength $core]-1}]] {
+    set hot [lindex $core $i]
+    set dev [join [lmap l [split [string trim $gooddev] \n] {
+        lassign $l k n a b g
+        expr {$k eq "DEV" && [string match xdut.xcore.* $n] ? "DEV $n $a [expr {$n eq $hot ? 1.5 : 1.0}] $g" : $l}
+    }] \n]
+    lassign [eq1_case wk_eq1 {} "$dev\n"] c o r
+    check "eq1: the largest pump-switch |Vgd| (1.5 on the $pl switch $hot, 1.0 on the others)" [expr {$c == 0 && [rval $r eq1_gstress_sim] eq "1.5"}] "exit $c: $o\n$r"
+}
+# the device list's largest figure of each kind must be the result's: the largest first, in the
+# middle, last; a result holding the least of them is another run
+foreach {fig kind idx lo hi} {max_vgs DEV 0 1.0 1.7 max_vgd DEV 1 1.0 1.7 max_vgb DEV 2 1.0 1.7 max_mim_v MIM 0 3.0 3.4
+                              max_pw2dn_v PW2DN 0 2.0 2.3 max_ps2dn_v PS2DN 0 8.0 8.3} {
+    set names [lmap l [split [string trim $gooddev] \n] { expr {[lindex $l 0] eq $kind ? [lindex $l 1] : [continue]} }]
+    foreach {pl i} [list first 0 middle [expr {[llength $names]/2}] last [expr {[llength $names]-1}]] {
+        set hot [lindex $names $i]
+        set dev [join [lmap l [split [string trim $gooddev] \n] {
+            if {[lindex $l 0] ne $kind} { set l } else { lreplace $l [expr {$idx+2}] [expr {$idx+2}] [expr {[lindex $l 1] eq $hot ? $hi : $lo}] }
+        }] \n]
+        lassign [eq1_case wk_eq1 [regsub -line "^$fig .*\$" $goodres "$fig $hi"] "$dev\n"] c o r
+        check "eq1: $fig the largest of the list ($hi on the $pl $kind): accepted" [expr {$c == 0}] "exit $c: $o\n$r"
+        if {$pl ne "middle"} continue
+        lassign [eq1_case wk_eq1 [regsub -line "^$fig .*\$" $goodres "$fig $lo"] "$dev\n"] c o r
+        check "eq1: $fig the least of the list ($lo) in the result: another run, ERROR" [failed_res $c $r [list "largest $fig $hi" "holds $lo (not the same run)"]] "exit $c: $o\nresult: $r"
+    }
+}
+source [file join $::ROOT flow pump_eq.tcl]
+peq::load [file join $::ROOT cells cp4 cp4_cpar.tsv]
+set SZ [peq::sizes [file join $::ROOT cells cp4 cp4_sizes.spice]]
+# the prediction {dV per stage, Vout} at load I uA in a view, from result text RES
+proc pred {view res i} {
+    set f [expr {[rval $res [expr {$view eq "sch" ? "fosc_MHz" : "fclk_mhz"}]]*1e6}]
+    peq::pump $view [dict get $::SZ cp_wn] [dict get $::SZ cp_wp] 1.8 [rval $res vclk_${i}u] $f [expr {$i*1e-6}] 0.0
+}
+# a sch result whose stages rise by DV(i) (list of 4 per load i), Vout the last node unless VOUT(i) given
+proc sch_res {dvs {vout {}}} {
+    set res $::goodres
+    foreach i {0 5 20 30} {
+        set v 1.8; set k 0
+        foreach d [dict get $dvs $i] {
+            set v [expr {$v + $d}]
+            set name [expr {[incr k] < 4 ? "vn${k}_${i}u" : "vout_${i}u"}]
+            if {$k == 4 && [dict exists $vout $i]} { set v [dict get $vout $i] }
+            set res [regsub -line "^$name .*\$" $res "$name [format %.15g $v]"]
+        }
+    }
+    return $res
+}
+set P {}
+foreach i {0 5 20 30} { dict set P $i [lindex [pred sch $goodres $i] 0] }
+# eq1_dv0_err: one stage's |dV_sim - dV_pred| at 0 uA just past 0.1 V (either sign), the others 0.05
+foreach {sign want what} {1 0 "just past, above" -1 0 "just past, below" 0 1 "just inside"} {
+    set e [expr {$sign == 0 ? [near [dict get [row cp4_eq1_dv0] limit] -1] : $sign*[near [dict get [row cp4_eq1_dv0] limit] 1]}]
+    foreach {pl k} {first 0 middle 2 last 3} {
+        set dvs $P
+        dict set dvs 0 [lmap p [dict get $P 0] j {0 1 2 3} { expr {$p + ($j == $k ? $e : 0.05)} }]
+        lassign [eq1_case wk_eq1 [sch_res $dvs]] c o r
+        set got [rval $r eq1_dv0_err]
+        lassign [judged cp4_eq1_dv0 $got $want] ok why
+        check "eq1_dv0_err: stage [expr {$k+1}] ($pl) off by $e at 0 uA, the others by 0.05: $what" \
+            [expr {$c == 0 && [is_number $got] && abs($got - abs($e)) < 1e-9 && $ok}] "exit $c, '$got', $why: $o\n$r"
+    }
+}
+# eq1_droop_min / _max: one (load, stage) droop ratio just past 0.6 / 1.8 among ratios of 1
+set ITEMS {}; foreach i {5 20 30} { foreach k {0 1 2 3} { lappend ITEMS [list $i $k] } }
+foreach {id fig side want what} {cp4_eq1_droop_lo eq1_droop_min -1 0 "just past" cp4_eq1_droop_lo eq1_droop_min 1 1 "just inside"
+                                 cp4_eq1_droop_hi eq1_droop_max 1 0 "just past" cp4_eq1_droop_hi eq1_droop_max -1 1 "just inside"} {
+    set rr [near [dict get [row $id] limit] $side]
+    foreach {pl n} [list first 0 middle [expr {[llength $ITEMS]/2}] last [expr {[llength $ITEMS]-1}]] {
+        lassign [lindex $ITEMS $n] hi hk
+        set dvs [dict create 0 [dict get $P 0]]
+        foreach i {5 20 30} {
+            dict set dvs $i [lmap p0 [dict get $P 0] p [dict get $P $i] k {0 1 2 3} {
+                expr {$p0 - ($i == $hi && $k == $hk ? $rr : 1.0)*($p0 - $p)}
+            }]
+        }
+        lassign [eq1_case wk_eq1 [sch_res $dvs]] c o r
+        set got [rval $r $fig]
+        lassign [judged $id $got $want] ok why
+        check "$fig: ratio $rr at $hi uA stage [expr {$hk+1}] ($pl of 12), the others 1: $what" \
+            [expr {$c == 0 && [is_number $got] && abs($got - $rr) < 1e-9 && $ok}] "exit $c, '$got', $why: $o\n$r"
+    }
+}
+# eq1_vout_err (sch): one load's |Vout_sim - Vout_pred| just past 0.4 V (either sign), the others 0.2
+foreach {sign want what} {1 0 "just past, above" -1 0 "just past, below" 0 1 "just inside"} {
+    set e [expr {$sign == 0 ? [near [dict get [row cp4_eq1_vout] limit] -1] : $sign*[near [dict get [row cp4_eq1_vout] limit] 1]}]
+    foreach {pl hi} {first 0 middle 20 last 30} {
+        set vo {}
+        foreach i {0 5 20 30} { dict set vo $i [expr {[lindex [pred sch $goodres $i] 1] + ($i == $hi ? $e : 0.2)}] }
+        lassign [eq1_case wk_eq1 [sch_res $P $vo]] c o r
+        set got [rval $r eq1_vout_err]
+        lassign [judged cp4_eq1_vout $got $want] ok why
+        check "eq1_vout_err (sch): Vout at $hi uA ($pl) off by $e, the others by 0.2: $what" \
+            [expr {$c == 0 && [is_number $got] && abs($got - abs($e)) < 1e-9 && $ok}] "exit $c, '$got', $why: $o\n$r"
+    }
+}
+# eq1_vout_err (lay): the extracted run's Vout at 5 or 20 uA just past 0.4 V, the other 0.2
+foreach {sign want what} {1 0 "just past, above" -1 0 "just past, below" 0 1 "just inside"} {
+    set e [expr {$sign == 0 ? [near [dict get [row cp4_pex_eq1_vout] limit] -1] : $sign*[near [dict get [row cp4_pex_eq1_vout] limit] 1]}]
+    foreach {pl hi} {first 5 last 20} {
+        set pres $pexres
+        foreach i {5 20} { set pres [regsub -line "^vout_${i}u .*\$" $pres "vout_${i}u [format %.15g [expr {[lindex [pred lay $pexres $i] 1] + ($i == $hi ? $e : 0.2)}]]"] }
+        lassign [eq1_case wk_eq1lay {} {} {} {} {} $pres] c o r
+        set got [rval $r eq1_vout_err]
+        lassign [judged cp4_pex_eq1_vout $got $want] ok why
+        check "eq1_vout_err (lay): Vout at $hi uA ($pl) off by $e, the other by 0.2: $what" \
+            [expr {$c == 0 && [is_number $got] && abs($got - abs($e)) < 1e-9 && $ok}] "exit $c, '$got', $why: $o\n$r"
+    }
+}
+
+# ---- 7f. the integration check: the worst of |Vgs| |Vgd| |Vgb| in each place; a difference just
+# past its limit (either sign)
+foreach {pl hot} {first {2.13 2.12 2.11} middle {2.11 2.13 2.12} last {2.11 2.12 2.13}} {
+    lassign [bench good_mid wk_integ [list "WK_FIGS=DEV {{$hot} {1.2 1.3 1.4}}"]] c o r
+    check "integ_check: the worst figure 2.13 as the $pl of |Vgs| |Vgd| |Vgb|" [expr {$c == 0 && [rval $r integ_worst] eq "2.13"
+        && [rval $r integ_worst_half] eq "2.132" && [rval $r integ_worst_alt] eq "2.14"}] "exit $c: $o\n$r"
+}
+foreach {id fig var} {cp4_integ_step integ_dstep WK_DSTEP cp4_integ_method integ_dmethod WK_DTRAP} {
+    set r [row $id]
+    check "spec row $id judges $fig with a max limit" [expr {$r ne {} && [dict get $r measure] eq $fig && [dict get $r check] eq "max"}] "row: $r"
+    set lim [dict get $r limit]
+    foreach {d want what} [list [near $lim 1] 0 "just past, above" -[near $lim 1] 0 "just past, below" [near $lim -1] 1 "just inside"] {
+        lassign [bench good_mid wk_integ [list $var=$d]] c o r
+        set got [rval $r $fig]
+        lassign [judged $id $got $want] ok why
+        check "integ_check: the $fig run's worst off by $d: $what" [expr {$c == 0 && [is_number $got] && abs($got - abs($d)) < 1e-9 && $ok}] "exit $c, '$got', $why: $o\n$r"
+    }
 }
 
 clean

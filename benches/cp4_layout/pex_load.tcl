@@ -93,17 +93,21 @@ set s3a [expr {[regexp -nocase {XCORE_S3_XSW_xa\M} $txt] ? "x$p0.xcore_s3_xsw_xa
 lappend d "let vh = vclk5/2" "meas tran gf1 when v(x$p0.xnov_phi1)=vh fall=1 td=5u" "meas tran gr2 when v(x$p0.xnov_phi2)=vh rise=1 td=\$&gf1" \
     "meas tran gf2 when v(x$p0.xnov_phi2)=vh fall=1 td=\$&gr2" "meas tran gr1 when v(x$p0.xnov_phi1)=vh rise=1 td=\$&gf2" \
     "let gap12 = (gr2 - gf1)*1e9" "let gap21 = (gr1 - gf2)*1e9" {echo RESULT gap12_ns $&gap12} {echo RESULT gap21_ns $&gap21}
+lappend d {echo RESULT vout_5u $&v5} {echo RESULT vout_20u $&v20} {echo RESULT ripple_20u $&r20}  {echo RESULT vout_drift_5u $&drift} {echo RESULT vout_drift_20u $&drift20} {echo RESULT fclk_mhz $&fclk} {echo RESULT vclk_5u $&vclk5} {echo RESULT vclk_20u $&vclk20}
+# the branch imbalance's |peak|: the larger of |max| and |min| of xa - xb over the window
 if {$s3a ne ""} {
     lappend d "let d3 = v(x$p0.xcore_s3_xsw_xa) - v(x$p0.xcore_s3_xsw_xb)" "meas tran d3m avg d3 from=5.5u to=6u" "meas tran d3x max d3 from=5.5u to=6u" "meas tran d3n min d3 from=5.5u to=6u" \
         {echo RESULT s3_branch_mean_5u $&d3m} "let d3pk = abs(d3x)" "if abs(d3n) > d3pk" "let d3pk = abs(d3n)" "end" {echo RESULT s3_branch_pk_5u $&d3pk}
 }
-lappend d {echo RESULT vout_5u $&v5} {echo RESULT vout_20u $&v20} {echo RESULT ripple_20u $&r20}  {echo RESULT vout_drift_5u $&drift} {echo RESULT vout_drift_20u $&drift20} {echo RESULT fclk_mhz $&fclk} {echo RESULT vclk_5u $&vclk5} {echo RESULT vclk_20u $&vclk20}
 # The walk: one line per pump transistor and pump (DEV x<pump>.f<k> |Vgs| |Vgd| |Vgb| over the whole
 # transient; a terminal pair on one net gives 0) and per MIM and pump (MIM x<pump>.c<k> |V|), then
 # the end marker WALKER_END; devices_map.txt names the nets of each.  The run is held as the
 # schematic walker's (flow/stress.tcl, walker::ngrun and walker::lines): an ngspice exit code other
 # than 0 or a signal, an error line, no end marker, a device without exactly one line of finite
-# figures, or a line for a device not in the walk is an ERROR naming it, and no figure is printed.
+# figures, or a line for a device not in the walk is an ERROR naming it, and no figure is printed;
+# so is a negative DEV or MIM figure (a largest |V|), a negative ripple_20u (a peak-to-peak) or
+# s3_branch_pk_5u (a |peak|).  The four stress figures are the largest over the devices of
+# every pump.
 set ufets [lsort -unique $fets]; set umims [lsort -unique $mims]
 set expect [dict create]; set map {}
 foreach i $pumps {
@@ -132,6 +136,10 @@ source [file join $root flow common.tcl]
 source [file join $root flow stress.tcl]
 if {[catch {walker::ngrun [join $d \n] $run load WALKER_END} out]} { puts "ERROR: $out"; exit 1 }
 if {[catch {walker::lines $out $expect "extracted cp4" [file join $run load.log]} seen]} { puts "ERROR: $seen"; exit 1 }
+# the deck's peak-to-peak (ripple_20u) and |peak| (s3_branch_pk_5u): below 0 a broken measure, not a figure
+foreach {- k v} [regexp -all -inline -line {^RESULT (ripple_20u|s3_branch_pk_5u) (\S+)$} $out] {
+    if {[is_number $v] && $v < 0} { puts "ERROR: extracted cp4: $k $v is negative, not a peak-to-peak or |peak| (log [file join $run load.log])"; exit 1 }
+}
 set M [dict create]
 dict for {key figs} $seen {
     set fl [expr {[lindex $key 0] eq "DEV" ? {max_vgs max_vgd max_vgb} : {max_mim_v}}]

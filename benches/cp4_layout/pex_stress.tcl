@@ -10,7 +10,7 @@
 # An error, never a figure: no result, no netlist, a result older than the netlist, a failed or
 # unreadable result (ERROR, HANG), a result without `_form` or of another form than this run's, a
 # figure missing or not a finite decimal number, a walked-transistor count n_fets that is not a
-# positive whole number.
+# positive whole number, a negative max_* (a largest |V| below 0).
 # RESULT max_vgs, max_vgd, max_vgb, max_mim_v (V) - the same names as the schematic stress bench -
 # and n_fets (pump transistors walked).
 source [file join [file dirname [info script]] .. .. flow common.tcl]
@@ -34,4 +34,7 @@ foreach k {max_vgs max_vgd max_vgb max_mim_v n_fets} {
     if {![dict exists $R $k]} { fail "$k missing in $res" }
 }
 if {![regexp {^[1-9][0-9]*$} [dict get $R n_fets]]} { fail "n_fets in $res is not a positive whole number: '[dict get $R n_fets]'" }
+foreach k {max_vgs max_vgd max_vgb max_mim_v} {
+    if {[dict get $R $k] < 0} { fail "$k [dict get $R $k] in $res is negative, not a largest |V|" }
+}
 foreach k {max_vgs max_vgd max_vgb max_mim_v n_fets} { puts "RESULT $k [dict get $R $k]" }

@@ -6,8 +6,9 @@
 # row gives one); the worst corner is shown with the brief's figure.
 # check kinds: min (value >= limit), max (value <= limit), eq (value == limit),
 #              report (must be measured, a finite number), abs (|value| <= limit)
-# Missing results, NaN, Inf, a run error, a result file that does not parse (flow/common.tcl
-# read_result_file), a result of the other form (its `_form` line, flow/run_bench.tcl), a stale
+# Missing results, NaN, Inf, a count below 0 (a row of unit count or runs: verdict::negative), a
+# run error, a result file that does not parse (flow/common.tcl read_result_file), a result of the
+# other form (its `_form` line, flow/run_bench.tcl), a stale
 # result (older than the newest file under cells/, benches/, flow/ but prose), a malformed
 # row, an unknown corner, a row or bench set to skip: FAIL with the cause.
 # The open list (spec/open.tsv, verdict::open_read): a corner that fails and is listed there is OPEN
@@ -117,6 +118,8 @@ dict for {id r} $spec {
             set nofig "figure '$meas' missing from $bench"
         } elseif {![is_number [dict get $d $meas]]} {
             set nofig "'[dict get $d $meas]' is not a finite number"
+        } elseif {[set neg [verdict::negative [dict get $r unit] [dict get $d $meas]]] ne {}} {
+            set nofig $neg
         }
         if {$nofig ne {}} {
             if {$lerr} {
@@ -146,9 +149,9 @@ dict for {id r} $spec {
     }
     set lims [expr {$check eq "report" ? "report only" : "$check $lim"}]
     if {$check eq "report" && [llength $vals] > 1} {
-        set shown "[format %.4g [tcl::mathfunc::min {*}$vals]]..[format %.4g [tcl::mathfunc::max {*}$vals]] over [llength $vals] corners"
+        set shown "[format %.5g [tcl::mathfunc::min {*}$vals]]..[format %.5g [tcl::mathfunc::max {*}$vals]] over [llength $vals] corners"
     } else {
-        set shown "[expr {$worst eq {} ? {--} : [format %.4g $worst]}] @$wc"
+        set shown "[expr {$worst eq {} ? {--} : [format %.5g $worst]}] @$wc"
     }
     set txt "[dict get $r figure] = $shown [dict get $r unit] | ours: $lims | brief: [dict get $r brief]"
     if {$failed ne {}} { append txt " | fails at (not in spec/open.tsv): [join $failed {, }]" }

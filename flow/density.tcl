@@ -63,11 +63,13 @@ set msg2layer {FOM FOM POLY POLY LI LI1 MET1 MET1 MET2 MET2 MET3 MET3 MET4 MET4 
 foreach {- var} [regexp -all -inline {(\w+)accum\M} $py] {
     if {![dict exists $var2layer $var]} { die "$kpy measures a layer '$var' (${var}accum) that flow/density.tcl does not" }
 }
+# the kit tests a minimum as `if <layer>accum < v:` (message `Density < N%`), a maximum with `>`
+proc limkind {op} { expr {$op eq "<" ? "min" : "max"} }
 set lim [dict create]; set nlim 0
 foreach {- var op v} [regexp -all -inline {if (\w+)accum ([<>]) ([0-9.]+):} $py] {
     if {![dict exists $var2layer $var]} { die "$kpy limits a layer '$var' that flow/density.tcl does not measure" }
     set L [dict get $var2layer $var]
-    set k [expr {$op eq "<" ? "min" : "max"}]
+    set k [limkind $op]
     if {[dict exists $lim $L $k] && [dict get $lim $L $k] != $v} { die "$kpy gives two $k limits of $L: [dict get $lim $L $k] and $v" }
     dict set lim $L $k $v; incr nlim
 }
@@ -75,7 +77,7 @@ set nmsg 0
 foreach {- name op pct} [regexp -all -inline {\*\*\*Error:\s+(\S+) Density ([<>]) ([0-9.]+)%} $py] {
     if {![dict exists $msg2layer $name]} { die "$kpy limits a layer '$name' that flow/density.tcl does not measure" }
     set L [dict get $msg2layer $name]
-    set k [expr {$op eq "<" ? "min" : "max"}]
+    set k [limkind $op]
     if {![dict exists $lim $L $k]} { die "$kpy prints a $k density limit of $L ($pct %) that was not read from it" }
     if {abs(100.0 * [dict get $lim $L $k] - $pct) > 1e-6} { die "$kpy: the $k limit of $L read is [dict get $lim $L $k], its message says $pct %" }
     incr nmsg
@@ -212,6 +214,11 @@ foreach L $layers {
 }
 set nw [expr {10}]
 if {$nx < $nw || $ny < $nw} { die "layout smaller than 700 um x 700 um: the kit's window check does not apply" }
+# 1 when the density D (0..1) of layer L is outside the kit's limits (a layer without limits: never)
+proc outside {L d} {
+    global lim
+    expr {([dict exists $lim $L min] && $d < [dict get $lim $L min]) || ([dict exists $lim $L max] && $d > [dict get $lim $L max])}
+}
 set nerr 0; set nwin 0
 foreach L {FOM POLY LI1 MET1 MET2 MET3 MET4 MET5} {
     set k [string tolower [string map {LI1 LI} $L]]
@@ -229,10 +236,10 @@ foreach L {FOM POLY LI1 MET1 MET2 MET3 MET4 MET5} {
         } }
         set d [expr {$s / $a}]
         lappend ds $d
-        if {([dict exists $lim $L min] && $d < [dict get $lim $L min]) || ([dict exists $lim $L max] && $d > [dict get $lim $L max])} { incr nbad }
+        if {[outside $L $d]} { incr nbad }
     } }
     set nwin [llength $ds]
-    set wbad [expr {([dict exists $lim $L min] && $whole < [dict get $lim $L min]) || ([dict exists $lim $L max] && $whole > [dict get $lim $L max])}]
+    set wbad [outside $L $whole]
     incr nerr [expr {$nbad + $wbad}]
     set lo [tcl::mathfunc::min {*}$ds]; set hi [tcl::mathfunc::max {*}$ds]
     set lims [expr {[dict exists $lim $L min] ? [format "%.4g..%.4g %%" [expr {100*[dict get $lim $L min]}] [expr {100*[dict get $lim $L max]}]] : "no limit"}]

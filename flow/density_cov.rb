@@ -6,7 +6,8 @@
 # style takes them), the shapes are merged and the covered area in each step cell is written:
 #   SRC LAYER n     (n: how many of the layer's GDS layers the layout holds; 0: the layer is absent)
 #   LAYER ix iy area_um2
-# and END after the last line (flow/density.tcl holds the file to all of these).
+# and END after the last line (flow/density.tcl holds the file to all of these).  A merged shape
+# outside the grid (none can be: the shapes are clipped to its extent) stops the script (exit 1).
 # The drawn layer sets are the GDS layers of the kit's Magic tech (sky130A.tech "density" style
 # templayers: alldiff, allpoly, allli, allm1..allm5) and the fill layers its "wafflefill" writes.
 layers = {
@@ -58,8 +59,13 @@ File.open($out, "w") do |fh|
     acc = Array.new(nx * ny, 0.0)
     r.each do |p|
       b = p.bbox
-      ix1 = [(b.left - ox) / s, 0].max; ix2 = [(b.right - 1 - ox) / s, nx - 1].min
-      iy1 = [(b.bottom - oy) / s, 0].max; iy2 = [(b.top - 1 - oy) / s, ny - 1].min
+      ix1 = (b.left - ox) / s; ix2 = (b.right - 1 - ox) / s
+      iy1 = (b.bottom - oy) / s; iy2 = (b.top - 1 - oy) / s
+      # the region is clipped to the grid: a shape outside it is a broken grid, never clamped
+      # into an edge cell (nor, by a negative index, into a cell at the other end)
+      if ix1 < 0 || iy1 < 0 || ix2 > nx - 1 || iy2 > ny - 1
+        raise "shape #{b} outside the #{nx} x #{ny} grid of #{$box}"
+      end
       if ix1 == ix2 && iy1 == iy2
         acc[iy1 * nx + ix1] += p.area.to_f
       else

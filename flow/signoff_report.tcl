@@ -18,8 +18,9 @@
 # line, flow/run_bench.tcl) or older than -since (a result this run did not write) says so (the
 # same holds for the figure of a comparison bench beside it), and every corner of a row's set is a
 # cell, never left out; the report is written, then the script exits 1 with one line naming every
-# such cell (the rule of every generated document, flow/doc_lib.tcl).  An unknown block is an
-# error naming the known ones.
+# such cell (the rule of every generated document, flow/doc_lib.tcl).  A count below 0 (a row of
+# unit count or runs, verdict::negative in flow/verdict.tcl) and a run time below 0 are errors, so
+# named.  An unknown block is an error naming the known ones.
 source [file join [file dirname [info script]] common.tcl]
 
 if {[llength $argv] < 1 || [string match -* [lindex $argv 0]]} {
@@ -109,6 +110,12 @@ proc cell {r c} {
         return [list "**[dict get $fg text]**" NOFIG {}]
     }
     set v [dict get $fg v]
+    # a count below 0 is an error, not a figure (flow/verdict.tcl)
+    set neg [verdict::negative [dict get $r unit] $v]
+    if {$neg ne {}} {
+        lappend ::bad "[dict get $r id] @ $c ($bench): ERROR: $neg"; dict incr ::tally nofig
+        return [list "**ERROR: [esc $neg]**" NOFIG {}]
+    }
     set check [dict get $r check]; set lim [dict get $r limit]
     set dev [worst_dev $bench $c $meas $v]
     set dev [expr {$dev eq "" ? "" : " `$dev`"}]
@@ -206,7 +213,7 @@ foreach s $summary {
 set stamp [expr {$O(-commit) ne {} ? $O(-commit) : [commit_stamp $O(-out)]}]
 set ncores [expr {[catch {exec nproc} n] ? "unknown" : $n}]
 set nruns 0; set tsum 0.0; set tmax -1.0; set tmaxat ""
-set runs {}
+set runs {}; set negt {}
 foreach r $rows {
     foreach c [corners::set_of [dict get $r signoff_corners]] {
         set k [list [dict get $r bench] $c]
@@ -214,7 +221,13 @@ foreach r $rows {
         lappend runs $k
         set d [read_result {*}$k]
         if {[dict exists $d _runtime_s] && [is_number [dict get $d _runtime_s]]} {
-            incr nruns; set t [dict get $d _runtime_s]
+            set t [dict get $d _runtime_s]
+            # a run time below 0 is no run time: named in the header, and the script fails
+            if {$t < 0} {
+                lappend negt "[lindex $k 0] @ [lindex $k 1] ($t s)"
+                lappend bad "[lindex $k 0] @ [lindex $k 1]: _runtime_s $t is negative"; continue
+            }
+            incr nruns
             set tsum [expr {$tsum + $t}]
             if {$t > $tmax} { set tmax $t; set tmaxat "[lindex $k 0] @ [lindex $k 1]" }
         }
@@ -230,7 +243,7 @@ append md "| | |\n|---|---|\n"
 append md "| commit | `$stamp` |\n"
 append md "| run phase, wall | [expr {$O(-run_s) eq {} ? {not given} : "$O(-run_s) s"}] |\n"
 append md "| jobs / cores | [expr {$O(-jobs) eq {} ? {not given} : $O(-jobs)}] / $ncores |\n"
-append md "| runs with a result | $nruns of [llength $runs]; sum of their run times [format %.0f $tsum] s[expr {$nruns ? ", longest [format %.0f $tmax] s ($tmaxat)" : ""}] |\n"
+append md "| runs with a result | $nruns of [llength $runs]; sum of their run times [format %.0f $tsum] s[expr {$nruns ? ", longest [format %.0f $tmax] s ($tmaxat)" : ""}][expr {$negt eq {} ? "" : "; **ERROR: run time below 0: [join $negt {, }]**"}] |\n"
 append md "| row x corner cells | [dict get $tally met] met, [dict get $tally open] open, [dict get $tally fail] failed, [dict get $tally nofig] without a figure; [dict get $tally reported] reported (no limit) |\n"
 append md "\n## Worst corner per row\n\n$sum"
 append md $body
@@ -238,6 +251,6 @@ file mkdir [file dirname $O(-out)]
 set fh [open $O(-out) w]; puts -nonewline $fh $md; close $fh
 puts "wrote $O(-out): [dict get $tally met] met, [dict get $tally open] open, [dict get $tally fail] failed, [dict get $tally nofig] without a figure"
 if {$bad ne {}} {
-    puts stderr "ERROR: [llength $bad] cell(s) without a figure from this run (see $O(-out)): [join $bad {; }]"
+    puts stderr "ERROR: [llength $bad] cell(s) or run time(s) without a valid figure from this run (see $O(-out)): [join $bad {; }]"
     exit 1
 }

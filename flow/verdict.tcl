@@ -7,12 +7,15 @@
 #   verdict::judge CHECK LIM V    {ok why}: does V meet the spec check (min max abs eq report)?
 #                                 a value that is not a finite number never meets any check
 #   verdict::worse CHECK LIM V W  1 if V is further from meeting the check than W (the row's worst)
+#   verdict::negative UNIT V      "" or the cause why V cannot be a figure of UNIT (a count below 0)
 #   verdict::open_read ?FILE?     rows of spec/open.tsv (env FLOW_OPEN_TABLE for tests)
 #   verdict::open_check ROWS SPEC problems of the list against the spec rows (ids, corners, limits)
 #   verdict::open_text ROWS ?SEEN? the list as printed at the end of every spec check
 namespace eval verdict {
     variable checks {min max abs eq report}
     variable open_cols {id corner measured limit cause tracked}
+    # the units of spec/ whose figures count something (errors, failing bits, runs): never below 0
+    variable counted {count runs}
 }
 
 proc verdict::is_number {v} {
@@ -67,6 +70,13 @@ proc verdict::worse {check lim v w} {
     if {$w eq {}} { return 1 }
     if {$check eq "report"} { return 0 }
     expr {[shortfall $check $lim $v] > [shortfall $check $lim $w]}
+}
+# A count that comes out below 0 is a broken measurement, not a figure that meets `max` or a report:
+# the spec check and the sign-off report make it an error (the row's unit says it is a count).
+proc verdict::negative {unit v} {
+    variable counted
+    if {$unit in $counted && [is_number $v] && double($v) < 0} { return "a $unit cannot be negative: '$v' is an error, not a figure" }
+    return ""
 }
 
 # ---------------------------------------------------------------- the open list (spec/open.tsv)

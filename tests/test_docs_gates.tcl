@@ -1,9 +1,9 @@
 #!/usr/bin/env tclsh
 # Gates of the generated documents and of the fault planter's control, without a simulation.
 # Everything runs in a scratch copy of the tree, build/docs_gates/tree (the files git tracks and the
-# new ones it does not ignore; not .git, not build/), on results written into the copy's
-# build/results; the documents go to the copy's build/doc_out.  The real build/results and doc/
-# are not touched.
+# new ones it does not ignore; in a copy that is no checkout of its own, every file; never .git or
+# build/), on results written into the copy's build/results; the documents go to the copy's
+# build/doc_out.  The real build/results and doc/ are not touched.
 # Each generator (flow/datasheet_*.tcl, benches/cp4_layout/report.tcl, flow/hand_analysis.tcl;
 # the rule is flow/doc_lib.tcl's):
 #   - a full set of good results (tests/cases/docs_gates/results.tsv at every corner of each
@@ -15,7 +15,12 @@
 #   - a picture (flow/datasheet_sram.tcl, benches/cp4_layout/report.tcl) whose KLayout crashes,
 #     writes no PNG or a file that is not a PNG, or whose GDS is missing: each must fail naming it;
 #   - cp4: a stress run without WORST lines; sram: no per-seed Monte Carlo table; a result of the
-#     full form asks for the bench's whole sign-off set; wlboost: a corner left out of a plot is named.
+#     full form asks for the bench's whole sign-off set; wlboost: a corner left out of a plot is named;
+#   - unequal values over the corners, the least and the greatest first, in the middle and last: the
+#     amux/isink ranges and the bench procedure's readings name each with its corner (3 and 45
+#     corners); one corner just past a spec row's limit (min, max, abs of either sign, eq either
+#     side) fails the row's verdict in each place, just inside passes; wlboost's worst |err| is the
+#     largest magnitude, and its error plot's axes and points run from least to greatest.
 # flow/signoff_report.tcl on the spec rows of block amux: full-form results give exit 0; no result
 # files, an ERROR line, an empty file or a short-form result must fail naming the cell.
 # flow/plant_faults.tcl's control (bench ft_probe, tests/cases/faults/): a fresh short-form
@@ -38,7 +43,20 @@ foreach v {FLOW_BENCH_TABLES FLOW_SPEC_TABLES FLOW_OPEN_TABLE FLOW_FROZEN_TABLE}
 
 # ------------------------------------------------------------ the scratch tree
 file delete -force [file dirname $S]
-if {[catch {exec git -C $::ROOT ls-files --cached --others --exclude-standard} files]} {
+# the files of a tree that is not a git checkout of its own (a copy of the tree without .git, as
+# tests/mutants.tcl makes under build/): every file but build/
+proc tree_files {root {rel {}}} {
+    set out {}
+    foreach f [glob -nocomplain -directory [file join $root {*}$rel] -tails * .*] {
+        if {$f in {. .. .git} || ($rel eq {} && $f eq "build")} continue
+        set p [concat $rel [list $f]]
+        if {[file isdirectory [file join $root {*}$p]]} { lappend out {*}[tree_files $root $p] } else { lappend out [join $p /] }
+    }
+    return $out
+}
+if {[catch {exec git -C $::ROOT rev-parse --show-toplevel} top] || [file normalize $top] ne [file normalize $::ROOT]} {
+    set files [join [tree_files $::ROOT] \n]
+} elseif {[catch {exec git -C $::ROOT ls-files --cached --others --exclude-standard} files]} {
     check "scratch tree: the checkout's files (git ls-files)" 0 $files
     puts "$pass passed, $fail failed"; exit 1
 }
@@ -174,7 +192,129 @@ foreach {what cmd setup named doc infile} [list \
         "exit $c; want '$named' in the output and '$infile' in [file tail $doc]:\n$o"
 }
 
-# ------------------------------------------------------------ the sign-off report (block amux)
+# ------------------------------------------------------------ least, greatest and worst over corners
+# The ci3 benches' corners in the documents' order (ds::corners: ff_max_m40 ss_min_125 tt_nom_27).
+# Unequal values with the least and the greatest first, in the middle and last: the range cells of
+# flow/datasheet_amux.tcl and the readings of flow/datasheet_tile.tcl show least (its corner) ..
+# greatest (its corner) (over the 45 sign-off corners too); one corner just past a spec row's
+# limit (each kind and side) while the others pass fails the row's verdict in each place, and
+# just inside passes; flow/datasheet_wlboost.tcl's worst |err| is the largest magnitude (not
+# the largest value) in each place, and its plot runs from the least to the greatest value.
+set dc {ff_max_m40 ss_min_125 tt_nom_27}
+proc placed {p v others} { linsert $others $p $v }
+# figure FIG of one result set to V (the good set writes every figure as 1)
+proc setfig {bench corner fig v} {
+    set f [resfile $bench $corner]
+    if {![regsub -line "^$fig \\S+$" [slurp $f] "$fig $v" t]} { error "$fig not in $f" }
+    spit $f $t
+}
+proc g4 {x} { format %.4g $x }
+# "least (corner) | greatest (corner)" of values VS at CORNERS, as the documents write them
+proc lohi {vs corners} {
+    set s [lsort -real -index 1 [lmap c $corners v $vs {list $c $v}]]
+    lassign [lindex $s 0] clo lo; lassign [lindex $s end] chi hi
+    list $lo $clo $hi $chi
+}
+# spec rows (block, id, check limit unit) | figure | the two others | just past | just inside
+set srows {
+    amux  amux_ron     {max 20 kohm} ron_kohm      {12 5}  20.001 19.999
+    amux  amux_div_err {abs 2 %}     div_err_pct   {0.5 -1} -2.001 -1.999
+    isink isink_imax   {min 30 uA}   imax_uA       {31 33} 29.999 30.001
+    isink isink_err1   {abs 10 %}    err_code1_pct {-3 2}  10.001 9.999
+    isink isink_mono   {eq 1 bool}   monotonic     {1 1}   0      1
+}
+set amuxcmd [list flow/datasheet_amux.tcl -outdir $OUT]
+foreach p {0 1 2} {
+    foreach {case vd} {past **FAIL** inside pass} {
+        lay_good
+        set want {}
+        foreach {blk id lim fig others past inside} $srows {
+            set v [expr {$case eq "past" ? $past : $inside}]
+            # the eq row past its limit on the other side in the middle place
+            if {$id eq "isink_mono" && $case eq "past" && $p == 1} { set v 2 }
+            set o [expr {$p == 1 ? [lreverse $others] : $others}]
+            set vs [placed $p $v $o]
+            foreach c $dc x $vs { setfig [expr {$blk eq "amux" ? "amux_char" : "isink_char"}] $c $fig $x }
+            lassign [lohi $vs $dc] lo clo hi chi
+            lappend want "| $id | " " | [join $lim { }] | [g4 [lindex $vs 2]] | [g4 $lo] ($clo) | [g4 $hi] ($chi) | 3 | $vd |"
+        }
+        # a figure of the range table: least and greatest in other places
+        set rvs [placed [expr {(2 - $p)}] 3 [expr {$p == 1 ? {7 5} : {5 7}}]]
+        foreach c $dc x $rvs { setfig amux_char $c ron_ch0_kohm $x }
+        lassign [lohi $rvs $dc] lo clo hi chi
+        lappend want "| ron_ch0_kohm: " " | [g4 [lindex $rvs 2]] | [g4 $lo] ($clo) | [g4 $hi] ($chi) | 3 |"
+        lassign [gen $amuxcmd] c o
+        set t [texts [list $OUT/amux.md $OUT/isink.md]]
+        set miss {}
+        foreach {head tail} $want {
+            set line [lindex [regexp -inline -line "^[regsub -all {[][|.()+*?\\^$]} $head {\\&}].*$" $t] 0]
+            if {[string first $tail $line] < 0} { lappend miss "$head...$tail (got: $line)" }
+        }
+        check "amux datasheet: one corner $case its limit in place [expr {$p + 1}] of 3 ([expr {$case eq {past} ? {FAIL} : {pass}}]), least and greatest with their corners" \
+            [expr {$c == 0 && $miss eq {}}] "exit $c; missing:\n[join $miss \n]\n$o"
+    }
+}
+# the bench procedure's readings: least .. greatest over the ci3 corners, and over the 45 sign-off
+# corners (with their corners named) when the results are of the full form
+set tilecmd [list flow/datasheet_tile.tcl -out $OUT/bench_procedure.md]
+set full [lsort [corners::set_of full]]
+foreach p {0 1 2} {
+    lay_good
+    set vs [placed $p 0.12 [expr {$p == 1 ? {0.13 0.125} : {0.125 0.13}}]]
+    foreach c $dc x $vs { setfig amux_char $c div_ratio_vout $x }
+    lassign [gen $tilecmd] c o
+    set want "ratio nominal 1/8 = 0.125: [g4 [lindex $vs 2]] V/V at tt_nom_27; 0.12 .. 0.13 V/V over 3 corner(s) ([join $dc {, }])"
+    check "bench procedure: the least reading in place [expr {$p + 1}] of 3 is shown as least" \
+        [expr {$c == 0 && [string first $want [texts $OUT/bench_procedure.md]] >= 0}] "exit $c; want '$want':\n$o"
+    # the 45 corners of the full form: the least and the greatest first, in the middle, last
+    lay_good
+    set txt [string map {"_form short" "_form full"} [slurp [resfile amux_char tt_nom_27]]]
+    # the least at index i0 of the 45, the greatest at i1
+    lassign [lindex {{0 44} {22 0} {44 22}} $p] i0 i1
+    foreach c $full { res_write amux_char $c $txt; setfig amux_char $c div_ratio_vout 0.125 }
+    setfig amux_char [lindex $full $i0] div_ratio_vout 0.1; setfig amux_char [lindex $full $i1] div_ratio_vout 0.15
+    lassign [gen $tilecmd] c o
+    set want "ratio nominal 1/8 = 0.125: 0.125 V/V at tt_nom_27; 0.1 ([lindex $full $i0]) .. 0.15 ([lindex $full $i1]) V/V over 45 corners"
+    check "bench procedure, 45 full-form corners: the least in place [expr {$i0 + 1}], the greatest in place [expr {$i1 + 1}] of 45" \
+        [expr {$c == 0 && [string first $want [texts $OUT/bench_procedure.md]] >= 0}] "exit $c; want '$want':\n$o"
+}
+# the wordline boost: worst |err| (the largest magnitude, a negative one beside a larger positive
+# value, or a positive one) and the error plot's axes and points
+set wlbcmd [list flow/datasheet_wlboost.tcl -out $OUT/wlboost.md]
+proc svg_points {f} {
+    set t [slurp $f]
+    list [regexp -all -inline {<circle cx='([-0-9.]+)' cy='([-0-9.]+)'} $t] \
+         [regexp -all -inline {<text x='([-0-9.]+)' y='([-0-9.]+)' text-anchor='end'>([^<]*)</text>} $t] \
+         [regexp -all -inline {<text x='([-0-9.]+)' y='269' text-anchor='middle'>([^<]*)</text>} $t]
+}
+foreach p {0 1 2} {
+    foreach {worst others} {-30 {20 -5} 30 {-20 5}} {
+        lay_good
+        set vs [placed $p $worst $others]
+        foreach c $dc x $vs { setfig wlb_reg $c err_mV $x }
+        lassign [gen $wlbcmd] c o
+        set want "Worst |err| over the corners with a figure: [format %.1f $worst] mV at [lindex $dc $p]."
+        set ok [expr {$c == 0 && [string first $want [texts $OUT/wlboost.md]] >= 0}]
+        # the plot: points in corner order left to right, a greater value higher (smaller y);
+        # the tick labels rise left to right and bottom to top
+        set bad {}
+        if {![file exists $OUT/img/wlb_err.svg]} { set bad "no wlb_err.svg" } else {
+            lassign [svg_points $OUT/img/wlb_err.svg] pts yt xt
+            set cx [lmap {- x y} $pts {set x}]; set cy [lmap {- x y} $pts {set y}]
+            if {[llength $cx] != 3 || $cx ne [lsort -real $cx]} { lappend bad "points not left to right in corner order: $cx" }
+            set byv [lmap i [lsort -real -indices $vs] {lindex $cy $i}]
+            if {$byv ne [lsort -real -decreasing $byv]} { lappend bad "a greater value not higher: values $vs, y $cy" }
+            set yl [lmap {- x y l} [lsort -real -decreasing -stride 4 -index 2 $yt] {set l}]
+            if {[llength $yl] != 5 || $yl ne [lsort -real $yl]} { lappend bad "y tick labels bottom to top: $yl" }
+            set xl [lmap {- x l} [lsort -real -stride 3 -index 1 $xt] {set l}]
+            if {[llength $xl] != 5 || $xl ne [lsort -real $xl]} { lappend bad "x tick labels left to right: $xl" }
+        }
+        check "wlboost datasheet: worst |err| $worst in place [expr {$p + 1}] of 3 (others $others) named, the plot's axes rising" \
+            [expr {$ok && $bad eq {}}] "exit $c; want '$want'; [join $bad {; }]\n$o"
+    }
+}
+
+
 set rows [lmap r [dict values [spec_rows $S]] {expr {[dict get $r block] eq "amux" ? $r : [continue]}}]
 set sres [dict create]
 foreach r $rows {

@@ -5,7 +5,10 @@
 # empty result file must fail every kind.  Held twice: by flow/verdict.tcl's judge (the one
 # comparison check_spec, plant_faults and the datasheets use) and end to end through
 # flow/check_spec.tcl on result files.  Then the open list (spec/open.tsv semantics), the row count
-# against the frozen table, the short form's own limit (ci_limit), and `make release`'s refusal.
+# against the frozen table, the short form's own limit (ci_limit), `make release`'s refusal, and
+# rows over three corners: the worst corner shown (worst first, in the middle, last), one corner
+# just past its limit failing the row in each place (each kind and side) and just inside passing,
+# a report row's least..greatest, a count below 0 an error.
 # Tables and results are written under build/gates and build/results/tg_* (never the real ones).
 source [file join [file dirname [info script]] .. flow common.tcl]
 source [file join [file dirname [info script]] lib.tcl]
@@ -182,7 +185,60 @@ spit [file join $dir open.tsv] "${ohdr}g_low | tt_nom_27 | 0.5 | min 1.0 | gate 
 lassign [run tclsh [file join $::ROOT flow release.tcl]] c o
 check "release refuses, naming the open row" [expr {$c != 0 && [string match "*g_low*tt_nom_27*" $o] && [string match "*refused*" $o]}] "exit $c: $o"
 
-# ------------------------------------------------------------ 7. no second copy of the comparison
+# ------------------------------------------------------------ 7. the worst corner, the range, one corner past
+# Rows over three corners, checked in the order tt_nom_27 ss_nom_27 ff_nom_27.  Per kind and side:
+# unequal values with the worst first, in the middle and last (the row shows that value at its
+# corner); one corner just past the limit while the other two pass, in each place (FAIL, naming
+# that corner alone), and the same corner just inside (PASS).  A report row shows least..greatest
+# with each in every place.  A count (unit count or runs) below 0 fails as an error in each place,
+# also where its check (report, max) would take it; a negative voltage stays a figure.
+set wc {tt_nom_27 ss_nom_27 ff_nom_27}
+proc urow {id k l unit} { return "$id | t | gate case | - | $id | x | $k | $l | - | ours | $unit | - | [join $::wc ,] | [join $::wc ,]\n" }
+# values at the three corners: V at place P, the two others in order around it
+proc placed {p v others} { linsert $others $p $v }
+set tbl $hdr; set want7 {}; set n7 0
+# per kind and side (tests/cases/signoff/over_corners.tsv): unequal values, one just past, just inside
+foreach r [read_table [file join $::ROOT tests cases signoff over_corners.tsv]] {
+    foreach key {kind limit others value meets shown alone} { set $key [dict get $r $key] }
+    foreach p {0 1 2} {
+        set c [lindex $wc $p]
+        set id tw_[incr n7]
+        append tbl [urow $id $kind $limit V]
+        foreach cc $wc v [placed $p $value $others] { result $id "x $v\n" $cc }
+        set words [list "= [format %.5g $value] @[expr {$shown eq {first} ? [lindex $wc 0] : $c}] V |"]
+        if {$alone} { lappend words "fails at (not in spec/open.tsv): $c $value |" }
+        lappend want7 $id [expr {$meets ? "PASS" : "FAIL"}] $words "$kind $limit: $value at $c ([expr {$p + 1}] of 3), the others [join $others { and }]"
+    }
+}
+foreach p {0 1 2} {
+    set id tw_[incr n7]
+    append tbl [urow $id report - V]
+    foreach c $wc v [placed $p 8.5 [lindex {{10 9} {9 10} {10 9}} $p]] { result $id "x $v\n" $c }
+    lappend want7 $id PASS [list "= 8.5..10 over 3 corners V |"] "report: least in place [expr {$p + 1}], greatest beside it, shown as a range"
+}
+foreach p {0 1 2} {
+    foreach {k l unit v vd} {eq 0 count -1 FAIL  report - count -2 FAIL  max 3 runs -1 FAIL  max 3 V -1 PASS} {
+        set id tw_[incr n7]
+        append tbl [urow $id $k $l $unit]
+        foreach c $wc vv [placed $p $v {0 0}] { result $id "x $vv\n" $c }
+        set words [list [expr {$vd eq "FAIL" ? "[lindex $wc $p]: a $unit cannot be negative" : "ours: max 3 | brief: ours"}]]
+        lappend want7 $id $vd $words "$k $l $unit: $v at [lindex $wc $p]"
+    }
+}
+spit [file join $dir spec3.tsv] $tbl
+spit [file join $dir frozen3.txt] [frozen_of $n7]
+set env(FLOW_SPEC_TABLES) [file join $dir spec3.tsv]
+set env(FLOW_FROZEN_TABLE) [file join $dir frozen3.txt]
+set env(FLOW_OPEN_TABLE) [file join $dir open_empty.tsv]
+lassign [run tclsh $cs -form short] c o
+foreach {id vd words what} $want7 {
+    # the line closed by " |", so that a corner named last is matched with its end
+    set got [expr {[regexp -line "^(PASS|FAIL|OPEN)\\s+$id\\s+(.*)$" $o -> v t] ? "$v $t |" : "no line"}]
+    set miss [lmap w $words {expr {[string first $w $got] >= 0 ? [continue] : $w}}]
+    check "check_spec over corners, $what: $vd" [expr {[lindex $got 0] eq $vd && $miss eq {}}] "want $vd and [list $miss]; $id gave: $got"
+}
+
+# ------------------------------------------------------------ 8. no second copy of the comparison
 set copies {}
 foreach f [concat [glob [file join $::ROOT flow *.tcl]] [glob -nocomplain [file join $::ROOT benches * *.tcl]]] {
     if {[file tail $f] eq "verdict.tcl"} continue

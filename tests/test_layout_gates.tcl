@@ -4,7 +4,10 @@
 # garbled (a line repeated, a token added, a count emptied), stale, or that comes from a tool that
 # crashed, exited non-zero or printed an error: each must exit non-zero with "ERROR: <cause>" and
 # print no RESULT.  Beside them, good inputs must pass with the right RESULT values, so that a gate
-# that always fails does not satisfy the test.
+# that always fails does not satisfy the test.  Over several items (DRC cells, fill steps and
+# passes, density windows, the whole layout and layers), one item just past its limit while the
+# rest pass must count, in the first, a middle and the last place, and just inside must not; a
+# count or an area below 0 is an error.
 # Layouts: the tiny test cell ft_div (tests/cases/faults/ft_div_layout.tcl, two kit resistors) is
 # drawn by the real Magic into build/layout/lg_div and checked by the real Magic and netgen; the
 # density and fill DRC cases use a stand-in layout build/layout/lg_big (a 1000 um square to the
@@ -158,6 +161,35 @@ set r [expr {[file exists $rf] ? [slurp $rf] : {}}]
 check "run_bench lg_drc on ft_div: drc_errors 0" [expr {$c == 0 && [regexp -line {^drc_errors 0$} $r]}] "exit $c, result '$r': $o"
 unset env(FLOW_BENCH_TABLES)
 file delete -force [file join $::BUILD results lg_drc] [file join $::BUILD run lg_drc]
+
+# ---------------------------------------------------------------- DRC over cells (stand-in Magic)
+# Block lg_cells: three cells a b c (stand-in layouts; the stand-in Magic prints their counts).
+# One cell with one error (the limit is 0) while the others are clean, first, in the middle and
+# last: drc_errors 1; all clean: 0; counts 2 3 0: their sum 5 (not the largest, not the last); a
+# count or a rule's boxes below 0 is an error, never a figure.
+set lcells [file join $::BUILD layout lg_cells]
+file delete -force $lcells [file join $::BUILD drc lg_cells]
+foreach c {a b c} { spit [file join $lcells $c.mag] "magic\ntech sky130A\n<< end >>\n" }
+spit [file join $lcells cells.txt] "a b c\n"
+# canned output: each cell's box, its count and, for a count above 0, one rule with twice its boxes
+proc drccells {counts} {
+    set t ""
+    foreach c {a b c} k $counts {
+        append t "DRCCELL $c 0 0 2000 2000\nDRCCOUNT $c $k\n"
+        if {$k > 0} { append t "DRCRULE $c [expr {2 * $k}] Metal3 spacing < 60 (met3.2)\nDRCBOX $c 10 10 20 20\n" }
+    }
+    return "${t}MAGIC_SCRIPT_DONE\n"
+}
+passes "DRC over cells a b c: all clean" {drc_errors 0} [stand [list LG_MAGIC_OUT=[canned [drccells {0 0 0}]]] drc.tcl lg_cells all]
+foreach counts {{1 0 0} {0 1 0} {0 0 1}} {
+    passes "DRC over cells a b c: counts $counts (one cell past 0)" {drc_errors 1} [stand [list LG_MAGIC_OUT=[canned [drccells $counts]]] drc.tcl lg_cells all]
+}
+passes "DRC over cells a b c: counts 2 3 0 sum to 5" {drc_errors 5} [stand [list LG_MAGIC_OUT=[canned [drccells {2 3 0}]]] drc.tcl lg_cells all]
+fails "DRC over cells, a count below 0 (cell b)" "DRC line not understood: 'DRCCOUNT b -1'" \
+    [stand [list LG_MAGIC_OUT=[canned [string map {"DRCCOUNT b 0" "DRCCOUNT b -1"} [drccells {0 0 0}]]]] drc.tcl lg_cells all]
+fails "DRC over cells, a rule with boxes below 0 (cell c)" "DRC line not understood: 'DRCRULE c -2" \
+    [stand [list LG_MAGIC_OUT=[canned [string map {"DRCRULE c 2" "DRCRULE c -2"} [drccells {0 0 1}]]]] drc.tcl lg_cells all]
+file delete -force $lcells [file join $::BUILD drc lg_cells]
 
 # ================================================================ LVS: netgen's verdict
 # lf_lvs_verdict (flow/layout_lib.tcl) on real reports and garbled copies; a child tclsh prints
@@ -397,6 +429,120 @@ foreach {name text cause} [list \
     fails "density, kit limits: $name" $cause [dens [list PDK_ROOT=[kitmut $text]]]
 }
 
+# ---------------------------------------------------------------- density over windows and layers
+# Every layer the kit limits, each side of its limits, each term (a 700 um window, the whole
+# layout): one item just past while every other window, the whole layout and every other layer
+# pass: density_errors 1, its line says which term; the same item just inside: 0.  The window
+# past is the first (0,0), a middle one (2,3) or the last (5,5) of the 6 x 6 windows, in turn.
+# The limits are the kit's (its check_density.py); a layer not under test sits between its own.
+set klim [dict create]
+foreach {- var op v} [regexp -all -inline {if (\w+)accum ([<>]) ([0-9.]+):} $kpy] {
+    dict set klim [string map {fom FOM li LI1 met MET} $var] [expr {$op eq "<" ? "min" : "max"}] $v
+}
+check "density: the kit limits FOM, LI1, MET1..MET5 on both sides" \
+    [expr {[lsort [dict keys $klim]] eq {FOM LI1 MET1 MET2 MET3 MET4 MET5} && [lsort -unique [lmap L [dict keys $klim] {dict size [dict get $klim $L]}]] eq 2}] $klim
+proc mid {L} {
+    global klim
+    expr {[dict exists $klim $L] ? ([dict get $klim $L min] + [dict get $klim $L max]) / 2.0 : 0.45}
+}
+proc cellarea {ix iy} { expr {min(70.0, 1000.0 - 70*$ix) * min(70.0, 1000.0 - 70*$iy)} }
+# coverage: layer L at density U in every cell plus DELTA (dict "ix iy" -> um2), the others at mid
+proc covfield {L u delta} {
+    set t "GRID 15 15 70.0 0.0 0.0 1000.0 1000.0\n"
+    foreach K {FOM POLY LI1 MET1 MET2 MET3 MET4 MET5} {
+        append t "SRC $K 2\n"
+        set d [expr {$K eq $L ? $u : [mid $K]}]
+        for {set iy 0} {$iy < 15} {incr iy} { for {set ix 0} {$ix < 15} {incr ix} {
+            set a [expr {[cellarea $ix $iy] * $d}]
+            if {$K eq $L && [dict exists $delta "$ix $iy"]} { set a [expr {$a + [dict get $delta "$ix $iy"]}] }
+            append t [format "%s %d %d %.4f\n" $K $ix $iy $a]
+        } }
+    }
+    return "${t}END\n"
+}
+# window (wx, wy) of 10 x 10 cells moved by D um2 and no other window: +D at cell (wx, wy); for
+# wx > 0 -D at (wx-1, wy) (in every window left of wx, not in wx), the same in y
+proc winshift {wx wy D} {
+    set gx [expr {$wx == 0 ? [list 0 1] : [list $wx 1 [expr {$wx - 1}] -1]}]
+    set gy [expr {$wy == 0 ? [list 0 1] : [list $wy 1 [expr {$wy - 1}] -1]}]
+    set d [dict create]
+    foreach {ix sx} $gx { foreach {iy sy} $gy { dict set d "$ix $iy" [expr {$sx * $sy * $D}] } }
+    return $d
+}
+# the whole layout moved by S (a fraction) and no full window: the 5 x 5 centre cells (in every
+# window, a quarter of a full one) by -3B, the others by +B; then a full window is unchanged, the
+# windows at the far edges (less than 10 cells) move against S, and the whole by 0.51 B = S
+proc wholeshift {S} {
+    set b [expr {-$S / 0.51}]
+    set d [dict create]
+    for {set iy 0} {$iy < 15} {incr iy} { for {set ix 0} {$ix < 15} {incr ix} {
+        set inc [expr {$ix >= 5 && $ix <= 9 && $iy >= 5 && $iy <= 9}]
+        dict set d "$ix $iy" [expr {[cellarea $ix $iy] * ($inc ? 3 * $b : -$b)}]
+    } }
+    return $d
+}
+set places {{0 0} {2 3} {5 5}}
+set li 0
+foreach L {FOM LI1 MET1 MET2 MET3 MET4 MET5} {
+    set k [string tolower [string map {LI1 LI} $L]]
+    set m [dict get $klim $L min]; set M [dict get $klim $L max]
+    # side | limit | the rest of the layer (inside by 0.001) | just past | just inside | window place
+    foreach {side lim u past inside wp} [list \
+        min $m [expr {$m + 0.001}] [expr {$m - 1e-4}] [expr {$m + 1e-4}] [lindex $places [expr {$li % 3}]] \
+        max $M [expr {$M - 0.001}] [expr {$M + 1e-4}] [expr {$M - 1e-4}] [lindex $places [expr {($li + 1) % 3}]]] {
+        lassign $wp wx wy
+        set aw [expr {min(700.0, 1000.0 - 70*$wx) * min(700.0, 1000.0 - 70*$wy)}]
+        foreach {case target errs} [list past $past 1 inside $inside 0] {
+            set cov [covmut [covfield $L $u [winshift $wx $wy [expr {($target - $u) * $aw}]]]]
+            lassign [dens {} $cov] c o
+            set lo [format %.1f [expr {100 * ($side eq "min" ? $target : $u)}]]
+            set hi [format %.1f [expr {100 * ($side eq "min" ? $u : $target)}]]
+            set ok [expr {$c == 0 && [regexp -line "^RESULT density_errors $errs$" $o] && [regexp -line "^RESULT density_${k}_min_pct $lo$" $o]
+                          && [regexp -line "^RESULT density_${k}_max_pct $hi$" $o]
+                          && [regexp -line "^  $L +whole .*: $errs window\\(s\\) out$" $o]}]
+            check "density, $L: window ($wx,$wy) $case its $side $lim ([format %.4f $target]), the rest inside: density_errors $errs, windows $lo .. $hi %" $ok "exit $c: $o"
+        }
+        # the whole layout just past / just inside while every window is inside by 0.0005
+        set u [expr {$side eq "min" ? $m + 0.0005 : $M - 0.0005}]
+        foreach {case target errs} [list past $past 1 inside $inside 0] {
+            set cov [covmut [covfield $L $u [wholeshift [expr {$target - $u}]]]]
+            lassign [dens {} $cov] c o
+            set ok [expr {$c == 0 && [regexp -line "^RESULT density_errors $errs$" $o]
+                          && [regexp -line "^RESULT density_${k}_pct [format %.1f [expr {100 * $target}]]$" $o]
+                          && [regexp -line "^  $L +whole .*: 0 window\\(s\\) out[expr {$errs ? ", whole layout out" : ""}]$" $o]}]
+            check "density, $L: the whole layout $case its $side $lim ([format %.4f $target]), every window inside: density_errors $errs" $ok "exit $c: $o"
+        }
+    }
+    incr li
+}
+# a covered area below 0 is an error, not a density
+fails "density, coverage: an area below 0" "covered area '-49.0000' of MET2 3 4 is not a number >= 0" \
+    [dens {} [covmut [regsub -line {^MET2 3 4 .*$} [covtext 45] {MET2 3 4 -49.0000}]]]
+
+# density_cov.rb itself (the real KLayout): a GDS of a few boxes on a 3 x 2 grid of 70 um over a
+# 150 x 100 um box: drawn and fill MET1 merged (their overlap counted once), a box across four
+# step cells, a FOM box cut by the grid's edge; every other layer absent (SRC 0)
+set rgen [file join $work covgen.rb]
+spit $rgen {ly = RBA::Layout.new
+ly.dbu = 0.001
+t = ly.create_cell("t")
+m1 = ly.layer(68, 20); m1f = ly.layer(36, 28); fom = ly.layer(65, 20)
+t.shapes(m1).insert(RBA::Box.new(0, 0, 10000, 10000))
+t.shapes(m1f).insert(RBA::Box.new(5000, 5000, 15000, 15000))
+t.shapes(m1).insert(RBA::Box.new(60000, 60000, 80000, 90000))
+t.shapes(fom).insert(RBA::Box.new(140000, 90000, 160000, 110000))
+ly.write($out)
+}
+set rgds [file join $work cov_t.gds]; set rcov [file join $work cov_t.txt]
+lassign [exec_rc $real(klayout) -b -r $rgen -rd out=$rgds] c o
+lassign [exec_rc $real(klayout) -b -r [file join $::ROOT flow density_cov.rb] -rd gds=$rgds -rd top=t -rd step=70 -rd "box=0 0 150 100" -rd out=$rcov] c o
+set got [expr {[file exists $rcov] ? [lsearch -all -inline -not [split [string trim [slurp $rcov]] \n] {* 0.0000}] : {}}]
+set want {{GRID 3 2 70.0 0.0 0.0 150.0 100.0} {SRC FOM 1} {FOM 2 1 100.0000} {SRC POLY 0} {SRC LI1 0} {SRC MET1 2}
+          {MET1 0 0 275.0000} {MET1 1 0 100.0000} {MET1 0 1 200.0000} {MET1 1 1 200.0000} {SRC MET2 0} {SRC MET3 0}
+          {SRC MET4 0} {SRC MET5 0} END}
+check "density_cov.rb (real KLayout): coverage per step cell of merged, split and clipped boxes" \
+    [expr {$c == 0 && [join $got \n] eq [join $want \n]}] "exit $c: $o\ngot (cells not 0):\n[join $got \n]"
+
 # ================================================================ fill DRC (flow/fill_drc.tcl)
 # the fill of the good density run above (build/density/lg_big: fill.txt and four step GDS)
 lassign [dens {}] c o
@@ -415,6 +561,21 @@ set fgood [filldrc {}]
 proc fdrc {text {envs {}}} { stand [concat [list LG_MAGIC_OUT=[canned $text]] $envs] fill_drc.tcl lg_big lg_big }
 passes "fill DRC, stand-in Magic: 4 steps clean" {fill_drc_errors 0 fill_steps 4} [fdrc $fgood]
 passes "fill DRC, stand-in Magic: 3 errors in fill_1_0 with the cell" {fill_drc_errors 3 fill_steps 4} [fdrc [filldrc {fill_1_0,with_cell 3}]]
+# ---------------------------------------------------------------- fill DRC over steps and passes
+# One error (the limit is 0) in one step and one pass while every other count is 0: the first,
+# a middle and the last step of fill.txt, alone and with the cell: fill_drc_errors 1; counts in two
+# steps sum (2 + 3 = 5: not the largest, not the last); a count below 0 is an error.
+foreach s {fill_0_0 fill_0_1 fill_1_1} {
+    foreach how {alone with_cell} {
+        passes "fill DRC over steps: 1 error in $s $how, the rest clean" {fill_drc_errors 1 fill_steps 4} [fdrc [filldrc [list $s,$how 1]]]
+    }
+}
+passes "fill DRC over steps: 2 in fill_0_0 alone and 3 in fill_1_0 with the cell sum to 5" {fill_drc_errors 5 fill_steps 4} \
+    [fdrc [filldrc {fill_0_0,alone 2 fill_1_0,with_cell 3}]]
+fails "fill DRC over steps: a count below 0" "fill DRC line not understood: 'FILLDRC fill_1_0 alone -1'" \
+    [fdrc [regsub -line {^FILLDRC fill_1_0 alone 0$} $fgood {FILLDRC fill_1_0 alone -1}]]
+fails "fill DRC over steps: a rule with boxes below 0" "fill DRC line not understood: 'FILLRULE fill_0_1 with_cell -2" \
+    [fdrc [string map {"FILLRULE fill_0_1 with_cell 2" "FILLRULE fill_0_1 with_cell -2"} [filldrc {fill_0_1,with_cell 1}]]]
 foreach {name text cause} [list \
     "a step's with_cell count missing"       [regsub -line {^FILLDRC fill_1_1 with_cell 0\n} $fgood {}]       "no with_cell count for step fill_1_1" \
     "a step's alone count missing"           [regsub -line {^FILLDRC fill_0_1 alone 0\n} $fgood {}]            "no alone count for step fill_0_1" \

@@ -7,7 +7,10 @@
 #   - cp4_stress's full form runs no transient of its own: it reports cp4_load's figures of the
 #     same form, and fails on a failed or incomplete cp4_load result;
 #   - flow/signoff_report.tcl: values, margins, worst devices and the worst corner from result
-#     files; a missing, failed or stale result is named in its cell and fails the script;
+#     files; a missing, failed or stale result is named in its cell and fails the script; over three
+#     corners, the worst corner of each kind and side in every place, one corner just past the limit
+#     in every place (FAIL) and just inside (met), the longest run in every place; a count or a
+#     run time below 0 is an error;
 #   - the target end to end on the flow's one-line case decks (a passing and a failing block).
 # Inputs: tests/cases/signoff/ (written into build/results/ts_*, build/run/ts_*, build/results/tsf_*).
 source [file join [file dirname [info script]] .. flow common.tcl]
@@ -180,6 +183,92 @@ check "report: results older than -since are STALE and fail the script" \
 lassign [run tclsh $sr tsig -stamp] c o
 check "report: -stamp prints the commit (+dirty when the tree has changes)" [expr {$c == 0 && [regexp {^[0-9a-f]{4,}(\+dirty)?$} $o]}] "exit $c: $o"
 foreach b {ts_load ts_stress ts_drc} { file delete -force [file join $::BUILD results $b] [file join $::BUILD run $b] }
+
+# ------------------------------------------------------------ 5b. the worst corner, one corner past, the longest run
+# Block tsw: bench tsw_b at tt_nom_27, ss_nom_27, ff_nom_27 (the report's order, the full set's).
+# Per kind and side, rows of unequal values with the worst first, in the middle and last: the
+# summary names that corner and value; one corner just past the limit while the two others pass,
+# in each place: the summary's worst corner is it, margin below 0, FAIL; the same corner just
+# inside: met.  The run times differ, the longest in each place: the header names it.  A count
+# (unit count) below 0 and a run time below 0 are errors named in the report, and it fails.
+set wc {tt_nom_27 ss_nom_27 ff_nom_27}
+set swdir [file join $::BUILD signoff_test tsw]
+file delete -force $swdir
+set shdr "id | block | figure | condition | bench | measure | check | limit | ci_limit | brief | unit | reason | ci_corners | signoff_corners\n"
+proc placed {p v others} { linsert $others $p $v }
+# one row of bench B: figure m_<n> at the three corners (V at place P); returns the row's id
+proc wrow {b k l unit p v others} {
+    global wtbl wvals wn wc
+    set id sw_[incr wn]
+    append wtbl "$id | tsw | gate case | - | $b | m_$wn | $k | $l | - | ours | $unit | - | nom | [join $wc ,]\n"
+    foreach c $wc vv [placed $p $v $others] { dict lappend wvals [list $b $c] "m_$wn $vv" }
+    return $id
+}
+proc wresults {runtimes} {
+    file delete -force [file join $::BUILD results tsw_b] [file join $::BUILD results tsn_b]
+    dict for {k ls} $::wvals {
+        lassign $k b c
+        spit [result_file $b $c] "[join $ls \n]\n_runtime_s [dict get $runtimes $c]\n_form full\n"
+    }
+}
+proc spit {f t} { file mkdir [file dirname $f]; set fh [open $f w]; puts -nonewline $fh $t; close $fh }
+set wtbl $shdr; set wvals [dict create]; set wn 0; set wwant {}
+# per kind and side (over_corners.tsv): unequal values, one just past, just inside
+foreach r [read_table [file join $cases over_corners.tsv]] {
+    foreach key {kind limit others value meets shown alone} { set $key [dict get $r $key] }
+    foreach p {0 1 2} {
+        set c [lindex $wc $p]
+        set id [wrow tsw_b $kind $limit V $p $value $others]
+        lappend wwant "$kind $limit: $value at $c ([expr {$p + 1}] of 3)[expr {$meets ? { meets it} : { fails the row}}]" \
+            [format {| %s | gate case | %s | %s | %s %s V | %s} $id [expr {$shown eq "first" ? [lindex $wc 0] : $c}] \
+                [format %.5g $value] $kind $limit [expr {$meets ? "+" : "-"}]] [expr {$meets ? "| met |" : "| FAIL |"}]
+    }
+}
+spit [file join $swdir spec.tsv] $wtbl
+set env(FLOW_SPEC_TABLES) [file join $swdir spec.tsv]
+set wout [file join $swdir tsw.md]
+foreach p {0 1 2} {
+    set rt [dict create]
+    foreach c $wc t [placed $p 50 {30 20}] { dict set rt $c $t }
+    wresults $rt
+    lassign [run tclsh $sr tsw -out $wout -commit abc1234] c o
+    set md [expr {[file exists $wout] ? [slurp $wout] : ""}]
+    check "report tsw: exit 0 (longest run in place [expr {$p + 1}])" [expr {$c == 0}] "exit $c: $o"
+    check "report tsw: the longest run, in place [expr {$p + 1}] of 3, is named" \
+        [regexp "\\| runs with a result \\| 3 of 3; sum of their run times 100 s, longest 50 s \\(tsw_b @ [lindex $wc $p]\\) \\|" $md] \
+        [lindex [regexp -inline -line {^\| runs with a result .*$} $md] 0]
+    if {$p > 0} continue
+    foreach {what pre word} $wwant {
+        set line [lindex [regexp -inline -line "^\\| [lindex [split $pre { }] 1] \\|.*$" $md] 0]
+        check "report summary, $what" [expr {[string first $pre $line] == 0 && [string first $word $line] > 0}] "want '$pre ... $word': $line"
+    }
+}
+# a count below 0 (unit count, eq 0 and report) and a run time below 0: errors, named, and the script fails
+foreach p {0 1 2} {
+    set wtbl $shdr; set wvals [dict create]; set wn 100
+    set ide [wrow tsn_b eq 0 count $p -1 {0 0}]
+    set idr [wrow tsn_b report - count $p -2 {0 0}]
+    spit [file join $swdir spec_neg.tsv] $wtbl
+    set env(FLOW_SPEC_TABLES) [file join $swdir spec_neg.tsv]
+    set rt [dict create]
+    foreach c $wc t [placed $p -5 {30 20}] { dict set rt $c $t }
+    wresults $rt
+    set c0 [lindex $wc $p]
+    lassign [run tclsh $sr tsw -out $wout -commit abc1234] c o
+    set md [expr {[file exists $wout] ? [slurp $wout] : ""}]
+    set miss {}
+    foreach w [list "$ide @ $c0 (tsn_b): ERROR: a count cannot be negative: '-1'" "$idr @ $c0 (tsn_b): ERROR: a count cannot be negative: '-2'" \
+                   "tsn_b @ $c0: _runtime_s -5 is negative"] {
+        if {[string first $w $o] < 0} { lappend miss $w }
+    }
+    foreach w [list "**ERROR: a count cannot be negative: '-1' is an error, not a figure**" "**ERROR: a count cannot be negative: '-2'" \
+                   "sum of their run times 50 s, longest 30 s" "**ERROR: run time below 0: tsn_b @ $c0 (-5 s)**"] {
+        if {[string first $w $md] < 0} { lappend miss "report: $w" }
+    }
+    check "report: a count below 0 (eq and report rows) and a run time below 0 at $c0 are errors, named; exit 1" \
+        [expr {$c == 1 && $miss eq {}}] "exit $c, missing [list $miss]: $o"
+}
+file delete -force [file join $::BUILD results tsw_b] [file join $::BUILD results tsn_b]
 unset env(FLOW_SPEC_TABLES) env(FLOW_OPEN_TABLE)
 
 # ------------------------------------------------------------ 6. the target end to end (the flow's case decks)

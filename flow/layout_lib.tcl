@@ -131,6 +131,17 @@ proc lf_count_vs_rules {what count nrules nboxes log} {
 }
 # Does a netlist Magic wrote (SPICE text) define .subckt CELL (flow/lvs.tcl, flow/pex.tcl)?
 proc lf_defines_subckt {text cell} { regexp -line -nocase "^\\s*\\.subckt\\s+[regsub -all {\W} $cell {\\&}]\\M" $text }
+# The ports (lower case, in order) of .subckt CELL in a netlist Magic wrote (continuation lines
+# joined; NAME=VALUE tokens are parameters, not ports); {} when it defines no such cell.
+proc lf_subckt_ports {text cell} {
+    set re "^\\s*\\.subckt\\s+[regsub -all {\W} $cell {\\&}]\\s+(.*)$"
+    foreach l [split [regsub -all {\n\+} $text " "] \n] {
+        if {[regexp -nocase $re $l -> p]} {
+            return [lmap t [regexp -all -inline {\S+} [string tolower $p]] { expr {[string first = $t] >= 0 ? [continue] : $t} }]
+        }
+    }
+    return {}
+}
 
 # ---- netgen's LVS report
 # netgen's whole verdict from its report (the log file of `netgen -batch lvs`) for top cell TOP
@@ -150,7 +161,9 @@ proc lf_defines_subckt {text cell} { regexp -line -nocase "^\\s*\\.subckt\\s+[re
 #     matching may fail to disambiguate symmetries.", "The following cells had property errors:"
 #     or "The following subcells failed to match:" with their cell lines, blank lines;
 #  2. the top cell's section: the last "Subcircuit summary:" before the final result, whose
-#     header names TOP on both sides, with exactly one result line of the forms above and the top
+#     header names TOP on both sides, with exactly one result line of the forms above (a
+#     comparison that matches locally but not globally prints "Netlists do not match." twice,
+#     around "Networks match locally but not globally.": read as one) and the top
 #     cell's pin table ("Subcircuit pins:" with header TOP | TOP, rows "pin | pin", closed by
 #     "Cell pin lists are equivalent." or "Cell pin lists for A and B altered to match." / "do not
 #     match.").  A subcell's "Cell pin lists are equivalent." says nothing of the top cell's pins.
@@ -167,7 +180,10 @@ proc lf_defines_subckt {text cell} { regexp -line -nocase "^\\s*\\.subckt\\s+[re
 #       "unresolved expressions"; their number is property_errors, at least 1 (or the number of
 #       cells listed) when only "Property errors were found.", "... with property errors." or
 #       "The following cells had property errors:" says so.
-proc lf_lvs_verdict {rep top pins} {
+# The top cell's "match with N symmetries" is no match, unless SYMOK (flow/lvs.tcl's per-device
+# pass, where parallel fingers are interchangeable): then it is the match (or the property-error
+# kind) netgen resolved it to, when no "Networks match locally but not globally." follows.
+proc lf_lvs_verdict {rep top pins {symok 0}} {
     set lines [split [string map [list \r {}] $rep] \n]
     set fi [lsearch -all -regexp $lines {^Final result:}]
     if {[llength $fi] == 0} { error "no 'Final result:' line in netgen's report (truncated, or not a report of netgen's lvs)" }
@@ -217,10 +233,20 @@ proc lf_lvs_verdict {rep top pins} {
     set sec [lrange $lines $si [expr {$i - 1}]]
     set results {}
     foreach l $sec { if {[regexp {^(Circuits|Netlists) (match|do not match)} $l]} { lappend results [string trim $l] } }
+    # a comparison that matches locally but not globally (swapped connections) prints "Netlists do
+    # not match." twice: after the symmetries it could not resolve, and after the nets it lists
+    if {[llength $results] == 2 && [lsort -unique $results] eq {{Netlists do not match.}}
+        && [lsearch -regexp $sec {^\s*Networks match locally but not globally\.$}] >= 0} { set results [lrange $results 0 0] }
     if {[llength $results] != 1} { error "netgen's report: [llength $results] result lines for the top cell $top (one expected): $results" }
     set section [lindex $results 0]
     set skind [lf_lvs_kind $verdict $section]
     if {$skind eq {}} { error "netgen's result for the top cell $top not recognised: '$section'" }
+    # symok: a top cell left with symmetries that netgen then resolved (no "Networks match locally
+    # but not globally." after it) is matched, or of the property-error kind when its line says so
+    if {$symok && [regexp {^(Circuits|Netlists) match with \d+ symmetr} $section]} {
+        if {[lsearch -regexp $sec {Networks match locally but not globally}] >= 0} { set skind nomatch
+        } elseif {[string match "*with property errors." $section]} { set skind prop } else { set skind match }
+    }
     if {$skind eq "prop"} { set marker 1 }
     # the top cell's pin table
     set pi [lsearch -exact $sec "Subcircuit pins:"]

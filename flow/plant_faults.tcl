@@ -3,12 +3,18 @@
 #   tclsh flow/plant_faults.tcl ?-table faults/faults.tsv? ?-only id,id? ?-jobs N? ?-list? ?-dry?
 #   (-dry: prep and edit only, no check; -list: print the table; -control always: run the
 #    clean check in every copy before the edits instead of reusing a fresh one of build/results)
-#   tclsh flow/plant_faults.tcl -edit build/.../file "HOW"   (try edits on a file under build/)
+# Every edit is made in a copy (build/faults/<id>/tree), never in place; the product has no fault
+# switch (no option of the flow or the cells plants a fault).
 #
 # The fault table (faults/faults.tsv, '|'-separated, see its header) has one row per fault:
 #   id | block | status | where | prep | how | check | corner | catch | note
-#   status  active | pending   (pending: the target does not exist yet; listed with its note, not
-#           run, and a failure: counted on the escaped side of the closing line)
+#   status  active | passes | pending
+#           active: the fault must be caught;
+#           passes: an edit inside what the check must accept (e.g. a size 0.5 % off, inside
+#             netgen's 1 % tolerance): the row passes when the catch is NOT met (verdict PASSED,
+#             counted with the caught) and fails when it is (REJECTED, counted as escaped);
+#           pending: the target does not exist yet; listed with its note, not run, and a failure
+#             (counted on the escaped side of the closing line)
 #   where   the file edited, relative to the repo root (a netlist under cells/, or a layout
 #           file the prep benches generate under build/, e.g. build/layout/cp4/cp4.mag)
 #   prep    benches run first in the copy, as bench@corner,bench@corner (- for none); this
@@ -27,8 +33,16 @@
 # Per fault: the repo (without build/ and .git) is copied to build/faults/<id>/tree; the
 # prep benches run there (tree/flow/run_bench.tcl, so ROOT and BUILD are the copy's own), the
 # edits are applied there, then the check bench runs there.  Nothing outside build/faults is
-# touched.  An edit that matches nothing, or leaves the file unchanged, is an ERROR (not a
-# catch); so is a failed prep or a check bench that errors.
+# touched.  Rows with the same list of pre-edit prep benches share a prep template: at the start
+# of every run, one copy per distinct list (build/faults/_prep/<n>/tree) has the list run in it
+# (never reused from an earlier run), and each of those faults copies it, prep output included,
+# instead of running the list itself.  An edit that matches nothing, or leaves the file unchanged,
+# is an ERROR (not a catch); so is a failed prep (a failed template fails each of its faults) or a
+# check bench that errors.
+# Every edited file carries the mark of the fault at its first changed line (mark_netlist,
+# mark_mag below): a comment naming the fault as a deliberate test bug; in a Magic .mag, which has
+# no comment syntax, a label on the comment layer (no extraction, DRC or LVS reads it:
+# tests/test_layout_gates.tcl).
 # The control: before the edits the clean design's figure must NOT be caught.  It is the check
 # bench's result in the main build/results when that is fresh and of the control's form: its _form
 # is short (the control is defined in the short form, whatever BENCH/FORM the check runs), it has
@@ -38,11 +52,12 @@
 # check runs in the copy before the edits; the table's "clean (...)" says which, and why.  A prep, control or check run that
 # does not end within its hang guard (HANG, flow/run_bench.tcl) makes the fault HANG: a machine
 # error, neither caught nor escaped, and a failure.
-# Jobs: FLOW_JOBS (default 2) or -jobs N, a positive integer.
+# Jobs: FLOW_JOBS (default 2) or -jobs N, a positive integer (templates and faults alike).
 # Prints: fault | where | check | verdict | figure or message | seconds, then the pending rows with
-#   their notes, "hang: N ..." when a fault hung, "pending: N ..." when a row is pending, and
-#   "faults: N caught, N escaped" (escaped includes errors, hangs and pending rows) and exits 1
-#   unless every row run is caught and none is pending.
+#   their notes, "hang: N ..." when a fault hung, "pending: N ..." when a row is pending,
+#   "passes rows: ..." when the table has any, and "faults: N caught, N escaped" (caught includes
+#   the passes rows that passed; escaped the errors, hangs, pending and REJECTED rows) and exits 1
+#   unless every active row is caught, every passes row passes and none is pending.
 source [file join [file dirname [info script]] common.tcl]   ;# ROOT BUILD read_table die
 set ::SELF [file normalize [info script]]
 
@@ -169,6 +184,212 @@ proc edit::spice_subckt {text inst name} {
         lset lines $i [join $toks " "]
     }
     return [join $lines \n]
+}
+
+# A parameter value times FACTOR: a number as the product (6 digits), anything else (an
+# expression {e}, a number with a unit suffix, a parameter name) as the expression {(e)*FACTOR}.
+proc edit::times {old f} {
+    if {[string is double -strict $old]} { return [format %.6g [expr {$old * $f}]] }
+    if {[regexp {^\{(.*)\}$} $old -> e]} { set old $e }
+    return "{($old)*$f}"
+}
+proc edit::factor_ok {f} {
+    if {![string is double -strict $f] || $f <= 0} { error "factor '$f' is not a positive number" }
+    if {$f == 1} { error "factor 1 changes nothing" }
+}
+# The value of NAME= on one line (or {}), and the line with it replaced by NEW.
+proc edit::get_kv {line name} {
+    if {[regexp "(?i)(^|\\s)[q $name]\\s*=\\s*(\\{\[^\}\]*\\}|\\S+)" $line -> - v]} { return $v }
+    return {}
+}
+proc edit::set_kv {line name new} {
+    set re "(?i)(^|\\s)([q $name]\\s*=\\s*)(\\{\[^\}\]*\\}|\\S+)"
+    if {![regexp $re $line]} { error "no $name= on '$line'" }
+    regsub $re $line "\\1\\2[regsub -all {[\\&]} $new {\\\\&}]" line
+    return $line
+}
+
+# spice_scale INST NAME FACTOR : multiply parameter NAME of INST by FACTOR (one device's W or L,
+# e.g. 1.015: 1.5 % past netgen's 1 % tolerance).  INST must carry NAME= (on any of its lines).
+proc edit::spice_scale {text inst name factor} {
+    factor_ok $factor
+    set lines [split $text \n]
+    foreach r [find_inst $lines $inst] {
+        lassign $r a b; set done 0
+        for {set i $a} {$i <= $b && !$done} {incr i} {
+            set l [lindex $lines $i]
+            set old [get_kv $l $name]
+            if {$old ne {}} { lset lines $i [set_kv $l $name [times $old $factor]]; set done 1 }
+        }
+        if {!$done} { error "$inst has no $name= to scale" }
+    }
+    join $lines \n
+}
+
+# spice_finger INST NAME FACTOR : split one finger off a multiplied device (m=N on its one line, N a
+# whole number >= 2 or an expression, e.g. {cp_rg_np}): INST keeps N-1 (m, and mult where given),
+# a copy named INST_f1 right after it is the one finger (m=1, mult=1) with NAME times FACTOR.
+proc edit::spice_finger {text inst name factor} {
+    factor_ok $factor
+    set lines [split $text \n]
+    set rs [find_inst $lines $inst]
+    foreach r [lreverse $rs] {
+        lassign $r a b
+        if {$a != $b} { error "$inst spans [expr {$b - $a + 1}] lines (write it on one)" }
+        set l [lindex $lines $a]
+        set m [get_kv $l m]
+        if {$m eq {} || ([string is double -strict $m] && !([string is integer -strict $m] && $m >= 2))} { error "$inst has no m=N with a whole N >= 2 (m='$m')" }
+        set mult [get_kv $l mult]
+        if {$mult ne {} && $mult ne $m} { error "$inst has mult=$mult, not its m=$m" }
+        set less [expr {[string is integer -strict $m] ? $m - 1 : "{([string trim $m {{}}])-1}"}]
+        set keep [set_kv $l m $less]
+        set one [set_kv $l m 1]
+        if {$mult ne {}} { set keep [set_kv $keep mult $less]; set one [set_kv $one mult 1] }
+        set old [get_kv $one $name]
+        if {$old eq {}} { error "$inst has no $name= to scale" }
+        set one [set_kv $one $name [times $old $factor]]
+        set nm [lindex [regexp -all -inline {\S+} $l] 0]
+        regsub {^(\s*)\S+} $one "\\1${nm}_f1" one
+        set lines [lreplace $lines $a $a $keep $one]
+    }
+    join $lines \n
+}
+
+# spice_segment INST NAME N FACTOR : cut a two-terminal device (a resistor: nodes a b, then body
+# and model) into a series chain: INST from a to a new node <INST>_seg with NAME x (N-1)/N, and
+# INST_s1 from that node to b with NAME / N x FACTOR: one segment of N off by FACTOR (the layout
+# draws the device as N segments).  INST on one line.
+proc edit::spice_segment {text inst name n factor} {
+    factor_ok $factor
+    if {![string is integer -strict $n] || $n < 2} { error "segment count '$n' is not a whole number >= 2" }
+    set lines [split $text \n]
+    foreach r [lreverse [find_inst $lines $inst]] {
+        lassign $r a b
+        if {$a != $b} { error "$inst spans [expr {$b - $a + 1}] lines (write it on one)" }
+        set l [lindex $lines $a]
+        set old [get_kv $l $name]
+        if {$old eq {}} { error "$inst has no $name= to cut" }
+        set toks [regexp -all -inline {\S+} $l]
+        if {[llength $toks] < 4 || [string first = [lindex $toks 2]] >= 0} { error "$inst has no two nodes to cut between" }
+        set nm [lindex $toks 0]; set mid "[string tolower $nm]_seg"
+        if {[regexp -nocase "(^|\\s)[q $mid](\\s|$)" $text]} { error "node $mid exists already" }
+        set ex [expr {[regexp {^\{(.*)\}$} $old -> e] ? $e : $old}]
+        set first [lreplace $toks 2 2 $mid]
+        set last [lreplace $toks 1 1 $mid]
+        lset last 0 "${nm}_s1"
+        set first [set_kv [join $first " "] $name "{($ex)*[expr {$n - 1}]/$n}"]
+        set last [set_kv [join $last " "] $name "{($ex)/$n*$factor}"]
+        set lines [lreplace $lines $a $a $first $last]
+    }
+    join $lines \n
+}
+
+# spice_swap SUBCKT PORT_A PORT_B : swap two ports of the .subckt SUBCKT line (continuation lines
+# included): every instance of the cell then connects them the other way round.
+proc edit::spice_swap {text sub pa pb} {
+    if {[string equal -nocase $pa $pb]} { error "swapping $pa with itself changes nothing" }
+    set lines [split $text \n]
+    set a -1
+    for {set i 0} {$i < [llength $lines]} {incr i} {
+        if {[regexp -nocase "^\\s*\\.subckt\\s+[q $sub](\\s|$)" [lindex $lines $i]]} { set a $i; break }
+    }
+    if {$a < 0} { error "subckt $sub not found" }
+    set b $a
+    while {$b + 1 < [llength $lines] && [regexp {^\s*\+} [lindex $lines [expr {$b+1}]]]} { incr b }
+    # the ports: the tokens after the name up to the first NAME=VALUE or params:
+    set pos {}; set params 0
+    for {set i $a} {$i <= $b} {incr i} {
+        set toks [regexp -all -inline {\S+} [lindex $lines $i]]
+        for {set k [expr {$i == $a ? 2 : 0}]} {$k < [llength $toks]} {incr k} {
+            set t [lindex $toks $k]
+            if {$t eq "+"} continue
+            if {[string first = $t] >= 0 || [string equal -nocase $t params:]} { set params 1; break }
+            foreach p [list $pa $pb] { if {[string equal -nocase $t $p]} { dict lappend pos [string tolower $p] [list $i $k] } }
+        }
+        if {$params} break
+    }
+    foreach p [list $pa $pb] {
+        set p [string tolower $p]
+        if {![dict exists $pos $p] || [llength [dict get $pos $p]] != 1} { error "subckt $sub has [expr {[dict exists $pos $p] ? [llength [dict get $pos $p]] : 0}] ports named $p (one needed)" }
+    }
+    lassign [lindex [dict get $pos [string tolower $pa]] 0] ia ka
+    lassign [lindex [dict get $pos [string tolower $pb]] 0] ib kb
+    set ta [regexp -all -inline {\S+} [lindex $lines $ia]]
+    set tb [regexp -all -inline {\S+} [lindex $lines $ib]]
+    set va [lindex $ta $ka]; set vb [lindex $tb $kb]
+    if {$ia == $ib} {
+        lset ta $ka $vb; lset ta $kb $va; lset lines $ia [join $ta " "]
+    } else {
+        lset ta $ka $vb; lset tb $kb $va; lset lines $ia [join $ta " "]; lset lines $ib [join $tb " "]
+    }
+    join $lines \n
+}
+
+# ---------------------------------------------------------------- the mark of a planted edit
+# Every edited file says, at its first changed line, that what follows is a deliberate test bug.
+# A netlist: a comment line inserted before the first changed line (before the line it continues,
+# when that is a '+' line).  A Magic .mag (no comment syntax): a label on the comment layer, which
+# no extraction, DRC or LVS reads (tests/test_layout_gates.tcl holds that on a real cell), written
+# where the first changed line of the cell's body is: in a labels section opened there, the section
+# it interrupts reopened after it.  The body is all but Magic's own header (magic, tech, magscale,
+# timestamp: rewritten on every write) and the checkpaint section (Magic's record of the checked area).
+proc mark_text {id} { return "* FAULT $id: a deliberate test bug planted by flow/plant_faults.tcl (faults/faults.tsv), not the design" }
+proc mark_label {id} { return "FAULT_${id}_deliberate_test_bug_planted_by_flow/plant_faults.tcl" }
+# the index of the first differing line of two line lists ({} when equal)
+proc first_diff {a b} {
+    set n [expr {min([llength $a], [llength $b])}]
+    for {set i 0} {$i < $n} {incr i} { if {[lindex $a $i] ne [lindex $b $i]} { return $i } }
+    expr {[llength $a] == [llength $b] ? {} : $n}
+}
+proc mark_netlist {before after id} {
+    set bl [split $before \n]; set al [split $after \n]
+    set i [first_diff $bl $al]
+    if {$i eq {}} { error "the edits left the file unchanged" }
+    while {$i > 0 && $i < [llength $al] && [regexp {^\s*\+} [lindex $al $i]]} { incr i -1 }
+    join [linsert $al $i [mark_text $id]] \n
+}
+# a .mag's lines with the section each is in, and the index where its body starts
+proc mag_body {lines} {
+    set sec {}; set out {}
+    foreach l $lines {
+        if {[regexp {^<< (\S+) >>$} $l -> s]} { set sec $s }
+        lappend out $sec
+    }
+    return $out
+}
+proc mag_body_lines {lines} {
+    set secs [mag_body $lines]; set out {}
+    foreach l $lines s $secs { if {$s ne {} && $s ne "checkpaint"} { lappend out $l } }
+    return $out
+}
+proc mark_mag {before after id} {
+    set bl [split $before \n]; set al [split $after \n]
+    set ab [mag_body_lines $al]
+    set j [first_diff [mag_body_lines $bl] $ab]
+    if {$j eq {}} { error "the edits left the cell's body unchanged" }
+    # back to the index in the whole file
+    set secs [mag_body $al]; set i -1; set k -1
+    foreach s $secs { incr i; if {$s ne {} && $s ne "checkpaint"} { incr k; if {$k == $j} break } }
+    if {$k < $j} { set i [llength $al] }
+    mark_mag_at $al $i $id
+}
+# The lines of a .mag with the mark written before line index I (returned as text).
+proc mark_mag_at {al i id} {
+    set secs [mag_body $al]
+    # a changed line inside a use block (use, timestamp, transform, box) or a port line: mark before
+    # the use or rlabel line it belongs to
+    while {$i > 0 && $i < [llength $al] && [regexp {^(timestamp|transform|box|array|port) } [lindex $al $i]]} { incr i -1 }
+    # the label sits on the cell's first rectangle of paint (inside its bounding box)
+    set x 0; set y 0
+    foreach l $al s $secs { if {$s ne {} && $s ne "checkpaint" && [regexp {^rect (-?\d+) (-?\d+) } $l -> x y]} break }
+    set ins [list "<< labels >>" "rlabel comment $x $y $x $y 0 [mark_label $id]"]
+    set sec [lindex $secs $i]; set cur [expr {$i < [llength $al] ? [lindex $al $i] : {}}]
+    if {$sec eq "labels" && ![regexp {^<< } $cur]} {
+        set ins [lrange $ins 1 end]
+    } elseif {$sec ne {} && $sec ne "end" && ![regexp {^(<< |use )} $cur]} {
+        lappend ins "<< $sec >>"
+    }
+    join [linsert $al $i {*}$ins] \n
 }
 
 # ---------------------------------------------------------------- layout edits (Magic)
@@ -353,7 +574,7 @@ proc run_bench_in {tree bench corner {form short}} {
 # Apply a row's edits.  Commands go to `where` until an `in FILE` command switches the file
 # (so one fault can edit a cell and the netlist that instantiates it).  Every file touched
 # must change.
-proc apply_edits {tree where cmds} {
+proc apply_edits {tree where cmds id} {
     set groups [list $where {}]
     foreach c $cmds {
         if {[lindex $c 0] eq "in"} {
@@ -365,11 +586,11 @@ proc apply_edits {tree where cmds} {
     }
     foreach {file gcmds} $groups {
         if {$gcmds eq {}} { error "no edit commands for $file" }
-        apply_group $tree $file $gcmds
+        apply_group $tree $file $gcmds $id
     }
 }
 
-proc apply_group {tree where cmds} {
+proc apply_group {tree where cmds id} {
     set f [file join $tree $where]
     if {![file exists $f]} { error "target $where does not exist in the copy" }
     set before [slurp $f]
@@ -386,6 +607,7 @@ proc apply_group {tree where cmds} {
         foreach c $net {
             if {[catch {set t [edit::[lindex $c 0] $t {*}[lrange $c 1 end]]} e]} { error "edit '$c': $e" }
         }
+        if {[catch {mark_netlist $before $t $id} t]} { error "$where: $t" }
         spit $f $t
     } else {
         if {[file extension $f] ne ".mag"} { error "Magic edits need a .mag target, not $where" }
@@ -405,8 +627,9 @@ proc apply_group {tree where cmds} {
         if {![string match *FAULTEDIT_END* $out] || [regexp -all {FAULTEDIT_OK} $out] != [llength $mag]} {
             error "Magic did not run all edits (log [file join $dir _fault_edit.log])"
         }
+        if {[catch {mark_mag $before [slurp $f] $id} t]} { error "$where: $t" }
+        spit $f $t
     }
-    if {[slurp $f] eq $before} { error "edits left $where unchanged" }
 }
 
 # Benches whose figures come out of one and the same transient: cp4_load runs its deck through
@@ -498,29 +721,74 @@ proc run_preps {tree list what} {
     return ""
 }
 
-# Run one fault row; returns {verdict message} with verdict caught|escaped|error|hang (a run that
-# did not end within its hang guard: no verdict on the fault).
-proc run_fault {row} {
-    set id [dict get $row id]
-    set dir [file join $::BUILD faults $id]
-    set tree [file join $dir tree]
-    copy_tree $tree
-    set tabs [lsort [glob -nocomplain [file join $tree benches * benches.tsv]]]
-    set ft [file join $tree tests cases faults benches.tsv]
-    if {[file exists $ft]} { lappend tabs $ft }
-    set ::env(FLOW_BENCH_TABLES) $tabs
-    # prep entries run before the edits; an entry written >bench@corner runs after them (a view
-    # derived from the edited file, e.g. the tile's extraction after a bitcell layout edit)
+# A row's prep entries: {pre post}, each a flat list bench corner ...  Entries run before the edits;
+# one written >bench@corner runs after them (a view derived from the edited file, e.g. the tile's
+# extraction after a bitcell layout edit).  A malformed entry is an error.
+proc prep_lists {row} {
     set pre {}; set post {}
     if {[dict get $row prep] ne "-"} {
         foreach p [split [dict get $row prep] ,] {
             set p [string trim $p]
             set after [expr {[string index $p 0] eq ">"}]
-            if {![regexp {^>?([^@]+)@(\S+)$} $p -> pb pc]} { return [list error "prep '$p' is not bench@corner"] }
+            if {![regexp {^>?([^@]+)@(\S+)$} $p -> pb pc]} { error "prep '$p' is not bench@corner" }
             if {$after} { lappend post $pb $pc } else { lappend pre $pb $pc }
         }
     }
-    if {[set e [run_preps $tree $pre "prep"]] ne ""} { return $e }
+    list $pre $post
+}
+# The bench tables of a tree (its own, and the planter's test benches).
+proc tree_tables {tree} {
+    set tabs [lsort [glob -nocomplain [file join $tree benches * benches.tsv]]]
+    set ft [file join $tree tests cases faults benches.tsv]
+    if {[file exists $ft]} { lappend tabs $ft }
+    return $tabs
+}
+# A prep template: one copy of the repository with one list of pre-edit prep benches run in it,
+# made at the start of every run (never kept from an earlier one) for the rows that share the list;
+# each such fault copies it instead of running the list itself.  Returns "" or {error|hang msg}.
+proc make_template {tdir pre} {
+    set tree [file join $tdir tree]
+    copy_tree $tree
+    set ::env(FLOW_BENCH_TABLES) [tree_tables $tree]
+    run_preps $tree $pre "prep"
+}
+# A fault's tree from its template: the template's tree copied whole (build/ with the prep's output
+# included).  Magic writes the folder of a subcell read from another folder into the parent's .mag
+# (use ... <path>), so the template's path in a .mag under build/ becomes the fault tree's.
+proc tree_from_template {tdir tree} {
+    set src [file join $tdir tree]
+    if {![file isdirectory $src]} { error "no prep template $src" }
+    file delete -force $tree
+    file mkdir [file dirname $tree]
+    file copy $src $tree
+    set todo [list [file join $tree build]]
+    while {[llength $todo]} {
+        set todo [lassign $todo d]
+        foreach f [glob -nocomplain -directory $d *] {
+            if {[file isdirectory $f]} { lappend todo $f; continue }
+            if {[file extension $f] ne ".mag"} continue
+            set t [slurp $f]
+            if {[string first $src/ $t] >= 0} { spit $f [string map [list $src/ $tree/] $t] }
+        }
+    }
+}
+
+# Run one fault row (tdir: its prep template, {} when it has no pre-edit prep); returns {verdict
+# message} with verdict caught|escaped|error|hang (a run that did not end within its hang guard:
+# no verdict on the fault).
+proc run_fault {row {tdir {}}} {
+    set id [dict get $row id]
+    set dir [file join $::BUILD faults $id]
+    set tree [file join $dir tree]
+    if {[catch {prep_lists $row} pp]} { return [list error $pp] }
+    lassign $pp pre post
+    if {$tdir ne {}} {
+        if {[catch {tree_from_template $tdir $tree} e]} { return [list error "prep template: $e"] }
+    } else {
+        copy_tree $tree
+    }
+    set ::env(FLOW_BENCH_TABLES) [tree_tables $tree]
+    if {$tdir eq {} && [set e [run_preps $tree $pre "prep"]] ne ""} { return $e }
     set bench [dict get $row check]; set corner [dict get $row corner]; set form short
     # check BENCH/FORM: the faulty copy runs BENCH in that form (cp4_load/fault: enable at 5 uA,
     # then 20 uA, each segment held to the same steady-state test as the short form); the
@@ -557,7 +825,7 @@ proc run_fault {row} {
         lassign $r cc cm
         if {$cc} { return [list error "the clean design is caught too ($csrc: $cm): this fault proves nothing"] }
     }
-    if {[catch {apply_edits $tree [dict get $row where] [split_cmds [dict get $row how]]} e]} {
+    if {[catch {apply_edits $tree [dict get $row where] [split_cmds [dict get $row how]] $id} e]} {
         return [list error "edit did not apply: $e"]
     }
     if {$::dry} { return [list edited "edits applied in $tree"] }
@@ -584,6 +852,8 @@ proc run_fault {row} {
 }
 
 # ---------------------------------------------------------------- main
+# Sourced by a test (tests/test_layout_gates.tcl: the procs above on a scratch copy), it stops here.
+if {[file normalize $::argv0] ne $::SELF} return
 set table [file join $::ROOT faults faults.tsv]
 # jobs: FLOW_JOBS as given (default 2), or -jobs N; either must be a positive integer
 proc jobs_ok {v what} {
@@ -591,7 +861,7 @@ proc jobs_ok {v what} {
     return $v
 }
 set jobs [expr {[info exists ::env(FLOW_JOBS)] ? [jobs_ok $::env(FLOW_JOBS) FLOW_JOBS] : 2}]
-set only {}; set one {}; set listonly 0; set ::dry 0; set editfile {}; set ::control auto
+set only {}; set one {}; set from {}; set tmpl {}; set listonly 0; set ::dry 0; set ::control auto
 set a $argv
 while {[llength $a]} {
     set a [lassign $a k]
@@ -600,36 +870,38 @@ while {[llength $a]} {
         -only  { set a [lassign $a only]; set only [split $only ,] }
         -jobs  { set a [lassign $a jobs]; jobs_ok $jobs -jobs }
         -one   { set a [lassign $a one] }
+        -from  { set a [lassign $a from] }
+        -template { set a [lassign $a tmpl tmplprep] }
         -list  { set listonly 1 }
         -dry   { set ::dry 1 }
         -control { set a [lassign $a ::control]; if {$::control ni {auto always}} { die "-control auto|always" } }
-        -edit  { set a [lassign $a editfile edithow] }
-        default { die "unknown option $k (use -table F -only ids -jobs N -list)" }
+        default { die "unknown option $k (use -table F -only ids -jobs N -list -dry -control auto|always)" }
     }
 }
-if {$editfile ne {}} {
-    # development aid: apply HOW to an existing file under build/ in place (no copy, no check)
-    set ef [file normalize $editfile]
-    if {[string first [file normalize $::BUILD]/ $ef] != 0} { die "-edit only edits files under build/" }
-    if {[catch {apply_edits / [string range $ef 1 end] [split_cmds $edithow]} e]} { puts "edit failed: $e"; exit 1 }
-    puts "edited $ef"; exit 0
+if {$tmpl ne {}} {
+    # child mode: make one prep template, print one machine line
+    set t0 [::tcl::clock::milliseconds]
+    if {[catch {make_template $tmpl $tmplprep} r]} { set r [list error "internal: $r"] }
+    if {$r eq ""} { set r [list ok ""] }
+    puts "FAULTRESULT [list [lindex $r 0] [lindex $r 1] [format %.1f [expr {([::tcl::clock::milliseconds]-$t0)/1000.0}]]]"
+    exit 0
 }
 if {[catch {set rows [read_table $table]} e]} { die $e }
 set need {id block status where prep how check corner catch note}
 set ids {}
 foreach r $rows {
     foreach k $need { if {![dict exists $r $k]} { die "$table:[dict get $r _line]: missing column $k" } }
-    if {[dict get $r status] ni {active pending}} { die "$table:[dict get $r _line]: status must be active or pending" }
+    if {[dict get $r status] ni {active passes pending}} { die "$table:[dict get $r _line]: status must be active, passes or pending" }
     if {[dict get $r id] in $ids} { die "$table: duplicate fault id [dict get $r id]" }
     lappend ids [dict get $r id]
 }
 
 if {$one ne {}} {
-    # child mode: run one fault, print one machine line
+    # child mode: run one fault (from its prep template, -from DIR), print one machine line
     foreach r $rows { if {[dict get $r id] eq $one} { set row $r } }
     if {![info exists row]} { die "no fault $one" }
     set t0 [::tcl::clock::milliseconds]
-    if {[catch {run_fault $row} r]} { set r [list error "internal: $r"] }
+    if {[catch {run_fault $row $from} r]} { set r [list error "internal: $r"] }
     set s [format %.1f [expr {([::tcl::clock::milliseconds]-$t0)/1000.0}]]
     puts "FAULTRESULT [list [lindex $r 0] [lindex $r 1] $s]"
     exit 0
@@ -642,59 +914,117 @@ if {$only ne {}} {
 if {![info exists ::env(PDK_ROOT)]} { die "PDK_ROOT is not set" }
 
 set pending [lmap r $rows { expr {[dict get $r status] eq "pending" ? $r : [continue]} }]
-set active  [lmap r $rows { expr {[dict get $r status] eq "active" ? $r : [continue]} }]
+set active  [lmap r $rows { expr {[dict get $r status] ne "pending" ? $r : [continue]} }]
 if {$listonly} {
     foreach r $rows { puts [format "%-8s %-22s %-10s %s" [dict get $r status] [dict get $r id] [dict get $r check] [dict get $r note]] }
     exit 0
 }
 
-# run the active faults, up to $jobs at a time, each in a child tclsh
+# The jobs: one prep template per distinct pre-edit prep list (build/faults/_prep/<n>), then the
+# faults, each started once its template is made; up to $jobs at a time, each in a child tclsh.
 set T0 [::tcl::clock::milliseconds]
-set queue $active; set running 0; array set result {}
-proc start_next {} {
-    global queue running
-    if {![llength $queue]} return
-    set queue [lassign $queue r]
-    set id [dict get $r id]
-    set ch [open "|tclsh $::SELF -table $::table -control $::control [expr {$::dry ? "-dry" : ""}] -one $id 2>@1" r]
-    fconfigure $ch -blocking 0
-    fileevent $ch readable [list child_out $ch $id]
-    incr running
-    puts "start  $id"
+set queue {}; set tkeys {}; array set tdir {}; array set tdone {}
+foreach r $active {
+    if {[catch {lindex [prep_lists $r] 0} pre] || $pre eq {}} { continue }
+    if {$pre ni $tkeys} {
+        lappend tkeys $pre
+        set tdir($pre) [file join $::BUILD faults _prep [llength $tkeys]]
+        lappend queue [list template $pre]
+    }
 }
-proc child_out {ch id} {
-    global running result
+foreach r $active {
+    set pre {}
+    catch {lindex [prep_lists $r] 0} pre
+    lappend queue [list fault $r [expr {[info exists tdir($pre)] ? $tdir($pre) : {}}] $pre]
+}
+set running 0; array set result {}
+# Start the first job that can run (a template, or a fault whose template is made); returns 0 when
+# none can, 1 when one was started or settled without a run (its template failed).
+proc start_next {} {
+    global queue running tdone result
+    for {set i 0} {$i < [llength $queue]} {incr i} {
+        set j [lindex $queue $i]
+        if {[lindex $j 0] eq "template"} break
+        set pre [lindex $j 3]
+        if {[lindex $j 2] eq {} || [info exists tdone($pre)]} break
+    }
+    if {$i >= [llength $queue]} { return 0 }
+    set queue [lreplace $queue $i $i]
+    if {[lindex $j 0] eq "template"} {
+        set pre [lindex $j 1]
+        set ch [open "|[list tclsh $::SELF -template $::tdir($pre) $pre] 2>@1" r]
+        set tag "prep [file tail $::tdir($pre)]"
+    } else {
+        lassign $j - r td pre
+        set id [dict get $r id]
+        if {$td ne {} && [lindex $tdone($pre) 0] ne "ok"} {
+            # its template failed: the fault fails with it, unrun
+            lassign $tdone($pre) v m s
+            set result($id) [list $v "prep template [file tail $td]: $m" 0]
+            puts [format "done   %-22s %-8s %6ss (prep template failed)" $id $v 0]
+            return 1
+        }
+        set ch [open "|[list tclsh $::SELF -table $::table -control $::control {*}[expr {$::dry ? "-dry" : ""}] -one $id -from $td] 2>@1" r]
+        set tag $id
+    }
+    fconfigure $ch -blocking 0
+    fileevent $ch readable [list child_out $ch $j $tag]
+    incr running
+    puts "start  $tag"
+    return 1
+}
+# start jobs up to $jobs running; when none runs and none can start, the run is over
+proc fill {} {
+    while {$::running < $::jobs && [start_next]} {}
+    if {$::running == 0} { set ::alldone 1 }
+}
+proc child_out {ch job tag} {
+    global running result tdone
     if {[gets $ch line] >= 0} {
-        if {[string match "FAULTRESULT *" $line]} { set result($id) [string range $line 12 end] }
+        if {[string match "FAULTRESULT *" $line]} { set ::last($tag) [string range $line 12 end] }
         return
     }
     if {[eof $ch]} {
         fconfigure $ch -blocking 1
         catch {close $ch}
-        if {![info exists result($id)]} { set result($id) [list error "child process gave no result" 0] }
-        puts [format "done   %-22s %-8s %6ss" $id [lindex $result($id) 0] [lindex $result($id) 2]]
+        set r [expr {[info exists ::last($tag)] ? $::last($tag) : [list error "child process gave no result" 0]}]
+        if {[lindex $job 0] eq "template"} {
+            set tdone([lindex $job 1]) $r
+        } else {
+            set result([dict get [lindex $job 1] id]) $r
+        }
+        puts [format "done   %-22s %-8s %6ss" $tag [lindex $r 0] [lindex $r 2]]
         incr running -1
-        start_next
-        if {$running == 0} { set ::alldone 1 }
+        fill
     }
 }
-if {[llength $active]} {
-    for {set i 0} {$i < $jobs} {incr i} { start_next }
-    vwait ::alldone
+set ::alldone 0
+fill
+if {!$::alldone} { vwait ::alldone }
+# a job left in the queue could never start (cannot happen: templates start first); not silent
+foreach j $queue { if {[lindex $j 0] eq "fault"} { set result([dict get [lindex $j 1] id]) [list error "never started" 0] } }
+foreach pre $tkeys {
+    lassign $tdone($pre) v m s
+    puts [format "prep template %-3s %-8s %6ss  %s" [file tail $tdir($pre)] $v $s [join [lmap {b c} $pre {string cat $b @ $c}] ,]]
 }
 
-set ncaught 0; set nesc 0; set nerr 0; set nedit 0; set nhang 0
+# verdicts: an active row is caught or not; a passes row (an edit inside what the check must accept)
+# passes when not caught and is REJECTED when caught
+set ncaught 0; set nesc 0; set nerr 0; set nedit 0; set nhang 0; set npassed 0; set nrej 0
 puts ""
-puts [format "%-16s | %-54s | %-20s | %-7s | %6s | %s" fault "where planted (edit procedures; full edits in the table)" check verdict "time_s" "figure or message"]
+puts [format "%-16s | %-54s | %-20s | %-8s | %6s | %s" fault "where planted (edit procedures; full edits in the table)" check verdict "time_s" "figure or message"]
 puts [string repeat - 150]
 foreach r $active {
     set id [dict get $r id]
     lassign $result($id) v m s
-    switch -- $v { caught { incr ncaught } escaped { incr nesc } edited { incr nedit } hang { incr nhang } default { incr nerr } }
+    if {[dict get $r status] eq "passes"} {
+        switch -- $v { caught { set v rejected } escaped { set v passed } }
+    }
+    switch -- $v { caught { incr ncaught } escaped { incr nesc } passed { incr npassed } rejected { incr nrej } edited { incr nedit } hang { incr nhang } default { incr nerr } }
     set procs {}; foreach c [split_cmds [dict get $r how]] { set p [lindex $c 0]; if {$p eq "in"} { set p "in [lindex $c 1]" }; if {[lindex $procs end] ne $p} { lappend procs $p } }
     set where "[dict get $r where]: [join $procs {, }]"
     set chk "[dict get $r check]@[dict get $r corner]"
-    puts [format "%-16s | %-54s | %-20s | %-7s | %6s | %s" $id $where $chk [string toupper $v] $s $m]
+    puts [format "%-16s | %-54s | %-20s | %-8s | %6s | %s" $id $where $chk [string toupper $v] $s $m]
 }
 if {[llength $pending]} {
     puts ""
@@ -711,12 +1041,14 @@ if {[llength $pending]} {
 set npend [llength $pending]
 set tot [format %.1f [expr {([::tcl::clock::milliseconds]-$T0)/1000.0}]]
 puts ""
-puts "fault run: ${tot} s wall, [llength $active] run, [llength $pending] pending, $nerr errors, $nhang hang"
+puts "fault run: ${tot} s wall, [llength $active] run, [llength $tkeys] prep templates, [llength $pending] pending, $nerr errors, $nhang hang"
 if {$::dry} { puts "dry run (edits only, no checks): $nedit edited, $nerr errors, $nhang hang"; exit [expr {$nerr + $nhang > 0}] }
 # a fault whose run hung is neither caught nor escaped: a machine error, counted on the escaped
 # side of the closing line (tests/run.tcl reads that line as "N passed, N failed")
 if {$nhang} { puts "hang: $nhang fault[expr {$nhang == 1 ? {} : {s}}] with a run that did not end within its hang guard (not caught, not escaped: a machine error; counted as escaped below)" }
 # a pending row is a fault the checks are not shown to catch: a failure, counted the same way
 if {$npend} { puts "pending: $npend fault row[expr {$npend == 1 ? {} : {s}}] not run ([join [lmap r $pending {dict get $r id}] {, }]; causes in the notes above; counted as escaped below)" }
-puts "faults: $ncaught caught, [expr {$nesc + $nerr + $nhang + $npend}] escaped"
-exit [expr {($nesc + $nerr + $nhang + $npend) > 0}]
+# a passes row did what it must when it passed: counted with the caught; one rejected is a failure
+if {$npassed + $nrej} { puts "passes rows: $npassed passed as they must (counted as caught below), $nrej rejected (the check flags an edit inside its tolerance: counted as escaped below)" }
+puts "faults: [expr {$ncaught + $npassed}] caught, [expr {$nesc + $nerr + $nhang + $npend + $nrej}] escaped"
+exit [expr {($nesc + $nerr + $nhang + $npend + $nrej) > 0}]

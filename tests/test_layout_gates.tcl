@@ -456,6 +456,176 @@ fails "fill DRC, the layout newer than the fill (stale)" "older than the layout"
 file mtime [file join $lbig lg_big.mag] [expr {[clock seconds] - 100}]
 passes "fill DRC, the fill restored" {fill_drc_errors 0 fill_steps 4} [fdrc $fgood]
 
+
+# ================================================================ LVS: the per-device pass, port order, the mark of a layout fault
+# flow/lvs.tcl's second netgen pass (merging off, against spice::per_device's reference), its port
+# order check (lf_subckt_ports), the report forms those bring (real reports kept in
+# tests/cases/layout_gates/: lvs_dev_*_isink.out from isink's per-device pass, clean and with the
+# fault isink_ref_finger; lvs_swap_sram8x8_array.out from the merged pass of sram_ref_swap), and
+# the fault planter's mark on a .mag (flow/plant_faults.tcl mark_mag_at), which must change no
+# extraction, DRC or LVS.
+proc verdict_sym {rep top pins symok} {
+    global work
+    set f [file join $work report_sym.out]; spit $f $rep
+    exec_rc tclsh << "source [list [file join $::ROOT flow layout_lib.tcl]]
+        set fh \[open [list $f]\]; set t \[read \$fh\]; close \$fh
+        if {\[catch {lf_lvs_verdict \$t [list $top] [list $pins] $symok} v\]} { die \$v }
+        puts \"match \[dict get \$v match\] pin \[dict get \$v pin_match\] perr \[dict get \$v property_errors\]\""
+}
+set apins {}
+foreach p {wwl rwl wbl wblb rbl} { for {set i 0} {$i < 8} {incr i} { lappend apins $p$i } }
+lappend apins vdd vss
+set devok [slurp [file join $cases lvs_dev_match_isink.out]]
+foreach {name rep top pins symok want} [list \
+    "per-device pass, clean isink: 13 symmetries resolved, Circuits match uniquely" $devok isink $ipins 1 {match 1 pin 1 perr 0} \
+    "per-device pass, one XCR finger W 2.03 of 8: symmetries with property errors" [slurp [file join $cases lvs_dev_finger_isink.out]] isink $ipins 1 {match 0 pin 1 perr 1} \
+    "merged pass, bitcell rwl/rbl swapped: Networks match locally but not globally, do not match twice" [slurp [file join $cases lvs_swap_sram8x8_array.out]] sram8x8_array $apins 0 {match 0 pin 0 perr 0} \
+] {
+    lassign [verdict_sym $rep $top $pins $symok] c o
+    check "LVS verdict, $name: $want" [expr {$c == 0 && $o eq $want}] "exit $c: $o"
+}
+foreach {name rep top pins symok cause} [list \
+    "merged pass (symmetries not taken): the clean per-device report" $devok isink $ipins 0 "contradicts itself" \
+    "per-device pass, 'Networks match locally but not globally' after the symmetries" \
+        [regsub -line {^(Netlists match with 13 symmetries\.)$} $devok "\\1\n   Networks match locally but not globally."] isink $ipins 1 "contradicts itself" \
+    "'do not match' twice without 'match locally but not globally'" \
+        [regsub -all -line {^   Networks match locally but not globally\.$} [slurp [file join $cases lvs_swap_sram8x8_array.out]] {}] sram8x8_array $apins 0 "2 result lines for the top cell" \
+] {
+    lassign [verdict_sym $rep $top $pins $symok] c o
+    check "LVS verdict, $name: an error" [expr {$c != 0 && [string match "*ERROR: *$cause*" $o]}] "exit $c: $o"
+}
+
+# spice::per_device (flow/spice_lib.tcl) on small decks: the reference devices written as the
+# layout draws them.  A child tclsh reads deck REF, flattens TOP and prints the per-device text
+# against layout netlist LAY.
+proc perdev {ref lay top} {
+    global work
+    set rf [file join $work pd_ref.spice]; spit $rf $ref
+    set lf [file join $work pd_lay.spice]; spit $lf $lay
+    exec_rc tclsh << "source [list [file join $::ROOT flow spice_lib.tcl]]
+        if {\[catch {
+            spice::read_deck [list $rf]
+            set flat \[spice::flatten [list $top]\]
+            set fh \[open [list $lf]\]; set l \[read \$fh\]; close \$fh
+            puts \[spice::per_device \$flat \$l [list $top]\]
+        } e\]} { puts \"ERROR: \$e\"; exit 2 }"
+}
+# the device lines of a netlist as sorted "name nodes.. model w l" (sizes as numbers)
+proc devs {text} {
+    set out {}
+    foreach l [split $text \n] {
+        if {![regexp {^X} $l]} continue
+        set w {}; set len {}
+        regexp -nocase {\mw=(\S+)} $l -> w
+        regexp -nocase {\ml=(\S+)} $l -> len
+        set toks [lmap t [regexp -all -inline {\S+} $l] { expr {[string first = $t] >= 0 ? [continue] : $t} }]
+        lappend out [concat $toks [expr {$w eq {} ? {-} : $w + 0}] [expr {$len + 0}]]
+    }
+    lsort $out
+}
+set n8 sky130_fd_pr__nfet_01v8; set rx sky130_fd_pr__res_xhigh_po_0p35
+set pref ".subckt top a b vss\nXg a b vss vss $n8 W=2 L=1 m=3\nXw a vss vss vss $n8 W=12 L=0.15\nXr a b vss $rx L=60\nXs b vss vss $rx L=20\n.ends top\n"
+set play ".subckt top a b vss\nX0 a b vss vss $n8 w=2 l=1\nX1 a b vss vss $n8 w=2 l=1\nX2 b a vss vss $n8 w=2 l=1\nX3 a vss vss vss $n8 w=6 l=0.15\nX4 vss a vss vss $n8 w=6 l=0.15\nX5 a n1 vss $rx l=20\nX6 n1 n2 vss $rx l=20\nX7 n2 b vss $rx l=20\nX8 b vss vss $rx l=20\n.ends\n"
+lassign [perdev $pref $play top] c o
+set want [lsort [list \
+    [list Xxg.m1 a b vss vss $n8 2 1] [list Xxg.m2 a b vss vss $n8 2 1] [list Xxg.m3 a b vss vss $n8 2 1] \
+    [list Xxw.f1 a vss vss vss $n8 6 0.15] [list Xxw.f2 a vss vss vss $n8 6 0.15] \
+    [list Xxr.s1 a Xxr.s1 vss $rx - 20] [list Xxr.s2 Xxr.s1 Xxr.s2 vss $rx - 20] [list Xxr.s3 Xxr.s2 b vss $rx - 20] [list Xxs b vss vss $rx - 20]]]
+check "per-device reference: m=3 as 3 devices, W 12 as the layout's 2 fingers of 6, L 60 as its chain of 3 segments of 20, L 20 whole" \
+    [expr {$c == 0 && [devs $o] eq $want}] "exit $c: [devs $o]\nwant $want"
+# one finger of the three 1.5 % wide: kept whole at its own size (the pass holds it to the layout's 2)
+lassign [perdev [string map {"W=2 L=1 m=3" "W=2 L=1 m=2\nXg_f1 a b vss vss sky130_fd_pr__nfet_01v8 W=2.03 L=1"} $pref] $play top] c o
+check "per-device reference: a finger of W 2.03 beside two of W 2 stays one device of W 2.03" \
+    [expr {$c == 0 && [lsearch [devs $o] [list Xxg_f1 a b vss vss $n8 2.03 1]] >= 0 && [llength [lsearch -all [devs $o] {Xxg.m*}]] == 2}] "exit $c: [devs $o]"
+# the scope: the same size drawn whole in one place and cut in another (the tile's 340 um resistors,
+# whole in the dividers, 17 x 20 in the regulator): each device cut as the layout cell of its own
+# subcircuit draws it, not by the first fit over the whole top
+set sref ".subckt top a b c vss\nXq b c vss reg\nXp a b vss $rx L=340\n.ends top\n.subckt reg x y vss\nXr x y vss $rx L=340\n.ends reg\n"
+set slay ".subckt reg x y vss\n[join [lmap i {1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17} {string cat "X$i n[expr {$i - 1}] n$i vss $rx l=20"}] \n]\n.ends\n.subckt top a b c vss\nX0 a b vss $rx l=340\nXR b c vss reg\n.ends\n"
+set slay [string map {"X1 n0 " "X1 x " "X17 n16 n17 " "X17 n16 y "} $slay]
+lassign [perdev $sref $slay top] c o
+check "per-device reference: top's L 340 kept whole, the regulator cell's L 340 cut into its 17 segments of 20" \
+    [expr {$c == 0 && [lsearch [devs $o] [list Xxp a b vss $rx - 340]] >= 0 && [llength [lsearch -all -regexp [devs $o] {^Xxq\.xr\.s\d+ .* 20$}]] == 17}] "exit $c: [devs $o]"
+# a layout cell of the same name drawn with other sizes (another block's cell of that name) is no
+# scope: the layout's 'reg' holds one resistor of 170 (taken as the scope, it would cut the
+# regulator's L 340 into 2 x 170); the device is cut against the top's sizes, first in netlist order
+set olay ".subckt reg x y vss\nX1 x y vss $rx l=170\n.ends\n.subckt top a b c vss\nX0 a b vss $rx l=340\n[join [lmap i {1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17} {string cat "XS$i s[expr {$i - 1}] s$i vss $rx l=20"}] \n]\nXR b c vss reg\n.ends\n"
+lassign [perdev $sref $olay top] c o
+check "per-device reference: a layout cell 'reg' with other totals is not the device's scope (cut against the top's sizes)" \
+    [expr {$c == 0 && [lsearch [devs $o] [list Xxq.xr b c vss $rx - 340]] >= 0 && [llength [lsearch -all -regexp [devs $o] {^Xxp\.s\d+ .* 20$}]] == 17}] "exit $c: [devs $o]"
+lassign [perdev [string map {"m=3" "m=2.5"} $pref] $play top] c o
+check "per-device reference: m=2.5 (not a whole count) is an error" [expr {$c != 0 && [string match "*not a whole count*" $o]}] "exit $c: $o"
+lassign [perdev $pref [string map {".subckt top " ".subckt other "} $play] top] c o
+check "per-device reference: an extracted netlist without the cell is an error" [expr {$c != 0 && [string match "*defines no .subckt top*" $o]}] "exit $c: $o"
+
+# lf_subckt_ports: the extracted cell's ports in order
+lassign [exec_rc tclsh << "source [list [file join $::ROOT flow layout_lib.tcl]]
+    puts \[lf_subckt_ports \".subckt sub q\\n.ends\\n.subckt ft_div A b\\n+ m vss par=1\\n.ends\" ft_div\]
+    puts \[llength \[lf_subckt_ports \".subckt other a\" ft_div\]\]"] c o
+check "lf_subckt_ports: continuation joined, lower case, NAME=VALUE dropped; none for a cell not defined" [expr {$c == 0 && $o eq "a b m vss\n0"}] "exit $c: $o"
+
+# end to end on ft_div (real Magic and netgen): both passes and the port order
+passes "LVS of ft_div: per-device pass and port order" {lvs_match 1 lvs_device_match 1 lvs_device_property_errors 0 lvs_port_order 1} [flow {} lvs.tcl lg_div ft_div $ref]
+set refo [file join $work ft_div_order.spice]
+spit $refo [regsub {\.subckt ft_div a b m vss} [slurp $ref] {.subckt ft_div b a m vss}]
+passes "LVS of ft_div against a reference with its ports in another order: pins by name, order held" {lvs_match 0 lvs_pin_match 1 lvs_device_match 1 lvs_port_order 0} [flow {} lvs.tcl lg_div ft_div $refo]
+passes "LVS of ft_div, ports in another order, -port_order report" {lvs_match 1 lvs_port_order 0} [flow {} lvs.tcl lg_div ft_div $refo -port_order report]
+fails "LVS, -port_order neither hold nor report" "-port_order must be hold or report" [flow {} lvs.tcl lg_div ft_div $ref -port_order loose]
+# the per-device pass cannot judge: each way fails the run (stand-in netgen, that pass only)
+foreach {post cause} {
+    exit3     "netgen exited with code 3 (lvs_dev pass"
+    kill      "(lvs_dev pass"
+    noreport  "netgen wrote no report (lvs_dev pass"
+    nodone    "no 'LVS Done.' (lvs_dev pass"
+    errorline "(lvs_dev pass"
+    truncate  "lvs_dev.out)"
+} {
+    fails "LVS, stand-in netgen: per-device pass, then $post" $cause [stand [concat $ng [list LG_NETGEN_PASS=dev LG_NETGEN_POST=$post]] lvs.tcl lg_div ft_div $ref]
+}
+passes "LVS, stand-in netgen: per-device pass with final 'Netlists match uniquely with property errors.'" \
+    {lvs_match 0 lvs_property_errors 0 lvs_device_match 0 lvs_device_property_errors 1} [stand [concat $ng [list LG_NETGEN_PASS=dev LG_NETGEN_POST=propfinal]] lvs.tcl lg_div ft_div $ref]
+passes "LVS, stand-in netgen: merged pass with property errors, per-device pass clean" \
+    {lvs_match 0 lvs_property_errors 1 lvs_device_match 1 lvs_device_property_errors 0} [stand [concat $ng [list LG_NETGEN_PASS=kit LG_NETGEN_POST=propfinal]] lvs.tcl lg_div ft_div $ref]
+
+# the planter's mark on a .mag: a label on the comment layer, written where an edit's first changed
+# line is, changes no extraction, DRC or LVS of the clean cell.  At four places: inside a paint
+# section (the section reopened after it), before a section header, before a use block, inside the
+# labels section.  Each marked ft_div must give the clean cell's extracted netlist, its DRC count and
+# its LVS figures, and its first changed line must be the mark's.
+proc extracted {} { regsub -all -line {^\*.*\n} [slurp [file join $::BUILD lvs lg_div ft_div lay.spice]] {} }
+proc results {o} { lsort [regexp -all -inline -line {^RESULT \S+ \S+$} $o] }
+restore_div
+lassign [flow {} lvs.tcl lg_div ft_div $ref] c0 lvs0
+set ext0 [extracted]
+lassign [flow {} drc.tcl lg_div ft_div] c1 drc0
+check "clean ft_div: LVS and DRC run" [expr {$c0 == 0 && $c1 == 0 && [regexp -line {^RESULT lvs_match 1$} $lvs0] && [regexp -line {^RESULT drc_errors 0$} $drc0]}] "$lvs0\n$drc0"
+set mi [interp create]
+$mi eval [list set ::argv0 [file join $work not_the_planter.tcl]]
+$mi eval [list source [file join $::ROOT flow plant_faults.tcl]]
+set dl [split $divmag \n]
+foreach {what re} {
+    "inside a paint section"      {^rect }
+    "before a section header"     {^<< metal1 >>$}
+    "before a use block"          {^use }
+    "inside the labels section"   {^rlabel }
+} {
+    set at [lsearch -regexp $dl $re]
+    if {$what eq "inside a paint section"} { set at [lsearch -regexp [lrange $dl [expr {[lsearch $dl {<< metal1 >>}] + 2}] end] $re]; incr at [expr {[lsearch $dl {<< metal1 >>}] + 2}] }
+    set marked [$mi eval [list mark_mag_at $dl $at lg_mark]]
+    set ml [split $marked \n]
+    set i 0; while {[lindex $ml $i] eq [lindex $dl $i]} { incr i }
+    set firstok [expr {[lindex $ml $i] eq "<< labels >>" || [string match "rlabel comment * FAULT_lg_mark_deliberate_test_bug*" [lindex $ml $i]]}]
+    spit [file join $ldiv ft_div.mag] $marked
+    lassign [flow {} lvs.tcl lg_div ft_div $ref] c lvs1
+    set ext1 [extracted]
+    lassign [flow {} drc.tcl lg_div ft_div] c2 drc1
+    check "the planter's mark on ft_div.mag $what (line $at): first changed line is the mark, extraction, LVS and DRC as the clean cell's" \
+        [expr {$firstok && $c == 0 && $c2 == 0 && $ext1 eq $ext0 && [results $lvs1] eq [results $lvs0] && [results $drc1] eq [results $drc0]}] \
+        "first changed line [lindex $ml $i]; lvs exit $c, drc exit $c2\n[results $lvs1]\n[results $drc1]\n[expr {$ext1 eq $ext0 ? {} : "extracted:\n$ext1"}]"
+}
+interp delete $mi
+restore_div
+
 foreach d [list [file join $::BUILD layout lg_div] [file join $::BUILD layout lg_big] [file join $::BUILD drc lg_div] \
                [file join $::BUILD lvs lg_div] [file join $::BUILD density lg_big] [file join $::BUILD drc fill_lg_big]] {
     file delete -force $d

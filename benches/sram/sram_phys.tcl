@@ -4,9 +4,11 @@
 #   tclsh benches/sram/sram_phys.tcl drc|lvs -corner - -form F -run DIR
 #   drc: builds the layout (cells/sram8x8/sram8x8.tcl), Magic drc(full) on the bitcell tiled 2x2
 #        and on the 8x8 array: RESULT drc_errors_cell, drc_errors_array, cell_area_um2 ...
-#   lvs: netgen LVS (pins and sizes) of bitcell8t and sram8x8_array: RESULT lvs_match_cell,
-#        lvs_match_array; then the C extraction of the array for sram_pex_pattern
-#        (build/pex/sram8x8/sram8x8_array_pex.spice): RESULT pex_caps_array.
+#   lvs: netgen LVS (flow/lvs.tcl: pins, sizes merged and per device, port order) of bitcell8t
+#        and sram8x8_array: RESULT lvs_match_cell, lvs_match_array (and each one's
+#        lvs_property_errors_<n>, lvs_device_property_errors_<n>), RESULT lvs_match: 1 only when
+#        every cell matches (one cell failing fails it); then the C extraction of the array for
+#        sram_pex_pattern (build/pex/sram8x8/sram8x8_array_pex.spice): RESULT pex_caps_array.
 set root [file normalize [file join [file dirname [info script]] .. ..]]
 set what [lindex $argv 0]
 proc step {args} {
@@ -39,13 +41,17 @@ switch -- $what {
         }
     }
     lvs {
+        set all 1
         foreach {c ref n} [list bitcell8t $root/cells/bitcell8t/bitcell8t.spice cell \
                                 sram8x8_array $root/benches/sram/lvs_array.spice array] {
             set o [step $root/flow/lvs.tcl sram8x8 $c $ref]
             puts [regsub -all -line {^RESULT} $o {  sub}]
             puts "RESULT lvs_match_$n [res $o lvs_match]"
             puts "RESULT lvs_property_errors_$n [res $o lvs_property_errors]"
+            puts "RESULT lvs_device_property_errors_$n [res $o lvs_device_property_errors]"
+            if {[res $o lvs_match] != 1} { set all 0 }
         }
+        puts "RESULT lvs_match $all"
         set o [step $root/flow/pex.tcl sram8x8 sram8x8_array]
         puts [regsub -all -line {^RESULT} $o {  sub}]
         puts "RESULT pex_caps_array [res $o pex_caps]"

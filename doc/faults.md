@@ -3,10 +3,12 @@
 `tclsh flow/plant_faults.tcl` (also `make faults`, and stage "planted faults" of `make test`)
 plants each fault of `faults/faults.tsv` in a copy of the repository and runs the one check that
 must catch it. It ends with `faults: N caught, N escaped` and exits 0 only if every active row is
-caught. An edit that matches nothing or changes nothing, a failed prep step, a check bench that
-errors, or an unknown spec row counts as an error. A prep, control or check run that outlasts its
-hang guard (flow/run_bench.tcl) is a HANG, reported on its own `hang:` line. Errors and hangs are
-counted as escaped, never as caught.
+caught and every `passes` row passes (below). An edit that matches nothing or changes nothing, a
+failed prep step, a check bench that errors, or an unknown spec row counts as an error. A prep,
+control or check run that outlasts its hang guard (flow/run_bench.tcl) is a HANG, reported on its
+own `hang:` line. Errors and hangs are counted as escaped, never as caught.
+Faults exist only in these copies: no option of the flow or the cells plants one, and the
+planter edits nothing in place (it has no option to).
 
 ## How one fault runs
 1. `build/faults/<id>/tree` gets a copy of the repository (everything but `build/` and `.git`).
@@ -15,20 +17,42 @@ counted as escaped, never as caught.
    `FLOW_BENCH_TABLES` is set to the copy's `benches/*/benches.tsv` plus
    `tests/cases/faults/benches.tsv`.
 2. `prep`: benches run first in the copy (e.g. `cp4_layout@-`, which runs
-   `flow/layout.tcl cp4`). This is how the generated layout exists before it is edited. An entry
-   written `>bench@corner` runs after the edits and before the check: a view derived from the
-   edited file, such as the tile's sram8x8 extraction after a bitcell layout edit.
+   `flow/layout.tcl cp4`). This is how the generated layout exists before it is edited. Rows with
+   the same list share a prep template: at the start of every run each distinct list runs once in
+   a copy of its own (`build/faults/_prep/<n>/tree`, made anew in every run from the sources as
+   they are, never reused from an earlier run), and each of its faults copies that tree, prep
+   output included (a subcell path Magic wrote into a `.mag` is moved to the fault's tree). A
+   template that fails fails each of its faults. An entry written `>bench@corner` runs after the
+   edits and before the check, in the fault's own tree: a view derived from the edited file,
+   such as the tile's sram8x8 extraction after a bitcell layout edit.
 3. `how`: the edits, applied to `where` (`in FILE` switches to another file).
-   - Netlist edits are done in Tcl: `spice_pin`, `spice_param`, `spice_dparam`, `text_sub`, and
-     `spice_clone` + `spice_subckt`. The last pair copies a subcircuit under a new name and
-     points one instance at it, so the fault hits one stage, not every instance of the cell.
+   - Netlist edits are done in Tcl: `spice_pin`, `spice_param`, `spice_dparam`, `text_sub`,
+     `spice_clone` + `spice_subckt`, and for LVS faults `spice_scale INST NAME FACTOR` (one
+     device's W or L times a factor), `spice_finger INST NAME FACTOR` (one finger split off an
+     m=N device: N-1 stay, one of NAME x FACTOR), `spice_segment INST NAME N FACTOR` (a resistor
+     cut into a chain whose last of N segments is NAME x FACTOR) and `spice_swap SUBCKT A B` (two
+     ports of a `.subckt` line swapped). `spice_clone` copies a subcircuit under a new name and
+     `spice_subckt` points one instance at it, so the fault hits one instance, not every instance
+     of the cell.
    - Layout edits are done in Magic on the generated `.mag`: `mag_move`, `mag_gencell` (which
      regenerates a kit device in place), `mag_fet_trim` (narrows a flattened FET: nmos, pmos, mvnmos or mvpmos),
      `mag_paint`, `mag_erase`, `mag_bridge` and `mag_cut`. A coordinate is a number in µm or
      an expression over label centres, such as `xb.x-1.2` or `{(xa.x+xb.x)/2}`, so an edit
      follows the generator when sizes change. An edit whose label, instance or shape is
      missing is an error. So is an erase that finds nothing, or an edit that leaves the file
-     unchanged.
+     unchanged (for a `.mag`: its body, Magic's header and checkpaint aside).
+   - Every edited file is marked at its first changed line as a deliberate test bug: a netlist
+     gets the line `* FAULT <id>: a deliberate test bug planted by flow/plant_faults.tcl
+     (faults/faults.tsv), not the design` before that line (before the line a `+` line
+     continues). A Magic `.mag` has no comment syntax: at its first changed line of the body
+     (after Magic's header lines and checkpaint section, which it rewrites on every write) a labels
+     section opens with the label `FAULT_<id>_deliberate_test_bug_planted_by_flow/plant_faults.tcl`
+     on the comment layer at the cell's first paint rectangle, and the section it interrupts
+     reopens after it. No extraction, DRC or LVS reads a comment-layer label:
+     `tests/test_layout_gates.tcl` marks the real ft_div cell in a paint section, before a
+     section header, before a use block and in the labels section and gets the clean cell's
+     extracted netlist, LVS figures and DRC count each time; the self-test checks the mark on
+     every row whose edit applied, and its rows `mark_mag_lvs`/`mark_mag_drc` escape LVS and DRC.
 4. `check` runs at `corner` in the copy. The fault is judged by `catch`:
    - `spec:<id>`: that spec row's own limit, read from `spec/*.tsv`, must fail;
    - `<figure> <op> <number>`: a direct test on a figure;
@@ -39,17 +63,29 @@ counted as escaped, never as caught.
 5. The table shows the figure, the check's own words (the DRC rule, or netgen's property or
    verdict line), the clean design's figure when `build/results` has it, and the time.
 
-`-only id,id`, `-jobs N` (default: FLOW_JOBS, else 2 children), `-list`, `-dry` (prep and edits only),
-`-control always` (run the clean check in every copy), and
-`-edit build/.../file "HOW"` (to try an edit on a generated file while writing a row).
-`tests/cases/faults/selftest.tcl` runs `tests/cases/faults/selftest.tsv`. Every row in that
-table must come out as ERROR or ESCAPED, which shows that the script cannot report a false
-catch.
+`-only id,id`, `-jobs N` (default: FLOW_JOBS, else 2 children), `-list`, `-dry` (prep and edits
+only; to try a row's edits while writing it), `-control always` (run the clean check in every copy).
+
+A row's `status` is `active` (the fault must be caught), `passes` (an edit inside what the check
+must accept, e.g. a size 0.5 % off against netgen's 1 % tolerance: the row passes when the catch
+is not met, verdict PASSED, counted with the caught on the closing line; a catch met is REJECTED,
+counted as escaped) or `pending`.
+
+`tests/cases/faults/selftest.tcl` runs `tests/cases/faults/selftest.tsv`, whose last column is the
+verdict each row must get: ERROR for the broken rows (an edit that matches or changes nothing, a
+missing instance, shape, label, prep or spec row, a clean design already caught), ESCAPED for a
+harmless edit, CAUGHT / ESCAPED for the catch terms (bench `ft_terms`, figures a and b from
+`ft_terms.txt`, 1 and 1 clean, limit 1): `a > 1 or b > 1` caught with only a at 1.001 and with
+only b at 1.001, escaped with both at 0.999; `a > 1 and b > 1` escaped with one at 1.001, caught
+with both; the same with `<` (0.999 past, 1.001 inside); PASSED / REJECTED for a `passes` row
+inside / past its limit, and PENDING. It checks the closing count and the mark of every edit.
 
 ## Adding a block
 Add rows to `faults/faults.tsv`; do not add a script. Mark a row `pending` while its target or
 check bench does not exist. The script lists pending rows, and CI fails on any active row that
-cannot run.
+cannot run. A block with LVS gets the rows of "LVS against the reference netlist" (sizes past and inside the
+tolerance, a finger, a segment, a port swap), and a `passes` row beside every fault that sits just
+past a tolerance.
 
 ## Control: the clean design must pass
 Before editing, each fault's catch is evaluated on the clean design. The clean result comes from
@@ -60,7 +96,14 @@ is run in the copy instead. If the clean design is already "caught", the row is 
 shows the clean figure next to the faulty one.
 
 ## The faults and their checks
-27 active rows, no pending ones; all 27 are caught in CI's fault stage (README, faults status).
+96 rows: 70 active, 26 `passes`, no pending ones.  The 27 rows of the schematic, layout and
+self-test faults below were all caught in CI's fault stage (README, faults status); the 69 LVS
+rows against the reference netlists (the last group of the table, `*_ref_*`, next section) and the
+22 layout rows were run with `tclsh flow/plant_faults.tcl -only <their ids>` on two pinned cores
+(FLOW_JOBS=2, the controls from a fresh build/results): 91 of 91 as they must (65 caught, 26
+passed); so were ft_inv_gate and sram_rd_lay (caught: fails_on 64, clean 0, through the tile's
+prep template and its post-edit preps, 238.5 s).  The three cp4 schematic rows (cp4_gate_own,
+cp4_out_min, cp4_pw_vss: fault-form cp4_load transients) were not rerun with the planter's new code.
 
 | block | rows | check |
 |---|---|---|
@@ -70,6 +113,7 @@ shows the clean figure next to the faulty one.
 | sram | sram_rd_lay | sram_pex_pattern at tt_nom_27 on the re-extracted sram8x8 (below) |
 | sram layout | sram_lvs_size, sram_lvs_short, sram_lvs_open, sram_drc_m2 | sram_lvs (bitcell) or ft_sram_drc_cell |
 | isink, amux | four rows each: a narrowed finger, an m3 short, an m3 open, an m3 spacing | isink_lvs/isink_drc, amux_lvs/amux_drc |
+| LVS against the reference | cp4_ref_* (14), wlb_ref_* (12), amux_ref_* (12), isink_ref_* (13), sram_ref_* (9), tile_ref_* (9) | the block's LVS bench on the clean layout, the reference netlist edited (next section) |
 
 The cp4 schematic rows run the fault form of cp4_load (benches/cp4/cp4_load_fault.inc: enable at
 5 uA to 5.5 us, then 20 uA to 8.5 us, each segment held to the short form's steady-state test); their
@@ -158,9 +202,143 @@ The row runs at tt_nom_27 because the clean extracted pattern test fails reads o
 (spec/open.tsv, sram_pex_pat at ss_nom_27 and ss_min_125; issue 21), so a control at ss would
 already be caught; CI runs sram_pex_pattern at tt, where the clean array gives fails_on 0.
 
+## LVS against the reference netlist (`*_ref_*` rows)
+Each of these rows draws the block's layout from the clean netlist (its prep, `*_layout@-` or
+`sram_drc@-`), then edits the fault tree's copy of the netlist LVS reads as its reference
+(cells/..., through benches/*/lvs_ref.spice or benches/sram/lvs_array.spice) and runs the block's
+LVS bench.  Nothing in cells/ is changed for a fault to be caught.  For every block with LVS (cp4's
+cells, wlboost's cells, the bitcell and the array, amux, isink, the tile):
+- one device's W and one device's L at x1.015 and x0.985: caught by the LVS row alone
+  (`lvs_match == 0 and lvs_property_errors > 0`); the same edits at x1.005 and x0.995 are `passes`
+  rows (netgen's tolerance is 1 %: they must match);
+- one finger of a multiplied device and one segment of a resistor chain at x1.015 (isink's XCR,
+  m=8; cp4's regulator pass pfet XMP, m=40, and its soft-start resistor XRSS, drawn as 17
+  segments; wlboost's output MIM cap XCO, m=14, and one unit of its divider; amux's divider
+  segment; isink's ladder segment; the tile's XCR finger and amux segment), with `passes` rows at
+  x1.005: the kit's netgen setup merges parallel devices (w added) and series resistors (l added)
+  before it compares sizes, so the merged pass sees the group's sum, 0.04-0.19 % off, and matches.
+  flow/lvs.tcl's second pass (`lvs_dev`: the kit's setup with `property ... series disable` and
+  `parallel disable` for every device class, against a reference with m=N written as N devices
+  and each device cut into the fingers or segments the layout draws for it, spice::per_device in
+  flow/spice_lib.tcl) compares device by device and reports the 1.49 % (catch
+  `lvs_match == 0 and lvs_device_property_errors > 0`).  The MIM cap finger is seen by both
+  passes: the kit merges capacitors by area, a property Magic does not write, so the merged pass
+  reports `M circuit1: 14 circuit2: 1` beside the width;
+- two ports swapped in a `.subckt` line: in a top cell (cp_stage clka/clkb, amux s0/s1, isink
+  b0/b1, bitcell8t rwl/rbl) netgen matches pins by name and both passes match; flow/lvs.tcl holds
+  the extracted cell's port order to the reference's (post-layout benches instantiate an
+  extracted cell by position) and fails lvs_match on it (`lvs_port_order 0`).  In a subcell
+  (cp_sw in/out, amux_swls d/db, wlb_res x/y, sram8x8 din0/din1) the parent's LVS, which
+  instantiates it by position, fails (pin mismatch, or "Networks match locally but not globally").
+  The tile's own `.subckt` line has no parent and its port order is only reported (below): a swap
+  there is not caught.
+- one cell failing while the other matches (sram_lvs checks the bitcell and the array; its
+  `lvs_match` is 1 only when both match): `sram_ref_cell_only` (the bitcell's XRD W x1.015, the
+  array kept on a clean copy of the cell) and `sram_ref_array_only` (one array cell's XRD W
+  x1.015, the bitcell clean) each fail the row; in the tile, `tile_ref_l_dn` (the amux's XN2 L
+  x0.985, every other cell clean) fails tile_lvs.
+
+Port order: today's layouts write the reference's order for every LVS cell but three, whose
+generators write their own (`lvs_port_order 0` on the clean design): wlb_lv (extracted
+`vdd vss vn en cmpo ..`, reference `vdd vss en cmpo vn ..`), the tile's sram8x8 (extracted
+`vdd vss vboost wwl_in0 rwl_in0 din0 dout0 pcb wwl_in1 ..`, reference
+`wwl_in0 .. wwl_in7 rwl_in0 .. din0 .. pcb dout0 .. vdd vboost vss`) and tile (extracted
+`vdd vss vdda varr pump_en amux_en s0 s1 amux_out iref ..`, reference
+`vdd vdda varr vss pump_en wlb_en trim0 ..`).  Their benches pass `-port_order report`
+(benches/tile/benches.tsv, benches/wlboost/benches.tsv); the sram pattern bench connects the
+extracted sram8x8 by name.  Holding their order needs the generators (cells/) to write the
+netlist's order.
+
+What netgen said (netgen 1.5.321, the kit's sky130A_setup.tcl; the run of `tclsh
+flow/plant_faults.tcl -only <the 69 ids>` on two pinned cores, FLOW_JOBS=2; every row as it must:
+43 caught, 26 passed):
+
+| fault | edit | check | netgen (merged pass lvs / per-device pass lvs_dev; cell: final result, property lines) | figures |
+|---|---|---|---|---|
+| cp4_ref_w_up | `spice_scale cp_sw/XNA W 1.015` | cp4_lvs_stage | cp_stage/lvs: Circuits match uniquely. w circuit1: 2.5 circuit2: 2.5375 (delta=1.49%, cutoff=1%); cp_stage/lvs_dev: Circuits match uniquely. w circuit1: 2.5 circuit2: 2.5375 (delta=1.49%, cutoff=1%) | lvs_match 0, lvs_property_errors 1, lvs_device_match 0, lvs_device_property_errors 1, lvs_port_order 1 |
+| cp4_ref_w_dn | `spice_scale cp_sw/XPA W 0.985` | cp4_lvs_stage | cp_stage/lvs: Top level cell failed pin matching. w circuit1: 2.5 circuit2: 2.4625 (delta=1.51%, cutoff=1%) pin `**Mismatch**`; cp_stage/lvs_dev: Top level cell failed pin matching. w circuit1: 2.5 circuit2: 2.4625 (delta=1.51%, cutoff=1%) pin `**Mismatch**` | lvs_match 0, lvs_property_errors 1, lvs_device_match 0, lvs_device_property_errors 1, lvs_port_order 1 |
+| cp4_ref_l_up | `spice_scale ringosc/XMB0 L 1.015` | cp4_lvs_osc | ringosc/lvs: Circuits match uniquely. l circuit1: 1 circuit2: 1.015 (delta=1.49%, cutoff=1%); ringosc/lvs_dev: Circuits match uniquely. l circuit1: 1 circuit2: 1.015 (delta=1.49%, cutoff=1%) | lvs_match 0, lvs_property_errors 1, lvs_device_match 0, lvs_device_property_errors 1, lvs_port_order 1 |
+| cp4_ref_l_dn | `spice_scale ringosc/XMB1 L 0.985` | cp4_lvs_osc | ringosc/lvs: Circuits match uniquely. l circuit1: 1 circuit2: 0.985 (delta=1.51%, cutoff=1%); ringosc/lvs_dev: Circuits match uniquely. l circuit1: 1 circuit2: 0.985 (delta=1.51%, cutoff=1%) | lvs_match 0, lvs_property_errors 1, lvs_device_match 0, lvs_device_property_errors 1, lvs_port_order 1 |
+| cp4_ref_w_in | `spice_scale cp_sw/XNA W 1.005` | cp4_lvs_stage | cp_stage/lvs: Circuits match uniquely.; cp_stage/lvs_dev: Circuits match uniquely. | lvs_match 1, lvs_property_errors 0, lvs_device_match 1, lvs_device_property_errors 0, lvs_port_order 1 |
+| cp4_ref_w_in2 | `spice_scale cp_sw/XPA W 0.995` | cp4_lvs_stage | cp_stage/lvs: Circuits match uniquely.; cp_stage/lvs_dev: Circuits match uniquely. | lvs_match 1, lvs_property_errors 0, lvs_device_match 1, lvs_device_property_errors 0, lvs_port_order 1 |
+| cp4_ref_l_in | `spice_scale ringosc/XMB0 L 1.005` | cp4_lvs_osc | ringosc/lvs: Circuits match uniquely.; ringosc/lvs_dev: Circuits match uniquely. | lvs_match 1, lvs_property_errors 0, lvs_device_match 1, lvs_device_property_errors 0, lvs_port_order 1 |
+| cp4_ref_l_in2 | `spice_scale ringosc/XMB1 L 0.995` | cp4_lvs_osc | ringosc/lvs: Circuits match uniquely.; ringosc/lvs_dev: Circuits match uniquely. | lvs_match 1, lvs_property_errors 0, lvs_device_match 1, lvs_device_property_errors 0, lvs_port_order 1 |
+| cp4_ref_finger | `spice_finger cp4_clkreg/XMP W 1.015` | cp4_lvs_reg | cp4_clkreg/lvs: Circuits match uniquely.; cp4_clkreg/lvs_dev: Circuits match uniquely. w circuit1: 4 circuit2: 4.06 (delta=1.49%, cutoff=1%) Netlists match with 4 symmetries with property errors. | lvs_match 0, lvs_property_errors 0, lvs_device_match 0, lvs_device_property_errors 1, lvs_port_order 1 |
+| cp4_ref_finger_in | `spice_finger cp4_clkreg/XMP W 1.005` | cp4_lvs_reg | cp4_clkreg/lvs: Circuits match uniquely.; cp4_clkreg/lvs_dev: Circuits match uniquely. Netlists match with 4 symmetries. | lvs_match 1, lvs_property_errors 0, lvs_device_match 1, lvs_device_property_errors 0, lvs_port_order 1 |
+| cp4_ref_segment | `spice_segment cp4_clkreg/XRSS L 17 1.015` | cp4_lvs_reg | cp4_clkreg/lvs: Circuits match uniquely.; cp4_clkreg/lvs_dev: Circuits match uniquely. l circuit1: 20 circuit2: 20.3 (delta=1.49%, cutoff=1%) Netlists match with 4 symmetries with property errors. | lvs_match 0, lvs_property_errors 0, lvs_device_match 0, lvs_device_property_errors 1, lvs_port_order 1 |
+| cp4_ref_segment_in | `spice_segment cp4_clkreg/XRSS L 17 1.005` | cp4_lvs_reg | cp4_clkreg/lvs: Circuits match uniquely.; cp4_clkreg/lvs_dev: Circuits match uniquely. Netlists match with 4 symmetries. | lvs_match 1, lvs_property_errors 0, lvs_device_match 1, lvs_device_property_errors 0, lvs_port_order 1 |
+| cp4_ref_swap_top | `spice_swap cp_stage clka clkb` | cp4_lvs_stage | cp_stage/lvs: Circuits match uniquely.; cp_stage/lvs_dev: Circuits match uniquely. | lvs_match 0, lvs_property_errors 0, lvs_device_match 1, lvs_device_property_errors 0, lvs_port_order 0 |
+| cp4_ref_swap_sub | `spice_swap cp_sw in out` | cp4_lvs_stage | cp_stage/lvs: Top level cell failed pin matching. pin `**Mismatch**`; cp_stage/lvs_dev: Top level cell failed pin matching. pin `**Mismatch**` | lvs_match 0, lvs_property_errors 0, lvs_device_match 0, lvs_device_property_errors 0, lvs_port_order 1 |
+| wlb_ref_w_up | `spice_scale wlb_hv/XPD W 1.015` | wlb_lvs_hv | wlb_hv/lvs: Circuits match uniquely. w circuit1: 4 circuit2: 4.06 (delta=1.49%, cutoff=1%); wlb_hv/lvs_dev: Circuits match uniquely. w circuit1: 4 circuit2: 4.06 (delta=1.49%, cutoff=1%) | lvs_match 0, lvs_property_errors 1, lvs_device_match 0, lvs_device_property_errors 1, lvs_port_order 1 |
+| wlb_ref_w_dn | `spice_scale wlb_comp/XM1 W 0.985` | wlb_lvs_hv | wlb_hv/lvs: Circuits match uniquely. w circuit1: 4 circuit2: 3.94 (delta=1.51%, cutoff=1%); wlb_hv/lvs_dev: Circuits match uniquely. w circuit1: 4 circuit2: 3.94 (delta=1.51%, cutoff=1%) | lvs_match 0, lvs_property_errors 1, lvs_device_match 0, lvs_device_property_errors 1, lvs_port_order 1 |
+| wlb_ref_l_up | `spice_scale wlb_hv/XNR L 1.015` | wlb_lvs_hv | wlb_hv/lvs: Circuits match uniquely. l circuit1: 12 circuit2: 12.18 (delta=1.49%, cutoff=1%); wlb_hv/lvs_dev: Circuits match uniquely. l circuit1: 12 circuit2: 12.18 (delta=1.49%, cutoff=1%) | lvs_match 0, lvs_property_errors 1, lvs_device_match 0, lvs_device_property_errors 1, lvs_port_order 1 |
+| wlb_ref_l_dn | `spice_scale wlb_lv/XNB L 0.985` | wlb_lvs_lv | wlb_lv/lvs: Circuits match uniquely. l circuit1: 2 circuit2: 1.97 (delta=1.51%, cutoff=1%); wlb_lv/lvs_dev: Circuits match uniquely. l circuit1: 2 circuit2: 1.97 (delta=1.51%, cutoff=1%) Netlists match with 8 symmetries with property errors. | lvs_match 0, lvs_property_errors 1, lvs_device_match 0, lvs_device_property_errors 1, lvs_port_order 0 |
+| wlb_ref_w_in | `spice_scale wlb_hv/XPD W 1.005` | wlb_lvs_hv | wlb_hv/lvs: Circuits match uniquely.; wlb_hv/lvs_dev: Circuits match uniquely. | lvs_match 1, lvs_property_errors 0, lvs_device_match 1, lvs_device_property_errors 0, lvs_port_order 1 |
+| wlb_ref_w_in2 | `spice_scale wlb_comp/XM1 W 0.995` | wlb_lvs_hv | wlb_hv/lvs: Circuits match uniquely.; wlb_hv/lvs_dev: Circuits match uniquely. | lvs_match 1, lvs_property_errors 0, lvs_device_match 1, lvs_device_property_errors 0, lvs_port_order 1 |
+| wlb_ref_l_in | `spice_scale wlb_hv/XNR L 1.005` | wlb_lvs_hv | wlb_hv/lvs: Circuits match uniquely.; wlb_hv/lvs_dev: Circuits match uniquely. | lvs_match 1, lvs_property_errors 0, lvs_device_match 1, lvs_device_property_errors 0, lvs_port_order 1 |
+| wlb_ref_l_in2 | `spice_scale wlb_lv/XNB L 0.995` | wlb_lvs_lv | wlb_lv/lvs: Circuits match uniquely.; wlb_lv/lvs_dev: Circuits match uniquely. Netlists match with 8 symmetries. | lvs_match 1, lvs_property_errors 0, lvs_device_match 1, lvs_device_property_errors 0, lvs_port_order 0 |
+| wlb_ref_finger | `spice_finger wlboost/XCO W 1.015` | wlb_lvs | wlboost/lvs: Circuits match uniquely. M circuit1: 14 circuit2: 1 (delta=13, cutoff=0); w circuit1: 45 circuit2: 45.675 (delta=1.49%, cutoff=1%); wlboost/lvs_dev: Circuits match uniquely. w circuit1: 45 circuit2: 45.675 (delta=1.49%, cutoff=1%) Netlists match with 9 symmetries with property errors. | lvs_match 0, lvs_property_errors 3, lvs_device_match 0, lvs_device_property_errors 1, lvs_port_order 1 |
+| wlb_ref_segment | `spice_clone wlb_r1 wlb_r1_f; spice_scale wlb_r1_f/XR L 1.015; spice_clone wlb_r2 wlb_r2_f; spice_subckt wlb_r2_f/X2 wlb_r1_f; spice_subckt wlb_res/XYV2 wlb_r2_f` | wlb_lvs_res | wlb_res/lvs: Circuits match uniquely.; wlb_res/lvs_dev: Circuits match uniquely. l circuit1: 10 circuit2: 10.15 (delta=1.49%, cutoff=1%) | lvs_match 0, lvs_property_errors 0, lvs_device_match 0, lvs_device_property_errors 1, lvs_port_order 1 |
+| wlb_ref_segment_in | `spice_clone wlb_r1 wlb_r1_f; spice_scale wlb_r1_f/XR L 1.005; spice_clone wlb_r2 wlb_r2_f; spice_subckt wlb_r2_f/X2 wlb_r1_f; spice_subckt wlb_res/XYV2 wlb_r2_f` | wlb_lvs_res | wlb_res/lvs: Circuits match uniquely.; wlb_res/lvs_dev: Circuits match uniquely. | lvs_match 1, lvs_property_errors 0, lvs_device_match 1, lvs_device_property_errors 0, lvs_port_order 1 |
+| wlb_ref_swap | `spice_swap wlb_res x y` | wlb_lvs | wlboost/lvs: Netlists do not match.; wlboost/lvs_dev: Netlists do not match. | lvs_match 0, lvs_property_errors 0, lvs_device_match 0, lvs_device_property_errors 0, lvs_port_order 1 |
+| amux_ref_w_up | `spice_scale amux_buf/XP1 W 1.015` | amux_lvs | amux/lvs: Circuits match uniquely. w circuit1: 8 circuit2: 8.12 (delta=1.49%, cutoff=1%); amux/lvs_dev: Circuits match uniquely. w circuit1: 8 circuit2: 8.12 (delta=1.49%, cutoff=1%) | lvs_match 0, lvs_property_errors 1, lvs_device_match 0, lvs_device_property_errors 1, lvs_port_order 1 |
+| amux_ref_w_dn | `spice_scale amux_buf/XN1 W 0.985` | amux_lvs | amux/lvs: Circuits match uniquely. w circuit1: 2 circuit2: 1.97 (delta=1.51%, cutoff=1%); amux/lvs_dev: Circuits match uniquely. w circuit1: 2 circuit2: 1.97 (delta=1.51%, cutoff=1%) | lvs_match 0, lvs_property_errors 1, lvs_device_match 0, lvs_device_property_errors 1, lvs_port_order 1 |
+| amux_ref_l_up | `spice_scale amux_buf/XP1 L 1.015` | amux_lvs | amux/lvs: Circuits match uniquely. l circuit1: 2 circuit2: 2.03 (delta=1.49%, cutoff=1%); amux/lvs_dev: Circuits match uniquely. l circuit1: 2 circuit2: 2.03 (delta=1.49%, cutoff=1%) | lvs_match 0, lvs_property_errors 1, lvs_device_match 0, lvs_device_property_errors 1, lvs_port_order 1 |
+| amux_ref_l_dn | `spice_scale amux_buf/XN2 L 0.985` | amux_lvs | amux/lvs: Circuits match uniquely. l circuit1: 4 circuit2: 3.94 (delta=1.51%, cutoff=1%); amux/lvs_dev: Circuits match uniquely. l circuit1: 4 circuit2: 3.94 (delta=1.51%, cutoff=1%) | lvs_match 0, lvs_property_errors 1, lvs_device_match 0, lvs_device_property_errors 1, lvs_port_order 1 |
+| amux_ref_w_in | `spice_scale amux_buf/XP1 W 1.005` | amux_lvs | amux/lvs: Circuits match uniquely.; amux/lvs_dev: Circuits match uniquely. | lvs_match 1, lvs_property_errors 0, lvs_device_match 1, lvs_device_property_errors 0, lvs_port_order 1 |
+| amux_ref_w_in2 | `spice_scale amux_buf/XN1 W 0.995` | amux_lvs | amux/lvs: Circuits match uniquely.; amux/lvs_dev: Circuits match uniquely. | lvs_match 1, lvs_property_errors 0, lvs_device_match 1, lvs_device_property_errors 0, lvs_port_order 1 |
+| amux_ref_l_in | `spice_scale amux_buf/XP1 L 1.005` | amux_lvs | amux/lvs: Circuits match uniquely.; amux/lvs_dev: Circuits match uniquely. | lvs_match 1, lvs_property_errors 0, lvs_device_match 1, lvs_device_property_errors 0, lvs_port_order 1 |
+| amux_ref_l_in2 | `spice_scale amux_buf/XN2 L 0.995` | amux_lvs | amux/lvs: Circuits match uniquely.; amux/lvs_dev: Circuits match uniquely. | lvs_match 1, lvs_property_errors 0, lvs_device_match 1, lvs_device_property_errors 0, lvs_port_order 1 |
+| amux_ref_segment | `spice_clone amux_div8 amux_div8_f; spice_scale amux_div8_f/XR5 L 1.015; spice_subckt amux/Xdv1 amux_div8_f` | amux_lvs | amux/lvs: Circuits match uniquely.; amux/lvs_dev: Circuits match uniquely. l circuit1: 340 circuit2: 345.1 (delta=1.49%, cutoff=1%) | lvs_match 0, lvs_property_errors 0, lvs_device_match 0, lvs_device_property_errors 1, lvs_port_order 1 |
+| amux_ref_segment_in | `spice_clone amux_div8 amux_div8_f; spice_scale amux_div8_f/XR5 L 1.005; spice_subckt amux/Xdv1 amux_div8_f` | amux_lvs | amux/lvs: Circuits match uniquely.; amux/lvs_dev: Circuits match uniquely. | lvs_match 1, lvs_property_errors 0, lvs_device_match 1, lvs_device_property_errors 0, lvs_port_order 1 |
+| amux_ref_swap_top | `spice_swap amux s0 s1` | amux_lvs | amux/lvs: Circuits match uniquely.; amux/lvs_dev: Circuits match uniquely. | lvs_match 0, lvs_property_errors 0, lvs_device_match 1, lvs_device_property_errors 0, lvs_port_order 0 |
+| amux_ref_swap_sub | `spice_swap amux_swls d db` | amux_lvs | amux/lvs: Top level cell failed pin matching. pin `**Mismatch**`; amux/lvs_dev: Top level cell failed pin matching. pin `**Mismatch**` | lvs_match 0, lvs_property_errors 0, lvs_device_match 0, lvs_device_property_errors 0, lvs_port_order 1 |
+| isink_ref_w_up | `spice_scale isink/XPL W 1.015` | isink_lvs | isink/lvs: Circuits match uniquely. w circuit1: 1 circuit2: 1.015 (delta=1.49%, cutoff=1%); isink/lvs_dev: Circuits match uniquely. w circuit1: 1 circuit2: 1.015 (delta=1.49%, cutoff=1%) Netlists match with 13 symmetries with property errors. | lvs_match 0, lvs_property_errors 1, lvs_device_match 0, lvs_device_property_errors 1, lvs_port_order 1 |
+| isink_ref_w_dn | `spice_scale isink/XD1 W 0.985` | isink_lvs | isink/lvs: Circuits match uniquely. w circuit1: 0.42 circuit2: 0.4137 (delta=1.51%, cutoff=1%); isink/lvs_dev: Circuits match uniquely. w circuit1: 0.42 circuit2: 0.4137 (delta=1.51%, cutoff=1%) Netlists match with 13 symmetries with property errors. | lvs_match 0, lvs_property_errors 1, lvs_device_match 0, lvs_device_property_errors 1, lvs_port_order 1 |
+| isink_ref_l_up | `spice_scale isink/XPL L 1.015` | isink_lvs | isink/lvs: Circuits match uniquely. l circuit1: 1 circuit2: 1.015 (delta=1.49%, cutoff=1%); isink/lvs_dev: Circuits match uniquely. l circuit1: 1 circuit2: 1.015 (delta=1.49%, cutoff=1%) Netlists match with 13 symmetries with property errors. | lvs_match 0, lvs_property_errors 1, lvs_device_match 0, lvs_device_property_errors 1, lvs_port_order 1 |
+| isink_ref_l_dn | `spice_scale isink/XD1 L 0.985` | isink_lvs | isink/lvs: Circuits match uniquely. l circuit1: 8 circuit2: 7.88 (delta=1.51%, cutoff=1%); isink/lvs_dev: Circuits match uniquely. l circuit1: 8 circuit2: 7.88 (delta=1.51%, cutoff=1%) Netlists match with 13 symmetries with property errors. | lvs_match 0, lvs_property_errors 1, lvs_device_match 0, lvs_device_property_errors 1, lvs_port_order 1 |
+| isink_ref_w_in | `spice_scale isink/XPL W 1.005` | isink_lvs | isink/lvs: Circuits match uniquely.; isink/lvs_dev: Circuits match uniquely. Netlists match with 13 symmetries. | lvs_match 1, lvs_property_errors 0, lvs_device_match 1, lvs_device_property_errors 0, lvs_port_order 1 |
+| isink_ref_w_in2 | `spice_scale isink/XD1 W 0.995` | isink_lvs | isink/lvs: Circuits match uniquely.; isink/lvs_dev: Circuits match uniquely. Netlists match with 13 symmetries. | lvs_match 1, lvs_property_errors 0, lvs_device_match 1, lvs_device_property_errors 0, lvs_port_order 1 |
+| isink_ref_l_in | `spice_scale isink/XPL L 1.005` | isink_lvs | isink/lvs: Circuits match uniquely.; isink/lvs_dev: Circuits match uniquely. Netlists match with 13 symmetries. | lvs_match 1, lvs_property_errors 0, lvs_device_match 1, lvs_device_property_errors 0, lvs_port_order 1 |
+| isink_ref_l_in2 | `spice_scale isink/XD1 L 0.995` | isink_lvs | isink/lvs: Circuits match uniquely.; isink/lvs_dev: Circuits match uniquely. Netlists match with 13 symmetries. | lvs_match 1, lvs_property_errors 0, lvs_device_match 1, lvs_device_property_errors 0, lvs_port_order 1 |
+| isink_ref_finger | `spice_finger isink/XCR W 1.015` | isink_lvs | isink/lvs: Circuits match uniquely.; isink/lvs_dev: Circuits match uniquely. w circuit1: 2 circuit2: 2.03 (delta=1.49%, cutoff=1%) Netlists match with 13 symmetries with property errors. | lvs_match 0, lvs_property_errors 0, lvs_device_match 0, lvs_device_property_errors 1, lvs_port_order 1 |
+| isink_ref_finger_in | `spice_finger isink/XCR W 1.005` | isink_lvs | isink/lvs: Circuits match uniquely.; isink/lvs_dev: Circuits match uniquely. Netlists match with 13 symmetries. | lvs_match 1, lvs_property_errors 0, lvs_device_match 1, lvs_device_property_errors 0, lvs_port_order 1 |
+| isink_ref_segment | `spice_scale isink_ladder/XR7 L 1.015` | isink_lvs | isink/lvs: Circuits match uniquely.; isink/lvs_dev: Circuits match uniquely. l circuit1: 340 circuit2: 345.1 (delta=1.49%, cutoff=1%) Netlists match with 13 symmetries with property errors. | lvs_match 0, lvs_property_errors 0, lvs_device_match 0, lvs_device_property_errors 1, lvs_port_order 1 |
+| isink_ref_segment_in | `spice_scale isink_ladder/XR7 L 1.005` | isink_lvs | isink/lvs: Circuits match uniquely.; isink/lvs_dev: Circuits match uniquely. Netlists match with 13 symmetries. | lvs_match 1, lvs_property_errors 0, lvs_device_match 1, lvs_device_property_errors 0, lvs_port_order 1 |
+| isink_ref_swap | `spice_swap isink b0 b1` | isink_lvs | isink/lvs: Circuits match uniquely.; isink/lvs_dev: Circuits match uniquely. Netlists match with 13 symmetries. | lvs_match 0, lvs_property_errors 0, lvs_device_match 1, lvs_device_property_errors 0, lvs_port_order 0 |
+| sram_ref_w_up | `spice_scale bitcell8t/XRD W 1.015` | sram_lvs | bitcell8t/lvs: Circuits match uniquely. w circuit1: 1.68 circuit2: 1.7052 (delta=1.49%, cutoff=1%); bitcell8t/lvs_dev: Circuits match uniquely. w circuit1: 1.68 circuit2: 1.7052 (delta=1.49%, cutoff=1%); sram8x8_array/lvs: Circuits match uniquely. w circuit1: 1.68 circuit2: 1.7052 (delta=1.49%, cutoff=1%); sram8x8_array/lvs_dev: Circuits match uniquely. w circuit1: 1.68 circuit2: 1.7052 (delta=1.49%, cutoff=1%) | lvs_match_cell 0, lvs_property_errors_cell 1, lvs_device_property_errors_cell 1, lvs_match_array 0, lvs_property_errors_array 64, lvs_device_property_errors_array 64, lvs_match 0 |
+| sram_ref_w_dn | `spice_scale bitcell8t/XPG1 W 0.985` | sram_lvs | bitcell8t/lvs: Circuits match uniquely. w circuit1: 2.1 circuit2: 2.0685 (delta=1.51%, cutoff=1%); bitcell8t/lvs_dev: Circuits match uniquely. w circuit1: 2.1 circuit2: 2.0685 (delta=1.51%, cutoff=1%); sram8x8_array/lvs: Circuits match uniquely. w circuit1: 2.1 circuit2: 2.0685 (delta=1.51%, cutoff=1%); sram8x8_array/lvs_dev: Circuits match uniquely. w circuit1: 2.1 circuit2: 2.0685 (delta=1.51%, cutoff=1%) | lvs_match_cell 0, lvs_property_errors_cell 1, lvs_device_property_errors_cell 1, lvs_match_array 0, lvs_property_errors_array 64, lvs_device_property_errors_array 64, lvs_match 0 |
+| sram_ref_l_up | `spice_scale bitcell8t/XRA L 1.015` | sram_lvs | bitcell8t/lvs: Circuits match uniquely. l circuit1: 0.15 circuit2: 0.15225 (delta=1.49%, cutoff=1%); bitcell8t/lvs_dev: Circuits match uniquely. l circuit1: 0.15 circuit2: 0.15225 (delta=1.49%, cutoff=1%); sram8x8_array/lvs: Circuits match uniquely. l circuit1: 0.15 circuit2: 0.15225 (delta=1.49%, cutoff=1%); sram8x8_array/lvs_dev: Circuits match uniquely. l circuit1: 0.15 circuit2: 0.15225 (delta=1.49%, cutoff=1%) | lvs_match_cell 0, lvs_property_errors_cell 1, lvs_device_property_errors_cell 1, lvs_match_array 0, lvs_property_errors_array 64, lvs_device_property_errors_array 64, lvs_match 0 |
+| sram_ref_l_dn | `spice_scale bitcell8t_inv/XPD L 0.985` | sram_lvs | bitcell8t/lvs: Circuits match uniquely. l circuit1: 0.3 circuit2: 0.2955 (delta=1.51%, cutoff=1%); bitcell8t/lvs_dev: Circuits match uniquely. l circuit1: 0.3 circuit2: 0.2955 (delta=1.51%, cutoff=1%); sram8x8_array/lvs: Circuits match uniquely. l circuit1: 0.3 circuit2: 0.2955 (delta=1.51%, cutoff=1%); sram8x8_array/lvs_dev: Circuits match uniquely. l circuit1: 0.3 circuit2: 0.2955 (delta=1.51%, cutoff=1%) | lvs_match_cell 0, lvs_property_errors_cell 2, lvs_device_property_errors_cell 2, lvs_match_array 0, lvs_property_errors_array 128, lvs_device_property_errors_array 128, lvs_match 0 |
+| sram_ref_w_in | `spice_scale bitcell8t/XRD W 1.005` | sram_lvs | bitcell8t/lvs: Circuits match uniquely.; bitcell8t/lvs_dev: Circuits match uniquely.; sram8x8_array/lvs: Circuits match uniquely.; sram8x8_array/lvs_dev: Circuits match uniquely. | lvs_match_cell 1, lvs_property_errors_cell 0, lvs_device_property_errors_cell 0, lvs_match_array 1, lvs_property_errors_array 0, lvs_device_property_errors_array 0, lvs_match 1 |
+| sram_ref_l_in | `spice_scale bitcell8t/XRA L 0.995` | sram_lvs | bitcell8t/lvs: Circuits match uniquely.; bitcell8t/lvs_dev: Circuits match uniquely.; sram8x8_array/lvs: Circuits match uniquely.; sram8x8_array/lvs_dev: Circuits match uniquely. | lvs_match_cell 1, lvs_property_errors_cell 0, lvs_device_property_errors_cell 0, lvs_match_array 1, lvs_property_errors_array 0, lvs_device_property_errors_array 0, lvs_match 1 |
+| sram_ref_cell_only | `spice_clone bitcell8t bitcell8t_a; spice_scale bitcell8t/XRD W 1.015; in cells/sram8x8/sram8x8_array.spice; text_sub {(vdd vss) bitcell8t(\s)} {\1 bitcell8t_a\2}` | sram_lvs | bitcell8t/lvs: Circuits match uniquely. w circuit1: 1.68 circuit2: 1.7052 (delta=1.49%, cutoff=1%); bitcell8t/lvs_dev: Circuits match uniquely. w circuit1: 1.68 circuit2: 1.7052 (delta=1.49%, cutoff=1%); sram8x8_array/lvs: Circuits match uniquely.; sram8x8_array/lvs_dev: Circuits match uniquely. | lvs_match_cell 0, lvs_property_errors_cell 1, lvs_device_property_errors_cell 1, lvs_match_array 1, lvs_property_errors_array 0, lvs_device_property_errors_array 0, lvs_match 0 |
+| sram_ref_array_only | `spice_clone bitcell8t bitcell8t_f; spice_scale bitcell8t_f/XRD W 1.015; in cells/sram8x8/sram8x8_array.spice; spice_subckt sram8x8_array/Xr3c4 bitcell8t_f` | sram_lvs | bitcell8t/lvs: Circuits match uniquely.; bitcell8t/lvs_dev: Circuits match uniquely.; sram8x8_array/lvs: Top level cell failed pin matching. w circuit1: 1.68 circuit2: 1.7052 (delta=1.49%, cutoff=1%) pin `**Mismatch**`; sram8x8_array/lvs_dev: Top level cell failed pin matching. w circuit1: 1.68 circuit2: 1.7052 (delta=1.49%, cutoff=1%) pin `**Mismatch**` | lvs_match_cell 1, lvs_property_errors_cell 0, lvs_device_property_errors_cell 0, lvs_match_array 0, lvs_property_errors_array 1, lvs_device_property_errors_array 1, lvs_match 0 |
+| sram_ref_swap | `spice_swap bitcell8t rwl rbl` | sram_lvs | bitcell8t/lvs: Circuits match uniquely.; bitcell8t/lvs_dev: Circuits match uniquely.; sram8x8_array/lvs: Top level cell failed pin matching. Networks match locally but not globally; pin `**Mismatch**`; sram8x8_array/lvs_dev: Top level cell failed pin matching. Networks match locally but not globally; pin `**Mismatch**` | lvs_match_cell 0, lvs_property_errors_cell 0, lvs_device_property_errors_cell 0, lvs_match_array 0, lvs_property_errors_array 0, lvs_device_property_errors_array 0, lvs_match 0 |
+| tile_ref_w_up | `spice_clone sram_rwldrv sram_rwldrv_f; spice_scale sram_rwldrv_f/XP1 W 1.015; spice_subckt sram8x8/XR3 sram_rwldrv_f` | tile_lvs_sram | sram8x8/lvs: Top level cell failed pin matching. w circuit1: 6.72 circuit2: 6.8208 (delta=1.49%, cutoff=1%) pin `**Mismatch**`; sram8x8/lvs_dev: Top level cell failed pin matching. w circuit1: 3.36 circuit2: 3.4104 (delta=1.49%, cutoff=1%) Netlists match with 80 symmetries with property errors.; pin `**Mismatch**` | lvs_match 0, lvs_property_errors 1, lvs_device_match 0, lvs_device_property_errors 2, lvs_port_order 0 |
+| tile_ref_w_dn | `spice_clone sram_rcol sram_rcol_f; spice_scale sram_rcol_f/XSP W 0.985; spice_subckt sram8x8/XC5 sram_rcol_f` | tile_lvs | tile/lvs: Top level cell failed pin matching. w circuit1: 2.52 circuit2: 2.4822 (delta=1.51%, cutoff=1%) pin `**Mismatch**`; tile/lvs_dev: Top level cell failed pin matching. w circuit1: 2.52 circuit2: 2.4822 (delta=1.51%, cutoff=1%) Netlists match with 117 symmetries with property errors.; pin `**Mismatch**` | lvs_match 0, lvs_property_errors 1, lvs_device_match 0, lvs_device_property_errors 1, lvs_port_order 0 |
+| tile_ref_l_up | `spice_clone sram_rcol sram_rcol_f; spice_scale sram_rcol_f/XPC L 1.015; spice_subckt sram8x8/XC2 sram_rcol_f` | tile_lvs_sram | sram8x8/lvs: Top level cell failed pin matching. l circuit1: 0.15 circuit2: 0.15225 (delta=1.49%, cutoff=1%) pin `**Mismatch**`; sram8x8/lvs_dev: Top level cell failed pin matching. pin `**Mismatch**` | lvs_match 0, lvs_property_errors 1, lvs_device_match 0, lvs_device_property_errors 0, lvs_port_order 0 |
+| tile_ref_l_dn | `spice_scale amux_buf/XN2 L 0.985` | tile_lvs | tile/lvs: Circuits match uniquely. l circuit1: 4 circuit2: 3.94 (delta=1.51%, cutoff=1%); tile/lvs_dev: Circuits match uniquely. l circuit1: 4 circuit2: 3.94 (delta=1.51%, cutoff=1%) Netlists match with 117 symmetries with property errors. | lvs_match 0, lvs_property_errors 1, lvs_device_match 0, lvs_device_property_errors 1, lvs_port_order 0 |
+| tile_ref_w_in | `spice_clone sram_rwldrv sram_rwldrv_f; spice_scale sram_rwldrv_f/XP1 W 1.005; spice_subckt sram8x8/XR3 sram_rwldrv_f` | tile_lvs_sram | sram8x8/lvs: Circuits match uniquely.; sram8x8/lvs_dev: Circuits match uniquely. Netlists match with 80 symmetries. | lvs_match 1, lvs_property_errors 0, lvs_device_match 1, lvs_device_property_errors 0, lvs_port_order 0 |
+| tile_ref_l_in | `spice_scale amux_buf/XN2 L 0.995` | tile_lvs | tile/lvs: Circuits match uniquely.; tile/lvs_dev: Circuits match uniquely. Netlists match with 117 symmetries. | lvs_match 1, lvs_property_errors 0, lvs_device_match 1, lvs_device_property_errors 0, lvs_port_order 0 |
+| tile_ref_finger | `spice_finger isink/XCR W 1.015` | tile_lvs | tile/lvs: Circuits match uniquely.; tile/lvs_dev: Circuits match uniquely. w circuit1: 2 circuit2: 2.03 (delta=1.49%, cutoff=1%) Netlists match with 117 symmetries with property errors. | lvs_match 0, lvs_property_errors 0, lvs_device_match 0, lvs_device_property_errors 1, lvs_port_order 0 |
+| tile_ref_segment | `spice_clone amux_div8 amux_div8_f; spice_scale amux_div8_f/XR5 L 1.015; spice_subckt amux/Xdv1 amux_div8_f` | tile_lvs | tile/lvs: Circuits match uniquely.; tile/lvs_dev: Circuits match uniquely. l circuit1: 340 circuit2: 345.1 (delta=1.49%, cutoff=1%) Netlists match with 117 symmetries with property errors. | lvs_match 0, lvs_property_errors 0, lvs_device_match 0, lvs_device_property_errors 1, lvs_port_order 0 |
+| tile_ref_swap | `spice_swap sram8x8 din0 din1` | tile_lvs | tile/lvs: Netlists do not match. Networks match locally but not globally; tile/lvs_dev: Netlists do not match. Networks match locally but not globally | lvs_match 0, lvs_property_errors 0, lvs_device_match 0, lvs_device_property_errors 0, lvs_port_order 0 |
+
 ## Fault-stage time
 CI's run on a clean clone of 8f7d80a (two pinned cores, two jobs; README, CI time): planted faults
 257 s.  Each row's control reuses build/results from the bench stage where the file exists, so no
-clean check runs twice.  The layout rows are one layout build and one DRC or LVS run each; the cp4
-schematic rows are one fault-form cp4_load/cp4_stress transient each; sram_rd_lay builds the tile
-layout, extracts the tile's sram8x8 before and after the edit and runs one sram_pex_pattern.
+clean check runs twice.  The cp4 schematic rows are one fault-form cp4_load/cp4_stress transient
+each; sram_rd_lay extracts the tile's sram8x8 before and after the edit and runs one
+sram_pex_pattern.  The layout and LVS rows run their prep once per distinct prep list (a prep
+template, copied by each row) and one DRC or LVS run each.
+Measured with `taskset -c 5,6` and FLOW_JOBS=2 on the shared 8-core host, the controls from a fresh
+build/results, `tclsh flow/plant_faults.tcl -only <ids>`:
+- the 22 layout rows of the earlier table (ft_lvs_*, ft_drc_space, cp4/isink/amux/sram layout
+  rows): 53.2 s wall with the planter of 8b80264 (each row ran its own prep), 30.6 s with the prep
+  templates (5 templates);
+- those 22 and the 69 LVS-reference rows: 124.9 s wall (7 templates: ft_layout 0.5 s, cp4_layout
+  6.5 s, isink_layout 2.6 s, amux_layout 2.4 s, sram_drc 2.5 s, wlb_layout 5.3 s, the tile's six
+  layout benches 20.6 s; rows 0.5-1.8 s each for a block cell, 5.1-5.6 s for sram_lvs, 4.6-10.0 s
+  for the tile).  The 69 rows add about 94 s to the stage; the templates take about 23 s off it.
+  A tile row copies a 54 MB tree (the six layouts).

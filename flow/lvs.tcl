@@ -1,6 +1,6 @@
 #!/usr/bin/env tclsh
 # LVS of one layout cell against the hand-written netlist with netgen and the kit setup.
-#   tclsh flow/lvs.tcl <block> <cell> <ref.spice> ?-port_order hold|report?
+#   tclsh flow/lvs.tcl <block> <cell> <ref.spice>
 # 1. Magic extracts build/layout/<block>/<cell>.mag (ext2spice lvs) -> build/lvs/<block>/<cell>/lay.spice
 #    (a cell that could not be read, any Magic error line: an error, flow/layout_lib.tcl
 #    lf_magic, lf_magic_read); the netlist must define .subckt <cell>.
@@ -24,18 +24,18 @@
 #       to the tolerance.  The top cell may be left with symmetries (interchangeable fingers) that
 #       netgen resolves.
 # 4. The extracted cell's port order against the reference's: post-layout benches instantiate an
-#    extracted cell by position.  Held (a difference fails lvs_match) unless -port_order report.
+#    extracted cell by position.  Held: a difference fails lvs_match (there is no option to loosen it).
 # RESULT lvs_match 1 only when both passes give a unique match of the top cell, its pin table equal
-# and complete, no property error anywhere, and the port order is held (or only reported);
+# and complete, no property error anywhere, and the port order is the reference's;
 # RESULT lvs_property_errors N and lvs_pin_match 1|0 (pass a), lvs_device_match 1|0 and
 # lvs_device_property_errors N (pass b), lvs_port_order 1|0, lvs_devices_layout N (devices of the
 # extracted netlist).
 source [file join [file dirname [info script]] layout_lib.tcl]
 source [file join [file dirname [info script]] spice_lib.tcl]
-lassign [lf_args $argv 3 "lvs.tcl <block> <cell> <ref.spice> ?-port_order hold|report?"] pos opts
+lassign [lf_args $argv 3 "lvs.tcl <block> <cell> <ref.spice>"] pos opts
+# run_bench adds -corner, -form and -run; any other option is refused (none loosens the check)
+foreach k [dict keys $opts] { if {$k ni {-corner -form -run}} { die "unknown option $k (usage: lvs.tcl <block> <cell> <ref.spice>)" } }
 lassign $pos block cell ref
-set order [expr {[dict exists $opts -port_order] ? [dict get $opts -port_order] : "hold"}]
-if {$order ni {hold report}} { die "-port_order must be hold or report, not '$order'" }
 if {[file pathtype $ref] ne "absolute"} { set ref [file join $::ROOT $ref] }
 set dir [file join $::BUILD lvs $block $cell]
 file delete -force $dir; file mkdir [file join $dir ext]
@@ -117,14 +117,14 @@ proc netgen_run {tag reff setup symok} {
 set v [netgen_run lvs [file join $dir ref.spice] $kit 0]
 set vd [netgen_run lvs_dev [file join $dir ref_dev.spice] $devsetup 1]
 
-# the extracted cell's port order against the reference's (held unless -port_order report)
+# the extracted cell's port order against the reference's
 set lports [lf_subckt_ports $laytext $cell]
 set inorder [expr {$lports eq [string tolower $pins]}]
 if {!$inorder} { puts "port order: extracted {$lports}, reference {[string tolower $pins]}" }
 
 set ndev 0
 foreach l [split $laytext \n] { if {[regexp {^X\S+ .* sky130_fd_pr__\w+ .*=} $l]} { incr ndev } }
-set match [expr {[dict get $v match] && [dict get $vd match] && ($inorder || $order eq "report")}]
+set match [expr {[dict get $v match] && [dict get $vd match] && $inorder}]
 puts "RESULT lvs_match $match"
 puts "RESULT lvs_property_errors [dict get $v property_errors]"
 puts "RESULT lvs_pin_match [dict get $v pin_match]"

@@ -730,8 +730,7 @@ passes "LVS of ft_div: per-device pass and port order" {lvs_match 1 lvs_device_m
 set refo [file join $work ft_div_order.spice]
 spit $refo [regsub {\.subckt ft_div a b m vss} [slurp $ref] {.subckt ft_div b a m vss}]
 passes "LVS of ft_div against a reference with its ports in another order: pins by name, order held" {lvs_match 0 lvs_pin_match 1 lvs_device_match 1 lvs_port_order 0} [flow {} lvs.tcl lg_div ft_div $refo]
-passes "LVS of ft_div, ports in another order, -port_order report" {lvs_match 1 lvs_port_order 0} [flow {} lvs.tcl lg_div ft_div $refo -port_order report]
-fails "LVS, -port_order neither hold nor report" "-port_order must be hold or report" [flow {} lvs.tcl lg_div ft_div $ref -port_order loose]
+fails "LVS takes no option to loosen the port order" "unknown option -port_order" [flow {} lvs.tcl lg_div ft_div $refo -port_order report]
 # the per-device pass cannot judge: each way fails the run (stand-in netgen, that pass only)
 foreach {post cause} {
     exit3     "netgen exited with code 3 (lvs_dev pass"

@@ -192,6 +192,12 @@ proc cp::logic_cell {cell subckt args} {
     lappend ::CELLS $cell
 }
 
+# cp::portno ORDER N: the port number of N in a cell whose .subckt line lists ORDER (1 = first)
+proc cp::portno {order n} {
+    set i [lsearch -exact $order $n]
+    if {$i < 0} { error "$n is not a port of the netlist's subckt ($order)" }
+    return [expr {$i + 1}]
+}
 # cp::compose <cell> <partA> <partB> <joins>: a logic subckt drawn as two logic cells side by side
 # (made by cp::logic_cell ... -keep/-drop), so that the fast part (the ring of ringosc) is a small
 # cell with short tracks instead of sharing 100 um long channels with the divider.  vdd and vss
@@ -240,18 +246,21 @@ proc cp::compose {cell a b joins {jports {}}} {
         set yl [expr {$yl + 1.5}]
     }
     # ports of the composite: the ports of the parts that are not joined
+    # port numbers: the places in the netlist's .subckt line of the composite (the extracted cell
+    # lists its ports as the netlist does: post-layout benches instantiate it by position, and
+    # flow/lvs.tcl holds the order)
+    set order [spice::ports $cell]
     set risers [dict create]
-    set pn 2
     set ycell [expr {$yl + 0.5}]
-    ml::label vdd metal1 [expr {[lindex $xs 0]-0.25}] [expr {$ytop-0.25}] [expr {[lindex $xs 0]+0.25}] [expr {$ytop+0.25}] 1
-    ml::label vss metal1 [expr {$xa + [dict get $ia xl] + 0.05}] [expr {$ybot-0.25}] [expr {$xa + [dict get $ia xl] + 0.55}] [expr {$ybot+0.25}] 2
+    ml::label vdd metal1 [expr {[lindex $xs 0]-0.25}] [expr {$ytop-0.25}] [expr {[lindex $xs 0]+0.25}] [expr {$ytop+0.25}] [cp::portno $order vdd]
+    ml::label vss metal1 [expr {$xa + [dict get $ia xl] + 0.05}] [expr {$ybot-0.25}] [expr {$xa + [dict get $ia xl] + 0.55}] [expr {$ybot+0.25}] [cp::portno $order vss]
     foreach i [list $ia $ib] x [list $xa $xb] {
         foreach n [dict get $i ports] {
             if {$n in {vdd vss} || $n in $joins} continue
             set rx [expr {$x + [dict get [dict get $i risers] $n]}]
             # extend the port riser to the composite's top so that the parent connects above it
             ml::wire metal3 0.3 $rx [dict get $i ytop] $rx $ycell
-            ml::label $n metal3 [expr {$rx-0.15}] [expr {$ycell-0.6}] [expr {$rx+0.15}] [expr {$ycell}] [incr pn]
+            ml::label $n metal3 [expr {$rx-0.15}] [expr {$ycell-0.6}] [expr {$rx+0.15}] [expr {$ycell}] [cp::portno $order $n]
             dict set risers $n $rx
         }
     }
@@ -260,7 +269,7 @@ proc cp::compose {cell a b joins {jports {}}} {
     foreach n $jports {
         set rx [expr {$xb + [dict get [dict get $ib risers] $n]}]
         ml::wire metal3 0.3 $rx [dict get $yj $n] $rx $ycell
-        ml::label $n metal3 [expr {$rx-0.15}] [expr {$ycell-0.6}] [expr {$rx+0.15}] [expr {$ycell}] [incr pn]
+        ml::label $n metal3 [expr {$rx-0.15}] [expr {$ycell-0.6}] [expr {$rx+0.15}] [expr {$ycell}] [cp::portno $order $n]
         dict set risers $n $rx
     }
     # entry for cp::make_top: vdd/vss tie points are those of part a (joined to b above)

@@ -150,6 +150,15 @@ foreach c $periph {
     dict set ::lab $c $d
 }
 
+# The port number of NET in a cell whose ports are PORTS (the .subckt line's order): its place in
+# that list, so that the extracted cell lists its ports as the netlist does (post-layout benches
+# instantiate an extracted cell by position; flow/lvs.tcl holds the order).  COUNT, the labels made
+# so far, only places the risers.
+proc tl::portno {ports net count} {
+    set i [lsearch -exact $ports $net]
+    if {$i < 0} { error "tile: $net is not a port ($ports)" }
+    return [expr {$i + 1}]
+}
 # tl::assemble cell inst nets ports opts: draw cell from instances placed left to right on one
 # baseline (inst: name cell orientation gap-before ...; the first instance at its own origin),
 # wired by one m4 track per net above them all (nets: net -> {{instance pin} ...}).
@@ -211,7 +220,7 @@ proc tl::assemble {cellname inst nets ports args} {
                 lassign [tl::xf n $ox $oy $c $d] c d
                 set xm [ml::g [expr {($a+$c)/2.0}]]; set ym [ml::g [expr {($b+$d)/2.0}]]
                 ml::wire metal3 0.3 $xm $ym $xm $ycell
-                ml::label $net metal3 [expr {$xm-0.15}] [expr {$ycell-0.6}] [expr {$xm+0.15}] $ycell [incr pn]
+                ml::label $net metal3 [expr {$xm-0.15}] [expr {$ycell-0.6}] [expr {$xm+0.15}] $ycell [tl::portno $ports $net [incr pn]]
                 set yt [expr {$yt + $tp}]
                 continue
             }
@@ -276,13 +285,13 @@ proc tl::assemble {cellname inst nets ports args} {
             ml::wire metal4 $tw [tcl::mathfunc::min {*}$xs] $yt $x2 $yt
         } elseif {[dict get $opt -portmode] eq "pad"} {
             ml::wire metal4 $tw $xl $yt $x2 $yt
-            ml::label $net metal4 $xl [expr {$yt-$tw/2.0}] [expr {$xl+1.0}] [expr {$yt+$tw/2.0}] [incr pn]
+            ml::label $net metal4 $xl [expr {$yt-$tw/2.0}] [expr {$xl+1.0}] [expr {$yt+$tw/2.0}] [tl::portno $ports $net [incr pn]]
         } else {
             set xr [ml::g [expr {$xr0 - 1.0 * $pn}]]
             ml::wire metal4 $tw $xr $yt $x2 $yt
             ml::via3 $xr $yt
             ml::wire metal3 0.3 $xr $yt $xr $ycell
-            ml::label $net metal3 [expr {$xr-0.15}] [expr {$ycell-0.6}] [expr {$xr+0.15}] $ycell [incr pn]
+            ml::label $net metal3 [expr {$xr-0.15}] [expr {$ycell-0.6}] [expr {$xr+0.15}] $ycell [tl::portno $ports $net [incr pn]]
         }
         set yt [expr {$yt + $tp}]
     }

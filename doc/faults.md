@@ -96,8 +96,8 @@ is run in the copy instead. If the clean design is already "caught", the row is 
 shows the clean figure next to the faulty one.
 
 ## The faults and their checks
-96 rows: 70 active, 26 `passes`, no pending ones.  The 27 rows of the schematic, layout and
-self-test faults below were all caught in CI's fault stage (README, faults status); the 69 LVS
+97 rows: 71 active, 26 `passes`, no pending ones.  The 27 rows of the schematic, layout and
+self-test faults below were all caught in CI's fault stage (README, faults status); the 70 LVS
 rows against the reference netlists (the last group of the table, `*_ref_*`, next section) and the
 22 layout rows were run with `tclsh flow/plant_faults.tcl -only <their ids>` on two pinned cores
 (FLOW_JOBS=2, the controls from a fresh build/results): 91 of 91 as they must (65 caught, 26
@@ -230,24 +230,20 @@ cells, wlboost's cells, the bitcell and the array, amux, isink, the tile):
   extracted cell by position) and fails lvs_match on it (`lvs_port_order 0`).  In a subcell
   (cp_sw in/out, amux_swls d/db, wlb_res x/y, sram8x8 din0/din1) the parent's LVS, which
   instantiates it by position, fails (pin mismatch, or "Networks match locally but not globally").
-  The tile's own `.subckt` line has no parent and its port order is only reported (below): a swap
-  there is not caught.
+  The tile's own `.subckt` line has no parent: its LVS holds the port order (`tile_ref_swap_top`).
 - one cell failing while the other matches (sram_lvs checks the bitcell and the array; its
   `lvs_match` is 1 only when both match): `sram_ref_cell_only` (the bitcell's XRD W x1.015, the
   array kept on a clean copy of the cell) and `sram_ref_array_only` (one array cell's XRD W
   x1.015, the bitcell clean) each fail the row; in the tile, `tile_ref_l_dn` (the amux's XN2 L
   x0.985, every other cell clean) fails tile_lvs.
 
-Port order: today's layouts write the reference's order for every LVS cell but three, whose
-generators write their own (`lvs_port_order 0` on the clean design): wlb_lv (extracted
-`vdd vss vn en cmpo ..`, reference `vdd vss en cmpo vn ..`), the tile's sram8x8 (extracted
-`vdd vss vboost wwl_in0 rwl_in0 din0 dout0 pcb wwl_in1 ..`, reference
-`wwl_in0 .. wwl_in7 rwl_in0 .. din0 .. pcb dout0 .. vdd vboost vss`) and tile (extracted
-`vdd vss vdda varr pump_en amux_en s0 s1 amux_out iref ..`, reference
-`vdd vdda varr vss pump_en wlb_en trim0 ..`).  Their benches pass `-port_order report`
-(benches/tile/benches.tsv, benches/wlboost/benches.tsv); the sram pattern bench connects the
-extracted sram8x8 by name.  Holding their order needs the generators (cells/) to write the
-netlist's order.
+Port order: every LVS cell's layout lists its ports in the netlist's order, and flow/lvs.tcl
+holds it (no option loosens it).  The generators number a cell's port labels by their place in the
+netlist's .subckt line (cells/tile/tile.tcl `tl::portno` for the tile and its sram8x8,
+cells/cp4/cp4_logic.tcl `cp::portno` for a composite logic cell such as wlb_lv); only the port
+lines of those .mag files change, no shape (the generated layouts compared line by line), and the
+extracted wlboost and sram8x8 give the same post-layout figures (wlb_pex_reg and sram_pex_pattern
+at tt_nom_27 equal to the CI run on 8b80264).
 
 What netgen said (netgen 1.5.321, the kit's sky130A_setup.tcl; the run of `tclsh
 flow/plant_faults.tcl -only <the 69 ids>` on two pinned cores, FLOW_JOBS=2; every row as it must:
@@ -324,6 +320,7 @@ flow/plant_faults.tcl -only <the 69 ids>` on two pinned cores, FLOW_JOBS=2; ever
 | tile_ref_finger | `spice_finger isink/XCR W 1.015` | tile_lvs | tile/lvs: Circuits match uniquely.; tile/lvs_dev: Circuits match uniquely. w circuit1: 2 circuit2: 2.03 (delta=1.49%, cutoff=1%) Netlists match with 117 symmetries with property errors. | lvs_match 0, lvs_property_errors 0, lvs_device_match 0, lvs_device_property_errors 1, lvs_port_order 0 |
 | tile_ref_segment | `spice_clone amux_div8 amux_div8_f; spice_scale amux_div8_f/XR5 L 1.015; spice_subckt amux/Xdv1 amux_div8_f` | tile_lvs | tile/lvs: Circuits match uniquely.; tile/lvs_dev: Circuits match uniquely. l circuit1: 340 circuit2: 345.1 (delta=1.49%, cutoff=1%) Netlists match with 117 symmetries with property errors. | lvs_match 0, lvs_property_errors 0, lvs_device_match 0, lvs_device_property_errors 1, lvs_port_order 0 |
 | tile_ref_swap | `spice_swap sram8x8 din0 din1` | tile_lvs | tile/lvs: Netlists do not match. Networks match locally but not globally; tile/lvs_dev: Netlists do not match. Networks match locally but not globally | lvs_match 0, lvs_property_errors 0, lvs_device_match 0, lvs_device_property_errors 0, lvs_port_order 0 |
+| tile_ref_swap_top | `spice_swap tile s0 s1` | tile_lvs | tile/lvs: Circuits match uniquely.; tile/lvs_dev: Circuits match uniquely.; port order: extracted `.. s0 s1 ..`, reference `.. s1 s0 ..` | lvs_match 0, lvs_port_order 0 (run alone with `-only tile_ref_swap_top,tile_ref_swap,wlb_ref_swap`: 3 caught) |
 
 ## Fault-stage time
 CI's run on a clean clone of 8f7d80a (two pinned cores, two jobs; README, CI time): planted faults

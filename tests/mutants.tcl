@@ -89,7 +89,7 @@ set ctrl {}
 foreach r $rows {
     set cmd [lindex $r 4]
     if {[dict exists $ctrl $cmd]} continue
-    set d [file join $mdir _control[dict size $ctrl]]
+    set d [file join $mdir _control[pid]_[dict size $ctrl]]   ;# runs of other tables may share build/mutants
     copy_tree $d
     set c [run_test $d $cmd $d.log]
     dict set ctrl $cmd $c

@@ -151,6 +151,48 @@ an error in its log; each has a test in `make test` that removes its input and o
   otherwise the control runs in the copy, and the table says why. A `pending` fault row fails the
   stage (listed on a `pending:` line, counted on the escaped side of `faults: N caught, N escaped`).
 
+## Worst means worst
+Every worst, least or greatest value that is judged, reported or shown (a max or min over devices,
+time, loads, corners, seeds, codes, trim steps, density windows, cells or steps; a worst-corner
+pick; a range; a largest change) has a test on unequal inputs given in both orders, which fails
+when min and max change places or the comparison is turned round; and every check over several
+items has a case with one item just past its limit while the rest pass (each side, each term of
+the verdict; the walker's overstressed device first, middle and last), beside the same case just
+inside, which passes:
+- the overstress walker, the post-layout walk, eq. (1) and the integration check:
+  `tests/test_walker.tcl` (stand-in ngspice, and the generated measure lines run by the real
+  ngspice on a small deck with a spike early, late, negative or before the window);
+- the pump's equation tables, the Cpar table's largest change and largest wire C, the sizing:
+  `tests/test_sizing.tcl`;
+- the spec check (worst corner shown, a report row's range), the verdict, the sign-off report
+  (worst corner, longest run), the datasheets (ranges, worst |err|, plot ranges), density
+  (every limited layer, window and whole layout, each side), fill DRC steps and DRC cells:
+  `tests/test_gates.tcl`, `tests/test_signoff.tcl`, `tests/test_docs_gates.tcl`,
+  `tests/test_layout_gates.tcl`;
+- the benches' own reductions (each deck's `.control` section run by ngspice on a synthetic
+  circuit, the Tcl benches on canned output: ripples, trim steps, Monte Carlo seeds, codes,
+  lobes, switches): `tests/test_bench_reductions.tcl`;
+- the fault planter's catch terms (`A or B`, `A and B`, each side) and LVS over several cells:
+  `tests/cases/faults/selftest.tcl`, `tests/test_layout_gates.tcl`.
+A peak-to-peak, a count or a magnitude below zero is an error, not a figure: `nonneg.tsv` beside a
+bench table (run_bench), `verdict::negative` for rows whose unit is a count (the spec check and the
+sign-off report), and the walkers refuse a negative largest |V|.
+Each reduction is a row of `tests/cases/mutants/*.tsv` (file, the exact text, the text turned
+round, the test that must fail); `make mutants` (tests/mutants.tcl) makes each change in a copy of
+the tree and runs the row's test there (not a stage of `make test`: a test file a row).
+
+LVS (`flow/lvs.tcl`) runs netgen twice: with the kit's setup as it is (1 % tolerance on W and L,
+parallel devices merged by adding W, series resistors by adding L), and with merging off for every
+device class against a reference whose m=N devices are written out and each device cut into the
+fingers or segments the layout draws (`spice::per_device`, flow/spice_lib.tcl), so one finger of
+eight or one segment of a chain is held to the tolerance by itself; and it holds the extracted
+cell's port order to the netlist's (post-layout benches instantiate an extracted cell by
+position; no option loosens it). `lvs_match` is 1 only when both passes match uniquely with no
+property error and the order holds. The fault table holds, per block with LVS, one device's W and
+L at x1.015 and x0.985 (caught), the same at x1.005 / x0.995 (status `passes`: LVS must still
+match), one finger and one segment just past the tolerance, and two ports swapped in a `.subckt`
+line (doc/faults.md).
+
 ## The open list (`spec/open.tsv`)
 `id | corner | measured | limit | cause | tracked`: the figures not yet met, one line per spec row
 and corner. A failing corner listed there is OPEN and does not fail the spec check; a failing

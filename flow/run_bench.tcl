@@ -8,9 +8,10 @@
 # The bench row (benches/<block>/benches.tsv) names the kind:
 #   spice : the deck template gets {{LIB}} {{VDD}} {{TEMP}} {{CORNER}} {{FORM}} {{ROOT}} {{RUN}}
 #           {{BUILD}} {{NSEED}} substituted; never a deck per corner.  The deck prints one line
-#           "RESULT <figure> <value>" per figure.
+#           "RESULT <figure> <vec> = <value>" per figure: ngspice's print at full precision
+#           (echo -n "RESULT <figure> " then print <vec>, numdgt 15; flow/ngprint.tcl).
 #   tcl   : the source is a tclsh script called as: tclsh <script> <args...> -corner C -form F -run DIR
-#           that prints RESULT lines the same way.
+#           that prints "RESULT <figure> <value>" (Tcl, every digit) or passes ngspice's lines through.
 # A figure that cannot be negative (a peak-to-peak, a count, a magnitude |x| or a sigma) is declared
 # in nonneg.tsv beside the bench's table (bench | figure | kind | what; kind peak-to-peak, count or
 # magnitude): such a figure that comes out negative is an ERROR naming it (a max and a min that
@@ -28,6 +29,7 @@
 # writes "HANG <bench> @ <corner>: ...; run folder <dir>" (and _form) and exits 3: a machine error,
 # never a failed figure.
 source [file join [file dirname [info script]] common.tcl]
+source [file join [file dirname [info script]] ngprint.tcl]
 
 set form short
 set args $argv
@@ -138,13 +140,25 @@ if {[regexp -line {^HANG (.*)$} $out -> m]} { hang "inner guard: [string trim $m
 if {[set m [ngspice_error $out]] ne ""} { fail "tool error: $m (log $log)" }
 if {$code != 0} { fail "tool exited with code $code (log $log)" }
 
-# RESULT lines: `RESULT <figure> <number>` and nothing after it, each figure once (the result file
-# is read strictly, flow/common.tcl read_result_file)
+# RESULT lines, each figure once (the result file is read strictly, flow/common.tcl
+# read_result_file).  A figure ngspice prints: `RESULT <figure> <vec> = <number>` at full precision
+# (flow/ngprint.tcl: the deck's `echo -n "RESULT <figure> "` and `print <vec>`, numdgt 15); from a
+# Tcl bench also `RESULT <figure> <number>` (Tcl prints every digit).  A spice deck gives only the
+# first form: its `RESULT <figure> <number>` is ngspice's 6-digit echo, an ERROR.  A token after the
+# value, a value that is not a finite number or not printed at full precision: ERROR.
 set res {}; set got [dict create]
 foreach line [regexp -all -inline -line {^RESULT\M.*$} $out] {
-    if {![regexp {^RESULT\s+(\S+)\s+(\S+)\s*$} $line -> k v]} { fail "RESULT line does not parse (RESULT <figure> <number>): '[string trim $line]' (log $log)" }
+    if {[regexp {^RESULT\s+\S+\s+\S+\s+=} $line]} {
+        if {[catch {ngprint::parse RESULT $line "log $log"} r]} { fail $r }
+        lassign $r k - v
+    } elseif {$kind eq "tcl" && [regexp {^RESULT\s+(\S+)\s+(\S+)\s*$} $line -> k v]} {
+        if {[string index $k 0] ne "_" && $k ni {ERROR HANG} && ![is_number $v]} { fail "figure $k is not a number: '$v' (log $log)" }
+    } elseif {$kind eq "spice" && [regexp {^RESULT\s+(\S+)\s+(\S+)\s*$} $line]} {
+        fail "RESULT line of a spice deck without print: '[string trim $line]' (ngspice's echo keeps 6 digits; the deck prints a figure with echo -n \"RESULT <figure> \" and print <vec>, numdgt 15) (log $log)"
+    } else {
+        fail "RESULT line does not parse (RESULT <figure> <vec> = <number>[expr {$kind eq "tcl" ? " or RESULT <figure> <number>" : ""}]): '[string trim $line]' (log $log)"
+    }
     if {[string index $k 0] eq "_" || $k in {ERROR HANG}} { fail "figure name '$k' is reserved for the result file (log $log)" }
-    if {![is_number $v]} { fail "figure $k is not a number: '$v' (log $log)" }
     if {[dict exists $got $k]} { fail "figure $k reported twice ([dict get $got $k], then $v) (log $log)" }
     dict set got $k $v
     lappend res "$k $v"

@@ -12,10 +12,11 @@
 #    MOSFET or MIM at all, or a listing without its end marker is an ERROR naming it.
 # 2. Measures over the window of the transient (from -win_from seconds to the end) max |Vgs|,
 #    |Vgd|, |Vgb| of every MOSFET, max |Vtop-Vbot| of every MIM and the max reverse voltage of
-#    every junction: one line per device (DEV name vgs vgd vgb; MIM, PS2DN, PW2DN name v), then the
+#    every junction: one line per device and figure, ngspice's print at full precision (DEV name vgs|vgd|vgb
+#    = v; MIM name vtb = v; PS2DN, PW2DN name vrev = v; flow/ngprint.tcl, numdgt 15), then the
 #    end marker line WALKER_END.
 # 3. Holds the run against the listing: every device of the walk reports exactly one line with its
-#    count of finite decimal figures (3 for DEV, 1 for the others).  A missing device, a device
+#    figures, each once, finite and at full precision (vgs vgd vgb for DEV, one for the others).  A missing device, a device
 #    reported twice, a figure that is nan, inf or text, a short line, or a line for a device that is
 #    not in the listing is an ERROR naming the device; so is a log without WALKER_END (the run ended
 #    early), an ngspice exit code other than 0 or an end by a signal (named, with the log).  ngspice
@@ -84,36 +85,46 @@ proc walker::ngrun {deck dir name end} {
     if {$why ne {}} { error "$name: [join $why {; }] (log $base.log, messages $base.err)" }
     return $out
 }
-# The device lines of one run's log (DEV name f f f; MIM, PS2DN, PW2DN name f) held against the
-# walk: EXPECT maps "KIND name" to the count of figures its line carries.  Every device must have
-# exactly one line with that many finite decimal figures; a line for a device not in EXPECT, a
-# device twice, a short line, or a figure that is nan, inf or text is an error naming the device
-# (run label LD, log LOG); so is a negative figure of a DEV or MIM line (a largest |V|: a magnitude
-# below 0 is a broken measure, not a figure; PS2DN and PW2DN carry a signed reverse voltage).
-# Returns "KIND name" -> figures, in the order of the log.
+# The device lines of one run's log held against the walk: EXPECT maps "KIND name" to the list of
+# vectors its lines carry, in order (DEV: vgs vgd vgb; MIM: vtb; PS2DN, PW2DN: vrev).  Each figure is
+# one line `KIND name vec = value` printed at full precision (flow/ngprint.tcl: echo -n "KIND name "
+# then print vec, numdgt 15).  Every device must have exactly one line per vector, each a finite
+# number at full precision; a line for a device or vector not in EXPECT, a figure twice, a missing
+# figure, or a figure that is nan, inf, text or of 6 digits is an error naming the device (run
+# label LD, log LOG); so is a negative figure of a DEV or MIM line (a largest |V|: a magnitude below
+# 0 is a broken measure, not a figure; PS2DN and PW2DN carry a signed reverse voltage).
+# Returns "KIND name" -> figures in the order of EXPECT's vectors, devices in the order of the log.
 proc walker::lines {out expect ld log} {
     set seen [dict create]
     foreach l [regexp -all -inline -line {^(?:DEV|MIM|PS2DN|PW2DN)\M.*$} $out] {
-        set w [regexp -all -inline {\S+} $l]
-        set key [join [lrange $w 0 1] { }]
-        set dev [lindex $w 1]
+        set kind [lindex [regexp -inline {^\S+} $l] 0]
+        if {[catch {ngprint::parse $kind $l "$ld, log $log"} r]} { error $r }
+        lassign $r dev vec v
+        set key "$kind $dev"
         if {![dict exists $expect $key]} { error "$ld: a line for '$dev', a device not in the listing: '$l' (log $log)" }
-        if {[dict exists $seen $key]} { error "$ld: $dev reported twice ($key) (log $log)" }
-        set figs [lrange $w 2 end]
-        if {[llength $figs] != [dict get $expect $key]} {
-            error "$ld: $dev has [llength $figs] figures, [dict get $expect $key] expected: '$l' (log $log)"
-        }
-        foreach v $figs { if {![is_number $v]} { error "$ld: $dev: figure '$v' is not a finite number: '$l' (log $log)" } }
-        if {[lindex $w 0] in {DEV MIM}} {
-            foreach v $figs { if {$v < 0} { error "$ld: $dev: figure '$v' is negative, not a largest |V|: '$l' (log $log)" } }
-        }
-        dict set seen $key $figs
+        if {$vec ni [dict get $expect $key]} { error "$ld: $dev: figure '$vec' is not one of its figures ([dict get $expect $key]): '$l' (log $log)" }
+        if {[dict exists $seen $key $vec]} { error "$ld: $dev reported twice ($key $vec) (log $log)" }
+        if {$kind in {DEV MIM} && $v < 0} { error "$ld: $dev: figure '$v' is negative, not a largest |V|: '$l' (log $log)" }
+        dict set seen $key $vec $v
     }
-    set miss [lmap k [dict keys $expect] { expr {[dict exists $seen $k] ? [continue] : $k} }]
+    set miss {}; set out [dict create]
+    dict for {key vecs} $expect {
+        set lost [lmap x $vecs { expr {[dict exists $seen $key $x] ? [continue] : $x} }]
+        if {$lost ne {}} { lappend miss "$key ([join $lost { }])"; continue }
+    }
     if {$miss ne {}} {
         error "$ld: no line for [llength $miss] of [dict size $expect] devices of the listing: [join [lrange $miss 0 4] {, }][expr {[llength $miss] > 5 ? ", ..." : ""}] (log $log)"
     }
-    return $seen
+    dict for {key figs} $seen {
+        dict set out $key [lmap x [dict get $expect $key] { dict get $figs $x }]
+    }
+    return $out
+}
+# The control lines that measure and print one device's figures: pairs vector expression.
+proc walker::meas {kind nm pairs} {
+    set l {}
+    foreach {vec expr} $pairs { lappend l "let $vec = $expr" {*}[ngprint::lines $kind $nm $vec] }
+    return $l
 }
 if {[file normalize [info script]] ne [file normalize $::argv0]} return
 
@@ -121,6 +132,7 @@ set ROOT [file normalize [file join [file dirname [info script]] ..]]
 array set O {-loads {} -tstop {} -corner tt_nom_27 -form short -run {} -vdd {} -deck {} -short_from {} -win_from 45e-9 -method {} -tmax {} -segs {}}
 foreach {k v} $argv { if {![info exists O($k)]} { puts "ERROR: unknown option $k"; exit 2 }; set O($k) $v }
 source [file join $ROOT flow common.tcl]
+source [file join $ROOT flow ngprint.tcl]
 set c [corners::parse $O(-corner)]
 set FIGS {max_vgs max_vgd max_vgb max_mim_v max_pw2dn_v max_ps2dn_v}
 if {$O(-form) ni {short full fault}} { puts "ERROR: form must be short, full or fault, not '$O(-form)'"; exit 2 }
@@ -248,31 +260,30 @@ puts "walker: [llength $mos] MOSFETs, [llength $mim] MIM sections, [dict size $d
 proc vn {n} { expr {$n eq "0" ? "0" : "v($n)"} }
 set nodes {}
 set meas {}
-# EXPECT: "KIND name" -> number of figures its line must carry
+# EXPECT: "KIND name" -> the vectors its lines must carry (walker::lines)
 set EXPECT [dict create]
 foreach m $mos {
     lassign $m nm t d g s b
     foreach n [list $d $g $s $b] { if {$n ne "0"} { dict set nodes $n 1 } }
-    lappend meas "let a1 = vecmax(win*abs([vn $g]-[vn $s]))" "let a2 = vecmax(win*abs([vn $g]-[vn $d]))" \
-        "let a3 = vecmax(win*abs([vn $g]-[vn $b]))" "echo DEV $nm \$&a1 \$&a2 \$&a3"
-    dict set EXPECT "DEV $nm" 3
+    lappend meas {*}[walker::meas DEV $nm [list vgs "vecmax(win*abs([vn $g]-[vn $s]))"  vgd "vecmax(win*abs([vn $g]-[vn $d]))" vgb "vecmax(win*abs([vn $g]-[vn $b]))"]]
+    dict set EXPECT "DEV $nm" {vgs vgd vgb}
 }
 foreach m $mim {
     lassign $m nm a b
     foreach n [list $a $b] { if {$n ne "0"} { dict set nodes $n 1 } }
-    lappend meas "let a1 = vecmax(win*abs([vn $a]-[vn $b]))" "echo MIM $nm \$&a1"
-    dict set EXPECT "MIM $nm" 1
+    lappend meas {*}[walker::meas MIM $nm [list vtb "vecmax(win*abs([vn $a]-[vn $b]))"]]
+    dict set EXPECT "MIM $nm" vtb
 }
 dict for {key d} $dsub {
     lassign $d nm a k
     foreach n [list $a $k] { if {$n ne "0"} { dict set nodes $n 1 } }
-    lappend meas "let a1 = vecmax(win*([vn $k]-[vn $a]))" "echo PS2DN $nm \$&a1"
-    dict set EXPECT "PS2DN $nm" 1
+    lappend meas {*}[walker::meas PS2DN $nm [list vrev "vecmax(win*([vn $k]-[vn $a]))"]]
+    dict set EXPECT "PS2DN $nm" vrev
 }
 dict for {key v} $pw {
     lassign $v nm b k
-    lappend meas "let a1 = vecmax(win*([vn $k]-[vn $b]))" "echo PW2DN $nm \$&a1"
-    dict set EXPECT "PW2DN $nm" 1
+    lappend meas {*}[walker::meas PW2DN $nm [list vrev "vecmax(win*([vn $k]-[vn $b]))"]]
+    dict set EXPECT "PW2DN $nm" vrev
 }
 # the end marker: the last line of the walker's block
 lappend meas "echo WALKER_END"
@@ -327,7 +338,7 @@ if {$O(-deck) ne {}} {
     puts "INTEG method=$meth tmax=$tmax"
     set k [string last ".endc" $deck]
     if {$k < 0} { puts "ERROR: $O(-deck) has no .control block"; exit 1 }
-    set add "* overstress walker (flow/stress.tcl): window from $O(-win_from) s to the end\nlet win = time ge $O(-win_from)\n[join $meas \n]\n"
+    set add "* overstress walker (flow/stress.tcl): window from $O(-win_from) s to the end\nset numdgt=15\nlet win = time ge $O(-win_from)\n[join $meas \n]\n"
     set deck "[string range $deck 0 [expr {$k-1}]]$add[string range $deck $k end]"
     # the walker's saves join the deck's own .save line
     set deck [regsub -line {^\.control} $deck "$save\n.control"]
@@ -340,23 +351,28 @@ if {$O(-deck) ne {}} {
 foreach ld $O(-loads) {
     set deck "$head.param vdd=$vdd\nVdd vdd 0 pwl 0 0 10n $vdd\nVen en 0 pwl 0 0 50n 0 50.1n $vdd\n"
     append deck "XDUT vdd 0 en vout cp4\nIload vout 0 [expr {$ld*1e-6}]\n$save\n.control\n"
-    append deck "tran 0.05n $tstop uic\n"
+    append deck "set numdgt=15\ntran 0.05n $tstop uic\n"
     # stress window: from -win_from (default 45 ns: supply ramp 0-10 ns done, enable at 50 ns) to the end
     append deck "let win = time ge $O(-win_from)\n"
     append deck "meas tran tr1 when v(xdut.phi1)=[expr {$vdd/2}] rise=20\nmeas tran tr2 when v(xdut.phi1)=[expr {$vdd/2}] rise=70\n"
     append deck "let tper = (tr2-tr1)/50\nlet te = $tstop\nlet t1 = te - tper\nlet t5 = te - 6*tper\nlet t6 = te - 5*tper\n"
     append deck "meas tran va avg v(vout) from=\$&t1 to=\$&te\nmeas tran vb avg v(vout) from=\$&t5 to=\$&t6\n"
-    append deck "let rate = abs(va-vb)/5\necho FINAL \$&va \$&rate\n"
-    append deck "let v90 = 0.9*va\nmeas tran t90 when v(vout)=v90 rise=1\nlet t90u = (t90-50e-9)*1e6\necho T90 \$&t90u\n"
+    append deck "let rate = abs(va-vb)/5\n[join [concat [ngprint::lines FINAL vout va] [ngprint::lines FINAL rate rate]] \n]\n"
+    append deck "let v90 = 0.9*va\nmeas tran t90 when v(vout)=v90 rise=1\nlet t90u = (t90-50e-9)*1e6\n[join [ngprint::lines T90 us t90u] \n]\n"
     append deck [join $meas \n]
     append deck "\n.endc\n.end\n"
     set out [ngrun $deck load_$ld WALKER_END]
-    if {![regexp -line {^FINAL\s+(\S+)\s+(\S+)$} $out -> vf rate]} { fail "load $ld uA: no FINAL line (log $run/load_$ld.log)" }
-    if {![is_number $vf] || ![is_number $rate]} { fail "load $ld uA: FINAL vout '$vf', rate '$rate': not finite numbers (log $run/load_$ld.log)" }
+    # FINAL vout va = <v>, FINAL rate rate = <v> (flow/ngprint.tcl: finite, at full precision, once each)
+    if {[catch {ngprint::figures FINAL $out "load $ld uA, log $run/load_$ld.log"} fin]} { fail "load $ld uA: $fin" }
+    if {![dict exists $fin vout] || ![dict exists $fin rate]} { fail "load $ld uA: no FINAL vout and rate lines (log $run/load_$ld.log)" }
+    set vf [dict get $fin vout]; set rate [dict get $fin rate]
     if {$rate < 0} { fail "load $ld uA: FINAL rate $rate is negative, not a |change| per period (log $run/load_$ld.log)" }
     if {$rate > 1e-3} { fail "load $ld uA: not in steady state at $tstop s ($rate V/period, vout $vf)" }
     puts "load $ld uA: vout $vf V at end, $rate V/period"
-    if {$ld == 5 && [regexp {T90\s+(\S+)} $out -> t90]} { set tstart $t90 }
+    if {$ld == 5} {
+        if {[catch {ngprint::figures T90 $out "load $ld uA, log $run/load_$ld.log"} t9]} { fail "load $ld uA: $t9" }
+        if {[dict exists $t9 us]} { set tstart [dict get $t9 us] }
+    }
     collect $out "load=${ld}uA" $ld $run/load_$ld.log
 }
 foreach fig $FIGS {

@@ -24,6 +24,7 @@
 # build/bench_reductions and build/results/br_* only (never the real results).
 source [file join [file dirname [info script]] .. flow common.tcl]
 source [file join [file dirname [info script]] lib.tcl]
+source [file join [file dirname [info script]] .. flow ngprint.tcl]
 proc spit {f t} { file mkdir [file dirname $f]; set fh [open $f w]; puts -nonewline $fh $t; close $fh }
 proc slurp {f} { set fh [open $f]; set t [read $fh]; close $fh; return $t }
 set dir [file join $::BUILD bench_reductions]
@@ -37,7 +38,7 @@ cd $dir
 # ---- helpers
 # -only PART,PART: run those parts only (the mutant table's rows run the part that holds their
 # reduction); an unknown part is an error
-set PARTS {rule decl wlb_reg wlb_dyn cp4_vclk sram_hold isink_char isink_mc amux_char cp4_load steady wlb_trim wlb_offset trimsel sramtest devlabel}
+set PARTS {echo rule decl wlb_reg wlb_dyn cp4_vclk sram_hold isink_char isink_mc amux_char cp4_load steady wlb_trim wlb_offset trimsel sramtest devlabel}
 set ONLY {}
 if {[llength $argv]} {
     if {[llength $argv] != 2 || [lindex $argv 0] ne "-only"} { puts "usage: test_bench_reductions.tcl ?-only part,part?"; exit 2 }
@@ -57,10 +58,17 @@ proc tree {} {
     }
     return $tr
 }
-# RESULT (or VAL) lines of an output: dict figure -> value
+# RESULT (or VAL) lines of an output: dict figure -> value.  A deck's line is ngspice's print at
+# full precision (`TAG figure vec = value`, flow/ngprint.tcl; one that is not reads as the parser's
+# error text, never a number); a Tcl bench's line is `TAG figure value`
 proc figs {out {tag RESULT}} {
     set d [dict create]
-    foreach {- k v} [regexp -all -inline -line "^$tag\\s+(\\S+)\\s+(\\S+)\\s*\$" $out] { dict set d $k $v }
+    foreach l [regexp -all -inline -line "^$tag\\s.*\$" $out] {
+        if {[regexp "^$tag\\s+\\S+\\s+\\S+\\s+=" $l]} {
+            if {[catch {ngprint::parse $tag $l figs} r]} { dict set d [lindex $l 1] "unparsed: $r"; continue }
+            dict set d [lindex $r 0] [lindex $r 2]
+        } elseif {[regexp "^$tag\\s+(\\S+)\\s+(\\S+)\\s*\$" $l -> k v]} { dict set d $k $v }
+    }
     return $d
 }
 proc fig {d k} { expr {[dict exists $d $k] ? [dict get $d $k] : "missing"} }
@@ -777,6 +785,50 @@ if {[part devlabel]} {
         set f [devlabel_run [string map {" " _} $what] $fn $fp $sn $sp]
         check "dev_label: $what fails (the rest on their side)" [expr {![meets dev_label [fig $f label_ok]]}] "label_ok [fig $f label_ok]"
     }
+}
+
+# ---------------------------------------------------------------- echo (the RESULT line protocol)
+# ngspice 45's `echo ... $&vec` prints a vector with %g (6 significant digits whatever numdgt is:
+# 1.980004 V reads 1.98 and passes a max 1.98 row), so no deck and no generated measure line
+# echoes a vector: every figure is printed at full precision (flow/ngprint.tcl: numdgt 15,
+# echo -n "<TAG> <key> " then print <vec>).  Static: no `echo` line carrying `$&` in a deck or
+# include under benches/, in the Tcl that generates decks (benches/, flow/), or in the tests'
+# case decks run by the real ngspice (tests/cases/flow, inputs, walker; the one planted case,
+# tests/cases/inputs/echo6.spice, says so in its first line); a string variable set from `$&vec`
+# only for an integer counter (a seed number) or the bench's supply, which %g gives exactly.
+# Each deck that prints a figure with print sets numdgt 15.
+if {[part echo]} {
+    set files {}
+    foreach pat {benches/*/*.spice benches/*/*.inc benches/*/*.tcl flow/*.tcl tests/cases/flow/*.spice tests/cases/inputs/*.spice tests/cases/walker/*.spice} {
+        lappend files {*}[glob -nocomplain -directory $::ROOT $pat]
+    }
+    set bad {}; set nset 0; set necho 0
+    foreach f [lsort $files] {
+        set txt [slurp $f]
+        set rel [string range $f [string length $::ROOT]+1 end]
+        if {[string match {*planted*} [lindex [split $txt \n] 0][lindex [split $txt \n] 1]] && $rel eq "tests/cases/inputs/echo6.spice"} continue
+        set ln 0
+        foreach l [split $txt \n] {
+            incr ln
+            if {[regexp {^\s*[*#]} $l]} continue
+            if {[regexp {\mecho\M[^\n]*\\?\$&} $l]} { lappend bad "$rel:$ln: [string trim $l]"; incr necho }
+            if {[regexp {\mset\s+(\w+)\s*=\s*\\?"\\?\$&(\w+)\\?"} $l -> var vec]} {
+                incr nset
+                if {$vec ni {s seedv vddv}} { lappend bad "$rel:$ln: string variable $var from \$&$vec: [string trim $l]" }
+            }
+        }
+        if {[string match *.spice $f] && [regexp -line {^\s*print\s} $txt] && ![regexp -line {^set numdgt=15$} $txt] && $rel ne "tests/cases/inputs/nodgt.spice"} {
+            lappend bad "$rel: prints a figure without set numdgt=15"
+        }
+    }
+    check "no 6-digit echo of a vector in [llength $files] decks and deck generators (print at full precision)" [expr {$bad eq {}}] [join $bad \n]
+    check "the scan saw the files it holds (the decks under benches/ and flow/stress.tcl)" \
+        [expr {[lsearch -glob $files */flow/stress.tcl] >= 0 && [lsearch -glob $files */benches/cp4/cp4_load.spice] >= 0 && [llength $files] > 30}] "[llength $files] files"
+    # the rule catches the old form: a planted line in a copy is found
+    set probe "echo RESULT ripple_mV \$&ripple_mV"
+    check "the scan's pattern catches '$probe'" [regexp {\mecho\M[^\n]*\\?\$&} $probe] $probe
+    set probe2 {lappend d "echo DEV $nm \$&a1 \$&a2 \$&a3"}
+    check "the scan's pattern catches a generated line '$probe2'" [regexp {\mecho\M[^\n]*\\?\$&} $probe2] $probe2
 }
 
 cd $::ROOT

@@ -27,12 +27,28 @@ check "good deck runs" [expr {$c == 0 && [regexp {vmid 1(\.0+)?\s} [resfile t_ok
 lassign [run $rb t_ok tt_max_27] c o
 check "supply max = 1.1 x nominal" [expr {$c == 0 && [regexp {vmid 1\.1} [resfile t_ok tt_max_27]]}] "exit $c: [resfile t_ok tt_max_27]"
 
+
+# 1b. a figure just past a round limit keeps every digit on the real ngspice (flow/ngprint.tcl:
+# numdgt 15, echo -n + print): x = 1.980001 gives 1.980001 (ngspice's echo printed 1.98) and fails
+# a max 1.98 verdict; y = 7.4999996 gives 7.4999996 (echo: 7.5) and passes a max 7.5 verdict
+source [file join $root flow verdict.tcl]
+lassign [run $rb t_fullprec tt_nom_27] c o
+set r [resfile t_fullprec tt_nom_27]
+set fx [expr {[regexp -line {^x (\S+)$} $r -> v] ? $v : {}}]
+set fy [expr {[regexp -line {^y (\S+)$} $r -> v] ? $v : {}}]
+check "real ngspice: x = 1.980001 is written 1.980001, y = 7.4999996 is written 7.4999996" [expr {$c == 0 && $fx eq "1.980001" && $fy eq "7.4999996"}] "exit $c, x '$fx', y '$fy': $o | $r"
+lassign [verdict::judge max 1.98 $fx] ok why
+check "real ngspice: x $fx fails max 1.98 (verdict::judge)" [expr {$fx ne {} && !$ok}] "x '$fx': $why"
+lassign [verdict::judge max 7.4999995 $fy] ok why
+check "real ngspice: y $fy fails max 7.4999995 (one digit past echo's 6)" [expr {$fy ne {} && !$ok}] "y '$fy': $why"
+lassign [verdict::judge max 7.5 $fy] ok why
+check "real ngspice: y $fy passes max 7.5" [expr {$fy ne {} && $ok}] "y '$fy': $why"
 # 2. bad benches: each must exit non-zero and leave ERROR with the cause in its result
 foreach {bench corner cause} {
     t_syntax      tt_nom_27 {unknown subckt}
     t_noresult    tt_nom_27 {no RESULT line}
-    t_nan         tt_nom_27 {not a number}
-    t_inf         tt_nom_27 {not a number}
+    t_nan         tt_nom_27 {is not a finite number}
+    t_inf         tt_nom_27 {is not a finite number}
     t_missmeas    tt_nom_27 {tool error}
     t_placeholder tt_nom_27 {unresolved placeholder}
     t_nosuchdeck  tt_nom_27 {missing}
@@ -125,7 +141,7 @@ foreach {tbl want cause} {
     spec_bad_check.tsv      1 {unknown check}
     spec_bad_corner.tsv     1 {unknown process}
     spec_bad_limit.tsv      1 {not a number}
-    spec_run_error.tsv      1 {not a number}
+    spec_run_error.tsv      1 {is not a finite number}
     spec_dup_id.tsv         1 {duplicate id}
     spec_inf.tsv            1 {FAIL s_inf}
     spec_hang.tsv           1 {HANG s_hang}

@@ -78,6 +78,8 @@ foreach {b corner want} {
     ti_token tt_nom_27 {RESULT line does not parse}
     ti_form  -         {reserved}
     ti_seed0 tt_nom_27 {Command 'setseed 0' ignored}
+    ti_echo6 tt_nom_27 {RESULT line of a spice deck without print}
+    ti_nodgt tt_nom_27 {is not printed at full precision (set numdgt=15 before print)}
     ti_crash -         {tool exited with code -1}
     ti_exit  -         {tool exited with code 1}
 } {

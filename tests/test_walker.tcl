@@ -86,7 +86,7 @@ foreach {case dev mim pw ps} {
         set d [dict get [list max_vgs $dev max_vgd $dev max_vgb $dev max_mim_v $mim max_pw2dn_v $pw max_ps2dn_v $ps] $k]
         foreach l [list "RESULT $k $v" "WORST $k $v $d run=wk_deck"] { if {![regexp -line "^[regsub -all {[][().\\]} $l {\\&}]\$" $o]} { lappend miss $l } }
     }
-    foreach l {{walker: 86 MOSFETs, 15 MIM sections, 4 DNW regions, 4 p-well/DNW junctions} {run=wk_deck: 109 device lines checked against the listing} {RESULT wk_own 1e-05}} {
+    foreach l {{walker: 86 MOSFETs, 15 MIM sections, 4 DNW regions, 4 p-well/DNW junctions} {run=wk_deck: 109 device lines checked against the listing} {RESULT wk_own vdd = 1.000000000000000e-05}} {
         if {[string first $l $o] < 0} { lappend miss $l }
     }
     check "walker $case: passes, worst figures and devices right" [expr {$c == 0 && $miss eq {} && ![regexp -line {^ERROR} $o]}] "exit $c, missing [list $miss]: $o"
@@ -96,17 +96,18 @@ foreach {case dev mim pw ps} {
 }
 lassign [bench good_last wk_stress] c o r
 check "run_bench wk_stress good_last: figures written" [expr {$c == 0 && [regexp -line {^max_vgs 2.11$} $r] && [regexp -line {^max_ps2dn_v 8.2$} $r]
-    && [regexp -line {^wk_own 1e-05$} $r] && [regexp -line {^_form short$} $r]}] "exit $c: $o\n$r"
+    && [regexp -line {^wk_own 1e-5$} $r] && [regexp -line {^_form short$} $r]}] "exit $c: $o\n$r"
 
 set BAD {
     segv          {{ngspice ended by signal SIGSEGV} {no end marker 'WALKER_END'}}
     exit1_one     {{ngspice exited with code 1}}
     exit2_full    {{ngspice exited with code 2}}
     noend         {{no end marker 'WALKER_END'}}
-    nan_mid       {{xdut.xosc.xb2.xmn: figure 'nan' is not a finite number}}
-    inf_mid       {{xdut.xcore.xs3.xcb2: figure 'inf' is not a finite number}}
-    text_mid      {{xdut.xosc.xb2.xmn: figure 'abc' is not a finite number}}
-    short_mid     {{xdut.xosc.xb2.xmn has 2 figures, 3 expected}}
+    nan_mid       {{DEV xdut.xosc.xb2.xmn: 'nan' is not a finite number: 'DEV xdut.xosc.xb2.xmn vgd = nan'}}
+    inf_mid       {{MIM xdut.xcore.xs3.xcb2: 'inf' is not a finite number}}
+    text_mid      {{DEV xdut.xosc.xb2.xmn: 'abc' is not a finite number}}
+    short_mid     {{no line for 1 of 109 devices of the listing: DEV xdut.xosc.xb2.xmn (vgb)}}
+    short6_mid    {{DEV xdut.xosc.xb2.xmn: '2.11' is not printed at full precision (set numdgt=15 before print): 'DEV xdut.xosc.xb2.xmn vgs = 2.11'}}
     missing_mid   {{no line for 1 of 109 devices of the listing: DEV xdut.xosc.xb2.xmn}}
     repeat_mid    {{xdut.xosc.xb2.xmn reported twice}}
     extra         {{'xdut.xnot.there', a device not in the listing}}
@@ -133,8 +134,8 @@ check "-loads good_last: worst over both loads, the first load named" [expr {$c 
     && [string first "WORST max_vgd 2.12 xdut.xcore.xs4.xsw.xpb load=0uA" $o] >= 0 && [string first "WORST max_mim_v 3.5 xdut.xco3 load=0uA" $o] >= 0
     && [string first "load=20uA: 109 device lines checked" $o] >= 0 && [regexp -line {^RESULT max_ps2dn_v 8.2$} $o]}] "exit $c: $o"
 foreach {case words} {
-    final_nan   {{load 0 uA: FINAL vout 'nan', rate 'nan': not finite numbers}}
-    nan_mid     {{load=0uA: xdut.xosc.xb2.xmn: figure 'nan'}}
+    final_nan   {{load 0 uA: FINAL vout: 'nan' is not a finite number}}
+    nan_mid     {{DEV xdut.xosc.xb2.xmn: 'nan' is not a finite number} {(load=0uA, log}}
     missing_mid {{load=0uA: no line for 1 of 109 devices}}
     noend       {{load_0: no end marker 'WALKER_END'}}
     segv        {{load_0: ngspice ended by signal SIGSEGV}}
@@ -188,15 +189,15 @@ pex_stub
 lassign [bench good_mid wk_pload] c o r
 check "pex_load good_mid: the walk's maxima and count (x5.f3, x5.c2 overstressed)" [expr {$c == 0
     && [regexp -line {^max_vgs 2.11$} $r] && [regexp -line {^max_vgd 2.12$} $r] && [regexp -line {^max_vgb 2.13$} $r]
-    && [regexp -line {^max_mim_v 3.5$} $r] && [regexp -line {^n_fets 4$} $r] && [regexp -line {^vout_5u 1e-05$} $r]
+    && [regexp -line {^max_mim_v 3.5$} $r] && [regexp -line {^n_fets 4$} $r] && [regexp -line {^vout_5u 1e-5$} $r]
     && [llength [split [string trim [slurp [file join $::BUILD run wk_pload $C devices_map.txt]]] \n]] == 7}] \
     "exit $c: $o\n$r"
 foreach {case words} {
     segv        {{load: ngspice ended by signal SIGSEGV}}
     exit2_full  {{load: ngspice exited with code 2}}
     noend       {{load: no end marker 'WALKER_END'}}
-    nan_mid     {{extracted cp4: x5.f3: figure 'nan'}}
-    inf_mid     {{extracted cp4: x5.c2: figure 'inf'}}
+    nan_mid     {{DEV x5.f3: 'nan' is not a finite number} {(extracted cp4, log}}
+    inf_mid     {{MIM x5.c2: 'inf' is not a finite number} {(extracted cp4, log}}
     missing_mid {{extracted cp4: no line for 1 of 7 devices of the listing: DEV x5.f3}}
     repeat_mid  {{x5.f3 reported twice}}
     extra       {{'xdut.xnot.there', a device not in the listing}}
@@ -338,7 +339,7 @@ check "integ_check: the three runs' worst figures and differences" [expr {$c == 
     && [regexp -line {^integ_worst_half 2.132$} $r] && [regexp -line {^integ_worst_alt 2.14$} $r]
     && [regexp -line {^integ_dstep 0.002$} $r] && [regexp -line {^integ_dmethod 0.01$} $r]}] "exit $c: $o\n$r"
 foreach {case words} {
-    nan_mid {{the base run () failed} {figure 'nan'}}
+    nan_mid {{the base run () failed} {DEV xdut.xosc.xb2.xmn: 'nan' is not a finite number}}
     segv    {{the base run () failed} {ngspice ended by signal SIGSEGV}}
 } {
     lassign [bench $case wk_integ] c o r
@@ -444,7 +445,7 @@ foreach {case words} {
     check "run_bench wk_stress $case: result ERROR" [failed_res $c $r $words] "exit $c: $o\nresult: $r"
 }
 lassign [byhand final_neg] c o
-check "-loads final_neg: a negative FINAL rate is an ERROR" [failed $c $o {{load 0 uA: FINAL rate -1e-05 is negative}}] "exit $c: $o"
+check "-loads final_neg: a negative FINAL rate is an ERROR" [failed $c $o {{load 0 uA: FINAL rate -1e-5 is negative}}] "exit $c: $o"
 foreach k {max_vgs max_vgd max_vgb max_mim_v} {
     set res [regsub -line "^$k .*\$" $goodres "$k -0.1"]
     set log [regsub -line "^WORST $k \\S+" $goodlog "WORST $k -0.1"]
@@ -515,6 +516,23 @@ foreach {what node wave want} $T {
     set bad [lmap {k v} $want { set g [rval $o $k]; expr {[is_number $g] && abs($g - $v) < 1e-9 ? [continue] : "$k '$g' (want $v)"} }]
     check "walker on the real ngspice, $what: the largest over the window" [expr {$c == 0 && $bad eq {}}] "exit $c, $bad: [string range $o 0 1500]"
 }
+# one device's |Vgs| just past 1.98 V on the real ngspice: the walker's lines are printed at full
+# precision (flow/ngprint.tcl), so 1.980001 V is 1.980001 (ngspice's echo gave 1.98, which passed
+# the limit), its |Vgs| figure and the row's verdict fail; and a DNW just below a round figure
+# (7.4999996 V, which echo gave as 7.5) keeps its digits
+set hot 1.980001
+lassign [direct real [concat $RE [list "WK_PWL=xdut.xcore.xs2.xa {pwl(0 0.5 149n 0.5 150n $hot 151n 0.5 200n 0.5)}"]]] c o
+set bad [lmap k {max_vgs max_vgd max_vgb max_mim_v} { set g [rval $o $k]; expr {[is_number $g] && $g == $hot ? [continue] : "$k '$g'"} }]
+check "walker on the real ngspice, one device at |Vgs| $hot V: max_vgs $hot (all digits)" [expr {$c == 0 && $bad eq {}}] "exit $c, $bad (want $hot): [string range $o 0 1500]"
+set g [rval $o max_vgs]
+lassign [judged cp4_vgs $g 0] ok why
+check "walker on the real ngspice, max_vgs $g fails cp4_vgs (max 1.98)" [expr {$g == $hot && $ok}] "'$g', $why"
+check "walker on the real ngspice: the device line is ngspice's print at full precision" \
+    [regexp -line {^DEV \S+ vg[sdb] = 1\.980001000000000e\+00$} [set lg [slurp [file join $::BUILD run wk_direct real load_deck.log]]]] \
+    [join [lrange [regexp -all -inline -line {^DEV .*$} $lg] 0 5] "; "]
+lassign [direct real [concat $RE [list "WK_PWL=xdut.xcore.n2 {pwl(0 1 149n 1 150n 7.4999996 151n 1 200n 1)}"]]] c o
+set bad [lmap k {max_ps2dn_v max_pw2dn_v} { set g [rval $o $k]; expr {[is_number $g] && $g == 7.4999996 ? [continue] : "$k '$g'"} }]
+check "walker on the real ngspice, a DNW at 7.4999996 V: max_ps2dn_v and max_pw2dn_v keep every digit" [expr {$c == 0 && $bad eq {}}] "exit $c, $bad: [string range $o 0 1500]"
 # the post-layout walk (whole transient): the node is drain, gate and MIM plate of the stub's pump
 foreach {what wave} {
     "late spike"     {pwl(0 0.5 149n 0.5 150n 1.99 151n 0.5 200n 0.5)}

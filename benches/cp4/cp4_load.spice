@@ -23,6 +23,8 @@ XDUT vdd 0 en vout cp4
 .save v(vout) i(vdd) i(ven) v(xdut.phi1) v(xdut.phi2) v(xdut.xcore.xs4.xa) v(xdut.xcore.xs4.xb)
 .save v(xdut.xcore.n1) v(xdut.xcore.n2) v(xdut.xcore.n3) v(xdut.vclk)
 .control
+* figures at full precision: numdgt 15, echo -n + print (flow/ngprint.tcl; echo $&vec keeps 6 digits)
+set numdgt=15
 set vh = {{VDD}}
 let vh = {{VDD}}/2
 tran 0.05n $&tstop uic
@@ -31,7 +33,8 @@ meas tran tr1 when v(xdut.phi1)=vh rise=1 td=4u
 meas tran tr2 when v(xdut.phi1)=vh rise=51 td=4u
 let tper = (tr2 - tr1)/50
 let fosc = 1e-6/tper
-echo RESULT fosc_MHz $&fosc
+echo -n "RESULT fosc_MHz "
+print fosc
 * non-overlap at the driven pump clocks from 4.5 us (rail settled), 50 % of VDD: phi1 fall -> phi2 rise, phi2 fall -> phi1 rise
 meas tran tf1 when v(xdut.phi1)=vh fall=1 td=4.5u
 meas tran tr2b when v(xdut.phi2)=vh rise=1 td=$&tf1
@@ -44,7 +47,8 @@ if g2 < g1
   let gmin = g2
 end
 let gns = gmin*1e9
-echo RESULT nonoverlap_ns $&gns
+echo -n "RESULT nonoverlap_ns "
+print gns
 * steady state per segment (segments from the include)
 let k = 0
 foreach nm $segs
@@ -58,23 +62,31 @@ foreach nm $segs
   let rate = abs(va - vb)/5
   let il = loads[k]
   if rate > 1e-3
-    echo ERROR: vout not converged at $&il uA: $&rate V per period
+    echo -n "ERROR: vout_$nm not converged (V per period): "
+    print rate
   end
-  echo RESULT vout_$nm $&va
-  echo CONV vout_$nm rate_V_per_period $&rate
+  echo -n "RESULT vout_$nm "
+  print va
+  echo -n "CONV vout_$nm "
+  print rate
 * stage outputs n1..n3 and the clock rail over the last four periods: the per-stage dV that
 * flow/eq1_check.tcl compares with eq. (1) (doc/hand_analysis.md#eq1)
   meas tran vs1 avg v(xdut.xcore.n1) from=$&t4 to=$&te
   meas tran vs2 avg v(xdut.xcore.n2) from=$&t4 to=$&te
   meas tran vs3 avg v(xdut.xcore.n3) from=$&t4 to=$&te
   meas tran vck avg v(xdut.vclk) from=$&t4 to=$&te
-  echo RESULT vn1_$nm $&vs1
-  echo RESULT vn2_$nm $&vs2
-  echo RESULT vn3_$nm $&vs3
-  echo RESULT vclk_$nm $&vck
+  echo -n "RESULT vn1_$nm "
+  print vs1
+  echo -n "RESULT vn2_$nm "
+  print vs2
+  echo -n "RESULT vn3_$nm "
+  print vs3
+  echo -n "RESULT vclk_$nm "
+  print vck
   if il = 20
     meas tran rip pp v(vout) from=$&t4 to=$&te
-    echo RESULT ripple_20u $&rip
+    echo -n "RESULT ripple_20u "
+    print rip
 *   output-switch drop: mean over the same whole periods of the positive part of
 *   max(xa4, xb4) - vout, i.e. the drop across whichever stage-4 pfet (XPA/XPB, the output
 *   switch) conducts: its time average is Io x Ron of the output switch (doc/hand_analysis.md#outsw).
@@ -83,7 +95,8 @@ foreach nm $segs
     let dsm = (dsa + dsb + abs(dsa - dsb))/2
     let dsp = (dsm + abs(dsm))/2
     meas tran dsw avg dsp from=$&t4 to=$&te
-    echo RESULT outsw_drop_20u $&dsw
+    echo -n "RESULT outsw_drop_20u "
+    print dsw
   end
   if (il = 5) | (il = 20)
     meas tran iin avg i(vdd) from=$&t4 to=$&te
@@ -91,13 +104,15 @@ foreach nm $segs
     let pin = -(iin + ien)*vh*2
     let pout = va*il*1e-6
     let eff = 100*pout/pin
-    echo RESULT eff_$nm $&eff
+    echo -n "RESULT eff_$nm "
+    print eff
   end
   if il = 5
     let v90 = 0.9*va
     meas tran t90 when v(vout)=v90 rise=1
     let tst = (t90 - 50e-9)*1e6
-    echo RESULT tstart_us $&tst
+    echo -n "RESULT tstart_us "
+    print tst
   end
   let k = k + 1
 end

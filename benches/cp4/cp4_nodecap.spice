@@ -78,6 +78,8 @@ ValDH lDHa 0 dc {vin+vc} ac 1
 VblDH lDHb 0 dc {vin} ac 1 180
 Vvss vss 0 0
 .control
+* figures at full precision: numdgt 15, echo -n + print (flow/ngprint.tcl; echo $&vec keeps 6 digits)
+set numdgt=15
 set num_threads=1
 ac lin 1 1meg 1meg
 let w = 2*pi*1e6
@@ -88,10 +90,14 @@ end
 let cn = (cs42 - cs22)/2
 let cp = (cs24 - cs22)/2
 let c0 = cs22 - 2*cn - 2*cp
-echo RESULT sch_cn_ff_um $&cn
-echo RESULT sch_cp_ff_um $&cp
-echo RESULT sch_c0_ff $&c0
-echo RESULT sch_cnode_ff $&csD
+echo -n "RESULT sch_cn_ff_um "
+print cn
+echo -n "RESULT sch_cp_ff_um "
+print cp
+echo -n "RESULT sch_c0_ff "
+print c0
+echo -n "RESULT sch_cnode_ff "
+print csD
 * view lay: node C (fF) of each width pair, mean of the two states; linear fit
 foreach g 22 42 24 D
   let cl{$g} = -(imag(i(val{$g}l)) + imag(i(val{$g}h)))/(2*w)*1e15
@@ -99,9 +105,13 @@ end
 let cn = (cl42 - cl22)/2
 let cp = (cl24 - cl22)/2
 let c0 = cl22 - 2*cn - 2*cp
-echo RESULT lay_cn_ff_um $&cn
-echo RESULT lay_cp_ff_um $&cp
-echo RESULT lay_c0_ff $&c0
-echo RESULT lay_cnode_ff $&clD
+echo -n "RESULT lay_cn_ff_um "
+print cn
+echo -n "RESULT lay_cp_ff_um "
+print cp
+echo -n "RESULT lay_c0_ff "
+print c0
+echo -n "RESULT lay_cnode_ff "
+print clD
 .endc
 .end

@@ -21,6 +21,8 @@ Ven en 0 pwl 0 0 20u {vdd}
 XDUT vdd 0 en vout cp4
 .save v(vout) i(vdd) i(ven) v(xdut.phi1)
 .control
+* figures at full precision: numdgt 15, echo -n + print (flow/ngprint.tcl; echo $&vec keeps 6 digits)
+set numdgt=15
 let vh = {{VDD}}/2
 * max step 0.05 ns (the first tran argument: ngspice takes the step as the maximum step), from
 * t = 0 with every node at 0 V (uic: the supply starts at 0)
@@ -37,9 +39,12 @@ meas tran va avg v(vout) from=$&t1 to=$&te
 meas tran vb avg v(vout) from=$&t5 to=$&t6
 let rate = abs(va - vb)/5
 if rate > 1e-3
-  echo ERROR: vout not in steady state at the end of the power-up: $&rate V per period
+  echo -n "ERROR: vout not in steady state at the end of the power-up (V per period): "
+  print rate
 end
-echo RESULT vout_end $&va
-echo CONV vout_end rate_V_per_period $&rate
+echo -n "RESULT vout_end "
+print va
+echo -n "CONV vout_end "
+print rate
 .endc
 .end

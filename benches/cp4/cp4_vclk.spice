@@ -18,31 +18,45 @@ RL2 vc150 0 11.33k
 RL3 vc350 0 4.857k
 .save v(vc60) v(vc150) v(vc350) v(vr1)
 .control
+* figures at full precision: numdgt 15, echo -n + print (flow/ngprint.tcl; echo $&vec keeps 6 digits)
+set numdgt=15
 tran 20n 65u
 meas tran v60_1v62 find v(vc60) at=20u
-echo RESULT vclk_60u_1v62 $&v60_1v62
+echo -n "RESULT vclk_60u_1v62 "
+print v60_1v62
 meas tran v60_1v71 find v(vc60) at=35u
-echo RESULT vclk_60u_1v71 $&v60_1v71
+echo -n "RESULT vclk_60u_1v71 "
+print v60_1v71
 meas tran v60_1v80 find v(vc60) at=50u
-echo RESULT vclk_60u_1v80 $&v60_1v80
+echo -n "RESULT vclk_60u_1v80 "
+print v60_1v80
 meas tran v60_1v98 find v(vc60) at=65u
-echo RESULT vclk_60u_1v98 $&v60_1v98
+echo -n "RESULT vclk_60u_1v98 "
+print v60_1v98
 meas tran v150_1v62 find v(vc150) at=20u
-echo RESULT vclk_150u_1v62 $&v150_1v62
+echo -n "RESULT vclk_150u_1v62 "
+print v150_1v62
 meas tran v150_1v71 find v(vc150) at=35u
-echo RESULT vclk_150u_1v71 $&v150_1v71
+echo -n "RESULT vclk_150u_1v71 "
+print v150_1v71
 meas tran v150_1v80 find v(vc150) at=50u
-echo RESULT vclk_150u_1v80 $&v150_1v80
+echo -n "RESULT vclk_150u_1v80 "
+print v150_1v80
 meas tran v150_1v98 find v(vc150) at=65u
-echo RESULT vclk_150u_1v98 $&v150_1v98
+echo -n "RESULT vclk_150u_1v98 "
+print v150_1v98
 meas tran v350_1v62 find v(vc350) at=20u
-echo RESULT vclk_350u_1v62 $&v350_1v62
+echo -n "RESULT vclk_350u_1v62 "
+print v350_1v62
 meas tran v350_1v71 find v(vc350) at=35u
-echo RESULT vclk_350u_1v71 $&v350_1v71
+echo -n "RESULT vclk_350u_1v71 "
+print v350_1v71
 meas tran v350_1v80 find v(vc350) at=50u
-echo RESULT vclk_350u_1v80 $&v350_1v80
+echo -n "RESULT vclk_350u_1v80 "
+print v350_1v80
 meas tran v350_1v98 find v(vc350) at=65u
-echo RESULT vclk_350u_1v98 $&v350_1v98
+echo -n "RESULT vclk_350u_1v98 "
+print v350_1v98
 let vreg = vector(9)
 let vreg[0] = v60_1v71
 let vreg[1] = v60_1v80
@@ -60,10 +74,14 @@ let vlow[2] = v350_1v62
 let vmax = vecmax(vreg)
 let vmin = vecmin(vreg)
 let vmin162 = vecmin(vlow)
-echo RESULT vclk_max $&vmax
-echo RESULT vclk_min $&vmin
-echo RESULT vclk_min_162 $&vmin162
+echo -n "RESULT vclk_max "
+print vmax
+echo -n "RESULT vclk_min "
+print vmin
+echo -n "RESULT vclk_min_162 "
+print vmin162
 meas tran vr80 find v(vr1) at=50u
-echo RESULT vr_1v80 $&vr80
+echo -n "RESULT vr_1v80 "
+print vr80
 .endc
 .end

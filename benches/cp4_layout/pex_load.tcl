@@ -16,6 +16,7 @@ set a $argv
 lassign $a libfile libsec vdd temp
 set run [pwd]; set form short
 set root [file normalize [file join [file dirname [info script]] .. ..]]
+source [file join $root flow ngprint.tcl]
 set pex [file join $root build pex cp4 cp4_pex.spice]
 foreach {k v} [lrange $a 4 end] {
     switch -- $k {
@@ -73,7 +74,7 @@ if {$form eq "full"} {
     # two pumps from enable, 5 uA and 20 uA, 10 us
     set pumps {5 20}
     lappend d "VDD vdd 0 $vdd" "X5 vdd 0 vdd vout5 cp4" "X20 vdd 0 vdd vout20 cp4" "IL5 vout5 0 5u" "IL20 vout20 0 20u"
-    lappend d ".tran 2n 10u 0 0.05n uic" ".control" "run"
+    lappend d ".tran 2n 10u 0 0.05n uic" ".control" "set numdgt=15" "run"
     lappend d "meas tran v5 avg v(vout5) from=9.5u to=10u" "meas tran v5e avg v(vout5) from=8.5u to=9u"  "meas tran v20 avg v(vout20) from=9.5u to=10u" "meas tran v20e avg v(vout20) from=8.5u to=9u"  "meas tran r20 pp v(vout20) from=9.8u to=10u" [string map {TD 5u} $t10]  "meas tran vclk5 avg v(x5.$vclknet) from=9.5u to=10u" "meas tran vclk20 avg v(x20.$vclknet) from=9.5u to=10u"
 } else {
     # short form (CI): ONE pump from enable, 5 uA until 6 us (start-up: the clock rail's soft start
@@ -81,7 +82,7 @@ if {$form eq "full"} {
     # segment minus the mean over the 0.5 us before it (steady-state check, RESULT vout_drift_*).
     set pumps {5}
     lappend d "VDD vdd 0 $vdd" "X5 vdd 0 vdd vout5 cp4" "IL5 vout5 0 PWL(0 5u 6u 5u 6.01u 20u)"
-    lappend d ".tran 2n 8u 0 0.05n uic" ".control" "run"
+    lappend d ".tran 2n 8u 0 0.05n uic" ".control" "set numdgt=15" "run"
     lappend d "meas tran v5 avg v(vout5) from=5.5u to=6u" "meas tran v5e avg v(vout5) from=5u to=5.5u"  "meas tran v20 avg v(vout5) from=7.5u to=8u" "meas tran v20e avg v(vout5) from=7u to=7.5u"  "meas tran r20 pp v(vout5) from=7.8u to=8u" [string map {TD 4.5u} $t10]  "meas tran vclk5 avg v(x5.$vclknet) from=5.5u to=6u" "meas tran vclk20 avg v(x5.$vclknet) from=7.5u to=8u"
 }
 lappend d "let fclk = 10/t10/1e6" "let drift = v5 - v5e" "let drift20 = v20 - v20e"
@@ -92,12 +93,12 @@ set p0 [lindex $pumps 0]
 set s3a [expr {[regexp -nocase {XCORE_S3_XSW_xa\M} $txt] ? "x$p0.xcore_s3_xsw_xa" : ""}]
 lappend d "let vh = vclk5/2" "meas tran gf1 when v(x$p0.xnov_phi1)=vh fall=1 td=5u" "meas tran gr2 when v(x$p0.xnov_phi2)=vh rise=1 td=\$&gf1" \
     "meas tran gf2 when v(x$p0.xnov_phi2)=vh fall=1 td=\$&gr2" "meas tran gr1 when v(x$p0.xnov_phi1)=vh rise=1 td=\$&gf2" \
-    "let gap12 = (gr2 - gf1)*1e9" "let gap21 = (gr1 - gf2)*1e9" {echo RESULT gap12_ns $&gap12} {echo RESULT gap21_ns $&gap21}
-lappend d {echo RESULT vout_5u $&v5} {echo RESULT vout_20u $&v20} {echo RESULT ripple_20u $&r20}  {echo RESULT vout_drift_5u $&drift} {echo RESULT vout_drift_20u $&drift20} {echo RESULT fclk_mhz $&fclk} {echo RESULT vclk_5u $&vclk5} {echo RESULT vclk_20u $&vclk20}
+    "let gap12 = (gr2 - gf1)*1e9" "let gap21 = (gr1 - gf2)*1e9" {*}[ngprint::lines RESULT gap12_ns gap12] {*}[ngprint::lines RESULT gap21_ns gap21]
+lappend d {*}[ngprint::lines RESULT vout_5u v5] {*}[ngprint::lines RESULT vout_20u v20] {*}[ngprint::lines RESULT ripple_20u r20]  {*}[ngprint::lines RESULT vout_drift_5u drift] {*}[ngprint::lines RESULT vout_drift_20u drift20] {*}[ngprint::lines RESULT fclk_mhz fclk] {*}[ngprint::lines RESULT vclk_5u vclk5] {*}[ngprint::lines RESULT vclk_20u vclk20]
 # the branch imbalance's |peak|: the larger of |max| and |min| of xa - xb over the window
 if {$s3a ne ""} {
     lappend d "let d3 = v(x$p0.xcore_s3_xsw_xa) - v(x$p0.xcore_s3_xsw_xb)" "meas tran d3m avg d3 from=5.5u to=6u" "meas tran d3x max d3 from=5.5u to=6u" "meas tran d3n min d3 from=5.5u to=6u" \
-        {echo RESULT s3_branch_mean_5u $&d3m} "let d3pk = abs(d3x)" "if abs(d3n) > d3pk" "let d3pk = abs(d3n)" "end" {echo RESULT s3_branch_pk_5u $&d3pk}
+        {*}[ngprint::lines RESULT s3_branch_mean_5u d3m] "let d3pk = abs(d3x)" "if abs(d3n) > d3pk" "let d3pk = abs(d3n)" "end" {*}[ngprint::lines RESULT s3_branch_pk_5u d3pk]
 }
 # The walk: one line per pump transistor and pump (DEV x<pump>.f<k> |Vgs| |Vgd| |Vgb| over the whole
 # transient; a terminal pair on one net gives 0) and per MIM and pump (MIM x<pump>.c<k> |V|), then
@@ -114,17 +115,19 @@ foreach i $pumps {
     set k 0
     foreach f $ufets {
         lassign $f dn gn sn bn
-        foreach {a x y} [list gs $gn $sn gd $gn $dn gb $gn $bn] {
+        foreach {a x y} [list vgs $gn $sn vgd $gn $dn vgb $gn $bn] {
             lappend d [expr {$x eq $y ? "let $a = 0" : "let $a = vecmax(abs([v $i $x] - ([v $i $y])))"}]
         }
         set nm x$i.f[incr k]
-        lappend d "echo DEV $nm \$&gs \$&gd \$&gb"; dict set expect "DEV $nm" 3; lappend map "DEV $nm d=$dn g=$gn s=$sn b=$bn"
+        lappend d {*}[ngprint::lines DEV $nm vgs] {*}[ngprint::lines DEV $nm vgd] {*}[ngprint::lines DEV $nm vgb]
+        dict set expect "DEV $nm" {vgs vgd vgb}; lappend map "DEV $nm d=$dn g=$gn s=$sn b=$bn"
     }
     set k 0
     foreach m $umims {
         lassign $m p n
         set nm x$i.c[incr k]
-        lappend d "let t = vecmax(abs([v $i $p] - ([v $i $n])))" "echo MIM $nm \$&t"; dict set expect "MIM $nm" 1; lappend map "MIM $nm $p $n"
+        lappend d "let vtb = vecmax(abs([v $i $p] - ([v $i $n])))" {*}[ngprint::lines MIM $nm vtb]
+        dict set expect "MIM $nm" vtb; lappend map "MIM $nm $p $n"
     }
 }
 lappend d "echo WALKER_END" ".endc" ".end"
@@ -137,8 +140,10 @@ source [file join $root flow stress.tcl]
 if {[catch {walker::ngrun [join $d \n] $run load WALKER_END} out]} { puts "ERROR: $out"; exit 1 }
 if {[catch {walker::lines $out $expect "extracted cp4" [file join $run load.log]} seen]} { puts "ERROR: $seen"; exit 1 }
 # the deck's peak-to-peak (ripple_20u) and |peak| (s3_branch_pk_5u): below 0 a broken measure, not a figure
-foreach {- k v} [regexp -all -inline -line {^RESULT (ripple_20u|s3_branch_pk_5u) (\S+)$} $out] {
-    if {[is_number $v] && $v < 0} { puts "ERROR: extracted cp4: $k $v is negative, not a peak-to-peak or |peak| (log [file join $run load.log])"; exit 1 }
+# RESULT lines of the deck (flow/ngprint.tcl: finite, at full precision, each once)
+if {[catch {ngprint::figures RESULT $out "extracted cp4, log [file join $run load.log]"} R]} { puts "ERROR: $R"; exit 1 }
+dict for {k v} $R {
+    if {$k in {ripple_20u s3_branch_pk_5u} && $v < 0} { puts "ERROR: extracted cp4: $k $v is negative, not a peak-to-peak or |peak| (log [file join $run load.log])"; exit 1 }
 }
 set M [dict create]
 dict for {key figs} $seen {

@@ -31,6 +31,8 @@ XC ct 0 sky130_fd_pr__cap_mim_m3_1 W=20 L=20
 Vr rt 0 0.1
 XR rt 0 0 sky130_fd_pr__res_xhigh_po_0p35 L=10
 .control
+* figures at full precision: numdgt 15, echo -n + print (flow/ngprint.tcl; echo $&vec keeps 6 digits)
+set numdgt=15
 op
 let vthn0 = @m.xmn.msky130_fd_pr__nfet_01v8[vth]
 let idn   = -i(vdn)*1e6
@@ -43,29 +45,44 @@ let cggn  = @m.xmn.msky130_fd_pr__nfet_01v8[cgg]*1e15
 let cggp  = @m.xmp.msky130_fd_pr__pfet_01v8[cgg]*1e15
 let ir09  = @m.xmr1.msky130_fd_pr__nfet_01v8[id]*1e6
 let ir13  = @m.xmr2.msky130_fd_pr__nfet_01v8[id]*1e6
-echo RESULT cgg_n_fF $&cggn
-echo RESULT cgg_p_fF $&cggp
-echo RESULT id_n_vgs0p9_uA $&ir09
-echo RESULT id_n_vgs1p3_uA $&ir13
+echo -n "RESULT cgg_n_fF "
+print cggn
+echo -n "RESULT cgg_p_fF "
+print cggp
+echo -n "RESULT id_n_vgs0p9_uA "
+print ir09
+echo -n "RESULT id_n_vgs1p3_uA "
+print ir13
 let rsh   = rx * 0.35 / 10
-echo RESULT vthn_vsb0 $&vthn0
-echo RESULT vthp_vsb0 $&vthp0
-echo RESULT idsat_n_uA $&idn
-echo RESULT idsat_p_uA $&idp
-echo RESULT vth_g5v0_n $&vthh
-echo RESULT idsat_g5v0_n_uA $&idh
-echo RESULT rxhigh_0p35_l10_ohm $&rx
-echo RESULT rsheet_xhigh_ohm_sq $&rsh
+echo -n "RESULT vthn_vsb0 "
+print vthn0
+echo -n "RESULT vthp_vsb0 "
+print vthp0
+echo -n "RESULT idsat_n_uA "
+print idn
+echo -n "RESULT idsat_p_uA "
+print idp
+echo -n "RESULT vth_g5v0_n "
+print vthh
+echo -n "RESULT idsat_g5v0_n_uA "
+print idh
+echo -n "RESULT rxhigh_0p35_l10_ohm "
+print rx
+echo -n "RESULT rsheet_xhigh_ohm_sq "
+print rsh
 alter vbn dc = -0.9
 alter vbp dc = {{VDD}} + 0.9
 op
 let vthn9 = @m.xmn.msky130_fd_pr__nfet_01v8[vth]
 let vthp9 = @m.xmp.msky130_fd_pr__pfet_01v8[vth]
-echo RESULT vthn_vsb0p9 $&vthn9
-echo RESULT vthp_vsb0p9 $&vthp9
+echo -n "RESULT vthn_vsb0p9 "
+print vthn9
+echo -n "RESULT vthp_vsb0p9 "
+print vthp9
 ac lin 1 1meg 1meg
 let cff = abs(imag(i(vc))) / (2*3.14159265*1e6) * 1e15 / 400
 let cffr = real(cff)
-echo RESULT cmim_ff_per_um2 $&cffr
+echo -n "RESULT cmim_ff_per_um2 "
+print cffr
 .endc
 .end

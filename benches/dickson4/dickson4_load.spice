@@ -24,6 +24,8 @@ Cout vout 0 10p
 .include {{ROOT}}/benches/dickson4/dickson4_load_{{FORM}}.inc
 .save v(vout) i(vdd) v(phi1) v(phi2)
 .control
+* figures at full precision: numdgt 15, echo -n + print (flow/ngprint.tcl; echo $&vec keeps 6 digits)
+set numdgt=15
 set vh = {{VDD}}
 let vh = {{VDD}}/2
 * Integration: trap (the default), max step 0.2 ns: this deck has no overstress walker and its
@@ -36,7 +38,8 @@ meas tran tr1 when v(phi1)=vh rise=1 td=4u
 meas tran tr2 when v(phi1)=vh rise=51 td=4u
 let tper = (tr2 - tr1)/50
 let fosc = 1e-6/tper
-echo RESULT fosc_MHz $&fosc
+echo -n "RESULT fosc_MHz "
+print fosc
 * steady state per segment (segments from the include)
 let k = 0
 foreach nm $segs
@@ -50,10 +53,13 @@ foreach nm $segs
   let rate = abs(va - vb)/5
   let il = loads[k]
   if rate > 1e-3
-    echo ERROR: vout not converged at $&il uA: $&rate V per period
+    echo -n "ERROR: vout_$nm not converged (V per period): "
+    print rate
   end
-  echo RESULT vout_$nm $&va
-  echo CONV vout_$nm rate_V_per_period $&rate
+  echo -n "RESULT vout_$nm "
+  print va
+  echo -n "CONV vout_$nm "
+  print rate
   let k = k + 1
 end
 wrdata {{RUN}}/vout.txt v(vout)

@@ -19,14 +19,17 @@ Vb4 b4 0 0
 Vd sink 0 5
 XS vdd vdda 0 iref b0 b1 b2 b3 b4 sink isink
 .control
+* Figures that outlive an op's plot are vectors of the const plot (the current plot before the first
+* op), declared here; a later let assigns them there at full precision.  Figures are printed at full
+* precision (numdgt 15, echo -n + print: flow/ngprint.tcl).
+set numdgt=15
 let vddv = {{VDD}}
-set vddv = "$&vddv"
-* ---- every code at 5 V drain
+* ---- every code at 5 V drain: icode[code] in uA; mono = 0 once a code does not raise the current
 let icode = vector(32)
-set icodes = ""
 let code = 0
-set mono = 1
-set prev = -1
+let mono = 1
+let prev = -1
+let i30_10 = 0
 dowhile code < 32
   let c = code
   let bit0 = c - 2*floor(c/2)
@@ -38,37 +41,34 @@ dowhile code < 32
   let bit3 = c - 2*floor(c/2)
   let c = floor(c/2)
   let bit4 = c - 2*floor(c/2)
-  let v0 = bit0*$vddv
-  let v1 = bit1*$vddv
-  let v2 = bit2*$vddv
-  let v3 = bit3*$vddv
-  let v4 = bit4*$vddv
+  let v0 = bit0*vddv
+  let v1 = bit1*vddv
+  let v2 = bit2*vddv
+  let v3 = bit3*vddv
+  let v4 = bit4*vddv
   alter vb0 dc = v0
   alter vb1 dc = v1
   alter vb2 dc = v2
   alter vb3 dc = v3
   alter vb4 dc = v4
-  set cs = "$&code"
   op
   let iu = -i(vd)*1e6
-  set iu = "$&iu"
-  set i_$cs = $iu
-  if $iu <= $prev
-    set mono = 0
+  let icode[code] = iu
+  if iu <= prev
+    let mono = 0
   end
-  set prev = $iu
+  let prev = iu
   let code = code + 1
 end
 * ---- code 30 at 10 V and the compliance sweep (0..5 V)
 alter vb0 dc = 0
-alter vb1 dc = $vddv
-alter vb2 dc = $vddv
-alter vb3 dc = $vddv
-alter vb4 dc = $vddv
+alter vb1 dc = vddv
+alter vb2 dc = vddv
+alter vb3 dc = vddv
+alter vb4 dc = vddv
 alter vd dc = 10
 op
-let i10 = -i(vd)*1e6
-set i30_10 = "$&i10"
+let i30_10 = -i(vd)*1e6
 dc vd 0 10.5 0.05
 let id = -i(vd)*1e6
 let vs = v(sink)
@@ -105,21 +105,39 @@ dowhile go > 0
   end
 end
 let ihi = id[n-1]
-let e1 = ($i_1 - 1)/1*100
-let e30 = ($i_30 - 30)/30*100
-let reg = ($i30_10 - $i_30)/$i_30*100
-echo RESULT i_code0_uA $i_0
-echo RESULT i_code1_uA $i_1
-echo RESULT i_code16_uA $i_16
-echo RESULT i_code30_uA $i_30
-echo RESULT err_code1_pct $&e1
-echo RESULT err_code30_pct $&e30
-echo RESULT monotonic $mono
-echo RESULT imax_uA $i_31
-echo RESULT i_code30_10V_uA $i30_10
-echo RESULT dreg_code30_5to10V_pct $&reg
-echo RESULT compliance_V $&vc
-echo RESULT compliance_top_V $&vh
-echo RESULT i_code30_10V5_uA $&ihi
+let i_0 = icode[0]
+let i_1 = icode[1]
+let i_16 = icode[16]
+let i_30 = icode[30]
+let i_31 = icode[31]
+let e1 = (i_1 - 1)/1*100
+let e30 = (i_30 - 30)/30*100
+let reg = (i30_10 - i_30)/i_30*100
+echo -n "RESULT i_code0_uA "
+print i_0
+echo -n "RESULT i_code1_uA "
+print i_1
+echo -n "RESULT i_code16_uA "
+print i_16
+echo -n "RESULT i_code30_uA "
+print i_30
+echo -n "RESULT err_code1_pct "
+print e1
+echo -n "RESULT err_code30_pct "
+print e30
+echo -n "RESULT monotonic "
+print mono
+echo -n "RESULT imax_uA "
+print i_31
+echo -n "RESULT i_code30_10V_uA "
+print i30_10
+echo -n "RESULT dreg_code30_5to10V_pct "
+print reg
+echo -n "RESULT compliance_V "
+print vc
+echo -n "RESULT compliance_top_V "
+print vh
+echo -n "RESULT i_code30_10V5_uA "
+print ihi
 .endc
 .end

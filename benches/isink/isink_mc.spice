@@ -19,83 +19,85 @@ Vb4 b4 0 0
 Vd sink 0 5
 XS vdd vdda 0 iref b0 b1 b2 b3 b4 sink isink
 .control
+* Figures that outlive an op's plot are vectors of the const plot (the current plot before the first
+* op), declared here; a later let assigns them there at full precision.  Figures are printed at full
+* precision (numdgt 15, echo -n + print: flow/ngprint.tcl).
+set numdgt=15
 let vddv = {{VDD}}
-set vddv = "$&vddv"
 let ns = {{NSEED}}
-set ns = "$&ns"
-set mono = 1
-set e1max = 0
-set e30max = 0
-set s1 = 0
-set s1q = 0
-set s30 = 0
-set s30q = 0
+let mono = 1
+let e1max = 0
+let e30max = 0
+let s1 = 0
+let s1q = 0
+let s30 = 0
+let s30q = 0
+let prev = -1
 let seed = 1
-dowhile seed <= $ns
-  set sd = "$&seed"
-  setseed $sd
+dowhile seed <= ns
+  setseed $&seed
   mc_source
-  set prev = -1
+  let prev = -1
   let code = 0
   dowhile code < 32
     let c = code
-    let v0 = (c - 2*floor(c/2))*$vddv
+    let v0 = (c - 2*floor(c/2))*vddv
     let c = floor(c/2)
-    let v1 = (c - 2*floor(c/2))*$vddv
+    let v1 = (c - 2*floor(c/2))*vddv
     let c = floor(c/2)
-    let v2 = (c - 2*floor(c/2))*$vddv
+    let v2 = (c - 2*floor(c/2))*vddv
     let c = floor(c/2)
-    let v3 = (c - 2*floor(c/2))*$vddv
+    let v3 = (c - 2*floor(c/2))*vddv
     let c = floor(c/2)
-    let v4 = (c - 2*floor(c/2))*$vddv
+    let v4 = (c - 2*floor(c/2))*vddv
     alter vb0 dc = v0
     alter vb1 dc = v1
     alter vb2 dc = v2
     alter vb3 dc = v3
     alter vb4 dc = v4
-    set cs = "$&code"
     op
     let iu = -i(vd)*1e6
-    set iu = "$&iu"
-    if $iu <= $prev
-      set mono = 0
+    if iu <= prev
+      let mono = 0
     end
-    set prev = $iu
-    if $cs = 1
-      let e = ($iu - 1)*100
+    let prev = iu
+    if code = 1
+      let e = (iu - 1)*100
       let ea = abs(e)
-      if ea > $e1max
-        set e1max = "$&ea"
+      if ea > e1max
+        let e1max = ea
       end
-      let t = $s1 + e
-      set s1 = "$&t"
-      let t = $s1q + e*e
-      set s1q = "$&t"
+      let s1 = s1 + e
+      let s1q = s1q + e*e
     end
-    if $cs = 30
-      let e = ($iu - 30)/30*100
+    if code = 30
+      let e = (iu - 30)/30*100
       let ea = abs(e)
-      if ea > $e30max
-        set e30max = "$&ea"
+      if ea > e30max
+        let e30max = ea
       end
-      let t = $s30 + e
-      set s30 = "$&t"
-      let t = $s30q + e*e
-      set s30q = "$&t"
+      let s30 = s30 + e
+      let s30q = s30q + e*e
     end
     let code = code + 1
   end
   let seed = seed + 1
 end
-let m1 = $s1/$ns
-let sg1 = sqrt(abs($s1q/$ns - m1*m1))
-let m30 = $s30/$ns
-let sg30 = sqrt(abs($s30q/$ns - m30*m30))
-echo RESULT mc_err_code1_max_pct $e1max
-echo RESULT mc_err_code30_max_pct $e30max
-echo RESULT mc_err_code1_sigma_pct $&sg1
-echo RESULT mc_err_code30_sigma_pct $&sg30
-echo RESULT mc_monotonic $mono
-echo RESULT mc_seeds $ns
+let m1 = s1/ns
+let sg1 = sqrt(abs(s1q/ns - m1*m1))
+let m30 = s30/ns
+let sg30 = sqrt(abs(s30q/ns - m30*m30))
+echo -n "RESULT mc_err_code1_max_pct "
+print e1max
+echo -n "RESULT mc_err_code30_max_pct "
+print e30max
+echo -n "RESULT mc_err_code1_sigma_pct "
+print sg1
+echo -n "RESULT mc_err_code30_sigma_pct "
+print sg30
+echo -n "RESULT mc_monotonic "
+print mono
+echo -n "RESULT mc_seeds "
+print ns
 .endc
 .end

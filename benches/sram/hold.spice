@@ -15,6 +15,8 @@ EX1 x1 0 vol='v(y1) + 1.41421356*v(u)'
 XB y2 x2 vdd 0 bitcell8t_inv
 EY2 y2 0 vol='v(x2) - 1.41421356*v(u)'
 .control
+* figures at full precision: numdgt 15, echo -n + print (flow/ngprint.tcl; echo $&vec keeps 6 digits)
+set numdgt=15
 let lim = {{VDD}}/1.41421356
 dc vu -$&lim $&lim 0.0005
 let d = (v(x1)+v(y1) - v(x2) - v(y2))/1.41421356
@@ -23,7 +25,9 @@ let s2 = vecmax(-d)/1.41421356
 let hsnm = 1000*(s1 + s2 - abs(s1 - s2))/2
 let l1 = s1*1000
 let l2 = s2*1000
-echo lobes_mV $&l1 $&l2
-echo RESULT hsnm_mV $&hsnm
+echo "lobes (mV), l1 and l2:"
+print l1 l2
+echo -n "RESULT hsnm_mV "
+print hsnm
 .endc
 .end

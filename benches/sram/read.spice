@@ -20,6 +20,8 @@ X1 wwl wbl wblb rwl rbl vdd 0 bitcell8t
 Vbst vbst 0 {vdd+0.4}
 XRD 0 rwlx vdd vbst 0 sram_rwldrv
 .control
+* figures at full precision: numdgt 15, echo -n + print (flow/ngprint.tcl; echo $&vec keeps 6 digits)
+set numdgt=15
 op
 let ioff = -i(vrbl)*1e6
 let q1 = v(x1.q)
@@ -31,10 +33,15 @@ let q2 = v(x1.q)
 let ioff = op1.ioff
 let q1 = op1.q1
 let ratio = ion/ioff
-echo q_during_reads $&q1 $&q2
-echo RESULT iread_off_uA $&ioff
-echo RESULT iread_on_uA $&ion
-echo RESULT iread_ratio $&ratio
-echo RESULT rwl_idle_leak_nA $&ileak
+echo "q during the reads, q1 and q2:"
+print q1 q2
+echo -n "RESULT iread_off_uA "
+print ioff
+echo -n "RESULT iread_on_uA "
+print ion
+echo -n "RESULT iread_ratio "
+print ratio
+echo -n "RESULT rwl_idle_leak_nA "
+print ileak
 .endc
 .end

@@ -61,6 +61,7 @@ set TSU   0.6e-9   ;# data set-up: din (and so wbl/wblb) settle before the write
 set TREC  3.0e-9   ;# write recovery: wordline down, the written high node (pull-up near threshold) settles
 
 source [file join [file dirname [info script]] .. .. flow common.tcl]
+source [file join [file dirname [info script]] .. .. flow ngprint.tcl]
 proc die {msg} { puts "ERROR: $msg"; exit 1 }
 set pos {}; set opt [dict create -mode pattern -net sch -corner - -form short -run .]
 for {set i 0} {$i < [llength $argv]} {incr i} {
@@ -203,15 +204,17 @@ if {$net eq "tile"} {
 }
 lappend d "X1 [join $pins] sram8x8"
 for {set c 0} {$c < 8} {incr c} { lappend d "Cl$c dout$c 0 2f" }
-lappend d ".control" "set noaskquit"
+lappend d ".control" "set noaskquit" "set numdgt=15"
+# each sample k of seed sd: the line `SMP <sd> s<k> = <v>`, ngspice's print at full precision
+# (flow/ngprint.tcl); the seed number as text (an integer counter: $&seedv gives it exactly)
 set body {}
-lappend body "tran 50p [format %.4g $tstop]"
+lappend body "set sd = \"\$&seedv\"" "tran 50p [format %.4g $tstop]"
 set k 0
 foreach s $samples {
     lassign $s ts boost r bits
     for {set c 0} {$c < 8} {incr c} {
         lappend body "meas tran s$k find v(dout$c) at=[format %.5g $ts]"
-        lappend body "echo SMP \$&seedv $k \$&s$k"
+        lappend body {*}[ngprint::lines SMP "\$sd" s$k]
         incr k
     }
 }
@@ -277,8 +280,13 @@ for {set i 0} {$i < $gi} {incr i} {
 # ---- compare
 set nexp [expr {$mode eq "mc" ? $nseed : 1}]
 set got [dict create]
-foreach {m sd k v} [regexp -all -inline -line {^SMP\s+(\S+)\s+(\d+)\s+(\S+)} $out] {
-    dict set got [expr {int($sd)}],$k $v
+# SMP <seed> s<k> = <v>: finite, at full precision (flow/ngprint.tcl), each sample of each seed once
+if {[catch {ngprint::all SMP $out "ngspice logs in $run"} smp]} { die $smp }
+foreach r $smp {
+    lassign $r sd vec v
+    if {![regexp {^\d+$} $sd] || ![regexp {^s(\d+)$} $vec -> k]} { die "SMP line for seed '$sd', sample '$vec': not <seed> s<k> (ngspice logs in $run)" }
+    if {[dict exists $got $sd,$k]} { die "sample $k of seed $sd printed twice (ngspice logs in $run)" }
+    dict set got $sd,$k $v
 }
 set nsmp [expr {[llength $samples] * 8}]
 if {[dict size $got] != $nsmp * $nexp} { die "expected [expr {$nsmp*$nexp}] samples, got [dict size $got]" }

@@ -17,9 +17,12 @@ X1 wwl wbl wblb rwl rbl vdd 0 bitcell8t
 Ed d 0 x1.q x1.qb 1
 .ic v(x1.q)={vdd} v(x1.qb)=0
 .control
+* figures at full precision: numdgt 15, echo -n + print (flow/ngprint.tcl; echo $&vec keeps 6 digits)
+set numdgt=15
 tran 1n 2u uic
 meas tran vflip find v(wwl) when v(d)=0 fall=1
 let wm = ({{VDD}} - vflip)*1000
-echo RESULT wm_mV $&wm
+echo -n "RESULT wm_mV "
+print wm
 .endc
 .end

@@ -45,8 +45,20 @@ Cmtr pad 0 10p
 Rhold xt.vout hold 1e15
 Vhold hold 0 0
 .control
+* figures at full precision: numdgt 15, echo -n + print (flow/ngprint.tcl; echo $&vec keeps 6 digits)
+set numdgt=15
+* figures that outlive their plot (the transient, then one op per code) are vectors of the const
+* plot, declared here before the first analysis: a later let assigns them there at full precision
 let vddv = {{VDD}}
 set vddv = "$&vddv"
+let vo1 = 0
+let vo5 = 0
+let vo20 = 0
+let vo30 = 0
+let vp1 = 0
+let vp5 = 0
+let vp20 = 0
+let vp30 = 0
 set f_{{FORM}} = 1
 if $?f_full
   * codes 1 (00001) 0-10 us, 5 (00101) 10-12, 20 (10100) 12-14, 30 (11110) 14-16
@@ -56,73 +68,94 @@ if $?f_full
   alter vb3 pwl = [ 0 0 14e-6 0 14.001e-6 $vddv ]
   alter vb4 pwl = [ 0 0 12e-6 0 12.001e-6 $vddv ]
   tran 2n 16u uic
-  meas tran vo1  avg v(xt.vout) from=9u to=10u
-  meas tran vo5  avg v(xt.vout) from=11.5u to=12u
-  meas tran vo20 avg v(xt.vout) from=13.5u to=14u
-  meas tran vo30 avg v(xt.vout) from=15.5u to=16u
+  meas tran m1  avg v(xt.vout) from=9u to=10u
+  meas tran m5  avg v(xt.vout) from=11.5u to=12u
+  meas tran m20 avg v(xt.vout) from=13.5u to=14u
+  meas tran m30 avg v(xt.vout) from=15.5u to=16u
   set codes = ( 1 5 20 30 )
-  set vo1 = "$&vo1"
-  set vo20 = "$&vo20"
-  set vo30 = "$&vo30"
+  let vo1 = m1
+  let vo20 = m20
+  let vo30 = m30
 else
   alter vb0 pwl = [ 0 $vddv 1 $vddv ]
   alter vb2 pwl = [ 0 $vddv 1 $vddv ]
   tran 2n 10u uic
-  meas tran vo5  avg v(xt.vout) from=9.5u to=10u
-  meas tran vo5e avg v(xt.vout) from=8.5u to=9u
-  let drift = vo5 - vo5e
-  echo RESULT vout_drift_5u $&drift
+  meas tran m5  avg v(xt.vout) from=9.5u to=10u
+  meas tran m5e avg v(xt.vout) from=8.5u to=9u
+  let drift = m5 - m5e
+  echo -n "RESULT vout_drift_5u "
+  print drift
   set codes = ( 5 )
 end
-set vo5 = "$&vo5"
+let vo5 = m5
 * step 2: DC readings with the pump stopped and Vout held
 alter ven dc = 0
 alter rhold r = 1
 foreach code $codes
   let c = $code
-  let v0 = (c - 2*floor(c/2))*$vddv
+  let v0 = (c - 2*floor(c/2))*vddv
   let c = floor(c/2)
-  let v1 = (c - 2*floor(c/2))*$vddv
+  let v1 = (c - 2*floor(c/2))*vddv
   let c = floor(c/2)
-  let v2 = (c - 2*floor(c/2))*$vddv
+  let v2 = (c - 2*floor(c/2))*vddv
   let c = floor(c/2)
-  let v3 = (c - 2*floor(c/2))*$vddv
+  let v3 = (c - 2*floor(c/2))*vddv
   let c = floor(c/2)
-  let v4 = (c - 2*floor(c/2))*$vddv
+  let v4 = (c - 2*floor(c/2))*vddv
   alter vb0 pwl = [ 0 $&v0 1 $&v0 ]
   alter vb1 pwl = [ 0 $&v1 1 $&v1 ]
   alter vb2 pwl = [ 0 $&v2 1 $&v2 ]
   alter vb3 pwl = [ 0 $&v3 1 $&v3 ]
   alter vb4 pwl = [ 0 $&v4 1 $&v4 ]
   if $code = 1
-    alter vhold dc = $vo1
+    alter vhold dc = vo1
   end
   if $code = 5
-    alter vhold dc = $vo5
+    alter vhold dc = vo5
   end
   if $code = 20
-    alter vhold dc = $vo20
+    alter vhold dc = vo20
   end
   if $code = 30
-    alter vhold dc = $vo30
+    alter vhold dc = vo30
   end
   op
-  let vp = v(pad)
-  set vp_$code = "$&vp"
+  if $code = 1
+    let vp1 = v(pad)
+  end
+  if $code = 5
+    let vp5 = v(pad)
+  end
+  if $code = 20
+    let vp20 = v(pad)
+  end
+  if $code = 30
+    let vp30 = v(pad)
+  end
 end
 if $?f_full
-  echo RESULT vout_1u $vo1
-  echo RESULT vout_20u $vo20
-  echo RESULT vout_30u $vo30
-  echo RESULT vpad_1u $vp_1
-  echo RESULT vpad_20u $vp_20
-  echo RESULT vpad_30u $vp_30
+  echo -n "RESULT vout_1u "
+  print vo1
+  echo -n "RESULT vout_20u "
+  print vo20
+  echo -n "RESULT vout_30u "
+  print vo30
+  echo -n "RESULT vpad_1u "
+  print vp1
+  echo -n "RESULT vpad_20u "
+  print vp20
+  echo -n "RESULT vpad_30u "
+  print vp30
 end
-echo RESULT vout_5u $vo5
-echo RESULT vpad_5u $vp_5
-let est5 = $vp_5/0.125
-let esterr = (est5/$vo5 - 1)*100
-echo RESULT vout_est_5u $&est5
-echo RESULT vout_est_err_pct $&esterr
+echo -n "RESULT vout_5u "
+print vo5
+echo -n "RESULT vpad_5u "
+print vp5
+let est5 = vp5/0.125
+let esterr = (est5/vo5 - 1)*100
+echo -n "RESULT vout_est_5u "
+print est5
+echo -n "RESULT vout_est_err_pct "
+print esterr
 .endc
 .end

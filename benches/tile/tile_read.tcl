@@ -52,6 +52,8 @@ if {$form eq "short"} {
 * short form (benches/tile/tile_read.tcl): the pump stopped, Vout held at cp4_load's vout_5u,
 * sink code 5 (00101), DC operating point
 .control
+* figures at full precision: numdgt 15, echo -n + print (flow/ngprint.tcl; echo $&vec keeps 6 digits)
+set numdgt=15
 let vddv = {{VDD}}
 set vddv = "$&vddv"
 alter ven dc = 0
@@ -66,11 +68,16 @@ let vo5 = @VO5@
 let est5 = vp/0.125
 let esterr = (est5/vo5 - 1)*100
 let ihold_u = isnk*1e6
-echo RESULT vout_5u $&vo5
-echo RESULT vpad_5u $&vp
-echo RESULT vout_est_5u $&est5
-echo RESULT vout_est_err_pct $&esterr
-echo RESULT ihold_5u_uA $&ihold_u
+echo -n "RESULT vout_5u "
+print vo5
+echo -n "RESULT vpad_5u "
+print vp
+echo -n "RESULT vout_est_5u "
+print est5
+echo -n "RESULT vout_est_err_pct "
+print esterr
+echo -n "RESULT ihold_5u_uA "
+print ihold_u
 .endc
 .end
 }]

@@ -13,6 +13,7 @@
 # Decks are templates: {{LIB}} {{ROOT}} {{NETLIST}} {{TEMP}} {{VDD}} {{NSEED}} {{CODE}} {{VPRE}}.
 # Any ngspice failure, missing value or NaN is an ERROR line and exit 1.
 source [file join [file dirname [info script]] .. .. flow common.tcl]
+source [file join [file dirname [info script]] .. .. flow ngprint.tcl]
 proc fail {msg} { puts "ERROR: $msg"; exit 1 }
 if {[llength $argv] < 7} { fail "usage: wlb.tcl mode netlist libfile libsec vdd temp nseed -corner C -form F -run DIR" }
 lassign $argv mode netlist libfile libsec vdd temp nseed
@@ -43,11 +44,9 @@ proc deck {tpl name extra} {
     # the caller's log (run_bench.tcl scans it for tool errors) gets the whole output
     puts $out
     if {$rc} { fail "ngspice failed on $tpl (log [file join $run $name.log])" }
-    set vals [dict create]
-    foreach {m k v} [regexp -all -inline -line {^VAL\s+(\S+)\s+(\S*)} $out] {
-        if {![is_number $v]} { fail "$tpl: value $k is '$v' (log [file join $run $name.log])" }
-        dict set vals $k $v
-    }
+    # VAL <name> <vec> = <value>, printed at full precision (flow/ngprint.tcl): a line that does not
+    # read so, a value not finite or not at full precision, or a name twice is an error
+    if {[catch {ngprint::figures VAL $out "$tpl, log [file join $run $name.log]"} vals]} { fail $vals }
     return $vals
 }
 proc need {vals k} {

@@ -20,12 +20,17 @@ SB vpc vboost sc 0 swm
 .model swm sw vt=0.5 ron=1 roff=1e13
 XDUT vdd 0 en trim0 trim1 trim2 vboost wlboost
 .control
+* figures at full precision: numdgt 15, echo -n + print (flow/ngprint.tcl; echo $&vec keeps 6 digits)
+set numdgt=15
 tran 0.5n 1.5u 0 1n
 meas tran vmean avg v(vboost) from=0.5u to=1.5u
 meas tran vmax max v(vboost) from=0.5u to=1.5u
 meas tran vmin min v(vboost) from=0.5u to=1.5u
-echo VAL mean $&vmean
-echo VAL vmax $&vmax
-echo VAL vmin $&vmin
+echo -n "VAL mean "
+print vmean
+echo -n "VAL vmax "
+print vmax
+echo -n "VAL vmin "
+print vmin
 .endc
 .end

@@ -21,6 +21,8 @@ Vwlg wlg 0 pwl(0 1.8 2u 1.8 { 2u+1n } 0)
 XWL vboost wlg 0 wl_row_sel
 XWO vboost 0 wl_rows_off
 .control
+* figures at full precision: numdgt 15, echo -n + print (flow/ngprint.tcl; echo $&vec keeps 6 digits)
+set numdgt=15
 set tend = 3u
 tran 0.5n $tend 0 1n
 let t0 = 2.2e-6
@@ -42,13 +44,22 @@ let tsettle_us = (tl - 0.2e-6)*1e6
 meas tran vpre find v(vboost) at=2u
 meas tran vdip min v(vboost) from=2u to=2.2e-6
 let droop_mV = (vpre - vdip)*1000
-echo RESULT level_V $&level_V
-echo RESULT err_mV $&err_mV
-echo RESULT ripple_mV $&ripple_mV
-echo RESULT tsettle_us $&tsettle_us
-echo RESULT idd_uA $&idd_uA
-echo RESULT wl_droop_mV $&droop_mV
-echo RESULT drift_mV $&drift_mV
-echo RESULT code {{CODE}}
+echo -n "RESULT level_V "
+print level_V
+echo -n "RESULT err_mV "
+print err_mV
+echo -n "RESULT ripple_mV "
+print ripple_mV
+echo -n "RESULT tsettle_us "
+print tsettle_us
+echo -n "RESULT idd_uA "
+print idd_uA
+echo -n "RESULT wl_droop_mV "
+print droop_mV
+echo -n "RESULT drift_mV "
+print drift_mV
+let code = {{CODE}}
+echo -n "RESULT code "
+print code
 .endc
 .end

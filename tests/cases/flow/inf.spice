@@ -1,8 +1,13 @@
-* flow self-test: a figure written as 1e999 (= +Inf) must be an error, never a pass of a min row
+* flow self-test: a figure ngspice prints as inf (past the largest double) must be an error, never a pass of a min row
 V1 a 0 1
 R1 a 0 1k
 .control
+* figures at full precision: numdgt 15, echo -n + print (flow/ngprint.tcl; echo $&vec keeps 6 digits)
+set numdgt=15
 op
-echo RESULT x 1e999
+* a value past the largest double: ngspice prints it as inf
+let x = 1e308*10
+echo -n "RESULT x "
+print x
 .endc
 .end

@@ -2,7 +2,9 @@
 V1 a 0 1
 R1 a 0 1k
 .control
+* figures at full precision: numdgt 15, echo -n + print (flow/ngprint.tcl; echo $&vec keeps 6 digits)
+set numdgt=15
 op
-echo RESULT x nan
+echo RESULT x x = nan
 .endc
 .end

@@ -3,7 +3,11 @@
 V1 a 0 sin(0 1 1meg)
 R1 a 0 1k
 .control
+* figures at full precision: numdgt 15, echo -n + print (flow/ngprint.tcl; echo $&vec keeps 6 digits)
+set numdgt=15
 tran 1p 10m
-echo RESULT x 1
+let x = 1
+echo -n "RESULT x "
+print x
 .endc
 .end

@@ -6,7 +6,10 @@
 .option rshunt=1e12 method=gear
 .param vdd={{VDD}}
 .control
+* figures at full precision: numdgt 15, echo -n + print (flow/ngprint.tcl; echo $&vec keeps 6 digits)
+set numdgt=15
 tran 0.05n 1u uic
-echo RESULT wk_own $&vdd
+echo -n "RESULT wk_own "
+print vdd
 .endc
 .end

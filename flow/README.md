@@ -16,10 +16,20 @@ A comma list of corner names is also accepted.
 - `kind spice`: `source` is a deck template. `flow/run_bench.tcl` substitutes
   `{{LIB}}` (the `.lib` line), `{{VDD}}`, `{{TEMP}}`, `{{CORNER}}`, `{{FORM}}` (short|full),
   `{{NSEED}}` (4 short / 40 full), `{{ROOT}}`, `{{RUN}}` (run directory), `{{BUILD}}`,
-  `{{LIBFILE}}`, `{{LIBSEC}}`; any placeholder left over is an error. The deck prints one line
-  `RESULT <figure> <number>` per figure (`echo RESULT vout $&vout`).
+  `{{LIBFILE}}`, `{{LIBSEC}}`; any placeholder left over is an error. The deck prints each figure
+  at full precision (`flow/ngprint.tcl`): `set numdgt=15` in its `.control` block, then per figure
+  `echo -n "RESULT <figure> "` and `print <vec>`, which ngspice prints as the one line
+  `RESULT <figure> <vec> = <value>` (`%.15e`). Never `echo RESULT fig $&vec`: ngspice 45's echo
+  prints a vector with `%g`, 6 digits whatever numdgt is (1.980004 reads 1.98 and passes a max 1.98
+  row); a spice deck's `RESULT <figure> <number>` line is an ERROR, and so is a printed value with
+  fewer digits (numdgt not set). Figures that outlive an analysis's plot are vectors of the const
+  plot (declared before the first analysis), not string variables set from `$&vec`. The walker's
+  device lines, the wlboost `VAL` and the SRAM `SMP` lines follow the same protocol
+  (`<TAG> <key> <vec> = <value>`); `tests/test_bench_reductions.tcl` (part echo) fails on any `echo`
+  of a vector in a deck or deck generator.
 - `kind tcl`: `source` is `script.tcl args...`; called as
-  `tclsh script args... -corner C -form F -run DIR`, prints `RESULT` lines the same way.
+  `tclsh script args... -corner C -form F -run DIR`, prints `RESULT <figure> <number>` (Tcl
+  writes every digit) or passes ngspice's `RESULT <figure> <vec> = <value>` lines through.
 - `stage`: runs are ordered by stage (1 = layout/extraction before 2 = benches that use it).
   A stage is not a flow-wide barrier: a run waits for all unfinished stage-1 runs and for the
   lower-stage runs of its own block and of the tile block (plus any block it READS, flow/run_all.tcl).

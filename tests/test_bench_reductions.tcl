@@ -126,8 +126,22 @@ proc pwl_mean {pts t0 t1} {
     foreach ta [lrange $ts 0 end-1] tb [lrange $ts 1 end] { set a [expr {$a + ($tb - $ta)*([pwl_at $pts $ta] + [pwl_at $pts $tb])/2.0}] }
     expr {$a/($t1 - $t0)}
 }
+# a steady-state test's ERROR line E: the deck's text HEAD, then ngspice's print of the rate (V per
+# period, full precision) just past the 1 mV per period the decks allow
+proc rate_past {e head} { expr {[string match "$head (V per period): rate = *" $e] && [regexp { = (\S+)$} $e -> r] && [is_number $r] && $r > 1e-3 && $r < 1.002e-3} }
 # a triangle of height h at t (half width w) on a level: points
 proc tri {t h lvl {w 25e-9}} { list [expr {$t - $w}] $lvl $t [expr {$lvl + $h}] [expr {$t + $w}] $lvl }
+# one line as ngspice prints it for a deck's `echo -n "TAG key "` + `print vec` (numdgt 15,
+# flow/ngprint.tcl): the canned output of the stand-in ngspice
+proc ngline {tag key vec v} { format "%s %s %s = %.15e" $tag $key $vec $v }
+# a B-source table on expression X of the integer codes 0, 1, ... with a flat step of +-0.25 around
+# each (the value of code k: element k of VALS), so that a code reads exactly its own value
+# whatever the rounding of X: two codes given the same value give the same current, bit for bit
+proc codetab {x vals} {
+    set t {}; set k 0
+    foreach v $vals { lappend t [expr {$k - 0.25}] $v [expr {$k + 0.25}] $v; incr k }
+    btab $x $t
+}
 
 # ==================================================================== 1. the rule (flow/run_bench.tcl)
 if {[part rule]} {
@@ -312,9 +326,10 @@ if {[part cp4_vclk]} {
         check "cp4_vclk ($order): each point is its own" [expr {[near [fig $f vclk_60u_1v71] [lindex $r 0] 1e-9] && [near [fig $f vclk_350u_1v98] [lindex $r 8] 1e-9]}] "$f"
     }
     # spec rows cp4_vclk_max / cp4_vclk_min: one point of the nine just past, first, middle or last
+    # (by 1 uV: the 7th digit, which a 6-digit echo would print as the limit itself)
     set hi [limit_of cp4_vclk_max]; set lo [limit_of cp4_vclk_min]
     foreach pos {0 4 8} {
-        foreach {id side v} [list cp4_vclk_max above [expr {$hi + 1e-4}] cp4_vclk_min below [expr {$lo - 1e-4}]] {
+        foreach {id side v} [list cp4_vclk_max above [expr {$hi + 1e-6}] cp4_vclk_min below [expr {$lo - 1e-6}]] {
             set r [lrepeat 9 [expr {($hi + $lo)/2.0}]]
             lset r $pos $v
             set f [vclk_run vclk_${id}_$pos $r {1.5 1.5 1.5}]
@@ -322,7 +337,7 @@ if {[part cp4_vclk]} {
             check "$id: point $pos of 9 just $side its limit fails" [expr {![meets $id [fig $f $fg]]}] "$fg [fig $f $fg]"
         }
     }
-    set r [lrepeat 9 [expr {($hi + $lo)/2.0}]]; lset r 2 [expr {$hi - 1e-4}]; lset r 6 [expr {$lo + 1e-4}]
+    set r [lrepeat 9 [expr {($hi + $lo)/2.0}]]; lset r 2 [expr {$hi - 1e-6}]; lset r 6 [expr {$lo + 1e-6}]
     set f [vclk_run vclk_inside $r {1.5 1.5 1.5}]
     check "cp4_vclk: every point just inside its limits passes" [expr {[meets cp4_vclk_max [fig $f vclk_max]] && [meets cp4_vclk_min [fig $f vclk_min]]}] "$f"
 
@@ -356,12 +371,11 @@ if {[part isink_char]} {
     # 8.01 V, 1.1 from 8.04 V, with optional one-point holes (0.9) in the band
     proc isink_char_run {name itab holes} {
         set code "(v(b0)+2*v(b1)+4*v(b2)+8*v(b3)+16*v(b4))/1.8"
-        set ct {}; set k 0; foreach i $itab { lappend ct $k $i; incr k }
         set hp {0 0.9 1.21 0.9 1.24 1.0}
         foreach hv [lsort -real $holes] { lappend hp [expr {$hv - 0.02}] 1.0 [expr {$hv - 0.01}] 0.9 [expr {$hv + 0.01}] 0.9 [expr {$hv + 0.02}] 1.0 }
         lappend hp 8.01 1.0 8.04 1.1 10.5 1.1
         set net "Vdd vdd 0 1.8\nVb0 b0 0 0\nVb1 b1 0 0\nVb2 b2 0 0\nVb3 b3 0 0\nVb4 b4 0 0\nVd sink 0 5\n"
-        append net "Bs sink 0 i = 1e-6*[btab $code $ct]*[btab v(sink) $hp]\n"
+        append net "Bs sink 0 i = 1e-6*[codetab $code $itab]*[btab v(sink) $hp]\n"
         figs [ngrun $name $net [control_of benches/isink/isink_char.spice {{{VDD}} 1.8}]]
     }
     set lin {}; for {set k 0} {$k < 32} {incr k} { lappend lin $k }
@@ -372,11 +386,28 @@ if {[part isink_char]} {
     set f [isink_char_run isink_char_holes $lin {3.0 6.5}]
     check "isink_char: a hole below 5 V moves compliance_V above it, one above moves compliance_top_V below it" \
         [expr {[near [fig $f compliance_V] 3.05 1e-9] && [near [fig $f compliance_top_V] 6.45 1e-9]}] "compliance_V [fig $f compliance_V], compliance_top_V [fig $f compliance_top_V]"
-    # spec row isink_compl: one sweep point out of the band just past the limit fails
+    # spec row isink_compl: compliance_V is a point of the deck's own sweep (its dc line) as ngspice
+    # steps it, read here by a probe run at full precision (the 2.0 V point may read 2.000000000000001,
+    # past max 2.0); one point out of the band puts compliance_V on the next point up: the hole on
+    # the last point within the limit gives the first point past it, which fails; the hole one point
+    # lower gives the last point within it, which passes
     set lim [limit_of isink_compl]
-    foreach {what hole past} [list "a hole at the limit" $lim 1 "a hole one step below the limit" [expr {$lim - 0.05}] 0] {
-        set f [isink_char_run isink_char_compl_[expr {$past}] $lin [list $hole]]
-        check "isink_compl (max $lim): $what [expr {$past ? {fails} : {passes}}] (compliance_V [fig $f compliance_V])" [expr {[meets isink_compl [fig $f compliance_V]] != $past}] "compliance_V [fig $f compliance_V]"
+    if {![regexp -line {^dc vd \S+ \S+ \S+$} [control_of benches/isink/isink_char.spice {{{VDD}} 1.8}] dcl]} { error "isink_char.spice: no 'dc vd' sweep line" }
+    set pc ".control\nset numdgt=15\n$dcl\nlet vs = v(sink)\nlet k = 0\ndowhile k < length(vs)\n  let p = vs\[k\]\n  set kk = \"\$&k\"\n  echo -n \"SW \$kk \"\n  print p\n  let k = k + 1\nend\n.endc\n.end\n"
+    set sw [lmap r [ngprint::all SW [ngrun isink_char_sweep "Vd sink 0 5\nRs sink 0 1k\n" $pc] isink_char_sweep] { lindex $r 2 }]
+    set i1 [lsearch -exact [lmap v $sw { meets isink_compl $v }] 0]
+    check "isink_compl: the probe reads the deck's sweep, a point past max $lim with two below it" [expr {[llength $sw] > 100 && $i1 > 2}] "[llength $sw] points, first past at index $i1"
+    if {$i1 > 2} {
+        foreach {what hp cp past} [list \
+            "a hole on the first sweep point past the limit"  $i1 [expr {$i1 + 1}] 1 \
+            "a hole on the last point within the limit (compliance_V the first point past it)" [expr {$i1 - 1}] $i1 1 \
+            "a hole one point lower (compliance_V the last point within the limit)" [expr {$i1 - 2}] [expr {$i1 - 1}] 0 \
+        ] {
+            set f [isink_char_run isink_char_compl_$hp $lin [list [lindex $sw $hp]]]
+            set want [lindex $sw $cp]
+            check "isink_compl (max $lim): $what [expr {$past ? {fails} : {passes}}] (compliance_V [fig $f compliance_V])" \
+                [expr {[fig $f compliance_V] == $want && [meets isink_compl [fig $f compliance_V]] != $past}] "compliance_V [fig $f compliance_V], sweep point $want"
+        }
     }
     # spec row isink_mono: one code no higher than the one before (first, middle, last) fails
     foreach kk {1 16 31} {
@@ -398,7 +429,12 @@ if {[part isink_mc]} {
     proc mc_net {d1 d30 gl K} {
         global G
         set net ".param gdraw = agauss(0,1,1)\nVg gn 0 {gdraw}\nVdd vdd 0 1.8\nVb0 b0 0 0\nVb1 b1 0 0\nVb2 b2 0 0\nVb3 b3 0 0\nVb4 b4 0 0\nVd sink 0 5\n"
-        append net "Bc cn 0 v = (v(b0)+2*v(b1)+4*v(b2)+8*v(b3)+16*v(b4))/1.8\n"
+        # the code as an exact integer, and each term of the current, by tables flat around each
+        # code (codetab): a code's current does not hang on the rounding of the solved nodes, so
+        # two codes given the same current give it bit for bit
+        set codes {}; for {set k 0} {$k < 32} {incr k} { lappend codes $k }
+        append net "Bc cn 0 v = [codetab (v(b0)+2*v(b1)+4*v(b2)+8*v(b3)+16*v(b4))/1.8 $codes]\n"
+        foreach c [list 1 30 $K] { set sel($c) [lrepeat 32 0]; lset sel($c) $c 1 }
         foreach {nm vals} [list m1 $d1 m30 $d30 mg $gl] {
             set ps {}
             foreach g $G v $vals { lappend ps [list $g $v] }
@@ -406,15 +442,14 @@ if {[part isink_mc]} {
             foreach p [lsort -real -index 0 $ps] { lassign $p g v; lappend tab [expr {$g - 2e-4}] $v [expr {$g + 2e-4}] $v }
             set T($nm) [btab v(gn) $tab]
         }
-        append net "Bs sink 0 i = 1e-6*(v(cn) + $T(m1)*pwl(v(cn), -1000,0, 0,0, 1,1, 2,0, 1000,0) + $T(m30)*pwl(v(cn), -1000,0, 29,0, 30,1, 31,0, 1000,0)"
-        append net " + $T(mg)*pwl(v(cn), -1000,0, [expr {$K - 1}],0, $K,1, [expr {$K + 1}],0, 1000,0))\n"
+        append net "Bs sink 0 i = 1e-6*([codetab v(cn) $codes] + $T(m1)*[codetab v(cn) $sel(1)] + $T(m30)*[codetab v(cn) $sel(30)]"
+        append net " + $T(mg)*[codetab v(cn) $sel($K)])\n"
         return $net
     }
     set G {}; for {set s 0} {$s < $NS} {incr s} { lappend G $s }
     set probe [ngrun isink_mc_probe [mc_net [lrepeat $NS 0] [lrepeat $NS 0] [lrepeat $NS 0] 5] \
-        ".control\nlet s = 1\ndowhile s <= $NS\n  set sd = \"\$&s\"\n  setseed \$sd\n  mc_source\n  op\n  echo G \$&s \$&v(gn)\n  let s = s + 1\nend\n.endc\n.end\n"]
-    set G {}
-    foreach {- s g} [regexp -all -inline -line {^G (\d+) (\S+)$} $probe] { lappend G $g }
+        ".control\nset numdgt=15\nlet s = 1\ndowhile s <= $NS\n  set sd = \"\$&s\"\n  setseed \$sd\n  mc_source\n  op\n  let g = v(gn)\n  echo -n \"G \$sd \"\n  print g\n  let s = s + 1\nend\n.endc\n.end\n"]
+    set G [lmap r [ngprint::all G $probe isink_mc_probe] { lindex $r 2 }]
     set gs [lsort -real $G]; set gap 1
     foreach a [lrange $gs 0 end-1] b [lrange $gs 1 end] { if {$b - $a < 1e-3} { set gap 0 } }
     check "isink_mc: the probe gives $NS distinct draws, one per seed" [expr {[llength $G] == $NS && $gap}] "draws $G"
@@ -456,11 +491,13 @@ if {[part amux_char]} {
         set t [slurp [file join $::ROOT benches amux amux_char.spice]]
         set i [string first "* ---- figures" $t]; set j [string first "\n.endc" $t]
         if {$i < 0 || $j < $i} { error "amux_char.spice: no '* ---- figures' section before .endc" }
-        set c ".control\nop\n"
-        foreach {k v} {ratio10 0.1251 ratio5 0.1249 ratio105 0.1252 ratiocal 0.125 ratiob 0.99 iso_mv 0.01 isodb -90 padleak 0.002} { append c "set $k = $v\n" }
-        foreach k {ron0 ron3 ron3h} v $ron { append c "set $k = $v\n" }
-        foreach k {lk0 lk1 lkm0 lkm1} v $leak { append c "set $k = $v\n" }
-        append c [string range $t $i $j] ".endc\n.end\n"
+        # the measured values as the deck holds them: vectors of the const plot (let before the op),
+        # printed at full precision (numdgt 15)
+        set c ".control\nset numdgt=15\n"
+        foreach {k v} {ratio10 0.1251 ratio5 0.1249 ratio105 0.1252 ratiocal 0.125 ratiob 0.99 iso_mv 0.01 isodb -90 padleak 0.002} { append c "let $k = $v\n" }
+        foreach k {ron0 ron3 ron3h} v $ron { append c "let $k = [format %.17g $v]\n" }
+        foreach k {lk0 lk1 lkm0 lkm1} v $leak { append c "let $k = [format %.17g $v]\n" }
+        append c "op\n" [string range $t $i $j] ".endc\n.end\n"
         figs [ngrun $name "Vone one 0 1\nRone one 0 1k\n" $c]
     }
     foreach {order ron leak} {
@@ -472,15 +509,16 @@ if {[part amux_char]} {
         check "amux_char ($order): ron_kohm is the largest of the three switches" [near [fig $f ron_kohm] 9.9 1e-9] "ron_kohm [fig $f ron_kohm]"
         check "amux_char ($order): leak_nA is the largest of the four leakages" [near [fig $f leak_nA] 0.134 1e-9] "leak_nA [fig $f leak_nA]"
     }
-    # spec rows amux_ron, amux_leak: one switch or leakage (each place) just past fails
+    # spec rows amux_ron, amux_leak: one switch or leakage (each place) just past fails (by 1e-7 of
+    # the limit, past the 6 digits of an echo)
     foreach {id n fg} {amux_ron 3 ron_kohm amux_leak 4 leak_nA} {
         set lim [limit_of $id]
         for {set p 0} {$p < $n} {incr p} {
-            set l [lrepeat $n [expr {$lim/2.0}]]; lset l $p [expr {$lim*1.0001}]
+            set l [lrepeat $n [expr {$lim/2.0}]]; lset l $p [expr {$lim*(1 + 1e-7)}]
             set f [expr {$id eq "amux_ron" ? [amux_run amux_${id}_$p $l {0.1 0.1 0.1 0.1}] : [amux_run amux_${id}_$p {5 5 5} $l]}]
             check "$id (max $lim): item [expr {$p + 1}] of $n just past fails" [expr {![meets $id [fig $f $fg]]}] "$fg [fig $f $fg]"
         }
-        set l [lrepeat $n [expr {$lim*0.9999}]]
+        set l [lrepeat $n [expr {$lim*(1 - 1e-7)}]]
         set f [expr {$id eq "amux_ron" ? [amux_run amux_${id}_in $l {0.1 0.1 0.1 0.1}] : [amux_run amux_${id}_in {5 5 5} $l]}]
         check "$id (max $lim): every item just inside passes" [meets $id [fig $f $fg]] "$fg [fig $f $fg]"
     }
@@ -556,7 +594,7 @@ if {[part cp4_load]} {
     }
     foreach {what d} {"rising" 1.001e-3 "falling" -1.001e-3} {
         lassign [cp4_run cp4_drift_$what [dict merge $inside [list drift $d]]] f e
-        check "cp4_load: a segment $what just past 1 mV per period is an ERROR" [string match "ERROR: vout not converged at 5 uA*" $e] "'$e'"
+        check "cp4_load: a segment $what just past 1 mV per period is an ERROR naming the 5 uA segment and the rate" [rate_past $e "ERROR: vout_5u not converged"] "'$e'"
     }
 
 }
@@ -578,11 +616,11 @@ if {[part steady]} {
         append net "Vo vout 0 [pwl [list 0 0 20e-6 8.0 {*}[drift_pts 8.0 24e-6 $d]]]\n"
         ngrun_err $name $net [control_of benches/cp4/cp4_powerup.spice [list {{VDD}} 1.8]]
     }
-    foreach deck {dickson powerup} fg {vout_20u vout_end} {
+    foreach deck {dickson powerup} fg {vout_20u vout_end} head {"ERROR: vout_20u not converged" "ERROR: vout not in steady state at the end of the power-up"} {
         foreach {what d past} {"rising just past" 1.001e-3 1 "falling just past" -1.001e-3 1 "rising just inside" 0.999e-3 0 "falling just inside" -0.999e-3 0} {
             lassign [${deck}_run ${deck}_[string map {" " _} $what] $d] f e
             if {$past} {
-                check "$deck: vout $what 1 mV per period at the end is an ERROR" [string match "ERROR: vout not*" $e] "'$e'"
+                check "$deck: vout $what 1 mV per period at the end is an ERROR naming the rate just past" [rate_past $e $head] "'$e'"
             } else {
                 check "$deck: vout $what 1 mV per period at the end gives its figure" [expr {$e eq "" && [fig $f $fg] ne "missing"}] "'$e'; $f"
             }
@@ -599,10 +637,12 @@ set libfile [file join $::env(PDK_ROOT) sky130A libs.tech combined sky130.lib.sp
 if {[part wlb_trim]} {
     proc trim_run {name steps {dyn {mean 1.3012 vmax 1.3102 vmin 1.2957}}} {
         set d [file join $::cdir $name]
-        set thr 1.2; set t "VAL thr0 $thr\n"; set c 0
-        foreach s $steps { set thr [expr {$thr + $s/1000.0}]; append t "VAL thr[incr c] [format %.9f $thr]\n" }
+        # the lines of wlb_thr.spice (VAL thrN vt = ...) and wlb_dyn.spice (VAL mean vmean = ...,
+        # vmax, vmin), as ngspice prints them
+        set thr 1.2; set t "[ngline VAL thr0 vt $thr]\n"; set c 0
+        foreach s $steps { set thr [expr {$thr + $s/1000.0}]; append t "[ngline VAL thr[incr c] vt $thr]\n" }
         spit [file join $d thr.out] $t
-        set t ""; foreach {k v} $dyn { append t "VAL $k $v\n" }
+        set t ""; foreach {k v} $dyn { append t "[ngline VAL $k [string map {mean vmean} $k] $v]\n" }
         spit [file join $d dyn.out] $t
         file mkdir [file join $d run]
         lassign [exec_rc env PATH=$::bin:$::env(PATH) BR_CANNED=$d tclsh [file join $::ROOT benches wlboost wlb.tcl] trim cells/wlboost/wlboost.spice \
@@ -635,7 +675,7 @@ if {[part wlb_trim]} {
 if {[part wlb_offset]} {
     proc offset_run {name off thr} {
         set d [file join $::cdir $name]; set t ""; set s 0
-        foreach o $off v $thr { incr s; append t "VAL off$s $o\nVAL thr$s $v\n" }
+        foreach o $off v $thr { incr s; append t "[ngline VAL off$s o $o]\n[ngline VAL thr$s vt $v]\n" }
         spit [file join $d offset.out] $t
         file mkdir [file join $d run]
         lassign [exec_rc env PATH=$::bin:$::env(PATH) BR_CANNED=$d tclsh [file join $::ROOT benches wlboost wlb.tcl] offset cells/wlboost/wlboost.spice \
@@ -714,14 +754,15 @@ if {[part sramtest]} {
     set on1 [sram_ks $d on 1]; set on0 [sram_ks $d on 0]; set off1 [sram_ks $d off 1]
     check "sramtest mc: the sample table holds reads of both values, both boosts" [expr {[llength $on1] && [llength $on0] && [llength $off1]}] "[llength $on1] [llength $on0] [llength $off1]"
     set half 0.45
-    # spec row sram_mc_on: one read in one seed (first, last) just past the decision level, each side
+    # spec row sram_mc_on: one read in one seed (first, last) just past the decision level, each side (by 1 nV:
+    # past the 6 digits of an echo, which would print VDD/2 itself)
     foreach {s k what v past} [list \
-        1 [lindex $on1 0]   "a 1 read just below VDD/2, seed 1, first cell" [expr {$half - 1e-6}] 1 \
+        1 [lindex $on1 0]   "a 1 read just below VDD/2, seed 1, first cell" [expr {$half - 1e-9}] 1 \
         4 [lindex $on1 end] "a 1 read at VDD/2, seed 4, last cell"          $half                 1 \
-        2 [lindex $on0 0]   "a 0 read just above VDD/2, seed 2"             [expr {$half + 1e-6}] 1 \
+        2 [lindex $on0 0]   "a 0 read just above VDD/2, seed 2"             [expr {$half + 1e-9}] 1 \
         3 [lindex $on0 end] "a 0 read at VDD/2, seed 3"                     $half                 0 \
-        1 [lindex $on1 0]   "a 1 read just above VDD/2"                     [expr {$half + 1e-6}] 0 \
-        4 [lindex $on0 end] "a 0 read just below VDD/2"                     [expr {$half - 1e-6}] 0 \
+        1 [lindex $on1 0]   "a 1 read just above VDD/2"                     [expr {$half + 1e-9}] 0 \
+        4 [lindex $on0 end] "a 0 read just below VDD/2"                     [expr {$half - 1e-9}] 0 \
     ] {
         lassign [sram_run mc_[string map {" " _ / "" , ""} $what] mc "$s $k $v\n"] f
         check "sram_mc_on: $what [expr {$past ? {fails} : {passes}}]" [expr {[meets sram_mc_on [fig $f mc_fails_on]] != $past}] "mc_fails_on [fig $f mc_fails_on]"
@@ -748,9 +789,9 @@ if {[part sramtest]} {
     }
     # spec row sram_pat_on: one read just past, each side, fails; two count two
     foreach {what o past} [list \
-        "a 1 read just below VDD/2" "0 [lindex $p1 end] [expr {$half - 1e-6}]\n" 1 \
-        "a 0 read just above VDD/2" "0 [lindex $p0 0] [expr {$half + 1e-6}]\n" 1 \
-        "both just inside"          "0 [lindex $p1 end] [expr {$half + 1e-6}]\n0 [lindex $p0 0] [expr {$half - 1e-6}]\n" 0 \
+        "a 1 read just below VDD/2" "0 [lindex $p1 end] [expr {$half - 1e-9}]\n" 1 \
+        "a 0 read just above VDD/2" "0 [lindex $p0 0] [expr {$half + 1e-9}]\n" 1 \
+        "both just inside"          "0 [lindex $p1 end] [expr {$half + 1e-9}]\n0 [lindex $p0 0] [expr {$half - 1e-9}]\n" 0 \
     ] {
         lassign [sram_run pat_[string map {" " _ / ""} $what] pattern $o] f
         check "sram_pat_on: $what [expr {$past ? {fails} : {passes}}]" [expr {[meets sram_pat_on [fig $f fails_on]] != $past}] "fails_on [fig $f fails_on]"
@@ -793,13 +834,13 @@ if {[part devlabel]} {
 # echoes a vector: every figure is printed at full precision (flow/ngprint.tcl: numdgt 15,
 # echo -n "<TAG> <key> " then print <vec>).  Static: no `echo` line carrying `$&` in a deck or
 # include under benches/, in the Tcl that generates decks (benches/, flow/), or in the tests'
-# case decks run by the real ngspice (tests/cases/flow, inputs, walker; the one planted case,
+# case decks run by the real ngspice (tests/cases/flow, inputs, walker, faults; the one planted case,
 # tests/cases/inputs/echo6.spice, says so in its first line); a string variable set from `$&vec`
 # only for an integer counter (a seed number) or the bench's supply, which %g gives exactly.
 # Each deck that prints a figure with print sets numdgt 15.
 if {[part echo]} {
     set files {}
-    foreach pat {benches/*/*.spice benches/*/*.inc benches/*/*.tcl flow/*.tcl tests/cases/flow/*.spice tests/cases/inputs/*.spice tests/cases/walker/*.spice} {
+    foreach pat {benches/*/*.spice benches/*/*.inc benches/*/*.tcl flow/*.tcl tests/cases/flow/*.spice tests/cases/inputs/*.spice tests/cases/walker/*.spice tests/cases/faults/*.spice tests/cases/faults/*.tcl} {
         lappend files {*}[glob -nocomplain -directory $::ROOT $pat]
     }
     set bad {}; set nset 0; set necho 0
@@ -822,8 +863,8 @@ if {[part echo]} {
         }
     }
     check "no 6-digit echo of a vector in [llength $files] decks and deck generators (print at full precision)" [expr {$bad eq {}}] [join $bad \n]
-    check "the scan saw the files it holds (the decks under benches/ and flow/stress.tcl)" \
-        [expr {[lsearch -glob $files */flow/stress.tcl] >= 0 && [lsearch -glob $files */benches/cp4/cp4_load.spice] >= 0 && [llength $files] > 30}] "[llength $files] files"
+    check "the scan saw the files it holds (the decks under benches/, flow/stress.tcl, the fault planter's test bench)" \
+        [expr {[lsearch -glob $files */flow/stress.tcl] >= 0 && [lsearch -glob $files */benches/cp4/cp4_load.spice] >= 0 && [lsearch -glob $files */tests/cases/faults/ft_inv_dc.spice] >= 0 && [llength $files] > 30}] "[llength $files] files"
     # the rule catches the old form: a planted line in a copy is found
     set probe "echo RESULT ripple_mV \$&ripple_mV"
     check "the scan's pattern catches '$probe'" [regexp {\mecho\M[^\n]*\\?\$&} $probe] $probe

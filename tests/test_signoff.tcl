@@ -287,7 +287,7 @@ foreach {blk code words} {
     check "make signoff BLOCK=$blk: exit [expr {$code ? {non-zero} : 0}], run, spec check, times" \
         [expr {($c != 0) == $code && $miss eq {}}] "exit $c, missing [list $miss]: $o"
     set md [expr {[file exists $out] ? [slurp $out] : ""}]
-    set want [expr {$code ? {**ERROR: figure x is not a number} : {| tt_nom_27 | 1 / +0.1 |}}]
+    set want [expr {$code ? {**ERROR: RESULT x: 'nan' is not a finite number} : {| tt_nom_27 | 1 / +0.1 |}}]
     check "make signoff BLOCK=$blk writes its report" [expr {[string first $want $md] >= 0 && [regexp {\| run phase, wall \| \d+ s \|} $md]}] "exit $c: $o\n$md"
 }
 

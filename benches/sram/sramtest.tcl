@@ -329,5 +329,6 @@ if {$mode eq "mc"} {
     puts "RESULT fails_on $f(on)"
     puts "RESULT fails_off $f(off)"
     puts "RESULT bits_checked $nchk"
-    puts "RESULT worst_margin_on_mV [format %.1f [expr {$worst(on)*1000}]]"
+    # as Tcl writes the double (every digit: a margin just below 0 never prints as 0.0)
+    puts "RESULT worst_margin_on_mV [expr {$worst(on)*1000}]"
 }

@@ -28,6 +28,7 @@ for {set c 0} {$c < 8} {incr c} {
 file mkdir [file join $::BUILD results wlboost_trim]
 set fh [open [file join $::BUILD results wlboost_trim $proc.code] w]; puts $fh $best; close $fh
 puts "RESULT code $best"
-puts "RESULT level_sel_V [format %.5f [expr {[dict get $r level_code$best] + $dyn}]]"
-puts "RESULT err_sel_mV [format %.2f [expr {$besterr*1000}]]"
+# the figures as Tcl writes the double (every digit)
+puts "RESULT level_sel_V [expr {[dict get $r level_code$best] + $dyn}]"
+puts "RESULT err_sel_mV [expr {$besterr*1000}]"
 puts "RESULT edge_code [expr {($best == 0 || $best == 7) ? 1 : 0}]"

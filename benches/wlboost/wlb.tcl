@@ -71,14 +71,16 @@ switch -- $mode {
             set d [deck wlb_dyn.spice dyn [list "{{CODE}}" 4 "{{VPRE}}" [lindex $thr 4]]]
             set dyn [expr {[need $d mean] - [lindex $thr 4]}]
         }
+        # every figure as Tcl writes the double (every digit: never rounded onto a limit or onto the
+        # next code's level)
         puts "RESULT trim_monotonic $mono"
-        puts "RESULT step_mV_min [format %.3f $smin]"
-        puts "RESULT step_mV_max [format %.3f $smax]"
+        puts "RESULT step_mV_min $smin"
+        puts "RESULT step_mV_max $smax"
         if {$dodyn} {
-            puts "RESULT dyn_mV [format %.3f [expr {$dyn*1000}]]"
-            puts "RESULT dyn_ripple_mV [format %.3f [expr {([need $d vmax]-[need $d vmin])*1000}]]"
+            puts "RESULT dyn_mV [expr {$dyn*1000}]"
+            puts "RESULT dyn_ripple_mV [expr {([need $d vmax]-[need $d vmin])*1000}]"
         }
-        for {set c 0} {$c < 8} {incr c} { puts "RESULT level_code$c [format %.5f [lindex $thr $c]]" }
+        for {set c 0} {$c < 8} {incr c} { puts "RESULT level_code$c [lindex $thr $c]" }
     }
     offset {
         set v [deck wlb_offset.spice offset {}]
@@ -92,10 +94,10 @@ switch -- $mode {
         lassign [stats $off] om os
         lassign [stats $th] tm ts
         set omax 0; foreach x $off { set omax [expr {max($omax, abs($x))}] }
-        puts "RESULT offset_sigma_mV [format %.3f $os]"
-        puts "RESULT offset_max_mV [format %.3f $omax]"
-        puts "RESULT offset_mean_mV [format %.3f $om]"
-        puts "RESULT level_sigma_mV [format %.3f [expr {$ts*1000}]]"
+        puts "RESULT offset_sigma_mV $os"
+        puts "RESULT offset_max_mV $omax"
+        puts "RESULT offset_mean_mV $om"
+        puts "RESULT level_sigma_mV [expr {$ts*1000}]"
         puts "RESULT nseed $nseed"
     }
     reg {

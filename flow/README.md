@@ -30,6 +30,9 @@ A comma list of corner names is also accepted.
 - `kind tcl`: `source` is `script.tcl args...`; called as
   `tclsh script args... -corner C -form F -run DIR`, prints `RESULT <figure> <number>` (Tcl
   writes every digit) or passes ngspice's `RESULT <figure> <vec> = <value>` lines through.
+  A figure is printed as Tcl writes the double (or `%.9g` and finer), never rounded by a
+  `format %.3f`-like form: a value just past a limit must not print onto it (wlb.tcl, trimsel.tcl,
+  sramtest.tcl; flow/eq1_check.tcl and integ_check.tcl print their judged figures at `%.9g`).
 - `stage`: runs are ordered by stage (1 = layout/extraction before 2 = benches that use it).
   A stage is not a flow-wide barrier: a run waits for all unfinished stage-1 runs and for the
   lower-stage runs of its own block and of the tile block (plus any block it READS, flow/run_all.tcl).

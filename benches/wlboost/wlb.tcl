@@ -13,6 +13,7 @@
 # Decks are templates: {{LIB}} {{ROOT}} {{NETLIST}} {{TEMP}} {{VDD}} {{NSEED}} {{CODE}} {{VPRE}}.
 # Any ngspice failure, missing value or NaN is an ERROR line and exit 1.
 source [file join [file dirname [info script]] .. .. flow common.tcl]
+source [file join [file dirname [info script]] .. .. flow ngprint.tcl]
 proc fail {msg} { puts "ERROR: $msg"; exit 1 }
 if {[llength $argv] < 7} { fail "usage: wlb.tcl mode netlist libfile libsec vdd temp nseed -corner C -form F -run DIR" }
 lassign $argv mode netlist libfile libsec vdd temp nseed
@@ -43,11 +44,9 @@ proc deck {tpl name extra} {
     # the caller's log (run_bench.tcl scans it for tool errors) gets the whole output
     puts $out
     if {$rc} { fail "ngspice failed on $tpl (log [file join $run $name.log])" }
-    set vals [dict create]
-    foreach {m k v} [regexp -all -inline -line {^VAL\s+(\S+)\s+(\S*)} $out] {
-        if {![is_number $v]} { fail "$tpl: value $k is '$v' (log [file join $run $name.log])" }
-        dict set vals $k $v
-    }
+    # VAL <name> <vec> = <value>, printed at full precision (flow/ngprint.tcl): a line that does not
+    # read so, a value not finite or not at full precision, or a name twice is an error
+    if {[catch {ngprint::figures VAL $out "$tpl, log [file join $run $name.log]"} vals]} { fail $vals }
     return $vals
 }
 proc need {vals k} {
@@ -72,14 +71,16 @@ switch -- $mode {
             set d [deck wlb_dyn.spice dyn [list "{{CODE}}" 4 "{{VPRE}}" [lindex $thr 4]]]
             set dyn [expr {[need $d mean] - [lindex $thr 4]}]
         }
+        # every figure as Tcl writes the double (every digit: never rounded onto a limit or onto the
+        # next code's level)
         puts "RESULT trim_monotonic $mono"
-        puts "RESULT step_mV_min [format %.3f $smin]"
-        puts "RESULT step_mV_max [format %.3f $smax]"
+        puts "RESULT step_mV_min $smin"
+        puts "RESULT step_mV_max $smax"
         if {$dodyn} {
-            puts "RESULT dyn_mV [format %.3f [expr {$dyn*1000}]]"
-            puts "RESULT dyn_ripple_mV [format %.3f [expr {([need $d vmax]-[need $d vmin])*1000}]]"
+            puts "RESULT dyn_mV [expr {$dyn*1000}]"
+            puts "RESULT dyn_ripple_mV [expr {([need $d vmax]-[need $d vmin])*1000}]"
         }
-        for {set c 0} {$c < 8} {incr c} { puts "RESULT level_code$c [format %.5f [lindex $thr $c]]" }
+        for {set c 0} {$c < 8} {incr c} { puts "RESULT level_code$c [lindex $thr $c]" }
     }
     offset {
         set v [deck wlb_offset.spice offset {}]
@@ -93,10 +94,10 @@ switch -- $mode {
         lassign [stats $off] om os
         lassign [stats $th] tm ts
         set omax 0; foreach x $off { set omax [expr {max($omax, abs($x))}] }
-        puts "RESULT offset_sigma_mV [format %.3f $os]"
-        puts "RESULT offset_max_mV [format %.3f $omax]"
-        puts "RESULT offset_mean_mV [format %.3f $om]"
-        puts "RESULT level_sigma_mV [format %.3f [expr {$ts*1000}]]"
+        puts "RESULT offset_sigma_mV $os"
+        puts "RESULT offset_max_mV $omax"
+        puts "RESULT offset_mean_mV $om"
+        puts "RESULT level_sigma_mV [expr {$ts*1000}]"
         puts "RESULT nseed $nseed"
     }
     reg {

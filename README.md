@@ -48,7 +48,7 @@ Debian 13's ngspice (44.2) is too old and its archive has no Magic: those two co
 | sram | 8T bitcell, 8x8 array, periphery | `cells/bitcell8t`, `cells/sram8x8`, `benches/sram` | the post-layout pattern test runs on the tile's sram8x8 extracted whole (periphery + bus + array): 0 fails with boost on at tt, 64 with boost off (report only); schematic pattern 0 fails at ci3. Full form of the extracted pattern test (solid, checkerboard, March C-): 0 fails with the boost on at tt_nom_27 and ff_max_m40, 9 at ss_nom_27 and 127 at ss_min_125 (reads of a 1 too slow for the 5.7 ns window); the schematic full form gives 0 at tt_nom_27, ss_nom_27 and ss_min_125 (the other 42 corners not yet run); 40-seed Monte Carlo (ss_mm, 0.9 V, 27 C): 0 runs fail with the boost on, 0 with it off |
 | amux, isink | analog mux (buffered) to the kit's analog pad, 1-31 uA sink | `cells/amux`, `cells/isink` | all rows pass at 45 sign-off corners; DRC 0, LVS match |
 | tile | tile top, bench procedure | `cells/tile`, `doc/bench_procedure.md` | cp4 + amux + isink + wlboost + sram8x8 with periphery; DRC 0, LVS unique match; density: the tile is filled with the kit's fill rules in build/ and checked in 700 um windows against the kit's limits (0 errors, 60 windows: bench tile_density in `make test` on 2436baf; flow/density.tcl), fill DRC per step (flow/fill_drc.tcl); tile_pump_read has a short form (Vout held at the pump's measured level) |
-| faults | planted faults that the checks must catch | `faults/faults.tsv`, `flow/plant_faults.tcl` | 97 rows: 71 faults that must be caught and 26 controls that must pass (the same LVS-reference edits within netgen's 1 % tolerance); the 27 schematic, layout and self-test faults were caught in the CI run on 8b80264, the 70 LVS-reference rows (W or L of one device x1.015/x0.985, one finger or segment of a group, two ports swapped; per block) in runs of `plant_faults.tcl -only` (doc/faults.md). Brief fault 1 (a switch gate on its own branch) does not fail Vout5 on this pump (7.73 V) but breaks the overstress rows (max \|Vgd\| 2.487 V): its catch includes cp4_vgs/cp4_vgd of the same transient. Brief fault 2 (minimum-width output switch) is caught by the output-switch row cp4_outsw20 (Vout20 cannot see it against the frozen 5.5 V). The SRAM fault is in the layout (sram_rd_lay: read driver at 0.42 um in the bitcell layout, tile re-extracted, extracted pattern fails 64 reads), because the schematic pattern test does not see read-port or write-ratio mis-sizes with the 5.7 ns window (doc/faults.md) |
+| faults | planted faults that the checks must catch | `faults/faults.tsv`, `flow/plant_faults.tcl` | 97 rows: 71 faults that must be caught and 26 controls that must pass (LVS-reference edits within netgen's 1 % tolerance); all 97 as they must in the CI run on 94aa4ad (`faults: 97 caught, 0 escaped`). The 70 LVS-reference rows change one device's W or L by x1.015/x0.985, one finger or segment of a group, or swap two ports, per block with LVS (doc/faults.md). Brief fault 1 (a switch gate on its own branch) does not fail Vout5 on this pump (7.73 V) but breaks the overstress rows (max \|Vgd\| 2.487 V): its catch includes cp4_vgs/cp4_vgd of the same transient. Brief fault 2 (minimum-width output switch) is caught by the output-switch row cp4_outsw20 (Vout20 cannot see it against the frozen 5.5 V). The SRAM fault is in the layout (sram_rd_lay: read driver at 0.42 um in the bitcell layout, tile re-extracted, extracted pattern fails 64 reads), because the schematic pattern test does not see read-port or write-ratio mis-sizes with the 5.7 ns window (doc/faults.md) |
 
 The spec check (`build/report_short.md` after `make test`, `build/report_full.md` after `make`) is
 the authority on what holds; `spec/open.tsv` lists what does not.
@@ -77,6 +77,14 @@ folder, `CI` unset so `.ci/run` sets it), pinned to two cores (`taskset -c 0,1`,
 - 1ebef40 and 2436baf side by side (cores 0,1 and 4,5, each beside the other run): 1632 passed,
   0 failed in 3737 s, and 1165 passed, 0 failed in 3705 s. The gate checks cost about 30 s; a
   cp4_load run on one free core took 208 s (1ebef40) and 204 s (2436baf).
+- 94aa4ad (this run set `CI=true` itself): **2631 passed, 0 failed in 4388 s** (benches 3532 s,
+  planted faults 541 s for 97 rows, layout gates 90 s, bench reductions 75 s, pump sizing 42 s,
+  walker checks 32 s, documents 18 s). The machine was slower that day: the same benches of
+  8b80264 and 94aa4ad run side by side on two free cores took the same time (cp4_nodecap 7.2 /
+  6.7 s, sram_hold 7.1 / 6.6 s, sram_write 6.8 / 6.4 s), against 3.8-4.3 s for them in a CI run
+  of 8b80264 the same morning (1634 passed, 0 failed in 3206 s, two jobs, unpinned), so the
+  bench stage's 3532 s is the machine, not the new code; the new test stages add about 250 s and
+  the 70 LVS-reference faults about 100 s.
 The same flow measured 2060 s on 8f7d80a on a faster day of this machine (cp4_load 150-170 s).
 The bound is 60 minutes on a 2-core machine; issue 16 brings it to 30. The long poles: the tile's
 fill DRC and density, the cp4 transients (cp4_load about 200 s each, the power-up, the

@@ -96,14 +96,12 @@ is run in the copy instead. If the clean design is already "caught", the row is 
 shows the clean figure next to the faulty one.
 
 ## The faults and their checks
-97 rows: 71 active, 26 `passes`, no pending ones.  The 27 rows of the schematic, layout and
-self-test faults below were all caught in CI's fault stage (README, faults status); the 70 LVS
-rows against the reference netlists (the last group of the table, `*_ref_*`, next section) and the
-22 layout rows were run with `tclsh flow/plant_faults.tcl -only <their ids>` on two pinned cores
-(FLOW_JOBS=2, the controls from a fresh build/results): 91 of 91 as they must (65 caught, 26
-passed); so were ft_inv_gate and sram_rd_lay (caught: fails_on 64, clean 0, through the tile's
-prep template and its post-edit preps, 238.5 s).  The three cp4 schematic rows (cp4_gate_own,
-cp4_out_min, cp4_pw_vss: fault-form cp4_load transients) were not rerun with the planter's new code.
+97 rows: 71 active, 26 `passes`, no pending ones.  In the CI run on commit 94aa4ad (`.ci/run` on
+a clean clone, two pinned cores) every row ran and did as it must: `faults: 97 caught, 0 escaped`
+(71 caught, 26 `passes` rows passed), 541 s for the stage with 8 prep templates; among them
+cp4_gate_own (max |Vgd| caught, vout_5u 7.734 V), cp4_out_min (outsw_drop_20u 0.2672 V), cp4_pw_vss
+(max_vgb 8.306 V) and sram_rd_lay (fails_on 64).  The LVS-reference rows' netgen text is in the
+table of the next section.
 
 | block | rows | check |
 |---|---|---|
@@ -246,81 +244,83 @@ extracted wlboost and sram8x8 give the same post-layout figures (wlb_pex_reg and
 at tt_nom_27 equal to the CI run on 8b80264).
 
 What netgen said (netgen 1.5.321, the kit's sky130A_setup.tcl; the run of `tclsh
-flow/plant_faults.tcl -only <the 69 ids>` on two pinned cores, FLOW_JOBS=2; every row as it must:
-43 caught, 26 passed):
+flow/plant_faults.tcl -only <the 70 ids>` on commit 94aa4ad, one job on one core, the controls run
+in the copies; every row as it must: 44 caught, 26 passed).  Per row: each netgen report of the
+check (cell/lvs = the merged pass, cell/lvs_dev = the per-device pass): its final result and its
+first property line; the check's LVS figures; the planter's verdict:
 
-| fault | edit | check | netgen (merged pass lvs / per-device pass lvs_dev; cell: final result, property lines) | figures |
-|---|---|---|---|---|
-| cp4_ref_w_up | `spice_scale cp_sw/XNA W 1.015` | cp4_lvs_stage | cp_stage/lvs: Circuits match uniquely. w circuit1: 2.5 circuit2: 2.5375 (delta=1.49%, cutoff=1%); cp_stage/lvs_dev: Circuits match uniquely. w circuit1: 2.5 circuit2: 2.5375 (delta=1.49%, cutoff=1%) | lvs_match 0, lvs_property_errors 1, lvs_device_match 0, lvs_device_property_errors 1, lvs_port_order 1 |
-| cp4_ref_w_dn | `spice_scale cp_sw/XPA W 0.985` | cp4_lvs_stage | cp_stage/lvs: Top level cell failed pin matching. w circuit1: 2.5 circuit2: 2.4625 (delta=1.51%, cutoff=1%) pin `**Mismatch**`; cp_stage/lvs_dev: Top level cell failed pin matching. w circuit1: 2.5 circuit2: 2.4625 (delta=1.51%, cutoff=1%) pin `**Mismatch**` | lvs_match 0, lvs_property_errors 1, lvs_device_match 0, lvs_device_property_errors 1, lvs_port_order 1 |
-| cp4_ref_l_up | `spice_scale ringosc/XMB0 L 1.015` | cp4_lvs_osc | ringosc/lvs: Circuits match uniquely. l circuit1: 1 circuit2: 1.015 (delta=1.49%, cutoff=1%); ringosc/lvs_dev: Circuits match uniquely. l circuit1: 1 circuit2: 1.015 (delta=1.49%, cutoff=1%) | lvs_match 0, lvs_property_errors 1, lvs_device_match 0, lvs_device_property_errors 1, lvs_port_order 1 |
-| cp4_ref_l_dn | `spice_scale ringosc/XMB1 L 0.985` | cp4_lvs_osc | ringosc/lvs: Circuits match uniquely. l circuit1: 1 circuit2: 0.985 (delta=1.51%, cutoff=1%); ringosc/lvs_dev: Circuits match uniquely. l circuit1: 1 circuit2: 0.985 (delta=1.51%, cutoff=1%) | lvs_match 0, lvs_property_errors 1, lvs_device_match 0, lvs_device_property_errors 1, lvs_port_order 1 |
-| cp4_ref_w_in | `spice_scale cp_sw/XNA W 1.005` | cp4_lvs_stage | cp_stage/lvs: Circuits match uniquely.; cp_stage/lvs_dev: Circuits match uniquely. | lvs_match 1, lvs_property_errors 0, lvs_device_match 1, lvs_device_property_errors 0, lvs_port_order 1 |
-| cp4_ref_w_in2 | `spice_scale cp_sw/XPA W 0.995` | cp4_lvs_stage | cp_stage/lvs: Circuits match uniquely.; cp_stage/lvs_dev: Circuits match uniquely. | lvs_match 1, lvs_property_errors 0, lvs_device_match 1, lvs_device_property_errors 0, lvs_port_order 1 |
-| cp4_ref_l_in | `spice_scale ringosc/XMB0 L 1.005` | cp4_lvs_osc | ringosc/lvs: Circuits match uniquely.; ringosc/lvs_dev: Circuits match uniquely. | lvs_match 1, lvs_property_errors 0, lvs_device_match 1, lvs_device_property_errors 0, lvs_port_order 1 |
-| cp4_ref_l_in2 | `spice_scale ringosc/XMB1 L 0.995` | cp4_lvs_osc | ringosc/lvs: Circuits match uniquely.; ringosc/lvs_dev: Circuits match uniquely. | lvs_match 1, lvs_property_errors 0, lvs_device_match 1, lvs_device_property_errors 0, lvs_port_order 1 |
-| cp4_ref_finger | `spice_finger cp4_clkreg/XMP W 1.015` | cp4_lvs_reg | cp4_clkreg/lvs: Circuits match uniquely.; cp4_clkreg/lvs_dev: Circuits match uniquely. w circuit1: 4 circuit2: 4.06 (delta=1.49%, cutoff=1%) Netlists match with 4 symmetries with property errors. | lvs_match 0, lvs_property_errors 0, lvs_device_match 0, lvs_device_property_errors 1, lvs_port_order 1 |
-| cp4_ref_finger_in | `spice_finger cp4_clkreg/XMP W 1.005` | cp4_lvs_reg | cp4_clkreg/lvs: Circuits match uniquely.; cp4_clkreg/lvs_dev: Circuits match uniquely. Netlists match with 4 symmetries. | lvs_match 1, lvs_property_errors 0, lvs_device_match 1, lvs_device_property_errors 0, lvs_port_order 1 |
-| cp4_ref_segment | `spice_segment cp4_clkreg/XRSS L 17 1.015` | cp4_lvs_reg | cp4_clkreg/lvs: Circuits match uniquely.; cp4_clkreg/lvs_dev: Circuits match uniquely. l circuit1: 20 circuit2: 20.3 (delta=1.49%, cutoff=1%) Netlists match with 4 symmetries with property errors. | lvs_match 0, lvs_property_errors 0, lvs_device_match 0, lvs_device_property_errors 1, lvs_port_order 1 |
-| cp4_ref_segment_in | `spice_segment cp4_clkreg/XRSS L 17 1.005` | cp4_lvs_reg | cp4_clkreg/lvs: Circuits match uniquely.; cp4_clkreg/lvs_dev: Circuits match uniquely. Netlists match with 4 symmetries. | lvs_match 1, lvs_property_errors 0, lvs_device_match 1, lvs_device_property_errors 0, lvs_port_order 1 |
-| cp4_ref_swap_top | `spice_swap cp_stage clka clkb` | cp4_lvs_stage | cp_stage/lvs: Circuits match uniquely.; cp_stage/lvs_dev: Circuits match uniquely. | lvs_match 0, lvs_property_errors 0, lvs_device_match 1, lvs_device_property_errors 0, lvs_port_order 0 |
-| cp4_ref_swap_sub | `spice_swap cp_sw in out` | cp4_lvs_stage | cp_stage/lvs: Top level cell failed pin matching. pin `**Mismatch**`; cp_stage/lvs_dev: Top level cell failed pin matching. pin `**Mismatch**` | lvs_match 0, lvs_property_errors 0, lvs_device_match 0, lvs_device_property_errors 0, lvs_port_order 1 |
-| wlb_ref_w_up | `spice_scale wlb_hv/XPD W 1.015` | wlb_lvs_hv | wlb_hv/lvs: Circuits match uniquely. w circuit1: 4 circuit2: 4.06 (delta=1.49%, cutoff=1%); wlb_hv/lvs_dev: Circuits match uniquely. w circuit1: 4 circuit2: 4.06 (delta=1.49%, cutoff=1%) | lvs_match 0, lvs_property_errors 1, lvs_device_match 0, lvs_device_property_errors 1, lvs_port_order 1 |
-| wlb_ref_w_dn | `spice_scale wlb_comp/XM1 W 0.985` | wlb_lvs_hv | wlb_hv/lvs: Circuits match uniquely. w circuit1: 4 circuit2: 3.94 (delta=1.51%, cutoff=1%); wlb_hv/lvs_dev: Circuits match uniquely. w circuit1: 4 circuit2: 3.94 (delta=1.51%, cutoff=1%) | lvs_match 0, lvs_property_errors 1, lvs_device_match 0, lvs_device_property_errors 1, lvs_port_order 1 |
-| wlb_ref_l_up | `spice_scale wlb_hv/XNR L 1.015` | wlb_lvs_hv | wlb_hv/lvs: Circuits match uniquely. l circuit1: 12 circuit2: 12.18 (delta=1.49%, cutoff=1%); wlb_hv/lvs_dev: Circuits match uniquely. l circuit1: 12 circuit2: 12.18 (delta=1.49%, cutoff=1%) | lvs_match 0, lvs_property_errors 1, lvs_device_match 0, lvs_device_property_errors 1, lvs_port_order 1 |
-| wlb_ref_l_dn | `spice_scale wlb_lv/XNB L 0.985` | wlb_lvs_lv | wlb_lv/lvs: Circuits match uniquely. l circuit1: 2 circuit2: 1.97 (delta=1.51%, cutoff=1%); wlb_lv/lvs_dev: Circuits match uniquely. l circuit1: 2 circuit2: 1.97 (delta=1.51%, cutoff=1%) Netlists match with 8 symmetries with property errors. | lvs_match 0, lvs_property_errors 1, lvs_device_match 0, lvs_device_property_errors 1, lvs_port_order 0 |
-| wlb_ref_w_in | `spice_scale wlb_hv/XPD W 1.005` | wlb_lvs_hv | wlb_hv/lvs: Circuits match uniquely.; wlb_hv/lvs_dev: Circuits match uniquely. | lvs_match 1, lvs_property_errors 0, lvs_device_match 1, lvs_device_property_errors 0, lvs_port_order 1 |
-| wlb_ref_w_in2 | `spice_scale wlb_comp/XM1 W 0.995` | wlb_lvs_hv | wlb_hv/lvs: Circuits match uniquely.; wlb_hv/lvs_dev: Circuits match uniquely. | lvs_match 1, lvs_property_errors 0, lvs_device_match 1, lvs_device_property_errors 0, lvs_port_order 1 |
-| wlb_ref_l_in | `spice_scale wlb_hv/XNR L 1.005` | wlb_lvs_hv | wlb_hv/lvs: Circuits match uniquely.; wlb_hv/lvs_dev: Circuits match uniquely. | lvs_match 1, lvs_property_errors 0, lvs_device_match 1, lvs_device_property_errors 0, lvs_port_order 1 |
-| wlb_ref_l_in2 | `spice_scale wlb_lv/XNB L 0.995` | wlb_lvs_lv | wlb_lv/lvs: Circuits match uniquely.; wlb_lv/lvs_dev: Circuits match uniquely. Netlists match with 8 symmetries. | lvs_match 1, lvs_property_errors 0, lvs_device_match 1, lvs_device_property_errors 0, lvs_port_order 0 |
-| wlb_ref_finger | `spice_finger wlboost/XCO W 1.015` | wlb_lvs | wlboost/lvs: Circuits match uniquely. M circuit1: 14 circuit2: 1 (delta=13, cutoff=0); w circuit1: 45 circuit2: 45.675 (delta=1.49%, cutoff=1%); wlboost/lvs_dev: Circuits match uniquely. w circuit1: 45 circuit2: 45.675 (delta=1.49%, cutoff=1%) Netlists match with 9 symmetries with property errors. | lvs_match 0, lvs_property_errors 3, lvs_device_match 0, lvs_device_property_errors 1, lvs_port_order 1 |
-| wlb_ref_segment | `spice_clone wlb_r1 wlb_r1_f; spice_scale wlb_r1_f/XR L 1.015; spice_clone wlb_r2 wlb_r2_f; spice_subckt wlb_r2_f/X2 wlb_r1_f; spice_subckt wlb_res/XYV2 wlb_r2_f` | wlb_lvs_res | wlb_res/lvs: Circuits match uniquely.; wlb_res/lvs_dev: Circuits match uniquely. l circuit1: 10 circuit2: 10.15 (delta=1.49%, cutoff=1%) | lvs_match 0, lvs_property_errors 0, lvs_device_match 0, lvs_device_property_errors 1, lvs_port_order 1 |
-| wlb_ref_segment_in | `spice_clone wlb_r1 wlb_r1_f; spice_scale wlb_r1_f/XR L 1.005; spice_clone wlb_r2 wlb_r2_f; spice_subckt wlb_r2_f/X2 wlb_r1_f; spice_subckt wlb_res/XYV2 wlb_r2_f` | wlb_lvs_res | wlb_res/lvs: Circuits match uniquely.; wlb_res/lvs_dev: Circuits match uniquely. | lvs_match 1, lvs_property_errors 0, lvs_device_match 1, lvs_device_property_errors 0, lvs_port_order 1 |
-| wlb_ref_swap | `spice_swap wlb_res x y` | wlb_lvs | wlboost/lvs: Netlists do not match.; wlboost/lvs_dev: Netlists do not match. | lvs_match 0, lvs_property_errors 0, lvs_device_match 0, lvs_device_property_errors 0, lvs_port_order 1 |
-| amux_ref_w_up | `spice_scale amux_buf/XP1 W 1.015` | amux_lvs | amux/lvs: Circuits match uniquely. w circuit1: 8 circuit2: 8.12 (delta=1.49%, cutoff=1%); amux/lvs_dev: Circuits match uniquely. w circuit1: 8 circuit2: 8.12 (delta=1.49%, cutoff=1%) | lvs_match 0, lvs_property_errors 1, lvs_device_match 0, lvs_device_property_errors 1, lvs_port_order 1 |
-| amux_ref_w_dn | `spice_scale amux_buf/XN1 W 0.985` | amux_lvs | amux/lvs: Circuits match uniquely. w circuit1: 2 circuit2: 1.97 (delta=1.51%, cutoff=1%); amux/lvs_dev: Circuits match uniquely. w circuit1: 2 circuit2: 1.97 (delta=1.51%, cutoff=1%) | lvs_match 0, lvs_property_errors 1, lvs_device_match 0, lvs_device_property_errors 1, lvs_port_order 1 |
-| amux_ref_l_up | `spice_scale amux_buf/XP1 L 1.015` | amux_lvs | amux/lvs: Circuits match uniquely. l circuit1: 2 circuit2: 2.03 (delta=1.49%, cutoff=1%); amux/lvs_dev: Circuits match uniquely. l circuit1: 2 circuit2: 2.03 (delta=1.49%, cutoff=1%) | lvs_match 0, lvs_property_errors 1, lvs_device_match 0, lvs_device_property_errors 1, lvs_port_order 1 |
-| amux_ref_l_dn | `spice_scale amux_buf/XN2 L 0.985` | amux_lvs | amux/lvs: Circuits match uniquely. l circuit1: 4 circuit2: 3.94 (delta=1.51%, cutoff=1%); amux/lvs_dev: Circuits match uniquely. l circuit1: 4 circuit2: 3.94 (delta=1.51%, cutoff=1%) | lvs_match 0, lvs_property_errors 1, lvs_device_match 0, lvs_device_property_errors 1, lvs_port_order 1 |
-| amux_ref_w_in | `spice_scale amux_buf/XP1 W 1.005` | amux_lvs | amux/lvs: Circuits match uniquely.; amux/lvs_dev: Circuits match uniquely. | lvs_match 1, lvs_property_errors 0, lvs_device_match 1, lvs_device_property_errors 0, lvs_port_order 1 |
-| amux_ref_w_in2 | `spice_scale amux_buf/XN1 W 0.995` | amux_lvs | amux/lvs: Circuits match uniquely.; amux/lvs_dev: Circuits match uniquely. | lvs_match 1, lvs_property_errors 0, lvs_device_match 1, lvs_device_property_errors 0, lvs_port_order 1 |
-| amux_ref_l_in | `spice_scale amux_buf/XP1 L 1.005` | amux_lvs | amux/lvs: Circuits match uniquely.; amux/lvs_dev: Circuits match uniquely. | lvs_match 1, lvs_property_errors 0, lvs_device_match 1, lvs_device_property_errors 0, lvs_port_order 1 |
-| amux_ref_l_in2 | `spice_scale amux_buf/XN2 L 0.995` | amux_lvs | amux/lvs: Circuits match uniquely.; amux/lvs_dev: Circuits match uniquely. | lvs_match 1, lvs_property_errors 0, lvs_device_match 1, lvs_device_property_errors 0, lvs_port_order 1 |
-| amux_ref_segment | `spice_clone amux_div8 amux_div8_f; spice_scale amux_div8_f/XR5 L 1.015; spice_subckt amux/Xdv1 amux_div8_f` | amux_lvs | amux/lvs: Circuits match uniquely.; amux/lvs_dev: Circuits match uniquely. l circuit1: 340 circuit2: 345.1 (delta=1.49%, cutoff=1%) | lvs_match 0, lvs_property_errors 0, lvs_device_match 0, lvs_device_property_errors 1, lvs_port_order 1 |
-| amux_ref_segment_in | `spice_clone amux_div8 amux_div8_f; spice_scale amux_div8_f/XR5 L 1.005; spice_subckt amux/Xdv1 amux_div8_f` | amux_lvs | amux/lvs: Circuits match uniquely.; amux/lvs_dev: Circuits match uniquely. | lvs_match 1, lvs_property_errors 0, lvs_device_match 1, lvs_device_property_errors 0, lvs_port_order 1 |
-| amux_ref_swap_top | `spice_swap amux s0 s1` | amux_lvs | amux/lvs: Circuits match uniquely.; amux/lvs_dev: Circuits match uniquely. | lvs_match 0, lvs_property_errors 0, lvs_device_match 1, lvs_device_property_errors 0, lvs_port_order 0 |
-| amux_ref_swap_sub | `spice_swap amux_swls d db` | amux_lvs | amux/lvs: Top level cell failed pin matching. pin `**Mismatch**`; amux/lvs_dev: Top level cell failed pin matching. pin `**Mismatch**` | lvs_match 0, lvs_property_errors 0, lvs_device_match 0, lvs_device_property_errors 0, lvs_port_order 1 |
-| isink_ref_w_up | `spice_scale isink/XPL W 1.015` | isink_lvs | isink/lvs: Circuits match uniquely. w circuit1: 1 circuit2: 1.015 (delta=1.49%, cutoff=1%); isink/lvs_dev: Circuits match uniquely. w circuit1: 1 circuit2: 1.015 (delta=1.49%, cutoff=1%) Netlists match with 13 symmetries with property errors. | lvs_match 0, lvs_property_errors 1, lvs_device_match 0, lvs_device_property_errors 1, lvs_port_order 1 |
-| isink_ref_w_dn | `spice_scale isink/XD1 W 0.985` | isink_lvs | isink/lvs: Circuits match uniquely. w circuit1: 0.42 circuit2: 0.4137 (delta=1.51%, cutoff=1%); isink/lvs_dev: Circuits match uniquely. w circuit1: 0.42 circuit2: 0.4137 (delta=1.51%, cutoff=1%) Netlists match with 13 symmetries with property errors. | lvs_match 0, lvs_property_errors 1, lvs_device_match 0, lvs_device_property_errors 1, lvs_port_order 1 |
-| isink_ref_l_up | `spice_scale isink/XPL L 1.015` | isink_lvs | isink/lvs: Circuits match uniquely. l circuit1: 1 circuit2: 1.015 (delta=1.49%, cutoff=1%); isink/lvs_dev: Circuits match uniquely. l circuit1: 1 circuit2: 1.015 (delta=1.49%, cutoff=1%) Netlists match with 13 symmetries with property errors. | lvs_match 0, lvs_property_errors 1, lvs_device_match 0, lvs_device_property_errors 1, lvs_port_order 1 |
-| isink_ref_l_dn | `spice_scale isink/XD1 L 0.985` | isink_lvs | isink/lvs: Circuits match uniquely. l circuit1: 8 circuit2: 7.88 (delta=1.51%, cutoff=1%); isink/lvs_dev: Circuits match uniquely. l circuit1: 8 circuit2: 7.88 (delta=1.51%, cutoff=1%) Netlists match with 13 symmetries with property errors. | lvs_match 0, lvs_property_errors 1, lvs_device_match 0, lvs_device_property_errors 1, lvs_port_order 1 |
-| isink_ref_w_in | `spice_scale isink/XPL W 1.005` | isink_lvs | isink/lvs: Circuits match uniquely.; isink/lvs_dev: Circuits match uniquely. Netlists match with 13 symmetries. | lvs_match 1, lvs_property_errors 0, lvs_device_match 1, lvs_device_property_errors 0, lvs_port_order 1 |
-| isink_ref_w_in2 | `spice_scale isink/XD1 W 0.995` | isink_lvs | isink/lvs: Circuits match uniquely.; isink/lvs_dev: Circuits match uniquely. Netlists match with 13 symmetries. | lvs_match 1, lvs_property_errors 0, lvs_device_match 1, lvs_device_property_errors 0, lvs_port_order 1 |
-| isink_ref_l_in | `spice_scale isink/XPL L 1.005` | isink_lvs | isink/lvs: Circuits match uniquely.; isink/lvs_dev: Circuits match uniquely. Netlists match with 13 symmetries. | lvs_match 1, lvs_property_errors 0, lvs_device_match 1, lvs_device_property_errors 0, lvs_port_order 1 |
-| isink_ref_l_in2 | `spice_scale isink/XD1 L 0.995` | isink_lvs | isink/lvs: Circuits match uniquely.; isink/lvs_dev: Circuits match uniquely. Netlists match with 13 symmetries. | lvs_match 1, lvs_property_errors 0, lvs_device_match 1, lvs_device_property_errors 0, lvs_port_order 1 |
-| isink_ref_finger | `spice_finger isink/XCR W 1.015` | isink_lvs | isink/lvs: Circuits match uniquely.; isink/lvs_dev: Circuits match uniquely. w circuit1: 2 circuit2: 2.03 (delta=1.49%, cutoff=1%) Netlists match with 13 symmetries with property errors. | lvs_match 0, lvs_property_errors 0, lvs_device_match 0, lvs_device_property_errors 1, lvs_port_order 1 |
-| isink_ref_finger_in | `spice_finger isink/XCR W 1.005` | isink_lvs | isink/lvs: Circuits match uniquely.; isink/lvs_dev: Circuits match uniquely. Netlists match with 13 symmetries. | lvs_match 1, lvs_property_errors 0, lvs_device_match 1, lvs_device_property_errors 0, lvs_port_order 1 |
-| isink_ref_segment | `spice_scale isink_ladder/XR7 L 1.015` | isink_lvs | isink/lvs: Circuits match uniquely.; isink/lvs_dev: Circuits match uniquely. l circuit1: 340 circuit2: 345.1 (delta=1.49%, cutoff=1%) Netlists match with 13 symmetries with property errors. | lvs_match 0, lvs_property_errors 0, lvs_device_match 0, lvs_device_property_errors 1, lvs_port_order 1 |
-| isink_ref_segment_in | `spice_scale isink_ladder/XR7 L 1.005` | isink_lvs | isink/lvs: Circuits match uniquely.; isink/lvs_dev: Circuits match uniquely. Netlists match with 13 symmetries. | lvs_match 1, lvs_property_errors 0, lvs_device_match 1, lvs_device_property_errors 0, lvs_port_order 1 |
-| isink_ref_swap | `spice_swap isink b0 b1` | isink_lvs | isink/lvs: Circuits match uniquely.; isink/lvs_dev: Circuits match uniquely. Netlists match with 13 symmetries. | lvs_match 0, lvs_property_errors 0, lvs_device_match 1, lvs_device_property_errors 0, lvs_port_order 0 |
-| sram_ref_w_up | `spice_scale bitcell8t/XRD W 1.015` | sram_lvs | bitcell8t/lvs: Circuits match uniquely. w circuit1: 1.68 circuit2: 1.7052 (delta=1.49%, cutoff=1%); bitcell8t/lvs_dev: Circuits match uniquely. w circuit1: 1.68 circuit2: 1.7052 (delta=1.49%, cutoff=1%); sram8x8_array/lvs: Circuits match uniquely. w circuit1: 1.68 circuit2: 1.7052 (delta=1.49%, cutoff=1%); sram8x8_array/lvs_dev: Circuits match uniquely. w circuit1: 1.68 circuit2: 1.7052 (delta=1.49%, cutoff=1%) | lvs_match_cell 0, lvs_property_errors_cell 1, lvs_device_property_errors_cell 1, lvs_match_array 0, lvs_property_errors_array 64, lvs_device_property_errors_array 64, lvs_match 0 |
-| sram_ref_w_dn | `spice_scale bitcell8t/XPG1 W 0.985` | sram_lvs | bitcell8t/lvs: Circuits match uniquely. w circuit1: 2.1 circuit2: 2.0685 (delta=1.51%, cutoff=1%); bitcell8t/lvs_dev: Circuits match uniquely. w circuit1: 2.1 circuit2: 2.0685 (delta=1.51%, cutoff=1%); sram8x8_array/lvs: Circuits match uniquely. w circuit1: 2.1 circuit2: 2.0685 (delta=1.51%, cutoff=1%); sram8x8_array/lvs_dev: Circuits match uniquely. w circuit1: 2.1 circuit2: 2.0685 (delta=1.51%, cutoff=1%) | lvs_match_cell 0, lvs_property_errors_cell 1, lvs_device_property_errors_cell 1, lvs_match_array 0, lvs_property_errors_array 64, lvs_device_property_errors_array 64, lvs_match 0 |
-| sram_ref_l_up | `spice_scale bitcell8t/XRA L 1.015` | sram_lvs | bitcell8t/lvs: Circuits match uniquely. l circuit1: 0.15 circuit2: 0.15225 (delta=1.49%, cutoff=1%); bitcell8t/lvs_dev: Circuits match uniquely. l circuit1: 0.15 circuit2: 0.15225 (delta=1.49%, cutoff=1%); sram8x8_array/lvs: Circuits match uniquely. l circuit1: 0.15 circuit2: 0.15225 (delta=1.49%, cutoff=1%); sram8x8_array/lvs_dev: Circuits match uniquely. l circuit1: 0.15 circuit2: 0.15225 (delta=1.49%, cutoff=1%) | lvs_match_cell 0, lvs_property_errors_cell 1, lvs_device_property_errors_cell 1, lvs_match_array 0, lvs_property_errors_array 64, lvs_device_property_errors_array 64, lvs_match 0 |
-| sram_ref_l_dn | `spice_scale bitcell8t_inv/XPD L 0.985` | sram_lvs | bitcell8t/lvs: Circuits match uniquely. l circuit1: 0.3 circuit2: 0.2955 (delta=1.51%, cutoff=1%); bitcell8t/lvs_dev: Circuits match uniquely. l circuit1: 0.3 circuit2: 0.2955 (delta=1.51%, cutoff=1%); sram8x8_array/lvs: Circuits match uniquely. l circuit1: 0.3 circuit2: 0.2955 (delta=1.51%, cutoff=1%); sram8x8_array/lvs_dev: Circuits match uniquely. l circuit1: 0.3 circuit2: 0.2955 (delta=1.51%, cutoff=1%) | lvs_match_cell 0, lvs_property_errors_cell 2, lvs_device_property_errors_cell 2, lvs_match_array 0, lvs_property_errors_array 128, lvs_device_property_errors_array 128, lvs_match 0 |
-| sram_ref_w_in | `spice_scale bitcell8t/XRD W 1.005` | sram_lvs | bitcell8t/lvs: Circuits match uniquely.; bitcell8t/lvs_dev: Circuits match uniquely.; sram8x8_array/lvs: Circuits match uniquely.; sram8x8_array/lvs_dev: Circuits match uniquely. | lvs_match_cell 1, lvs_property_errors_cell 0, lvs_device_property_errors_cell 0, lvs_match_array 1, lvs_property_errors_array 0, lvs_device_property_errors_array 0, lvs_match 1 |
-| sram_ref_l_in | `spice_scale bitcell8t/XRA L 0.995` | sram_lvs | bitcell8t/lvs: Circuits match uniquely.; bitcell8t/lvs_dev: Circuits match uniquely.; sram8x8_array/lvs: Circuits match uniquely.; sram8x8_array/lvs_dev: Circuits match uniquely. | lvs_match_cell 1, lvs_property_errors_cell 0, lvs_device_property_errors_cell 0, lvs_match_array 1, lvs_property_errors_array 0, lvs_device_property_errors_array 0, lvs_match 1 |
-| sram_ref_cell_only | `spice_clone bitcell8t bitcell8t_a; spice_scale bitcell8t/XRD W 1.015; in cells/sram8x8/sram8x8_array.spice; text_sub {(vdd vss) bitcell8t(\s)} {\1 bitcell8t_a\2}` | sram_lvs | bitcell8t/lvs: Circuits match uniquely. w circuit1: 1.68 circuit2: 1.7052 (delta=1.49%, cutoff=1%); bitcell8t/lvs_dev: Circuits match uniquely. w circuit1: 1.68 circuit2: 1.7052 (delta=1.49%, cutoff=1%); sram8x8_array/lvs: Circuits match uniquely.; sram8x8_array/lvs_dev: Circuits match uniquely. | lvs_match_cell 0, lvs_property_errors_cell 1, lvs_device_property_errors_cell 1, lvs_match_array 1, lvs_property_errors_array 0, lvs_device_property_errors_array 0, lvs_match 0 |
-| sram_ref_array_only | `spice_clone bitcell8t bitcell8t_f; spice_scale bitcell8t_f/XRD W 1.015; in cells/sram8x8/sram8x8_array.spice; spice_subckt sram8x8_array/Xr3c4 bitcell8t_f` | sram_lvs | bitcell8t/lvs: Circuits match uniquely.; bitcell8t/lvs_dev: Circuits match uniquely.; sram8x8_array/lvs: Top level cell failed pin matching. w circuit1: 1.68 circuit2: 1.7052 (delta=1.49%, cutoff=1%) pin `**Mismatch**`; sram8x8_array/lvs_dev: Top level cell failed pin matching. w circuit1: 1.68 circuit2: 1.7052 (delta=1.49%, cutoff=1%) pin `**Mismatch**` | lvs_match_cell 1, lvs_property_errors_cell 0, lvs_device_property_errors_cell 0, lvs_match_array 0, lvs_property_errors_array 1, lvs_device_property_errors_array 1, lvs_match 0 |
-| sram_ref_swap | `spice_swap bitcell8t rwl rbl` | sram_lvs | bitcell8t/lvs: Circuits match uniquely.; bitcell8t/lvs_dev: Circuits match uniquely.; sram8x8_array/lvs: Top level cell failed pin matching. Networks match locally but not globally; pin `**Mismatch**`; sram8x8_array/lvs_dev: Top level cell failed pin matching. Networks match locally but not globally; pin `**Mismatch**` | lvs_match_cell 0, lvs_property_errors_cell 0, lvs_device_property_errors_cell 0, lvs_match_array 0, lvs_property_errors_array 0, lvs_device_property_errors_array 0, lvs_match 0 |
-| tile_ref_w_up | `spice_clone sram_rwldrv sram_rwldrv_f; spice_scale sram_rwldrv_f/XP1 W 1.015; spice_subckt sram8x8/XR3 sram_rwldrv_f` | tile_lvs_sram | sram8x8/lvs: Top level cell failed pin matching. w circuit1: 6.72 circuit2: 6.8208 (delta=1.49%, cutoff=1%) pin `**Mismatch**`; sram8x8/lvs_dev: Top level cell failed pin matching. w circuit1: 3.36 circuit2: 3.4104 (delta=1.49%, cutoff=1%) Netlists match with 80 symmetries with property errors.; pin `**Mismatch**` | lvs_match 0, lvs_property_errors 1, lvs_device_match 0, lvs_device_property_errors 2, lvs_port_order 0 |
-| tile_ref_w_dn | `spice_clone sram_rcol sram_rcol_f; spice_scale sram_rcol_f/XSP W 0.985; spice_subckt sram8x8/XC5 sram_rcol_f` | tile_lvs | tile/lvs: Top level cell failed pin matching. w circuit1: 2.52 circuit2: 2.4822 (delta=1.51%, cutoff=1%) pin `**Mismatch**`; tile/lvs_dev: Top level cell failed pin matching. w circuit1: 2.52 circuit2: 2.4822 (delta=1.51%, cutoff=1%) Netlists match with 117 symmetries with property errors.; pin `**Mismatch**` | lvs_match 0, lvs_property_errors 1, lvs_device_match 0, lvs_device_property_errors 1, lvs_port_order 0 |
-| tile_ref_l_up | `spice_clone sram_rcol sram_rcol_f; spice_scale sram_rcol_f/XPC L 1.015; spice_subckt sram8x8/XC2 sram_rcol_f` | tile_lvs_sram | sram8x8/lvs: Top level cell failed pin matching. l circuit1: 0.15 circuit2: 0.15225 (delta=1.49%, cutoff=1%) pin `**Mismatch**`; sram8x8/lvs_dev: Top level cell failed pin matching. pin `**Mismatch**` | lvs_match 0, lvs_property_errors 1, lvs_device_match 0, lvs_device_property_errors 0, lvs_port_order 0 |
-| tile_ref_l_dn | `spice_scale amux_buf/XN2 L 0.985` | tile_lvs | tile/lvs: Circuits match uniquely. l circuit1: 4 circuit2: 3.94 (delta=1.51%, cutoff=1%); tile/lvs_dev: Circuits match uniquely. l circuit1: 4 circuit2: 3.94 (delta=1.51%, cutoff=1%) Netlists match with 117 symmetries with property errors. | lvs_match 0, lvs_property_errors 1, lvs_device_match 0, lvs_device_property_errors 1, lvs_port_order 0 |
-| tile_ref_w_in | `spice_clone sram_rwldrv sram_rwldrv_f; spice_scale sram_rwldrv_f/XP1 W 1.005; spice_subckt sram8x8/XR3 sram_rwldrv_f` | tile_lvs_sram | sram8x8/lvs: Circuits match uniquely.; sram8x8/lvs_dev: Circuits match uniquely. Netlists match with 80 symmetries. | lvs_match 1, lvs_property_errors 0, lvs_device_match 1, lvs_device_property_errors 0, lvs_port_order 0 |
-| tile_ref_l_in | `spice_scale amux_buf/XN2 L 0.995` | tile_lvs | tile/lvs: Circuits match uniquely.; tile/lvs_dev: Circuits match uniquely. Netlists match with 117 symmetries. | lvs_match 1, lvs_property_errors 0, lvs_device_match 1, lvs_device_property_errors 0, lvs_port_order 0 |
-| tile_ref_finger | `spice_finger isink/XCR W 1.015` | tile_lvs | tile/lvs: Circuits match uniquely.; tile/lvs_dev: Circuits match uniquely. w circuit1: 2 circuit2: 2.03 (delta=1.49%, cutoff=1%) Netlists match with 117 symmetries with property errors. | lvs_match 0, lvs_property_errors 0, lvs_device_match 0, lvs_device_property_errors 1, lvs_port_order 0 |
-| tile_ref_segment | `spice_clone amux_div8 amux_div8_f; spice_scale amux_div8_f/XR5 L 1.015; spice_subckt amux/Xdv1 amux_div8_f` | tile_lvs | tile/lvs: Circuits match uniquely.; tile/lvs_dev: Circuits match uniquely. l circuit1: 340 circuit2: 345.1 (delta=1.49%, cutoff=1%) Netlists match with 117 symmetries with property errors. | lvs_match 0, lvs_property_errors 0, lvs_device_match 0, lvs_device_property_errors 1, lvs_port_order 0 |
-| tile_ref_swap | `spice_swap sram8x8 din0 din1` | tile_lvs | tile/lvs: Netlists do not match. Networks match locally but not globally; tile/lvs_dev: Netlists do not match. Networks match locally but not globally | lvs_match 0, lvs_property_errors 0, lvs_device_match 0, lvs_device_property_errors 0, lvs_port_order 0 |
-| tile_ref_swap_top | `spice_swap tile s0 s1` | tile_lvs | tile/lvs: Circuits match uniquely.; tile/lvs_dev: Circuits match uniquely.; port order: extracted `.. s0 s1 ..`, reference `.. s1 s0 ..` | lvs_match 0, lvs_port_order 0 (run alone with `-only tile_ref_swap_top,tile_ref_swap,wlb_ref_swap`: 3 caught) |
+| fault | status | edit | check | netgen's final result (merged pass / per-device pass) and property line | figures | verdict |
+|---|---|---|---|---|---|---|
+| cp4_ref_w_up | active | `spice_scale cp_sw/XNA W 1.015` | cp4_lvs_stage | cp_stage/lvs: Circuits match uniquely. w circuit1: 2.5   circuit2: 2.5375; cp_stage/lvs_dev: Circuits match uniquely. w circuit1: 2.5   circuit2: 2.5375 | lvs_match 0, lvs_property_errors 1, lvs_pin_match 1, lvs_device_match 0, lvs_device_property_errors 1, lvs_port_order 1 | CAUGHT |
+| cp4_ref_w_dn | active | `spice_scale cp_sw/XPA W 0.985` | cp4_lvs_stage | cp_stage/lvs: Top level cell failed pin matching. w circuit1: 2.5   circuit2: 2.4625; cp_stage/lvs_dev: Top level cell failed pin matching. w circuit1: 2.5   circuit2: 2.4625 | lvs_match 0, lvs_property_errors 1, lvs_pin_match 0, lvs_device_match 0, lvs_device_property_errors 1, lvs_port_order 1 | CAUGHT |
+| cp4_ref_l_up | active | `spice_scale ringosc/XMB0 L 1.015` | cp4_lvs_osc | ringosc/lvs: Circuits match uniquely. l circuit1: 1   circuit2: 1.015; ringosc/lvs_dev: Circuits match uniquely. l circuit1: 1   circuit2: 1.015 | lvs_match 0, lvs_property_errors 1, lvs_pin_match 1, lvs_device_match 0, lvs_device_property_errors 1, lvs_port_order 1 | CAUGHT |
+| cp4_ref_l_dn | active | `spice_scale ringosc/XMB1 L 0.985` | cp4_lvs_osc | ringosc/lvs: Circuits match uniquely. l circuit1: 1   circuit2: 0.985; ringosc/lvs_dev: Circuits match uniquely. l circuit1: 1   circuit2: 0.985 | lvs_match 0, lvs_property_errors 1, lvs_pin_match 1, lvs_device_match 0, lvs_device_property_errors 1, lvs_port_order 1 | CAUGHT |
+| cp4_ref_w_in | passes | `spice_scale cp_sw/XNA W 1.005` | cp4_lvs_stage | cp_stage/lvs: Circuits match uniquely.; cp_stage/lvs_dev: Circuits match uniquely. | lvs_match 1, lvs_property_errors 0, lvs_pin_match 1, lvs_device_match 1, lvs_device_property_errors 0, lvs_port_order 1 | PASSED |
+| cp4_ref_w_in2 | passes | `spice_scale cp_sw/XPA W 0.995` | cp4_lvs_stage | cp_stage/lvs: Circuits match uniquely.; cp_stage/lvs_dev: Circuits match uniquely. | lvs_match 1, lvs_property_errors 0, lvs_pin_match 1, lvs_device_match 1, lvs_device_property_errors 0, lvs_port_order 1 | PASSED |
+| cp4_ref_l_in | passes | `spice_scale ringosc/XMB0 L 1.005` | cp4_lvs_osc | ringosc/lvs: Circuits match uniquely.; ringosc/lvs_dev: Circuits match uniquely. | lvs_match 1, lvs_property_errors 0, lvs_pin_match 1, lvs_device_match 1, lvs_device_property_errors 0, lvs_port_order 1 | PASSED |
+| cp4_ref_l_in2 | passes | `spice_scale ringosc/XMB1 L 0.995` | cp4_lvs_osc | ringosc/lvs: Circuits match uniquely.; ringosc/lvs_dev: Circuits match uniquely. | lvs_match 1, lvs_property_errors 0, lvs_pin_match 1, lvs_device_match 1, lvs_device_property_errors 0, lvs_port_order 1 | PASSED |
+| cp4_ref_finger | active | `spice_finger cp4_clkreg/XMP W 1.015` | cp4_lvs_reg | cp4_clkreg/lvs: Circuits match uniquely.; cp4_clkreg/lvs_dev: Circuits match uniquely. w circuit1: 4   circuit2: 4.06 | lvs_match 0, lvs_property_errors 0, lvs_pin_match 1, lvs_device_match 0, lvs_device_property_errors 1, lvs_port_order 1 | CAUGHT |
+| cp4_ref_finger_in | passes | `spice_finger cp4_clkreg/XMP W 1.005` | cp4_lvs_reg | cp4_clkreg/lvs: Circuits match uniquely.; cp4_clkreg/lvs_dev: Circuits match uniquely. | lvs_match 1, lvs_property_errors 0, lvs_pin_match 1, lvs_device_match 1, lvs_device_property_errors 0, lvs_port_order 1 | PASSED |
+| cp4_ref_segment | active | `spice_segment cp4_clkreg/XRSS L 17 1.015` | cp4_lvs_reg | cp4_clkreg/lvs: Circuits match uniquely.; cp4_clkreg/lvs_dev: Circuits match uniquely. l circuit1: 20   circuit2: 20.3 | lvs_match 0, lvs_property_errors 0, lvs_pin_match 1, lvs_device_match 0, lvs_device_property_errors 1, lvs_port_order 1 | CAUGHT |
+| cp4_ref_segment_in | passes | `spice_segment cp4_clkreg/XRSS L 17 1.005` | cp4_lvs_reg | cp4_clkreg/lvs: Circuits match uniquely.; cp4_clkreg/lvs_dev: Circuits match uniquely. | lvs_match 1, lvs_property_errors 0, lvs_pin_match 1, lvs_device_match 1, lvs_device_property_errors 0, lvs_port_order 1 | PASSED |
+| cp4_ref_swap_top | active | `spice_swap cp_stage clka clkb` | cp4_lvs_stage | cp_stage/lvs: Circuits match uniquely.; cp_stage/lvs_dev: Circuits match uniquely. | lvs_match 0, lvs_property_errors 0, lvs_pin_match 1, lvs_device_match 1, lvs_device_property_errors 0, lvs_port_order 0 | CAUGHT |
+| cp4_ref_swap_sub | active | `spice_swap cp_sw in out` | cp4_lvs_stage | cp_stage/lvs: Top level cell failed pin matching.; cp_stage/lvs_dev: Top level cell failed pin matching. | lvs_match 0, lvs_property_errors 0, lvs_pin_match 0, lvs_device_match 0, lvs_device_property_errors 0, lvs_port_order 1 | CAUGHT |
+| wlb_ref_w_up | active | `spice_scale wlb_hv/XPD W 1.015` | wlb_lvs_hv | wlb_hv/lvs: Circuits match uniquely. w circuit1: 4   circuit2: 4.06; wlb_hv/lvs_dev: Circuits match uniquely. w circuit1: 4   circuit2: 4.06 | lvs_match 0, lvs_property_errors 1, lvs_pin_match 1, lvs_device_match 0, lvs_device_property_errors 1, lvs_port_order 1 | CAUGHT |
+| wlb_ref_w_dn | active | `spice_scale wlb_comp/XM1 W 0.985` | wlb_lvs_hv | wlb_hv/lvs: Circuits match uniquely. w circuit1: 4   circuit2: 3.94; wlb_hv/lvs_dev: Circuits match uniquely. w circuit1: 4   circuit2: 3.94 | lvs_match 0, lvs_property_errors 1, lvs_pin_match 1, lvs_device_match 0, lvs_device_property_errors 1, lvs_port_order 1 | CAUGHT |
+| wlb_ref_l_up | active | `spice_scale wlb_hv/XNR L 1.015` | wlb_lvs_hv | wlb_hv/lvs: Circuits match uniquely. l circuit1: 12   circuit2: 12.18; wlb_hv/lvs_dev: Circuits match uniquely. l circuit1: 12   circuit2: 12.18 | lvs_match 0, lvs_property_errors 1, lvs_pin_match 1, lvs_device_match 0, lvs_device_property_errors 1, lvs_port_order 1 | CAUGHT |
+| wlb_ref_l_dn | active | `spice_scale wlb_lv/XNB L 0.985` | wlb_lvs_lv | wlb_lv/lvs: Circuits match uniquely. l circuit1: 2   circuit2: 1.97; wlb_lv/lvs_dev: Circuits match uniquely. l circuit1: 2   circuit2: 1.97 | lvs_match 0, lvs_property_errors 1, lvs_pin_match 1, lvs_device_match 0, lvs_device_property_errors 1, lvs_port_order 1 | CAUGHT |
+| wlb_ref_w_in | passes | `spice_scale wlb_hv/XPD W 1.005` | wlb_lvs_hv | wlb_hv/lvs: Circuits match uniquely.; wlb_hv/lvs_dev: Circuits match uniquely. | lvs_match 1, lvs_property_errors 0, lvs_pin_match 1, lvs_device_match 1, lvs_device_property_errors 0, lvs_port_order 1 | PASSED |
+| wlb_ref_w_in2 | passes | `spice_scale wlb_comp/XM1 W 0.995` | wlb_lvs_hv | wlb_hv/lvs: Circuits match uniquely.; wlb_hv/lvs_dev: Circuits match uniquely. | lvs_match 1, lvs_property_errors 0, lvs_pin_match 1, lvs_device_match 1, lvs_device_property_errors 0, lvs_port_order 1 | PASSED |
+| wlb_ref_l_in | passes | `spice_scale wlb_hv/XNR L 1.005` | wlb_lvs_hv | wlb_hv/lvs: Circuits match uniquely.; wlb_hv/lvs_dev: Circuits match uniquely. | lvs_match 1, lvs_property_errors 0, lvs_pin_match 1, lvs_device_match 1, lvs_device_property_errors 0, lvs_port_order 1 | PASSED |
+| wlb_ref_l_in2 | passes | `spice_scale wlb_lv/XNB L 0.995` | wlb_lvs_lv | wlb_lv/lvs: Circuits match uniquely.; wlb_lv/lvs_dev: Circuits match uniquely. | lvs_match 1, lvs_property_errors 0, lvs_pin_match 1, lvs_device_match 1, lvs_device_property_errors 0, lvs_port_order 1 | PASSED |
+| wlb_ref_finger | active | `spice_finger wlboost/XCO W 1.015` | wlb_lvs | wlboost/lvs: Circuits match uniquely. w circuit1: 45   circuit2: 45.675; wlboost/lvs_dev: Circuits match uniquely. w circuit1: 45   circuit2: 45.675 | lvs_match 0, lvs_property_errors 3, lvs_pin_match 1, lvs_device_match 0, lvs_device_property_errors 1, lvs_port_order 1 | CAUGHT |
+| wlb_ref_segment | active | `spice_clone wlb_r1 wlb_r1_f; spice_scale wlb_r1_f/XR L 1.015; spice_clone wlb_r2 wlb_r2_f; spice_subckt wlb_r2_f/X2 wlb_r1_f; spice_subckt wlb_res/XYV2 wlb_r2_f` | wlb_lvs_res | wlb_res/lvs: Circuits match uniquely.; wlb_res/lvs_dev: Circuits match uniquely. l circuit1: 10   circuit2: 10.15 | lvs_match 0, lvs_property_errors 0, lvs_pin_match 1, lvs_device_match 0, lvs_device_property_errors 1, lvs_port_order 1 | CAUGHT |
+| wlb_ref_segment_in | passes | `spice_clone wlb_r1 wlb_r1_f; spice_scale wlb_r1_f/XR L 1.005; spice_clone wlb_r2 wlb_r2_f; spice_subckt wlb_r2_f/X2 wlb_r1_f; spice_subckt wlb_res/XYV2 wlb_r2_f` | wlb_lvs_res | wlb_res/lvs: Circuits match uniquely.; wlb_res/lvs_dev: Circuits match uniquely. | lvs_match 1, lvs_property_errors 0, lvs_pin_match 1, lvs_device_match 1, lvs_device_property_errors 0, lvs_port_order 1 | PASSED |
+| wlb_ref_swap | active | `spice_swap wlb_res x y` | wlb_lvs | wlboost/lvs: Netlists do not match.; wlboost/lvs_dev: Netlists do not match. | lvs_match 0, lvs_property_errors 0, lvs_pin_match 1, lvs_device_match 0, lvs_device_property_errors 0, lvs_port_order 1 | CAUGHT |
+| amux_ref_w_up | active | `spice_scale amux_buf/XP1 W 1.015` | amux_lvs | amux/lvs: Circuits match uniquely. w circuit1: 8   circuit2: 8.12; amux/lvs_dev: Circuits match uniquely. w circuit1: 8   circuit2: 8.12 | lvs_match 0, lvs_property_errors 1, lvs_pin_match 1, lvs_device_match 0, lvs_device_property_errors 1, lvs_port_order 1 | CAUGHT |
+| amux_ref_w_dn | active | `spice_scale amux_buf/XN1 W 0.985` | amux_lvs | amux/lvs: Circuits match uniquely. w circuit1: 2   circuit2: 1.97; amux/lvs_dev: Circuits match uniquely. w circuit1: 2   circuit2: 1.97 | lvs_match 0, lvs_property_errors 1, lvs_pin_match 1, lvs_device_match 0, lvs_device_property_errors 1, lvs_port_order 1 | CAUGHT |
+| amux_ref_l_up | active | `spice_scale amux_buf/XP1 L 1.015` | amux_lvs | amux/lvs: Circuits match uniquely. l circuit1: 2   circuit2: 2.03; amux/lvs_dev: Circuits match uniquely. l circuit1: 2   circuit2: 2.03 | lvs_match 0, lvs_property_errors 1, lvs_pin_match 1, lvs_device_match 0, lvs_device_property_errors 1, lvs_port_order 1 | CAUGHT |
+| amux_ref_l_dn | active | `spice_scale amux_buf/XN2 L 0.985` | amux_lvs | amux/lvs: Circuits match uniquely. l circuit1: 4   circuit2: 3.94; amux/lvs_dev: Circuits match uniquely. l circuit1: 4   circuit2: 3.94 | lvs_match 0, lvs_property_errors 1, lvs_pin_match 1, lvs_device_match 0, lvs_device_property_errors 1, lvs_port_order 1 | CAUGHT |
+| amux_ref_w_in | passes | `spice_scale amux_buf/XP1 W 1.005` | amux_lvs | amux/lvs: Circuits match uniquely.; amux/lvs_dev: Circuits match uniquely. | lvs_match 1, lvs_property_errors 0, lvs_pin_match 1, lvs_device_match 1, lvs_device_property_errors 0, lvs_port_order 1 | PASSED |
+| amux_ref_w_in2 | passes | `spice_scale amux_buf/XN1 W 0.995` | amux_lvs | amux/lvs: Circuits match uniquely.; amux/lvs_dev: Circuits match uniquely. | lvs_match 1, lvs_property_errors 0, lvs_pin_match 1, lvs_device_match 1, lvs_device_property_errors 0, lvs_port_order 1 | PASSED |
+| amux_ref_l_in | passes | `spice_scale amux_buf/XP1 L 1.005` | amux_lvs | amux/lvs: Circuits match uniquely.; amux/lvs_dev: Circuits match uniquely. | lvs_match 1, lvs_property_errors 0, lvs_pin_match 1, lvs_device_match 1, lvs_device_property_errors 0, lvs_port_order 1 | PASSED |
+| amux_ref_l_in2 | passes | `spice_scale amux_buf/XN2 L 0.995` | amux_lvs | amux/lvs: Circuits match uniquely.; amux/lvs_dev: Circuits match uniquely. | lvs_match 1, lvs_property_errors 0, lvs_pin_match 1, lvs_device_match 1, lvs_device_property_errors 0, lvs_port_order 1 | PASSED |
+| amux_ref_segment | active | `spice_clone amux_div8 amux_div8_f; spice_scale amux_div8_f/XR5 L 1.015; spice_subckt amux/Xdv1 amux_div8_f` | amux_lvs | amux/lvs: Circuits match uniquely.; amux/lvs_dev: Circuits match uniquely. l circuit1: 340   circuit2: 345.1 | lvs_match 0, lvs_property_errors 0, lvs_pin_match 1, lvs_device_match 0, lvs_device_property_errors 1, lvs_port_order 1 | CAUGHT |
+| amux_ref_segment_in | passes | `spice_clone amux_div8 amux_div8_f; spice_scale amux_div8_f/XR5 L 1.005; spice_subckt amux/Xdv1 amux_div8_f` | amux_lvs | amux/lvs: Circuits match uniquely.; amux/lvs_dev: Circuits match uniquely. | lvs_match 1, lvs_property_errors 0, lvs_pin_match 1, lvs_device_match 1, lvs_device_property_errors 0, lvs_port_order 1 | PASSED |
+| amux_ref_swap_top | active | `spice_swap amux s0 s1` | amux_lvs | amux/lvs: Circuits match uniquely.; amux/lvs_dev: Circuits match uniquely. | lvs_match 0, lvs_property_errors 0, lvs_pin_match 1, lvs_device_match 1, lvs_device_property_errors 0, lvs_port_order 0 | CAUGHT |
+| amux_ref_swap_sub | active | `spice_swap amux_swls d db` | amux_lvs | amux/lvs: Top level cell failed pin matching.; amux/lvs_dev: Top level cell failed pin matching. | lvs_match 0, lvs_property_errors 0, lvs_pin_match 0, lvs_device_match 0, lvs_device_property_errors 0, lvs_port_order 1 | CAUGHT |
+| isink_ref_w_up | active | `spice_scale isink/XPL W 1.015` | isink_lvs | isink/lvs: Circuits match uniquely. w circuit1: 1   circuit2: 1.015; isink/lvs_dev: Circuits match uniquely. w circuit1: 1   circuit2: 1.015 | lvs_match 0, lvs_property_errors 1, lvs_pin_match 1, lvs_device_match 0, lvs_device_property_errors 1, lvs_port_order 1 | CAUGHT |
+| isink_ref_w_dn | active | `spice_scale isink/XD1 W 0.985` | isink_lvs | isink/lvs: Circuits match uniquely. w circuit1: 0.42   circuit2: 0.4137; isink/lvs_dev: Circuits match uniquely. w circuit1: 0.42   circuit2: 0.4137 | lvs_match 0, lvs_property_errors 1, lvs_pin_match 1, lvs_device_match 0, lvs_device_property_errors 1, lvs_port_order 1 | CAUGHT |
+| isink_ref_l_up | active | `spice_scale isink/XPL L 1.015` | isink_lvs | isink/lvs: Circuits match uniquely. l circuit1: 1   circuit2: 1.015; isink/lvs_dev: Circuits match uniquely. l circuit1: 1   circuit2: 1.015 | lvs_match 0, lvs_property_errors 1, lvs_pin_match 1, lvs_device_match 0, lvs_device_property_errors 1, lvs_port_order 1 | CAUGHT |
+| isink_ref_l_dn | active | `spice_scale isink/XD1 L 0.985` | isink_lvs | isink/lvs: Circuits match uniquely. l circuit1: 8   circuit2: 7.88; isink/lvs_dev: Circuits match uniquely. l circuit1: 8   circuit2: 7.88 | lvs_match 0, lvs_property_errors 1, lvs_pin_match 1, lvs_device_match 0, lvs_device_property_errors 1, lvs_port_order 1 | CAUGHT |
+| isink_ref_w_in | passes | `spice_scale isink/XPL W 1.005` | isink_lvs | isink/lvs: Circuits match uniquely.; isink/lvs_dev: Circuits match uniquely. | lvs_match 1, lvs_property_errors 0, lvs_pin_match 1, lvs_device_match 1, lvs_device_property_errors 0, lvs_port_order 1 | PASSED |
+| isink_ref_w_in2 | passes | `spice_scale isink/XD1 W 0.995` | isink_lvs | isink/lvs: Circuits match uniquely.; isink/lvs_dev: Circuits match uniquely. | lvs_match 1, lvs_property_errors 0, lvs_pin_match 1, lvs_device_match 1, lvs_device_property_errors 0, lvs_port_order 1 | PASSED |
+| isink_ref_l_in | passes | `spice_scale isink/XPL L 1.005` | isink_lvs | isink/lvs: Circuits match uniquely.; isink/lvs_dev: Circuits match uniquely. | lvs_match 1, lvs_property_errors 0, lvs_pin_match 1, lvs_device_match 1, lvs_device_property_errors 0, lvs_port_order 1 | PASSED |
+| isink_ref_l_in2 | passes | `spice_scale isink/XD1 L 0.995` | isink_lvs | isink/lvs: Circuits match uniquely.; isink/lvs_dev: Circuits match uniquely. | lvs_match 1, lvs_property_errors 0, lvs_pin_match 1, lvs_device_match 1, lvs_device_property_errors 0, lvs_port_order 1 | PASSED |
+| isink_ref_finger | active | `spice_finger isink/XCR W 1.015` | isink_lvs | isink/lvs: Circuits match uniquely.; isink/lvs_dev: Circuits match uniquely. w circuit1: 2   circuit2: 2.03 | lvs_match 0, lvs_property_errors 0, lvs_pin_match 1, lvs_device_match 0, lvs_device_property_errors 1, lvs_port_order 1 | CAUGHT |
+| isink_ref_finger_in | passes | `spice_finger isink/XCR W 1.005` | isink_lvs | isink/lvs: Circuits match uniquely.; isink/lvs_dev: Circuits match uniquely. | lvs_match 1, lvs_property_errors 0, lvs_pin_match 1, lvs_device_match 1, lvs_device_property_errors 0, lvs_port_order 1 | PASSED |
+| isink_ref_segment | active | `spice_scale isink_ladder/XR7 L 1.015` | isink_lvs | isink/lvs: Circuits match uniquely.; isink/lvs_dev: Circuits match uniquely. l circuit1: 340   circuit2: 345.1 | lvs_match 0, lvs_property_errors 0, lvs_pin_match 1, lvs_device_match 0, lvs_device_property_errors 1, lvs_port_order 1 | CAUGHT |
+| isink_ref_segment_in | passes | `spice_scale isink_ladder/XR7 L 1.005` | isink_lvs | isink/lvs: Circuits match uniquely.; isink/lvs_dev: Circuits match uniquely. | lvs_match 1, lvs_property_errors 0, lvs_pin_match 1, lvs_device_match 1, lvs_device_property_errors 0, lvs_port_order 1 | PASSED |
+| isink_ref_swap | active | `spice_swap isink b0 b1` | isink_lvs | isink/lvs: Circuits match uniquely.; isink/lvs_dev: Circuits match uniquely. | lvs_match 0, lvs_property_errors 0, lvs_pin_match 1, lvs_device_match 1, lvs_device_property_errors 0, lvs_port_order 0 | CAUGHT |
+| sram_ref_w_up | active | `spice_scale bitcell8t/XRD W 1.015` | sram_lvs | bitcell8t/lvs: Circuits match uniquely. w circuit1: 1.68   circuit2: 1.7052; bitcell8t/lvs_dev: Circuits match uniquely. w circuit1: 1.68   circuit2: 1.7052; sram8x8_array/lvs: Circuits match uniquely. w circuit1: 1.68   circuit2: 1.7052; sram8x8_array/lvs_dev: Circuits match uniquely. w circuit1: 1.68   circuit2: 1.7052 | lvs_match_cell 0, lvs_property_errors_cell 1, lvs_device_property_errors_cell 1, lvs_match_array 0, lvs_property_errors_array 64, lvs_device_property_errors_array 64, lvs_match 0 | CAUGHT |
+| sram_ref_w_dn | active | `spice_scale bitcell8t/XPG1 W 0.985` | sram_lvs | bitcell8t/lvs: Circuits match uniquely. w circuit1: 2.1   circuit2: 2.0685; bitcell8t/lvs_dev: Circuits match uniquely. w circuit1: 2.1   circuit2: 2.0685; sram8x8_array/lvs: Circuits match uniquely. w circuit1: 2.1   circuit2: 2.0685; sram8x8_array/lvs_dev: Circuits match uniquely. w circuit1: 2.1   circuit2: 2.0685 | lvs_match_cell 0, lvs_property_errors_cell 1, lvs_device_property_errors_cell 1, lvs_match_array 0, lvs_property_errors_array 64, lvs_device_property_errors_array 64, lvs_match 0 | CAUGHT |
+| sram_ref_l_up | active | `spice_scale bitcell8t/XRA L 1.015` | sram_lvs | bitcell8t/lvs: Circuits match uniquely. l circuit1: 0.15   circuit2: 0.15225; bitcell8t/lvs_dev: Circuits match uniquely. l circuit1: 0.15   circuit2: 0.15225; sram8x8_array/lvs: Circuits match uniquely. l circuit1: 0.15   circuit2: 0.15225; sram8x8_array/lvs_dev: Circuits match uniquely. l circuit1: 0.15   circuit2: 0.15225 | lvs_match_cell 0, lvs_property_errors_cell 1, lvs_device_property_errors_cell 1, lvs_match_array 0, lvs_property_errors_array 64, lvs_device_property_errors_array 64, lvs_match 0 | CAUGHT |
+| sram_ref_l_dn | active | `spice_scale bitcell8t_inv/XPD L 0.985` | sram_lvs | bitcell8t/lvs: Circuits match uniquely. l circuit1: 0.3   circuit2: 0.2955; bitcell8t/lvs_dev: Circuits match uniquely. l circuit1: 0.3   circuit2: 0.2955; sram8x8_array/lvs: Circuits match uniquely. l circuit1: 0.3   circuit2: 0.2955; sram8x8_array/lvs_dev: Circuits match uniquely. l circuit1: 0.3   circuit2: 0.2955 | lvs_match_cell 0, lvs_property_errors_cell 2, lvs_device_property_errors_cell 2, lvs_match_array 0, lvs_property_errors_array 128, lvs_device_property_errors_array 128, lvs_match 0 | CAUGHT |
+| sram_ref_w_in | passes | `spice_scale bitcell8t/XRD W 1.005` | sram_lvs | bitcell8t/lvs: Circuits match uniquely.; bitcell8t/lvs_dev: Circuits match uniquely.; sram8x8_array/lvs: Circuits match uniquely.; sram8x8_array/lvs_dev: Circuits match uniquely. | lvs_match_cell 1, lvs_property_errors_cell 0, lvs_device_property_errors_cell 0, lvs_match_array 1, lvs_property_errors_array 0, lvs_device_property_errors_array 0, lvs_match 1 | PASSED |
+| sram_ref_l_in | passes | `spice_scale bitcell8t/XRA L 0.995` | sram_lvs | bitcell8t/lvs: Circuits match uniquely.; bitcell8t/lvs_dev: Circuits match uniquely.; sram8x8_array/lvs: Circuits match uniquely.; sram8x8_array/lvs_dev: Circuits match uniquely. | lvs_match_cell 1, lvs_property_errors_cell 0, lvs_device_property_errors_cell 0, lvs_match_array 1, lvs_property_errors_array 0, lvs_device_property_errors_array 0, lvs_match 1 | PASSED |
+| sram_ref_cell_only | active | `spice_clone bitcell8t bitcell8t_a; spice_scale bitcell8t/XRD W 1.015; in cells/sram8x8/sram8x8_array.spice; text_sub {(vdd vss) bitcell8t(\s)} {\1 bitcell8t_a\2}` | sram_lvs | bitcell8t/lvs: Circuits match uniquely. w circuit1: 1.68   circuit2: 1.7052; bitcell8t/lvs_dev: Circuits match uniquely. w circuit1: 1.68   circuit2: 1.7052; sram8x8_array/lvs: Circuits match uniquely.; sram8x8_array/lvs_dev: Circuits match uniquely. | lvs_match_cell 0, lvs_property_errors_cell 1, lvs_device_property_errors_cell 1, lvs_match_array 1, lvs_property_errors_array 0, lvs_device_property_errors_array 0, lvs_match 0 | CAUGHT |
+| sram_ref_array_only | active | `spice_clone bitcell8t bitcell8t_f; spice_scale bitcell8t_f/XRD W 1.015; in cells/sram8x8/sram8x8_array.spice; spice_subckt sram8x8_array/Xr3c4 bitcell8t_f` | sram_lvs | bitcell8t/lvs: Circuits match uniquely.; bitcell8t/lvs_dev: Circuits match uniquely.; sram8x8_array/lvs: Top level cell failed pin matching. w circuit1: 1.68   circuit2: 1.7052; sram8x8_array/lvs_dev: Top level cell failed pin matching. w circuit1: 1.68   circuit2: 1.7052 | lvs_match_cell 1, lvs_property_errors_cell 0, lvs_device_property_errors_cell 0, lvs_match_array 0, lvs_property_errors_array 1, lvs_device_property_errors_array 1, lvs_match 0 | CAUGHT |
+| sram_ref_swap | active | `spice_swap bitcell8t rwl rbl` | sram_lvs | bitcell8t/lvs: Circuits match uniquely.; bitcell8t/lvs_dev: Circuits match uniquely.; sram8x8_array/lvs: Top level cell failed pin matching.; sram8x8_array/lvs_dev: Top level cell failed pin matching. | lvs_match_cell 0, lvs_property_errors_cell 0, lvs_device_property_errors_cell 0, lvs_match_array 0, lvs_property_errors_array 0, lvs_device_property_errors_array 0, lvs_match 0 | CAUGHT |
+| tile_ref_w_up | active | `spice_clone sram_rwldrv sram_rwldrv_f; spice_scale sram_rwldrv_f/XP1 W 1.015; spice_subckt sram8x8/XR3 sram_rwldrv_f` | tile_lvs_sram | sram8x8/lvs: Top level cell failed pin matching. w circuit1: 6.72   circuit2: 6.8208; sram8x8/lvs_dev: Top level cell failed pin matching. w circuit1: 3.36   circuit2: 3.4104 | lvs_match 0, lvs_property_errors 1, lvs_pin_match 0, lvs_device_match 0, lvs_device_property_errors 2, lvs_port_order 1 | CAUGHT |
+| tile_ref_w_dn | active | `spice_clone sram_rcol sram_rcol_f; spice_scale sram_rcol_f/XSP W 0.985; spice_subckt sram8x8/XC5 sram_rcol_f` | tile_lvs | tile/lvs: Top level cell failed pin matching. w circuit1: 2.52   circuit2: 2.4822; tile/lvs_dev: Top level cell failed pin matching. w circuit1: 2.52   circuit2: 2.4822 | lvs_match 0, lvs_property_errors 1, lvs_pin_match 0, lvs_device_match 0, lvs_device_property_errors 1, lvs_port_order 1 | CAUGHT |
+| tile_ref_l_up | active | `spice_clone sram_rcol sram_rcol_f; spice_scale sram_rcol_f/XPC L 1.015; spice_subckt sram8x8/XC2 sram_rcol_f` | tile_lvs_sram | sram8x8/lvs: Top level cell failed pin matching. l circuit1: 0.15   circuit2: 0.15225; sram8x8/lvs_dev: Top level cell failed pin matching. | lvs_match 0, lvs_property_errors 1, lvs_pin_match 0, lvs_device_match 0, lvs_device_property_errors 0, lvs_port_order 1 | CAUGHT |
+| tile_ref_l_dn | active | `spice_scale amux_buf/XN2 L 0.985` | tile_lvs | tile/lvs: Circuits match uniquely. l circuit1: 4   circuit2: 3.94; tile/lvs_dev: Circuits match uniquely. l circuit1: 4   circuit2: 3.94 | lvs_match 0, lvs_property_errors 1, lvs_pin_match 1, lvs_device_match 0, lvs_device_property_errors 1, lvs_port_order 1 | CAUGHT |
+| tile_ref_w_in | passes | `spice_clone sram_rwldrv sram_rwldrv_f; spice_scale sram_rwldrv_f/XP1 W 1.005; spice_subckt sram8x8/XR3 sram_rwldrv_f` | tile_lvs_sram | sram8x8/lvs: Circuits match uniquely.; sram8x8/lvs_dev: Circuits match uniquely. | lvs_match 1, lvs_property_errors 0, lvs_pin_match 1, lvs_device_match 1, lvs_device_property_errors 0, lvs_port_order 1 | PASSED |
+| tile_ref_l_in | passes | `spice_scale amux_buf/XN2 L 0.995` | tile_lvs | tile/lvs: Circuits match uniquely.; tile/lvs_dev: Circuits match uniquely. | lvs_match 1, lvs_property_errors 0, lvs_pin_match 1, lvs_device_match 1, lvs_device_property_errors 0, lvs_port_order 1 | PASSED |
+| tile_ref_finger | active | `spice_finger isink/XCR W 1.015` | tile_lvs | tile/lvs: Circuits match uniquely.; tile/lvs_dev: Circuits match uniquely. w circuit1: 2   circuit2: 2.03 | lvs_match 0, lvs_property_errors 0, lvs_pin_match 1, lvs_device_match 0, lvs_device_property_errors 1, lvs_port_order 1 | CAUGHT |
+| tile_ref_segment | active | `spice_clone amux_div8 amux_div8_f; spice_scale amux_div8_f/XR5 L 1.015; spice_subckt amux/Xdv1 amux_div8_f` | tile_lvs | tile/lvs: Circuits match uniquely.; tile/lvs_dev: Circuits match uniquely. l circuit1: 340   circuit2: 345.1 | lvs_match 0, lvs_property_errors 0, lvs_pin_match 1, lvs_device_match 0, lvs_device_property_errors 1, lvs_port_order 1 | CAUGHT |
+| tile_ref_swap | active | `spice_swap sram8x8 din0 din1` | tile_lvs | tile/lvs: Netlists do not match.; tile/lvs_dev: Netlists do not match. | lvs_match 0, lvs_property_errors 0, lvs_pin_match 1, lvs_device_match 0, lvs_device_property_errors 0, lvs_port_order 1 | CAUGHT |
+| tile_ref_swap_top | active | `spice_swap tile s0 s1` | tile_lvs | tile/lvs: Circuits match uniquely.; tile/lvs_dev: Circuits match uniquely. | lvs_match 0, lvs_property_errors 0, lvs_pin_match 1, lvs_device_match 1, lvs_device_property_errors 0, lvs_port_order 0 | CAUGHT |
 
 ## Fault-stage time
 CI's run on a clean clone of 8f7d80a (two pinned cores, two jobs; README, CI time): planted faults

@@ -77,7 +77,7 @@ folder, `CI` unset so `.ci/run` sets it), pinned to two cores (`taskset -c 0,1`,
 - 1ebef40 and 2436baf side by side (cores 0,1 and 4,5, each beside the other run): 1632 passed,
   0 failed in 3737 s, and 1165 passed, 0 failed in 3705 s. The gate checks cost about 30 s; a
   cp4_load run on one free core took 208 s (1ebef40) and 204 s (2436baf).
-- 94aa4ad (this run set `CI=true` itself): **2631 passed, 0 failed in 4388 s** (benches 3532 s,
+- 94aa4ad (`CI=true` given, the rest as above): **2631 passed, 0 failed in 4388 s** (benches 3532 s,
   planted faults 541 s for 97 rows, layout gates 90 s, bench reductions 75 s, pump sizing 42 s,
   walker checks 32 s, documents 18 s). The machine was slower that day: the same benches of
   8b80264 and 94aa4ad run side by side on two free cores took the same time (cp4_nodecap 7.2 /

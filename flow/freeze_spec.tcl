@@ -3,12 +3,16 @@
 # signoff_corners of every spec row.
 #   tclsh flow/freeze_spec.tcl -add          record rows added to spec/ since (and columns the frozen
 #                                            table did not hold yet); every recorded field is kept
-#   tclsh flow/freeze_spec.tcl -revise ID    take row ID's fields from spec/ as they are now: only with a
-#                                            reason in spec/ (hand_analysis.md#<anchor>) that differs
-#                                            from the frozen one (a change needs its own written reason)
+#   tclsh flow/freeze_spec.tcl -revise ID    take row ID's reason, bench, measure and corner sets from
+#                                            spec/ as they are now: only with a reason in spec/
+#                                            (hand_analysis.md#<anchor>) that differs from the frozen one
+#                                            (a change needs its own written reason).  A limit never
+#                                            changes: a revision whose check, limit or brief figure
+#                                            differs from the frozen record is refused.
 # tests/test_spec.tcl fails when a row of spec/ differs from its frozen record in any of these fields;
 # tests/test_conditions.tcl holds the frozen table to its committed history (git): every change of a
-# recorded field comes with a new reason, and a limit moves at most once and by at most a factor of 2.
+# recorded field comes with a new reason, and every limit (check and value) equals the first value
+# the row was frozen with.
 source [file join [file dirname [info script]] common.tcl]
 set out [frozen_file]
 set cols {id check limit brief reason bench measure ci_corners signoff_corners}
@@ -37,6 +41,12 @@ if {$mode eq "revise"} {
     }
     if {[dict exists $o reason] && [dict get $o reason] eq [dict get $r reason]} {
         die "row $revise: the reason '[dict get $r reason]' is the frozen one; a change needs a new written reason"
+    }
+    # a limit never changes: the revision takes reasons, benches and corner sets, never a limit
+    foreach k {check limit brief} {
+        if {[dict exists $o $k] && [dict get $o $k] ne [dict get $r $k]} {
+            die "row $revise: $k '[dict get $o $k]' is frozen and never changes (spec/ has '[dict get $r $k]'); a revision changes reasons, benches and corner sets only"
+        }
     }
     dict unset old $revise
 }

@@ -9,7 +9,8 @@
 #               brief's words) is what its row's corner sets and its bench's load segments apply
 #   4 frozen    the frozen table (spec/frozen.txt) against its committed history (git): no row
 #               removed, every change of a recorded field (check, limit, brief, bench, measure, corner
-#               sets) with a new written reason, a limit moved at most once and by at most a factor of 2
+#               sets) with a new written reason; a limit never changes: each row's check and limit,
+#               in spec/ and in the frozen table, are the first ones the row was frozen with
 #   5 extraction the settings flow/pex.tcl runs Magic with are spec/extraction.txt's, which are the
 #               hand analysis's (doc/hand_analysis.md#extraction); every post-layout row names its
 #               extraction and runs only at the pairs of process corner and RC corner the table lists
@@ -18,8 +19,9 @@
 #               extracts), and that check is a row of the spec
 #   7 hang guards every bench's timeout_s, and the inner Magic/KLayout guards, at least 5 x the slowest
 #               run measured with every core busy (slowest_s in benches/*/benches.tsv)
-#   8 mutations each mutation of a condition, applied to a scratch copy, turns this test red there
-#               (skipped with -nomut, as the scratch runs themselves are)
+#   8 mutations each mutation of a condition, applied to a scratch copy, turns this test red there;
+#               flow/freeze_spec.tcl -revise refuses a changed check, limit or brief figure and records
+#               a reasoned change of corner sets (skipped with -nomut, as the scratch runs themselves are)
 #   tclsh tests/test_conditions.tcl ?-root DIR? ?-history REPO? ?-nomut?
 #   -root: the tree whose files are held (default this checkout); -history: the git repository whose
 #   commits of spec/frozen.txt are the history (default: the root's, else this checkout's).
@@ -260,6 +262,8 @@ foreach h $hs {
 }
 set cur [dict create]
 foreach r [table $ffile] { dict set cur [dict get $r id] $r }
+set specrows [dict create]
+if {[catch {spec_rows $root} specrows]} { check "spec tables readable" 0 $specrows; set specrows [dict create] }
 lappend vers [list "working tree" $cur]
 set ever {}
 foreach v $vers { lappend ever {*}[dict keys [lindex $v 1]] }
@@ -267,29 +271,37 @@ foreach id [lsort -unique $ever] {
     if {![dict exists $cur $id]} { check "frozen $id kept" 0 "row $id of the committed frozen table is gone"; continue }
     set rcur [dict get $cur $id]
     set seq [lmap v $vers { if {[dict exists [lindex $v 1] $id]} { list [lindex $v 0] [dict get [lindex $v 1] $id] } else continue }]
-    set errs {}; set limits {}
+    set errs {}
     for {set j 1} {$j < [llength $seq]} {incr j} {
         lassign [lindex $seq $j-1] h0 r0; lassign [lindex $seq $j] h1 r1
         foreach k $FCOLS {
+            if {$k in {check limit brief}} continue
             if {![dict exists $r0 $k] || ![dict exists $r1 $k]} continue
             set a [dict get $r0 $k]; set b [dict get $r1 $k]
-            set same [expr {[string is double -strict $a] && [string is double -strict $b] ? $a == $b : $a eq $b}]
-            if {$same} continue
-            if {$k eq "limit"} { lappend limits [list $h1 $a $b] }
+            if {$a eq $b} continue
             # a change needs a written reason now, other than the one the row had before it
             set rn [dict get $rcur reason]; set rb [dict get $r0 reason]
             if {$rn eq "-" || $rn eq $rb} { lappend errs "$k '$a' -> '$b' at $h1 without a new reason (before: '$rb', now: '$rn')" }
         }
     }
-    if {[llength $limits] > 1} { lappend errs "limit moved [llength $limits] times: [join [lmap l $limits {join $l { }}] {; }]" }
-    set first [dict get [lindex $seq 0 1] limit]; set now [dict get $rcur limit]
-    if {[string is double -strict $first] && [string is double -strict $now] && $first != 0} {
-        set ratio [expr {$now / double($first)}]
-        if {$ratio > 2.0 + 1e-9 || $ratio < 0.5 - 1e-9} { lappend errs "limit $first -> $now, a factor [format %.3g $ratio] (at most 2)" }
-    } elseif {$first ne $now} { lappend errs "limit '$first' -> '$now' is not a number change" }
+    # a limit never changes: the check, limit and brief figure, in the frozen table and in spec/, are
+    # the ones the row was first frozen with (a value the history moved and moved back is held by the
+    # last versions only; a number is compared as a number: 0.01 is 0.010)
+    set r1st [lindex $seq 0 1]; set h1st [lindex $seq 0 0]
+    set srow [expr {[dict exists $specrows $id] ? [dict get $specrows $id] : {}}]
+    foreach k {check limit brief} {
+        if {![dict exists $r1st $k]} continue
+        set first [dict get $r1st $k]
+        foreach {where row} [list "spec/frozen.txt" $rcur "spec/" $srow] {
+            if {$row eq {} || ![dict exists $row $k]} continue
+            set now [dict get $row $k]
+            set same [expr {[string is double -strict $first] && [string is double -strict $now] ? $first == $now : $first eq $now}]
+            if {!$same} { lappend errs "$k '$first' (first frozen, $h1st) is '$now' in $where: a limit never changes" }
+        }
+    }
     check "frozen $id history" [expr {$errs eq {}}] [join $errs {; }]
 }
-# (a brief row's limit against the brief's own number, within a factor of 2: tests/test_spec.tcl)
+# (a brief row's limit against the brief's own number, which it equals: tests/test_spec.tcl)
 
 # ---- 5. extraction ------------------------------------------------------------------------------
 if {[catch {extraction_table $root} xt]} { check "spec/extraction.txt" 0 $xt; set xt {} }
@@ -406,7 +418,7 @@ if {[dict exists $inner default]} {
 
 # ---- 8. mutations -------------------------------------------------------------------------------
 # Each mutation: name, edits, and the failure it must cause in a scratch copy (red), or "green" for an
-# edit the rules allow (a reasoned limit move within a factor of 2).  An edit is
+# edit the rules allow (a reasoned change of a row's corner sets; a limit written as the same number).  An edit is
 #   text FILE OLD NEW         : OLD (found exactly once) replaced by NEW
 #   field FILE ID COLUMN VALUE: the row ID of a '|' table gets VALUE in COLUMN
 proc edit_text {p o n} {
@@ -455,17 +467,24 @@ if {$mut} {
         cpar_check_off   [list [list field $S cp4_cpar_table limit 0.05]] {cp4_cpar_table} \
         guard_below_5x   [list [list field benches/cp4/benches.tsv cp4_load timeout_s 6000]] {bench cp4_load hang guard} \
         fill_guard_low   [list [list text flow/fill_drc.tcl {lf_magic $dir $script 3300} {lf_magic $dir $script 3000}]] {inner guard 3000 s of fill_drc.tcl} \
-        vout5_7v0_both   [list [list field $S cp4_vout5_tt limit 7.0] [list field $F cp4_vout5_tt limit 7.0]] {frozen cp4_vout5_tt history} \
-        ripple_600_both  [list [list field $S cp4_ripple20 limit 0.600] [list field $F cp4_ripple20 limit 0.600]] {factor 10} \
+        vout5_7v0_both   [list [list field $S cp4_vout5_tt limit 7.0] [list field $F cp4_vout5_tt limit 7.0]] {limit '7.5' (first frozen} \
+        ripple_600_both  [list [list field $S cp4_ripple20 limit 0.600] [list field $F cp4_ripple20 limit 0.600]] {a limit never changes} \
         vgs_4v0_reasoned [list [list field $S cp4_vgs limit 4.0] [list field $S cp4_vgs reason hand_analysis.md#pump] \
-                               [list field $F cp4_vgs limit 4.0] [list field $F cp4_vgs reason hand_analysis.md#pump]] {factor 2.02} \
-        integ_twice      [list [list field $S cp4_integ_step limit 0.012] [list field $S cp4_integ_step reason hand_analysis.md#pump] \
-                               [list field $F cp4_integ_step limit 0.012] [list field $F cp4_integ_step reason hand_analysis.md#pump]] {limit moved 2 times} \
+                               [list field $F cp4_vgs limit 4.0] [list field $F cp4_vgs reason hand_analysis.md#pump]] {limit '1.98' (first frozen} \
+        integ_eased      [list [list field $S cp4_integ_step limit 0.015] [list field $S cp4_integ_step reason hand_analysis.md#pump] \
+                               [list field $F cp4_integ_step limit 0.015] [list field $F cp4_integ_step reason hand_analysis.md#pump]] {limit '0.010' (first frozen} \
+        integ_tightened  [list [list field $S cp4_integ_step limit 0.009] [list field $F cp4_integ_step limit 0.009]] {limit '0.010' (first frozen} \
+        check_flipped    [list [list field $S cp4_eff20 check max] [list field $S cp4_eff20 reason hand_analysis.md#pump] \
+                               [list field $F cp4_eff20 check max] [list field $F cp4_eff20 reason hand_analysis.md#pump]] {check 'min' (first frozen} \
+        spec_only_limit  [list [list field $S cp4_ripple20 limit 0.061]] {is '0.061' in spec/} \
         corners_both     [list [list field $S cp4_eff20 ci_corners ci3] [list field $F cp4_eff20 ci_corners ci3]] {without a new reason} \
         measure_both     [list [list field $S cp4_eff20 measure eff_5u] [list field $F cp4_eff20 measure eff_5u]] {without a new reason} \
         row_removed      [list [list text $S "\ncp4_vout0 " "\n# cp4_vout0 "] [list text $F "\ncp4_vout0 |" "\n# cp4_vout0 |"]] {frozen cp4_vout0 kept} \
         vout5_7v0_reasoned [list [list field $S cp4_vout5_tt limit 7.0] [list field $S cp4_vout5_tt reason hand_analysis.md#pump] \
-                               [list field $F cp4_vout5_tt limit 7.0] [list field $F cp4_vout5_tt reason hand_analysis.md#pump]] green \
+                               [list field $F cp4_vout5_tt limit 7.0] [list field $F cp4_vout5_tt reason hand_analysis.md#pump]] {limit '7.5' (first frozen} \
+        corners_reasoned [list [list field $S cp4_eff20 ci_corners ci3] [list field $S cp4_eff20 reason hand_analysis.md#pump] \
+                               [list field $F cp4_eff20 ci_corners ci3] [list field $F cp4_eff20 reason hand_analysis.md#pump]] green \
+        limit_as_number  [list [list field $S cp4_ripple20 limit 0.06] [list field $F cp4_ripple20 limit 0.06]] green \
     ]
     set copies [file join $::BUILD conditions_mut]
     file delete -force $copies
@@ -491,6 +510,34 @@ if {$mut} {
             check "mutation $name turns the test red" [expr {$c == 1 && [string match "*$cause*" $fails]}] \
                 "exit $c, failures: [string range [join $fails { | }] 0 600]"
         }
+    }
+    # the spec test on the same scratch copies: a brief row whose limit is not the brief's number fails
+    # there too, though spec/ and the frozen table agree
+    foreach {name want} {vout5_7v0_reasoned {cp4_vout5_tt limit is the brief's number} vgs_4v0_reasoned {cp4_vgs limit is the brief's number}} {
+        lassign [exec_rc tclsh [file join $copies $name tests test_spec.tcl]] c o
+        check "test_spec on $name fails" [expr {$c == 1 && [string match "*FAIL $want*" $o]}] "exit $c: [string range $o end-400 end]"
+    }
+    # the revise path (flow/freeze_spec.tcl -revise) takes reasons, benches and corner sets, never a
+    # limit: each case edits spec/ in a scratch copy, runs the revision there, and reads the result
+    proc frozen_field {d id col} {
+        foreach r [read_table [file join $d spec frozen.txt]] { if {[dict get $r id] eq $id} { return [dict get $r $col] } }
+        return {}
+    }
+    foreach {name edits rc want field} [list \
+        revise_limit   [list [list field $S cp4_vout5_tt limit 7.0] [list field $S cp4_vout5_tt reason hand_analysis.md#pump]] 1 {limit '7.5' is frozen and never changes} {cp4_vout5_tt limit 7.5} \
+        revise_check   [list [list field $S cp4_eff20 check max] [list field $S cp4_eff20 reason hand_analysis.md#pump]] 1 {check 'min' is frozen and never changes} {cp4_eff20 check min} \
+        revise_brief   [list [list field $S cp4_ripple20 brief {Ripple at 20 uA}] [list field $S cp4_ripple20 reason hand_analysis.md#pump]] 1 {brief 'Ripple at 20 uA is at most 60 mV' is frozen} {cp4_ripple20 limit 0.060} \
+        revise_noreason [list [list field $S cp4_eff20 ci_corners ci3]] 1 {needs its reason in spec/} {cp4_eff20 ci_corners cp4ci} \
+        revise_corners [list [list field $S cp4_eff20 ci_corners ci3] [list field $S cp4_eff20 reason hand_analysis.md#pump]] 0 {wrote} {cp4_eff20 ci_corners ci3} \
+    ] {
+        set d [scratch $name]
+        if {[catch { foreach e $edits { edit_field [file join $d [lindex $e 1]] {*}[lrange $e 2 end] } } err]} { check "revision $name applies" 0 $err; continue }
+        set id [lindex $edits 0 2]
+        lassign [exec_rc tclsh [file join $d flow freeze_spec.tcl] -revise $id] c o
+        lassign $field fid fcol fval
+        set got [frozen_field $d $fid $fcol]
+        set ok [expr {($rc ? $c != 0 : $c == 0) && [string match "*$want*" $o] && $got eq $fval}]
+        check "revision $name [expr {$rc ? {refused} : {recorded}}]" $ok "exit $c, frozen $fid $fcol '$got' (want '$fval'): [string range $o 0 400]"
     }
     # a malformed table is a FAIL line naming it, here and in the spec test
     set d [scratch malformed]

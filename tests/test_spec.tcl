@@ -1,8 +1,8 @@
 #!/usr/bin/env tclsh
 # The specification table is frozen: every brief row stays, each row's check, limit, brief figure,
 # reason, bench, measure and both corner sets match spec/frozen.txt (its history: tests/test_conditions.tcl),
-# each brief figure reads as in the brief (tests/fixtures/brief.txt), and a limit that differs
-# from the brief's own number carries a reason that points at a section of doc/hand_analysis.md.
+# each brief figure reads as in the brief (tests/fixtures/brief.txt), a brief row's limit is the
+# brief's own number (a limit never changes), and a reason points at a section of doc/hand_analysis.md.
 source [file join [file dirname [info script]] .. flow common.tcl]
 # results are counted per spec row: a row passes when every check on it passes
 set bad [dict create]; set ids {}
@@ -49,7 +49,8 @@ dict for {id f} $frozen {
     set r [dict get $rows $id]
     foreach k $FROZEN_COLS {
         if {![dict exists $f $k] || ![dict exists $r $k]} { check "$id $k" 0 "column $k missing (spec/ or frozen.txt)"; continue }
-        check "$id $k" [expr {[dict get $r $k] eq [dict get $f $k]}] "$k changed: frozen '[dict get $f $k]', now '[dict get $r $k]' (a reasoned change: flow/freeze_spec.tcl -revise $id)"
+        set how [expr {$k in {check limit brief} ? "a limit never changes" : "a reasoned change: flow/freeze_spec.tcl -revise $id"}]
+        check "$id $k" [expr {[dict get $r $k] eq [dict get $f $k]}] "$k changed: frozen '[dict get $f $k]', now '[dict get $r $k]' ($how)"
     }
 }
 dict for {id r} $rows {
@@ -63,7 +64,7 @@ dict for {id r} $rows {
         check "$id reason" [expr {[regexp {^hand_analysis\.md#(\S+)$} $reason -> a] && [lsearch -exact $anchors $a] >= 0}] \
             "reason '$reason' must be hand_analysis.md#<anchor> of an existing <a id> in doc/hand_analysis.md"
     }
-    # a brief row whose number differs from the brief's number must give its reason.  The brief's
+    # a brief row's limit is the brief's own number.  The brief's
     # number is the first one written with a unit of the row's own kind (a V row reads "60 mV",
     # not the "20 uA" of its condition); \y is Tcl's word boundary.
     set ru [dict get $r unit]
@@ -75,12 +76,9 @@ dict for {id r} $rows {
             set limb [expr {$lim * [lindex [dict get $::UNITS $ru] 1]}]
             set numb [expr {$num * [lindex [dict get $::UNITS $unit] 1]}]
             dict set ::briefnum $id [list $num $unit]
-            if {abs($limb - $numb) > 1e-9 * abs($numb)} {
-                check "$id revision reasoned" [expr {$reason ne "-"}] "limit $lim $ru differs from the brief's $num $unit without a reason"
-                # a revision moves the brief's number by at most a factor of 2
-                set ratio [expr {$limb / $numb}]
-                check "$id revision within 2x" [expr {$ratio <= 2 && $ratio >= 0.5}] "limit $lim $ru is a factor [format %.4g $ratio] from the brief's $num $unit (at most 2)"
-            }
+            # a limit never changes: a brief row's limit is the brief's own number (no revision)
+            check "$id limit is the brief's number" [expr {abs($limb - $numb) <= 1e-9 * abs($numb)}] \
+                "limit $lim $ru differs from the brief's $num $unit: a limit never changes"
             break
         }
     }

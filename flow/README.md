@@ -89,13 +89,17 @@ time, maximum step, periods to a steady state, seeds.
 `check`: `min`, `max`, `abs` (|v| <= limit), `eq`, `report` (must be measured). `ci_limit` is `-`
 (the short form holds `limit` too) or, for a count of Monte Carlo runs only, the short form's seed
 count (`nseed short`, flow/common.tcl). `brief` is the brief's figure verbatim (as in
-`tests/fixtures/brief.txt`) or `ours`. `reason` is `-` or `hand_analysis.md#<anchor>` when our
-limit differs from the brief. Each row's check, limit, brief figure, reason, bench, measure and
-both corner sets are frozen in `spec/frozen.txt` (`flow/freeze_spec.tcl -add` records new rows,
-`-revise ID` a change that has a new written reason); `tests/test_spec.tcl` fails when a row differs
-from its record, `tests/test_conditions.tcl` when the record changed in its committed history (git)
-without a new reason, a limit moved twice or by more than a factor of 2, or a row was removed; the
-spec check fails when it checks fewer rows than the frozen table holds.
+`tests/fixtures/brief.txt`) or `ours`. `reason` is `-` or `hand_analysis.md#<anchor>`, the section
+of the hand analysis that sets an own row's limit or gives a change of its bench or corners. A
+limit never changes: a brief row's limit is the brief's own number (`tests/test_spec.tcl`). Each
+row's check, limit, brief figure, reason, bench, measure and both corner sets are frozen in
+`spec/frozen.txt` (`flow/freeze_spec.tcl -add` records new rows, `-revise ID` a change of reason,
+bench, measure or corner sets that has a new written reason; it refuses a changed check, limit or
+brief figure); `tests/test_spec.tcl` fails when a row differs from its record,
+`tests/test_conditions.tcl` when the record changed in its committed history (git) without a new
+reason, when a check, limit or brief figure in the table or in spec/ is not the first one the row
+was frozen with, or when a row was removed; the spec check fails when it checks fewer rows than the
+frozen table holds.
 Every DRC, LVS, density and fill bench has a row.
 
 ## Conditions (`spec/supplies.txt`, `spec/conditions.txt`, `spec/extraction.txt`)

@@ -301,7 +301,7 @@ foreach id [lsort -unique $ever] {
     }
     check "frozen $id history" [expr {$errs eq {}}] [join $errs {; }]
 }
-# (a brief row's limit against the brief's own number, which it equals: tests/test_spec.tcl)
+# (a brief row's limit against the number the brief writes, which it equals: tests/test_spec.tcl)
 
 # ---- 5. extraction ------------------------------------------------------------------------------
 if {[catch {extraction_table $root} xt]} { check "spec/extraction.txt" 0 $xt; set xt {} }
@@ -511,9 +511,9 @@ if {$mut} {
                 "exit $c, failures: [string range [join $fails { | }] 0 600]"
         }
     }
-    # the spec test on the same scratch copies: a brief row whose limit is not the brief's number fails
+    # the spec test on the same scratch copies: a brief row whose limit is not the number the brief writes fails
     # there too, though spec/ and the frozen table agree
-    foreach {name want} {vout5_7v0_reasoned {cp4_vout5_tt limit is the brief's number} vgs_4v0_reasoned {cp4_vgs limit is the brief's number}} {
+    foreach {name want} {vout5_7v0_reasoned {cp4_vout5_tt limit is the number the brief writes} vgs_4v0_reasoned {cp4_vgs limit is the number the brief writes}} {
         lassign [exec_rc tclsh [file join $copies $name tests test_spec.tcl]] c o
         check "test_spec on $name fails" [expr {$c == 1 && [string match "*FAIL $want*" $o]}] "exit $c: [string range $o end-400 end]"
     }

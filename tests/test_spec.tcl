@@ -2,7 +2,7 @@
 # The specification table is frozen: every brief row stays, each row's check, limit, brief figure,
 # reason, bench, measure and both corner sets match spec/frozen.txt (its history: tests/test_conditions.tcl),
 # each brief figure reads as in the brief (tests/fixtures/brief.txt), a brief row's limit is the
-# brief's own number (a limit never changes), and a reason points at a section of doc/hand_analysis.md.
+# number the brief writes (a limit never changes), and a reason points at a section of doc/hand_analysis.md.
 source [file join [file dirname [info script]] .. flow common.tcl]
 # results are counted per spec row: a row passes when every check on it passes
 set bad [dict create]; set ids {}
@@ -64,7 +64,7 @@ dict for {id r} $rows {
         check "$id reason" [expr {[regexp {^hand_analysis\.md#(\S+)$} $reason -> a] && [lsearch -exact $anchors $a] >= 0}] \
             "reason '$reason' must be hand_analysis.md#<anchor> of an existing <a id> in doc/hand_analysis.md"
     }
-    # a brief row's limit is the brief's own number.  The brief's
+    # a brief row's limit is the number the brief writes.  That
     # number is the first one written with a unit of the row's own kind (a V row reads "60 mV",
     # not the "20 uA" of its condition); \y is Tcl's word boundary.
     set ru [dict get $r unit]
@@ -76,9 +76,9 @@ dict for {id r} $rows {
             set limb [expr {$lim * [lindex [dict get $::UNITS $ru] 1]}]
             set numb [expr {$num * [lindex [dict get $::UNITS $unit] 1]}]
             dict set ::briefnum $id [list $num $unit]
-            # a limit never changes: a brief row's limit is the brief's own number (no revision)
-            check "$id limit is the brief's number" [expr {abs($limb - $numb) <= 1e-9 * abs($numb)}] \
-                "limit $lim $ru differs from the brief's $num $unit: a limit never changes"
+            # a limit never changes: a brief row's limit is the number the brief writes (no revision)
+            check "$id limit is the number the brief writes" [expr {abs($limb - $numb) <= 1e-9 * abs($numb)}] \
+                "limit $lim $ru differs from the $num $unit the brief writes: a limit never changes"
             break
         }
     }
@@ -115,7 +115,7 @@ foreach id [dict keys $rows] {
     set b [dict get $rows $id bench]
     check "$id bench" [dict exists $benches $b] "bench '$b' of row $id is in no benches/*/benches.tsv"
 }
-# the brief's acceptance rows that must always be present
+# the rows of the brief's acceptance figures that must always be present
 foreach id {cp4_vout5_tt cp4_vout5_ss cp4_ripple20 cp4_vgs cp4_vgd dickson_vout5 wlb_err wlb_mono
             sram_mc_on sram_mc_off sram_pat_on isink_imax amux_div cp4_drc cp4_lvs cp4_pex_vout5_tt} {
     check "$id present" [dict exists $rows $id] "brief row $id missing from spec/"

@@ -3,7 +3,7 @@
 #   tclsh flow/check_spec.tcl -form short|full ?-block name? ?-report file.md?
 # Per row: the value at every corner of the row's set (ci_corners in the short form, signoff_corners
 # in the full one), judged by flow/verdict.tcl against our limit (ci_limit in the short form when the
-# row gives one); the worst corner is shown with the brief's figure.
+# row gives one); the worst corner is shown with the figure the brief states.
 # check kinds: min (value >= limit), max (value <= limit), eq (value == limit),
 #              report (must be measured, a finite number), abs (|value| <= limit)
 # Missing results, NaN, Inf, a count below 0 (a row of unit count or runs: verdict::negative), a

@@ -5,7 +5,7 @@ source [file join $::ROOT flow corners.tcl]
 source [file join $::ROOT flow verdict.tcl]
 # The flow starts one simulation per core (-jobs N).  ngspice runs its device models on OpenMP
 # threads (2 here by default; OMP_NUM_THREADS=1 in its environment did not change that): with two
-# jobs on two cores that is four spinning threads on two cores.  Measured 2026-12-16: cp4_load tt
+# jobs on two cores that is four spinning threads on two cores.  Measured for a97b955, before this setting: cp4_load tt
 # with 2 jobs pinned to 2 cores reached 5.9 us in 30 min (two threads, both running, 460k
 # voluntary context switches); the same deck as one job on one core ran 14.5 us in 572 s.
 # Every run directory therefore gets the kit's spinit plus `set num_threads=1`.
@@ -300,7 +300,7 @@ proc is_number {v} { verdict::is_number $v }
 proc result_corners {bench} {
     lsort [lmap f [glob -nocomplain -directory [file join $::BUILD results $bench] *.res] { file rootname [file tail $f] }]
 }
-# Fixed-seed Monte Carlo: the number of seeds a form runs (the brief's 40 at sign-off; CI runs the
+# Fixed-seed Monte Carlo: the number of seeds a form runs (the 40 runs of the brief, use case 3, at sign-off; CI runs the
 # first 4 of the same seeds).  A spec row that counts the runs made checks this number in each form
 # (its ci_limit column holds the short form's count).
 proc nseed {form} { expr {$form eq "full" ? 40 : 4} }

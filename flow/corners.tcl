@@ -45,7 +45,7 @@ namespace eval corners {
     # (cp4_vclk), whose corners differ only in process and temperature
     set sets(pt15) [lsearch -all -inline -glob $full *_nom_*]
     # cp4's CI corners: the worst corners of its 45-corner sign-off (doc/signoff_cp4.md), per row
-    # (spec/cp4.tsv names each one's reason), and the brief's Vout5 conditions
+    # (spec/cp4.tsv names each one's reason), and the Vout5 conditions of the brief, use case 1
     set sets(cp4ci) {tt_nom_27 ss_min_125 ss_max_m40 ff_max_125 fnsp_max_125 ff_max_m40}
     # the clock rail's extremes (cp4_vclk, spec/cp4.tsv): highest at snfp -40 C, lowest at fnsp 125 C
     set sets(vclkci) {tt_nom_27 snfp_nom_m40 fnsp_nom_125}

@@ -1,8 +1,8 @@
-# The pump's fluctuation equation (Ker eq. 1) per stage, with the parasitic C of each pump node:
+# The pump's fluctuation equation (Ker et al., eq. (1)) per stage, with the parasitic C of each pump node:
 # one copy for the sizing (flow/size_pump.tcl) and for its check against simulation
 # (flow/eq1_check.tcl).  Source after flow/common.tcl.
 #   dV_k = Vclk*T_k - (Io/2)/(f*Ce_k)           Vout = VDD + sum_k dV_k - Vsw(Io)
-#   T_k  = C/(C+Cpar_k), Ce_k = C + Cpar_k      (one MIM section: Ker's eq. (1); one branch
+#   T_k  = C/(C+Cpar_k), Ce_k = C + Cpar_k      (one MIM section: Ker et al., eq. (1); one branch
 #                                                carries Io/2 per period, the two in anti-phase)
 #   two series sections C1, C2 with a middle node Cm to ground:
 #   T_k  = C1 C2/((C1+Cpar)(C2+Cm) + C1 Cpar),  Ce_k = C1 (C2+Cm)/(C1+C2+Cm) + Cpar

@@ -1,6 +1,6 @@
 #!/usr/bin/env tclsh
 # Size the four-stage two-branch charge pump (cp4) and the Dickson comparison (dickson4) from the
-# fluctuation equation (Ker eq. 1) with the parasitic capacitance of each pump node fed back.
+# fluctuation equation (Ker et al., eq. (1)) with the parasitic capacitance of each pump node fed back.
 #   tclsh flow/size_pump.tcl ?-vdd 1.8? ?-vclk 1.65? ?-cparfile cells/cp4/cp4_cpar.tsv?
 #                            ?-cpar F? ?-cparx K? ?-out file?
 # The equation per stage, the two views of Cpar (sch: device C of the schematic; lay: extracted wiring

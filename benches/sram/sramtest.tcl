@@ -16,7 +16,7 @@
 # Every read is done twice: boost on (vboost = VDD+0.4 V, the wlboost regulated level applied
 # as an IDEAL bench source) and boost off (vboost = VDD).  A dout above VDD/2 reads as 1.
 #
-# Read window (fixed, from hand analysis at the brief's MC condition 0.9 V ss 27 C; see
+# Read window (fixed, from hand analysis at the Monte Carlo condition of the brief, use case 3, 0.9 V ss 27 C; see
 # doc/sram8t.md "Read window"; not tuned to pass):
 #   C_rbl ~ 8 fF (8 read-port drains ~2 fF, precharge drain 0.4 fF, sense gate 1.5 fF,
 #   wire ~3 fF, margin).  Sense inverter trips near VDD/2 = 0.45 V.

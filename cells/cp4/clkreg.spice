@@ -4,7 +4,7 @@
 * pump switch |Vgs|/|Vgd| (~ Vclk + per-stage droop), no longer follows VDD up to 1.98 V.
 * Reference: en (pad, VDD level) -> res_xhigh_po RREF -> vr, one diode-connected nfet (XMR,
 *   W/L = 1/1) at ~10 uA, near its zero-temperature-coefficient current: vr ~0.87-0.90 V over
-*   tt/ff/ss and -40..125 C (device sweep 2026-12-16: 10 uA tt 0.885, ff -40 C 0.867,
+*   tt/ff/ss and -40..125 C (device sweep recorded at 6d8c1b6: 10 uA tt 0.885, ff -40 C 0.867,
 *   ss 125 C 0.901 V).  Soft start: vr -> RSS (2.45 Mohm) -> vref, MOS cap CSS to vss; the
 *   reference (and with it vclk, the clock amplitude) rises with tau ~RSS*CSS after enable.
 *   en = 0: no bias, vref = 0, vclk = 0 (ring, logic and drivers unpowered).

@@ -1,4 +1,4 @@
-* cp4_core: four cross-coupled doubler stages, two branches in anti-phase (Ker 2005, Fig. 2).
+* cp4_core: four cross-coupled doubler stages, two branches in anti-phase (Ker et al., section 2, Fig. 2).
 * Ports (datasheet pin list): vdd vss phi1 phi2 vout
 *   phi1/phi2: driven non-overlapping pump clocks (full VDD swing)
 *   vout: pump output (last stage is the pfet switch pair, not a diode)

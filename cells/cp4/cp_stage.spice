@@ -1,4 +1,4 @@
-* cp_stage: one cross-coupled doubler stage of the two-branch charge pump (Ker 2005, Fig. 2).
+* cp_stage: one cross-coupled doubler stage of the two-branch charge pump (Ker et al., section 2, Fig. 2).
 * Ports (frozen): in out clka clkb vss
 *   in   : stage input (VDD for stage 1, previous stage output otherwise)
 *   out  : stage output (next stage input; vout for the last stage)
@@ -11,7 +11,7 @@
 *          tied to `out` (the stage's highest DC node); the pfets' n-well shares that n region.
 *   pfets: XPA/XPB, n-well tied to their source `out`.
 * Junctions the layout creates (p-well/DNW: anode in, cathode out; DNW/p-sub: anode vss,
-* cathode out) are NOT instantiated as kit diodes.  Measured 2026-12-16: with
+* cathode out) are NOT instantiated as kit diodes.  Measured (recorded at 6d8c1b6): with
 * sky130_fd_pr__model__parasitic__diode_pw2dn / _ps2dn in the stage, the transient from power-up
 * stops with "timestep too small" as soon as a junction is forward biased (tt 1.8 V: pw2dn;
 * ff 1.98 V -40 C: ps2dn too), also with the area given in m^2 (sane rs); without them it runs.

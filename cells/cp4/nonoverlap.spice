@@ -6,7 +6,7 @@
 *   g1 = NOR(clk,  phi2) -> cp_clkdrv -> phi1      (phi1 high while clk low)
 *   g2 = NOR(clkb, phi1) -> cp_clkdrv -> phi2      (phi2 high while clk high)
 * The gap must stay SHORT: while both clocks are low both pfets of every stage conduct back
-* from the stage output (both high: both nfets back to the input).  Measured 2026-12-16: a
+* from the stage output (both high: both nfets back to the input).  Measured (recorded at 6d8c1b6): a
 * ~1.1 ns gap (ideal clocks, or two extra delay inverters here) makes the two branches drift
 * apart within 2-3 us at 0 uA (stage-3 |Vgs| 3.5 V); a ~0.5 ns gap (ideal) stays at 1.76 V.
 * The two drivers are written out stage by stage (nets d1a..d3a, d1b..d3b; same devices as

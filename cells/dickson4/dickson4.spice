@@ -1,7 +1,7 @@
-* dickson4: four-stage Dickson charge pump (Ker 2005 Fig. 1), for comparison with cp4 only.
+* dickson4: four-stage Dickson charge pump (Ker et al., section 1, Fig. 1), for comparison with cp4 only.
 * Ports (datasheet pin list): vdd vss phi1 phi2 vout  (phi1/phi2: driven pump clocks)
 * Five diode-connected nfet_01v8 (gate = drain) in series vdd -> d1 -> d2 -> d3 -> d4 -> vout,
-* bulk at vss as in Ker's Fig. 1 (the body effect is part of what the comparison shows).
+* bulk at vss as in Ker et al., Fig. 1 (the body effect is part of what the comparison shows).
 * Pump capacitors 2 pF per stage (equal total pump capacitance with cp4: 4 x 2 pF = 8 x 1 pF),
 * single MIM each; stages 3-4 hold more than the MIM's 5 V validity range: comparison only,
 * not for silicon.  Output capacitor: in the bench.  Sizes from cells/cp4/cp4_sizes.spice.

@@ -115,17 +115,19 @@ table of the next section.
 
 The cp4 schematic rows run the fault form of cp4_load (benches/cp4/cp4_load_fault.inc: enable at
 5 uA to 5.5 us, then 20 uA to 8.5 us, each segment held to the short form's steady-state test); their
-control is the clean short-form result at tt_nom_27 in build/results.  The clean figures quoted
-below are that result: vout_5u 8.142 V, vout_20u 7.748 V, ripple_20u 14.7 mV, outsw_drop_20u
-0.0763 V, max_vgs 1.763 V, max_vgd 1.761 V, max_vgb 1.765 V, fosc 91.3 MHz (cp4_load short form,
-tt_nom_27).  The faulty figures carry the tree they were measured on where it differs from the
-current pump.
+control is the clean short-form result at tt_nom_27 in build/results.  The faulty and clean
+figures below are of `tclsh flow/plant_faults.tcl -only cp4_gate_own,cp4_out_min,cp4_pw_vss` on
+2436baf, and the clean ones are that run's control (cp4_load short form, tt_nom_27, in build/results):
+vout_5u 8.142 V, vout_20u 7.748 V, ripple_20u 14.7 mV, outsw_drop_20u 0.0763 V, max_vgs 1.763 V,
+max_vgd 1.761 V, max_vgb 1.765 V, fosc 91.3 MHz.  The CI run on 94aa4ad (above) gave the same
+vout_5u of cp4_gate_own (7.734 V), outsw_drop_20u of cp4_out_min (0.2672 V) and max_vgb of
+cp4_pw_vss (8.306 V), each caught.
 
 ### Brief fault 1: a switch gate on its own branch (`cp4_gate_own`)
 Planted in the netlist: stage 2's switch nfet XNA has its gate on its own branch node xa instead of
 the opposite node xb (cp_sw is cloned, so only stage 2 is hit).  Catch:
 `spec:cp4_vout5_tt or spec:cp4_ripple20 or spec:cp4_vgs or spec:cp4_vgd`.
-The brief expects Vout to fail, but how far Vout5 drops depends on the pump's margin, and this pump
+The brief (planted faults) expects Vout to fail, but how far Vout5 drops depends on the pump's margin, and this pump
 keeps Vout5 above 7.5 V with the fault.  What the fault always does is take the switch's gate off
 the opposite branch, so its gate is not held to one clock amplitude from its channel: that is
 the gate-oxide overstress the pump's two-branch design exists to avoid, and cp4_vgs/cp4_vgd (the
@@ -143,13 +145,14 @@ finger (nf 1, no m), so this is the whole switch at minimum width.  Catch:
 `spec:cp4_outsw20 or spec:cp4_vout20`.
 Vout20 cannot see this fault: each output pfet conducts in its half period with its gate on the
 opposite, low pump node (|Vgs| about the clock amplitude, vclk about 1.65 V at tt 1.8 V), so even
-at 0.42/0.15 um it passes 20 uA with about 0.27 V of drop (below), while the frozen Vout20 limit
-(5.5 V, ours) sits 2.25 V below the clean 7.748 V.  The limit is not moved to make the fault fail.
+at 0.42/0.15 um it passes 20 uA with about 0.27 V of drop (below), while the specification's frozen
+Vout20 limit (5.5 V, ours) sits 2.25 V below the clean 7.748 V.  The limit is not moved to make the fault fail.
 The output switch therefore has a row of its own, `cp4_outsw20` (ours, appended to spec/frozen.txt
 with `flow/freeze_spec.tcl -add`; no existing limit moved): the mean drop across the conducting
 stage-4 pfet at 20 uA, budgeted at one stage's load droop Io/(2f(C+Cpar)) = 95 mV
 (doc/hand_analysis.md#outsw).  It is a design figure measured in every cp4_load run (clean
-0.0763 V at tt_nom_27; up to 88.0 mV at fnsp_max_125 in the sign-off), not a fault-only probe.
+0.0763 V at tt_nom_27 on 2436baf; up to 88.0 mV at fnsp_max_125 in the sign-off on 23cd9b4,
+doc/signoff_cp4.md), not a fault-only probe.
 A 0.42 um switch has several times the design's on-resistance and an R·C above the half period, so
 its drop is several times the budget.
 Faulty, cp4_load fault form, tt_nom_27: outsw_drop_20u 0.267 V (limit 0.095 V: caught by
@@ -182,7 +185,8 @@ a 1); clean: fails_on 0 (build/results).
 Why the fault sits in the layout: the read window of the pattern benches is 5.7 ns, derived from
 the tile's extracted read bitline (52-65 fF; cells/sram8x8/NOTES.md, bench windows).  The schematic
 array's rbl carries only its devices (about 16 fF), so the schematic pattern test (sram_pattern)
-does not see a read-port mis-size with that window: XRD at W 0.42 um gives a boosted read current
+does not see a read-port mis-size with that window (the figures of this paragraph and the next
+were recorded at 6d8c1b6; the runs that made them are not recorded): XRD at W 0.42 um gives a boosted read current
 of 9.78 / 4.18 / 2.80 uA at tt 0.9 V / ss 0.9 V / ss 0.81 V 125 C against 45.7 / 32.6 / 19.5 uA
 clean, and that still discharges 16 fF in time (sram_pattern at ss_min_125: fails_on 0).  With a
 2.1 ns window, sized for the schematic rbl alone, the same edit gives fails_on 64 of 128 at
@@ -329,8 +333,8 @@ clean check runs twice.  The cp4 schematic rows are one fault-form cp4_load/cp4_
 each; sram_rd_lay extracts the tile's sram8x8 before and after the edit and runs one
 sram_pex_pattern.  The layout and LVS rows run their prep once per distinct prep list (a prep
 template, copied by each row) and one DRC or LVS run each.
-Measured with `taskset -c 5,6` and FLOW_JOBS=2 on the shared 8-core host, the controls from a fresh
-build/results, `tclsh flow/plant_faults.tcl -only <ids>`:
+Measured on dfc6bce with `taskset -c 5,6` and FLOW_JOBS=2 on the shared 8-core host, the controls from a
+fresh build/results, `tclsh flow/plant_faults.tcl -only <ids>`:
 - the 22 layout rows of the earlier table (ft_lvs_*, ft_drc_space, cp4/isink/amux/sram layout
   rows): 53.2 s wall with the planter of 8b80264 (each row ran its own prep), 30.6 s with the prep
   templates (5 templates);

@@ -9,15 +9,16 @@ the set.
 ## Local bus
 * Track order interleaved per index: rwl_k wbl_k rbl_k wblb_k wwl_k, so no two nets that switch in
   the same phase are neighbours (in a read the write nets are static, in a write the read nets).
-  With the read bitlines on adjacent tracks (order rbl0..7, rwl0..7, ...) each read bitline coupled
-  7.5 fF of its 47 fF to each neighbour: in a checkerboard a held 0 column sits between two
-  discharging columns and drooped ~0.3 V (2 x 7.5/47 x ~1 V), faster and fully with the boosted
-  wordline, so a stored 0 read as 1 with the boost on.  Interleaved, a read bitline's neighbours are
+  With the read bitlines on adjacent tracks (order rbl0..7, rwl0..7, ...) each read bitline couples
+  7.5 fF of its 47 fF to each neighbour (recorded at d48a809): in a checkerboard a held 0 column sits
+  between two discharging columns and droops ~0.3 V (2 x 7.5/47 x ~1 V), faster and fully with the
+  boosted wordline, so a stored 0 reads as 1 with the boost on.  Interleaved, a read bitline's neighbours are
   wbl_k/wblb_k (9-11 fF, static during reads) and there is no rbl-rbl term.
 * Single-pin ports (dout, din) rise at their pin (`tl::assemble -direct 1`): a port track run to the
-  cell's left edge put 124-148 fF on dout.
+  cell's left edge puts 124-148 fF on dout (recorded at 1399f3f).
 
-Extracted C per net (build/pex/tile/sram8x8_pex.spice, total C, bench tile_pex_sram):
+Extracted C per net (build/pex/tile/sram8x8_pex.spice, total C, bench tile_pex_sram; recorded at
+1399f3f, the run that made it is not recorded):
 
 | net | C (fF) |
 |---|---|
@@ -29,6 +30,8 @@ Extracted C per net (build/pex/tile/sram8x8_pex.spice, total C, bench tile_pex_s
 | pcb (precharge) | 251 |
 
 ## Periphery
+Timing and coupling figures of this section were recorded at d48a809 (the run that made them is not
+recorded).
 * Write wordline driver `sram_wwldrv`: four stages, sram_inv4 then three sram_inv16 (stage 2 is
   sram_inv16 because its rising output, pfet-limited, is the slowest stage: wwl_in 50 % -> wwl
   50 % takes 3.0 ns at tt on the extracted wwl0 of 149 fF, 3.9 ns with an sram_inv4 there); the
@@ -39,7 +42,7 @@ Extracted C per net (build/pex/tile/sram8x8_pex.spice, total C, bench tile_pex_s
   1.04-1.05 V (rbl to pcb 5.8 fF of 47 fF, plus the 6.72 um precharge pfet's overlap).
 
 ## Bench windows (benches/sram/sramtest.tcl)
-Derived at ss from the extracted C above; the derivation is in the bench header.  They are the
+Derived at ss from the extracted C above (recorded at d48a809); the derivation is in the bench header.  They are the
 bench's operating timing, not a spec limit, and the same for sram_pattern, sram_mc and
 sram_pex_pattern.
 
@@ -55,6 +58,8 @@ sram_pex_pattern.
 A write operation takes 16.2 ns and a read 11.5 ns per boost setting.
 
 ## Measured (short form, CI; build/results)
+Recorded at 5f2fc34; the run that made these figures is not recorded.  The CI run on 94aa4ad passed
+every sram row at its CI corners (sram_pex_pattern at tt_nom_27, the schematic benches at ci3).
 
 | bench | result |
 |---|---|
@@ -71,17 +76,19 @@ vboost = 0.9 V through the 2-pfet stack of sram_rwldrv, rises only 0.08 -> 0.76 
 99 fF), so the read access device barely conducts (rbl 1.01 -> 0.97 V).  Boost off is reported only
 (spec sram_pat_off); the schematic passes boost off at all ci3 corners.
 
-Run times in CI (two jobs): sram_pattern 208-249 s, sram_pex_pattern 377 s, sram_mc short 467 s.
+Run times in CI (two jobs; recorded at 1399f3f, the run is not recorded): sram_pattern 208-249 s,
+sram_pex_pattern 377 s, sram_mc short 467 s.
 
 ## Open (issue 21)
 * The extracted pattern test fails reads of a 1 at ss (spec/open.tsv, row sram_pex_pat):
-  ss_nom_27 (the brief's MC condition without mismatch) and ss_min_125.  The read window is
+  ss_nom_27 (the Monte Carlo condition of the brief, use case 3, 0.9 V ss, without mismatch) and
+  ss_min_125 (the figures: spec/open.tsv).  The read window is
   derived at ss with a 1.5x factor, so that derivation is not conservative somewhere (rwl rise,
   sense delay or a column's bus C); CI runs sram_pex_pattern at tt only, where it passes.
 * Boost-off reads on the extracted tile: the read-wordline pull-up (two stacked 6.72 pfets from
-  vboost) is too weak for 80-117 fF at vboost = 0.9 V; a wider stack would fix it.
-* dout-pcb coupling (9.9 fF of 24 fF) kicks dout by ~0.3 V at the pcb edges; it recovers well
-  before the sample with these windows.
+  vboost) is too weak for 80-117 fF at vboost = 0.9 V; a wider stack is the candidate.
+* dout-pcb coupling (9.9 fF of 24 fF, recorded at 1399f3f) kicks dout by ~0.3 V at the pcb edges; it
+  recovers well before the sample with these windows.
 * doc/sram_mc.md (the 40-seed run, read window 5.7 ns) drives the read wordline from an ideal
   VDD + 0.4 V, and its dout margin saturates at 0.450 V for every seed, so it says nothing of margin.
 * The planted bitcell fault is in the layout (sram_rd_lay, doc/faults.md): the schematic pattern

@@ -2,7 +2,7 @@
 # Hold measured results against the specification table (spec/*.tsv).
 #   tclsh flow/check_spec.tcl -form short|full ?-block name? ?-report file.md?
 # Per row: the value at every corner of the row's set (ci_corners in the short form, signoff_corners
-# in the full one), judged by flow/verdict.tcl against our limit (ci_limit in the short form when the
+# in the full one), judged by flow/verdict.tcl against the specification's limit (ci_limit in the short form when the
 # row gives one); the worst corner is shown with the figure the brief states.
 # check kinds: min (value >= limit), max (value <= limit), eq (value == limit),
 #              report (must be measured, a finite number), abs (|value| <= limit)

@@ -36,7 +36,7 @@ set spec [spec_rows]
 proc speclimit {id} { dict get $::spec $id limit }
 proc specbrief {id} { dict get $::spec $id brief }
 proc spectable {} {
-    set o "| id | figure | condition | check | our limit | brief's figure | unit | reason | corners (CI / sign-off) |\n|---|---|---|---|---|---|---|---|---|\n"
+    set o "| id | figure | condition | check | limit | figure as the brief writes it | unit | reason | corners (CI / sign-off) |\n|---|---|---|---|---|---|---|---|---|\n"
     dict for {id r} $::spec {
         append o "| $id | [dict get $r figure] | [dict get $r condition] | [dict get $r check] | [dict get $r limit] | [string map {| \\|} [dict get $r brief]] | [dict get $r unit] | [dict get $r reason] | [dict get $r ci_corners] / [dict get $r signoff_corners] |\n"
     }

@@ -106,10 +106,14 @@ Corners are named by what the devices measure: the combined library's section `s
 slow pfet, so we call it `fnsp` (and `fs` `snfp`); the device bench checks this on every run.
 
 ## Milestone 1: the specification is frozen
-The hand analysis (`doc/hand_analysis.md`) confirms from hand analysis, with numbers from the
-device bench, each limit at a figure the brief states (its section 6, "The frozen table", names the
-section that confirms each one) and adds our own rows; no limit has changed since the freeze; `spec/frozen.txt` records each row's limit, check, brief figure,
-bench, measure and corner sets, and `make test` fails if one changes without a new written reason,
-if a limit moves twice or by more than a factor of 2 (against the committed history of the table),
-or if a condition the brief sets (supply, load, process corner, temperature, extraction settings)
-is not the one the flow applies (`tests/test_conditions.tcl`, flow/README.md#conditions).
+The hand analysis (`doc/hand_analysis.md`) confirms, with numbers from the device bench, each limit
+at the figure the brief states (its section 6, "The frozen table", names the section that confirms
+each one) and adds our own rows. A limit never changes: `spec/frozen.txt` records each row's limit,
+check, brief figure, bench, measure and corner sets; `make test` fails if a check, limit or brief
+figure in spec/ or in the table is not the first one the row was frozen with (against the committed
+history of the table), if a brief row's limit is not the number the brief writes, if a bench,
+measure or corner set changes without a new written reason (`flow/freeze_spec.tcl -revise` records
+only those), or if a condition the brief sets (supply, load, process corner, temperature,
+extraction settings) is not the one the flow applies (`tests/test_conditions.tcl`,
+flow/README.md#conditions). `cp4_integ_step` holds its first frozen limit, 0.010 V; the short-form
+run of `cp4_integ` at ss_max_m40 on f3419c1 gives integ_dstep 5.36 mV.

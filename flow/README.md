@@ -88,10 +88,11 @@ time, maximum step, periods to a steady state, seeds.
 `id | block | figure | condition | bench | measure | check | limit | ci_limit | brief | unit | reason | ci_corners | signoff_corners`
 `check`: `min`, `max`, `abs` (|v| <= limit), `eq`, `report` (must be measured). `ci_limit` is `-`
 (the short form holds `limit` too) or, for a count of Monte Carlo runs only, the short form's seed
-count (`nseed short`, flow/common.tcl). `brief` is the brief's figure verbatim (as in
-`tests/fixtures/brief.txt`) or `ours`. `reason` is `-` or `hand_analysis.md#<anchor>`, the section
+count (`nseed short`, flow/common.tcl). `brief` is the figure in the brief's own words (its
+acceptance lists of use cases 1-4; the test reads them from the fixture `tests/fixtures/brief.txt`)
+or `ours`. `reason` is `-` or `hand_analysis.md#<anchor>`, the section
 of the hand analysis that sets an own row's limit or gives a change of its bench or corners. A
-limit never changes: a brief row's limit is the brief's own number (`tests/test_spec.tcl`). Each
+limit never changes: a brief row's limit is the number the brief writes (`tests/test_spec.tcl`). Each
 row's check, limit, brief figure, reason, bench, measure and both corner sets are frozen in
 `spec/frozen.txt` (`flow/freeze_spec.tcl -add` records new rows, `-revise ID` a change of reason,
 bench, measure or corner sets that has a new written reason; it refuses a changed check, limit or
@@ -104,8 +105,8 @@ Every DRC, LVS, density and fill bench has a row.
 
 ## Conditions (`spec/supplies.txt`, `spec/conditions.txt`, `spec/extraction.txt`)
 What the brief fixes besides the limits, held by `tests/test_conditions.tcl` (no simulation):
-- `supplies.txt`: `folder | vnom | brief`, the nominal supply of each bench folder with the brief's
-  words; every bench's `vnom` is its folder's.
+- `supplies.txt`: `folder | vnom | brief`, the nominal supply of each bench folder with the words
+  of the brief that set it; every bench's `vnom` is its folder's.
 - `conditions.txt`: `id | load_uA | process | supply_V | temp_C | brief`, the condition of each brief
   figure; the row's corner sets resolve to it (`corners::parse`, `corners::supply`, as the decks
   receive `{{LIB}} {{VDD}} {{TEMP}}`), its measure names the load and the bench's load segment of

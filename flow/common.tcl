@@ -213,8 +213,9 @@ proc newest_source_of_results {} { newest_file {cells benches flow} {*.md} }
 # after "HANG ") and under ERROR as "HANG ..." too, so every reader that knows only ERROR still
 # sees no figure there.
 # The file is strict (flow/run_bench.tcl writes it so): each line is `figure value` with a finite
-# decimal number and nothing after it, `ERROR cause`, `HANG cause`, `_runtime_s seconds`, and last
-# `_form short|full|fault`.  A figure written twice, a token after the value, a value that is not
+# decimal number and nothing after it, `ERROR cause`, `HANG cause`, `_runtime_s seconds`, `_commit`
+# (the commit of the tree the run used: a short hash, `<hash>-dirty` or `none`, kept as written),
+# and last `_form short|full|fault`.  A figure written twice, a token after the value, a value that is not
 # a finite number, a line that does not parse, an unknown `_` key, or no `_form` line (a truncated
 # or empty file) is an ERROR naming file and line, and then the file gives no figure at all (only
 # ERROR, HANG and a valid _form are kept).
@@ -250,6 +251,10 @@ proc read_result_file {f} {
         if {$k eq "_form"} {
             if {$v ni {short full fault}} { lappend bad "$f:$n: _form '$v' is not short, full or fault"; continue }
             dict set d _form $v; dict set d _form_line $n; continue
+        }
+        if {$k eq "_commit"} {
+            if {![regexp {^([0-9a-f]{4,40}(-dirty)?|none)$} $v]} { lappend bad "$f:$n: _commit '$v' is not a commit (hash, hash-dirty or none)"; continue }
+            dict set d _commit $v; continue
         }
         if {[string index $k 0] eq "_" && $k ne "_runtime_s"} { lappend bad "$f:$n: unknown entry '$k'"; continue }
         if {![is_number $v]} { lappend bad "$f:$n: $k '$v' is not a finite number"; continue }

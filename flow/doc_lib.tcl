@@ -1,6 +1,7 @@
 #!/usr/bin/env tclsh
 # The datasheet generators' one rule for a result they cannot show, sourced (after common.tcl) by
-# flow/datasheet_*.tcl, flow/hand_analysis.tcl and benches/cp4_layout/report.tcl:
+# flow/datasheet_*.tcl, flow/hand_analysis.tcl, benches/cp4_layout/report.tcl and
+# flow/signoff_report.tcl (and by flow/run_bench.tcl for run_commit, the stamp it writes):
 #   - every cell that cannot show a figure says why: "not run: no result file <file>" (the bench
 #     has not run at that corner), "ERROR: <cause>" (an ERROR or HANG line of the result, an empty
 #     result file, a figure not in the result or not a finite number);
@@ -13,7 +14,11 @@
 #     picture is not shown;
 #   - the generator still writes its file, then exits 1 with one line on stderr naming every
 #     result it shows that is missing or in error (ds::finish).  flow/signoff_report.tcl keeps the
-#     same rule with its own cell words (MISSING, ERROR, NOT THE FULL FORM, STALE).
+#     same rule with its own cell words (MISSING, ERROR, NOT THE FULL FORM, STALE, OTHER COMMIT,
+#     COMMIT NOT RECORDED);
+#   - every document names in its header the runs its figures come from (ds::runs): the `_commit`
+#     of each result file it shows, each commit with its benches and their corners; a result
+#     without `_commit` is shown as "run commit not recorded" (never dropped, never a crash).
 #   ds::problem WHAT                  record one missing or failed result (each once)
 #   ds::get BENCH CORNER              {1 dict} or {0 cell-text}: the result file, read_result
 #   ds::fig BENCH CORNER FIG ?FMT?    the figure formatted, or the cell text why not (recorded)
@@ -21,10 +26,32 @@
 #   ds::table BENCH FIGS              markdown table of FIGS over ds::corners BENCH
 #   ds::span BENCH FIG                the figure over ds::corners: dict nom lo hi n corners bad
 #   ds::picture GDS PNG W H           render GDS to PNG; returns "" or the cell text why not
+#   ds::note BENCH CORNER DICT        record the run of a result read (ds::get does it)
+#   ds::runs                          the header line naming the runs recorded since the last call
 #   ds::finish WHAT                   exit 1 naming every problem, else return
+#   run_commit ?ROOT?                 the commit of the tree a run uses (below)
 namespace eval ds {
     variable problems {}
     variable benches {}
+    # {bench corner} -> the `_commit` of its result ("" when the file has none), since ds::runs
+    variable runs {}
+}
+
+# The commit of the tree at ROOT (default: this tree) that a run uses: `git rev-parse --short HEAD`,
+# with `-dirty` when `git status` shows a tracked file under cells/ benches/ flow/ spec/ changed
+# from that commit, or `none` when no commit names the tree: no git, ROOT not the top of a
+# checkout of its own (the fault planter's copies under build/faults/, a test's copy under
+# build/: git would answer for the checkout around it), or git failing.  flow/run_bench.tcl writes
+# it as the result's `_commit`; `flow/signoff_report.tcl BLOCK -stamp` prints it.  Never an error.
+proc run_commit {{root {}}} {
+    if {$root eq {}} { set root $::ROOT }
+    if {[catch {exec git -C $root rev-parse --show-toplevel 2>/dev/null} top]
+        || [file normalize $top] ne [file normalize $root]} { return none }
+    if {[catch {exec git -C $root rev-parse --short HEAD 2>/dev/null} head] || ![regexp {^[0-9a-f]{4,40}$} $head]} { return none }
+    if {[catch {exec git --no-optional-locks -C $root status --porcelain --untracked-files=no -- cells benches flow spec 2>/dev/null} st]} {
+        return none
+    }
+    expr {[string trim $st] eq "" ? $head : "$head-dirty"}
 }
 
 proc ds::problem {what} {
@@ -54,6 +81,7 @@ proc ds::get {bench corner} {
         problem "[at $bench $corner]: empty result file (no figure)"
         return [list 0 "ERROR: empty result file (no figure)"]
     }
+    note $bench $corner $d
     list 1 $d
 }
 # One figure of a run, formatted (FMT "" = as written), or the cell text why it cannot be shown.
@@ -150,6 +178,50 @@ proc ds::picture {gds png w h} {
     }
     file rename -force $tmp $png
     return ""
+}
+
+# Record the run of a result read (its `_commit`, "" when it has none) for ds::runs.
+proc ds::note {bench corner d} {
+    variable runs
+    dict set runs [list $bench $corner] [expr {[dict exists $d _commit] ? [dict get $d _commit] : ""}]
+}
+# The header line of a document: the runs its figures come from (the results recorded by ds::note
+# since the last call), by commit, each with its benches and their corners (named when 3 or
+# fewer, else counted; "no corner" for a layout check): "Figures from runs on commit `94aa4ad`
+# (cp4_load, cp4_stress: 45 corners each)."  Several commits are each listed with their benches; a
+# result without `_commit` is "run commit not recorded", one of `_commit none` "no commit".
+proc ds::runs {} {
+    variable runs
+    set groups [dict create]
+    dict for {k c} $runs {
+        lassign $k b cr
+        dict set groups $c $b [concat [expr {[dict exists $groups $c $b] ? [dict get $groups $c $b] : {}}] [list $cr]]
+    }
+    set runs {}
+    if {![dict size $groups]} { return "Figures from runs: none (no result file could be read)." }
+    set ks [dict keys $groups]
+    set order [concat [lsort [lsearch -all -inline -not -regexp $ks {^(none)?$}]] \
+                      [lsearch -all -inline -exact $ks none] [lsearch -all -inline -exact $ks {}]]
+    set parts {}
+    foreach c $order {
+        # the benches of one commit, grouped by the corners they ran at
+        set bycs [dict create]
+        dict for {b cs} [dict get $groups $c] { dict lappend bycs [lsort $cs] $b }
+        set what {}
+        dict for {cs bs} $bycs {
+            set n [llength $cs]
+            set each [expr {[llength $bs] > 1 ? " each" : ""}]
+            set at [expr {$cs eq "-" ? "no corner" : ($n <= 3 ? [join $cs {, }] : "$n corners$each")}]
+            lappend what "[join $bs {, }]: $at"
+        }
+        set label [expr {$c eq "" ? "run commit not recorded" : ($c eq "none" ? "no commit (a tree that is no git checkout)" : "commit `$c`")}]
+        lappend parts "$label ([join $what {; }])"
+    }
+    set dirty [expr {[lsearch -glob $order *-dirty] >= 0 ? " `-dirty`: tracked files under cells/, benches/, flow/ or spec/ differed from that commit." : ""}]
+    if {[llength $order] == 1 && [lindex $order 0] ni {none {}}} {
+        return "Figures from runs on [lindex $parts 0].$dirty"
+    }
+    return "Figures from runs: [join $parts {; }].$dirty"
 }
 
 # The closing of a generator: every problem on one line (stderr) and exit 1; nothing when none.

@@ -19,10 +19,13 @@
 # nonneg.tsv declares none; a malformed one (an unknown kind or bench, a figure declared twice) is
 # an ERROR of every run of that table's benches.
 # Results go to build/results/<bench>/<corner>.res: one "figure value" line per RESULT, then
-# _runtime_s (the run's wall time) and _form (the form it ran in: a bench that reports another's
-# figures, cp4_stress, takes them only from a run of its own form).  Any failure (tool error,
-# non-zero exit, no RESULT line, a NaN, an unresolved placeholder) writes "ERROR <cause>" (and
-# _form) and exits 1.
+# _runtime_s (the run's wall time), _commit (the commit of the tree the run used, taken when it
+# starts: run_commit in flow/doc_lib.tcl; `<hash>-dirty` with tracked changes under cells/ benches/
+# flow/ spec/, `none` where no commit names the tree, as in the fault planter's copies: never a
+# failure, and never left out of a result with figures) and _form (the form it ran in: a bench
+# that reports another's figures, cp4_stress, takes them only from a run of its own form).  Any
+# failure (tool error, non-zero exit, no RESULT line, a NaN, an unresolved placeholder) writes
+# "ERROR <cause>" (and _form) and exits 1.
 # The row's timeout_s is a hang guard, not a verdict: the tool runs under
 # `timeout [hang_guard timeout_s]` (timeout_s x FLOW_HANG_SCALE, flow/common.tcl).  A run that does
 # not end within it, or whose tool reports a HANG line of its own (an inner guard: Magic, KLayout),
@@ -30,6 +33,7 @@
 # never a failed figure.
 source [file join [file dirname [info script]] common.tcl]
 source [file join [file dirname [info script]] ngprint.tcl]
+source [file join [file dirname [info script]] doc_lib.tcl]
 
 set form short
 set args $argv
@@ -44,6 +48,8 @@ foreach {k v} [lrange $args 2 end] {
 if {$form ni {short full fault}} { die "form must be short, full or fault, not '$form'" }
 
 set resf [result_file $bench $corner]
+# the run's stamp: the tree as the run starts
+set commit [run_commit]
 file mkdir [file dirname $resf]
 file delete -force $resf
 
@@ -170,6 +176,6 @@ dict for {k v} $got {
     }
 }
 if {$res eq {}} { fail "no RESULT line in output (log $log)" }
-lappend res "_runtime_s [format %.1f [expr {$ms/1000.0}]]" "_form $form"
+lappend res "_runtime_s [format %.1f [expr {$ms/1000.0}]]" "_commit $commit" "_form $form"
 set fh [open $resf w]; puts $fh [join $res \n]; close $fh
 puts "ok   $bench @ $corner ([format %.1f [expr {$ms/1000.0}]] s)"

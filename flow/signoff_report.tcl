@@ -6,22 +6,30 @@
 # column is BLOCK: build/results/<bench>/<corner>.res at each corner of the row's signoff_corners,
 # and the worst device of a stress figure from the walker's WORST lines in
 # build/run/<bench>/<corner>/log.txt (flow/stress.tcl).  Every number comes from those files.
-#   header: the commit (git rev-parse --short HEAD, "+dirty" when the tree has changes other than
-#           this report; -commit gives the stamp taken when the run started), the wall time of the
-#           run phase (-run_s), the jobs (-jobs) and the machine's cores, the runs and their times;
+#   header: the status line, which names the commit the sign-off ran on (-commit, the stamp taken
+#           when the run started with -stamp; without it the tree's stamp now: run_commit in
+#           flow/doc_lib.tcl, a short hash, `<hash>-dirty` with tracked changes under cells/
+#           benches/ flow/ spec/, `none` outside a git checkout), the runs the figures come from
+#           (ds::runs: the `_commit` of each result shown), the wall time of the run phase
+#           (-run_s), the jobs (-jobs) and the machine's cores, the runs and their times;
 #   one table per bench (its rows, corner x row): value / margin (limit side, signed, in the row's
 #           unit: positive = met by that much) and the worst device where the log names one; rows
 #           without a corner (DRC, LVS) in one table; a comparison bench (BESIDE) shows the same
 #           figure of the bench it is compared with at each corner;
 #   a summary: per row with a limit, the worst corner, value, limit, margin and verdict.
 # A cell whose result is missing, failed (ERROR), not a number, not of the full form (its _form
-# line, flow/run_bench.tcl) or older than -since (a result this run did not write) says so (the
-# same holds for the figure of a comparison bench beside it), and every corner of a row's set is a
-# cell, never left out; the report is written, then the script exits 1 with one line naming every
-# such cell (the rule of every generated document, flow/doc_lib.tcl).  A count below 0 (a row of
+# line, flow/run_bench.tcl), older than -since (a result this run did not write), run on another
+# commit than the stamp or without a recorded one (its `_commit` line) says so (the same holds for
+# the figure of a comparison bench beside it), and every corner of a row's set is a cell, never
+# left out; the report is written, then the script exits 1 with one line naming every such cell
+# (the rule of every generated document, flow/doc_lib.tcl).  A stamp that names no commit (`none`,
+# not a git checkout) fails the sign-off too.  The status line says "signed off on commit <stamp>"
+# only when every cell has a figure from a run on that commit and no row fails; else "not signed
+# off", with the commit and the counts.  A count below 0 (a row of
 # unit count or runs, verdict::negative in flow/verdict.tcl) and a run time below 0 are errors, so
 # named.  An unknown block is an error naming the known ones.
 source [file join [file dirname [info script]] common.tcl]
+source [file join [file dirname [info script]] doc_lib.tcl]
 
 if {[llength $argv] < 1 || [string match -* [lindex $argv 0]]} {
     die "usage: signoff_report.tcl BLOCK ?-out FILE? ?-commit STAMP? ?-run_s S? ?-jobs N? ?-since EPOCH? | BLOCK -stamp"
@@ -36,14 +44,10 @@ for {set i 1} {$i < [llength $argv]} {incr i} {
     set O($k) [lindex $argv [incr i]]
 }
 
-# the commit the results belong to; the report itself does not make the tree dirty
-proc commit_stamp {out} {
-    set rel [string range [file normalize $out] [string length $::ROOT/] end]
-    if {[catch {exec git -C $::ROOT rev-parse --short HEAD} head]} { return "unknown (not a git checkout)" }
-    if {[catch {exec git -C $::ROOT status --porcelain -- . ":(exclude)$rel"} st]} { return "$head (tree state unknown)" }
-    expr {$st eq "" ? $head : "$head+dirty"}
-}
-if {$stamp_only} { puts [commit_stamp $O(-out)]; exit 0 }
+# the commit the sign-off runs on: the stamp of each result it shows (flow/run_bench.tcl `_commit`)
+if {$stamp_only} { puts [run_commit]; exit 0 }
+set stamp [expr {$O(-commit) ne {} ? $O(-commit) : [run_commit]}]
+set stamp_ok [regexp {^[0-9a-f]{4,40}(-dirty)?$} $stamp]
 
 # A bench compared with another: its table shows the other bench's same figure beside each value.
 array set BESIDE {dickson4_load cp4_load}
@@ -73,6 +77,12 @@ proc figure {bench corner meas} {
     }
     if {![dict exists $d _form] || [dict get $d _form] ne "full"} {
         return [dict create ok 0 text "NOT THE FULL FORM (run in the [expr {[dict exists $d _form] ? [dict get $d _form] : {unrecorded}}] form)"]
+    }
+    # the run that made it: on the sign-off's commit, and recorded (flow/run_bench.tcl `_commit`)
+    ds::note $bench $corner $d
+    if {![dict exists $d _commit]} { return [dict create ok 0 text "COMMIT NOT RECORDED (no _commit line)"] }
+    if {[dict get $d _commit] ne $::stamp} {
+        return [dict create ok 0 text "OTHER COMMIT (run on [dict get $d _commit], the sign-off names $::stamp)"]
     }
     if {![dict exists $d $meas]} { return [dict create ok 0 text "MISSING ($meas not in the result)"] }
     set v [dict get $d $meas]
@@ -209,8 +219,7 @@ foreach s $summary {
     append sum "| $id | [esc [dict get $r figure]] | $c | [g $v] | [lims $r] | [margin [dict get $r check] [dict get $r limit] $v] | $word$miss |\n"
 }
 
-# ---- header: commit, times, runs
-set stamp [expr {$O(-commit) ne {} ? $O(-commit) : [commit_stamp $O(-out)]}]
+# ---- header: status (the commit), runs, times
 set ncores [expr {[catch {exec nproc} n] ? "unknown" : $n}]
 set nruns 0; set tsum 0.0; set tmax -1.0; set tmaxat ""
 set runs {}; set negt {}
@@ -233,12 +242,24 @@ foreach r $rows {
         }
     }
 }
-set md "# $block sign-off, full form (generated)\n\n"
+# the status: signed off only with a commit, every cell a figure of a run on it, no row failed
+set nfail [dict get $tally fail]; set nopen [dict get $tally open]; set nbad [llength $bad]
+if {!$stamp_ok} { lappend bad "the sign-off names no commit ('$stamp'): its runs must be made in a git checkout" }
+if {$stamp_ok && $bad eq {} && $nfail == 0} {
+    set status "Status: **signed off on commit `$stamp`**[expr {[string match *-dirty $stamp] ? { (the tree had tracked changes not in that commit)} : {}}]: every limit met at every corner of its row's set"
+    append status [expr {$nopen ? ", except $nopen corner(s) listed in `spec/open.tsv` (OPEN)" : ""}]
+    append status "; every figure from a run on that commit."
+} else {
+    set status "Status: **not signed off** on commit `$stamp`: $nfail failed, $nbad cell(s) or run time(s) without a valid figure from a run on that commit"
+    append status [expr {$stamp_ok ? "." : "; the stamp names no commit."}]
+}
+set md "# $block sign-off, full form (generated)\n\n$status\n\n[ds::runs]\n\n"
 append md "Written by `flow/signoff_report.tcl $block` (`make signoff BLOCK=$block`) from the result files in\n"
 append md "`build/results/` and the overstress walker's WORST lines in `build/run/`; do not edit by hand.\n"
 append md "Cells: value / margin in the row's unit (limit side: positive = met by that much), the worst\n"
 append md "device (below `xdut`) for a stress figure; OPEN = not met and listed in `spec/open.tsv`, FAIL = not\n"
-append md "met and not listed; MISSING / ERROR / NOT THE FULL FORM / STALE = no figure from this run.\n\n"
+append md "met and not listed; MISSING / ERROR / NOT THE FULL FORM / STALE / OTHER COMMIT / COMMIT NOT RECORDED =\n"
+append md "no figure from this run.\n\n"
 append md "| | |\n|---|---|\n"
 append md "| commit | `$stamp` |\n"
 append md "| run phase, wall | [expr {$O(-run_s) eq {} ? {not given} : "$O(-run_s) s"}] |\n"

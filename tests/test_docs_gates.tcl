@@ -9,6 +9,10 @@
 #   - a full set of good results (tests/cases/docs_gates/results.tsv at every corner of each
 #     bench's ci set, WORST lines, the Monte Carlo table, layouts, a stand-in KLayout that draws a
 #     PNG) gives exit 0 and documents without "not run:" or "ERROR:";
+#   - the run stamp (flow/doc_lib.tcl ds::runs): each document's header names the commit of its
+#     results (`_commit`) and no wall-clock date; a result of a second commit is named beside the
+#     first, each with its benches; a result without `_commit` is "run commit not recorded" (the
+#     generator still exits 0);
 #   - no result files, an ERROR line, an empty result file, one corner's file removed, a figure
 #     removed from a result: each must exit non-zero, name that result on the closing line and
 #     say why in the document;
@@ -21,8 +25,9 @@
 #     corners); one corner just past a spec row's limit (min, max, abs of either sign, eq either
 #     side) fails the row's verdict in each place, just inside passes; wlboost's worst |err| is the
 #     largest magnitude, and its error plot's axes and points run from least to greatest.
-# flow/signoff_report.tcl on the spec rows of block amux: full-form results give exit 0; no result
-# files, an ERROR line, an empty file or a short-form result must fail naming the cell.
+# flow/signoff_report.tcl on the spec rows of block amux: full-form results of the stamp's commit
+# give exit 0; no result files, an ERROR line, an empty file, a short-form result, a result of
+# another commit or without `_commit` must fail naming the cell.
 # flow/plant_faults.tcl's control (bench ft_probe, tests/cases/faults/): a fresh short-form
 # result in build/results serves as the control; one of the full form, of no recorded form, older
 # than a source, with an ERROR line, empty or missing does not: the control then runs in the
@@ -83,7 +88,7 @@ proc lay_good {} {
     file delete -force [file join $::SB results] [file join $::SB run] [file join $::SB layout] $::OUT
     foreach r [read_table [file join $::cases results.tsv]] {
         set b [dict get $r bench]
-        set txt "[join [lmap x [dict get $r figures] {list $x 1}] \n]\n_runtime_s 1\n_form short\n"
+        set txt "[join [lmap x [dict get $r figures] {list $x 1}] \n]\n_runtime_s 1\n_commit 1111111\n_form short\n"
         foreach c [corners::set_of [dict get $::benches $b ci_corners]] { res_write $b $c $txt }
     }
     foreach b {cp4_stress cp4_powerup} {
@@ -142,6 +147,32 @@ foreach {name cmd outs shown} $gens {
             [expr {$c != 0 && [regexp $named $o] && [regexp $infile [texts $outs]]}] \
             "exit $c; want /$named/ in the output and /$infile/ in the document:\n$o"
     }
+}
+
+# ------------------------------------------------------------ the run stamp
+# the runs line of each document written ("" when a document has none)
+proc runslines {outs} { lmap f $outs { expr {[file exists $f] ? [lindex [regexp -inline -line {^Figures from runs.*$} [slurp $f]] 0] : ""} } }
+foreach {name cmd outs shown} $gens {
+    lassign $shown gb gc gf
+    set tail [expr {$gc eq "-" ? "no corner" : $gc}]
+    lay_good
+    lassign [gen $cmd] c o
+    set rl [runslines $outs]
+    set bad [lmap f $outs l $rl {expr {[string match "Figures from runs on commit `1111111` (*)." $l] ? [continue] : "[file tail $f]: '$l'"}}]
+    set dated [lmap f $outs {expr {[file exists $f] && [regexp {\d{4}-\d\d-\d\d \d\d:\d\d} [slurp $f]] ? [file tail $f] : [continue]}}]
+    check "$name: every document names the commit of its runs (1111111) and no wall-clock date"  [expr {$c == 0 && $bad eq {} && $dated eq {} && [string match "*$gb*" [join $rl]]}] "exit $c; [join $bad {; }]; dated: $dated\n$o"
+    # one result of a second commit: both named, each with its benches
+    lay_good
+    res_write $gb $gc [string map {"_commit 1111111" "_commit 2222222"} [slurp [resfile $gb $gc]]]
+    lassign [gen $cmd] c o
+    set l [lsearch -inline -glob [runslines $outs] "*2222222*"]
+    check "$name: a result of a second commit: both commits named, 2222222 with $gb @ $gc"  [expr {$c == 0 && [string match "Figures from runs: commit `1111111` (*); commit `2222222` ($gb: $tail)." $l]}] "exit $c; runs line '$l'\n$o"
+    # a result without _commit: shown as not recorded, the generator does not fail for it
+    lay_good
+    res_write $gb $gc [regsub -line {^_commit .*\n} [slurp [resfile $gb $gc]] {}]
+    lassign [gen $cmd] c o
+    set l [lsearch -inline -glob [runslines $outs] "*not recorded*"]
+    check "$name: a result without _commit is shown as 'run commit not recorded' ($gb @ $gc), exit 0"  [expr {$c == 0 && [string match "Figures from runs: commit `1111111` (*); run commit not recorded ($gb: $tail)." $l]}] "exit $c; runs line '$l'\n$o"
 }
 
 # ------------------------------------------------------------ pictures
@@ -323,12 +354,12 @@ foreach r $rows {
 proc lay_signoff {} {
     file delete -force [file join $::SB results] [file join $::SB run] $::OUT
     dict for {k ms} $::sres {
-        res_write {*}$k "[join [lmap m [lsort -unique $ms] {list $m 1}] \n]\n_runtime_s 1\n_form full\n"
+        res_write {*}$k "[join [lmap m [lsort -unique $ms] {list $m 1}] \n]\n_runtime_s 1\n_commit 1111111\n_form full\n"
     }
 }
 set r0 [lindex [lmap r $rows {expr {[dict get $r bench] eq "amux_char" ? $r : [continue]}}] 0]
 set sid [dict get $r0 id]
-set srep [list flow/signoff_report.tcl amux -out $OUT/signoff_amux.md]
+set srep [list flow/signoff_report.tcl amux -out $OUT/signoff_amux.md -commit 1111111]
 lay_signoff
 lassign [gen $srep] c o
 check "signoff_report: full-form results of every row and corner give exit 0" \
@@ -339,6 +370,8 @@ foreach {what setup cellword} [list \
     "an ERROR line"            {res_write amux_char tt_nom_27 "ERROR $planted\n_form full\n"}          {ERROR: tool error: timestep too small} \
     "an empty result file"     {res_write amux_char tt_nom_27 ""}                                      {(NOT THE FULL FORM|ERROR: )} \
     "a short-form result"      {res_write amux_char tt_nom_27 [string map {"_form full" "_form short"} [slurp [resfile amux_char tt_nom_27]]]} {NOT THE FULL FORM \(run in the short form\)} \
+    "a result of another commit" {res_write amux_char tt_nom_27 [string map {"_commit 1111111" "_commit 2222222"} [slurp [resfile amux_char tt_nom_27]]]} {OTHER COMMIT \(run on 2222222, the sign-off names 1111111\)} \
+    "a result without _commit" {res_write amux_char tt_nom_27 [regsub -line {^_commit .*\n} [slurp [resfile amux_char tt_nom_27]] {}]} {COMMIT NOT RECORDED \(no _commit line\)} \
 ] {
     lay_signoff
     eval $setup

@@ -27,6 +27,62 @@ check "good deck runs" [expr {$c == 0 && [regexp {vmid 1(\.0+)?\s} [resfile t_ok
 lassign [run $rb t_ok tt_max_27] c o
 check "supply max = 1.1 x nominal" [expr {$c == 0 && [regexp {vmid 1\.1} [resfile t_ok tt_max_27]]}] "exit $c: [resfile t_ok tt_max_27]"
 
+# 1a. the run's stamp: `_commit` of the tree the run used (flow/doc_lib.tcl run_commit), before
+# `_form`: here the checkout's short hash (-dirty with a tracked change under cells/ benches/ flow/
+# spec/, found here with git itself); in a copy that is no checkout of its own `none`, never a
+# failure; in a repository of its own its commit, -dirty only for a tracked change in those folders
+set head [exec git -C $root rev-parse --short HEAD]
+set tstamp [expr {[exec git -C $root status --porcelain --untracked-files=no -- cells benches flow spec] eq "" ? $head : "$head-dirty"}]
+check "t_ok's result records the run's commit ($tstamp) just before _form" \
+    [regexp "\n_commit [regsub -all {[-]} $tstamp {\\-}]\n_form short\n\$" [resfile t_ok tt_nom_27]] [resfile t_ok tt_nom_27]
+source [file join $root flow common.tcl]
+set d [read_result t_ok tt_nom_27]
+check "read_result keeps _commit beside the figures" [expr {![dict exists $d ERROR] && [dict get $d _commit] eq $tstamp && [dict get $d vmid] == 1}] $d
+# the reader: a _commit value that is not a commit is an error naming the line, and no figure
+set cf [file join $root build commit_case bad.res]
+file mkdir [file dirname $cf]
+foreach {what v} {"a word" HEAD "a hash with a suffix" abc1234+dirty "upper case" ABC1234} {
+    set fh [open $cf w]; puts $fh "vmid 1\n_commit $v\n_form short"; close $fh
+    set d [read_result_file $cf]
+    check "read_result_file: _commit '$v' ($what) is an error naming the line" \
+        [expr {[string match "*bad.res:2: _commit '$v' is not a commit*" [join [dict get $d ERROR]]] && ![dict exists $d vmid]}] $d
+}
+# a copy under build/ that is no checkout of its own (git would answer for this checkout around it)
+proc copy_case {dst} {
+    file delete -force $dst
+    file mkdir [file join $dst tests cases]
+    file copy [file join $::root flow] [file join $dst flow]
+    file copy [file join $::root tests cases flow] [file join $dst tests cases flow]
+}
+proc case_run {dst} {
+    lassign [exec_rc env FLOW_BENCH_TABLES=[file join $dst tests cases flow benches.tsv] tclsh [file join $dst flow run_bench.tcl] t_ok tt_nom_27] c o
+    set f [file join $dst build results t_ok tt_nom_27.res]
+    list $c $o [expr {[file exists $f] ? [string trim [exec cat $f]] : ""}]
+}
+set nogit [file join $root build commit_case nogit]
+copy_case $nogit
+lassign [case_run $nogit] c o r
+check "a copy that is no git checkout: the run passes and records _commit none" \
+    [expr {$c == 0 && [regexp {\n_commit none\n_form short$} $r]}] "exit $c: $o | $r"
+set repo [file join $root build commit_case repo]
+copy_case $repo
+set git [list git -C $repo -c user.name=flow -c user.email=flow@case -c commit.gpgsign=false]
+exec {*}$git init -q
+exec {*}$git add flow tests
+exec {*}$git commit -qm "case repository"
+set rhead [exec {*}$git rev-parse --short HEAD]
+lassign [case_run $repo] c o r
+check "a repository of its own, clean: _commit is its commit ($rhead)" [expr {$c == 0 && [regexp "\n_commit $rhead\n_form short\$" $r]}] "exit $c: $o | $r"
+set fh [open [file join $repo flow README.md] a]; puts $fh "a tracked change"; close $fh
+lassign [case_run $repo] c o r
+check "a repository of its own, a tracked file under flow/ changed: _commit $rhead-dirty" [expr {$c == 0 && [regexp "\n_commit $rhead-dirty\n_form short\$" $r]}] "exit $c: $o | $r"
+exec {*}$git checkout -q -- flow/README.md
+set fh [open [file join $repo flow untracked.txt] w]; puts $fh "not tracked"; close $fh
+set fh [open [file join $repo tests cases flow frozen_one.txt] a]; puts $fh "# a tracked change outside cells/ benches/ flow/ spec/"; close $fh
+lassign [case_run $repo] c o r
+check "a repository of its own, an untracked file under flow/ and a change under tests/: _commit $rhead (not dirty)" \
+    [expr {$c == 0 && [regexp "\n_commit $rhead\n_form short\$" $r]}] "exit $c: $o | $r"
+file delete -force [file join $root build commit_case]
 
 # 1b. a figure just past a round limit keeps every digit on the real ngspice (flow/ngprint.tcl:
 # numdgt 15, echo -n + print): x = 1.980001 gives 1.980001 (ngspice's echo printed 1.98) and fails

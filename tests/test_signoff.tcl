@@ -10,7 +10,10 @@
 #     files; a missing, failed or stale result is named in its cell and fails the script; over three
 #     corners, the worst corner of each kind and side in every place, one corner just past the limit
 #     in every place (FAIL) and just inside (met), the longest run in every place; a count or a
-#     run time below 0 is an error;
+#     run time below 0 is an error; the status line names the commit of the sign-off (signed off
+#     only when every cell has a figure of a run on it and no row fails), the header names the
+#     runs by commit; a result of another commit, a `-dirty` one, one without `_commit` and a stamp
+#     that names no commit fail the script, each named;
 #   - the target end to end on the flow's one-line case decks (a passing and a failing block).
 # Inputs: tests/cases/signoff/ (written into build/results/ts_*, build/run/ts_*, build/results/tsf_*).
 source [file join [file dirname [info script]] .. flow common.tcl]
@@ -163,9 +166,9 @@ set env(FLOW_OPEN_TABLE) [file join $cases open_empty.tsv]
 foreach {what setup cellpat} {
     "a missing result file"   {file delete [result_file ts_stress ss_nom_27]}                          {**MISSING (no result file)**}
     "a failed run"            {spit [result_file ts_load ss_nom_27] "ERROR tool error: timestep too small\n"} {**ERROR: tool error: timestep too small**}
-    "a figure not in the result" {spit [result_file ts_load tt_nom_27] "vout_5u 8.1\nvout_0u 9\n_form full\n"} {**MISSING (ripple_20u not in the result)**}
+    "a figure not in the result" {spit [result_file ts_load tt_nom_27] "vout_5u 8.1\nvout_0u 9\n_commit abc1234\n_form full\n"} {**MISSING (ripple_20u not in the result)**}
     "a corner-less check missing" {file delete [result_file ts_drc -]}                                 {**MISSING (no result file)**}
-    "a short-form result"     {spit [result_file ts_load tt_nom_27] "vout_5u 8.1\nripple_20u 0.015\nvout_0u 9\n_form short\n"} {**NOT THE FULL FORM (run in the short form)**}
+    "a short-form result"     {spit [result_file ts_load tt_nom_27] "vout_5u 8.1\nripple_20u 0.015\nvout_0u 9\n_commit abc1234\n_form short\n"} {**NOT THE FULL FORM (run in the short form)**}
 } {
     lay
     proc spit {f t} { set fh [open $f w]; puts -nonewline $fh $t; close $fh }
@@ -180,8 +183,79 @@ lay
 lassign [run {*}$rep -since [expr {[clock seconds] + 5}]] c o
 check "report: results older than -since are STALE and fail the script" \
     [expr {$c != 0 && [string first {**STALE (result older than this run)**} [slurp $out]] >= 0}] "exit $c: $o"
+
+# the commit of the sign-off: the status line names it; every result must be of a run on it
+# the tree's stamp, found here with git itself: the short hash, -dirty with a tracked change under
+# cells/ benches/ flow/ spec/
+set head [exec git -C $::ROOT rev-parse --short HEAD]
+set tstamp [expr {[exec git -C $::ROOT status --porcelain --untracked-files=no -- cells benches flow spec] eq "" ? $head : "$head-dirty"}]
 lassign [run tclsh $sr tsig -stamp] c o
-check "report: -stamp prints the commit (+dirty when the tree has changes)" [expr {$c == 0 && [regexp {^[0-9a-f]{4,}(\+dirty)?$} $o]}] "exit $c: $o"
+check "report: -stamp prints the tree's commit ($tstamp: -dirty with tracked changes under cells/ benches/ flow/ spec/)" [expr {$c == 0 && $o eq $tstamp}] "exit $c: $o"
+proc setline {f key val} {
+    set t [slurp $f]
+    if {![regsub -line "^$key .*\$" $t "$key $val" t2]} { set t2 [regsub -line {^_form } $t "$key $val\n_form "] }
+    spit $f $t2
+}
+proc status {md} { lindex [regexp -inline -line {^Status: .*$} $md] 0 }
+proc runsline {md} { lindex [regexp -inline -line {^Figures from runs.*$} $md] 0 }
+lay
+lassign [run {*}$rep] c o
+set md [slurp $out]
+check "report: the status line names the commit and says not signed off while a row fails"  [expr {$c == 0 && [string first {Status: **not signed off** on commit `abc1234`: 2 failed, 0 } [status $md]] == 0}] [status $md]
+check "report: the runs line names the commit of the results with their benches"  [expr {[runsline $md] eq {Figures from runs on commit `abc1234` (ts_load, ts_stress: ss_nom_27, tt_nom_27; ts_drc: no corner).}}] [runsline $md]
+# every limit met (the failing corners raised or listed): signed off on that commit
+lay
+setline [result_file ts_load ss_nom_27] vout_5u 7.6
+set env(FLOW_OPEN_TABLE) [file join $cases open_vgs.tsv]
+lassign [run {*}$rep] c o
+set md [slurp $out]
+check "report: every limit met or listed: signed off on commit abc1234, the listed corner named"  [expr {$c == 0 && [status $md] eq {Status: **signed off on commit `abc1234`**: every limit met at every corner of its row's set, except 1 corner(s) listed in `spec/open.tsv` (OPEN); every figure from a run on that commit.}}]  "exit $c: [status $md]"
+set env(FLOW_OPEN_TABLE) [file join $cases open_empty.tsv]
+# results of other runs than the stamp's: each named in its cell and on the closing line, the script
+# fails, the status says not signed off, the runs line names every commit with its benches
+foreach {what setup cellpat runspat} {
+    "a result of another commit"
+        {setline [result_file ts_load ss_nom_27] _commit 1234567}
+        {**OTHER COMMIT (run on 1234567, the sign-off names abc1234)**}
+        {Figures from runs: commit `1234567` (ts_load: ss_nom_27); commit `abc1234` (ts_load: tt_nom_27; ts_stress: ss_nom_27, tt_nom_27; ts_drc: no corner).}
+    "a result of another commit, corner-less"
+        {setline [result_file ts_drc -] _commit 1234567}
+        {**OTHER COMMIT (run on 1234567, the sign-off names abc1234)**}
+        {Figures from runs: commit `1234567` (ts_drc: no corner); commit `abc1234` (ts_load, ts_stress: ss_nom_27, tt_nom_27).}
+    "a result of the same commit with tracked changes (-dirty)"
+        {setline [result_file ts_stress tt_nom_27] _commit abc1234-dirty}
+        {**OTHER COMMIT (run on abc1234-dirty, the sign-off names abc1234)**}
+        {commit `abc1234-dirty` (ts_stress: tt_nom_27)}
+    "a result without _commit"
+        {spit [result_file ts_load tt_nom_27] [regsub -line {^_commit .*\n} [slurp [result_file ts_load tt_nom_27]] {}]}
+        {**COMMIT NOT RECORDED (no _commit line)**}
+        {Figures from runs: commit `abc1234` (ts_load: ss_nom_27; ts_stress: ss_nom_27, tt_nom_27; ts_drc: no corner); run commit not recorded (ts_load: tt_nom_27).}
+} {
+    lay
+    eval $setup
+    lassign [run {*}$rep] c o
+    set md [expr {[file exists $out] ? [slurp $out] : ""}]
+    set miss {}
+    if {[string first $cellpat $md] < 0} { lappend miss "cell $cellpat" }
+    if {[string first [string trim $cellpat *] $o] < 0} { lappend miss "closing line" }
+    if {[string first {Status: **not signed off** on commit `abc1234`} [status $md]] != 0} { lappend miss "status: [status $md]" }
+    if {[string first $runspat [runsline $md]] < 0} { lappend miss "runs line: [runsline $md]" }
+    check "report: $what fails, named in its cell and on the closing line, not signed off" [expr {$c == 1 && $miss eq {}}] "exit $c, missing [list $miss]: $o"
+}
+# without -commit the stamp is the tree's: results stamped abc1234 are of another commit
+lay
+lassign [run tclsh $sr tsig -out $out] c o
+set md [slurp $out]
+check "report without -commit: the tree's commit ($tstamp) is the stamp, results of abc1234 fail"  [expr {$c == 1 && [string first "**OTHER COMMIT (run on abc1234, the sign-off names $tstamp)**" $md] >= 0
+           && [string first "Status: **not signed off** on commit `$tstamp`" [status $md]] == 0}] "exit $c: [status $md]\n$o"
+# a stamp that names no commit (runs outside a git checkout): results of that run agree, still refused
+lay
+foreach f [glob [file join $::BUILD results ts_* *.res]] { setline $f _commit none }
+lassign [run tclsh $sr tsig -out $out -commit none] c o
+set md [slurp $out]
+check "report: a stamp 'none' (no git checkout) fails, named, not signed off"  [expr {$c == 1 && [string match "*the sign-off names no commit ('none')*" $o]
+           && [string first {Status: **not signed off** on commit `none`} [status $md]] == 0
+           && [string first {Figures from runs: no commit (a tree that is no git checkout) (} [runsline $md]] == 0}] "exit $c: [status $md] | [runsline $md]\n$o"
 foreach b {ts_load ts_stress ts_drc} { file delete -force [file join $::BUILD results $b] [file join $::BUILD run $b] }
 
 # ------------------------------------------------------------ 5b. the worst corner, one corner past, the longest run
@@ -208,7 +282,7 @@ proc wresults {runtimes} {
     file delete -force [file join $::BUILD results tsw_b] [file join $::BUILD results tsn_b]
     dict for {k ls} $::wvals {
         lassign $k b c
-        spit [result_file $b $c] "[join $ls \n]\n_runtime_s [dict get $runtimes $c]\n_form full\n"
+        spit [result_file $b $c] "[join $ls \n]\n_runtime_s [dict get $runtimes $c]\n_commit abc1234\n_form full\n"
     }
 }
 proc spit {f t} { file mkdir [file dirname $f]; set fh [open $f w]; puts -nonewline $fh $t; close $fh }
@@ -289,6 +363,10 @@ foreach {blk code words} {
     set md [expr {[file exists $out] ? [slurp $out] : ""}]
     set want [expr {$code ? {**ERROR: RESULT x: 'nan' is not a finite number} : {| tt_nom_27 | 1 / +0.1 |}}]
     check "make signoff BLOCK=$blk writes its report" [expr {[string first $want $md] >= 0 && [regexp {\| run phase, wall \| \d+ s \|} $md]}] "exit $c: $o\n$md"
+    # the stamp taken as the run starts is the tree's, and the run's results carry it
+    set st [expr {$code ? "Status: **not signed off** on commit `$tstamp`" : "Status: **signed off on commit `$tstamp`**"}]
+    set rl [expr {$code ? "Figures from runs: none" : "Figures from runs on commit `$tstamp` (t_ok: tt_nom_27)."}]
+    check "make signoff BLOCK=$blk: the status names the tree's commit ($tstamp), the runs line the runs"  [expr {[string first $st [status $md]] == 0 && [string first $rl [runsline $md]] == 0}] "[status $md] | [runsline $md]"
 }
 
 puts "$pass passed, $fail failed"

@@ -59,6 +59,8 @@ foreach b {cp4_pex_load cp4_pex_stress} {
 }
 lappend o "" "Post-layout simulation time at ci3 (sum over the corners, as measured on the shared machine): [format %.0f $rt] s[expr {$nrt < 6 ? " over the $nrt of 6 runs with a run time (the others: above)" : ""}]."
 file mkdir $outdir
+# the header names the runs of the figures (flow/doc_lib.tcl), under the title
+set o [linsert $o 2 [ds::runs] ""]
 set fh [open $out w]; puts $fh [join $o \n]; close $fh
 puts "wrote $out"
 ds::finish $out

@@ -42,12 +42,21 @@ A comma list of corner names is also accepted.
   `timeout_s` positive integers, `vnom` a positive number or `-`, `kind` spice or tcl; a bad value
   is an error naming file:line, column and value.
 Results: `build/results/<bench>/<corner>.res`: one `figure value` line per figure, or `ERROR cause`,
-or `HANG ...`; then `_runtime_s` and last `_form`, the form of the run. The file is strict
-(`read_result_file`, flow/common.tcl): a figure written twice, a token after the value, a value
-that is not a finite number, a line that does not parse, an unknown `_` entry, a line after `_form`
-or no `_form` at all (an empty or truncated file) is an ERROR naming file and line, and the file
-then gives no figure. `run_bench.tcl` writes it so: a RESULT line that does not parse as
-`RESULT <figure> <number>`, a figure printed twice, a reserved name (`_...`, ERROR, HANG), a tool
+or `HANG ...`; then `_runtime_s`, `_commit` (a result with figures) and last `_form`, the form of
+the run. `_commit` names the run: the commit of the tree it used, taken as it starts (`run_commit`,
+flow/doc_lib.tcl): `git rev-parse --short HEAD`, `<hash>-dirty` when `git status` shows a tracked
+file under `cells/`, `benches/`, `flow/` or `spec/` changed, `none` where no commit names the tree
+(no git, or a copy that is no checkout of its own: the fault planter's `build/faults/<id>/tree`, a
+test's copy); it never fails a run. Every generated document names in its header the runs its
+figures come from (`ds::runs`: each commit with its benches and corners; a result without
+`_commit` is "run commit not recorded"), and the sign-off report's status line names the commit
+it ran on and refuses a result of another commit or without one (flow/signoff_report.tcl). The
+file is strict (`read_result_file`, flow/common.tcl): a figure written twice, a token after the
+value, a value that is not a finite number, a line that does not parse, an unknown `_` entry, a
+`_commit` that is not a hash, `<hash>-dirty` or `none`, a line after `_form` or no `_form` at all (an
+empty or truncated file) is an ERROR naming file and line, and the file then gives no figure.
+`run_bench.tcl` writes it so: a RESULT line that does not parse as `RESULT <figure> <number>`, a
+figure printed twice, a reserved name (`_...`, ERROR, HANG), a tool
 that exits non-zero or on a signal after printing figures: ERROR. The spec check holds `_form` to
 the form it checks (a short-form result in `-form full`, or the reverse, fails the row), fails a
 result older than the newest file under `cells/`, `benches/` or `flow/` (prose `*.md` aside) as

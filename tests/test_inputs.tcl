@@ -72,7 +72,7 @@ set env(FLOW_BENCH_TABLES) [file join $cases benches.tsv]
 set rb [file join $::ROOT flow run_bench.tcl]
 proc resf {b c} { set f [result_file $b $c]; if {![file exists $f]} { return "" }; set fh [open $f]; set t [read $fh]; close $fh; return $t }
 lassign [exec_rc tclsh $rb ti_ok tt_nom_27] c o
-check "run_bench: a figure printed once is taken" [expr {$c == 0 && [regexp {^x 0\.5\S*\n_runtime_s \S+\n_form short\n$} [resf ti_ok tt_nom_27]]}] "exit $c: $o | [resf ti_ok tt_nom_27]"
+check "run_bench: a figure printed once is taken" [expr {$c == 0 && [regexp {^x 0\.5\S*\n_runtime_s \S+\n_commit \S+\n_form short\n$} [resf ti_ok tt_nom_27]]}] "exit $c: $o | [resf ti_ok tt_nom_27]"
 foreach {b corner want} {
     ti_twice tt_nom_27 {figure x reported twice}
     ti_token tt_nom_27 {RESULT line does not parse}

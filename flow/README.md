@@ -242,7 +242,7 @@ while the run still errors, and the line must be updated once the run gives a fi
   `check_spec.tcl -form full -block cp4` and `tclsh flow/signoff_report.tcl cp4`, which writes the
   committed report `doc/signoff_cp4.md` (per row and corner: value, margin, worst device; the worst
   corner per row; the commit, run time, jobs and cores) from the result files; a missing, failed or
-  stale result fails it. Prints the wall time of the run phase and of the whole target.
+  stale result, or one from another commit than the stamp or without its `_commit`, fails it. Prints the wall time of the run phase and of the whole target.
 - `tclsh flow/stress.tcl -deck TEMPLATE ... ?-method gear|trap? ?-tmax T? ?-segs NAME? ?-win_from T?`:
   the overstress walker on a deck's one transient (every MOSFET's |Vgs| |Vgd| |Vgb|, MIM sections,
   DNW junctions, from the simulator's flattened netlist); each deck states its integration method

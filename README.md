@@ -116,4 +116,4 @@ measure or corner set changes without a new written reason (`flow/freeze_spec.tc
 only those), or if a condition the brief sets (supply, load, process corner, temperature,
 extraction settings) is not the one the flow applies (`tests/test_conditions.tcl`,
 flow/README.md#conditions). `cp4_integ_step` holds its first frozen limit, 0.010 V; the short-form
-run of `cp4_integ` at ss_max_m40 on f3419c1 gives integ_dstep 5.36 mV.
+run of `cp4_integ` at ss_max_m40 on 893466e gives integ_dstep 5.36 mV.

@@ -64,10 +64,10 @@ CPAR_ITER ?= 4
 cpar-loop: setup     ## pump sizing loop: size -> layout -> extract -> size until the sizes stop changing (at most CPAR_ITER passes)
 	@$(TCLSH) flow/cpar_feedback.tcl -iter $(CPAR_ITER)
 
-open:                ## print the figures not yet met (spec/open.tsv)
+open:                ## print the open list (spec/open.tsv: figures not met, items not built or not run) and hold it against spec/items.txt; non-zero when it does not hold
 	@$(TCLSH) flow/open_list.tcl
 
-release:             ## tag a release (refused while spec/open.tsv holds a row; needs `make` results)
+release:             ## tag a release (refused while a line of spec/open.tsv stands without an analysis and three attempts; needs `make` results)
 	@$(TCLSH) flow/release.tcl
 
 clean:               ## remove build/

@@ -15,8 +15,11 @@
 # and does not fail the run; one that fails and is not listed fails it; a listed corner that this
 # run checked and that now meets its limit fails the run until its line is removed.  A line whose
 # measured value is `error` holds a run that gives no figure there (its cause in the line); once
-# the run gives a figure, the line must be updated or removed.  The list is
-# printed at the end.
+# the run gives a figure, the line must be updated or removed.  A line of a named item (an id of
+# spec/items.txt, corner -) is checked for its form here (verdict::open_check: a known item, its
+# done_when as limit, a measured figure with its unit or not built / not run); whether the item is
+# done is held on the tree by flow/open_list.tcl (`make open`, the end of `make test`), not by a
+# run's results.  An unreadable items table fails the run.  The list is printed at the end.
 # A corner whose run did not end within its hang guard (result HANG, flow/run_bench.tcl) cannot be
 # judged: the row's verdict is HANG, naming bench, corner and run folder, counted as failed, and
 # spec/open.tsv cannot make it OPEN (a hang is a machine error, not a figure not yet met).
@@ -57,16 +60,22 @@ foreach r $rows {
 }
 # -block selects the rows by their block column; a block no row names is an error, not "0 passed"
 if {$block ne {} && [catch {spec_block_known $spec $block} err]} { die $err }
-# the open list: malformed or inconsistent with spec/ fails the run
-set orows {}
+# the open list: malformed or inconsistent with spec/ and the items table fails the run
+set orows {}; set items {}
+if {[catch {set items [verdict::items_read]} err]} { verdict FAIL items.txt "items table unreadable: $err" }
 if {[catch {set orows [verdict::open_read]} err]} {
     verdict FAIL open.tsv "open list unreadable: $err"
 } else {
-    foreach p [verdict::open_check $orows $spec] { verdict FAIL open.tsv $p }
+    foreach p [verdict::open_check $orows $spec $items] { verdict FAIL open.tsv $p }
 }
 set openat [dict create]
-foreach o $orows { dict set openat [list [dict get $o id] [dict get $o corner]] $o }
 set seen [dict create]
+foreach o $orows {
+    set k [list [dict get $o id] [dict get $o corner]]
+    dict set openat $k $o
+    # a named item is held against the tree by flow/open_list.tcl, not by the results of a run
+    if {![dict exists $spec [dict get $o id]]} { dict set seen $k "item: held by make open" }
+}
 
 # a result older than the newest source of the results (a netlist, deck, generator or flow script
 # changed after the run) is stale: not this design's figure

@@ -9,7 +9,11 @@
 #   verdict::worse CHECK LIM V W  1 if V is further from meeting the check than W (the row's worst)
 #   verdict::negative UNIT V      "" or the cause why V cannot be a figure of UNIT (a count below 0)
 #   verdict::open_read ?FILE?     rows of spec/open.tsv (env FLOW_OPEN_TABLE for tests)
-#   verdict::open_check ROWS SPEC problems of the list against the spec rows (ids, corners, limits)
+#   verdict::items_read ?FILE?    rows of spec/items.txt, the items the list is held against (env FLOW_ITEMS_TABLE)
+#   verdict::done_when TEXT SPEC ?ROOT?  {1 why} / {0 why}: is an item's done_when met on the tree
+#   verdict::open_check ROWS SPEC ?ITEMS?  problems of the list's form: spec rows (ids, corners, limits), items
+#   verdict::open_hold ROWS SPEC ITEMS ?ROOT?  the same, and the list against the items' state on the tree
+#   verdict::open_ready ROW ?ROOT?  why a line cannot stand at a release ("" when it can)
 #   verdict::open_text ROWS ?SEEN? the list as printed at the end of every spec check
 namespace eval verdict {
     variable checks {min max abs eq report}
@@ -80,35 +84,427 @@ proc verdict::negative {unit v} {
 }
 
 # ---------------------------------------------------------------- the open list (spec/open.tsv)
-# id | corner | measured | limit | cause | tracked
-#   id: a spec row; corner: one corner of that row's CI or sign-off set (or - for a row without
-#   corners); measured: the value seen there, or `error` where the run gives no figure (a run that
-#   does not finish, its cause in `cause`); limit: the row's check and limit as in spec/ ("min 7.5");
-#   cause: what is known of it; tracked: where the work on it is tracked (issue, notes file).
+# id | corner | measured | limit | cause | tracked | analysis | attempts
+# Two kinds of line:
+#   a spec row and corner: id a spec row; corner one corner of that row's CI or sign-off set (or -
+#     for a row without corners); measured: the value seen there, or `error` where the run gives no
+#     figure (a run that does not finish, its cause in `cause`); limit: the row's check and limit as
+#     in spec/ ("min 7.5");
+#   a named item (spec/items.txt): an item of the brief or of our own sign-off that is not built, not
+#     run or not met; corner `-`; measured: the best figure so far, a number and its unit ("7.734 V"),
+#     or `not built` / `not run`; limit: the item's done_when as written in spec/items.txt.
+#   cause: what is known of it; tracked: where the work on it is tracked (issue, notes file);
+#   analysis: `-`, or the analysis that shows the line out of reach: PATH.md#ANCHOR (PATH from the
+#     repository root, `<a id="ANCHOR">` in it);
+#   attempts: `-`, or the recorded attempts at it, at most three, `COMMIT:FIGURE; COMMIT:FIGURE; ...`
+#     (a commit of 7-40 hex digits, the figure it measured: a number, its unit where it has one).
+# A list without the last two columns (the flow's own test cases) reads `-` in both; open_hold, the
+# check of `make open` and `make release`, wants them.  `make release` lets a line stand only with
+# an analysis that exists and three attempts whose commits git finds (open_ready).
+#
+# spec/items.txt: id | from | words | what | done_when -- the items the list is held against.
+#   from: brief (words: the brief's own words, verbatim: tests/test_open.tcl finds each in
+#   tests/fixtures/brief.txt) or ours (words: where our sign-off states it); done_when: one of the
+#   words below, which verdict::done_when evaluates on the tree:
+#   row ID                   spec row ID exists
+#   rows BLOCK extracted     BLOCK has a spec row whose condition names an extraction corner of
+#                            spec/extraction.txt ("extraction typ", as the *_pex_* rows say it)
+#   rows BLOCK mc            BLOCK has a spec row whose corner sets are Monte Carlo corners (_mm) only
+#   corner ROW CORNER        spec row ROW's sign-off set holds CORNER
+#   cicorners ROW...         the CI set of each ROW holds the typical corner (tt_nom_27) and at least
+#                            two extreme ones (other corners, not Monte Carlo): the brief's CI paragraph
+#   signoff BLOCK            doc/signoff_BLOCK.md (flow/signoff_report.tcl) names a commit git finds
+#                            (not +dirty) and says every cell met: "N met, 0 open, 0 failed, 0 without
+#                            a figure", runs with a result "N of N"
+#   signed ROW...            each ROW (a row with a limit) is `met` in the summary of its block's
+#                            sign-off report, which names a commit git finds
+#   catch FAULT TERM[, TERM...]  faults/faults.tsv row FAULT is active and every alternative of its
+#                            catch holds one of the TERMs as written there (spec:ROW: that row must
+#                            fail), so the fault stage demands one of them
+#   file PATH                PATH exists
+#   complete PATH            PATH (a generated document) exists and none of its cells says a figure is
+#                            missing (**MISSING** (...), not run: no result file, ERROR: ...)
+#   citime SECONDS CORES     doc/ci_time.md names a commit git finds (`| commit | `HASH` |`), the
+#                            result (`| result | N passed, 0 failed |`), the cores (`| cores | N |`,
+#                            at most CORES) and the total (`| total | T s |`, at most SECONDS)
+# A done_when that cannot be evaluated (an unknown word, a garbled report, a row it needs missing)
+# is an error, never "done".
+namespace eval verdict {
+    variable open_more {analysis attempts}
+    variable item_cols {id from words what done_when}
+    variable done_words {row rows corner cicorners signoff signed catch file complete citime}
+    variable typical tt_nom_27
+}
 proc verdict::open_file {} {
     if {[info exists ::env(FLOW_OPEN_TABLE)]} { return $::env(FLOW_OPEN_TABLE) }
     file join $::ROOT spec open.tsv
 }
+proc verdict::items_file {} {
+    if {[info exists ::env(FLOW_ITEMS_TABLE)]} { return $::env(FLOW_ITEMS_TABLE) }
+    file join $::ROOT spec items.txt
+}
+proc verdict::slurp {f} { set fh [open $f]; set t [read $fh]; close $fh; return $t }
+# S as a regular expression matching itself
+proc verdict::re_quote {s} { regsub -all {[][{}()*+?.\\^$|]} $s {\\&} }
 proc verdict::open_read {{file {}}} {
-    variable open_cols
+    variable open_cols; variable open_more
     if {$file eq {}} { set file [open_file] }
-    set rows [read_table $file]
-    foreach r $rows {
+    set out {}
+    foreach r [read_table $file] {
+        set at "$file:[dict get $r _line]"
         foreach k $open_cols {
-            if {![dict exists $r $k]} { error "$file:[dict get $r _line]: column '$k' missing (columns: [join $open_cols { | }])" }
+            if {![dict exists $r $k]} { error "$at: column '$k' missing (columns: [join [concat $open_cols $open_more] { | }])" }
         }
+        set has [lmap k $open_more {expr {[dict exists $r $k] ? $k : [continue]}}]
+        if {[llength $has] == 1} { error "$at: column '$has' without '[lsearch -inline -not $open_more $has]': the two go together" }
+        dict set r _short [expr {$has eq {}}]
+        foreach k $open_more { if {![dict exists $r $k]} { dict set r $k - } }
+        lappend out $r
+    }
+    return $out
+}
+proc verdict::items_read {{file {}}} {
+    variable item_cols
+    if {$file eq {}} { set file [items_file] }
+    set rows [read_table $file]
+    set seen {}
+    foreach r $rows {
+        set at "[file tail $file]:[dict get $r _line]"
+        foreach k $item_cols {
+            if {![dict exists $r $k]} { error "$at: column '$k' missing (columns: [join $item_cols { | }])" }
+        }
+        set id [dict get $r id]
+        if {![regexp {^[a-z][a-z0-9_]*$} $id]} { error "$at: item id '$id' is not a name (a-z, 0-9, _)" }
+        if {$id in $seen} { error "$at: item '$id' twice" }
+        lappend seen $id
+        if {[dict get $r from] ni {brief ours}} { error "$at: $id: from '[dict get $r from]' is neither brief nor ours" }
+        if {[catch {done_parse [dict get $r done_when]} err]} { error "$at: $id: $err" }
     }
     return $rows
 }
-# Problems of the open list against the spec rows (dict id -> row): each a text naming file:line.
-proc verdict::open_check {orows spec} {
+# A done_when as {word arg...} (catch: {catch FAULT {TERM...}}); an error when it is not one.
+proc verdict::done_parse {text} {
+    variable done_words
+    set ws [regexp -all -inline {\S+} $text]
+    set w [lindex $ws 0]; set a [lrange $ws 1 end]; set n [llength $a]
+    switch -- $w {
+        row - signoff {
+            if {$n != 1} { error "'$w' takes one name: '$text'" }
+        }
+        file - complete {
+            if {$n != 1} { error "'$w' takes one path: '$text'" }
+            set p [lindex $a 0]
+            if {[file pathtype $p] ne "relative" || ".." in [file split $p]} { error "'$w' takes a path inside the repository: '$text'" }
+        }
+        rows {
+            if {$n != 2 || [lindex $a 1] ni {extracted mc}} { error "'rows' takes BLOCK extracted|mc: '$text'" }
+        }
+        corner {
+            if {$n != 2} { error "'corner' takes ROW CORNER: '$text'" }
+            corners::parse [lindex $a 1]
+        }
+        cicorners - signed {
+            if {$n < 1} { error "'$w' takes one row or more: '$text'" }
+        }
+        catch {
+            if {$n < 2} { error "'catch' takes FAULT TERM[, TERM...]: '$text'" }
+            set terms {}
+            foreach t [split [join [lrange $a 1 end] " "] ,] {
+                set t [string trim $t]
+                if {$t eq {}} { error "'catch' with an empty term: '$text'" }
+                lappend terms $t
+            }
+            return [list catch [lindex $a 0] $terms]
+        }
+        citime {
+            if {$n != 2 || ![is_number [lindex $a 0]] || ![is_number [lindex $a 1]] || [lindex $a 0] <= 0 || [lindex $a 1] <= 0} {
+                error "'citime' takes SECONDS CORES, two numbers above 0: '$text'"
+            }
+        }
+        default { error "unknown done-when word '$w' (known: $done_words)" }
+    }
+    return $ws
+}
+# The CI set of a spec row against the brief's CI paragraph: "" when it holds the typical corner
+# and at least two extreme ones, else what it lacks.  ci_applies: the rule holds a row with corners
+# that is not a Monte Carlo row (`none`: DRC, LVS, tables; _mm: the brief's short Monte Carlo).
+proc verdict::ci_gap {r} {
+    variable typical
+    set cl [corners::set_of [dict get $r ci_corners]]
+    set ext [lsort -unique [lmap c $cl {expr {$c ne $typical && $c ne "-" && ![string match *_mm_* $c] ? $c : [continue]}}]]
+    set miss {}
+    if {$typical ni $cl} { lappend miss "no typical corner ($typical)" }
+    if {[llength $ext] < 2} { lappend miss "[llength $ext] extreme corner[expr {[llength $ext] == 1 ? {} : {s}}][expr {$ext eq {} ? {} : " ([join $ext {, }])"}]" }
+    join $miss ", "
+}
+proc verdict::ci_applies {r} {
+    set cl [corners::set_of [dict get $r ci_corners]]
+    expr {$cl ne {-} && [lsearch -not -glob $cl *_mm_*] >= 0}
+}
+# A report's commit line (flow/signoff_report.tcl's header): {1 hash} or {0 why}; an error when
+# the report names none.
+proc verdict::report_commit {root text what} {
+    if {![regexp -line {^\| commit \| `([^`]*)` \|\s*$} $text -> st]} { error "$what names no commit (no '| commit | `HASH` |' line)" }
+    if {![regexp {^[0-9a-f]{7,40}$} $st]} { return [list 0 "$what ran on '$st', not on a commit (a tree with changes, or no git)"] }
+    if {[catch {exec git -C $root cat-file -e "$st^{commit}" 2>@1}]} { return [list 0 "$what names commit $st, which git does not find"] }
+    list 1 $st
+}
+proc verdict::spec_row_of {spec id} {
+    if {![dict exists $spec $id]} { error "no spec row '$id'" }
+    dict get $spec $id
+}
+# Is the done_when of an item met on the tree at ROOT (spec: dict id -> row)?  {1 why} or {0 why};
+# an error when it cannot be evaluated.
+proc verdict::done_when {text spec {root {}}} {
+    variable typical
+    if {$root eq {}} { set root $::ROOT }
+    set p [done_parse $text]
+    set a [lrange $p 1 end]
+    switch -- [lindex $p 0] {
+        row {
+            set id [lindex $a 0]
+            if {[dict exists $spec $id]} { return [list 1 "spec row $id exists"] }
+            return [list 0 "no spec row $id"]
+        }
+        rows {
+            lassign $a block kind
+            set rcs [dict keys [extraction_table $root]]
+            set n 0
+            dict for {id r} $spec {
+                if {[dict get $r block] ne $block} continue
+                incr n
+                if {$kind eq "extracted"} {
+                    if {[regexp {\yextraction\s+([A-Za-z0-9_]+)} [dict get $r condition] -> rc] && $rc in $rcs} {
+                        return [list 1 "$id: [dict get $r condition]"]
+                    }
+                } else {
+                    set cl [concat [corners::set_of [dict get $r ci_corners]] [corners::set_of [dict get $r signoff_corners]]]
+                    if {[lsearch -not -glob $cl *_mm_*] < 0} { return [list 1 "$id runs at [lsort -unique $cl]"] }
+                }
+            }
+            return [list 0 "none of the $n spec rows of block $block [expr {$kind eq {extracted} ? {names an extraction corner} : {runs over Monte Carlo corners only}}]"]
+        }
+        corner {
+            lassign $a id c
+            set cl [corners::set_of [dict get [spec_row_of $spec $id] signoff_corners]]
+            if {$c in $cl} { return [list 1 "$id's sign-off set holds $c"] }
+            return [list 0 "$id's sign-off set ([dict get $spec $id signoff_corners]) does not hold $c"]
+        }
+        cicorners {
+            set miss {}
+            foreach id $a {
+                set g [ci_gap [spec_row_of $spec $id]]
+                if {$g ne {}} { lappend miss "$id at [dict get $spec $id ci_corners]: $g" }
+            }
+            if {$miss eq {}} { return [list 1 "[join $a {, }]: typical and two extreme corners in CI"] }
+            return [list 0 [join $miss "; "]]
+        }
+        signoff {
+            set block [lindex $a 0]
+            set rel doc/signoff_$block.md
+            set f [file join $root $rel]
+            if {![file exists $f]} { return [list 0 "no sign-off report $rel"] }
+            set t [slurp $f]
+            lassign [report_commit $root $t $rel] ok st
+            if {!$ok} { return [list 0 $st] }
+            if {![regexp -line {^\| runs with a result \| (\d+) of (\d+)} $t -> nr nt]} { error "$rel: no '| runs with a result | N of N' line" }
+            if {![regexp -line {^\| row x corner cells \| (\d+) met, (\d+) open, (\d+) failed, (\d+) without a figure} $t -> m o fl nf]} {
+                error "$rel: no '| row x corner cells | N met, N open, N failed, N without a figure' line"
+            }
+            if {$nt == 0 || $nr != $nt} { return [list 0 "$rel on $st: runs with a result $nr of $nt"] }
+            if {$m == 0 || $o || $fl || $nf} { return [list 0 "$rel on $st: $m met, $o open, $fl failed, $nf without a figure"] }
+            return [list 1 "$rel on $st: $m cells met, none open, failed or without a figure"]
+        }
+        signed {
+            set miss {}; set ok {}
+            foreach id $a {
+                set r [spec_row_of $spec $id]
+                if {[dict get $r check] eq "report"} { error "$id is a report row: a sign-off report gives it no verdict" }
+                set rel doc/signoff_[dict get $r block].md
+                set f [file join $root $rel]
+                if {![file exists $f]} { lappend miss "$id: no sign-off report $rel"; continue }
+                set t [slurp $f]
+                lassign [report_commit $root $t $rel] c st
+                if {!$c} { lappend miss "$id: $st"; continue }
+                # the summary table: from its heading to the next one
+                if {![regexp {\n## Worst corner per row\n(.*?)(\n## |$)} $t -> sum]} { error "$rel: no summary ('## Worst corner per row')" }
+                if {![regexp -line "^\\| [re_quote $id] \\|.*\\| (\[^|\]*\[^| \]) \\|\\s*$" $sum -> word]} {
+                    lappend miss "$id: no line in the summary of $rel"; continue
+                }
+                if {$word ne "met"} { lappend miss "$id: '$word' in $rel on $st"; continue }
+                lappend ok "$id met in $rel on $st"
+            }
+            if {$miss eq {}} { return [list 1 [join $ok "; "]] }
+            return [list 0 [join $miss "; "]]
+        }
+        catch {
+            lassign $a fault terms
+            set norm {s {regsub -all {\s+} [string trim $s] " "}}
+            set terms [lmap t $terms {apply $norm $t}]
+            foreach t $terms {
+                if {[regexp {^spec:(.*)$} $t -> id]} { spec_row_of $spec $id }
+            }
+            set rows [read_table [file join $root faults faults.tsv]]
+            set fr [lsearch -inline -index 0 -exact [lmap r $rows {list [dict get $r id] $r}] $fault]
+            if {$fr eq {}} { return [list 0 "no fault $fault in faults/faults.tsv"] }
+            set fr [lindex $fr 1]
+            if {[dict get $fr status] ne "active"} { return [list 0 "fault $fault is [dict get $fr status], not active"] }
+            # the planter's grammar (flow/plant_faults.tcl eval_catch): terms joined by " or " (any)
+            # or " and " (all), not both
+            set expr [dict get $fr catch]
+            set e [regsub -all {\s+or\s+} $expr \x01]
+            set e [regsub -all {\s+and\s+} $e \x02]
+            if {[string first \x01 $e] >= 0 && [string first \x02 $e] >= 0} { error "fault $fault: mix of or and and in its catch '$expr'" }
+            set alts [expr {[string first \x01 $e] >= 0 ? [split $e \x01] : [list [split $e \x02]]}]
+            set without {}
+            foreach alt $alts {
+                set alt [lmap t $alt {apply $norm $t}]
+                if {[llength [lmap t $alt {expr {$t in $terms ? $t : [continue]}}]] == 0} { lappend without [join $alt " and "] }
+            }
+            if {$without eq {}} { return [list 1 "fault $fault's catch '$expr' demands [join $terms { or }]"] }
+            return [list 0 "fault $fault's catch '$expr' is met without [join $terms { or }] (by [join $without { or }])"]
+        }
+        file {
+            set p [lindex $a 0]
+            if {[file exists [file join $root $p]]} { return [list 1 "$p exists"] }
+            return [list 0 "no $p"]
+        }
+        complete {
+            set p [lindex $a 0]
+            set f [file join $root $p]
+            if {![file exists $f]} { return [list 0 "no $p"] }
+            set n 0; set first {}
+            foreach line [split [slurp $f] \n] {
+                incr n
+                if {[regexp {\*\*MISSING\*\* \(|\*\*MISSING \(|\*\*(ERROR|NOT THE FULL FORM|STALE)|not run: no result file|\mERROR: } $line]} {
+                    lappend first "line $n"
+                }
+            }
+            if {$first eq {}} { return [list 1 "$p shows every figure it lists"] }
+            return [list 0 "$p says a figure is missing at [join [lrange $first 0 4] {, }][expr {[llength $first] > 5 ? {, ...} : {}}] ([llength $first] lines)"]
+        }
+        citime {
+            lassign $a smax cmax
+            set rel doc/ci_time.md
+            set f [file join $root $rel]
+            if {![file exists $f]} { return [list 0 "no CI time report $rel"] }
+            set t [slurp $f]
+            lassign [report_commit $root $t $rel] ok st
+            if {!$ok} { return [list 0 $st] }
+            foreach {k re} {cores {^\| cores \| (\d+) \|} total {^\| total \| ([0-9.]+) s \|} result {^\| result \| (\d+) passed, (\d+) failed \|}} {
+                if {![regexp -line $re $t -> v($k) w($k)]} { error "$rel: no '$k' line" }
+            }
+            if {![is_number $v(total)]} { error "$rel: total '$v(total)' is not a number" }
+            if {$v(result) == 0 || $w(result) != 0} { return [list 0 "$rel on $st: $v(result) passed, $w(result) failed"] }
+            if {$v(cores) > $cmax} { return [list 0 "$rel on $st: $v(cores) cores, more than $cmax"] }
+            if {$v(total) > $smax} { return [list 0 "$rel on $st: $v(total) s on $v(cores) cores, over $smax s"] }
+            return [list 1 "$rel on $st: $v(total) s on $v(cores) cores, $v(result) passed"]
+        }
+    }
+}
+# The state of every item: dict id -> {1 why} (done), {0 why} (not done) or {error why}.
+proc verdict::items_state {items spec {root {}}} {
+    set st [dict create]
+    foreach it $items {
+        if {[catch {done_when [dict get $it done_when] $spec $root} r]} { set r [list error $r] }
+        dict set st [dict get $it id] $r
+    }
+    return $st
+}
+# The items the tree needs (the list cannot leave them out by leaving them out of spec/items.txt):
+# a `cicorners` item for every spec row whose CI set lacks the typical and two extreme corners, a
+# `signoff` item for every block, a `rows BLOCK extracted` item for every block with a layout (a
+# DRC row: measure drc_errors*).  Returns the problems.
+proc verdict::items_missing {items spec} {
+    set held [dict create]
+    foreach it $items {
+        set p [done_parse [dict get $it done_when]]
+        switch -- [lindex $p 0] {
+            cicorners { foreach id [lrange $p 1 end] { dict set held ci $id 1 } }
+            signoff   { dict set held signoff [lindex $p 1] 1 }
+            rows      { if {[lindex $p 2] eq "extracted"} { dict set held pex [lindex $p 1] 1 } }
+        }
+    }
+    set bad {}
+    set blocks {}; set laid {}
+    dict for {id r} $spec {
+        set b [dict get $r block]
+        if {$b ni $blocks} { lappend blocks $b }
+        if {[string match drc_errors* [dict get $r measure]] && $b ni $laid} { lappend laid $b }
+        if {[catch {ci_applies $r} app]} { lappend bad "spec row $id: $app"; continue }
+        if {!$app || [dict exists $held ci $id]} continue
+        set g [ci_gap $r]
+        if {$g ne {}} { lappend bad "spec row $id runs in CI at [dict get $r ci_corners] ($g): no cicorners item of [file tail [items_file]] holds it" }
+    }
+    foreach b $blocks {
+        if {![dict exists $held signoff $b]} { lappend bad "block $b: no 'signoff $b' item in [file tail [items_file]]" }
+    }
+    foreach b $laid {
+        if {![dict exists $held pex $b]} { lappend bad "block $b has a layout: no 'rows $b extracted' item in [file tail [items_file]]" }
+    }
+    return $bad
+}
+# The format of a line's analysis and attempts: problems.
+proc verdict::analysis_parse {text} {
+    if {![regexp {^([A-Za-z0-9_./-]+\.md)#([A-Za-z0-9_-]+)$} $text -> path anchor] || [file pathtype $path] ne "relative" || ".." in [file split $path]} {
+        error "analysis '$text' is not PATH.md#ANCHOR (a document inside the repository and an anchor in it)"
+    }
+    list $path $anchor
+}
+proc verdict::attempts_parse {text} {
+    if {$text eq "-"} { return {} }
+    set out {}
+    foreach e [split $text ";"] {
+        set e [string trim $e]
+        if {![regexp {^([0-9a-f]{7,40}):\s*(\S+)(\s+[A-Za-z%][A-Za-z0-9%/]*)?$} $e -> h v u] || ![is_number $v]} {
+            error "attempt '$e' is not COMMIT:FIGURE (a commit of 7-40 hex digits, a number and its unit)"
+        }
+        lappend out [list $h [string trim "$v$u"]]
+    }
+    if {[llength $out] > 3} { error "[llength $out] attempts: the column holds three" }
+    return $out
+}
+proc verdict::open_format {o} {
+    set bad {}
+    if {[dict get $o analysis] ne "-" && [catch {analysis_parse [dict get $o analysis]} err]} { lappend bad $err }
+    if {[catch {attempts_parse [dict get $o attempts]} err]} { lappend bad $err }
+    return $bad
+}
+# "" when the analysis anchor exists (PATH under root, `<a id="ANCHOR">` in it), else why.
+proc verdict::anchor_problem {text root} {
+    lassign [analysis_parse $text] path anchor
+    set f [file join $root $path]
+    if {![file exists $f]} { return "analysis $text: no $path" }
+    if {![regexp "<a id=\"?[re_quote $anchor]\"?>" [slurp $f]]} { return "analysis $text: no <a id=\"$anchor\"> in $path" }
+    return ""
+}
+# Problems of the open list against the spec rows (dict id -> row) and the items (rows of
+# spec/items.txt): each a text naming file:line.  The form of each line only; open_hold holds the
+# named items against the tree.
+proc verdict::open_check {orows spec {items {}}} {
     set bad {}; set seen {}
+    set byid [dict create]
+    foreach it $items {
+        dict set byid [dict get $it id] $it
+        if {[dict exists $spec [dict get $it id]]} { lappend bad "[file tail [dict get $it _file]]:[dict get $it _line]: item '[dict get $it id]' is also a spec row" }
+    }
     foreach o $orows {
         set at "[file tail [dict get $o _file]]:[dict get $o _line]"
         set id [dict get $o id]; set c [dict get $o corner]
-        if {![dict exists $spec $id]} { lappend bad "$at: no spec row '$id'"; continue }
+        foreach p [open_format $o] { lappend bad "$at: $id: $p" }
         if {[list $id $c] in $seen} { lappend bad "$at: $id @$c listed twice"; continue }
         lappend seen [list $id $c]
+        if {![dict exists $spec $id]} {
+            if {![dict exists $byid $id]} { lappend bad "$at: no spec row '$id' and no item '$id' in [file tail [items_file]]"; continue }
+            set dw [dict get $byid $id done_when]
+            set m [dict get $o measured]
+            if {$c ne "-"} { lappend bad "$at: item $id: corner '$c', an item's is '-'"; continue }
+            if {[dict get $o limit] ne $dw} { lappend bad "$at: item $id: limit written '[dict get $o limit]', its done_when is '$dw'"; continue }
+            if {$m ni {{not built} {not run}} && !([regexp {^(\S+)\s+[A-Za-z%][A-Za-z0-9%/]*$} $m -> v] && [is_number $v])} {
+                lappend bad "$at: item $id: measured '$m' is neither a figure and its unit nor 'not built' / 'not run'"
+            }
+            continue
+        }
         set r [dict get $spec $id]
         set sets {}
         foreach k {ci_corners signoff_corners} {
@@ -127,6 +523,52 @@ proc verdict::open_check {orows spec} {
     }
     return $bad
 }
+# The list held against the tree (`make open`, the end of `make test`, `make release`): the form
+# (open_check), every line with its analysis and attempts columns and an analysis that exists, every
+# item not done listed and none done listed, an item whose done_when cannot be evaluated a problem,
+# and the items the tree needs (items_missing).
+proc verdict::open_hold {orows spec items {root {}}} {
+    if {$root eq {}} { set root $::ROOT }
+    set bad [open_check $orows $spec $items]
+    set listed [dict create]
+    foreach o $orows {
+        set at "[file tail [dict get $o _file]]:[dict get $o _line]"
+        if {[dict get $o _short]} { lappend bad "$at: [dict get $o id]: no analysis and attempts columns" }
+        if {[dict get $o analysis] ne "-" && ![catch {anchor_problem [dict get $o analysis] $root} p] && $p ne ""} { lappend bad "$at: [dict get $o id]: $p" }
+        if {[dict get $o corner] eq "-"} { dict set listed [dict get $o id] $at }
+    }
+    dict for {id st} [items_state $items $spec $root] {
+        lassign $st ok why
+        if {$ok eq "error"} {
+            lappend bad "item $id: its done_when cannot be evaluated: $why"
+        } elseif {$ok && [dict exists $listed $id]} {
+            lappend bad "[dict get $listed $id]: item $id is done ($why): remove the line"
+        } elseif {!$ok && ![dict exists $listed $id]} {
+            lappend bad "item $id is not done and not in [file tail [open_file]] ($why)"
+        }
+    }
+    concat $bad [items_missing $items $spec]
+}
+# Why a line cannot stand at a release ("" when it can): an analysis that exists and three
+# attempts, each a commit git finds.
+proc verdict::open_ready {o {root {}}} {
+    if {$root eq {}} { set root $::ROOT }
+    set why {}
+    if {[dict get $o analysis] eq "-"} {
+        lappend why "no analysis"
+    } elseif {[catch {anchor_problem [dict get $o analysis] $root} p]} {
+        lappend why $p
+    } elseif {$p ne ""} { lappend why $p }
+    if {[catch {attempts_parse [dict get $o attempts]} at]} {
+        lappend why $at
+    } else {
+        if {[llength $at] < 3} { lappend why "[llength $at] of 3 attempts" }
+        foreach e $at {
+            if {[catch {exec git -C $root cat-file -e "[lindex $e 0]^{commit}" 2>@1}]} { lappend why "attempt [lindex $e 0]:[lindex $e 1]: git finds no commit [lindex $e 0]" }
+        }
+    }
+    join $why "; "
+}
 # The list as text.  seen: dict "id corner" -> status of this run (OPEN, PASSES, ...); an entry
 # not in it was not checked by this run (a sign-off corner in the short form).
 proc verdict::open_text {orows {seen {}} {form {}}} {
@@ -136,8 +578,11 @@ proc verdict::open_text {orows {seen {}} {form {}}} {
     foreach o $orows {
         set k [list [dict get $o id] [dict get $o corner]]
         set st [expr {[dict exists $seen $k] ? [dict get $seen $k] : ($form eq {} ? {} : "not checked by this run ($form form)")}]
-        append s [format "  %-18s %-14s %-10s %-12s %s | %s%s\n" [dict get $o id] [dict get $o corner] \
-            [dict get $o measured] [dict get $o limit] [dict get $o cause] [dict get $o tracked] \
+        set more {}
+        if {[dict get $o analysis] ne "-"} { append more " | analysis [dict get $o analysis]" }
+        if {[dict get $o attempts] ne "-"} { append more " | attempts [dict get $o attempts]" }
+        append s [format "  %-18s %-14s %-10s %-12s | %s | %s%s%s\n" [dict get $o id] [dict get $o corner] \
+            [dict get $o measured] [dict get $o limit] [dict get $o cause] [dict get $o tracked] $more \
             [expr {$st eq {} ? {} : " | $st"}]]
     }
     return $s

@@ -9,6 +9,9 @@
 #     gates (every limit can fail)     tests/test_gates.tcl
 #     inputs (a gate that cannot judge fails) tests/test_inputs.tcl (result files, bench runner, spec check,
 #                                      verdict, open list, frozen table and its history: removed, garbled)
+#     open list against the items      tests/test_open.tcl (spec/open.tsv held against spec/items.txt: each
+#                                      done-when word met and not, an item left out or listed when done,
+#                                      the real list, the brief's words, CI corner sets, make release)
 #     layout gates                     tests/test_layout_gates.tcl (DRC, LVS, extraction, density, fill DRC:
 #                                      removed, garbled, the tool crashed; real Magic/netgen on a tiny cell)
 #     walker checks                    tests/test_walker.tcl (overstress walker, post-layout walk, eq. (1) check,
@@ -25,7 +28,8 @@
 #   5 results against the spec         flow/check_spec.tcl -form short
 #   6 fault planter self-test          tests/cases/faults/selftest.tcl (known-bad rows must not count as caught)
 #   7 planted faults                   flow/plant_faults.tcl
-# Prints the open list (spec/open.tsv), then closes with "N passed, N failed" over all stages; exits 1 on any failure.
+# Prints the open list (spec/open.tsv: spec rows and named items, flow/open_list.tcl, a list that does not
+# hold counts as a failure), then closes with "N passed, N failed" over all stages; exits 1 on any failure.
 set root [file normalize [file join [file dirname [info script]] ..]]
 set jobs [expr {[info exists env(FLOW_JOBS)] ? $env(FLOW_JOBS) : 2}]
 set stages [list \
@@ -36,6 +40,7 @@ set stages [list \
     "conditions"          [list tclsh [file join $root tests test_conditions.tcl]] \
     "gates"               [list tclsh [file join $root tests test_gates.tcl]] \
     "inputs"              [list tclsh [file join $root tests test_inputs.tcl]] \
+    "open list"           [list tclsh [file join $root tests test_open.tcl]] \
     "layout gates"        [list tclsh [file join $root tests test_layout_gates.tcl]] \
     "walker checks"       [list tclsh [file join $root tests test_walker.tcl]] \
     "documents"           [list tclsh [file join $root tests test_docs_gates.tcl]] \

@@ -5,10 +5,10 @@
 # empty result file must fail every kind.  Held twice: by flow/verdict.tcl's judge (the one
 # comparison check_spec, plant_faults and the datasheets use) and end to end through
 # flow/check_spec.tcl on result files.  Then the open list (spec/open.tsv semantics), the row count
-# against the frozen table, the short form's own limit (ci_limit), `make release`'s refusal, and
-# rows over three corners: the worst corner shown (worst first, in the middle, last), one corner
-# just past its limit failing the row in each place (each kind and side) and just inside passing,
-# a report row's least..greatest, a count below 0 an error.
+# against the frozen table, the short form's own limit (ci_limit), `make release`'s refusal of a
+# line without analysis and attempts, and rows over three corners: the worst corner shown (worst
+# first, in the middle, last), one corner just past its limit failing the row in each place (each
+# kind and side) and just inside passing, a report row's least..greatest, a count below 0 an error.
 # Tables and results are written under build/gates and build/results/tg_* (never the real ones).
 source [file join [file dirname [info script]] .. flow common.tcl]
 source [file join [file dirname [info script]] lib.tcl]
@@ -180,10 +180,21 @@ result g_runs "x 4\n" tt_nom_27 full
 lassign [run tclsh $cs -form full] c o
 check "4 runs fail the full form's 40" [expr {$c == 1 && [string match "*FAIL g_runs*" $o]}] $o
 
-# ------------------------------------------------------------ 6. make release refuses while the list holds a row
-spit [file join $dir open.tsv] "${ohdr}g_low | tt_nom_27 | 0.5 | min 1.0 | gate case | here\n"
+# ------------------------------------------------------------ 6. make release refuses while a line stands unshown
+# the list held against the case's items (block t's sign-off, the CI corners of its rows: not done,
+# so listed); no line has an analysis or attempts, so the release is refused at the first step,
+# naming the spec row's line (tests/test_open.tcl: the release with analysis and attempts)
+spit [file join $dir spec2.tsv] "$hdr$two"
+spit [file join $dir frozen2.txt] [frozen_of 2]
+spit [file join $dir items.txt] "id | from | words | what | done_when\ntg_so | ours | here | case | signoff t\ntg_ci | ours | here | case | cicorners g_low g_high\n"
+set env(FLOW_ITEMS_TABLE) [file join $dir items.txt]
+set ohdr8 "id | corner | measured | limit | cause | tracked | analysis | attempts\n"
+spit [file join $dir open.tsv] "${ohdr8}g_low | tt_nom_27 | 0.5 | min 1.0 | gate case | here | - | -\ntg_so | - | not run | signoff t | case | here | - | -\ntg_ci | - | not run | cicorners g_low g_high | case | here | - | -\n"
+lassign [run tclsh [file join $::ROOT flow open_list.tcl]] c o
+check "the release case's list holds (make open, control)" [expr {$c == 0}] "exit $c: $o"
 lassign [run tclsh [file join $::ROOT flow release.tcl]] c o
-check "release refuses, naming the open row" [expr {$c != 0 && [string match "*g_low*tt_nom_27*" $o] && [string match "*refused*" $o]}] "exit $c: $o"
+check "release refuses, naming the open row" [expr {$c != 0 && [string match "*g_low @tt_nom_27: no analysis*" $o] && [string match "*refused*" $o]}] "exit $c: $o"
+unset env(FLOW_ITEMS_TABLE)
 
 # ------------------------------------------------------------ 7. the worst corner, the range, one corner past
 # Rows over three corners, checked in the order tt_nom_27 ss_nom_27 ff_nom_27.  Per kind and side:

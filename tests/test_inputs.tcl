@@ -11,7 +11,8 @@
 #                     results, the spec, open and frozen tables removed or garbled
 #   4 verdict         flow/verdict.tcl: an empty value or limit, a value with a token after it
 #   5 open list       flow/open_list.tcl (make open, the end of make test): the list removed, emptied,
-#                     truncated, a field added
+#                     truncated, a field added, an item line left out; the items table (spec/items.txt)
+#                     removed, emptied, truncated, a field added, an item repeated, a done_when garbled
 #   6 frozen table    tests/test_spec.tcl on a removed, header-only, repeated and garbled record;
 #                     tests/test_conditions.tcl on a clone without history (shallow) and a tree without git
 # The DRC, LVS, density and fill gates: tests/test_layout_gates.tcl; the overstress walker and the
@@ -24,7 +25,7 @@ proc spit {f t} { file mkdir [file dirname $f]; set fh [open $f w]; puts -nonewl
 set dir [file join $::BUILD inputs]
 file delete -force $dir; file mkdir $dir
 set cases [file join $::ROOT tests cases inputs]
-foreach v {FLOW_SPEC_TABLES FLOW_OPEN_TABLE FLOW_FROZEN_TABLE FLOW_BENCH_TABLES FLOW_HANG_SCALE} { unset -nocomplain env($v) }
+foreach v {FLOW_SPEC_TABLES FLOW_OPEN_TABLE FLOW_ITEMS_TABLE FLOW_FROZEN_TABLE FLOW_BENCH_TABLES FLOW_HANG_SCALE} { unset -nocomplain env($v) }
 
 # ------------------------------------------------------------ 1. result files
 set good "max_vgs 1.90\nmax_vgd 1.85\n_runtime_s 12.0\n_form short\n"
@@ -165,24 +166,50 @@ foreach {what k l} {"an empty limit" max "" "a limit with a token" max "1.98 2"}
 }
 
 # ------------------------------------------------------------ 5. the open list
+# flow/open_list.tcl holds the list against spec/ and an items table (env FLOW_ITEMS_TABLE): the
+# case's items are the block's sign-off and ti_a's CI corners, neither done, so the good list names both.
 set ol [file join $::ROOT flow open_list.tcl]
+set ihdr "id | from | words | what | done_when\n"
+set items "${ihdr}ti_so | ours | tests/test_inputs.tcl | case | signoff ti\nti_ci | ours | tests/test_inputs.tcl | case | cicorners ti_a\n"
+spit [file join $dir items.txt] $items
+set env(FLOW_ITEMS_TABLE) [file join $dir items.txt]
+set ohdr8 "id | corner | measured | limit | cause | tracked | analysis | attempts\nti_so | - | not run | signoff ti | case | here | - | -\nti_ci | - | not run | cicorners ti_a | case | here | - | -\n"
 foreach {what text want} {
     "the good list (control)"         "HDR"                                                            0
     "the list removed"                -                                                                1
     "the list emptied"                ""                                                               1
     "a row truncated"                 "HDRti_a | tt_nom_27 | 2.1\n"                                    1
-    "a field added to a row"          "HDRti_a | tt_nom_27 | 2.1 | max 1.98 | case | here | more\n"   1
-    "a row that names no spec row"    "HDRti_none | tt_nom_27 | 2.1 | max 1.98 | case | here\n"      1
-    "a row repeated"                  "HDRti_a | tt_nom_27 | 2.1 | max 1.98 | c | h\nti_a | tt_nom_27 | 2.1 | max 1.98 | c | h\n" 1
-    "a garbled measured value"        "HDRti_a | tt_nom_27 | 2.1V | max 1.98 | case | here\n"        1
+    "a field added to a row"          "HDRti_a | tt_nom_27 | 2.1 | max 1.98 | case | here | - | - | more\n"   1
+    "a row that names no spec row"    "HDRti_none | tt_nom_27 | 2.1 | max 1.98 | case | here | - | -\n"      1
+    "a row repeated"                  "HDRti_a | tt_nom_27 | 2.1 | max 1.98 | c | h | - | -\nti_a | tt_nom_27 | 2.1 | max 1.98 | c | h | - | -\n" 1
+    "a garbled measured value"        "HDRti_a | tt_nom_27 | 2.1V | max 1.98 | case | here | - | -\n"        1
+    "an item line left out"           "id | corner | measured | limit | cause | tracked | analysis | attempts\nti_so | - | not run | signoff ti | case | here | - | -\n" 1
 } {
     set f [file join $dir ol.tsv]
     file delete -force $f
-    if {$text ne "-"} { spit $f [string map [list HDR $ohdr] $text] }
+    if {$text ne "-"} { spit $f [string map [list HDR $ohdr8] $text] }
     set env(FLOW_OPEN_TABLE) $f
     lassign [exec_rc tclsh $ol] c o
     check "open list: $what -> exit $want" [expr {$want ? $c != 0 && [string match "*ERROR*" $o] : $c == 0}] "exit $c: $o"
 }
+# the items table removed or garbled: the list cannot be held, so it fails
+spit [file join $dir ol.tsv] $ohdr8
+foreach {what text} [list \
+    "the items table removed"          - \
+    "the items table emptied"          "" \
+    "an item row truncated"            "${items}ti_x | ours | here\n" \
+    "a field added to an item row"     "${items}ti_x | ours | here | case | row ti_a | more\n" \
+    "an item repeated"                 "${items}ti_so | ours | here | case | signoff ti\n" \
+    "an item's done_when garbled"      "${ihdr}ti_so | ours | here | case | signed-off ti\nti_ci | ours | here | case | cicorners ti_a\n" \
+] {
+    set f [file join $dir items_case.txt]
+    file delete -force $f
+    if {$text ne "-"} { spit $f $text }
+    set env(FLOW_ITEMS_TABLE) $f
+    lassign [exec_rc tclsh $ol] c o
+    check "open list: $what fails" [expr {$c != 0 && [string match "*ERROR*" $o]}] "exit $c: $o"
+}
+set env(FLOW_ITEMS_TABLE) [file join $dir items.txt]
 cs_env
 
 # ------------------------------------------------------------ 6. the frozen table and its history
@@ -193,7 +220,7 @@ set flines [split [string trimright $ftext \n] \n]
 set first [lsearch -regexp $flines {^\s*[a-z]}]
 set hdrl [lindex $flines $first]
 set rowl [lindex $flines [lsearch -start [expr {$first + 1}] -regexp $flines {^\s*[a-z]}]]
-unset -nocomplain env(FLOW_SPEC_TABLES) env(FLOW_OPEN_TABLE)
+unset -nocomplain env(FLOW_SPEC_TABLES) env(FLOW_OPEN_TABLE) env(FLOW_ITEMS_TABLE)
 foreach {what text want} [list \
     "the real frozen table (control)"   $ftext                                        0 \
     "the frozen table removed"          -                                             1 \

@@ -207,14 +207,39 @@ match), one finger and one segment just past the tolerance, and two ports swappe
 line (doc/faults.md).
 
 ## The open list (`spec/open.tsv`)
-`id | corner | measured | limit | cause | tracked`: the figures not yet met, one line per spec row
-and corner. A failing corner listed there is OPEN and does not fail the spec check; a failing
-corner not listed fails it; a listed corner that the run checks and finds met fails the run until
-its line is removed (so sign-off-only corners are held by the full form). `measured` is the value
-seen, or `error` for a run that gives no figure there (its cause in `cause`): such a corner is OPEN
-while the run still errors, and the line must be updated once the run gives a figure. Every spec check, and
-`make test` before its closing line, prints the list; `make open` prints it alone; `make release`
-(flow/release.tcl) refuses while it holds a line.
+Everything not built, not run or not met, in two kinds of line
+(`id | corner | measured | limit | cause | tracked | analysis | attempts`):
+- a spec row and corner: a figure not yet met. A failing corner listed there is OPEN and does not
+  fail the spec check; a failing corner not listed fails it; a listed corner that the run checks and
+  finds met fails the run until its line is removed (so sign-off-only corners are held by the full
+  form). `measured` is the value seen, or `error` for a run that gives no figure there (its cause in
+  `cause`): such a corner is OPEN while the run still errors, and the line must be updated once the
+  run gives a figure.
+- a named item of `spec/items.txt` (corner `-`): an item of the brief (its words quoted verbatim,
+  held against `tests/fixtures/brief.txt`) or of our own sign-off whose `done_when` is not met on
+  the tree. `measured` is the best figure so far with its unit, one a committed document shows with
+  the run that made it, else `not built` or `not run`; `limit` is the item's `done_when`.
+
+`done_when` is one word of a fixed vocabulary, evaluated by `verdict::done_when` (flow/verdict.tcl
+lists them): `row ID`, `rows BLOCK extracted|mc`, `corner ROW CORNER`, `cicorners ROW...` (the row's
+CI set holds tt_nom_27 and two extreme corners), `signoff BLOCK` (doc/signoff_BLOCK.md names a
+commit git finds and every cell met), `signed ROW...` (met in its block's sign-off summary),
+`catch FAULT TERM, TERM` (the fault is active and every alternative of its catch holds one of the
+terms, so the fault stage demands it), `file PATH`, `complete PATH` (a generated document with no
+MISSING cell), `citime SECONDS CORES` (doc/ci_time.md: lines `| commit | `HASH` |`, `| cores | N |`,
+`| total | T s |`, `| result | N passed, 0 failed |`). A `done_when` that cannot be evaluated is an
+error, never done. The table must also hold an item for every spec row whose CI set lacks the
+typical and two extreme corners, every block (its sign-off report) and every block with a layout
+(its post-layout rows): `verdict::items_missing`.
+
+`make open` (flow/open_list.tcl, also the last lines of `make test`) prints the list and each item's
+state, and fails when the list is malformed, an item not done is not listed, a done one is listed,
+an item's `done_when` cannot be evaluated, or the table lacks a needed item. Every spec check prints
+the list and checks the form of its item lines. `analysis` (a doc anchor `PATH.md#ANCHOR`, `<a
+id="ANCHOR">` in it) and `attempts` (at most three `COMMIT:FIGURE`, `;` between) are `-` until
+written; `make release` (flow/release.tcl) refuses while any line stands without an analysis that
+exists and three attempts whose commits git finds, naming each line that blocks (`-open`: that step
+alone). tests/test_open.tcl holds all of this.
 
 ## Commands
 - `tclsh flow/run_bench.tcl <bench> <corner> ?-form short|full?`

@@ -103,8 +103,8 @@ proc verdict::negative {unit v} {
 # an analysis that exists and three attempts whose commits git finds (open_ready).
 #
 # spec/items.txt: id | from | words | what | done_when -- the items the list is held against.
-#   from: brief (words: the brief's own words, verbatim: tests/test_open.tcl finds each in
-#   tests/fixtures/brief.txt) or ours (words: where our sign-off states it); done_when: one of the
+#   from: brief (words: the brief's own words, verbatim: tests/test_open.tcl finds each in the
+#   brief's text) or ours (words: where our sign-off states it); done_when: one of the
 #   words below, which verdict::done_when evaluates on the tree:
 #   row ID                   spec row ID exists
 #   rows BLOCK extracted     BLOCK has a spec row whose condition names an extraction corner of

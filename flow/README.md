@@ -216,7 +216,7 @@ Everything not built, not run or not met, in two kinds of line
   `cause`): such a corner is OPEN while the run still errors, and the line must be updated once the
   run gives a figure.
 - a named item of `spec/items.txt` (corner `-`): an item of the brief (its words quoted verbatim,
-  held against `tests/fixtures/brief.txt`) or of our own sign-off whose `done_when` is not met on
+  held against the brief's text by tests/test_open.tcl) or of our own sign-off whose `done_when` is not met on
   the tree. `measured` is the best figure so far with its unit, one a committed document shows with
   the run that made it, else `not built` or `not run`; `limit` is the item's `done_when`.
 

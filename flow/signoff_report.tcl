@@ -108,9 +108,7 @@ proc g {v} { format %.5g $v }
 # text in a markdown table cell: a bar inside (|Vgs|) would end the cell
 proc esc {s} { string map {| \\|} $s }
 proc margin {check lim v} { format %+.3g [expr {0.0 - [verdict::shortfall $check $lim $v]}] }
-proc lims {r} {
-    expr {[dict get $r check] eq "report" ? "report" : "[dict get $r check] [dict get $r limit] [dict get $r unit]"}
-}
+proc lims {r} { verdict::limit_text $r }
 # The cell of one row at one corner; counts it.  Returns {text verdict value}
 proc cell {r c} {
     set bench [dict get $r bench]; set meas [dict get $r measure]

@@ -115,15 +115,21 @@ proc verdict::negative {unit v} {
 #                            two extreme ones (other corners, not Monte Carlo): the brief's CI paragraph
 #   signoff BLOCK            doc/signoff_BLOCK.md (flow/signoff_report.tcl) names a commit git finds
 #                            (not +dirty) and says every cell met: "N met, 0 open, 0 failed, 0 without
-#                            a figure", runs with a result "N of N"
+#                            a figure", runs with a result "N of N", its status line "signed off on
+#                            commit `HASH`" names that commit alone (no tracked changes), and its
+#                            summary holds every row of BLOCK at the limit spec/ holds now
 #   signed ROW...            each ROW (a row with a limit) is `met` in the summary of its block's
-#                            sign-off report, which names a commit git finds
+#                            sign-off report, which names a commit git finds, at the limit spec/
+#                            holds now
 #   catch FAULT TERM[, TERM...]  faults/faults.tsv row FAULT is active and every alternative of its
 #                            catch holds one of the TERMs as written there (spec:ROW: that row must
 #                            fail), so the fault stage demands one of them
 #   file PATH                PATH exists
 #   complete PATH            PATH (a generated document) exists and none of its cells says a figure is
 #                            missing (**MISSING** (...), not run: no result file, ERROR: ...)
+#   stamped PATH             PATH (a generated document) names the runs of its figures in its line
+#                            "Figures from runs ..." (flow/doc_lib.tcl ds::runs): each a commit git
+#                            finds; none without a commit, from a tree with changes or unread
 #   citime SECONDS CORES     doc/ci_time.md names a commit git finds (`| commit | `HASH` |`), the
 #                            result (`| result | N passed, 0 failed |`), the cores (`| cores | N |`,
 #                            at most CORES) and the total (`| total | T s |`, at most SECONDS)
@@ -132,7 +138,7 @@ proc verdict::negative {unit v} {
 namespace eval verdict {
     variable open_more {analysis attempts}
     variable item_cols {id from words what done_when}
-    variable done_words {row rows corner cicorners signoff signed catch file complete citime}
+    variable done_words {row rows corner cicorners signoff signed catch file complete stamped citime}
     variable typical tt_nom_27
 }
 proc verdict::open_file {} {
@@ -191,7 +197,7 @@ proc verdict::done_parse {text} {
         row - signoff {
             if {$n != 1} { error "'$w' takes one name: '$text'" }
         }
-        file - complete {
+        file - complete - stamped {
             if {$n != 1} { error "'$w' takes one path: '$text'" }
             set p [lindex $a 0]
             if {[file pathtype $p] ne "relative" || ".." in [file split $p]} { error "'$w' takes a path inside the repository: '$text'" }
@@ -248,6 +254,36 @@ proc verdict::report_commit {root text what} {
     if {![regexp {^[0-9a-f]{7,40}$} $st]} { return [list 0 "$what ran on '$st', not on a commit (a tree with changes, or no git)"] }
     if {[catch {exec git -C $root cat-file -e "$st^{commit}" 2>@1}]} { return [list 0 "$what names commit $st, which git does not find"] }
     list 1 $st
+}
+# A row's limit as the sign-off report writes it ("min 7.5 V", or "report" for a row without one).
+proc verdict::limit_text {r} {
+    expr {[dict get $r check] eq "report" ? "report" : "[dict get $r check] [dict get $r limit] [dict get $r unit]"}
+}
+# The summary of a sign-off report ("## Worst corner per row"): dict id -> {limit verdict-word}.
+proc verdict::report_rows {text what} {
+    if {![regexp {\n## Worst corner per row\n(.*?)(\n## |$)} $text -> sum]} { error "$what: no summary ('## Worst corner per row')" }
+    set rows [dict create]
+    foreach l [split $sum \n] {
+        if {![string match "| *" $l] || [string match "|---*" $l] || [string match "| row |*" $l]} continue
+        set cols [lmap x [split [string map [list "\\|" \x01] $l] |] { string trim $x }]
+        # {} id figure corner value limit margin verdict {}
+        if {[llength $cols] != 9} { error "$what: summary line of [llength $cols] cells, not 9: $l" }
+        dict set rows [lindex $cols 1] [list [lindex $cols 5] [lindex $cols 7]]
+    }
+    return $rows
+}
+# Problems of a sign-off report's summary against the block's spec rows as spec/ has them now: a row
+# of the block not in the summary, or shown at another limit (a report made against another
+# specification).  Only the rows in IDS when given.
+proc verdict::report_spec_diff {rows spec block {ids {}}} {
+    set diff {}
+    dict for {id r} $spec {
+        if {[dict get $r block] ne $block || ($ids ne {} && $id ni $ids)} continue
+        if {![dict exists $rows $id]} { lappend diff "$id is not in its summary"; continue }
+        set lim [lindex [dict get $rows $id] 0]
+        if {$lim ne [limit_text $r]} { lappend diff "$id at '$lim' there, '[limit_text $r]' in spec/" }
+    }
+    return $diff
 }
 proc verdict::spec_row_of {spec id} {
     if {![dict exists $spec $id]} { error "no spec row '$id'" }
@@ -313,6 +349,15 @@ proc verdict::done_when {text spec {root {}}} {
             }
             if {$nt == 0 || $nr != $nt} { return [list 0 "$rel on $st: runs with a result $nr of $nt"] }
             if {$m == 0 || $o || $fl || $nf} { return [list 0 "$rel on $st: $m met, $o open, $fl failed, $nf without a figure"] }
+            # the status line names the commit of every run (a report written before the runs were
+            # stamped, or one from a tree with changes, is not a sign-off of a commit)
+            if {![regexp -line {^Status: \*\*signed off on commit `([^`]*)`\*\*(.*)$} $t -> sc rest]} {
+                return [list 0 "$rel on $st: no status line 'signed off on commit' (a report whose runs name no commit, or not signed off)"]
+            }
+            if {$sc ne $st || [string match "*tracked changes*" $rest]} { return [list 0 "$rel: status 'signed off on commit $sc$rest' does not name the commit $st alone"] }
+            # against the specification as it is now: every row of the block, at its limit
+            set diff [report_spec_diff [report_rows $t $rel] $spec $block]
+            if {$diff ne {}} { return [list 0 "$rel on $st holds another specification: [join $diff {; }]"] }
             return [list 1 "$rel on $st: $m cells met, none open, failed or without a figure"]
         }
         signed {
@@ -326,11 +371,11 @@ proc verdict::done_when {text spec {root {}}} {
                 set t [slurp $f]
                 lassign [report_commit $root $t $rel] c st
                 if {!$c} { lappend miss "$id: $st"; continue }
-                # the summary table: from its heading to the next one
-                if {![regexp {\n## Worst corner per row\n(.*?)(\n## |$)} $t -> sum]} { error "$rel: no summary ('## Worst corner per row')" }
-                if {![regexp -line "^\\| [re_quote $id] \\|.*\\| (\[^|\]*\[^| \]) \\|\\s*$" $sum -> word]} {
-                    lappend miss "$id: no line in the summary of $rel"; continue
-                }
+                set rows [report_rows $t $rel]
+                if {![dict exists $rows $id]} { lappend miss "$id: no line in the summary of $rel"; continue }
+                set diff [report_spec_diff $rows $spec [dict get $r block] [list $id]]
+                if {$diff ne {}} { lappend miss "$id: $rel on $st holds another specification: [join $diff {; }]"; continue }
+                set word [lindex [dict get $rows $id] 1]
                 if {$word ne "met"} { lappend miss "$id: '$word' in $rel on $st"; continue }
                 lappend ok "$id met in $rel on $st"
             }
@@ -382,6 +427,26 @@ proc verdict::done_when {text spec {root {}}} {
             }
             if {$first eq {}} { return [list 1 "$p shows every figure it lists"] }
             return [list 0 "$p says a figure is missing at [join [lrange $first 0 4] {, }][expr {[llength $first] > 5 ? {, ...} : {}}] ([llength $first] lines)"]
+        }
+        stamped {
+            # a generated document names the runs of its figures (flow/doc_lib.tcl ds::runs): every
+            # run on a commit git finds, none from a tree with changes, none without a commit
+            set p [lindex $a 0]
+            set f [file join $root $p]
+            if {![file exists $f]} { return [list 0 "no $p"] }
+            if {![regexp -line {^Figures from runs.*$} [slurp $f] line]} {
+                return [list 0 "$p names no run of its figures (no 'Figures from runs' line: written before its results named their commit)"]
+            }
+            foreach {re why} {{run commit not recorded} {a result that names no commit} {no commit \(} {a run in a tree that is no git checkout}
+                              {-dirty} {a run in a tree with changes} {none \(no result} {no result}} {
+                if {[regexp $re $line]} { return [list 0 "$p: $why ($line)"] }
+            }
+            set cs [regexp -all -inline {commit `([0-9a-f]{7,40})`} $line]
+            if {$cs eq {}} { error "$p: a 'Figures from runs' line that names no commit: $line" }
+            foreach {- c} $cs {
+                if {[catch {exec git -C $root cat-file -e "$c^{commit}" 2>@1}]} { return [list 0 "$p names commit $c, which git does not find"] }
+            }
+            return [list 1 "$p: [string trimright $line .]"]
         }
         citime {
             lassign $a smax cmax

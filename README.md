@@ -14,13 +14,18 @@ make          # the main job: full sign-off runs (all corners, 40-seed Monte Car
 make test     # the CI checks: flow self-tests, machine set-up, frozen spec, conditions, gates and their inputs, short benches, spec check, planted faults
 ```
 Both check first that the tools and the kit are present (`make setup`) and stop naming what is
-missing. The figures not yet met are the lines of `spec/open.tsv`, one per spec row and corner,
-with the value seen and where the work on it is tracked: every spec check prints them, `make open`
-prints them alone, and `make release` (tag a commit with its datasheets and sign-off report)
-refuses while the list holds a line. `make signoff BLOCK=cp4` signs off one block alone: the
-benches its spec rows name (and what they need), full form, on `JOBS` jobs, its spec check and
-its report `doc/signoff_cp4.md`, with the wall time printed. `make help` lists every target.
-All output goes to `build/` (git-ignored): decks, logs,
+missing. The open list `spec/open.tsv` holds everything not built, not run or not met: a spec row
+and corner not yet met, or a named item of `spec/items.txt` (an item of the brief, such as phase 2
+or a planted fault's stated effect, or of our own sign-off, such as a block's sign-off report)
+whose done-when does not yet hold on the tree, each with its best figure so far, its cause and
+where it is tracked. Every spec check and the end of `make test` print it; `make open` prints it
+with each item's state and fails when an item not done is missing from it or a done one is still
+in it; `make release` (tag a commit with its datasheets and sign-off report) refuses while any line
+stands without an analysis (a document anchor) and three recorded attempts (tests/test_open.tcl).
+`make signoff BLOCK=cp4` signs off one block alone: the benches its spec rows name (and what they
+need), full form, on `JOBS` jobs, its spec check and its report `doc/signoff_cp4.md` (its status
+line names the commit every run was made on), with the wall time printed. `make help` lists every
+target. All output goes to `build/` (git-ignored): decks, logs,
 raw files, layouts, GDS, extraction. CI calls `.ci/run` (= `make test`, two jobs). Every simulation
 runs one ngspice OpenMP thread (`set num_threads=1` in its `.spiceinit`, flow/common.tcl): the flow
 already runs one job per core, and two threads per job on a 2-core runner made the pump bench ~8x slower.
@@ -40,7 +45,7 @@ checks every kit file the flow reads), and stops naming what is missing or too o
 Debian 13's ngspice (44.2) is too old and its archive has no Magic: those two come with the image.
 
 ## Blocks and status
-| block | what | folder | status (figures not yet met: `spec/open.tsv`) |
+| block | what | folder | status (not built, not run or not met: `spec/open.tsv`) |
 |---|---|---|---|
 | devices | device characterisation that feeds the hand analysis | `benches/devices` | done, runs in CI |
 | cp4 | four-stage two-branch pump, regulated clock rail (vclk ~1.65 V at tt 1.8 V), current-starved ring oscillator at the pump clock, non-overlap clocks, 10 pF output cap; Dickson comparison | `cells/cp4`, `cells/dickson4`, `benches/cp4` | Sign-off: `make signoff BLOCK=cp4` ran on 23cd9b4 at each row's sign-off corners (all 45 for most rows; fewer for the post-layout, power-up, clock-rail and integration rows, each bench's corners in the report): 897 row-corner cells met, 0 open, 0 failed (report `doc/signoff_cp4.md`, whose header names that commit; worst corner of every row there). The commits after 23cd9b4 (53 up to f3419c1, 16 of them in `cells/cp4`, `benches/cp4` or `benches/cp4_layout`, 39 in `flow/`) have not re-run it; since then the CI runs check the cp4 rows at their CI corners (set cp4ci, reasons in spec/cp4.tsv), the last on 94aa4ad (README, CI time). Sized by `flow/size_pump.tcl` from eq. (1) with each pump node's Cpar (`cells/cp4/cp4_cpar.tsv`, written by `make cpar-loop` from the extraction) and the extracted ring's clock fed back (doc/hand_analysis.md#eq1); eq. (1) against the simulated pump: rows cp4_eq1_* in doc/signoff_cp4.md (sign-off on 23cd9b4, bench cp4_eq1). Overstress (rows cp4_vgs/vgd/vgb, the power-up rows cp4_pu_*, design goal 1.95 V, limit 1.98 V), Vout5, eff20, output-switch drop, clock, clock rail and integration check: doc/signoff_cp4.md, sections "Worst corner per row", cp4_load, cp4_stress, cp4_powerup, cp4_vclk, cp4_integ. Design notes: cells/cp4/NOTES.md |

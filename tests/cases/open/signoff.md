@@ -1,5 +1,7 @@
 # pa sign-off, full form (generated)
 
+Status: **signed off on commit `@COMMIT@`**: every limit met at every corner of its row's set; every figure from a run on that commit.
+
 Written by `flow/signoff_report.tcl pa` (`make signoff BLOCK=pa`) from the result files in
 `build/results/` and the overstress walker's WORST lines in `build/run/`; do not edit by hand.
 Cells: value / margin in the row's unit (limit side: positive = met by that much), the worst
@@ -22,6 +24,9 @@ met and not listed; MISSING / ERROR / NOT THE FULL FORM / STALE = no figure from
 | so_b | case figure | ss_min_125 | 2 | max 1.0 V | -1 | FAIL |
 | a_sch | case figure | -- | **no figure** | min 1.0 V | -- | **MISSING** (1 corner without a figure: tt_nom_27) |
 | c_two | case figure | tt_nom_27 | 1.5 | min 1.0 V | +0.5 | met |
+| a_pex | case figure | ss_min_125 | 0.5 | min 1.0 V | -0.5 | FAIL |
+| a_mc | case figure \| seeds | mcss | 0.5 | max 1.0 V | +0.5 | met |
+| so_r | case figure | -- | 3 | report | -- | reported |
 
 ## t_a
 

@@ -13,7 +13,9 @@
 #                       list passes; check_spec reads item lines and fails without the items table
 #   3 the real tree     the real list holds (control) and prints both kinds; each listed item line
 #                       removed fails naming it; a line for each done item fails; each brief quote of
-#                       the items table is in the brief; every spec row whose CI set lacks the
+#                       the items table is in the brief; each planted fault, each thing of phase 2
+#                       and the CI time bound, read from the brief, have their items (one removed
+#                       fails); every spec row whose CI set lacks the
 #                       typical and two extreme corners has an item, and a new such row fails
 #   4 make release      refused for a named item without analysis, allowed past the list when every
 #                       line has an analysis and three attempts, refused for an attempt whose commit
@@ -374,6 +376,55 @@ foreach it $ritems {
 }
 check "the items table quotes the brief" [expr {$nb > 0}] "no brief item"
 check "a quote not in the brief is found out (control)" [expr {![in_brief "which makes Vout fail at every corner" $brief]}] "found"
+# the brief's own items each have items in the table, read from the brief's text: each planted
+# fault (an item whose done_when demands its stated effect: catch), each thing of phase 2 (two for
+# "two- and three-stage"), and the CI time bound (citime at the brief's minutes); so an item of the
+# brief cannot drop out of the table, and so out of the list, before what it names exists
+set rawbrief [slurp [file join $::ROOT tests fixtures brief.txt]]
+proc brief_cover {items rawbrief} {
+    set brief [regsub -all {\s+} $rawbrief " "]
+    set bad {}
+    set mine [lmap it $items {expr {[dict get $it from] eq "brief" ? $it : [continue]}}]
+    if {![regexp {Planted faults:\n((?:- [^\n]*\n)+)} $rawbrief -> fb]} { return [list "the brief's planted faults cannot be read"] }
+    set bullets [lmap l [split [string trim $fb] \n] {regsub -all {\s+} [string range $l 2 end] " "}]
+    if {[llength $bullets] < 4} { lappend bad "the brief's planted faults read as [llength $bullets] bullets, not 4" }
+    foreach b $bullets {
+        set cov [lmap it $mine {expr {[string match "catch *" [dict get $it done_when]] && [string first [dict get $it words] $b] >= 0 ? [dict get $it id] : [continue]}}]
+        if {$cov eq {}} { lappend bad "planted fault '$b': no item demands its stated effect" }
+    }
+    if {![regexp {Phase 2 adds ([^.]*)\.} $brief -> p2]} { return [concat $bad [list "the brief's phase 2 cannot be read"]] }
+    set parts [lmap x [split [regsub -all {,? and (a |an )} $p2 {, \1}] ,] {string trim $x}]
+    if {[llength $parts] < 3} { lappend bad "phase 2 read as [llength $parts] parts: $parts" }
+    foreach part $parts {
+        set need [expr {[regexp {^\w+- and \w+-} $part] ? 2 : 1}]
+        set cov [lmap it $mine {expr {[string first $part [dict get $it words]] >= 0 && [regexp {^(signoff|row) } [dict get $it done_when]] ? [dict get $it id] : [continue]}}]
+        if {[llength $cov] < $need} { lappend bad "phase 2 '$part': [llength $cov] item(s) ($cov), not $need" }
+    }
+    if {![regexp {ends within (\d+) minutes} $brief -> mins]} { return [concat $bad [list "the brief's CI time bound cannot be read"]] }
+    set cov [lmap it $mine {expr {[regexp {^citime (\S+) } [dict get $it done_when] -> sec] && $sec <= 60 * $mins ? [dict get $it id] : [continue]}}]
+    if {$cov eq {}} { lappend bad "the CI time bound ($mins minutes): no citime item at or under [expr {60 * $mins}] s" }
+    return $bad
+}
+set bc [brief_cover $ritems $rawbrief]
+check "the brief's planted faults, phase 2 and CI bound each have their items (real table)" [expr {$bc eq {}}] [join $bc "; "]
+foreach {what drop edit want} {
+    "phase2_cp3 removed"        phase2_cp3   {}                 {phase 2 'two- and three-stage options': 1 item}
+    "phase2_negpump removed"    phase2_negpump {}               {phase 2 'a negative pump for bitline assist': 0 item}
+    "phase2_16x16 removed"      phase2_16x16 {}                 {phase 2 'a 16x16 array'}
+    "brief_fault2 removed"      brief_fault2 {}                 {planted fault 'The output switch is shrunk}
+    "brief_fault1 not a catch"  {}           {brief_fault1 done_when {row cp4_x}} {planted fault 'One switch's gate}
+    "ci_time at 4000 s"         {}           {ci_time done_when {citime 4000 2}} {the CI time bound (60 minutes)}
+} {
+    set its [lmap it $ritems {expr {[dict get $it id] eq $drop ? [continue] : $it}}]
+    if {$edit ne {}} {
+        lassign $edit eid ek ev
+        set its [lmap it $its {expr {[dict get $it id] eq $eid ? [dict set it $ek $ev] : $it}}]
+    }
+    set bc [brief_cover $its $rawbrief]
+    check "brief items: $what fails, naming it" [expr {[string first $want [join $bc "; "]] >= 0}] "gave: [join $bc {; }]"
+}
+set bc [brief_cover $ritems [string map {"Planted faults:" "Faults:"} $rawbrief]]
+check "brief items: a brief whose planted faults cannot be read fails" [expr {[string first "cannot be read" [join $bc "; "]] >= 0}] "gave: [join $bc {; }]"
 # every spec row whose CI set lacks the typical and two extreme corners has a cicorners item,
 # counted here from the corner names (not by verdict::ci_gap)
 set held {}

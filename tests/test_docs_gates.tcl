@@ -33,6 +33,9 @@
 # than a source, with an ERROR line, empty or missing does not: the control then runs in the
 # copy, where the clean design is caught (the probe's number is 1.5 there), so the run must fail
 # and name why build/results did not serve.  A pending row fails a run whose other row is caught.
+# Hand-written notes (README.md, doc/faults.md, the NOTES files): every commit they name is one git
+# finds, every status cell of the README's block table and every paragraph that says a block is
+# signed off names the commit it ran on (and cases of each that must fail).
 # Takes about 10 s (7 s measured on one core); `tclsh tests/test_docs_gates.tcl` from anywhere.  The
 # scratch tree is removed when every check passes and kept for a look when one fails.
 source [file join [file dirname [info script]] .. flow common.tcl]
@@ -417,6 +420,68 @@ check "plant_faults: a pending row fails the run, listed with its note and count
     [expr {$c != 0 && [regexp -line {^dg_probe .*\| CAUGHT } $o] && [regexp -line {^  dg_pending .*no target yet: cell nothing not drawn} $o]
            && [regexp -line {^pending: 1 fault row not run \(dg_pending;} $o]
            && [regexp {faults: 1 caught, 1 escaped\s*$} [regsub {child process exited abnormally\s*$} $o {}]]}] "exit $c: $o"
+
+# ---- hand-written notes name their runs (README.md, the NOTES files, doc/faults.md): every commit
+# they name after "on", "at", "commit" or "run" is one git finds; every status cell of the README's
+# block table names a commit; a paragraph that says a block is signed off names the commit
+proc notes_problems {text what} {
+    set bad {}
+    foreach {- h} [regexp -all -inline {(?:\mon|\mat|\mcommit|\mrun)\s+`?([0-9a-f]{7,40})\M} $text] {
+        if {[catch {exec git -C $::ROOT cat-file -e "$h^{commit}" 2>@1}]} { lappend bad "$what names commit $h, which git does not find" }
+    }
+    # paragraphs: blocks between blank lines, each table row one of its own
+    set paras {}; set cur {}
+    foreach l [split $text \n] {
+        if {[string match "|*" $l]} { lappend paras $l; continue }
+        if {[string trim $l] eq ""} { if {$cur ne {}} { lappend paras $cur; set cur {} }; continue }
+        append cur "$l\n"
+    }
+    if {$cur ne {}} { lappend paras $cur }
+    foreach p $paras {
+        if {![regexp -nocase {(?:^|[^t] )signed off|sign-off:} $p] } continue
+        if {![regexp {\m[0-9a-f]{7,40}\M} $p h] || [catch {exec git -C $::ROOT cat-file -e "$h^{commit}" 2>@1}]} {
+            lappend bad "$what: a sign-off claimed without the commit it ran on: [string range [string trim $p] 0 120]"
+        }
+    }
+    if {[regexp {\n## Blocks and status\n(.*?)(\n## |$)} $text -> tab]} {
+        foreach l [split $tab \n] {
+            if {![string match "| *" $l] || [string match "| block *" $l] || [string match "|---*" $l]} continue
+            set cells [lmap x [split $l |] {string trim $x}]
+            set st [lindex $cells end-1]
+            set hs [regexp -all -inline {\m[0-9a-f]{7,40}\M} $st]
+            set ok 0
+            foreach h $hs { if {![catch {exec git -C $::ROOT cat-file -e "$h^{commit}" 2>@1}]} { set ok 1; break } }
+            if {!$ok} { lappend bad "$what: status of [lindex $cells 1] names no commit it ran on" }
+        }
+    }
+    return $bad
+}
+set notes [concat [list README.md doc/faults.md cells/cp4/LAYOUT_NOTES.md] [lsort [lmap f [glob -nocomplain [file join $::ROOT cells * NOTES.md]] {string range $f [string length $::ROOT/] end}]]]
+check "notes: the README's block table is read" [regexp {\n## Blocks and status\n} [slurp [file join $::ROOT README.md]]] "README.md has no '## Blocks and status' table"
+foreach f $notes {
+    set pr [notes_problems [slurp [file join $::ROOT $f]] $f]
+    check "notes: $f names its runs by commits git finds" [expr {$pr eq {}}] [join $pr "; "]
+}
+set head [exec git -C $::ROOT rev-parse --short HEAD]
+set rtab "# t\n\n## Blocks and status\n| block | what | folder | status |\n|---|---|---|---|\n"
+foreach {what text want} [list \
+    "a commit git does not find"     "Vout 7.9 V (run on 0badc0de, cp4_load, tt_nom_27).\n" {names commit 0badc0de, which git does not find} \
+    "a sign-off without its commit"  "cp4 is signed off at all 45 corners.\n" {a sign-off claimed without the commit} \
+    "a sign-off at a lost commit"    "Sign-off: all rows met on 0badc0de.\n" {a sign-off claimed without the commit} \
+    "a status cell without a commit" "${rtab}| x | y | z | done, runs in CI |\n" {status of x names no commit} \
+    "a status cell at a lost commit" "${rtab}| x | y | z | met on 0badc0de |\n" {status of x names no commit} \
+] {
+    set pr [notes_problems $text case]
+    check "notes: $what fails" [expr {[string first $want [join $pr "; "]] >= 0}] "gave: [join $pr {; }]"
+}
+foreach {what text} [list \
+    "a sign-off with its commit (control)" "cp4 is signed off on $head at all 45 corners.\n" \
+    "not signed off, said plainly (control)" "wlboost is not signed off: no report.\n" \
+    "a status cell with its commit (control)" "${rtab}| x | y | z | met in the CI run on $head |\n" \
+] {
+    set pr [notes_problems $text case]
+    check "notes: $what passes" [expr {$pr eq {}}] [join $pr "; "]
+}
 
 if {$fail == 0} { file delete -force [file dirname $S] } else { puts "scratch tree kept: $S" }
 puts "$pass passed, $fail failed"

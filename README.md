@@ -47,7 +47,7 @@ Debian 13's ngspice (44.2) is too old and its archive has no Magic: those two co
 ## Blocks and status
 | block | what | folder | status (not built, not run or not met: `spec/open.tsv`) |
 |---|---|---|---|
-| devices | device characterisation that feeds the hand analysis | `benches/devices` | done, runs in CI |
+| devices | device characterisation that feeds the hand analysis | `benches/devices` | Runs in CI at ci5 (the CI run on 94aa4ad: every devices row met); the hand analysis's device figures are from the short-form run on 893466e (doc/hand_analysis.md names it); no sign-off report (spec/open.tsv, signoff_devices) |
 | cp4 | four-stage two-branch pump, regulated clock rail (vclk ~1.65 V at tt 1.8 V), current-starved ring oscillator at the pump clock, non-overlap clocks, 10 pF output cap; Dickson comparison | `cells/cp4`, `cells/dickson4`, `benches/cp4` | Sign-off: `make signoff BLOCK=cp4` ran on 23cd9b4 at each row's sign-off corners (all 45 for most rows; fewer for the post-layout, power-up, clock-rail and integration rows, each bench's corners in the report): 897 row-corner cells met, 0 open, 0 failed (report `doc/signoff_cp4.md`, whose header names that commit; worst corner of every row there). The commits after 23cd9b4 (53 up to f3419c1, 16 of them in `cells/cp4`, `benches/cp4` or `benches/cp4_layout`, 39 in `flow/`) have not re-run it; since then the CI runs check the cp4 rows at their CI corners (set cp4ci, reasons in spec/cp4.tsv), the last on 94aa4ad (README, CI time). Sized by `flow/size_pump.tcl` from eq. (1) with each pump node's Cpar (`cells/cp4/cp4_cpar.tsv`, written by `make cpar-loop` from the extraction) and the extracted ring's clock fed back (doc/hand_analysis.md#eq1); eq. (1) against the simulated pump: rows cp4_eq1_* in doc/signoff_cp4.md (sign-off on 23cd9b4, bench cp4_eq1). Overstress (rows cp4_vgs/vgd/vgb, the power-up rows cp4_pu_*, design goal 1.95 V, limit 1.98 V), Vout5, eff20, output-switch drop, clock, clock rail and integration check: doc/signoff_cp4.md, sections "Worst corner per row", cp4_load, cp4_stress, cp4_powerup, cp4_vclk, cp4_integ. Design notes: cells/cp4/NOTES.md |
 | cp4 layout | Magic Tcl layout, DRC, LVS, extraction, post-layout benches | `cells/cp4/*.tcl`, `benches/cp4_layout` | Drawn from the sizes of cells/cp4/cp4_sizes.spice. DRC, LVS of the seven cp4 LVS cells and the post-layout rows (cp4_pex_*, ci5 in the full form): doc/signoff_cp4.md (sign-off on 23cd9b4: DRC 0, every LVS row a unique match with 0 property errors, every post-layout row met), sections cp4_pex_load, cp4_pex_stress, cp4_pex_eq1 and "Checks without a corner"; the CI run on 94aa4ad holds DRC and LVS again (LVS with the port order, doc/faults.md). Area and extracted wiring: doc/cp4_layout.md (the run that wrote it is not named there). Cpar per pump node and the ring's clock, schematic against extracted (bench cp4_ring_lay, tt): cells/cp4/cp4_cpar.tsv, written by `make cpar-loop` at f4bea9d. The post-layout overstress walk covers the pump core only (issue 19). The extracted ring runs at about 0.45 x the schematic's clock: each ring node carries about as much wiring as its designed capacitor (cells/cp4/NOTES.md, LAYOUT_NOTES.md) |
 | wlboost | regulated read-wordline boost, 3-bit trim | `cells/wlboost`, `benches/wlboost` | The clock keeps full swing from ss -40 C to ff 125 C (start-up stage, cut comparator bias). Short form (ci3): the CI run on 94aa4ad passed every wlboost row at its CI corners; per-corner figures in cells/wlboost/NOTES.md (schematic: the short form on 56dd6dd; post-layout: `make test` on fdff9c2). Full form (all 45 corners, schematic; recorded at fa85767, the run that made it is not recorded): error within 40 mV at every corner, trim monotonic, ripple over 30 mV at 6 hot or high-supply corners (the OPEN lines of spec/open.tsv, row wlb_ripple), 40-seed offset sigma (cells/wlboost/NOTES.md). Post-layout (ci5): snfp_nom_27 not settled (spec/open.tsv, row wlb_pex_err; the full form on d62c01c, before the divider's last change, not re-run since); the post-layout ripple has no spec row. doc/wlboost.md does not show the present design (it was written from an earlier run: trim codes 3/0/1) |

@@ -273,12 +273,13 @@ proc verdict::report_rows {text what} {
     return $rows
 }
 # Problems of a sign-off report's summary against the block's spec rows as spec/ has them now: a row
-# of the block not in the summary, or shown at another limit (a report made against another
+# of the block with a limit not in the summary, or shown at another limit (a report made against another
 # specification).  Only the rows in IDS when given.
 proc verdict::report_spec_diff {rows spec block {ids {}}} {
     set diff {}
     dict for {id r} $spec {
-        if {[dict get $r block] ne $block || ($ids ne {} && $id ni $ids)} continue
+        # the summary holds the rows with a limit (a report row has none to hold)
+        if {[dict get $r block] ne $block || [dict get $r check] eq "report" || ($ids ne {} && $id ni $ids)} continue
         if {![dict exists $rows $id]} { lappend diff "$id is not in its summary"; continue }
         set lim [lindex [dict get $rows $id] 0]
         if {$lim ne [limit_text $r]} { lappend diff "$id at '$lim' there, '[limit_text $r]' in spec/" }

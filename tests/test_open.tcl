@@ -62,7 +62,6 @@ spit [file join $tree doc signoff_pg.md] [regsub -line {^\| row x corner cells .
 set pa [slurp [file join $tree doc signoff_pa.md]]
 foreach {t from to} [list \
     so_lim   "| so_a | case figure | tt_nom_27 | 1.2 | min 1.0 V |" "| so_a | case figure | tt_nom_27 | 1.2 | min 0.9 V |" \
-    so_rep   "| so_r | case figure | -- | 3 | report |"             "| so_r | case figure | -- | 3 | max 3 V |" \
     so_miss  "| so_b | case figure | ss_min_125 | 2 | max 1.0 V | -1 | FAIL |\n" "" \
     so_stat  "Status: **signed off on commit `$head`**"               "Status: **not signed off** on commit `$head`" \
     so_none  "Status: **signed off on commit `$head`**: every limit met at every corner of its row's set; every figure from a run on that commit.\n\n" "" \
@@ -136,7 +135,6 @@ foreach {text root want} [list \
     "signoff pi"                         tree 0 \
     "signoff pz"                         tree 0 \
     "signoff pa"                         so_lim 0 \
-    "signoff pa"                         so_rep 0 \
     "signoff pa"                         so_miss 0 \
     "signoff pa"                         so_stat 0 \
     "signoff pa"                         so_none 0 \
@@ -218,7 +216,6 @@ foreach {text root want} [list \
 # each not-done sign-off says why (the reason, not only the verdict)
 foreach {text root words} {
     "signoff pa" so_lim   {{holds another specification} {so_a at 'min 0.9 V' there, 'min 1.0 V' in spec/}}
-    "signoff pa" so_rep   {{so_r at 'max 3 V' there, 'report' in spec/}}
     "signoff pa" so_miss  {{so_b is not in its summary}}
     "signoff pa" so_stat  {{no status line 'signed off on commit'}}
     "signoff pa" so_none  {{no status line 'signed off on commit'}}

@@ -26,7 +26,6 @@ met and not listed; MISSING / ERROR / NOT THE FULL FORM / STALE = no figure from
 | c_two | case figure | tt_nom_27 | 1.5 | min 1.0 V | +0.5 | met |
 | a_pex | case figure | ss_min_125 | 0.5 | min 1.0 V | -0.5 | FAIL |
 | a_mc | case figure \| seeds | mcss | 0.5 | max 1.0 V | +0.5 | met |
-| so_r | case figure | -- | 3 | report | -- | reported |
 
 ## t_a
 

@@ -240,15 +240,22 @@ foreach r $rows {
         }
     }
 }
-# the status: signed off only with a commit, every cell a figure of a run on it, no row failed
+# the status: signed off only on a commit (no tracked changes), every cell a figure of a run on it,
+# no row failed and no corner open (a corner listed in spec/open.tsv is not met: the block is not
+# signed off while it stands)
 set nfail [dict get $tally fail]; set nopen [dict get $tally open]; set nbad [llength $bad]
 if {!$stamp_ok} { lappend bad "the sign-off names no commit ('$stamp'): its runs must be made in a git checkout" }
-if {$stamp_ok && $bad eq {} && $nfail == 0} {
-    set status "Status: **signed off on commit `$stamp`**[expr {[string match *-dirty $stamp] ? { (the tree had tracked changes not in that commit)} : {}}]: every limit met at every corner of its row's set"
-    append status [expr {$nopen ? ", except $nopen corner(s) listed in `spec/open.tsv` (OPEN)" : ""}]
-    append status "; every figure from a run on that commit."
+set dirty [string match *-dirty $stamp]
+if {$stamp_ok && $bad eq {} && $nfail == 0 && $nopen == 0 && !$dirty} {
+    set status "Status: **signed off on commit `$stamp`**: every limit met at every corner of its row's set; every figure from a run on that commit."
+} elseif {$stamp_ok && $bad eq {} && $nfail == 0} {
+    set why {}
+    if {$nopen} { lappend why "$nopen corner(s) not met, listed in `spec/open.tsv` (OPEN)" }
+    if {$dirty} { lappend why "the tree had tracked changes not in that commit" }
+    set status "Status: **not signed off** on commit `$stamp`: [join $why {; }]; every other limit met at every corner of its row's set; every figure from a run on that commit."
 } else {
     set status "Status: **not signed off** on commit `$stamp`: $nfail failed, $nbad cell(s) or run time(s) without a valid figure from a run on that commit"
+    append status [expr {$nopen ? ", $nopen corner(s) open (listed in `spec/open.tsv`)" : ""}]
     append status [expr {$stamp_ok ? "." : "; the stamp names no commit."}]
 }
 set md "# $block sign-off, full form (generated)\n\n$status\n\n[ds::runs]\n\n"

@@ -209,8 +209,15 @@ setline [result_file ts_load ss_nom_27] vout_5u 7.6
 set env(FLOW_OPEN_TABLE) [file join $cases open_vgs.tsv]
 lassign [run {*}$rep] c o
 set md [slurp $out]
-check "report: every limit met or listed: signed off on commit abc1234, the listed corner named"  [expr {$c == 0 && [status $md] eq {Status: **signed off on commit `abc1234`**: every limit met at every corner of its row's set, except 1 corner(s) listed in `spec/open.tsv` (OPEN); every figure from a run on that commit.}}]  "exit $c: [status $md]"
+check "report: every limit met but one corner listed open: not signed off, the open corner named"  [expr {$c == 0 && [status $md] eq {Status: **not signed off** on commit `abc1234`: 1 corner(s) not met, listed in `spec/open.tsv` (OPEN); every other limit met at every corner of its row's set; every figure from a run on that commit.}}]  "exit $c: [status $md]"
 set env(FLOW_OPEN_TABLE) [file join $cases open_empty.tsv]
+# every limit met at every corner, nothing open: signed off on that commit
+lay
+setline [result_file ts_load ss_nom_27] vout_5u 7.6
+foreach c {ss_nom_27 tt_nom_27} { setline [result_file ts_stress $c] max_vgs 1.5 }
+lassign [run {*}$rep] c o
+set md [slurp $out]
+check "report: every limit met, nothing open: signed off on commit abc1234"  [expr {$c == 0 && [status $md] eq {Status: **signed off on commit `abc1234`**: every limit met at every corner of its row's set; every figure from a run on that commit.}}]  "exit $c: [status $md]"
 # results of other runs than the stamp's: each named in its cell and on the closing line, the script
 # fails, the status says not signed off, the runs line names every commit with its benches
 foreach {what setup cellpat runspat} {
@@ -364,7 +371,8 @@ foreach {blk code words} {
     set want [expr {$code ? {**ERROR: RESULT x: 'nan' is not a finite number} : {| tt_nom_27 | 1 / +0.1 |}}]
     check "make signoff BLOCK=$blk writes its report" [expr {[string first $want $md] >= 0 && [regexp {\| run phase, wall \| \d+ s \|} $md]}] "exit $c: $o\n$md"
     # the stamp taken as the run starts is the tree's, and the run's results carry it
-    set st [expr {$code ? "Status: **not signed off** on commit `$tstamp`" : "Status: **signed off on commit `$tstamp`**"}]
+    # (a tree with tracked changes is never signed off: its commit is not what ran)
+    set st [expr {$code || [string match *-dirty $tstamp] ? "Status: **not signed off** on commit `$tstamp`" : "Status: **signed off on commit `$tstamp`**"}]
     set rl [expr {$code ? "Figures from runs: none" : "Figures from runs on commit `$tstamp` (t_ok: tt_nom_27)."}]
     check "make signoff BLOCK=$blk: the status names the tree's commit ($tstamp), the runs line the runs"  [expr {[string first $st [status $md]] == 0 && [string first $rl [runsline $md]] == 0}] "[status $md] | [runsline $md]"
 }

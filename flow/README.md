@@ -50,7 +50,9 @@ file under `cells/`, `benches/`, `flow/` or `spec/` changed, `none` where no com
 test's copy); it never fails a run. Every generated document names in its header the runs its
 figures come from (`ds::runs`: each commit with its benches and corners; a result without
 `_commit` is "run commit not recorded"), and the sign-off report's status line names the commit
-it ran on and refuses a result of another commit or without one (flow/signoff_report.tcl). The
+it ran on and refuses a result of another commit or without one (flow/signoff_report.tcl); it says
+"signed off" only when every limit is met at every corner with none open (a corner listed in
+`spec/open.tsv` is not met) and the tree had no tracked changes. The
 file is strict (`read_result_file`, flow/common.tcl): a figure written twice, a token after the
 value, a value that is not a finite number, a line that does not parse, an unknown `_` entry, a
 `_commit` that is not a hash, `<hash>-dirty` or `none`, a line after `_form` or no `_form` at all (an

@@ -75,7 +75,16 @@ append md "held at every supply and temperature of that process (`wlb_reg`).\n\n
 append md "### Chosen codes\n\n"
 append md [ds::table wlb_trimsel {code level_sel_V err_sel_mV edge_code}]
 append md "\n### Trim sweep (level_codeN = static regulation threshold of code N; dyn_mV = closed-loop offset, measured at <process>_nom_27 where the code is chosen)\n\n"
-append md [ds::table wlb_trim {trim_monotonic step_mV_min step_mV_max dyn_mV level_code0 level_code1 level_code2 level_code3 level_code4 level_code5 level_code6 level_code7}]
+append md [ds::table wlb_trim {trim_monotonic step_mV_min step_mV_max level_code0 level_code1 level_code2 level_code3 level_code4 level_code5 level_code6 level_code7}]
+# dyn_mV exists only where the bench measures it: the <process>_nom_27 corners (benches/wlboost/wlb.tcl)
+append md "\n| corner | dyn_mV |\n|---|---|\n"
+set ndyn 0
+foreach c [ds::corners wlb_trim] {
+    if {![regexp {_nom_27$} $c]} continue
+    append md "| $c | [ds::fig wlb_trim $c dyn_mV] |\n"
+    incr ndyn
+}
+if {$ndyn == 0} { ds::problem "wlb_trim: no <process>_nom_27 corner in its set, so no dyn_mV to show" }
 # plot: level vs code per corner
 set series {}; set cols {#1f77b4 #d62728 #2ca02c #9467bd #ff7f0e #8c564b #e377c2}
 set i 0; set left {}

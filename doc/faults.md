@@ -151,7 +151,7 @@ The output switch therefore has a row of its own, `cp4_outsw20` (ours, appended 
 with `flow/freeze_spec.tcl -add`; no existing limit moved): the mean drop across the conducting
 stage-4 pfet at 20 uA, budgeted at one stage's load droop Io/(2f(C+Cpar)) = 95 mV
 (doc/hand_analysis.md#outsw).  It is a design figure measured in every cp4_load run (clean
-0.0763 V at tt_nom_27 on 2436baf; up to 88.0 mV at fnsp_max_125 in the sign-off on 23cd9b4,
+0.0763 V at tt_nom_27 on 2436baf; up to 87.99 mV at fnsp_max_125 in the sign-off on 255a643,
 doc/signoff_cp4.md), not a fault-only probe.
 A 0.42 um switch has several times the design's on-resistance and an R·C above the half period, so
 its drop is several times the budget.

@@ -20,7 +20,7 @@ parasitic C of each pump node, the ring and the phase nets in `cp4_cpar.tsv` (ne
 ```
 The levels in the sketch are design values (vclk 1.65 V is the sizing's rail, `flow/size_pump.tcl`;
 vr and its current are the reference's operating point).  The clock, the rail and every other
-figure per corner: doc/signoff_cp4.md (`make signoff BLOCK=cp4` on 23cd9b4), sections cp4_load and
+figure per corner: doc/signoff_cp4.md (`make signoff BLOCK=cp4` on 255a643), sections cp4_load and
 cp4_vclk.  Figures below marked "recorded at <commit>" were written into these notes at that commit
 by a run whose commit is not recorded; those recorded at 9dfd246 predate the eq. (1) sizing of 23cd9b4.
 
@@ -55,7 +55,7 @@ design goal is 1.95 V at every corner:
   1.915 / 1.920 / 1.927 V, trap 0.05 / 0.025 ns 1.943 / 1.937 V, trap 0.1 ns 3.02 V (trap rings on
   the stiff nodes at that step).  The bench `cp4_integ` repeats the step-halving and method
   comparison at that corner in every run (rows cp4_integ_step, cp4_integ_method; limits and their
-  basis: doc/hand_analysis.md#integ); its figures at the sign-off on 23cd9b4: doc/signoff_cp4.md,
+  basis: doc/hand_analysis.md#integ); its figures at the sign-off on 255a643: doc/signoff_cp4.md,
   section cp4_integ.
 
 ## Ring oscillator (ringosc.spice)

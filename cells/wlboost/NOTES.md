@@ -221,14 +221,13 @@ extracted netlist written in one order by flow/pex.tcl): err -2.577 / -15.771 / 
   sigma 4.77 mV at x (x = 0.68 vboost at code 4); static level sigma 7.34 mV at vboost (all
   mismatch: comparator, divider, reference).  40 seeds (full form, recorded at fa85767): offset
   sigma 6.38 mV.
-- Full form, schematic, all 45 corners (recorded at fa85767; the ripple figures are the OPEN lines
-  of spec/open.tsv): wlb_err within 40 mV at
-  every corner, worst +32.4 mV at snfp_min_125; trim monotonic at every corner; ripple over the
-  30 mV limit at 6 corners: fnsp_max_125 48.1, ss_max_125 39.2, fnsp_nom_125 33.4,
-  ss_max_27 32.2, tt_max_27 31.5, ss_nom_125 30.9 mV.
-- Post-layout at ci5 (spec/open.tsv): snfp_nom_27 -42.13 mV (the specification's limit 40 mV),
-  ripple 129 mV, drift +57 mV: not settled in the window.  This is the full form on d62c01c, with
-  33 bottom units; it has not been re-run with 35.
+- Full form, `make signoff BLOCK=wlboost` on 255a643 (doc/signoff_wlboost.md, every figure per
+  corner): wlb_err within 40 mV at every corner, worst +32.432 mV at
+  snfp_min_125; trim monotonic at every corner; ripple over the 30 mV limit at 6 corners:
+  fnsp_max_125 48.076, ss_max_125 39.287, fnsp_nom_125 33.363, ss_max_27 33.029, ss_nom_125
+  32.072, tt_max_27 31.549 mV (the OPEN lines of spec/open.tsv).  Post-layout at ci5:
+  snfp_nom_27 -42.088 mV against the specification's 40 mV (OPEN), every other ci5 corner met.
+  The 40-seed offset in the same run: doc/signoff_wlboost.md, section wlb_offset.
 
 ## Known limits and open points (tracked in issue 20 and spec/open.tsv)
 

@@ -302,6 +302,27 @@ proc ngspice_error {text} {
 proc is_number {v} { verdict::is_number $v }
 
 # Corners at which a bench has a result file (for datasheets).
+# The commit of the tree at ROOT (default: this tree) that a run uses: `git rev-parse --short HEAD`,
+# with `-dirty` when `git status` shows a tracked file under cells/ benches/ flow/ spec/ changed
+# from that commit, or `none` when no commit names the tree: no git, ROOT not the top of a
+# checkout of its own (the fault planter's copies under build/faults/, a test's copy under
+# build/: git would answer for the checkout around it), or git failing.  flow/run_bench.tcl writes
+# it as the result's `_commit`; `flow/signoff_report.tcl BLOCK -stamp` prints it.  Never an error.
+proc run_commit {{root {}}} {
+    if {$root eq {}} { set root $::ROOT }
+    if {[catch {exec git -C $root rev-parse --show-toplevel 2>/dev/null} top]
+        || [file normalize $top] ne [file normalize $root]} { return none }
+    if {[catch {exec git -C $root rev-parse --short HEAD 2>/dev/null} head] || ![regexp {^[0-9a-f]{4,40}$} $head]} { return none }
+    if {[catch {exec git --no-optional-locks -C $root status --porcelain --untracked-files=no -- cells benches flow spec 2>/dev/null} st]} {
+        return none
+    }
+    expr {[string trim $st] eq "" ? $head : "$head-dirty"}
+}
+# Does git at ROOT find commit HASH?  (A report, a result or a note that names a commit names one
+# git has; flow/verdict.tcl, tests/test_docs_gates.tcl.)
+proc commit_known {root hash} {
+    expr {![catch {exec git -C $root cat-file -e "$hash^{commit}" 2>@1}]}
+}
 proc result_corners {bench} {
     lsort [lmap f [glob -nocomplain -directory [file join $::BUILD results $bench] *.res] { file rootname [file tail $f] }]
 }

@@ -1,7 +1,7 @@
 #!/usr/bin/env tclsh
 # The datasheet generators' one rule for a result they cannot show, sourced (after common.tcl) by
 # flow/datasheet_*.tcl, flow/hand_analysis.tcl, benches/cp4_layout/report.tcl and
-# flow/signoff_report.tcl (and by flow/run_bench.tcl for run_commit, the stamp it writes):
+# flow/signoff_report.tcl:
 #   - every cell that cannot show a figure says why: "not run: no result file <file>" (the bench
 #     has not run at that corner), "ERROR: <cause>" (an ERROR or HANG line of the result, an empty
 #     result file, a figure not in the result or not a finite number);
@@ -29,7 +29,6 @@
 #   ds::note BENCH CORNER DICT        record the run of a result read (ds::get does it)
 #   ds::runs                          the header line naming the runs recorded since the last call
 #   ds::finish WHAT                   exit 1 naming every problem, else return
-#   run_commit ?ROOT?                 the commit of the tree a run uses (below)
 namespace eval ds {
     variable problems {}
     variable benches {}
@@ -37,22 +36,6 @@ namespace eval ds {
     variable runs {}
 }
 
-# The commit of the tree at ROOT (default: this tree) that a run uses: `git rev-parse --short HEAD`,
-# with `-dirty` when `git status` shows a tracked file under cells/ benches/ flow/ spec/ changed
-# from that commit, or `none` when no commit names the tree: no git, ROOT not the top of a
-# checkout of its own (the fault planter's copies under build/faults/, a test's copy under
-# build/: git would answer for the checkout around it), or git failing.  flow/run_bench.tcl writes
-# it as the result's `_commit`; `flow/signoff_report.tcl BLOCK -stamp` prints it.  Never an error.
-proc run_commit {{root {}}} {
-    if {$root eq {}} { set root $::ROOT }
-    if {[catch {exec git -C $root rev-parse --show-toplevel 2>/dev/null} top]
-        || [file normalize $top] ne [file normalize $root]} { return none }
-    if {[catch {exec git -C $root rev-parse --short HEAD 2>/dev/null} head] || ![regexp {^[0-9a-f]{4,40}$} $head]} { return none }
-    if {[catch {exec git --no-optional-locks -C $root status --porcelain --untracked-files=no -- cells benches flow spec 2>/dev/null} st]} {
-        return none
-    }
-    expr {[string trim $st] eq "" ? $head : "$head-dirty"}
-}
 
 proc ds::problem {what} {
     variable problems

@@ -17,6 +17,6 @@ puts "=== items ([file tail [verdict::items_file]]): [llength $items], $ndone do
 dict for {id st} $state {
     puts [format "  %-20s %-9s %s" $id [dict get {1 done 0 {not done} error ERROR} [lindex $st 0]] [lindex $st 1]]
 }
-set bad [verdict::open_hold $orows $spec $items]
+set bad [verdict::open_hold $orows $spec $items $::ROOT $state]
 foreach b $bad { puts "ERROR: $b" }
 exit [expr {$bad ne {}}]

@@ -20,7 +20,7 @@
 # an ERROR of every run of that table's benches.
 # Results go to build/results/<bench>/<corner>.res: one "figure value" line per RESULT, then
 # _runtime_s (the run's wall time), _commit (the commit of the tree the run used, taken when it
-# starts: run_commit in flow/doc_lib.tcl; `<hash>-dirty` with tracked changes under cells/ benches/
+# starts: run_commit in flow/common.tcl; `<hash>-dirty` with tracked changes under cells/ benches/
 # flow/ spec/, `none` where no commit names the tree, as in the fault planter's copies: never a
 # failure, and never left out of a result with figures) and _form (the form it ran in: a bench
 # that reports another's figures, cp4_stress, takes them only from a run of its own form).  Any
@@ -33,7 +33,6 @@
 # never a failed figure.
 source [file join [file dirname [info script]] common.tcl]
 source [file join [file dirname [info script]] ngprint.tcl]
-source [file join [file dirname [info script]] doc_lib.tcl]
 
 set form short
 set args $argv

@@ -8,7 +8,7 @@
 # build/run/<bench>/<corner>/log.txt (flow/stress.tcl).  Every number comes from those files.
 #   header: the status line, which names the commit the sign-off ran on (-commit, the stamp taken
 #           when the run started with -stamp; without it the tree's stamp now: run_commit in
-#           flow/doc_lib.tcl, a short hash, `<hash>-dirty` with tracked changes under cells/
+#           flow/common.tcl, a short hash, `<hash>-dirty` with tracked changes under cells/
 #           benches/ flow/ spec/, `none` outside a git checkout), the runs the figures come from
 #           (ds::runs: the `_commit` of each result shown), the wall time of the run phase
 #           (-run_s), the jobs (-jobs) and the machine's cores, the runs and their times;

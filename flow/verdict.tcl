@@ -12,7 +12,7 @@
 #   verdict::items_read ?FILE?    rows of spec/items.txt, the items the list is held against (env FLOW_ITEMS_TABLE)
 #   verdict::done_when TEXT SPEC ?ROOT?  {1 why} / {0 why}: is an item's done_when met on the tree
 #   verdict::open_check ROWS SPEC ?ITEMS?  problems of the list's form: spec rows (ids, corners, limits), items
-#   verdict::open_hold ROWS SPEC ITEMS ?ROOT?  the same, and the list against the items' state on the tree
+#   verdict::open_hold ROWS SPEC ITEMS ?ROOT? ?STATE?  the same, and the list against the items' state on the tree
 #   verdict::open_ready ROW ?ROOT?  why a line cannot stand at a release ("" when it can)
 #   verdict::open_text ROWS ?SEEN? the list as printed at the end of every spec check
 namespace eval verdict {
@@ -252,7 +252,7 @@ proc verdict::ci_applies {r} {
 proc verdict::report_commit {root text what} {
     if {![regexp -line {^\| commit \| `([^`]*)` \|\s*$} $text -> st]} { error "$what names no commit (no '| commit | `HASH` |' line)" }
     if {![regexp {^[0-9a-f]{7,40}$} $st]} { return [list 0 "$what ran on '$st', not on a commit (a tree with changes, or no git)"] }
-    if {[catch {exec git -C $root cat-file -e "$st^{commit}" 2>@1}]} { return [list 0 "$what names commit $st, which git does not find"] }
+    if {![commit_known $root $st]} { return [list 0 "$what names commit $st, which git does not find"] }
     list 1 $st
 }
 # A row's limit as the sign-off report writes it ("min 7.5 V", or "report" for a row without one).
@@ -445,7 +445,7 @@ proc verdict::done_when {text spec {root {}}} {
             set cs [regexp -all -inline {commit `([0-9a-f]{7,40})`} $line]
             if {$cs eq {}} { error "$p: a 'Figures from runs' line that names no commit: $line" }
             foreach {- c} $cs {
-                if {[catch {exec git -C $root cat-file -e "$c^{commit}" 2>@1}]} { return [list 0 "$p names commit $c, which git does not find"] }
+                if {![commit_known $root $c]} { return [list 0 "$p names commit $c, which git does not find"] }
             }
             return [list 1 "$p: [string trimright $line .]"]
         }
@@ -592,9 +592,11 @@ proc verdict::open_check {orows spec {items {}}} {
 # The list held against the tree (`make open`, the end of `make test`, `make release`): the form
 # (open_check), every line with its analysis and attempts columns and an analysis that exists, every
 # item not done listed and none done listed, an item whose done_when cannot be evaluated a problem,
-# and the items the tree needs (items_missing).
-proc verdict::open_hold {orows spec items {root {}}} {
+# and the items the tree needs (items_missing).  STATE: the items' state (items_state) when the
+# caller has it already (`make open` prints it), else evaluated here.
+proc verdict::open_hold {orows spec items {root {}} {state {}}} {
     if {$root eq {}} { set root $::ROOT }
+    if {$state eq {}} { set state [items_state $items $spec $root] }
     set bad [open_check $orows $spec $items]
     set listed [dict create]
     foreach o $orows {
@@ -603,7 +605,7 @@ proc verdict::open_hold {orows spec items {root {}}} {
         if {[dict get $o analysis] ne "-" && ![catch {anchor_problem [dict get $o analysis] $root} p] && $p ne ""} { lappend bad "$at: [dict get $o id]: $p" }
         if {[dict get $o corner] eq "-"} { dict set listed [dict get $o id] $at }
     }
-    dict for {id st} [items_state $items $spec $root] {
+    dict for {id st} $state {
         lassign $st ok why
         if {$ok eq "error"} {
             lappend bad "item $id: its done_when cannot be evaluated: $why"
@@ -630,7 +632,7 @@ proc verdict::open_ready {o {root {}}} {
     } else {
         if {[llength $at] < 3} { lappend why "[llength $at] of 3 attempts" }
         foreach e $at {
-            if {[catch {exec git -C $root cat-file -e "[lindex $e 0]^{commit}" 2>@1}]} { lappend why "attempt [lindex $e 0]:[lindex $e 1]: git finds no commit [lindex $e 0]" }
+            if {![commit_known $root [lindex $e 0]]} { lappend why "attempt [lindex $e 0]:[lindex $e 1]: git finds no commit [lindex $e 0]" }
         }
     }
     join $why "; "

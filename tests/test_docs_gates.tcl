@@ -427,7 +427,7 @@ check "plant_faults: a pending row fails the run, listed with its note and count
 proc notes_problems {text what} {
     set bad {}
     foreach {- h} [regexp -all -inline {(?:\mon|\mat|\mcommit|\mrun)\s+`?([0-9a-f]{7,40})\M} $text] {
-        if {[catch {exec git -C $::ROOT cat-file -e "$h^{commit}" 2>@1}]} { lappend bad "$what names commit $h, which git does not find" }
+        if {![commit_known $::ROOT $h]} { lappend bad "$what names commit $h, which git does not find" }
     }
     # paragraphs: blocks between blank lines, each table row one of its own
     set paras {}; set cur {}
@@ -439,7 +439,7 @@ proc notes_problems {text what} {
     if {$cur ne {}} { lappend paras $cur }
     foreach p $paras {
         if {![regexp -nocase {(?:^|[^t] )signed off|sign-off:} $p] } continue
-        if {![regexp {\m[0-9a-f]{7,40}\M} $p h] || [catch {exec git -C $::ROOT cat-file -e "$h^{commit}" 2>@1}]} {
+        if {![regexp {\m[0-9a-f]{7,40}\M} $p h] || ![commit_known $::ROOT $h]} {
             lappend bad "$what: a sign-off claimed without the commit it ran on: [string range [string trim $p] 0 120]"
         }
     }
@@ -450,7 +450,7 @@ proc notes_problems {text what} {
             set st [lindex $cells end-1]
             set hs [regexp -all -inline {\m[0-9a-f]{7,40}\M} $st]
             set ok 0
-            foreach h $hs { if {![catch {exec git -C $::ROOT cat-file -e "$h^{commit}" 2>@1}]} { set ok 1; break } }
+            foreach h $hs { if {[commit_known $::ROOT $h]} { set ok 1; break } }
             if {!$ok} { lappend bad "$what: status of [lindex $cells 1] names no commit it ran on" }
         }
     }

@@ -27,7 +27,7 @@ check "good deck runs" [expr {$c == 0 && [regexp {vmid 1(\.0+)?\s} [resfile t_ok
 lassign [run $rb t_ok tt_max_27] c o
 check "supply max = 1.1 x nominal" [expr {$c == 0 && [regexp {vmid 1\.1} [resfile t_ok tt_max_27]]}] "exit $c: [resfile t_ok tt_max_27]"
 
-# 1a. the run's stamp: `_commit` of the tree the run used (flow/doc_lib.tcl run_commit), before
+# 1a. the run's stamp: `_commit` of the tree the run used (flow/common.tcl run_commit), before
 # `_form`: here the checkout's short hash (-dirty with a tracked change under cells/ benches/ flow/
 # spec/, found here with git itself); in a copy that is no checkout of its own `none`, never a
 # failure; in a repository of its own its commit, -dirty only for a tracked change in those folders

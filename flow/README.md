@@ -44,7 +44,7 @@ A comma list of corner names is also accepted.
 Results: `build/results/<bench>/<corner>.res`: one `figure value` line per figure, or `ERROR cause`,
 or `HANG ...`; then `_runtime_s`, `_commit` (a result with figures) and last `_form`, the form of
 the run. `_commit` names the run: the commit of the tree it used, taken as it starts (`run_commit`,
-flow/doc_lib.tcl): `git rev-parse --short HEAD`, `<hash>-dirty` when `git status` shows a tracked
+flow/common.tcl): `git rev-parse --short HEAD`, `<hash>-dirty` when `git status` shows a tracked
 file under `cells/`, `benches/`, `flow/` or `spec/` changed, `none` where no commit names the tree
 (no git, or a copy that is no checkout of its own: the fault planter's `build/faults/<id>/tree`, a
 test's copy); it never fails a run. Every generated document names in its header the runs its

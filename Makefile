@@ -6,7 +6,7 @@ JOBS  ?= $(shell n=$$(nproc 2>/dev/null || echo 2); echo $$(( n > 2 ? n - 1 : n 
 export FLOW_JOBS := $(JOBS)
 
 .DEFAULT_GOAL := all
-.PHONY: help all test signoff setup devices bench-short spec-short doc faults mutants cpar-loop open release clean
+.PHONY: help all test signoff setup devices bench-short spec-short doc faults mutants cpar-loop open release ci-time clean
 
 help:                ## list the targets
 	@grep -E '^[a-z-]+:.*## ' $(MAKEFILE_LIST) | sed 's/:.*## /\t/' | expand -t 16
@@ -69,6 +69,14 @@ open:                ## print the open list (spec/open.tsv: figures not met, ite
 
 release:             ## tag a release (refused while a line of spec/open.tsv stands without an analysis and three attempts; needs `make` results)
 	@$(TCLSH) flow/release.tcl
+
+# The CI time benchmark (not a test: no verdict from a duration): `.ci/run` on a clean clone of HEAD
+# under taskset -c $(CI_CPUS), as a fresh machine runs it; writes doc/ci_time.md (commit, cores, wall
+# time, result, stage table, ten slowest runs) and benches/ci_cost.tsv (the measured cost of each
+# bench's run, by which flow/run_all.tcl starts runs).  Refuses a tree with tracked changes.
+CI_CPUS ?= 0,1
+ci-time:             ## benchmark .ci/run on a clean clone on two cores (CI_CPUS=0,1): doc/ci_time.md, benches/ci_cost.tsv
+	@$(TCLSH) flow/ci_time.tcl -bench -cpus $(CI_CPUS)
 
 clean:               ## remove build/
 	rm -rf build

@@ -16,6 +16,10 @@ proc write_spiceinit {dir} {
     set fh [open [file join $dir .spiceinit] w]
     puts -nonewline $fh $t
     puts $fh "\n* flow/common.tcl: one OpenMP thread per ngspice (the flow runs one job per core)\nset num_threads=1"
+    # KLU, ngspice's other direct linear solver: the same LU solution as Sparse 1.3 to roundoff (the
+    # 8x8 array's figures agree to the printed digits), in about two thirds of the time on the SRAM
+    # decks, whose matrix is largest (flow/README.md, CI time)
+    puts $fh "* flow/common.tcl: the KLU direct linear solver\noption klu"
     close $fh
 }
 

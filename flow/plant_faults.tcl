@@ -1,8 +1,11 @@
 #!/usr/bin/env tclsh
 # Plant faults in copies of the design and prove the checks catch them.
-#   tclsh flow/plant_faults.tcl ?-table faults/faults.tsv? ?-only id,id? ?-jobs N? ?-list? ?-dry?
-#   (-dry: prep and edit only, no check; -list: print the table; -control always: run the
-#    clean check in every copy before the edits instead of reusing a fresh one of build/results)
+#   tclsh flow/plant_faults.tcl ?-table faults/faults.tsv? ?-only id,id? ?-jobs N? ?-list? ?-order? ?-dry?
+#                               ?-cost benches/ci_cost.tsv?
+#   (-dry: prep and edit only, no check; -list: print the table; -order: print the order the
+#    faults start in, with their costs, and run nothing; -cost: the measured cost table (below);
+#    -control always: run the clean check in every copy before the edits instead of reusing a
+#    fresh one of build/results)
 # Every edit is made in a copy (build/faults/<id>/tree), never in place; the product has no fault
 # switch (no option of the flow or the cells plants a fault).
 #
@@ -861,7 +864,8 @@ proc jobs_ok {v what} {
     return $v
 }
 set jobs [expr {[info exists ::env(FLOW_JOBS)] ? [jobs_ok $::env(FLOW_JOBS) FLOW_JOBS] : 2}]
-set only {}; set one {}; set from {}; set tmpl {}; set listonly 0; set ::dry 0; set ::control auto
+set only {}; set one {}; set from {}; set tmpl {}; set listonly 0; set ::dry 0; set ::control auto; set orderonly 0
+set costf [file join $::ROOT benches ci_cost.tsv]
 set a $argv
 while {[llength $a]} {
     set a [lassign $a k]
@@ -873,9 +877,11 @@ while {[llength $a]} {
         -from  { set a [lassign $a from] }
         -template { set a [lassign $a tmpl tmplprep] }
         -list  { set listonly 1 }
+        -order { set orderonly 1 }
+        -cost  { set a [lassign $a costf] }
         -dry   { set ::dry 1 }
         -control { set a [lassign $a ::control]; if {$::control ni {auto always}} { die "-control auto|always" } }
-        default { die "unknown option $k (use -table F -only ids -jobs N -list -dry -control auto|always)" }
+        default { die "unknown option $k (use -table F -only ids -jobs N -list -order -cost F -dry -control auto|always)" }
     }
 }
 if {$tmpl ne {}} {
@@ -932,10 +938,41 @@ foreach r $active {
         lappend queue [list template $pre]
     }
 }
-foreach r $active {
+# Faults start longest first: a fault's cost is its own measured run (row fault:ID of
+# benches/ci_cost.tsv, written by `make ci-time`), else the measured cost of its check bench's run
+# and of the benches it runs after its edits (a bench not listed costs 0), so the long pump
+# transients do not start last beside an idle core.  Equal costs keep the table's order.
+set ::cost [dict create]
+if {[file exists $costf]} {
+    if {[catch {read_table $costf} crows]} { die "cost table: $crows" }
+    foreach cr $crows {
+        if {![dict exists $cr bench] || ![dict exists $cr ci_s] || ![string is double -strict [dict get $cr ci_s]]} {
+            die "$costf:[dict get $cr _line]: not a row 'bench | ci_s' with a number of seconds"
+        }
+        dict set ::cost [dict get $cr bench] [dict get $cr ci_s]
+    }
+}
+proc fault_cost {r} {
+    if {[dict exists $::cost fault:[dict get $r id]]} { return [dict get $::cost fault:[dict get $r id]] }
+    set c 0.0
+    set benches [list [lindex [split [dict get $r check] /] 0]]
+    if {![catch {prep_lists $r} pp]} { foreach {b -} [lindex $pp 1] { lappend benches $b } }
+    foreach b $benches { if {[dict exists $::cost $b]} { set c [expr {$c + [dict get $::cost $b]}] } }
+    return $c
+}
+set byc {}; set k 0
+foreach r $active { lappend byc [list [fault_cost $r] [incr k] $r] }
+foreach x [lsort -real -decreasing -index 0 [lsort -integer -index 1 $byc]] {
+    set r [lindex $x 2]
     set pre {}
     catch {lindex [prep_lists $r] 0} pre
     lappend queue [list fault $r [expr {[info exists tdir($pre)] ? $tdir($pre) : {}}] $pre]
+}
+if {$orderonly} {
+    foreach j $queue {
+        if {[lindex $j 0] eq "fault"} { puts [format "%-22s %8.1f s" [dict get [lindex $j 1] id] [fault_cost [lindex $j 1]]] }
+    }
+    exit 0
 }
 set running 0; array set result {}
 # Start the first job that can run (a template, or a fault whose template is made); returns 0 when

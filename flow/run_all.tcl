@@ -10,13 +10,17 @@
 #    row names is an error naming the known blocks.  (`make signoff BLOCK=<block>`.)
 # -list: print the benches that would run (one line each: stage, corner set, run count, why chosen)
 #    and the run count, and exit without running anything.
+# -order: print every run in its start order (bench, corner, cost, chain) and exit.
+# -cost FILE: the measured cost of each bench's run (default benches/ci_cost.tsv, below).
 # Exit 1 if any run failed (its cause is in its result file; check_spec prints it again).
 source [file join [file dirname [info script]] common.tcl]
 
-set form short; set jobs 2; set only {}; set block {}; set rows_of {}; set list 0
+set form short; set jobs 2; set only {}; set block {}; set rows_of {}; set list 0; set order 0
+set costf [file join $::ROOT benches ci_cost.tsv]
 for {set i 0} {$i < [llength $argv]} {incr i} {
     set k [lindex $argv $i]
     if {$k eq "-list"} { set list 1; continue }
+    if {$k eq "-order"} { set order 1; continue }
     if {$i + 1 >= [llength $argv]} { die "option $k needs a value" }
     set v [lindex $argv [incr i]]
     switch -- $k {
@@ -25,6 +29,7 @@ for {set i 0} {$i < [llength $argv]} {incr i} {
         -only    { set only [split $v ,] }
         -block   { set block $v }
         -rows_of { set rows_of $v }
+        -cost    { set costf $v }
         default  { die "unknown option $k" }
     }
 }
@@ -75,22 +80,69 @@ dict for {b row} $benches {
     set blk [bench_dir $row]
     foreach c $cl { lappend todo [list [dict get $row stage] $b $c [dict get $row timeout_s] $blk] }
 }
-# Start order (a run still waits for what it needs, `blocked` below): first the quick steps (timeout
-# <= 300 s: layout checks, extraction) of a block that has runs in a later stage, which unblock that
-# stage; then the longest runs first, whatever their stage (the bench's timeout stands for its
-# expected length), so that a long later-stage run (a post-layout transient) starts as soon as its
-# inputs exist instead of after every earlier-stage run.
-set laststage [dict create]
-foreach j $todo {
-    lassign $j st - - - blk
-    if {![dict exists $laststage $blk] || $st > [dict get $laststage $blk]} { dict set laststage $blk $st }
+# Start order: longest chain first.  A run's cost is its bench's measured run time (the table
+# benches/ci_cost.tsv, written by `make ci-time` from a clean-clone CI run on two cores; a bench it
+# does not list, e.g. a new one, costs its row's slowest_s, else a fifth of its hang guard; a row
+# that names no bench of the tables read is passed over; a malformed row stops the run).  Its
+# chain is its cost plus the longest chain of the runs that wait for it (`waits_for` below, the
+# rule the scheduler holds): the tile's fill and fill DRC, which wait for the tile layout, start as
+# soon as it exists; a long transient starts before short ones; a quick layout step that a long
+# run needs starts first.  The order only decides which free run starts next; what a run waits
+# for is unchanged.
+set cost [dict create]
+if {[file exists $costf]} {
+    if {[catch {read_table $costf} rows]} { die "cost table: $rows" }
+    foreach r $rows {
+        set at "$costf:[dict get $r _line]"
+        foreach k {bench ci_s} { if {![dict exists $r $k]} { die "$at: column '$k' missing (bench | ci_s)" } }
+        set b [dict get $r bench]; set v [dict get $r ci_s]
+        # a bench of another table set (FLOW_BENCH_TABLES: the self-tests' benches) has no run here
+        if {![dict exists $benches $b]} continue
+        if {[dict exists $cost $b]} { die "$at: bench '$b' listed twice" }
+        if {![verdict::is_number $v] || $v < 0} { die "$at: bench $b: ci_s '$v' is not a number of seconds >= 0" }
+        dict set cost $b $v
+    }
 }
-set todo [lmap j $todo {
-    lassign $j st - - to blk
-    linsert $j end [expr {$to <= 300 && $st < [dict get $laststage $blk]}]
-}]
-set todo [lsort -integer -decreasing -index 5 [lsort -integer -decreasing -index 3 [lsort -integer -index 0 $todo]]]
-set todo [lmap j $todo { lrange $j 0 4 }]
+proc run_cost {b} {
+    if {[dict exists $::cost $b]} { return [dict get $::cost $b] }
+    set row [dict get $::benches $b]
+    if {[dict exists $row slowest_s]} { return [dict get $row slowest_s] }
+    expr {[dict get $row timeout_s] / 5.0}
+}
+# Does run J wait for run K?  (stage, bench, corner, timeout, block)  K of a lower stage that is a
+# layout step (stage 1) or of a block J reads: its own, the tile's, and READS.
+proc waits_for {j k} {
+    lassign $j s b - - blk
+    lassign $k sk - - - bk
+    if {$sk >= $s} { return 0 }
+    set from [list $blk tile]
+    if {[info exists ::READS($b)]} { lappend from {*}$::READS($b) }
+    expr {$sk == 1 || $bk in $from}
+}
+set todo [lsort -integer -index 0 $todo]
+set n [llength $todo]
+array set chain {}
+for {set i [expr {$n - 1}]} {$i >= 0} {incr i -1} {
+    set j [lindex $todo $i]
+    set after 0.0
+    for {set m [expr {$i + 1}]} {$m < $n} {incr m} {
+        set k [lindex $todo $m]
+        if {[waits_for $k $j] && $chain($m) > $after} { set after $chain($m) }
+    }
+    set chain($i) [expr {[run_cost [lindex $j 1]] + $after}]
+}
+set keyed {}
+for {set i 0} {$i < $n} {incr i} { lappend keyed [list $chain($i) {*}[lindex $todo $i]] }
+# longest chain first; equal chains by stage, then bench and corner (the same order every run)
+set keyed [lsort -real -decreasing -index 0 [lsort -index 2 [lsort -index 3 [lsort -integer -index 1 $keyed]]]]
+if {$order} {
+    foreach k $keyed {
+        lassign $k ch st b c
+        puts [format "%-18s %-14s stage %d cost %8.1f s chain %8.1f s" $b $c $st [run_cost $b] $ch]
+    }
+    exit 0
+}
+set todo [lmap k $keyed { lrange $k 1 5 }]
 if {$list} {
     set seen {}
     foreach j $todo {
@@ -123,12 +175,8 @@ set t0 [::tcl::clock::milliseconds]
 # READS (above).  So a long run of one block (the pump's transients) does not hold up the next
 # stage of another (the tile's density and fill).
 proc blocked {j} {
-    lassign $j s b - - blk
-    set from [list $blk tile]
-    if {[info exists ::READS($b)]} { lappend from {*}$::READS($b) }
     foreach k [concat $::pending [dict values $::running]] {
-        lassign $k sk - - - bk
-        if {$sk < $s && ($sk == 1 || $bk in $from)} { return 1 }
+        if {[waits_for $j $k]} { return 1 }
     }
     return 0
 }

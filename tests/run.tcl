@@ -24,65 +24,120 @@
 #   3 generated files are current      tests/test_generated.tcl
 #     pump sizing from eq. (1)         tests/test_sizing.tcl (the equation by hand, Cpar changes the sizes,
 #                                      make cpar-loop's fixed point on a copy)
+#     CI time                          tests/test_ci_time.tcl (the slowest runs, the stage table, the cost
+#                                      table, the start order of runs and faults: unequal costs both ways)
 #   4 all benches, short form          flow/run_all.tcl -form short
 #   5 results against the spec         flow/check_spec.tcl -form short
 #   6 fault planter self-test          tests/cases/faults/selftest.tcl (known-bad rows must not count as caught)
 #   7 planted faults                   flow/plant_faults.tcl
-# Prints the open list (spec/open.tsv: spec rows and named items, flow/open_list.tcl, a list that does not
-# hold counts as a failure), then closes with "N passed, N failed" over all stages; exits 1 on any failure.
+# Two lanes run side by side, so that the self-tests' single process does not leave a core idle:
+#   self-tests (1-3 and 6, one stage at a time; each stage's output is printed whole when it ends)
+#   benches (4, on FLOW_JOBS jobs, its output as it comes), then the spec check (5)
+# then the planted faults (7), which take their controls from the benches' results.  No stage reads
+# what another lane writes (the self-tests work on their own copies and result names).
+# Prints the stage table (each stage's wall time; the lanes overlap, so the stages add up to more
+# than the total) and the ten slowest runs (flow/ci_time.tcl -slowest: bench runs and planted
+# faults), the open list (spec/open.tsv: spec rows and named items, flow/open_list.tcl, a list that
+# does not hold counts as a failure), then closes with "N passed, N failed" over all stages; exits 1
+# on any failure.
 set root [file normalize [file join [file dirname [info script]] ..]]
 set jobs [expr {[info exists env(FLOW_JOBS)] ? $env(FLOW_JOBS) : 2}]
-set stages [list \
-    "flow self-tests"     [list tclsh [file join $root tests test_flow.tcl]] \
-    "sign-off self-tests" [list tclsh [file join $root tests test_signoff.tcl]] \
-    "machine set-up"      [list tclsh [file join $root tests test_setup.tcl]] \
-    "frozen spec"         [list tclsh [file join $root tests test_spec.tcl]] \
-    "conditions"          [list tclsh [file join $root tests test_conditions.tcl]] \
-    "gates"               [list tclsh [file join $root tests test_gates.tcl]] \
-    "inputs"              [list tclsh [file join $root tests test_inputs.tcl]] \
-    "open list"           [list tclsh [file join $root tests test_open.tcl]] \
-    "layout gates"        [list tclsh [file join $root tests test_layout_gates.tcl]] \
-    "walker checks"       [list tclsh [file join $root tests test_walker.tcl]] \
-    "documents"           [list tclsh [file join $root tests test_docs_gates.tcl]] \
-    "bench reductions"    [list tclsh [file join $root tests test_bench_reductions.tcl]] \
-    "generated files"     [list tclsh [file join $root tests test_generated.tcl]] \
-    "pump sizing"         [list tclsh [file join $root tests test_sizing.tcl]] \
-    "benches (short)"     [list tclsh [file join $root flow run_all.tcl] -form short -jobs $jobs] \
-    "spec check (short)"  [list tclsh [file join $root flow check_spec.tcl] -form short -report [file join $root build report_short.md]] \
-    "fault planter self-test" [list tclsh [file join $root tests cases faults selftest.tcl]] \
-    "planted faults"      [list tclsh [file join $root flow plant_faults.tcl]] \
+proc t {f} { list tclsh [file join $::root tests $f] }
+set lanes [dict create \
+    selftests [list \
+        "flow self-tests"     [t test_flow.tcl] \
+        "sign-off self-tests" [t test_signoff.tcl] \
+        "machine set-up"      [t test_setup.tcl] \
+        "frozen spec"         [t test_spec.tcl] \
+        "conditions"          [t test_conditions.tcl] \
+        "gates"               [t test_gates.tcl] \
+        "inputs"              [t test_inputs.tcl] \
+        "open list"           [t test_open.tcl] \
+        "layout gates"        [t test_layout_gates.tcl] \
+        "walker checks"       [t test_walker.tcl] \
+        "documents"           [t test_docs_gates.tcl] \
+        "bench reductions"    [t test_bench_reductions.tcl] \
+        "generated files"     [t test_generated.tcl] \
+        "pump sizing"         [t test_sizing.tcl] \
+        "CI time"             [t test_ci_time.tcl] \
+        "fault planter self-test" [list tclsh [file join $root tests cases faults selftest.tcl]] \
+    ] \
+    benches [list \
+        "benches (short)"     [list tclsh [file join $root flow run_all.tcl] -form short -jobs $jobs] \
+        "spec check (short)"  [list tclsh [file join $root flow check_spec.tcl] -form short -report [file join $root build report_short.md]] \
+    ] \
 ]
+set after [list "planted faults" [list tclsh [file join $root flow plant_faults.tcl]]]
 set pass 0; set fail 0; set times {}
 set t00 [clock milliseconds]
-foreach {name cmd} $stages {
-    set script [lindex $cmd 1]
-    puts "=== $name"
-    if {![file exists $script]} {
-        puts "FAIL $name: [file tail $script] does not exist yet"
-        incr fail; lappend times [list $name 0 missing]; continue
-    }
-    set t0 [clock milliseconds]
-    set log [file join $root build stage_[regsub -all {[^a-z]+} $name _].log]
-    file mkdir [file dirname $log]
-    set rc [catch {exec -ignorestderr {*}$cmd |& tee $log >@stdout} err opts]
-    set s [expr {([clock milliseconds]-$t0)/1000.0}]
-    set fh [open $log]; set txt [read $fh]; close $fh
+file mkdir [file join $root build]
+
+# One stage's verdict from its exit code and its log: each checker closes with its own count line.
+proc judge {name rc txt} {
+    global pass fail
     if {$name eq "benches (short)"} {
         # the runner counts runs; a failed run counts once here, its figures fail again in the spec check
         if {$rc} { incr fail } else { incr pass }
     } elseif {[regexp {(\d+) passed, (\d+) failed\s*$} $txt -> p f] ||
               [regexp {faults: (\d+) caught, (\d+) escaped\s*$} $txt -> p f]} {
-        # each checker closes with its own count line; add them up
         incr pass $p; incr fail $f
         if {$f == 0 && $rc} { incr fail; puts "FAIL $name: exit code non-zero with no failure counted" }
     } elseif {[regexp {selftest: (PASS|FAIL)} $txt -> v]} {
         if {$v eq "PASS" && !$rc} { incr pass } else { incr fail }
     } else { incr fail; puts "FAIL $name: no closing count line" }
-    lappend times [list $name [format %.0f $s] [expr {$rc ? "failed" : "ok"}]]
 }
-puts "\n=== stage times"
-foreach t $times { puts [format "  %-20s %6s s  %s" {*}$t] }
-puts [format "  %-20s %6.0f s" total [expr {([clock milliseconds]-$t00)/1000.0}]]
+# Start the next stage of LANE (its list of name command pairs); a lane that is done counts down
+# ::open_lanes.  STREAM: print the output as it comes (else whole, when the stage ends).
+proc next_stage {lane stream} {
+    upvar #0 ::todo_$lane todo
+    if {![llength $todo]} { incr ::open_lanes -1; return }
+    set todo [lassign $todo name cmd]
+    set script [lindex $cmd 1]
+    if {![file exists $script]} {
+        puts "=== $name\nFAIL $name: [file tail $script] does not exist yet"
+        incr ::fail; lappend ::times [list $name 0 missing]
+        after idle [list next_stage $lane $stream]; return
+    }
+    if {$stream} { puts "=== $name" }
+    set log [file join $::root build stage_[regsub -all {[^a-z]+} $name _].log]
+    set lf [open $log w]
+    set ch [open |[list {*}$cmd 2>@1] r]
+    fconfigure $ch -blocking 0 -buffering line
+    fileevent $ch readable [list stage_out $ch $lane $stream $name $lf $log [clock milliseconds]]
+}
+proc stage_out {ch lane stream name lf log t0} {
+    if {[gets $ch line] >= 0} {
+        puts $lf $line
+        if {$stream} { puts $line }
+        return
+    }
+    if {![eof $ch]} return
+    fconfigure $ch -blocking 1
+    set rc [catch {close $ch}]
+    close $lf
+    set fh [open $log]; set txt [read $fh]; close $fh
+    if {!$stream} { puts "=== $name"; puts -nonewline $txt }
+    judge $name $rc $txt
+    lappend ::times [list $name [format %.0f [expr {([clock milliseconds]-$t0)/1000.0}]] [expr {$rc ? "failed" : "ok"}]]
+    next_stage $lane $stream
+}
+set todo_selftests [dict get $lanes selftests]
+set todo_benches [dict get $lanes benches]
+set open_lanes 2
+next_stage selftests 0
+next_stage benches 1
+while {$open_lanes > 0} { vwait open_lanes }
+set todo_after $after
+set open_lanes 1
+next_stage after 1
+while {$open_lanes > 0} { vwait open_lanes }
+
+puts "\n=== stage times (self-tests beside the benches, then the planted faults)"
+foreach t $times { puts [format "  %-24s %6s s  %s" {*}$t] }
+puts [format "  %-24s %6.0f s" total [expr {([clock milliseconds]-$t00)/1000.0}]]
+# the slowest runs: where the time goes (a list that cannot be made is a failure)
+puts ""
+if {[catch {exec tclsh [file join $root flow ci_time.tcl] -slowest -n 10 2>@1} out]} { incr fail; puts "FAIL the slowest runs: $out" } else { puts $out }
 # the figures not yet met, last before the closing line (a malformed list fails)
 puts ""
 if {[catch {exec tclsh [file join $root flow open_list.tcl] 2>@1} out]} { incr fail }

@@ -75,6 +75,9 @@ stub $nong dpkg-query $nodeb
 # ngspice that answers -v with no version in its words (a garbled or foreign build)
 set garbled [tooldir path_garbled_ngspice $others]
 stub $garbled ngspice "#!/bin/sh\necho 'ngspice (development build, no release number)'\n"
+# ngspice 45 built without KLU (its -v lines as the real build prints them, the KLU line left out)
+set noklu [tooldir path_noklu_ngspice $others]
+stub $noklu ngspice "#!/bin/sh\necho '******'\necho '** ngspice-45 : Circuit level simulation program'\necho '** The U. C. Berkeley CAD Group'\n"
 set aptlog [file join $tmp apt.log]
 set stubd [tooldir path_stub_apt $others]
 stub $stubd dpkg-query $nodeb
@@ -110,6 +113,7 @@ foreach {what envargs want} [list \
     "the kit without its I/O SPICE" [list PDK_ROOT=$nokit] "*missing kit file \$PDK_ROOT/$iofile*" \
     "the kit with its I/O SPICE empty" [list PDK_ROOT=$emptyio] "*empty kit file \$PDK_ROOT/$iofile*" \
     "PATH without ngspice"        [list PATH=$nong]       "*tool 'ngspice' not on PATH*" \
+    "an ngspice without KLU"      [list PATH=$noklu]      "*ngspice was not built with the KLU solver*" \
 ] {
     lassign [run_env $envargs $tclsh $setup] c o
     check "flow/setup.tcl fails with $what" [expr {$c != 0 && [string match $want $o]}] "exit $c: $o"
@@ -117,6 +121,22 @@ foreach {what envargs want} [list \
 # the kit copy lacks that one file only: no other kit file is named
 lassign [run_env [list PDK_ROOT=$nokit] $tclsh $setup] c o
 check "the kit copy is missing only the I/O SPICE" [expr {[regexp -all {missing kit file} $o] == 1}] $o
+
+# every run's .spiceinit (flow/common.tcl write_spiceinit): one OpenMP thread and the KLU solver,
+# which a real ngspice run in that folder reports using
+set sdir [file join $tmp spiceinit]
+file mkdir $sdir
+set fh [open [file join $sdir w.tcl] w]; puts $fh "source [list [file join $root flow common.tcl]]\nwrite_spiceinit [list $sdir]"; close $fh
+lassign [exec_rc $tclsh [file join $sdir w.tcl]] c o
+check "write_spiceinit writes .spiceinit" [expr {$c == 0 && [file exists [file join $sdir .spiceinit]]}] "exit $c: $o"
+set fh [open [file join $sdir .spiceinit]]; set si [read $fh]; close $fh
+check "write_spiceinit: one OpenMP thread (set num_threads=1)" [regexp -line {^set num_threads=1$} $si] $si
+check "write_spiceinit: the KLU solver (option klu)" [regexp -line {^option klu$} $si] $si
+set fh [open [file join $sdir r.sp] w]; puts $fh "* klu\nR1 a 0 1k\nI1 0 a 1m\n.op\n.end"; close $fh
+set old [pwd]; cd $sdir
+lassign [exec_rc ngspice -b r.sp] c o
+cd $old
+check "a run in a folder with that .spiceinit uses KLU" [expr {$c == 0 && [string match "*Using KLU as Direct Linear Solver*" $o]}] "exit $c: $o"
 
 # every kit path a deck or script names literally ($PDK_ROOT/sky130A/...) is in the check's list
 lassign [run_env {} $tclsh $setup -list] c listed

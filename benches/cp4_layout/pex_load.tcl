@@ -132,10 +132,10 @@ foreach i $pumps {
 }
 lappend d "echo WALKER_END" ".endc" ".end"
 set fh [open [file join $run devices_map.txt] w]; puts $fh [join $map \n]; close $fh
-file copy -force [file join [file dirname $libfile] spinit] [file join $run .spiceinit]
-set fh [open [file join $run .spiceinit] a]; puts $fh "set num_threads=1"; close $fh   ;# one OpenMP thread per job (flow/common.tcl write_spiceinit)
-cd $run
 source [file join $root flow common.tcl]
+# .spiceinit of every run (flow/common.tcl write_spiceinit: the kit spinit, one OpenMP thread, KLU)
+if {[catch {write_spiceinit $run} err]} { puts "ERROR: cannot write $run/.spiceinit: $err"; exit 1 }
+cd $run
 source [file join $root flow stress.tcl]
 if {[catch {walker::ngrun [join $d \n] $run load WALKER_END} out]} { puts "ERROR: $out"; exit 1 }
 if {[catch {walker::lines $out $expect "extracted cp4" [file join $run load.log]} seen]} { puts "ERROR: $seen"; exit 1 }

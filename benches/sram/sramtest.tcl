@@ -258,10 +258,9 @@ foreach g $groups {
 }
 
 # ---- run (groups in parallel; each writes ngspiceN.log and rcN) in the run directory, with the
-# kit spinit as .spiceinit (as flow/run_bench.tcl does for spice decks)
+# .spiceinit of every run (flow/common.tcl write_spiceinit: the kit spinit, one OpenMP thread, KLU)
 cd $run
-set spinit [file join [file dirname $libfile] spinit]
-if {[file readable $spinit]} { file copy -force $spinit .spiceinit; set fh [open .spiceinit a]; puts $fh "set num_threads=1"; close $fh }   ;# one OpenMP thread per job (flow/common.tcl write_spiceinit)
+if {[catch {write_spiceinit $run} err]} { die "cannot write $run/.spiceinit: $err" }
 for {set i 0} {$i < $gi} {incr i} {
     file delete -force [file join $run rc$i]
     exec sh -c "ngspice -b sram_deck$i.spice > ngspice$i.log 2>&1; echo \$? > rc$i" &

@@ -9,17 +9,22 @@ source [file join $::ROOT flow verdict.tcl]
 # with 2 jobs pinned to 2 cores reached 5.9 us in 30 min (two threads, both running, 460k
 # voluntary context switches); the same deck as one job on one core ran 14.5 us in 572 s.
 # Every run directory therefore gets the kit's spinit plus `set num_threads=1`.
-proc write_spiceinit {dir} {
+# SOLVER: sparse (ngspice's default, Sparse 1.3) or klu.  KLU is used only where it was shown to
+# give the same figures: the 8x8 array's transient decks (benches/sram/sramtest.tcl), whose matrix
+# is the largest of the flow, run in about four fifths of the time with every figure equal to 1e-9
+# (the sram benches of the CI runs on 32d0f08 and 1495291).  It is not used elsewhere: on the pump's
+# node-capacitance bench (cp4_nodecap, an ac analysis) ngspice 45's KLU gives another answer than
+# Sparse at any frequency (sch_c0_ff 0.417 against 0.913 fF at tt_nom_27), and on the wlboost
+# transients its roundoff moved a trim decision (flow/README.md, CI time).
+proc write_spiceinit {dir {solver sparse}} {
+    if {$solver ni {sparse klu}} { error "write_spiceinit: solver must be sparse or klu, not '$solver'" }
     set pdkroot [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : ""}]
     set src [file join $pdkroot sky130A libs.tech combined spinit]
     set fh [open $src]; set t [read $fh]; close $fh
     set fh [open [file join $dir .spiceinit] w]
     puts -nonewline $fh $t
     puts $fh "\n* flow/common.tcl: one OpenMP thread per ngspice (the flow runs one job per core)\nset num_threads=1"
-    # KLU, ngspice's other direct linear solver: the same LU solution as Sparse 1.3 to roundoff (the
-    # 8x8 array's figures agree to the printed digits), in about two thirds of the time on the SRAM
-    # decks, whose matrix is largest (flow/README.md, CI time)
-    puts $fh "* flow/common.tcl: the KLU direct linear solver\noption klu"
+    if {$solver eq "klu"} { puts $fh "* flow/common.tcl: the KLU direct linear solver\noption klu" }
     close $fh
 }
 

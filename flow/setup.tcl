@@ -39,12 +39,12 @@ set problems {}
 foreach tool {ngspice magic netgen klayout tclsh timeout git} {
     if {[auto_execok $tool] eq ""} { lappend problems "tool '$tool' not on PATH" }
 }
-# every run's .spiceinit selects the KLU solver (flow/common.tcl write_spiceinit); an ngspice built
+# the 8x8 array's runs select the KLU solver (flow/common.tcl write_spiceinit klu); an ngspice built
 # without it would fall back to Sparse 1.3 without a word, so the build must say it has KLU
 if {[auto_execok ngspice] ne ""} {
     catch {exec ngspice -v </dev/null 2>@1} ngv
     if {![regexp -line {^\*\* Compiled with KLU Direct Linear Solver} $ngv]} {
-        lappend problems "ngspice was not built with the KLU solver that every run selects (option klu, flow/common.tcl write_spiceinit): its -v printed '[string range [string map {\n { }} [string trim $ngv]] 0 200]'"
+        lappend problems "ngspice was not built with the KLU solver that the 8x8 array's runs select (option klu, flow/common.tcl write_spiceinit): its -v printed '[string range [string map {\n { }} [string trim $ngv]] 0 200]'"
     }
 }
 

@@ -528,8 +528,8 @@ if {[part amux_char]} {
 if {[part cp4_load]} {
     # A stand-in pump (subcircuit on the deck's node names): phi1/phi2 with 50 % gaps g1 (phi1 fall ->
     # phi2 rise) and g2 (phi2 fall -> phi1 rise) in a 10 ns period; vout ramps to 7.9 V (5 uA segment,
-    # to 5.5 us, optionally drifting at its end) then 6.2 V (20 uA, to 8.5 us) with a ripple pulse of
-    # 30 mV from 6 us and an optional spike in the window; xa4 - vout and xb4 - vout in anti-phase,
+    # to 4.0 us, optionally drifting at its end) then 6.2 V (20 uA, to 5.75 us) with a ripple pulse of
+    # 30 mV from 4.5 us and an optional spike in the window; xa4 - vout and xb4 - vout in anti-phase,
     # highs ahi and bhi, lows -0.3 V.
     proc cp4_run {name o} {
         set o [dict merge {g1 0.3 g2 0.5 spike 0 drift 0 ahi 0.10 bhi 0.06} $o]
@@ -537,12 +537,12 @@ if {[part cp4_load]} {
         set T 10e-9
         set h [expr {($T - $g1*1e-9 - $g2*1e-9)/2.0}]
         set td2 [expr {$h + $g1*1e-9}]
-        set base [list 0 0 50e-9 0 2.05e-6 7.9 5.40e-6 7.9 5.5e-6 [expr {7.9 + $drift/$T*0.1e-6}] 5.55e-6 6.2 8.5e-6 6.2]
-        # the spike: on the ripple's high (positive) or low (negative) part of the period 8.48-8.49 us
-        set ts [expr {$spike > 0 ? 8.4825e-6 : 8.4875e-6}]
-        set sp [expr {$spike == 0 ? {0 0 8.5e-6 0} : [list 0 0 {*}[tri $ts $spike 0 1e-9] 8.5e-6 0]}]
+        set base [list 0 0 50e-9 0 2.05e-6 7.9 3.90e-6 7.9 4.0e-6 [expr {7.9 + $drift/$T*0.1e-6}] 4.05e-6 6.2 5.75e-6 6.2]
+        # the spike: on the ripple's high (positive) or low (negative) part of the period 5.73-5.74 us
+        set ts [expr {$spike > 0 ? 5.7325e-6 : 5.7375e-6}]
+        set sp [expr {$spike == 0 ? {0 0 5.75e-6 0} : [list 0 0 {*}[tri $ts $spike 0 1e-9] 5.75e-6 0]}]
         set net "Vdd vdd 0 1.8\nRdd vdd 0 1k\nVen en 0 1.8\nRen en 0 100k\n"
-        append net "Vbase vb0 0 [pwl $base]\nVrip vb1 vb0 pulse(0 0.03 6u 0.1n 0.1n 4.9n 10n)\nVspk vout vb1 [pwl $sp]\n"
+        append net "Vbase vb0 0 [pwl $base]\nVrip vb1 vb0 pulse(0 0.03 4.5u 0.1n 0.1n 4.9n 10n)\nVspk vout vb1 [pwl $sp]\n"
         append net ".subckt syn_s4 vo\nVa xa vo pulse(-0.3 $ahi 0 0.1n 0.1n 4.9n 10n)\nVb xb vo pulse($bhi -0.3 0 0.1n 0.1n 4.9n 10n)\n.ends\n"
         append net ".subckt syn_core vo\nVn1 n1 0 3.2\nVn2 n2 0 4.8\nVn3 n3 0 6.3\nXs4 vo syn_s4\n.ends\n"
         append net ".subckt syn_cp4 vdd vss en vout\nVp1 phi1 0 pulse(0 1.8 0 0.1n 0.1n [expr {$h - 0.1e-9}] 10n)\n"

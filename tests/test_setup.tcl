@@ -122,21 +122,27 @@ foreach {what envargs want} [list \
 lassign [run_env [list PDK_ROOT=$nokit] $tclsh $setup] c o
 check "the kit copy is missing only the I/O SPICE" [expr {[regexp -all {missing kit file} $o] == 1}] $o
 
-# every run's .spiceinit (flow/common.tcl write_spiceinit): one OpenMP thread and the KLU solver,
-# which a real ngspice run in that folder reports using
-set sdir [file join $tmp spiceinit]
-file mkdir $sdir
-set fh [open [file join $sdir w.tcl] w]; puts $fh "source [list [file join $root flow common.tcl]]\nwrite_spiceinit [list $sdir]"; close $fh
-lassign [exec_rc $tclsh [file join $sdir w.tcl]] c o
-check "write_spiceinit writes .spiceinit" [expr {$c == 0 && [file exists [file join $sdir .spiceinit]]}] "exit $c: $o"
-set fh [open [file join $sdir .spiceinit]]; set si [read $fh]; close $fh
-check "write_spiceinit: one OpenMP thread (set num_threads=1)" [regexp -line {^set num_threads=1$} $si] $si
-check "write_spiceinit: the KLU solver (option klu)" [regexp -line {^option klu$} $si] $si
-set fh [open [file join $sdir r.sp] w]; puts $fh "* klu\nR1 a 0 1k\nI1 0 a 1m\n.op\n.end"; close $fh
-set old [pwd]; cd $sdir
-lassign [exec_rc ngspice -b r.sp] c o
-cd $old
-check "a run in a folder with that .spiceinit uses KLU" [expr {$c == 0 && [string match "*Using KLU as Direct Linear Solver*" $o]}] "exit $c: $o"
+# every run's .spiceinit (flow/common.tcl write_spiceinit): one OpenMP thread, Sparse 1.3 unless the
+# run asks for KLU (the 8x8 array's); a real ngspice run in each folder reports the solver it uses
+set fh [open [file join $tmp r.sp] w]; puts $fh "* solver\nR1 a 0 1k\nI1 0 a 1m\n.op\n.end"; close $fh
+foreach {solver line want} {sparse {} "Using SPARSE 1.3 as Direct Linear Solver" klu {option klu} "Using KLU as Direct Linear Solver"} {
+    set sdir [file join $tmp spiceinit_$solver]
+    file mkdir $sdir
+    set fh [open [file join $sdir w.tcl] w]; puts $fh "source [list [file join $root flow common.tcl]]\nwrite_spiceinit [list $sdir] $solver"; close $fh
+    lassign [exec_rc $tclsh [file join $sdir w.tcl]] c o
+    check "write_spiceinit $solver writes .spiceinit" [expr {$c == 0 && [file exists [file join $sdir .spiceinit]]}] "exit $c: $o"
+    set fh [open [file join $sdir .spiceinit]]; set si [read $fh]; close $fh
+    check "write_spiceinit $solver: one OpenMP thread (set num_threads=1)" [regexp -line {^set num_threads=1$} $si] $si
+    check "write_spiceinit $solver: [expr {$line eq {} ? {no option klu} : {option klu}}]" [expr {[regexp -line {^option klu$} $si] == ($line ne {})}] $si
+    file copy -force [file join $tmp r.sp] [file join $sdir r.sp]
+    set old [pwd]; cd $sdir
+    lassign [exec_rc ngspice -b r.sp] c o
+    cd $old
+    check "a run in a folder of write_spiceinit $solver: '$want'" [expr {$c == 0 && [string match "*$want*" $o]}] "exit $c: $o"
+}
+set fh [open [file join $tmp w.tcl] w]; puts $fh "source [list [file join $root flow common.tcl]]\nwrite_spiceinit [list $tmp] nokit"; close $fh
+lassign [exec_rc $tclsh [file join $tmp w.tcl]] c o
+check "write_spiceinit with an unknown solver fails naming it" [expr {$c != 0 && [string match "*solver must be sparse or klu, not 'nokit'*" $o]}] "exit $c: $o"
 
 # every kit path a deck or script names literally ($PDK_ROOT/sky130A/...) is in the check's list
 lassign [run_env {} $tclsh $setup -list] c listed

@@ -133,7 +133,7 @@ foreach i $pumps {
 lappend d "echo WALKER_END" ".endc" ".end"
 set fh [open [file join $run devices_map.txt] w]; puts $fh [join $map \n]; close $fh
 source [file join $root flow common.tcl]
-# .spiceinit of every run (flow/common.tcl write_spiceinit: the kit spinit, one OpenMP thread, KLU)
+# .spiceinit of every run (flow/common.tcl write_spiceinit: the kit spinit, one OpenMP thread)
 if {[catch {write_spiceinit $run} err]} { puts "ERROR: cannot write $run/.spiceinit: $err"; exit 1 }
 cd $run
 source [file join $root flow stress.tcl]

@@ -258,9 +258,10 @@ foreach g $groups {
 }
 
 # ---- run (groups in parallel; each writes ngspiceN.log and rcN) in the run directory, with the
-# .spiceinit of every run (flow/common.tcl write_spiceinit: the kit spinit, one OpenMP thread, KLU)
+# .spiceinit of every run (flow/common.tcl write_spiceinit: the kit spinit, one OpenMP thread, and the
+# KLU solver, which gives this array's transients the same figures in less time)
 cd $run
-if {[catch {write_spiceinit $run} err]} { die "cannot write $run/.spiceinit: $err" }
+if {[catch {write_spiceinit $run klu} err]} { die "cannot write $run/.spiceinit: $err" }
 for {set i 0} {$i < $gi} {incr i} {
     file delete -force [file join $run rc$i]
     exec sh -c "ngspice -b sram_deck$i.spice > ngspice$i.log 2>&1; echo \$? > rc$i" &

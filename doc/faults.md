@@ -114,14 +114,21 @@ table of the next section.
 | LVS against the reference | cp4_ref_* (14), wlb_ref_* (12), amux_ref_* (12), isink_ref_* (13), sram_ref_* (9), tile_ref_* (9) | the block's LVS bench on the clean layout, the reference netlist edited (next section) |
 
 The cp4 schematic rows run the fault form of cp4_load (benches/cp4/cp4_load_fault.inc: enable at
-5 uA to 5.5 us, then 20 uA to 8.5 us, each segment held to the short form's steady-state test); their
-control is the clean short-form result at tt_nom_27 in build/results.  The faulty and clean
-figures below are of `tclsh flow/plant_faults.tcl -only cp4_gate_own,cp4_out_min,cp4_pw_vss` on
-2436baf, and the clean ones are that run's control (cp4_load short form, tt_nom_27, in build/results):
-vout_5u 8.142 V, vout_20u 7.748 V, ripple_20u 14.7 mV, outsw_drop_20u 0.0763 V, max_vgs 1.763 V,
-max_vgd 1.761 V, max_vgb 1.765 V, fosc 91.3 MHz.  The CI run on 94aa4ad (above) gave the same
-vout_5u of cp4_gate_own (7.734 V), outsw_drop_20u of cp4_out_min (0.2672 V) and max_vgb of
-cp4_pw_vss (8.306 V), each caught.
+5 uA to 4.0 us, then 20 uA to 5.75 us, each segment held to the deck's steady-state test; the short
+form runs 11.75 us); their control is the clean short-form result at tt_nom_27 in build/results.
+The fault form is cut to what the three rows' catches read (vout_5u, ripple_20u, outsw_drop_20u,
+vout_20u and the whole-transient max_vgs, max_vgd, max_vgb from enable) while every segment passes
+the steady-state test with about three times its margin: the deck's fosc (50 periods from 4 us) and
+non-overlap (from 4.5 us) need the run past about 4.6 us, and the slowest-settling fault,
+cp4_out_min, ends its 5 uA segment at 0.35 mV and its 20 uA segment at 0.23 mV per period
+(cp4_load fault form, tt_nom_27; the test's limit is 1 mV per period).  The faulty figures below
+are of `tclsh flow/plant_faults.tcl -only cp4_gate_own,cp4_out_min,cp4_pw_vss` with this fault
+form (cp4_load or cp4_stress fault form, tt_nom_27), and the clean ones are that run's control
+(cp4_load short form, tt_nom_27, in build/results): vout_5u 8.142 V, vout_20u 7.748 V, ripple_20u
+14.7 mV, outsw_drop_20u 0.0763 V, max_vgs 1.763 V, max_vgd 1.761 V, max_vgb 1.767 V, fosc 91.3 MHz.
+The CI run on 94aa4ad (above) ran the former fault form (5 uA to 5.5 us, 20 uA to 8.5 us): vout_5u
+of cp4_gate_own 7.734 V, outsw_drop_20u of cp4_out_min 0.2672 V and max_vgb of cp4_pw_vss 8.306 V,
+each caught; the shorter form moves each catching figure by less than 1 %.
 
 ### Brief fault 1: a switch gate on its own branch (`cp4_gate_own`)
 Planted in the netlist: stage 2's switch nfet XNA has its gate on its own branch node xa instead of
@@ -132,9 +139,9 @@ keeps Vout5 above 7.5 V with the fault.  What the fault always does is take the 
 the opposite branch, so its gate is not held to one clock amplitude from its channel: that is
 the gate-oxide overstress the pump's two-branch design exists to avoid, and cp4_vgs/cp4_vgd (the
 whole-transient stress figures of the same cp4_load run) see it.
-Faulty, cp4_load fault form, tt_nom_27: vout_5u 7.734 V (limit min 7.5 V: not caught by Vout;
-clean 8.142 V), ripple_20u 32.3 mV (max 60 mV), max_vgs 2.355 V and max_vgd 2.487 V (limit 1.98 V:
-caught by cp4_vgs and cp4_vgd; clean 1.763 / 1.761 V).
+Faulty, cp4_load fault form, tt_nom_27: vout_5u 7.724 V (limit min 7.5 V: not caught by Vout;
+clean 8.142 V), ripple_20u 32.7 mV (max 60 mV), max_vgs 2.353 V and max_vgd 2.488 V (limit 1.98 V:
+caught by cp4_vgs and cp4_vgd, 0.37 V and 0.51 V past it; clean 1.763 / 1.761 V).
 The catch moves no limit.
 
 ### Brief fault 2: output switch at minimum width (`cp4_out_min`)
@@ -145,7 +152,7 @@ finger (nf 1, no m), so this is the whole switch at minimum width.  Catch:
 `spec:cp4_outsw20 or spec:cp4_vout20`.
 Vout20 cannot see this fault: each output pfet conducts in its half period with its gate on the
 opposite, low pump node (|Vgs| about the clock amplitude, vclk about 1.65 V at tt 1.8 V), so even
-at 0.42/0.15 um it passes 20 uA with about 0.27 V of drop (below), while the specification's frozen
+at 0.42/0.15 um it passes 20 uA with about 0.26 V of drop (below), while the specification's frozen
 Vout20 limit (5.5 V, ours) sits 2.25 V below the clean 7.748 V.  The limit is not moved to make the fault fail.
 The output switch therefore has a row of its own, `cp4_outsw20` (ours, appended to spec/frozen.txt
 with `flow/freeze_spec.tcl -add`; no existing limit moved): the mean drop across the conducting
@@ -155,9 +162,9 @@ stage-4 pfet at 20 uA, budgeted at one stage's load droop Io/(2f(C+Cpar)) = 95 m
 doc/signoff_cp4.md), not a fault-only probe.
 A 0.42 um switch has several times the design's on-resistance and an R·C above the half period, so
 its drop is several times the budget.
-Faulty, cp4_load fault form, tt_nom_27: outsw_drop_20u 0.267 V (limit 0.095 V: caught by
-cp4_outsw20; clean 0.0763 V), vout_20u 7.616 V against 7.748 V clean (limit min 5.5 V: not caught
-by cp4_vout20).  Shrinking the stage-4 nfets as well (the stage's input switches, not
+Faulty, cp4_load fault form, tt_nom_27: outsw_drop_20u 0.265 V (limit 0.095 V: caught by
+cp4_outsw20, 2.8 times the limit; clean 0.0763 V), vout_20u 7.623 V against 7.748 V clean (limit
+min 5.5 V: not caught by cp4_vout20).  Shrinking the stage-4 nfets as well (the stage's input switches, not
 the output switch) would be a different fault.
 
 ### Brief fault 3: p-well strapped to vss (`cp4_pw_vss`, `cp4_pw_vss_lay`)
@@ -165,8 +172,10 @@ Netlist row `cp4_pw_vss`: the body pins of stage 4's switch nfets XNA/XNB go to 
 source `in` (cp_sw and cp_stage_s2 are cloned, so only stage 4 is hit).  Check cp4_stress in the
 fault form at tt_nom_27, catch `spec:cp4_vgb`.  The nfets' gates swing at the stage-4 pump nodes
 (about 6.6 to 8.3 V at tt, 0-5 uA) while their body sits at 0 V, so |Vgb| is several times the
-1.98 V limit; the clean design keeps it at 1.765 V (tt_nom_27), so the control passes.
-Faulty, cp4_stress fault form, tt_nom_27: max_vgb 8.306 V: caught (the control run: 1.765 V).
+1.98 V limit; the clean design keeps it at 1.767 V (cp4_load short form, tt_nom_27), so the
+control passes.
+Faulty, cp4_stress fault form, tt_nom_27: max_vgb 8.301 V: caught, 4.2 times the limit (the control
+run: 1.767 V).
 Layout row `cp4_pw_vss_lay`: in the generated cp_sw.mag both m1 drops from the switch's p-tap ring
 to `in` are erased and the ring is strapped by m2 (two via1) to the vss guard ring; cp4_lvs_stage
 reports no unique match (catch `lvs_match == 0`).

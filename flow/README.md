@@ -36,6 +36,15 @@ A comma list of corner names is also accepted.
 - `stage`: runs are ordered by stage (1 = layout/extraction before 2 = benches that use it).
   A stage is not a flow-wide barrier: a run waits for all unfinished stage-1 runs and for the
   lower-stage runs of its own block and of the tile block (plus any block it READS, flow/run_all.tcl).
+- Start order (flow/run_all.tcl): of the runs that may start, the one with the longest chain of
+  measured costs starts first: its own cost plus the longest chain of the runs that wait for it.
+  A run's cost is its bench's longest CI run in `benches/ci_cost.tsv` (`bench | ci_s`, with
+  `fault:ID` rows for the planted faults), which `make ci-time` writes from a clean-clone CI run
+  on two cores; a bench it does not list costs its row's `slowest_s`. So the tile's fill and fill
+  DRC (a chain of two long runs) start as soon as the tile layout exists, and a long transient
+  never starts last beside an idle core. `run_all.tcl -order` prints the order with each run's cost
+  and chain; `plant_faults.tcl -order` the faults' (a fault's own measured run, else its check
+  bench's cost). The order decides which free run starts next, never what a run waits for.
 - Every bench runs in both forms: a corner set `skip` is refused (`run_all.tcl` stops, the spec
   check fails the row, `tests/test_spec.tcl` fails the table).
 - Each row is checked when a table is read (`load_benches`, flow/common.tcl): `stage` and
@@ -256,6 +265,25 @@ id="ANCHOR">` in it) and `attempts` (at most three `COMMIT:FIGURE`, `;` between)
 written; `make release` (flow/release.tcl) refuses while any line stands without an analysis that
 exists and three attempts whose commits git finds, naming each line that blocks (`-open`: that step
 alone). tests/test_open.tcl holds all of this.
+
+## CI time (`make ci-time`, flow/ci_time.tcl)
+`make test` runs its self-test stages one after another beside the bench stage (two lanes: the
+self-tests' one process would leave a core idle), then the planted faults, which take their
+controls from the benches' results; it prints the stage table and the ten slowest runs (bench runs
+from their result files' `_runtime_s`, planted faults from the fault stage's log). `.ci/run` gives
+`make test` one job a core it may use (`nproc`). The 8x8 array's decks (benches/sram/sramtest.tcl)
+use ngspice's KLU direct solver (`write_spiceinit DIR klu`, flow/common.tcl; `make setup` fails on
+an ngspice built without it): the largest matrices of the flow, every figure equal to 1e-9 against
+Sparse 1.3 in about four fifths of the time. Every other run keeps Sparse 1.3: on the ac analysis
+of cp4_nodecap ngspice 45's KLU gives other capacitances than Sparse at any frequency (sch_c0_ff
+0.417 against 0.913 fF, sch_cnode_ff 12.68 against 12.27 fF at tt_nom_27), and on the wlboost
+transients its roundoff moved the trim code chosen at ss_nom_27 (0 to 1; the CI runs of 32d0f08
+and 1495291). `make ci-time` is a benchmark, not a test: `.ci/run` on a clean clone of HEAD under
+`taskset -c 0,1`, as a fresh machine runs it; it writes `doc/ci_time.md` (commit, cores, the
+machine's cores, wall time, closing line, stage table, the ten slowest runs) and the measured cost
+table `benches/ci_cost.tsv`. No verdict comes from a duration; `tests/test_ci_time.tcl` holds the
+slowest-run list, the stage table, the cost table and both start orders on unequal costs given in
+both orders.
 
 ## Commands
 - `tclsh flow/run_bench.tcl <bench> <corner> ?-form short|full?`

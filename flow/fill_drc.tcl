@@ -2,19 +2,31 @@
 # Magic drc(full) of a filled layout: the fill written by flow/density.tcl (build/density/<cell>/
 # fill_<x>_<y>.gds, one cell per 700 um step, listed in fill.txt) with the drawn cell.
 #   tclsh flow/fill_drc.tcl <block> <cell>
-# For each step: (1) the fill cell alone (fill-to-fill rules), (2) cell <cell>_filled = <cell> +
-# every fill cell, checked over the step's area (fill against the drawn layout).  The drawn cell
-# itself is checked by flow/drc.tcl (tile_drc).  Counts with "drc list count total" (FILLDRC
-# <step> alone|with_cell N), per rule the boxes of "drc listall why" (FILLRULE <step> alone|with_cell
-# N <rule>).  RESULT fill_drc_errors N (sum), RESULT fill_steps N.
+# One Magic session checks everything once, then reads the result per step:
+#  1. every fill cell alone (fill-to-fill rules) and the cells of <cell> (their error planes feed
+#     the interaction check) are marked over their whole area and checked ("drc catchup");
+#  2. cell <cell>_filled = <cell> + every fill cell: placing the cells marks their whole area of
+#     <cell>_filled, and one "drc catchup" checks it (fill against the drawn layout and across
+#     steps).  The drawn cell itself is checked by flow/drc.tcl (tile_drc).
+#  3. per step of fill.txt: (alone) the count of the fill cell's error tiles ("drc list count
+#     total") and the boxes per rule of "drc listall why" over the cell; (with_cell) the error
+#     tiles of <cell>_filled ("drc find", each tile once) that overlap the step's box of fill.txt,
+#     and "drc listall why" over that box.  "box values" returns Magic internal units, as
+#     fill.txt writes them; it reads a bare number as lambda (2 internal units), so the step's
+#     box is set with the suffix i (internal units).
+# Output: FILLDRC <step> alone|with_cell N, FILLRULE <step> alone|with_cell N <rule>, FILLOUTSIDE N
+# (error tiles of <cell>_filled that overlap no step).  RESULT fill_drc_errors N (sum of the
+# counts), RESULT fill_steps N.
 # Each of these is an error (exit 2, ERROR: cause), never a count:
 #  - the fill: no fill.txt, a step it lists without its GDS (or an empty one), a fill_*.gds it does
 #    not list, fill.txt or a step's GDS older than the layout, a line of fill.txt not understood,
 #    fewer or more steps than its STEPS line;
-#  - Magic: a GDS it could not read, a cell not read, an error line, a crash (flow/layout_lib.tcl);
+#  - Magic: a GDS it could not read, a cell not read, an error line, a crash (flow/layout_lib.tcl),
+#    an error tile "drc find" does not return;
 #  - the counts: a step without exactly one "alone" and one "with_cell" count, a count line for a
 #    step not in fill.txt, an empty count or a marker line that does not parse, a non-zero count
-#    with no rule listed, a rule listed for a count of 0 (as flow/drc.tcl holds a cell's count).
+#    with no rule listed, a rule listed for a count of 0 (as flow/drc.tcl holds a cell's count),
+#    no FILLOUTSIDE line or two, an error tile of the filled cell outside every step.
 source [file join [file dirname [info script]] layout_lib.tcl]
 lassign [lf_args $argv 2 "fill_drc.tcl <block> <cell>"] pos opts
 lassign $pos block cell
@@ -26,7 +38,7 @@ set man [file join $ddir fill.txt]
 if {![file exists $man]} { die "no fill in $ddir: no fill.txt (run flow/density.tcl $block $cell first)" }
 if {[file mtime $man] < [file mtime $mag]} { die "$man is older than the layout: run flow/density.tcl again" }
 set fh [open $man]; set mt [read $fh]; close $fh
-set steps {}; set fills {}; set nsteps {}
+set steps {}; set fills {}; set sboxes {}; set nsteps {}
 foreach l [split $mt \n] {
     if {$l eq {}} continue
     if {[regexp {^STEPS (\d+) (\d+)$} $l -> sx sy]} {
@@ -37,7 +49,7 @@ foreach l [split $mt \n] {
         set f [file join $ddir $n.gds]
         if {![file exists $f] || [file size $f] == 0} { die "fill step $f listed in $man is missing or empty (run flow/density.tcl again)" }
         if {[file mtime $f] < [file mtime $mag]} { die "$f is older than the layout: run flow/density.tcl again" }
-        lappend steps $n; lappend fills $f
+        lappend steps $n; lappend fills $f; lappend sboxes [list $n $x1 $y1 $x2 $y2]
     } else {
         die "$man: line not understood: '$l'"
     }
@@ -51,7 +63,7 @@ set paths [list $ldir]
 foreach d [lsort [glob -nocomplain -type d -directory [file join $ldir lib] *]] { lappend paths $d }
 set dir [file join $::BUILD drc fill_$cell]
 file delete -force $dir; file mkdir $dir
-set script [string map [list @PATHS@ $paths @CELL@ $cell @FILLS@ $fills] {
+set script [string map [list @PATHS@ $paths @CELL@ $cell @FILLS@ $fills @STEPS@ $sboxes] {
     foreach p {@PATHS@} { addpath $p }
     drc off
     gds readonly true
@@ -59,32 +71,56 @@ set script [string map [list @PATHS@ $paths @CELL@ $cell @FILLS@ $fills] {
     set names {}
     foreach f {@FILLS@} { gds read $f; lappend names [file rootname [file tail $f]] }
     load @CELL@ -dereference
+    drc style drc(full)
+    # 1. each fill cell alone and the drawn cell's cells, each over its whole area
+    foreach n $names {
+        load $n
+        select top cell
+        drc check
+    }
+    load @CELL@
+    select top cell
+    drc check
+    drc catchup
+    # 2. the filled cell: placing the cells marks their area; the check covers all of it
     cellname create @CELL@_filled
     load @CELL@_filled
     box values 0 0 0 0
     getcell @CELL@ child 0 0 parent 0 0
     foreach n $names { box values 0 0 0 0; getcell $n child 0 0 parent 0 0 }
-    drc style drc(full)
-    foreach n $names {
+    drc catchup
+    # its error tiles, each once
+    select top cell
+    set ntot [drc list count total]
+    set errs {}
+    for {set i 1} {$i <= $ntot} {incr i} {
+        set r [drc list find $i]
+        if {$r eq {} || $r eq {-1} || $r eq {0}} { error "drc find $i of $ntot error tiles of @CELL@_filled found none" }
+        lappend errs [box values]
+    }
+    # 3. per step
+    foreach s {@STEPS@} {
+        lassign $s n sx1 sy1 sx2 sy2
         load $n
         select top cell
-        set bb [box values]
-        drc check
-        drc catchup
         puts "FILLDRC $n alone [drc list count total]"
         foreach {msg boxes} [drc listall why] { puts "FILLRULE $n alone [llength $boxes] $msg" }
         load @CELL@_filled
-        box values {*}$bb
-        drc check
-        drc catchup
-        puts "FILLDRC $n with_cell [drc list count total]"
+        set k 0
+        foreach e $errs {
+            lassign $e ex1 ey1 ex2 ey2
+            if {$ex1 < $sx2 && $ex2 > $sx1 && $ey1 < $sy2 && $ey2 > $sy1} { incr k; set in($e) 1 }
+        }
+        puts "FILLDRC $n with_cell $k"
+        box values ${sx1}i ${sy1}i ${sx2}i ${sy2}i
         foreach {msg boxes} [drc listall why] { puts "FILLRULE $n with_cell [llength $boxes] $msg" }
     }
+    puts "FILLOUTSIDE [expr {[llength $errs] - [array size in]}]"
 }]
 set log [lf_magic $dir $script 3300]
 lf_magic_read $log $dir
 set mlog [file join $dir magic.log]
-set tot 0
+set tot 0; set outside {}
 foreach n $steps { foreach how {alone with_cell} { set K($n,$how) {}; set R($n,$how) 0; set NR($n,$how) 0 } }
 foreach l [split $log \n] {
     if {![regexp {^FILL[A-Z]+( |$)} $l]} continue
@@ -97,10 +133,15 @@ foreach l [split $log \n] {
         if {$b == 0} { die "fill DRC listed rule '$m' of step $n $how with no box (log $mlog)" }
         incr R($n,$how) $b; incr NR($n,$how)
         puts "  $n $how: $b x $m"
+    } elseif {[regexp {^FILLOUTSIDE (\d+)$} $l -> o]} {
+        if {$outside ne {}} { die "fill DRC gave two FILLOUTSIDE lines (log $mlog)" }
+        set outside $o
     } else {
         die "fill DRC line not understood: '$l' (log $mlog)"
     }
 }
+if {$outside eq {}} { die "fill DRC gave no FILLOUTSIDE line: the error tiles of ${cell}_filled were not placed in steps (log $mlog)" }
+if {$outside != 0} { die "fill DRC: $outside error tile(s) of ${cell}_filled overlap no step of $man (log $mlog)" }
 foreach n $steps {
     foreach how {alone with_cell} {
         set k $K($n,$how)

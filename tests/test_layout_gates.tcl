@@ -548,13 +548,14 @@ check "density_cov.rb (real KLayout): coverage per step cell of merged, split an
 lassign [dens {}] c o
 check "fill DRC: the stand-in fill of lg_big is in place" [expr {$c == 0 && [file exists [file join $::BUILD density lg_big fill.txt]]}] "exit $c: $o"
 set ddir [file join $::BUILD density lg_big]
-proc filldrc {pairs} {
+proc filldrc {pairs {outside 0}} {
     set t ""
     foreach s $::steps { foreach how {alone with_cell} {
         set k [expr {[dict exists $pairs $s,$how] ? [dict get $pairs $s,$how] : 0}]
         append t "FILLDRC $s $how $k\n"
         if {$k > 0} { append t "FILLRULE $s $how [expr {2 * $k}] Metal2 spacing < 0.14um (met2.2)\n" }
     } }
+    if {$outside ne "-"} { append t "FILLOUTSIDE $outside\n" }
     return "${t}MAGIC_SCRIPT_DONE\n"
 }
 set fgood [filldrc {}]
@@ -588,6 +589,10 @@ foreach {name text cause} [list \
     "an Error line (a fill GDS not read)"    "Error while reading cell \"fill_1_1\" (byte position 20000): Unexpected EOF.\n$fgood" "Error while reading cell" \
     "'Cannot open' a fill GDS"               "Cannot open fill_1_1.gds.gds, fill_1_1.gds.strm or fill_1_1.gds to read GDS-II stream input.\n$fgood" "Cannot open" \
     "no end marker"                          [string map {MAGIC_SCRIPT_DONE {}} $fgood]                            "magic did not finish" \
+    "no FILLOUTSIDE line"                    [filldrc {} -]                                                        "no FILLOUTSIDE line" \
+    "two FILLOUTSIDE lines"                  "FILLOUTSIDE 0\n$fgood"                                               "two FILLOUTSIDE lines" \
+    "an empty FILLOUTSIDE count"             [filldrc {} {}]                                                       "fill DRC line not understood: 'FILLOUTSIDE '" \
+    "1 error tile of the filled cell outside every step" [filldrc {} 1]                                            "1 error tile(s) of lg_big_filled overlap no step" \
 ] {
     fails "fill DRC, stand-in Magic: $name" $cause [fdrc $text]
 }

@@ -9,7 +9,9 @@
 # Missing results, NaN, Inf, a count below 0 (a row of unit count or runs: verdict::negative), a
 # run error, a result file that does not parse (flow/common.tcl read_result_file), a result of the
 # other form (its `_form` line, flow/run_bench.tcl), a stale
-# result (older than the newest file under cells/, benches/, flow/ but prose), a malformed
+# result (not made from today's inputs on a commit: its `_inputs` hash is not that of the bench's
+# inputs now, flow/inputs.tcl, naming the input that changed; its `_commit` is missing, `none`,
+# `-dirty` or a commit git does not find), a malformed
 # row, an unknown corner, a row or bench set to skip: FAIL with the cause.
 # The open list (spec/open.tsv, verdict::open_read): a corner that fails and is listed there is OPEN
 # and does not fail the run; one that fails and is not listed fails it; a listed corner that this
@@ -77,10 +79,11 @@ foreach o $orows {
     if {![dict exists $spec [dict get $o id]]} { dict set seen $k "item: held by make open" }
 }
 
-# a result older than the newest source of the results (a netlist, deck, generator or flow script
-# changed after the run) is stale: not this design's figure
-lassign [newest_source_of_results] newest_t newest_f
-set newest_rel [string range $newest_f [string length $::ROOT/] end]
+# A result is this design's figure when it was made from today's inputs on a commit: its `_inputs`
+# equals the hash of the bench's inputs now (flow/inputs.tcl), and its `_commit` is a commit git
+# finds, not `-dirty` and not `none`.  Else it is stale, the cause naming the changed input.
+# Today's manifest of each bench, once (an unknown bench or inputs that cannot be hashed: the cause).
+if {[catch {load_benches} benches]} { verdict FAIL benches "bench tables unreadable: $benches"; set benches [dict create] }
 set nchecked 0
 dict for {id r} $spec {
     if {$block ne {} && [dict get $r block] ne $block} continue
@@ -106,10 +109,14 @@ dict for {id r} $spec {
             continue
         }
         set rf [result_file $bench $c]
-        if {[file exists $rf] && [file mtime $rf] < $newest_t} {
-            if {$listed} { dict set seen $k "stale result here (see the row)" }
-            lappend errs "$c: the result of $bench is stale: older than $newest_rel (run it again)"; set ok 0
-            continue
+        if {[file exists $rf] && ![dict exists $d ERROR]} {
+            lassign [inputs::today $benches $bench] tok tm
+            set why [expr {$tok ? [inputs::result_problem $::ROOT $d $rf $tm] : $tm}]
+            if {$why ne ""} {
+                if {$listed} { dict set seen $k "stale result here (see the row)" }
+                lappend errs "$c: the result of $bench is stale: $why"; set ok 0
+                continue
+            }
         }
         # a result of another form (a stale sign-off run in a CI check, a CI run in the sign-off)
         # or of no stated form is not this check's figure, and no line of the open list holds it
@@ -141,18 +148,17 @@ dict for {id r} $spec {
             continue
         }
         set v [dict get $d $meas]
-        lassign [verdict::judge $check $lim $v] good why
+        # one rule with the sign-off report (verdict::cell)
+        lassign [verdict::cell $check $lim $v $listed $lerr] word why
         if {$lerr} {
             dict set seen $k "gives a figure now ($v): write it in the line, or remove the line if met"
-            lappend errs "$c: $v measured but spec/open.tsv lists an error here: update the line"; set ok 0
-        } elseif {$listed} {
-            if {$good} {
-                dict set seen $k "PASSES now ($v): remove this line"
-                lappend errs "$c: $v meets $check $lim but spec/open.tsv lists it: remove the line"; set ok 0
-            } else {
-                dict set seen $k "OPEN ($v here)"; lappend opened "$c $v"
-            }
-        } elseif {!$good} { set ok 0; lappend failed "$c $v" }
+            lappend errs "$c: $why"; set ok 0
+        } elseif {$listed && $word eq "FAIL"} {
+            dict set seen $k "PASSES now ($v): remove this line"
+            lappend errs "$c: $why"; set ok 0
+        } elseif {$word eq "OPEN"} {
+            dict set seen $k "OPEN ($v here)"; lappend opened "$c $v"
+        } elseif {$word eq "FAIL"} { set ok 0; lappend failed "$c $v" }
         lappend vals $v
         if {[verdict::worse $check $lim $v $worst]} { set worst $v; set wc $c }
     }

@@ -3,6 +3,7 @@ set ::ROOT [file normalize [file join [file dirname [info script]] ..]]
 set ::BUILD [file join $::ROOT build]
 source [file join $::ROOT flow corners.tcl]
 source [file join $::ROOT flow verdict.tcl]
+source [file join $::ROOT flow inputs.tcl]
 # The flow starts one simulation per core (-jobs N).  ngspice runs its device models on OpenMP
 # threads (2 here by default; OMP_NUM_THREADS=1 in its environment did not change that): with two
 # jobs on two cores that is four spinning threads on two cores.  Measured for a97b955, before this setting: cp4_load tt
@@ -68,10 +69,12 @@ proc read_table {file} {
     return $rows
 }
 
-# All bench rows from benches/*/benches.tsv (or files given in env FLOW_BENCH_TABLES).
-proc bench_tables {} {
-    if {[info exists ::env(FLOW_BENCH_TABLES)]} { return $::env(FLOW_BENCH_TABLES) }
-    return [lsort [glob -nocomplain [file join $::ROOT benches * benches.tsv]]]
+# All bench rows from benches/*/benches.tsv (or files given in env FLOW_BENCH_TABLES), of the tree
+# at ROOT (default this tree; another root, such as a commit's tree, ignores the environment).
+proc bench_tables {{root {}}} {
+    if {$root eq {} && [info exists ::env(FLOW_BENCH_TABLES)]} { return $::env(FLOW_BENCH_TABLES) }
+    if {$root eq {}} { set root $::ROOT }
+    return [lsort [glob -nocomplain [file join $root benches * benches.tsv]]]
 }
 # spec/<block>.tsv; spec/open.tsv is the list of figures not yet met, not a spec table
 proc spec_tables {{root {}}} {
@@ -89,6 +92,34 @@ proc spec_rows {{root {}}} {
 proc spec_block_known {spec block} {
     set blocks [lsort -unique [lmap r [dict values $spec] {dict get $r block}]]
     if {$block ni $blocks} { error "unknown block '$block' (blocks of the spec rows: [join $blocks {, }])" }
+}
+# The benches the sign-off of BLOCK runs (`make signoff BLOCK=`, flow/run_all.tcl -rows_of): the
+# benches its spec rows name, and every bench of a lower stage in the same benches/<dir>/, or in a
+# folder such a bench reads (benches/reads.tsv, inputs::reads), followed to the end.  SPEC: dict
+# id -> row, BENCHES: load_benches.  Returns dict bench -> why (spec, or needed-by:BENCH).  A row
+# naming no bench of the tables is an error.
+proc block_benches {spec benches block {root {}}} {
+    if {$root eq {}} { set root $::ROOT }
+    set rd [inputs::reads $root]
+    set chosen [dict create]
+    dict for {id r} $spec {
+        if {[dict get $r block] ne $block} continue
+        set b [dict get $r bench]
+        if {![dict exists $benches $b]} { error "spec row $id names bench '$b', which no benches/*/benches.tsv defines" }
+        dict set chosen $b spec
+    }
+    set queue [dict keys $chosen]
+    while {[llength $queue]} {
+        set queue [lassign $queue b]
+        set row [dict get $benches $b]
+        set from [list [file tail [file dirname [dict get $row _file]]]]
+        if {[dict exists $rd $b]} { lappend from {*}[dict get $rd $b] }
+        dict for {b2 r2} $benches {
+            if {[dict exists $chosen $b2] || [file tail [file dirname [dict get $r2 _file]]] ni $from} continue
+            if {[dict get $r2 stage] < [dict get $row stage]} { dict set chosen $b2 "needed-by:$b"; lappend queue $b2 }
+        }
+    }
+    return $chosen
 }
 # spec/frozen.txt (env FLOW_FROZEN_TABLE for the flow's own tests)
 proc frozen_file {} {
@@ -175,9 +206,9 @@ proc bench_row_check {r} {
         error "$at: bench $b: column source: '[dict get $r source]' is not a list of words (a script and its arguments)"
     }
 }
-proc load_benches {} {
+proc load_benches {{root {}}} {
     set all [dict create]
-    foreach t [bench_tables] {
+    foreach t [bench_tables $root] {
         foreach r [read_table $t] {
             bench_row_check $r
             set b [dict get $r bench]
@@ -224,7 +255,8 @@ proc newest_source_of_results {} { newest_file {cells benches flow} {*.md} }
 # The file is strict (flow/run_bench.tcl writes it so): each line is `figure value` with a finite
 # decimal number and nothing after it, `ERROR cause`, `HANG cause`, `_runtime_s seconds`, `_commit`
 # (the commit of the tree the run used: a short hash, `<hash>-dirty` or `none`, kept as written),
-# and last `_form short|full|fault`.  A figure written twice, a token after the value, a value that is not
+# `_inputs` (the hash of the run's inputs, flow/inputs.tcl: 40 hex digits) and last
+# `_form short|full|fault`.  A figure written twice, a token after the value, a value that is not
 # a finite number, a line that does not parse, an unknown `_` key, or no `_form` line (a truncated
 # or empty file) is an ERROR naming file and line, and then the file gives no figure at all (only
 # ERROR, HANG and a valid _form are kept).
@@ -260,6 +292,10 @@ proc read_result_file {f} {
         if {$k eq "_form"} {
             if {$v ni {short full fault}} { lappend bad "$f:$n: _form '$v' is not short, full or fault"; continue }
             dict set d _form $v; dict set d _form_line $n; continue
+        }
+        if {$k eq "_inputs"} {
+            if {![regexp {^[0-9a-f]{40}$} $v]} { lappend bad "$f:$n: _inputs '$v' is not a hash (40 hex digits)"; continue }
+            dict set d _inputs $v; continue
         }
         if {$k eq "_commit"} {
             if {![regexp {^([0-9a-f]{4,40}(-dirty)?|none)$} $v]} { lappend bad "$f:$n: _commit '$v' is not a commit (hash, hash-dirty or none)"; continue }

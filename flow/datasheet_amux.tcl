@@ -2,9 +2,10 @@
 # Generate doc/amux.md and doc/isink.md (use case 4: the analog mux and the load sink) from
 # build/results.  Every figure comes from a result file: the spec rows of spec/tile.tsv with
 # their value at tt_nom_27 and their lowest and highest value over the corners of the bench's
-# set (flow/doc_lib.tcl).  A result that is missing or in error is said so in its cell
-# ("not run: ...", "ERROR: ..."; beside a range, every corner without a figure is named), and a
-# spec row with such a corner has no verdict; both files are written, then the script exits 1
+# set (flow/doc_lib.tcl).  A result that is missing or in error is said so in its cell, with the
+# marker of a cell without a figure (ds::missing: "**MISSING** (not run: ...)", "**MISSING**
+# (ERROR: ...)"; beside a range, every corner without a figure is named), and a spec row with such
+# a corner has no verdict (the marker in its place); both files are written, then the script exits 1
 # naming every such result.  The design text is here, next to the tables it explains.
 #   tclsh flow/datasheet_amux.tcl ?-outdir doc?
 source [file join [file dirname [info script]] common.tcl]
@@ -14,14 +15,11 @@ foreach {k v} $argv {
     switch -- $k { -outdir { set outdir $v } default { die "unknown option $k" } }
 }
 proc g {x} { format %.4g $x }
-# the corners of a span (ds::span) without a figure, for a cell: "; no figure at N corner(s): ..."
-proc badtext {s} {
-    set b [dict get $s bad]
-    expr {$b eq {} ? "" : "; no figure at [llength $b] corner(s): [join $b {, }]"}
-}
+# the corners of a span (ds::span) without a figure, for a cell: "; **MISSING** (no figure at N corner(s): ...)"
+proc badtext {s} { ds::spanmiss $s "; " }
 # "tt_nom_27 | min (corner) | max (corner) | corners": the cells of a span
 proc spancells {s} {
-    if {[dict get $s n] == 0} { return "**no figure**[badtext $s] | | | 0" }
+    if {[dict get $s n] == 0} { return "[ds::spanmiss $s] | | | 0" }
     lassign [dict get $s lo] clo vlo; lassign [dict get $s hi] chi vhi
     set t [expr {[dict get $s nom] eq "" ? "--" : [g [dict get $s nom]]}]
     return "$t | [g $vlo] ($clo) | [g $vhi] ($chi) | [dict get $s n][badtext $s]"
@@ -35,7 +33,7 @@ proc spec_summary {block} {
         if {[dict get $r block] ne $block} continue
         set chk [dict get $r check]; set lim [dict get $r limit]
         set sp [ds::span [dict get $r bench] [dict get $r measure]]
-        set v "**no figure at [llength [dict get $sp bad]] corner(s)**"
+        set v [ds::missing "no verdict: no figure at [llength [dict get $sp bad]] corner(s)"]
         if {[dict get $sp bad] eq {}} {
             lassign [dict get $sp lo] clo vlo; lassign [dict get $sp hi] chi vhi
             # the lowest and the highest value hold the row for every kind (flow/verdict.tcl)

@@ -49,7 +49,7 @@ foreach b {cp4_stress cp4_powerup} {
         }
         if {$lines eq {}} {
             ds::problem "[ds::at $b $c]: no WORST line in build/run/$b/$c/log.txt"
-            append md "- $c: ERROR: no WORST line in build/run/$b/$c/log.txt\n"
+            append md "- $c: [ds::missing "ERROR: no WORST line in build/run/$b/$c/log.txt"]\n"
         }
         foreach l $lines { append md "- $c: `[string range $l 6 end]`\n" }
     }

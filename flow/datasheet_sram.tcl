@@ -174,12 +174,12 @@ if {[file exists $tbl]} {
     }
     if {[llength $rows] < 2} {
         ds::problem "[ds::at sram_mc $mcc]: per-seed table build/run/sram_mc/$mcc/mc_table.tsv has no seed row"
-        lappend M "" "ERROR: the per-seed table has no seed row."
+        lappend M "" "[ds::missing "ERROR: the per-seed table has no seed row"]."
     }
     lappend M "" "Margin = distance of the sampled dout from VDD/2 in the right direction (negative = wrong read)."
 } else {
     ds::problem "[ds::at sram_mc $mcc]: no per-seed table build/run/sram_mc/$mcc/mc_table.tsv"
-    lappend M "not run: no per-seed table build/run/sram_mc/$mcc/mc_table.tsv (bench sram_mc)."
+    lappend M "[ds::missing "not run: no per-seed table build/run/sram_mc/$mcc/mc_table.tsv (bench sram_mc)"]."
 }
 set M [linsert $M 3 [ds::runs]]
 set fh [open [file join $outdir sram_mc.md] w]; puts $fh [join $M \n]; close $fh

@@ -3,7 +3,7 @@
 # build/results.
 # Every number comes from a result file.  A result that is missing or in error is said so in its
 # cell and every corner of the bench's set is a row (flow/doc_lib.tcl); a corner that a plot
-# cannot show is named under the plot.  The file is written, then the script exits 1 naming every
+# cannot show is named under the plot; each with the marker of a cell without a figure (ds::missing).  The file is written, then the script exits 1 naming every
 # such result.
 #   tclsh flow/datasheet_wlboost.tcl ?-out doc/wlboost.md?
 source [file join [file dirname [info script]] common.tcl]
@@ -84,15 +84,18 @@ foreach c [ds::corners wlb_trim] {
     append md "| $c | [ds::fig wlb_trim $c dyn_mV] |\n"
     incr ndyn
 }
-if {$ndyn == 0} { ds::problem "wlb_trim: no <process>_nom_27 corner in its set, so no dyn_mV to show" }
+if {$ndyn == 0} {
+    ds::problem "wlb_trim: no <process>_nom_27 corner in its set, so no dyn_mV to show"
+    append md "| - | [ds::missing "no <process>_nom_27 corner in the set of wlb_trim"] |\n"
+}
 # plot: level vs code per corner
 set series {}; set cols {#1f77b4 #d62728 #2ca02c #9467bd #ff7f0e #8c564b #e377c2}
 set i 0; set left {}
 foreach c [ds::corners wlb_trim] {
     set pts {}; set why {}
     for {set k 0} {$k < 8} {incr k} {
-        set v [ds::fig wlb_trim $c level_code$k ""]
-        if {[is_number $v]} { lappend pts $k $v } elseif {$v ni $why} { lappend why $v }
+        lassign [ds::value wlb_trim $c level_code$k ""] ok v
+        if {$ok} { lappend pts $k $v } elseif {$v ni $why} { lappend why $v }
     }
     if {$why ne {}} { lappend left "$c ([join $why {; }])" }
     if {$pts ne {}} { lappend series [list $c [lindex $cols [expr {$i % [llength $cols]}]] $pts]; incr i }
@@ -100,7 +103,7 @@ foreach c [ds::corners wlb_trim] {
 if {[svgplot [file join $imgdir wlb_trim.svg] "wlboost level versus trim code" "code" "level (V)" $series]} {
     append md "\n!\[level versus code\](img/wlb_trim.svg)\n"
 }
-if {$left ne {}} { append md "\nNot in the plot, or not every code: [join $left {, }].\n" }
+if {$left ne {}} { append md "\nNot in the plot, or not every code: [ds::missing [join $left {, }]].\n" }
 append md "\n## Regulation with the process's code (wlb_reg)\n\n"
 append md "level_V: mean of vboost over 2.2..3 us (wordline switched on at 2 us); err_mV = level - (vdd + 0.4);\n"
 append md "ripple_mV: max - min in that window; tsettle_us: from en (0.2 us) until vboost stays within 40 mV of\n"
@@ -108,15 +111,15 @@ append md "its mean; idd_uA: mean vdd current in the window with the wordline lo
 append md [ds::table wlb_reg {code level_V err_mV ripple_mV tsettle_us idd_uA wl_droop_mV drift_mV}]
 set pts {}; set k 0; set names {}; set left {}; set worst {}; set wv 0
 foreach c [ds::corners wlb_reg] {
-    set v [ds::fig wlb_reg $c err_mV ""]
-    if {![is_number $v]} { lappend left "$c ($v)"; continue }
+    lassign [ds::value wlb_reg $c err_mV ""] ok v
+    if {!$ok} { lappend left "$c ($v)"; continue }
     lappend pts $k $v; lappend names "$k=$c"; incr k
     if {abs($v) >= abs($wv)} { set wv $v; set worst $c }
 }
 if {$pts ne {} && [svgplot [file join $imgdir wlb_err.svg] "level error per corner (limits +-40 mV)" "corner index" "err (mV)" [list [list err #1f77b4 $pts]] {-40 40}]} {
     append md "\n!\[error per corner\](img/wlb_err.svg)\n\nCorner index: [join $names {, }]\n"
 }
-if {$left ne {}} { append md "\nNot in the plot: [join $left {, }].\n" }
+if {$left ne {}} { append md "\nNot in the plot: [ds::missing [join $left {, }]].\n" }
 if {$worst ne {}} {
     append md "\nWorst |err| over the corners with a figure: [format %.1f $wv] mV at $worst[expr {$left ne {} ? " ([llength $left] corner(s) without one, above)" : ""}].\n"
 }

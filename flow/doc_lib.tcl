@@ -2,16 +2,19 @@
 # The datasheet generators' one rule for a result they cannot show, sourced (after common.tcl) by
 # flow/datasheet_*.tcl, flow/hand_analysis.tcl, benches/cp4_layout/report.tcl and
 # flow/signoff_report.tcl:
-#   - every cell that cannot show a figure says why: "not run: no result file <file>" (the bench
-#     has not run at that corner), "ERROR: <cause>" (an ERROR or HANG line of the result, an empty
-#     result file, a figure not in the result or not a finite number);
+#   - every cell that cannot show a figure carries the one marker `**MISSING**` and says why
+#     (ds::missing, the only writer of the marker; `complete` of spec/items.txt reads the marker
+#     alone, verdict::nofigure): "**MISSING** (not run: no result file <file>)" (the bench has not
+#     run at that corner), "**MISSING** (ERROR: <cause>)" (an ERROR or HANG line of the result, an
+#     empty result file, a figure not in the result or not a finite number), "**MISSING** (no
+#     figure at N corner(s): ...)" beside a range; prose of a document never writes the marker;
 #   - a table of a bench over its corners lists every corner of the bench's corner set for the form
 #     its results are of (signoff_corners when one of them is of the full form, else ci_corners,
 #     benches/*/benches.tsv), then every other corner that has a result file: a corner in error or
 #     not run is a row of its own, never left out of a table or a plot;
 #   - a picture (KLayout, flow/gds_png.rb) that cannot be drawn (no GDS, KLayout exits non-zero,
-#     writes no PNG or a file that is not one) says so where the picture would be, and an older
-#     picture is not shown;
+#     writes no PNG or a file that is not one) says so where the picture would be, with the marker,
+#     and an older picture is not shown;
 #   - the generator still writes its file, then exits 1 with one line on stderr naming every
 #     result it shows that is missing or in error (ds::finish).  flow/signoff_report.tcl keeps the
 #     same rule with its own cell words (MISSING, ERROR, NOT THE FULL FORM, STALE, OTHER COMMIT,
@@ -20,13 +23,17 @@
 #     of each result file it shows, each commit with its benches and their corners; a result
 #     without `_commit` is shown as "run commit not recorded" (never dropped, never a crash).
 #   ds::problem WHAT                  record one missing or failed result (each once)
-#   ds::get BENCH CORNER              {1 dict} or {0 cell-text}: the result file, read_result
+#   ds::missing WHY                   the text of a cell without a figure: "**MISSING** (WHY)"
+#   ds::result BENCH CORNER           {1 dict} or {0 why}: the result file, read_result (recorded)
+#   ds::get BENCH CORNER              {1 dict} or {0 cell-text}: the same, the cause as a cell
+#   ds::value BENCH CORNER FIG ?FMT?  {1 figure} or {0 why}: one figure formatted (recorded)
 #   ds::fig BENCH CORNER FIG ?FMT?    the figure formatted, or the cell text why not (recorded)
 #   ds::corners BENCH                 the corners a table of BENCH shows (above)
 #   ds::table BENCH FIGS              markdown table of FIGS over ds::corners BENCH
 #   ds::span BENCH FIG                the figure over ds::corners: dict nom lo hi n corners bad
+#   ds::spanmiss SPAN ?PREFIX?        "" or the cell text of a span's corners without a figure
 #   ds::picture GDS PNG W H           render GDS to PNG; returns "" or the cell text why not
-#   ds::note BENCH CORNER DICT        record the run of a result read (ds::get does it)
+#   ds::note BENCH CORNER DICT        record the run of a result read (ds::result does it)
 #   ds::runs                          the header line naming the runs recorded since the last call
 #   ds::finish WHAT                   exit 1 naming every problem, else return
 namespace eval ds {
@@ -44,10 +51,12 @@ proc ds::problem {what} {
 proc ds::at {bench corner} { return "$bench @ $corner" }
 # A cause in a markdown table cell: a bar would end the cell, a newline the row.
 proc ds::esc {s} { string map {| / \n { }} $s }
+# The text of a cell (or a line, or a picture's place) that cannot show its figure: the marker
+# (verdict::nofigure, which `complete` reads) and why.  Every generator writes such a cell here.
+proc ds::missing {why} { return "$verdict::nofigure ([esc $why])" }
 
-# The result file of a run: {1 dict} when it holds figures, else {0 text} with the text of the cell
-# (the problem is recorded).
-proc ds::get {bench corner} {
+# The result file of a run: {1 dict} when it holds figures, else {0 why} (the problem is recorded).
+proc ds::result {bench corner} {
     set f [result_file $bench $corner]
     if {![file exists $f]} {
         problem "[at $bench $corner]: no result file"
@@ -58,7 +67,7 @@ proc ds::get {bench corner} {
     if {[dict exists $d ERROR]} {
         set e [join [dict get $d ERROR] {; }]
         problem "[at $bench $corner]: ERROR $e"
-        return [list 0 "ERROR: [esc $e]"]
+        return [list 0 "ERROR: $e"]
     }
     if {[lsearch -not -glob [dict keys $d] _*] < 0} {
         problem "[at $bench $corner]: empty result file (no figure)"
@@ -67,17 +76,27 @@ proc ds::get {bench corner} {
     note $bench $corner $d
     list 1 $d
 }
-# One figure of a run, formatted (FMT "" = as written), or the cell text why it cannot be shown.
-proc ds::fig {bench corner fig {fmt %.4g}} {
-    lassign [get $bench $corner] ok d
-    if {!$ok} { return $d }
+# The same with the cause as the text of a cell ({0 "**MISSING** (...)"}).
+proc ds::get {bench corner} {
+    lassign [result $bench $corner] ok d
+    list $ok [expr {$ok ? $d : [missing $d]}]
+}
+# One figure of a run, formatted (FMT "" = as written): {1 figure}, or {0 why} it cannot be shown.
+proc ds::value {bench corner fig {fmt %.4g}} {
+    lassign [result $bench $corner] ok d
+    if {!$ok} { return [list 0 $d] }
     if {![dict exists $d $fig]} {
         set form [expr {[dict exists $d _form] ? " ([dict get $d _form] form)" : ""}]
         problem "[at $bench $corner]: no $fig in the result$form"
-        return "ERROR: no $fig in the result$form"
+        return [list 0 "ERROR: no $fig in the result$form"]
     }
     set v [dict get $d $fig]
-    expr {$fmt eq "" ? $v : [format $fmt $v]}
+    list 1 [expr {$fmt eq "" ? $v : [format $fmt $v]}]
+}
+# One figure of a run, formatted, or the cell text why it cannot be shown (ds::missing).
+proc ds::fig {bench corner fig {fmt %.4g}} {
+    lassign [value $bench $corner $fig $fmt] ok v
+    expr {$ok ? $v : [missing $v]}
 }
 
 # The corners a table of BENCH shows: its corner set for the form of its results (signoff_corners
@@ -108,7 +127,12 @@ proc ds::corners {bench} {
 # Markdown table of a bench's figures over ds::corners: a run without a figure is a row saying why.
 proc ds::table {bench figs} {
     set s "| corner | [join $figs { | }] |\n|---|[string repeat ---| [llength $figs]]\n"
-    foreach c [corners $bench] {
+    set cs [corners $bench]
+    if {$cs eq {}} {
+        problem "$bench: no corner in its set and no result"
+        append s "| - | [missing "no corner in the set of $bench and no result"] |[string repeat { |} [expr {[llength $figs] - 1}]]\n"
+    }
+    foreach c $cs {
         lassign [get $bench $c] ok d
         if {!$ok} { append s "| $c | $d |[string repeat { |} [expr {[llength $figs] - 1}]]\n"; continue }
         append s "| $c | [join [lmap f $figs { fig $bench $c $f }] { | }] |\n"
@@ -120,9 +144,14 @@ proc ds::table {bench figs} {
 # n (corners with a figure), corners (those corners), bad (list of "corner: why" for the others).
 proc ds::span {bench fig} {
     set vals {}; set nom ""; set bad {}
-    foreach c [corners $bench] {
-        set v [fig $bench $c $fig ""]
-        if {![is_number $v]} { lappend bad "$c: $v"; continue }
+    set cs [corners $bench]
+    if {$cs eq {}} {
+        problem "$bench: no corner in its set and no result"
+        set bad [list "no corner: no corner in the set of $bench and no result"]
+    }
+    foreach c $cs {
+        lassign [value $bench $c $fig ""] ok v
+        if {!$ok} { lappend bad "$c: $v"; continue }
         lappend vals [list $c $v]
         if {$c eq "tt_nom_27"} { set nom $v }
     }
@@ -130,15 +159,23 @@ proc ds::span {bench fig} {
     dict create nom $nom lo [lindex $s 0] hi [lindex $s end] n [llength $vals] \
         corners [lmap x $vals {lindex $x 0}] bad $bad
 }
+# The cell text of the corners of a span (ds::span) without a figure: "" when every corner has one,
+# else PREFIX and "**MISSING** (no figure at N corner(s): corner: why, ...)".
+proc ds::spanmiss {span {prefix ""}} {
+    set b [dict get $span bad]
+    if {$b eq {}} { return "" }
+    return "$prefix[missing "no figure at [llength $b] corner(s): [join $b {, }]"]"
+}
 
 # Render a GDS top cell to PNG with KLayout (flow/gds_png.rb).  The picture is drawn to a new file
-# and replaces PNG only when KLayout exits 0 and the new file is a PNG; returns "" or the text why not.
+# and replaces PNG only when KLayout exits 0 and the new file is a PNG; returns "" or the text why
+# not (ds::missing).
 proc ds::picture {gds png w h} {
     set what "picture [file tail $png]"
     if {![file exists $gds]} {
         set rel [file join build [string range $gds [string length $::BUILD/] end]]
         problem "$what: no layout $rel (layout not run)"
-        return "not run: no layout $rel"
+        return [missing "not run: no layout $rel"]
     }
     file mkdir [file dirname $png]
     set tmp "[file rootname $png].new.png"
@@ -157,7 +194,7 @@ proc ds::picture {gds png w h} {
     if {$why ne ""} {
         file delete -force $tmp
         problem "$what: $why"
-        return "ERROR: [esc $why]"
+        return [missing "ERROR: $why"]
     }
     file rename -force $tmp $png
     return ""

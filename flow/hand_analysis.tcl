@@ -4,7 +4,8 @@
 # In the template:  <%= tcl-expression-or-command %> inserts a value,
 #                   <% tcl-script %> runs silently (to set variables for later).
 # A result that is missing or in error (flow/doc_lib.tcl) stops the expression that reads it:
-# in its place the file says why ("not run: no result file ...", "ERROR: ..."), and so does an
+# in its place the file says why with the marker of a value without a figure (ds::missing:
+# "**MISSING** (... not run: no result file ...)", "**MISSING** (... ERROR: ...)"), and so does an
 # expression that fails for another cause (a variable an earlier failed block did not set, a
 # template error); the file is written, then the script exits 1 naming every such result.  Under
 # the title, the runs (commits, benches, corners) the figures come from (ds::runs).
@@ -26,8 +27,8 @@ interp create calc
 calc eval [list set ROOT $::ROOT]
 # a figure of a run; an error with the text why not (recorded, flow/doc_lib.tcl)
 proc res {bench corner fig} {
-    set v [ds::fig $bench $corner $fig ""]
-    if {![is_number $v]} { error "$bench @ $corner: $v" }
+    lassign [ds::value $bench $corner $fig ""] ok v
+    if {!$ok} { error "$bench @ $corner: $v" }
     return $v
 }
 proc dev {corner fig} { res devchar $corner $fig }
@@ -116,7 +117,7 @@ while {[regexp -indices -start $pos {<%(=?)([^%]*)%>} $text all kind body]} {
             # a failed result is recorded by res; any other cause is recorded here
             if {$k eq "=" && [regexp {: (not run|ERROR): } $err2]} { set err $err2 }
             if {![regexp {: (not run|ERROR): } $err]} { ds::problem "template '<%$k[string trim $b]%>': $err" }
-            set v "**[ds::esc $err]**"
+            set v [ds::missing $err]
         }
     }
     append result $v

@@ -302,3 +302,148 @@ proc lf_lvs_kind {table s} {
     foreach {re k} $table { if {[regexp $re $s]} { return $k } }
     return {}
 }
+
+# ---- flow/lvs.tcl's per-device pass: every device compared alone
+# netgen's words for `property <class> series|parallel <word>` (netgen 1.5, tclnetgen.c,
+# _netcmp_property: its yes/no table).  netgen takes any unique prefix of one of them as that word
+# ("disabl", "d": disable) and any other word ("nope", "Disable", "o", even the "none" of netgen's
+# own comment on the command) without an error and without effect, printing nothing for either:
+# merging stays as the kit's setup left it.  The flow writes these words whole, and reads back what
+# netgen holds (lf_merge_held).
+set ::lf_merge_on  {on yes true enable allow}
+set ::lf_merge_off {off no false disable prohibit}
+# Check the per-device pass's words WORDS (a dict: series WORD parallel WORD, each once): each must
+# be one of netgen's words that turn merging off, whole.  An error names the word: not one of
+# netgen's words (netgen would ignore it), an abbreviation of one (netgen would take it by prefix),
+# or a word that turns merging on.
+proc lf_merge_words {words} {
+    if {[catch {dict keys $words} keys] || [llength $words] != 4 || [lsort $keys] ne {parallel series}} {
+        error "per-device setup: the merging words must be 'series WORD parallel WORD', not '$words'"
+    }
+    foreach opt {series parallel} {
+        set word [dict get $words $opt]
+        if {$word in $::lf_merge_off} continue
+        if {$word in $::lf_merge_on} { error "per-device setup: 'property <class> $opt $word' turns $opt merging on (the pass compares every device alone)" }
+        set full [lmap w [concat $::lf_merge_off $::lf_merge_on] { expr {$word ne {} && [string first $word $w] == 0 ? $w : [continue]} }]
+        if {[llength $full] == 1} { error "per-device setup: '$word' in 'property <class> $opt $word' abbreviates netgen's word '$full' (netgen takes it by prefix, silently): write netgen's word whole" }
+        error "per-device setup: '$word' in 'property <class> $opt $word' is not one of netgen's words ([join $::lf_merge_off {, }] turn merging off): netgen ignores it without a word and leaves $opt merging as the kit set it"
+    }
+}
+# What netgen holds after the per-device setup, from its log LOG: flow/lvs.tcl's setup prints one
+# line per kit device class of each circuit after setting it,
+#   LVS_DEV_SETUP circuit<1|2> <class> series <word> parallel <word>: holds series <0|1> parallel <0|1>
+# (netgen's own readback: `property <class> series|parallel` gives 1 while merging is on).  An
+# error: such a line not in that form or repeated, words other than WORDS, a class that holds
+# merging on, or a class of NEED1 (circuit 1's device models) or NEED2 (circuit 2's) with no line
+# (its merging never set).  Returns the number of classes set per circuit: {n1 n2}.
+proc lf_merge_held {log words need1 need2} {
+    set sw [dict get $words series]; set pw [dict get $words parallel]
+    set seen {}; set n(1) 0; set n(2) 0
+    foreach l [split [string map [list \r {}] $log] \n] {
+        if {![string match LVS_DEV_SETUP* $l]} continue
+        if {![regexp {^LVS_DEV_SETUP circuit([12]) (\S+) series (\S+) parallel (\S+): holds series ([01]) parallel ([01])$} $l -> k c s p hs hp]} {
+            error "netgen's log: per-device setup line not understood: '$l'"
+        }
+        set key "$k [string tolower $c]"
+        if {$key in $seen} { error "netgen's log: per-device setup of $c (circuit $k) printed twice" }
+        lappend seen $key; incr n($k)
+        if {$s ne $sw || $p ne $pw} { error "netgen's log: per-device setup of $c (circuit $k) with 'series $s parallel $p', not the flow's 'series $sw parallel $pw'" }
+        if {$hs} { error "netgen did not turn series merging off for $c (circuit $k): after 'property -circuit$k $c series $s' it holds series 1" }
+        if {$hp} { error "netgen did not turn parallel merging off for $c (circuit $k): after 'property -circuit$k $c parallel $p' it holds parallel 1" }
+    }
+    foreach k {1 2} need [list $need1 $need2] {
+        foreach m $need {
+            if {"$k [string tolower $m]" ni $seen} { error "netgen's log shows no per-device setup of $m (circuit $k): its merging was never set off" }
+        }
+    }
+    return [list $n(1) $n(2)]
+}
+# The devices of cell TOP in the netlist TEXT (Magic's ext2spice lvs output, or a flattened
+# reference), through its hierarchy: each subcircuit call of a .subckt defined in TEXT counts that
+# cell's devices, each call of a kit device (a sky130_fd_pr__ subcircuit TEXT does not define) one.
+# Returns a dict: count (netgen's number of devices for TOP with no merging) and models (the kit
+# devices used, lower case).  An error: a .subckt not closed, nested or defined twice, a .ends
+# outside one, a dot card other than .subckt, .ends, .end, an element line other than a subcircuit
+# call (the kit's devices are all X calls; an R, C or M line is a device the per-device setup does
+# not cover), a call without a cell, a call of neither a defined cell nor a kit device, a cell that
+# calls itself, or no .subckt TOP.
+proc lf_spice_devices {text top} {
+    set cur {}; set body [dict create]
+    foreach l [split [regsub -all {\n\+} [string map [list \r {}] $text] " "] \n] {
+        set l [string trim $l]
+        if {$l eq {} || [string index $l 0] eq "*"} continue
+        set t [regexp -all -inline {\S+} $l]
+        set w0 [string tolower [lindex $t 0]]
+        if {$w0 eq ".subckt"} {
+            if {$cur ne {}} { error "netlist: .subckt [lindex $t 1] inside .subckt $cur" }
+            set cur [string tolower [lindex $t 1]]
+            if {$cur eq {}} { error "netlist: .subckt without a name" }
+            if {[dict exists $body $cur]} { error "netlist: .subckt $cur defined twice" }
+            dict set body $cur {}
+        } elseif {$w0 eq ".ends"} {
+            if {$cur eq {}} { error "netlist: .ends outside a .subckt" }
+            set cur {}
+        } elseif {$w0 eq ".end"} {
+        } elseif {[string index $w0 0] eq "."} {
+            error "netlist: card not understood: '$l'"
+        } elseif {$cur eq {}} {
+            error "netlist: a line outside any .subckt: '$l'"
+        } elseif {[string index $w0 0] ne "x"} {
+            error "netlist: element line not understood (kit devices are subcircuit calls X...): '$l'"
+        } else {
+            set args [lmap a [lrange $t 1 end] { expr {[string first = $a] >= 0 ? [continue] : $a} }]
+            if {[llength $args] < 2} { error "netlist: subcircuit call without nodes and a cell: '$l'" }
+            dict lappend body $cur [string tolower [lindex $args end]]
+        }
+    }
+    if {$cur ne {}} { error "netlist: .subckt $cur not closed by .ends" }
+    set top [string tolower $top]
+    if {![dict exists $body $top]} { error "netlist: no .subckt $top" }
+    set models {}
+    set count [lf_spice_count $body $top {} models]
+    return [dict create count $count models [lsort -unique $models]]
+}
+# lf_spice_devices' count of cell C (PATH: the cells calling it; the kit devices met are added to
+# the caller's list MODELSVAR).
+proc lf_spice_count {body c path modelsvar} {
+    upvar 1 $modelsvar models
+    if {$c in $path} { error "netlist: .subckt $c calls itself ([join [concat $path $c] { -> }])" }
+    set n 0
+    foreach callee [dict get $body $c] {
+        if {[dict exists $body $callee]} {
+            incr n [lf_spice_count $body $callee [concat $path $c] models]
+        } elseif {[string match sky130_fd_pr__* $callee]} {
+            incr n; lappend models $callee
+        } else { error "netlist: .subckt $c calls $callee, neither a .subckt of the netlist nor a kit device" }
+    }
+    return $n
+}
+# The top cell's device counts in a netgen report REP (the per-device pass's): the last "Subcircuit
+# summary:" must name TOP on both sides; its table (a rule "---|---", rows "circuit 1 |circuit 2",
+# a closing rule) must hold exactly one row "Number of devices: N |Number of devices: M" (netgen adds
+# " **Mismatch**" to both when they differ).  Returns {N M} (circuit 1, the layout; circuit 2, the
+# reference).  An error: no summary of TOP, the table garbled or not closed, the row missing,
+# repeated or not in that form.
+proc lf_lvs_devices {rep top} {
+    set lines [split [string trimright [string map [list \r {}] $rep] \n] \n]
+    set si [lindex [lsearch -all -exact $lines "Subcircuit summary:"] end]
+    if {$si eq {}} { error "netgen's per-device report has no 'Subcircuit summary:': no device count of the top cell $top" }
+    if {![regexp {^Circuit 1: (\S+)\s*\|Circuit 2: (\S+)\s*$} [lindex $lines $si+1] -> c1 c2]
+        || ![string equal -nocase $c1 $top] || ![string equal -nocase $c2 $top]} {
+        error "netgen's per-device report: the last 'Subcircuit summary:' is not of the top cell $top: '[lindex $lines $si+1]'"
+    }
+    if {![regexp {^-+\|-+$} [lindex $lines $si+2]]} { error "netgen's per-device report: the top cell's summary is garbled at '[lindex $lines $si+2]'" }
+    set rows {}; set closed 0
+    for {set k [expr {$si + 3}]} {$k < [llength $lines]} {incr k} {
+        set l [lindex $lines $k]
+        if {[regexp {^-+$} $l]} { set closed 1; break }
+        if {![regexp {^[^|]*\|[^|]*$} $l]} { error "netgen's per-device report: the top cell's summary is garbled at '$l'" }
+        lappend rows $l
+    }
+    if {!$closed} { error "netgen's per-device report: the top cell's summary does not end" }
+    set dl [lsearch -all -inline -regexp $rows {Number of devices}]
+    if {[llength $dl] != 1} { error "netgen's per-device report: [llength $dl] 'Number of devices' rows in the top cell's summary (one expected)" }
+    set re {^Number of devices: (\d+)(?: \*\*Mismatch\*\*)?\s*\|Number of devices: (\d+)(?: \*\*Mismatch\*\*)?\s*$}
+    if {![regexp $re [lindex $dl 0] -> n1 n2]} { error "netgen's per-device report: device count row not understood: '[lindex $dl 0]'" }
+    return [list [scan $n1 %d] [scan $n2 %d]]
+}

@@ -49,18 +49,22 @@
 # The control: before the edits the clean design's figure must NOT be caught.  It is the check
 # bench's result in the main build/results when that is fresh and of the control's form: its _form
 # is short (the control is defined in the short form, whatever BENCH/FORM the check runs), it has
-# no ERROR or HANG line, and it is newer than every file under cells/, benches/, flow/, spec/ and
-# tests/cases/faults/ of the tree (what git tracks there and anything else lying there; the same
-# second is not newer).  Otherwise (and with -control always, or a catch that reads the log) the
+# no ERROR or HANG line, and it was made from today's inputs on a commit (its `_inputs` the hash of
+# the bench's inputs in the tree now, flow/inputs.tcl; its `_commit` a commit git finds, not -dirty,
+# not none: main_control).  Otherwise (and with -control always, or a catch that reads the log) the
 # check runs in the copy before the edits; the table's "clean (...)" says which, and why.  A prep, control or check run that
 # does not end within its hang guard (HANG, flow/run_bench.tcl) makes the fault HANG: a machine
 # error, neither caught nor escaped, and a failure.
 # Jobs: FLOW_JOBS (default 2) or -jobs N, a positive integer (templates and faults alike).
 # Prints: fault | where | check | verdict | figure or message | seconds, then the pending rows with
 #   their notes, "hang: N ..." when a fault hung, "pending: N ..." when a row is pending,
-#   "passes rows: ..." when the table has any, and "faults: N caught, N escaped" (caught includes
-#   the passes rows that passed; escaped the errors, hangs, pending and REJECTED rows) and exits 1
-#   unless every active row is caught, every passes row passes and none is pending.
+#   "passes rows: ..." when the table has any, "fault rows: N run, N pending (listed, not run), of
+#   N rows in TABLE" (the rows run and listed against the table's), and "faults: N caught, N escaped"
+#   (caught includes the passes rows that passed; escaped the errors, hangs, pending and REJECTED
+#   rows: every row run or listed is counted once) and exits 1 unless every active row is caught,
+#   every passes row passes and none is pending.  A table with no fault rows (a header alone) is an
+#   ERROR (exit 2) before anything runs: tests/run.tcl holds the closing line's count to the table's
+#   rows, and a count of 0 proves nothing.
 source [file join [file dirname [info script]] common.tcl]   ;# ROOT BUILD read_table die
 set ::SELF [file normalize [info script]]
 
@@ -694,12 +698,10 @@ proc eval_catch {expr d tree corner bench lf} {
     return [list $res [join $txt "; "]]
 }
 
-# The newest source a result of the main build depends on: {mtime file} over every file under
-# cells/, benches/, flow/, spec/ and tests/cases/faults/ of the tree (the planter's own test benches
-# live there), tracked by git or not.
-proc newest_source {} { newest_file {cells benches flow spec tests/cases/faults} }
 # The control's result from the main build, or why it cannot serve (the rule in the header):
-# returns {dict ""} or {"" why}.
+# returns {dict ""} or {"" why}.  It serves when it holds a figure of the short form made from
+# today's inputs on a commit (flow/inputs.tcl: its `_inputs` the hash of the bench's inputs now,
+# its `_commit` a commit git finds, not -dirty, not none).
 proc main_control {bench cdir} {
     set mf [file join $::BUILD results $bench $cdir.res]
     set rel "build/results/$bench/$cdir.res"
@@ -708,8 +710,16 @@ proc main_control {bench cdir} {
     set d [read_result_file $mf]
     if {[dict exists $d ERROR]} { return [list "" "$rel has no figure: [lindex [dict get $d ERROR] 0]"] }
     if {[dict get $d _form] ne "short"} { return [list "" "$rel is of the [dict get $d _form] form, not short"] }
-    lassign [newest_source] m f
-    if {[file mtime $mf] <= $m} { return [list "" "$rel is not newer than [string range $f [string length $::ROOT/] end]"] }
+    # the bench's row in the main tree's tables (the planter points FLOW_BENCH_TABLES at a copy's)
+    set row {}
+    foreach t [tree_tables $::ROOT] {
+        if {[catch {read_table $t} rows]} { return [list "" "bench table [file tail $t]: $rows"] }
+        foreach r $rows { if {[dict exists $r bench] && [dict get $r bench] eq $bench} { set row $r } }
+    }
+    if {$row eq {}} { return [list "" "no bench table of the main tree defines $bench"] }
+    if {[catch {inputs::bench_manifest $::ROOT $bench $row} now]} { return [list "" "the inputs of $bench cannot be hashed: $now"] }
+    set why [inputs::result_problem $::ROOT $d $mf $now]
+    if {$why ne ""} { return [list "" "$rel: $why"] }
     list $d ""
 }
 
@@ -901,6 +911,10 @@ foreach r $rows {
     if {[dict get $r id] in $ids} { die "$table: duplicate fault id [dict get $r id]" }
     lappend ids [dict get $r id]
 }
+# A table with no fault rows (a header alone) would close with "faults: 0 caught, 0 escaped" and
+# show nothing caught: an ERROR, before anything runs.
+set nrows [llength $rows]
+if {!$nrows} { die "$table has no fault rows (a header alone): no fault to plant, nothing shown caught" }
 
 if {$one ne {}} {
     # child mode: run one fault (from its prep template, -from DIR), print one machine line
@@ -1076,6 +1090,9 @@ if {[llength $pending]} {
     }
 }
 set npend [llength $pending]
+# the rows run and listed against the table's: every row of the table unless -only chose some
+set trel [expr {[string first $::ROOT/ [file normalize $table]] == 0 ? [string range [file normalize $table] [string length $::ROOT/] end] : $table}]
+puts "fault rows: [llength $active] run, $npend pending (listed, not run), of $nrows row[expr {$nrows == 1 ? {} : {s}}] in $trel[expr {$only ne {} ? " (-only: [llength $rows] chosen)" : {}}]"
 set tot [format %.1f [expr {([::tcl::clock::milliseconds]-$T0)/1000.0}]]
 puts ""
 puts "fault run: ${tot} s wall, [llength $active] run, [llength $tkeys] prep templates, [llength $pending] pending, $nerr errors, $nhang hang"

@@ -4,8 +4,9 @@
 # Refuses (exit 1, naming the cause) unless, in this order:
 #   1. the open list (spec/open.tsv) holds against spec/ and the items of spec/items.txt on the tree
 #      (verdict::open_hold: what `make open` checks), and every line that stands is shown out of
-#      reach: an analysis whose anchor exists and three attempts, each a commit git finds with the
-#      figure it measured (verdict::open_ready); every line that blocks is named;
+#      reach: an analysis whose anchor exists in a file git tracks, and three attempts on three
+#      distinct commits git finds, each a change under cells/ or benches/ (not a rerun) with a figure
+#      that fails the line's limit (verdict::open_ready); every line that blocks is named;
 #   2. the working tree is clean (the tag names a commit, not what is on disk);
 #   3. the full-form spec check passes on the results in build/ (run `make` first);
 #   4. the hand analysis, the datasheets and the layout section regenerated from those results

@@ -37,35 +37,19 @@ if {[info exists ::env(FLOW_JOBS)]} { set jobs $::env(FLOW_JOBS) }
 if {$form ni {short full}} { die "form must be short or full, not '$form'" }
 if {![string is integer -strict $jobs] || $jobs < 1} { die "jobs must be a positive integer, not '$jobs'" }
 if {[catch {set benches [load_benches]} err]} { die $err }
-# A bench that reads another folder's results or layouts names that folder (benches/<dir>/) here:
-# tile_pump_read holds Vout at cp4_load's level, tile_layout places the block layouts, and
-# sram_pex_pattern simulates the tile's extracted sram8x8.  Its runs wait for that folder's lower
-# stages, and -rows_of takes them along.
-array set READS {tile_pump_read cp4 tile_layout {amux cp4_layout isink sram wlboost} sram_pex_pattern tile}
+# A bench that reads another folder's results or layouts names that folder in benches/reads.tsv
+# (inputs::reads): its runs wait for that folder's lower stages, and -rows_of takes them along.
+if {[catch {inputs::reads $::ROOT} rd]} { die "benches/reads.tsv: $rd" }
+array set READS $rd
 proc bench_dir {row} { file tail [file dirname [dict get $row _file]] }
 
-# -rows_of: bench -> why it runs (a spec row of the block names it, or a bench that needs it)
+# -rows_of: bench -> why it runs (a spec row of the block names it, or a bench that needs it:
+# block_benches, flow/common.tcl, the set the sign-off report's inputs cover)
 set chosen [dict create]
 if {$rows_of ne {}} {
     if {[catch {set spec [spec_rows]} err]} { die $err }
     if {[catch {spec_block_known $spec $rows_of} err]} { die $err }
-    dict for {id r} $spec {
-        if {[dict get $r block] ne $rows_of} continue
-        set b [dict get $r bench]
-        if {![dict exists $benches $b]} { die "spec row $id names bench '$b', which no benches/*/benches.tsv defines" }
-        dict set chosen $b spec
-    }
-    set queue [dict keys $chosen]
-    while {[llength $queue]} {
-        set queue [lassign $queue b]
-        set row [dict get $benches $b]
-        set from [list [bench_dir $row]]
-        if {[info exists READS($b)]} { lappend from {*}$READS($b) }
-        dict for {b2 r2} $benches {
-            if {[dict exists $chosen $b2] || [bench_dir $r2] ni $from} continue
-            if {[dict get $r2 stage] < [dict get $row stage]} { dict set chosen $b2 "needed-by:$b"; lappend queue $b2 }
-        }
-    }
+    if {[catch {block_benches $spec $benches $rows_of} chosen]} { die $chosen }
 }
 
 # Build the job list: {stage bench corner}

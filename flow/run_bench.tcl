@@ -22,7 +22,9 @@
 # _runtime_s (the run's wall time), _commit (the commit of the tree the run used, taken when it
 # starts: run_commit in flow/common.tcl; `<hash>-dirty` with tracked changes under cells/ benches/
 # flow/ spec/, `none` where no commit names the tree, as in the fault planter's copies: never a
-# failure, and never left out of a result with figures) and _form (the form it ran in: a bench
+# failure, and never left out of a result with figures), _inputs (the hash of the run's inputs as
+# it starts, flow/inputs.tcl; their manifest, one `SHA PATH` line each, is written beside the result
+# as <corner>.inputs: a run whose inputs cannot be hashed is an ERROR) and _form (the form it ran in: a bench
 # that reports another's figures, cp4_stress, takes them only from a run of its own form).  Any
 # failure (tool error, non-zero exit, no RESULT line, a NaN, an unresolved placeholder) writes
 # "ERROR <cause>" (and _form) and exits 1.
@@ -50,7 +52,7 @@ set resf [result_file $bench $corner]
 # the run's stamp: the tree as the run starts
 set commit [run_commit]
 file mkdir [file dirname $resf]
-file delete -force $resf
+file delete -force $resf [inputs::manifest_file $resf]
 
 proc fail {cause} {
     global resf bench corner form
@@ -99,6 +101,10 @@ proc nonneg_figures {bench table benches} {
     return $out
 }
 if {[catch {set nonneg [nonneg_figures $bench [dict get $row _file] $benches]} err]} { fail $err }
+# the run's inputs as it starts (flow/inputs.tcl): the manifest beside the result, its hash in it
+if {[catch {set man [inputs::bench_manifest $::ROOT $bench $row]} err]} { fail "the inputs of $bench cannot be hashed: $err" }
+set inhash [inputs::hash $man]
+set fh [open [inputs::manifest_file $resf] w]; puts -nonewline $fh [inputs::text $man]; close $fh
 
 set run [run_dir $bench $corner]
 file delete -force $run
@@ -175,6 +181,6 @@ dict for {k v} $got {
     }
 }
 if {$res eq {}} { fail "no RESULT line in output (log $log)" }
-lappend res "_runtime_s [format %.1f [expr {$ms/1000.0}]]" "_commit $commit" "_form $form"
+lappend res "_runtime_s [format %.1f [expr {$ms/1000.0}]]" "_commit $commit" "_inputs $inhash" "_form $form"
 set fh [open $resf w]; puts $fh [join $res \n]; close $fh
 puts "ok   $bench @ $corner ([format %.1f [expr {$ms/1000.0}]] s)"

@@ -19,13 +19,19 @@
 #   a summary: per row with a limit, the worst corner, value, limit, margin and verdict.
 # A cell whose result is missing, failed (ERROR), not a number, not of the full form (its _form
 # line, flow/run_bench.tcl), older than -since (a result this run did not write), run on another
-# commit than the stamp or without a recorded one (its `_commit` line) says so (the same holds for
+# commit than the stamp or without a recorded one (its `_commit` line), made from other inputs than
+# today's or without a recorded input hash (its `_inputs` line against the bench's inputs now,
+# flow/inputs.tcl, naming the changed input) says so (the same holds for
 # the figure of a comparison bench beside it), and every corner of a row's set is a cell, never
 # left out; the report is written, then the script exits 1 with one line naming every such cell
 # (the rule of every generated document, flow/doc_lib.tcl).  A stamp that names no commit (`none`,
 # not a git checkout) fails the sign-off too.  The status line says "signed off on commit <stamp>"
 # only when every cell has a figure from a run on that commit and no row fails; else "not signed
-# off", with the commit and the counts.  A count below 0 (a row of
+# off", with the commit and the counts.  A cell is judged against the open list by the spec check's
+# rule (verdict::cell): a met corner still listed, or a figure where the list says the run gives
+# none, is FAIL naming the line to correct, and the script exits 1.  The header's `inputs` line is
+# the hash of the block's inputs (inputs::block_manifest): `make open` holds it against today's
+# (verdict.tcl, done-when `signoff`).  A count below 0 (a row of
 # unit count or runs, verdict::negative in flow/verdict.tcl) and a run time below 0 are errors, so
 # named.  An unknown block is an error naming the known ones.
 source [file join [file dirname [info script]] common.tcl]
@@ -57,11 +63,19 @@ if {[catch {spec_block_known $spec $block} err]} { die $err }
 set rows [lmap r [dict values $spec] { expr {[dict get $r block] eq $block ? $r : [continue]} }]
 if {[catch {set orows [verdict::open_read]} err]} { die "open list: $err" }
 set openat [dict create]
-foreach o $orows { dict set openat [list [dict get $o id] [dict get $o corner]] 1 }
+foreach o $orows { dict set openat [list [dict get $o id] [dict get $o corner]] [dict get $o measured] }
+
+# Today's inputs of each bench (inputs::today, flow/inputs.tcl)
+if {[catch {load_benches} benches]} { die "bench tables: $benches" }
+# the block's inputs now: every input of the benches its sign-off runs and its spec rows
+if {[catch {inputs::block_manifest $::ROOT $block} blockman]} { die "the inputs of block $block cannot be hashed: $blockman" }
 
 # the cells without a figure: "row @ corner (bench): why"
 set bad {}
 set tally [dict create met 0 reported 0 open 0 fail 0 nofig 0]
+# the cells whose line of the open list is wrong (a met corner still listed, a figure where the line
+# says error): each fails the sign-off, named
+set listed_bad {}
 # One figure of one run: dict with ok (1 = a number), v, text (the cell's words when not ok)
 proc figure {bench corner meas} {
     set f [result_file $bench $corner]
@@ -83,6 +97,15 @@ proc figure {bench corner meas} {
     if {![dict exists $d _commit]} { return [dict create ok 0 text "COMMIT NOT RECORDED (no _commit line)"] }
     if {[dict get $d _commit] ne $::stamp} {
         return [dict create ok 0 text "OTHER COMMIT (run on [dict get $d _commit], the sign-off names $::stamp)"]
+    }
+    # made from today's inputs (flow/inputs.tcl): its _inputs the hash of the bench's inputs now
+    lassign [inputs::today $::benches $bench] tok tm
+    if {!$tok} { return [dict create ok 0 text "INPUTS UNKNOWN ($tm)"] }
+    if {![dict exists $d _inputs]} { return [dict create ok 0 text "INPUTS NOT RECORDED (no _inputs line)"] }
+    if {[dict get $d _inputs] ne [inputs::hash $tm]} {
+        set f [result_file $bench $corner]
+        set ch [expr {[catch {inputs::result_manifest $f} old] ? $old : [inputs::diff_text [inputs::diff $old $tm] 3]}]
+        return [dict create ok 0 text "OTHER INPUTS (changed since the run: $ch)"]
     }
     if {![dict exists $d $meas]} { return [dict create ok 0 text "MISSING ($meas not in the result)"] }
     set v [dict get $d $meas]
@@ -128,11 +151,19 @@ proc cell {r c} {
     set dev [worst_dev $bench $c $meas $v]
     set dev [expr {$dev eq "" ? "" : " `$dev`"}]
     if {$check eq "report"} { dict incr ::tally reported; return [list "[g $v]$dev" PASS $v] }
-    set ok [lindex [verdict::judge $check $lim $v] 0]
+    # one verdict with the spec check (verdict::cell): a met corner still listed fails, naming the line
+    set k [list [dict get $r id] $c]
+    set listed [dict exists $::openat $k]
+    set lerr [expr {$listed && [dict get $::openat $k] eq "error"}]
+    lassign [verdict::cell $check $lim $v $listed $lerr] word why
     set txt "[g $v] / [margin $check $lim $v]$dev"
-    if {$ok} { dict incr ::tally met; return [list $txt PASS $v] }
-    if {[dict exists $::openat [list [dict get $r id] $c]]} { dict incr ::tally open; return [list "**$txt OPEN**" OPEN $v] }
+    if {$word eq "PASS"} { dict incr ::tally met; return [list $txt PASS $v] }
+    if {$word eq "OPEN"} { dict incr ::tally open; return [list "**$txt OPEN**" OPEN $v] }
     dict incr ::tally fail
+    if {$listed} {
+        lappend ::listed_bad "[dict get $r id] @ $c: $why"
+        return [list "**$txt FAIL: [esc $why]**" FAIL $v]
+    }
     list "**$txt FAIL**" FAIL $v
 }
 
@@ -257,16 +288,19 @@ if {$stamp_ok && $bad eq {} && $nfail == 0 && $nopen == 0 && !$dirty} {
     set status "Status: **not signed off** on commit `$stamp`: $nfail failed, $nbad cell(s) or run time(s) without a valid figure from a run on that commit"
     append status [expr {$nopen ? ", $nopen corner(s) open (listed in `spec/open.tsv`)" : ""}]
     append status [expr {$stamp_ok ? "." : "; the stamp names no commit."}]
+    if {$listed_bad ne {}} { append status " Lines of `spec/open.tsv` to correct: [join $listed_bad {; }]." }
 }
 set md "# $block sign-off, full form (generated)\n\n$status\n\n[ds::runs]\n\n"
 append md "Written by `flow/signoff_report.tcl $block` (`make signoff BLOCK=$block`) from the result files in\n"
 append md "`build/results/` and the overstress walker's WORST lines in `build/run/`; do not edit by hand.\n"
 append md "Cells: value / margin in the row's unit (limit side: positive = met by that much), the worst\n"
 append md "device (below `xdut`) for a stress figure; OPEN = not met and listed in `spec/open.tsv`, FAIL = not\n"
-append md "met and not listed; MISSING / ERROR / NOT THE FULL FORM / STALE / OTHER COMMIT / COMMIT NOT RECORDED =\n"
+append md "met and not listed (or met and still listed: remove the line); MISSING / ERROR / NOT THE FULL FORM / STALE /\n"
+append md "OTHER COMMIT / COMMIT NOT RECORDED / OTHER INPUTS / INPUTS NOT RECORDED / INPUTS UNKNOWN =\n"
 append md "no figure from this run.\n\n"
 append md "| | |\n|---|---|\n"
 append md "| commit | `$stamp` |\n"
+append md "| inputs | `[inputs::hash $blockman]` ([dict size $blockman] inputs: the files of its benches, their flow scripts and spec files, and its spec rows; flow/inputs.tcl) |\n"
 append md "| run phase, wall | [expr {$O(-run_s) eq {} ? {not given} : "$O(-run_s) s"}] |\n"
 append md "| jobs / cores | [expr {$O(-jobs) eq {} ? {not given} : $O(-jobs)}] / $ncores |\n"
 append md "| runs with a result | $nruns of [llength $runs]; sum of their run times [format %.0f $tsum] s[expr {$nruns ? ", longest [format %.0f $tmax] s ($tmaxat)" : ""}][expr {$negt eq {} ? "" : "; **ERROR: run time below 0: [join $negt {, }]**"}] |\n"
@@ -276,7 +310,10 @@ append md $body
 file mkdir [file dirname $O(-out)]
 set fh [open $O(-out) w]; puts -nonewline $fh $md; close $fh
 puts "wrote $O(-out): [dict get $tally met] met, [dict get $tally open] open, [dict get $tally fail] failed, [dict get $tally nofig] without a figure"
+if {$listed_bad ne {}} {
+    puts stderr "ERROR: [llength $listed_bad] cell(s) met or with a figure where spec/open.tsv says otherwise (see $O(-out)): [join $listed_bad {; }]"
+}
 if {$bad ne {}} {
     puts stderr "ERROR: [llength $bad] cell(s) or run time(s) without a valid figure from this run (see $O(-out)): [join $bad {; }]"
-    exit 1
 }
+if {$bad ne {} || $listed_bad ne {}} { exit 1 }

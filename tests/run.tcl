@@ -1,5 +1,7 @@
 #!/usr/bin/env tclsh
 # `make test`: every check CI runs, stage by stage, with the time of each stage.
+# The stages are the rows of tests/stages.tsv (lane, name, command, the count line each prints, the
+# least count of cases each must show; read and judged by tests/stage_lib.tcl):
 #   1 flow self-tests (bad inputs)     tests/test_flow.tcl
 #     sign-off self-tests              tests/test_signoff.tcl (make signoff BLOCK=, the report)
 #     machine set-up (bad kit, PATH)   tests/test_setup.tcl
@@ -26,6 +28,11 @@
 #                                      make cpar-loop's fixed point on a copy)
 #     CI time                          tests/test_ci_time.tcl (the slowest runs, the stage table, the cost
 #                                      table, the start order of runs and faults: unequal costs both ways)
+#     stage counts                     tests/test_stage_counts.tcl (this runner's judging on stand-in
+#                                      outputs: every stage at 0, one stage one case short, no count line,
+#                                      a broken stage table; the fault planter on an empty table)
+#     freshness                        tests/test_freshness.tcl (a sign-off of an older design or of another
+#                                      corner set is not done; the list held against the sign-off reports)
 #   4 all benches, short form          flow/run_all.tcl -form short
 #   5 results against the spec         flow/check_spec.tcl -form short
 #   6 fault planter self-test          tests/cases/faults/selftest.tcl (known-bad rows must not count as caught)
@@ -35,6 +42,10 @@
 #   benches (4, on FLOW_JOBS jobs, its output as it comes), then the spec check (5)
 # then the planted faults (7), which take their controls from the benches' results.  No stage reads
 # what another lane writes (the self-tests work on their own copies and result names).
+# Each stage is held to the count of cases of its row: a stage that shows fewer (passed + failed;
+# the spec check's open rows, the benches' runs, the faults' caught + escaped), or prints no count
+# line, fails, naming the count seen and the count required; the planted faults must count every
+# row of faults/faults.tsv.  A stage table that is missing or malformed runs nothing and fails.
 # Prints the stage table (each stage's wall time; the lanes overlap, so the stages add up to more
 # than the total) and the ten slowest runs (flow/ci_time.tcl -slowest: bench runs and planted
 # faults), the open list (spec/open.tsv: spec rows and named items, flow/open_list.tcl, a list that
@@ -42,59 +53,38 @@
 # on any failure.
 set root [file normalize [file join [file dirname [info script]] ..]]
 set jobs [expr {[info exists env(FLOW_JOBS)] ? $env(FLOW_JOBS) : 2}]
-proc t {f} { list tclsh [file join $::root tests $f] }
-set lanes [dict create \
-    selftests [list \
-        "flow self-tests"     [t test_flow.tcl] \
-        "sign-off self-tests" [t test_signoff.tcl] \
-        "machine set-up"      [t test_setup.tcl] \
-        "frozen spec"         [t test_spec.tcl] \
-        "conditions"          [t test_conditions.tcl] \
-        "gates"               [t test_gates.tcl] \
-        "inputs"              [t test_inputs.tcl] \
-        "open list"           [t test_open.tcl] \
-        "layout gates"        [t test_layout_gates.tcl] \
-        "walker checks"       [t test_walker.tcl] \
-        "documents"           [t test_docs_gates.tcl] \
-        "bench reductions"    [t test_bench_reductions.tcl] \
-        "generated files"     [t test_generated.tcl] \
-        "pump sizing"         [t test_sizing.tcl] \
-        "CI time"             [t test_ci_time.tcl] \
-        "fault planter self-test" [list tclsh [file join $root tests cases faults selftest.tcl]] \
-    ] \
-    benches [list \
-        "benches (short)"     [list tclsh [file join $root flow run_all.tcl] -form short -jobs $jobs] \
-        "spec check (short)"  [list tclsh [file join $root flow check_spec.tcl] -form short -report [file join $root build report_short.md]] \
-    ] \
-]
-set after [list "planted faults" [list tclsh [file join $root flow plant_faults.tcl]]]
+source [file join $root tests stage_lib.tcl]   ;# stage::read stage::command stage::judge
 set pass 0; set fail 0; set times {}
 set t00 [clock milliseconds]
 file mkdir [file join $root build]
+# every stage runs in the repo root (the table's paths are relative to it)
+cd $root
 
-# One stage's verdict from its exit code and its log: each checker closes with its own count line.
-proc judge {name rc txt} {
-    global pass fail
-    if {$name eq "benches (short)"} {
-        # the runner counts runs; a failed run counts once here, its figures fail again in the spec check
-        if {$rc} { incr fail } else { incr pass }
-    } elseif {[regexp {(\d+) passed, (\d+) failed\s*$} $txt -> p f] ||
-              [regexp {faults: (\d+) caught, (\d+) escaped\s*$} $txt -> p f]} {
-        incr pass $p; incr fail $f
-        if {$f == 0 && $rc} { incr fail; puts "FAIL $name: exit code non-zero with no failure counted" }
-    } elseif {[regexp {selftest: (PASS|FAIL)} $txt -> v]} {
-        if {$v eq "PASS" && !$rc} { incr pass } else { incr fail }
-    } else { incr fail; puts "FAIL $name: no closing count line" }
+# The stage table; one that cannot be read runs nothing and fails.
+set stable [file join $root tests stages.tsv]
+if {[catch {stage::read $stable $root} stages]} {
+    puts "FAIL the stage table: $stages"
+    puts "0 passed, 1 failed"
+    exit 1
 }
-# Start the next stage of LANE (its list of name command pairs); a lane that is done counts down
+# One stage's verdict from its exit code and its log (stage::judge): its own counts, and a failure
+# when it shows fewer cases than its row of the table requires or no count line.
+proc judge {st rc txt} {
+    set v [stage::judge $st $rc $txt $::root]
+    incr ::pass [dict get $v pass]; incr ::fail [dict get $v fail]
+    foreach n [dict get $v notes] { puts $n }
+}
+# Start the next stage of LANE (its list of stages, rows of the table); a lane that is done counts down
 # ::open_lanes.  STREAM: print the output as it comes (else whole, when the stage ends).
 proc next_stage {lane stream} {
     upvar #0 ::todo_$lane todo
     if {![llength $todo]} { incr ::open_lanes -1; return }
-    set todo [lassign $todo name cmd]
+    set todo [lassign $todo st]
+    set name [dict get $st stage]
+    set cmd [stage::command $st $::root $::jobs]
     set script [lindex $cmd 1]
     if {![file exists $script]} {
-        puts "=== $name\nFAIL $name: [file tail $script] does not exist yet"
+        puts "=== $name\nFAIL $name: [file tail $script] does not exist yet (counted 0 cases, requires at least [dict get $st least])"
         incr ::fail; lappend ::times [list $name 0 missing]
         after idle [list next_stage $lane $stream]; return
     }
@@ -103,9 +93,10 @@ proc next_stage {lane stream} {
     set lf [open $log w]
     set ch [open |[list {*}$cmd 2>@1] r]
     fconfigure $ch -blocking 0 -buffering line
-    fileevent $ch readable [list stage_out $ch $lane $stream $name $lf $log [clock milliseconds]]
+    fileevent $ch readable [list stage_out $ch $lane $stream $st $lf $log [clock milliseconds]]
 }
-proc stage_out {ch lane stream name lf log t0} {
+proc stage_out {ch lane stream st lf log t0} {
+    set name [dict get $st stage]
     if {[gets $ch line] >= 0} {
         puts $lf $line
         if {$stream} { puts $line }
@@ -117,17 +108,15 @@ proc stage_out {ch lane stream name lf log t0} {
     close $lf
     set fh [open $log]; set txt [read $fh]; close $fh
     if {!$stream} { puts "=== $name"; puts -nonewline $txt }
-    judge $name $rc $txt
+    judge $st $rc $txt
     lappend ::times [list $name [format %.0f [expr {([clock milliseconds]-$t0)/1000.0}]] [expr {$rc ? "failed" : "ok"}]]
     next_stage $lane $stream
 }
-set todo_selftests [dict get $lanes selftests]
-set todo_benches [dict get $lanes benches]
+foreach l {selftests benches after} { set todo_$l [lmap st $stages { expr {[dict get $st lane] eq $l ? $st : [continue]} }] }
 set open_lanes 2
 next_stage selftests 0
 next_stage benches 1
 while {$open_lanes > 0} { vwait open_lanes }
-set todo_after $after
 set open_lanes 1
 next_stage after 1
 while {$open_lanes > 0} { vwait open_lanes }

@@ -13,7 +13,9 @@
 #               in spec/ and in the frozen table, are the first ones the row was frozen with
 #   5 extraction the settings flow/pex.tcl runs Magic with are spec/extraction.txt's, which are the
 #               hand analysis's (doc/hand_analysis.md#extraction); every post-layout row names its
-#               extraction and runs only at the pairs of process corner and RC corner the table lists
+#               extraction and runs only at the pairs of process corner and RC corner the table lists;
+#               every bench's column extraction is the RC corner of the extraction its source makes
+#               or reads (`-` for none), and a row's condition that names one names its bench's
 #   6 Cpar      the Cpar written beside the pump sizes (cells/cp4/cp4_sizes.spice) is what the
 #               committed parasitic table gives (which bench cp4_cpar_check holds, in CI, to what CI
 #               extracts), and that check is a row of the spec
@@ -357,6 +359,119 @@ dict for {b br} $benches {
     set rc [expr {[regexp {\-rc\s+(\S+)} $src -> x] ? $x : "typ"}]
     check "bench $b extraction $rc" [dict exists $xt $rc] "runs extraction '$rc', not in spec/extraction.txt"
 }
+# every bench's column extraction (benches/*/benches.tsv, read by `rows BLOCK extracted` of
+# spec/items.txt) is what its source does: the RC corner of the extraction its run makes (flow/pex.tcl
+# BLOCK CELL ?-rc RC?, pex.tcl's default without -rc; or a script that calls flow/pex.tcl) or reads
+# (an extracted netlist build/pex/BLOCK/CELL_pex.spice: the RC corner of the bench that makes it; or
+# the result of a bench that reads one), `-` for a bench that does neither.  What a script reads,
+# and on which words of the bench's source, is the table below, each entry found in the script's
+# code; a script a bench runs whose code names an extraction (pex) and that the table does not
+# hold fails, so a new post-layout script is not left unclassified.
+#   script | the words of the source that select it (- : every run) | makes CELL, reads CELL (a
+#   netlist BLOCK/CELL) or result BENCH
+set xread {
+    benches/cp4_layout/pex_load.tcl   -           reads  cp4/cp4
+    benches/cp4_layout/pex_stress.tcl -           reads  cp4/cp4
+    benches/cp4_layout/ring_lay.tcl   -           reads  cp4/ringosc
+    flow/cpar_feedback.tcl            -           reads  cp4/cp4
+    flow/eq1_check.tcl                {-view lay} result cp4_pex_load
+    benches/sram/sramtest.tcl         {-net tile} reads  tile/sram8x8
+    benches/sram/sramtest.tcl         {-net pex}  reads  sram8x8/sram8x8_array
+    benches/sram/sram_phys.tcl        lvs         makes  sram8x8/sram8x8_array
+}
+# the code lines of a file (a comment names no input): not '#' (Tcl) or '*' (SPICE) first
+proc code_of {f} {
+    if {![file isfile $f]} { return "" }
+    set fh [open $f]; set t [read $fh]; close $fh
+    join [lmap l [split $t \n] {expr {[regexp {^\s*[#*]} $l] ? [continue] : $l}}] \n
+}
+# do the words SEQ stand in this order, one after the other, in the list WORDS?
+proc words_hold {words seq} {
+    set n [llength $seq]
+    for {set i 0} {$i + $n <= [llength $words]} {incr i} { if {[lrange $words $i [expr {$i + $n - 1}]] eq $seq} { return 1 } }
+    return 0
+}
+set pexcode [code_of [file join $root flow pex.tcl]]
+set pexdef [expr {[regexp {dict get \$opts -rc\] : "(\w+)"} $pexcode -> x] ? $x : ""}]
+check "flow/pex.tcl's default RC corner is one of spec/extraction.txt" [dict exists $xt $pexdef] "default '$pexdef' (read from its code), corners [dict keys $xt]"
+# the RC corner of a call of flow/pex.tcl given as its words
+proc pex_rc {words} { expr {[set i [lsearch -exact $words -rc]] >= 0 ? [lindex $words $i+1] : $::pexdef} }
+# each entry of the table found in its script
+foreach {s when kind what} $xread {
+    set code [code_of [file join $root $s]]
+    if {$code eq ""} { check "extraction table: $s" 0 "no script $s (or no code in it)"; continue }
+    lassign [split $what /] xb xc
+    set re [dict get {reads {pex[ /]+@B[ /]+@C_pex\.spice} makes {pex\.tcl[ ]+@B[ ]+@C\y} result {\y@B\y}} $kind]
+    set re [string map [list @B [expr {$kind eq "result" ? $what : $xb}] @C $xc] $re]
+    set ok [regexp $re $code]
+    foreach w [expr {$when eq "-" ? {} : $when}] { if {[string first $w $code] < 0} { set ok 0 } }
+    check "extraction table: $s $kind $what[expr {$when eq {-} ? {} : " on '$when'"}] is in its code" $ok "no /$re/ (or a word of '$when') in the code of $s"
+}
+# what each bench's run does with an extraction: a list of {makes NETLIST RC}, {reads NETLIST}, {result BENCH}
+set does [dict create]
+set scripts [dict create]
+dict for {b br} $benches {
+    set src [dict get $br source]
+    set scr [lindex $src 0]
+    dict lappend scripts $scr $b
+    set acts {}
+    if {$scr eq "flow/pex.tcl"} { lappend acts [list makes [lindex $src 1]/[lindex $src 2] [pex_rc $src]] }
+    foreach w $src { if {[regexp {^build/pex/([^/]+)/(.+)_pex\.spice$} $w -> xb xc]} { lappend acts [list reads $xb/$xc] } }
+    foreach {s when kind what} $xread {
+        if {$s ne $scr || ($when ne "-" && ![words_hold $src $when])} continue
+        if {$kind eq "makes"} {
+            # the RC corner of the script's own call of flow/pex.tcl
+            lassign [split $what /] xb xc
+            set call [lindex [regexp -inline -line "pex\\.tcl\[ \]+$xb\[ \]+$xc\\y.*\$" [code_of [file join $root $s]]] 0]
+            lappend acts [list makes $what [pex_rc [regexp -all -inline {\S+} $call]]]
+        } else { lappend acts [list $kind $what] }
+    }
+    dict set does $b $acts
+}
+# a script whose code names an extraction is pex.tcl itself or in the table
+set known [list flow/pex.tcl]
+foreach {s - - -} $xread { lappend known $s }
+dict for {scr bs} $scripts {
+    if {$scr in $known || ![regexp -nocase {pex} [code_of [file join $root $scr]]]} continue
+    check "extraction: $scr (benches [join $bs {, }]) is classified" 0 "its code names an extraction (pex): say in tests/test_conditions.tcl's table what it reads, on which words of its source"
+}
+# the RC corner a bench's run is on: "" for none; an error for a netlist no bench makes or two corners
+proc run_rc {b {depth 0}} {
+    if {$depth > 10} { error "results read in a loop from $b" }
+    set rcs {}
+    foreach act [dict get $::does $b] {
+        lassign $act kind what rc
+        switch -- $kind {
+            makes { lappend rcs $rc }
+            reads {
+                set mk [lmap {b2 as} $::does {expr {[lsearch -index 1 [lsearch -all -inline -index 0 $as makes] $what] >= 0 ? $b2 : [continue]}}]
+                if {$mk eq {}} { error "it reads build/pex/$what\_pex.spice, which no bench makes" }
+                foreach b2 $mk { lappend rcs [run_rc $b2 [expr {$depth + 1}]] }
+            }
+            result {
+                if {![dict exists $::does $what]} { error "it reads the result of $what, which is no bench" }
+                lappend rcs [run_rc $what [expr {$depth + 1}]]
+            }
+        }
+    }
+    set rcs [lsort -unique [lsearch -all -inline -not -exact $rcs ""]]
+    if {[llength $rcs] > 1} { error "its run is on extractions of [join $rcs { and }]" }
+    return [lindex $rcs 0]
+}
+dict for {b br} $benches {
+    if {![dict exists $br extraction]} { check "bench $b extraction" 0 "[dict get $br _file]: no column extraction (the RC corner of spec/extraction.txt its run makes or reads an extraction at, or -)"; continue }
+    set x [dict get $br extraction]
+    if {[catch {run_rc $b} want]} { check "bench $b extraction" 0 $want; continue }
+    set want [expr {$want eq "" ? "-" : $want}]
+    check "bench $b extraction $x is its source's ($want)" [expr {$x eq $want && ($x eq "-" || [dict exists $xt $x])}] \
+        "[dict get $br _file]:[dict get $br _line]: column extraction '$x', its source [expr {$want eq {-} ? {reads no extraction (-)} : "runs on extraction $want"}]"
+}
+# a row whose condition names its extraction names its bench's
+dict for {id r} $spec {
+    if {![regexp {\yextraction (\w+)} [dict get $r condition] -> rc] || ![dict exists $benches [dict get $r bench]]} continue
+    set x [expr {[dict exists $benches [dict get $r bench] extraction] ? [dict get $benches [dict get $r bench] extraction] : "(none)"}]
+    check "$id: condition's extraction $rc is its bench's" [expr {$x eq $rc}] "condition '[dict get $r condition]', bench [dict get $r bench] has extraction '$x'"
+}
 
 # ---- 6. the Cpar beside the pump sizes ----------------------------------------------------------
 if {[catch {
@@ -463,6 +578,9 @@ if {$mut} {
         pex_no_coupling  [list [list text flow/pex.tcl {extract @COUP@ coupling} {extract no coupling}]] {extract coupling} \
         pex_row_no_rc    [list [list field $S cp4_pex_vout20 condition extracted]] {names its extraction} \
         pex_row_ff_only  [list [list field spec/extraction.txt typ processes {tt ss}]] {not signed off with extraction typ} \
+        xcol_pex_dash    [list [list field benches/cp4_layout/benches.tsv cp4_pex_load extraction -]] {bench cp4_pex_load extraction - is its source's (typ)} \
+        xcol_sch_typ     [list [list field benches/amux/benches.tsv amux_char extraction typ]] {bench amux_char extraction typ is its source's (-)} \
+        xsrc_sch_netlist [list [list field benches/wlboost/benches.tsv wlb_pex_reg source {benches/wlboost/wlb.tcl reg cells/wlboost/wlboost.spice {{LIBFILE}} {{LIBSEC}} {{VDD}} {{TEMP}} {{NSEED}}}]] {bench wlb_pex_reg extraction typ is its source's (-)} \
         cpar_header      [list [list text cells/cp4/cp4_sizes.spice {lay 23.4/} {lay 12.4/}]] {Cpar lay stage 1} \
         cpar_check_off   [list [list field $S cp4_cpar_table limit 0.05]] {cp4_cpar_table} \
         guard_below_5x   [list [list field benches/cp4/benches.tsv cp4_load timeout_s 6000]] {bench cp4_load hang guard} \

@@ -8,14 +8,15 @@
 # the rule is flow/doc_lib.tcl's):
 #   - a full set of good results (tests/cases/docs_gates/results.tsv at every corner of each
 #     bench's ci set, WORST lines, the Monte Carlo table, layouts, a stand-in KLayout that draws a
-#     PNG) gives exit 0 and documents without "not run:" or "ERROR:";
+#     PNG) gives exit 0 and documents without the marker of a cell without a figure (`**MISSING**`,
+#     flow/doc_lib.tcl ds::missing), each complete by the `complete` word of spec/items.txt;
 #   - the run stamp (flow/doc_lib.tcl ds::runs): each document's header names the commit of its
 #     results (`_commit`) and no wall-clock date; a result of a second commit is named beside the
 #     first, each with its benches; a result without `_commit` is "run commit not recorded" (the
 #     generator still exits 0);
 #   - no result files, an ERROR line, an empty result file, one corner's file removed, a figure
 #     removed from a result: each must exit non-zero, name that result on the closing line and
-#     say why in the document;
+#     say why in the document beside the marker, which `complete` then finds (not complete);
 #   - a picture (flow/datasheet_sram.tcl, benches/cp4_layout/report.tcl) whose KLayout crashes,
 #     writes no PNG or a file that is not a PNG, or whose GDS is missing: each must fail naming it;
 #   - cp4: a stress run without WORST lines; sram: no per-seed Monte Carlo table; a result of the
@@ -109,6 +110,12 @@ proc gen {cmd {kl klayout_png}} {
     exec_rc env PATH=$path tclsh [file join $::S [lindex $cmd 0]] {*}[lrange $cmd 1 end]
 }
 proc texts {outs} { join [lmap f $outs {expr {[file exists $f] ? [slurp $f] : ""}}] \n }
+# the `complete` word of spec/items.txt (flow/verdict.tcl) on each document written: 1, 0 or none
+proc completes {outs} {
+    lmap f $outs { expr {[file exists $f] ? [lindex [verdict::done_when "complete [string range $f [string length $::S/] end]" {} $::S] 0] : "none"} }
+}
+# the marker of a cell without a figure, then (on the same line) the cause RE
+proc marked {re} { return "[regsub -all {[*()]} $verdict::nofigure {\\&}] \\(\[^\n\]*$re" }
 
 # ------------------------------------------------------------ the generators
 # name | command (script of the tree, arguments) | files it writes | a result it shows {bench corner figure}
@@ -127,21 +134,22 @@ foreach {name cmd outs shown} $gens {
     set at "$gb @ $gc"
     lay_good
     lassign [gen $cmd] c o
-    set gap [lmap f $outs {expr {[file exists $f] && ![regexp {not run:|ERROR:} [slurp $f]] ? [continue] : [file tail $f]}}]
+    set gap [lmap f $outs {expr {[file exists $f] && [string first $verdict::nofigure [slurp $f]] < 0 && ![regexp {not run:|ERROR:} [slurp $f]] ? [continue] : [file tail $f]}}]
     check "$name: a full set of good results gives exit 0 and documents without a gap" \
         [expr {$c == 0 && $gap eq {}}] "exit $c, documents missing or with a gap: $gap\n$o"
+    check "$name: its documents are complete (the complete word, control)" [expr {[lsort -unique [completes $outs]] eq {1}}] "complete: [completes $outs]"
     # what is done | a regexp the closing line must match | a regexp the document must match
     foreach {what setup named infile} [list \
         "no result files"                   {file delete -force [file join $::SB results]} \
-            "\\m$at: no result file" "not run: no result file build/results/$gb/" \
+            "\\m$at: no result file" [marked "not run: no result file build/results/$gb/"] \
         "an ERROR line in a result"          {res_write $gb $gc "ERROR $planted\n_form short\n"} \
-            "\\m$at: ERROR [regsub -all {[()]} $planted {\\&}]" "ERROR: [regsub -all {[()]} $planted {\\&}]" \
+            "\\m$at: ERROR [regsub -all {[()]} $planted {\\&}]" [marked "ERROR: [regsub -all {[()]} $planted {\\&}]"] \
         "an empty result file"               {res_write $gb $gc ""} \
-            "\\m$at: (empty result file|ERROR )" "ERROR: " \
+            "\\m$at: (empty result file|ERROR )" [marked "ERROR: "] \
         "one corner's result file removed"   {file delete [resfile $gb $gc]} \
-            "\\m$at: no result file" "not run: no result file build/results/$gb/[file tail [resfile $gb $gc]]" \
+            "\\m$at: no result file" [marked "not run: no result file build/results/$gb/[file tail [resfile $gb $gc]]"] \
         "a figure removed from a result"     {spit [resfile $gb $gc] [regsub "(^|\n)$gf \[^\n\]*" [slurp [resfile $gb $gc]] ""]} \
-            "\\m$at: no $gf in the result" "ERROR: no $gf in the result" \
+            "\\m$at: no $gf in the result" [marked "ERROR: no $gf in the result"] \
     ] {
         lay_good
         eval $setup
@@ -149,6 +157,7 @@ foreach {name cmd outs shown} $gens {
         check "$name: $what fails, naming $at" \
             [expr {$c != 0 && [regexp $named $o] && [regexp $infile [texts $outs]]}] \
             "exit $c; want /$named/ in the output and /$infile/ in the document:\n$o"
+        check "$name: $what: a document is not complete (the complete word)" [expr {0 in [completes $outs]}] "complete: [completes $outs]"
     }
 }
 
@@ -194,6 +203,7 @@ foreach {name cmd outs pic} [list \
         klayout_text  "KLayout writes a file that is not a PNG" {KLayout's output \S+ is not a PNG} {ERROR: KLayout's output \S+ is not a PNG}
         no_gds        "the layout has no GDS"                   {no layout build/layout/}      {not run: no layout build/layout/}
     } {
+        set infile [marked $infile]
         lay_good
         if {$kl eq "no_gds"} { file delete -force [file join $::SB layout]; set kl klayout_png }
         lassign [gen $cmd $kl] c o
@@ -208,22 +218,22 @@ foreach {name cmd outs pic} [list \
 foreach {what cmd setup named doc infile} [list \
     "cp4: a stress run whose log has no WORST line" [list flow/datasheet_cp4.tcl -out $OUT/cp4.md] \
         {file delete [file join $::SB run cp4_stress tt_nom_27 log.txt]} \
-        "cp4_stress @ tt_nom_27: no WORST line" $OUT/cp4.md "- tt_nom_27: ERROR: no WORST line" \
+        "cp4_stress @ tt_nom_27: no WORST line" $OUT/cp4.md "- tt_nom_27: $verdict::nofigure (ERROR: no WORST line" \
     "cp4: a full-form result (the table asks for every sign-off corner: cp4_load's set is full)" [list flow/datasheet_cp4.tcl -out $OUT/cp4.md] \
         {res_write cp4_load tt_nom_27 [string map {"_form short" "_form full"} [slurp [resfile cp4_load tt_nom_27]]]} \
-        "cp4_load @ tt_min_27: no result file" $OUT/cp4.md "| tt_min_27 | not run: no result file" \
+        "cp4_load @ tt_min_27: no result file" $OUT/cp4.md "| tt_min_27 | $verdict::nofigure (not run: no result file" \
     "sram: no per-seed Monte Carlo table" [list flow/datasheet_sram.tcl -outdir $OUT] \
         {file delete [file join $::SB run sram_mc ss_mm_nom_27 mc_table.tsv]} \
-        "sram_mc @ ss_mm_nom_27: no per-seed table" $OUT/sram_mc.md "not run: no per-seed table" \
+        "sram_mc @ ss_mm_nom_27: no per-seed table" $OUT/sram_mc.md "$verdict::nofigure (not run: no per-seed table" \
     "wlboost: a corner in error (named under the plot it is left out of)" [list flow/datasheet_wlboost.tcl -out $OUT/wlboost.md] \
         {res_write wlb_reg ss_min_125 "ERROR $::planted\n_form short\n"} \
-        "wlb_reg @ ss_min_125: ERROR" $OUT/wlboost.md "Not in the plot: ss_min_125 (ERROR: $planted)" \
+        "wlb_reg @ ss_min_125: ERROR" $OUT/wlboost.md "Not in the plot: $verdict::nofigure (ss_min_125 (ERROR: $planted))" \
 ] {
     lay_good
     eval $setup
     lassign [gen $cmd] c o
-    check "$what fails, naming it" [expr {$c != 0 && [string first $named $o] >= 0 && [string first $infile [texts $doc]] >= 0}] \
-        "exit $c; want '$named' in the output and '$infile' in [file tail $doc]:\n$o"
+    check "$what fails, naming it" [expr {$c != 0 && [string first $named $o] >= 0 && [string first $infile [texts $doc]] >= 0 && [completes $doc] eq {0}}] \
+        "exit $c; want '$named' in the output and '$infile' in [file tail $doc], which is not complete ([completes $doc]):\n$o"
 }
 
 # ------------------------------------------------------------ least, greatest and worst over corners
@@ -354,10 +364,16 @@ set sres [dict create]
 foreach r $rows {
     foreach c [corners::set_of [dict get $r signoff_corners]] { dict lappend sres [list [dict get $r bench] $c] [dict get $r measure] }
 }
+# the hash of a bench's inputs in the scratch tree (flow/inputs.tcl), as a run there records it
+set Sbenches [load_benches $S]
+proc ins_of {b} {
+    inputs::forget
+    return "_inputs [inputs::hash [inputs::bench_manifest $::S $b [dict get $::Sbenches $b]]]\n"
+}
 proc lay_signoff {} {
     file delete -force [file join $::SB results] [file join $::SB run] $::OUT
     dict for {k ms} $::sres {
-        res_write {*}$k "[join [lmap m [lsort -unique $ms] {list $m 1}] \n]\n_runtime_s 1\n_commit 1111111\n_form full\n"
+        res_write {*}$k "[join [lmap m [lsort -unique $ms] {list $m 1}] \n]\n_runtime_s 1\n_commit 1111111\n[ins_of [lindex $k 0]]_form full\n"
     }
 }
 set r0 [lindex [lmap r $rows {expr {[dict get $r bench] eq "amux_char" ? $r : [continue]}}] 0]
@@ -375,6 +391,8 @@ foreach {what setup cellword} [list \
     "a short-form result"      {res_write amux_char tt_nom_27 [string map {"_form full" "_form short"} [slurp [resfile amux_char tt_nom_27]]]} {NOT THE FULL FORM \(run in the short form\)} \
     "a result of another commit" {res_write amux_char tt_nom_27 [string map {"_commit 1111111" "_commit 2222222"} [slurp [resfile amux_char tt_nom_27]]]} {OTHER COMMIT \(run on 2222222, the sign-off names 1111111\)} \
     "a result without _commit" {res_write amux_char tt_nom_27 [regsub -line {^_commit .*\n} [slurp [resfile amux_char tt_nom_27]] {}]} {COMMIT NOT RECORDED \(no _commit line\)} \
+    "a result without _inputs" {res_write amux_char tt_nom_27 [regsub -line {^_inputs .*\n} [slurp [resfile amux_char tt_nom_27]] {}]} {INPUTS NOT RECORDED \(no _inputs line\)} \
+    "a result of other inputs" {res_write amux_char tt_nom_27 [regsub -line {^_inputs .*$} [slurp [resfile amux_char tt_nom_27]] "_inputs [string repeat a 40]"]} {OTHER INPUTS \(changed since the run: } \
 ] {
     lay_signoff
     eval $setup
@@ -386,35 +404,52 @@ foreach {what setup cellword} [list \
 # ------------------------------------------------------------ the fault planter's control
 set probe [file join $S tests cases faults ft_probe.txt]
 set pres [resfile ft_probe -]
-# the probe's number in the copy (written 100 s back) and the main build's control result (its age in s)
-proc control {value text age} {
+# the probe's number in the copy and the main build's control result; @STAMP@ in its text is what a
+# run of this commit in the copy records (`_commit`, `_inputs`: flow/inputs.tcl), taken with the
+# probe's number MADE (the number the control's inputs had)
+set head [exec git -C $::ROOT rev-parse --short HEAD]
+set Sall [dict create]
+foreach t [concat [glob [file join $S benches * benches.tsv]] [list [file join $S tests cases faults benches.tsv]]] {
+    foreach r [read_table $t] { dict set Sall [dict get $r bench] $r }
+}
+proc control {value text {made {}}} {
+    if {$made eq {}} { set made $value }
+    spit $::probe "$made\n"
+    inputs::forget
+    set man [inputs::bench_manifest $::S ft_probe [dict get $::Sall ft_probe]]
+    set st "_commit $::head\n_inputs [inputs::hash $man]\n"
     spit $::probe "$value\n"
-    file mtime $::probe [expr {[clock seconds] - 100}]
     file delete -force [file join $::SB results] [file join $::SB faults]
-    if {$text ne "-"} { res_write ft_probe - $text; file mtime $::pres [expr {[clock seconds] - $age}] }
+    if {$text ne "-"} {
+        res_write ft_probe - [string map [list @STAMP@ $st] $text]
+        # the manifest beside it, as flow/run_bench.tcl writes it
+        if {[string match *@STAMP@* $text]} { spit [inputs::manifest_file $::pres] [inputs::text $man] }
+    }
 }
 set pf [list flow/plant_faults.tcl -table [file join $cases faults_control.tsv] -jobs 1]
-control 0 "x 0\n_runtime_s 0.1\n_form short\n" 0
+control 0 "x 0\n_runtime_s 0.1\n@STAMP@_form short\n"
 lassign [gen $pf -] c o
 check "plant_faults: a fresh short-form control in build/results serves and the fault is caught" \
     [expr {$c == 0 && [regexp -line {^dg_probe .*\| CAUGHT .*clean \(build/results\): x=0$} $o] && [regexp {faults: 1 caught, 0 escaped\s*$} $o]}] "exit $c: $o"
 set rel build/results/ft_probe/na.res
-foreach {what text age why} [list \
-    "of the full form"                       "x 0\n_runtime_s 0.1\n_form full\n"  0  "$rel is of the full form, not short" \
-    "of no recorded form"                    "x 0\n_runtime_s 0.1\n"              0  "$rel has no figure: " \
-    "older than a source (ft_probe.txt)"     "x 0\n_runtime_s 0.1\n_form short\n" 150 "$rel is not newer than tests/cases/faults/ft_probe.txt" \
-    "with an ERROR line"                     "ERROR $planted\n_form short\n"      0  "$rel has no figure: $planted" \
-    "empty"                                  ""                                   0  "$rel " \
-    "missing"                                -                                    0  "no $rel" \
+foreach {what text made why} [list \
+    "of the full form"                       "x 0\n_runtime_s 0.1\n@STAMP@_form full\n"  {}  "$rel is of the full form, not short" \
+    "of no recorded form"                    "x 0\n_runtime_s 0.1\n@STAMP@"              {}  "$rel has no figure: " \
+    "made from other inputs (ft_probe.txt changed since)" "x 0\n_runtime_s 0.1\n@STAMP@_form short\n" 0 "$rel: made from other inputs than today's, changed since the run: tests/cases/faults/ft_probe.txt changed" \
+    "without _inputs"                        "x 0\n_runtime_s 0.1\n_commit $head\n_form short\n" {} "$rel: the result records no input hash" \
+    "of a commit git does not find"          "x 0\n_runtime_s 0.1\n_commit deadbee\n_inputs [string repeat 0 40]\n_form short\n" {} "$rel: the result names commit deadbee, which git does not find" \
+    "with an ERROR line"                     "ERROR $planted\n_form short\n"      {}  "$rel has no figure: $planted" \
+    "empty"                                  ""                                   {}  "$rel " \
+    "missing"                                -                                    {}  "no $rel" \
 ] {
     # the copy's clean design is caught (1.5 > 1): a control taken from build/results would hide it
-    control 1.5 $text $age
+    control 1.5 $text $made
     lassign [gen $pf -] c o
     check "plant_faults: a control result $what does not serve: the control runs in the copy and the run fails" \
         [expr {$c != 0 && [string first "the clean design is caught too (control run \[$why" $o] >= 0
                && [regexp {faults: 0 caught, 1 escaped\s*$} [regsub {child process exited abnormally\s*$} $o {}]]}] "exit $c; want 'control run \[$why': $o"
 }
-control 0 "x 0\n_runtime_s 0.1\n_form short\n" 0
+control 0 "x 0\n_runtime_s 0.1\n@STAMP@_form short\n"
 lassign [gen [list flow/plant_faults.tcl -table [file join $cases faults_pending.tsv] -jobs 1] -] c o
 check "plant_faults: a pending row fails the run, listed with its note and counted as escaped" \
     [expr {$c != 0 && [regexp -line {^dg_probe .*\| CAUGHT } $o] && [regexp -line {^  dg_pending .*no target yet: cell nothing not drawn} $o]

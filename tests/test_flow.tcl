@@ -33,8 +33,8 @@ check "supply max = 1.1 x nominal" [expr {$c == 0 && [regexp {vmid 1\.1} [resfil
 # failure; in a repository of its own its commit, -dirty only for a tracked change in those folders
 set head [exec git -C $root rev-parse --short HEAD]
 set tstamp [expr {[exec git -C $root status --porcelain --untracked-files=no -- cells benches flow spec] eq "" ? $head : "$head-dirty"}]
-check "t_ok's result records the run's commit ($tstamp) just before _form" \
-    [regexp "\n_commit [regsub -all {[-]} $tstamp {\\-}]\n_form short\n\$" [resfile t_ok tt_nom_27]] [resfile t_ok tt_nom_27]
+check "t_ok's result records the run's commit ($tstamp) and the hash of its inputs just before _form" \
+    [regexp "\n_commit [regsub -all {[-]} $tstamp {\\-}]\n_inputs \[0-9a-f\]{40}\n_form short\n\$" [resfile t_ok tt_nom_27]] [resfile t_ok tt_nom_27]
 source [file join $root flow common.tcl]
 set d [read_result t_ok tt_nom_27]
 check "read_result keeps _commit beside the figures" [expr {![dict exists $d ERROR] && [dict get $d _commit] eq $tstamp && [dict get $d vmid] == 1}] $d
@@ -63,7 +63,7 @@ set nogit [file join $root build commit_case nogit]
 copy_case $nogit
 lassign [case_run $nogit] c o r
 check "a copy that is no git checkout: the run passes and records _commit none" \
-    [expr {$c == 0 && [regexp {\n_commit none\n_form short$} $r]}] "exit $c: $o | $r"
+    [expr {$c == 0 && [regexp {\n_commit none\n_inputs [0-9a-f]{40}\n_form short$} $r]}] "exit $c: $o | $r"
 set repo [file join $root build commit_case repo]
 copy_case $repo
 set git [list git -C $repo -c user.name=flow -c user.email=flow@case -c commit.gpgsign=false]
@@ -72,16 +72,16 @@ exec {*}$git add flow tests
 exec {*}$git commit -qm "case repository"
 set rhead [exec {*}$git rev-parse --short HEAD]
 lassign [case_run $repo] c o r
-check "a repository of its own, clean: _commit is its commit ($rhead)" [expr {$c == 0 && [regexp "\n_commit $rhead\n_form short\$" $r]}] "exit $c: $o | $r"
+check "a repository of its own, clean: _commit is its commit ($rhead)" [expr {$c == 0 && [regexp "\n_commit $rhead\n_inputs \[0-9a-f\]{40}\n_form short\$" $r]}] "exit $c: $o | $r"
 set fh [open [file join $repo flow README.md] a]; puts $fh "a tracked change"; close $fh
 lassign [case_run $repo] c o r
-check "a repository of its own, a tracked file under flow/ changed: _commit $rhead-dirty" [expr {$c == 0 && [regexp "\n_commit $rhead-dirty\n_form short\$" $r]}] "exit $c: $o | $r"
+check "a repository of its own, a tracked file under flow/ changed: _commit $rhead-dirty" [expr {$c == 0 && [regexp "\n_commit $rhead-dirty\n_inputs \[0-9a-f\]{40}\n_form short\$" $r]}] "exit $c: $o | $r"
 exec {*}$git checkout -q -- flow/README.md
 set fh [open [file join $repo flow untracked.txt] w]; puts $fh "not tracked"; close $fh
 set fh [open [file join $repo tests cases flow frozen_one.txt] a]; puts $fh "# a tracked change outside cells/ benches/ flow/ spec/"; close $fh
 lassign [case_run $repo] c o r
 check "a repository of its own, an untracked file under flow/ and a change under tests/: _commit $rhead (not dirty)" \
-    [expr {$c == 0 && [regexp "\n_commit $rhead\n_form short\$" $r]}] "exit $c: $o | $r"
+    [expr {$c == 0 && [regexp "\n_commit $rhead\n_inputs \[0-9a-f\]{40}\n_form short\$" $r]}] "exit $c: $o | $r"
 file delete -force [file join $root build commit_case]
 
 # 1b. a figure just past a round limit keeps every digit on the real ngspice (flow/ngprint.tcl:
@@ -189,6 +189,16 @@ check "unknown form 'bogus' fails" [expr {$c != 0 && [string match "*form must b
 
 # 3. the spec checker: one good table passes, each bad one fails with its cause
 run $rb t_ok tt_nom_27; run $rb t_ok tt_max_27; run $rb t_nan tt_nom_27; run $rb t_inf tt_nom_27
+# In a checkout with changes not committed the runs record `<hash>-dirty`, which the spec check
+# holds stale (tests/test_inputs.tcl, case 1); these cases test the spec check's other causes, so
+# the stamp is written as a run on a clean checkout of this commit records it (the input hash is
+# the run's own).
+foreach {b c} {t_ok tt_nom_27 t_ok tt_max_27 t_nan tt_nom_27 t_inf tt_nom_27} {
+    set f [result_file $b $c]
+    if {![file exists $f]} continue
+    set fh [open $f]; set t [read $fh]; close $fh
+    set fh [open $f w]; puts -nonewline $fh [regsub -line {^(_commit [0-9a-f]+)-dirty$} $t {\1}]; close $fh
+}
 foreach {tbl want cause} {
     spec_ok.tsv             0 {1 passed, 0 failed}
     spec_violated.tsv       1 {FAIL s_fail}

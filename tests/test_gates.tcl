@@ -63,7 +63,8 @@ proc row {id k l {cil -}  {ci nom} {so nom}} {
 # a result file as flow/run_bench.tcl writes it: the text, then the form it ran in (an empty text
 # stays an empty file)
 proc result {id text {corner tt_nom_27} {form short}} {
-    spit [result_file $id $corner] [expr {$text eq "" ? "" : "${text}_form $form\n"}]
+    case_bench [file join $::dir benches] $id
+    spit [result_file $id $corner] [expr {$text eq "" ? "" : "${text}[stamp $id]_form $form\n"}]
 }
 proc frozen_of {n} {
     set t "id | check | limit | brief | reason\n"
@@ -257,7 +258,15 @@ foreach f [concat [glob [file join $::ROOT flow *.tcl]] [glob -nocomplain [file 
     if {[regexp -line {(>=|<=|==)\s*\$lim\y} $t m]} { lappend copies "[file tail $f]: $m" }
 }
 check "limits are judged only in flow/verdict.tcl" [expr {$copies eq {}}] [join $copies {; }]
-foreach f {check_spec.tcl plant_faults.tcl datasheet_amux.tcl} {
+# the spec check and the sign-off report judge a cell against the open list by one rule
+# (verdict::cell, which calls verdict::judge)
+set fh [open [file join $::ROOT flow verdict.tcl]]; set vt [read $fh]; close $fh
+check "verdict::cell judges with verdict::judge" [regexp {proc verdict::cell [^\n]*\n[^\n]*\[judge } $vt] "verdict::cell does not call judge first"
+foreach f {check_spec.tcl signoff_report.tcl} {
+    set fh [open [file join $::ROOT flow $f]]; set t [read $fh]; close $fh
+    check "$f judges a cell with verdict::cell" [string match *verdict::cell* $t] "no call of verdict::cell"
+}
+foreach f {plant_faults.tcl datasheet_amux.tcl} {
     set fh [open [file join $::ROOT flow $f]]; set t [read $fh]; close $fh
     check "$f judges with verdict::judge" [string match *verdict::judge* $t] "no call of verdict::judge"
 }

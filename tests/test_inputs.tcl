@@ -8,7 +8,9 @@
 #                     reserved name, a tool that crashes on a signal or exits non-zero after a figure,
 #                     a control command ngspice refused (setseed 0: a seed drawn from the clock)
 #   3 spec check      flow/check_spec.tcl: results of the other form or of none, garbled or stale
-#                     results, the spec, open and frozen tables removed or garbled
+#                     results (another, dirty, unknown or no commit; no or another input hash; a spec
+#                     file or flow script the run read changed since), the spec, open and frozen
+#                     tables removed or garbled
 #   4 verdict         flow/verdict.tcl: an empty value or limit, a value with a token after it
 #   5 open list       flow/open_list.tcl (make open, the end of make test): the list removed, emptied,
 #                     truncated, a field added, an item line left out; the items table (spec/items.txt)
@@ -73,7 +75,14 @@ set env(FLOW_BENCH_TABLES) [file join $cases benches.tsv]
 set rb [file join $::ROOT flow run_bench.tcl]
 proc resf {b c} { set f [result_file $b $c]; if {![file exists $f]} { return "" }; set fh [open $f]; set t [read $fh]; close $fh; return $t }
 lassign [exec_rc tclsh $rb ti_ok tt_nom_27] c o
-check "run_bench: a figure printed once is taken" [expr {$c == 0 && [regexp {^x 0\.5\S*\n_runtime_s \S+\n_commit \S+\n_form short\n$} [resf ti_ok tt_nom_27]]}] "exit $c: $o | [resf ti_ok tt_nom_27]"
+check "run_bench: a figure printed once is taken" [expr {$c == 0 && [regexp {^x 0\.5\S*\n_runtime_s \S+\n_commit \S+\n_inputs [0-9a-f]{40}\n_form short\n$} [resf ti_ok tt_nom_27]]}] "exit $c: $o | [resf ti_ok tt_nom_27]"
+# the run records the hash of its inputs and writes their manifest beside the result (flow/inputs.tcl)
+set mf [inputs::manifest_file [result_file ti_ok tt_nom_27]]
+set man [expr {[file exists $mf] ? [inputs::parse [inputs::slurp $mf] $mf] : {}}]
+regexp -line {^_inputs (\S+)$} [resf ti_ok tt_nom_27] -> ih
+check "run_bench: the manifest beside the result hashes to its _inputs and lists the deck, the bench's row and run_bench.tcl" \
+    [expr {$man ne {} && [info exists ih] && [inputs::hash $man] eq $ih && [dict exists $man flow/run_bench.tcl] && [dict exists $man flow/common.tcl]
+           && [llength [lsearch -all -glob [dict keys $man] *benches.tsv:ti_ok]] == 1}] "manifest [dict keys $man]"
 foreach {b corner want} {
     ti_twice tt_nom_27 {figure x reported twice}
     ti_token tt_nom_27 {RESULT line does not parse}
@@ -104,6 +113,10 @@ proc cs_env {{spec spec.tsv} {open open.tsv} {frozen frozen.txt}} {
     set ::env(FLOW_FROZEN_TABLE) [file join $::dir $frozen]
 }
 cs_env
+# the case bench ti_a in a table of its own; a result written here carries what a run records
+# (`_commit`, `_inputs`: tests/lib.tcl stamp) unless the case removes it
+case_bench [file join $dir benches] ti_a
+set st [stamp ti_a]
 foreach {what text form want} {
     "a good short result, short check"     "x 1.90\n_form short\n"                    short 0
     "a good full result, full check"       "x 1.90\n_form full\n"                     full  0
@@ -120,17 +133,68 @@ foreach {what text form want} {
 } {
     set f [result_file ti_a tt_nom_27]
     file delete -force $f
-    if {$text ne "-"} { spit $f $text }
+    if {$text ne "-"} { spit $f [expr {[string match *_form* $text] ? [string map [list "_form" "${st}_form"] $text] : $text}] }
     lassign [exec_rc tclsh $cs -form $form] c o
     set v [expr {$want ? "FAIL" : "PASS"}]
     check "check_spec: $what -> $v" [expr {$c == $want && [regexp -line "^$v\\s+ti_a\\s" $o]}] "exit $c: $o"
 }
-# a result older than the sources of the results (a netlist, deck or flow script changed since)
-spit [result_file ti_a tt_nom_27] "x 1.90\n_form short\n"
-file mtime [result_file ti_a tt_nom_27] 0
-lassign [exec_rc tclsh $cs -form short] c o
-check "check_spec: a stale result (older than the newest source) -> FAIL" [expr {$c == 1 && [regexp -line {^FAIL\s+ti_a\s.*is stale: older than (cells|benches|flow)/} $o]}] "exit $c: $o"
-spit [result_file ti_a tt_nom_27] "x 1.90\n_form short\n"
+# Case 1 of issue 36: a result from another commit, a dirty or unknown one, or none, or made from
+# other inputs, is stale: FAIL naming the cause (a file time says nothing: a result made from
+# today's inputs passes whatever its time, the control)
+set head [head_commit]
+regexp -line {^_inputs (\S+)$} $st -> ih
+set bad_ih [string map {0 1 1 2 2 3 3 4 4 5 5 6 6 7 7 8 8 9 9 a a b b c c d d e e f f 0} $ih]
+foreach {what stampl want words} [list \
+    "made from today's inputs on this commit, its file dated 1970 (control)" "_commit $head\n_inputs $ih\n" 0 {} \
+    "_commit deadbee (a commit git does not find)"   "_commit deadbee\n_inputs $ih\n"         1 {names commit deadbee, which git does not find} \
+    "_commit 0000000-dirty"                          "_commit 0000000-dirty\n_inputs $ih\n"   1 {tree with changes not committed} \
+    "_commit $head-dirty"                            "_commit $head-dirty\n_inputs $ih\n"     1 {tree with changes not committed} \
+    "_commit none"                                   "_commit none\n_inputs $ih\n"            1 {no git checkout} \
+    "no _commit line"                                "_inputs $ih\n"                          1 {names no commit} \
+    "no _inputs line"                                "_commit $head\n"                        1 {records no input hash} \
+    "an _inputs of other inputs"                     "_commit $head\n_inputs $bad_ih\n"       1 {made from other inputs} \
+] {
+    spit [result_file ti_a tt_nom_27] "x 1.90\n${stampl}_form short\n"
+    file mtime [result_file ti_a tt_nom_27] 0
+    lassign [exec_rc tclsh $cs -form short] c o
+    set v [expr {$want ? "FAIL" : "PASS"}]
+    check "check_spec (issue 36, case 1): $what -> $v" [expr {$c == $want && [regexp -line "^$v\\s+ti_a\\s" $o] && ($words eq {} || [string match "*is stale: *$words*" $o])}] "exit $c: $o"
+}
+# Case 2 of issue 36: a spec file a run reads is one of its inputs.  In a copy of flow/ and spec/
+# (inside this checkout, so git finds its commits), a case bench runs flow/pex.tcl, which reads
+# spec/extraction.txt (extraction_table): its result passes; touched, the file is the same input and
+# the result still passes; with a line added it is another input, and the result is stale, naming
+# spec/extraction.txt; a changed flow/pex.tcl is named likewise.
+set tree [file join $dir tree]
+file mkdir $tree
+foreach d {flow spec} { file copy [file join $::ROOT $d] [file join $tree $d] }
+spit [file join $tree benches case benches.tsv] "bench | kind | source | vnom | stage | timeout_s | ci_corners | signoff_corners\nti_pex | tcl | flow/pex.tcl -rc typ | - | 2 | 60 | nom | nom\n"
+spit [file join $tree case spec.tsv] "${hdr}ti_px | ti | case figure | - | ti_pex | x | max | 1.98 | - | ours | V | - | tt_nom_27 | tt_nom_27\n"
+spit [file join $tree case open.tsv] $ohdr
+spit [file join $tree case frozen.txt] "id | check | limit | brief | reason\nti_px | max | 1.98 | ours | -\n"
+set tenv [list FLOW_SPEC_TABLES=[file join $tree case spec.tsv] FLOW_OPEN_TABLE=[file join $tree case open.tsv] \
+              FLOW_FROZEN_TABLE=[file join $tree case frozen.txt] FLOW_BENCH_TABLES=[file join $tree benches case benches.tsv]]
+set prow [lindex [read_table [file join $tree benches case benches.tsv]] 0]
+set pman [inputs::bench_manifest $tree ti_pex $prow]
+check "the inputs of a bench that runs flow/pex.tcl hold spec/extraction.txt and flow/pex.tcl" \
+    [expr {[dict exists $pman spec/extraction.txt] && [dict exists $pman flow/pex.tcl]}] "manifest [dict keys $pman]"
+set pres [file join $tree build results ti_pex tt_nom_27.res]
+spit $pres "x 1.90\n_commit $head\n_inputs [inputs::hash $pman]\n_form short\n"
+spit [inputs::manifest_file $pres] [inputs::text $pman]
+set xt [file join $tree spec extraction.txt]; set xtext [inputs::slurp $xt]
+set pt [file join $tree flow pex.tcl]; set ptext [inputs::slurp $pt]
+foreach {what edit want words} [list \
+    "the result of a bench that reads spec/extraction.txt (control)" {} 0 {} \
+    "spec/extraction.txt touched (the same content)" {file mtime $xt [expr {[clock seconds] + 5}]} 0 {} \
+    "a line added to spec/extraction.txt" {spit $xt "$xtext# a line\n"} 1 {spec/extraction.txt changed} \
+    "flow/pex.tcl changed" {spit $xt $xtext; spit $pt "$ptext# a line\n"} 1 {flow/pex.tcl changed} \
+] {
+    eval $edit
+    lassign [exec_rc env {*}$tenv tclsh [file join $tree flow check_spec.tcl] -form short] c o
+    set v [expr {$want ? "FAIL" : "PASS"}]
+    check "check_spec (issue 36, case 2): $what -> $v" [expr {$c == $want && [regexp -line "^$v\\s+ti_px\\s" $o] && ($words eq {} || [string match "*changed since the run: *$words*" $o])}] "exit $c: $o"
+}
+spit [result_file ti_a tt_nom_27] "x 1.90\n${st}_form short\n"
 foreach {what setup} {
     "the spec table removed"            {cs_env nospec.tsv}
     "the spec table emptied"            {spit [file join $dir e.tsv] ""; cs_env e.tsv}

@@ -9,7 +9,8 @@
 # rest pass must count, in the first, a middle and the last place, and just inside must not; a
 # count or an area below 0 is an error.
 # Layouts: the tiny test cell ft_div (tests/cases/faults/ft_div_layout.tcl, two kit resistors) is
-# drawn by the real Magic into build/layout/lg_div and checked by the real Magic and netgen; the
+# drawn by the real Magic into build/layout/lg_div and checked by the real Magic and netgen (and,
+# with m's port taken out of its .mag, as build/layout/lg_ser: two resistors in series); the
 # density and fill DRC cases use a stand-in layout build/layout/lg_big (a 1000 um square to the
 # stand-ins) with the stand-in tools of tests/cases/layout_gates/ (magic, klayout, netgen: canned
 # output, put first on PATH for those cases only).  netgen's verdict forms are held on real
@@ -22,7 +23,8 @@ set t00 [clock milliseconds]
 set cases [file join $::ROOT tests cases layout_gates]
 set work [file join $::BUILD layout_gates]
 foreach d [list $work [file join $::BUILD layout lg_div] [file join $::BUILD layout lg_big] [file join $::BUILD drc lg_div] \
-               [file join $::BUILD lvs lg_div] [file join $::BUILD density lg_big] [file join $::BUILD drc fill_lg_big]] {
+               [file join $::BUILD lvs lg_div] [file join $::BUILD density lg_big] [file join $::BUILD drc fill_lg_big] \
+               [file join $::BUILD layout lg_ser] [file join $::BUILD lvs lg_ser]] {
     file delete -force $d
 }
 file mkdir $work
@@ -752,6 +754,224 @@ passes "LVS, stand-in netgen: per-device pass with final 'Netlists match uniquel
 passes "LVS, stand-in netgen: merged pass with property errors, per-device pass clean" \
     {lvs_match 0 lvs_property_errors 1 lvs_device_match 1 lvs_device_property_errors 0} [stand [concat $ng [list LG_NETGEN_PASS=kit LG_NETGEN_POST=propfinal]] lvs.tcl lg_div ft_div $ref]
 
+# ================================================================ LVS: the per-device pass compared every device alone
+# flow/lvs.tcl's per-device pass can merge quietly: netgen takes a merging word it does not know
+# ('nope') without a word and leaves merging as the kit set it, and takes an abbreviation
+# ('disabl') by prefix; the setup prints nothing either way (isink with 'nope': 22 devices in the
+# per-device report against the layout's 138, a planted finger fault matched).  Held, each on its
+# own: (1) the words lvs.tcl writes (lf_merge_words: netgen's words that turn merging off, whole);
+# (2) the report's device count of the top cell (lf_lvs_devices) against the extraction's through
+# its hierarchy and ref_dev.spice's (lf_spice_devices); (3) what netgen holds after the setup, from
+# the lines the setup prints (lf_merge_held).  First the parsers in a child tclsh, then end to end
+# with the real Magic and netgen: ft_div, and lg_ser (ft_div.mag with m no port: XR1 and XR2 in
+# series through an inner node, which netgen merges unless told not to), a copy of flow/ with
+# lvs.tcl's words changed, and the stand-in netgen (the setup changed under the flow, its report
+# or its output garbled).
+# a child tclsh runs SCRIPT with flow/layout_lib.tcl sourced and TEXT in $t: prints the result or
+# exits with "ERROR: " and the error
+proc lib {text script} {
+    global work
+    set f [file join $work lib_in.txt]; spit $f $text
+    exec_rc tclsh << "source [list [file join $::ROOT flow layout_lib.tcl]]
+        set fh \[open [list $f]\]; set t \[read \$fh\]; close \$fh
+        if {\[catch {$script} r\]} { die \$r }
+        puts \$r"
+}
+# a parser case that must fail: non-zero exit, "ERROR: " with the cause (glob)
+proc liberr {name res cause} {
+    lassign $res c o
+    check "$name: an error ($cause)" [expr {$c != 0 && [string match "*ERROR: *$cause*" $o]}] "exit $c: $o"
+}
+# (1) the words: netgen's five words that turn merging off pass, in either order
+foreach w {{series disable parallel disable} {parallel disable series disable} {series off parallel no}
+           {series false parallel prohibit}} {
+    lassign [lib {} "lf_merge_words [list $w]"] c o
+    check "merging words '$w': netgen's words that turn merging off" [expr {$c == 0}] "exit $c: $o"
+}
+foreach {w cause} {
+    {series nope parallel disable}      "'nope' in 'property <class> series nope' is not one of netgen's words"
+    {series disable parallel nope}      "'nope' in 'property <class> parallel nope' is not one of netgen's words"
+    {series nope parallel nope}         "'nope' in 'property <class> series nope'"
+    {series disabl parallel disable}    "'disabl' in 'property <class> series disabl' abbreviates netgen's word 'disable'"
+    {series disable parallel disabl}    "'disabl' in 'property <class> parallel disabl' abbreviates netgen's word 'disable'"
+    {series d parallel disable}         "abbreviates netgen's word 'disable'"
+    {series disable parallel prohib}    "abbreviates netgen's word 'prohibit'"
+    {series Disable parallel disable}   "'Disable' in 'property <class> series Disable' is not one of"
+    {series none parallel disable}      "'none' in 'property <class> series none' is not one of"
+    {series o parallel disable}         "'o' in 'property <class> series o' is not one of"
+    {series {} parallel disable}        "'' in 'property <class> series ' is not one of"
+    {series enable parallel disable}    "'property <class> series enable' turns series merging on"
+    {series disable parallel yes}       "'property <class> parallel yes' turns parallel merging on"
+    {series disable}                    "must be 'series WORD parallel WORD'"
+    {series disable series disable}     "must be 'series WORD parallel WORD'"
+    {series disable parallel}           "must be 'series WORD parallel WORD'"
+    {series disable parallel disable l add} "must be 'series WORD parallel WORD'"
+} {
+    liberr "merging words '$w'" [lib {} "lf_merge_words [list $w]"] $cause
+}
+# (2) the extraction's devices through its hierarchy: a cell called twice counts twice (ft_div's one
+# resistor cell, called by XR1 and XR2: 2), continuation lines, names in any case
+set p8 sky130_fd_pr__pfet_01v8; set mim sky130_fd_pr__cap_mim_m3_1
+set hnet "* hierarchy\n.subckt sw a b\nX0 a b a b $n8 w=1 l=0.15\nX1 a b a b $p8 w=1 l=0.15\n.ends\n.subckt cap a b\nX0 a b $mim l=10 w=10\n.ends\n.subckt stage a b\nXS a b sw\nXC1 a b cap\nXC2 a b CAP\n.ends\n.subckt TOP a b\nXA a b stage\nXB a\n+ b stage\nX2 a b vss [string toupper $rx] l=5\n.ends\n.end\n"
+lassign [lib $hnet {set d [lf_spice_devices $t top]; list [dict get $d count] [dict get $d models]}] c o
+check "device count of a hierarchy: top 2 stages of (sw 2 + 2 caps) + 1 resistor = 9, its four kit models" \
+    [expr {$c == 0 && $o eq [list 9 [lsort [list $mim $n8 $p8 $rx]]]}] "exit $c: $o"
+foreach {name net cause} [list \
+    "a .subckt not closed"              [regsub {\.ends\n\.end\n$} $hnet {}]                        "not closed by .ends" \
+    "a .ends outside a .subckt"         "$hnet.ends\n"                                                 ".ends outside a .subckt" \
+    "a .subckt inside another"          [string map {".subckt cap a b\n" ".subckt x q\n.subckt cap a b\n"} $hnet] "inside .subckt x" \
+    "a .subckt defined twice"           "$hnet.subckt sw a b\n.ends\n"                                 ".subckt sw defined twice" \
+    "a call of an unknown cell"         [string map {"XC2 a b CAP" "XC2 a b capx"} $hnet]              "calls capx, neither a .subckt" \
+    "an R element line"                 [string map {"XS a b sw" "R1 a b 1k"} $hnet]                   "element line not understood" \
+    "a dot card other than .subckt, .ends, .end" [string map {"* hierarchy" ".include x.spice"} $hnet] "card not understood" \
+    "a device line outside any .subckt" "X9 a b stage\n$hnet"                                          "outside any .subckt" \
+    "a cell that calls itself"          [string map {"XS a b sw" "XS a b stage"} $hnet]                "calls itself" \
+    "a call without a cell"             [string map {"XS a b sw" "XS"} $hnet]                          "without nodes and a cell" \
+    "no .subckt of the top cell"        [string map {".subckt TOP" ".subckt other"} $hnet]             "no .subckt top" \
+] {
+    liberr "device count of a netlist, $name" [lib $net {lf_spice_devices $t top}] $cause
+}
+# the report's device counts of the top cell: real reports (per-device isink: 138 on both sides;
+# cp4_lvs_short's merged report, the counts marked **Mismatch**: 4 and 6)
+lassign [lib $devok {lf_lvs_devices $t isink}] c o
+check "report device count, per-device isink: 138 138" [expr {$c == 0 && $o eq "138 138"}] "exit $c: $o"
+set shortrep [slurp [file join $cases lvs_short_cp_stage.out]]
+lassign [lib $shortrep {lf_lvs_devices $t cp_stage}] c o
+check "report device count, cp_stage with a bridge (**Mismatch**): 4 6" [expr {$c == 0 && $o eq "4 6"}] "exit $c: $o"
+set cre {^Number of devices: 138 +\|Number of devices: 138 +$}
+foreach {name rep top cause} [list \
+    "the count row deleted"                   [regsub -line {^Number of devices: 138 +\|Number of devices: 138 +\n} $devok {}] isink "0 'Number of devices' rows" \
+    "the count row twice"                     [regsub -line $cre $devok "&\n&"]                             isink "2 'Number of devices' rows" \
+    "a count not a number (138x)"             [regsub -line $cre $devok "Number of devices: 138x |Number of devices: 138"] isink "device count row not understood" \
+    "the reference's count emptied"           [regsub -line $cre $devok "Number of devices: 138 |Number of devices: "] isink "device count row not understood" \
+    "the row's second half deleted"           [regsub -line $cre $devok "Number of devices: 138"]           isink "garbled at 'Number of devices: 138'" \
+    "the summary's closing rule deleted"      [regsub -line {^(Number of nets: 36 +\|Number of nets: 36 +)\n-+$} $devok {\1}] isink "garbled at" \
+    "no summary (every 'Subcircuit summary:' renamed)" [string map {"Subcircuit summary:" "Subcircuit list:"} $devok] isink "no 'Subcircuit summary:'" \
+    "the last summary of another cell"        $devok                                                        cp_stage "is not of the top cell cp_stage" \
+    "the summary's header rule garbled"       [regsub -line {^(Circuit 1: isink +\|Circuit 2: isink +\n)-+\|-+$} $devok {\1=====|=====}] isink "garbled at '=====|====='" \
+    "the summary cut short (report truncated)" [string range $devok 0 [expr {[string first "Number of devices: 138" $devok] - 1}]] isink "does not end" \
+] {
+    liberr "report device count, $name" [lib $rep "lf_lvs_devices \$t $top"] $cause
+}
+# (3) what netgen holds after the setup: one line per class and circuit
+proc held {k c s p hs hp} { return "LVS_DEV_SETUP circuit$k $c series $s parallel $p: holds series $hs parallel $hp" }
+set dm {series disable parallel disable}
+set hlog "Reading setup file x\n[held 1 $n8 disable disable 0 0]\n[held 1 ${rx}_abc disable disable 0 0]\n[held 1 $rx disable disable 0 0]\n[held 2 $n8 disable disable 0 0]\n[held 2 $rx disable disable 0 0]\nLVS Done.\n"
+lassign [lib $hlog "lf_merge_held \$t [list $dm] [list [list $n8 $rx]] [list [list $n8 $rx]]"] c o
+check "setup held: merging off for every class of both circuits: 3 classes of circuit 1, 2 of circuit 2" [expr {$c == 0 && $o eq "3 2"}] "exit $c: $o"
+foreach {name log need cause} [list \
+    "series merging left on (circuit 1)"   [string map [list [held 1 $rx disable disable 0 0] [held 1 $rx disable disable 1 0]] $hlog] [list $n8 $rx] "did not turn series merging off for $rx (circuit 1)" \
+    "parallel merging left on (circuit 2)" [string map [list [held 2 $n8 disable disable 0 0] [held 2 $n8 disable disable 0 1]] $hlog] [list $n8 $rx] "did not turn parallel merging off for $n8 (circuit 2)" \
+    "a class of the reference with no line" [string map [list "[held 2 $rx disable disable 0 0]\n" {}] $hlog] [list $n8 $rx] "no per-device setup of $rx (circuit 2)" \
+    "a model of the layout not among the classes set" $hlog [list $n8 $rx $p8] "no per-device setup of $p8 (circuit 1)" \
+    "no line at all"                        "Reading setup file x\nLVS Done.\n" [list $n8] "no per-device setup of $n8 (circuit 1)" \
+    "words other than the flow's"           [string map [list [held 1 $n8 disable disable 0 0] [held 1 $n8 nope disable 0 0]] $hlog] [list $n8] "with 'series nope parallel disable', not the flow's" \
+    "a line garbled"                        [string map [list [held 1 $n8 disable disable 0 0] "[held 1 $n8 disable disable 0 0] x"] $hlog] [list $n8] "setup line not understood" \
+    "a held state not 0 or 1"               [string map [list [held 1 $n8 disable disable 0 0] [held 1 $n8 disable disable 0 2]] $hlog] [list $n8] "setup line not understood" \
+    "a line twice"                          "$hlog[held 1 $n8 disable disable 0 0]\n" [list $n8] "printed twice" \
+] {
+    liberr "setup held, $name" [lib $log "lf_merge_held \$t [list $dm] [list $need] [list $need]"] $cause
+}
+
+# end to end, real Magic and netgen: ft_div passes with 2 devices on both sides of the per-device
+# report, every class of both circuits set off in netgen's log
+restore_div
+lassign [flow {} lvs.tcl lg_div ft_div $ref] c o
+set nlog [slurp [file join $::BUILD lvs lg_div ft_div netgen_lvs_dev.log]]
+check "LVS of ft_div: per-device report 2 devices = the extraction's 2 (ft_div's one resistor cell called twice), netgen's log shows each class set off" \
+    [expr {$c == 0 && [regexp -line {^RESULT lvs_match 1$} $o] && [regexp -line {^RESULT lvs_devices_layout 2$} $o]
+           && [string match "*lvs_dev: devices of ft_div: layout 2 in netgen's report, 2 in the extraction; reference 2 in netgen's report, 2 in ref_dev.spice*" $o]
+           && [regexp -line "^LVS_DEV_SETUP circuit1 $rx series disable parallel disable: holds series 0 parallel 0$" $nlog]
+           && [regexp -line "^LVS_DEV_SETUP circuit2 $rx series disable parallel disable: holds series 0 parallel 0$" $nlog]}] "exit $c: $o"
+# lg_ser: m no port, the two resistors in series through it; the merged pass folds them into one
+set lser [file join $::BUILD layout lg_ser]
+file delete -force $lser; file mkdir $lser
+foreach f [glob -directory $ldiv *.mag] { file copy $f $lser }
+set sermag [string map [list "rlabel metal1 123 1899 173 1939 0 m\nport 3 nsew\n" "rlabel metal1 123 1899 173 1939 0 m\n"] $divmag]
+check "lg_ser: ft_div.mag with m's port line taken out" [expr {$sermag ne $divmag}] "m's port line not found in ft_div.mag"
+spit [file join $lser ft_div.mag] $sermag
+spit [file join $lser cells.txt] "ft_div\n"
+set refser [file join $work ft_ser.spice]
+spit $refser ".subckt ft_div a b vss\nXR1 m a vss $rx L=5\nXR2 m b vss $rx L=5\n.ends ft_div\n"
+lassign [flow {} lvs.tcl lg_ser ft_div $refser] c o
+set serlvs [expr {[file exists [file join $::BUILD lvs lg_ser ft_div lvs.out]] ? [slurp [file join $::BUILD lvs lg_ser ft_div lvs.out]] : {}}]
+check "LVS of lg_ser (control): match, the per-device pass 2 devices on both sides, the merged pass 1 (series merged)" \
+    [expr {$c == 0 && [regexp -line {^RESULT lvs_match 1$} $o] && [regexp -line {^RESULT lvs_device_match 1$} $o] && [regexp -line {^RESULT lvs_devices_layout 2$} $o]
+           && [string match "*lvs_dev: devices of ft_div: layout 2 in netgen's report, 2 in the extraction*" $o]
+           && ![catch {lib $serlvs {lf_lvs_devices $t ft_div}} r] && [lindex $r 1] eq "1 1"}] "exit $c: $o; merged report's counts: $r"
+# case 10: lvs.tcl's words changed (a copy of flow/ under $work/flowcopy, its layout ft_div): each
+# is an ERROR naming the word; the copy unchanged passes (the copy is a working flow)
+set fc [file join $work flowcopy]
+file delete -force $fc; file mkdir [file join $fc flow] [file join $fc build layout]
+foreach f [glob -directory [file join $::ROOT flow] *.tcl] { file copy $f [file join $fc flow] }
+file copy $ldiv [file join $fc build layout lg_div]
+set lvssrc [slurp [file join $::ROOT flow lvs.tcl]]
+set wfind "set devmerge {series disable parallel disable}\n"
+set wi [string first $wfind $lvssrc]
+check "flow/lvs.tcl sets its merging words once: '[string trim $wfind]'" [expr {$wi >= 0 && [string first $wfind $lvssrc [expr {$wi + 1}]] < 0}] "not found once in flow/lvs.tcl"
+lassign [exec_rc tclsh [file join $fc flow lvs.tcl] lg_div ft_div $ref] c o
+passes "LVS of ft_div, flow/ copied unchanged (control)" {lvs_match 1 lvs_device_match 1 lvs_devices_layout 2} [list $c $o]
+foreach {w cause} {
+    {series nope parallel disable}   "'nope' in 'property <class> series nope' is not one of netgen's words"
+    {series disable parallel nope}   "'nope' in 'property <class> parallel nope' is not one of netgen's words"
+    {series nope parallel nope}      "'nope' in 'property <class> series nope' is not one of netgen's words"
+    {series disabl parallel disable} "'disabl' in 'property <class> series disabl' abbreviates netgen's word 'disable'"
+    {series disable parallel disabl} "'disabl' in 'property <class> parallel disabl' abbreviates netgen's word 'disable'"
+} {
+    spit [file join $fc flow lvs.tcl] [string map [list $wfind "set devmerge {$w}\n"] $lvssrc]
+    fails "LVS of ft_div, lvs.tcl's words made '$w'" $cause [exec_rc tclsh [file join $fc flow lvs.tcl] lg_div ft_div $ref]
+}
+file delete -force $fc
+# the setup changed under the flow (stand-in netgen: the real netgen given a copy of setup_dev.tcl
+# with the word of the command line changed, the printed words left as the flow's).  lg_ser with
+# series 'nope': netgen merges the two resistors and the report matches with 1 device against the
+# extraction's 2: the count (case 10, a per-device count short of the layout's).  ft_div, nothing
+# to merge: the count holds and netgen's readback shows merging on.  'disabl': netgen takes it
+# by prefix (merging off, the run passes): the flow refuses it only in the words it writes.
+set srs {^(\s*property "-circuit\$k \$c" series) disable$}
+set srp {^(\s*property "-circuit\$k \$c" parallel) disable$}
+fails "LVS of lg_ser, netgen given 'series nope' (real netgen merges: 1 device)" \
+    "per-device pass of ft_div: netgen's report counts 1 layout devices, the extraction 2" \
+    [stand [concat $ng [list LG_NETGEN_PASS=dev LG_NETGEN_SETUP_RE=$srs {LG_NETGEN_SETUP_SUB=\1 nope}]] lvs.tcl lg_ser ft_div $refser]
+fails "LVS of lg_ser, netgen given 'parallel nope' (nothing in parallel: 2 devices; readback)" \
+    "did not turn parallel merging off for $rx (circuit 1): after 'property -circuit1 $rx parallel disable' it holds parallel 1" \
+    [stand [concat $ng [list LG_NETGEN_PASS=dev LG_NETGEN_SETUP_RE=$srp {LG_NETGEN_SETUP_SUB=\1 nope}]] lvs.tcl lg_ser ft_div $refser]
+fails "LVS of ft_div, netgen given 'series nope' (nothing to merge; readback)" \
+    "did not turn series merging off for $rx (circuit 1)" \
+    [stand [concat $ng [list LG_NETGEN_PASS=dev LG_NETGEN_SETUP_RE=$srs {LG_NETGEN_SETUP_SUB=\1 nope}]] lvs.tcl lg_div ft_div $ref]
+fails "LVS of ft_div, netgen given 'parallel nope' (nothing to merge; readback)" \
+    "did not turn parallel merging off for $rx (circuit 1)" \
+    [stand [concat $ng [list LG_NETGEN_PASS=dev LG_NETGEN_SETUP_RE=$srp {LG_NETGEN_SETUP_SUB=\1 nope}]] lvs.tcl lg_div ft_div $ref]
+passes "LVS of lg_ser, netgen given 'series disabl' (netgen's prefix: merging off)" {lvs_match 1 lvs_device_match 1 lvs_devices_layout 2} \
+    [stand [concat $ng [list LG_NETGEN_PASS=dev LG_NETGEN_SETUP_RE=$srs {LG_NETGEN_SETUP_SUB=\1 disabl}]] lvs.tcl lg_ser ft_div $refser]
+# the per-device report or netgen's output garbled (stand-in netgen after the real run, that pass only)
+foreach {post cause} {
+    countshort    "per-device pass of ft_div: netgen's report counts 1 layout devices, the extraction 2"
+    countrefshort "per-device pass of ft_div: netgen's report counts 1 reference devices, ref_dev.spice 2"
+    countgarble   "device count row not understood"
+    countgone     "0 'Number of devices' rows"
+    countdup      "2 'Number of devices' rows"
+    nosummary     "no 'Subcircuit summary:'"
+    setupgone     "no per-device setup of sky130_fd_pr__res_xhigh_po_0p35 (circuit 1)"
+    setupgarble   "per-device setup line not understood"
+    setupon       "did not turn series merging off"
+} {
+    fails "LVS of ft_div, stand-in netgen: per-device pass, then $post" $cause [stand [concat $ng [list LG_NETGEN_PASS=dev LG_NETGEN_POST=$post]] lvs.tcl lg_div ft_div $ref]
+}
+# through the bench runner: a count short of the layout's is the run's ERROR, no lvs_match figure
+set env(FLOW_BENCH_TABLES) [file join $cases benches.tsv]
+set rf [file join $::BUILD results lg_lvs na.res]
+lassign [exec_rc env PATH=$::standin LG_MAGIC_REAL=$real(magic) LG_NETGEN_REAL=$real(netgen) LG_NETGEN_PASS=dev LG_NETGEN_POST=countshort \
+    tclsh [file join $::ROOT flow run_bench.tcl] lg_lvs -] c o
+set r [expr {[file exists $rf] ? [slurp $rf] : {}}]
+check "run_bench lg_lvs, per-device count 1 against the extraction's 2: result ERROR naming ft_div and both counts, no lvs_match" \
+    [expr {$c != 0 && [string match "ERROR *per-device pass of ft_div: netgen's report counts 1 layout devices, the extraction 2*" $r] && ![regexp -line {^lvs_match } $r]}] "exit $c, result '$r': $o"
+lassign [exec_rc tclsh [file join $::ROOT flow run_bench.tcl] lg_lvs -] c o
+set r [expr {[file exists $rf] ? [slurp $rf] : {}}]
+check "run_bench lg_lvs on ft_div: lvs_match 1, lvs_devices_layout 2" [expr {$c == 0 && [regexp -line {^lvs_match 1$} $r] && [regexp -line {^lvs_devices_layout 2$} $r]}] "exit $c, result '$r': $o"
+unset env(FLOW_BENCH_TABLES)
+file delete -force [file join $::BUILD results lg_lvs] [file join $::BUILD run lg_lvs]
+
 # the planter's mark on a .mag: a label on the comment layer, written where an edit's first changed
 # line is, changes no extraction, DRC or LVS of the clean cell.  At four places: inside a paint
 # section (the section reopened after it), before a section header, before a use block, inside the
@@ -792,7 +1012,8 @@ interp delete $mi
 restore_div
 
 foreach d [list [file join $::BUILD layout lg_div] [file join $::BUILD layout lg_big] [file join $::BUILD drc lg_div] \
-               [file join $::BUILD lvs lg_div] [file join $::BUILD density lg_big] [file join $::BUILD drc fill_lg_big]] {
+               [file join $::BUILD lvs lg_div] [file join $::BUILD density lg_big] [file join $::BUILD drc fill_lg_big] \
+               [file join $::BUILD layout lg_ser] [file join $::BUILD lvs lg_ser]] {
     file delete -force $d
 }
 puts "layout gates: [format %.1f [expr {([clock milliseconds] - $t00) / 1000.0}]] s"

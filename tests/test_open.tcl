@@ -3,8 +3,12 @@
 # (spec/items.txt; flow/verdict.tcl, the open list):
 #   1 done-when words   each word of the vocabulary met and not met on a tree of its own
 #                       (build/open/tree: spec rows, faults, sign-off and CI-time reports of the
-#                       cases in tests/cases/open/), and each way a done_when cannot be evaluated
-#                       or parsed an error, never "done"
+#                       cases in tests/cases/open/; build/open/rows: the case benches, whose column
+#                       extraction `rows BLOCK extracted` reads, never a row's prose), and each way a
+#                       done_when cannot be evaluated or parsed an error, never "done": a document
+#                       with the marker of a cell without a figure beside the same without it, a CI
+#                       time report with a field twice, garbled, or at odds with its run's other
+#                       lines beside the good one
 #   2 the list held     flow/open_list.tcl (make open) on the cases' spec, items and list: an item
 #                       not done left out, one done listed, an unknown item, a corner, limit or
 #                       measured word of an item wrong, malformed analysis or attempts, a missing
@@ -41,6 +45,12 @@ set tree [file join $dir tree]
 file mkdir [file join $tree spec] [file join $tree doc] [file join $tree faults]
 file copy [file join $::ROOT spec extraction.txt] [file join $tree spec extraction.txt]
 file copy [file join $cases faults.tsv] [file join $tree faults faults.tsv]
+# trees of the `rows BLOCK extracted` word: the benches of the case rows (their column extraction),
+# and the same benches in a table without that column
+spit [file join $dir rows spec extraction.txt] [slurp [file join $::ROOT spec extraction.txt]]
+spit [file join $dir rows benches cases benches.tsv] [slurp [file join $cases benches.tsv]]
+spit [file join $dir rows_nocol spec extraction.txt] [slurp [file join $::ROOT spec extraction.txt]]
+spit [file join $dir rows_nocol benches cases benches.tsv] [regsub -all -line {\s*\|\s*(extraction|typ|-|zz)\s*$} [slurp [file join $cases benches.tsv]] {}]
 set spec [dict create]
 foreach r [read_table [file join $cases spec_words.tsv]] { dict set spec [dict get $r id] $r }
 # sign-off reports of blocks pa..pg from one template
@@ -54,10 +64,11 @@ foreach {b c runs cells} [list \
     ph $head        "3 of 3" "11 met, 1 open, 0 failed, 0 without a figure" \
     pi $head        "3 of 3" "11 met, 0 open, 0 failed, 1 without a figure" \
 ] {
-    spit [file join $tree doc signoff_$b.md] [string map [list @COMMIT@ $c @RUNS@ $runs @CELLS@ $cells] $sot]
+    spit [file join $tree doc signoff_$b.md] [string map [list @COMMIT@ $c @RUNS@ $runs @CELLS@ $cells @INPUTS@ [inputs::hash [inputs::block_manifest $tree $b $spec]]] $sot]
 }
-spit [file join $tree doc signoff_pf.md] [regsub -line {^\| commit .*$} [string map [list @RUNS@ "3 of 3" @CELLS@ "1 met, 0 open, 0 failed, 0 without a figure"] $sot] {}]
-spit [file join $tree doc signoff_pg.md] [regsub -line {^\| row x corner cells .*$} [string map [list @COMMIT@ $head @RUNS@ "3 of 3"] $sot] {}]
+set inpa [inputs::hash [inputs::block_manifest $tree pa $spec]]
+spit [file join $tree doc signoff_pf.md] [regsub -line {^\| commit .*$} [string map [list @RUNS@ "3 of 3" @CELLS@ "1 met, 0 open, 0 failed, 0 without a figure" @INPUTS@ $inpa] $sot] {}]
+spit [file join $tree doc signoff_pg.md] [regsub -line {^\| row x corner cells .*$} [string map [list @COMMIT@ $head @RUNS@ "3 of 3" @INPUTS@ $inpa] $sot] {}]
 # the pa report made against another specification, not signed off, or signed off on a tree with changes
 set pa [slurp [file join $tree doc signoff_pa.md]]
 foreach {t from to} [list \
@@ -86,32 +97,67 @@ foreach {n line} [list \
 ] {
     spit [file join $tree doc $n.md] "# A generated case\n\n$line\n\n| a | b |\n|---|---|\n| 1 | 2 |\n"
 }
-spit [file join $tree doc complete.md] "# A generated case\n\n**MISSING**\nmarks a figure whose bench has not run.\n\n| a | b |\n|---|---|\n| 1 | 2 |\n"
+# documents with and without the marker of a cell without a figure (flow/doc_lib.tcl ds::missing),
+# the one thing `complete` reads: each marked cell beside its control, the same cell with a figure
+spit [file join $tree doc complete.md] "# A generated case\n\nA cell marked MISSING has no figure; the cause is given.\n\n| a | b |\n|---|---|\n| 1 | 2 |\n"
 spit [file join $tree doc missing.md] "| a | b |\n|---|---|\n| 1 | **MISSING** (bench t_a not run (no build/results/t_a)) |\n"
-spit [file join $tree doc notrun.md] "| corner | x |\n|---|---|\n| tt_nom_27 | not run: no result file build/results/t_a/tt_nom_27.res |\n"
-spit [file join $tree doc error.md] "| corner | x |\n|---|---|\n| tt_nom_27 | ERROR: no x in the result |\n"
+spit [file join $tree doc notrun.md] "| corner | x |\n|---|---|\n| tt_nom_27 | **MISSING** (not run: no result file build/results/t_a/tt_nom_27.res) |\n"
+spit [file join $tree doc notrun_ok.md] "| corner | x |\n|---|---|\n| tt_nom_27 | 0.5 |\n"
+spit [file join $tree doc error.md] "| corner | x |\n|---|---|\n| tt_nom_27 | **MISSING** (ERROR: no x in the result) |\n"
+spit [file join $tree doc nofig.md] "# Tile bench procedure\n\n- Simulated oscillator frequency: **MISSING** (no figure at 3 corner(s): ff_max_m40: not run: no result file build/results/cp4_load/ff_max_m40.res, ss_min_125: not run: no result file build/results/cp4_load/ss_min_125.res, tt_nom_27: not run: no result file build/results/cp4_load/tt_nom_27.res).\n"
+spit [file join $tree doc nofig_ok.md] "# Tile bench procedure\n\n- Simulated oscillator frequency: 32.1 MHz at tt_nom_27; 25.2 .. 40.3 MHz over 3 corner(s) (ff_max_m40, ss_min_125, tt_nom_27).\n"
+spit [file join $tree doc nofig_part.md] "# Tile bench procedure\n\n- Simulated oscillator frequency: 32.1 MHz at tt_nom_27; 32.1 .. 40.3 MHz over 2 corner(s) (ff_max_m40, tt_nom_27); **MISSING** (no figure at 1 corner(s): ss_min_125: ERROR: tool error).\n"
+spit [file join $tree doc prose.md] "# A generated case\n\n**MISSING** (bold, with a cause) marks a cell without a figure.\n\n| a | b |\n|---|---|\n| 1 | 2 |\n"
 # CI time reports, one tree each (the word reads doc/ci_time.md)
 set cit [slurp [file join $cases ci_time.md]]
-foreach {t c cores total result} [list \
-    ci_ok    $head   2 3500 "1631 passed, 0 failed" \
-    ci_at    $head   2 3600 "1631 passed, 0 failed" \
-    ci_slow  $head   2 3700 "1631 passed, 0 failed" \
-    ci_cores $head   4 3000 "1631 passed, 0 failed" \
-    ci_fail  $head   2 3000 "1630 passed, 1 failed" \
-    ci_none  $head   2 3000 "0 passed, 0 failed" \
-    ci_nocom 0000000 2 3000 "1631 passed, 0 failed" \
-] {
-    spit [file join $dir $t doc ci_time.md] [string map [list @COMMIT@ $c @CORES@ $cores @TOTAL@ $total @RESULT@ $result] $cit]
+# the report of ci_ok with the fields given changed (a field's value, or EDIT: a regsub of the text)
+proc ci_case {t args} {
+    set f [dict merge [dict create @COMMIT@ $::head @CORES@ 2 @TOTAL@ 3500 @RESULT@ "1631 passed, 0 failed" \
+        @FAULTS@ "27 caught, 0 escaped" @EXIT@ 0 @STAGE@ ok] [dict remove $args EDIT]]
+    set txt [string map $f $::cit]
+    if {[dict exists $args EDIT]} { lassign [dict get $args EDIT] re sub; set txt [regsub -all -line $re $txt $sub] }
+    spit [file join $::dir $t doc ci_time.md] $txt
 }
-spit [file join $dir ci_garbled doc ci_time.md] [regsub -line {^\| total .*$} [string map [list @COMMIT@ $head @CORES@ 2 @RESULT@ "1 passed, 0 failed"] $cit] {}]
+ci_case ci_ok
+ci_case ci_at    @TOTAL@ 3600
+ci_case ci_slow  @TOTAL@ 3700
+ci_case ci_cores @CORES@ 4 @TOTAL@ 3000
+ci_case ci_fail  @RESULT@ "1630 passed, 1 failed" @EXIT@ 1
+ci_case ci_none  @RESULT@ "0 passed, 0 failed" @FAULTS@ "0 caught, 0 escaped"
+ci_case ci_nocom @COMMIT@ 0000000
+# garbled, or at odds with the run it reports: each an error
+ci_case ci_garbled    EDIT {{^\| total .*\n} {}}
+ci_case ci_cores0     @CORES@ 0
+ci_case ci_coresword  @CORES@ two
+ci_case ci_coreshost  @CORES@ 16
+ci_case ci_total0     @TOTAL@ 0
+ci_case ci_totalword  @TOTAL@ soon
+ci_case ci_total2     EDIT {{^(\| total .*)$} "\\1\n| total | 10 s |"}
+ci_case ci_result2    EDIT {{^(\| result .*)$} "\\1\n| result | 5 passed, 0 failed |"}
+ci_case ci_commit2    EDIT [list {^(\| commit .*)$} "\\1\n| commit | `[lindex $commits 2]` |"]
+ci_case ci_exit1      @EXIT@ 1
+ci_case ci_exit0      @RESULT@ "1630 passed, 1 failed"
+ci_case ci_escaped    @FAULTS@ "26 caught, 1 escaped"
+ci_case ci_caught     @RESULT@ "20 passed, 0 failed"
+ci_case ci_nofaults   @FAULTS@ "no closing line of the fault stage"
+ci_case ci_stage      @STAGE@ failed
+ci_case ci_nostages   EDIT {{^\| (flow self-tests|benches \(short\)|planted faults) \| [0-9]+ \|.*\n} {}}
+# the same at odds made consistent: a failure counted beside each, not done
+ci_case ci_escaped_f  @FAULTS@ "26 caught, 1 escaped" @RESULT@ "1630 passed, 1 failed" @EXIT@ 1
+ci_case ci_stage_f    @STAGE@ failed @RESULT@ "1630 passed, 1 failed" @EXIT@ 1
 file mkdir [file join $dir ci_absent doc]
 # text, root (tree unless named), expected: 1 met, 0 not met, error
 foreach {text root want} [list \
     "row a_sch"                          tree 1 \
     "row zz"                             tree 0 \
-    "rows pa extracted"                  tree 1 \
-    "rows pb extracted"                  tree 0 \
-    "rows pz extracted"                  tree 0 \
+    "rows pa extracted"                  rows 1 \
+    "rows pb extracted"                  rows 0 \
+    "rows pz extracted"                  rows 0 \
+    "rows rx extracted"                  rows 0 \
+    "rows ry extracted"                  rows 1 \
+    "rows rz extracted"                  rows error \
+    "rows rn extracted"                  rows error \
+    "rows pa extracted"                  rows_nocol error \
     "rows pa mc"                         tree 1 \
     "rows pb mc"                         tree 0 \
     "corner a_pex snfp_nom_27"           tree 1 \
@@ -170,7 +216,12 @@ foreach {text root want} [list \
     "complete doc/complete.md"           tree 1 \
     "complete doc/missing.md"            tree 0 \
     "complete doc/notrun.md"             tree 0 \
+    "complete doc/notrun_ok.md"          tree 1 \
     "complete doc/error.md"              tree 0 \
+    "complete doc/nofig.md"              tree 0 \
+    "complete doc/nofig_part.md"         tree 0 \
+    "complete doc/nofig_ok.md"           tree 1 \
+    "complete doc/prose.md"              tree 0 \
     "complete doc/signoff_pa.md"         tree 0 \
     "complete doc/none.md"               tree 0 \
     "stamped doc/st_one.md"              tree 1 \
@@ -194,6 +245,23 @@ foreach {text root want} [list \
     "citime 3600 2"                      ci_nocom 0 \
     "citime 3600 2"                      ci_absent 0 \
     "citime 3600 2"                      ci_garbled error \
+    "citime 3600 2"                      ci_cores0 error \
+    "citime 3600 2"                      ci_coresword error \
+    "citime 3600 2"                      ci_coreshost error \
+    "citime 3600 2"                      ci_total0 error \
+    "citime 3600 2"                      ci_totalword error \
+    "citime 3600 2"                      ci_total2 error \
+    "citime 3600 2"                      ci_result2 error \
+    "citime 3600 2"                      ci_commit2 error \
+    "citime 3600 2"                      ci_exit1 error \
+    "citime 3600 2"                      ci_exit0 error \
+    "citime 3600 2"                      ci_escaped error \
+    "citime 3600 2"                      ci_caught error \
+    "citime 3600 2"                      ci_nofaults error \
+    "citime 3600 2"                      ci_stage error \
+    "citime 3600 2"                      ci_nostages error \
+    "citime 3600 2"                      ci_escaped_f 0 \
+    "citime 3600 2"                      ci_stage_f 0 \
     "unknown a_sch"                      tree error \
     "row"                                tree error \
     "row a b"                            tree error \
@@ -212,6 +280,36 @@ foreach {text root want} [list \
     set got [expr {$err ? "error" : [lindex $res 0]}]
     check "done_when '$text'[expr {$root eq {tree} ? {} : " ($root)"}] -> [dict get {1 met 0 {not met} error error} $want]" \
         [expr {$got eq $want}] "gave $got: $res"
+}
+# the rows, complete and citime words say why: not done (0) or cannot be evaluated (error)
+foreach {text root want words} {
+    "rows rx extracted"        rows        0     {{none of the 1 spec rows of block rx runs on an extraction}}
+    "rows ry extracted"        rows        1     {{y_prose (bench t_a, extraction typ)}}
+    "rows rz extracted"        rows        error {{bench t_zz: extraction 'zz' is neither - nor an RC corner}}
+    "rows rn extracted"        rows        error {{bench 't_none' is in no bench table}}
+    "rows pa extracted"        rows_nocol  error {{bench t_a: no column 'extraction'}}
+    "complete doc/nofig.md"    tree        0     {{at line 3} {(1 lines)}}
+    "complete doc/prose.md"    tree        0     {{at line 3}}
+    "citime 3600 2"            ci_cores0   error {{cores '0' is not of the form}}
+    "citime 3600 2"            ci_coreshost error {{16 cores on a machine of 8}}
+    "citime 3600 2"            ci_total0   error {{total '0 s' is not a number of seconds above 0}}
+    "citime 3600 2"            ci_total2   error {{'total' written 2 times}}
+    "citime 3600 2"            ci_result2  error {{'result' written 2 times}}
+    "citime 3600 2"            ci_commit2  error {{'commit' written 2 times}}
+    "citime 3600 2"            ci_exit1    error {{at odds with the run} {1631 passed, 0 failed, but .ci/run exited 1}}
+    "citime 3600 2"            ci_exit0    error {{1630 passed, 1 failed, but .ci/run exited 0}}
+    "citime 3600 2"            ci_escaped  error {{the planted faults 26 caught, 1 escaped}}
+    "citime 3600 2"            ci_caught   error {{20 passed, 0 failed, but the planted faults 27 caught}}
+    "citime 3600 2"            ci_nofaults error {{the fault stage printed no closing line}}
+    "citime 3600 2"            ci_stage    error {{1 stage(s) did not end ok: planted faults (failed)}}
+    "citime 3600 2"            ci_nostages error {{a stage table without a stage}}
+    "citime 3600 2"            ci_fail     0     {{1630 passed, 1 failed}}
+} {
+    set r [expr {$root eq "tree" ? $tree : [file join $dir $root]}]
+    set err [catch {verdict::done_when $text $spec $r} res]
+    set got [expr {$err ? "error" : [lindex $res 0]}]
+    set why [expr {$err ? $res : [lindex $res 1]}]
+    check "done_when '$text' ($root): $got, the reason" [expr {$got eq $want && [missing $why $words] eq {}}] "gave $got: $why"
 }
 # each not-done sign-off says why (the reason, not only the verdict)
 foreach {text root words} {
@@ -465,8 +563,8 @@ set tags0 [exec git -C $::ROOT tag --list]
 foreach {what list opt code words} [list \
     "a named item without analysis" $good -open 1 {{refused} {l_new @-: no analysis; 0 of 3 attempts} {l_so @-} {l_a @tt_nom_27}} \
     "the same, without -open" $good {} 1 {{refused} {l_new @-: no analysis}} \
-    "every line with an analysis and three attempts" [shown $good $an $att3] -open 0 {{lets a release through (4 line(s)}} \
-    "one attempt whose commit git does not find" [edited [shown $good $an $att3] l_new "l_new | - | not built | row l_c | c | h | $an | $c1:0.5; $c2:0.6; 0000000:0.7"] -open 1 {{l_new @-: attempt 0000000:0.7: git finds no commit 0000000}} \
+    "every line with an analysis and three attempts, two of them items whose done-when measures no figure" [shown $good $an $att3] -open 1 {{l_ci @-: attempt} {measures no figure that an attempt can fail} {l_new @-: attempt}} \
+    "one attempt whose commit git does not find" [edited [shown $good $an $att3] l_new "l_new | - | not built | row l_c | c | h | $an | $c1:0.5; $c2:0.6; 0000000:0.7"] -open 1 {{l_new @-: } {attempt 0000000:0.7: git finds no commit 0000000}} \
     "two attempts" [edited [shown $good $an $att3] l_new "l_new | - | not built | row l_c | c | h | $an | $c1:0.5; $c2:0.6"] -open 1 {{l_new @-: 2 of 3 attempts}} \
     "an analysis anchor missing" [edited [shown $good $an $att3] l_new "l_new | - | not built | row l_c | c | h | tests/cases/open/analysis.md#nope | $att3"] -open 1 {{no <a id="nope">}} \
     "an analysis document missing" [edited [shown $good $an $att3] l_so "l_so | - | not run | signoff pl | c | h | tests/cases/open/none.md#a | $att3"] -open 1 {{no tests/cases/open/none.md}} \
@@ -476,6 +574,46 @@ foreach {what list opt code words} [list \
     lassign [exec_rc tclsh $rel {*}$opt] c o
     set miss [missing $o $words]
     check "release: $what -> [expr {$code ? {refused} : {allowed past the list}}]" [expr {$c == $code && $miss eq {}}] "exit $c, missing [list $miss]: $o"
+}
+# Case 7 of issue 36: an out-of-reach line needs an analysis in a file git tracks and three attempts
+# on three distinct commits git finds, each a change under cells/ or benches/ (not a rerun), each
+# figure failing the line's limit.  The commits are read from git: three whose cells/ and benches/
+# trees differ pairwise, and two whose trees are the same (a commit that changed neither).
+set env(FLOW_SPEC_TABLES) [file join $cases spec_rel.tsv]
+set env(FLOW_ITEMS_TABLE) [file join $cases items_rel.txt]
+set keyed {}; set distinct {}; set same {}
+foreach h [split [exec git -C $::ROOT log --format=%h -n 60] \n] {
+    set k [list [exec git -C $::ROOT rev-parse $h:cells] [exec git -C $::ROOT rev-parse $h:benches]]
+    if {$same eq {}} { foreach {h2 k2} $keyed { if {$k2 eq $k} { set same [list $h2 $h]; break } } }
+    if {[llength $distinct] < 3 && [lsearch -exact [lmap {x y} $keyed {set y}] $k] < 0} { lappend distinct $h }
+    lappend keyed $h $k
+}
+check "release case commits: three with distinct cells/ and benches/ trees, two with the same" [expr {[llength $distinct] == 3 && [llength $same] == 2}] "distinct $distinct, same $same"
+lassign $distinct d1 d2 d3
+lassign $same s1 s2
+file mkdir [file join $::BUILD open_rel]
+spit [file join $::BUILD open_rel why.md] "# an analysis in an ignored file\n\n<a id=\"why\"></a>\nout of reach.\n"
+set rhdr "id | corner | measured | limit | cause | tracked | analysis | attempts\n"
+proc rlist {aa ta as ts at tt} {
+    return "${::rhdr}l_a | tt_nom_27 | 0.5 | min 1.0 | case | here | $aa | $ta\nl_so | - | 2 open | signoff pl | case | here | $as | $ts\nl_time | - | 2400 s | citime 1800 2 | case | here | $at | $tt\n"
+}
+set ga "$d1:0.5 V; $d2:0.6 V; $d3:0.7 V"
+set gs "$d1:3 open; $d2:2 open; $d3:2 open"
+set gt "$d1:2600 s; $d2:2500 s; $d3:2400 s"
+foreach {what list code words} [list \
+    "three changes, each failing (control)" [rlist $an $ga $an $gs $an $gt] 0 {{lets a release through (3 line(s)}} \
+    "the same commit three times" [rlist $an "$d1:0.5 V; $d1:0.6 V; $d1:0.7 V" $an $gs $an $gt] 1 {{l_a @tt_nom_27: attempt} {the same commit as attempt}} \
+    "two commits with the same cells/ and benches/ (a rerun)" [rlist $an "$s1:0.5 V; $s2:0.6 V; $d3:0.7 V" $an $gs $an $gt] 1 {{the same cells/ and benches/ as attempt} {a rerun}} \
+    "an attempt whose figure meets the limit (min 1.0: 1.0)" [rlist $an "$d1:0.5 V; $d2:1.0 V; $d3:0.7 V" $an $gs $an $gt] 1 {{l_a @tt_nom_27: attempt $d2:1.0 V meets the line's limit 'min 1.0'}} \
+    "a sign-off attempt with nothing open (0)" [rlist $an $ga $an "$d1:3 open; $d2:0 open; $d3:2 open" $an $gt] 1 {{l_so @-: attempt $d2:0 open meets the line's limit}} \
+    "a CI time attempt at the bound (1800 s)" [rlist $an $ga $an $gs $an "$d1:2600 s; $d2:2500 s; $d3:1800 s"] 1 {{l_time @-: attempt $d3:1800 s meets the line's limit}} \
+    "a CI time attempt in minutes" [rlist $an $ga $an $gs $an "$d1:2600 s; $d2:2500 s; $d3:40 min"] 1 {{a CI time is a figure in s}} \
+    "an analysis in a file git does not track" [rlist build/open_rel/why.md#why $ga $an $gs $an $gt] 1 {{l_a @tt_nom_27: analysis build/open_rel/why.md#why: build/open_rel/why.md is not a file git tracks}} \
+] {
+    spit [file join $dir rel.tsv] $list
+    lassign [exec_rc tclsh $rel -open] c o
+    set miss [missing $o [lmap w $words {subst -nocommands -nobackslashes $w}]]
+    check "release (issue 36, case 7): $what -> [expr {$code ? {refused} : {allowed past the list}}]" [expr {$c == $code && $miss eq {}}] "exit $c, missing [list $miss]: $o"
 }
 check "release: no tag was made by the cases" [expr {[exec git -C $::ROOT tag --list] eq $tags0}] "tags changed"
 unset env(FLOW_SPEC_TABLES) env(FLOW_ITEMS_TABLE) env(FLOW_OPEN_TABLE)

@@ -126,6 +126,18 @@ file delete -force [file dirname [file dirname $log]] [file dirname $res]
 # ------------------------------------------------------------ 5. the sign-off report
 set env(FLOW_SPEC_TABLES) [file join $cases spec.tsv]
 set env(FLOW_OPEN_TABLE) [file join $cases open_empty.tsv]
+# the case benches in a table of their own; a case result gets the hash of its bench's inputs now
+# (`_inputs`, as a run records it: tests/lib.tcl stamp) where it has none (seal)
+foreach b {ts_load ts_stress ts_drc tsw_b tsn_b} { case_bench [file join $::BUILD signoff_test benches] $b }
+proc ins {b} { lindex [regexp -inline -line {^_inputs \S+$} [stamp $b]] 0 }
+proc seal {} {
+    foreach f [glob -nocomplain [file join $::BUILD results ts_* *.res] [file join $::BUILD results tsw_b *.res] [file join $::BUILD results tsn_b *.res]] {
+        set b [file tail [file dirname $f]]
+        set t [slurp $f]
+        if {[regexp -line {^_inputs } $t] || ![regexp -line {^_form } $t]} continue
+        set fh [open $f w]; puts -nonewline $fh [regsub -line {^_form } $t "[ins $b]\n_form "]; close $fh
+    }
+}
 proc lay {} {
     foreach b {ts_load ts_stress ts_drc} {
         file delete -force [file join $::BUILD results $b] [file join $::BUILD run $b]
@@ -134,6 +146,7 @@ proc lay {} {
             put [file join $d log.txt] [file join $::BUILD run $b [file tail $d] log.txt]
         }
     }
+    seal
 }
 set out [file join $::BUILD signoff_test tsig.md]
 set rep [list tclsh $sr tsig -out $out -commit abc1234 -run_s 42 -jobs 3]
@@ -173,6 +186,7 @@ foreach {what setup cellpat} {
     lay
     proc spit {f t} { set fh [open $f w]; puts -nonewline $fh $t; close $fh }
     eval $setup
+    seal
     lassign [run {*}$rep] c o
     set md [expr {[file exists $out] ? [slurp $out] : ""}]
     check "report: $what fails the script and is named in its cell" \
@@ -240,6 +254,7 @@ foreach {what setup cellpat runspat} {
 } {
     lay
     eval $setup
+    seal
     lassign [run {*}$rep] c o
     set md [expr {[file exists $out] ? [slurp $out] : ""}]
     set miss {}
@@ -249,6 +264,55 @@ foreach {what setup cellpat runspat} {
     if {[string first $runspat [runsline $md]] < 0} { lappend miss "runs line: [runsline $md]" }
     check "report: $what fails, named in its cell and on the closing line, not signed off" [expr {$c == 1 && $miss eq {}}] "exit $c, missing [list $miss]: $o"
 }
+# results made from other inputs than today's (issue 36, cases 1 and 3): each named in its cell
+foreach {what setup cellpat} {
+    "a result without _inputs"
+        {spit [result_file ts_load tt_nom_27] [regsub -line {^_inputs .*\n} [slurp [result_file ts_load tt_nom_27]] {}]}
+        {**INPUTS NOT RECORDED (no _inputs line)**}
+    "a result made from other inputs (its _inputs another hash)"
+        {setline [result_file ts_stress ss_nom_27] _inputs [string repeat 0 40]}
+        {**OTHER INPUTS (changed since the run: }
+} {
+    lay
+    eval $setup
+    lassign [run {*}$rep] c o
+    set md [expr {[file exists $out] ? [slurp $out] : ""}]
+    check "report: $what fails, named in its cell, not signed off" \
+        [expr {$c == 1 && [string first $cellpat $md] >= 0 && [string first {Status: **not signed off**} [status $md]] == 0}] "exit $c: [status $md]\n$o"
+}
+# the header records the hash of the block's inputs (flow/inputs.tcl block_manifest)
+lay
+lassign [run {*}$rep] c o
+set md [slurp $out]
+set bh [inputs::hash [inputs::block_manifest $::ROOT tsig]]
+check "report: the header records the hash of the block's inputs ($bh)" [regexp -line "^\\| inputs \\| `$bh` \\(\\d+ inputs" $md] [lindex [regexp -inline -line {^\| inputs .*$} $md] 0]
+# Case 6 of issue 36: one verdict with the spec check.  Every limit met, one met corner still listed
+# in the open table: the report fails that cell naming the line to remove, is not signed off and
+# exits 1; the full-form spec check on the same results (stamped with this checkout's commit)
+# fails the same row, naming the same line.  Control: nothing listed, both pass.
+foreach {what open code} [list "one met corner still listed" open_vgs.tsv 1 "nothing listed (control)" open_empty.tsv 0] {
+    lay
+    setline [result_file ts_load ss_nom_27] vout_5u 7.6
+    foreach cr {ss_nom_27 tt_nom_27} { setline [result_file ts_stress $cr] max_vgs 1.5 }
+    foreach f [glob [file join $::BUILD results ts_* *.res]] { setline $f _commit $head }
+    set env(FLOW_OPEN_TABLE) [file join $cases open_vgs.tsv]
+    set env(FLOW_OPEN_TABLE) [file join $cases $open]
+    lassign [run tclsh $sr tsig -out $out -commit $head] c o
+    set md [slurp $out]
+    lassign [run env FLOW_FROZEN_TABLE=[file join $cases frozen_none.txt] tclsh $cs -form full -block tsig] c2 o2
+    if {$code} {
+        check "report (issue 36, case 6): $what: FAIL naming the line, not signed off, exit 1" \
+            [expr {$c == 1 && [string first {FAIL: 1.5 meets max 1.98 but spec/open.tsv lists it: remove the line**} $md] >= 0
+                   && [string first {Status: **not signed off**} [status $md]] == 0 && [string match "*ts_vgs @ ss_nom_27: 1.5 meets max 1.98 but spec/open.tsv lists it: remove the line*" $o]}] "exit $c: [status $md]\n$o"
+        check "check_spec -form full (issue 36, case 6): $what: FAIL ts_vgs naming the line" \
+            [expr {$c2 == 1 && [regexp -line {^FAIL ts_vgs .*ss_nom_27: 1.5 meets max 1.98 but spec/open.tsv lists it: remove the line} $o2]}] "exit $c2: $o2"
+    } else {
+        check "report (issue 36, case 6): $what: signed off on commit $head, exit 0" \
+            [expr {$c == 0 && [string first "Status: **signed off on commit `$head`**" [status $md]] == 0}] "exit $c: [status $md]\n$o"
+        check "check_spec -form full (issue 36, case 6): $what: ts_vgs passes" [expr {$c2 == 0 && [regexp -line {^PASS ts_vgs } $o2]}] "exit $c2: $o2"
+    }
+}
+set env(FLOW_OPEN_TABLE) [file join $cases open_empty.tsv]
 # without -commit the stamp is the tree's: results stamped abc1234 are of another commit
 lay
 lassign [run tclsh $sr tsig -out $out] c o
@@ -291,6 +355,7 @@ proc wresults {runtimes} {
         lassign $k b c
         spit [result_file $b $c] "[join $ls \n]\n_runtime_s [dict get $runtimes $c]\n_commit abc1234\n_form full\n"
     }
+    seal
 }
 proc spit {f t} { file mkdir [file dirname $f]; set fh [open $f w]; puts -nonewline $fh $t; close $fh }
 set wtbl $shdr; set wvals [dict create]; set wn 0; set wwant {}
@@ -364,9 +429,15 @@ foreach {blk code words} {
     lassign [run env SIGNOFF_OUT=$out FLOW_BENCH_TABLES=[file join $::ROOT tests cases flow benches.tsv] \
         FLOW_SPEC_TABLES=[file join $cases spec_e2e.tsv] FLOW_OPEN_TABLE=[file join $cases open_empty.tsv] \
         make -s -C $::ROOT signoff BLOCK=$blk JOBS=2] c o
+    # in a checkout with changes not committed the spec check holds every result stale (its
+    # `_commit` is -dirty): the good block fails there, naming the cause
+    set xcode $code
+    if {[string match *-dirty $tstamp] && !$code} {
+        set xcode 1; set words [list {tree with changes not committed} {signoff tflow: run phase}]
+    }
     set miss [lmap w $words {expr {[string first $w $o] >= 0 ? [continue] : $w}}]
-    check "make signoff BLOCK=$blk: exit [expr {$code ? {non-zero} : 0}], run, spec check, times" \
-        [expr {($c != 0) == $code && $miss eq {}}] "exit $c, missing [list $miss]: $o"
+    check "make signoff BLOCK=$blk: exit [expr {$xcode ? {non-zero} : 0}], run, spec check, times" \
+        [expr {($c != 0) == $xcode && $miss eq {}}] "exit $c, missing [list $miss]: $o"
     set md [expr {[file exists $out] ? [slurp $out] : ""}]
     set want [expr {$code ? {**ERROR: RESULT x: 'nan' is not a finite number} : {| tt_nom_27 | 1 / +0.1 |}}]
     check "make signoff BLOCK=$blk writes its report" [expr {[string first $want $md] >= 0 && [regexp {\| run phase, wall \| \d+ s \|} $md]}] "exit $c: $o\n$md"

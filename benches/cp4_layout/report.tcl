@@ -4,8 +4,9 @@
 # from build/layout/cp4/cp4.gds); DIR is doc unless -outdir.
 #   tclsh benches/cp4_layout/report.tcl ?-outdir doc?
 # Every figure comes from a result file.  A result that is missing or in error is said so in its
-# cell ("not run: ...", "ERROR: ...", flow/doc_lib.tcl), and so is a picture that cannot be
-# drawn (no GDS, KLayout exits non-zero or writes no PNG); the file is written, then the script
+# cell with the marker of a cell without a figure ("**MISSING** (not run: ...)", "**MISSING**
+# (ERROR: ...)", ds::missing in flow/doc_lib.tcl), and so is a picture that cannot be drawn (no
+# GDS, KLayout exits non-zero or writes no PNG); the file is written, then the script
 # exits 1 naming every such result.
 source [file join [file dirname [info script]] .. .. flow common.tcl]
 source [file join $::ROOT flow doc_lib.tcl]
@@ -53,8 +54,8 @@ set rt 0.0
 set nrt 0
 foreach b {cp4_pex_load cp4_pex_stress} {
     foreach c {tt_nom_27 ss_min_125 ff_max_m40} {
-        set v [r $b $c _runtime_s]
-        if {[is_number $v]} { set rt [expr {$rt + $v}]; incr nrt }
+        lassign [ds::value $b $c _runtime_s ""] ok v
+        if {$ok && [is_number $v]} { set rt [expr {$rt + $v}]; incr nrt }
     }
 }
 lappend o "" "Post-layout simulation time at ci3 (sum over the corners, as measured on the shared machine): [format %.0f $rt] s[expr {$nrt < 6 ? " over the $nrt of 6 runs with a run time (the others: above)" : ""}]."

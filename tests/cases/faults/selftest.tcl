@@ -15,8 +15,12 @@
 # changed line: a netlist (or other text file) the comment line naming the row's fault id; a Magic
 # .mag the labels section opened there with the comment-layer label naming it (against the file in
 # the clean source tree, or the prep template's copy for a file under build/).
-# Prints "selftest: PASS" / "selftest: FAIL ..." and exits accordingly.
+# Closes with "N passed, N failed" (tests/run.tcl holds the count to its row of tests/stages.tsv): one
+# case a row of the table (its verdict and its mark), one each for the exit code, the verdict kinds
+# the table covers, the pending line, the closing line and the two controls below; exits 1 on any
+# failure.
 set root [file normalize [file join [file dirname [info script]] .. .. ..]]
+source [file join $root tests lib.tcl]   ;# check
 set tab [file join $root tests cases faults selftest.tsv]
 # as many fault runs at a time as the flow runs jobs (FLOW_JOBS, default 2)
 set jobs [expr {[info exists env(FLOW_JOBS)] ? $env(FLOW_JOBS) : 2}]
@@ -26,8 +30,7 @@ file delete -force [file dirname $cres]
 set rc [catch {exec tclsh [file join $root flow plant_faults.tcl] -table $tab -jobs $jobs 2>@1} out]
 puts $out
 proc slurp {f} { set fh [open $f]; set t [read $fh]; close $fh; return $t }
-set bad {}
-if {!$rc} { lappend bad "plant_faults exited 0 on a table with failures" }
+check "plant_faults exits non-zero on a table with failures" $rc "exit 0"
 set lines [split [slurp $tab] \n]
 set pend {}; set want_c 0; set want_e 0; array set kinds {}
 foreach l $lines {
@@ -40,18 +43,17 @@ foreach l $lines {
     if {$want eq "PENDING"} {
         lappend pend $id
         # listed with its where (cells/nothing/nothing.spice) and its note (the verdict word)
-        if {![regexp -line "^  $id\\s+\\S+\\s+PENDING" $out]} { lappend bad "$id not listed as pending with its note" }
+        check "$id: listed as pending with its note" [regexp -line "^  $id\\s+\\S+\\s+PENDING" $out] "not listed"
         continue
     }
-    if {![regexp -line "^$id\\s+\\|.*\\|\\s+(\[A-Z\]+)\\s+\\|" $out -> got]} { lappend bad "$id: no table row"; continue }
-    if {$got ne $want} { lappend bad "$id: got $got, want $want" }
-    if {$want eq "ERROR"} continue
+    if {![regexp -line "^$id\\s+\\|.*\\|\\s+(\[A-Z\]+)\\s+\\|" $out -> got]} { check "$id: $want" 0 "no table row"; continue }
+    if {$got ne $want || $want eq "ERROR"} { check "$id: $want" [expr {$got eq $want}] "got $got"; continue }
     # the mark of the planted edit
     set ef [file join $root build faults $id tree $where]
     if {[string match build/* $where]} {
         set cf [lindex [glob -nocomplain [file join $root build faults _prep * tree $where]] 0]
     } else { set cf [file join $root $where] }
-    if {![file exists $ef] || $cf eq {} || ![file exists $cf]} { lappend bad "$id: edited file or its clean copy missing ($ef, '$cf')"; continue }
+    if {![file exists $ef] || $cf eq {} || ![file exists $cf]} { check "$id: $want, marked" 0 "edited file or its clean copy missing ($ef, '$cf')"; continue }
     set a [split [slurp $cf] \n]; set b [split [slurp $ef] \n]
     if {[file extension $where] eq ".mag"} {
         # past Magic's header (up to timestamp) and checkpaint section, rewritten on every write
@@ -70,26 +72,30 @@ foreach l $lines {
     } else {
         set ok [regexp "^\\* FAULT $id: a deliberate test bug " $first]
     }
-    if {!$ok} { lappend bad "$id: the first changed line of $where is not the mark of the fault: '$first' / '[lindex $b $i+1]'" }
+    check "$id: $want, marked at the first changed line of $where" $ok "the first changed line is not the mark of the fault: '$first' / '[lindex $b $i+1]'"
 }
-foreach k {ERROR ESCAPED CAUGHT PASSED REJECTED PENDING} {
-    if {![info exists kinds($k)]} { lappend bad "table changed: no row expecting $k" }
-}
-if {![regexp -line "^pending: [llength $pend] fault rows? not run \\([join $pend {, }];" $out]} { lappend bad "no 'pending:' line naming [join $pend {, }]" }
+set nokind [lmap k {ERROR ESCAPED CAUGHT PASSED REJECTED PENDING} { expr {[info exists kinds($k)] ? [continue] : $k} }]
+check "the table has a row expecting each verdict" [expr {$nokind eq {}}] "table changed: no row expecting [join $nokind {, }]"
+check "the 'pending:' line names [join $pend {, }]" [regexp -line "^pending: [llength $pend] fault rows? not run \\([join $pend {, }];" $out] "no such line"
 set want "faults: $want_c caught, $want_e escaped"
-if {![regexp -line "^$want\$" $out]} { lappend bad "summary line is not '$want'" }
-# the control taken from build/results only when that result is newer than every source: a result
-# of ft_terms written now serves; the same file dated before ft_terms.txt does not (the control
-# runs in the copy and says why)
+check "the closing line is '$want'" [regexp -line "^$want\$" $out] "not found"
+# the control taken from build/results only when that result was made from today's inputs on a
+# commit (flow/inputs.tcl): a result of ft_terms carrying this commit and the hash of the bench's
+# inputs now serves; the same result with the hash of other inputs does not (the control runs in
+# the copy and says why)
+source [file join $root flow common.tcl]
+set trow {}
+foreach r [read_table [file join $root tests cases faults benches.tsv]] { if {[dict get $r bench] eq "ft_terms"} { set trow $r } }
+set tman [inputs::bench_manifest $root ft_terms $trow]
+set head [exec git -C $root rev-parse --short HEAD]
 file mkdir [file dirname $cres]
-set fh [open $cres w]; puts $fh "a 1\nb 1\n_runtime_s 0.1\n_form short"; close $fh
-foreach {age want} [list 0 {clean \(build/results\): a=1$} \
-                         [expr {[file mtime [file join $root tests cases faults ft_terms.txt]] - 10 - [clock seconds]}] \
-                         {clean \(control run \[build/results/ft_terms/na\.res is not newer than }] {
-    if {$age} { file mtime $cres [expr {[clock seconds] + $age}] }
+foreach {ih want what} [list [inputs::hash $tman] {clean \(build/results\): a=1$} {made from today's inputs} \
+                           [string repeat 0 40] {clean \(control run \[build/results/ft_terms/na\.res: made from other inputs than today's, changed since the run: } {made from other inputs}] {
+    set fh [open $cres w]; puts $fh "a 1\nb 1\n_runtime_s 0.1\n_commit $head\n_inputs $ih\n_form short"; close $fh
+    set fh [open [inputs::manifest_file $cres] w]; puts -nonewline $fh [inputs::text [expr {$ih eq [inputs::hash $tman] ? $tman : [dict replace $tman tests/cases/faults/ft_terms.txt [string repeat 0 40]]}]]; close $fh
     catch {exec tclsh [file join $root flow plant_faults.tcl] -table $tab -only pass_inside -jobs 1 2>@1} o2
-    if {![regexp -line "^pass_inside .*\\| PASSED .*$want" $o2]} { lappend bad "control of pass_inside with a result [expr {$age ? {older than its source} : {written now}}]: not /$want/ in: $o2" }
+    check "control of pass_inside with a result $what" [regexp -line "^pass_inside .*\\| PASSED .*$want" $o2] "not /$want/ in: $o2"
 }
 file delete -force [file dirname $cres]
-if {$bad eq {}} { puts "selftest: PASS"; exit 0 }
-puts "selftest: FAIL [join $bad {; }]"; exit 1
+puts "$pass passed, $fail failed"
+exit [expr {$fail > 0}]

@@ -72,7 +72,11 @@ only when fresh and of the short form, a `pending` fault fails, and the frozen t
 check fails on a shallow clone. For each gate `make test` removes its input and garbles it, and
 each case must fail: `tests/test_inputs.tcl`, `tests/test_layout_gates.tcl`,
 `tests/test_walker.tcl`, `tests/test_docs_gates.tcl`, `tests/test_setup.tcl` (flow/README.md,
-"A gate that cannot judge fails").
+"A gate that cannot judge fails"). A stage that runs nothing fails too: `make test` holds each
+stage to the least count of cases of its row of `tests/stages.tsv` (the self-tests' checks, the
+benches' runs, the spec rows, every row of the fault tables), and a stage that shows fewer, or no
+count line, fails naming both counts; the fault planter stops with an ERROR on a table with no rows
+(`tests/test_stage_counts.tcl`).
 
 ## CI time
 `.ci/run` on a clean clone, run as a fresh machine would (`env -i PATH PDK_ROOT`, `HOME` an empty

@@ -12,7 +12,7 @@ process at supply max and -40 C, 5), `none` (`-`, for checks without a corner: D
 A comma list of corner names is also accepted.
 
 ## Benches (`benches/<block>/benches.tsv`)
-`bench | kind | source | vnom | stage | timeout_s | ci_corners | signoff_corners`
+`bench | kind | source | vnom | stage | slowest_s | timeout_s | ci_corners | signoff_corners | extraction`
 - `kind spice`: `source` is a deck template. `flow/run_bench.tcl` substitutes
   `{{LIB}}` (the `.lib` line), `{{VDD}}`, `{{TEMP}}`, `{{CORNER}}`, `{{FORM}}` (short|full),
   `{{NSEED}}` (4 short / 40 full), `{{ROOT}}`, `{{RUN}}` (run directory), `{{BUILD}}`,
@@ -45,6 +45,11 @@ A comma list of corner names is also accepted.
   never starts last beside an idle core. `run_all.tcl -order` prints the order with each run's cost
   and chain; `plant_faults.tcl -order` the faults' (a fault's own measured run, else its check
   bench's cost). The order decides which free run starts next, never what a run waits for.
+- `extraction`: the RC corner of `spec/extraction.txt` of the extraction the bench's run makes or
+  reads (`flow/pex.tcl`, a script that calls it, an extracted netlist `build/pex/...`, or the
+  result of a bench that reads one), `-` for a run on schematics or a layout check.
+  `tests/test_conditions.tcl` holds it to the bench's source; `rows BLOCK extracted` of
+  `spec/items.txt` (flow/verdict.tcl) reads it, never a row's condition text.
 - Every bench runs in both forms: a corner set `skip` is refused (`run_all.tcl` stops, the spec
   check fails the row, `tests/test_spec.tcl` fails the table).
 - Each row is checked when a table is read (`load_benches`, flow/common.tcl): `stage` and
@@ -70,8 +75,7 @@ empty or truncated file) is an ERROR naming file and line, and the file then giv
 figure printed twice, a reserved name (`_...`, ERROR, HANG), a tool
 that exits non-zero or on a signal after printing figures: ERROR. The spec check holds `_form` to
 the form it checks (a short-form result in `-form full`, or the reverse, fails the row), fails a
-result older than the newest file under `cells/`, `benches/` or `flow/` (prose `*.md` aside) as
-stale, and a
+stale result (below, Fresh results), and a
 bench that reads another's figures reads them with `read_result_form` (cp4_stress, the tile
 read's short form, the trim selection): a result of another form is an ERROR there too.
 Any tool error, missing RESULT, or NaN is an ERROR, never a pass.
@@ -80,6 +84,33 @@ in `nonneg.tsv` beside its bench table (`bench | figure | kind | what`, kind `pe
 or `magnitude`); `run_bench.tcl` turns a negative value of it into an ERROR naming the figure (a max
 and a min that changed places, a comparison turned round), and a malformed `nonneg.tsv` into an
 ERROR of every run of that table (`tests/test_bench_reductions.tcl`).
+
+### Fresh results: the inputs of a run
+A result is this design's figure when it was made from today's inputs on a commit, never because
+its file is newer (`flow/inputs.tcl`). `run_bench.tcl` records, as a run starts, the hash of its
+inputs (`_inputs`) beside its commit (`_commit`) and writes their manifest beside the result
+(`build/results/<bench>/<corner>.inputs`, one `SHA-1 PATH` line each). The inputs of a bench: its own
+row of its bench table (but the hang guard `timeout_s`, the measured `slowest_s` and the stated
+`extraction`, which change no figure); every file of its table's folder and of every folder under
+`cells/`, `benches/` or `tests/cases/` an input names, followed to the end, and of the folders it
+reads (`benches/reads.tsv`); `flow/run_bench.tcl` and every flow script an input's code names
+(a comment or a message names no input); the spec files an input's code reads (`extraction_table`:
+`spec/extraction.txt`; `spec_rows`: every spec table). Prose (`*.md`) is no input. The spec check,
+the sign-off report and the fault planter's control hold a result to today's hash of its bench's
+inputs and to its commit: another hash (naming the inputs changed since the run, from the
+manifest), no hash, a `_commit` that is missing, `none`, `-dirty` or unknown to git: stale. A run
+made in a tree with changes not committed is so never a figure of the spec check: commit, then run.
+A block's inputs (`inputs::block_manifest`) are its benches' (those `make signoff BLOCK=` runs) and
+its spec rows (bench, measure, check, limit, unit, corner sets); the sign-off report records their
+hash (`| inputs |`), and `make open` counts a sign-off (`signoff`, `signed`) only while today's
+inputs hash the same, else names the inputs changed since its commit (from that commit's tree,
+extracted once to `build/commit_trees/`). A generated document's runs (`stamped`) count only while
+each bench it names has the inputs it had on its run's commit. `make open` also holds the list
+against every committed sign-off report: each OPEN or FAIL cell a line of the list; in a current
+report each listed corner of its block's sign-off set OPEN there. The spec check and the sign-off
+report judge a cell against the list by one rule (`verdict::cell`): a met corner still listed fails
+both, naming the line to remove. (`tests/test_inputs.tcl`, `tests/test_signoff.tcl`,
+`tests/test_freshness.tcl`, `tests/test_open.tcl`.)
 
 ### The hang guard
 Verdicts come from figures against the spec, never from a run's duration. A bench's `timeout_s` is
@@ -178,16 +209,21 @@ an error in its log; each has a test in `make test` that removes its input and o
 - the generated documents and the fault planter's control: `tests/test_docs_gates.tcl`. Every
   generator (`flow/datasheet_*.tcl`, `flow/hand_analysis.tcl`, `benches/cp4_layout/report.tcl`,
   `flow/signoff_report.tcl`) follows one rule (`flow/doc_lib.tcl`): a cell that cannot show a
-  figure says why (`not run: no result file ...`, `ERROR: <cause>`); a table over corners lists
+  figure carries the one marker `**MISSING**` and says why (`ds::missing`: `**MISSING** (not run:
+  no result file ...)`, `**MISSING** (ERROR: <cause>)`); the `complete` word of `spec/items.txt`
+  reads that marker alone, so document prose never writes it; a table over corners lists
   every corner of the bench's set (signoff_corners when a result is of the full form, else
   ci_corners) and every other corner with a result, so a corner in error is never left out of a
   table or a plot; a picture that cannot be drawn says so in its place; the file is written, then
   the generator exits 1 naming every missing or failed result. The fault planter
   (`flow/plant_faults.tcl`) takes a fault's control (the clean design's result, which must not be
-  caught) from `build/results` only when it is of the short form, holds no ERROR or HANG and is
-  newer than every file under `cells/`, `benches/`, `flow/`, `spec/` and `tests/cases/faults/`;
-  otherwise the control runs in the copy, and the table says why. A `pending` fault row fails the
+  caught) from `build/results` only when it is of the short form, holds no ERROR or HANG and was
+  made from today's inputs on a commit (Fresh results, above); otherwise the control runs in the copy, and the table says why. A `pending` fault row fails the
   stage (listed on a `pending:` line, counted on the escaped side of `faults: N caught, N escaped`).
+  A fault table with no rows is an ERROR before anything runs, and the planter prints the rows it
+  ran and listed against the table's (`fault rows: N run, N pending ..., of N rows in TABLE`);
+  `make test` holds its closing count to every row of `faults/faults.tsv` (tests/stages.tsv,
+  tests/test_stage_counts.tcl).
 
 ## Worst means worst
 Every worst, least or greatest value that is judged, reported or shown (a max or min over devices,
@@ -225,7 +261,14 @@ device class against a reference whose m=N devices are written out and each devi
 fingers or segments the layout draws (`spice::per_device`, flow/spice_lib.tcl), so one finger of
 eight or one segment of a chain is held to the tolerance by itself; and it holds the extracted
 cell's port order to the netlist's (post-layout benches instantiate an extracted cell by
-position; no option loosens it). `lvs_match` is 1 only when both passes match uniquely with no
+position; no option loosens it). netgen takes an unknown merging word (`series nope`) without a
+word and an abbreviation (`disabl`) by prefix, so the per-device pass's words must be netgen's
+words that turn merging off, whole (`lf_merge_words`); its setup prints what netgen holds for every
+device class of both circuits, and a class left merging is an ERROR (`lf_merge_held`); and its
+report's device count of the top cell must equal the extraction's (through the hierarchy) and the
+per-device reference's, or the run is an ERROR naming the cell and both counts (`lf_lvs_devices`,
+`lf_spice_devices`, flow/layout_lib.tcl): a pass that merged counts fewer and says nothing of each
+device. `lvs_match` is 1 only when both passes match uniquely with no
 property error and the order holds. The fault table holds, per block with LVS, one device's W and
 L at x1.015 and x0.985 (caught), the same at x1.005 / x0.995 (status `passes`: LVS must still
 match), one finger and one segment just past the tolerance, and two ports swapped in a `.subckt`
@@ -262,9 +305,14 @@ state, and fails when the list is malformed, an item not done is not listed, a d
 an item's `done_when` cannot be evaluated, or the table lacks a needed item. Every spec check prints
 the list and checks the form of its item lines. `analysis` (a doc anchor `PATH.md#ANCHOR`, `<a
 id="ANCHOR">` in it) and `attempts` (at most three `COMMIT:FIGURE`, `;` between) are `-` until
-written; `make release` (flow/release.tcl) refuses while any line stands without an analysis that
-exists and three attempts whose commits git finds, naming each line that blocks (`-open`: that step
-alone). tests/test_open.tcl holds all of this.
+written; `make release` (flow/release.tcl) refuses while any line stands without an analysis in a
+file git tracks and three attempts that are three changes to the design or its benches: three
+distinct commits git finds, their trees under `cells/` and `benches/` pairwise different (not a
+rerun), each figure failing the line's limit (a spec row's check; `citime`: a time in s above the
+bound; `signoff`/`signed`: a count above 0 of what is not met; an item of another word measures no
+figure, and its line cannot stand at a release), naming each line that blocks (`-open`: that step
+alone). `make open` also holds the list against the committed sign-off reports (Fresh results,
+above). tests/test_open.tcl and tests/test_freshness.tcl hold all of this.
 
 ## CI time (`make ci-time`, flow/ci_time.tcl)
 `make test` runs its self-test stages one after another beside the bench stage (two lanes: the
@@ -296,8 +344,10 @@ both orders.
 - `make signoff BLOCK=cp4`: `run_all.tcl -form full -rows_of cp4` on `JOBS` jobs, then
   `check_spec.tcl -form full -block cp4` and `tclsh flow/signoff_report.tcl cp4`, which writes the
   committed report `doc/signoff_cp4.md` (per row and corner: value, margin, worst device; the worst
-  corner per row; the commit, run time, jobs and cores) from the result files; a missing, failed or
-  stale result, or one from another commit than the stamp or without its `_commit`, fails it. Prints the wall time of the run phase and of the whole target.
+  corner per row; the commit, the hash of the block's inputs, run time, jobs and cores) from the
+  result files; a missing, failed or stale result, one from another commit than the stamp or
+  without its `_commit`, one of other inputs or without its `_inputs`, or a met corner still listed
+  in `spec/open.tsv`, fails it. Prints the wall time of the run phase and of the whole target.
 - `tclsh flow/stress.tcl -deck TEMPLATE ... ?-method gear|trap? ?-tmax T? ?-segs NAME? ?-win_from T?`:
   the overstress walker on a deck's one transient (every MOSFET's |Vgs| |Vgd| |Vgb|, MIM sections,
   DNW junctions, from the simulator's flattened netlist); each deck states its integration method

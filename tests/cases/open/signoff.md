@@ -11,6 +11,7 @@ met and not listed; MISSING / ERROR / NOT THE FULL FORM / STALE = no figure from
 | | |
 |---|---|
 | commit | `@COMMIT@` |
+| inputs | `@INPUTS@` (the case block's inputs) |
 | run phase, wall | 100 s |
 | jobs / cores | 2 / 8 |
 | runs with a result | @RUNS@; sum of their run times 90 s, longest 40 s (t_a @ tt_nom_27) |

@@ -14,6 +14,11 @@
 #       run of each planted fault), by which flow/run_all.tcl and flow/plant_faults.tcl start runs.  HEAD must have no tracked changes under cells/ benches/ flow/ spec/ tests/
 #       (the report names the commit it measured).  A benchmark, not a test: no verdict comes from
 #       a duration.  Exit 1 when .ci/run fails or its output lacks the stage table or closing line.
+#       The run's record (commit, cores, wall time, exit code) goes to build/ci_time/run.txt; the
+#       planted faults' closing line is read from the fault stage's own log.
+#   tclsh flow/ci_time.tcl -report ?-dir DIR? ?-out FILE? ?-cost FILE?
+#       the same report and cost table, written again from the finished run in DIR (default
+#       build/ci_time/: run.txt, out.txt, clone/build/).
 # Each input is read strictly: a result file without a _runtime_s line, or one that is not a
 # number, or a fault log `done` line that does not parse, is an error naming the file and line.
 set ::CI_SELF [file normalize [info script]]
@@ -89,12 +94,12 @@ proc ci::stage_table {out} {
 
 if {[file normalize $::argv0] ne $::CI_SELF} return
 
-set mode {}; set n 10; set build $::BUILD; set cpus 0,1
+set mode {}; set n 10; set build $::BUILD; set cpus 0,1; set cidir [file join $::BUILD ci_time]
 set out [file join $::ROOT doc ci_time.md]; set costf [file join $::ROOT benches ci_cost.tsv]
 for {set i 0} {$i < [llength $argv]} {incr i} {
     set k [lindex $argv $i]
     switch -- $k {
-        -slowest - -bench { set mode [string range $k 1 end]; continue }
+        -slowest - -bench - -report { set mode [string range $k 1 end]; continue }
     }
     if {$i + 1 >= [llength $argv]} { die "option $k needs a value" }
     set v [lindex $argv [incr i]]
@@ -104,10 +109,11 @@ for {set i 0} {$i < [llength $argv]} {incr i} {
         -cpus  { if {![regexp {^[0-9]+(,[0-9]+)*$} $v]} { die "-cpus must be a list of core numbers (0,1), not '$v'" }; set cpus $v }
         -out   { set out $v }
         -cost  { set costf $v }
+        -dir   { set cidir $v }
         default { die "unknown option $k" }
     }
 }
-if {$mode eq {}} { die "usage: ci_time.tcl -slowest ?-n N? ?-build DIR? | -bench ?-cpus 0,1? ?-out FILE? ?-cost FILE?" }
+if {$mode eq {}} { die "usage: ci_time.tcl -slowest ?-n N? ?-build DIR? | -bench ?-cpus 0,1? ?-out FILE? ?-cost FILE? | -report ?-dir DIR? ?-out FILE? ?-cost FILE?" }
 
 # The slowest runs of the build in DIR: the bench runs and, when the fault stage ran, the faults.
 proc slowest_of {build n} {
@@ -126,24 +132,41 @@ if {$mode eq "slowest"} {
     exit 0
 }
 
-# ---- -bench: the clean-clone run
-if {[catch {exec git -C $::ROOT rev-parse --short HEAD} head]} { die "no git checkout at $::ROOT" }
-set dirty [exec git -C $::ROOT status --porcelain --untracked-files=no -- cells benches flow spec tests .ci Makefile]
-if {[string trim $dirty] ne ""} { die "tracked changes in the tree (commit first: the report names the commit it measured):\n$dirty" }
-set dir [file join $::BUILD ci_time]
-file delete -force $dir
-file mkdir [file join $dir home]
+# ---- -bench: the clean-clone run; -report: the report of a finished run
+set dir $cidir
+set runf [file join $dir run.txt]
+if {$mode eq "bench"} {
+    if {[catch {exec git -C $::ROOT rev-parse --short HEAD} head]} { die "no git checkout at $::ROOT" }
+    set dirty [exec git -C $::ROOT status --porcelain --untracked-files=no -- cells benches flow spec tests .ci Makefile]
+    if {[string trim $dirty] ne ""} { die "tracked changes in the tree (commit first: the report names the commit it measured):\n$dirty" }
+    file delete -force $dir
+    file mkdir [file join $dir home]
+    set clone [file join $dir clone]
+    exec git clone -q $::ROOT $clone
+    set envl [list PATH=$::env(PATH) HOME=[file join $dir home]]
+    foreach v {PDK_ROOT PDK} { if {[info exists ::env($v)]} { lappend envl $v=$::env($v) } }
+    puts "ci-time: .ci/run of $head in $clone on cores $cpus of [exec nproc --all]"
+    set t0 [clock milliseconds]
+    set rc [catch {exec env -i {*}$envl taskset -c $cpus bash [file join $clone .ci run] > [file join $dir out.txt] 2>@1} err opts]
+    set code [child_exit $rc [expr {$rc ? $opts : {}}]]
+    set wall [format %.0f [expr {([clock milliseconds] - $t0) / 1000.0}]]
+    # what the run was, for its report (-report writes it again from this folder)
+    set fh [open $runf w]; puts $fh "commit $head\ncpus $cpus\nwall_s $wall\nexit $code"; close $fh
+}
+# the run's record: commit, cores, wall time, exit code of .ci/run
+if {![file exists $runf]} { die "no record of a run in $dir (run.txt): make ci-time first" }
+set rec [dict create]
+set fh [open $runf]; set rtxt [read $fh]; close $fh
+foreach l [split [string trim $rtxt] \n] {
+    if {![regexp {^(commit|cpus|wall_s|exit) (\S+)$} $l -> k v] || [dict exists $rec $k]} { die "$runf: line not understood: '$l'" }
+    dict set rec $k $v
+}
+foreach k {commit cpus wall_s exit} { if {![dict exists $rec $k]} { die "$runf: no '$k' line" } }
+set head [dict get $rec commit]; set cpus [dict get $rec cpus]; set wall [dict get $rec wall_s]; set code [dict get $rec exit]
 set clone [file join $dir clone]
-exec git clone -q $::ROOT $clone
 set ncpu [llength [split $cpus ,]]
 set host [exec nproc --all]
-set envl [list PATH=$::env(PATH) HOME=[file join $dir home]]
-foreach v {PDK_ROOT PDK} { if {[info exists ::env($v)]} { lappend envl $v=$::env($v) } }
-puts "ci-time: .ci/run of $head in $clone on cores $cpus of $host"
-set t0 [clock milliseconds]
-set rc [catch {exec env -i {*}$envl taskset -c $cpus bash [file join $clone .ci run] > [file join $dir out.txt] 2>@1} err opts]
-set code [child_exit $rc [expr {$rc ? $opts : {}}]]
-set wall [expr {([clock milliseconds] - $t0) / 1000.0}]
+if {![file exists [file join $dir out.txt]]} { die "no output of the run ($dir/out.txt)" }
 set fh [open [file join $dir out.txt]]; set txt [read $fh]; close $fh
 if {![regexp -line {^(\d+) passed, (\d+) failed$} [lindex [regexp -all -inline -line {^\d+ passed, \d+ failed$} $txt] end] -> np nf]} {
     die ".ci/run printed no closing 'N passed, N failed' line (output $dir/out.txt)"
@@ -152,18 +175,27 @@ if {[catch {ci::stage_table $txt} st]} { die "$st (output $dir/out.txt)" }
 lassign $st stages total
 if {[catch {slowest_of [file join $clone build] 10} r]} { die $r }
 lassign $r top all
-set faults [expr {[regexp -line {^faults: (\d+) caught, (\d+) escaped$} $txt -> fc fe] ? "$fc caught, $fe escaped" : "no closing line of the fault stage"}]
+# the planted faults' closing line, from the fault stage's own log (the fault planter's self-test
+# prints a closing line of the same form for its known-bad table, which is not this figure)
+set flog [file join $clone build stage_planted_faults.log]
+set faults "no closing line of the fault stage"
+if {[file exists $flog]} {
+    set fh [open $flog]; set ft [read $fh]; close $fh
+    set fl [regexp -all -inline -line {^faults: \d+ caught, \d+ escaped$} $ft]
+    if {$fl ne {}} { set faults [string range [lindex $fl end] 8 end] }
+}
 set md {}
 lappend md "# CI time" "" \
     "Written by \`make ci-time\` (flow/ci_time.tcl -bench): a clean clone of the commit below, \`.ci/run\` run as a" \
-    "fresh machine would (\`env -i\` with PATH, PDK_ROOT and an empty HOME) under \`taskset -c $cpus\`, with nothing" \
-    "else of the project running.  A benchmark, not a test: no verdict comes from a duration; the brief's CI" \
-    "paragraph bounds CI at 60 minutes on two cores (spec/items.txt, ci_time)." "" \
+    "fresh machine would (\`env -i\` with PATH, PDK_ROOT and an empty HOME) under \`taskset -c $cpus\`.  The" \
+    "machine's other cores are not held free: what else ran on them shares its memory and caches with this run." \
+    "A benchmark, not a test: no verdict comes from a duration; the brief's CI paragraph bounds CI at 60" \
+    "minutes on two cores (spec/items.txt, ci_time)." "" \
     "| what | value |" "|---|---|" \
     "| commit | `$head` |" \
     "| cores | $ncpu |" \
     "| machine | $host cores (nproc --all) |" \
-    "| total | [format %.0f $wall] s |" \
+    "| total | $wall s |" \
     "| result | $np passed, $nf failed |" \
     "| planted faults | $faults |" \
     "| exit code of .ci/run | $code |" "" \
@@ -173,7 +205,7 @@ lappend md "| all stages | $total | |" "" "## The ten slowest runs (of $all)" ""
 foreach t $top { lappend md "| [lindex $t 0] | [lindex $t 1] |" }
 set fh [open $out w]; puts $fh [join $md \n]; close $fh
 # the measured cost table the scheduler starts runs by
-set c [ci::costs [concat [ci::bench_runs [file join $clone build results]] [ci::fault_runs [file join $clone build stage_planted_faults.log]]]]
+set c [ci::costs [concat [ci::bench_runs [file join $clone build results]] [ci::fault_runs $flog]]]
 set tl [list "# Measured cost of each bench's run (its longest CI, short-form run) and of each planted fault" \
     "# (fault:ID) in the clean-clone run of `make ci-time` on $ncpu cores ($head, doc/ci_time.md)." \
     "# flow/run_all.tcl starts the run with the longest chain of costs first (a bench not listed costs its" \
@@ -182,5 +214,5 @@ set tl [list "# Measured cost of each bench's run (its longest CI, short-form ru
     "bench | ci_s"]
 foreach b [lsort [dict keys $c]] { lappend tl "$b | [dict get $c $b]" }
 set fh [open $costf w]; puts $fh [join $tl \n]; close $fh
-puts "ci-time: $np passed, $nf failed, [format %.0f $wall] s on $ncpu cores; $out and $costf written"
-exit [expr {$rc || $nf > 0}]
+puts "ci-time: $np passed, $nf failed, $wall s on $ncpu cores; $out and $costf written"
+exit [expr {$code != 0 || $nf > 0}]

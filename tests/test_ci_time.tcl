@@ -155,6 +155,43 @@ foreach {what tab} [list "the table lists the short one first" "$fa$fb" "the tab
 lassign [forder "$fa$fb" "bench | ci_s\nb_short | soon\n"] c o
 check "plant_faults -order: a cost that is no number stops the run" [expr {$c != 0}] "exit $c: $o"
 
+# ---- 7. the report of a finished run (ci_time.tcl -report -dir): the planted faults' closing line
+# is the fault stage's, from its own log, never the fault planter self-test's line of the same form
+# in the run's output; a run record that is missing or garbled stops it
+set rd [file join $tmp run]
+set rout "=== fault planter self-test\nfaults: 7 caught, 20 escaped\n=== stage times (self-tests beside the benches, then the planted faults)\n  flow self-tests              23 s  ok\n  planted faults              207 s  ok\n  total                      1640 s\n\n3079 passed, 0 failed\n"
+spit [file join $rd out.txt] $rout
+spit [file join $rd clone build stage_planted_faults.log] "done   cp4_out_min    caught    144.7s\nfaults: 97 caught, 0 escaped\n"
+spit [file join $rd clone build results cp4_load tt_nom_27.res] "x 1\n_runtime_s 208.8\n_form short\n"
+proc report {runtxt} {
+    spit [file join $::rd run.txt] $runtxt
+    file delete -force [file join $::tmp rep.md]
+    lassign [exec_rc tclsh [file join $::root flow ci_time.tcl] -report -dir $::rd -out [file join $::tmp rep.md] -cost [file join $::tmp rcost.tsv]] c o
+    list $c $o [expr {[file exists [file join $::tmp rep.md]] ? [exec cat [file join $::tmp rep.md]] : ""}]
+}
+lassign [report "commit 6b17c59\ncpus 0,1\nwall_s 1641\nexit 0\n"] c o md
+check "report: the planted faults' line is the fault stage's (97 caught), not the self-test's (7 caught)" \
+    [expr {$c == 0 && [string first "| planted faults | 97 caught, 0 escaped |" $md] >= 0 && [string first "| planted faults | 7 caught" $md] < 0}] "exit $c: $o\n$md"
+check "report: commit, cores, total and result from the run's record and output" \
+    [expr {[string first "| commit | `6b17c59` |" $md] >= 0 && [string first "| cores | 2 |" $md] >= 0 && [string first "| total | 1641 s |" $md] >= 0
+           && [string first "| result | 3079 passed, 0 failed |" $md] >= 0}] $md
+spit [file join $rd clone build stage_planted_faults.log] "done   cp4_out_min    caught    144.7s\n"
+lassign [report "commit 6b17c59\ncpus 0,1\nwall_s 1641\nexit 0\n"] c o md
+check "report: a fault stage log without its closing line says so (not the self-test's line)" \
+    [expr {[string first "| planted faults | no closing line of the fault stage |" $md] >= 0}] "exit $c: $o\n$md"
+foreach {what runtxt} {
+    "no run record"            -
+    "a record without its wall time" "commit 6b17c59\ncpus 0,1\nexit 0\n"
+    "a record line twice"      "commit 6b17c59\ncpus 0,1\nwall_s 1641\nwall_s 1700\nexit 0\n"
+    "a garbled record line"    "commit 6b17c59\ncpus 0,1\nwall 1641\nexit 0\n"
+} {
+    if {$runtxt eq "-"} {
+        file delete -force [file join $rd run.txt] [file join $tmp rep.md]
+        lassign [exec_rc tclsh [file join $root flow ci_time.tcl] -report -dir $rd -out [file join $tmp rep.md] -cost [file join $tmp rcost.tsv]] c o
+    } else { lassign [report $runtxt] c o md }
+    check "report: $what stops it, no report written" [expr {$c != 0 && ![file exists [file join $tmp rep.md]]}] "exit $c: $o"
+}
+
 file delete -force $tmp
 puts "$pass passed, $fail failed"
 exit [expr {$fail > 0}]

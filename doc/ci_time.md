@@ -1,9 +1,10 @@
 # CI time
 
 Written by `make ci-time` (flow/ci_time.tcl -bench): a clean clone of the commit below, `.ci/run` run as a
-fresh machine would (`env -i` with PATH, PDK_ROOT and an empty HOME) under `taskset -c 0,1`, with nothing
-else of the project running.  A benchmark, not a test: no verdict comes from a duration; the brief's CI
-paragraph bounds CI at 60 minutes on two cores (spec/items.txt, ci_time).
+fresh machine would (`env -i` with PATH, PDK_ROOT and an empty HOME) under `taskset -c 0,1`.  The
+machine's other cores are not held free: what else ran on them shares its memory and caches with this run.
+A benchmark, not a test: no verdict comes from a duration; the brief's CI paragraph bounds CI at 60
+minutes on two cores (spec/items.txt, ci_time).
 
 | what | value |
 |---|---|
@@ -12,7 +13,7 @@ paragraph bounds CI at 60 minutes on two cores (spec/items.txt, ci_time).
 | machine | 8 cores (nproc --all) |
 | total | 1641 s |
 | result | 3079 passed, 0 failed |
-| planted faults | 7 caught, 20 escaped |
+| planted faults | 97 caught, 0 escaped |
 | exit code of .ci/run | 0 |
 
 ## Stage table (tests/run.tcl)

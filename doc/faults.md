@@ -96,12 +96,12 @@ is run in the copy instead. If the clean design is already "caught", the row is 
 shows the clean figure next to the faulty one.
 
 ## The faults and their checks
-97 rows: 71 active, 26 `passes`, no pending ones.  In the CI run on commit 94aa4ad (`.ci/run` on
-a clean clone, two pinned cores) every row ran and did as it must: `faults: 97 caught, 0 escaped`
-(71 caught, 26 `passes` rows passed), 541 s for the stage with 8 prep templates; among them
-cp4_gate_own (max |Vgd| caught, vout_5u 7.734 V), cp4_out_min (outsw_drop_20u 0.2672 V), cp4_pw_vss
-(max_vgb 8.306 V) and sram_rd_lay (fails_on 64).  The LVS-reference rows' netgen text is in the
-table of the next section.
+97 rows: 71 active, 26 `passes`, no pending ones.  In the CI run on commit 6b17c59 (`make ci-time`:
+`.ci/run` on a clean clone, two pinned cores, doc/ci_time.md) every row ran and did as it must:
+`faults: 97 caught, 0 escaped` (71 caught, 26 `passes` rows passed), 207 s for the stage; among
+them cp4_gate_own (max |Vgd| 2.485 V caught, vout_5u 7.724 V), cp4_out_min (outsw_drop_20u
+0.2647 V) and cp4_pw_vss (max_vgb 8.301 V).  The LVS-reference rows' netgen text is in the table of
+the next section.
 
 | block | rows | check |
 |---|---|---|
@@ -122,13 +122,13 @@ the steady-state test with about three times its margin: the deck's fosc (50 per
 non-overlap (from 4.5 us) need the run past about 4.6 us, and the slowest-settling fault,
 cp4_out_min, ends its 5 uA segment at 0.35 mV and its 20 uA segment at 0.23 mV per period
 (cp4_load fault form, tt_nom_27; the test's limit is 1 mV per period).  The faulty figures below
-are of `tclsh flow/plant_faults.tcl -only cp4_gate_own,cp4_out_min,cp4_pw_vss` with this fault
-form (cp4_load or cp4_stress fault form, tt_nom_27), and the clean ones are that run's control
-(cp4_load short form, tt_nom_27, in build/results): vout_5u 8.142 V, vout_20u 7.748 V, ripple_20u
-14.7 mV, outsw_drop_20u 0.0763 V, max_vgs 1.763 V, max_vgd 1.761 V, max_vgb 1.767 V, fosc 91.3 MHz.
-The CI run on 94aa4ad (above) ran the former fault form (5 uA to 5.5 us, 20 uA to 8.5 us): vout_5u
-of cp4_gate_own 7.734 V, outsw_drop_20u of cp4_out_min 0.2672 V and max_vgb of cp4_pw_vss 8.306 V,
-each caught; the shorter form moves each catching figure by less than 1 %.
+are of the fault stage of the CI run on 6b17c59 (above) with this fault form (cp4_load or
+cp4_stress fault form, tt_nom_27), and the clean ones are that run's control (cp4_load short form,
+tt_nom_27, in build/results): vout_5u 8.142 V, vout_20u 7.748 V, ripple_20u 14.7 mV, outsw_drop_20u
+0.0763 V, max_vgs 1.763 V, max_vgd 1.761 V, max_vgb 1.765 V.  The CI run on 94aa4ad ran the former
+fault form (5 uA to 5.5 us, 20 uA to 8.5 us): vout_5u of cp4_gate_own 7.734 V, outsw_drop_20u of
+cp4_out_min 0.2672 V and max_vgb of cp4_pw_vss 8.306 V, each caught; the shorter form moves each
+catching figure by less than 1 %.
 
 ### Brief fault 1: a switch gate on its own branch (`cp4_gate_own`)
 Planted in the netlist: stage 2's switch nfet XNA has its gate on its own branch node xa instead of
@@ -140,7 +140,7 @@ the opposite branch, so its gate is not held to one clock amplitude from its cha
 the gate-oxide overstress the pump's two-branch design exists to avoid, and cp4_vgs/cp4_vgd (the
 whole-transient stress figures of the same cp4_load run) see it.
 Faulty, cp4_load fault form, tt_nom_27: vout_5u 7.724 V (limit min 7.5 V: not caught by Vout;
-clean 8.142 V), ripple_20u 32.7 mV (max 60 mV), max_vgs 2.353 V and max_vgd 2.488 V (limit 1.98 V:
+clean 8.142 V), ripple_20u 32.7 mV (max 60 mV), max_vgs 2.353 V and max_vgd 2.485 V (limit 1.98 V:
 caught by cp4_vgs and cp4_vgd, 0.37 V and 0.51 V past it; clean 1.763 / 1.761 V).
 The catch moves no limit.
 
@@ -162,7 +162,7 @@ stage-4 pfet at 20 uA, budgeted at one stage's load droop Io/(2f(C+Cpar)) = 95 m
 doc/signoff_cp4.md), not a fault-only probe.
 A 0.42 um switch has several times the design's on-resistance and an R·C above the half period, so
 its drop is several times the budget.
-Faulty, cp4_load fault form, tt_nom_27: outsw_drop_20u 0.265 V (limit 0.095 V: caught by
+Faulty, cp4_load fault form, tt_nom_27: outsw_drop_20u 0.2647 V (limit 0.095 V: caught by
 cp4_outsw20, 2.8 times the limit; clean 0.0763 V), vout_20u 7.623 V against 7.748 V clean (limit
 min 5.5 V: not caught by cp4_vout20).  Shrinking the stage-4 nfets as well (the stage's input switches, not
 the output switch) would be a different fault.
@@ -172,10 +172,10 @@ Netlist row `cp4_pw_vss`: the body pins of stage 4's switch nfets XNA/XNB go to 
 source `in` (cp_sw and cp_stage_s2 are cloned, so only stage 4 is hit).  Check cp4_stress in the
 fault form at tt_nom_27, catch `spec:cp4_vgb`.  The nfets' gates swing at the stage-4 pump nodes
 (about 6.6 to 8.3 V at tt, 0-5 uA) while their body sits at 0 V, so |Vgb| is several times the
-1.98 V limit; the clean design keeps it at 1.767 V (cp4_load short form, tt_nom_27), so the
-control passes.
+1.98 V limit; the clean design keeps it at 1.765 V (cp4_load short form, tt_nom_27, CI run on
+6b17c59), so the control passes.
 Faulty, cp4_stress fault form, tt_nom_27: max_vgb 8.301 V: caught, 4.2 times the limit (the control
-run: 1.767 V).
+run: 1.765 V).
 Layout row `cp4_pw_vss_lay`: in the generated cp_sw.mag both m1 drops from the switch's p-tap ring
 to `in` are erased and the ring is strapped by m2 (two via1) to the vss guard ring; cp4_lvs_stage
 reports no unique match (catch `lvs_match == 0`).

@@ -595,7 +595,7 @@ file mkdir [file join $::BUILD open_rel]
 spit [file join $::BUILD open_rel why.md] "# an analysis in an ignored file\n\n<a id=\"why\"></a>\nout of reach.\n"
 set rhdr "id | corner | measured | limit | cause | tracked | analysis | attempts\n"
 proc rlist {aa ta as ts at tt} {
-    return "${::rhdr}l_a | tt_nom_27 | 0.5 | min 1.0 | case | here | $aa | $ta\nl_so | - | 2 open | signoff pl | case | here | $as | $ts\nl_time | - | 2400 s | citime 1800 2 | case | here | $at | $tt\n"
+    return "${::rhdr}l_a | tt_nom_27 | 0.5 | min 1.0 | case | here | $aa | $ta\nl_so | - | 2 open | signoff pl | case | here | $as | $ts\nl_time | - | 2400 s | citime 60 2 | case | here | $at | $tt\n"
 }
 set ga "$d1:0.5 V; $d2:0.6 V; $d3:0.7 V"
 set gs "$d1:3 open; $d2:2 open; $d3:2 open"
@@ -606,7 +606,7 @@ foreach {what list code words} [list \
     "two commits with the same cells/ and benches/ (a rerun)" [rlist $an "$s1:0.5 V; $s2:0.6 V; $d3:0.7 V" $an $gs $an $gt] 1 {{the same cells/ and benches/ as attempt} {a rerun}} \
     "an attempt whose figure meets the limit (min 1.0: 1.0)" [rlist $an "$d1:0.5 V; $d2:1.0 V; $d3:0.7 V" $an $gs $an $gt] 1 {{l_a @tt_nom_27: attempt $d2:1.0 V meets the line's limit 'min 1.0'}} \
     "a sign-off attempt with nothing open (0)" [rlist $an $ga $an "$d1:3 open; $d2:0 open; $d3:2 open" $an $gt] 1 {{l_so @-: attempt $d2:0 open meets the line's limit}} \
-    "a CI time attempt at the bound (1800 s)" [rlist $an $ga $an $gs $an "$d1:2600 s; $d2:2500 s; $d3:1800 s"] 1 {{l_time @-: attempt $d3:1800 s meets the line's limit}} \
+    "a CI time attempt at the bound (60 s)" [rlist $an $ga $an $gs $an "$d1:2600 s; $d2:2500 s; $d3:60 s"] 1 {{l_time @-: attempt $d3:60 s meets the line's limit}} \
     "a CI time attempt in minutes" [rlist $an $ga $an $gs $an "$d1:2600 s; $d2:2500 s; $d3:40 min"] 1 {{a CI time is a figure in s}} \
     "an analysis in a file git does not track" [rlist build/open_rel/why.md#why $ga $an $gs $an $gt] 1 {{l_a @tt_nom_27: analysis build/open_rel/why.md#why: build/open_rel/why.md is not a file git tracks}} \
 ] {

@@ -31,8 +31,8 @@
 # A tree of a commit (inputs::commit_tree): the files under cells/ benches/ flow/ spec/ tests/cases/
 # that git holds at that commit, extracted once to build/commit_trees/<full hash>/ (`git archive`), so a
 # report of a commit can be held against today's inputs.
-# Nothing here is optional: a file that cannot be read or hashed, a missing sha1sum or git, is an
-# error, never an empty manifest.
+# Nothing here is optional: a file that cannot be read or hashed, a missing sha1sum, tcllib sha1
+# package or git, is an error, never an empty manifest.
 namespace eval inputs {
     variable memo [dict create]
 }
@@ -62,9 +62,17 @@ proc inputs::file_shas {files} {
     }
     return $out
 }
-proc inputs::forget {} { variable memo; set memo [dict create] }
+proc inputs::forget {} { variable memo; variable scanmemo; set memo [dict create]; set scanmemo [dict create] }
+# SHA-1 of a text's UTF-8 bytes, in this process (tcllib's sha1: the same digest as `sha1sum` of the
+# text; a process per text cost about 5 ms, some 500 times a `make open`)
+# (memoized on the text within one process: a block's manifest hashes the same texts again)
 proc inputs::sha_text {text} {
-    if {[catch {exec sha1sum << $text} txt] || ![regexp {^([0-9a-f]{40})\s} $txt -> s]} { error "sha1sum failed on a text: $txt" }
+    variable textmemo
+    if {[info exists textmemo] && [dict exists $textmemo $text]} { return [dict get $textmemo $text] }
+    if {[catch {package require sha1 2} err]} { error "tcllib's sha1 package cannot be loaded: $err" }
+    set s [sha1::sha1 -hex [encoding convertto utf-8 $text]]
+    if {![regexp {^[0-9a-f]{40}$} $s]} { error "sha1 of a text gave '$s'" }
+    dict set textmemo $text $s
     return $s
 }
 proc inputs::slurp {f} { set fh [open $f]; fconfigure $fh -translation binary; set t [read $fh]; close $fh; return $t }
@@ -113,6 +121,34 @@ proc inputs::reads {root} {
     }
     return $out
 }
+# The words of an input's code that name other inputs (bench_manifest): dirs (pairs top name of
+# cells/ benches/ tests/cases/ folders), scripts (flow script names), tables (spec table names),
+# extraction (names extraction_table), specall (reads every spec table).  The flow's shared
+# scripts common.tcl, verdict.tcl and inputs.tcl name no table.
+proc inputs::scan_text {rel text} {
+    set w [dict create dirs {} scripts {} tables {} extraction 0 specall 0]
+    foreach {- top name} [regexp -all -inline {\m(cells|benches|tests/cases)/([A-Za-z0-9_]+)} $text] { dict lappend w dirs $top $name }
+    foreach {- name} [regexp -all -inline {\m([A-Za-z0-9_]+\.(?:tcl|rb|py))\M} $text] { dict lappend w scripts $name }
+    if {$rel in {flow/common.tcl flow/verdict.tcl flow/inputs.tcl}} { return $w }
+    foreach {- name} [regexp -all -inline {\mspec(?:/|\s+)([A-Za-z0-9_]+\.(?:txt|tsv))\M} $text] { dict lappend w tables $name }
+    if {[regexp {\mextraction_table\M} $text]} { dict set w extraction 1 }
+    if {[regexp {\m(spec_rows|spec_tables)\M} $text]} { dict set w specall 1 }
+    return $w
+}
+# scan_text of the file REL of ROOT (its code lines, inputs::code), memoized on path, size and mtime
+# within one process (the flow's scripts are read by every bench's manifest)
+proc inputs::scan_file {root rel} {
+    variable scanmemo
+    set f [file join $root $rel]
+    if {![file isfile $f] || ![file readable $f]} { error "input $f cannot be read" }
+    set k [list [file size $f] [file mtime $f]]
+    if {[info exists scanmemo] && [dict exists $scanmemo $f] && [lindex [dict get $scanmemo $f] 0] eq $k} {
+        return [lindex [dict get $scanmemo $f] 1]
+    }
+    set w [scan_text $rel [code $rel [slurp $f]]]
+    dict set scanmemo $f [list $k $w]
+    return $w
+}
 # The manifest of a bench: dict path -> sha (see the header).  ROW: its row (load_benches).
 proc inputs::bench_manifest {root bench row} {
     set table [file normalize [dict get $row _file]]
@@ -157,19 +193,18 @@ proc inputs::bench_manifest {root bench row} {
             lassign $s rel text
             # a spec table is data: the words of its columns name no input
             if {[string match spec/* $rel]} continue
-            if {$rel ne "row"} { set text [code $rel [slurp [file join $root $rel]]] }
-            foreach {- top name} [regexp -all -inline {\m(cells|benches|tests/cases)/([A-Za-z0-9_]+)} $text] {
+            set w [expr {$rel eq "row" ? [scan_text $rel $text] : [scan_file $root $rel]}]
+            foreach {top name} [dict get $w dirs] {
                 if {[file isdirectory [file join $root $top $name]]} { lappend folders $top/$name }
             }
-            foreach {- name} [regexp -all -inline {\m([A-Za-z0-9_]+\.(?:tcl|rb|py))\M} $text] {
+            foreach name [dict get $w scripts] {
                 if {[file isfile [file join $root flow $name]]} { lappend flows flow/$name }
             }
-            if {$rel in {flow/common.tcl flow/verdict.tcl flow/inputs.tcl}} continue
-            foreach {- name} [regexp -all -inline {\mspec(?:/|\s+)([A-Za-z0-9_]+\.(?:txt|tsv))\M} $text] {
+            foreach name [dict get $w tables] {
                 if {$name ni {open.tsv items.txt} && [file isfile [file join $root spec $name]]} { lappend flows spec/$name }
             }
-            if {[regexp {\mextraction_table\M} $text]} { lappend flows spec/extraction.txt }
-            if {[regexp {\m(spec_rows|spec_tables)\M} $text]} { set specall 1 }
+            if {[dict get $w extraction]} { lappend flows spec/extraction.txt }
+            if {[dict get $w specall] && $specall == 0} { set specall 1 }
         }
         set scan {}
         if {$specall == 1} {

@@ -26,7 +26,7 @@ stands without an analysis (a document anchor) and three recorded attempts (test
 need), full form, on `JOBS` jobs, its spec check and its report `doc/signoff_cp4.md` (its status
 line names the commit every run was made on), with the wall time printed. `make help` lists every
 target. All output goes to `build/` (git-ignored): decks, logs,
-raw files, layouts, GDS, extraction. CI calls `.ci/run` (= `make test`, two jobs). Every simulation
+raw files, layouts, GDS, extraction. CI calls `.ci/run` (= `make test`, one job a core it may use). Every simulation
 runs one ngspice OpenMP thread (`set num_threads=1` in its `.spiceinit`, flow/common.tcl): the flow
 already runs one job per core, and two threads per job on a 2-core runner made the pump bench ~8x slower.
 
@@ -79,28 +79,25 @@ count line, fails naming both counts; the fault planter stops with an ERROR on a
 (`tests/test_stage_counts.tcl`).
 
 ## CI time
-`.ci/run` on a clean clone, run as a fresh machine would (`env -i PATH PDK_ROOT`, `HOME` an empty
-folder, `CI` unset so `.ci/run` sets it), pinned to two cores (`taskset -c 0,1`, two jobs):
-- fdff9c2 alone on the machine: **1631 passed, 0 failed in 3159 s** (benches 2631 s, planted
-  faults 424 s, the gates' input tests 25 s: inputs 1 s, layout gates 15 s, walker checks 4 s,
-  documents 5 s).
-- 1ebef40 and 2436baf side by side (cores 0,1 and 4,5, each beside the other run): 1632 passed,
-  0 failed in 3737 s, and 1165 passed, 0 failed in 3705 s. The gate checks cost about 30 s; a
-  cp4_load run on one free core took 208 s (1ebef40) and 204 s (2436baf).
-- 94aa4ad (`CI=true` given, the rest as above): **2631 passed, 0 failed in 4388 s** (benches 3532 s,
-  planted faults 541 s for 97 rows, layout gates 90 s, bench reductions 75 s, pump sizing 42 s,
-  walker checks 32 s, documents 18 s). The machine was slower during that run: the same benches of
-  8b80264 and 94aa4ad run side by side on two free cores took the same time (cp4_nodecap 7.2 /
-  6.7 s, sram_hold 7.1 / 6.6 s, sram_write 6.8 / 6.4 s), against 3.8-4.3 s for them in an earlier CI
-  run of 8b80264 (1634 passed, 0 failed in 3206 s, two jobs, unpinned), so the
-  bench stage's 3532 s is the machine, not the new code; the new test stages add about 250 s and
-  the 70 LVS-reference faults about 100 s.
-The same flow measured 2060 s on 8f7d80a while this machine was faster (cp4_load 150-170 s).
-The CI paragraph of the brief asks that CI end within 60 minutes (3600 s): fdff9c2 alone (3159 s) ended
-within it; 1ebef40 and 2436baf side by side (3737 s, 3705 s) and 94aa4ad (4388 s) did not.  Issue 16
-brings the bound to 30 minutes. The long poles: the tile's
-fill DRC and density, the cp4 transients (cp4_load about 200 s each, the power-up, the
-integration check) and the post-layout pump.
+The brief bounds CI at 60 minutes on two cores (spec/items.txt, `ci_time`). `make ci-time` measures
+it: `.ci/run` on a clean clone of HEAD as a fresh machine runs it (`env -i` with PATH, PDK_ROOT and
+an empty HOME) under `taskset -c 0,1`, and writes `doc/ci_time.md` (commit, cores, wall time,
+closing line, stage table, the ten slowest runs) and `benches/ci_cost.tsv` (each bench's longest
+run, each planted fault's run). The machine's other cores are not held free during the
+measurement; `doc/ci_time.md` names its commit and its figures. What keeps CI short, each
+without a check, corner, seed or limit less:
+- the self-test stages run beside the bench stage (two lanes), and runs start by their measured
+  longest chain of waiting runs (`benches/ci_cost.tsv`, flow/run_all.tcl), so the tile's density
+  and fill DRC and the long pump transients start first;
+- the planted cp4 faults run a short fault form (5 uA to 4.0 us, then 20 uA to 5.75 us) in which
+  every catching row still fails by a clear margin (doc/faults.md);
+- the tile's fill DRC checks the filled tile once and reads each step's errors from it; its density
+  is a KLayout tiling pass, one tile a 70 um step cell;
+- the 8x8 array's decks run ngspice's KLU solver (figures equal to Sparse's to 1e-9);
+- the input hashes of the freshness checks are computed in the process (tcllib's sha1, each
+  input's scan memoized): `make open` 1.4 s instead of 5.4 s, the open-list stage some 80 s
+  instead of 320 s.
+The stage table and the ten slowest runs close every CI log (tests/run.tcl).
 
 ## Layout of the repository
 ```

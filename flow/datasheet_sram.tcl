@@ -75,15 +75,72 @@ foreach c [lsort -unique [concat $have(sram_hold) $have(sram_write) $have(sram_r
 lappend L ""
 
 # ---- pattern tests
-set fh [open [file join $::ROOT benches sram sramtest.tcl]]; set tb [read $fh]; close $fh
-regexp -line {^set TREAD\s+(\S+)} $tb -> tread
-regexp -line {^set TWR\s+(\S+)} $tb -> twr
-regexp -line {^set TSU\s+(\S+)} $tb -> tsu
-regexp -line {^set TREC\s+(\S+)} $tb -> trec
+# the pattern test's timing: sramtest.tcl, and sramstim.tcl where the stimulus is kept apart from it
+set tb ""
+foreach f {sramtest.tcl sramstim.tcl} {
+    set p [file join $::ROOT benches sram $f]
+    if {[file exists $p]} { set fh [open $p]; append tb [read $fh] \n; close $fh }
+}
+regexp -line {^(?:set|variable) TREAD\s+(\S+)} $tb -> tread
+regexp -line {^(?:set|variable) TWR\s+(\S+)} $tb -> twr
+regexp -line {^(?:set|variable) TSU\s+(\S+)} $tb -> tsu
+regexp -line {^(?:set|variable) TREC\s+(\S+)} $tb -> trec
 lappend L "## Read window" ""
 lappend L "Fixed in \`benches/sram/sramtest.tcl\` from hand analysis before the pattern runs (the derivation is" \
           "the comment block there): sample dout [format %.2f [expr {$tread * 1e9}]] ns after the read-row input rises;" \
           "write-wordline pulse [format %.2f [expr {$twr * 1e9}]] ns after [format %.2f [expr {$tsu * 1e9}]] ns of data set-up, then [format %.2f [expr {$trec * 1e9}]] ns of write recovery before the next operation.  A dout above VDD/2 reads as 1." ""
+# ---- read-wordline driver timing beside the window: the read's edges as sramtest.tcl builds them
+# (rwl_in falls tfall after the sample, the next operation starts tnext after the sample; edges tr)
+set tfall {}; set tnext {}; set tedge {}
+regexp -line {step rwl_in\$r \[expr \{\$t0 \+ \$TREAD \+ (\S+)\}\] 0} $tb -> tfall
+regexp -line {set t \[expr \{\$t0 \+ \$TREAD \+ (\S+)\}\]} $tb -> tnext
+regexp -line {^\s*(?:set|variable) tr\s+(\S+)} $tb -> tedge
+# the bench's lumped wordline wiring (its Cwire line: the largest extracted rwl of tile_pex_sram)
+set cwire {}
+set fh [open [file join $::ROOT benches sram rwldrv.spice]]; set rdeck [read $fh]; close $fh
+regexp -line {^Cwire\s+rwl\s+0\s+([0-9.]+)f\s*$} $rdeck -> cwire
+lappend L "### Read-wordline driver timing and draw (\`sram_rwldrv\`)" ""
+if {$cwire eq {}} {
+    ds::problem "benches/sram/rwldrv.spice: no line 'Cwire rwl 0 <C>f' (the lumped wordline wiring)"
+    set cwtxt [ds::missing "ERROR: the lumped wiring C (Cwire) not found in benches/sram/rwldrv.spice"]
+} else {
+    set cwtxt "$cwire fF"
+}
+lappend L "Bench \`sram_rwldrv\` (\`benches/sram/rwldrv.spice\`): one \`sram_rwldrv\` driving the read wordline of one row," \
+          "loaded by the read ports of 8 bitcell8t (schematic) and the wordline wiring lumped into one bench capacitor of" \
+          "$cwtxt (the largest read wordline of the tile's extraction, bench tile_pex_sram, every capacitor on the net" \
+          "taken to ground; no wiring resistance), every cell at q = 1, rbl held at VDD; vboost an ideal source at" \
+          "VDD + 0.4 V, rwl_in a VDD-level pulse.  ton = rwl_in rising 50 % to rwl rising through 50 % of vboost;" \
+          "t(0.6 V) = rwl_in rising 50 % to rwl rising through 0.6 V; toff = rwl_in falling 50 % to rwl falling through" \
+          "50 % of vboost; draw = the driver's current out of vboost with rwl_in held at VDD (DC: the row being read)." ""
+if {$tfall eq {} || $tnext eq {} || $tedge eq {} || ![string is double -strict $tfall] || ![string is double -strict $tnext] || ![string is double -strict $tedge]} {
+    ds::problem "benches/sram/sramtest.tcl, sramstim.tcl: the read's rwl_in fall or next-operation time not found (tfall '$tfall', tnext '$tnext', tr '$tedge')"
+    set budget {}
+    lappend L "[ds::missing "ERROR: the read's rwl_in fall and next-operation times not found in benches/sram/sramtest.tcl or sramstim.tcl"]." ""
+} else {
+    # from rwl_in's 50 % point on its falling edge to the start of the next operation (precharge)
+    set budget [expr {($tnext - $tfall - $tedge / 2.0) * 1e9}]
+    lappend L "Against the window: the sample is taken [format %.2f [expr {$tread * 1e9}]] ns after rwl_in rises; the window's" \
+              "derivation (the comment block beside TREAD) assumes rwl at 0.6 V 2.0 ns after rwl_in at ss with the tile's" \
+              "extracted wordline; the t(0.6 V) of this bench is the driver with its cells and the lumped wiring C." \
+              "rwl_in falls [format %.2f [expr {$tfall * 1e9}]] ns after the sample and the next operation (the next precharge," \
+              "with vboost switched for the boost-off read) starts [format %.2f [expr {$tnext * 1e9}]] ns after the sample:" \
+              "[format %.3f $budget] ns after rwl_in's 50 % point ([format %.0f [expr {$tedge * 1e12}]] ps edges), the time rwl has to come down" \
+              "(column \"left before the next operation\" = that time - toff; the rows are report rows, no limit)." ""
+}
+lappend L "| corner | ton (ns) | t(0.6 V) (ns) | toff (ns) | left before the next operation (ns) | draw from vboost, row read (uA) |" "|---|---|---|---|---|---|"
+set rcs [ds::corners sram_rwldrv]
+if {$rcs eq {}} {
+    ds::problem "sram_rwldrv: no corner in its set and no result"
+    lappend L "| - | [ds::missing "no corner in the set of sram_rwldrv and no result"] | | | | |"
+}
+foreach c $rcs {
+    set left "-"
+    lassign [ds::value sram_rwldrv $c rwl_toff_ns ""] okv v
+    if {$budget ne {} && $okv} { set left [format %.3f [expr {$budget - $v}]] }
+    lappend L "| $c | [fig sram_rwldrv $c rwl_ton_ns %.3f] | [fig sram_rwldrv $c rwl_t06_ns %.3f] | [fig sram_rwldrv $c rwl_toff_ns %.3f] | $left | [fig sram_rwldrv $c rwl_isel_uA %.3g] |"
+}
+lappend L ""
 lappend L "## Pattern test (8x8 array with its transistor-level periphery)" ""
 lappend L "Periphery (\`cells/sram8x8/sram8x8.spice\`, schematic only, not drawn): write drivers, write-wordline" \
           "drivers, read-bitline precharge, sense inverter, read-wordline drivers on the \`vboost\` pin." \
@@ -142,11 +199,22 @@ lappend L "- Cell sizing at 0.9 V: the narrow thin-oxide devices are close to th
           "  down to about 0.3 V, so dout was still at 0.39 V at the sample.  A wider XRA alone (1.26) made it" \
           "  worse (more rwl and rbl load, no more current); XRD 1.68 / XRA 0.84 gives 1.5x the boosted read current" \
           "  and the extracted-array margin at ss_min_125 went from -17 mV to +391 mV.  Cost with the 2.1 pass gates: cell 6.75 -> 7.59 um tall." \
-          "- Read-wordline driver (\`sram_rwldrv\`): an inverter on \`vboost\` whose pull-up is two stacked pfets driven" \
-          "  from a VDD-level input.  There is no level shifter: a cross-coupled one was tried and did not switch at" \
-          "  ss/fnsp, -40 C, 0.81 V.  With the boost on, an idle driver sees Vgs = -0.4 V on its pull-up and leaks" \
-          "  (rwl_idle_leak_nA above, per row: this is load on the wlboost output).  With the boost off the stacked" \
-          "  pull-up runs near threshold, so part of the boost-off read failures is the driver, not the cell." \
+          "- Read-wordline driver (\`sram_rwldrv\`): every device on \`vboost\` (n-well and pull-ups): an input inverter" \
+          "  (pfet XPH 6.72/0.20, nfet XNH 3.36/0.15) takes xh to vboost when the row is idle and to vss when it is read," \
+          "  and xh drives the output inverter, whose pull-up is two stacked pfets (2 x 6.72/0.15, nfet 3.36/0.15).  An" \
+          "  idle row's stacked pfets see Vgs = 0, so an idle driver draws leakage only (rwl_idle_leak_nA above, per row:" \
+          "  this is load on the wlboost output).  The input inverter is the level shift: in a read XPH sees" \
+          "  Vgs = VDD - vboost = -0.4 V against XNH's full VDD of gate drive, xh stays near vss, and XPH's current is" \
+          "  the selected row's draw (the draw column above).  Turn-off is XPH charging xh (the gates of the output" \
+          "  stage) and sets toff.  XPH is wide and at L 0.20, not 0.15: in these models the pfet's |Vt| falls" \
+          "  steeply at L 0.15 and at the narrowest W, so its current at Vgs = -0.4 V (hot, fast pfet) is large for its" \
+          "  drive at full Vgs (cold, slow pfet); at L 0.20 and W 6.72 the drive that turns the row off is about 8x that" \
+          "  of a 0.42/0.15 pfet and the read draw about half (one-device DC figures, drive at fnsp_min_m40, draw at" \
+          "  ff_max_125: cells/sram8x8/NOTES.md).  There is no cross-coupled level shifter: one was tried" \
+          "  and did not switch at ss/fnsp, -40 C, 0.81 V.  The measured alternatives (a keeper on xh, a wider" \
+          "  0.42-1.26 um XPH at L 0.15, a single output pfet, a buffered four-inverter chain) are in" \
+          "  cells/sram8x8/NOTES.md.  With the boost off the stacked pull-up runs near threshold, so part of the" \
+          "  boost-off read failures is the driver, not the cell." \
           "- At 0.9 V every thin-oxide device is close to threshold; the ss, 0.81 V, -40 C corners of the full set are" \
           "  the hardest (see the pattern table when the signoff form has run)." \
           "- The cell layout is large (one diffusion per device, met1 stubs, met2 tracks); its long wires dominate the" \

@@ -15,7 +15,7 @@ foreach {k v} $argv {
 set imgdir [file join [file dirname $out] img]
 file mkdir $imgdir
 # small SVG line plot: series = list of {name color {x y x y ...}}
-proc svgplot {file title xl yl series {hl {}}} {
+proc svgplot {file title xl yl series {hl {}} {dots 1}} {
     set W 480; set H 300; set L 60; set R 20; set T 30; set B 45
     set xs {}; set ys {}
     foreach s $series { foreach {x y} [lindex $s 2] { lappend xs $x; lappend ys $y } }
@@ -50,7 +50,7 @@ proc svgplot {file title xl yl series {hl {}}} {
         set p {}
         foreach {x y} $pts { lappend p "[format %.1f [X $x]],[format %.1f [Y $y]]" }
         append svg "<polyline fill='none' stroke='$color' stroke-width='1.5' points='[join $p { }]'/>\n"
-        foreach q $p { lassign [split $q ,] a b; append svg "<circle cx='$a' cy='$b' r='2.5' fill='$color'/>\n" }
+        if {$dots} { foreach q $p { lassign [split $q ,] a b; append svg "<circle cx='$a' cy='$b' r='2.5' fill='$color'/>\n" } }
         append svg "<text x='[expr {$L+8}]' y='$ly' fill='$color'>$name</text>\n"
         incr ly 13
     }
@@ -74,7 +74,7 @@ append md "`<process>_nom_27`, written to `build/results/wlboost_trim/<process>.
 append md "held at every supply and temperature of that process (`wlb_reg`).\n\n"
 append md "### Chosen codes\n\n"
 append md [ds::table wlb_trimsel {code level_sel_V err_sel_mV edge_code}]
-append md "\n### Trim sweep (level_codeN = static regulation threshold of code N; dyn_mV = closed-loop offset, measured at <process>_nom_27 where the code is chosen)\n\n"
+append md "\n### Trim sweep (level_codeN = static regulation threshold of code N; dyn_mV = closed-loop offset on the real load, measured at <process>_nom_27 where the code is chosen)\n\n"
 append md [ds::table wlb_trim {trim_monotonic step_mV_min step_mV_max level_code0 level_code1 level_code2 level_code3 level_code4 level_code5 level_code6 level_code7}]
 # dyn_mV exists only where the bench measures it: the <process>_nom_27 corners (benches/wlboost/wlb.tcl)
 append md "\n| corner | dyn_mV |\n|---|---|\n"
@@ -104,11 +104,17 @@ if {[svgplot [file join $imgdir wlb_trim.svg] "wlboost level versus trim code" "
     append md "\n!\[level versus code\](img/wlb_trim.svg)\n"
 }
 if {$left ne {}} { append md "\nNot in the plot, or not every code: [ds::missing [join $left {, }]].\n" }
-append md "\n## Regulation with the process's code (wlb_reg)\n\n"
-append md "level_V: mean of vboost over 2.2..3 us (wordline switched on at 2 us); err_mV = level - (vdd + 0.4);\n"
-append md "ripple_mV: max - min in that window; tsettle_us: from en (0.2 us) until vboost stays within 40 mV of\n"
-append md "its mean; idd_uA: mean vdd current in the window with the wordline load; drift_mV: mean over\n2.6..3 us minus mean over 2.2..2.6 us (non-zero = not yet in regulation).\n\n"
-append md [ds::table wlb_reg {code level_V err_mV ripple_mV tsettle_us idd_uA wl_droop_mV drift_mV}]
+append md "\n## Regulation with the process's code on the real load (wlb_reg)\n\n"
+append md "The load is the 8x8 array of `cells/sram8x8` (read-wordline drivers, periphery and array) on vboost, its\n"
+append md "rows read in turn with the pattern test's read timing after a checkerboard write (benches/wlboost/wlb.tcl).\n"
+append md "The settled window is the run's last 10 relaxation cycles (a cycle from one rise of the comparator\n"
+append md "output to the next); a run whose two halves of that window differ by more than 2 mV is run again twice\n"
+append md "as long (tend_us), and is an ERROR if still not settled.  err_mV: the worst instantaneous\n"
+append md "vboost - (vdd + 0.4 V) in the window (signed); err_mean_mV: the window's mean less the target;\n"
+append md "ripple_mV: max - min in the window; drift_mV: the second half's mean less the first's; cycle_ns: the\n"
+append md "mean relaxation cycle; tsettle_us: from en (0.2 us) until vboost stays within 40 mV of the window's\n"
+append md "mean; idd_uA: the wlboost supply's mean current; iload_uA: the mean current into the array's vboost pin.\n\n"
+append md [ds::table wlb_reg {code level_V err_mV err_mean_mV ripple_mV drift_mV cycle_ns tsettle_us idd_uA iload_uA tend_us}]
 set pts {}; set k 0; set names {}; set left {}; set worst {}; set wv 0
 foreach c [ds::corners wlb_reg] {
     lassign [ds::value wlb_reg $c err_mV ""] ok v
@@ -116,18 +122,59 @@ foreach c [ds::corners wlb_reg] {
     lappend pts $k $v; lappend names "$k=$c"; incr k
     if {abs($v) >= abs($wv)} { set wv $v; set worst $c }
 }
-if {$pts ne {} && [svgplot [file join $imgdir wlb_err.svg] "level error per corner (limits +-40 mV)" "corner index" "err (mV)" [list [list err #1f77b4 $pts]] {-40 40}]} {
+if {$pts ne {} && [svgplot [file join $imgdir wlb_err.svg] "worst instantaneous error per corner (limits +-40 mV)" "corner index" "err (mV)" [list [list err #1f77b4 $pts]] {-40 40}]} {
     append md "\n!\[error per corner\](img/wlb_err.svg)\n\nCorner index: [join $names {, }]\n"
 }
 if {$left ne {}} { append md "\nNot in the plot: [ds::missing [join $left {, }]].\n" }
 if {$worst ne {}} {
     append md "\nWorst |err| over the corners with a figure: [format %.1f $wv] mV at $worst[expr {$left ne {} ? " ([llength $left] corner(s) without one, above)" : ""}].\n"
+    # the regulated level against time at that corner, from its run's waveform (benches/wlboost/wlb.tcl)
+    set wf [file join [run_dir wlb_reg $worst] reg.wave.txt]
+    if {[file readable $wf]} {
+        set fh [open $wf]; gets $fh; set body [read $fh]; close $fh
+        set rows [split [string trim $body] \n]
+        set step [expr {max(1, [llength $rows] / 1500)}]
+        set pts {}
+        for {set i 0} {$i < [llength $rows]} {incr i $step} {
+            lassign [regexp -all -inline {\S+} [lindex $rows $i]] tt vv
+            lappend pts [expr {$tt*1e6}] $vv
+        }
+        lassign [ds::value wlb_reg $worst level_V ""] ok lv
+        lassign [ds::value wlb_reg $worst err_mean_mV ""] ok2 em
+        if {$ok && $ok2} {
+            set tgt [expr {$lv - $em/1000.0}]
+            if {[svgplot [file join $imgdir wlb_level.svg] "vboost at $worst (target +-40 mV dashed)" "time (us)" "vboost (V)" [list [list vboost #1f77b4 $pts]] [list [expr {$tgt-0.04}] $tgt [expr {$tgt+0.04}]] 0]} {
+                append md "\n!\[vboost against time at $worst\](img/wlb_level.svg)\n"
+            }
+        }
+    } else {
+        ds::problem "wlb_reg @ $worst: no waveform $wf for the plot of the level against time"
+        append md "\nLevel against time at $worst: [ds::missing "no waveform $wf"].\n"
+    }
 }
-append md "\n## Comparator offset (wlb_offset, fixed-seed local mismatch MC)\n\n"
+append md "\n## Comparator offset and level spread (wlb_offset, fixed-seed local mismatch MC)\n\n"
 append md [ds::table wlb_offset {nseed offset_sigma_mV offset_max_mV offset_mean_mV level_sigma_mV}]
 append md "\noffset_* are input-referred (at x, x = 0.69 vboost); level_sigma_mV is the static level's\n"
-append md "spread at vboost from all mismatch (comparator, divider, reference). A per-process trim\n"
-append md "does not remove it: it adds to the corner error above.\n"
+append md "spread at vboost from all mismatch (comparator, divider, reference), code 4, tt 27 C 0.9 V.\n"
+append md "\n### Error budget\n\n"
+lassign [ds::value wlb_offset tt_mm_nom_27 level_sigma_mV ""] oks ls
+if {$worst ne {} && $oks} {
+    set tot [expr {abs($wv) + 3*$ls}]
+    append md "| term | mV |\n|---|---|\n"
+    append md "| worst instantaneous error over the corners (wlb_reg, $worst: trim, supply, temperature, ripple, drift) | [format %.1f [expr {abs($wv)}]] |\n"
+    append md "| 3 x level sigma from mismatch (wlb_offset, [ds::fig wlb_offset tt_mm_nom_27 nseed %.0f] seeds) | [format %.1f [expr {3*$ls}]] |\n"
+    append md "| sum, as if the mismatch were not trimmed | [format %.1f $tot] |\n"
+    append md "| margin to the 40 mV limit | [format %.1f [expr {40 - $tot}]] |\n\n"
+    append md "The sum is the conservative reading: the flow trims one code per process, but a tester trims each die at\n"
+    append md "27 C and 0.9 V, which removes that die's static mismatch to within half a trim step (wlb_step_max / 2);\n"
+    append md "what mismatch leaves is its drift over supply and temperature, not simulated here.\n"
+} else {
+    set why {}
+    if {$worst eq {}} { lappend why "no wlb_reg figure" }
+    if {!$oks} { lappend why "wlb_offset at tt_mm_nom_27: $ls" }
+    ds::problem "error budget: [join $why {; }]"
+    append md "[ds::missing "error budget: [join $why {; }]"]\n"
+}
 append md "\n## Layout\n\n"
 append md "Magic Tcl generator cells/wlboost/wlboost.tcl (kit device generators). DRC: drc(full) on every\n"
 append md "cell; LVS: netgen against the hand-written subcircuit (flow/lvs.tcl), top and each cell.\n\n"
@@ -140,7 +187,11 @@ foreach c {wlboost wlb_res wlb_lv wlb_hv wlb_pump} {
 }
 append md "\n"
 append md "\n### Post-layout regulation (wlb_pex_reg)\n\n"
-append md [ds::table wlb_pex_reg {code level_V err_mV ripple_mV tsettle_us idd_uA}]
+append md "The extracted top (extraction typ) on the earlier bench load (benches/wlboost/wl_load.spice: one\n"
+append md "read-wordline pfet and a model of the idle rows), with the schematic's per-process code; on the 8x8\n"
+append md "array the extracted top does not yet hold the level (spec/open.tsv).  level_V: mean over 2.2..3 us;\n"
+append md "ripple_mV: max - min there; drift_mV: mean over 2.6..3 us less mean over 2.2..2.6 us.\n\n"
+append md [ds::table wlb_pex_reg {code level_V err_mV ripple_mV tsettle_us idd_uA drift_mV}]
 # the header names the runs of the figures above (flow/doc_lib.tcl)
 set md "$head[ds::runs]\n$md"
 set fh [open $out w]; puts -nonewline $fh $md; close $fh

@@ -38,7 +38,7 @@ cd $dir
 # ---- helpers
 # -only PART,PART: run those parts only (the mutant table's rows run the part that holds their
 # reduction); an unknown part is an error
-set PARTS {echo rule decl wlb_reg wlb_dyn cp4_vclk sram_hold isink_char isink_mc amux_char cp4_load steady wlb_trim wlb_offset trimsel sramtest devlabel}
+set PARTS {echo rule decl cp4_vclk sram_hold isink_char isink_mc amux_char cp4_load steady wlb_trim wlb_offset trimsel sramtest devlabel wlb_reg}
 set ONLY {}
 if {[llength $argv]} {
     if {[llength $argv] != 2 || [lindex $argv 0] ne "-only"} { puts "usage: test_bench_reductions.tcl ?-only part,part?"; exit 2 }
@@ -134,6 +134,31 @@ proc tri {t h lvl {w 25e-9}} { list [expr {$t - $w}] $lvl $t [expr {$lvl + $h}] 
 # one line as ngspice prints it for a deck's `echo -n "TAG key "` + `print vec` (numdgt 15,
 # flow/ngprint.tcl): the canned output of the stand-in ngspice
 proc ngline {tag key vec v} { format "%s %s %s = %.15e" $tag $key $vec $v }
+# A waveform file as wlb_reg.spice writes it (wrdata, one time column, a header): vboost at LVL with
+# triangle EVENTS {t height} (25 ns each side) from 0 to TEND; the comparator output cmpo (swinging
+# 0..vboost) rising every PER ns (a relaxation cycle) and high for 10 ns, from 0.3 us; i(vdd) = -IDD uA,
+# i(vam) = ILOAD uA.  Points every 2.5 ns, and at every corner of a triangle or a cmpo edge.
+proc wave_text {lvl events tend vdd idd iload {per 100} {ramp {}}} {
+    set pts [list 0 $lvl]
+    if {$ramp ne {}} { set pts [list 0 [lindex $ramp 0] [lindex $ramp 1] $lvl] }
+    foreach e [lsort -real -index 0 $events] { lappend pts {*}[tri [lindex $e 0] [lindex $e 1] $lvl] }
+    lappend pts $tend $lvl
+    set ts {}
+    for {set k 0} {$k * 2.5e-9 <= $tend} {incr k} { lappend ts [expr {$k * 2.5e-9}] }
+    foreach {x -} $pts { lappend ts $x }
+    set p [expr {$per * 1e-9}]
+    for {set e 0.3e-6} {$e < $tend} {set e [expr {$e + $p}]} { lappend ts $e [expr {$e + 1e-12}] [expr {$e + 10e-9}] [expr {$e + 10e-9 + 1e-12}] }
+    set ts [lsort -real -unique $ts]
+    set s "time v(vboost) i(vdd) v(xdut.cmpo) i(vam)\n"
+    foreach tt $ts {
+        if {$tt > $tend} continue
+        set v [pwl_at $pts $tt]
+        set hi 0
+        if {$tt >= 0.3e-6} { set ph [expr {fmod($tt - 0.3e-6, $p)}]; set hi [expr {$ph > 0.5e-12 && $ph <= 10e-9}] }
+        append s [format "%.12e %.12e %.12e %.12e %.12e\n" $tt $v [expr {-$idd*1e-6}] [expr {$hi ? $v : 0.0}] [expr {$iload*1e-6}]]
+    }
+    return $s
+}
 # a B-source table on expression X of the integer codes 0, 1, ... with a flat step of +-0.25 around
 # each (the value of code k: element k of VALS), so that a code reads exactly its own value
 # whatever the rounding of X: two codes given the same value give the same current, bit for bit
@@ -228,7 +253,7 @@ if {[part decl]} {
     unset env(FLOW_BENCH_TABLES) env(BR_PRINT)
     # the figures of the benches' own reductions that cannot be negative are declared
     foreach {b g} {
-        wlb_reg ripple_mV  wlb_reg wl_droop_mV  wlb_pex_reg ripple_mV  wlb_pex_reg wl_droop_mV  wlb_trim dyn_ripple_mV
+        wlb_reg ripple_mV  wlb_reg cycle_ns  wlb_reg idd_uA  wlb_reg iload_uA  wlb_pex_reg ripple_mV  wlb_pex_reg wl_droop_mV  wlb_trim dyn_ripple_mV
         wlb_offset offset_sigma_mV  wlb_offset offset_max_mV  wlb_offset level_sigma_mV  wlb_offset nseed
         isink_mc mc_err_code1_max_pct  isink_mc mc_err_code30_max_pct  isink_mc mc_err_code1_sigma_pct
         isink_mc mc_err_code30_sigma_pct  isink_mc mc_seeds
@@ -243,65 +268,6 @@ if {[part decl]} {
 
 }
 # ==================================================================== 2. ngspice measure code
-# ---------------------------------------------------------------- wlb_reg.spice (wlb_reg, wlb_pex_reg)
-if {[part wlb_reg]} {
-    # vboost: 0.9 V to 0.2 us, up to 1.3 V at 1 us, the wordline droop D at 2.05 us, then events
-    # (triangles) over the measured window 2.2-3 us.  ripple_mV = (max - min) over the window,
-    # wl_droop_mV = v(2 us) - min over 2-2.2 us, tsettle_us = the LAST time outside level +- 40 mV, less 0.2 us.
-    proc wlb_reg_run {name events {D 0.06}} {
-        set L 1.3
-        set pts [list 0 0.9 0.2e-6 0.9 1.0e-6 $L 2.0e-6 $L 2.05e-6 [expr {$L - $D}] 2.1e-6 $L]
-        foreach e [lsort -real -index 0 $events] { lappend pts {*}[tri [lindex $e 0] [lindex $e 1] $L] }
-        lappend pts 3e-6 $L
-        set net "Vdd vdd 0 0.9\nRdd vdd 0 9k\nVb vboost 0 [pwl $pts]\n"
-        set out [ngrun $name $net [control_of benches/wlboost/wlb_reg.spice {{{VDD}} 0.9 {{CODE}} 4}]]
-        # what the waveform holds
-        set lvl [pwl_mean $pts 2.2e-6 3e-6]
-        set hi -1e9; set lo 1e9; set tl 0
-        for {set i 0} {$i <= 30000} {incr i} {
-            set t [expr {$i*1e-10}]; set v [pwl_at $pts $t]
-            if {$t >= 2.2e-6} { set hi [expr {max($hi, $v)}]; set lo [expr {min($lo, $v)}] }
-            if {abs($v - $lvl) > 0.04} { set tl $t }
-        }
-        list [figs $out] [expr {($hi - $lo)*1000}] [expr {$D*1000}] [expr {($tl - 0.2e-6)*1e6}] $lvl
-    }
-    foreach {order events} {
-        "peak before trough" {{2.4e-6 0.012} {2.7e-6 -0.009}}
-        "trough before peak" {{2.4e-6 -0.009} {2.7e-6 0.012}}
-    } {
-        lassign [wlb_reg_run wlb_reg_[string map {" " _} $order] $events] f rip droop ts lvl
-        check "wlb_reg ($order): ripple_mV is max - min over the window (21 mV)" [expr {[near [fig $f ripple_mV] 21.0 1e-6] && [near $rip 21.0 1e-6]}] "ripple_mV [fig $f ripple_mV], waveform $rip"
-        check "wlb_reg ($order): wl_droop_mV is v(2 us) - the least value after it" [near [fig $f wl_droop_mV] $droop 1e-6] "wl_droop_mV [fig $f wl_droop_mV], want $droop"
-        check "wlb_reg ($order): tsettle_us is the last time outside the band" [near [fig $f tsettle_us] $ts 0.0015] "tsettle_us [fig $f tsettle_us], want $ts"
-        check "wlb_reg ($order): level_V is the window's mean" [near [fig $f level_V] $lvl 1e-5] "level_V [fig $f level_V], want $lvl"
-    }
-    # spec row wlb_ripple: one time point just past the limit on each side (a peak, a trough) fails
-    set lim [limit_of wlb_ripple]
-    set h [expr {$lim/1000.0 - 0.005}]
-    foreach {what events past} [list \
-        "one peak just past"    [list {2.3e-6 0.005} {2.5e-6 -0.005} [list 2.7e-6 [expr {$h + 1e-6}]] {2.9e-6 0.003}] 1 \
-        "one trough just past"  [list {2.3e-6 0.005} {2.5e-6 0.003} [list 2.7e-6 [expr {-$h - 1e-6}]] {2.9e-6 -0.003}] 1 \
-        "every point just inside" [list {2.3e-6 0.005} [list 2.5e-6 [expr {-$h + 1e-6}]] {2.7e-6 0.003} {2.9e-6 -0.003}] 0 \
-    ] {
-        lassign [wlb_reg_run wlb_reg_lim_[string map {" " _} $what] $events] f
-        set ok [meets wlb_ripple [fig $f ripple_mV]]
-        check "wlb_ripple (max $lim): $what [expr {$past ? {fails} : {passes}}]" [expr {$ok != $past}] "ripple_mV [fig $f ripple_mV]"
-    }
-
-}
-# ---------------------------------------------------------------- wlb_dyn.spice (wlb_trim, VAL vmax vmin)
-if {[part wlb_dyn]} {
-    foreach {order a b} {"peak first" 0.7e-6 1.2e-6 "trough first" 1.2e-6 0.7e-6} {
-        set pts [list 0 1.3 {*}[tri 0.3e-6 0.1 1.3] {*}[tri $a 0.011 1.3] {*}[tri $b -0.007 1.3] 1.5e-6 1.3]
-        set ps {}; foreach {t v} $pts { lappend ps [list $t $v] }
-        set pts [concat {*}[lsort -real -index 0 $ps]]
-        set out [ngrun wlb_dyn_[string map {" " _} $order] "Vb vboost 0 [pwl $pts]\n" [control_of benches/wlboost/wlb_dyn.spice {}]]
-        set v [figs $out VAL]
-        check "wlb_dyn ($order): vmax is the window's largest value (not the spike before it)" [near [fig $v vmax] 1.311 1e-6] "vmax [fig $v vmax]"
-        check "wlb_dyn ($order): vmin is the window's least value" [near [fig $v vmin] 1.293 1e-6] "vmin [fig $v vmin]"
-    }
-
-}
 # ---------------------------------------------------------------- cp4_vclk.spice
 if {[part cp4_vclk]} {
     # each node holds a value per step (read at 20, 35, 50, 65 us); vreg = the 9 regulated points
@@ -635,15 +601,17 @@ set cdir [file join $dir canned]
 set libfile [file join $::env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]
 # ---------------------------------------------------------------- wlb.tcl trim
 if {[part wlb_trim]} {
-    proc trim_run {name steps {dyn {mean 1.3012 vmax 1.3102 vmin 1.2957}}} {
+    proc trim_run {name steps {order peak}} {
         set d [file join $::cdir $name]
-        # the lines of wlb_thr.spice (VAL thrN vt = ...) and wlb_dyn.spice (VAL mean vmean = ...,
-        # vmax, vmin), as ngspice prints them
+        # the lines of wlb_thr.spice (VAL thrN vt = ...), as ngspice prints them, and the code-4 loop's
+        # waveform (wlb_reg.spice, pre-charged start: deck dyn.2us): settled at 1.3012 V mean, a peak
+        # of +9 mV and a trough of -5.5 mV in its window, in the ORDER given
         set thr 1.2; set t "[ngline VAL thr0 vt $thr]\n"; set c 0
         foreach s $steps { set thr [expr {$thr + $s/1000.0}]; append t "[ngline VAL thr[incr c] vt $thr]\n" }
         spit [file join $d thr.out] $t
-        set t ""; foreach {k v} $dyn { append t "[ngline VAL $k [string map {mean vmean} $k] $v]\n" }
-        spit [file join $d dyn.out] $t
+        set ev [expr {$order eq "peak" ? {{1.2e-6 0.009} {1.5e-6 -0.0055}} : {{1.2e-6 -0.0055} {1.5e-6 0.009}}}]
+        spit [file join $d dyn.2us.wave] [wave_text 1.3012 $ev 2e-6 0.9 4 5]
+        spit [file join $d dyn.2us.out] "WAVE_WRITTEN\n"
         file mkdir [file join $d run]
         lassign [exec_rc env PATH=$::bin:$::env(PATH) BR_CANNED=$d tclsh [file join $::ROOT benches wlboost wlb.tcl] trim cells/wlboost/wlboost.spice \
             $::libfile tt 0.9 27 4 -corner tt_nom_27 -form short -run [file join $d run]] c o
@@ -651,12 +619,17 @@ if {[part wlb_trim]} {
         figs $o
     }
     set st {10 12 9 15 11 13 14}
-    foreach {order steps dyn} [list "steps as given, vmax first" $st {mean 1.3012 vmax 1.3102 vmin 1.2957} \
-                                    "steps reversed, vmin first" [lreverse $st] {mean 1.3012 vmin 1.2957 vmax 1.3102}] {
+    foreach {order steps dyn} [list "steps as given, peak first" $st peak \
+                                    "steps reversed, trough first" [lreverse $st] trough] {
         set f [trim_run trim_[string map {" " _ , ""} $order] $steps $dyn]
         check "wlb.tcl trim ($order): step_mV_min is the smallest step" [near [fig $f step_mV_min] 9.0 1e-3] "step_mV_min [fig $f step_mV_min]"
         check "wlb.tcl trim ($order): step_mV_max is the largest step" [near [fig $f step_mV_max] 15.0 1e-3] "step_mV_max [fig $f step_mV_max]"
-        check "wlb.tcl trim ($order): dyn_ripple_mV is vmax - vmin" [near [fig $f dyn_ripple_mV] 14.5 1e-3] "dyn_ripple_mV [fig $f dyn_ripple_mV]"
+        check "wlb.tcl trim ($order): dyn_ripple_mV is max - min of the window" [near [fig $f dyn_ripple_mV] 14.5 1e-3] "dyn_ripple_mV [fig $f dyn_ripple_mV]"
+        # level_code4 = 1.2 + the first four steps; dyn = the window's mean (0.9-1.9 us: 1.3012 V and the two
+        # triangles, (9 - 5.5) mV x 25 ns over 1 us) less it
+        set l4 [expr {1.2 + [tcl::mathop::+ {*}[lrange $steps 0 3]]/1000.0}]
+        set want [expr {(1.3012 + 0.0035*25e-9/1e-6 - $l4)*1000}]
+        check "wlb.tcl trim ($order): dyn_mV is the settled mean less level_code4" [near [fig $f dyn_mV] $want 1e-4] "dyn_mV [fig $f dyn_mV], want $want"
         check "wlb.tcl trim ($order): rising steps are monotonic" [expr {[fig $f trim_monotonic] eq "1"}] "trim_monotonic [fig $f trim_monotonic]"
     }
     # spec row wlb_mono: one trim step (first, middle, last) not rising fails; all just rising passes
@@ -670,6 +643,95 @@ if {[part wlb_trim]} {
     set f [trim_run trim_mono_all_in [lrepeat 7 0.001]]
     check "wlb_mono: every step just rising passes" [meets wlb_mono [fig $f trim_monotonic]] "trim_monotonic [fig $f trim_monotonic]"
 
+}
+# ---------------------------------------------------------------- wlb.tcl reg (its settled window)
+if {[part wlb_reg]} {
+    # the trim code of process tt for mode reg
+    file mkdir [file join $::BUILD results wlboost_trim]
+    set codef [file join $::BUILD results wlboost_trim tt.code]
+    set hadcode [file exists $codef]
+    if {$hadcode} { file rename -force $codef $codef.keep }
+    spit $codef "3\n"
+    # WAVES: list of {deck-name wave-text}; returns {figures exit output}
+    proc reg_run {name waves {mode reg}} {
+        set d [file join $::cdir $name]
+        foreach {dn w} $waves { spit [file join $d $dn.wave] $w; spit [file join $d $dn.out] "WAVE_WRITTEN\n" }
+        file mkdir [file join $d run]
+        lassign [exec_rc env PATH=$::bin:$::env(PATH) BR_CANNED=$d tclsh [file join $::ROOT benches wlboost wlb.tcl] $mode cells/wlboost/wlboost.spice \
+            $::libfile tt 0.9 27 1 -corner tt_nom_27 -form short -run [file join $d run]] c o
+        list [figs $o] $c $o
+    }
+    # target 1.3 V (VDD 0.9 V); the last 10 cycles (100 ns each, rises from 0.3 us) end at the last rise
+    # before 3 us: 2.9 us, so the window is 1.9-2.9 us
+    foreach {order ev werr} {
+        "peak before trough" {{2.05e-6 0.025} {2.25e-6 -0.018}} 25.0
+        "trough before peak" {{2.05e-6 -0.025} {2.25e-6 0.018}} -25.0
+    } {
+        lassign [reg_run reg_[string map {" " _} $order] [list reg.3us [wave_text 1.301 $ev 3e-6 0.9 12 4 100 {1.0 0.5e-6}]]] f c o
+        check "wlb.tcl reg ($order): runs" [expr {$c == 0}] "exit $c: $o"
+        check "wlb.tcl reg ($order): err_mV is the worst instant with its sign ($werr + 1)" [near [fig $f err_mV] [expr {$werr + 1.0}] 1e-6] "err_mV [fig $f err_mV]"
+        check "wlb.tcl reg ($order): ripple_mV is max - min over the window (43)" [near [fig $f ripple_mV] 43.0 1e-6] "ripple_mV [fig $f ripple_mV]"
+        check "wlb.tcl reg ($order): cycle_ns is the mean relaxation cycle (100)" [near [fig $f cycle_ns] 100.0 1e-3] "cycle_ns [fig $f cycle_ns]"
+        check "wlb.tcl reg ($order): idd_uA is the supply's current (12)" [near [fig $f idd_uA] 12.0 1e-6] "idd_uA [fig $f idd_uA]"
+        check "wlb.tcl reg ($order): iload_uA is the array's current (4)" [near [fig $f iload_uA] 4.0 1e-6] "iload_uA [fig $f iload_uA]"
+        check "wlb.tcl reg ($order): tend_us 3 (the first run settled)" [near [fig $f tend_us] 3.0 1e-9] "tend_us [fig $f tend_us]"
+        check "wlb.tcl reg ($order): code is the process's (3)" [expr {[fig $f code] eq "3"}] "code [fig $f code]"
+    }
+    # the mean: a window at +1 mV with one +25 mV triangle of 50 ns in 1 us: mean +1 + 0.625 mV (its half
+    # +1.25 mV from the other: settled)
+    lassign [reg_run reg_mean [list reg.3us [wave_text 1.301 {{2.1e-6 0.025}} 3e-6 0.9 12 4 100 {1.0 0.5e-6}]]] f c o
+    check "wlb.tcl reg: err_mean_mV is the window's mean less the target (1.625)" [near [fig $f err_mean_mV] 1.625 1e-3] "err_mean_mV [fig $f err_mean_mV]"
+    # tsettle: the level ramps from 1.0 V at 0 to 1.301 V at 0.5 us: the last time 40 mV off the mean
+    check "wlb.tcl reg: tsettle_us from enable (0.2 us) to the last time 40 mV off the mean" [near [fig $f tsettle_us] [expr {(0.5e-6*(0.301-0.04+0.000625)/0.301 - 0.2e-6)*1e6}] 0.01] "tsettle_us [fig $f tsettle_us]"
+    # spec row wlb_err (abs 40): one instant just past +40 mV, one just past -40 mV fails; just inside passes
+    set lim [limit_of wlb_err]
+    foreach {what ev past} [list \
+        "one peak just past"    [list [list 2.05e-6 [expr {$lim/1000.0 + 2e-6}]] {2.25e-6 -0.010}] 1 \
+        "one trough just past"  [list {2.05e-6 0.010} [list 2.25e-6 [expr {-$lim/1000.0 - 2e-6}]]] 1 \
+        "every instant just inside" [list [list 2.05e-6 [expr {$lim/1000.0 - 2e-6}]] [list 2.25e-6 [expr {-$lim/1000.0 + 2e-6}]]] 0 \
+    ] {
+        lassign [reg_run reg_lim_[string map {" " _} $what] [list reg.3us [wave_text 1.3 $ev 3e-6 0.9 12 4]]] f c o
+        check "wlb_err (abs $lim): $what [expr {$past ? {fails} : {passes}}]" [expr {[meets wlb_err [fig $f err_mV]] != $past}] "err_mV [fig $f err_mV]"
+    }
+    # spec row wlb_ripple (max 30): a peak and a trough 30 mV + 2 uV apart fails; 2 uV inside passes
+    set lim [limit_of wlb_ripple]
+    foreach {what h past} [list "just past" [expr {$lim/2000.0 + 1e-6}] 1 "just inside" [expr {$lim/2000.0 - 1e-6}] 0] {
+        lassign [reg_run reg_rip_[string map {" " _} $what] [list reg.3us [wave_text 1.3 [list [list 2.05e-6 $h] [list 2.25e-6 -$h]] 3e-6 0.9 12 4]]] f c o
+        check "wlb_ripple (max $lim): $what [expr {$past ? {fails} : {passes}}]" [expr {[meets wlb_ripple [fig $f ripple_mV]] != $past}] "ripple_mV [fig $f ripple_mV]"
+    }
+    # not settled: the halves of the window 2.1 mV apart in the first run (a step at 2.4 us): the second
+    # run (6 us) is read; unsettled in both: an ERROR, not a figure
+    set step [list {2.4e-6 0.0021}]
+    proc stepwave {tend} { wave_text 1.3 {} $tend 0.9 12 4 }
+    set w1 [stepwave 3e-6]
+    # a level 2.1 mV higher from 2.4 us: the triangles of wave_text cannot make a step, so edit the text
+    set lines {}
+    foreach l [split [string trim $w1] \n] {
+        if {[string match time* $l]} { lappend lines $l; continue }
+        lassign $l tt v i c a
+        if {$tt >= 2.4e-6} { set v [expr {$v + 0.0021}]; if {$c > 0} { set c $v } }
+        lappend lines [format "%.12e %.12e %.12e %.12e %.12e" $tt $v $i $c $a]
+    }
+    set w1s "[join $lines \n]\n"
+    lassign [reg_run reg_unsettled_then_settled [list reg.3us $w1s reg.6us [wave_text 1.302 {} 6e-6 0.9 12 4]]] f c o
+    check "wlb.tcl reg: a first run not settled (halves 2.1 mV apart) is run again for 6 us, whose figures count" [expr {$c == 0 && [near [fig $f tend_us] 6.0 1e-9] && [near [fig $f err_mean_mV] 2.0 1e-6]}] "exit $c, tend_us [fig $f tend_us], err_mean_mV [fig $f err_mean_mV]"
+    lassign [reg_run reg_unsettled_twice [list reg.3us $w1s reg.6us [string map {"e-06 " "e-06 "} $w1s]]] f c o
+    check "wlb.tcl reg: not settled in either run: ERROR, no figure" [expr {$c != 0 && [string match "*ERROR*not settled*" $o] && ![dict exists $f err_mV]}] "exit $c: [string range $o 0 300]"
+    # too few cycles: cmpo rises every 400 ns from 0.3 us: 7 rises in 3 us and 15 in 6 us; a 900 ns
+    # cycle: 3 and 7 rises (ERROR)
+    lassign [reg_run reg_few_cycles [list reg.3us [wave_text 1.3 {} 3e-6 0.9 12 4 400] reg.6us [wave_text 1.3 {} 6e-6 0.9 12 4 400]]] f c o
+    check "wlb.tcl reg: 7 rises in 3 us (fewer than 11): the 6 us run is read" [expr {$c == 0 && [near [fig $f tend_us] 6.0 1e-9] && [near [fig $f cycle_ns] 400.0 1e-3]}] "exit $c, tend_us [fig $f tend_us]"
+    lassign [reg_run reg_no_cycles [list reg.3us [wave_text 1.3 {} 3e-6 0.9 12 4 900] reg.6us [wave_text 1.3 {} 6e-6 0.9 12 4 900]]] f c o
+    check "wlb.tcl reg: 7 rises in 6 us: ERROR, no figure" [expr {$c != 0 && [string match "*ERROR*rises of the comparator output*" $o]}] "exit $c: [string range $o 0 300]"
+    # a waveform file without its header, or with a value not a number: ERROR
+    lassign [reg_run reg_noheader [list reg.3us [join [lrange [split [wave_text 1.3 {} 3e-6 0.9 12 4] \n] 1 end] \n]]] f c o
+    check "wlb.tcl reg: a waveform without its header: ERROR" [expr {$c != 0 && [string match "*ERROR*header*" $o]}] "exit $c: [string range $o 0 300]"
+    set wg [wave_text 1.3 {} 3e-6 0.9 12 4]
+    set wg [regsub {\n(\S+) \S+} $wg "\n\\1 nan"]
+    lassign [reg_run reg_nan [list reg.3us $wg]] f c o
+    check "wlb.tcl reg: a value not a number in the waveform: ERROR" [expr {$c != 0 && [string match "*ERROR*not a number*" $o]}] "exit $c: [string range $o 0 300]"
+    file delete -force $codef
+    if {$hadcode} { file rename -force $codef.keep $codef }
 }
 # ---------------------------------------------------------------- wlb.tcl offset
 if {[part wlb_offset]} {

@@ -101,6 +101,10 @@ proc lay_good {} {
         }
     }
     spit [file join $::SB run sram_mc ss_mm_nom_27 mc_table.tsv] "seed\tfails_on\tfails_off\tmargin_on\tmargin_off (4 seeds)\n1\t0\t0\t0.3\t0.2\n"
+    # the regulation waveform the wlboost datasheet plots at its worst corner (benches/wlboost/wlb.tcl)
+    foreach c [corners::set_of [dict get $::benches wlb_reg ci_corners]] {
+        spit [file join $::SB run wlb_reg $c reg.wave.txt] "time v(vboost) i(vdd) v(xdut.cmpo) i(vam)\n0 0.9 0 0 0\n1e-6 1.3 0 0 0\n2e-6 1.31 0 0 0\n"
+    }
     spit [file join $::SB layout sram8x8 bitcell8t.gds] "stand-in layout\n"
     spit [file join $::SB layout cp4 cp4.gds] "stand-in layout\n"
 }
@@ -121,7 +125,7 @@ proc marked {re} { return "[regsub -all {[*()]} $verdict::nofigure {\\&}] \\(\[^
 # name | command (script of the tree, arguments) | files it writes | a result it shows {bench corner figure}
 set gens [list \
     cp4           [list flow/datasheet_cp4.tcl -out $OUT/cp4.md]                       [list $OUT/cp4.md]               {cp4_load tt_nom_27 vout_5u} \
-    wlboost       [list flow/datasheet_wlboost.tcl -out $OUT/wlboost.md]               [list $OUT/wlboost.md]           {wlb_reg ss_min_125 err_mV} \
+    wlboost       [list flow/datasheet_wlboost.tcl -out $OUT/wlboost.md]               [list $OUT/wlboost.md]           {wlb_reg tt_nom_27 err_mV} \
     amux          [list flow/datasheet_amux.tcl -outdir $OUT]                          [list $OUT/amux.md $OUT/isink.md] {amux_char ff_max_m40 ron_kohm} \
     tile          [list flow/datasheet_tile.tcl -out $OUT/bench_procedure.md]          [list $OUT/bench_procedure.md]   {tile_pump_read tt_nom_27 vpad_5u} \
     sram          [list flow/datasheet_sram.tcl -outdir $OUT]                          [list $OUT/sram8t.md $OUT/sram_mc.md] {sram_pattern tt_nom_27 fails_on} \
@@ -334,6 +338,14 @@ proc svg_points {f} {
 foreach p {0 1 2} {
     foreach {worst others} {-30 {20 -5} 30 {-20 5}} {
         lay_good
+        # wlb_reg's CI set is tt_nom_27 alone: the other two corners get a copy of its result and waveform
+        foreach c $dc {
+            if {![file exists [resfile wlb_reg $c]]} {
+                file copy [resfile wlb_reg tt_nom_27] [resfile wlb_reg $c]
+                file mkdir [file join $::SB run wlb_reg $c]
+                file copy [file join $::SB run wlb_reg tt_nom_27 reg.wave.txt] [file join $::SB run wlb_reg $c reg.wave.txt]
+            }
+        }
         set vs [placed $p $worst $others]
         foreach c $dc x $vs { setfig wlb_reg $c err_mV $x }
         lassign [gen $wlbcmd] c o

@@ -16,9 +16,10 @@ Vrbl rbl 0 {vdd}
 X1 wwl wbl wblb rwl rbl vdd 0 bitcell8t
 .nodeset v(x1.q)={vdd} v(x1.qb)=0
 * one read-wordline driver of the array, row not selected (rwl_in = 0): its draw from the boost
-* rail (the stacked pull-up sees Vgs = -0.4 V) is what the boost supplies per idle row
+* rail (every device of the driver is on vboost: xh at vboost, the stacked pull-up at Vgs = 0,
+* rwl held at 0 by XN) is what the boost supplies per idle row
 Vbst vbst 0 {vdd+0.4}
-XRD 0 rwlx vdd vbst 0 sram_rwldrv
+XRD 0 rwlx vbst 0 sram_rwldrv
 .control
 * figures at full precision: numdgt 15, echo -n + print (flow/ngprint.tcl; echo $&vec keeps 6 digits)
 set numdgt=15

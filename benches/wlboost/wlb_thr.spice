@@ -1,16 +1,25 @@
 * wlb_thr: static regulation threshold per trim code (used by wlb.tcl trim).
-* The divider and reference (wlb_refdiv, a subcircuit of the cell) on a forced vboost;
-* thr = vboost at which x = y.  The comparator's offset and the loop's dynamics are measured
-* separately (wlb_dyn.spice, wlb_offset.spice).
+* The drawn top (wlboost) with vboost forced by a bench source and en = 0 (clock stopped, the hold
+* pfet from vboost to vdd conducts into the ideal supply, which the divider does not see); the
+* divider, reference and trim switches are the cell's own.  thr = vboost at which x = y.  The
+* comparator's offset and the loop's dynamics are measured separately (wlb_reg.spice at code 4,
+* wlb_offset.spice).
 {{LIB}}
+.include "{{ROOT}}/cells/cp4/cp4_sizes.spice"
+.include "{{ROOT}}/cells/cp4/cp_stage.spice"
 .include "{{NETLIST}}"
 .temp {{TEMP}}
 Vdd vdd 0 {{VDD}}
+Ven en 0 0
 Vt0 trim0 0 0
 Vt1 trim1 0 0
 Vt2 trim2 0 0
 Vb vb 0 1.3
-XTH vb vdd 0 trim0 trim1 trim2 x y vr wlb_refdiv
+XDUT vdd 0 en trim0 trim1 trim2 vb wlboost
+* first guesses of the operating point (the divider, reference and ring-bias nodes): from zero a
+* Newton iterate can take a resistor body's power law out of range ("out of range for ^") before
+* gmin stepping finds the same point
+.nodeset v(xdut.x)=0.88 v(xdut.y)=0.88 v(xdut.vr)=0.85 v(xdut.vn)=0.5
 .control
 * figures at full precision: numdgt 15, echo -n + print (flow/ngprint.tcl; echo $&vec keeps 6 digits)
 set numdgt=15
@@ -24,8 +33,8 @@ foreach c 0 1 2 3 4 5 6 7
   alter vt0 dc = v0
   alter vt1 dc = v1
   alter vt2 dc = v2
-  dc vb 1.05 1.65 0.005
-  meas dc vt when v(x)=v(y)
+  dc vb 1.1 1.6 0.01
+  meas dc vt when v(xdut.x)=v(xdut.y)
   echo -n "VAL thr$c "
   print vt
 end

@@ -33,16 +33,29 @@ X4c n3 wwl vdd vss sram_inv16
 X4d n3 wwl vdd vss sram_inv16
 .ends sram_wwldrv
 
-* read wordline driver from the boost rail: x = !in (vdd sram_inv16), then an inverter on vboost
-* whose pull-up is a stack of two pfets (2 x 6.72/0.15; wide: at 0.9 V boost off the stack is near threshold).  No level shifter: the shift is
-* only 0.4 V; with x = VDD the stacked pfets see Vgs = -0.4 V and leak (the stack keeps it at
-* what sram_read reports as rwl_idle_leak_nA per idle row, see doc/sram8t.md).  A level shifter was tried
-* and stuck at ss/fnsp -40 C, 0.81 V (nfets near threshold).
-.subckt sram_rwldrv in rwl vdd vboost vss
-X1 in x vdd vss sram_inv16
-XP1 m x vboost vboost sky130_fd_pr__pfet_01v8 W=6.72 L=0.15 nf=1
-XP2 rwl x m vboost sky130_fd_pr__pfet_01v8 W=6.72 L=0.15 nf=1
-XN rwl x vss vss sky130_fd_pr__nfet_01v8 W=3.36 L=0.15 nf=1
+* read wordline driver, every device on the boost rail (n-well and pull-ups on vboost): an input
+* inverter XPH/XNH takes xh to vboost when the row is idle (in = 0) and to vss when it is read
+* (in = VDD); xh drives the output inverter, whose pull-up is a stack of two pfets (2 x 6.72/0.15;
+* wide: at 0.9 V boost off the stack is near threshold).  An idle row's stacked pfets see Vgs = 0
+* and draw leakage only.  The shift from VDD to vboost is the input inverter itself: in a read
+* (in = VDD) XPH sees Vgs = VDD - vboost = -0.4 V and its current against XNH (full VDD of gate
+* drive, xh stays near vss) is the selected row's draw from vboost.  No latch: a cross-coupled
+* level shifter stuck at ss/fnsp -40 C, 0.81 V (nfets near threshold).  Every device sees at most
+* vboost.
+* Turn-off is XPH charging xh (the output stage's gates); the pattern test leaves rwl 0.775 ns
+* from rwl_in's falling 50 % to the next precharge.  XPH is 6.72/0.20, not minimum: the pfet's |Vt|
+* drops steeply at L 0.15 and at W 0.42, so a narrow short XPH draws much in a read (Vgs -0.4 V,
+* hot, fast pfet) for little turn-off drive (full Vgs, cold, slow pfet).  Bench sram_rwldrv (8 read
+* ports + 110.4 fF lumped wire), 45 corners: toff at most 0.630 ns (fnsp_min_m40; ss_min_m40
+* 0.558), ton at most 2.569 ns (ss_min_m40), draw at most 0.569 uA (snfp_max_125).  The same deck
+* with XPH 0.42/0.15: toff 3.366 ns at fnsp_min_m40, over 0.775 ns at 36 of 45 corners, draw up to
+* 1.159 uA (snfp_max_125).  Alternatives measured on that deck: cells/sram8x8/NOTES.md.
+.subckt sram_rwldrv in rwl vboost vss
+XPH xh in vboost vboost sky130_fd_pr__pfet_01v8 W=6.72 L=0.2 nf=1
+XNH xh in vss vss sky130_fd_pr__nfet_01v8 W=3.36 L=0.15 nf=1
+XP1 m xh vboost vboost sky130_fd_pr__pfet_01v8 W=6.72 L=0.15 nf=1
+XP2 rwl xh m vboost sky130_fd_pr__pfet_01v8 W=6.72 L=0.15 nf=1
+XN rwl xh vss vss sky130_fd_pr__nfet_01v8 W=3.36 L=0.15 nf=1
 .ends sram_rwldrv
 
 * write driver: wbl = din, wblb = !din, both driven by sram_inv16 (vdd domain)
@@ -67,21 +80,21 @@ XSN dout rbl vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1
 .subckt sram8x8 wwl_in0 wwl_in1 wwl_in2 wwl_in3 wwl_in4 wwl_in5 wwl_in6 wwl_in7 rwl_in0 rwl_in1 rwl_in2 rwl_in3 rwl_in4 rwl_in5 rwl_in6 rwl_in7 din0 din1 din2 din3 din4 din5 din6 din7 pcb dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 vdd vboost vss
 Xarr wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 wbl0 wbl1 wbl2 wbl3 wbl4 wbl5 wbl6 wbl7 wblb0 wblb1 wblb2 wblb3 wblb4 wblb5 wblb6 wblb7 rbl0 rbl1 rbl2 rbl3 rbl4 rbl5 rbl6 rbl7 vdd vss sram8x8_array
 XW0 wwl_in0 wwl0 vdd vss sram_wwldrv
-XR0 rwl_in0 rwl0 vdd vboost vss sram_rwldrv
+XR0 rwl_in0 rwl0 vboost vss sram_rwldrv
 XW1 wwl_in1 wwl1 vdd vss sram_wwldrv
-XR1 rwl_in1 rwl1 vdd vboost vss sram_rwldrv
+XR1 rwl_in1 rwl1 vboost vss sram_rwldrv
 XW2 wwl_in2 wwl2 vdd vss sram_wwldrv
-XR2 rwl_in2 rwl2 vdd vboost vss sram_rwldrv
+XR2 rwl_in2 rwl2 vboost vss sram_rwldrv
 XW3 wwl_in3 wwl3 vdd vss sram_wwldrv
-XR3 rwl_in3 rwl3 vdd vboost vss sram_rwldrv
+XR3 rwl_in3 rwl3 vboost vss sram_rwldrv
 XW4 wwl_in4 wwl4 vdd vss sram_wwldrv
-XR4 rwl_in4 rwl4 vdd vboost vss sram_rwldrv
+XR4 rwl_in4 rwl4 vboost vss sram_rwldrv
 XW5 wwl_in5 wwl5 vdd vss sram_wwldrv
-XR5 rwl_in5 rwl5 vdd vboost vss sram_rwldrv
+XR5 rwl_in5 rwl5 vboost vss sram_rwldrv
 XW6 wwl_in6 wwl6 vdd vss sram_wwldrv
-XR6 rwl_in6 rwl6 vdd vboost vss sram_rwldrv
+XR6 rwl_in6 rwl6 vboost vss sram_rwldrv
 XW7 wwl_in7 wwl7 vdd vss sram_wwldrv
-XR7 rwl_in7 rwl7 vdd vboost vss sram_rwldrv
+XR7 rwl_in7 rwl7 vboost vss sram_rwldrv
 XD0 din0 wbl0 wblb0 vdd vss sram_wdrv
 XC0 pcb rbl0 dout0 vdd vss sram_rcol
 XD1 din1 wbl1 wblb1 vdd vss sram_wdrv

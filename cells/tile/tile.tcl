@@ -11,8 +11,8 @@
 #             own that rises to the cell's top edge (labelled there, m3).
 #   periphery, drawn netlist-driven by cp4's cp::logic_cell (kit generators, sizes from the
 #             netlist), one cell per driver kind, placed 8 times: tile_wwl (sram_wwldrv),
-#             tile_rwlo (sram_rwldrv's vdd-domain inverter X1), tile_rwhi (its vboost-domain
-#             stage XP1 XP2 XN, drawn with vboost named vdd: its n-well and pull-ups on vboost),
+#             tile_rwhi (sram_rwldrv, every device XPH XNH XP1 XP2 XN: the driver is all on the
+#             boost rail, drawn with vboost named vdd: its n-well and pull-ups on vboost),
 #             tile_wdrv (sram_wdrv), tile_rcol (sram_rcol).
 # Pins are found from port labels (no coordinates typed here); each rises to its track:
 #   amux, isink, sram8x8, periphery ports: m3 label on the top edge -> m3 up, via3;
@@ -109,7 +109,7 @@ proc cp::p {name} {
 source [file join $::ROOT cells cp4 cp4_stage.tcl]
 source [file join $::ROOT cells cp4 cp4_logic.tcl]
 # cp::logic_cell with net names renamed in the flattened netlist it reads ({from to} pairs, in
-# order): the vboost-domain stage of sram_rwldrv is drawn as a logic cell whose "vdd" is vboost.
+# order): sram_rwldrv, whose every device is on vboost, is drawn as a logic cell whose "vdd" is vboost.
 proc tl::logic_mapped {map cell subckt args} {
     set ::tl::fmap $map
     rename ::spice::flatten ::spice::flatten_orig
@@ -124,13 +124,12 @@ proc tl::logic_mapped {map cell subckt args} {
     return -options $opts $err
 }
 cp::logic_cell tile_wwl  sram_wwldrv
-cp::logic_cell tile_rwlo sram_rwldrv -keep {x1.*} -ports {in x vdd vss}
-tl::logic_mapped {vdd tl_vddlo vboost vdd} tile_rwhi sram_rwldrv -keep {xp1 xp2 xn} -ports {x rwl vdd vss}
+tl::logic_mapped {vboost vdd} tile_rwhi sram_rwldrv -ports {in rwl vdd vss}
 cp::logic_cell tile_wdrv sram_wdrv
 cp::logic_cell tile_rcol sram_rcol
 # (flow/layout.tcl writes these cells with the others; Magic's `save NAME` would rename the edit
 # cell, which is why no cell is saved here)
-set periph {tile_wwl tile_rwlo tile_rwhi tile_wdrv tile_rcol}
+set periph {tile_wwl tile_rwhi tile_wdrv tile_rcol}
 
 # ---- pins of every cell: dict cell -> pin -> {layer x1 y1 x2 y2} (cell coordinates, um) ----
 set ::lab [dict create]
@@ -302,7 +301,7 @@ proc tl::assemble {cellname inst nets ports args} {
 # (short read bitlines and wordlines; m4 tracks 0.5 um at 1.2 um pitch) ----
 set inst {}
 for {set r 0} {$r < 8} {incr r} {
-    lappend inst XRH$r tile_rwhi n [expr {$r ? 3 : 0}] XRL$r tile_rwlo n 3 XWW$r tile_wwl n 3
+    lappend inst XRH$r tile_rwhi n [expr {$r ? 3 : 0}] XWW$r tile_wwl n 3
 }
 lappend inst XARR sram8x8_array v 26
 # read columns right next to the array (short read bitlines), then the write drivers
@@ -318,13 +317,12 @@ for {set k 0} {$k < 8} {incr k} { foreach n {rwl wbl rbl wblb wwl} { dict set ne
 dict set nets vdd {}; dict set nets vss {}; dict set nets vboost {}
 dict lappend nets vdd {XARR vdd}; dict lappend nets vss {XARR vss}
 for {set k 0} {$k < 8} {incr k} {
-    foreach i [list XRH$k XRL$k XWW$k XWD$k XRC$k] {
+    foreach i [list XRH$k XWW$k XWD$k XRC$k] {
         dict lappend nets vss [list $i vss]
         dict lappend nets [expr {$i eq "XRH$k" ? "vboost" : "vdd"}] [list $i vdd]
     }
     dict set nets wwl_in$k [list [list XWW$k in]]
-    dict set nets rwl_in$k [list [list XRL$k in]]
-    dict set nets x$k [list [list XRL$k x] [list XRH$k x]]
+    dict set nets rwl_in$k [list [list XRH$k in]]
     dict set nets wwl$k [list [list XWW$k wwl] [list XARR wwl$k]]
     dict set nets rwl$k [list [list XRH$k rwl] [list XARR rwl$k]]
     dict set nets din$k [list [list XWD$k din]]

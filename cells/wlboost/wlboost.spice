@@ -12,8 +12,11 @@
 * Only PDK devices and our own subcircuits.
 
 .param wlb_ul=10
-* pump stage override (one stage at 0.9 V, light load)
+* pump stage override (one stage at 0.9 V, light load): the start-up stage wlb_pump; the regulating
+* stage wlb_pumpr has the same switches and smaller flying caps (wlb_rcw x wlb_rcl: the charge one
+* pump edge moves, which sets the ripple at the fast corners)
 .param wlb_pwn=6 wlb_pln=0.15 wlb_pwp=60 wlb_plp=0.15 wlb_pcw=24 wlb_pcl=24 wlb_pcm=1
+.param wlb_rcw=19 wlb_rcl=19
 * output reservoir (MIM, m instances)
 .param wlb_ocw=45 wlb_ocl=30 wlb_ocm=14
 * feed-forward MIM vboost -> x (speeds up the divider node x, about 50 fF extracted)
@@ -75,11 +78,11 @@ X2 m b sub wlb_r16
 * (vb = the comparator supply, vboost at the top)
 XM1 d1 x t vss sky130_fd_pr__nfet_01v8_lvt W=4 L=1 nf=1
 XM2 o1 y t vss sky130_fd_pr__nfet_01v8_lvt W=4 L=1 nf=1
-XM3 d1 d1 vb vb sky130_fd_pr__pfet_01v8_lvt W=2 L=1 nf=1
-XM4 o1 d1 vb vb sky130_fd_pr__pfet_01v8_lvt W=2 L=1 nf=1
+XM3 d1 d1 vb vb sky130_fd_pr__pfet_01v8_lvt W=4 L=1 nf=1
+XM4 o1 d1 vb vb sky130_fd_pr__pfet_01v8_lvt W=4 L=1 nf=1
 XMT t vr vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=6 nf=1
-XM5 o2 o1 vb vb sky130_fd_pr__pfet_01v8_lvt W=2 L=0.5 nf=1
-XM6 o2 vr vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=6 nf=1
+XM5 o2 o1 vb vb sky130_fd_pr__pfet_01v8_lvt W=0.84 L=0.35 nf=1
+XM6 o2 vr vss vss sky130_fd_pr__nfet_01v8 W=0.84 L=6 nf=1
 XI1 o2 o3 vb vss wlb_inv
 XI2 o3 out vb vss wlb_inv
 .ends wlb_comp
@@ -134,7 +137,7 @@ XMS s vn vss vss sky130_fd_pr__nfet_01v8_lvt W=4 L=2 nf=1
 * ring oscillator at vdd, frequency set by the ring-bias current (wlb_res: 32 units from vboost
 * into the lvt diode XNB, gate vn); XNPB copies it 1:1 into the pfet diode XPB (vp).
 * NAND(run, r4) + 4 starved inverters; stopped (run=0): r4 = 1, ck = 0
-.subckt wlb_osc vdd vss run ck vn
+.subckt wlb_osc vdd vss run ck vn vp
 XPB vp vp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=1 L=2 nf=1
 XNPB vp vn vss vss sky130_fd_pr__nfet_01v8_lvt W=1 L=2 nf=1
 XG0 run r4 r0 vdd vss wlb_lnand2
@@ -162,6 +165,11 @@ XLS vdd vss en enb enh wlb_ls
 XPD vdd enh vlo vdd sky130_fd_pr__pfet_01v8_lvt W=4 L=0.35 nf=1
 XNR vr vr vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=12 nf=1
 XCMP vdd vss x y vr cmpo wlb_comp
+* y held at high frequency: a MOS capacitor (about 0.4 pF) from y to vss.  Without it y (368 kohm of
+* source resistance) follows the comparator's input-pair coupling while vboost steps at each pump edge
+* (+35 mV of y in one burst at fnsp 125 C): both inputs moved together and the comparator turned the
+* pump off one or two pump cycles late.
+XCY vss y vss vss sky130_fd_pr__nfet_01v8 W=5 L=10 nf=1
 .ends wlb_hv
 
 * vdd domain.
@@ -171,7 +179,7 @@ XIE en enb vdd vss wlb_linv
 XGA en cmpo nrun vdd vss wlb_lnand2
 XGI nrun run vdd vss wlb_linv
 XNB vn vn vss vss sky130_fd_pr__nfet_01v8_lvt W=1 L=2 nf=1
-XOSC vdd vss run ck vn wlb_osc
+XOSC vdd vss run ck vn vp wlb_osc
 * pump clock drivers: clka = ck (2 inversions), clkb = not ck (3); last stages 12/24 um
 XD0 ck ckn vdd vss wlb_dinv wn=3 wp=6
 XD1 ckn ckp vdd vss wlb_dinv wn=3 wp=6
@@ -181,8 +189,24 @@ XD3 ckn clka vdd vss wlb_dinv wn=12 wp=24
 * while st = 1 the second pump stage (clka2/clkb2) runs with the first
 XL1 cmpo st dn vdd vss wlb_lnand2
 XL2 en dn st vdd vss wlb_lnand2
-XG2A ck st na2 vdd vss wlb_dnand2
-XG2B ckn st nb2 vdd vss wlb_dnand2
+* burst timer: while the pump runs (nrun = 0), XTS lets XTP, a copy of the ring's pull-up bias (gate
+* vp, the ring-bias current set by 32 resistor units from vboost, about 0.35 uA), charge the MOS
+* capacitor XCT (about 0.13 pF); when the pump stops (nrun = 1) XRT empties it at once.  A burst
+* longer than about 0.1 us (dt past XID's threshold: the regulating stage alone does not bring vboost
+* up, as at ss 0.81 V -40 C on the read load) runs the second stage too: stx = st OR dt-high.  A
+* burst at the fast corners lasts 10-25 ns, far below the timer, so their charge per burst is the
+* regulating stage's alone.  (A resistor string from run to dt, whose nodes sit at 0 V between
+* bursts, failed the DC benches: a Newton iterate below 0 V takes the resistor body's power law out
+* of range.)
+XTP tp vp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=1 L=2 nf=1
+XTS dt nrun tp vdd sky130_fd_pr__pfet_01v8_lvt W=1 L=0.35 nf=1
+XCT vss dt vss vss sky130_fd_pr__nfet_01v8 W=3 L=5 nf=1
+XRT dt nrun vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1
+XID dt st2b vdd vss wlb_linv
+XIS st stb vdd vss wlb_linv
+XGS stb st2b stx vdd vss wlb_lnand2
+XG2A ck stx na2 vdd vss wlb_dnand2
+XG2B ckn stx nb2 vdd vss wlb_dnand2
 XD4 na2 clka2 vdd vss wlb_dinv wn=12 wp=24
 XD5 nb2 clkb2 vdd vss wlb_dinv wn=12 wp=24
 * trim switches of the x-string bottom (wlb_res n1..n3): trimK=1 shorts its segment
@@ -191,29 +215,24 @@ XW1 n2 t1 n1 vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1
 XW0 n1 t0 vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1
 .ends wlb_lv
 
-* divider, reference and trim alone (the same devices as in the top), for the DC benches
-* (wlb_thr, wlb_offset): vb is forced there
-.subckt wlb_refdiv vb vdd vss t0 t1 t2 x y vr
-XRES vb vdd vss x y vr n1 n2 n3 vn wlb_res
-XNR vr vr vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=12 nf=1
-XNB vn vn vss vss sky130_fd_pr__nfet_01v8_lvt W=1 L=2 nf=1
-XW2 n3 t2 n2 vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1
-XW1 n2 t1 n1 vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1
-XW0 n1 t0 vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1
-.ends wlb_refdiv
 
 * the one-stage pump: cp4's cp_stage, instantiated with the wordline-boost sizes
 .subckt wlb_pump in out clka clkb vss
 XP in out clka clkb vss cp_stage wn={wlb_pwn} nl={wlb_pln} wp={wlb_pwp} pl={wlb_plp}
 + cw={wlb_pcw} cl={wlb_pcl} cm={wlb_pcm}
 .ends wlb_pump
+* the regulating stage: cp4's cp_stage with the same switches, flying caps wlb_rcw x wlb_rcl
+.subckt wlb_pumpr in out clka clkb vss
+XP in out clka clkb vss cp_stage wn={wlb_pwn} nl={wlb_pln} wp={wlb_pwp} pl={wlb_plp}
++ cw={wlb_rcw} cl={wlb_rcl} cm={wlb_pcm}
+.ends wlb_pumpr
 
 * ---------------- top ----------------------------------------------------------------
 .subckt wlboost vdd vss en trim0 trim1 trim2 vboost
 XHV vboost vss vdd en enb x y vr cmpo wlb_hv
 XLV vdd vss en cmpo vn trim0 trim1 trim2 n1 n2 n3 clka clkb enb clka2 clkb2 wlb_lv
 XRES vboost vdd vss x y vr n1 n2 n3 vn wlb_res
-XPUMP vdd vboost clka clkb vss wlb_pump
+XPUMP vdd vboost clka clkb vss wlb_pumpr
 XPUMPB vdd vboost clka2 clkb2 vss wlb_pump
 XCO vboost vss sky130_fd_pr__cap_mim_m3_1 W={wlb_ocw} L={wlb_ocl} m={wlb_ocm}
 XCF vboost x sky130_fd_pr__cap_mim_m3_1 W={wlb_fcw} L={wlb_fcl} m=1

@@ -2,7 +2,8 @@
 #   tclsh flow/layout.tcl wlboost
 # Every device comes from the kit generators (magic::gencell sky130::...).  The layout cells are
 # the subcircuits of cells/wlboost/wlboost.spice (LVS compares cell by cell):
-#   wlb_pump : cp4's pump stage generator (cells/cp4/cp4_stage.tcl) run with the wlb_* sizes
+#   wlb_pump : cp4's pump stage generator (cells/cp4/cp4_stage.tcl) run with the wlb_* sizes (the
+#              start-up stage); wlb_pumpr the same with the regulating stage's flying caps
 #   wlb_hv   : vboost-domain devices, netlist-driven (cp::logic_cell of cells/cp4/cp4_logic.tcl)
 #   wlb_lv   : vdd-domain devices, netlist-driven (cp::logic_cell)
 #   wlb_res  : every res_xhigh_po unit, one row, routed from the netlist (wl::res_cell below)
@@ -220,7 +221,7 @@ proc wl::make_top {} {
         XHV  wlb_hv  {vdd vboost vss vss vlo vdd en en enb enb x x y y vr vr cmpo cmpo}
         XRES wlb_res {vb vboost vdd vdd vss vss x x y y vr vr n1 n1 n2 n2 n3 n3 vn vn}
         XLV  wlb_lv  {vdd vdd vss vss en en cmpo cmpo vn vn t0 trim0 t1 trim1 t2 trim2 n1 n1 n2 n2 n3 n3 clka clka clkb clkb enb enb clka2 clka2 clkb2 clkb2}
-        XPUMP wlb_pump {in vdd out vboost clka clka clkb clkb vss vss}
+        XPUMP wlb_pumpr {in vdd out vboost clka clka clkb clkb vss vss}
         XPUMPB wlb_pump {in vdd out vboost clka clka2 clkb clkb2 vss vss}
     }
     foreach {i c m} $inst { set bb($c) [ml::bbox $c] }
@@ -233,7 +234,7 @@ proc wl::make_top {} {
     set x [expr {$x + 6.0}]
     foreach {i c m} $inst {
         lassign $bb($c) a b cc d
-        set x0 [ml::g [expr {$x - $a + ($c eq "wlb_pump" ? 6.0 : 0.0)}]]
+        set x0 [ml::g [expr {$x - $a + ($c in {wlb_pump wlb_pumpr} ? 6.0 : 0.0)}]]
         set y0 [ml::g [expr {-$b}]]
         ml::place $c $i $x0 $y0
         set ymax [expr {max($ymax, $d + $y0)}]
@@ -273,7 +274,7 @@ proc wl::make_top {} {
             if {![dict exists $m $p]} { error "wlboost: pin $p of $c not in the instance map" }
             lappend cols [list [dict get $m $p] [expr {$x0+$px}] [expr {$y0+$py}] m3]
         }
-        set x [expr {$x0 + $cc + 6.0 + ($c eq "wlb_pump" ? 6.0 : 0.0)}]
+        set x [expr {$x0 + $cc + 6.0 + ($c in {wlb_pump wlb_pumpr} ? 6.0 : 0.0)}]
     }
     # output reservoir: one MIM column (top plate vboost, bottom plate vss)
     lassign [wl::mimcol XCO [expr {$x + 2.0}] [cp::p wlb_ocw] [cp::p wlb_ocl] [cp::p wlb_ocm] vboost vss] cc ytop xr
@@ -313,17 +314,27 @@ proc wl::make_top {} {
         set y [dict get $yb $n]
         ml::label $n metal4 $xl [expr {$y-0.25}] [expr {$xl+0.5}] [expr {$y+0.25}] [incr pn]
     }
+    # the comparator output named on its bus (not a port): the extracted top calls the net cmpo,
+    # which the regulation bench reads (v(xdut.cmpo), benches/wlboost/wlb.tcl), not a name Magic
+    # takes from a subcell's label
+    if {![dict exists $span cmpo]} { error "wlboost: net cmpo has no bus" }
+    set xc [lindex [dict get $span cmpo] 0]; set y [dict get $yb cmpo]
+    ml::label cmpo metal4 $xc [expr {$y-0.25}] [expr {$xc+0.5}] [expr {$y+0.25}]
     lappend ::CELLS wlboost
 }
 
 cp::make_sw
 cp::make_stage wlb_pump 1
+# the regulating stage: the same switch cell, flying caps wlb_rcw x wlb_rcl
+dict set ::P cp_cw [dict get $::P wlb_rcw]; dict set ::P cp_cl [dict get $::P wlb_rcl]
+cp::make_stage wlb_pumpr 1
+dict set ::P cp_cw [dict get $::P wlb_pcw]; dict set ::P cp_cl [dict get $::P wlb_pcl]
 cp::logic_cell wlb_hv wlb_hv
 # the ring (and its bias diode) is its own small cell: short tracks, little wiring C on the
 # starved ring nodes (drawn inside the 110 um wide vdd-domain cell, the extracted ring did not run)
-cp::logic_cell wlb_lv_ring wlb_lv -keep {xosc.* xnb} -ports {vdd vss run ck vn}
-cp::logic_cell wlb_lv_ctl wlb_lv -drop {xosc.* xnb} -ports {vdd vss en cmpo t0 t1 t2 n1 n2 n3 clka clkb enb clka2 clkb2 run ck}
-cp::compose wlb_lv wlb_lv_ring wlb_lv_ctl {run ck}
+cp::logic_cell wlb_lv_ring wlb_lv -keep {xosc.* xnb} -ports {vdd vss run ck vn vp}
+cp::logic_cell wlb_lv_ctl wlb_lv -drop {xosc.* xnb} -ports {vdd vss en cmpo t0 t1 t2 n1 n2 n3 clka clkb enb clka2 clkb2 run ck vp}
+cp::compose wlb_lv wlb_lv_ring wlb_lv_ctl {run ck vp}
 wl::res_cell wlb_res wlb_res
 wl::make_top
-set ::TOPS {wlb_pump wlb_hv wlb_lv wlb_res wlboost}
+set ::TOPS {wlb_pump wlb_pumpr wlb_hv wlb_lv wlb_res wlboost}

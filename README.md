@@ -50,8 +50,8 @@ Debian 13's ngspice (44.2) is too old and its archive has no Magic: those two co
 | devices | device characterisation that feeds the hand analysis | `benches/devices` | Signed off on 1ac79ca: `make signoff BLOCK=devices`, every row with a limit met (MIM capacitance per area at 45 corners, the corner labels; the device figures reported at 45 corners): doc/signoff_devices.md, 91 cells met, 0 open, 0 failed; runs in CI at ci5; the hand analysis's device figures are from the short-form run on 893466e (doc/hand_analysis.md names it) |
 | cp4 | four-stage two-branch pump, regulated clock rail (vclk ~1.65 V at tt 1.8 V), current-starved ring oscillator at the pump clock, non-overlap clocks, 10 pF output cap; Dickson comparison | `cells/cp4`, `cells/dickson4`, `benches/cp4` | Signed off on 255a643: `make signoff BLOCK=cp4` (7 jobs, run phase 2694 s), every row met at every corner of its sign-off set (all 45 for most rows; the post-layout, power-up, clock-rail and integration rows at their own sets, named in the report): doc/signoff_cp4.md, 897 row-corner cells met, 0 open, 0 failed, the worst corner of every row there; the datasheet doc/cp4.md was regenerated from those runs and names them. Sized by `flow/size_pump.tcl` from eq. (1) with each pump node's Cpar (`cells/cp4/cp4_cpar.tsv`, written by `make cpar-loop` from the extraction) and the extracted ring's clock fed back (doc/hand_analysis.md#eq1). Not built: the off states (disable, supply loss) with a charged output, a second measurement of each figure, the kit's KLayout DRC deck (spec/open.tsv: cp4_offstate, crosscheck_cp4, drc_klayout_cp4). Design notes: cells/cp4/NOTES.md |
 | cp4 layout | Magic Tcl layout, DRC, LVS, extraction, post-layout benches | `cells/cp4/*.tcl`, `benches/cp4_layout` | Drawn from the sizes of cells/cp4/cp4_sizes.spice. DRC 0, every LVS row a unique match with 0 property errors, every post-layout row met (cp4_pex_* at ci5): doc/signoff_cp4.md, sign-off on 255a643; area and extracted wiring: doc/cp4_layout.md, regenerated from the layout runs on 255a643. Cpar per pump node and the ring's clock, schematic against extracted (bench cp4_ring_lay, tt): cells/cp4/cp4_cpar.tsv, written by `make cpar-loop` at f4bea9d, held to this extraction by row cp4_cpar_table (met on 255a643). The post-layout overstress walk covers the pump core only (spec/open.tsv: pex_cp4_stress_all). The extracted ring runs at about 0.45 x the schematic's clock (cells/cp4/NOTES.md, LAYOUT_NOTES.md) |
-| wlboost | regulated read-wordline boost, 3-bit trim | `cells/wlboost`, `benches/wlboost` | Not signed off on 255a643: `make signoff BLOCK=wlboost` (doc/signoff_wlboost.md): 184 row-corner cells met, 7 open, 0 failed. wlb_err within 40 mV at all 45 corners (worst 32.432 mV at snfp_min_125), trim monotonic, settling met; wlb_ripple over its 30 mV limit at 6 hot or high-supply corners (worst 48.076 mV at fnsp_max_125) and the post-layout wlb_pex_err -42.088 mV at snfp_nom_27: the OPEN lines of spec/open.tsv. The datasheet doc/wlboost.md was regenerated from those runs and names them. The post-layout ripple has no spec row (spec/open.tsv: pex_wlb_ripple). Design notes: cells/wlboost/NOTES.md |
-| sram | 8T bitcell, 8x8 array, periphery | `cells/bitcell8t`, `cells/sram8x8`, `benches/sram` | The post-layout pattern test runs on the tile's sram8x8 extracted whole (periphery + bus + array). CI (run on 94aa4ad, every row passed): the extracted pattern test at tt_nom_27 and the schematic pattern test at ci3 with 0 fails with the boost on; the boost-off count is reported only (cells/sram8x8/NOTES.md). Full form of the extracted pattern test (solid, checkerboard, March C-; recorded at fa85767, the run that made it is not recorded): 0 fails with the boost on at tt_nom_27 and ff_max_m40, and fails at ss_nom_27 and ss_min_125 (reads of a 1 too slow for the 5.7 ns window; the counts are the OPEN lines of spec/open.tsv, row sram_pex_pat); the schematic full form has run at tt_nom_27, ss_nom_27 and ss_min_125 only (0 fails, recorded at fa85767), not at the other 42 corners. 40-seed Monte Carlo (ss_mm, 0.9 V, 27 C): doc/sram_mc.md (0 runs fail with the boost on, 0 with it off; written by the run recorded at 3283757, whose commit it does not name) |
+| wlboost | regulated read-wordline boost, 3-bit trim | `cells/wlboost`, `benches/wlboost` | Not signed off on the present design. Its regulation benches load it with the 8x8 array of cells/sram8x8 (drivers, periphery and array, rows read in turn); wlb_err is the worst instant of a settled window of 10 relaxation cycles. The comparator has a capacitor on its reference input y, a burst timer adds the start-up pump stage to long bursts, and the regulating stage has smaller flying caps (cells/wlboost/NOTES.md). The extracted top does not yet hold the level on the array: the post-layout bench keeps the earlier one-pfet load, and there too it misses the level at ci3 (spec/open.tsv). doc/signoff_wlboost.md (255a643) and doc/wlboost.md are of the earlier design and bench (open: signoff_wlboost, runs_wlboost) |
+| sram | 8T bitcell, 8x8 array, periphery | `cells/bitcell8t`, `cells/sram8x8`, `benches/sram` | The post-layout pattern test runs on the tile's sram8x8 extracted whole (periphery + bus + array). CI (run on 94aa4ad, every row passed): the extracted pattern test at tt_nom_27 and the schematic pattern test at ci3 with 0 fails with the boost on; the boost-off count is reported only (cells/sram8x8/NOTES.md). Full form of the extracted pattern test (solid, checkerboard, March C-; recorded at fa85767, the run that made it is not recorded): 0 fails with the boost on at tt_nom_27 and ff_max_m40, and fails at ss_nom_27 and ss_min_125 (reads of a 1 too slow for the 5.7 ns window; the counts are the OPEN lines of spec/open.tsv, row sram_pex_pat); the schematic full form has run at tt_nom_27, ss_nom_27 and ss_min_125 only (0 fails, recorded at fa85767), not at the other 42 corners. 40-seed Monte Carlo (ss_mm, 0.9 V, 27 C): doc/sram_mc.md (0 runs fail with the boost on, 0 with it off; written by the run recorded at 3283757, whose commit it does not name). The read-wordline driver is all on the boost rail (an idle row draws leakage only); its turn-on and turn-off times are the bench sram_rwldrv |
 | amux, isink | analog mux (buffered) to the kit's analog pad, 1-31 uA sink | `cells/amux`, `cells/isink` | Signed off on 1ac79ca: `make signoff BLOCK=amux` and `make signoff BLOCK=isink`, every row met at every corner of its sign-off set (45 corners; isink's mismatch rows at 40 seeds, ss_mm_nom_27): doc/signoff_amux.md (137 cells met, 0 open, 0 failed), doc/signoff_isink.md (229 cells met, 0 open, 0 failed); the datasheets doc/amux.md and doc/isink.md were regenerated from those runs and name them. Not built: post-layout rows, a mismatch row of the amux, the amux buffer's step response, a walk of the 5 V devices against their ratings (spec/open.tsv: pex_amux, pex_isink, amux_mc, amux_stability, stress_g5v) |
 | tile | tile top, bench procedure | `cells/tile`, `doc/bench_procedure.md` | cp4 + amux + isink + wlboost + sram8x8 with periphery; DRC 0, LVS unique match (CI run on 94aa4ad); density: the tile is filled with the kit's fill rules in build/ and checked in 700 um windows against the kit's limits (0 errors, 60 windows: bench tile_density in `make test` on 2436baf; flow/density.tcl), fill DRC per step (flow/fill_drc.tcl); tile_pump_read has a short form (Vout held at the pump's measured level). No post-layout row and no sign-off report for the tile |
 | faults | planted faults that the checks must catch | `faults/faults.tsv`, `flow/plant_faults.tcl` | 97 rows: 71 faults that must be caught and 26 controls that must pass (LVS-reference edits within netgen's 1 % tolerance); all 97 as they must in the CI run on 94aa4ad (`faults: 97 caught, 0 escaped`). The 70 LVS-reference rows change one device's W or L by x1.015/x0.985, one finger or segment of a group, or swap two ports, per block with LVS (doc/faults.md). The planted faults of the brief: fault 1 (a switch gate on its own branch) does not make Vout5 fail on this pump but breaks the overstress rows cp4_vgs/cp4_vgd of the same transient; fault 2 (minimum-width output switch) does not fail Vout20 against the specification's 5.5 V and is caught by the output-switch row cp4_outsw20; fault 3 (p-well strap to ground) is caught by cp4_vgb and by LVS; fault 4 (deep n-well spacing) by DRC; the figures, with the run each names: doc/faults.md. The SRAM fault is in the layout (sram_rd_lay: read driver at 0.42 um in the bitcell layout, tile re-extracted), because the schematic pattern test does not see read-port or write-ratio mis-sizes with the 5.7 ns window (doc/faults.md) |

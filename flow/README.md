@@ -319,14 +319,15 @@ above). tests/test_open.tcl and tests/test_freshness.tcl hold all of this.
 self-tests' one process would leave a core idle), then the planted faults, which take their
 controls from the benches' results; it prints the stage table and the ten slowest runs (bench runs
 from their result files' `_runtime_s`, planted faults from the fault stage's log). `.ci/run` gives
-`make test` one job a core it may use (`nproc`). The 8x8 array's decks (benches/sram/sramtest.tcl)
+`make test` one job a core it may use (`nproc`). The 8x8 array's decks (benches/sram/sramtest.tcl,
+and the wordline boost's regulation decks, which carry the array as its load: benches/wlboost/wlb.tcl)
 use ngspice's KLU direct solver (`write_spiceinit DIR klu`, flow/common.tcl; `make setup` fails on
 an ngspice built without it): the largest matrices of the flow, every figure equal to 1e-9 against
 Sparse 1.3 in about four fifths of the time. Every other run keeps Sparse 1.3: on the ac analysis
 of cp4_nodecap ngspice 45's KLU gives other capacitances than Sparse at any frequency (sch_c0_ff
-0.417 against 0.913 fF, sch_cnode_ff 12.68 against 12.27 fF at tt_nom_27), and on the wlboost
-transients its roundoff moved the trim code chosen at ss_nom_27 (0 to 1; the CI runs of 32d0f08
-and 1495291). `make ci-time` is a benchmark, not a test: `.ci/run` on a clean clone of HEAD under
+0.417 against 0.913 fF, sch_cnode_ff 12.68 against 12.27 fF at tt_nom_27), and on the earlier
+wlboost transients without the array its roundoff moved the trim code chosen at ss_nom_27 (0 to 1;
+the CI runs of 32d0f08 and 1495291). `make ci-time` is a benchmark, not a test: `.ci/run` on a clean clone of HEAD under
 `taskset -c 0,1`, as a fresh machine runs it; it writes `doc/ci_time.md` (commit, cores, the
 machine's cores, wall time, closing line, stage table, the ten slowest runs) and the measured cost
 table `benches/ci_cost.tsv`. No verdict comes from a duration; `tests/test_ci_time.tcl` holds the

@@ -38,8 +38,8 @@ Five parts, one subcircuit per layout cell plus the capacitors:
   clka2/clkb2), both vdd -> vboost in parallel.
 - XCO output reservoir and XCF feed-forward MIM (vboost -> x).
 
-wlb_refdiv (wlb_res + XNR + XNB + trim switches, the same devices as in the top) exists for the
-DC benches wlb_thr and wlb_offset, which force vboost.
+The DC benches wlb_thr and wlb_offset read the drawn top itself: vboost forced by a bench source,
+en = 0 (clock stopped), the divider, reference, trim switches and comparator as drawn.
 
 ### Divider, reference and 3-bit trim
 
@@ -93,10 +93,20 @@ mismatch.
 ### Comparator (wlb_comp, in wlb_hv)
 
 - Supplied from vboost: its inputs sit at ~0.85-0.9 V, too high for a 0.81 V supply.
-- nfet_01v8_lvt input pair XM1/XM2 (W 4, L 1), pfet_01v8_lvt mirror XM3/XM4 (W 2, L 1), tail XMT
-  and second-stage sink XM6 nfet_01v8 (W 0.42, L 6) mirrored from XNR (gate vr, 2:1 in W/L),
-  second stage one pfet_01v8_lvt XM5 (W 2, L 0.5, for speed), then two inverters on vboost.
-  Output cmpo high = pump on (x < y).
+- nfet_01v8_lvt input pair XM1/XM2 (W 4, L 1), pfet_01v8_lvt mirror XM3/XM4 (W 4, L 1), tail XMT
+  nfet_01v8 (W 0.42, L 6) and second-stage sink XM6 nfet_01v8 (W 0.84, L 6), both mirrored from
+  XNR (gate vr; 2:1 and 4:1 in W/L), second stage one pfet_01v8_lvt XM5 (W 0.84, L 0.35: a small
+  gate on the first stage's output), then two inverters on vboost.  Output cmpo high = pump on
+  (x < y).
+- XM6 sinks twice the tail current: with 1:1 (W 0.42) the lvt XM5 at snfp 125 C, 0.81 V leaked more
+  than XM6 sank, o2 stayed high and the pump never stopped (vboost +200 mV; scratch run on the
+  wlboost netlist with a pulsed 4.8 uA load standing in for the array).  A std-Vt XM5 never turned
+  on at ss -40 C 0.81 V.
+- y held at high frequency by the MOS capacitor XCY (nfet_01v8 W 5, L 10, about 0.4 pF, in wlb_hv).
+  Without it y (368 kohm of source resistance) followed vboost through the comparator's input-pair
+  coupling while the pump stepped it: +35 mV of y in one burst at fnsp 125 C, so both inputs moved
+  together and the pump stopped one or two pump cycles late (bursts of 3 pump-clock cycles,
+  ripple 50 mV there; with XCY 1-2 cycles).
 - L 6 on XMT/XM6 keeps the block's own load on vboost small, which is what the pump must beat at
   0.81 V cold: at ss_min_m40 in regulation, comparator + wlb_hv take 0.81 uA and wlb_res
   (reference, divider, ring bias) 0.74 uA.  With L 2 the comparator alone takes 2.7 uA of a
@@ -133,7 +143,15 @@ comparator output is high and the pump starts.
   cannot swing the pump capacitors (clka stuck high with the ring running).
 - Start-up stage: latch XL1/XL2 sets st = 1 at enable and clears it the first time the
   comparator turns the pump off (cmpo = 0); it stays 0 until en falls.  While st = 1,
-  NAND(ck, st) / NAND(ckn, st) and drivers XD4/XD5 (12/24) clock XPUMPB as well.
+  NAND(ck, stx) / NAND(ckn, stx) and drivers XD4/XD5 (12/24) clock XPUMPB as well.
+- Burst timer: stx = st OR (dt high).  While the pump runs (run = 1), dt charges through 16
+  resistor units (1.18 Mohm, XRT in wlb_res) into the MOS capacitor XCT (nfet_01v8 W 3 L 5); when
+  the pump stops, XRT's nfet (gate nrun) empties it.  A burst longer than about 0.1 us, when the
+  regulating stage alone does not bring vboost up, runs XPUMPB too.  At ss -40 C 0.81 V on the
+  array's read load the regulating stage alone could not hold the level: after the start-up
+  latch cleared, vboost fell from -15 mV to -79 mV and kept falling (the array load deck, scratch).
+  The bursts at the fast corners last 10-25 ns, so the timer never runs the second stage there
+  and their charge per burst is the regulating stage's alone.
 - All vdd-domain logic uses pfet_01v8_lvt at L 0.35: at 0.81 V, ss, -40 C, pfet_01v8 L 0.15
   conducts only ~0.2 uA/um, the lvt pfet at L 0.35 ~8 uA/um.  (cp4's ring is designed for 1.8 V
   and is not reused.)
@@ -150,13 +168,16 @@ pfets set the delivered current.
 
 | item | value |
 |---|---|
-| pump stage (x2) | cp_stage wn 6, wp 60, L 0.15, MIM 24 x 24 um per branch (~1.2 pF) |
+| pump stages | cp_stage wn 6, wp 60, L 0.15; start-up stage XPUMPB MIM 24 x 24 um per branch (~1.2 pF), regulating stage XPUMP 19 x 19 um (~0.7 pF) |
 | output reservoir XCO | cap_mim_m3_1 45 x 30 um x 14 (~38 pF) |
 | feed-forward XCF | cap_mim_m3_1 10 x 10 um |
 | resistor unit | res_xhigh_po_0p35 L 10 um, 73.5 kohm; 128 units in all |
 | x string | 18 top / 35 + (1, 2, 4 trimmed) bottom |
 | reference / ring bias | 16 units -> XNR (W 0.42 L 12); 32 units -> XNB (lvt, W 1 L 2) |
-| load (bench, wl_load.spice) | 8 read-port nfet_01v8 gates W 0.42 L 0.15 + 8 x (40 ohm, 3 fF) wire, pfet driver W 2 L 0.15; 7 unselected rows as off drivers (leakage) + 168 fF |
+| comparator | input pair lvt 4/1, mirror lvt 4/1, XM5 lvt 0.84/0.35, tail 0.42/6, sink XM6 0.84/6 |
+| y capacitor XCY | nfet_01v8 W 5 L 10 (MOS, about 0.4 pF) |
+| burst timer | 16 units into nfet_01v8 W 3 L 5 (MOS), reset nfet 0.42/0.15 |
+| load (benches) | the 8x8 array of cells/sram8x8: periphery and array, rows read in turn (benches/wlboost/wlb.tcl) |
 
 - Stage sizes, from the stage alone with ideal square clocks (amplitude vdd), ss, -40 C,
   0.81 V, output held at 1.21 V, at 33 MHz with 30 x 30 um caps, current delivered:
@@ -170,11 +191,13 @@ pfets set the delivered current.
   at least one full pump edge.  One stage with 30 x 30 caps and a 25 pF output gave ss_min_m40
   +2.6 mV but ff_max_125 ripple 51 mV; 26 x 26 caps with 38 pF gave ff_max_125 ripple 27.8 mV
   but ss_min_m40 -83.6 mV (start-up too slow; these four figures recorded at 2436baf).  So both
-  stages deliver the start-up charge and one regulates.
+  stages deliver the start-up charge and one regulates; the burst timer adds the second stage to
+  any long burst (the weak corners).
 
 ## Layout (cells/wlboost/wlboost.tcl)
 
-- wlb_pump: cp4's stage generator (cells/cp4/cp4_stage.tcl) with the wlb_* sizes.  Its
+- wlb_pump, wlb_pumpr: cp4's stage generator (cells/cp4/cp4_stage.tcl) with the wlb_* sizes (the
+  same switch cell; the flying caps 24 x 24 and 19 x 19 um).  Its
   cp::fetdev reports the middle 1 um of a long gate pad as the stub landing, which the long
   gates here (L 2..12 um) need for met1.3b.
 - wlb_hv: cp4's netlist-driven cp::logic_cell.
@@ -184,70 +207,78 @@ pfets set the delivered current.
   (a few fF in the schematic; recorded at 6d8c1b6) and the extracted ring did not run.
 - wlb_res: all 128 units in one row at a 2 um pitch, routed from the netlist (zig-zag strings,
   left-edge packed m2 tracks above and below the row, m3 risers).
-- wlboost: XCF, wlb_hv, wlb_res, wlb_lv, XPUMP and XPUMPB in one row, then the output MIM
+- wlboost: XCF, wlb_hv, wlb_res, wlb_lv, XPUMP (wlb_pumpr) and XPUMPB (wlb_pump) in one row, then the output MIM
   column, which sets the height.  wlb_hv sits next to wlb_res to keep x short (x carries about
   50 fF extracted this way, 112 fF with the two cells apart; recorded at 2436baf).  One m3 column per pin rises to
   one m4 bus per net (vboost is the lowest bus); the ports are m4 labels at the buses' left ends.
-- Size (wlb_layout, recorded at 2436baf): wlboost 760.9 x 548.8 um; wlb_res 264.7 x 28.0, wlb_lv 195.9 x 104.2,
-  wlb_pump 55.5 x 111.4, wlb_hv 67.2 x 61.4 um.
+- Size: doc/wlboost.md (wlb_layout); wlboost 791.7 x 567.2 um on the working tree that added
+  wlb_pumpr.
 - Checked: DRC 0 on every cell (wlb_drc, drc(full)); LVS unique match, pins matched, 0 property
   errors on wlboost, wlb_pump, wlb_hv, wlb_lv and wlb_res (wlb_lvs*; the CI run on 94aa4ad, with the
   port order held).
 
-## Measured figures (present netlist unless stated)
+## The bench load and the settled window
 
-wlb_reg: en at 0.2 us, wordline switched on at 2 us; level = mean of vboost over 2.2..3 us,
-err = level - (vdd + 0.4 V), ripple = max - min there, tsettle from en until vboost stays within
-40 mV of the level, drift = mean over 2.6..3 us minus mean over 2.2..2.6 us (non-zero = not
-settled).  wlb_pex_reg is the same bench on the C-only extraction of the whole top (extraction
-typ), with the schematic's per-process codes.
+The regulation benches (wlb_reg and wlb_trim's closed loop at <process>_nom_27) load vboost with
+the 8x8 array of cells/sram8x8 itself: its read-wordline drivers, periphery and array,
+the checkerboard written, then every row read in turn with the pattern test's read timing
+(benches/sram/sramstim.tcl: TPRE 4.7 ns, TREAD 5.7 ns, 11.4 ns a read), boost on.  The current into
+the array's vboost pin (iload_uA) is 2.9 uA at ss -40 C 0.81 V to 5.6 uA at ff 125 C 0.99 V (one
+read wordline charged every 11.4 ns; measured with vboost an ideal source on the array alone,
+scratch).  The read-wordline driver (cells/sram8x8, sram_rwldrv) is all on vboost: an idle row's
+stacked pfets see Vgs = 0, where the earlier driver (its gates at VDD, Vgs = -0.4 V) drew 0.9 uA
+(tt 125 C) to 2.2 uA (snfp 125 C) per idle row from vboost (DC, one driver, scratch).
 
-Short form (ci3), codes from wlb_trimsel tt 2 / ss 1 / ff 4.  The err, ripple and tsettle columns
-are the short form on 56dd6dd (check_spec passed the 11 rows it checked); the pex columns are of
-`make test` on fdff9c2 (below).  The CI run on 94aa4ad passed every wlboost row at these corners:
+Each figure comes from a settled window: the run's last 10 relaxation cycles (a cycle from one
+rise of the comparator output to the next), settled when the means of its two halves agree within
+2 mV; otherwise the run is made again twice as long (3 then 6 us from enable; 2 then 4 us for the
+trim's pre-charged loop), and an ERROR if still not settled.  wlb_err is the worst instant of that
+window (ripple and drift included), err_mean_mV its mean.
 
-| corner | err mV | ripple mV | tsettle us | pex err mV | pex ripple mV | pex drift mV |
-|---|---|---|---|---|---|---|
-| tt_nom_27 | -0.6 | 26.3 | 0.47 | -2.6 | 75.1 | +6.0 |
-| ss_min_125 | -3.9 | 22.8 | 0.49 | -15.8 | 108.0 | +47.2 |
-| ff_max_m40 | +5.6 | 25.4 | 0.49 | -2.0 | 71.6 | +25.7 |
+## Levers of the loop and what set them
 
-The pex columns are of `make test` on fdff9c2 (bench wlb_pex_reg, the corners above; the
-extracted netlist written in one order by flow/pex.tcl): err -2.577 / -15.771 / -2.048 mV.
+Measured on the array-load deck at the extreme corners (scratch runs on the working tree while the
+design was changed; the figures of the present netlist are the CI and sign-off runs):
+- fnsp 125 C 0.99 V is the fast end: the ring runs at 5.5 ns (ss -40 C 0.81 V: 33 ns), so pump edges
+  arrive faster than the comparator turns the clock off.  Bursts of 3 pump-clock cycles gave
+  50 mV of ripple.  The comparator's y capacitor (above) cut the turn-off delay to 5-8 ns and the
+  bursts to 1-2 cycles; a 4x tail current gained nothing more (the delay was y following vboost,
+  not the bias).
+- The charge of one pump edge sets what is left: with the regulating stage at 24 x 24 um the
+  array-load run at fnsp_max_125 (code 5) gave ripple 37.1 mV and a worst instant of +39.4 mV
+  (mean +21.8 mV).  The regulating stage is 19 x 19 um now (wlb_rcw/wlb_rcl); the start-up stage
+  keeps 24 x 24.
+- ss -40 C 0.81 V is the weak end: the thin-oxide switches are near threshold and the pump's
+  open-circuit level there is only about 1.32 V (two stages together settled 20 mV below target on
+  the array load with the earlier, 4x-biased comparator); the regulating stage alone could not hold
+  the level after the start-up latch cleared.  The burst timer runs the second stage in any burst
+  longer than about 0.1 us, so the weak corners get both stages and the fast corners one.
+- The reservoir (XCO, ~38 pF) and the feed-forward XCF are unchanged: a larger reservoir would cut
+  the ripple in proportion but slow the start-up at ss cold, already near the 5 us limit of
+  wlb_tsettle.
 
-- idd (wlb_reg, same three corners) 4.3 / 4.4 / 4.7 uA, measured with 33 bottom units (codes
-  tt 0 / ss 0 / ff 2), otherwise the present netlist (recorded at 2436baf).
-- wlb_offset, tt_mm_nom_27, code 4, 4 seeds (short form on 56dd6dd): comparator input offset
-  sigma 4.77 mV at x (x = 0.68 vboost at code 4); static level sigma 7.34 mV at vboost (all
-  mismatch: comparator, divider, reference).  40 seeds (full form, recorded at fa85767): offset
-  sigma 6.38 mV.
-- Full form, `make signoff BLOCK=wlboost` on 255a643 (doc/signoff_wlboost.md, every figure per
-  corner): wlb_err within 40 mV at every corner, worst +32.432 mV at
-  snfp_min_125; trim monotonic at every corner; ripple over the 30 mV limit at 6 corners:
-  fnsp_max_125 48.076, ss_max_125 39.287, fnsp_nom_125 33.363, ss_max_27 33.029, ss_nom_125
-  32.072, tt_max_27 31.549 mV (the OPEN lines of spec/open.tsv).  Post-layout at ci5:
-  snfp_nom_27 -42.088 mV against the specification's 40 mV (OPEN), every other ci5 corner met.
-  The 40-seed offset in the same run: doc/signoff_wlboost.md, section wlb_offset.
+## Measured figures
 
-## Known limits and open points (tracked in issue 20 and spec/open.tsv)
+The CI and sign-off runs of the present netlist are in doc/wlboost.md (generated) and
+doc/signoff_wlboost.md; spec/open.tsv lists what is not met.  The report doc/signoff_wlboost.md on
+255a643 is of an earlier design (the bench load was one pfet and a model of the idle rows, the
+comparator had no y capacitor, no burst timer, one pump cell size) and no longer counts.
 
-- Schematic ripple over 30 mV at the six hot / high-supply / fnsp corners above: it grows with
-  pump strength.  Not yet split between the charge per pump edge and the comparator delay.
-  Fixes weighed: a smaller flying cap on the regulating stage only (XPUMPB keeps 24 x 24), which
-  needs a second pump cell size in wlboost.tcl; or a faster comparator.
-- The extracted loop cycles slower and wider than the schematic: post-layout ripple 72-108 mV
-  at ci3 (`make test` on fdff9c2; no spec row; above the schematic row's 30 mV limit) and snfp_nom_27 not settled (above).
-  - Comparator: extracted, at ff_max_125, about 100 ns from the crossing to the clock stopping,
-    i.e. bursts of about 4-6 pump edges; this sets the 70-120 mV post-layout ripple (measured
-    with 33 bottom units; the figures of these three points recorded at c6ec36e).  x, y and vr are all high-impedance nodes (vr about 60 fF
-    extracted); a lower-impedance divider or a faster comparator are the candidates.
-  - Ring: the extracted ring is much slower than the schematic one; its nodes carry 20-60 fF in
-    a row-placed logic cell and wider starve devices lengthen the cell, so C grows with W.  An
-    unstarved low-Vt ring and a ring bias fed from vdd (8, 4 or 2 units, mirrors L 2 or L 0.5)
-    all ran at about 7-13 MHz extracted at ss_min_m40 (and the schematic ones at ~96 MHz).
-  - Start-up at ss cold after layout: the ring bias is ~0.1 uA at enable (vboost = vdd), so the
-    extracted ring starts at a few MHz; the extracted top at ss_min_m40 reached only 0.88 V
-    (-327 mV; scratch, 33 bottom units).  ss_min_m40 is not a wlb_pex_err corner (ci5), but it
-    is a real weakness of the layout.
-- Mismatch: a per-process trim leaves the static level's mismatch in the error budget (3 x 7.34
-  = 22 mV on the 4-seed sigma of 56dd6dd); a per-die trim would remove it.
+- wlb_offset, tt_mm_nom_27, code 4: the comparator's input offset and the static level's spread
+  from all mismatch, on the drawn top (40 seeds in the sign-off form).
+
+## Known limits and open points (spec/open.tsv)
+
+- `make signoff BLOCK=wlboost` has not been run on this design (each regulation run takes 3-6 us of
+  the whole array and the cell: 10-30 min of one core on a loaded machine).
+- The extracted top does not hold the level on the 8x8 array: started at code 4's static level at
+  tt_nom_27 it gave 1 rise of the comparator output in 2 us (wlb.tcl's closed loop on the extracted
+  netlist, a run on the working tree), and with a pulsed 4.3 uA load standing in for the array it
+  rose only to -209 mV at 2 us from enable, where the schematic settles in 0.6 us (scratch).  The
+  post-layout bench wlb_pex_reg therefore still loads it with the earlier one-pfet model
+  (benches/wlboost/wlb_reg_bench.spice, wl_load.spice); there too it has not reached the level in
+  3 us at ci3 (-97 to -118 mV, still rising: spec/open.tsv).  The extracted ring is slower than the
+  schematic's, and the regulating stage's smaller flying caps slow the start-up further.
+- ss_min_m40 is not in wlb_pex_err's sign-off set (ci5): spec/open.tsv, pex_wlb_ss_min_m40.
+- Mismatch: a per-process trim leaves the static level's mismatch in the error budget; a per-die
+  trim at 27 C removes its static part (doc/wlboost.md, Error budget).

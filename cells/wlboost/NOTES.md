@@ -271,6 +271,12 @@ comparator had no y capacitor, no burst timer, one pump cell size) and no longer
 
 - `make signoff BLOCK=wlboost` has not been run on this design (each regulation run takes 3-6 us of
   the whole array and the cell: 10-30 min of one core on a loaded machine).
+- ss_min_m40 on the 8x8 array: the two stages together level off 60 mV below the target (1.150 V
+  at 8 us from enable, wlb_reg on the working tree of this design, code 2), so the comparator
+  never turns the pump off and the run has no settled window.  The regulating stage's 19 x 19 um
+  caps cost start-up strength there; with 24 x 24 um (and the earlier comparator) the level reached
+  -15 mV at 3.3 us but fnsp_max_125 rippled 37 mV.  Both ends need a stronger pump at ss cold
+  without more charge per edge at the fast corners (for example a larger start-up stage only).
 - The extracted top does not hold the level on the 8x8 array: started at code 4's static level at
   tt_nom_27 it gave 1 rise of the comparator output in 2 us (wlb.tcl's closed loop on the extracted
   netlist, a run on the working tree), and with a pulsed 4.3 uA load standing in for the array it

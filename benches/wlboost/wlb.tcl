@@ -26,7 +26,7 @@
 # mean current, iload_uA = the mean current into the array's vboost pin, tsettle_us = the last time
 # vboost is more than 40 mV from the window's mean, less the enable time (0.2 us).
 # Decks are templates: {{LIB}} {{ROOT}} {{NETLIST}} {{TEMP}} {{VDD}} {{NSEED}} {{CODE}} {{TEND}}
-# {{WAVE}} {{LOAD}} {{OPTS}} {{VNODE}}.  Any ngspice failure, missing value or NaN is an ERROR line and exit 1.
+# {{WAVE}} {{LOAD}} {{VNODE}}.  Any ngspice failure, missing value or NaN is an ERROR line and exit 1.
 source [file join [file dirname [info script]] .. .. flow common.tcl]
 source [file join [file dirname [info script]] .. .. flow ngprint.tcl]
 source [file join $::ROOT benches/sram/sramstim.tcl]
@@ -43,7 +43,6 @@ foreach {k v} $rest {
 foreach k {-corner -run} { if {![dict exists $opts $k]} { fail "missing $k" } }
 set corner [dict get $opts -corner]
 set run [dict get $opts -run]
-set form [expr {[dict exists $opts -form] ? [dict get $opts -form] : "short"}]
 if {[file pathtype $netlist] ne "absolute"} { set netlist [file join $::ROOT $netlist] }
 if {![file readable $netlist]} { fail "netlist $netlist missing" }
 set enable_s 0.2e-6
@@ -193,7 +192,7 @@ proc window {wave target} {
 }
 # the regulation transient at CODE: TEND1, then TEND2 when not settled; returns the window's figures.
 # VPRE: start vboost at this level (a bench switch opens at 10 ns, en rises at the same time) or {}.
-proc regrun {code name {vpre {}} {opts {}}} {
+proc regrun {code name {vpre {}}} {
     global vdd run TENDS_REG TENDS_PRE
     set target [expr {$vdd + 0.4}]
     set why {}
@@ -201,7 +200,7 @@ proc regrun {code name {vpre {}} {opts {}}} {
         set wave [file join $run $name.wave.txt]
         file delete -force $wave
         set txt [fill wlb_reg.spice [list "{{CODE}}" $code "{{TEND}}" $tend "{{WAVE}}" $wave \
-            "{{LOAD}}" [load_lines $tend] "{{OPTS}}" $opts "{{VNODE}}" [expr {$vpre eq "" ? $vdd : $vpre}]]]
+            "{{LOAD}}" [load_lines $tend] "{{VNODE}}" [expr {$vpre eq "" ? $vdd : $vpre}]]]
         if {$vpre ne ""} {
             # a pre-charged start: the bench switch SB holds vboost at vpre until 10 ns, en rises at 10 ns
             set txt [string map [list "Ven en 0 pwl(0 0 0.2u 0 0.21u \{vddv\})" \
@@ -217,18 +216,18 @@ proc regrun {code name {vpre {}} {opts {}}} {
     }
     fail "$name at code $code: no settled window ([join $why {; }])"
 }
-proc put_window {w {sfx {}}} {
+proc put_window {w} {
     foreach k {level_V err_mV err_mean_mV ripple_mV drift_mV cycle_ns tsettle_us idd_uA iload_uA window_us tend_us} {
-        puts "RESULT $k$sfx [dict get $w $k]"
+        puts "RESULT $k [dict get $w $k]"
     }
 }
 proc proc_of {corner} {
     if {![regexp {^([a-z]+)(?:_mm)?_(min|nom|max)_(m40|27|125)$} $corner -> p]} { fail "corner '$corner' not understood" }
     return $p
 }
-proc code_of {corner dir} {
+proc code_of {corner} {
     set p [proc_of $corner]
-    set cf [file join $::BUILD results $dir $p.code]
+    set cf [file join $::BUILD results wlboost_trim $p.code]
     if {![file readable $cf]} { fail "no trim code for process '$p' ($cf missing: run its trim selection at ${p}_nom_27 first)" }
     set fh [open $cf]; set code [string trim [read $fh]]; close $fh
     if {![string is integer -strict $code] || $code < 0 || $code > 7} { fail "bad trim code '$code' in $cf" }
@@ -283,18 +282,14 @@ switch -- $mode {
         puts "RESULT nseed $nseed"
     }
     reg {
-        set code [code_of $corner wlboost_trim]
+        set code [code_of $corner]
         put_window [regrun $code reg]
         puts "RESULT code $code"
     }
     regbench {
         # the deck prints its RESULT lines itself (ngspice's print at full precision)
-        set code [code_of $corner wlboost_trim]
-        set fh [open [file join $::ROOT benches wlboost wlb_reg_bench.spice]]; set tpl [read $fh]; close $fh
-        set txt [string map [list "{{LIB}}" ".lib \"$libfile\" $libsec" "{{ROOT}}" $::ROOT "{{NETLIST}}" $netlist \
-            "{{TEMP}}" $temp "{{VDD}}" $vdd "{{CODE}}" $code] $tpl]
-        if {[regexp {\{\{[A-Z_]+\}\}} $txt ph]} { fail "unresolved placeholder $ph in wlb_reg_bench.spice" }
-        ngrun $txt reg sparse
+        set code [code_of $corner]
+        ngrun [fill wlb_reg_bench.spice [list "{{CODE}}" $code]] reg sparse
     }
     default { fail "unknown mode $mode" }
 }

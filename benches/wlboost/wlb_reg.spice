@@ -14,7 +14,7 @@
 .include "{{ROOT}}/cells/sram8x8/sram8x8_array.spice"
 .include "{{ROOT}}/cells/sram8x8/sram8x8.spice"
 .temp {{TEMP}}
-.option method=trap {{OPTS}}
+.option method=trap
 .param vddv={{VDD}} code={{CODE}}
 .param b0={int(code)%2} b1={int(code/2)%2} b2={int(code/4)%2}
 Vdd vdd 0 {vddv}
